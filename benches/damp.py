@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Damping angle of integ_ni on its own, from $SIGNOFF_DIR/damp.txt (ngspice wrdata: time and
+value of v(xni.c2), i(vlq)), written by benches/integ_ni_damp.sp.
+
+The drive is I_I = 10 uA + 5 uA*sin(2*pi*f0*(t - 1 us)), f0 = 9.6 MHz. I_Q = Is*exp(V(c2)/V_T)
+(V_T = nf*k*T/q at $SIGNOFF_TEMP, nf = 1.018). Over the whole cycles from 8 us to the end, the
+fundamentals' phases give damping_signed_deg = phase(I_I) - phase(I_Q) - 90 (positive: the
+integrator loses, I_Q lags by more than 90) and damping_deg, its magnitude; pin_lag_deg is the
+lag of the pin current behind the state. Exits non-zero, printing no figure, on a missing file.
+"""
+import os
+import sys
+
+import numpy as np
+
+F0 = 9.6e6
+T_SINE = 1e-6
+
+
+def phase(t, x, f):
+    a = np.column_stack([np.ones_like(t), np.cos(2 * np.pi * f * t), np.sin(2 * np.pi * f * t)])
+    c = np.linalg.lstsq(a, x, rcond=None)[0]
+    return np.degrees(np.arctan2(-c[2], c[1]))
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(run, "damp.txt")
+    if not os.path.exists(path):
+        print("damp.py: no waveform file %s" % path, file=sys.stderr)
+        return 1
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    vt = 1.018 * 1.380649e-23 * (temp + 273.15) / 1.602176634e-19
+    d = np.loadtxt(path)
+    t = d[:, 0]
+    n = int((t[-1] - 8e-6) * F0)
+    if n < 20:
+        print("damp.py: only %d cycles" % n, file=sys.stderr)
+        return 1
+    t1 = t[-1]
+    t0 = t1 - n / F0
+    tu = np.linspace(t0, t1, n * 64, endpoint=False)
+    vq = np.interp(tu, t, d[:, 1])
+    iq = np.exp((vq - vq.mean()) / vt)
+    pin = -np.interp(tu, t, d[:, 3])
+    # I_I = DC + amp*sin(w (t - T_SINE)) = cos(w (t - T_SINE) - 90 deg)
+    ph_i = np.degrees(-2 * np.pi * F0 * T_SINE) - 90
+    ph_q = phase(tu, iq, F0)
+    ph_p = phase(tu, pin, F0)
+    signed = (ph_i - ph_q - 90 + 180) % 360 - 180
+    lag = (ph_q - ph_p + 180) % 360 - 180
+    print("damping_signed_deg = %.4g" % signed)
+    print("damping_deg = %.4g" % abs(signed))
+    print("pin_lag_deg = %.4g" % lag)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Envelope figures of the settle bench, from $SIGNOFF_DIR/settle.txt (ngspice wrdata: time and
+value of i(vli), i(vlq)).
+
+Each pin's envelope is its peak-to-peak over a sliding window of one period (taken from the
+last 3 us); its final value is the mean envelope over the last 3 us. Prints:
+  t_settle_us  the time from the enable edge (at T_EN) after which both envelopes stay within 10%
+               of their final values
+  m_start_max  the largest modulation index (AC peak over DC) of either pin over the whole run
+               from 0.3 us on (the pins are x8 copies of the core states, so this is the
+               core's modulation index)
+  env_final_i_ua, env_final_q_ua  the final AC peaks
+It exits non-zero, printing no figure, if the file is missing, the run is shorter than 8 us, or
+the final envelope is under 1 uA (no oscillation).
+"""
+import os
+import sys
+
+import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
+
+T_EN = 1e-6  # the en edge in benches/settle.sp
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "settle.txt")
+    if not os.path.exists(path):
+        print("envelope.py: no waveform file %s" % path, file=sys.stderr)
+        return 1
+    d = np.loadtxt(path)
+    t = d[:, 0]
+    if t[-1] < T_EN + 8e-6:
+        print("envelope.py: run ends at %.1f us" % (t[-1] * 1e6), file=sys.stderr)
+        return 1
+    # uniform grid, 0.25 ns
+    dt = 0.25e-9
+    tu = np.arange(0, t[-1], dt)
+    tail = tu > t[-1] - 3e-6
+    res = {}
+    t_set = 0.0
+    m_max = 0.0
+    for name, col in (("i", 1), ("q", 3)):
+        x = -np.interp(tu, t, d[:, col])
+        # period from the last 3 us: rising crossings of the mean
+        xt = x[tail] - x[tail].mean()
+        k = np.nonzero((xt[:-1] < 0) & (xt[1:] >= 0))[0]
+        if len(k) < 3:
+            print("envelope.py: pin %s does not oscillate at the end" % name, file=sys.stderr)
+            return 1
+        period = (k[-1] - k[0]) * dt / (len(k) - 1)
+        n = int(round(period / dt))
+        # sliding max and min over one period
+        w = sliding_window_view(x, n)
+        hi, lo = w.max(axis=1), w.min(axis=1)
+        env = (hi - lo) / 2
+        mid = (hi + lo) / 2
+        te = tu[: len(env)] + period / 2
+        final = env[te > t[-1] - 3e-6].mean()
+        if final < 1e-6:
+            print("envelope.py: final envelope of pin %s is %.3g uA" % (name, final * 1e6),
+                  file=sys.stderr)
+            return 1
+        out = np.nonzero(np.abs(env / final - 1) > 0.10)[0]
+        ts = te[out[-1]] - T_EN if len(out) else 0.0
+        t_set = max(t_set, ts)
+        res["env_final_%s_ua" % name] = final * 1e6
+        res["_env_%s" % name] = (te, env / np.maximum(mid, 1e-9))
+    for name in ("i", "q"):
+        te, m = res.pop("_env_%s" % name)
+        m_max = max(m_max, m[te > T_EN + 0.3e-6].max())
+    print("t_settle_us = %.4g" % (t_set * 1e6))
+    print("m_start_max = %.4g" % m_max)
+    for k in ("env_final_i_ua", "env_final_q_ua"):
+        print("%s = %.4g" % (k, res[k]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+"""Frequency drift of the tempco bench: reads $SIGNOFF_DIR/tempco_{m40,27,105}.txt (ngspice
+wrdata of i(vli)), takes the frequency of pin I from its rising mean crossings over the whole
+cycles from 6 us after the en edge to the end, and prints f_m40_mhz, f_27_mhz, f_105_mhz and drift_pct (the largest
+|f(T)/f(27 C) - 1| in percent). Exits non-zero, printing no figure, on a missing file or fewer
+than 20 cycles in a window."""
+import os
+import sys
+
+import numpy as np
+
+T_EN = 1e-6  # the en edge in benches/tempco.sp
+
+
+def freq(path):
+    d = np.loadtxt(path)
+    t, x = d[:, 0], d[:, 1]
+    keep = t >= T_EN + 6e-6
+    t, x = t[keep], x[keep] - x[keep].mean()
+    k = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
+    if len(k) < 21:
+        raise ValueError("%s: only %d cycles" % (path, max(len(k) - 1, 0)))
+    tc = t[k] - x[k] * (t[k + 1] - t[k]) / (x[k + 1] - x[k])
+    return (len(tc) - 1) / (tc[-1] - tc[0])
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        f = {k: freq(os.path.join(run, "tempco_%s.txt" % k)) for k in ("m40", "27", "105")}
+    except (OSError, ValueError) as err:
+        print("tempco.py: %s" % err, file=sys.stderr)
+        return 1
+    for k in ("m40", "27", "105"):
+        print("f_%s_mhz = %.5g" % (k, f[k] / 1e6))
+    drift = max(abs(f["m40"] / f["27"] - 1), abs(f["105"] / f["27"] - 1)) * 100
+    print("drift_pct = %.4g" % drift)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+* ptat_bias: enable receiver, delta-Vbe PTAT core with start-up, bias rails, iamp input diode
+* evlogq, IHP SG13G2. Ports as docs/interfaces.md.
+*   en    enable pin, rail to rail (on above 0.7*vdd, off below 0.3*vdd)
+*   iamp  amplitude reference pin, 10 uA sourced in; one net with iref
+*   enb   vdd disabled, 0 V enabled
+*   pg pc gates of P source / P cascode units: one I_B per unit; vdd disabled
+*   nc    gate of N sink units (with an N cascode on vcas0): one I_B per unit; vss disabled
+*   vcas0 N cascode gate: cascode source at I_DC*R0 = 0.5 V; vss disabled
+*   vcas1 vcas0 + Vbe(I_DC); vss disabled
+*   iref  the iamp input diode (Q unit, base = collector); live in every state
+* Every npn13G2 is called with selft=0: the kit's self-heating network gives NaN at zero current
+* (the disabled state); no NPN here dissipates more than 20 uW, under 0.3 K with the kit's rth.
+.subckt ptat_bias vdd vss en iamp enb pg pc nc vcas0 vcas1 iref
+
+* ---------------- enable receiver: two inverters ----------------
+* inv1 is long and weak: at en = 0.3*vdd (0.9 V at 3.0 V, ff, 105 C) its nmos is
+* half on, and the crowbar current must stay well under 1 uA. P/N = 3 in W/L puts the
+* switching point near vdd/2. It still slews its gate loads in tens of ns.
+xmi1n enb en vss vss sg13_hv_nmos w=0.5u l=20u
+xmi1p enb en vdd vdd sg13_hv_pmos w=1.5u l=20u
+* inv2 sees a full-rail input (enb): no crowbar, so short devices for edge speed
+xmi2n enx enb vss vss sg13_hv_nmos w=1u l=0.5u
+xmi2p enx enb vdd vdd sg13_hv_pmos w=3u l=0.5u
+
+* ---------------- delta-Vbe core ----------------
+* leg A (mirror input): P unit + P cascode, wide-swing diode at pg; N cascode (gate xg)
+* holds the Q2 collectors at xg - Vgs = vb, so Q2 and Q1 both run at V_CE = Vbe.
+xmpa pa pg vdd vdd sg13_hv_pmos w=8u l=2u
+xmpac pg pc pa vdd sg13_hv_pmos w=8u l=0.5u
+xmna pg xg c2 vss sg13_hv_nmos w=10u l=0.5u
+* Q2: N = 8 separate Q units in parallel, emitters on the delta-Vbe resistor
+xq2a c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2b c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2c c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2d c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2e c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2f c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2g c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2h c2 vb e2 vss npn13G2 Nx=1 selft=0
+* R: I_B = nf*V_T*ln(8)/R = 7.8 uA at 27 C (nf 1.018: 54.7 mV); w=1u for matching
+xrb e2 vss vss rppd w=1u l=27.2u b=0
+* leg B (mirror output): P unit + P cascode into the N cascode diode xg, which sits on
+* Q1 (one Q unit, base = collector = vb). xg = Vbe + Vgs is the gate of every collector
+* cascode in the core.
+xmpb pb pg vdd vdd sg13_hv_pmos w=8u l=2u
+xmpbc xg pc pb vdd sg13_hv_pmos w=8u l=0.5u
+xmnb xg xg vb vss sg13_hv_nmos w=10u l=0.5u
+xq1 vb vb vss vss npn13G2 Nx=1 selft=0
+* leg C: pc from a low-W/L pmos diode carrying I_B (Q3 copies Q1). Its Vgs exceeds a
+* P cascode's by about 0.4 V, so P sources sit about 0.15 V past saturation.
+xmpcd pc pc vdd vdd sg13_hv_pmos w=2.5u l=2u
+xmnc pc xg c3 vss sg13_hv_nmos w=10u l=0.5u
+xq3 c3 vb vss vss npn13G2 Nx=1 selft=0
+
+* ---------------- start-up ----------------
+* Two P units sense I_B into su against a weak pull-down (about 2 uA at tt): su goes
+* high, and the injector turns off, once I_B exceeds about 1 uA (< I_B,nom/4 at every corner).
+xmsa sua pg vdd vdd sg13_hv_pmos w=8u l=2u
+xmsac su pc sua vdd sg13_hv_pmos w=8u l=0.5u
+xmsb sub pg vdd vdd sg13_hv_pmos w=8u l=2u
+xmsbc su pc sub vdd sg13_hv_pmos w=8u l=0.5u
+xmsw su enx vss vss sg13_hv_nmos w=0.45u l=40u
+* injector: tens of uA into xg while su is low
+xmsi xg su vdd vdd sg13_hv_pmos w=0.6u l=2u
+
+* ---------------- iamp input diode and I_DC mirror ----------------
+xqin iamp iamp vss vss npn13G2 Nx=1 selft=0
+* strap: iamp and iref are one net; a subcircuit cannot short two ports (about 50 ohm,
+* carries only the base currents of the iref copies)
+xrst iamp iref vss rppd w=4u l=0.5u b=0
+* Q unit on iref sinks I_DC; collector held at xg - Vgs = about Vbe by an N cascode
+xqr cr iref vss vss npn13G2 Nx=1 selft=0
+xmnr pr xg cr vss sg13_hv_nmos w=10u l=0.5u
+* I_DC P mirror: wide, uncascoded devices in weak inversion (V_DS,sat about 0.1 V), because
+* vcas1 sits only 0.2 V under vdd at the slow corner (0.54 + Vbe 0.81 + Vgs 1.05 with body
+* effect, at 2.5 V); l=2u keeps the copy error from V_DS (0.2 to 1.1 V) to about 1 %
+xmpr pr pr vdd vdd sg13_hv_pmos w=60u l=2u
+
+* ---------------- vcas0: cascode source at I_DC*R0 ----------------
+* I_DC is flat over temperature, R0 moves -10/+10 % (res corners): source 0.45 to 0.55 V
+xmp0 vcas0 pr vdd vdd sg13_hv_pmos w=60u l=2u
+xmn0 vcas0 vcas0 v0 vss sg13_hv_nmos w=10u l=0.5u
+xr0 v0 vss vss rppd w=0.5u l=97.8u b=0
+
+* ---------------- vcas1: one Q-unit Vbe at I_DC above vcas0 ----------------
+xmp1 vcas1 pr vdd vdd sg13_hv_pmos w=60u l=2u
+xmn1 vcas1 vcas1 n1 vss sg13_hv_nmos w=10u l=0.5u
+xqv1 n1 n1 v1 vss npn13G2 Nx=1 selft=0
+* R1 is 5 % over R0: the vcas1 cascodes run at lower V_DS (0.3 to 0.45 V) than this diode
+* (0.8 V), which costs them about 20 mV of source voltage; this recentres their V_CE
+xr1 v1 vss vss rppd w=0.5u l=102.7u b=0
+
+* ---------------- nc: N unit with N cascode on vcas0, wide-swing diode ----------------
+xmpn pna pg vdd vdd sg13_hv_pmos w=8u l=2u
+xmpnc nc pc pna vdd sg13_hv_pmos w=8u l=0.5u
+xmnnc nc vcas0 nn vss sg13_hv_nmos w=10u l=0.5u
+xmnn nn nc vss vss sg13_hv_nmos w=4u l=2u
+
+* ---------------- disable switches ----------------
+* enx low: P gates and su to vdd; enb high: xg and the n-side rails to vss
+xmdpg pg enx vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmdpc pc enx vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmdpr pr enx vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmdsu su enx vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmdxg xg enb vss vss sg13_hv_nmos w=1u l=0.5u
+xmdc0 vcas0 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xmdc1 vcas1 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xmdnc nc enb vss vss sg13_hv_nmos w=1u l=0.5u
+* core NPN bases and collectors to vss: V_CE = 0 by construction while disabled, and no
+* floating node for the disabled operating point
+xmdvb vb enb vss vss sg13_hv_nmos w=1u l=0.5u
+xmdc2 c2 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xmdc3 c3 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xmdcr cr enb vss vss sg13_hv_nmos w=1u l=0.5u
+.ends ptat_bias

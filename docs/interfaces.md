@@ -1,0 +1,55 @@
+# evlogq block interfaces
+
+The electrical meaning of every port between the five leaf blocks. Ports and their order are
+those of the architecture (section "Blocks"); this page fixes what each port carries, so that
+the blocks can be designed apart and still join. Figures are targets at the typical corner
+(tt, 2.75 V, 27 C) unless a corner is named.
+
+## Currents
+
+| name | what | value |
+|---|---|---|
+| I_B | PTAT time-constant current, ΔVbe/R from ptat_bias | 7.8 uA at 27 C; 5.6 uA at slow, about 10.8 uA at fast |
+| I_DC | class-A level, a copy of the current sourced into the pin iamp | 10 uA at every corner |
+
+## Unit devices (shared so that mirrors in different blocks match)
+
+| unit | device | job |
+|---|---|---|
+| P source | sg13_hv_pmos w=8u l=2u, source at vdd, gate pg | one I_B per unit |
+| P cascode | sg13_hv_pmos w=8u l=0.5u, gate pc | cascode over a P source |
+| N sink | sg13_hv_nmos w=4u l=2u, source at vss, gate nc | one I_B per unit |
+| N cascode | sg13_hv_nmos w=10u l=0.5u, gate vcas0 (or vcas1) | cascode over an N sink or an NPN collector |
+| Q unit | npn13G2 Nx=1 | every translinear, copy and diode NPN; iref's diode too |
+
+## Bias ports (driven by ptat_bias, read by the others)
+
+| port | enabled | disabled |
+|---|---|---|
+| enb | 0 V (full rail) | vdd (full rail) |
+| pg | gate of P source units: each P unit (with its cascode) sources I_B | vdd (P sources off) |
+| pc | gate of P cascodes: P source V_DS about 0.3 V past its saturation | vdd |
+| nc | gate of N sink units: each N unit (with its cascode) sinks I_B | vss |
+| vcas0 | gate of N cascodes over NPNs whose emitters are at vss, and over N sinks: puts the cascode's source at 0.45 to 0.55 V at every corner | vss |
+| vcas1 | vcas0 plus one Vbe of a Q unit at I_DC: puts the cascode's source at one Vbe plus 0.45 to 0.55 V (NPNs whose emitters sit one Vbe up) | vss |
+| iref | the iamp input diode: base and collector of a Q unit (emitter at vss) that carries iamp. A Q unit with its base on iref and emitter at vss sinks I_DC. Live in every state (the bench sources iamp while disabled too), about 0.73 V at tt | same, live |
+
+A block that needs an I_DC source makes it locally: a Q unit on iref (collector cascoded by an N
+cascode on vcas0) sinks I_DC from a local PMOS diode, which a PMOS mirror copies.
+
+## Signal ports
+
+| port | from | to | what |
+|---|---|---|---|
+| integ_ni.in = integ_inv.out | integ_inv | integ_ni | voltage: V_C1 + Vbe(I_B), the base of integ_ni's input emitter follower |
+| integ_ni.out = integ_inv.in | integ_ni | integ_inv | current sunk by a Q copy of the Q state (I_DC + i_Q) from integ_inv's input diode node (about one Vbe) |
+| integ_inv.outi, integ_ni.outq | integ | pins ioi, ioq | sink current of the ×8 pin stage, 80 uA DC + 40 uA peak, into a load held at vload 1.0 to 1.6 V |
+| integ_inv.det, integ_ni.det | integ | peak_det.deti, detq | current sourced by a PMOS copy (cascoded) of the state, I_DC + i (10 uA DC, 5 uA peak), into peak_det; the node may sit from 0.3 V to vdd − 0.7 V |
+| peak_det.vpk, vref | peak_det | servo_ota.inp, inn | held crest voltage and its reference; the servo drives vpk to vref |
+| servo_ota.out = integ_inv.vk | servo_ota | integ_inv | damping control: vk higher gives more damping (amplitude falls); balance near vcas0, useful range vcas0 ± 0.6 V |
+
+## Sign of the loop
+
+integ_ni: C2·V_T·dI_Q/dt = I_B·(I_I − I_DC). integ_inv: C1·V_T·dI_I/dt = I_B·(I_DC − I_Q) + I_I·I_d(vk).
+So x_Q = (B/s)·x_I and x_I = −(A/s)·x_Q: Q lags I by 90 degrees, and the damping current I_d
+into C1 (positive: growth) is the only term that is not lossless.
