@@ -1,15 +1,15 @@
 evlogq enable bench: the disabled state, en at 0.3*vdd and en at 0.7*vdd
 * Three transients; in each the supply ramps from 0 V over 0.5 us with en low (the disabled state
-* reached by power-up, see docs/design-notes.md) and en steps to its level at 1 us:
-*   en = 0 V       : idd_dis_ua (vdd current, mean over 2.5 to 3 us) and v_iamp_dis (design review R9)
+* reached by power-up, see docs/design-notes.md) and en steps to its level at 1.5 us:
+*   en = 0 V       : idd_dis_ua (vdd current, mean over 3 to 3.5 us) and v_iamp_dis (design review R9)
 *   en = 0.3*vdd   : idd_en03_ua, the same mean: a legal low must leave the macro off (R6)
 *   en = 0.7*vdd   : peak_en07_ua, AC peak of pin I over 8 to 10 us after the edge: a legal high must run it (R6)
 * The bench keeps sourcing 10 uA into iamp in every state.
 .include top/evlogq.spice
 .param fr=0
 vdd vdd 0 pwl(0 0 0.5u {vdd})
-* en = fr*vdd, stepped from 0 V at 1 us (a 1 ns edge); fr is changed with alterparam
-ben en 0 v = {fr}*v(vdd)*min(max(time-1u, 0)/1n, 1)
+* en = fr*vdd, stepped from 0 V at 1.5 us (a 1 ns edge); fr is changed with alterparam
+ben en 0 v = {fr}*v(vdd)*min(max(time-1.5u, 0)/1n, 1)
 iamp 0 iamp dc 10u
 xdut vdd 0 en iamp ioi ioq evlogq
 vli ioi 0 {vload}
@@ -17,24 +17,24 @@ vlq ioq 0 {vload}
 .option method=gear reltol=1e-4
 .save i(vli) i(vdd) v(iamp)
 .control
-tran 1n 3u 0 1n
-meas tran idd_dis avg i(vdd) from=2.5u to=3u
-meas tran v_iamp_dis avg v(iamp) from=2.5u to=3u
+tran 1n 3.5u 0 1n
+meas tran idd_dis avg i(vdd) from=3u to=3.5u
+meas tran v_iamp_dis avg v(iamp) from=3u to=3.5u
 let idd_dis_ua = -idd_dis * 1e6
 print idd_dis_ua v_iamp_dis
 destroy all
 alterparam fr = 0.3
 reset
-tran 1n 3u 0 1n
-meas tran idd_lo avg i(vdd) from=2.5u to=3u
+tran 1n 3.5u 0 1n
+meas tran idd_lo avg i(vdd) from=3u to=3.5u
 let idd_en03_ua = -idd_lo * 1e6
 print idd_en03_ua
 destroy all
 alterparam fr = 0.7
 reset
-tran 0.5n 11u 0 0.5n
-meas tran ihi max i(vli) from=9u to=11u
-meas tran ilo min i(vli) from=9u to=11u
+tran 0.5n 11.5u 0 0.5n
+meas tran ihi max i(vli) from=9.5u to=11.5u
+meas tran ilo min i(vli) from=9.5u to=11.5u
 let peak_en07_ua = (ihi - ilo) / 2 * 1e6
 print peak_en07_ua
 .endc

@@ -19,7 +19,7 @@ import sys
 import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 
-T_EN = 1e-6  # the en edge in benches/settle.sp
+T_EN = 1.5e-6  # the en edge in benches/settle.sp
 
 
 def main():

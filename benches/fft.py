@@ -20,7 +20,7 @@ import sys
 
 import numpy as np
 
-T_EN = 1e-6  # the en edge in benches/osc.sp
+T_EN = 1.5e-6  # the en edge in benches/osc.sp
 
 
 def rising_crossings(t, x):

@@ -5,10 +5,10 @@ evlogq settle bench: amplitude settling after the enable edge
 * of the core, AC peak over DC, during start).
 * The supply ramps from 0 V over 0.5 us with en low, so the bench starts from the disabled state
 * reached by power-up (the disabled operating point itself does not converge in ngspice: see
-* docs/design-notes.md); en steps up at t_en = 1 us, which is t = 0 of every figure.
+* docs/design-notes.md); en steps up at t_en = 1.5 us, which is t = 0 of every figure.
 .include top/evlogq.spice
 vdd vdd 0 pwl(0 0 0.5u {vdd})
-ven en 0 pwl(0 0 1u 0 1.001u {vdd})
+ven en 0 pwl(0 0 1.5u 0 1.501u {vdd})
 iamp 0 iamp dc 10u
 xdut vdd 0 en iamp ioi ioq evlogq
 vli ioi 0 {vload}
@@ -16,7 +16,7 @@ vlq ioq 0 {vload}
 .option method=gear reltol=1e-4
 .save i(vli) i(vlq)
 .control
-tran 0.5n 19u 0 0.5n
+tran 0.5n 19.5u 0 0.5n
 wrdata settle.txt i(vli) i(vlq)
 .endc
 .end

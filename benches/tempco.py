@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-T_EN = 1e-6  # the en edge in benches/tempco.sp
+T_EN = 1.5e-6  # the en edge in benches/tempco.sp
 
 
 def freq(path):

@@ -23,8 +23,18 @@
 * ---- state capacitor ----
 * C1 = 5 pF, equal to C2; 57.7 um square cap_cmim.
 xc1 c1 vss cap_cmim w=57.7u l=57.7u
-* precharge: while disabled, c1 sits on iref = Vbe(I_DC), the state starts at I_I = I_DC.
-xmpre c1 enb iref vss sg13_hv_nmos w=1u l=0.5u
+* precharge: while disabled, and until the bias rails are up, c1 sits on iref = Vbe(I_DC), so the
+* state starts at I = I_DC with the bias already settled (released at once, the caps integrated
+* the bias rails' uneven turn-on: a start far past m = 1).
+xmpre c1 pre iref vss sg13_hv_nmos w=1u l=0.5u
+* release: a local inverter makes a full-rail low-when-disabled enl; pre is held at vdd while
+* disabled, and once the bias is up an I_B/4 sink discharges it with the 0.6 pF cap: the switch
+* opens about 0.4 us after nc rises, with no static current in either state.
+xmie enl enb vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmien enl enb vss vss sg13_hv_nmos w=1u l=0.5u
+xmpu pre enl vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmpd pre nc vss vss sg13_hv_nmos w=1u l=2u
+xcpre pre vss cap_cmim w=20u l=20u
 
 * ---- local I_DC source (as in integ_ni): Q unit on iref into a cascoded P diode ----
 xqref cref iref vss vss npn13G2 Nx=1 selft=0

@@ -24,10 +24,21 @@
 * ---- state capacitor ----
 * C2 = 5 pF sets w0 = I_B/(V_T*sqrt(C1*C2)) with C1 = C2; 57.7 um square cap_cmim (3,329 um2).
 xc2 c2 vss cap_cmim w=57.7u l=57.7u
-* precharge: while disabled, c2 sits on iref = Vbe(I_DC), so the state starts at I_Q = I_DC.
-xmpre c2 enb iref vss sg13_hv_nmos w=1u l=0.5u
-* start kick: the falling enb edge pulls c2 down a few mV (I_Q about 15% below I_DC); 13 fF.
-xckick c2 enb cap_cmim w=3u l=3u
+* precharge: while disabled, and until the bias rails are up, c2 sits on iref = Vbe(I_DC), so the
+* state starts at I = I_DC with the bias already settled (released at once, the caps integrated
+* the bias rails' uneven turn-on: a start far past m = 1).
+xmpre c2 pre iref vss sg13_hv_nmos w=1u l=0.5u
+* release: a local inverter makes a full-rail low-when-disabled enl; pre is held at vdd while
+* disabled, and once the bias is up an I_B/4 sink discharges it with the 0.6 pF cap: the switch
+* opens about 0.4 us after nc rises, with no static current in either state.
+xmie enl enb vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmien enl enb vss vss sg13_hv_nmos w=1u l=0.5u
+xmpu pre enl vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmpd pre nc vss vss sg13_hv_nmos w=1u l=2u
+xcpre pre vss cap_cmim w=20u l=20u
+* start kick: pre's fall, once the switch is open, pulls c2 down about 6 mV (I_Q about 20% below
+* I_DC); 24 fF.
+xckick c2 pre cap_cmim w=4u l=4u
 
 * ---- signal follower (E+): I_up = I_B*I_I/I_Q into c2 ----
 xqx cx in c2 vss npn13G2 Nx=1 selft=0

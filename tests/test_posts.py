@@ -1,0 +1,93 @@
+"""Tests of the benches' post scripts on synthetic waveforms whose figures are known.
+
+The cases (tests/cases/posts.json) give the waveform's parameters; each test writes the file that
+the bench would write into a temporary run folder and runs the script there, as signoff does.
+"""
+import json
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = json.load(open(os.path.join(ROOT, "tests", "cases", "posts.json")))
+
+
+def run(script, folder, env=None):
+    e = dict(os.environ, SIGNOFF_DIR=str(folder))
+    e.update(env or {})
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", script)], env=e,
+                       capture_output=True, text=True)
+    figs = {}
+    for line in p.stdout.splitlines():
+        k, _, v = line.partition(" = ")
+        figs[k.strip()] = float(v)
+    return p.returncode, figs
+
+
+def pins(t, c):
+    """Load-source currents (negative: the pins sink) for an osc-like case."""
+    w = 2 * np.pi * c["f_mhz"] * 1e6
+    a = c["peak_ua"] * 1e-6
+    ph_q = np.radians(c["phase_i_q_deg"])
+    h2 = c.get("hd2_pct", 0) / 100
+    i_i = 80e-6 + a * (np.cos(w * t) + h2 * np.cos(2 * w * t))
+    i_q = 80e-6 + a * (np.cos(w * t - ph_q) + h2 * np.cos(2 * (w * t - ph_q)))
+    return -i_i, -i_q
+
+
+def write_wrdata(path, t, cols):
+    arr = []
+    for c in cols:
+        arr += [t, c]
+    np.savetxt(path, np.column_stack(arr))
+
+
+@pytest.mark.parametrize("c", CASES["fft"], ids=[c["id"] for c in CASES["fft"]])
+def test_fft(tmp_path, c):
+    t = np.arange(0, c["t_end_us"] * 1e-6, 0.5e-9)
+    i_i, i_q = pins(t, c)
+    write_wrdata(tmp_path / "osc.txt", t, [i_i, i_q, np.full_like(t, -c["idd_ma"] * 1e-3)])
+    rc, f = run("fft.py", tmp_path)
+    if c.get("fails"):
+        assert rc != 0 and not f
+        return
+    assert rc == 0
+    for k, v in c["expect"].items():
+        assert f[k] == pytest.approx(v, abs=c["tol"].get(k, 1e-3)), k
+
+
+@pytest.mark.parametrize("c", CASES["envelope"], ids=[c["id"] for c in CASES["envelope"]])
+def test_envelope(tmp_path, c):
+    t = np.arange(0, c["t_end_us"] * 1e-6, 0.5e-9)
+    w = 2 * np.pi * 10e6
+    t_en = 1e-6
+    tau = c["tau_us"] * 1e-6
+    env = np.where(t > t_en, 40e-6 * (1 - (1 - c["start"]) * np.exp(-(t - t_en) / tau)), 0)
+    i_i = -(80e-6 + env * np.cos(w * t))
+    i_q = -(80e-6 + env * np.sin(w * t))
+    write_wrdata(tmp_path / "settle.txt", t, [i_i, i_q])
+    rc, f = run("envelope.py", tmp_path)
+    assert rc == 0
+    # the envelope stays outside 10% of final until (1 - start)*exp(-t/tau) = 0.1
+    expect = tau * np.log((1 - c["start"]) / 0.1) * 1e6
+    assert f["t_settle_us"] == pytest.approx(expect, abs=0.15)
+    assert f["m_start_max"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_tempco(tmp_path):
+    c = CASES["tempco"]
+    t = np.arange(0, 11e-6, 0.5e-9)
+    for key, f_mhz in c["f_mhz"].items():
+        write_wrdata(tmp_path / ("tempco_%s.txt" % key), t,
+                     [-(80e-6 + 40e-6 * np.cos(2 * np.pi * f_mhz * 1e6 * t))])
+    rc, f = run("tempco.py", tmp_path)
+    assert rc == 0
+    assert f["drift_pct"] == pytest.approx(c["drift_pct"], abs=0.01)
+
+
+def test_tempco_missing_file_fails(tmp_path):
+    rc, f = run("tempco.py", tmp_path)
+    assert rc != 0 and not f

@@ -1,0 +1,62 @@
+# evlogq design notes
+
+Each design failure met on the way, with its cause and its fix. Newest last. Figures name the
+bench and corner that gave them; "first cut" runs used ideal bias stand-ins where noted.
+
+## Integrators
+
+1. **The E− term through a PMOS mirror made the loop slow, lossy and 13% low in frequency.**
+   First cut: the reference follower qy injected I_B·I_DC/I_S into the state node and a 1:2 PMOS
+   mirror and an NPN mirror took 2·I_y out again. Core bench (benches/blocks/integ_tb.sp, ideal
+   bias, tt): 8.37 MHz against 9.4 expected, and the oscillation decayed even with the damping
+   transconductor at full growth. Cause: a delay τ in the cancelling term adds a capacitance
+   w0·τ·C·I_DC/I_S to the state node: it moves the frequency, adds a damping of order (w0·τ)²
+   and, being signal-dependent, distortion; the mirror's poles sat near 100 MHz (w0·τ about
+   0.15). Fix: a translinear cross-over (qc, qt, qs in each integrator): qc copies the state and
+   sinks it from x, qt with its base on the reference stack carries it, and qs, base on x,
+   collector on the state node, sinks I_B·I_DC/I_S with no mirror. Same bench: 9.10 MHz, and
+   balance within the transconductor's range. qt's collector current is the state again and feeds
+   the pin stage, so the term costs the state node no extra copy.
+2. **The disabled operating point did not converge with the kit's NPN self-heating.** Cause: the
+   npn13G2 self-heating network gives NaN at zero current (kit notes), and every NPN sits at zero
+   current while disabled. Fix: selft=0 on every npn13G2 instance; no NPN here dissipates more
+   than 30 uW (under 0.4 K with the kit's rth per device).
+3. **The block bench of integ_ni drifted.** An open lossless integrator has no DC level of its
+   own, so any mismatch between the drive's DC and the reference stack ramps the state. Fix: the
+   bench (benches/integ_ni_damp.sp) trims the drive's DC with an ideal PI servo behind a 500 kHz
+   second-order low-pass, which adds under 0.002° at f0. integ_ni_damp at tt, ideal bias:
+   damping −0.063° (lossless within the measurement), pin stage lag 3.5°.
+
+## Whole circuit
+
+4. **The disabled operating point of the whole macro does not converge in ngspice.** Dynamic and
+   true gmin stepping and source stepping fail, with singular-matrix warnings on the rppd chains
+   of servo_ota and peak_det and then NaN; KLU, gmin and a .nodeset of the bias block's disabled
+   nodes did not help. Fix in the benches: the supply ramps from 0 V over 0.5 us with en low,
+   so every transient starts from the disabled state reached by power-up (its operating point,
+   at vdd = 0, converges at once), and en steps up at 1 us, which is t = 0 of every figure.
+   servo_ota also gained two switches that hold its input pair's sources and the fast path's
+   tail at vss while disabled, so that no node of it floats then.
+
+## Blocks (first cuts, from their block benches)
+
+5. **peak_det, replica follower bias:** the first bias (I_B/2) read 11 mV high, balance at
+   4.86 uA; the crest-to-bleed ratio is nearer 4 than 5.5 here. Fix: the bias device's length
+   set to 6 um. peak_det_tb: balance 4.997 / 4.992 / 4.983 uA at tt / slow / fast.
+6. **peak_det, floating nodes while disabled:** PMOS mirror and cascode gates and the inner
+   nodes of series N stacks floated (singular matrix). Fix: a local enb inverter holds the PMOS
+   gates at vdd, and the bleed and replica-bias stacks became single long devices.
+7. **peak_det, det node headroom at slow:** 40-square resistor units put a 20 uA det node at
+   1.81 V, past vdd − 0.7 V. Fix: 38-square units.
+8. **peak_det, ripple against decay:** with one follower a phase the crests come T/4 and 3T/4
+   apart, so the ripple is at least decay × 75 ns: 10.5 mV peak-to-peak at tt for 0.19 V/us.
+   Not fixed: a full-wave detector would halve it.
+9. **ptat_bias, vcas1 loads at V_CE 0.44 V at slow:** the cascoded P copy feeding the vcas1
+   replica had 0.2 V of headroom (body effect lifts vcas1 to 2.39 V on 2.5 V). Fix: a wide
+   uncascoded PMOS mirror (w=60u l=2u) for that copy.
+10. **ptat_bias, vcas1 cascodes 20 mV below vcas0's:** their drains see less V_DS than the
+    diode-connected replica. Fix: the vcas1 replica resistor 5% above vcas0's.
+11. **ptat_bias, pc:** a 1.5 um pc diode left the P sources 0.52 V of V_SD, so they reached only
+    vdd − 0.67 V. Fix: 2.5 um: 0.38 V, vdd − 0.6 V within 0.5%.
+12. **servo_ota, input pair's threshold:** with its bulk at vdd the PMOS pair needed 1.18 V of
+    V_SG at 2 uA. Fix: each input device's bulk on its own source well (0.67 V).
