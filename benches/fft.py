@@ -3,7 +3,7 @@
 
 Reads $SIGNOFF_DIR/osc.txt (ngspice wrdata: time and value of i(vli), i(vlq), i(vdd): the
 currents in the two load sources and the supply), keeps the whole cycles after OSC_FROM_US
-(default 8 us after the enable edge), and prints:
+(default 10 us after the enable edge), and prints:
   freq_mhz     mean frequency of I from its rising zero crossings
   thd_i_pct    THD of the AC part of I, harmonics 2 to 10, over a whole number of cycles
   thd_q_pct    the same for Q
@@ -34,7 +34,7 @@ def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(run, "osc.txt")
     # the en edge is at T_EN; the window starts OSC_FROM_US after it
-    t_from = T_EN + float(os.environ.get("OSC_FROM_US", "8")) * 1e-6
+    t_from = T_EN + float(os.environ.get("OSC_FROM_US", "10")) * 1e-6
     if not os.path.exists(path):
         print("fft.py: no waveform file %s" % path, file=sys.stderr)
         return 1

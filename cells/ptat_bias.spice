@@ -2,7 +2,7 @@
 * evlogq, IHP SG13G2. Ports as docs/interfaces.md.
 *   en    enable pin, rail to rail (on above 0.7*vdd, off below 0.3*vdd)
 *   iamp  amplitude reference pin, 10 uA sourced in; one net with iref
-*   enb   vdd disabled, 0 V enabled
+*   enb   vdd disabled, 0 V enabled: falls once the bias rails are up (about 0.4 us after them)
 *   pg pc gates of P source / P cascode units: one I_B per unit; vdd disabled
 *   nc    gate of N sink units (with an N cascode on vcas0): one I_B per unit; vss disabled
 *   vcas0 N cascode gate: cascode source at I_DC*R0 = 0.5 V; vss disabled
@@ -16,11 +16,11 @@
 * inv1 is long and weak: at en = 0.3*vdd (0.9 V at 3.0 V, ff, 105 C) its nmos is
 * half on, and the crowbar current must stay well under 1 uA. P/N = 3 in W/L puts the
 * switching point near vdd/2. It still slews its gate loads in tens of ns.
-xmi1n enb en vss vss sg13_hv_nmos w=0.5u l=20u
-xmi1p enb en vdd vdd sg13_hv_pmos w=1.5u l=20u
-* inv2 sees a full-rail input (enb): no crowbar, so short devices for edge speed
-xmi2n enx enb vss vss sg13_hv_nmos w=1u l=0.5u
-xmi2p enx enb vdd vdd sg13_hv_pmos w=3u l=0.5u
+xmi1n enbi en vss vss sg13_hv_nmos w=0.5u l=20u
+xmi1p enbi en vdd vdd sg13_hv_pmos w=1.5u l=20u
+* inv2 sees a full-rail input (enbi): no crowbar, so short devices for edge speed
+xmi2n enx enbi vss vss sg13_hv_nmos w=1u l=0.5u
+xmi2p enx enbi vdd vdd sg13_hv_pmos w=3u l=0.5u
 
 * ---------------- delta-Vbe core ----------------
 * leg A (mirror input): P unit + P cascode, wide-swing diode at pg; N cascode (gate xg)
@@ -97,19 +97,33 @@ xmnnc nc vcas0 nn vss sg13_hv_nmos w=10u l=0.5u
 xmnn nn nc vss vss sg13_hv_nmos w=4u l=2u
 
 * ---------------- disable switches ----------------
-* enx low: P gates and su to vdd; enb high: xg and the n-side rails to vss
+* enx low: P gates and su to vdd; enbi high: xg and the n-side rails to vss
 xmdpg pg enx vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmdpc pc enx vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmdpr pr enx vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmdsu su enx vdd vdd sg13_hv_pmos w=1u l=0.5u
-xmdxg xg enb vss vss sg13_hv_nmos w=1u l=0.5u
-xmdc0 vcas0 enb vss vss sg13_hv_nmos w=1u l=0.5u
-xmdc1 vcas1 enb vss vss sg13_hv_nmos w=1u l=0.5u
-xmdnc nc enb vss vss sg13_hv_nmos w=1u l=0.5u
+xmdxg xg enbi vss vss sg13_hv_nmos w=1u l=0.5u
+xmdc0 vcas0 enbi vss vss sg13_hv_nmos w=1u l=0.5u
+xmdc1 vcas1 enbi vss vss sg13_hv_nmos w=1u l=0.5u
+xmdnc nc enbi vss vss sg13_hv_nmos w=1u l=0.5u
 * core NPN bases and collectors to vss: V_CE = 0 by construction while disabled, and no
 * floating node for the disabled operating point
-xmdvb vb enb vss vss sg13_hv_nmos w=1u l=0.5u
-xmdc2 c2 enb vss vss sg13_hv_nmos w=1u l=0.5u
-xmdc3 c3 enb vss vss sg13_hv_nmos w=1u l=0.5u
-xmdcr cr enb vss vss sg13_hv_nmos w=1u l=0.5u
+xmdvb vb enbi vss vss sg13_hv_nmos w=1u l=0.5u
+xmdc2 c2 enbi vss vss sg13_hv_nmos w=1u l=0.5u
+xmdc3 c3 enbi vss vss sg13_hv_nmos w=1u l=0.5u
+xmdcr cr enbi vss vss sg13_hv_nmos w=1u l=0.5u
+* ---------------- enb for the other blocks: released once the bias is up ----------------
+* enbi (the receiver's own, above) switches this block; the other blocks get enb, which falls
+* only after nc has risen and an I_B/4 sink has pulled rd down through its 0.6 pF (about 0.4 us
+* at tt). Released with the rails still settling, the peak detector's hold took up the rails'
+* overshoot (vpk held 0.7 V above vref at slow, the servo at full damping for 6 us). Two
+* inverters square rd's slow fall into a full-rail enb; no static current in either state.
+xmrdu rd enx vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmrdd rd nc vss vss sg13_hv_nmos w=1u l=2u
+xcrd rd vss cap_cmim w=20u l=20u
+xmb1p rdb rd vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmb1n rdb rd vss vss sg13_hv_nmos w=1u l=0.5u
+xmb2p enb rdb vdd vdd sg13_hv_pmos w=2u l=0.5u
+xmb2n enb rdb vss vss sg13_hv_nmos w=1u l=0.5u
+
 .ends ptat_bias

@@ -4,16 +4,18 @@
 * vpk > vref. With the plant dvpk/dt = -K_p*(vk - v_bal) the loop is type 2; the OTA is a
 * PI controller vk = Gm*(Rz + 1/(s*Cc))*(vpk - vref) with
 *   Gm = 2/(Rd + 2/gm1) = 1.95 uS     (degenerated pair; Gm*Rz = 2*Rz/Rd, a ratio of rppd)
-*   Rz = 356 kohm, Cc = 9.8 pF        (zero 1/(Rz*Cc) = 2.9e5 rad/s, 46 kHz)
-* so the crossover is w_c ~ K_p*Gm*Rz = 1.0e6 rad/s at K_p = 1.5e6 1/s, w_c/w_z ~ 3.4.
-* Bench (tt): 156 kHz, PM 73 deg; K_p = 0.7e6: 81 kHz, 60 deg; K_p = 3e6: 303 kHz, 81 deg.
+*   Rz = 712 kohm, Cc = 9.8 pF        (zero 1/(Rz*Cc) = 1.4e5 rad/s, 23 kHz)
+* so the crossover is w_c ~ K_p*Gm*Rz = 2.1e6 rad/s at K_p = 1.5e6 1/s (f0/30), w_c/w_z ~ 15.
+* Block bench with the first cut's Rz = 356 kohm (tt): 156 kHz, PM 73 deg; K_p = 0.7e6: 81 kHz,
+* 60 deg; K_p = 3e6: 303 kHz, 81 deg. Rz was doubled in the whole loop (docs/design-notes.md);
+* the block bench has not been run again since.
 * Gm is tiny on purpose: Gm/Cc must be ~2e5 1/s with Cc <= 10 pF.
 *
 * Bias: pg (P source unit, I_B) and nc (N sink unit, I_B) only. I_B/4 branches are four units
 * in series (same density as one unit at I_B, so Vgs matches: the first-stage load stack and
 * the second-stage driver M6 sit at the same Vgs, giving no systematic offset).
-* vdd current: 2*I_B/4 (pair) + I_B (2nd stage) + I_B (fast path) + I_B/4 (trip ref)
-* = 2.75*I_B = 21 uA at tt.
+* vdd current: 2*I_B/4 (pair) + I_B (2nd stage) = 1.5*I_B = 12 uA at tt (the first cut's fast
+* path, I_B + I_B/4 more, is removed).
 *
 * Anti-windup: the output clamps are MOS devices from out to the integrating node x, gated by
 * pg and nc. At a clamp they carry the first-stage current from x into out (or back), so the
@@ -23,17 +25,14 @@
 *   lower: out >= nc - Vgs(Mcl):   0.21 V at tt (0.16 slow, 0.29 fast)
 *
 * Disabled (enb = vdd): pg = vdd and nc = vss turn every source off (no vdd current); x, out
-* and the fast-path node are held at vss, so Cc holds 0 V.
+* are held at vss, so Cc holds 0 V.
 * PRESET (the one place to move it): at the en edge vk(0+) = x_nom + V(Cc) = Vgs(M6 at I_B)
 * = 0.87 V at tt (0.90 slow, 0.85 fast): a little below the balance window, slight growth.
 * To move the preset, change V(Cc) held while disabled (the Cc-side node held by Mpre2),
 * or the geometry of M6 together
 * with the load stacks Mla*/Mlb*.
 *
-* Fast path (R4): a second PMOS pair compares vpk with vref; its vpk-side current falls below
-* a fixed I_B/4 once vpk exceeds vref by 81 mV at tt (62 slow, 106 fast: n*V_T*ln 3, PTAT);
-* node nf rises and Mf3 sinks up to I_B/4 from x: vk steps up by Rz*I_B/4 ~ 0.7 V in tens
-* of ns, then ramps. Below the trip it is off.
+* Fast path (R4): not in this cut; see the note above the preset switches.
 *
 * Breakdown: MOS only (sg13_hv), no npn13G2 in this cell.
 
@@ -88,14 +87,24 @@ xmlb4 lb3 y  vss vss sg13_hv_nmos w=4u l=2u
 * ---- second stage: common source, one N unit driven by x, one P source unit load ----
 xm6 out x1 vss vss sg13_hv_nmos w=4u l=2u
 xm7 out pg vdd vdd sg13_hv_pmos w=8u l=2u
-* Miller branch: out - Rz - m - Cc - x. Rz = 7 rppd units = 356 kohm (the loop zero).
+* Miller branch: out - Rz - m - Cc - x. Rz = 14 rppd units = 712 kohm (the loop zero). 7 units
+* (356 kohm) crossed the amplitude loop near 150 kHz, slower than the envelope can grow at
+* start; 14 units double the proportional gain (crossover near 300 kHz, under f0/30) and halve
+* the zero's frequency.
 xrz1 out z1 vss rppd w=0.5u l=100u b=0
 xrz2 z1  z2 vss rppd w=0.5u l=100u b=0
 xrz3 z2  z3 vss rppd w=0.5u l=100u b=0
 xrz4 z3  z4 vss rppd w=0.5u l=100u b=0
 xrz5 z4  z5 vss rppd w=0.5u l=100u b=0
 xrz6 z5  z6 vss rppd w=0.5u l=100u b=0
-xrz7 z6  m  vss rppd w=0.5u l=100u b=0
+xrz7 z6  z7 vss rppd w=0.5u l=100u b=0
+xrz8 z7  z8 vss rppd w=0.5u l=100u b=0
+xrz9 z8  z9 vss rppd w=0.5u l=100u b=0
+xrz10 z9  z10 vss rppd w=0.5u l=100u b=0
+xrz11 z10 z11 vss rppd w=0.5u l=100u b=0
+xrz12 z11 z12 vss rppd w=0.5u l=100u b=0
+xrz13 z12 z13 vss rppd w=0.5u l=100u b=0
+xrz14 z13 m  vss rppd w=0.5u l=100u b=0
 * Cc = 81u x 81u cap_cmim ~ 9.8 pF; bottom plate on the driven side (m)
 xcc x1 m cap_cmim w=81u l=81u
 
@@ -105,34 +114,19 @@ xmcu x1 pg out vdd sg13_hv_pmos w=8u l=0.5u
 * lower: conducts once out < nc - Vt; passes i1 from x into out, which holds M6 back
 xmcl x1 nc out vss sg13_hv_nmos w=4u l=0.5u
 
-* ---- fast path (R4), one-sided ----
-* pair with an I_B tail; trip when the vpk-side current falls below I_B/4
-xmft vdd pg sf vdd sg13_hv_pmos w=8u l=2u
-xmfa fa inp sf sf sg13_hv_pmos w=20u l=1u
-xmfb vss inn sf sf sg13_hv_pmos w=20u l=1u
-* vpk-side current into an N unit diode, copied onto nf against a fixed I_B/4 source
-xmfd fa fa vss vss sg13_hv_nmos w=4u l=2u
-xmfc nf fa vss vss sg13_hv_nmos w=4u l=2u
-xmfr1 vdd pg fr1 vdd sg13_hv_pmos w=8u l=2u
-xmfr2 fr1 pg fr2 vdd sg13_hv_pmos w=8u l=2u
-xmfr3 fr2 pg fr3 vdd sg13_hv_pmos w=8u l=2u
-xmfr4 fr3 pg nf  vdd sg13_hv_pmos w=8u l=2u
-* nf high -> Mf3 sinks from x, limited to I_B/4 by a 4-unit N sink stack
-xmf3 x1 nf fs vss sg13_hv_nmos w=4u l=1u
-xmfs1 fs  nc fs1 vss sg13_hv_nmos w=4u l=2u
-xmfs2 fs1 nc fs2 vss sg13_hv_nmos w=4u l=2u
-xmfs3 fs2 nc fs3 vss sg13_hv_nmos w=4u l=2u
-xmfs4 fs3 nc vss vss sg13_hv_nmos w=4u l=2u
+* ---- no fast path ----
+* The first cut had a one-sided fast path (R4: a second pair that sank up to I_B/4 from x once
+* vpk passed vref by about 80 mV, lifting vk by 0.7 V). In the whole loop it tripped on ordinary
+* overshoot and, with the peak detector's slow decay, drove the envelope into a relaxation cycle
+* (tt and slow, m from 0.35 to 0.75); without it the loop settles. It is pending (R4).
 
-* ---- disable / preset: enb high holds x, the Cc plate m and out at vss, and nf low ----
+* ---- disable / preset: enb high holds x, the Cc plate m and out at vss ----
 * long switches: off-state leakage into x must stay far below Gm*1 mV = 2 nA at 105 C
 xmpre1 x1  enb vss vss sg13_hv_nmos w=1u l=2u
 xmpre2 m   enb vss vss sg13_hv_nmos w=1u l=2u
 xmpre3 out enb vss vss sg13_hv_nmos w=1u l=2u
-xmpre4 nf  enb vss vss sg13_hv_nmos w=1u l=2u
-* the pair's sources (and through Rd the whole degeneration chain) and the fast path's tail would
-* float with every tail off: hold them at vss too, so the disabled state is defined
+* the pair's sources (and through Rd the whole degeneration chain) would float with every tail
+* off: hold them at vss too, so the disabled state is defined
 xmpre5 sa  enb vss vss sg13_hv_nmos w=1u l=2u
-xmpre6 sf  enb vss vss sg13_hv_nmos w=1u l=2u
 
 .ends servo_ota

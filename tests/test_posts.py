@@ -63,7 +63,7 @@ def test_fft(tmp_path, c):
 def test_envelope(tmp_path, c):
     t = np.arange(0, c["t_end_us"] * 1e-6, 0.5e-9)
     w = 2 * np.pi * 10e6
-    t_en = 1e-6
+    t_en = 1.5e-6  # the en edge of benches/settle.sp
     tau = c["tau_us"] * 1e-6
     env = np.where(t > t_en, 40e-6 * (1 - (1 - c["start"]) * np.exp(-(t - t_en) / tau)), 0)
     i_i = -(80e-6 + env * np.cos(w * t))

@@ -60,3 +60,36 @@ bench and corner that gave them; "first cut" runs used ideal bias stand-ins wher
     vdd − 0.67 V. Fix: 2.5 um: 0.38 V, vdd − 0.6 V within 0.5%.
 12. **servo_ota, input pair's threshold:** with its bulk at vdd the PMOS pair needed 1.18 V of
     V_SG at 2 uA. Fix: each input device's bulk on its own source well (0.67 V).
+
+## The amplitude loop in the whole circuit
+
+13. **At slow the macro did not oscillate within the osc bench; at fast it kept 1.3 uA.** First
+    whole run (signoff run of the version before notes 13 to 18): osc at tt met freq, THD,
+    quad, peak and idd (9.140 MHz, 0.93 / 0.88 %, 0.24 deg, 42.4 / 42.4 uA, 0.295 mA), but
+    at slow fft.py found no cycle after 8 us and at fast the AC peak was 1.3 uA. Cause: the
+    bias rails overshoot as they start (vcas0 to 1.51 V against 1.30 V final), the pin stages'
+    det copies spike and charge the peak detector's hold; at slow vpk sat 0.7 V above vref, the
+    servo held full damping for 6 us, and growth then started again from nothing. Fix: ptat_bias
+    gives the other blocks an enb that falls only once nc has risen and an I_B/4 sink has pulled
+    a 0.6 pF node down (about 0.4 us); the integrators' precharge release follows it.
+14. **The loop grows by itself.** With vk held (core in the macro, tt), I_d = 0 grew the envelope
+    at 2.4e6 1/s and I_d = -0.45 uA still at 1.1e6 1/s: the lag of integ_inv's input nodes (q1
+    and qb, near 2.6 kohm each, and qo's collector) is excess phase in the loop, so the servo
+    had to hold about -0.7 uA of damping against a range centred on zero. Fix: 175 ohm in series
+    with C1 (a zero at 180 MHz, 3 deg of lead in integ_inv only, which does not move the phase
+    between the pins): the same test then grew at 0.8e6 1/s. The damping range now leans to
+    damping, -5/32 to +3/32 of I_B.
+15. **The undegenerated damping pair gave the loop three times the plant gain it was designed
+    for,** 3 to 4 uA/V against 1 uA/V, and the loop cycled. Fix: split tails and 500 kohm of
+    degeneration, 1.5 uA/V, linear over vcas0 +- 0.65 V.
+16. **servo_ota's fast path drove the envelope into a relaxation cycle.** It tripped on ordinary
+    overshoot (at about +80 mV of vpk - vref at tt, +62 mV at slow), lifted vk by 0.7 V, and the
+    peak detector, which decays at 0.12 to 0.29 V/us, held vpk high while the amplitude fell:
+    m swung from 0.35 to 0.75 at tt and slow. Without it (same runs) the loop settles: pins
+    36.7 to 117.5 uA at tt and 38.0 to 116.5 at slow, 12 us after the edge. Fix: the fast path
+    is removed; R4's fast path stays pending. The Miller resistor was doubled (712 kohm) so
+    that the proportional path reacts twice as hard to overshoot.
+17. **The power-up operating point fell into NaN at slow** once the cells of notes 13 and 15 were
+    both in ("trouble with xq2a" at the first time point). Either change alone converged. Fix:
+    the ngspice option noopiter in [spice] (straight to gmin stepping); rshunt = 1e12 worked too
+    and was not used, since it adds a conductance to every node.
