@@ -14,6 +14,9 @@ currents in the two load sources and the supply), keeps the whole cycles after O
   idd_ma       mean vdd current over the same whole cycles
   cycles       the number of whole cycles measured
 It exits non-zero, printing no figure, when the file is missing or holds fewer than 100 cycles.
+When the AC peak of either pin is under MIN_PEAK_UA the macro is not oscillating: the frequency,
+THD and phase of what is left are no measurement of an oscillator, so only peak_i_ua, peak_q_ua,
+idd_ma and cycles are printed (the rows on the others then read as not measured).
 """
 import os
 import sys
@@ -21,6 +24,7 @@ import sys
 import numpy as np
 
 T_EN = 1.5e-6  # the en edge in benches/osc.sp
+MIN_PEAK_UA = 1.0  # below this AC peak at a pin (2.5% of 40 uA) there is no oscillation
 
 
 def rising_crossings(t, x):
@@ -69,8 +73,13 @@ def main():
     dphi = (phases["i"] - phases["q"] + 180) % 360 - 180
     figs["phase_i_q_deg"] = dphi
     figs["quad_err_deg"] = abs(dphi - 90)
-    for k in ("freq_mhz", "thd_i_pct", "thd_q_pct", "phase_i_q_deg", "quad_err_deg",
-              "peak_i_ua", "peak_q_ua", "idd_ma", "cycles"):
+    keys = ["freq_mhz", "thd_i_pct", "thd_q_pct", "phase_i_q_deg", "quad_err_deg",
+            "peak_i_ua", "peak_q_ua", "idd_ma", "cycles"]
+    if min(figs["peak_i_ua"], figs["peak_q_ua"]) < MIN_PEAK_UA:
+        print("fft.py: AC peaks %.3g and %.3g uA: not oscillating; frequency, THD and phase not "
+              "measured" % (figs["peak_i_ua"], figs["peak_q_ua"]), file=sys.stderr)
+        keys = ["peak_i_ua", "peak_q_ua", "idd_ma", "cycles"]
+    for k in keys:
         print("%s = %.6g" % (k, figs[k]))
     return 0
 

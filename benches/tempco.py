@@ -3,7 +3,8 @@
 wrdata of i(vli)), takes the frequency of pin I from its rising mean crossings over the whole
 cycles from 6 us after the en edge to the end, and prints f_m40_mhz, f_27_mhz, f_105_mhz and drift_pct (the largest
 |f(T)/f(27 C) - 1| in percent). Exits non-zero, printing no figure, on a missing file or fewer
-than 20 cycles in a window."""
+than 20 cycles in a window, or an AC peak under 1 uA at pin I (no oscillation: the frequency of
+what is left is no measurement of the oscillator)."""
 import os
 import sys
 
@@ -20,6 +21,9 @@ def freq(path):
     k = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
     if len(k) < 21:
         raise ValueError("%s: only %d cycles" % (path, max(len(k) - 1, 0)))
+    peak = (x.max() - x.min()) / 2
+    if peak < 1e-6:
+        raise ValueError("%s: AC peak %.3g uA, not oscillating" % (path, peak * 1e6))
     tc = t[k] - x[k] * (t[k + 1] - t[k]) / (x[k + 1] - x[k])
     return (len(tc) - 1) / (tc[-1] - tc[0])
 

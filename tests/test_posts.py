@@ -57,6 +57,8 @@ def test_fft(tmp_path, c):
     assert rc == 0
     for k, v in c["expect"].items():
         assert f[k] == pytest.approx(v, abs=c["tol"].get(k, 1e-3)), k
+    for k in c.get("absent", []):
+        assert k not in f, k
 
 
 @pytest.mark.parametrize("c", CASES["envelope"], ids=[c["id"] for c in CASES["envelope"]])

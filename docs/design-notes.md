@@ -93,3 +93,18 @@ bench and corner that gave them; "first cut" runs used ideal bias stand-ins wher
     both in ("trouble with xq2a" at the first time point). Either change alone converged. Fix:
     the ngspice option noopiter in [spice] (straight to gmin stepping); rshunt = 1e12 worked too
     and was not used, since it adds a conductance to every node.
+18. **At fast the macro does not oscillate.** osc at fast (this cut): the AC peak left at the
+    pins is 2.7 nA. The loop's own damping at fast is a loss, larger than the +3/32·I_B of
+    growth that the damping range allows (at tt it is a small growth). Widening the range to
+    ±5/32·I_B (a 5:4 mirror into C1) made fast oscillate (debug run, 12 us) but let tt and slow
+    overshoot to m ≈ 0.95 and still be settling 12 us after the edge: the servo crosses its
+    output range slowly while the transconductor is saturated, and the peak detector cannot
+    follow a falling envelope (0.12 to 0.29 V/us of decay). Not fixed: pending. The loss that
+    moves with the corner (growth at tt, loss at fast) is not yet explained by any block
+    bench: integ_ni alone is lossless (0.05 to 0.09°), integ_inv alone shows a growth of 1.6°
+    at tt (benches/blocks/integ_inv_damp.sp, ideal bias).
+19. **The osc post script measured a frequency, THD and phase on a decaying residual.** At fast
+    fft.py printed 11.28 MHz, 0.31 % and 1.56° from a 2.7 nA remainder, and tempco.py a drift
+    of 1.08 %: rows read as met on an oscillator that was not oscillating. Fix: both scripts
+    now treat an AC peak under 1 uA as no oscillation; fft.py then prints only the peaks, idd
+    and the cycle count, and tempco.py fails.
