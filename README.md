@@ -33,7 +33,46 @@ review's findings with the runs that cover them in docs/review.md.
 
 ## Results
 
-RESULTS_TABLE
+Run: `signoff run signoff/evlogq.toml` and `signoff run signoff/integ_ni.toml`, corners tt
+(2.75 V, 27 C), slow (ss, 2.5 V, -40 C, res/cap/hbt wcs) and fast (ff, 3.0 V, 105 C, bcs), on
+the schematic netlists of commit b90ff32 (the core is not drawn yet), 30 mismatch seeds at tt.
+Verdict of that run: SIGNOFF FAIL, because the pending list was written from it; CI's run on
+the same circuit with signoff/pending in place is the one that gates (see .ci/run installs the Python packages (and make, if missing), runs `make test` with an empty
+HOME, prints signoff/pending and fails on SIGNOFF FAIL or ERROR. On this 8-core machine the whole
+sign-off (signoff run of integ_ni.toml and evlogq.toml, 30 mismatch seeds and two planted
+faults included) took 48 minutes in the work tree (310 CPU-minutes); on a 2-core machine it
+would not fit CI's 120 minutes as it stands. below). At
+fast the macro does not oscillate; the post scripts of that run still printed a frequency,
+THD and phase of the decayed remainder there, which they no longer do (docs/design-notes.md,
+note 19), so those fast figures are shown as none.
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| freq | 7.5 to 12.5 MHz | 9.147 | 7.623 | none (no oscillation) | pending at fast |
+| freq_tempco | ≤ 4 % | 1.27 | 1.67 | none (no oscillation at 105 C) | pending at fast |
+| thd_i | ≤ 1 % | 0.153 | 0.345 | none | pending at fast |
+| thd_q | ≤ 1 % | 0.676 | 0.282 | none | pending at fast |
+| quad | ≤ 2 deg | 0.277 | 0.279 | none | pending at fast |
+| quad_mismatch | ≤ 2 deg, 30 seeds at tt | 0.18 to 15.4; 5 seeds without a figure | | | pending |
+| peak_i | 34 to 46 uA | 43.04 | 41.25 | 0.0027 | pending at fast |
+| peak_q | 34 to 46 uA | 43.29 | 40.95 | 0.0027 | pending at fast |
+| settle | ≤ 10 us, slow | | 13.22 | | pending |
+| idd | ≤ 1.6 mA, tt | 0.285 | (0.253) | (0.322) | met |
+| model_freq | ≤ 3 % | no model yet | | | pending |
+| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.153, 0.676 | | | I met, Q missed |
+| quad_stretch | ≤ 1 deg (stretch) | 0.277 | | | met |
+| npn_vce_max (R5) | ≤ 1.5 V, fast | | (1.73) | 1.60 | pending |
+| npn_vce_min (R5) | ≥ 0.3 V, slow | | 0.502 | | met |
+| npn_veb_rev | ≤ 1.2 V, fast | | | 0.403 | met |
+| start_m (R4) | ≤ 0.65, slow | | 0.616 | | met |
+| idd_disabled (R9) | ≤ 1 uA | 0.00023 | 0.00016 | 0.0056 | met |
+| iamp_disabled (R9) | ≤ 1.2 V | 0.726 | 0.810 | 0.621 | met |
+| en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.058) | 0.0088 | 0.163 | met |
+| en_high (R6) | 34 to 46 uA at 0.7·vdd | (46.08) | 43.33 | 0.0049 | pending at fast |
+| integ_ni damping (R2) | ≤ 0.5 deg, integ_ni alone | 0.083 | 0.050 | 0.090 | met on the schematic; pending: no layout |
+
+Figures in brackets are from corners that the row does not name. Every unmet row stands in
+signoff/pending with its reason.
 
 ## Tools
 
@@ -53,7 +92,11 @@ and of the macro (what CI runs, through .ci/run):
 
     make test
 
-CI_TIME
+.ci/run installs the Python packages (and make, if missing), runs `make test` with an empty
+HOME, prints signoff/pending and fails on SIGNOFF FAIL or ERROR. On this 8-core machine the whole
+sign-off (signoff run of integ_ni.toml and evlogq.toml, 30 mismatch seeds and two planted
+faults included) took 48 minutes in the work tree (310 CPU-minutes); on a 2-core machine it
+would not fit CI's 120 minutes as it stands.
 
 Other targets: `make sim BENCH=NAME CORNER=tt|slow|fast` for any bench of signoff/evlogq.toml
 (osc, settle, tempco, enable, vce), `make signoff`, and `make vce-deck` after a cell gains or loses
