@@ -29,8 +29,9 @@ xc2 c2 vss cap_cmim w=57.7u l=57.7u
 * the bias rails' uneven turn-on: a start far past m = 1).
 xmpre c2 pre iref vss sg13_hv_nmos w=1u l=0.5u
 * release: a local inverter makes a full-rail low-when-disabled enl; pre is held at vdd while
-* disabled, and once the bias is up an I_B/4 sink discharges it with the 0.6 pF cap: the switch
-* opens about 0.4 us after nc rises, with no static current in either state.
+* enb is high, and once enb falls (ptat_bias drops it only after the bias is up) an I_B/4 sink
+* discharges it with the 0.6 pF cap: the switch opens about 0.4 us after enb, with no static
+* current in either state.
 xmie enl enb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmien enl enb vss vss sg13_hv_nmos w=1u l=0.5u
 xmpu pre enl vdd vdd sg13_hv_pmos w=1u l=0.5u

@@ -38,10 +38,11 @@ Run: `signoff run signoff/evlogq.toml` and `signoff run signoff/integ_ni.toml`, 
 the schematic netlists of commit b90ff32 (the core is not drawn yet), 30 mismatch seeds at tt.
 Verdict of that run: SIGNOFF FAIL, because the pending list was written from it; CI's run on
 the same circuit with signoff/pending in place is the one that gates (see .ci/run installs the Python packages (and make, if missing), runs `make test` with an empty
-HOME, prints signoff/pending and fails on SIGNOFF FAIL or ERROR. On this 8-core machine the whole
-sign-off (signoff run of integ_ni.toml and evlogq.toml, 30 mismatch seeds and two planted
-faults included) took 48 minutes in the work tree (310 CPU-minutes); on a 2-core machine it
-would not fit CI's 120 minutes as it stands. below). At
+HOME, prints signoff/pending and fails on SIGNOFF FAIL or ERROR. On this 8-core machine, .ci/run on a
+clean clone of commit 72d93b2 (empty HOME, shared/ beside it) took 49 minutes and ended with
+SIGNOFF OPEN for both configurations; the whole sign-off (30 mismatch seeds and two planted
+faults included) is 310 CPU-minutes, so on a 2-core machine it would not fit CI's 120 minutes
+as it stands. below). At
 fast the macro does not oscillate; the post scripts of that run still printed a frequency,
 THD and phase of the decayed remainder there, which they no longer do (docs/design-notes.md,
 note 19), so those fast figures are shown as none.
@@ -93,10 +94,11 @@ and of the macro (what CI runs, through .ci/run):
     make test
 
 .ci/run installs the Python packages (and make, if missing), runs `make test` with an empty
-HOME, prints signoff/pending and fails on SIGNOFF FAIL or ERROR. On this 8-core machine the whole
-sign-off (signoff run of integ_ni.toml and evlogq.toml, 30 mismatch seeds and two planted
-faults included) took 48 minutes in the work tree (310 CPU-minutes); on a 2-core machine it
-would not fit CI's 120 minutes as it stands.
+HOME, prints signoff/pending and fails on SIGNOFF FAIL or ERROR. On this 8-core machine, .ci/run on a
+clean clone of commit 72d93b2 (empty HOME, shared/ beside it) took 49 minutes and ended with
+SIGNOFF OPEN for both configurations; the whole sign-off (30 mismatch seeds and two planted
+faults included) is 310 CPU-minutes, so on a 2-core machine it would not fit CI's 120 minutes
+as it stands.
 
 Other targets: `make sim BENCH=NAME CORNER=tt|slow|fast` for any bench of signoff/evlogq.toml
 (osc, settle, tempco, enable, vce), `make signoff`, and `make vce-deck` after a cell gains or loses

@@ -1,7 +1,18 @@
 # evlogq design notes
 
-Each design failure met on the way, with its cause and its fix. Newest last. Figures name the
-bench and corner that gave them; "first cut" runs used ideal bias stand-ins where noted.
+Each design failure met on the way, with its cause and its fix. Newest last. Where the figures
+come from, all on schematic netlists:
+- notes 1 to 3: the block benches named in each note (benches/blocks/integ_tb.sp,
+  benches/integ_ni_damp.sp), ideal bias stand-ins, tt, on the integrators of commits 4d9ccb3
+  to 4140e9b;
+- note 4: the osc deck's operating point on the whole macro of commit 4d9ccb3 (no figures);
+- notes 5 to 12: the block benches of each block (benches/blocks/), on the first cuts of
+  commit 4d9ccb3;
+- note 13: the whole signoff run of commit 4140e9b's circuit (osc at tt, slow, fast);
+- notes 14 to 18: debug runs of the osc deck (10 to 14 us, 1 ns step, internal nodes saved)
+  at tt, slow or fast, on circuits between commits 4140e9b and 7631347 that were not
+  committed as such; each note says which change it was run with;
+- note 19: the whole signoff run of commit b90ff32's circuit.
 
 ## Integrators
 
