@@ -41,7 +41,7 @@ the same circuit with signoff/pending in place is the one that gates (see .ci/ru
 HOME, prints signoff/pending and fails on SIGNOFF FAIL or ERROR. On this 8-core machine, .ci/run on a
 clean clone of commit 72d93b2 (empty HOME, shared/ beside it) took 49 minutes and ended with
 SIGNOFF OPEN for both configurations; the whole sign-off (30 mismatch seeds and two planted
-faults included) is 310 CPU-minutes, so on a 2-core machine it would not fit CI's 120 minutes
+faults included) took 310 CPU-minutes in the work-tree run of b90ff32's circuit, so on a 2-core machine it would not fit CI's 120 minutes
 as it stands. below). At
 fast the macro does not oscillate; the post scripts of that run still printed a frequency,
 THD and phase of the decayed remainder there, which they no longer do (docs/design-notes.md,
@@ -54,7 +54,7 @@ note 19), so those fast figures are shown as none.
 | thd_i | ≤ 1 % | 0.153 | 0.345 | none | pending at fast |
 | thd_q | ≤ 1 % | 0.676 | 0.282 | none | pending at fast |
 | quad | ≤ 2 deg | 0.277 | 0.279 | none | pending at fast |
-| quad_mismatch | ≤ 2 deg, 30 seeds at tt | 0.18 to 15.4; 5 seeds without a figure | | | pending |
+| quad_mismatch | ≤ 2 deg, 30 seeds at tt | 5 seeds without a figure; 14 at 1.3 to 22 uA peak read up to 15.4; 11 at 35 to 59 uA read 0.18 to 1.25 | | | pending |
 | peak_i | 34 to 46 uA | 43.04 | 41.25 | 0.0027 | pending at fast |
 | peak_q | 34 to 46 uA | 43.29 | 40.95 | 0.0027 | pending at fast |
 | settle | ≤ 10 us, slow | | 13.22 | | pending |
@@ -97,7 +97,7 @@ and of the macro (what CI runs, through .ci/run):
 HOME, prints signoff/pending and fails on SIGNOFF FAIL or ERROR. On this 8-core machine, .ci/run on a
 clean clone of commit 72d93b2 (empty HOME, shared/ beside it) took 49 minutes and ended with
 SIGNOFF OPEN for both configurations; the whole sign-off (30 mismatch seeds and two planted
-faults included) is 310 CPU-minutes, so on a 2-core machine it would not fit CI's 120 minutes
+faults included) took 310 CPU-minutes in the work-tree run of b90ff32's circuit, so on a 2-core machine it would not fit CI's 120 minutes
 as it stands.
 
 Other targets: `make sim BENCH=NAME CORNER=tt|slow|fast` for any bench of signoff/evlogq.toml

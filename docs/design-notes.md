@@ -12,7 +12,8 @@ come from, all on schematic netlists:
 - notes 14 to 18: debug runs of the osc deck (10 to 14 us, 1 ns step, internal nodes saved)
   at tt, slow or fast, on circuits between commits 4140e9b and 7631347 that were not
   committed as such; each note says which change it was run with;
-- note 19: the whole signoff run of commit b90ff32's circuit.
+- notes 19 to 21: the whole signoff run of commit b90ff32's circuit, and CI's run of 72d93b2
+  (the same circuit).
 
 ## Integrators
 
@@ -119,3 +120,12 @@ come from, all on schematic netlists:
     of 1.08 %: rows read as met on an oscillator that was not oscillating. Fix: both scripts
     now treat an AC peak under 1 uA as no oscillation; fft.py then prints only the peaks, idd
     and the cycle count, and tempco.py fails.
+20. **Under mismatch the amplitude loop does not regulate.** quad_mismatch, 30 seeds at tt: 5
+    give no figure and 14 more hold pin I at 1.3 to 22 uA, where the quadrature error reaches
+    15.4°; the 11 that regulate read 0.18 to 1.25°. Cause, as far as read: the damping range
+    (-5/32 to +3/32 of I_B) is narrower than what mismatch moves (q2's I_B into C1 against its
+    N sink, the E- and input-stack offsets, the loop's own damping). Not fixed: pending, with the
+    amplitude loop (notes 16 and 18).
+21. **An NPN V_CE of 1.60 V at fast** (vce bench), on peak_det's replica follower xqr; 1.73 V on
+    the same device at slow. Its state (an enable edge or the disabled state) is not yet traced,
+    and nothing is fixed: pending.
