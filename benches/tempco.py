@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 """Frequency drift of the tempco bench: reads $SIGNOFF_DIR/tempco_{m40,27,105}.txt (ngspice
 wrdata of i(vli)), takes the frequency of pin I from its rising mean crossings over the whole
-cycles from 6 us after the en edge to the end, and prints f_m40_mhz, f_27_mhz, f_105_mhz and drift_pct (the largest
-|f(T)/f(27 C) - 1| in percent). Exits non-zero, printing no figure, on a missing file or fewer
+cycles from 6 us after the en edge to the end, and prints f_m40_mhz, f_27_mhz, f_105_mhz and
+drift_pct (the largest |f(T)/f(27 C) - 1| in percent). Exits non-zero, printing no figure, on a missing file or fewer
 than 20 cycles in a window, or an AC peak under 1 uA at pin I (no oscillation: the frequency of
 what is left is no measurement of the oscillator)."""
 import os
 import sys
 
 import numpy as np
+
+from fft import rising_crossings  # benches/fft.py: the same crossing rule as the osc bench
 
 T_EN = 1.5e-6  # the en edge in benches/tempco.sp
 
@@ -17,14 +19,13 @@ def freq(path):
     d = np.loadtxt(path)
     t, x = d[:, 0], d[:, 1]
     keep = t >= T_EN + 6e-6
-    t, x = t[keep], x[keep] - x[keep].mean()
-    k = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
-    if len(k) < 21:
-        raise ValueError("%s: only %d cycles" % (path, max(len(k) - 1, 0)))
+    t, x = t[keep], x[keep]
+    tc = rising_crossings(t, x)
+    if len(tc) < 21:
+        raise ValueError("%s: only %d cycles" % (path, max(len(tc) - 1, 0)))
     peak = (x.max() - x.min()) / 2
     if peak < 1e-6:
         raise ValueError("%s: AC peak %.3g uA, not oscillating" % (path, peak * 1e6))
-    tc = t[k] - x[k] * (t[k + 1] - t[k]) / (x[k + 1] - x[k])
     return (len(tc) - 1) / (tc[-1] - tc[0])
 
 
