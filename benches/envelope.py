@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Envelope figures of the settle bench, from $SIGNOFF_DIR/settle.txt (ngspice wrdata: time and
-value of i(vli), i(vlq)).
+value of i(vli), i(vlq), v(en)). The enable edge is where v(en) first passes half its final value.
 
 Each pin's envelope is its peak-to-peak over a sliding window of one period (taken from the
 last 3 us); its final value is the mean envelope over the last 3 us. Prints:
@@ -19,7 +19,6 @@ import sys
 import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 
-T_EN = 1.5e-6  # the en edge in benches/settle.sp
 
 
 def main():
@@ -29,6 +28,11 @@ def main():
         return 1
     d = np.loadtxt(path)
     t = d[:, 0]
+    if d.ndim != 2 or d.shape[1] < 6:
+        print("envelope.py: %s has no v(en) column" % path, file=sys.stderr)
+        return 1
+    en = d[:, 5]
+    T_EN = t[np.argmax(en > 0.5 * en[-1])]
     if t[-1] < T_EN + 8e-6:
         print("envelope.py: run ends at %.1f us" % (t[-1] * 1e6), file=sys.stderr)
         return 1

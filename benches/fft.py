@@ -2,8 +2,8 @@
 """Spectrum figures of the two pin currents, from the osc bench's waveform file.
 
 Reads $SIGNOFF_DIR/osc.txt (ngspice wrdata: time and value of i(vli), i(vlq), i(vdd): the
-currents in the two load sources and the supply), keeps the whole cycles after OSC_FROM_US
-(default 10 us after the enable edge), and prints:
+currents in the two load sources and the supply), keeps the whole cycles of the last
+OSC_WINDOW_US of the run (default 4.5 us), and prints:
   freq_mhz     mean frequency of I from its rising zero crossings
   thd_i_pct    THD of the AC part of I, harmonics 2 to 10, over a whole number of cycles
   thd_q_pct    the same for Q
@@ -13,7 +13,8 @@ currents in the two load sources and the supply), keeps the whole cycles after O
   peak_q_ua    the same for Q
   idd_ma       mean vdd current over the same whole cycles
   cycles       the number of whole cycles measured
-It exits non-zero, printing no figure, when the file is missing or holds fewer than 100 cycles.
+It exits non-zero, printing no figure, when the file is missing, the window holds fewer than 32
+cycles, or the envelope of I drifts by more than 1% across the window (not settled).
 When the AC peak of either pin is under MIN_PEAK_UA the macro is not oscillating: the frequency,
 THD and phase of what is left are no measurement of an oscillator, so only peak_i_ua, peak_q_ua,
 idd_ma and cycles are printed (the rows on the others then read as not measured).
@@ -23,7 +24,8 @@ import sys
 
 import numpy as np
 
-T_EN = 1.5e-6  # the en edge in benches/osc.sp
+MIN_CYCLES = 32
+MAX_DRIFT = 0.01  # envelope drift across the window, as a fraction of its mean
 MIN_PEAK_UA = 1.0  # below this AC peak at a pin (2.5% of 40 uA) there is no oscillation
 
 
@@ -37,22 +39,29 @@ def rising_crossings(t, x):
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(run, "osc.txt")
-    # the en edge is at T_EN; the window starts OSC_FROM_US after it
-    t_from = T_EN + float(os.environ.get("OSC_FROM_US", "10")) * 1e-6
     if not os.path.exists(path):
         print("fft.py: no waveform file %s" % path, file=sys.stderr)
         return 1
     d = np.loadtxt(path)
     t, i_i, i_q, i_dd = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+    t_from = t[-1] - float(os.environ.get("OSC_WINDOW_US", "4.5")) * 1e-6
     keep = t >= t_from
     t, i_i, i_q, i_dd = t[keep], i_i[keep], i_q[keep], i_dd[keep]
     zc = rising_crossings(t, i_i)
-    if len(zc) < 101:
+    if len(zc) < MIN_CYCLES + 1:
         print("fft.py: only %d cycles after %.1f us" % (max(len(zc) - 1, 0), t_from * 1e6),
               file=sys.stderr)
         return 1
     n_cyc = len(zc) - 1
     t0, t1 = zc[0], zc[-1]
+    env = np.array([np.ptp(i_i[(t >= a) & (t < b)]) / 2 for a, b in zip(zc[:-1], zc[1:])])
+    if env.mean() > MIN_PEAK_UA * 1e-6:
+        mid = (zc[:-1] + zc[1:]) / 2
+        drift = np.polyfit(mid, env, 1)[0] * (t1 - t0) / env.mean()
+        if abs(drift) > MAX_DRIFT:
+            print("fft.py: the envelope of I drifts by %.2f%% across the window: not settled"
+                  % (100 * drift), file=sys.stderr)
+            return 1
     f0 = n_cyc / (t1 - t0)
     # resample a whole number of cycles, 64 points a cycle: the fundamental is bin n_cyc
     n = n_cyc * 64

@@ -1,22 +1,22 @@
 evlogq settle bench: amplitude settling after the enable edge
-* benches/envelope.py takes each pin's envelope cycle
-* by cycle, its final value over the last 3 us, and prints t_settle_us (the time after which both
-* envelopes stay within 10% of their final values) and m_start_max (the largest modulation index
-* of the core, AC peak over DC, during start).
+* benches/envelope.py takes each pin's envelope cycle by cycle, its final value over the last
+* 3 us, and prints t_settle_us (the time after which both envelopes stay within 10% of their
+* final values) and m_start_max (the largest modulation index of the core during start). The
+* control nodes are written beside the pins for plots.
 * The supply ramps from 0 V over 0.5 us with en low, so the bench starts from the disabled state
-* reached by power-up (the disabled operating point itself does not converge in ngspice: see
-* docs/design-notes.md); en steps up at t_en = 1.5 us, which is t = 0 of every figure.
+* reached by power-up (the disabled operating point itself does not converge in ngspice), and
+* en steps up at 1 us, which is t = 0 of every figure.
 .include top/evlogq.spice
 vdd vdd 0 pwl(0 0 0.5u {vdd})
-ven en 0 pwl(0 0 1.5u 0 1.501u {vdd})
+ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 iamp 0 iamp dc 10u
 xdut vdd 0 en iamp ioi ioq evlogq
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
 .option method=gear reltol=1e-4
-.save i(vli) i(vlq)
+.save i(vli) i(vlq) v(en) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(xdut.nc) v(xdut.vcas0) v(xdut.enb) v(xdut.xni.c2) v(xdut.xinv.c1)
 .control
-tran 0.5n 19.5u 0 0.5n
-wrdata settle.txt i(vli) i(vlq)
+tran 0.5n 17u 0 0.5n
+wrdata settle.txt i(vli) i(vlq) v(en) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(xdut.nc) v(xdut.vcas0) v(xdut.enb) v(xdut.xni.c2) v(xdut.xinv.c1)
 .endc
 .end

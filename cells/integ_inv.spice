@@ -22,12 +22,7 @@
 
 * ---- state capacitor ----
 * C1 = 5 pF, equal to C2; 57.7 um square cap_cmim.
-* rlead: 175 ohm in series with C1 puts a zero at 1/(R*C1) = 180 MHz: a lead of w0*R*C1 = 3 deg
-* in this integrator, which cancels the lag of the input nodes (q1, qb: near 2.6 kohm each). With
-* vk held and no lead, the loop grew its envelope at 2.4e6 1/s (tt): the servo had to hold -0.7 uA
-* of damping all the time. A lead here moves no phase between the pins.
-xc1 c1r vss cap_cmim w=57.7u l=57.7u
-xrlead c1 c1r vss rppd w=4u l=2.7u b=0
+xc1 c1 vss cap_cmim w=57.7u l=57.7u
 * precharge: while disabled, and until the bias rails are up, c1 sits on iref = Vbe(I_DC), so the
 * state starts at I = I_DC with the bias already settled (released at once, the caps integrated
 * the bias rails' uneven turn-on: a start far past m = 1).
@@ -39,7 +34,7 @@ xmpre c1 pre iref vss sg13_hv_nmos w=1u l=0.5u
 xmie enl enb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmien enl enb vss vss sg13_hv_nmos w=1u l=0.5u
 xmpu pre enl vdd vdd sg13_hv_pmos w=1u l=0.5u
-xmpd pre nc vss vss sg13_hv_nmos w=1u l=2u
+xmrel pre nc vss vss sg13_hv_nmos w=1u l=2u
 xcpre pre vss cap_cmim w=20u l=20u
 
 * ---- local I_DC source (as in integ_ni): Q unit on iref into a cascoded P diode ----
@@ -97,33 +92,27 @@ xmpoc out pc oa vdd sg13_hv_pmos w=8u l=0.5u
 * q2's I_B taken out of c1 again: N sink unit; c1 moves about 30 mV, so its r_o costs little
 xmn2 c1 nc vss vss sg13_hv_nmos w=4u l=2u
 
-* ---- damping transconductor: I_d = I_ref - 5*I_B/32 into c1 ----
-* An N pair, vk against vcas0, with split I_B/8 tails and 500 kohm of degeneration between the
-* sources: each side moves by 1/(R + 2/gm) = 1.5 uA/V, linear over vcas0 +- 0.65 V (an
-* undegenerated pair gave the loop 3 to 4 uA/V and it cycled). The reference side's current
-* I_ref (0 to I_B/4) is mirrored 1:1 into c1 and 5*I_B/32 is sunk from c1, so I_d runs from
-* -5*I_B/32 to +3*I_B/32 (-1.2 to +0.7 uA at tt): the growth side is kept short so that the
-* envelope cannot outrun the servo at start (R4). That is not enough growth at fast, where the
-* loop's own damping is a loss (docs/design-notes.md). vk up gives less I_ref: more damping.
-* The pair's drains sit high (vdd, the P diode), never on c1.
-xmdta dta nc vss vss sg13_hv_nmos w=1u l=2u
-xmdtb dtb nc vss vss sg13_hv_nmos w=1u l=2u
-xmda vdd vk dta vss sg13_hv_nmos w=1u l=4u
-xmdb dd vcas0 dtb vss sg13_hv_nmos w=1u l=4u
-xrdg1 dta dg1 vss rppd w=0.5u l=120u b=0
-xrdg2 dg1 dg2 vss rppd w=0.5u l=120u b=0
-xrdg3 dg2 dg3 vss rppd w=0.5u l=120u b=0
-xrdg4 dg3 dg4 vss rppd w=0.5u l=120u b=0
-xrdg5 dg4 dg5 vss rppd w=0.5u l=120u b=0
-xrdg6 dg5 dg6 vss rppd w=0.5u l=120u b=0
-xrdg7 dg6 dg7 vss rppd w=0.5u l=120u b=0
-xrdg8 dg7 dtb vss rppd w=0.5u l=120u b=0
-xmdd dd dd vdd vdd sg13_hv_pmos w=2u l=1u
-xmdo c1 dd vdd vdd sg13_hv_pmos w=2u l=1u
-* constant 5*I_B/32 out of c1
-xmds c1 nc vss vss sg13_hv_nmos w=0.625u l=2u
-* while disabled the degeneration chain would float: hold the tails at vss
-xmdz dta enb vss vss sg13_hv_nmos w=1u l=0.5u
+* ---- damping transconductor: I_d = I_B/4 - I_b(vk) into c1 ----
+* A degenerated P pair, vk against nc, on an I_B/2 tail. nc is Vgs of an N unit at I_B, which is
+* also where servo_ota presets vk, so the loop starts at I_d = 0. I_b (0 to I_B/2) is mirrored out
+* of c1 and a constant I_B/4 goes in: the range is symmetric, +-I_B/4, and the two currents that
+* oppose on c1 are only I_B/4 each. vk up: more I_b, more damping.
+xmdt dt pg vdd vdd sg13_hv_pmos w=4u l=2u
+* 120 kohm a side: 3.4 uA/V, linear over nc +- 0.55 V, where servo_ota can put vk
+xrsa1 dt dsa1 vss rppd w=0.5u l=115u b=0
+xrsa2 dsa1 dsa vss rppd w=0.5u l=115u b=0
+xrsb1 dt dsb1 vss rppd w=0.5u l=115u b=0
+xrsb2 dsb1 dsb vss rppd w=0.5u l=115u b=0
+* each device in its own well: no body effect, so vk can sit near nc
+xmda dda vk dsa dsa sg13_hv_pmos w=4u l=1u
+xmdb dd nc dsb dsb sg13_hv_pmos w=4u l=1u
+xmdk dda dda vss vss sg13_hv_nmos w=2u l=2u
+xmdd dd dd vss vss sg13_hv_nmos w=2u l=2u
+xmdo c1 dd vss vss sg13_hv_nmos w=2u l=2u
+xmds c1 pg vdd vdd sg13_hv_pmos w=2u l=2u
+* disabled: pg at vdd leaves the tail node floating; hold it at vss, which turns the pair off
+* (held at vdd, the pair conducted with vk and nc at vss and the mirror pulled c1 under iref)
+xmdz dt enb vss vss sg13_hv_nmos w=1u l=0.5u
 
 * ---- pin stage (identical to integ_ni's) ----
 xmpd ppa pp vdd vdd sg13_hv_pmos w=4u l=0.5u

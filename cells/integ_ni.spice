@@ -35,11 +35,12 @@ xmpre c2 pre iref vss sg13_hv_nmos w=1u l=0.5u
 xmie enl enb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmien enl enb vss vss sg13_hv_nmos w=1u l=0.5u
 xmpu pre enl vdd vdd sg13_hv_pmos w=1u l=0.5u
-xmpd pre nc vss vss sg13_hv_nmos w=1u l=2u
+xmrel pre nc vss vss sg13_hv_nmos w=1u l=2u
 xcpre pre vss cap_cmim w=20u l=20u
-* start kick: pre's fall, once the switch is open, pulls c2 down about 6 mV (I_Q about 20% below
-* I_DC); 24 fF.
-xckick c2 pre cap_cmim w=4u l=4u
+* start kick: pre's fall, once the switch is open (the last 1.2 V of it), pulls c2 down about
+* 18 mV, so I_Q starts near I_DC/2, the trough of the final swing: the loop starts at about its
+* final amplitude and the servo only trims; 73 fF
+xckick c2 pre cap_cmim w=7u l=7u
 
 * ---- signal follower (E+): I_up = I_B*I_I/I_Q into c2 ----
 xqx cx in c2 vss npn13G2 Nx=1 selft=0

@@ -83,18 +83,38 @@ xmn0 vcas0 vcas0 v0 vss sg13_hv_nmos w=10u l=0.5u
 xr0 v0 vss vss rppd w=0.5u l=97.8u b=0
 
 * ---------------- vcas1: one Q-unit Vbe at I_DC above vcas0 ----------------
-xmp1 vcas1 pr vdd vdd sg13_hv_pmos w=60u l=2u
-xmn1 vcas1 vcas1 n1 vss sg13_hv_nmos w=10u l=0.5u
+xmp1 vc1 pr vdd vdd sg13_hv_pmos w=60u l=2u
+xmn1 vc1 vc1 n1 vss sg13_hv_nmos w=10u l=0.5u
 xqv1 n1 n1 v1 vss npn13G2 Nx=1 selft=0
 * R1 is 5 % over R0: the vcas1 cascodes run at lower V_DS (0.3 to 0.45 V) than this diode
 * (0.8 V), which costs them about 20 mV of source voltage; this recentres their V_CE
 xr1 v1 vss vss rppd w=0.5u l=102.7u b=0
+* 150 kohm into the gate load (about 45 ns): vcas1 must trail vcas0 at the enable edge. Up
+* first, it let the pin stages' copies draw current while their vcas0 cascodes were still off,
+* and the pin diodes overshot (a 10 ns spike to 134 uA at tt). No DC current flows in it.
+xrc1 vc1 vcas1 vss rppd w=0.5u l=288u b=0
 
 * ---------------- nc: N unit with N cascode on vcas0, wide-swing diode ----------------
-xmpn pna pg vdd vdd sg13_hv_pmos w=8u l=2u
-xmpnc nc pc pna vdd sg13_hv_pmos w=8u l=0.5u
-xmnnc nc vcas0 nn vss sg13_hv_nmos w=10u l=0.5u
-xmnn nn nc vss vss sg13_hv_nmos w=4u l=2u
+* four P units into a diode four N units wide: nc slews its gate load (about 1 pF) four times
+* faster. With one unit nc trailed pg by about 100 ns at the enable edge, the P side charged the
+* state caps through their precharge switches, iref rose with them and the pins reached 2.1 times
+* their DC at tt
+xmpna pna pg vdd vdd sg13_hv_pmos w=8u l=2u
+xmpnac nc pc pna vdd sg13_hv_pmos w=8u l=0.5u
+xmpnb pnb pg vdd vdd sg13_hv_pmos w=8u l=2u
+xmpnbc nc pc pnb vdd sg13_hv_pmos w=8u l=0.5u
+xmpnd pnd pg vdd vdd sg13_hv_pmos w=8u l=2u
+xmpndc nc pc pnd vdd sg13_hv_pmos w=8u l=0.5u
+xmpne pne pg vdd vdd sg13_hv_pmos w=8u l=2u
+xmpnec nc pc pne vdd sg13_hv_pmos w=8u l=0.5u
+xmnnca nc vcas0 nn vss sg13_hv_nmos w=10u l=0.5u
+xmnncb nc vcas0 nn vss sg13_hv_nmos w=10u l=0.5u
+xmnncd nc vcas0 nn vss sg13_hv_nmos w=10u l=0.5u
+xmnnce nc vcas0 nn vss sg13_hv_nmos w=10u l=0.5u
+xmnna nn nc vss vss sg13_hv_nmos w=4u l=2u
+xmnnb nn nc vss vss sg13_hv_nmos w=4u l=2u
+xmnnd nn nc vss vss sg13_hv_nmos w=4u l=2u
+xmnne nn nc vss vss sg13_hv_nmos w=4u l=2u
 
 * ---------------- disable switches ----------------
 * enx low: P gates and su to vdd; enbi high: xg and the n-side rails to vss

@@ -52,26 +52,50 @@ xmtb4 tb3 pg sb vdd sg13_hv_pmos w=8u l=2u
 * the inputs work from 0.3 V up to about vdd - 1.0 V)
 xm1 x1 inp sa sa sg13_hv_pmos w=20u l=1u
 xm2 y inn sb sb sg13_hv_pmos w=20u l=1u
-* Rd: degeneration between the sources, 19 rppd units of 51 kohm = 0.97 Mohm; sets Gm
-xrd1  sa  d1  vss rppd w=0.5u l=100u b=0
-xrd2  d1  d2  vss rppd w=0.5u l=100u b=0
-xrd3  d2  d3  vss rppd w=0.5u l=100u b=0
-xrd4  d3  d4  vss rppd w=0.5u l=100u b=0
-xrd5  d4  d5  vss rppd w=0.5u l=100u b=0
-xrd6  d5  d6  vss rppd w=0.5u l=100u b=0
-xrd7  d6  d7  vss rppd w=0.5u l=100u b=0
-xrd8  d7  d8  vss rppd w=0.5u l=100u b=0
-xrd9  d8  d9  vss rppd w=0.5u l=100u b=0
-xrd10 d9  d10 vss rppd w=0.5u l=100u b=0
-xrd11 d10 d11 vss rppd w=0.5u l=100u b=0
-xrd12 d11 d12 vss rppd w=0.5u l=100u b=0
-xrd13 d12 d13 vss rppd w=0.5u l=100u b=0
-xrd14 d13 d14 vss rppd w=0.5u l=100u b=0
-xrd15 d14 d15 vss rppd w=0.5u l=100u b=0
-xrd16 d15 d16 vss rppd w=0.5u l=100u b=0
-xrd17 d16 d17 vss rppd w=0.5u l=100u b=0
-xrd18 d17 d18 vss rppd w=0.5u l=100u b=0
-xrd19 d18 sb  vss rppd w=0.5u l=100u b=0
+* Rd: 43 rhigh units of 296 kohm, 12.7 Mohm between the sources: Gm = 2/Rd = 0.16 uS
+xrd1 sa d1 vss rhigh w=0.5u l=100u b=0
+xrd2 d1 d2 vss rhigh w=0.5u l=100u b=0
+xrd3 d2 d3 vss rhigh w=0.5u l=100u b=0
+xrd4 d3 d4 vss rhigh w=0.5u l=100u b=0
+xrd5 d4 d5 vss rhigh w=0.5u l=100u b=0
+xrd6 d5 d6 vss rhigh w=0.5u l=100u b=0
+xrd7 d6 d7 vss rhigh w=0.5u l=100u b=0
+xrd8 d7 d8 vss rhigh w=0.5u l=100u b=0
+xrd9 d8 d9 vss rhigh w=0.5u l=100u b=0
+xrd10 d9 d10 vss rhigh w=0.5u l=100u b=0
+xrd11 d10 d11 vss rhigh w=0.5u l=100u b=0
+xrd12 d11 d12 vss rhigh w=0.5u l=100u b=0
+xrd13 d12 d13 vss rhigh w=0.5u l=100u b=0
+xrd14 d13 d14 vss rhigh w=0.5u l=100u b=0
+xrd15 d14 d15 vss rhigh w=0.5u l=100u b=0
+xrd16 d15 d16 vss rhigh w=0.5u l=100u b=0
+xrd17 d16 d17 vss rhigh w=0.5u l=100u b=0
+xrd18 d17 d18 vss rhigh w=0.5u l=100u b=0
+xrd19 d18 d19 vss rhigh w=0.5u l=100u b=0
+xrd20 d19 d20 vss rhigh w=0.5u l=100u b=0
+xrd21 d20 d21 vss rhigh w=0.5u l=100u b=0
+xrd22 d21 d22 vss rhigh w=0.5u l=100u b=0
+xrd23 d22 d23 vss rhigh w=0.5u l=100u b=0
+xrd24 d23 d24 vss rhigh w=0.5u l=100u b=0
+xrd25 d24 d25 vss rhigh w=0.5u l=100u b=0
+xrd26 d25 d26 vss rhigh w=0.5u l=100u b=0
+xrd27 d26 d27 vss rhigh w=0.5u l=100u b=0
+xrd28 d27 d28 vss rhigh w=0.5u l=100u b=0
+xrd29 d28 d29 vss rhigh w=0.5u l=100u b=0
+xrd30 d29 d30 vss rhigh w=0.5u l=100u b=0
+xrd31 d30 d31 vss rhigh w=0.5u l=100u b=0
+xrd32 d31 d32 vss rhigh w=0.5u l=100u b=0
+xrd33 d32 d33 vss rhigh w=0.5u l=100u b=0
+xrd34 d33 d34 vss rhigh w=0.5u l=100u b=0
+xrd35 d34 d35 vss rhigh w=0.5u l=100u b=0
+xrd36 d35 d36 vss rhigh w=0.5u l=100u b=0
+xrd37 d36 d37 vss rhigh w=0.5u l=100u b=0
+xrd38 d37 d38 vss rhigh w=0.5u l=100u b=0
+xrd39 d38 d39 vss rhigh w=0.5u l=100u b=0
+xrd40 d39 d40 vss rhigh w=0.5u l=100u b=0
+xrd41 d40 d41 vss rhigh w=0.5u l=100u b=0
+xrd42 d41 d42 vss rhigh w=0.5u l=100u b=0
+xrd43 d42 sb vss rhigh w=0.5u l=100u b=0
 * x1 is the integrating node x (M1 takes vpk: vpk up -> less M1 current -> x falls -> out up)
 * load: diode stack on the inn side (y), copy on the x side; 4 N units in series each,
 * same density as M6 (one N unit at I_B) so V(x) = V(y) at balance
@@ -87,26 +111,33 @@ xmlb4 lb3 y  vss vss sg13_hv_nmos w=4u l=2u
 * ---- second stage: common source, one N unit driven by x, one P source unit load ----
 xm6 out x1 vss vss sg13_hv_nmos w=4u l=2u
 xm7 out pg vdd vdd sg13_hv_pmos w=8u l=2u
-* Miller branch: out - Rz - m - Cc - x. Rz = 14 rppd units = 712 kohm (the loop zero). 7 units
-* (356 kohm) crossed the amplitude loop near 150 kHz, slower than the envelope can grow at
-* start; 14 units double the proportional gain (crossover near 300 kHz, under f0/30) and halve
-* the zero's frequency.
+* Miller branch: out - Rz - m - Cc - x. Rz = 18 rppd units, 1 Mohm, and Cc = 10 pF put the
+* loop zero at 16 kHz, near a fifth of the crossover (loop budget in the design notes). Rz is
+* rppd, whose tc is small, so the zero stays put when rhigh (Rd) falls at 105 C
 xrz1 out z1 vss rppd w=0.5u l=100u b=0
-xrz2 z1  z2 vss rppd w=0.5u l=100u b=0
-xrz3 z2  z3 vss rppd w=0.5u l=100u b=0
-xrz4 z3  z4 vss rppd w=0.5u l=100u b=0
-xrz5 z4  z5 vss rppd w=0.5u l=100u b=0
-xrz6 z5  z6 vss rppd w=0.5u l=100u b=0
-xrz7 z6  z7 vss rppd w=0.5u l=100u b=0
-xrz8 z7  z8 vss rppd w=0.5u l=100u b=0
-xrz9 z8  z9 vss rppd w=0.5u l=100u b=0
-xrz10 z9  z10 vss rppd w=0.5u l=100u b=0
+xrz2 z1 z2 vss rppd w=0.5u l=100u b=0
+xrz3 z2 z3 vss rppd w=0.5u l=100u b=0
+xrz4 z3 z4 vss rppd w=0.5u l=100u b=0
+xrz5 z4 z5 vss rppd w=0.5u l=100u b=0
+xrz6 z5 z6 vss rppd w=0.5u l=100u b=0
+xrz7 z6 z7 vss rppd w=0.5u l=100u b=0
+xrz8 z7 z8 vss rppd w=0.5u l=100u b=0
+xrz9 z8 z9 vss rppd w=0.5u l=100u b=0
+xrz10 z9 z10 vss rppd w=0.5u l=100u b=0
 xrz11 z10 z11 vss rppd w=0.5u l=100u b=0
 xrz12 z11 z12 vss rppd w=0.5u l=100u b=0
 xrz13 z12 z13 vss rppd w=0.5u l=100u b=0
-xrz14 z13 m  vss rppd w=0.5u l=100u b=0
-* Cc = 81u x 81u cap_cmim ~ 9.8 pF; bottom plate on the driven side (m)
-xcc x1 m cap_cmim w=81u l=81u
+xrz14 z13 z14 vss rppd w=0.5u l=100u b=0
+xrz15 z14 z15 vss rppd w=0.5u l=100u b=0
+xrz16 z15 z16 vss rppd w=0.5u l=100u b=0
+xrz17 z16 z17 vss rppd w=0.5u l=100u b=0
+xrz18 z17 m vss rppd w=0.5u l=100u b=0
+xcc x1 m cap_cmim w=81.6u l=81.6u
+* Rz alone would close a resistive loop around m6 above the zero, with x's own capacitance as
+* its second pole (a 2 MHz peak of Q near 7); cz across Rz makes that loop capacitive again
+* above 1 MHz, a pole at ten times the crossover that also keeps vk quiet at f0
+xcz out m cap_cmim w=10.6u l=10.6u
+xco out vss cap_cmim w=40.8u l=40.8u
 
 * ---- clamps (anti-windup), from out to the integrating node x ----
 * upper: conducts once out > pg + |Vt|; passes i1 from out into x, which holds M6 on

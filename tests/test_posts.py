@@ -33,6 +33,8 @@ def pins(t, c):
     a = c["peak_ua"] * 1e-6
     ph_q = np.radians(c["phase_i_q_deg"])
     h2 = c.get("hd2_pct", 0) / 100
+    # an envelope that moves by drift_pct across the last 4.5 us (the osc window)
+    a = a * (1 + c.get("drift_pct", 0) / 100 * (t - t[-1] + 2.25e-6) / 4.5e-6)
     i_i = 80e-6 + a * (np.cos(w * t) + h2 * np.cos(2 * w * t))
     i_q = 80e-6 + a * (np.cos(w * t - ph_q) + h2 * np.cos(2 * (w * t - ph_q)))
     return -i_i, -i_q
@@ -65,18 +67,26 @@ def test_fft(tmp_path, c):
 def test_envelope(tmp_path, c):
     t = np.arange(0, c["t_end_us"] * 1e-6, 0.5e-9)
     w = 2 * np.pi * 10e6
-    t_en = 1.5e-6  # the en edge of benches/settle.sp
+    t_en = 1.5e-6
     tau = c["tau_us"] * 1e-6
     env = np.where(t > t_en, 40e-6 * (1 - (1 - c["start"]) * np.exp(-(t - t_en) / tau)), 0)
     i_i = -(80e-6 + env * np.cos(w * t))
     i_q = -(80e-6 + env * np.sin(w * t))
-    write_wrdata(tmp_path / "settle.txt", t, [i_i, i_q])
+    en = np.where(t > t_en, 2.75, 0.0)
+    write_wrdata(tmp_path / "settle.txt", t, [i_i, i_q, en])
     rc, f = run("envelope.py", tmp_path)
     assert rc == 0
     # the envelope stays outside 10% of final until (1 - start)*exp(-t/tau) = 0.1
     expect = tau * np.log((1 - c["start"]) / 0.1) * 1e6
     assert f["t_settle_us"] == pytest.approx(expect, abs=0.15)
     assert f["m_start_max"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_envelope_without_en_fails(tmp_path):
+    t = np.arange(0, 12e-6, 0.5e-9)
+    write_wrdata(tmp_path / "settle.txt", t, [-(80e-6 + 40e-6 * np.cos(6.3e7 * t))] * 2)
+    rc, f = run("envelope.py", tmp_path)
+    assert rc != 0 and not f
 
 
 def test_tempco(tmp_path):
@@ -88,6 +98,8 @@ def test_tempco(tmp_path):
     rc, f = run("tempco.py", tmp_path)
     assert rc == 0
     assert f["drift_pct"] == pytest.approx(c["drift_pct"], abs=0.01)
+    assert f["f_min_mhz"] == pytest.approx(min(c["f_mhz"].values()), abs=0.002)
+    assert f["f_max_mhz"] == pytest.approx(max(c["f_mhz"].values()), abs=0.002)
 
 
 def test_tempco_missing_file_fails(tmp_path):

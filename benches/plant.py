@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Plant of the amplitude loop, from benches/plant.sp: vk held at nc + dvk, one run a dvk.
+
+For each run the envelope of pin I (half its peak-to-peak over one period) is followed from
+its start, which the enable edge leaves well above 40 uA, and its growth rate sigma (1/s,
+negative while it decays) is taken where it passes 40 uA, over the cycles from 48 to 32 uA.
+The fit of sigma against dvk gives dsigma_dvk (1/(V*s)) and dvk_bal, the dvk at which the
+envelope holds 40 uA.
+"""
+import os
+import sys
+
+import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
+
+DVK = [0.0, 0.02, 0.04, 0.06]
+DT = 0.5e-9
+
+
+def envelope(path):
+    d = np.loadtxt(path)
+    tu = np.arange(1.5e-6, d[-1, 0], DT)
+    x = -np.interp(tu, d[:, 0], d[:, 1])
+    y = x - x.mean()
+    k = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    if len(k) < 5:
+        raise ValueError("%s: no oscillation" % path)
+    n = int(round((k[-1] - k[0]) / (len(k) - 1)))
+    w = sliding_window_view(x, n)
+    return tu[: len(w)] + n * DT / 2, (w.max(axis=1) - w.min(axis=1)) / 2
+
+
+def sigma_at_40(path):
+    t, env = envelope(path)
+    band = (env < 48e-6) & (env > 32e-6) & (t > t[np.argmax(env)])
+    if band.sum() < 200:
+        raise ValueError("%s: the envelope does not pass 32 to 48 uA" % path)
+    return np.polyfit(t[band], np.log(env[band]), 1)[0]
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    s = []
+    for k, dv in enumerate(DVK):
+        try:
+            s.append(sigma_at_40(os.path.join(run, "plant_%d.txt" % k)))
+        except (OSError, ValueError) as err:
+            print("plant.py: %s" % err, file=sys.stderr)
+            return 1
+        print("sigma_%d = %.4g" % (k, s[-1]))
+    p = np.polyfit(DVK, s, 1)
+    print("dsigma_dvk = %.4g" % p[0])
+    print("dvk_bal = %.4g" % (-p[1] / p[0]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

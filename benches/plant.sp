@@ -1,0 +1,42 @@
+evlogq plant bench: envelope growth rate of the loop with the damping input held
+* The loop without its servo: ptat_bias, integ_inv, integ_ni and peak_det as in the macro, with
+* vk driven from a bench source through 100 kohm at nc + dvk (nc: where the servo presets vk). One transient a dvk; the post
+* script takes the envelope of pin I and its growth rate as it passes 40 uA at each dvk, and
+* from them the plant's gain and the dvk of balance.
+vdd vdd 0 pwl(0 0 0.5u {vdd})
+ven en 0 pwl(0 0 1u 0 1.001u {vdd})
+iamp 0 iamp dc 10u
+xbias vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref ptat_bias
+xinv vdd 0 enb ba ab ioi deti vk pg pc nc vcas0 vcas1 iref integ_inv
+xni vdd 0 enb ab ba ioq detq pg pc nc vcas0 vcas1 iref integ_ni
+xpk vdd 0 enb deti detq vpk vref iref pg nc vcas0 vcas1 peak_det
+.param dvk = 0
+bk vkb 0 v = v(nc) + dvk
+rk vkb vk 100k
+vli ioi 0 {vload}
+vlq ioq 0 {vload}
+.option method=gear reltol=1e-4
+.save i(vli) i(vlq) v(vk) v(nc)
+.control
+alterparam dvk = 0
+reset
+tran 0.5n 6u 0 0.5n
+wrdata plant_0.txt i(vli) v(vk) v(nc)
+destroy all
+alterparam dvk = 0.02
+reset
+tran 0.5n 6u 0 0.5n
+wrdata plant_1.txt i(vli) v(vk) v(nc)
+destroy all
+alterparam dvk = 0.04
+reset
+tran 0.5n 6u 0 0.5n
+wrdata plant_2.txt i(vli) v(vk) v(nc)
+destroy all
+alterparam dvk = 0.06
+reset
+tran 0.5n 6u 0 0.5n
+wrdata plant_3.txt i(vli) v(vk) v(nc)
+destroy all
+.endc
+.end
