@@ -1,5 +1,8 @@
 # evlogq: quadrature current-mode oscillator hard macro, IHP SG13G2.
-#   make sim BENCH=osc CORNER=tt   one bench at one corner, through signoff sim
+#   make sim BENCH=osc CORNER=tt   one bench at one corner, through signoff sim (no mismatch seeds)
+#   make seeds BENCH=osc           the same bench at tt with the 30 mismatch seeds of quad_mismatch
+#   make loop                      the amplitude loop's design benches (plant, servo_ac) at each corner
+#   make blocks                    the block benches of peak_det and ptat_bias at each corner
 #   make signoff                   the whole sign-off run of the macro and of integ_ni alone
 #   make test                      what CI runs: the project's own tests, then the sign-off
 #   make setup                     the Python packages the benches' scripts import
@@ -9,7 +12,7 @@ CORNER ?= tt
 CONFIG ?= signoff/evlogq.toml
 PYTHON ?= python3
 
-.PHONY: setup sim signoff test unit vce-deck pending
+.PHONY: setup sim seeds loop blocks signoff test unit vce-deck pending
 
 # the Python packages that the post scripts and the tests import (the EDA tools and the kit are
 # on the machine: ngspice, signoff, $$PDK_ROOT/ihp-sg13g2)
@@ -17,7 +20,23 @@ setup:
 	$(PYTHON) -m pip install -q numpy pytest matplotlib
 
 sim: setup
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/sim_$(BENCH)_$(CORNER)
+
+seeds: setup
+	signoff sim $(CONFIG) $(BENCH) --corner tt --out build/seeds_$(BENCH)
+
+# design benches, one corner a run in its own folder
+loop: setup
+	for c in tt slow fast; do \
+	  signoff sim signoff/loop.toml plant --corner $$c --samples 0 --out build/loop_plant_$$c || exit 1; \
+	  signoff sim signoff/loop.toml servo_ac --corner $$c --samples 0 --out build/loop_servo_$$c || exit 1; \
+	done
+
+blocks: setup
+	for c in tt slow fast; do \
+	  signoff sim signoff/block_peak_det.toml peak_det_tb --corner $$c --samples 0 --out build/block_pk_$$c || exit 1; \
+	  signoff sim signoff/block_ptat_bias.toml ptat_bias_tb --corner $$c --samples 0 --out build/block_pb_$$c || exit 1; \
+	done
 
 vce-deck:
 	$(PYTHON) benches/gen_npn_probe.py

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Plant of the amplitude loop, from benches/plant.sp: vk held at nc + dvk, one run a dvk.
 
-For each run the envelope of pin I (half its peak-to-peak over one period) is followed from
-its start, which the enable edge leaves well above 40 uA, and its growth rate sigma (1/s,
-negative while it decays) is taken where it passes 40 uA, over the cycles from 48 to 32 uA.
+For each run the envelope of pin I (half its peak-to-peak over one period) is followed from the
+release of the states, which starts it near 40 uA, and its growth rate sigma (1/s, negative
+while it decays) is fitted over the first stretch in which it stays between 20 and 60 uA.
 The fit of sigma against dvk gives dsigma_dvk (1/(V*s)) and dvk_bal, the dvk at which the
 envelope holds 40 uA.
 """
@@ -13,7 +13,7 @@ import sys
 import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 
-DVK = [0.0, 0.02, 0.04, 0.06]
+DVK = [-0.04, -0.013, 0.013, 0.04]
 DT = 0.5e-9
 
 
@@ -32,10 +32,15 @@ def envelope(path):
 
 def sigma_at_40(path):
     t, env = envelope(path)
-    band = (env < 48e-6) & (env > 32e-6) & (t > t[np.argmax(env)])
-    if band.sum() < 200:
-        raise ValueError("%s: the envelope does not pass 32 to 48 uA" % path)
-    return np.polyfit(t[band], np.log(env[band]), 1)[0]
+    start = np.nonzero(env > 20e-6)[0]
+    if len(start) == 0:
+        raise ValueError("%s: the envelope never reaches 20 uA" % path)
+    k0 = start[0] + int(0.2e-6 / DT)
+    out = np.nonzero((env[k0:] < 20e-6) | (env[k0:] > 60e-6))[0]
+    k1 = k0 + (out[0] if len(out) else len(env) - k0)
+    if k1 - k0 < int(0.5e-6 / DT):
+        raise ValueError("%s: the envelope leaves 20 to 60 uA within 0.5 us" % path)
+    return np.polyfit(t[k0:k1], np.log(env[k0:k1]), 1)[0]
 
 
 def main():

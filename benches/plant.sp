@@ -18,22 +18,22 @@ vlq ioq 0 {vload}
 .option method=gear reltol=1e-4
 .save i(vli) i(vlq) v(vk) v(nc)
 .control
-alterparam dvk = 0
+alterparam dvk = -0.04
 reset
 tran 0.5n 6u 0 0.5n
 wrdata plant_0.txt i(vli) v(vk) v(nc)
 destroy all
-alterparam dvk = 0.02
+alterparam dvk = -0.013
 reset
 tran 0.5n 6u 0 0.5n
 wrdata plant_1.txt i(vli) v(vk) v(nc)
 destroy all
-alterparam dvk = 0.04
+alterparam dvk = 0.013
 reset
 tran 0.5n 6u 0 0.5n
 wrdata plant_2.txt i(vli) v(vk) v(nc)
 destroy all
-alterparam dvk = 0.06
+alterparam dvk = 0.04
 reset
 tran 0.5n 6u 0 0.5n
 wrdata plant_3.txt i(vli) v(vk) v(nc)

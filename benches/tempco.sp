@@ -1,13 +1,13 @@
 evlogq tempco bench: frequency at -40, 27 and 105 C at the corner's process and supply
-* Three transients at the three temperatures in turn (the corner's own temperature is replaced). benches/tempco.py takes the frequency of pin I
-* over the whole cycles from 6 us to 10 us after the edge of each and prints f_m40_mhz, f_27_mhz, f_105_mhz and
-* drift_pct, the largest |f(T)/f(27 C) - 1| in percent.
+* Three transients at the three temperatures in turn (the corner's own temperature is
+* replaced). benches/tempco.py takes the frequency of pin I over the whole cycles of the last
+* 4 us of each and prints the three frequencies, drift_pct, f_min_mhz and f_max_mhz.
 * The supply ramps from 0 V over 0.5 us with en low, so the bench starts from the disabled state
 * reached by power-up (the disabled operating point itself does not converge in ngspice: see
-* docs/design-notes.md); en steps up at t_en = 1.5 us, which is t = 0 of every figure.
+* the design notes); en steps up at 1 us.
 .include top/evlogq.spice
 vdd vdd 0 pwl(0 0 0.5u {vdd})
-ven en 0 pwl(0 0 1.5u 0 1.501u {vdd})
+ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 iamp 0 iamp dc 10u
 xdut vdd 0 en iamp ioi ioq evlogq
 vli ioi 0 {vload}
@@ -16,15 +16,15 @@ vlq ioq 0 {vload}
 .save i(vli)
 .control
 option temp=-40
-tran 0.5n 11.5u 0 0.5n
+tran 0.5n 10u 0 0.5n
 wrdata tempco_m40.txt i(vli)
 destroy all
 option temp=27
-tran 0.5n 11.5u 0 0.5n
+tran 0.5n 10u 0 0.5n
 wrdata tempco_27.txt i(vli)
 destroy all
 option temp=105
-tran 0.5n 11.5u 0 0.5n
+tran 0.5n 10u 0 0.5n
 wrdata tempco_105.txt i(vli)
 .endc
 .end

@@ -50,12 +50,13 @@ xch vpk vss cap_cmim w=44.7u l=44.7u
 xmbl vpk nc bl vss sg13_hv_nmos w=1u l=20u
 xmbs bl run vss vss sg13_hv_nmos w=1u l=0.5u
 
-* preset until about 0.4 us after enb falls: base on vbb, hold on vref
+* preset until about 0.4 us after enb falls, ahead of the integrators: base on vbb, hold on
+* vref. 0.5 pF on the I_B/4 sink, so the base is free before the first crest reaches Cc
 xmie enl enb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmien enl enb vss vss sg13_hv_nmos w=1u l=0.5u
 xmpu rel enl vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmpd rel nc vss vss sg13_hv_nmos w=1u l=2u
-xcrel rel vss cap_cmim w=20u l=20u
+xcrel rel vss cap_cmim w=18.26u l=18.26u
 * long devices limit the crossing current of the slow rel ramp
 xmrp run rel vdd vdd sg13_hv_pmos w=1u l=2u
 xmrn run rel vss vss sg13_hv_nmos w=1u l=2u
@@ -65,7 +66,7 @@ xmhn hold run vss vss sg13_hv_nmos w=1u l=0.5u
 xmsb bi hold vbb vss sg13_hv_nmos w=1u l=0.5u
 xmsh vpk hold vref vss sg13_hv_nmos w=1u l=0.5u
 
-* I_DC copy from iref, cascoded on vcas0; runs with the rails, so vbb and vrb settle before enb falls
+* I_DC copy from iref, cascoded on vcas0; runs with the rails, ahead of enb
 xqr0 cq0 iref vss vss npn13G2 Nx=1 selft=0
 xmc0 pd vcas0 cq0 vss sg13_hv_nmos w=10u l=0.5u
 
@@ -91,8 +92,9 @@ xmpk1 vrb pcl so1 vdd sg13_hv_pmos w=8u l=0.5u
 xmpo2 so2 pd vdd vdd sg13_hv_pmos w=8u l=2u
 xmpk2 vrb pcl so2 vdd sg13_hv_pmos w=8u l=0.5u
 
-* replica string: R from vss to vbb (vbb = deti's DC), 3R/8 above it, half the base's AC gain
-* (R || Rb || 1 Mohm copy output, less the Cc divider: 0.75 R)
+* replica string: R from vss to vbb (vbb = deti's DC), 0.42 R above it, half the base's AC gain.
+* With the block bench's 1 Mohm copy shunt the gain was 0.75 R and 3R/8 balanced it; the
+* integrators' cascoded copies are stiffer, and in the macro 3R/8 held the pins at 35.8 uA (tt)
 xrs1 vbb rs1 vss rppd w=0.5u l=19u b=0
 xrs2 rs1 rs2 vss rppd w=0.5u l=19u b=0
 xrs3 rs2 rs3 vss rppd w=0.5u l=19u b=0
@@ -101,23 +103,34 @@ xrs5 rs4 rs5 vss rppd w=0.5u l=19u b=0
 xrs6 rs5 rs6 vss rppd w=0.5u l=19u b=0
 xrs7 rs6 rs7 vss rppd w=0.5u l=19u b=0
 xrs8 rs7 vss vss rppd w=0.5u l=19u b=0
-xro1 vrb ro1 vss rppd w=0.5u l=19u b=0
-xro2 ro1 ro2 vss rppd w=0.5u l=19u b=0
-xro3 ro2 vbb vss rppd w=0.5u l=19u b=0
-* vbb carries the I network's Rb current at f0: 1 pF on each string node, so the string
-* settles (tau 0.17 us) in the 0.9 us from the rails to the release
-xcbb vbb vss cap_cmim w=25.8u l=25.8u
-xcrb vrb vss cap_cmim w=25.8u l=25.8u
+xro1 vrb ro1 vss rppd w=0.5u l=21.2u b=0
+xro2 ro1 ro2 vss rppd w=0.5u l=21.2u b=0
+xro3 ro2 vbb vss rppd w=0.5u l=21.2u b=0
+* small string caps, so vbb and vrb settle in the 0.8 us from the rails to the release;
+* the f0 ripple that the I network's Rb current leaves on vbb is filtered at the replica base
+xcbb vbb vss cap_cmim w=18.26u l=18.26u
+xcrb vrb vss cap_cmim w=12.91u l=12.91u
 
 * replica follower at the detector's crest current
-xqr cr vrb vref vss npn13G2 Nx=1 selft=0
+* replica base filter, 316 kohm and 1.9 pF: the same 0.6 us as the follower base's coupling, so
+* an iamp step moves vpk and vref together (with 80 ns here vref led by 0.5 us, and the servo
+* read it as a loss of amplitude: 49% overshoot on the loopstep bench at fast). Its base
+* current drops about 1 mV, as the detector's does across Rb. Shorted during the preset, so
+* it starts settled.
+xrf1 vrb rf1 vss rppd w=0.5u l=152u b=0
+xrf2 rf1 rf2 vss rppd w=0.5u l=152u b=0
+xrf3 rf2 rf3 vss rppd w=0.5u l=152u b=0
+xrf4 rf3 vrf vss rppd w=0.5u l=152u b=0
+xcrf vrf vss cap_cmim w=35.6u l=35.6u
+xmsf vrf hold vrb vss sg13_hv_nmos w=1u l=0.5u
+xqr cr vrf vref vss npn13G2 Nx=1 selft=0
 xmcr vdd vcas1 cr vss sg13_hv_nmos w=10u l=0.5u
 xms vref nc vss vss sg13_hv_nmos w=1u l=3u
 
-* rails-down flag: dn high while vcas1 and nc are at vss, 0.1 to 0.3 uA once they are up
+* rails-down flag: dn high while vcas1 and nc are at vss; a weak pull-up against I_B/8
 xmdp dn vcas1 vdd vdd sg13_hv_pmos w=0.5u l=20u
 xmdn dn nc vss vss sg13_hv_nmos w=0.5u l=2u
-xmup up dn vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmup up dn vdd vdd sg13_hv_pmos w=0.5u l=10u
 xmun up dn vss vss sg13_hv_nmos w=1u l=0.5u
 
 * vref and vpk to vss only while the rails are down, so the reset never fights the replica

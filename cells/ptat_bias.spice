@@ -1,18 +1,9 @@
-* ptat_bias: enable receiver, delta-Vbe PTAT core with start-up, bias rails, iamp input diode
-* evlogq, IHP SG13G2. Ports as docs/interfaces.md.
-*   en    enable pin, rail to rail (on above 0.7*vdd, off below 0.3*vdd)
-*   iamp  amplitude reference pin, 10 uA sourced in; one net with iref
-*   enb   vdd disabled, 0 V enabled: falls once the bias rails are up (about 0.4 us after them)
-*   pg pc gates of P source / P cascode units: one I_B per unit; vdd disabled
-*   nc    gate of N sink units (with an N cascode on vcas0): one I_B per unit; vss disabled
-*   vcas0 N cascode gate: cascode source at I_DC*R0 = 0.5 V; vss disabled
-*   vcas1 vcas0 + Vbe(I_DC); vss disabled
-*   iref  the iamp input diode (Q unit, base = collector); live in every state
-* Every npn13G2 is called with selft=0: the kit's self-heating network gives NaN at zero current
-* (the disabled state); no NPN here dissipates more than 20 uW, under 0.3 K with the kit's rth.
+* ptat_bias: enable receiver, delta-Vbe core with start-up, bias rails, iamp input diode
+* every npn13G2 has selft=0: the kit's self-heating network gives NaN at zero current (the
+* disabled state); no NPN here dissipates more than 20 uW, under 0.3 K with the kit's rth
 .subckt ptat_bias vdd vss en iamp enb pg pc nc vcas0 vcas1 iref
 
-* ---------------- enable receiver: two inverters ----------------
+* enable receiver: two inverters
 * inv1 is long and weak: at en = 0.3*vdd (0.9 V at 3.0 V, ff, 105 C) its nmos is
 * half on, and the crowbar current must stay well under 1 uA. P/N = 3 in W/L puts the
 * switching point near vdd/2. It still slews its gate loads in tens of ns.
@@ -22,7 +13,7 @@ xmi1p enbi en vdd vdd sg13_hv_pmos w=1.5u l=20u
 xmi2n enx enbi vss vss sg13_hv_nmos w=1u l=0.5u
 xmi2p enx enbi vdd vdd sg13_hv_pmos w=3u l=0.5u
 
-* ---------------- delta-Vbe core ----------------
+* delta-Vbe core
 * leg A (mirror input): P unit + P cascode, wide-swing diode at pg; N cascode (gate xg)
 * holds the Q2 collectors at xg - Vgs = vb, so Q2 and Q1 both run at V_CE = Vbe.
 xmpa pa pg vdd vdd sg13_hv_pmos w=8u l=2u
@@ -52,7 +43,7 @@ xmpcd pc pc vdd vdd sg13_hv_pmos w=2.5u l=2u
 xmnc pc xg c3 vss sg13_hv_nmos w=10u l=0.5u
 xq3 c3 vb vss vss npn13G2 Nx=1 selft=0
 
-* ---------------- start-up ----------------
+* start-up
 * Two P units sense I_B into su against a weak pull-down (about 2 uA at tt): su goes
 * high, and the injector turns off, once I_B exceeds about 1 uA (< I_B,nom/4 at every corner).
 xmsa sua pg vdd vdd sg13_hv_pmos w=8u l=2u
@@ -63,7 +54,7 @@ xmsw su enx vss vss sg13_hv_nmos w=0.45u l=40u
 * injector: tens of uA into xg while su is low
 xmsi xg su vdd vdd sg13_hv_pmos w=0.6u l=2u
 
-* ---------------- iamp input diode and I_DC mirror ----------------
+* iamp input diode and I_DC mirror
 xqin iamp iamp vss vss npn13G2 Nx=1 selft=0
 * strap: iamp and iref are one net; a subcircuit cannot short two ports (about 50 ohm,
 * carries only the base currents of the iref copies)
@@ -76,13 +67,13 @@ xmnr pr xg cr vss sg13_hv_nmos w=10u l=0.5u
 * effect, at 2.5 V); l=2u keeps the copy error from V_DS (0.2 to 1.1 V) to about 1 %
 xmpr pr pr vdd vdd sg13_hv_pmos w=60u l=2u
 
-* ---------------- vcas0: cascode source at I_DC*R0 ----------------
+* vcas0: cascode source at I_DC*R0
 * I_DC is flat over temperature, R0 moves -10/+10 % (res corners): source 0.45 to 0.55 V
 xmp0 vcas0 pr vdd vdd sg13_hv_pmos w=60u l=2u
 xmn0 vcas0 vcas0 v0 vss sg13_hv_nmos w=10u l=0.5u
 xr0 v0 vss vss rppd w=0.5u l=97.8u b=0
 
-* ---------------- vcas1: one Q-unit Vbe at I_DC above vcas0 ----------------
+* vcas1: one Q-unit Vbe at I_DC above vcas0
 xmp1 vc1 pr vdd vdd sg13_hv_pmos w=60u l=2u
 xmn1 vc1 vc1 n1 vss sg13_hv_nmos w=10u l=0.5u
 xqv1 n1 n1 v1 vss npn13G2 Nx=1 selft=0
@@ -94,7 +85,7 @@ xr1 v1 vss vss rppd w=0.5u l=102.7u b=0
 * and the pin diodes overshot (a 10 ns spike to 134 uA at tt). No DC current flows in it.
 xrc1 vc1 vcas1 vss rppd w=0.5u l=288u b=0
 
-* ---------------- nc: N unit with N cascode on vcas0, wide-swing diode ----------------
+* nc: N unit with N cascode on vcas0, wide-swing diode
 * four P units into a diode four N units wide: nc slews its gate load (about 1 pF) four times
 * faster. With one unit nc trailed pg by about 100 ns at the enable edge, the P side charged the
 * state caps through their precharge switches, iref rose with them and the pins reached 2.1 times
@@ -115,8 +106,12 @@ xmnna nn nc vss vss sg13_hv_nmos w=4u l=2u
 xmnnb nn nc vss vss sg13_hv_nmos w=4u l=2u
 xmnnd nn nc vss vss sg13_hv_nmos w=4u l=2u
 xmnne nn nc vss vss sg13_hv_nmos w=4u l=2u
+* clamp across the cascodes: while vcas0 is still low (it trails pg by up to 0.3 us at slow,
+* waiting for iref), the cascodes are off and the four P units alone ran nc up to vdd. Off in
+* DC (V_GS = nc - nn, about 0.4 V); its leak (50 nA at fast) still flows in the diode
+xmncl nc nc nn vss sg13_hv_nmos w=20u l=0.5u
 
-* ---------------- disable switches ----------------
+* disable switches
 * enx low: P gates and su to vdd; enbi high: xg and the n-side rails to vss
 xmdpg pg enx vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmdpc pc enx vdd vdd sg13_hv_pmos w=1u l=0.5u
@@ -132,14 +127,17 @@ xmdvb vb enbi vss vss sg13_hv_nmos w=1u l=0.5u
 xmdc2 c2 enbi vss vss sg13_hv_nmos w=1u l=0.5u
 xmdc3 c3 enbi vss vss sg13_hv_nmos w=1u l=0.5u
 xmdcr cr enbi vss vss sg13_hv_nmos w=1u l=0.5u
-* ---------------- enb for the other blocks: released once the bias is up ----------------
+* enb for the other blocks: released once the bias is up
 * enbi (the receiver's own, above) switches this block; the other blocks get enb, which falls
-* only after nc has risen and an I_B/4 sink has pulled rd down through its 0.6 pF (about 0.4 us
-* at tt). Released with the rails still settling, the peak detector's hold took up the rails'
-* overshoot (vpk held 0.7 V above vref at slow, the servo at full damping for 6 us). Two
-* inverters square rd's slow fall into a full-rail enb; no static current in either state.
+* only after nc and vcas0 have risen and an I_B/4 sink has pulled rd down through its 0.6 pF
+* (about 0.5 us at tt). Released with the rails still settling, the peak detector's hold took
+* up the rails' overshoot (vpk held 0.7 V above vref at slow, the servo at full damping for
+* 6 us). Two inverters square rd's slow fall into a full-rail enb; no static current in either
+* state.
 xmrdu rd enx vdd vdd sg13_hv_pmos w=1u l=0.5u
-xmrdd rd nc vss vss sg13_hv_nmos w=1u l=2u
+* cascoded on vcas0, the last rail up: the delay starts only once nc and vcas0 are both up
+xmrdc rd vcas0 rdn vss sg13_hv_nmos w=1u l=0.5u
+xmrdd rdn nc vss vss sg13_hv_nmos w=1u l=2u
 xcrd rd vss cap_cmim w=20u l=20u
 xmb1p rdb rd vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmb1n rdb rd vss vss sg13_hv_nmos w=1u l=0.5u

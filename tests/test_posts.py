@@ -82,6 +82,19 @@ def test_envelope(tmp_path, c):
     assert f["m_start_max"] == pytest.approx(0.5, abs=0.02)
 
 
+def test_envelope_dc_step_is_not_modulation(tmp_path):
+    # pins at 0 until the enable edge, their DC up at once, the oscillation from 1 us later
+    t = np.arange(0, 12e-6, 0.5e-9)
+    t_en = 1.5e-6
+    dc = np.where(t > t_en, 80e-6, 0)
+    ac = np.where(t > t_en + 1e-6, 30e-6, 0) * np.cos(2 * np.pi * 10e6 * t)
+    en = np.where(t > t_en, 2.75, 0.0)
+    write_wrdata(tmp_path / "settle.txt", t, [-(dc + ac), -(dc + ac), en])
+    rc, f = run("envelope.py", tmp_path)
+    assert rc == 0
+    assert f["m_start_max"] == pytest.approx(30 / 80, abs=0.02)
+
+
 def test_envelope_without_en_fails(tmp_path):
     t = np.arange(0, 12e-6, 0.5e-9)
     write_wrdata(tmp_path / "settle.txt", t, [-(80e-6 + 40e-6 * np.cos(6.3e7 * t))] * 2)

@@ -1,8 +1,9 @@
 peak_det block bench: balance, gain, DC and I/Q sensitivity, ripple, decay, lag, V_CE
 * Ten copies side by side, each with its own iamp diode; x2 has its own vdd for the supply
 * current. vdd ramps up in 20 ns with enb high, the rails (nc, pg, vcas0, vcas1) and the det DC
-* come up at 0.2 us, enb falls at 0.7 us, and the det AC starts at the local release (tac, an
-* I_B/4 sink on 0.6 pF, as in the integrators); enb rises at 9.5 us and the rails fall at 9.7 us.
+* come up at 0.2 us, enb falls at 0.7 us, and the det AC starts at the integrators' release
+* (tac: 0.35, 0.40, 0.45 us after enb at fast, tt, slow); enb rises at 9.5 us and the rails
+* fall at 9.7 us.
 * Figures are read over 6.0 to 7.2 us (12, 9 and 15 whole periods at 10, 7.5 and 12.5 MHz);
 * the amplitude steps come at 7.5 us. Corner is taken from vdd: 2.5 slow, 2.75 tt, 3.0 fast.
 
@@ -11,7 +12,7 @@ peak_det block bench: balance, gain, DC and I/Q sensitivity, ripple, decay, lag,
 .param vc0 = {vdd < 2.6 ? 1.28 : (vdd < 2.9 ? 1.18 : 1.07)}
 .param vc1 = {vdd < 2.6 ? 2.09 : (vdd < 2.9 ? 1.91 : 1.69)}
 .param idc = 10u
-.param tac = {vdd < 2.6 ? 1.20u : (vdd < 2.9 ? 1.15u : 1.10u)}
+.param tac = {vdd < 2.6 ? 1.15u : (vdd < 2.9 ? 1.10u : 1.05u)}
 .param tst = 7.5u
 
 Vdd vdd 0 PWL(0 0 20n {vdd})
@@ -90,21 +91,21 @@ x10 vdd 0 enb di10 dq10 vpk10 vref10 ir10 pg nc vcas0 vcas1 peak_det
 .save v(vpk1) v(vref1) v(vpk2) v(vref2) v(vpk3) v(vref3) v(vpk4) v(vref4) v(vpk5) v(vref5)
 .save v(vpk6) v(vref6) v(vpk7) v(vref7) v(vpk8) v(vref8) v(vpk9) v(vref9) v(vpk10) v(vref10)
 .save i(vdd2) v(di2) v(dq2) v(ir2) v(x2.bi) v(x2.vbb) v(x2.vrb) v(x2.cf) v(x2.cr) v(x2.cq0)
-.save v(x2.rel) v(x2.pd) v(x2.dn) v(x2.run) v(di10) v(x10.bi) v(x10.cf) v(x10.cr) v(x10.vrb)
-.save v(x10.cq0) v(x10.vbb) v(vdd) @q.x2.xqfi.qnpn13g2[ic] @q.x2.xqr.qnpn13g2[ic]
+.save v(x2.rel) v(x2.pd) v(x2.dn) v(x2.hold) v(di10) v(x10.bi) v(x10.cf) v(x10.cr) v(x10.vrb)
+.save v(x10.cq0) v(x10.vbb) v(vdd) v(x2.vrf) @q.x2.xqfi.qnpn13g2[ic] @q.x2.xqr.qnpn13g2[ic]
 .save @q.x2.xqr0.qnpn13g2[ic] @q.x10.xqfi.qnpn13g2[ic] @q.x10.xqr.qnpn13g2[ic]
 
 .control
 tran 0.5n 10.5u 0 1n
 
 * balance and gain, 10 MHz
-let tac = 1.1e-6
+let tac = 1.05e-6
 if v(vdd)[length(v(vdd)) - 1] lt 2.6
-  let tac = 1.2e-6
+  let tac = 1.15e-6
 end
 if v(vdd)[length(v(vdd)) - 1] lt 2.9
   if v(vdd)[length(v(vdd)) - 1] ge 2.6
-    let tac = 1.15e-6
+    let tac = 1.1e-6
   end
 end
 let t1 = 6.0e-6
@@ -221,7 +222,7 @@ let idd_pre_ua = -idd_pre*1e6
 let vce_qf = v(x2.cf) - v(vpk2)
 let vce_qr = v(x2.cr) - v(vref2)
 let veb_qf = v(vpk2) - v(x2.bi)
-let veb_qr = v(vref2) - v(x2.vrb)
+let veb_qr = v(vref2) - v(x2.vrf)
 let vce_qf10 = v(x10.cf) - v(vpk10)
 let vce_qr10 = v(x10.cr) - v(vref10)
 let veb_qf10 = v(vpk10) - v(x10.bi)
@@ -268,15 +269,15 @@ meas tran vref_rel find v(vref2) at=$&tp
 let vbb_rel_err_mv = (vbb_rel - vbb2)*1000
 let vrb_rel_err_mv = (vrb_rel - vrbm)*1000
 let vpk_rel_mv = (vpk_rel - vref_rel)*1000
-let rmv = v(x2.rel) - v(x2.vbb)
-meas tran trel when rmv=0.6 fall=1 from=0.7e-6
+let vhalf = v(vdd)[length(v(vdd)) - 1]/2
+meas tran trel when v(x2.hold)=$&vhalf fall=1 from=0.7e-6
 let t_rel_ns = (trel - 0.7e-6)*1e9
 let tac_ns = (tac - 0.7e-6)*1e9
 
 * disabled: every node near vss before the rails and after they fall
 let vdis = abs(v(vpk2)) + abs(v(vref2)) + abs(v(x2.vbb)) + abs(v(x2.vrb)) + abs(v(x2.bi))
 meas tran vdis_start max vdis from=0.1u to=0.19u
-meas tran vdis_end max vdis from=10.3u to=10.5u
+meas tran vdis_end find vdis at=10.5u
 meas tran vpk_end find v(vpk2) at=10.5u
 meas tran vref_end find v(vref2) at=10.5u
 meas tran cf_dis max v(x2.cf) from=0.1u to=0.19u

@@ -129,3 +129,64 @@ come from, all on schematic netlists:
 21. **An NPN V_CE of 1.60 V at fast** (vce bench), on peak_det's replica follower xqr; 1.73 V on
     the same device at slow. Its state (an enable edge or the disabled state) is not yet traced,
     and nothing is fixed: pending.
+
+## The second amplitude loop
+
+Figures in notes 22 to 31 come from the design benches named in each note, on the schematic
+netlists of the work tree between commits 2dde020 and the commit that adds these notes. The
+plant bench (benches/plant.sp, `make loop`) holds vk and reads the envelope's growth rate;
+servo_ota's ac bench (benches/servo_ac.sp) closes the loop around the servo with its real load.
+
+22. **The lead resistor on C1 was the loop's main loss, and it had been added to cancel an offset
+    of the damping transconductor.** A block bench of the loop with vk held and an ac current
+    into c1 (benches/blocks/integ_loop_loss_ac.sp, on the first cut) split the loop's own damping
+    at vk = vcas0 into four parts, in 1e6 1/s at tt / slow / fast: the lead resistor −1.59 /
+    −1.33 / −1.96 (by hand −w0·φ/2 with φ = nf·ln 8·R_lead/R_B, the same at every corner); the
+    transconductor's own offset +1.39 / +0.61 / +0.32 (it gave +0.37 uA of growth at tt where
+    −0.24 uA was meant); a coupling through peak_det's nc devices +1.12 / +0.61 / +1.10; and the
+    rest, −0.39 / −0.44 / −0.39, flat, half of it base currents. The growth of note 14 was the
+    transconductor's offset, not excess phase. Fix: the lead resistor is removed and the damping
+    input redesigned (note 23). Plant bench after both, tt and fast: balance at nc − 18 mV and
+    nc − 16 mV, dsigma/dvk = −0.99e7 and −1.04e7 1/(V·s).
+23. **The damping input could not grow the fast corner, and its centre moved with the corner.**
+    The first cut's N pair compared vk with vcas0 and starved its tails on the growth side
+    (+0.7 uA at most at tt in a dc sweep of the transconductor alone). Fix: a P pair compares vk
+    with nc, the gate voltage of an N unit at I_B, which is where servo_ota presets vk. Its tail
+    is I_B/2, so the range is ±I_B/4 (±1.95 uA at tt), symmetric, with 120 kohm of degeneration
+    a side (3.4 uA/V, linear over nc ± 0.55 V). The currents that oppose on c1 are I_B/4 each.
+24. **Disabled, the new pair drew 47.6 uA** (enable bench, tt): its tail was held at vdd, so with
+    vk and nc at vss both sides conducted and the mirror pulled c1 under iref. Fix: the tail is
+    held at vss while enb is high.
+25. **The precharge switches ran current into iref.** While enb is high the states sit on iref;
+    any current left over on c1 (the I_B/4 source of the damping input, q2's I_B against an N sink
+    whose gate nc was still rising) flowed into iref, which rose by 15 to 30 mV and lifted every
+    I_DC copy: vcas0 reached 1.85 V against 1.30 V and the pins 2.6 to 4.5 times their DC
+    (benches/dbg_start.sp, tt). Fixes: the I_B/4 source is cut while enb is high, and servo_ota's
+    preset no longer loads nc (note 27).
+26. **The start kick excited the loop hardly at all.** It hung on pre, which falls over about
+    0.4 us, four periods; a charge spread over four periods has little of it at 10 MHz, and the
+    pins started at 3 to 5 uA whatever the kick capacitor. Fix: two inverters square pre into
+    prs, which drives the precharge switches and the kick capacitor, so the kick lands in about a
+    nanosecond. 73 fF then started the pins at 57 uA at tt; 50 fF is kept.
+27. **servo_ota's preset on nc slowed nc by 1 us.** Holding the servo's x, m and out on nc hung
+    the Miller branch and the output on the bias line: nc trailed pg by about 1 us at the enable
+    edge (note 25). Preset to vss instead, vk jumped to 1.35 to 1.6 V at the release and damped
+    the kicked oscillation away. Fix: the preset is a local N unit diode at I_B (ncl), and the
+    servo is released with the states by its own delayed release.
+28. **The loop is too slow for the offsets that mismatch leaves.** The detector's small-signal
+    time constant is C_hold·V_T/I_bleed, about 0.35 us, and the ripple limit of ±1.5% fixes it:
+    ripple p-p and time constant multiply to V_T·T. Designed for 65 degrees at the lowest plant
+    gain, the loop crosses over at 45 to 65 kHz and its zero sits at 16 kHz, so an offset of the
+    plant at the preset takes about 10 us to be absorbed. At the corners the offset is small
+    (nc − 35 mV at tt, nc − 40 mV at fast before note 29); over 10 mismatch seeds at tt the plant's
+    growth rate at the preset spreads by about ±0.7e6 1/s at one sigma (plant bench, 10 seeds),
+    mostly from the mismatch of q2's I_B source and sink on c1 and of the damping mirror. Open:
+    quad_mismatch (see the pending list).
+29. **The preset sat 35 to 40 mV of vk from balance.** After notes 22 to 27 the plant at vk = nc
+    still decayed at −0.35e6 (tt) and −0.4e6 1/s (fast): the flat rest of note 22. Fix: the
+    I_B/4 source into c1 is 5% wider (about +0.1 uA), which moves the zero of the damping current
+    by about −35 mV of vk.
+30. **In the macro the detector balanced 10% low.** Its replica offset, 3R/8, was trimmed on the
+    block bench against a 1 Mohm shunt on the copy; the integrators' cascoded copies are stiffer,
+    so the AC gain at the follower base is higher and the pins settled at 35.8 uA (osc, tt).
+    Fix: the offset is 0.42 R.
