@@ -112,17 +112,13 @@ xcbb vbb vss cap_cmim w=18.26u l=18.26u
 xcrb vrb vss cap_cmim w=12.91u l=12.91u
 
 * replica follower at the detector's crest current
-* replica base filter, 316 kohm and 1.9 pF: the same 0.6 us as the follower base's coupling, so
-* an iamp step moves vpk and vref together (with 80 ns here vref led by 0.5 us, and the servo
-* read it as a loss of amplitude: 49% overshoot on the loopstep bench at fast). Its base
-* current drops about 1 mV, as the detector's does across Rb. Shorted during the preset, so
-* it starts settled.
+* replica base filter, 316 kohm and 0.25 pF (tau 80 ns); its base current drops about 1 mV,
+* as the detector's does across Rb
 xrf1 vrb rf1 vss rppd w=0.5u l=152u b=0
 xrf2 rf1 rf2 vss rppd w=0.5u l=152u b=0
 xrf3 rf2 rf3 vss rppd w=0.5u l=152u b=0
 xrf4 rf3 vrf vss rppd w=0.5u l=152u b=0
-xcrf vrf vss cap_cmim w=35.6u l=35.6u
-xmsf vrf hold vrb vss sg13_hv_nmos w=1u l=0.5u
+xcrf vrf vss cap_cmim w=12.91u l=12.91u
 xqr cr vrf vref vss npn13G2 Nx=1 selft=0
 xmcr vdd vcas1 cr vss sg13_hv_nmos w=10u l=0.5u
 xms vref nc vss vss sg13_hv_nmos w=1u l=3u
