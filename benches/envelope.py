@@ -6,9 +6,10 @@ Each pin's envelope is its peak-to-peak over a sliding window of one period (tak
 last 3 us); its final value is the mean envelope over the last 3 us. Prints:
   t_settle_us  the time from the enable edge (at T_EN) after which both envelopes stay within 10%
                of their final values
-  m_start_max  the largest modulation index (AC peak over DC) of either pin from 0.3 us after
-               the edge on, where the pin's DC is within 20% of its final value (the pins are
-               x8 copies of the core states, so this is the core's modulation index)
+  m_start_max  the largest modulation index (AC peak over the final DC) of either pin from
+               0.3 us after the edge on, cycle by cycle between upward crossings of the final
+               DC, over cycles within 20% of the period (the pins are x8 copies of the core
+               states, so this is the core's modulation index)
   env_final_i_ua, env_final_q_ua  the final AC peaks
 It exits non-zero, printing no figure, if the file is missing, the run is shorter than 8 us, or
 the final envelope is under 1 uA (no oscillation).
@@ -68,10 +69,18 @@ def main():
         ts = te[out[-1]] - T_EN if len(out) else 0.0
         t_set = max(t_set, ts)
         res["env_final_%s_ua" % name] = final * 1e6
-        # m only where the pin's DC is up (within 20% of its final value): while the bias
-        # rails start, the DC step itself fills the window and reads as a modulation of 1
-        dc_up = mid > 0.8 * mid[te > t[-1] - 3e-6].mean()
-        res["_env_%s" % name] = (te[dc_up], env[dc_up] / mid[dc_up])
+        # m cycle by cycle, between upward crossings of the final DC, over cycles within 20% of
+        # the period only: while the bias rails start, a DC step fills a one-period window and
+        # would read as a modulation near 1
+        dc = mid[te > t[-1] - 3e-6].mean()
+        y = x - dc
+        up = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+        m_t, m_v = [], []
+        for a, b in zip(up[:-1], up[1:]):
+            if abs((b - a) * dt / period - 1) < 0.2:
+                m_t.append(tu[(a + b) // 2])
+                m_v.append((x[a:b].max() - x[a:b].min()) / 2 / dc)
+        res["_env_%s" % name] = (np.array(m_t), np.array(m_v))
     for name in ("i", "q"):
         te, m = res.pop("_env_%s" % name)
         m_max = max(m_max, m[te > T_EN + 0.3e-6].max())

@@ -15,7 +15,7 @@ vlq ioq 0 {vload}
 .option method=gear reltol=1e-4
 .save i(vli) i(vlq) i(vdd) v(xdut.vk) v(xdut.vpk) v(xdut.vref)
 .control
-tran 0.5n 15.5u 0 0.5n
+tran 0.5n 25u 0 0.5n
 wrdata osc.txt i(vli) i(vlq) i(vdd) v(xdut.vk) v(xdut.vpk) v(xdut.vref)
 .endc
 .end

@@ -67,7 +67,10 @@ xmtc pp vcas1 ct vss sg13_hv_nmos w=10u l=0.5u
 xq2 out out c1 vss npn13G2 Nx=1 selft=0
 xmpo oa pg vdd vdd sg13_hv_pmos w=8u l=2u
 xmpoc out pc oa vdd sg13_hv_pmos w=8u l=0.5u
-xmn2 c1 nc vss vss sg13_hv_nmos w=4u l=2u
+* cascoded on vcas0 as the nc diode is, so its V_DS follows the diode's: vcas0 moves with
+* I_DC (+61 mV for iamp +10 %) and nc with it (-1 mV), which left 49 nA of growth on c1
+xmn2 n2c nc vss vss sg13_hv_nmos w=4u l=2u
+xmn2c c1 vcas0 n2c vss sg13_hv_nmos w=10u l=0.5u
 
 * damping transconductor, I_d = I_B/4 - I_b(vk) into c1: a degenerated P pair, vk against nc,
 * on an I_B/2 tail. nc is where servo_ota presets vk, so the loop starts at I_d = 0; the range
@@ -85,7 +88,8 @@ xmdb dd nc dsb dsb sg13_hv_pmos w=4u l=1u
 xmdk dda dda vss vss sg13_hv_nmos w=2u l=2u
 xmdd dd dd vss vss sg13_hv_nmos w=4u l=4u
 xmdo c1 dd vss vss sg13_hv_nmos w=4u l=4u
-xmds c1 pg dss vdd sg13_hv_pmos w=2.1u l=2u
+* 2.5 % under I_B/4: with xmn2 cascoded the plant balanced at nc + 24 mV (plant, fast)
+xmds c1 pg dss vdd sg13_hv_pmos w=1.95u l=2u
 * while enb is high the tail is held at vss, which turns the pair off, and the I_B/4 source is
 * cut: left on, it ran into iref through the precharge switch and lifted every I_DC copy
 xmdz dt enb vss vss sg13_hv_nmos w=1u l=0.5u
@@ -98,15 +102,20 @@ xmpo1 ppo1 pp vdd vdd sg13_hv_pmos w=4u l=0.5u
 xmpo1c nn pc ppo1 vdd sg13_hv_pmos w=4u l=0.5u
 xmpo2 ppo2 pp vdd vdd sg13_hv_pmos w=4u l=0.5u
 xmpo2c det pc ppo2 vdd sg13_hv_pmos w=4u l=0.5u
-xmnd nna nn vss vss sg13_hv_nmos w=2u l=0.5u
+xmnd nna ng vss vss sg13_hv_nmos w=2u l=0.5u
 xmndc nn vcas0 nna vss sg13_hv_nmos w=2u l=0.5u
-xmno1 no nn vss vss sg13_hv_nmos w=2u l=0.5u
-xmno2 no nn vss vss sg13_hv_nmos w=2u l=0.5u
-xmno3 no nn vss vss sg13_hv_nmos w=2u l=0.5u
-xmno4 no nn vss vss sg13_hv_nmos w=2u l=0.5u
-xmno5 no nn vss vss sg13_hv_nmos w=2u l=0.5u
-xmno6 no nn vss vss sg13_hv_nmos w=2u l=0.5u
-xmno7 no nn vss vss sg13_hv_nmos w=2u l=0.5u
-xmno8 no nn vss vss sg13_hv_nmos w=2u l=0.5u
+* nn drives the mirror gates through an npn follower at 2*I_B: hung on nn itself, their
+* 21 fF gave a lag that moved with the class-A current, which was the pins' HD2
+xqh ch nn ng vss npn13G2 Nx=1 selft=0
+xmhc vdd vcas1 ch vss sg13_hv_nmos w=10u l=0.5u
+xmhs ng nc vss vss sg13_hv_nmos w=8u l=2u
+xmno1 no ng vss vss sg13_hv_nmos w=2u l=0.5u
+xmno2 no ng vss vss sg13_hv_nmos w=2u l=0.5u
+xmno3 no ng vss vss sg13_hv_nmos w=2u l=0.5u
+xmno4 no ng vss vss sg13_hv_nmos w=2u l=0.5u
+xmno5 no ng vss vss sg13_hv_nmos w=2u l=0.5u
+xmno6 no ng vss vss sg13_hv_nmos w=2u l=0.5u
+xmno7 no ng vss vss sg13_hv_nmos w=2u l=0.5u
+xmno8 no ng vss vss sg13_hv_nmos w=2u l=0.5u
 xmnoc outi vcas0 no vss sg13_hv_nmos w=16u l=0.5u
 .ends integ_inv

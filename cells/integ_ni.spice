@@ -5,8 +5,8 @@
 * the disabled state puts every NPN; none dissipates more than 30 uW here.
 .subckt integ_ni vdd vss enb in out outq det pg pc nc vcas0 vcas1 iref
 
-* state capacitor: 4.36 pF here and 0.4 pF of kick cap, whose far plate is held at vss once
-* the states run, make C2 = C1 = 4.76 pF
+* state capacitor: 4.36 pF here and 0.43 pF of kick cap, whose far plate is held at vss once
+* the states run, make C2 about C1 = 4.76 pF
 xc2 c2 vss cap_cmim w=53.9u l=53.9u
 
 * precharge on iref (I_Q = I_DC) until 0.4 us after enb falls, as in integ_inv
@@ -24,9 +24,11 @@ xmqc prs preb vdd vdd sg13_hv_pmos w=2u l=0.5u
 xmqd prs preb vss vss sg13_hv_nmos w=1u l=0.5u
 * start kick: while the states are held, a P unit holds I_B across 4 R_B (four units of the
 * delta-Vbe resistor), so kk sits at 4*nf*V_T*ln 8. A gate delay after the switch opens, kk is
-* pulled to vss and pulls c2 down through 0.4 pF, a twelfth of C2 + C_k, by nf*V_T*ln 2: I_Q
+* pulled to vss and pulls c2 down through 0.43 pF, about a twelfth of C2 + C_k, by nf*V_T*ln 2: I_Q
 * starts at I_DC/2, the trough of the final swing, at every temperature and supply. A kick from
-* a rail edge (vdd/100) started the pins at 45 to 57 uA at tt and near m = 0.7 at -40 C.
+* a rail edge (vdd/100) started the pins at 45 to 57 uA at tt and near m = 0.7 at -40 C. With
+* exactly a twelfth (0.4 pF) they started 11% low at tt and slow: some charge goes while the
+* switch opens and into c2's own node capacitance.
 xmqe prk prs vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmqf prk prs vss vss sg13_hv_nmos w=1u l=0.5u
 xmkp kp pg vdd vdd sg13_hv_pmos w=8u l=2u
@@ -35,7 +37,7 @@ xrk1 kk rk1 vss rppd w=1u l=27.2u b=0
 xrk2 rk1 rk2 vss rppd w=1u l=27.2u b=0
 xrk3 rk2 rk3 vss rppd w=1u l=27.2u b=0
 xrk4 rk3 vss vss rppd w=1u l=27.2u b=0
-xckick c2 kk cap_cmim w=16.3u l=16.3u
+xckick c2 kk cap_cmim w=17u l=17u
 * kk then held hard at vss: through 4 R_B the kick cap would be a lossy shunt on c2 at f0
 * (the envelope decayed at -0.8e6 1/s); through this switch's 0.3 kohm the loss is 0.02e6
 xmkz kk prk vss vss sg13_hv_nmos w=10u l=0.5u
@@ -77,15 +79,20 @@ xmpo1 ppo1 pp vdd vdd sg13_hv_pmos w=4u l=0.5u
 xmpo1c nn pc ppo1 vdd sg13_hv_pmos w=4u l=0.5u
 xmpo2 ppo2 pp vdd vdd sg13_hv_pmos w=4u l=0.5u
 xmpo2c det pc ppo2 vdd sg13_hv_pmos w=4u l=0.5u
-xmnd nna nn vss vss sg13_hv_nmos w=2u l=0.5u
+xmnd nna ng vss vss sg13_hv_nmos w=2u l=0.5u
 xmndc nn vcas0 nna vss sg13_hv_nmos w=2u l=0.5u
-xmno1 no nn vss vss sg13_hv_nmos w=2u l=0.5u
-xmno2 no nn vss vss sg13_hv_nmos w=2u l=0.5u
-xmno3 no nn vss vss sg13_hv_nmos w=2u l=0.5u
-xmno4 no nn vss vss sg13_hv_nmos w=2u l=0.5u
-xmno5 no nn vss vss sg13_hv_nmos w=2u l=0.5u
-xmno6 no nn vss vss sg13_hv_nmos w=2u l=0.5u
-xmno7 no nn vss vss sg13_hv_nmos w=2u l=0.5u
-xmno8 no nn vss vss sg13_hv_nmos w=2u l=0.5u
+* nn drives the mirror gates through an npn follower at 2*I_B: hung on nn itself, their
+* 21 fF gave a lag that moved with the class-A current, which was the pins' HD2
+xqh ch nn ng vss npn13G2 Nx=1 selft=0
+xmhc vdd vcas1 ch vss sg13_hv_nmos w=10u l=0.5u
+xmhs ng nc vss vss sg13_hv_nmos w=8u l=2u
+xmno1 no ng vss vss sg13_hv_nmos w=2u l=0.5u
+xmno2 no ng vss vss sg13_hv_nmos w=2u l=0.5u
+xmno3 no ng vss vss sg13_hv_nmos w=2u l=0.5u
+xmno4 no ng vss vss sg13_hv_nmos w=2u l=0.5u
+xmno5 no ng vss vss sg13_hv_nmos w=2u l=0.5u
+xmno6 no ng vss vss sg13_hv_nmos w=2u l=0.5u
+xmno7 no ng vss vss sg13_hv_nmos w=2u l=0.5u
+xmno8 no ng vss vss sg13_hv_nmos w=2u l=0.5u
 xmnoc outq vcas0 no vss sg13_hv_nmos w=16u l=0.5u
 .ends integ_ni

@@ -190,3 +190,45 @@ servo_ota's ac bench (benches/servo_ac.sp) closes the loop around the servo with
     block bench against a 1 Mohm shunt on the copy; the integrators' cascoded copies are stiffer,
     so the AC gain at the follower base is higher and the pins settled at 35.8 uA (osc, tt).
     Fix: the offset is 0.42 R.
+31. **Two trials that made the start worse were taken back.** A replica base filter of 0.6 us,
+    to match the follower base's coupling so that an iamp step moves vpk and vref together,
+    left loop_overshoot at fast where it was (54% against 49%) and made vref settle 2 us late
+    after the release. Decoupling caps of 2 pF on vcas0, vcas1 and pc cut the rails' ripple at
+    f0 (vcas0 from 12 to 1.6 mV p-p at tt) but slowed the rails' start, so the pins spiked to
+    165 uA at the enable edge again and osc no longer settled within 1% in its window (tt and
+    fast). Both were reverted (osc and loopstep at tt and fast, dbg_start at tt).
+32. **Bias start at slow: nc ran to vdd** (dbg_start, slow). The nc diode's cascodes sit on vcas0,
+    which arrives about 0.3 us after pg at slow because iref is still charging the states through
+    the precharge switches; with the cascodes off, the four P units drove nc to 2.5 V, every N
+    sink turned hard on, c1 was pulled to 0 V and enb fell after 0.22 us (its delay sink hangs on
+    nc). Fix: a diode-connected NMOS across the nc cascodes holds nc near its final value until
+    they conduct, and the enb delay sink is cascoded on vcas0, so the delay starts only once nc and
+    vcas0 are both up. nc now peaks 3.1% above final at slow; enb follows en by 0.65 / 0.92 /
+    0.52 us at tt / slow / fast.
+33. **The pins spiked to 2.1 times their DC at the enable edge (R15).** nc trailed pg by about
+    100 ns, so the P side pushed current into the states through their precharge switches and iref
+    rose with them; a second, 10 ns spike came from vcas1 rising with vcas0. Fixes in ptat_bias:
+    nc driven by four P units into a diode four N units wide, and vcas1 through 150 kohm so it
+    trails vcas0. The enable bench prints pin_max_ua, the larger pin's maximum in the first 2 us
+    after the edge, and pin_bound_ua (1.25 times the DC plus the AC peak) beside it.
+34. **The pins' HD2 came from the pin stages, not from the loop.** Both pins showed the same HD2
+    (0.79% at tt, 1.17% at fast on osc), so it looked like loop distortion; with the state
+    currents probed at the qc collectors the states held under 0.1% HD2. A pin stage driven
+    alone by a clean 10 ± 5 uA sine at 9.6 MHz gave 0.68% HD2 at tt, at −90 degrees: the diode
+    nodes of the two mirrors (pp with three P gates, nn with nine N gates, about 21 fF against
+    96 uS) lag by several degrees, and the lag moves with the class-A current. Fix: an npn
+    follower at 2·I_B drives the ×8 mirror's gates from nn, so their capacitance hangs on a node
+    of constant impedance. Pin stage alone: HD2 0.38% at tt and 0.62% at fast; osc: THD 0.58 /
+    0.55% at tt and 0.89 / 0.93% at fast. The rest is the P mirror, which has no headroom for a
+    follower.
+35. **An iamp step moved the plant's balance by 17 mV of vk at fast.** The nc diode in ptat_bias
+    is cascoded on vcas0, which follows I_DC (+61 mV for iamp +10%), so nc moves with it (−1 mV),
+    while xmn2, the N unit that takes q2's I_B out of c1, was not cascoded: it sank 59 nA less
+    after the step, and the growth rate jumped by 1.8e5 1/s (loss bench with vk held, fast). The
+    same V_DS difference had made it sink 0.16 uA too much all along, which the 5% wider I_B/4
+    source of note 29 was hiding. Fix: xmn2 cascoded on vcas0 like the diode, and the I_B/4
+    source 2.5% under I_B/4. loopstep before and after: 62% and 22% at fast, 27.5% and 3.6% at tt.
+36. **Bench CPU time** (8-core machine, one thread a run, schematic): osc 25 us about 7
+    CPU-minutes a run, so its 33 runs (3 corners and 30 seeds) are most of a sign-off run;
+    tempco 3 × 10 us about 8, loopstep 21 us about 6, settle 17 us about 5, enable about 5,
+    startup 1.5 to 3, vce 14 us about 4, servo_ac under 0.1 a corner.
