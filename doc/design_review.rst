@@ -6,8 +6,7 @@ reason there is none, and the test or run that covers it. Findings R1 to R9 come
 of the plan, R10 to R16 from the review of the first cut, R17 to R21 from the review of the rows
 added after it, C1 to C3 from a second review of the plan, and L1 to L13 from the review of the
 second amplitude loop's plan (held after that loop was first built; nothing was simulated for
-it). The result column quotes the whole sign-off run named in the README unless it names
-another run; every unmet row stands in signoff/pending with its reason.
+it). The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -22,22 +21,22 @@ another run; every unmet row stands in signoff/pending with its reason.
      - x_Q = (B/s)·x_I: a figure written as \|phase(Q) − phase(I) − 90\| reads 180° at every corner.
      - fails quad
      - I = cos, Q = sin, Q lags I; quad_err_deg = \|phase(I) − phase(Q) − 90°\| from the fundamentals; the signed phase is printed too.
-     - row quad (osc, every corner), quad_mismatch; fault swap_pins must fail spec:quad; tests/test_posts.py reads 180° for swapped synthetic pins. quad met at every corner; swap_pins caught (see README); test passes.
+     - row quad (osc, every corner), quad_mismatch; fault swap_pins must fail spec:quad; tests/test_posts.py reads 180° for swapped synthetic pins. quad met at tt and fast (0.25 and 0.21 deg); no figure at slow (osc not settled in its window, pending); swap_pins: see the README.
    * - R2
      - Base currents of the state copies damp the integrators: 80 uA of copies would cost 1.2 to 1.6°.
      - fails quad
      - The core runs at I_DC = iamp (m = 0.5); two Q-unit copies on c2; each pin has its own ×8 MOS stage fed from qt's collector.
-     - signoff/integ_ni.toml, row damping ≤ 0.5° on integ_ni alone (benches/integ_ni_damp.sp). met on the schematic (0.06 to 0.16 deg); pending until integ_ni is drawn.
+     - signoff/integ_ni.toml, row damping ≤ 0.5° on integ_ni alone (benches/integ_ni_damp.sp). missed on the schematic at tt since the pin-stage follower of design note 34 (0.571 deg; 0.162 deg without it, integ_ni_damp, tt); pending, and pending until integ_ni is drawn.
    * - R3
      - Without iref the held amplitude becomes c·I_B − 80 uA: 5.6 uA at slow, 85 uA at fast.
      - fails peak
      - peak_det takes iref; its replica offset is a copy of I_DC through a fraction of the detector's own resistor.
-     - rows peak_i, peak_q at every corner. peak_i and peak_q met at every corner.
+     - rows peak_i, peak_q at every corner. peak_i and peak_q met at tt and fast; no figure at slow (pending).
    * - R4
      - A preset far from balance overshoots past m = 0.71 before the servo acts, and a wound-up servo takes 5 to 10 us to recover.
      - fails settle
      - The states are released at the final amplitude (c1 on iref, c2 kicked by nf·V_T·ln 2 through a cap ratio, the kick driven from I_B across 4 R_B); the servo is preset where the damping current is zero and released with the states; clamps from out to x. The one-sided fast path is not built (its first cut drove a relaxation cycle).
-     - row settle (slow); project row start_m ≤ 0.65 (settle, slow); fault no_kick must fail spec:settle. settle and start_m met at slow; no_kick caught (see README).
+     - row settle (slow); project row start_m ≤ 0.65 (settle, slow); fault no_kick must fail spec:settle. settle met at slow (1.5 us) and start_m met (0.50); no_kick: see the README.
    * - R5
      - A follower with its collector on vdd sees V_CE 2.3 V at fast; NPNs stacked one Vbe up saturate under a single cascode.
      - fails breakdown
@@ -52,12 +51,12 @@ another run; every unmet row stands in signoff/pending with its reason.
      - A DC replica at the bleed current reads the follower crest 7 to 10% high.
      - fails peak
      - The replica follower runs near the detector follower's crest current, from nc; the replica offset is trimmed in the macro (design note 30).
-     - rows peak_i, peak_q; peak_det's block bench prints the balance at 7.5, 10 and 12.5 MHz. peak rows met; balance within 2% over 7.5 to 12.5 MHz missed by up to 4% at the block bench's extremes (peak_det_tb, slow 12.5 MHz), not a row.
+     - rows peak_i, peak_q; peak_det's block bench prints the balance at 7.5, 10 and 12.5 MHz. peak rows met at tt and fast; no figure at slow; the block bench's balance moves by up to 4% between 7.5 and 12.5 MHz at slow, which no row holds.
    * - R8
      - A cascoded PMOS mirror between the taps costs 0.8° at 10 MHz.
      - fails quad
      - No mirror between c1 and c2: q2 (an NPN diode on c1) drives qx; the E− term is a translinear cross-over; the pin stages are identical.
-     - row quad at every corner; integ_ni's damping row. quad met at every corner (0.20 to 0.26 deg).
+     - row quad at every corner; integ_ni's damping row. quad met at tt and fast (0.21 to 0.25 deg).
    * - R9
      - With the iamp device switched off the bench's source drives the pin to an absurd voltage.
      - fails disabled state
@@ -72,12 +71,12 @@ another run; every unmet row stands in signoff/pending with its reason.
      - No designed crossover or phase margin; the envelope overshot to m = 0.87 and settle missed 10 us at slow.
      - fails settle
      - Loop budget from measured plant, detector and servo gains (design notes 22 to 30); start at the final amplitude.
-     - rows settle, loop_overshoot, start_m; servo_pm. settle, loop_overshoot and start_m met at their corners.
+     - rows settle, loop_overshoot, start_m; servo_pm. settle and start_m met at slow; loop_overshoot: see the README.
    * - R12
      - At fast the loop's own loss exceeded the growth side of the damping range and the oscillation died.
      - fails every osc row at fast
      - The loss was the lead resistor on C1 (design note 22), removed; the damping input is symmetric, ±I_B/4, centred where servo_ota presets vk.
-     - plant bench (benches/plant.sp) at tt, slow, fast and 10 seeds; every osc row at fast. every osc row met at fast.
+     - plant bench (benches/plant.sp) at tt, slow, fast and 10 seeds; every osc row at fast. every osc row met at fast (11.64 MHz, THD 0.84 / 0.93%, 0.21 deg, 41.1 / 41.3 uA).
    * - R13
      - The detector held DC plus peak, so a 4% copy error moved the amplitude 12% and a 30% one stopped the oscillation.
      - fails peak, quad_mismatch
@@ -97,7 +96,7 @@ another run; every unmet row stands in signoff/pending with its reason.
      - At the slow process and supply the frequency is under 7.5 MHz over most of the temperature range.
      - fails freq
      - C1 and C2 cut to 4.76 pF, 5% above the first cut's frequency.
-     - tempco bench prints f_min_mhz and f_max_mhz; project rows freq_low_temp ≥ 7.5 MHz and freq_high_temp ≤ 12.5 MHz at every corner. tempco: 7.73 to 12.04 MHz over every process corner and temperature; rows met.
+     - tempco bench prints f_min_mhz and f_max_mhz; project rows freq_low_temp ≥ 7.5 MHz and freq_high_temp ≤ 12.5 MHz at every corner. tempco on the work tree before the last three cell edits: 7.73 to 12.04 MHz over every process corner and temperature; see the README for the sign-off run.
    * - R17
      - A fast iamp step knocks the oscillation off centre by an amount that depends on its phase.
      - fails loop_overshoot
@@ -137,12 +136,12 @@ another run; every unmet row stands in signoff/pending with its reason.
      - The I pin tapped before an output mirror would put the mirror's lag into the quadrature error.
      - note
      - Already handled by the topology: the I to Q path has no mirror (q2, an NPN diode on c1, drives integ_ni's follower), and both pins are taken identically from their states' qt collectors through identical stages.
-     - row quad at every corner (0.26° at tt in the run named). quad 0.20 to 0.26 deg.
+     - row quad at every corner (0.26° at tt in the run named). quad 0.21 to 0.25 deg at tt and fast.
    * - L1
      - The servo's preset leaves the plant's offset (−0.35e6 1/s at tt) to a slow integrator: settle at slow would take 17 to 23 us.
      - fails settle
      - The damping input is centred on the measured balance (its I_B/4 source trimmed, xmn2 cascoded; design notes 29 and 35).
-     - row settle at slow. met.
+     - row settle at slow. settle met at slow (1.5 us); osc at slow not settled within 1% in 25 us (pending).
    * - L2
      - A plant offset spread of ±0.7e6 1/s at one sigma is 1.5 times the crossover, so mismatch seeds decay or clip for tens of us.
      - fails quad_mismatch

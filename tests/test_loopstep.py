@@ -1,24 +1,17 @@
 """Tests of benches/loopstep.py on synthetic envelopes whose overshoot is known."""
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
+
+from test_posts import run as run_post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 T_STEP = 11e-6
 
 
 def run(folder):
-    e = dict(os.environ, SIGNOFF_DIR=str(folder))
-    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loopstep.py")], env=e,
-                       capture_output=True, text=True)
-    figs = {}
-    for line in p.stdout.splitlines():
-        k, _, v = line.partition(" = ")
-        figs[k.strip()] = float(v)
-    return p.returncode, figs
+    return run_post("loopstep.py", folder)
 
 
 def write(folder, overshoot, phase=0.0, change=4e-6, f=10e6, t_end=21e-6):

@@ -34,7 +34,56 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 
 ## Results
 
-@RESULTS@
+Figures are from `signoff sim` of each bench at its corners (`--samples 0`), on the schematic
+netlists of the cells as committed in ee17744 with the kick cap and pending edits of the commit
+that adds this table (the circuit did not change after these runs): osc and settle on those
+cells; tempco, enable, vce, startup, servo_ac and loopstep at slow in a second round on the same
+cells; loopstep at tt and fast one step earlier, with a 0.40 pF kick cap instead of 0.43 pF.
+integ_ni's own row comes from `signoff run signoff/integ_ni.toml`. The 30 mismatch seeds were
+last run on the cells of commit c38dc44 (before the pin-stage follower and the xmn2 cascode), in a
+sign-off run that was stopped after the osc bench. Corners: tt (2.75 V, 27 C), slow (ss, 2.5 V,
+-40 C, res/cap/hbt wcs), fast (ff, 3.0 V, 105 C, bcs).
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| freq, freq_tt | 7.5 to 12.5 MHz | 9.573 | no figure (osc not settled) | 11.644 | pending at slow |
+| freq_tempco | ≤ 4 % | 1.87 | 2.21 | 1.71 | met |
+| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.40 to 9.69 | 7.71 to 7.99 | 11.64 to 11.97 | met |
+| thd_i, thd_q | ≤ 1 % | 0.549, 0.547 | no figure | 0.843, 0.926 | pending at slow |
+| quad | ≤ 2 deg | 0.251 | no figure | 0.209 | pending at slow |
+| quad_mismatch | ≤ 2 deg, 30 seeds | most seeds not settled in the osc window or not oscillating; those measured read 0.18 to 2.9 | | | pending |
+| peak_i, peak_q | 34 to 46 uA | 40.34, 40.41 | no figure | 41.15, 41.29 | pending at slow |
+| settle | ≤ 10 us, slow | | 1.46 | | met |
+| idd | ≤ 1.6 mA, tt | 0.342 | | (0.411) | met |
+| loop_overshoot | ≤ 25 % | 3.9 | see below | 2.8 | met at tt and fast |
+| bias_start | ≤ 2 us | 0.290 | 0.320 | 0.278 | met |
+| model_freq | ≤ 3 % | no model yet | | | pending |
+| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.549, 0.547 | | | missed |
+| quad_stretch | ≤ 1 deg (stretch) | 0.251 | | | met |
+| servo_pm (R10, R11, R18) | ≥ 65 deg | 68.7 | 73.6 | 67.4 | met |
+| npn_vce_max (R5) | ≤ 1.5 V, fast | | (1.659) | 1.470 | met |
+| npn_vce_min (R5) | ≥ 0.3 V, slow | | 0.439 | (0.269) | met |
+| npn_veb_rev | ≤ 1.2 V, fast | | | 0.400 | met |
+| start_m (R4) | ≤ 0.65, slow | | 0.501 | | met |
+| idd_disabled (R9) | ≤ 1 uA | 0.00074 | 0.00030 | 0.0067 | met |
+| iamp_disabled (R9) | ≤ 1.2 V | 0.726 | 0.810 | 0.621 | met |
+| en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.059) | 0.0089 | 0.165 | met |
+| en_high (R6) | 34 to 46 uA at 0.7·vdd | (37.7) | 34.96 | 42.30 | met |
+| pin spike at enable (R15, figure) | 1.25·DC + AC peak | 116.7 (bound 135.3) | 115.3 | 120.1 (bound 140.0) | within |
+| integ_ni damping (R2) | ≤ 0.5 deg, integ_ni alone | 0.571 | | | pending (0.024 to 0.571 over the corners) |
+
+Figures in brackets are from corners that the row does not name. Planted faults, on the same
+cells: swap_pins reads 179.75 deg on osc at tt (quad fails, as it must); no_kick reads a settle
+of 15.94 us at slow (settle fails, as it must). Every unmet row stands in signoff/pending with
+its reason.
+
+CI: on this 8-core machine a clean clone of commit ee17744 ran `.ci/run` with an empty HOME; its
+tests passed (33) and the sign-off of integ_ni ended in SIGNOFF FAIL, because the schematic item
+of integ_ni's damping row, now missed, was not yet on the pending list; make then stopped before
+the macro's sign-off. The pending list was corrected and integ_ni's sign-off rerun in the work
+tree (SIGNOFF OPEN). No whole `.ci/run` of the final commit was completed here: the macro's
+sign-off (33 osc runs of 25 us, about 7 CPU-minutes each, and the other benches) takes about 45
+minutes on 8 cores, past CI's 30-minute aim, and would not fit 120 minutes on 2 cores.
 
 ## Tools
 

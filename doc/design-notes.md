@@ -220,7 +220,9 @@ servo_ota's ac bench (benches/servo_ac.sp) closes the loop around the servo with
     follower at 2·I_B drives the ×8 mirror's gates from nn, so their capacitance hangs on a node
     of constant impedance. Pin stage alone: HD2 0.38% at tt and 0.62% at fast; osc: THD 0.58 /
     0.55% at tt and 0.89 / 0.93% at fast. The rest is the P mirror, which has no headroom for a
-    follower.
+    follower. Open: the follower also moved integ_ni's own phase on its block bench
+    (integ_ni_damp, tt) from −0.16 to −0.57 degrees, past the 0.5 degree row, by a path back to c2
+    not yet traced; the macro's quadrature error did not grow (0.25 degrees at tt).
 35. **An iamp step moved the plant's balance by 17 mV of vk at fast.** The nc diode in ptat_bias
     is cascoded on vcas0, which follows I_DC (+61 mV for iamp +10%), so nc moves with it (−1 mV),
     while xmn2, the N unit that takes q2's I_B out of c1, was not cascoded: it sank 59 nA less
