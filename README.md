@@ -55,7 +55,7 @@ sign-off run that was stopped after the osc bench. Corners: tt (2.75 V, 27 C), s
 | peak_i, peak_q | 34 to 46 uA | 40.34, 40.41 | no figure | 41.15, 41.29 | pending at slow |
 | settle | ≤ 10 us, slow | | 1.46 | | met |
 | idd | ≤ 1.6 mA, tt | 0.342 | | (0.411) | met |
-| loop_overshoot | ≤ 25 % | 3.9 | see below | 2.8 | met at tt and fast |
+| loop_overshoot | ≤ 25 % | 3.9 | 6.3 | 2.8 | met |
 | bias_start | ≤ 2 us | 0.290 | 0.320 | 0.278 | met |
 | model_freq | ≤ 3 % | no model yet | | | pending |
 | thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.549, 0.547 | | | missed |
