@@ -135,7 +135,7 @@ proc npnrow {row x0 y0 devs} {
   return [list [expr {$x - 3.6}] [expr {$yc + 4.3}]]
 }
 
-set X0 80.0
+set X0 70.5
 set Y0 1.0
 
 # npn row about xqx: xqc and xqo, the loop's xqt and xqs and the reference xqr1 and xqrb each
@@ -306,32 +306,58 @@ foreach t $terms {
   if {![info exists xh($c,$n)] || $x > $xh($c,$n)} {set xh($c,$n) $x}
 }
 
-# spines: the cap nets first, then the ports, then nets in more than one channel
+# spines for the cap nets and the ports; any other net in more than one channel climbs
+# on an M4 riser over its own devices, which keeps its tracks short
 set ports {vdd vss enb in out outq det pg pc nc vcas0 vcas1 iref}
 set spines {pre kk c2 vss}
 foreach n $ports {if {$n ni $spines} {lappend spines $n}}
-foreach c {q gn n gp p} {
-  foreach n $ch($c) {
-    set k 0
-    foreach c2 {q gn n gp p} {if {$n in $ch($c2)} {incr k}}
-    if {$k > 1 && $n ni $spines} {lappend spines $n}
-  }
-}
-set XS0 60.0
+set XS0 59.0
 set i 0
 foreach n $spines {set sx($n) [expr {$XS0 + $i * 0.6}]; incr i}
 if {$XS0 + $i * 0.6 > $X0 - 1.0} {error "spines reach the rows"}
+set risers {}
+foreach c {q gn n gp p} {
+  foreach n $ch($c) {
+    if {[info exists sx($n)] || [info exists rx($n)]} continue
+    set cs {}
+    set xs {}
+    foreach cc {q gn n gp p} {
+      if {$n in $ch($cc)} {lappend cs $cc; lappend xs $xl($cc,$n) $xh($cc,$n)}
+    }
+    if {[llength $cs] < 2} continue
+    set ys [lmap cc $cs {set ty($cc,$n)}]
+    set lo [tcl::mathfunc::min {*}$ys]
+    set hi [tcl::mathfunc::max {*}$ys]
+    set x [r [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]]
+    set free 0
+    while {!$free} {
+      set free 1
+      foreach q $risers {
+        lassign $q x2 lo2 hi2
+        if {abs($x - $x2) < 0.6 && $lo < $hi2 + 0.6 && $lo2 < $hi + 0.6} {set free 0; set x [r [expr {$x + 0.6}]]; break}
+      }
+    }
+    lappend risers [list $x $lo $hi]
+    set rx($n) $x
+    rect m4 [expr {$x - 0.15}] [expr {$lo - 0.15}] [expr {$x + 0.15}] [expr {$hi + 0.15}]
+  }
+}
 
-# tracks, from the spine when the net has one
+# tracks, from the spine when the net has one, through the riser when it has one
 foreach c {q gn n gp p} {
   foreach n $ch($c) {
     set a $xl($c,$n)
+    set b $xh($c,$n)
     if {[info exists sx($n)]} {
       set a $sx($n)
       sq via3 $a $ty($c,$n) 0.1
       lappend sy($n) $ty($c,$n)
+    } elseif {[info exists rx($n)]} {
+      set a [expr {min($a, $rx($n))}]
+      set b [expr {max($b, $rx($n))}]
+      sq via3 $rx($n) $ty($c,$n) 0.1
     }
-    rect m3 [expr {$a - 0.15}] [expr {$ty($c,$n) - 0.15}] [expr {$xh($c,$n) + 0.15}] [expr {$ty($c,$n) + 0.15}]
+    rect m3 [expr {$a - 0.15}] [expr {$ty($c,$n) - 0.15}] [expr {$b + 0.15}] [expr {$ty($c,$n) + 0.15}]
   }
 }
 
