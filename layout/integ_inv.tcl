@@ -1,0 +1,373 @@
+# integ_inv layout: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/integ_inv.tcl
+# Bands of abutted devices (guard rings shared) with a routing channel between bands: each
+# terminal drops a metal2 stub to its net's metal3 track, and a net on more than one track
+# or on a cap gets a metal4 trunk at the right.
+drc off
+set out [file normalize [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]]
+file mkdir $out
+
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
+set pitch 0.5
+set tw 0.24
+proc snap {v} { return [expr {round($v / 0.005) * 0.005}] }
+proc rect {layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+proc via {layer x y {h 0.1}} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+
+# Magic writes no EXTBlock (111/0) over an rppd: the bar goes out to GDS, gets the kit
+# PCell's EXTBlock (poly ends grown 0.18 um, the SalBlock over the body) and comes back
+# read-only
+proc gdsrec {type dtype data} { return "[binary format Scc [expr {4 + [string length $data]}] $type $dtype]$data" }
+proc extblock {g name boxes} {
+    global out
+    load $g -silent
+    gds write $out/$g.gds
+    set f [open $out/$g.gds rb]; set d [read $f]; close $f
+    set o ""
+    set i 0
+    while {$i < [string length $d]} {
+        binary scan $d @${i}Sucu len type
+        if {$len == 0} { break }
+        set rec [string range $d $i [expr {$i + $len - 1}]]
+        if {$type == 6} {
+            set n $name
+            if {[string length $n] % 2} { append n "\0" }
+            set rec [gdsrec 6 6 $n]
+        }
+        if {$type == 7} {
+            foreach b $boxes {
+                lassign $b x1 y1 x2 y2
+                append o [gdsrec 8 0 ""] [gdsrec 13 2 [binary format S 111]] [gdsrec 14 2 [binary format S 0]]
+                append o [gdsrec 16 3 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]]
+                append o [gdsrec 17 0 ""]
+            }
+        }
+        append o $rec
+        incr i $len
+    }
+    file delete $out/$g.gds
+    set f [open $out/$name.gds wb]; puts -nonewline $f $o; close $f
+    gds read $out/$name.gds
+}
+
+# device cells: bbox (ring centreline) and terminal points, read from the generated cells
+array set geo {}
+proc devcell {type params} {
+    global geo
+    set key "$type $params"
+    if {[info exists geo($key)]} { return $key }
+    set pads {}
+    if {$type eq "npn"} {
+        set g npn13G2
+        set bb {-3.35 -3.33 3.35 3.78}
+        set t {C {-0.6 1.135 N v} E {0.6 0.0 N -} B {-0.6 -1.155 S v}}
+    } else {
+        set g [magic::gencell_makecell sg13g2::$type {*}$params]
+        load $g -silent
+        set bb [property FIXED_BBOX]
+        set t {}
+        foreach {lab dir dx} {D S -0.05 S S 0.05 G N 0 R1 N 0 R2 S 0} {
+            box -500um -500um -499um -499um
+            findlabel $lab
+            set b [box values]
+            if {[lindex $b 0] > -400} { lappend t $lab [list [expr {[lindex $b 0] + $dx}] [lindex $b 1] $dir -] }
+        }
+        # the bottom gate contact's metal2 alone is under the minimum area
+        if {[string match sg13_* $type]} {
+            set yg [lindex [dict get $t G] 1]
+            set xg [lindex [dict get $t G] 0]
+            set pads [list [list [expr {$xg - 0.14}] [expr {-$yg - 0.5}] [expr {$xg + 0.14}] [expr {-$yg + 0.1}]]]
+        }
+        # body: a via on the left ring side, stub to the channel below
+        lappend t B [list [lindex $bb 0] [expr {[lindex $bb 1] + 0.3}] S r]
+    }
+    if {$type eq "rppd"} {
+        set name rppd_[string map {. p} "w[dict get $params w]_l[dict get $params l]"]
+        set hl [expr {round([dict get $params l] * 500)}]
+        set hw [expr {round([dict get $params w] * 500)}]
+        set pe [expr {[lindex $bb 3] * 1000 - 380}]
+        extblock $g $name [list [list [expr {-$hw - 200}] -$hl [expr {$hw + 200}] $hl] \
+            [list [expr {-$hw - 180}] [expr {round(-$pe)}] [expr {$hw + 180}] [expr {round($pe)}]]]
+        set g $name
+    }
+    set geo($key) [list $g $bb $t $pads]
+    return $key
+}
+
+# bands, bottom to top: {inst type params pins}, {gap um}, {cap inst w top bottom yoff}
+set mosn {sg13_hv_nmos}
+set mosp {sg13_hv_pmos}
+proc m {inst type w l d g s b} {
+    return [list $inst $type [list w $w l $l nf 1 guard 1] [list D $d G $g S $s B $b]]
+}
+proc q {inst c b e} { return [list $inst npn {} [list C $c B $b E $e]] }
+proc r {inst r1 r2} { return [list $inst rppd {w 0.5 l 57.5 bar 0} [list R1 $r1 R2 $r2 B vss]] }
+
+set bands {}
+# caps and the damping degeneration: 115 um a resistor, drawn as two 57.5 um bars, a and b
+# interleaved
+lappend bands [list \
+    {cap xc1 56.3 c1 vss 0} {gap 3} \
+    [r xrsa1_1 rpa1 dt] [r xrsb1_1 rpb1 dt] [r xrsa1_2 rpa1 dsa1] [r xrsb1_2 rpb1 dsb1] \
+    [r xrsa2_1 rpa2 dsa1] [r xrsb2_1 rpb2 dsb1] [r xrsa2_2 rpa2 dsa] [r xrsb2_2 rpb2 dsb] \
+    {gap 3} {cap xcpre 20 pre vss 36}]
+# npn row, loop in the middle, a dummy at each end
+lappend bands [list \
+    [q xqd1 vss vss vss] [q xqh ch nn ng] [q xqref cref iref vss] [q xqr1 r1 r1 vss] \
+    [q xqb va va in] [q xqx cx va c1] [q xq1 in in vss] [q xqs c1 x vss] [q xqc x c1 vss] \
+    [q xqt ct vbr x] [q xq2 out out c1] [q xqrb vbr vbr r1] [q xqd2 vss vss vss]]
+# nmos, all on vss
+lappend bands [list \
+    [m xmrefc $mosn 10 0.5 pr vcas0 cref vss] [m xmxc $mosn 10 0.5 vdd vcas1 cx vss] \
+    [m xmtc $mosn 10 0.5 pp vcas1 ct vss] [m xmn2c $mosn 10 0.5 c1 vcas0 n2c vss] \
+    [m xmhc $mosn 10 0.5 vdd vcas1 ch vss] [m xmnoc $mosn 16 0.5 outi vcas0 no vss] \
+    [m xmno1 $mosn 2 0.5 no ng vss vss] [m xmno2 $mosn 2 0.5 no ng vss vss] \
+    [m xmno3 $mosn 2 0.5 no ng vss vss] [m xmno4 $mosn 2 0.5 no ng vss vss] \
+    [m xmnd $mosn 2 0.5 nna ng vss vss] \
+    [m xmno5 $mosn 2 0.5 no ng vss vss] [m xmno6 $mosn 2 0.5 no ng vss vss] \
+    [m xmno7 $mosn 2 0.5 no ng vss vss] [m xmno8 $mosn 2 0.5 no ng vss vss] \
+    [m xmndc $mosn 2 0.5 nn vcas0 nna vss] \
+    [m xmni $mosn 4 2 in nc vss vss] [m xmnr $mosn 4 2 r1 nc vss vss] \
+    [m xmn2 $mosn 4 2 n2c nc vss vss] [m xmhs $mosn 8 2 ng nc vss vss] \
+    [m xmrel $mosn 1 2 pre nc vss vss] [m xmdk $mosn 2 2 dda dda vss vss] \
+    [m xmdd $mosn 4 4 dd dd vss vss] [m xmdo $mosn 4 4 c1 dd vss vss] \
+    [m xmpre $mosn 1 0.5 c1 prs iref vss] [m xmien $mosn 1 0.5 enl enb vss vss] \
+    [m xmqb $mosn 1 0.5 preb pre vss vss] [m xmqd $mosn 1 0.5 prs preb vss vss] \
+    [m xmdz $mosn 1 0.5 dt enb vss vss]]
+# pmos on vdd; the damping pair each in its own well
+lappend bands [list \
+    [m xmr1 $mosp 8 2 r1a pr vdd vdd] [m xmi1 $mosp 8 2 ia1 pr vdd vdd] \
+    [m xmrd $mosp 8 2 pra pr vdd vdd] [m xmi2 $mosp 8 2 ia2 pr vdd vdd] \
+    [m xmpa $mosp 8 2 vaa pg vdd vdd] [m xmpb $mosp 8 2 vbra pg vdd vdd] \
+    [m xmpo $mosp 8 2 oa pg vdd vdd] [m xmdt $mosp 4 2 dt pg vdd vdd] \
+    [m xmds $mosp 1.95 2 c1 pg dss vdd] \
+    [m xmr1c $mosp 8 0.5 r1 pc r1a vdd] [m xmi1c $mosp 8 0.5 in pc ia1 vdd] \
+    [m xmrdc $mosp 8 0.5 pr pc pra vdd] [m xmi2c $mosp 8 0.5 in pc ia2 vdd] \
+    [m xmpac $mosp 8 0.5 va pc vaa vdd] [m xmpbc $mosp 8 0.5 vbr pc vbra vdd] \
+    [m xmpoc $mosp 8 0.5 out pc oa vdd] \
+    [m xmpd $mosp 4 0.5 ppa pp vdd vdd] [m xmpdc $mosp 4 0.5 pp pc ppa vdd] \
+    [m xmpo1 $mosp 4 0.5 ppo1 pp vdd vdd] [m xmpo1c $mosp 4 0.5 nn pc ppo1 vdd] \
+    [m xmpo2 $mosp 4 0.5 ppo2 pp vdd vdd] [m xmpo2c $mosp 4 0.5 det pc ppo2 vdd] \
+    [m xmie $mosp 1 0.5 enl enb vdd vdd] [m xmpu $mosp 1 0.5 pre enl vdd vdd] \
+    [m xmqa $mosp 1 0.5 preb pre vdd vdd] [m xmqc $mosp 2 0.5 prs preb vdd vdd] \
+    [m xmdw $mosp 4 0.5 dss enb vdd vdd] \
+    {gap 4} [m xmda $mosp 4 1 dda vk dsa dsa] {gap 4} [m xmdb $mosp 4 1 dd nc dsb dsb]]
+
+set ports {vdd vss enb in out outi det vk pg pc nc vcas0 vcas1 iref}
+set trunked {c1 pre vss}
+
+# pass 1: x placement and terminals of each band, relative to the band's bottom
+set nb [llength $bands]
+set xmax 0
+for {set b 0} {$b < $nb} {incr b} {
+    set x 0
+    set h 0
+    set items {}
+    set terms {}
+    set island 1
+    set rails($b) {}
+    foreach it [lindex $bands $b] {
+        set kind [lindex $it 0]
+        if {$kind eq "gap"} { set x [expr {$x + [lindex $it 1]}]; set island 1; continue }
+        if {$kind eq "cap"} {
+            lassign $it - inst w top bot yoff
+            set k [devcell cap_cmim [list w $w l $w wmax 60 lmax 60]]
+            set half [expr {$w / 2.0 + 0.6}]
+            lappend items [list $inst $k [expr {$x + $half}] [expr {$yoff + $half}] $top $bot]
+            set x [expr {$x + 2 * $half}]
+            set h [expr {max($h, $yoff + 2 * $half)}]
+            set island 1
+            continue
+        }
+        lassign $it inst type params pins
+        set k [devcell $type $params]
+        lassign $geo($k) g bb t
+        set cx [expr {$x - [lindex $bb 0]}]
+        set cy [expr {-[lindex $bb 1]}]
+        lappend items [list $inst $k $cx $cy]
+        foreach {lab p} $t {
+            if {$lab eq "B" && $type ne "npn" && !$island} { continue }
+            set net [dict get $pins $lab]
+            lassign $p px py dir v
+            lappend terms [list $net [expr {$cx + $px}] [expr {$cy + $py}] $dir $v]
+        }
+        if {$island && [string match sg13_* $type]} { lappend rails($b) [list $x $x] }
+        set island 0
+        set x [expr {$x + [lindex $bb 2] - [lindex $bb 0]}]
+        # mos rings apart: abutted, their contact rows would overlap out of step
+        if {[string match sg13_* $type]} {
+            lset rails($b) end [list [lindex $rails($b) end 0] $x]
+            set x [expr {$x + 0.6}]
+        }
+        set h [expr {max($h, [lindex $bb 3] - [lindex $bb 1])}]
+    }
+    set bitems($b) $items
+    set bterms($b) $terms
+    set bh($b) $h
+    set xmax [expr {max($xmax, $x)}]
+}
+
+# channels: channel c lies under band c; its lower half takes band c-1's N stubs, its upper
+# half band c's S stubs
+proc addnet {lst net} { upvar $lst l; if {[lsearch -exact $l $net] < 0} { lappend l $net } }
+for {set c 0} {$c <= $nb} {incr c} { set lo($c) {}; set hi($c) {} }
+for {set b 0} {$b < $nb} {incr b} {
+    foreach t $bterms($b) {
+        lassign $t net x y dir
+        if {$dir eq "S"} { addnet hi($b) $net } else { addnet lo([expr {$b + 1}]) $net }
+    }
+}
+set margin 1.6
+set y 0
+for {set c 0} {$c <= $nb} {incr c} {
+    set y [expr {$y + $margin}]
+    foreach net $lo($c) { set tracky($c,lo,$net) $y; set y [expr {$y + $pitch}] }
+    if {[llength $lo($c)] && [llength $hi($c)]} { set y [expr {$y + $pitch}] }
+    foreach net $hi($c) { set tracky($c,hi,$net) $y; set y [expr {$y + $pitch}] }
+    set y [expr {$y + $margin}]
+    if {$c < $nb} { set by($c) $y; set y [expr {$y + $bh($c)}] }
+}
+set ytop $y
+
+# nets with more than one track get a trunk
+array set ntracks {}
+foreach k [array names tracky] {
+    set net [lindex [split $k ,] 2]
+    incr ntracks($net)
+}
+set trunks {}
+foreach net [lsort [array names ntracks]] {
+    if {$ntracks($net) > 1 || [lsearch -exact $trunked $net] >= 0} { lappend trunks $net }
+}
+set x0trunk [expr {$xmax + 2.0}]
+set i 0
+foreach net $trunks { set trunkx($net) [expr {$x0trunk + $i * $pitch}]; incr i }
+set xright [expr {$x0trunk + $i * $pitch + 1.5}]
+
+# pass 2: draw
+load integ_inv -silent
+box 0 0 0 0
+set used [list integ_inv]
+for {set b 0} {$b < $nb} {incr b} {
+    foreach it $bitems($b) {
+        lassign $it inst k cx cy
+        set g [lindex $geo($k) 0]
+        getcell $g child 0 0 parent [snap $cx]um [snap [expr {$by($b) + $cy}]]um
+        identify $inst
+        foreach p [lindex $geo($k) 3] {
+            lassign $p x1 y1 x2 y2
+            set oy [expr {$by($b) + $cy}]
+            rect metal2 [expr {$cx + $x1}] [expr {$oy + $y1}] [expr {$cx + $x2}] [expr {$oy + $y2}]
+        }
+        if {[lsearch -exact $used $g] < 0} { lappend used $g }
+    }
+}
+lappend used npn13G2_base_CDNS_675179387640
+# metal1 along the bottom rings of each mos island
+for {set b 0} {$b < $nb} {incr b} {
+    foreach r $rails($b) { rect metal1 [expr {[lindex $r 0] - 0.08}] [expr {$by($b) - 0.08}] [expr {[lindex $r 1] + 0.08}] [expr {$by($b) + 0.08}] }
+}
+
+# span of each track: its terminals, out to the trunk
+array set span {}
+proc grow {key x} {
+    upvar span span
+    if {[info exists span($key)]} {
+        lassign $span($key) a z
+        set span($key) [list [expr {min($a, $x)}] [expr {max($z, $x)}]]
+    } else { set span($key) [list $x $x] }
+}
+for {set b 0} {$b < $nb} {incr b} {
+    foreach t $bterms($b) {
+        lassign $t net x y dir v
+        set y [expr {$by($b) + $y}]
+        if {$dir eq "S"} {
+            set key "$b,hi,$net"
+            set ty $tracky($key)
+            rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$y + ($v ne "-" ? 0.15 : 0)}]
+        } else {
+            set key "[expr {$b + 1}],lo,$net"
+            set ty $tracky($key)
+            rect metal2 [expr {$x - 0.1}] [expr {$y - ($v ne "-" ? 0.15 : 0)}] [expr {$x + 0.1}] [expr {$ty + 0.15}]
+        }
+        if {$v eq "r"} {
+            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.4}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+        }
+        if {$v ne "-"} { via via1 $x $y }
+        via via2 $x $ty
+        grow $key $x
+    }
+}
+set h [expr {$tw / 2.0}]
+foreach key [array names span] {
+    lassign [split $key ,] c half net
+    lassign $span($key) a z
+    if {[info exists trunkx($net)]} { set z $trunkx($net) }
+    set ty $tracky($key)
+    rect metal3 [expr {$a - 0.4}] [expr {$ty - $h}] [expr {$z + 0.4}] [expr {$ty + $h}]
+    if {[info exists trunkx($net)]} {
+        via via3 $trunkx($net) $ty
+        lappend trunky($net) $ty
+    }
+}
+
+# caps: top plate on TopMetal1 and bottom plate on Metal5 out to their trunks
+proc stack {net y top} {
+    global trunkx trunky
+    set x $trunkx($net)
+    if {$top} {
+        rect via5 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+    } else {
+        rect metal5 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+    }
+    via via4 $x $y
+    lappend trunky($net) $y
+}
+set ycap 0
+foreach it $bitems(0) {
+    if {[llength $it] < 6} { continue }
+    lassign $it inst k cx cy top bot
+    set half [expr {[lindex [lindex $geo($k) 1] 2]}]
+    set y [expr {$by(0) + $cy}]
+    rect metal6 $cx [expr {$y - 1.0}] [expr {$trunkx($top) + 1.0}] [expr {$y + 1.0}]
+    stack $top $y 1
+    set yb [expr {$y - $half + 1.5}]
+    rect metal5 [expr {$cx + $half - 1.0}] [expr {$yb - 0.5}] [expr {$trunkx($bot) + 0.45}] [expr {$yb + 0.5}]
+    stack $bot $yb 0
+}
+foreach net $trunks {
+    set ys [lsort -real $trunky($net)]
+    set x $trunkx($net)
+    rect metal4 [expr {$x - $h}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + $h}] [expr {[lindex $ys end] + 0.2}]
+}
+
+# port labels, in the subcircuit's order
+set n 1
+foreach net $ports {
+    if {[info exists trunkx($net)]} {
+        set x $trunkx($net)
+        set ys [lsort -real $trunky($net)]
+        set y [lindex $ys 0]
+        box [snap [expr {$x - $h}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + $h}]]um [snap [expr {$y + 0.1}]]um
+        label $net c metal4
+    } else {
+        set key [lindex [array names span "*,$net"] 0]
+        set ty $tracky($key)
+        set x [lindex $span($key) 0]
+        box [snap [expr {$x - 0.1}]]um [snap [expr {$ty - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$ty + 0.1}]]um
+        label $net c metal3
+    }
+    select area label
+    port make $n
+    incr n
+}
+
+select top cell
+puts "integ_inv: [box values] um, [llength $trunks] trunks"
+cd $out
+writeall force {*}$used
+quit -noprompt
