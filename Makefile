@@ -3,7 +3,9 @@
 #   make seeds BENCH=osc           the same bench at tt with the 30 mismatch seeds of quad_mismatch
 #   make loop                      the amplitude loop's design benches (plant, servo_ac) at each corner
 #   make blocks                    the block benches of peak_det and ptat_bias at each corner
-#   make signoff                   the whole sign-off run of the macro and of integ_ni alone
+#   make layout-inv                draw integ_inv in Magic (build/layout/integ_inv.mag and its subcells)
+#   make layout-inv-png            doc/integ_inv_layout.png from the GDS that signoff extract writes
+#   make signoff                   the whole sign-off run of the macro, of integ_ni and of integ_inv alone
 #   make test                      what CI runs: the project's own tests, then the sign-off
 #   make setup                     the Python packages the benches' scripts import
 #   make vce-deck                  rewrite benches/vce.sp after a cell gains or loses an NPN
@@ -12,7 +14,7 @@ CORNER ?= tt
 CONFIG ?= signoff/evlogq.toml
 PYTHON ?= python3
 
-.PHONY: setup sim seeds loop blocks signoff test unit vce-deck pending
+.PHONY: setup sim seeds loop blocks layout-inv layout-inv-png signoff test unit vce-deck pending
 
 # the Python packages that the post scripts and the tests import (the EDA tools and the kit are
 # on the machine: ngspice, signoff, $$PDK_ROOT/ihp-sg13g2)
@@ -38,6 +40,17 @@ blocks: setup
 	  signoff sim signoff/block_ptat_bias.toml ptat_bias_tb --corner $$c --samples 0 --out build/block_pb_$$c || exit 1; \
 	done
 
+MAGICRC = $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout-inv:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ_inv.tcl < /dev/null > build/layout-inv.log 2>&1 || (tail -20 build/layout-inv.log; exit 1)
+	@test -f build/layout/integ_inv.mag
+
+layout-inv-png: layout-inv
+	signoff extract signoff/integ_inv.toml integ_inv
+	$${PYTHON_EXE:-python3} layout/png.py build/extracted/integ_inv.gds doc/integ_inv_layout.png
+
 vce-deck:
 	$(PYTHON) benches/gen_npn_probe.py
 
@@ -50,9 +63,10 @@ pending:
 
 # Each configuration's last line is its verdict; only SIGNOFF PASS is signed off. OPEN (all that
 # failed is listed in signoff/pending) exits 0; FAIL and ERROR exit non-zero and stop make.
-signoff: setup
+signoff: setup layout-inv
 	signoff lock
 	signoff run signoff/integ_ni.toml
+	signoff run signoff/integ_inv.toml
 	signoff run signoff/evlogq.toml
 
 test: unit pending signoff

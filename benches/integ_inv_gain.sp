@@ -1,0 +1,51 @@
+integ_inv on its own: unity-gain frequency of the inverting integrator
+* A sine current I_Q = I_DC + a*cos(w*t) is sunk from 'in', as integ_ni's copy is; the state
+* comes out at the x8 pin (outi, held at vload). A lossless integrator gives |I_I| = a*f_u/f at
+* f, so f_u = f0*|I_I(f0)|/a; near the oscillation the two amplitudes are close.
+* Bias from ideal stand-ins at the corner's I_B (the table of integ_ni_damp.sp). They come up
+* with the enable at 1 us, as ptat_bias's rails do: held up while enb is low, the bias ran qs and
+* emptied c1 through the precharge switch.
+* The open integrator has no DC level of its own, and at vk = nc it leaves about 0.25 uA of
+* growth on c1. An ideal servo (bench only) sets vk from the pin's mean until ts, 1 MHz loop with
+* no drive on, then slower; the drive starts at ts in cosine phase, so its integral has no DC.
+* benches/ugf.py prints ugf_mhz.
+.param ib={vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}
+.param vc0={vdd < 2.6 ? 1.28 : (vdd < 2.9 ? 1.18 : 1.07)}
+.param f0=9.6e6 amp=5u ts=5u kv=2.3e-2 wi=3e6 kv2=2.3e-3 wi2=1.26e5
+vdd vdd 0 pwl(0 0 0.5u {vdd})
+ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
+ipg pgd 0 pwl(0 0 1u 0 1.1u {ib})
+xpgd pgd pgd vdd vdd sg13_hv_pmos w=8u l=2u
+vpgb pg pgd 0
+vpc pc 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vdd-1.45})
+inc vdd ncd pwl(0 0 1u 0 1.1u {ib})
+xncd ncd ncd 0 0 sg13_hv_nmos w=4u l=2u
+vncb nc ncd 0
+vcas0 vcas0 0 pwl(0 0 1u 0 1.1u {vc0})
+vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc0+0.95})
+iamp 0 iref 10u
+xqa iref iref 0 0 npn13G2 Nx=1 selft=0
+* integ_ni's copy of I_Q, sunk from the input diode
+biq in 0 i = 10u + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
+xinv vdd 0 enb in out outi det vk pg pc nc vcas0 vcas1 iref integ_inv
+vlo outi 0 {vload}
+vdt det 0 1.0
+* servo: PI on the pin's error in uA from the precharge's release; until ts at 1 MHz, then at
+* 100 kHz behind a 500 kHz second-order low-pass (30 uV of the drive left on vk)
+be e 0 v = ((-i(vlo))/8 - 10u)*1e6*(time > 1.6u ? 1 : 0)
+r1 e e1 1k
+c1 e1 0 318p
+be1 e1b 0 v = v(e1)
+r2 e1b e2 1k
+c2 e2 0 318p
+bef ef 0 v = time < {ts} ? v(e) : v(e2)
+bui 0 ui i = (time < {ts} ? {kv*wi} : {kv2*wi2})*v(ef)
+cui ui 0 1
+bvk vk 0 v = v(ncd) + v(ui) + (time < {ts} ? {kv} : {kv2})*v(ef)
+.option method=gear reltol=1e-4
+.save i(vlo)
+.control
+tran 0.2n 16u 0 0.2n
+wrdata gain.txt i(vlo)
+.endc
+.end
