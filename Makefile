@@ -50,6 +50,8 @@ layout-inv:
 layout-inv-png: layout-inv
 	signoff extract signoff/integ_inv.toml integ_inv
 	$${PYTHON_EXE:-python3} layout/png.py build/extracted/integ_inv.gds doc/integ_inv_layout.png
+	# 32 colours keep it under 150 kB
+	convert doc/integ_inv_layout.png -colors 32 PNG8:doc/integ_inv_layout.png
 
 vce-deck:
 	$(PYTHON) benches/gen_npn_probe.py

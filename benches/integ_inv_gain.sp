@@ -32,7 +32,7 @@ vlo outi 0 {vload}
 vdt det 0 1.0
 * servo: PI on the pin's error in uA from the precharge's release; until ts at 1 MHz, then at
 * 100 kHz behind a 500 kHz second-order low-pass (30 uV of the drive left on vk)
-be e 0 v = ((-i(vlo))/8 - 10u)*1e6*(time > 1.6u ? 1 : 0)
+be e 0 v = ((-i(vlo))/8 - 10u)*1e6*min(max((time - 1.6u)/0.2u, 0), 1)
 r1 e e1 1k
 c1 e1 0 318p
 be1 e1b 0 v = v(e1)

@@ -1,7 +1,5 @@
-# integ_inv layout: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/integ_inv.tcl
-# Bands of abutted devices (guard rings shared) with a routing channel between bands: each
-# terminal drops a metal2 stub to its net's metal3 track, and a net on more than one track
-# or on a cap gets a metal4 trunk at the right.
+# bands of devices in guard rings, a channel between bands: each terminal drops a metal2 stub
+# to its net's metal3 track; a net on more than one track gets a metal4 trunk
 drc off
 set out [file normalize [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]]
 file mkdir $out
@@ -63,7 +61,8 @@ proc devcell {type params} {
     set pads {}
     if {$type eq "npn"} {
         set g npn13G2
-        set bb {-3.35 -3.33 3.35 3.78}
+        # pitch 5.8: neighbours share the substrate ring, which has no contacts
+        set bb {-2.9 -3.33 2.9 3.78}
         set t {C {-0.6 1.135 N v} E {0.6 0.0 N -} B {-0.6 -1.155 S v}}
     } else {
         set g [magic::gencell_makecell sg13g2::$type {*}$params]
@@ -111,15 +110,16 @@ set bands {}
 # caps and the damping degeneration: 115 um a resistor, drawn as two 57.5 um bars, a and b
 # interleaved
 lappend bands [list \
-    {cap xc1 56.3 c1 vss 0} {gap 3} \
+    {cap xc1 56.3 c1 vss 0} {gap 4} \
     [r xrsa1_1 rpa1 dt] [r xrsb1_1 rpb1 dt] [r xrsa1_2 rpa1 dsa1] [r xrsb1_2 rpb1 dsb1] \
     [r xrsa2_1 rpa2 dsa1] [r xrsb2_1 rpb2 dsb1] [r xrsa2_2 rpa2 dsa] [r xrsb2_2 rpb2 dsb] \
     {gap 3} {cap xcpre 20 pre vss 36}]
-# npn row, loop in the middle, a dummy at each end
+# npn row: each copy beside its reference (qb-qrb, q1-qr1), the two loops of the state in the
+# middle, a dummy at each end
 lappend bands [list \
-    [q xqd1 vss vss vss] [q xqh ch nn ng] [q xqref cref iref vss] [q xqr1 r1 r1 vss] \
-    [q xqb va va in] [q xqx cx va c1] [q xq1 in in vss] [q xqs c1 x vss] [q xqc x c1 vss] \
-    [q xqt ct vbr x] [q xq2 out out c1] [q xqrb vbr vbr r1] [q xqd2 vss vss vss]]
+    [q xqd1 vss vss vss] [q xqh ch nn ng] [q xqref cref iref vss] [q xqx cx va c1] \
+    [q xqb va va in] [q xqrb vbr vbr r1] [q xqr1 r1 r1 vss] [q xq1 in in vss] \
+    [q xqc x c1 vss] [q xqs c1 x vss] [q xqt ct vbr x] [q xq2 out out c1] [q xqd2 vss vss vss]]
 # nmos, all on vss
 lappend bands [list \
     [m xmrefc $mosn 10 0.5 pr vcas0 cref vss] [m xmxc $mosn 10 0.5 vdd vcas1 cx vss] \
@@ -158,11 +158,10 @@ lappend bands [list \
     {gap 4} [m xmda $mosp 4 1 dda vk dsa dsa] {gap 4} [m xmdb $mosp 4 1 dd nc dsb dsb]]
 
 set ports {vdd vss enb in out outi det vk pg pc nc vcas0 vcas1 iref}
-set trunked {c1 pre vss}
+set trunked {c1 vss pre}
 
 # pass 1: x placement and terminals of each band, relative to the band's bottom
 set nb [llength $bands]
-set xmax 0
 for {set b 0} {$b < $nb} {incr b} {
     set x 0
     set h 0
@@ -186,6 +185,12 @@ for {set b 0} {$b < $nb} {incr b} {
         lassign $it inst type params pins
         set k [devcell $type $params]
         lassign $geo($k) g bb t
+        set hd [expr {[lindex $bb 3] - [lindex $bb 1]}]
+        # mos rings of unequal height apart: abutted, their contact rows overlap out of step
+        if {[string match sg13_* $type]} {
+            if {!$island && abs($hd - $prevh) > 0.001} { set x [expr {$x + 0.6}] }
+            set prevh $hd
+        }
         set cx [expr {$x - [lindex $bb 0]}]
         set cy [expr {-[lindex $bb 1]}]
         lappend items [list $inst $k $cx $cy]
@@ -198,55 +203,117 @@ for {set b 0} {$b < $nb} {incr b} {
         if {$island && [string match sg13_* $type]} { lappend rails($b) [list $x $x] }
         set island 0
         set x [expr {$x + [lindex $bb 2] - [lindex $bb 0]}]
-        # mos rings apart: abutted, their contact rows would overlap out of step
-        if {[string match sg13_* $type]} {
-            lset rails($b) end [list [lindex $rails($b) end 0] $x]
-            set x [expr {$x + 0.6}]
-        }
+        if {[string match sg13_* $type]} { lset rails($b) end [list [lindex $rails($b) end 0] $x] }
         set h [expr {max($h, [lindex $bb 3] - [lindex $bb 1])}]
     }
     set bitems($b) $items
     set bterms($b) $terms
     set bh($b) $h
-    set xmax [expr {max($xmax, $x)}]
 }
 
 # channels: channel c lies under band c; its lower half takes band c-1's N stubs, its upper
-# half band c's S stubs
-proc addnet {lst net} { upvar $lst l; if {[lsearch -exact $l $net] < 0} { lappend l $net } }
-for {set c 0} {$c <= $nb} {incr c} { set lo($c) {}; set hi($c) {} }
+# half band c's S stubs. A track per net and half; nets on more than one get a metal4 trunk
+# near the middle of their terminals, and tracks share rows where their spans leave room.
+array set tx {}
 for {set b 0} {$b < $nb} {incr b} {
     foreach t $bterms($b) {
         lassign $t net x y dir
-        if {$dir eq "S"} { addnet hi($b) $net } else { addnet lo([expr {$b + 1}]) $net }
+        set key [expr {$dir eq "S" ? "$b,hi,$net" : "[expr {$b + 1}],lo,$net"}]
+        lappend tx($key) $x
+        lappend nx($net) $x
     }
 }
-set margin 1.6
-set y 0
-for {set c 0} {$c <= $nb} {incr c} {
-    set y [expr {$y + $margin}]
-    foreach net $lo($c) { set tracky($c,lo,$net) $y; set y [expr {$y + $pitch}] }
-    if {[llength $lo($c)] && [llength $hi($c)]} { set y [expr {$y + $pitch}] }
-    foreach net $hi($c) { set tracky($c,hi,$net) $y; set y [expr {$y + $pitch}] }
-    set y [expr {$y + $margin}]
-    if {$c < $nb} { set by($c) $y; set y [expr {$y + $bh($c)}] }
-}
-set ytop $y
-
-# nets with more than one track get a trunk
-array set ntracks {}
-foreach k [array names tracky] {
-    set net [lindex [split $k ,] 2]
+proc slot {key} { lassign [split $key ,] c half; return [expr {2 * $c + ($half eq "hi")}] }
+foreach key [array names tx] {
+    set net [lindex [split $key ,] 2]
+    set s [slot $key]
+    if {![info exists ext($net)]} { set ext($net) [list $s $s] }
+    lassign $ext($net) a z
+    set ext($net) [list [expr {min($a, $s)}] [expr {max($z, $s)}]]
     incr ntracks($net)
 }
 set trunks {}
 foreach net [lsort [array names ntracks]] {
     if {$ntracks($net) > 1 || [lsearch -exact $trunked $net] >= 0} { lappend trunks $net }
 }
-set x0trunk [expr {$xmax + 2.0}]
+# cap nets: in the gap beside xc1, clear of the MIM rules
+set xgap [expr {[lindex [lindex $bitems(0) 0] 2] * 2}]
 set i 0
-foreach net $trunks { set trunkx($net) [expr {$x0trunk + $i * $pitch}]; incr i }
-set xright [expr {$x0trunk + $i * $pitch + 1.5}]
+foreach net $trunked {
+    set trunkx($net) [expr {$xgap + 1.25 + $i * $pitch}]
+    lassign $ext($net) a z
+    set ext($net) [list [expr {min($a, 1)}] [expr {max($z, 2)}]]
+    incr i
+}
+set keepout {}
+foreach it $bitems(0) {
+    if {[llength $it] < 6} { continue }
+    set half [lindex [lindex $geo([lindex $it 1]) 1] 2]
+    lappend keepout [list [expr {[lindex $it 2] - $half - 1}] [expr {[lindex $it 2] + $half + 1}]]
+}
+proc clear {net x} {
+    global trunkx ext keepout pitch
+    lassign $ext($net) a z
+    if {$x < 0} { return 0 }
+    if {$a <= 1 && $z >= 2} {
+        foreach k $keepout { if {$x > [lindex $k 0] && $x < [lindex $k 1]} { return 0 } }
+    }
+    foreach o [array names trunkx] {
+        lassign $ext($o) oa oz
+        if {$oz < $a || $oa > $z} { continue }
+        if {abs($trunkx($o) - $x) < $pitch - 0.001} { return 0 }
+    }
+    return 1
+}
+set order {}
+foreach net $trunks {
+    if {[lsearch -exact $trunked $net] >= 0} { continue }
+    lassign $ext($net) a z
+    lappend order [list $net [expr {$z - $a}]]
+}
+foreach o [lsort -integer -decreasing -index 1 $order] {
+    set net [lindex $o 0]
+    set xs [lsort -real $nx($net)]
+    set pref [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $pitch) * $pitch}]
+    for {set k 0} {$k < 400} {incr k} {
+        set x [expr {$pref + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $pitch}]
+        if {[clear $net $x]} { set trunkx($net) $x; break }
+    }
+}
+foreach key [array names tx] {
+    set net [lindex [split $key ,] 2]
+    set xs $tx($key)
+    if {[info exists trunkx($net)]} { lappend xs $trunkx($net) }
+    set xs [lsort -real $xs]
+    set span($key) [list [lindex $xs 0] [lindex $xs end]]
+}
+# rows: left edge first
+for {set c 0} {$c <= $nb} {incr c} {
+    foreach half {lo hi} {
+        set iv {}
+        foreach key [array names span "$c,$half,*"] { lappend iv [list $key {*}$span($key)] }
+        set ends {}
+        foreach v [lsort -real -index 1 $iv] {
+            lassign $v key a z
+            set r 0
+            while {$r < [llength $ends] && [lindex $ends $r] > $a - 0.8 - 0.26} { incr r }
+            if {$r == [llength $ends]} { lappend ends $z } else { lset ends $r $z }
+            set row($key) $r
+        }
+        set nrows($c,$half) [llength $ends]
+    }
+}
+set margin 1.0
+set y 0
+for {set c 0} {$c <= $nb} {incr c} {
+    set y [expr {$y + $margin}]
+    foreach key [array names row "$c,lo,*"] { set tracky($key) [expr {$y + $row($key) * $pitch}] }
+    set y [expr {$y + $nrows($c,lo) * $pitch}]
+    if {$nrows($c,lo) && $nrows($c,hi)} { set y [expr {$y + $pitch}] }
+    foreach key [array names row "$c,hi,*"] { set tracky($key) [expr {$y + $row($key) * $pitch}] }
+    set y [expr {$y + $nrows($c,hi) * $pitch + $margin}]
+    if {$c < $nb} { set by($c) $y; set y [expr {$y + $bh($c)}] }
+}
 
 # pass 2: draw
 load integ_inv -silent
@@ -272,15 +339,7 @@ for {set b 0} {$b < $nb} {incr b} {
     foreach r $rails($b) { rect metal1 [expr {[lindex $r 0] - 0.08}] [expr {$by($b) - 0.08}] [expr {[lindex $r 1] + 0.08}] [expr {$by($b) + 0.08}] }
 }
 
-# span of each track: its terminals, out to the trunk
-array set span {}
-proc grow {key x} {
-    upvar span span
-    if {[info exists span($key)]} {
-        lassign $span($key) a z
-        set span($key) [list [expr {min($a, $x)}] [expr {max($z, $x)}]]
-    } else { set span($key) [list $x $x] }
-}
+# stubs
 for {set b 0} {$b < $nb} {incr b} {
     foreach t $bterms($b) {
         lassign $t net x y dir v
@@ -299,14 +358,12 @@ for {set b 0} {$b < $nb} {incr b} {
         }
         if {$v ne "-"} { via via1 $x $y }
         via via2 $x $ty
-        grow $key $x
     }
 }
 set h [expr {$tw / 2.0}]
 foreach key [array names span] {
     lassign [split $key ,] c half net
     lassign $span($key) a z
-    if {[info exists trunkx($net)]} { set z $trunkx($net) }
     set ty $tracky($key)
     rect metal3 [expr {$a - 0.4}] [expr {$ty - $h}] [expr {$z + 0.4}] [expr {$ty + $h}]
     if {[info exists trunkx($net)]} {
@@ -327,16 +384,18 @@ proc stack {net y top} {
     via via4 $x $y
     lappend trunky($net) $y
 }
-set ycap 0
 foreach it $bitems(0) {
     if {[llength $it] < 6} { continue }
     lassign $it inst k cx cy top bot
     set half [expr {[lindex [lindex $geo($k) 1] 2]}]
     set y [expr {$by(0) + $cy}]
-    rect metal6 $cx [expr {$y - 1.0}] [expr {$trunkx($top) + 1.0}] [expr {$y + 1.0}]
+    set xt $trunkx($top)
+    rect metal6 [expr {min($cx, $xt - 0.7)}] [expr {$y - 1.0}] [expr {max($cx, $xt + 0.7)}] [expr {$y + 1.0}]
     stack $top $y 1
     set yb [expr {$y - $half + 1.5}]
-    rect metal5 [expr {$cx + $half - 1.0}] [expr {$yb - 0.5}] [expr {$trunkx($bot) + 0.45}] [expr {$yb + 0.5}]
+    set xt $trunkx($bot)
+    set xe [expr {$xt > $cx ? $cx + $half - 1.0 : $cx - $half + 1.0}]
+    rect metal5 [expr {min($xe, $xt - 0.45)}] [expr {$yb - 0.5}] [expr {max($xe, $xt + 0.45)}] [expr {$yb + 0.5}]
     stack $bot $yb 0
 }
 foreach net $trunks {
