@@ -3,7 +3,7 @@ integ_inv on its own: unity-gain frequency of the inverting integrator
 * comes out at the x8 pin (outi, held at vload). A lossless integrator gives |I_I| = a*f_u/f at
 * f, so f_u = f0*|I_I(f0)|/a; near the oscillation the two amplitudes are close.
 * Bias from ideal stand-ins at the corner's I_B (the table of integ_ni_damp.sp). They come up
-* with the enable at 1 us, as ptat_bias's rails do: held up while enb is low, the bias ran qs and
+* with the enable at 1 us, as ptat_bias's rails do: left on while enb was high, they ran qs and
 * emptied c1 through the precharge switch.
 * The open integrator has no DC level of its own, and at vk = nc it leaves about 0.25 uA of
 * growth on c1. An ideal servo (bench only) sets vk from the pin's mean until ts, 1 MHz loop with

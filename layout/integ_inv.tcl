@@ -104,23 +104,31 @@ proc m {inst type w l d g s b} {
     return [list $inst $type [list w $w l $l nf 1 guard 1] [list D $d G $g S $s B $b]]
 }
 proc q {inst c b e} { return [list $inst npn {} [list C $c B $b E $e]] }
-proc r {inst r1 r2} { return [list $inst rppd {w 0.5 l 57.5 bar 0} [list R1 $r1 R2 $r2 B vss]] }
+proc r {inst r1 r2} { return [list $inst rppd {w 0.5 l 28.75 bar 0} [list R1 $r1 R2 $r2 B vss]] }
 
 set bands {}
-# caps and the damping degeneration: 115 um a resistor, drawn as two 57.5 um bars, a and b
-# interleaved
-lappend bands [list \
-    {cap xc1 56.3 c1 vss 0} {gap 4} \
-    [r xrsa1_1 rpa1 dt] [r xrsb1_1 rpb1 dt] [r xrsa1_2 rpa1 dsa1] [r xrsb1_2 rpb1 dsb1] \
-    [r xrsa2_1 rpa2 dsa1] [r xrsb2_1 rpb2 dsb1] [r xrsa2_2 rpa2 dsa] [r xrsb2_2 rpb2 dsb] \
-    {gap 3} {cap xcpre 20 pre vss 36}]
+# caps and the damping degeneration: 115 um a resistor, drawn as four 28.75 um bars, a and b
+# interleaved, with xcpre above them (their stubs pass under it)
+set rl {}
+foreach p {1 2} {
+    foreach side {a b} {
+        set f [expr {$p == 1 ? "dt" : "ds${side}1"}]
+        set t [expr {$p == 1 ? "ds${side}1" : "ds$side"}]
+        lappend rl [list xrs${side}${p}_1 rp${side}${p}1 $f] [list xrs${side}${p}_2 rp${side}${p}1 rp${side}${p}2]
+        lappend rl [list xrs${side}${p}_3 rp${side}${p}3 rp${side}${p}2] [list xrs${side}${p}_4 rp${side}${p}3 $t]
+    }
+}
+set band0 [list {cap xc1 56.3 c1 vss 0} {gap 4}]
+foreach k {0 4 1 5 2 6 3 7 8 12 9 13 10 14 11 15} { lappend band0 [r {*}[lindex $rl $k]] }
+lappend band0 {cap xcpre 20 pre vss 33.5 -26.3}
+lappend bands $band0
 # npn row: each copy beside its reference (qb-qrb, q1-qr1), the two loops of the state in the
 # middle, a dummy at each end
 lappend bands [list \
     [q xqd1 vss vss vss] [q xqh ch nn ng] [q xqref cref iref vss] [q xqx cx va c1] \
     [q xqb va va in] [q xqrb vbr vbr r1] [q xqr1 r1 r1 vss] [q xq1 in in vss] \
     [q xqc x c1 vss] [q xqs c1 x vss] [q xqt ct vbr x] [q xq2 out out c1] [q xqd2 vss vss vss]]
-# nmos, all on vss
+# nmos on vss; the damping pair each in its own well
 lappend bands [list \
     [m xmrefc $mosn 10 0.5 pr vcas0 cref vss] [m xmxc $mosn 10 0.5 vdd vcas1 cx vss] \
     [m xmtc $mosn 10 0.5 pp vcas1 ct vss] [m xmn2c $mosn 10 0.5 c1 vcas0 n2c vss] \
@@ -137,8 +145,9 @@ lappend bands [list \
     [m xmdd $mosn 4 4 dd dd vss vss] [m xmdo $mosn 4 4 c1 dd vss vss] \
     [m xmpre $mosn 1 0.5 c1 prs iref vss] [m xmien $mosn 1 0.5 enl enb vss vss] \
     [m xmqb $mosn 1 0.5 preb pre vss vss] [m xmqd $mosn 1 0.5 prs preb vss vss] \
-    [m xmdz $mosn 1 0.5 dt enb vss vss]]
-# pmos on vdd; the damping pair each in its own well
+    [m xmdz $mosn 1 0.5 dt enb vss vss] \
+    {gap 4} [m xmda $mosp 4 1 dda vk dsa dsa] {gap 4} [m xmdb $mosp 4 1 dd nc dsb dsb]]
+# pmos on vdd
 lappend bands [list \
     [m xmr1 $mosp 8 2 r1a pr vdd vdd] [m xmi1 $mosp 8 2 ia1 pr vdd vdd] \
     [m xmrd $mosp 8 2 pra pr vdd vdd] [m xmi2 $mosp 8 2 ia2 pr vdd vdd] \
@@ -154,8 +163,7 @@ lappend bands [list \
     [m xmpo2 $mosp 4 0.5 ppo2 pp vdd vdd] [m xmpo2c $mosp 4 0.5 det pc ppo2 vdd] \
     [m xmie $mosp 1 0.5 enl enb vdd vdd] [m xmpu $mosp 1 0.5 pre enl vdd vdd] \
     [m xmqa $mosp 1 0.5 preb pre vdd vdd] [m xmqc $mosp 2 0.5 prs preb vdd vdd] \
-    [m xmdw $mosp 4 0.5 dss enb vdd vdd] \
-    {gap 4} [m xmda $mosp 4 1 dda vk dsa dsa] {gap 4} [m xmdb $mosp 4 1 dd nc dsb dsb]]
+    [m xmdw $mosp 4 0.5 dss enb vdd vdd]]
 
 set ports {vdd vss enb in out outi det vk pg pc nc vcas0 vcas1 iref}
 set trunked {c1 vss pre}
@@ -173,9 +181,10 @@ for {set b 0} {$b < $nb} {incr b} {
         set kind [lindex $it 0]
         if {$kind eq "gap"} { set x [expr {$x + [lindex $it 1]}]; set island 1; continue }
         if {$kind eq "cap"} {
-            lassign $it - inst w top bot yoff
+            lassign $it - inst w top bot yoff back
             set k [devcell cap_cmim [list w $w l $w wmax 60 lmax 60]]
             set half [expr {$w / 2.0 + 0.6}]
+            if {$back ne ""} { set x [expr {$x + $back}] }
             lappend items [list $inst $k [expr {$x + $half}] [expr {$yoff + $half}] $top $bot]
             set x [expr {$x + 2 * $half}]
             set h [expr {max($h, $yoff + 2 * $half)}]
