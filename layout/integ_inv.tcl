@@ -123,16 +123,19 @@ foreach k {0 4 1 5 2 6 3 7 8 12 9 13 10 14 11 15} { lappend band0 [r {*}[lindex 
 lappend band0 {cap xcpre 20 pre vss 33.5 -26.3}
 lappend bands $band0
 # npn row: each copy beside its reference (qb-qrb, q1-qr1), the two loops of the state in the
-# middle, a dummy at each end
+# middle, a dummy at each end; then the damping pair, each in its own well (1.8 um of pwell
+# between wells of different nets)
 lappend bands [list \
     [q xqd1 vss vss vss] [q xqh ch nn ng] [q xqref cref iref vss] [q xqx cx va c1] \
     [q xqb va va in] [q xqrb vbr vbr r1] [q xqr1 r1 r1 vss] [q xq1 in in vss] \
-    [q xqc x c1 vss] [q xqs c1 x vss] [q xqt ct vbr x] [q xq2 out out c1] [q xqd2 vss vss vss]]
-# nmos on vss; the damping pair each in its own well
+    [q xqc x c1 vss] [q xqs c1 x vss] [q xqt ct vbr x] [q xq2 out out c1] [q xqd2 vss vss vss] \
+    {gap 3.4} [m xmda $mosp 4 1 dda vk dsa dsa] {gap 3.4} [m xmdb $mosp 4 1 dd nc dsb dsb]]
+# nmos on vss; the dd mirror in two fingers a device, common centroid
 lappend bands [list \
     [m xmrefc $mosn 10 0.5 pr vcas0 cref vss] [m xmxc $mosn 10 0.5 vdd vcas1 cx vss] \
-    [m xmtc $mosn 10 0.5 pp vcas1 ct vss] [m xmn2c $mosn 10 0.5 c1 vcas0 n2c vss] \
-    [m xmhc $mosn 10 0.5 vdd vcas1 ch vss] [m xmnoc $mosn 16 0.5 outi vcas0 no vss] \
+    [m xmtc $mosn 10 0.5 pp vcas1 ct vss] [m xmhc $mosn 10 0.5 vdd vcas1 ch vss] \
+    [m xmn2c $mosn 10 0.5 c1 vcas0 n2c vss] [m xmn2 $mosn 4 2 n2c nc vss vss] \
+    [m xmnoc $mosn 16 0.5 outi vcas0 no vss] \
     [m xmno1 $mosn 2 0.5 no ng vss vss] [m xmno2 $mosn 2 0.5 no ng vss vss] \
     [m xmno3 $mosn 2 0.5 no ng vss vss] [m xmno4 $mosn 2 0.5 no ng vss vss] \
     [m xmnd $mosn 2 0.5 nna ng vss vss] \
@@ -140,30 +143,32 @@ lappend bands [list \
     [m xmno7 $mosn 2 0.5 no ng vss vss] [m xmno8 $mosn 2 0.5 no ng vss vss] \
     [m xmndc $mosn 2 0.5 nn vcas0 nna vss] \
     [m xmni $mosn 4 2 in nc vss vss] [m xmnr $mosn 4 2 r1 nc vss vss] \
-    [m xmn2 $mosn 4 2 n2c nc vss vss] [m xmhs $mosn 8 2 ng nc vss vss] \
+    [m xmhs $mosn 8 2 ng nc vss vss] \
     [m xmrel $mosn 1 2 pre nc vss vss] [m xmdk $mosn 2 2 dda dda vss vss] \
-    [m xmdd $mosn 4 4 dd dd vss vss] [m xmdo $mosn 4 4 c1 dd vss vss] \
+    [m xmdo_1 $mosn 2 4 c1 dd vss vss] [m xmdd_1 $mosn 2 4 dd dd vss vss] \
+    [m xmdd_2 $mosn 2 4 dd dd vss vss] [m xmdo_2 $mosn 2 4 c1 dd vss vss] \
     [m xmpre $mosn 1 0.5 c1 prs iref vss] [m xmien $mosn 1 0.5 enl enb vss vss] \
     [m xmqb $mosn 1 0.5 preb pre vss vss] [m xmqd $mosn 1 0.5 prs preb vss vss] \
-    [m xmdz $mosn 1 0.5 dt enb vss vss] \
-    {gap 4} [m xmda $mosp 4 1 dda vk dsa dsa] {gap 4} [m xmdb $mosp 4 1 dd nc dsb dsb]]
-# pmos on vdd
+    [m xmdz $mosn 1 0.5 dt enb vss vss]]
+# pmos on vdd: the pr mirror in two fingers a device, common centroid, its cascodes in mirror
+# order, the I_B sources each beside its cascode
 lappend bands [list \
-    [m xmr1 $mosp 8 2 r1a pr vdd vdd] [m xmi1 $mosp 8 2 ia1 pr vdd vdd] \
-    [m xmrd $mosp 8 2 pra pr vdd vdd] [m xmi2 $mosp 8 2 ia2 pr vdd vdd] \
-    [m xmpa $mosp 8 2 vaa pg vdd vdd] [m xmpb $mosp 8 2 vbra pg vdd vdd] \
-    [m xmpo $mosp 8 2 oa pg vdd vdd] [m xmdt $mosp 4 2 dt pg vdd vdd] \
-    [m xmds $mosp 1.95 2 c1 pg dss vdd] \
+    [m xmi1_1 $mosp 4 2 ia1 pr vdd vdd] [m xmr1_1 $mosp 4 2 r1a pr vdd vdd] \
+    [m xmrd_1 $mosp 4 2 pra pr vdd vdd] [m xmi2_1 $mosp 4 2 ia2 pr vdd vdd] \
+    [m xmi2_2 $mosp 4 2 ia2 pr vdd vdd] [m xmrd_2 $mosp 4 2 pra pr vdd vdd] \
+    [m xmr1_2 $mosp 4 2 r1a pr vdd vdd] [m xmi1_2 $mosp 4 2 ia1 pr vdd vdd] \
+    [m xmi2c $mosp 8 0.5 in pc ia2 vdd] [m xmrdc $mosp 8 0.5 pr pc pra vdd] \
     [m xmr1c $mosp 8 0.5 r1 pc r1a vdd] [m xmi1c $mosp 8 0.5 in pc ia1 vdd] \
-    [m xmrdc $mosp 8 0.5 pr pc pra vdd] [m xmi2c $mosp 8 0.5 in pc ia2 vdd] \
-    [m xmpac $mosp 8 0.5 va pc vaa vdd] [m xmpbc $mosp 8 0.5 vbr pc vbra vdd] \
-    [m xmpoc $mosp 8 0.5 out pc oa vdd] \
+    [m xmpa $mosp 8 2 vaa pg vdd vdd] [m xmpac $mosp 8 0.5 va pc vaa vdd] \
+    [m xmpb $mosp 8 2 vbra pg vdd vdd] [m xmpbc $mosp 8 0.5 vbr pc vbra vdd] \
+    [m xmpo $mosp 8 2 oa pg vdd vdd] [m xmpoc $mosp 8 0.5 out pc oa vdd] \
+    [m xmdt $mosp 4 2 dt pg vdd vdd] [m xmds $mosp 1.95 2 c1 pg dss vdd] \
+    [m xmdw $mosp 4 0.5 dss enb vdd vdd] \
     [m xmpd $mosp 4 0.5 ppa pp vdd vdd] [m xmpdc $mosp 4 0.5 pp pc ppa vdd] \
     [m xmpo1 $mosp 4 0.5 ppo1 pp vdd vdd] [m xmpo1c $mosp 4 0.5 nn pc ppo1 vdd] \
     [m xmpo2 $mosp 4 0.5 ppo2 pp vdd vdd] [m xmpo2c $mosp 4 0.5 det pc ppo2 vdd] \
     [m xmie $mosp 1 0.5 enl enb vdd vdd] [m xmpu $mosp 1 0.5 pre enl vdd vdd] \
-    [m xmqa $mosp 1 0.5 preb pre vdd vdd] [m xmqc $mosp 2 0.5 prs preb vdd vdd] \
-    [m xmdw $mosp 4 0.5 dss enb vdd vdd]]
+    [m xmqa $mosp 1 0.5 preb pre vdd vdd] [m xmqc $mosp 2 0.5 prs preb vdd vdd]]
 
 set ports {vdd vss enb in out outi det vk pg pc nc vcas0 vcas1 iref}
 set trunked {c1 vss pre}
