@@ -47,11 +47,11 @@ layout-inv:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ_inv.tcl < /dev/null > build/layout-inv.log 2>&1 || (tail -20 build/layout-inv.log; exit 1)
 	@test -f build/layout/integ_inv.mag
 
-# 16 colours keep the picture near 150 kB
+# 1100 px in 16 colours keep the picture under 150 kB
 layout-inv-png: layout-inv
 	signoff extract signoff/integ_inv.toml integ_inv
 	$${PYTHON_EXE:-python3} layout/png.py build/extracted/integ_inv.gds doc/integ_inv_layout.png
-	convert doc/integ_inv_layout.png +dither -colors 16 PNG8:doc/integ_inv_layout.png
+	convert doc/integ_inv_layout.png -filter point -resize 1100x +dither -colors 16 PNG8:doc/integ_inv_layout.png
 
 vce-deck:
 	$(PYTHON) benches/gen_npn_probe.py
