@@ -97,7 +97,7 @@ proc devcell {type params} {
     return $key
 }
 
-# bands, bottom to top: {inst type params pins}, {gap um}, {cap inst w top bottom yoff}
+# bands, bottom to top: {inst type params pins}, {gap um}, {cap inst w top bottom yoff [back]}
 set mosn {sg13_hv_nmos}
 set mosp {sg13_hv_pmos}
 proc m {inst type w l d g s b} {
@@ -130,12 +130,13 @@ lappend bands [list \
     [q xqb va va in] [q xqrb vbr vbr r1] [q xqr1 r1 r1 vss] [q xq1 in in vss] \
     [q xqc x c1 vss] [q xqs c1 x vss] [q xqt ct vbr x] [q xq2 out out c1] [q xqd2 vss vss vss] \
     {gap 3.4} [m xmda $mosp 4 1 dda vk dsa dsa] {gap 3.4} [m xmdb $mosp 4 1 dd nc dsb dsb]]
-# nmos on vss; the dd mirror in two fingers a device, common centroid
+# nmos on vss; the dd mirror in two fingers a device, common centroid; the pin cascode in two
+# so that it sets no height
 lappend bands [list \
     [m xmrefc $mosn 10 0.5 pr vcas0 cref vss] [m xmxc $mosn 10 0.5 vdd vcas1 cx vss] \
     [m xmtc $mosn 10 0.5 pp vcas1 ct vss] [m xmhc $mosn 10 0.5 vdd vcas1 ch vss] \
     [m xmn2c $mosn 10 0.5 c1 vcas0 n2c vss] [m xmn2 $mosn 4 2 n2c nc vss vss] \
-    [m xmnoc $mosn 16 0.5 outi vcas0 no vss] \
+    [m xmnoc_1 $mosn 8 0.5 outi vcas0 no vss] [m xmnoc_2 $mosn 8 0.5 outi vcas0 no vss] \
     [m xmno1 $mosn 2 0.5 no ng vss vss] [m xmno2 $mosn 2 0.5 no ng vss vss] \
     [m xmno3 $mosn 2 0.5 no ng vss vss] [m xmno4 $mosn 2 0.5 no ng vss vss] \
     [m xmnd $mosn 2 0.5 nna ng vss vss] \
