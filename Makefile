@@ -3,9 +3,10 @@
 #   make seeds BENCH=osc           the same bench at tt with the 30 mismatch seeds of quad_mismatch
 #   make loop                      the amplitude loop's design benches (plant, servo_ac) at each corner
 #   make blocks                    the block benches of peak_det and ptat_bias at each corner
-#   make layout                    draw integ_ni in Magic (build/layout/integ_ni.mag and its subcells)
-#   make layout-png                doc/integ_ni_layout.png from the GDS that signoff extract writes
-#   make signoff                   the whole sign-off run of the macro and of integ_ni alone
+#   make layout                    draw integ_ni and integ_inv in Magic (build/layout/, with their subcells)
+#   make layout-png                doc/integ_ni_layout.png and doc/integ_inv_layout.png from the GDS that
+#                                  signoff extract writes (needs ImageMagick's convert)
+#   make signoff                   the whole sign-off run of the macro, of integ_ni and of integ_inv alone
 #   make test                      what CI runs: the project's own tests, then the sign-off
 #   make setup                     the Python packages the benches' scripts import
 #   make vce-deck                  rewrite benches/vce.sp after a cell gains or loses an NPN
@@ -42,14 +43,21 @@ blocks: setup
 
 MAGICRC = $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# both scripts write their generated subcells into build/layout; cells of the same name have the
+# same content
 layout:
 	rm -rf build/layout && mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ_ni.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
-	@test -f build/layout/integ_ni.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ_inv.tcl < /dev/null > build/layout-inv.log 2>&1 || (tail -20 build/layout-inv.log; exit 1)
+	@test -f build/layout/integ_ni.mag && test -f build/layout/integ_inv.mag
 
+# 1100 px in 16 colours keep the pictures under 150 kB
 layout-png: layout
 	signoff extract signoff/integ_ni.toml integ_ni
+	signoff extract signoff/integ_inv.toml integ_inv
 	$${PYTHON_EXE:-python3} layout/png.py build/extracted/integ_ni.gds doc/integ_ni_layout.png
+	$${PYTHON_EXE:-python3} layout/png.py build/extracted/integ_inv.gds doc/integ_inv_layout.png
+	convert doc/integ_inv_layout.png -filter point -resize 1100x +dither -colors 16 PNG8:doc/integ_inv_layout.png
 
 vce-deck:
 	$(PYTHON) benches/gen_npn_probe.py
@@ -66,6 +74,7 @@ pending:
 signoff: setup layout
 	signoff lock
 	signoff run signoff/integ_ni.toml
+	signoff run signoff/integ_inv.toml
 	signoff run signoff/evlogq.toml
 
 test: unit pending signoff
