@@ -88,8 +88,9 @@ xmdb dd nc dsb dsb sg13_hv_pmos w=4u l=1u
 xmdk dda dda vss vss sg13_hv_nmos w=2u l=2u
 xmdd dd dd vss vss sg13_hv_nmos w=4u l=4u
 xmdo c1 dd vss vss sg13_hv_nmos w=4u l=4u
-* 2.5 % under I_B/4: with xmn2 cascoded the plant balanced at nc + 24 mV (plant, fast)
-xmds c1 pg dss vdd sg13_hv_pmos w=1.95u l=2u
+* 10% under I_B/4, trimmed on the drawn core: at 2.5% under, the extracted core balanced 64 mV
+* above the preset at tt, where the schematic had balanced 3 mV under it
+xmds c1 pg dss vdd sg13_hv_pmos w=1.8u l=2u
 * while enb is high the tail is held at vss, which turns the pair off, and the I_B/4 source is
 * cut: left on, it ran into iref through the precharge switch and lifted every I_DC copy
 xmdz dt enb vss vss sg13_hv_nmos w=1u l=0.5u

@@ -70,8 +70,9 @@ xmlb2 lb1 y  lb2 vss sg13_hv_nmos w=4u l=2u
 xmlb3 lb2 y  lb3 vss sg13_hv_nmos w=4u l=2u
 xmlb4 lb3 y  vss vss sg13_hv_nmos w=4u l=2u
 
-* second stage
-xm6 out x1 vss vss sg13_hv_nmos w=4u l=2u
+* second stage. m6 3% wider than an N unit puts its balance, where vk starts, a few mV under
+* nc, where the plant balances at tt and slow: Cc then has little to charge after the release
+xm6 out x1 vss vss sg13_hv_nmos w=4.12u l=2u
 xm7 out pg vdd vdd sg13_hv_pmos w=8u l=2u
 * Miller branch: out - Rz - m - Cc - x. Rz = 18 rppd units, 1 Mohm, and Cc = 10 pF put the
 * loop zero at 16 kHz, near a fifth of the crossover (loop budget in the design notes). Rz is
@@ -105,23 +106,20 @@ xcz out m cap_cmim w=10.6u l=10.6u
 xmcu x1 pg out vdd sg13_hv_pmos w=8u l=0.5u
 xmcl x1 nc out vss sg13_hv_nmos w=4u l=0.5u
 
-* preset: x, m and out sit on ncl, a local copy of nc (an N unit diode at I_B), the level m6 and
-* the load stacks take at balance, so Cc holds 0 V and vk starts where the damping current is
-* zero. Tied to nc itself, they loaded it so much that nc trailed pg by 1 us at the enable edge
-* and the P side ran into iref through the precharge switches. They are held until 0.4 us after
-* enb falls, as the integrators' states and the detector's hold are, so that all four start
-* together; a local inverter and an I_B/4 sink into 0.6 pF make the delayed release pr.
-xmnl ncl pg vdd vdd sg13_hv_pmos w=8u l=2u
-xmnld ncl ncl vss vss sg13_hv_nmos w=4u l=2u
+* preset: Cc is shorted until 0.4 us after enb falls, as the integrators' states and the
+* detector's hold are, so that all four start together. m6 then stands as a diode through Rz at
+* m7's current, the loop's own proportional path, so at the release the Miller loop is at rest
+* with vk on m6's balance, near nc, where the damping current is zero. Clamping x1 or out to a
+* copy of nc instead left out open while the switches faded, and vk drifted 13 to 26 mV high
+* before the release, which the loop took over 20 us to take back at slow.
 xmie enl enb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmien enl enb vss vss sg13_hv_nmos w=1u l=0.5u
 xmpu pr enl vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmrel pr nc vss vss sg13_hv_nmos w=1u l=2u
 xcpr pr vss cap_cmim w=20u l=20u
-xmpre1 x1 pr ncl vss sg13_hv_nmos w=4u l=0.5u
-xmpre2 m pr ncl vss sg13_hv_nmos w=4u l=0.5u
-xmpre3 out pr ncl vss sg13_hv_nmos w=4u l=0.5u
-* the pair's sources and the Rd chain would float with the tails off
-xmpre5 sa enb vss vss sg13_hv_nmos w=1u l=2u
+xmpre1 x1 pr m vss sg13_hv_nmos w=1u l=0.5u
+* sa and sb shorted with Cc. Held low instead, they turned m1 on backwards once x1 stood above
+* them, and that sink pulled x1 down and vk up to pg + |Vt| for the whole enb delay (slow)
+xmpre2 sa pr sb vss sg13_hv_nmos w=2u l=0.5u
 
 .ends servo_ota

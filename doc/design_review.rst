@@ -21,62 +21,62 @@ it). The result column quotes the bench runs named in the README unless it names
      - x_Q = (B/s)·x_I: a figure written as \|phase(Q) − phase(I) − 90\| reads 180° at every corner.
      - fails quad
      - I = cos, Q = sin, Q lags I; quad_err_deg = \|phase(I) − phase(Q) − 90°\| from the fundamentals; the signed phase is printed too.
-     - row quad (osc, every corner), quad_mismatch; fault swap_pins must fail spec:quad; tests/test_posts.py reads 180° for swapped synthetic pins. quad met at tt and fast (0.25 and 0.21 deg); no figure at slow (osc not settled in its window, pending); swap_pins: see the README.
+     - row quad (osc, every corner), quad_mismatch; fault swap_pins must fail spec:quad; tests/test_posts.py reads 180° for swapped synthetic pins. On the drawn core quad met at tt (0.58 deg); no figure at slow and fast (osc not settled in its window, pending), so swap_pins cannot be judged there (pending).
    * - R2
      - Base currents of the state copies damp the integrators: 80 uA of copies would cost 1.2 to 1.6°.
      - fails quad
      - The core runs at I_DC = iamp (m = 0.5); two Q-unit copies on c2; each pin has its own ×8 MOS stage fed from qt's collector.
-     - signoff/integ_ni.toml, row damping ≤ 0.5° on integ_ni alone (benches/integ_ni_damp.sp). missed on the schematic at tt since the pin-stage follower of design note 34 (0.571 deg; 0.162 deg without it, integ_ni_damp, tt); pending, and pending until integ_ni is drawn.
+     - signoff/integ_ni.toml, row damping ≤ 0.5° on integ_ni alone (benches/integ_ni_damp.sp). met on the extracted layout (0.094 / 0.216 / 0.288 deg at tt / slow / fast); the schematic had read 0.571 deg at tt since the pin-stage follower of design note 34.
    * - R3
      - Without iref the held amplitude becomes c·I_B − 80 uA: 5.6 uA at slow, 85 uA at fast.
      - fails peak
      - peak_det takes iref; its replica offset is a copy of I_DC through a fraction of the detector's own resistor.
-     - rows peak_i, peak_q at every corner. peak_i and peak_q met at tt and fast; no figure at slow (pending).
+     - rows peak_i, peak_q at every corner. met at tt on the drawn core (40.9 / 41.1 uA); no figure at slow and fast (pending).
    * - R4
      - A preset far from balance overshoots past m = 0.71 before the servo acts, and a wound-up servo takes 5 to 10 us to recover.
      - fails settle
      - The states are released at the final amplitude (c1 on iref, c2 kicked by nf·V_T·ln 2 through a cap ratio, the kick driven from I_B across 4 R_B); the servo is preset where the damping current is zero and released with the states; clamps from out to x. The one-sided fast path is not built (its first cut drove a relaxation cycle).
-     - row settle (slow); project row start_m ≤ 0.65 (settle, slow); fault no_kick must fail spec:settle. settle met at slow (1.5 us) and start_m met (0.50); no_kick: see the README.
+     - row settle (slow); project row start_m ≤ 0.65 (settle, slow); fault no_kick must fail spec:settle. settle met at slow (1.50 us) and start_m met (0.50), on the drawn core; no_kick now leaves the kick cap out of the schematic and the drawing alike: see CI's run.
    * - R5
      - A follower with its collector on vdd sees V_CE 2.3 V at fast; NPNs stacked one Vbe up saturate under a single cascode.
      - fails breakdown
      - vcas0 and vcas1 = vcas0 + Vbe from replicas, both to vss while disabled; every collector cascoded or held at one Vbe.
-     - vce bench (generated from the cells): npn_vce_max ≤ 1.5 V (fast), npn_vce_min ≥ 0.3 V (slow), npn_veb_rev ≤ 1.2 V (fast). met (vce_max 1.46 V at fast, vce_min_on 0.44 V at slow, veb 0.40 V at fast, vce bench on the work tree before the last two integ_inv edits).
+     - vce bench (generated from the cells): npn_vce_max ≤ 1.5 V (fast), npn_vce_min ≥ 0.3 V (slow), npn_veb_rev ≤ 1.2 V (fast). met on the drawn core (vce_max 1.47 V at fast, vce_min_on 0.44 V at slow, veb 0.37 V at fast).
    * - R6
      - At 3.0 V a legal low of 0.9 V turns an NMOS switch on; nothing pulls a node to vss without an inverted enable.
      - fails enable
      - Enable receiver in ptat_bias: two inverters, the first long and weak, switching near vdd/2.
-     - enable bench: rows en_low (0.3·vdd, vdd current ≤ 1 uA) and en_high (0.7·vdd, pin I 34 to 46 uA), slow and fast. en_low met at slow and fast; en_high as in the README.
+     - enable bench: rows en_low (0.3·vdd, vdd current ≤ 1 uA) and en_high (0.7·vdd, pin I 34 to 46 uA), slow and fast. en_low met at slow and fast; en_high met at slow (35.5 uA) and missed at fast on the drawn core (51.2 uA: the envelope still falls from its start overshoot; pending).
    * - R7
      - A DC replica at the bleed current reads the follower crest 7 to 10% high.
      - fails peak
      - The replica follower runs near the detector follower's crest current, from nc; the replica offset is trimmed in the macro (design note 30).
-     - rows peak_i, peak_q; peak_det's block bench prints the balance at 7.5, 10 and 12.5 MHz. peak rows met at tt and fast; no figure at slow; the block bench's balance moves by up to 4% between 7.5 and 12.5 MHz at slow, which no row holds.
+     - rows peak_i, peak_q; peak_det's block bench prints the balance at 7.5, 10 and 12.5 MHz. peak rows met at tt on the drawn core; no figure at slow and fast; the block bench's balance moves by up to 4% between 7.5 and 12.5 MHz at slow, which no row holds.
    * - R8
      - A cascoded PMOS mirror between the taps costs 0.8° at 10 MHz.
      - fails quad
      - No mirror between c1 and c2: q2 (an NPN diode on c1) drives qx; the E− term is a translinear cross-over; the pin stages are identical.
-     - row quad at every corner; integ_ni's damping row. quad met at tt and fast (0.21 to 0.25 deg).
+     - row quad at every corner; integ_ni's damping row. quad met at tt on the drawn core (0.58 deg); integ_ni's damping met on its layout.
    * - R9
      - With the iamp device switched off the bench's source drives the pin to an absurd voltage.
      - fails disabled state
      - iamp always sees its Q-unit diode (it is iref); the disable switches sit after it.
-     - enable bench: rows idd_disabled ≤ 1 uA and iamp_disabled ≤ 1.2 V, every corner. met at every corner (disabled vdd current at most 0.0067 uA, v(iamp) 0.62 to 0.81 V).
+     - enable bench: rows idd_disabled ≤ 1 uA and iamp_disabled ≤ 1.2 V, every corner. met at every corner on the drawn core (disabled vdd current at most 0.0063 uA, v(iamp) 0.62 to 0.81 V).
    * - R10
      - vk swings 0.2 to 1.6 V at 14 MHz: the Miller resistor closes a resistive loop around the second stage with x's own capacitance as its second pole.
      - fails THD, settle
      - 0.17 pF across Rz makes that loop capacitive above 1 MHz; the servo's gain at f0 is −15 to −20 dB.
-     - servo_ota's ac bench with its real load (project row servo_pm ≥ 65°); control nodes of every whole-loop run read as DC levels (vk ripple 1 to 1.3 mV p-p on osc at tt and fast). servo_pm met (67.4 to 73.6 deg); vk a quiet DC level on every whole-loop run read.
+     - servo_ota's ac bench with its real load (project row servo_pm ≥ 65°); control nodes of every whole-loop run read as DC levels (vk ripple 1 to 1.3 mV p-p on osc at tt and fast). servo_pm met (67.5 to 73.7 deg); vk a quiet DC level on every whole-loop run read (0.9 mV p-p on osc at tt, drawn core).
    * - R11
      - No designed crossover or phase margin; the envelope overshot to m = 0.87 and settle missed 10 us at slow.
      - fails settle
      - Loop budget from measured plant, detector and servo gains (design notes 22 to 30); start at the final amplitude.
-     - rows settle, loop_overshoot, start_m; servo_pm. settle and start_m met at slow; loop_overshoot: see the README.
+     - rows settle, loop_overshoot, start_m; servo_pm. settle and start_m met at slow; loop_overshoot met at slow and fast, no figure at tt on the drawn core (pending).
    * - R12
      - At fast the loop's own loss exceeded the growth side of the damping range and the oscillation died.
      - fails every osc row at fast
      - The loss was the lead resistor on C1 (design note 22), removed; the damping input is symmetric, ±I_B/4, centred where servo_ota presets vk.
-     - plant bench (benches/plant.sp) at tt, slow, fast and 10 seeds; every osc row at fast. every osc row met at fast (11.64 MHz, THD 0.84 / 0.93%, 0.21 deg, 41.1 / 41.3 uA).
+     - plant bench (benches/plant.sp) at tt, slow, fast and 10 seeds; every osc row at fast. on the schematic every osc row met at fast (11.64 MHz, THD 0.85 / 0.94%, 0.21 deg); on the drawn core osc at fast does not settle in its window (design note 41; pending).
    * - R13
      - The detector held DC plus peak, so a 4% copy error moved the amplitude 12% and a 30% one stopped the oscillation.
      - fails peak, quad_mismatch
@@ -86,32 +86,32 @@ it). The result column quotes the bench runs named in the README unless it names
      - Two instances named xmpd in each integrator.
      - fails LVS
      - Unique names (the precharge release sink is xmrel).
-     - the before-stop check of duplicate names in cells/; signoff's lvs once the core is drawn (not yet). no duplicate instance name in cells/; lvs not run yet (no layout).
+     - the before-stop check of duplicate names in cells/; signoff's lvs on the drawn cells. no duplicate instance name in cells/; lvs matches integ_ni and integ_inv.
    * - R15
      - The pins spike to 2 to 2.7 times their DC at the enable edge.
      - risk for the laser bias
      - nc driven by four P units, vcas1 trails vcas0 through 150 kohm, a clamp across the nc cascodes, the damping input's source cut while the states are held, servo_ota's preset on a local copy of nc (design notes 25, 27, 32, 33).
-     - enable bench: pin_max_ua and pin_bound_ua (figures, no row). pin_max 113 to 118 uA against a bound of 131 to 140 uA at tt, slow and fast (enable bench before the last two integ_inv edits).
+     - enable bench: pin_max_ua and pin_bound_ua (figures, no row). pin_max 124 to 130 uA against a bound of 134 to 150 uA at tt, slow and fast, on the drawn core.
    * - R16
      - At the slow process and supply the frequency is under 7.5 MHz over most of the temperature range.
      - fails freq
      - C1 and C2 cut to 4.76 pF, 5% above the first cut's frequency.
-     - tempco bench prints f_min_mhz and f_max_mhz; project rows freq_low_temp ≥ 7.5 MHz and freq_high_temp ≤ 12.5 MHz at every corner. tempco on the work tree before the last three cell edits: 7.73 to 12.04 MHz over every process corner and temperature; see the README for the sign-off run.
+     - tempco bench prints f_min_mhz and f_max_mhz; project rows freq_low_temp ≥ 7.5 MHz and freq_high_temp ≤ 12.5 MHz at every corner. met on the drawn core: 7.60 to 11.71 MHz over every process corner and temperature.
    * - R17
      - A fast iamp step knocks the oscillation off centre by an amount that depends on its phase.
      - fails loop_overshoot
      - The row's 0.5 us raised-cosine edge; the envelope is read from one period after the edge.
-     - row loop_overshoot (loopstep bench); tests/test_loopstep.py reads the same synthetic step at two start phases a quarter period apart within 3 points. loop_overshoot met at every corner; test passes.
+     - row loop_overshoot (loopstep bench); tests/test_loopstep.py reads the same synthetic step at two start phases a quarter period apart within 3 points. loop_overshoot met at slow and fast, no figure at tt on the drawn core (pending); test passes.
    * - R18
      - 25% overshoot is about 60° of phase margin, not 45°.
      - fails loop_overshoot
      - Designed for 65° at 0.7 of the corner's plant gain, the detector's lag included.
-     - servo_pm (servo_ac bench) and loop_overshoot. servo_pm 67.4 to 73.6 deg; loop_overshoot met.
+     - servo_pm (servo_ac bench) and loop_overshoot. servo_pm 67.5 to 73.7 deg; loop_overshoot as R17.
    * - R19
      - "Supply up" had no instant on a slow ramp.
      - row undefined
      - t0 is the end of the 10 us ramp (en tied high) or en crossing vdd/2 on a 10 ns edge; the figure is the last time the delta-Vbe resistor's current is more than 2% from its mean over t0 + 4 to 5 us.
-     - row bias_start (startup bench, every corner); tests/test_startup.py. bias_start 0.28 to 0.32 us at every corner; tests pass.
+     - row bias_start (startup bench, every corner); tests/test_startup.py. bias_start 0.27 to 0.32 us at every corner; tests pass.
    * - R20
      - I² + Q² is ripple-free only with the copies' DC removed exactly.
      - fails peak, quad_mismatch
@@ -121,7 +121,7 @@ it). The result column quotes the bench runs named in the README unless it names
      - CI cannot meet 30 minutes at the first cut's bench lengths.
      - CI time
      - osc measures the last 4.5 us (at least 32 cycles) and fails unless the envelope is settled within 1% there; runs start from a 1 us idle; tempco, loopstep and startup end a few us after their events.
-     - .ci/run's time in the README; each bench's CPU-minutes in the design notes. see the README for .ci/run's time; the osc window had to move to the last 4.5 us of 25 us for the corners to settle, so the 30 seeds still dominate.
+     - .ci/run's time in the README; each bench's CPU-minutes in the design notes. see the README for .ci/run's time; the osc window had to move to the last 4.5 us of 25 us for the corners to settle, so the 30 seeds still dominate, and the drawn core's runs at -40 C take about three times as long. Not met.
    * - C1
      - The detector measures DC plus peak, so copy errors reach the amplitude three times over.
      - fails peak, quad_mismatch
@@ -136,12 +136,12 @@ it). The result column quotes the bench runs named in the README unless it names
      - The I pin tapped before an output mirror would put the mirror's lag into the quadrature error.
      - note
      - Already handled by the topology: the I to Q path has no mirror (q2, an NPN diode on c1, drives integ_ni's follower), and both pins are taken identically from their states' qt collectors through identical stages.
-     - row quad at every corner (0.26° at tt in the run named). quad 0.21 to 0.25 deg at tt and fast.
+     - row quad at every corner. quad 0.58 deg at tt on the drawn core; no figure at slow and fast (pending).
    * - L1
      - The servo's preset leaves the plant's offset (−0.35e6 1/s at tt) to a slow integrator: settle at slow would take 17 to 23 us.
      - fails settle
      - The damping input is centred on the measured balance (its I_B/4 source trimmed, xmn2 cascoded; design notes 29 and 35).
-     - row settle at slow. settle met at slow (1.5 us); osc at slow not settled within 1% in 25 us (pending).
+     - row settle at slow. settle met at slow (1.50 us). The preset was reworked (design note 37); on the drawn core the balance moves with the supply (note 41) and osc at slow and fast is not settled within 1% in 25 us (pending).
    * - L2
      - A plant offset spread of ±0.7e6 1/s at one sigma is 1.5 times the crossover, so mismatch seeds decay or clip for tens of us.
      - fails quad_mismatch
@@ -151,7 +151,7 @@ it). The result column quotes the bench runs named in the README unless it names
      - If c2 carried a source and sink pair like c1, its mismatch would be damping in integ_ni and cost up to 2.8° at the worst of 30 seeds.
      - conditional
      - Not applicable: c2 carries no constant source or sink (its E+ and E− terms are translinear), so mismatch moves integ_ni's gain and DC level only.
-     - integ_ni's damping row; quad_mismatch where seeds settle. quad met at every corner.
+     - integ_ni's damping row; quad_mismatch where seeds settle. integ_ni's damping met on its layout; quad met at tt, no figure at slow and fast (pending).
    * - L4
      - A kick from a rail edge is fixed by vdd while the amplitude it sets depends on V_T: m = 0.70 to 0.77 at −40 C.
      - fails start_m
@@ -161,27 +161,27 @@ it). The result column quotes the bench runs named in the README unless it names
      - A kick that lands before the precharge switch lets go is drained through it in about 13 ns.
      - risk
      - The kick is driven one gate delay after the switch's own edge (prk after prs).
-     - settle and osc at every corner. met.
+     - settle and osc at every corner. settle met; osc settled at tt only on the drawn core (pending).
    * - L6
      - The phase margins cannot be reproduced from the plan's loop elements by hand (63° at 0.7× gain).
      - risk
      - None beyond the bench: servo_ota's ac bench with its real load is the figure the row holds.
-     - row servo_pm. met (67.4 to 73.6 deg).
+     - row servo_pm. met (67.5 to 73.7 deg).
    * - L7
      - The AC coupling delays vpk, not vref, on an iamp step, a false error pulse.
      - risk for loop_overshoot
      - A matched replica filter was tried and taken back (design note 31); the overshoot's cause was xmn2's V_DS (note 35).
-     - row loop_overshoot. met.
+     - row loop_overshoot. met at slow and fast; no figure at tt on the drawn core (pending).
    * - L8
      - The loopstep bench ends too soon after its event to see the final value.
      - risk
      - The step comes 10 us after enable and the run ends 10 us after it; the post script fails if the envelope still drifts by more than 10% of the change.
-     - row loop_overshoot; tests/test_loopstep.py. met.
+     - row loop_overshoot; tests/test_loopstep.py. met at slow and fast, no figure at tt on the drawn core (pending); test passes.
    * - L9
      - The detector's gain rests on an uncontrolled ratio (0.75 R).
      - risk for peak
      - The replica offset is trimmed in the macro (design note 30).
-     - rows peak_i, peak_q. met.
+     - rows peak_i, peak_q. met at tt; no figure at slow and fast (pending).
    * - L10
      - The crest current is 7.4 to 9.4 times the bleed, so a replica at 5.5 times reads 3% of amplitude off.
      - note
@@ -201,5 +201,5 @@ it). The result column quotes the bench runs named in the README unless it names
      - At slow the damping input's tail keeps about 0.45 V, under the 0.5 V of the headroom budget.
      - note
      - Not checked apart; the rows that depend on it are met at slow.
-     - osc, settle at slow. met.
+     - osc, settle at slow. settle met; osc at slow not settled on the drawn core (pending).
 

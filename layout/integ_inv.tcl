@@ -163,7 +163,7 @@ lappend bands [list \
     [m xmpa $mosp 8 2 vaa pg vdd vdd] [m xmpac $mosp 8 0.5 va pc vaa vdd] \
     [m xmpb $mosp 8 2 vbra pg vdd vdd] [m xmpbc $mosp 8 0.5 vbr pc vbra vdd] \
     [m xmpo $mosp 8 2 oa pg vdd vdd] [m xmpoc $mosp 8 0.5 out pc oa vdd] \
-    [m xmdt $mosp 4 2 dt pg vdd vdd] [m xmds $mosp 1.95 2 c1 pg dss vdd] \
+    [m xmdt $mosp 4 2 dt pg vdd vdd] [m xmds $mosp 1.8 2 c1 pg dss vdd] \
     [m xmdw $mosp 4 0.5 dss enb vdd vdd] \
     [m xmpd $mosp 4 0.5 ppa pp vdd vdd] [m xmpdc $mosp 4 0.5 pp pc ppa vdd] \
     [m xmpo1 $mosp 4 0.5 ppo1 pp vdd vdd] [m xmpo1c $mosp 4 0.5 nn pc ppo1 vdd] \

@@ -34,61 +34,65 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 
 ## Results
 
-Figures are from `signoff sim` of each bench at its corners (`--samples 0`), on the schematic
-netlists of the cells as committed in ee17744 with the kick cap and pending edits of the commit
-that adds this table (the circuit did not change after these runs): osc and settle on those
-cells; tempco, enable, vce, startup, servo_ac and loopstep at slow in a second round on the same
-cells; loopstep at tt and fast one step earlier, with a 0.40 pF kick cap instead of 0.43 pF.
-integ_ni's own row comes from `signoff run signoff/integ_ni.toml`. The 30 mismatch seeds were
-last run on the cells of commit c38dc44 (before the pin-stage follower and the xmn2 cascode), in a
-sign-off run that was stopped after the osc bench. Corners: tt (2.75 V, 27 C), slow (ss, 2.5 V,
--40 C, res/cap/hbt wcs), fast (ff, 3.0 V, 105 C, bcs).
+Figures are from `signoff sim` of each bench at its corners (`--samples 0`), with integ_ni and
+integ_inv taken from their extracted layouts and the other three blocks from their schematics,
+on the cells and layout scripts of the commit that adds this table (the circuit did not change
+after these runs). The rows of each drawn cell alone come from `signoff run
+signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` on the same work tree. The 30
+mismatch seeds were not run on this circuit here; CI's run prints them. Corners: tt (2.75 V,
+27 C), slow (ss, 2.5 V, -40 C, res/cap/hbt wcs), fast (ff, 3.0 V, 105 C, bcs).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| freq, freq_tt | 7.5 to 12.5 MHz | 9.573 | no figure (osc not settled) | 11.644 | pending at slow |
-| freq_tempco | ≤ 4 % | 1.87 | 2.21 | 1.71 | met |
-| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.40 to 9.69 | 7.71 to 7.99 | 11.64 to 11.97 | met |
-| thd_i, thd_q | ≤ 1 % | 0.549, 0.547 | no figure | 0.843, 0.926 | pending at slow |
-| quad | ≤ 2 deg | 0.251 | no figure | 0.209 | pending at slow |
-| quad_mismatch | ≤ 2 deg, 30 seeds | most seeds not settled in the osc window or not oscillating; those measured read 0.18 to 2.9 | | | pending |
-| peak_i, peak_q | 34 to 46 uA | 40.34, 40.41 | no figure | 41.15, 41.29 | pending at slow |
-| settle | ≤ 10 us, slow | | 1.46 | | met |
-| idd | ≤ 1.6 mA, tt | 0.342 | | (0.411) | met |
-| loop_overshoot | ≤ 25 % | 3.9 | 6.3 | 2.8 | met |
-| bias_start | ≤ 2 us | 0.290 | 0.320 | 0.278 | met |
+| freq, freq_tt | 7.5 to 12.5 MHz | 9.410 | no figure (osc not settled) | no figure (osc not settled) | pending at slow and fast |
+| freq_tempco | ≤ 4 % | 1.89 | 2.21 | 1.80 | met |
+| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.23 to 9.52 | 7.60 to 7.88 | 11.38 to 11.71 | met |
+| thd_i, thd_q | ≤ 1 % | 1.099, 1.072 | no figure | no figure | missed at tt, pending |
+| quad | ≤ 2 deg | 0.577 | no figure | no figure | pending at slow and fast |
+| quad_mismatch | ≤ 2 deg, 30 seeds | see CI's run | | | pending |
+| peak_i, peak_q | 34 to 46 uA | 40.89, 41.11 | no figure | no figure | pending at slow and fast |
+| settle | ≤ 10 us, slow | | 1.50 | | met |
+| idd | ≤ 1.6 mA, tt | 0.335 | | | met |
+| loop_overshoot | ≤ 25 % | no figure (still drifting) | 7.4 | 1.5 | pending at tt |
+| bias_start | ≤ 2 us | 0.284 | 0.315 | 0.271 | met |
 | model_freq | ≤ 3 % | no model yet | | | pending |
-| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.549, 0.547 | | | missed |
-| quad_stretch | ≤ 1 deg (stretch) | 0.251 | | | met |
-| servo_pm (R10, R11, R18) | ≥ 65 deg | 68.7 | 73.6 | 67.4 | met |
-| npn_vce_max (R5) | ≤ 1.5 V, fast | | (1.659) | 1.470 | met |
-| npn_vce_min (R5) | ≥ 0.3 V, slow | | 0.439 | (0.269) | met |
-| npn_veb_rev | ≤ 1.2 V, fast | | | 0.400 | met |
-| start_m (R4) | ≤ 0.65, slow | | 0.501 | | met |
-| idd_disabled (R9) | ≤ 1 uA | 0.00074 | 0.00030 | 0.0067 | met |
+| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 1.099, 1.072 | | | missed |
+| quad_stretch | ≤ 1 deg (stretch) | 0.577 | | | met |
+| servo_pm (R10, R11, R18) | ≥ 65 deg | 68.8 | 73.7 | 67.5 | met |
+| npn_vce_max (R5) | ≤ 1.5 V, fast | (1.582) | (1.655) | 1.467 | met |
+| npn_vce_min (R5) | ≥ 0.3 V, slow | (0.371) | 0.438 | (0.253) | met |
+| npn_veb_rev | ≤ 1.2 V, fast | | | 0.369 | met |
+| start_m (R4) | ≤ 0.65, slow | | 0.497 | | met |
+| idd_disabled (R9) | ≤ 1 uA | 0.0012 | 0.0012 | 0.0063 | met |
 | iamp_disabled (R9) | ≤ 1.2 V | 0.726 | 0.810 | 0.621 | met |
-| en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.059) | 0.0089 | 0.165 | met |
-| en_high (R6) | 34 to 46 uA at 0.7·vdd | (37.7) | 34.96 | 42.30 | met |
-| pin spike at enable (R15, figure) | 1.25·DC + AC peak | 116.7 (bound 135.3) | 115.3 | 120.1 (bound 140.0) | within |
-| integ_ni damping (R2) | ≤ 0.5 deg, integ_ni alone | 0.571 | | | pending (0.024 to 0.571 over the corners) |
+| en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.059) | 0.0098 | 0.164 | met |
+| en_high (R6) | 34 to 46 uA at 0.7·vdd | (40.9) | 35.5 | 51.2 | missed at fast, pending |
+| pin spike at enable (R15, figure) | 1.25·DC + AC peak | 124.0 (bound 139.6) | 124.3 (133.5) | 129.7 (150.0) | within |
+| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.094 | 0.216 | 0.288 | met |
+| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.06 | 7.51 | 11.08 | met |
 
-Figures in brackets are from corners that the row does not name. Planted faults, on the same
-cells: swap_pins reads 179.75 deg on osc at tt (quad fails, as it must); no_kick reads a settle
-of 15.94 us at slow (settle fails, as it must). Every unmet row stands in signoff/pending with
-its reason.
+Figures in brackets are from corners that the row does not name. Planted faults: swap_pins
+(top level, I and Q swapped) must fail spec:quad; no_kick (the kick cap left out of integ_ni's
+schematic and drawing) must fail spec:settle; layout_swapped_finger (integ_ni's drawing) must
+fail lvs. Every unmet row stands in signoff/pending with its reason.
 
-CI: on this 8-core machine a clean clone of commit ee17744 ran `.ci/run` with an empty HOME; its
-tests passed (33) and the sign-off of integ_ni ended in SIGNOFF FAIL, because the schematic item
-of integ_ni's damping row, now missed, was not yet on the pending list; make then stopped before
-the macro's sign-off. The pending list was corrected and integ_ni's sign-off rerun in the work
-tree (SIGNOFF OPEN). No whole `.ci/run` of the final commit was completed here: the macro's
-sign-off (33 osc runs of 25 us, about 7 CPU-minutes each, and the other benches) takes about 45
-minutes on 8 cores, past CI's 30-minute aim, and would not fit 120 minutes on 2 cores.
+On the schematic (osc with every block from its schematic, servo_ota as committed but m6 at
+4.08 um, and xmds at 1.95 um, before the trim of design note 40) the macro read at tt
+9.572 MHz, THD 0.553 / 0.551%, quad 0.249 deg, peak 40.61 / 40.68 uA; at slow 7.989 MHz,
+0.598 / 0.651%, 0.291 deg; at fast 11.643 MHz, 0.852 / 0.937%, 0.209 deg. One step earlier
+(sa and sb still held low) settle read 1.46 us and start_m 0.56 at slow. The drawn core
+moves the plant's balance (design notes 40 and 41) and doubles the THD (note 42).
+
+CI: the last CI run on record, of commit 49c505a (the circuit before this table), failed after
+87 minutes at the faults check: swap_pins could not be judged because spec:quad had no figure at
+slow. Its time went mostly to the 33 osc runs (3 corners and 30 seeds, 25 us each, 3.5 to 7
+CPU-minutes); with the drawn core the runs at -40 C take about three times as long.
 
 ## Tools
 
-The project needs `signoff` (the project's sign-off, on PATH), ngspice 45 and the IHP SG13G2 kit
-under $PDK_ROOT, with python3 (numpy, matplotlib, pytest). The last line of `signoff run` is the
+The project needs `signoff` (the project's sign-off, on PATH), ngspice 45, Magic (which draws
+the core; signoff also runs Netgen and KLayout for LVS and DRC) and the IHP SG13G2 kit under
+$PDK_ROOT, with python3 (numpy, matplotlib, pytest). The last line of `signoff run` is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is
 listed, with its reason, in signoff/pending, which CI prints.
 
@@ -99,8 +103,8 @@ packages it needs first):
 
     make sim BENCH=osc CORNER=tt
 
-The tests: the project's own tests, the pending list, then the whole sign-off of integ_ni alone
-and of the macro (what CI runs, through .ci/run):
+The tests: the project's own tests, the pending list, then the drawing of the core and the
+whole sign-off of integ_ni alone, integ_inv alone and the macro (what CI runs, through .ci/run):
 
     make test
 
@@ -110,16 +114,45 @@ and fails on SIGNOFF FAIL or ERROR.
 Other targets: `make sim BENCH=NAME CORNER=tt|slow|fast` for any bench of signoff/evlogq.toml
 (osc, settle, tempco, loopstep, startup, enable, vce, servo_ac), `make seeds BENCH=osc` for the 30
 mismatch seeds, `make loop` for the amplitude loop's design benches (plant, servo_ac) at every
-corner, `make blocks` for the block benches of peak_det and ptat_bias, `make signoff`, and
-`make vce-deck` after a cell gains or loses an NPN (benches/vce.sp is generated).
+corner, `make blocks` for the block benches of peak_det and ptat_bias, `make layout` to draw
+integ_ni and integ_inv, `make layout-png` for their pictures, `make signoff`, and `make vce-deck`
+after a cell gains or loses an NPN (benches/vce.sp is generated).
+
+## Drawn core
+
+integ_ni and integ_inv, each with its state capacitor, mirrors and pin stage, are drawn in Magic
+by one Tcl script a cell (layout/integ_ni.tcl, layout/integ_inv.tcl; `make layout` writes
+build/layout/). The MOS devices, rppd bars and MIM caps come from the kit's Magic generators and
+the npn13G2 from the kit's own cell in sg13g2_pr.gds, read read-only. Each script places the
+devices in rows with a routing channel beside each row and draws every wire itself; there is no
+router. The npn rows are mirrored about their middle with a dummy at each end, and the matched
+P mirrors are split into fingers in common-centroid order.
+
+| cell | size | extracted wiring | picture |
+|---|---|---|---|
+| integ_ni | 158.4 × 77.8 um (12,300 um²) | 436 fF | doc/integ_ni_layout.png |
+| integ_inv | 89.8 × 114.9 um (10,314 um²) | 729 fF | doc/integ_inv_layout.png |
+
+signoff/integ_ni.toml and signoff/integ_inv.toml judge each cell alone (kind analog): DRC in
+the kit's KLayout deck, LVS by Magic and Netgen, extraction of capacitance, and one row on the
+extracted cell (integ_ni's damping angle, integ_inv's unity-gain frequency). The planted layout
+fault layout_swapped_finger (one finger of integ_ni's det copy drawn on the nn copy's cascode)
+must fail lvs. In signoff/evlogq.toml both cells are taken from their extracted netlists in
+every bench of the macro.
+
+Magic's extracted netlist carries no instance parameter, so its npn13G2 run with the kit's
+default selft=1 (self-heating on), where the schematics set selft=0 (the kit's self-heating
+network gives NaN at zero current, where the disabled state puts every NPN). The macro's benches
+converge with it, more slowly at -40 C; design note 40 gives its effect on the loop.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | cells/ | the five leaf blocks: ptat_bias, integ_inv, integ_ni, peak_det, servo_ota |
+| layout/ | the Magic scripts of the drawn cells, and png.py, which renders their pictures |
 | top/ | evlogq.spice, the macro |
 | benches/ | the sign-off benches (plain ngspice decks) and their post scripts; benches/blocks/ holds block benches |
-| signoff/ | evlogq.toml (the macro), integ_ni.toml (integ_ni alone), the locked evlogq.limits.toml, loop.toml and block_*.toml (design benches, not part of the sign-off), pending |
+| signoff/ | evlogq.toml (the macro), integ_ni.toml and integ_inv.toml (each drawn cell alone), the locked evlogq.limits.toml, loop.toml and block_*.toml (design benches, not part of the sign-off), pending |
 | tests/ | the project's own tests (pytest), tests/cases/ their inputs, tests/faults/ the planted faults |
 | doc/ | interfaces, design notes, design review table |

@@ -234,3 +234,97 @@ servo_ota's ac bench (benches/servo_ac.sp) closes the loop around the servo with
     CPU-minutes a run, so its 33 runs (3 corners and 30 seeds) are most of a sign-off run;
     tempco 3 × 10 us about 8, loopstep 21 us about 6, settle 17 us about 5, enable about 5,
     startup 1.5 to 3, vce 14 us about 4, servo_ac under 0.1 a corner.
+
+## The servo's preset and the loop's integral
+
+Figures in notes 37 to 39 come from debug runs of the osc deck (25 us, 1 ns step, servo_ota's
+internal nodes saved) and from `signoff sim` of each bench, at the corners named, on the
+schematic netlists of the commit that adds these notes.
+
+37. **At slow, osc never settled: the servo's preset threw vk 15 to 20 mV off the plant's
+    balance, and only the loop's integral could take it back.** The preset held x1, m and out on
+    ncl, a local copy of nc. While the release pr fell over about 0.4 us the switches faded one
+    by one; out, held only through a fading switch, was left open while x1 and m were still
+    clamped, and drifted up with the 15 nA by which m7 and m6 differ (vk 16 mV over ncl at tt,
+    more at slow, before the states were even released). The plant balances at nc − 7 mV at tt
+    and slow and at nc − 0.5 mV at fast. The error is an offset of the integrator's state, which
+    the loop can only integrate away (note 38): at slow the envelope fell to 33.5 uA and was
+    still 1.95% off across the window at 25 us. Fix: the preset shorts Cc alone, so m6 stands as
+    a diode through Rz at m7's current, the loop's own proportional path, and vk starts where the
+    Miller loop is at rest; the clamp on ncl and its copy are gone. Two further faults came out.
+    With only sa held low while enb was high, the sb side's load current reached x1 and, with
+    Cc shorted, pulled vk to vdd through Rz; with both ends held low, m1 conducted backwards
+    from x1 into sa and vk sat on the upper clamp (2.3 V at slow) for the whole enb delay. sa and
+    sb are now shorted to each other with Cc, so the pair is balanced by symmetry. vk still rises to
+    1.45 V for about 0.3 us while the bias rails come up (settle, slow), before enb falls; the
+    damping pair's tail is held off then, so nothing reaches c1. And with m6
+    a plain N unit, Cc still had to charge by vk_bal − x1 = −6.0 mV (tt) and −5.7 mV (slow) after
+    the release, and the envelope then hung 5% low for over 10 us. The plant's balance is not the
+    same at every corner (nc − 7 mV at tt and slow, nc − 0.5 mV at fast), so m6's width only
+    shares the error out: 4.4 um (+10%) overshot to a 49 uA envelope at tt; over 4.04, 4.08 and
+    4.12 um the largest envelope drift of the three corners across osc's window was 1.3, 0.86
+    and 0.7% (debug runs of 25 us at a 1 ns step, and osc itself for 4.08 um), and 4.12 um (+3%)
+    is kept. The fast corner then starts at 46 uA and falls to 41.5 uA.
+38. **The loop's integral fixes how long any offset of the plant takes.** vk = x1 + V_Cc +
+    Rz·I_1, and at rest I_1 = 0, so every offset of the plant at the preset (its balance against
+    the preset vk) has to be charged onto Cc by the first stage, Gm·e into 10 pF. The product of
+    the detector's error and time that this needs is Cc·ΔV/Gm, 0.06 V·us per mV of vk (Gm
+    0.16 uS): an offset of 6 mV keeps the envelope about 10% low for 12 us (detector 0.32 V per
+    unit of ln A, slow). The loop's crossover and zero (45 to 60 kHz and 16 kHz, servo_ac) are
+    at the phase-margin limit that the detector's 0.35 us lag sets, so Gm/Cc cannot be raised
+    without a faster detector: servo_ac with Rd of 29 units (Gm 1.48 times) reads pm_min 68.5 /
+    71.4 / 64.9 deg at tt / slow / fast, and of 22 units (1.95 times) 63.7 / 64.8 / 58.2 deg. For the corners the preset is trimmed into a few mV (note 37).
+    Mismatch moves the plant's balance by about 70 mV of vk at one sigma (note 28), which would
+    need about 4 V·us: the 30 seeds of quad_mismatch cannot settle within the osc window with
+    this detector, whatever the preset.
+39. **The osc bench keeps its 0.5 ns step.** osc at tt with a 0.25 / 0.5 / 1 ns largest step
+    (reltol 1e-4): 9.574 / 9.573 / 9.566 MHz, THD of I 0.556 / 0.549 / 0.516%, of Q 0.544 /
+    0.547 / 0.558%, quad error 0.251 / 0.251 / 0.252 deg; at fast 1 ns moved THD from 0.843 /
+    0.926% to 0.800 / 0.956%. The waveform of the 0.25 ns run decimated to 1 ns reads the same
+    THD within 0.001%, so the error is the integration's, not the resampling's. 1 ns would cut
+    the run from about 6.5 to 1.7 CPU-minutes but moves THD by 0.04%, too much at fast against
+    the 1% row. reltol 1e-3 halved the run at tt with the same figures, but stopped at fast with
+    a timestep too small in ptat_bias at the release. Resistors of fewer, longer segments (servo
+    Rd in 5 and Rz in 2) saved 7%, and were not kept.
+
+## The drawn core in the loop
+
+Figures in notes 40 and 41 come from debug runs of the osc deck (25 us, 1 ns step, servo_ota's
+internal nodes saved) with integ_ni and integ_inv taken from their extracted layouts
+(capacitance only), and from `signoff sim` of each bench, on the work tree of the commit that
+adds these notes.
+
+40. **The drawn core balances the plant far from where the schematic did.** With both
+    integrators extracted and nothing else changed, the envelope overshot to 68 uA at tt and was
+    still falling at 25 us, vk climbing past 0.94 V: the plant balanced 64 mV of vk above the
+    preset, where the schematic had balanced 3 mV under it. About 10 mV of that is self-heating:
+    Magic's netlist carries no selft=0, so the extracted npn13G2 run with the kit's default
+    selft=1 (the same decks rerun by hand with selft=0 added balanced 10 mV lower at tt and at
+    fast). The rest is the wiring. integ_ni alone already showed it: its damping angle fell from
+    0.57 to 0.09 deg at tt once extracted, and its cx collector's coupling to c2 alone had moved
+    it by half a degree at fast in an earlier drawing. Fix: the I_B/4 source into c1 (xmds) is
+    11% under I_B/4 instead of 2.5% (1.785 um), which puts the plant's balance 4 to 5 mV under
+    the preset at tt and slow. 2.15 um went the wrong way (73 uA at tt) and 1.75 um overshot
+    (balance 18 to 20 mV under the preset, the envelope down to 29 uA at tt and 23 uA at slow).
+41. **The extracted core's balance moves with the supply, and the preset does not.** Against
+    nc, the balance sits at −9 mV at tt and slow but at +16 mV at fast (xmds 1.785 um), a spread
+    of 25 mV where the schematic's was 7 mV, and m6 and xmds shift every corner alike. At fast
+    the envelope starts at 46 uA, overshoots to 53 uA and is still 1.9% off across the osc
+    window at 25 us; with the loop's integral (note 38) a 20 mV offset takes some 40 us. The
+    spread follows vdd rather than process or temperature (slow, at 2.5 V and −40 C, agrees with
+    tt), as the NPNs' and cascodes' output conductances would. Open: osc at fast (see the
+    pending list).
+42. **The drawn pin stages double the THD.** osc at tt on the extracted core reads THD 1.10 /
+    1.07% (HD2 about 1.0%) against 0.55 / 0.55% on the schematic, at both pins alike; the
+    frequency falls 1.7% to 9.41 MHz and the quadrature error rises to 0.58 deg. Debug runs at tt
+    with integ_inv's extracted capacitors dropped by group, on the THD of pin I (12 us, 1 ns
+    step): all of them 1.00%; without the pin stage's (pp, nn, ng, no, ppa, ppo1, ppo2, nna, ch,
+    ct) 0.31%; without those on pp alone 0.66%, on nn, no, nna and ch 0.62%, on ct 0.94%, on ng
+    0.93%, without the 11 fF from ct to pp 1.00%. The core's own nodes are not the cause. It is
+    the mechanism of note 34: the pin stages' diode nodes, pp with three P gates and nn, lag by
+    an angle that moves with the class-A current, and 25 to 34 fF of wiring on each (integ_ni's
+    are alike) adds to their gate capacitance. With integ_ni alone extracted, pin I (integ_inv's
+    stage still on the schematic) read 0.31%. Open: thd_i and thd_q on the drawn core (see the
+    pending list). A tighter pin stage drawing alone cannot reach the fast corner, whose
+    schematic already reads 0.85 / 0.94%: the stage needs its diode nodes off the signal path
+    (a follower on pp, as nn has, which wants headroom the P side lacks at 2.5 V).
