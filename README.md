@@ -39,7 +39,7 @@ integ_inv taken from their extracted layouts and the other three blocks from the
 on the cells and layout scripts of the commit that adds this table (the circuit did not change
 after these runs). The rows of each drawn cell alone come from `signoff run
 signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` on the same work tree. The 30
-mismatch seeds were not run on this circuit here; CI's run prints them. Corners: tt (2.75 V,
+mismatch seeds come from CI's run of the same commit. Corners: tt (2.75 V,
 27 C), slow (ss, 2.5 V, -40 C, res/cap/hbt wcs), fast (ff, 3.0 V, 105 C, bcs).
 
 | row | limit | tt | slow | fast | status |
@@ -49,7 +49,7 @@ mismatch seeds were not run on this circuit here; CI's run prints them. Corners:
 | freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.23 to 9.52 | 7.60 to 7.88 | 11.38 to 11.71 | met |
 | thd_i, thd_q | ≤ 1 % | 1.099, 1.072 | no figure | no figure | missed at tt, pending |
 | quad | ≤ 2 deg | 0.577 | no figure | no figure | pending at slow and fast |
-| quad_mismatch | ≤ 2 deg, 30 seeds | see CI's run | | | pending |
+| quad_mismatch | ≤ 2 deg, 30 seeds | 6 seeds settled, 0.28 to 1.95; 13 not settled, 11 not oscillating or under 32 cycles | | | pending |
 | peak_i, peak_q | 34 to 46 uA | 40.89, 41.11 | no figure | no figure | pending at slow and fast |
 | settle | ≤ 10 us, slow | | 1.50 | | met |
 | idd | ≤ 1.6 mA, tt | 0.335 | | | met |
@@ -83,10 +83,13 @@ On the schematic (osc with every block from its schematic, servo_ota as committe
 (sa and sb still held low) settle read 1.46 us and start_m 0.56 at slow. The drawn core
 moves the plant's balance (design notes 40 and 41) and doubles the THD (note 42).
 
-CI: the last CI run on record, of commit 49c505a (the circuit before this table), failed after
-87 minutes at the faults check: swap_pins could not be judged because spec:quad had no figure at
-slow. Its time went mostly to the 33 osc runs (3 corners and 30 seeds, 25 us each, 3.5 to 7
-CPU-minutes); with the drawn core the runs at -40 C take about three times as long.
+CI: on this 8-core machine a clean clone of commit 16c205a ran `.ci/run` with an empty HOME in
+43 minutes: 33 tests passed, integ_ni and integ_inv ended in SIGNOFF PASS, and the macro in
+SIGNOFF OPEN (spec 15 of 25 items passed in 33 minutes, faults 1 of 2; everything that failed
+stands in signoff/pending), exit 0. This is past CI's 30-minute aim: the 33 osc runs (3 corners
+and 30 seeds, 25 us each) take most of it, and the drawn core's runs at -40 C take about three
+times as long as on the schematic. The commit after it changes only text (design notes, the
+pending list's reasons and this README).
 
 ## Tools
 

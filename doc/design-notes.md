@@ -303,16 +303,19 @@ adds these notes.
     fast). The rest is the wiring. integ_ni alone already showed it: its damping angle fell from
     0.57 to 0.09 deg at tt once extracted, and its cx collector's coupling to c2 alone had moved
     it by half a degree at fast in an earlier drawing. Fix: the I_B/4 source into c1 (xmds) is
-    11% under I_B/4 instead of 2.5% (1.785 um), which puts the plant's balance 4 to 5 mV under
-    the preset at tt and slow. 2.15 um went the wrong way (73 uA at tt) and 1.75 um overshot
-    (balance 18 to 20 mV under the preset, the envelope down to 29 uA at tt and 23 uA at slow).
+    10% under I_B/4 instead of 2.5% (1.8 um), which puts the plant's balance 1 mV under the
+    preset at tt and 7 mV under it at slow. 2.15 um went the wrong way (73 uA at tt); 1.75 um
+    overshot (balance 18 to 20 mV under the preset, the envelope down to 29 uA at tt and 23 uA at
+    slow); 1.785 um left it 5 mV under at tt and 9 mV under at slow, where osc drifted 2.9%
+    across its window (debug run).
 41. **The extracted core's balance moves with the supply, and the preset does not.** Against
-    nc, the balance sits at −9 mV at tt and slow but at +16 mV at fast (xmds 1.785 um), a spread
-    of 25 mV where the schematic's was 7 mV, and m6 and xmds shift every corner alike. At fast
+    nc, the balance sits at −9 mV at tt, −13 mV at slow and +16 mV at fast (xmds 1.785 um), a
+    spread of 29 mV where the schematic's was 7 mV, and m6 and xmds shift every corner alike. At fast
     the envelope starts at 46 uA, overshoots to 53 uA and is still 1.9% off across the osc
     window at 25 us; with the loop's integral (note 38) a 20 mV offset takes some 40 us. The
-    spread follows vdd rather than process or temperature (slow, at 2.5 V and −40 C, agrees with
-    tt), as the NPNs' and cascodes' output conductances would. Open: osc at fast (see the
+    spread follows vdd more than process or temperature (slow, at 2.5 V and −40 C, sits 4 mV
+    from tt, fast 25 mV), as the NPNs' and cascodes' output conductances would. With xmds at
+    1.8 um osc settles at tt (0.3% across the window) and drifts 1.97% at slow and −2.58% at fast. Open: osc at fast (see the
     pending list).
 42. **The drawn pin stages double the THD.** osc at tt on the extracted core reads THD 1.10 /
     1.07% (HD2 about 1.0%) against 0.55 / 0.55% on the schematic, at both pins alike; the
