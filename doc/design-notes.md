@@ -330,4 +330,12 @@ adds these notes.
     stage still on the schematic) read 0.31%. Open: thd_i and thd_q on the drawn core (see the
     pending list). A tighter pin stage drawing alone cannot reach the fast corner, whose
     schematic already reads 0.85 / 0.94%: the stage needs its diode nodes off the signal path
-    (a follower on pp, as nn has, which wants headroom the P side lacks at 2.5 V).
+    (a follower on pp, as nn has, which wants headroom the P side lacks at 2.5 V). Halving every P
+    device on pp in the extracted netlists by hand read 1.00 to 0.83% in the debug run. Drawn that
+    way in both cells (2 um, DRC and LVS clean), it also moved the plant's balance at tt by about
+    18 mV of vk: osc at tt overshot to 53 uA and drifted 2.8% across its window. With xmds retrimmed to
+    1.745 um as well, osc at tt settled again and read THD 0.945 / 0.847%, quad 0.61 deg, and
+    loopstep at tt 9.2%; but at slow the smaller P mirror's larger gate drive took the headroom
+    of an NPN (vce_min_on 0.286 V against the 0.3 V row, from 0.438 V), en_high rose to 50.9 uA,
+    loopstep no longer settled and osc drifted 3.0%. Both trials were taken back: the pin stage
+    needs its P side redesigned for headroom and lag together, not narrowed.
