@@ -43,8 +43,8 @@ blocks: setup
 
 MAGICRC = $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# both scripts write their generated subcells into build/layout; cells of the same name have the
-# same content
+# both scripts write their generated subcells into build/layout; lvs of each cell, run after
+# both, would fail if one had overwritten a subcell of the other
 layout:
 	rm -rf build/layout && mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ_ni.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)

@@ -13,14 +13,10 @@ import sys
 
 import numpy as np
 
+from sine_fit import fundamental, whole_cycles
+
 F0 = 9.6e6
 T_SINE = 1e-6
-
-
-def phase(t, x, f):
-    a = np.column_stack([np.ones_like(t), np.cos(2 * np.pi * f * t), np.sin(2 * np.pi * f * t)])
-    c = np.linalg.lstsq(a, x, rcond=None)[0]
-    return np.degrees(np.arctan2(-c[2], c[1]))
 
 
 def main():
@@ -33,20 +29,17 @@ def main():
     vt = 1.018 * 1.380649e-23 * (temp + 273.15) / 1.602176634e-19
     d = np.loadtxt(path)
     t = d[:, 0]
-    n = int((t[-1] - 8e-6) * F0)
-    if n < 20:
+    tu, n = whole_cycles(t, F0, 8e-6)
+    if tu is None:
         print("damp.py: only %d cycles" % n, file=sys.stderr)
         return 1
-    t1 = t[-1]
-    t0 = t1 - n / F0
-    tu = np.linspace(t0, t1, n * 64, endpoint=False)
     vq = np.interp(tu, t, d[:, 1])
     iq = np.exp((vq - vq.mean()) / vt)
     pin = -np.interp(tu, t, d[:, 3])
     # I_I = DC + amp*sin(w (t - T_SINE)) = cos(w (t - T_SINE) - 90 deg)
     ph_i = np.degrees(-2 * np.pi * F0 * T_SINE) - 90
-    ph_q = phase(tu, iq, F0)
-    ph_p = phase(tu, pin, F0)
+    ph_q = fundamental(tu, iq, F0)[1]
+    ph_p = fundamental(tu, pin, F0)[1]
     signed = (ph_i - ph_q - 90 + 180) % 360 - 180
     lag = (ph_q - ph_p + 180) % 360 - 180
     print("damping_signed_deg = %.4g" % signed)

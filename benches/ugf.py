@@ -11,14 +11,10 @@ import sys
 
 import numpy as np
 
+from sine_fit import fundamental, whole_cycles
+
 F0 = 9.6e6
 AMP = 5e-6
-
-
-def amplitude(t, x, f):
-    a = np.column_stack([np.ones_like(t), np.cos(2 * np.pi * f * t), np.sin(2 * np.pi * f * t)])
-    c = np.linalg.lstsq(a, x, rcond=None)[0]
-    return np.hypot(c[1], c[2])
 
 
 def main():
@@ -29,15 +25,12 @@ def main():
         return 1
     d = np.loadtxt(path)
     t = d[:, 0]
-    n = int((t[-1] - 8e-6) * F0)
-    if n < 20:
+    tu, n = whole_cycles(t, F0, 8e-6)
+    if tu is None:
         print("ugf.py: only %d cycles" % n, file=sys.stderr)
         return 1
-    t1 = t[-1]
-    t0 = t1 - n / F0
-    tu = np.linspace(t0, t1, n * 64, endpoint=False)
     ii = -np.interp(tu, t, d[:, 1]) / 8
-    print("ugf_mhz = %.4g" % (F0 * amplitude(tu, ii, F0) / AMP / 1e6))
+    print("ugf_mhz = %.4g" % (F0 * fundamental(tu, ii, F0)[0] / AMP / 1e6))
     return 0
 
 

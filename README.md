@@ -129,7 +129,9 @@ build/layout/). The MOS devices, rppd bars and MIM caps come from the kit's Magi
 the npn13G2 from the kit's own cell in sg13g2_pr.gds, read read-only. Each script places the
 devices in rows with a routing channel beside each row and draws every wire itself; there is no
 router. The npn rows are mirrored about their middle with a dummy at each end, and the matched
-P mirrors are split into fingers in common-centroid order.
+P mirrors are split into fingers in common-centroid order. Sizes and wiring are from `signoff
+run signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` (lvs and pex) on commit
+16c205a; the pictures were rendered from the drawings before integ_inv's xmds trim.
 
 | cell | size | extracted wiring | picture |
 |---|---|---|---|

@@ -238,8 +238,9 @@ servo_ota's ac bench (benches/servo_ac.sp) closes the loop around the servo with
 ## The servo's preset and the loop's integral
 
 Figures in notes 37 to 39 come from debug runs of the osc deck (25 us, 1 ns step, servo_ota's
-internal nodes saved) and from `signoff sim` of each bench, at the corners named, on the
-schematic netlists of the commit that adds these notes.
+internal nodes saved) and from `signoff sim` of each bench, at the corners named, on schematic
+netlists of the work tree before commit 16c205a: every block from its schematic, integ_inv's
+xmds still at 1.95 um, and servo_ota at each step named in the note.
 
 37. **At slow, osc never settled: the servo's preset threw vk 15 to 20 mV off the plant's
     balance, and only the loop's integral could take it back.** The preset held x1, m and out on
