@@ -60,7 +60,7 @@ xmnr r1 nc vss vss sg13_hv_nmos w=4u l=2u
 xqc x c1 vss vss npn13G2 Nx=1 selft=0
 xqt ct vbr x vss npn13G2 Nx=1 selft=0
 xqs c1 x vss vss npn13G2 Nx=1 selft=0
-xmtc pp vcas1 ct vss sg13_hv_nmos w=10u l=0.5u
+xmtc nn vcas1 ct vss sg13_hv_nmos w=10u l=0.5u
 
 * level shift to integ_ni, out = V(c1) + Vbe(I_B); q2's I_B is taken out of c1 by an N unit.
 * What the two units differ by is damping: about 0.25 uA of it at one sigma of mismatch
@@ -96,20 +96,29 @@ xmds c1 pg dss vdd sg13_hv_pmos w=1.8u l=2u
 xmdz dt enb vss vss sg13_hv_nmos w=1u l=0.5u
 xmdw dss enb vdd vdd sg13_hv_pmos w=4u l=0.5u
 
-* pin stage, identical in integ_ni: P mirror 1:1:1 at I_DC, N mirror x8, cascoded output
-xmpd ppa pp vdd vdd sg13_hv_pmos w=4u l=0.5u
-xmpdc pp pc ppa vdd sg13_hv_pmos w=4u l=0.5u
-xmpo1 ppo1 pp vdd vdd sg13_hv_pmos w=4u l=0.5u
-xmpo1c nn pc ppo1 vdd sg13_hv_pmos w=4u l=0.5u
-xmpo2 ppo2 pp vdd vdd sg13_hv_pmos w=4u l=0.5u
-xmpo2c det pc ppo2 vdd sg13_hv_pmos w=4u l=0.5u
+* pin stage, identical in integ_ni. qt sinks the state from a fixed 2*I_DC, so the N diode takes
+* I_DC - i and no P mirror lies in the pin's path: drawn, the P diode's lag, which moved with
+* the class-A current, doubled the pins' HD2
+xmsa sa pr vdd vdd sg13_hv_pmos w=8u l=2u
+xmsac nn pc sa vdd sg13_hv_pmos w=8u l=0.5u
+xmsb sb pr vdd vdd sg13_hv_pmos w=8u l=2u
+xmsbc nn pc sb vdd sg13_hv_pmos w=8u l=0.5u
 xmnd nna ng vss vss sg13_hv_nmos w=2u l=0.5u
 xmndc nn vcas0 nna vss sg13_hv_nmos w=2u l=0.5u
 * nn drives the mirror gates through an npn follower at 2*I_B: hung on nn itself, their
-* 21 fF gave a lag that moved with the class-A current, which was the pins' HD2
+* 21 fF gave a lag that moved with the class-A current
 xqh ch nn ng vss npn13G2 Nx=1 selft=0
 xmhc vdd vcas1 ch vss sg13_hv_nmos w=10u l=0.5u
 xmhs ng nc vss vss sg13_hv_nmos w=8u l=2u
+* detector copy, I_DC - i, through a P mirror: its lag is in the amplitude loop alone, and an
+* N sink on det itself would leave the trough too little headroom
+xmnk nka ng vss vss sg13_hv_nmos w=2u l=0.5u
+xmnkc pp vcas0 nka vss sg13_hv_nmos w=2u l=0.5u
+xmpd ppa pp vdd vdd sg13_hv_pmos w=4u l=0.5u
+xmpdc pp pc ppa vdd sg13_hv_pmos w=4u l=0.5u
+xmpk ppk pp vdd vdd sg13_hv_pmos w=4u l=0.5u
+xmpkc det pc ppk vdd sg13_hv_pmos w=4u l=0.5u
+* x8 output, cascoded
 xmno1 no ng vss vss sg13_hv_nmos w=2u l=0.5u
 xmno2 no ng vss vss sg13_hv_nmos w=2u l=0.5u
 xmno3 no ng vss vss sg13_hv_nmos w=2u l=0.5u
