@@ -1,7 +1,8 @@
 integ_inv on its own: unity-gain frequency of the inverting integrator
 * A sine current I_Q = I_DC + a*cos(w*t) is sunk from 'in', as integ_ni's copy is; the state
-* comes out at the x8 pin (outi, held at vload). A lossless integrator gives |I_I| = a*f_u/f at
-* f, so f_u = f0*|I_I(f0)|/a; near the oscillation the two amplitudes are close.
+* comes out at the x8 pin (outi, held at vload), which sinks 8*(2*I_DC - I_I). A lossless
+* integrator gives |I_I| = a*f_u/f at f, so f_u = f0*|I_I(f0)|/a; near the oscillation the two
+* amplitudes are close.
 * Bias from ideal stand-ins at the corner's I_B (the table of integ_ni_damp.sp). They come up
 * with the enable at 1 us, as ptat_bias's rails do: left on while enb was high, they ran qs and
 * emptied c1 through the precharge switch.
@@ -32,7 +33,7 @@ vlo outi 0 {vload}
 vdt det 0 1.0
 * servo: PI on the pin's error in uA from the precharge's release; until ts at 1 MHz, then at
 * 100 kHz behind a 500 kHz second-order low-pass (30 uV of the drive left on vk)
-be e 0 v = ((-i(vlo))/8 - 10u)*1e6*min(max((time - 1.6u)/0.2u, 0), 1)
+be e 0 v = (10u - (-i(vlo))/8)*1e6*min(max((time - 1.6u)/0.2u, 0), 1)
 r1 e e1 1k
 c1 e1 0 318p
 be1 e1b 0 v = v(e1)

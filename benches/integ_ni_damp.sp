@@ -1,5 +1,5 @@
 integ_ni on its own: damping angle of the non-inverting integrator (design review R2, R8)
-* A log-domain source stands in for integ_inv: an ideal sine current I_I = I_DC + a*sin(w*t)
+* A log-domain source stands in for integ_inv: an ideal current I_I = I_DC + a*cos(w*(t - ts))
 * into a Q-unit diode (node n1 = Vbe(I_I), as c1 is), and a Q-unit diode carrying I_B from 'in'
 * down to n1 (as q2 is, with I_B taken out of n1 again), so V(in) = Vbe(I_I) + Vbe(I_B). The
 * copy 'out' sinks from a Q-unit diode fed with 2*I_DC, as integ_inv's input node does.
@@ -7,27 +7,30 @@ integ_ni on its own: damping angle of the non-inverting integrator (design revie
 * integrator has no DC level of its own, so an ideal DC servo (bench only) trims the DC of I_I:
 * PI on the pin's mean through a 500 kHz second-order low-pass, 100 kHz loop; at f0 it adds
 * under 0.002 degrees. Bias comes from ideal stand-ins at the corner's I_B (ib below is set per
-* corner by the bench's own table from vdd: 2.5 V slow, 2.75 V tt, 3.0 V fast).
+* corner by the bench's own table from vdd: 2.5 V slow, 2.75 V tt, 3.0 V fast). The supply
+* ramps and the stand-ins come up with the enable at 1 us, as in the macro, because the
+* disabled operating point does not converge.
 * benches/damp.py prints damping_deg (|phase(I_I) - phase(I_Q) - 90|, I_Q read from V(c2)) and
 * damping_signed_deg (positive: lossy).
 .param ib={vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}
 .param vc0={vdd < 2.6 ? 1.28 : (vdd < 2.9 ? 1.18 : 1.07)}
-.param f0=9.6e6 amp=5u kp=0.011 wi=1.26e5
-vdd vdd 0 {vdd}
-ven enb 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0)
-ipg pgd 0 {ib}
+.param f0=9.6e6 amp=5u ts=5u kp=0.011 wi=1.26e5 kp0=0.1 wi0=1e6
+vdd vdd 0 pwl(0 0 0.5u {vdd})
+ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
+ipg pgd 0 pwl(0 0 1u 0 1.1u {ib})
 xpgd pgd pgd vdd vdd sg13_hv_pmos w=8u l=2u
 vpgb pg pgd 0
-vpc pc 0 {vdd-1.45}
-inc vdd ncd {ib}
+vpc pc 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vdd-1.45})
+inc vdd ncd pwl(0 0 1u 0 1.1u {ib})
 xncd ncd ncd 0 0 sg13_hv_nmos w=4u l=2u
 vncb nc ncd 0
-vcas0 vcas0 0 {vc0}
-vcas1 vcas1 0 {vc0+0.95}
+vcas0 vcas0 0 pwl(0 0 1u 0 1.1u {vc0})
+vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc0+0.95})
 iamp 0 iref 10u
 xqa iref iref 0 0 npn13G2 Nx=1 selft=0
 * log-domain drive
-ii 0 n1 dc 10u sin(10u {amp} {f0} 1u)
+* the drive starts at ts in cosine phase, so its integral leaves the state no DC step
+bii 0 n1 i = 10u + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
 xq1 n1 n1 0 0 npn13G2 Nx=1 selft=0
 iin 0 in {ib}
 xq2 in in n1 0 npn13G2 Nx=1 selft=0
@@ -38,16 +41,19 @@ xqin inn inn 0 0 npn13G2 Nx=1 selft=0
 xni vdd 0 enb in inn outq detq pg pc nc vcas0 vcas1 iref integ_ni
 vlq outq 0 {vload}
 vdq detq 0 1.0
-* DC servo (ideal, bench only): e in uA of state error, two RC low-passes, PI, into n1
-be e 0 v = ((-i(vlq))/8 - 10u)*1e6
+* DC servo (ideal, bench only): e in uA of state error (the pin sinks 8*(2*I_DC - I_Q)), PI
+* into n1. Until ts, with no drive on, a 1 MHz loop on e itself takes up the offset between the
+* drive's DC and the cell's own I_DC; from ts a 100 kHz loop behind two RC low-passes
+be e 0 v = (10u - (-i(vlq))/8)*1e6*min(max((time - 1.6u)/0.2u, 0), 1)
 r1 e e1 1k
 c1 e1 0 318p
 be1 e1b 0 v = v(e1)
 r2 e1b e2 1k
 c2 e2 0 318p
-gi 0 ei e2 0 1
-ci ei 0 {1/wi}
-bin 0 n1 i = -{kp}*(v(e2) + v(ei))*1e-6
+bef ef 0 v = time < {ts} ? v(e) : v(e2)
+bui 0 ui i = (time < {ts} ? {kp0*wi0} : {kp*wi})*v(ef)
+cui ui 0 1
+bin 0 n1 i = -((time < {ts} ? {kp0} : {kp})*v(ef) + v(ui))*1e-6
 .option method=gear reltol=1e-4
 .save i(vlq) v(n1) v(xni.c2)
 .control

@@ -134,7 +134,7 @@ lappend bands [list \
 # so that it sets no height
 lappend bands [list \
     [m xmrefc $mosn 10 0.5 pr vcas0 cref vss] [m xmxc $mosn 10 0.5 vdd vcas1 cx vss] \
-    [m xmtc $mosn 10 0.5 pp vcas1 ct vss] [m xmhc $mosn 10 0.5 vdd vcas1 ch vss] \
+    [m xmtc $mosn 10 0.5 nn vcas1 ct vss] [m xmhc $mosn 10 0.5 vdd vcas1 ch vss] \
     [m xmn2c $mosn 10 0.5 c1 vcas0 n2c vss] [m xmn2 $mosn 4 2 n2c nc vss vss] \
     [m xmnoc_1 $mosn 8 0.5 outi vcas0 no vss] [m xmnoc_2 $mosn 8 0.5 outi vcas0 no vss] \
     [m xmno1 $mosn 2 0.5 no ng vss vss] [m xmno2 $mosn 2 0.5 no ng vss vss] \
@@ -143,6 +143,7 @@ lappend bands [list \
     [m xmno5 $mosn 2 0.5 no ng vss vss] [m xmno6 $mosn 2 0.5 no ng vss vss] \
     [m xmno7 $mosn 2 0.5 no ng vss vss] [m xmno8 $mosn 2 0.5 no ng vss vss] \
     [m xmndc $mosn 2 0.5 nn vcas0 nna vss] \
+    [m xmnk $mosn 2 0.5 nka ng vss vss] [m xmnkc $mosn 2 0.5 pp vcas0 nka vss] \
     [m xmni $mosn 4 2 in nc vss vss] [m xmnr $mosn 4 2 r1 nc vss vss] \
     [m xmhs $mosn 8 2 ng nc vss vss] \
     [m xmrel $mosn 1 2 pre nc vss vss] [m xmdk $mosn 2 2 dda dda vss vss] \
@@ -152,7 +153,7 @@ lappend bands [list \
     [m xmqb $mosn 1 0.5 preb pre vss vss] [m xmqd $mosn 1 0.5 prs preb vss vss] \
     [m xmdz $mosn 1 0.5 dt enb vss vss]]
 # pmos on vdd: the pr mirror in two fingers a device, common centroid, its cascodes in mirror
-# order, the I_B sources each beside its cascode
+# order, the I_B sources each beside its cascode, the pin stage's fixed sources ABBA
 lappend bands [list \
     [m xmi1_1 $mosp 4 2 ia1 pr vdd vdd] [m xmr1_1 $mosp 4 2 r1a pr vdd vdd] \
     [m xmrd_1 $mosp 4 2 pra pr vdd vdd] [m xmi2_1 $mosp 4 2 ia2 pr vdd vdd] \
@@ -166,8 +167,10 @@ lappend bands [list \
     [m xmdt $mosp 4 2 dt pg vdd vdd] [m xmds $mosp 1.8 2 c1 pg dss vdd] \
     [m xmdw $mosp 4 0.5 dss enb vdd vdd] \
     [m xmpd $mosp 4 0.5 ppa pp vdd vdd] [m xmpdc $mosp 4 0.5 pp pc ppa vdd] \
-    [m xmpo1 $mosp 4 0.5 ppo1 pp vdd vdd] [m xmpo1c $mosp 4 0.5 nn pc ppo1 vdd] \
-    [m xmpo2 $mosp 4 0.5 ppo2 pp vdd vdd] [m xmpo2c $mosp 4 0.5 det pc ppo2 vdd] \
+    [m xmsa_1 $mosp 4 2 sa pr vdd vdd] [m xmsb_1 $mosp 4 2 sb pr vdd vdd] \
+    [m xmsb_2 $mosp 4 2 sb pr vdd vdd] [m xmsa_2 $mosp 4 2 sa pr vdd vdd] \
+    [m xmsac $mosp 8 0.5 nn pc sa vdd] [m xmsbc $mosp 8 0.5 nn pc sb vdd] \
+    [m xmpk $mosp 4 0.5 ppk pp vdd vdd] [m xmpkc $mosp 4 0.5 det pc ppk vdd] \
     [m xmie $mosp 1 0.5 enl enb vdd vdd] [m xmpu $mosp 1 0.5 pre enl vdd vdd] \
     [m xmqa $mosp 1 0.5 preb pre vdd vdd] [m xmqc $mosp 2 0.5 prs preb vdd vdd]]
 

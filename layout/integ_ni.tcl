@@ -156,16 +156,18 @@ set nmos {
   {xmnr sg13_hv_nmos 4 2 1 r1 nc vss}
   {xmrefc sg13_hv_nmos 5 0.5 2 pr vcas0 cref}
   {xmxc sg13_hv_nmos 5 0.5 2 vdd vcas1 cx}
-  {xmtc sg13_hv_nmos 5 0.5 2 pp vcas1 ct}
+  {xmtc sg13_hv_nmos 5 0.5 2 nn vcas1 ct}
   {xmhc sg13_hv_nmos 5 0.5 2 vdd vcas1 ch}
   {xmhs sg13_hv_nmos 4 2 2 ng nc vss}
   {xmno1 sg13_hv_nmos 2 0.5 4 no ng vss}
   {xmnd sg13_hv_nmos 2 0.5 1 nna ng vss}
   {xmno5 sg13_hv_nmos 2 0.5 4 no ng vss}
   {xmndc sg13_hv_nmos 2 0.5 1 nn vcas0 nna}
+  {xmnk sg13_hv_nmos 2 0.5 1 nka ng vss}
+  {xmnkc sg13_hv_nmos 2 0.5 1 pp vcas0 nka}
   {xmnoc sg13_hv_nmos 4 0.5 4 outq vcas0 no}
 }
-# pmos: the pr mirror ABBA, the pin mirror BACCAB around its diode
+# pmos: the pr mirror ABBA, the pin stage's fixed sources ABBA, the detector mirror ABBA
 set pmos {
   {xmie sg13_hv_pmos 1 0.5 1 enl enb vdd}
   {xmpu sg13_hv_pmos 1 0.5 1 pre enl vdd}
@@ -182,15 +184,18 @@ set pmos {
   {xmr1c sg13_hv_pmos 4 0.5 2 r1 pc r1a}
   {xmrdc sg13_hv_pmos 4 0.5 2 pr pc pra}
   {xmpbc sg13_hv_pmos 4 0.5 2 vbr pc vbra}
-  {xmpo1a sg13_hv_pmos 2 0.5 1 ppo1 pp vdd}
+  {xmsaa sg13_hv_pmos 4 2 1 sa pr vdd}
+  {xmsba sg13_hv_pmos 4 2 1 sb pr vdd}
+  {xmsbb sg13_hv_pmos 4 2 1 sb pr vdd}
+  {xmsab sg13_hv_pmos 4 2 1 sa pr vdd}
+  {xmsac sg13_hv_pmos 4 0.5 2 nn pc sa}
+  {xmsbc sg13_hv_pmos 4 0.5 2 nn pc sb}
+  {xmpka sg13_hv_pmos 2 0.5 1 ppk pp vdd}
   {xmpda sg13_hv_pmos 2 0.5 1 ppa pp vdd}
-  {xmpo2a sg13_hv_pmos 2 0.5 1 ppo2 pp vdd}
-  {xmpo2b sg13_hv_pmos 2 0.5 1 ppo2 pp vdd}
   {xmpdb sg13_hv_pmos 2 0.5 1 ppa pp vdd}
-  {xmpo1b sg13_hv_pmos 2 0.5 1 ppo1 pp vdd}
-  {xmpo1c sg13_hv_pmos 4 0.5 1 nn pc ppo1}
+  {xmpkb sg13_hv_pmos 2 0.5 1 ppk pp vdd}
   {xmpdc sg13_hv_pmos 4 0.5 1 pp pc ppa}
-  {xmpo2c sg13_hv_pmos 4 0.5 1 det pc ppo2}
+  {xmpkc sg13_hv_pmos 4 0.5 1 det pc ppk}
 }
 
 # nets of a row's terminals that leave in one direction

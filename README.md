@@ -22,7 +22,7 @@ test or digital flow applies.
    │   │   └──────────────── ba: copy of I_Q (sink) ─────────────────┘   │    │
    │   └─ ×8 pin stage ──> ioi                         ×8 pin stage ──> ioq  │
    └─ deti ──────────────> [peak_det] <──────────────────────── detq (load only)
-                            vpk: AC crest of I; vref: replica of I_DC/2
+                            vpk: AC crest of I's copy; vref: replica of I_DC/2
                               v
                          [servo_ota] ── vk ──> integ_inv's damping input (zero near nc)
 ```

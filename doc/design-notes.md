@@ -309,13 +309,12 @@ adds these notes.
     overshot (balance 18 to 20 mV under the preset, the envelope down to 29 uA at tt and 23 uA at
     slow); 1.785 um left it 5 mV under at tt and 9 mV under at slow, where osc drifted 2.9%
     across its window (debug run).
-41. **The extracted core's balance moves with the supply, and the preset does not.** Against
+41. **The extracted core's balance moves with the corner, and the preset does not.** Against
     nc, the balance sits at −9 mV at tt, −13 mV at slow and +16 mV at fast (xmds 1.785 um), a
     spread of 29 mV where the schematic's was 7 mV, and m6 and xmds shift every corner alike. At fast
     the envelope starts at 46 uA, overshoots to 53 uA and is still 1.9% off across the osc
     window at 25 us; with the loop's integral (note 38) a 20 mV offset takes some 40 us. The
-    spread follows vdd more than process or temperature (slow, at 2.5 V and −40 C, sits 4 mV
-    from tt, fast 25 mV), as the NPNs' and cascodes' output conductances would. With xmds at
+    spread follows process and temperature, not the supply (plant bench, note 44). With xmds at
     1.8 um osc settles at tt (0.3% across the window) and drifts 1.97% at slow and −2.58% at fast. Open: osc at fast (see the
     pending list).
 42. **The drawn pin stages double the THD.** osc at tt on the extracted core reads THD 1.10 /
@@ -340,3 +339,52 @@ adds these notes.
     of an NPN (vce_min_on 0.286 V against the 0.3 V row, from 0.438 V), en_high rose to 50.9 uA,
     loopstep no longer settled and osc drifted 3.0%. Both trials were taken back: the pin stage
     needs its P side redesigned for headroom and lag together, not narrowed.
+
+## The pin stage without a P mirror
+
+Figures in notes 43 to 45 come from a pin-stage bench (the old and the new stage side by side,
+each driven at qt's cascode by a bench sine of 10 ± 5 uA at 9.5 MHz, with 30 fF on each of its
+diode and gate nodes for the wiring, ptat_bias for the rails), from the plant bench with vk held
+(benches/plant.sp) on the extracted core at the corners named, from integ_ni's own bench and from
+`signoff sim` of osc, all on the work tree of the commit that adds these notes.
+
+43. **The pins' HD2 came from the P diode, and the stage no longer needs one.** qt's collector
+    sank the state from a P diode whose mirror copied it to the N diode and to det; that diode
+    node's lag moved with the class-A current (note 42). Now two P units at I_DC from the local
+    pr diode push a fixed 2·I_DC into nn, qt sinks the state from it, and the N diode takes
+    I_DC − i, so the ×8 output carries 8·(I_DC − i) through one mirror whose gates hang on the
+    follower. The AC at both pins is inverted alike, so Q still lags I. det gets I_DC − i from
+    an N copy through the P mirror that stays, whose lag is in the amplitude loop alone. An N
+    sink on det itself was tried first: it left the trough 0.39 V, where its cascode runs out of
+    headroom, and the AC coupling then moved det's mean, so the crest read 2 to 4% low. The pin
+    bench at slow / tt / fast read THD 0.63 / 1.06 / 1.47% for the old stage and 0.41 / 0.48 /
+    0.58% for the new one, and det's fundamental the same as before within 0.1%. The stage's
+    headroom grew too: the cascode over qt had 0.03 V across it at slow on the P diode, and has
+    0.25 V on nn. osc at tt on the extracted core: THD 0.412 / 0.409% (from 1.10 / 1.07%),
+    quad 0.86 deg, 9.444 MHz, peaks 40.7 / 41.1 uA.
+44. **The plant's balance moves with process and temperature, not with the supply** (this
+    corrects note 41). Plant bench on the extracted core of commit ccd8fc8, balance against nc:
+    tt −8.5 mV at 2.75 V, −8.2 at 2.5 V and −8.5 at 3.0 V; tt at −40 C +2.1 and at 105 C −25.0;
+    ss at 2.75 V and 27 C −36.8, slow (ss, 2.5 V, −40 C) −11.9, fast (ff, 3.0 V, 105 C) +14.9,
+    and ff at 2.75 V and 27 C beyond the bench's +40 mV. The ff process moves the balance up by
+    more than 40 mV and the ss process down by 28 mV, and heat moves it down, so at the slow
+    and fast corners the two partly cancel. At tt, 27 C and 2.75 V with one model set at its
+    fast corner: mos_ff −8.2 mV, res_bcs −1.8, cap_bcs −2.8, hbt_bcs −0.15. The balance rises
+    with frequency (R and C alike) and with the NPN corner, not with the MOS corner, as an
+    excess phase of ω0 times a fixed delay would; the xmds trim gives a growth rate that is
+    proportional to ω0 alone, so one trim cannot hold every corner. The new pin stage left tt
+    at −7.8 mV and fast at +9.6 mV.
+45. **integ_ni's damping bench had read the state at a level that the bench had not set.** The
+    bench started from an operating point with enb high, which ngspice found only by its
+    transient fallback, and with the new pin stage not at all (tt and slow). Ramped from 0 V
+    as the macro is, its DC servo, a 100 kHz loop behind a 500 kHz low-pass, took up the offset
+    between the drive's DC and the cell's own I_DC so slowly that the state sat at 2.4 to 2.9 uA
+    instead of 10 uA when the drive began at fast, and the bench read −1.3 to −1.6 deg for the old
+    and the new stage alike. The servo now runs a 1 MHz loop on the unfiltered error until the
+    drive starts, in cosine phase so that its integral leaves no DC step, and the 100 kHz loop
+    after it. On the extracted layouts, signed damping at tt / slow / fast: old stage 0.249 /
+    0.193 / 0.258 deg, new stage 0.226 / 0.185 / 0.222 deg (the bench's earlier readings of the
+    old stage, 0.094 / 0.216 / 0.288, came from the fallback's operating point). With the new
+    stage's P sources fed from an ideal copy of pr instead of pr itself, tt read −0.249 deg: the
+    sources' coupling onto pr moves integ_ni's phase by about half a degree, which the row still
+    holds.

@@ -43,9 +43,9 @@ cascode on vcas0) sinks I_DC from a local PMOS diode, which a PMOS mirror copies
 |---|---|---|---|
 | integ_ni.in = integ_inv.out | integ_inv | integ_ni | voltage: V_C1 + Vbe(I_B), the base of integ_ni's input emitter follower |
 | integ_ni.out = integ_inv.in | integ_ni | integ_inv | current sunk by a Q copy of the Q state (I_DC + i_Q) from integ_inv's input diode node (about one Vbe) |
-| integ_inv.outi, integ_ni.outq | integ | pins ioi, ioq | sink current of the ×8 pin stage, 80 uA DC + 40 uA peak, into a load held at vload 1.0 to 1.6 V |
-| integ_inv.det, integ_ni.det | integ | peak_det.deti, detq | current sourced by a PMOS copy (cascoded) of the state, I_DC + i (10 uA DC, 5 uA peak), into peak_det; the node may sit from 0.3 V to vdd − 0.7 V |
-| peak_det.vpk, vref | peak_det | servo_ota.inp, inn | held crest of the AC-coupled I copy (detq is a matched load only) and its replica of I_DC/2; the servo drives vpk to vref; both near 0.4 V, shorted together until the states are released |
+| integ_inv.outi, integ_ni.outq | integ | pins ioi, ioq | sink current of the ×8 pin stage, 8·(I_DC − i): 80 uA DC + 40 uA peak, the AC inverted alike at both pins, into a load held at vload 1.0 to 1.6 V |
+| integ_inv.det, integ_ni.det | integ | peak_det.deti, detq | current sourced by a cascoded PMOS mirror of the pin stage's N diode, I_DC − i (10 uA DC, 5 uA peak), into peak_det; the node may sit from 0.3 V to vdd − 0.7 V |
+| peak_det.vpk, vref | peak_det | servo_ota.inp, inn | held crest of the AC-coupled I copy (the state's trough, as the copy is I_DC − i) (detq is a matched load only) and its replica of I_DC/2; the servo drives vpk to vref; both near 0.4 V, shorted together until the states are released |
 | servo_ota.out = integ_inv.vk | servo_ota | integ_inv | damping control, 3.4 uA/V: vk higher gives more damping (amplitude falls); zero damping current near nc (where the servo presets it), linear over nc ± 0.55 V |
 
 ## Sign of the loop
