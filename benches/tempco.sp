@@ -4,11 +4,12 @@ evlogq tempco bench: frequency at -40, 27 and 105 C at the corner's process and 
 * 4 us of each and prints the three frequencies, drift_pct, f_min_mhz and f_max_mhz.
 * The supply ramps from 0 V over 0.5 us with en low, so the bench starts from the disabled state
 * reached by power-up (the disabled operating point itself does not converge in ngspice: see
-* the design notes); en steps up at 1 us.
+* the design notes); en steps up at 1 us. iamp's source ramps with the supply: held at 10 uA
+* from the start, the operating point at 0 V did not converge at -40 C (tt and fast corners).
 .include top/evlogq.spice
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
-iamp 0 iamp dc 10u
+iamp 0 iamp pwl(0 0 0.5u 10u)
 xdut vdd 0 en iamp ioi ioq evlogq
 vli ioi 0 {vload}
 vlq ioq 0 {vload}

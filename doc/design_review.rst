@@ -21,32 +21,32 @@ it). The result column quotes the bench runs named in the README unless it names
      - x_Q = (B/s)·x_I: a figure written as \|phase(Q) − phase(I) − 90\| reads 180° at every corner.
      - fails quad
      - I = cos, Q = sin, Q lags I; quad_err_deg = \|phase(I) − phase(Q) − 90°\| from the fundamentals; the signed phase is printed too.
-     - row quad (osc, every corner), quad_mismatch; fault swap_pins must fail spec:quad; tests/test_posts.py reads 180° for swapped synthetic pins. On the drawn core quad met at tt (0.58 deg); no figure at slow and fast (osc not settled in its window, pending), so swap_pins cannot be judged there (pending).
+     - row quad (osc, every corner), quad_mismatch; fault swap_pins must fail spec:quad; tests/test_posts.py reads 180° for swapped synthetic pins. On the drawn core quad met at tt (0.86 deg, with the pin stage of design note 43); no figure at slow and fast (osc not settled in its window, pending), so swap_pins cannot be judged there (pending).
    * - R2
      - Base currents of the state copies damp the integrators: 80 uA of copies would cost 1.2 to 1.6°.
      - fails quad
      - The core runs at I_DC = iamp (m = 0.5); two Q-unit copies on c2; each pin has its own ×8 MOS stage fed from qt's collector.
-     - signoff/integ_ni.toml, row damping ≤ 0.5° on integ_ni alone (benches/integ_ni_damp.sp). met on the extracted layout (0.094 / 0.216 / 0.288 deg at tt / slow / fast); the schematic had read 0.571 deg at tt since the pin-stage follower of design note 34.
+     - signoff/integ_ni.toml, row damping ≤ 0.5° on integ_ni alone (benches/integ_ni_damp.sp). met on the extracted layout (signed 0.226 / 0.185 / 0.222 deg at tt / slow / fast) on the bench as ramped in design note 45; its earlier operating point, which ngspice found only by its transient fallback, had read 0.094 / 0.216 / 0.288.
    * - R3
      - Without iref the held amplitude becomes c·I_B − 80 uA: 5.6 uA at slow, 85 uA at fast.
      - fails peak
      - peak_det takes iref; its replica offset is a copy of I_DC through a fraction of the detector's own resistor.
-     - rows peak_i, peak_q at every corner. met at tt on the drawn core (40.9 / 41.1 uA); no figure at slow and fast (pending).
+     - rows peak_i, peak_q at every corner. met at tt on the drawn core (40.7 / 41.1 uA); no figure at slow and fast (pending).
    * - R4
      - A preset far from balance overshoots past m = 0.71 before the servo acts, and a wound-up servo takes 5 to 10 us to recover.
      - fails settle
      - The states are released at the final amplitude (c1 on iref, c2 kicked by nf·V_T·ln 2 through a cap ratio, the kick driven from I_B across 4 R_B); the servo is preset where the damping current is zero and released with the states; clamps from out to x. The one-sided fast path is not built (its first cut drove a relaxation cycle).
-     - row settle (slow); project row start_m ≤ 0.65 (settle, slow); fault no_kick must fail spec:settle. settle met at slow (1.50 us) and start_m met (0.50), on the drawn core; no_kick now leaves the kick cap out of the schematic and the drawing alike: see CI's run.
+     - row settle (slow); project row start_m ≤ 0.65 (settle, slow); fault no_kick must fail spec:settle. settle met at slow (1.54 us) and start_m met (0.52), on the drawn core with the pin stage of design note 43; no_kick now leaves the kick cap out of the schematic and the drawing alike: see CI's run.
    * - R5
      - A follower with its collector on vdd sees V_CE 2.3 V at fast; NPNs stacked one Vbe up saturate under a single cascode.
      - fails breakdown
      - vcas0 and vcas1 = vcas0 + Vbe from replicas, both to vss while disabled; every collector cascoded or held at one Vbe.
-     - vce bench (generated from the cells): npn_vce_max ≤ 1.5 V (fast), npn_vce_min ≥ 0.3 V (slow), npn_veb_rev ≤ 1.2 V (fast). met on the drawn core (vce_max 1.47 V at fast, vce_min_on 0.44 V at slow, veb 0.37 V at fast).
+     - vce bench (generated from the cells): npn_vce_max ≤ 1.5 V (fast), npn_vce_min ≥ 0.3 V (slow), npn_veb_rev ≤ 1.2 V (fast). met on the drawn core (vce_max 1.47 V at fast, vce_min_on 0.44 V at slow, veb 0.35 V at fast).
    * - R6
      - At 3.0 V a legal low of 0.9 V turns an NMOS switch on; nothing pulls a node to vss without an inverted enable.
      - fails enable
      - Enable receiver in ptat_bias: two inverters, the first long and weak, switching near vdd/2.
-     - enable bench: rows en_low (0.3·vdd, vdd current ≤ 1 uA) and en_high (0.7·vdd, pin I 34 to 46 uA), slow and fast. en_low met at slow and fast; en_high met at slow (35.5 uA) and missed at fast on the drawn core (51.2 uA: the envelope still falls from its start overshoot; pending).
+     - enable bench: rows en_low (0.3·vdd, vdd current ≤ 1 uA) and en_high (0.7·vdd, pin I 34 to 46 uA), slow and fast. en_low met at slow and fast; en_high missed at fast on the drawn core (48.4 uA with the pin stage of design note 43, 51.2 uA before it: the envelope still falls from its start overshoot; pending); at slow met (36.2 uA).
    * - R7
      - A DC replica at the bleed current reads the follower crest 7 to 10% high.
      - fails peak
@@ -56,7 +56,7 @@ it). The result column quotes the bench runs named in the README unless it names
      - A cascoded PMOS mirror between the taps costs 0.8° at 10 MHz.
      - fails quad
      - No mirror between c1 and c2: q2 (an NPN diode on c1) drives qx; the E− term is a translinear cross-over; the pin stages are identical.
-     - row quad at every corner; integ_ni's damping row. quad met at tt on the drawn core (0.58 deg); integ_ni's damping met on its layout.
+     - row quad at every corner; integ_ni's damping row. quad met at tt on the drawn core (0.86 deg); integ_ni's damping met on its layout.
    * - R9
      - With the iamp device switched off the bench's source drives the pin to an absurd voltage.
      - fails disabled state
@@ -76,7 +76,7 @@ it). The result column quotes the bench runs named in the README unless it names
      - At fast the loop's own loss exceeded the growth side of the damping range and the oscillation died.
      - fails every osc row at fast
      - The loss was the lead resistor on C1 (design note 22), removed; the damping input is symmetric, ±I_B/4, centred where servo_ota presets vk.
-     - plant bench (benches/plant.sp) at tt, slow, fast and 10 seeds; every osc row at fast. on the schematic every osc row met at fast (11.64 MHz, THD 0.85 / 0.94%, 0.21 deg); on the drawn core osc at fast does not settle in its window (design note 41; pending).
+     - plant bench (benches/plant.sp) at tt, slow, fast and 10 seeds; every osc row at fast. on the schematic every osc row met at fast (11.64 MHz, THD 0.85 / 0.94%, 0.21 deg); on the drawn core osc at fast does not settle in its window (design notes 41 and 44; pending).
    * - R13
      - The detector held DC plus peak, so a 4% copy error moved the amplitude 12% and a 30% one stopped the oscillation.
      - fails peak, quad_mismatch
@@ -96,7 +96,7 @@ it). The result column quotes the bench runs named in the README unless it names
      - At the slow process and supply the frequency is under 7.5 MHz over most of the temperature range.
      - fails freq
      - C1 and C2 cut to 4.76 pF, 5% above the first cut's frequency.
-     - tempco bench prints f_min_mhz and f_max_mhz; project rows freq_low_temp ≥ 7.5 MHz and freq_high_temp ≤ 12.5 MHz at every corner. met on the drawn core: 7.60 to 11.71 MHz over every process corner and temperature.
+     - tempco bench prints f_min_mhz and f_max_mhz; project rows freq_low_temp ≥ 7.5 MHz and freq_high_temp ≤ 12.5 MHz at every corner. met on the drawn core: 7.63 to 11.74 MHz over every process corner and temperature.
    * - R17
      - A fast iamp step knocks the oscillation off centre by an amount that depends on its phase.
      - fails loop_overshoot
@@ -136,12 +136,12 @@ it). The result column quotes the bench runs named in the README unless it names
      - The I pin tapped before an output mirror would put the mirror's lag into the quadrature error.
      - note
      - Already handled by the topology: the I to Q path has no mirror (q2, an NPN diode on c1, drives integ_ni's follower), and both pins are taken identically from their states' qt collectors through identical stages.
-     - row quad at every corner. quad 0.58 deg at tt on the drawn core; no figure at slow and fast (pending).
+     - row quad at every corner. quad 0.86 deg at tt on the drawn core; no figure at slow and fast (pending).
    * - L1
      - The servo's preset leaves the plant's offset (−0.35e6 1/s at tt) to a slow integrator: settle at slow would take 17 to 23 us.
      - fails settle
      - The damping input is centred on the measured balance (its I_B/4 source trimmed, xmn2 cascoded; design notes 29 and 35).
-     - row settle at slow. settle met at slow (1.50 us). The preset was reworked (design note 37); on the drawn core the balance moves with the supply (note 41) and osc at slow and fast is not settled within 1% in 25 us (pending).
+     - row settle at slow. settle met at slow (1.54 us). The preset was reworked (design note 37); on the drawn core the balance moves with process and temperature (notes 41 and 44) and osc at slow and fast is not settled within 1% in 25 us (pending).
    * - L2
      - A plant offset spread of ±0.7e6 1/s at one sigma is 1.5 times the crossover, so mismatch seeds decay or clip for tens of us.
      - fails quad_mismatch

@@ -388,3 +388,35 @@ diode and gate nodes for the wiring, ptat_bias for the rails), from the plant be
     stage's P sources fed from an ideal copy of pr instead of pr itself, tt read −0.249 deg: the
     sources' coupling onto pr moves integ_ni's phase by about half a degree, which the row still
     holds.
+46. **At fast the preset sits 23 mV under the plant's balance, and the loop then settles on its
+    zero.** Debug runs of the osc deck (1 ns step, servo_ota's nodes saved; 12 us at fast, 4 us
+    at tt) on the extracted core of commit 8e9cae6: at the release vk stands 10 mV under nc at tt
+    and 11 mV under it at fast, where the plant balances 7.8 mV under nc and 11 mV over it. At
+    fast vk climbs 25 mV in the first 8 us while the envelope overshoots to 51 uA, and from 10 to
+    25 us it stays within 1 mV while the detector's error falls from 50 to 7 mV: the first stage
+    charges Cc at Gm·e/Cc (0.7 mV/us at 41 mV, Gm 0.17 uS) exactly as fast as the proportional
+    path gives vk back, the tail of note 38. osc at fast drifted −1.80% across its window and at
+    slow 1.94% (from −2.58 and 1.97% before the new pin stage), and en_high at fast read
+    48.4 uA (from 51.2).
+47. **The new pin stage lets an overdriven state kill the core.** In CI's run of commit 8e9cae6
+    the 30 mismatch seeds at tt fared worse than with the old stage (CI's run of 16c205a: 6
+    settled, 13 drifting, 11 not oscillating or under 32 cycles). Read from the seeds' osc
+    waveforms (pins, vk, vpk, vref): in seeds 2 and 13 the envelope overshoots after the release
+    to a pin amplitude of 55 and 91 uA (a state crest of 17 and 21 uA, past 2·I_DC), and within
+    2 us both states fall to zero and stay there. The pins then sink 8·2·I_DC, 164 uA, with no
+    AC, while vk creeps down with vpk 0.2 to 0.31 V under vref. The likely path: once qt would
+    sink more than the fixed 2·I_DC, the N diode is off, nn falls, xmtc leaves saturation and qt
+    saturates, which loads vbr and x inside the translinear cross-over. A debug run of seed 2
+    with a bench-only current into nn of 1 mA/V below 1.35 V (in both cells' extracted
+    netlists) kept the oscillation: the pin envelope held 51 uA to 25 us while the servo pulled
+    vk up at 0.3 mV/us. The old stage's P diode passed any current qt sank. Open: the stage needs a
+    floor on nn that keeps qt's cascode in saturation when the state runs past 2·I_DC, and the
+    start must keep the state's crest under it (see the pending list).
+48. **tempco did not start at -40 C at tt and fast.** In CI's run of commit 8e9cae6 the bench's
+    first transient, at -40 C, stopped in its operating point at the tt and fast corners
+    (gmin and source stepping failed, timestep too small in ptat_bias's xq2a), with the supply
+    at 0 V and iamp's 10 uA already flowing; the slow corner and the 27 and 105 C transients ran.
+    Fix: iamp's source ramps with the supply, as a bench source does at power-up, so the
+    operating point at t = 0 has every source at zero. `signoff sim` of tempco then ran at every
+    corner: drift 1.80 / 2.13 / 1.66% at tt / slow / fast, over 9.28 to 9.55, 7.63 to 7.90 and
+    11.44 to 11.74 MHz.
