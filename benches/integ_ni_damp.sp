@@ -5,8 +5,8 @@ integ_ni on its own: damping angle of the non-inverting integrator (design revie
 * copy 'out' sinks from a Q-unit diode fed with 2*I_DC, as integ_inv's input node does.
 * A lossless integrator gives an I_Q that lags I_I by exactly 90 degrees. An open lossless
 * integrator has no DC level of its own, so an ideal DC servo (bench only) trims the DC of I_I:
-* PI on the pin's mean through a 500 kHz second-order low-pass, 100 kHz loop; at f0 it adds
-* under 0.002 degrees. Bias comes from ideal stand-ins at the corner's I_B (ib below is set per
+* PI on the pin's mean, a 1 MHz loop until the drive starts and then a 100 kHz loop through a
+* 500 kHz second-order low-pass, which at f0 adds under 0.002 degrees. Bias comes from ideal stand-ins at the corner's I_B (ib below is set per
 * corner by the bench's own table from vdd: 2.5 V slow, 2.75 V tt, 3.0 V fast). The supply
 * ramps and the stand-ins come up with the enable at 1 us, as in the macro, because the
 * disabled operating point does not converge.

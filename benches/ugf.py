@@ -4,8 +4,8 @@ time and i(vlo), the x8 pin), written by benches/integ_inv_gain.sp.
 
 The drive sinks I_Q = 10 uA + 5 uA*cos(2*pi*f0*t) from 'in'. The pin sinks 8*(2*I_DC - I_I), so
 over the whole cycles from 8 us to the end the fundamental of -i(vlo)/8 has I_I's amplitude,
-and ugf_mhz = f0*|I_I(f0)|/5 uA. Exits non-zero,
-printing no figure, on a missing file or too few cycles.
+and ugf_mhz = f0*|I_I(f0)|/5 uA. Exits non-zero, printing no figure, on a missing file or too
+few cycles.
 """
 import os
 import sys
