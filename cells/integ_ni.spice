@@ -86,6 +86,10 @@ xmndc nn vcas0 nna vss sg13_hv_nmos w=2u l=0.5u
 xqh ch nn ng vss npn13G2 Nx=1 selft=0
 xmhc vdd vcas1 ch vss sg13_hv_nmos w=10u l=0.5u
 xmhs ng nc vss vss sg13_hv_nmos w=8u l=2u
+* floor on nn: past a state of 2*I_DC the N diode is off, and nn would fall until xmtc and qt
+* saturate and both states die. This follower holds nn near a threshold under vcas1; at the
+* normal crest it leaks 0.4 nA at tt and 3.5 nA at fast (W/L 2 leaked 38 nA there)
+xmfl vdd vcas1 nn vss sg13_hv_nmos w=1u l=2u
 * detector copy, I_DC - i, through a P mirror: its lag is in the amplitude loop alone, and an
 * N sink on det itself would leave the trough too little headroom
 xmnk nka ng vss vss sg13_hv_nmos w=2u l=0.5u

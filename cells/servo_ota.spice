@@ -3,18 +3,17 @@
 * loop, with Gm = 2/Rd. vk higher gives more damping in integ_inv.
 .subckt servo_ota vdd vss enb inp inn out pg nc
 
-* first stage: degenerated P pair on separate I_B/4 tails (4 P units in series each)
-xmta1 vdd pg ta1 vdd sg13_hv_pmos w=8u l=2u
-xmta2 ta1 pg ta2 vdd sg13_hv_pmos w=8u l=2u
-xmta3 ta2 pg ta3 vdd sg13_hv_pmos w=8u l=2u
-xmta4 ta3 pg sa vdd sg13_hv_pmos w=8u l=2u
-xmtb1 vdd pg tb1 vdd sg13_hv_pmos w=8u l=2u
-xmtb2 tb1 pg tb2 vdd sg13_hv_pmos w=8u l=2u
-xmtb3 tb2 pg tb3 vdd sg13_hv_pmos w=8u l=2u
-xmtb4 tb3 pg sb vdd sg13_hv_pmos w=8u l=2u
-* each input device in its own well: no body effect, so the inputs work from 0.3 V up
-xm1 x1 inp sa sa sg13_hv_pmos w=20u l=1u
-xm2 y inn sb sb sg13_hv_pmos w=20u l=1u
+* first stage: degenerated P pair on separate tails of 4/20, 0.25 / 0.36 / 0.51 uA at slow / tt /
+* fast (I_B/4 before). Gm is 2/Rd whatever the tails carry, but every current error of the tails
+* and the load reaches the input divided by Gm: on I_B/4 tails the offset under mismatch was
+* about 0.2 V at one sigma, on these about 30 mV (design note 50). A tenth of I_B/4 read 13 mV
+* but cost 3 degrees of the loop's phase margin at fast
+xmta sa pg vdd vdd sg13_hv_pmos w=4u l=20u
+xmtb sb pg vdd vdd sg13_hv_pmos w=4u l=20u
+* each input device in its own well: no body effect, so the inputs work from 0.3 V up; W/L 4 on
+* the small tail keeps about the density, and so the Vgs, of 20/1 on I_B/4, which sets that range
+xm1 x1 inp sa sa sg13_hv_pmos w=8u l=2u
+xm2 y inn sb sb sg13_hv_pmos w=8u l=2u
 * Rd: 43 rhigh units of 296 kohm, 12.7 Mohm between the sources: Gm = 2/Rd = 0.16 uS
 xrd1 sa d1 vss rhigh w=0.5u l=100u b=0
 xrd2 d1 d2 vss rhigh w=0.5u l=100u b=0
@@ -59,16 +58,10 @@ xrd40 d39 d40 vss rhigh w=0.5u l=100u b=0
 xrd41 d40 d41 vss rhigh w=0.5u l=100u b=0
 xrd42 d41 d42 vss rhigh w=0.5u l=100u b=0
 xrd43 d42 sb vss rhigh w=0.5u l=100u b=0
-* load: 4 N units in series a side, the density of m6 (one N unit at I_B), so x = y = nc at
-* balance; x1 is the integrating node
-xmla1 y   y  la1 vss sg13_hv_nmos w=4u l=2u
-xmla2 la1 y  la2 vss sg13_hv_nmos w=4u l=2u
-xmla3 la2 y  la3 vss sg13_hv_nmos w=4u l=2u
-xmla4 la3 y  vss vss sg13_hv_nmos w=4u l=2u
-xmlb1 x1  y  lb1 vss sg13_hv_nmos w=4u l=2u
-xmlb2 lb1 y  lb2 vss sg13_hv_nmos w=4u l=2u
-xmlb3 lb2 y  lb3 vss sg13_hv_nmos w=4u l=2u
-xmlb4 lb3 y  vss vss sg13_hv_nmos w=4u l=2u
+* load: W/L a twentieth of m6's, near m6's density (one N unit at I_B), so x1 and y sit near nc
+* at balance (y 13 mV under x1 at tt); x1 is the integrating node
+xmla y y vss vss sg13_hv_nmos w=2u l=20u
+xmlb x1 y vss vss sg13_hv_nmos w=2u l=20u
 
 * second stage. m6 3% wider than an N unit puts its balance, where vk starts, a few mV under
 * nc, where the plant balances at tt and slow: Cc then has little to charge after the release

@@ -6,7 +6,8 @@ reason there is none, and the test or run that covers it. Findings R1 to R9 come
 of the plan, R10 to R16 from the review of the first cut, R17 to R21 from the review of the rows
 added after it, C1 to C3 from a second review of the plan, and L1 to L13 from the review of the
 second amplitude loop's plan (held after that loop was first built; nothing was simulated for
-it). The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
+it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (design notes 47,
+49 and 50). The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -202,4 +203,13 @@ it). The result column quotes the bench runs named in the README unless it names
      - note
      - Not checked apart; the rows that depend on it are met at slow.
      - osc, settle at slow. settle met; osc at slow not settled on the drawn core (pending).
-
+   * - M1
+     - A state that runs past 2·I_DC turns the pin stage's N diode off; nn falls until xmtc and qt saturate, and both states stay at zero (seeds 2 and 13 of quad_mismatch).
+     - fails quad_mismatch
+     - A follower from vdd on vcas1 holds nn near a threshold under vcas1 in each cell; at the normal crest it leaks 0.4 nA at tt and 3.5 nA at fast (design note 49).
+     - debug runs of seed 2 of the osc deck with the floor: the core clips and lives, nn and ct over 0.91 and 0.89 V. quad_mismatch pending (the loop does not settle under mismatch).
+   * - M2
+     - servo_ota's first stage, I_B/4 tails over a Gm of 0.16 uS, has an input offset of about 0.2 V at one sigma of mismatch, more than the detector's reading of a factor of 2 in amplitude; under 0.3 V of vpk a load error overruns it and vk runs the wrong way.
+     - fails quad_mismatch, peak
+     - Tails of about I_B/20, the pair and load scaled to keep their densities (design note 50): about 30 mV over 8 seeds; the tenth-size variant (13 mV) missed servo_pm at fast.
+     - servo_ota's operating point in unity feedback over seeds 1 to 8 (design note 50); servo_pm on servo_ac 67.4 / 72.4 / 65.9 deg at tt / slow / fast. quad_mismatch pending.

@@ -144,6 +144,7 @@ lappend bands [list \
     [m xmno7 $mosn 2 0.5 no ng vss vss] [m xmno8 $mosn 2 0.5 no ng vss vss] \
     [m xmndc $mosn 2 0.5 nn vcas0 nna vss] \
     [m xmnk $mosn 2 0.5 nka ng vss vss] [m xmnkc $mosn 2 0.5 pp vcas0 nka vss] \
+    [m xmfl $mosn 1 2 vdd vcas1 nn vss] \
     [m xmni $mosn 4 2 in nc vss vss] [m xmnr $mosn 4 2 r1 nc vss vss] \
     [m xmhs $mosn 8 2 ng nc vss vss] \
     [m xmrel $mosn 1 2 pre nc vss vss] [m xmdk $mosn 2 2 dda dda vss vss] \

@@ -158,6 +158,7 @@ set nmos {
   {xmxc sg13_hv_nmos 5 0.5 2 vdd vcas1 cx}
   {xmtc sg13_hv_nmos 5 0.5 2 nn vcas1 ct}
   {xmhc sg13_hv_nmos 5 0.5 2 vdd vcas1 ch}
+  {xmfl sg13_hv_nmos 1 2 1 vdd vcas1 nn}
   {xmhs sg13_hv_nmos 4 2 2 ng nc vss}
   {xmno1 sg13_hv_nmos 2 0.5 4 no ng vss}
   {xmnd sg13_hv_nmos 2 0.5 1 nna ng vss}

@@ -420,3 +420,57 @@ diode and gate nodes for the wiring, ptat_bias for the rails), from the plant be
     operating point at t = 0 has every source at zero. `signoff sim` of tempco then ran at every
     corner: drift 1.80 / 2.13 / 1.66% at tt / slow / fast, over 9.28 to 9.55, 7.63 to 7.90 and
     11.44 to 11.74 MHz.
+
+## Overdrive, and the servo's offset under mismatch
+
+Figures in notes 49 to 51 come from debug runs of the osc deck (25 us, or 10 us where named,
+1 ns step, the nodes named saved) with integ_ni and integ_inv from their extracted layouts, at
+tt, slow, fast and the mismatch seeds named (`.option seed`, the kit's mismatch model sets at
+tt); from servo_ota's operating point in unity feedback (ptat_bias for its rails, vk on inn,
+inp at 0.85 V) over mismatch seeds 1 to 8 at tt; and from servo_ac, by hand on the first-stage
+sizes named and by `signoff sim` on the sizes kept. All on the work tree of the commit that adds
+these notes, or on it with the one change named; the envelope drift is fft.py's (a line fitted
+to the cycle amplitudes of the last 4.5 us).
+
+49. **A floor on nn keeps an overdriven state alive.** Note 47's collapse read again with nn, ct
+    and vcas1 saved: in seed 2, integ_ni's state ran past 2·I_DC within 1 us of the release, nn
+    fell to 0.575 V and ct to 0.569 V, under qt's base at vbr = 1.45 V, and both states stayed
+    at zero (the I pin at 164 uA, Q at 0) to 25 us. In normal operation nn swings 1.48 to 1.59 V
+    at tt (1.27 to 1.45 V at fast) against vcas1 at 2.18 V (1.91 V). Fix: in each cell an N
+    follower from vdd, gate on vcas1, source on nn (xmfl, 1/2 um), which holds nn near a
+    threshold under vcas1 once the N diode is off, so that xmtc and qt stay out of saturation.
+    Its leak at the normal crest, read from a 0 V source in its drain: 0.4 nA at tt and 3.5 nA
+    at fast (a 1/0.5 um device leaked 38 nA at fast). With the floor and servo_ota as it was,
+    seed 2 clipped at both pins' zero instead, the servo pulled vk up at 3 mV/us, and nn and ct
+    stayed over 0.91 and 0.89 V (integ_inv's). Drawn in both cells; DRC and LVS clean.
+50. **servo_ota's offset under mismatch was about 0.2 V.** The first stage's tails were I_B/4
+    each (1.95 uA at tt) and its Gm 2/Rd = 0.16 uS, so every current error of the tails and the
+    load reached the input divided by Gm, 12 V per unit of relative error. In unity feedback
+    seeds 1 to 8 read +138, −166, +144, +376, −310, +114, +48 and +204 mV, where the detector
+    reads 0.32 V per unit of ln A. In the seeds' osc runs, seed 1 held its pins at 12 uA with
+    vpk 0.22 V under vref and vk still, and in seed 6 vk rose while vpk sat 0.29 V under vref and
+    the oscillation died: with vpk under about 0.3 V the input device leaves saturation, the
+    stage delivers at most (x1 − sb)/Rd, about 16 nA, and a load 1% off overruns it (the R12
+    failure). Fix: tails of 4/20 (0.25 / 0.36 / 0.51 uA at slow / tt / fast), the pair 8/2 to
+    keep its density, the load 2/20, Rd and the second stage as they were: seeds 1 to 8 read
+    +23, −5, −15, −20, +57, +47, +53 and +48 mV. Tails of 4/40 with a 4/2 pair and a 2/40 load
+    read +10, +1, −10, −9, +24, +16, +19 and +16 mV but left servo_ac's phase margin at 64.5 /
+    69.5 / 62.4 deg at tt / slow / fast (the row asks 65); with a 2/40 or a 3/30 load on the 4/20
+    tails fast read 62.2 to 64.8. The sizes kept read 67.4 / 72.4 / 65.9 deg (68.8 / 73.7 / 67.5
+    before). Seeds 1 to 7 with the floor and this stage: seed 5 settled (drift +0.38%), seeds 1
+    and 2 oscillate within 1.5% of settled (seed 2 with its I pin clipping at zero: its state's
+    mean sits high), seed 3 grows back from a dip, seed 6 clips and is pulled back, and seeds 4
+    and 7 decay while vk falls at 3.4 and 2.8 mV/us, still 113 and 95 mV under nc at 25 us. The
+    plant's own balance, spread by mismatch in integ_inv (note 38), is what is left, with the
+    loop's integral too slow to reach it in the osc window.
+51. **Where one device sits in integ_inv moves the drawn plant's balance by tens of mV.** The
+    channel router packs tracks left edge first, so a device added to a band moves the tracks of
+    every net whose terminals lie beyond it. With xmfl beside xmhc or xmtc, vk at tt sat 7 mV
+    over where the drawing without it had settled (10 us runs, servo_ota of commit 97b2a6a);
+    beside xmdk or xmqd it sat 20 and 28 mV under, with the envelope not yet settled at 10 us;
+    c1's couplings to pp, no, dda, in, vbr, nc and ct each moved by 2 to 3.5 fF. integ_ni's one
+    change (xmfl beside xmhc) moved it by 1 mV. Beside xmnkc vk sat 0.6 mV under, and it is
+    drawn there. osc on that drawing with servo_ota of note 50: tt drift +0.47% (settled),
+    slow +2.53% and fast −1.83% (not settled, as before). The plant's balance hangs on a few fF
+    around c1: a drawing that shields c1, or a damping input with more authority per mV of vk,
+    would make it robust (see the pending list).
