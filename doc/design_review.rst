@@ -22,32 +22,32 @@ it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (
      - x_Q = (B/s)·x_I: a figure written as \|phase(Q) − phase(I) − 90\| reads 180° at every corner.
      - fails quad
      - I = cos, Q = sin, Q lags I; quad_err_deg = \|phase(I) − phase(Q) − 90°\| from the fundamentals; the signed phase is printed too.
-     - row quad (osc, every corner), quad_mismatch; fault swap_pins must fail spec:quad; tests/test_posts.py reads 180° for swapped synthetic pins. On the drawn core quad met at tt (0.86 deg, with the pin stage of design note 43); no figure at slow and fast (osc not settled in its window, pending), so swap_pins cannot be judged there (pending).
+     - row quad (osc, every corner), quad_mismatch; fault swap_pins must fail spec:quad; tests/test_posts.py reads 180° for swapped synthetic pins. On the drawn core quad met at tt (0.825 deg, with the pin stage of design note 43 and the floor of note 49); no figure at slow and fast (osc not settled in its window, pending), so swap_pins cannot be judged there (pending).
    * - R2
      - Base currents of the state copies damp the integrators: 80 uA of copies would cost 1.2 to 1.6°.
      - fails quad
      - The core runs at I_DC = iamp (m = 0.5); two Q-unit copies on c2; each pin has its own ×8 MOS stage fed from qt's collector.
-     - signoff/integ_ni.toml, row damping ≤ 0.5° on integ_ni alone (benches/integ_ni_damp.sp). met on the extracted layout (signed 0.226 / 0.185 / 0.222 deg at tt / slow / fast) on the bench as ramped in design note 45; its earlier operating point, which ngspice found only by its transient fallback, had read 0.094 / 0.216 / 0.288.
+     - signoff/integ_ni.toml, row damping ≤ 0.5° on integ_ni alone (benches/integ_ni_damp.sp). met on the extracted layout (signed 0.242 / 0.201 / 0.240 deg at tt / slow / fast with the floor of design note 49; 0.226 / 0.185 / 0.222 before it) on the bench as ramped in design note 45; its earlier operating point, which ngspice found only by its transient fallback, had read 0.094 / 0.216 / 0.288.
    * - R3
      - Without iref the held amplitude becomes c·I_B − 80 uA: 5.6 uA at slow, 85 uA at fast.
      - fails peak
      - peak_det takes iref; its replica offset is a copy of I_DC through a fraction of the detector's own resistor.
-     - rows peak_i, peak_q at every corner. met at tt on the drawn core (40.7 / 41.1 uA); no figure at slow and fast (pending).
+     - rows peak_i, peak_q at every corner. met at tt on the drawn core (40.50 / 40.61 uA); no figure at slow and fast (pending).
    * - R4
      - A preset far from balance overshoots past m = 0.71 before the servo acts, and a wound-up servo takes 5 to 10 us to recover.
      - fails settle
      - The states are released at the final amplitude (c1 on iref, c2 kicked by nf·V_T·ln 2 through a cap ratio, the kick driven from I_B across 4 R_B); the servo is preset where the damping current is zero and released with the states; clamps from out to x. The one-sided fast path is not built (its first cut drove a relaxation cycle).
-     - row settle (slow); project row start_m ≤ 0.65 (settle, slow); fault no_kick must fail spec:settle. settle met at slow (1.54 us) and start_m met (0.52), on the drawn core with the pin stage of design note 43; no_kick now leaves the kick cap out of the schematic and the drawing alike: see CI's run.
+     - row settle (slow); project row start_m ≤ 0.65 (settle, slow); fault no_kick must fail spec:settle. settle met at slow (3.79 us) and start_m met (0.557), on the drawn core with the pin stage of design note 43, the floor of note 49 and servo_ota of note 50 (1.54 us and 0.52 before the last two); no_kick now leaves the kick cap out of the schematic and the drawing alike: see CI's run.
    * - R5
      - A follower with its collector on vdd sees V_CE 2.3 V at fast; NPNs stacked one Vbe up saturate under a single cascode.
      - fails breakdown
      - vcas0 and vcas1 = vcas0 + Vbe from replicas, both to vss while disabled; every collector cascoded or held at one Vbe.
-     - vce bench (generated from the cells): npn_vce_max ≤ 1.5 V (fast), npn_vce_min ≥ 0.3 V (slow), npn_veb_rev ≤ 1.2 V (fast). met on the drawn core (vce_max 1.47 V at fast, vce_min_on 0.44 V at slow, veb 0.35 V at fast).
+     - vce bench (generated from the cells): npn_vce_max ≤ 1.5 V (fast), npn_vce_min ≥ 0.3 V (slow), npn_veb_rev ≤ 1.2 V (fast). met on the drawn core (vce_max 1.47 V at fast, vce_min_on 0.444 V at slow, veb 0.345 V at fast).
    * - R6
      - At 3.0 V a legal low of 0.9 V turns an NMOS switch on; nothing pulls a node to vss without an inverted enable.
      - fails enable
      - Enable receiver in ptat_bias: two inverters, the first long and weak, switching near vdd/2.
-     - enable bench: rows en_low (0.3·vdd, vdd current ≤ 1 uA) and en_high (0.7·vdd, pin I 34 to 46 uA), slow and fast. en_low met at slow and fast; en_high missed at fast on the drawn core (48.4 uA with the pin stage of design note 43, 51.2 uA before it: the envelope still falls from its start overshoot; pending); at slow met (36.2 uA).
+     - enable bench: rows en_low (0.3·vdd, vdd current ≤ 1 uA) and en_high (0.7·vdd, pin I 34 to 46 uA), slow and fast. en_low met at slow and fast; en_high missed at fast on the drawn core (48.6 uA with the floor and servo_ota of design notes 49 and 50, 48.4 uA with the pin stage of note 43, 51.2 uA before it: the envelope still falls from its start overshoot; pending); at slow met (36.6 uA).
    * - R7
      - A DC replica at the bleed current reads the follower crest 7 to 10% high.
      - fails peak
@@ -57,7 +57,7 @@ it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (
      - A cascoded PMOS mirror between the taps costs 0.8° at 10 MHz.
      - fails quad
      - No mirror between c1 and c2: q2 (an NPN diode on c1) drives qx; the E− term is a translinear cross-over; the pin stages are identical.
-     - row quad at every corner; integ_ni's damping row. quad met at tt on the drawn core (0.86 deg); integ_ni's damping met on its layout.
+     - row quad at every corner; integ_ni's damping row. quad met at tt on the drawn core (0.825 deg); integ_ni's damping met on its layout.
    * - R9
      - With the iamp device switched off the bench's source drives the pin to an absurd voltage.
      - fails disabled state
@@ -67,7 +67,7 @@ it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (
      - vk swings 0.2 to 1.6 V at 14 MHz: the Miller resistor closes a resistive loop around the second stage with x's own capacitance as its second pole.
      - fails THD, settle
      - 0.17 pF across Rz makes that loop capacitive above 1 MHz; the servo's gain at f0 is −15 to −20 dB.
-     - servo_ota's ac bench with its real load (project row servo_pm ≥ 65°); control nodes of every whole-loop run read as DC levels (vk ripple 1 to 1.3 mV p-p on osc at tt and fast). servo_pm met (67.5 to 73.7 deg); vk a quiet DC level on every whole-loop run read (0.9 mV p-p on osc at tt, drawn core).
+     - servo_ota's ac bench with its real load (project row servo_pm ≥ 65°); control nodes of every whole-loop run read as DC levels (vk ripple 1 to 1.3 mV p-p on osc at tt and fast). servo_pm met (65.9 to 72.4 deg with servo_ota's first stage of design note 50); vk a quiet DC level on every whole-loop run read (0.9 mV p-p on osc at tt, drawn core).
    * - R11
      - No designed crossover or phase margin; the envelope overshot to m = 0.87 and settle missed 10 us at slow.
      - fails settle
@@ -92,12 +92,12 @@ it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (
      - The pins spike to 2 to 2.7 times their DC at the enable edge.
      - risk for the laser bias
      - nc driven by four P units, vcas1 trails vcas0 through 150 kohm, a clamp across the nc cascodes, the damping input's source cut while the states are held, servo_ota's preset on a local copy of nc (design notes 25, 27, 32, 33).
-     - enable bench: pin_max_ua and pin_bound_ua (figures, no row). pin_max 124 to 130 uA against a bound of 134 to 150 uA at tt, slow and fast, on the drawn core.
+     - enable bench: pin_max_ua and pin_bound_ua (figures, no row). pin_max 123.1 / 123.4 / 127.3 uA against bounds of 140.2 / 136.1 / 149.9 uA at tt / slow / fast, on the drawn core.
    * - R16
      - At the slow process and supply the frequency is under 7.5 MHz over most of the temperature range.
      - fails freq
      - C1 and C2 cut to 4.76 pF, 5% above the first cut's frequency.
-     - tempco bench prints f_min_mhz and f_max_mhz; project rows freq_low_temp ≥ 7.5 MHz and freq_high_temp ≤ 12.5 MHz at every corner. met on the drawn core: 7.63 to 11.74 MHz over every process corner and temperature.
+     - tempco bench prints f_min_mhz and f_max_mhz; project rows freq_low_temp ≥ 7.5 MHz and freq_high_temp ≤ 12.5 MHz at every corner. met on the drawn core: 7.66 to 11.81 MHz over every process corner and temperature.
    * - R17
      - A fast iamp step knocks the oscillation off centre by an amount that depends on its phase.
      - fails loop_overshoot
@@ -107,12 +107,12 @@ it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (
      - 25% overshoot is about 60° of phase margin, not 45°.
      - fails loop_overshoot
      - Designed for 65° at 0.7 of the corner's plant gain, the detector's lag included.
-     - servo_pm (servo_ac bench) and loop_overshoot. servo_pm 67.5 to 73.7 deg; loop_overshoot as R17.
+     - servo_pm (servo_ac bench) and loop_overshoot. servo_pm 65.9 to 72.4 deg; loop_overshoot as R17.
    * - R19
      - "Supply up" had no instant on a slow ramp.
      - row undefined
      - t0 is the end of the 10 us ramp (en tied high) or en crossing vdd/2 on a 10 ns edge; the figure is the last time the delta-Vbe resistor's current is more than 2% from its mean over t0 + 4 to 5 us.
-     - row bias_start (startup bench, every corner); tests/test_startup.py. bias_start 0.27 to 0.32 us at every corner; tests pass.
+     - row bias_start (startup bench, every corner); tests/test_startup.py. bias_start 0.28 to 0.33 us at every corner; tests pass.
    * - R20
      - I² + Q² is ripple-free only with the copies' DC removed exactly.
      - fails peak, quad_mismatch
@@ -137,12 +137,12 @@ it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (
      - The I pin tapped before an output mirror would put the mirror's lag into the quadrature error.
      - note
      - Already handled by the topology: the I to Q path has no mirror (q2, an NPN diode on c1, drives integ_ni's follower), and both pins are taken identically from their states' qt collectors through identical stages.
-     - row quad at every corner. quad 0.86 deg at tt on the drawn core; no figure at slow and fast (pending).
+     - row quad at every corner. quad 0.825 deg at tt on the drawn core; no figure at slow and fast (pending).
    * - L1
      - The servo's preset leaves the plant's offset (−0.35e6 1/s at tt) to a slow integrator: settle at slow would take 17 to 23 us.
      - fails settle
      - The damping input is centred on the measured balance (its I_B/4 source trimmed, xmn2 cascoded; design notes 29 and 35).
-     - row settle at slow. settle met at slow (1.54 us). The preset was reworked (design note 37); on the drawn core the balance moves with process and temperature (notes 41 and 44) and osc at slow and fast is not settled within 1% in 25 us (pending).
+     - row settle at slow. settle met at slow (3.79 us). The preset was reworked (design note 37); on the drawn core the balance moves with process and temperature (notes 41 and 44) and osc at slow and fast is not settled within 1% in 25 us (pending).
    * - L2
      - A plant offset spread of ±0.7e6 1/s at one sigma is 1.5 times the crossover, so mismatch seeds decay or clip for tens of us.
      - fails quad_mismatch
@@ -167,7 +167,7 @@ it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (
      - The phase margins cannot be reproduced from the plan's loop elements by hand (63° at 0.7× gain).
      - risk
      - None beyond the bench: servo_ota's ac bench with its real load is the figure the row holds.
-     - row servo_pm. met (67.5 to 73.7 deg).
+     - row servo_pm. met (65.9 to 72.4 deg).
    * - L7
      - The AC coupling delays vpk, not vref, on an iamp step, a false error pulse.
      - risk for loop_overshoot

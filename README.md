@@ -34,46 +34,45 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 
 ## Results
 
-Figures are from the circuit of commit 8e9cae6 (the pin stage of design note 43), with integ_ni
-and integ_inv taken from their extracted layouts and the other three blocks from their
-schematics. Most come from CI's run of that commit on a clean clone, which was stopped before
-its last benches and faults had run, after tempco had failed at -40 C. The rest come from
-`signoff sim` of one bench at one corner (`--samples 0`) on the same circuit: osc, vce, enable
-at fast and loopstep at tt, and tempco, settle, enable at slow and loopstep at fast after the
-tempco deck's fix in the commit that adds this table (iamp ramps with the supply). The rows of
-each drawn cell alone come from `signoff run signoff/integ_ni.toml` and `signoff run
-signoff/integ_inv.toml` in that CI run. "not run" marks a figure that no run of this circuit
-has given yet. Corners: tt (2.75 V, 27 C), slow (ss, 2.5 V, -40 C, res/cap/hbt wcs), fast
-(ff, 3.0 V, 105 C, bcs).
+Figures are from the circuit of commit 1950804 (the floor on nn of design note 49 and
+servo_ota's first stage of note 50), with integ_ni and integ_inv taken from their extracted
+layouts and the other three blocks from their schematics, in CI's run of that commit on a clean
+clone. osc and loopstep at tt, enable at every corner, settle and startup at slow, vce and tempco
+at slow and fast, and servo_ac at every corner also ran by `signoff sim` of one bench at one
+corner (`--samples 0`) on the same circuit, and read the same; en_low and en_high at tt, which
+the review does not set there, come from that enable run alone. The rows of each drawn cell alone
+come from `signoff run signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` in that CI
+run. Corners: tt (2.75 V, 27 C), slow (ss, 2.5 V, -40 C, res/cap/hbt wcs), fast (ff, 3.0 V,
+105 C, bcs).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| freq, freq_tt | 7.5 to 12.5 MHz | 9.444 | no figure (osc not settled, drift 1.94%) | no figure (drift -1.80%) | pending at slow and fast |
-| freq_tempco | ≤ 4 % | 1.80 | 2.13 | 1.66 | met |
-| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.28 to 9.55 | 7.63 to 7.90 | 11.44 to 11.74 | met |
-| thd_i, thd_q | ≤ 1 % | 0.412, 0.409 | no figure | no figure | met at tt, pending at slow and fast |
-| quad | ≤ 2 deg | 0.860 | no figure | no figure | pending at slow and fast |
-| quad_mismatch | ≤ 2 deg, 30 seeds | none of 29 seeds settled; 9 drifting, 20 not oscillating or under 32 cycles (design note 47) | | | pending |
-| peak_i, peak_q | 34 to 46 uA | 40.68, 41.08 | no figure | no figure | pending at slow and fast |
-| settle | ≤ 10 us, slow | | 1.54 | | met |
-| idd | ≤ 1.6 mA, tt | 0.355 | | | met |
-| loop_overshoot | ≤ 25 % | no figure (still drifting) | not run | 1.70 | pending at tt; slow not run |
-| bias_start | ≤ 2 us | 0.284 | not run | not run | met at tt |
+| freq, freq_tt | 7.5 to 12.5 MHz | 9.492 | no figure (osc not settled, drift 2.49%) | no figure (drift -1.88%) | pending at slow and fast |
+| freq_tempco | ≤ 4 % | 1.76 | 2.11 | 1.62 | met |
+| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.33 to 9.59 | 7.66 to 7.93 | 11.51 to 11.81 | met |
+| thd_i, thd_q | ≤ 1 % | 0.478, 0.365 | no figure | no figure | met at tt, pending at slow and fast |
+| quad | ≤ 2 deg | 0.825 | no figure | no figure | pending at slow and fast |
+| quad_mismatch | ≤ 2 deg, 30 seeds | 5 seeds settled (0.88, 1.06, 1.28, 1.56 and 2.24 deg, the last at a 2.5 uA peak); 16 drifting (8 of them by 1.2 to 2.7%); 7 not oscillating; 2 under 32 cycles (design notes 49, 50) | | | pending |
+| peak_i, peak_q | 34 to 46 uA | 40.50, 40.61 | no figure | no figure | pending at slow and fast |
+| settle | ≤ 10 us, slow | | 3.79 | | met |
+| idd | ≤ 1.6 mA, tt | 0.351 | | | met |
+| loop_overshoot | ≤ 25 % | no figure (still drifting, 0.342 uA) | 9.51 | 1.92 | pending at tt |
+| bias_start | ≤ 2 us | 0.297 | 0.328 | 0.284 | met |
 | model_freq | ≤ 3 % | no model yet | | | pending |
-| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.412, 0.409 | | | met |
-| quad_stretch | ≤ 1 deg (stretch) | 0.860 | | | met |
-| servo_pm (R10, R11, R18) | ≥ 65 deg | 68.8 | 73.7 | 67.5 | met |
-| npn_vce_max (R5) | ≤ 1.5 V, fast | | (1.664) | 1.471 | met |
-| npn_vce_min (R5) | ≥ 0.3 V, slow | | 0.444 | (0.263) | met |
-| npn_veb_rev | ≤ 1.2 V, fast | | (0.293) | 0.352 | met |
-| start_m (R4) | ≤ 0.65, slow | | 0.519 | | met |
-| idd_disabled (R9) | ≤ 1 uA | not run | 0.0007 | 0.0070 | met |
-| iamp_disabled (R9) | ≤ 1.2 V | not run | 0.810 | 0.621 | met |
-| en_low (R6) | ≤ 1 uA at 0.3·vdd | not run | 0.0094 | 0.165 | met |
-| en_high (R6) | 34 to 46 uA at 0.7·vdd | not run | 36.2 | 48.4 | missed at fast, pending |
-| pin spike at enable (R15, figure) | 1.25·DC + AC peak | not run | 123.6 (bound 135.7) | 128.4 (bound 149.6) | within |
-| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.226 | 0.185 | 0.222 | met |
-| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.09 | 7.58 | 11.12 | met |
+| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.478, 0.365 | | | met |
+| quad_stretch | ≤ 1 deg (stretch) | 0.825 | | | met |
+| servo_pm (R10, R11, R18) | ≥ 65 deg | 67.4 | 72.4 | 65.9 | met |
+| npn_vce_max (R5) | ≤ 1.5 V, fast | | (1.66) | 1.47 | met |
+| npn_vce_min (R5) | ≥ 0.3 V, slow | | 0.444 | (0.264) | met |
+| npn_veb_rev | ≤ 1.2 V, fast | | (0.233) | 0.345 | met |
+| start_m (R4) | ≤ 0.65, slow | | 0.557 | | met |
+| idd_disabled (R9) | ≤ 1 uA | 0.0017 | 0.0004 | 0.0068 | met |
+| iamp_disabled (R9) | ≤ 1.2 V | 0.726 | 0.810 | 0.621 | met |
+| en_low (R6) | ≤ 1 uA at 0.3·vdd | 0.060 | 0.0090 | 0.165 | met |
+| en_high (R6) | 34 to 46 uA at 0.7·vdd | 39.9 | 36.6 | 48.6 | missed at fast, pending |
+| pin spike at enable (R15, figure) | 1.25·DC + AC peak | 123.1 (bound 140.2) | 123.4 (bound 136.1) | 127.3 (bound 149.9) | within |
+| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.242 | 0.201 | 0.240 | met |
+| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.19 | 7.65 | 11.25 | met |
 
 Figures in brackets are from corners that the row does not name. Planted faults: swap_pins
 (top level, I and Q swapped) must fail spec:quad; no_kick (the kick cap left out of integ_ni's
@@ -88,15 +87,14 @@ On the schematic (osc with every block from its schematic, servo_ota as committe
 moves the plant's balance (design notes 40, 41 and 44); its first pin stage doubled the THD
 (note 42), which the pin stage of note 43 takes back.
 
-CI: on this 8-core machine a clean clone of commit 8e9cae6 ran `.ci/run` with an empty HOME: 39
-tests passed, and integ_ni and integ_inv ended in SIGNOFF PASS. The run was stopped 84 minutes
-after it began, with 32 of the 33 osc runs done and loopstep, settle, startup, vce and the
-faults not finished, once tempco had failed to start at -40 C at tt and fast (its operating
-point did not converge); the commit after it fixes the tempco deck, and no whole `.ci/run` of it
-has run yet. The run is far past CI's 30-minute aim: the osc runs of the drawn core took about
-15 to 25 minutes each on the loaded machine, against about 7 on the schematic, and the 30 seeds
-are most of the run. The last whole run, of commit 16c205a, took 43 minutes and ended in SIGNOFF
-OPEN.
+CI: on this 8-core machine a clean clone of commit 1950804 ran `.ci/run` with an empty HOME in
+119 minutes: 39 tests passed, integ_ni and integ_inv ended in SIGNOFF PASS (the planted layout
+fault caught by lvs), and the macro in SIGNOFF OPEN, every failure listed in signoff/pending
+(the fault no_kick caught; swap_pins pending). The run is far past CI's 30-minute aim: the osc
+runs of the drawn core take about 15 to 25 minutes each on the loaded machine, against about 7
+on the schematic, and the 30 seeds are most of the run. The osc deck's 0.5 ns step is the
+largest lever: design note 39 kept it because 1 ns moved THD at fast by 0.04% when THD there
+stood at 0.9%.
 
 ## Tools
 
@@ -137,13 +135,13 @@ the npn13G2 from the kit's own cell in sg13g2_pr.gds, read read-only. Each scrip
 devices in rows with a routing channel beside each row and draws every wire itself; there is no
 router. The npn rows are mirrored about their middle with a dummy at each end, and the matched
 P mirrors are split into fingers in common-centroid order. Sizes and wiring are from `signoff
-run signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` (lvs and pex) on commit
-8e9cae6, and the pictures from the same drawings (`make layout-png`).
+run signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` (lvs and pex) in CI's run of
+commit 1950804, and the pictures from the same drawings (`make layout-png`).
 
 | cell | size | extracted wiring | picture |
 |---|---|---|---|
-| integ_ni | 158.1 × 77.8 um (12,300 um²) | 465 fF | doc/integ_ni_layout.png |
-| integ_inv | 98.3 × 114.9 um (11,296 um²) | 786 fF | doc/integ_inv_layout.png |
+| integ_ni | 158.1 × 77.8 um (12,300 um²) | 468 fF | doc/integ_ni_layout.png |
+| integ_inv | 98.3 × 115.4 um (11,345 um²) | 807 fF | doc/integ_inv_layout.png |
 
 signoff/integ_ni.toml and signoff/integ_inv.toml judge each cell alone (kind analog): DRC in
 the kit's KLayout deck, LVS by Magic and Netgen, extraction of capacitance, and one row on the
