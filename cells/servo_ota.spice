@@ -4,10 +4,9 @@
 .subckt servo_ota vdd vss enb inp inn out pg nc
 
 * first stage: degenerated P pair on separate tails of 4/20, 0.25 / 0.36 / 0.51 uA at slow / tt /
-* fast (I_B/4 before). Gm is 2/Rd whatever the tails carry, but every current error of the tails
-* and the load reaches the input divided by Gm: on I_B/4 tails the offset under mismatch was
-* about 0.2 V at one sigma, on these about 30 mV (design note 50). A tenth of I_B/4 read 13 mV
-* but cost 3 degrees of the loop's phase margin at fast
+* fast. Gm is 2/Rd whatever the tails carry, but every current error of the tails and the load
+* reaches the input divided by Gm, so the tails are small: offset about 30 mV under mismatch, and
+* smaller ones cost the loop's phase margin (design note 50)
 xmta sa pg vdd vdd sg13_hv_pmos w=4u l=20u
 xmtb sb pg vdd vdd sg13_hv_pmos w=4u l=20u
 * each input device in its own well: no body effect, so the inputs work from 0.3 V up; W/L 4 on

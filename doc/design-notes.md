@@ -462,7 +462,14 @@ to the cycle amplitudes of the last 4.5 us).
     mean sits high), seed 3 grows back from a dip, seed 6 clips and is pulled back, and seeds 4
     and 7 decay while vk falls at 3.4 and 2.8 mV/us, still 113 and 95 mV under nc at 25 us. The
     plant's own balance, spread by mismatch in integ_inv (note 38), is what is left, with the
-    loop's integral too slow to reach it in the osc window.
+    loop's integral too slow to reach it in the osc window. Two side effects met: at tt the
+    load's diode node y trails x1 by up to 70 mV for about 2 us after enb falls (not traced
+    further), so vk leaves the preset about 10 mV lower than before and the envelope
+    overshoots to about 47 uA before it settles (open; a switch shorting y to x1 with the preset
+    did not help and was not kept); and servo_ac's operating point fell on the OTA's rail (no
+    crossing of unity loop gain) for three of the sizings tried (a 1/20 load at slow and at tt,
+    8/40 tails at slow), not for the sizes kept, whose operating point at each corner gives the
+    phase margins above.
 51. **Where one device sits in integ_inv moves the drawn plant's balance by tens of mV.** The
     channel router packs tracks left edge first, so a device added to a band moves the tracks of
     every net whose terminals lie beyond it. With xmfl beside xmhc or xmtc, vk at tt sat 7 mV
