@@ -22,10 +22,11 @@ PYTHON ?= python3
 setup:
 	$(PYTHON) -m pip install -q numpy pytest matplotlib
 
-sim: setup
+# the macro's configuration takes integ_ni and integ_inv from their drawings, so sim draws them first
+sim: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/sim_$(BENCH)_$(CORNER)
 
-seeds: setup
+seeds: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner tt --out build/seeds_$(BENCH)
 
 # design benches, one corner a run in its own folder
@@ -71,8 +72,9 @@ pending:
 
 # Each configuration's last line is its verdict; only SIGNOFF PASS is signed off. OPEN (all that
 # failed is listed in signoff/pending) exits 0; FAIL and ERROR exit non-zero and stop make.
+# signoff run compares the locked files with ../shared/lock itself (N/A in a clone with nothing
+# beside it), so no separate signoff lock step stands here.
 signoff: setup layout
-	signoff lock
 	signoff run signoff/integ_ni.toml
 	signoff run signoff/integ_inv.toml
 	signoff run signoff/evlogq.toml

@@ -35,7 +35,7 @@ print idd_en03_ua
 destroy all
 alterparam fr = 0.7
 reset
-tran 0.5n 11.5u 0 0.5n
+tran 1n 11.5u 0 1n
 meas tran ihi max i(vli) from=9.5u to=11.5u
 meas tran ilo min i(vli) from=9.5u to=11.5u
 meas tran dc_i avg i(vli) from=9.5u to=11.5u
@@ -50,7 +50,7 @@ set pin_bound = $&bound
 destroy all
 alterparam fr = 1
 reset
-tran 0.5n 3.5u 0 0.5n
+tran 1n 3.5u 0 1n
 meas tran pki min i(vli) from=1.5u to=3.5u
 meas tran pkq min i(vlq) from=1.5u to=3.5u
 let pin_max_i_ua = -pki * 1e6

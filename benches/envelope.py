@@ -1,18 +1,10 @@
 #!/usr/bin/env python3
-"""Envelope figures of the settle bench, from $SIGNOFF_DIR/settle.txt (ngspice wrdata: time and
-value of i(vli), i(vlq), v(en)). The enable edge is where v(en) first passes half its final value.
+"""Envelope figures of the settle bench: settling time within 10% and the core's largest m.
 
-Each pin's envelope is its peak-to-peak over a sliding window of one period (taken from the
-last 3 us); its final value is the mean envelope over the last 3 us. Prints:
-  t_settle_us  the time from the enable edge (at T_EN) after which both envelopes stay within 10%
-               of their final values
-  m_start_max  the largest modulation index (AC peak over the final DC) of either pin from
-               0.3 us after the edge on, cycle by cycle between upward crossings of the final
-               DC, over cycles within 20% of the period (the pins are x8 copies of the core
-               states, so this is the core's modulation index)
-  env_final_i_ua, env_final_q_ua  the final AC peaks
-It exits non-zero, printing no figure, if the file is missing, the run is shorter than 8 us, or
-the final envelope is under 1 uA (no oscillation).
+Each pin's envelope is its half peak-to-peak over a sliding window of one period, and its final
+value the mean over the last 3 us; t counts from the en edge. m is taken cycle by cycle against
+the final DC, over cycles within 20% of the period, from 0.3 us after the edge on. A run shorter
+than 8 us after the edge, or a final envelope under 1 uA, fails.
 """
 import os
 import sys

@@ -1,23 +1,10 @@
 #!/usr/bin/env python3
-"""Spectrum figures of the two pin currents, from the osc bench's waveform file.
+"""Spectrum and settling figures of the osc bench's two pin currents.
 
-Reads $SIGNOFF_DIR/osc.txt (ngspice wrdata: time and value of i(vli), i(vlq), i(vdd): the
-currents in the two load sources and the supply), keeps the whole cycles of the last
-OSC_WINDOW_US of the run (default 4.5 us), and prints:
-  freq_mhz     mean frequency of I from its rising zero crossings
-  thd_i_pct    THD of the AC part of I, harmonics 2 to 10, over a whole number of cycles
-  thd_q_pct    the same for Q
-  phase_i_q_deg  phase(I) - phase(Q) of the fundamentals, signed (90 when Q lags I)
-  quad_err_deg |phase(I) - phase(Q) - 90|
-  peak_i_ua    AC peak of I, half its peak-to-peak over the window
-  peak_q_ua    the same for Q
-  idd_ma       mean vdd current over the same whole cycles
-  cycles       the number of whole cycles measured
-It exits non-zero, printing no figure, when the file is missing, the window holds fewer than 32
-cycles, or the envelope of I drifts by more than 1% across the window (not settled).
-When the AC peak of either pin is under MIN_PEAK_UA the macro is not oscillating: the frequency,
-THD and phase of what is left are no measurement of an oscillator, so only peak_i_ua, peak_q_ua,
-idd_ma and cycles are printed (the rows on the others then read as not measured).
+The spectrum is taken over the whole cycles of the last OSC_WINDOW_US of the run, which must
+hold 32 cycles with the envelope of I settled within 1%; t_env1_us counts from the en edge until
+the envelope of I stays within 1% of its value there. Below MIN_PEAK_UA at either pin there is no
+oscillator, and only the peaks, idd and the cycle count are printed.
 """
 import os
 import sys
@@ -27,6 +14,7 @@ import numpy as np
 MIN_CYCLES = 32
 MAX_DRIFT = 0.01  # envelope drift across the window, as a fraction of its mean
 MIN_PEAK_UA = 1.0  # below this AC peak at a pin (2.5% of 40 uA) there is no oscillation
+SETTLED = 0.01  # band of t_env1_us around the window's envelope
 
 
 def rising_crossings(t, x):
@@ -36,6 +24,20 @@ def rising_crossings(t, x):
     return t[k] - y[k] * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
 
 
+def settling_time(t, x, dc, final, t_en):
+    """Time from t_en after which every whole cycle's half peak-to-peak of x (cycles between
+    rising crossings of dc) stays within SETTLED of final."""
+    y = x - dc
+    k = np.nonzero((y[:-1] < 0) & (y[1:] >= 0) & (t[1:] > t_en))[0]
+    zc = t[k] - y[k] * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
+    idx = np.searchsorted(t, zc)
+    out = t_en
+    for a, b, tb in zip(idx[:-1], idx[1:], zc[1:]):
+        if abs(np.ptp(x[a:b]) / 2 / final - 1) > SETTLED:
+            out = tb
+    return out - t_en
+
+
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(run, "osc.txt")
@@ -43,7 +45,12 @@ def main():
         print("fft.py: no waveform file %s" % path, file=sys.stderr)
         return 1
     d = np.loadtxt(path)
-    t, i_i, i_q, i_dd = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+    if d.ndim != 2 or d.shape[1] < 14:
+        print("fft.py: %s has no v(en) trace" % path, file=sys.stderr)
+        return 1
+    t, i_i, i_q, i_dd, en = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 13]
+    t_en = t[np.argmax(en > 0.5 * en[-1])]
+    t_all, i_all = t, i_i
     t_from = t[-1] - float(os.environ.get("OSC_WINDOW_US", "4.5")) * 1e-6
     keep = t >= t_from
     t, i_i, i_q, i_dd = t[keep], i_i[keep], i_q[keep], i_dd[keep]
@@ -63,11 +70,13 @@ def main():
                   % (100 * drift), file=sys.stderr)
             return 1
     f0 = n_cyc / (t1 - t0)
+    t_env = settling_time(t_all, i_all, i_i.mean(), env.mean(), t_en) \
+        if env.mean() > MIN_PEAK_UA * 1e-6 else float("nan")
     # resample a whole number of cycles, 64 points a cycle: the fundamental is bin n_cyc
     n = n_cyc * 64
     tu = t0 + (t1 - t0) * np.arange(n) / n
     # the supply source's current is negative while it delivers
-    figs = {"freq_mhz": f0 / 1e6, "cycles": n_cyc,
+    figs = {"freq_mhz": f0 / 1e6, "cycles": n_cyc, "t_env1_us": t_env * 1e6,
             "idd_ma": -1e3 * np.mean(np.interp(tu, t, i_dd))}
     phases = {}
     for name, x in (("i", i_i), ("q", i_q)):
@@ -83,7 +92,7 @@ def main():
     figs["phase_i_q_deg"] = dphi
     figs["quad_err_deg"] = abs(dphi - 90)
     keys = ["freq_mhz", "thd_i_pct", "thd_q_pct", "phase_i_q_deg", "quad_err_deg",
-            "peak_i_ua", "peak_q_ua", "idd_ma", "cycles"]
+            "peak_i_ua", "peak_q_ua", "idd_ma", "t_env1_us", "cycles"]
     if min(figs["peak_i_ua"], figs["peak_q_ua"]) < MIN_PEAK_UA:
         print("fft.py: AC peaks %.3g and %.3g uA: not oscillating; frequency, THD and phase not "
               "measured" % (figs["peak_i_ua"], figs["peak_q_ua"]), file=sys.stderr)

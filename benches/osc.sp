@@ -1,10 +1,11 @@
 evlogq osc bench: enable at t = 0 from the disabled state, settle, then at least 32 cycles
 * The whole macro (top/evlogq.spice over the five leaf cells); nothing but the en edge starts the
 * oscillation (no .ic, no kick from the bench, no noise source). Both pins are held at vload.
-* benches/fft.py measures the whole cycles of the last 4.5 us and fails unless the envelope is
-* settled within 1% there. The supply ramps from 0 V over 0.5 us with en low, so the bench starts
-* from the disabled state reached by power-up (the disabled operating point itself does not
-* converge in ngspice); en steps up at 1 us.
+* benches/fft.py measures the whole cycles of the last 4.5 us, from 12 us after the en edge,
+* and fails unless the envelope is settled within 1% there. The supply ramps from 0 V over
+* 0.5 us with en low, so the bench starts from the disabled state reached by power-up (the
+* disabled operating point itself does not converge in ngspice); en steps up at 1 us.
+* The 1 ns step is a condition of the CPU budget; design notes compare it with 0.25 ns.
 .include top/evlogq.spice
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
@@ -13,9 +14,9 @@ xdut vdd 0 en iamp ioi ioq evlogq
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
 .option method=gear reltol=1e-4
-.save i(vli) i(vlq) i(vdd) v(xdut.vk) v(xdut.vpk) v(xdut.vref)
+.save i(vli) i(vlq) i(vdd) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(en)
 .control
-tran 0.5n 25u 0 0.5n
-wrdata osc.txt i(vli) i(vlq) i(vdd) v(xdut.vk) v(xdut.vpk) v(xdut.vref)
+tran 1n 17.5u 0 1n
+wrdata osc.txt i(vli) i(vlq) i(vdd) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(en)
 .endc
 .end

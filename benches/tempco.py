@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-"""Frequency drift of the tempco bench: reads $SIGNOFF_DIR/tempco_{m40,27,105}.txt (ngspice
-wrdata of i(vli)), takes the frequency of pin I from its rising mean crossings over the whole
-cycles of the last 4 us of each run, and prints f_m40_mhz, f_27_mhz, f_105_mhz, drift_pct (the
-largest |f(T)/f(27 C) - 1| in percent), and f_min_mhz and f_max_mhz, the lowest and highest of
-the three. Exits non-zero, printing no figure, on a missing file or fewer
-than 20 cycles in a window, or an AC peak under 1 uA at pin I (no oscillation: the frequency of
-what is left is no measurement of the oscillator)."""
+"""Frequency drift of the tempco bench over -40, 27 and 105 C.
+
+Each frequency is taken from pin I's rising mean crossings over the whole cycles of the last
+4 us of its run; a window with fewer than 20 cycles, or with pin I's AC peak under 1 uA, fails.
+"""
 import os
 import sys
 

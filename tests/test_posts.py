@@ -35,6 +35,9 @@ def pins(t, c):
     h2 = c.get("hd2_pct", 0) / 100
     # an envelope that moves by drift_pct across the last 4.5 us (the osc window)
     a = a * (1 + c.get("drift_pct", 0) / 100 * (t - t[-1] + 2.25e-6) / 4.5e-6)
+    # or one that starts off by step_pct at the en edge (1 us) and returns with tau_us
+    if "tau_us" in c:
+        a = a * (1 + c["step_pct"] / 100 * np.exp(-np.maximum(t - 1e-6, 0) / (c["tau_us"] * 1e-6)))
     i_i = 80e-6 + a * (np.cos(w * t) + h2 * np.cos(2 * w * t))
     i_q = 80e-6 + a * (np.cos(w * t - ph_q) + h2 * np.cos(2 * (w * t - ph_q)))
     return -i_i, -i_q
@@ -51,7 +54,11 @@ def write_wrdata(path, t, cols):
 def test_fft(tmp_path, c):
     t = np.arange(0, c["t_end_us"] * 1e-6, 0.5e-9)
     i_i, i_q = pins(t, c)
-    write_wrdata(tmp_path / "osc.txt", t, [i_i, i_q, np.full_like(t, -c["idd_ma"] * 1e-3)])
+    flat = np.zeros_like(t)
+    traces = [i_i, i_q, np.full_like(t, -c["idd_ma"] * 1e-3), flat, flat, flat]
+    if not c.get("no_en"):
+        traces.append(np.where(t >= 1e-6, 2.75, 0.0))
+    write_wrdata(tmp_path / "osc.txt", t, traces)
     rc, f = run("fft.py", tmp_path)
     if c.get("fails"):
         assert rc != 0 and not f
