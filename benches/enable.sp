@@ -3,7 +3,7 @@ evlogq enable bench: the disabled state, en at 0.3*vdd, en at 0.7*vdd and the fu
 * reached by power-up, see docs/design-notes.md) and en steps to its level at 1.5 us:
 *   en = 0 V       : idd_dis_ua (vdd current, mean over 3 to 3.5 us) and v_iamp_dis (design review R9)
 *   en = 0.3*vdd   : idd_en03_ua, the same mean: a legal low must leave the macro off (R6)
-*   en = 0.7*vdd   : peak_en07_ua, AC peak of pin I over 8 to 10 us after the edge: a legal high must run it (R6),
+*   en = 0.7*vdd   : peak_en07_ua, AC peak of pin I over 6 to 8 us after the edge: a legal high must run it (R6),
 *                    and each pin's settled DC over the same window
 *   en = vdd       : pin_max_ua, the largest current of either pin in the first 2 us after the edge, while the
 *                    bias rails start (R15); pin_bound_ua is 1.25 times the larger settled DC plus pin I's AC peak
@@ -35,11 +35,11 @@ print idd_en03_ua
 destroy all
 alterparam fr = 0.7
 reset
-tran 1n 11.5u 0 1n
-meas tran ihi max i(vli) from=9.5u to=11.5u
-meas tran ilo min i(vli) from=9.5u to=11.5u
-meas tran dc_i avg i(vli) from=9.5u to=11.5u
-meas tran dc_q avg i(vlq) from=9.5u to=11.5u
+tran 1n 9.5u 0 1n
+meas tran ihi max i(vli) from=7.5u to=9.5u
+meas tran ilo min i(vli) from=7.5u to=9.5u
+meas tran dc_i avg i(vli) from=7.5u to=9.5u
+meas tran dc_q avg i(vlq) from=7.5u to=9.5u
 let peak_en07_ua = (ihi - ilo) / 2 * 1e6
 let pin_dc_i_ua = -dc_i * 1e6
 let pin_dc_q_ua = -dc_q * 1e6

@@ -3,7 +3,8 @@
 
 The spectrum is taken over the whole cycles of the last OSC_WINDOW_US of the run, which must
 hold 32 cycles with the envelope of I settled within 1%; t_env1_us counts from the en edge until
-the envelope of I stays within 1% of its value there. Below MIN_PEAK_UA at either pin there is no
+the envelope of I stays within 1% of its value there, and vk_pp_mv is vk's ripple in the
+window. Below MIN_PEAK_UA at either pin there is no
 oscillator, and only the peaks, idd and the cycle count are printed.
 """
 import os
@@ -48,12 +49,12 @@ def main():
     if d.ndim != 2 or d.shape[1] < 14:
         print("fft.py: %s has no v(en) trace" % path, file=sys.stderr)
         return 1
-    t, i_i, i_q, i_dd, en = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 13]
+    t, i_i, i_q, i_dd, vk, en = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7], d[:, 13]
     t_en = t[np.argmax(en > 0.5 * en[-1])]
     t_all, i_all = t, i_i
     t_from = t[-1] - float(os.environ.get("OSC_WINDOW_US", "4.5")) * 1e-6
     keep = t >= t_from
-    t, i_i, i_q, i_dd = t[keep], i_i[keep], i_q[keep], i_dd[keep]
+    t, i_i, i_q, i_dd, vk = t[keep], i_i[keep], i_q[keep], i_dd[keep], vk[keep]
     zc = rising_crossings(t, i_i)
     if len(zc) < MIN_CYCLES + 1:
         print("fft.py: only %d cycles after %.1f us" % (max(len(zc) - 1, 0), t_from * 1e6),
@@ -76,7 +77,11 @@ def main():
     n = n_cyc * 64
     tu = t0 + (t1 - t0) * np.arange(n) / n
     # the supply source's current is negative while it delivers
+    # vk's ripple: peak-to-peak about its straight-line drift over the same cycles
+    inside = (t >= t0) & (t <= t1)
+    vk_rest = vk[inside] - np.polyval(np.polyfit(t[inside], vk[inside], 1), t[inside])
     figs = {"freq_mhz": f0 / 1e6, "cycles": n_cyc, "t_env1_us": t_env * 1e6,
+            "vk_pp_mv": 1e3 * np.ptp(vk_rest),
             "idd_ma": -1e3 * np.mean(np.interp(tu, t, i_dd))}
     phases = {}
     for name, x in (("i", i_i), ("q", i_q)):
@@ -92,7 +97,7 @@ def main():
     figs["phase_i_q_deg"] = dphi
     figs["quad_err_deg"] = abs(dphi - 90)
     keys = ["freq_mhz", "thd_i_pct", "thd_q_pct", "phase_i_q_deg", "quad_err_deg",
-            "peak_i_ua", "peak_q_ua", "idd_ma", "t_env1_us", "cycles"]
+            "peak_i_ua", "peak_q_ua", "idd_ma", "t_env1_us", "vk_pp_mv", "cycles"]
     if min(figs["peak_i_ua"], figs["peak_q_ua"]) < MIN_PEAK_UA:
         print("fft.py: AC peaks %.3g and %.3g uA: not oscillating; frequency, THD and phase not "
               "measured" % (figs["peak_i_ua"], figs["peak_q_ua"]), file=sys.stderr)

@@ -15,7 +15,7 @@ import sys
 import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 
-T_STEP = 11e-6  # t_step of benches/loopstep.sp
+T_STEP = 8e-6  # t_step of benches/loopstep.sp
 T_EDGE = 0.5e-6
 DT = 0.25e-9
 

@@ -16,7 +16,7 @@ vlq ioq 0 {vload}
 .option method=gear reltol=1e-4
 .save i(vli) i(vlq) v(en) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(xdut.nc) v(xdut.vcas0) v(xdut.enb) v(xdut.xni.c2) v(xdut.xinv.c1)
 .control
-tran 0.5n 17u 0 0.5n
+tran 1n 12u 0 1n
 wrdata settle.txt i(vli) i(vlq) v(en) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(xdut.nc) v(xdut.vcas0) v(xdut.enb) v(xdut.xni.c2) v(xdut.xinv.c1)
 .endc
 .end

@@ -7,18 +7,18 @@ import pytest
 from test_posts import run as run_post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-T_STEP = 11e-6
+T_STEP = 8e-6
 
 
 def run(folder):
     return run_post("loopstep.py", folder)
 
 
-def write(folder, overshoot, phase=0.0, change=4e-6, f=10e6, t_end=21e-6):
+def write(folder, overshoot, phase=0.0, change=4e-6, f=10e6, t_end=14e-6):
     """Pin I with an envelope that steps by change after the edge, with a damped ringing whose
     first peak passes the final value by overshoot (a fraction of the change)."""
     t = np.arange(0, t_end, 0.5e-9)
-    tau = 1.5e-6
+    tau = 1.0e-6
     after = t - (T_STEP + 0.5e-6)
     ring = np.where(after > 0, 1 - np.exp(-after / tau) * np.cos(np.pi * after / (2 * tau)), 0)
     # scale the ringing so that its largest value is 1 + overshoot

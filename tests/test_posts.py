@@ -55,7 +55,9 @@ def test_fft(tmp_path, c):
     t = np.arange(0, c["t_end_us"] * 1e-6, 0.5e-9)
     i_i, i_q = pins(t, c)
     flat = np.zeros_like(t)
-    traces = [i_i, i_q, np.full_like(t, -c["idd_ma"] * 1e-3), flat, flat, flat]
+    # vk: a drift of 5 mV over the run, which is no ripple, and a ripple at 4*f0
+    vk = 0.9 + 5e-3 * t / t[-1] + c.get("vk_pp_mv", 0) / 2e3 * np.sin(8 * np.pi * c["f_mhz"] * 1e6 * t)
+    traces = [i_i, i_q, np.full_like(t, -c["idd_ma"] * 1e-3), vk, flat, flat]
     if not c.get("no_en"):
         traces.append(np.where(t >= 1e-6, 2.75, 0.0))
     write_wrdata(tmp_path / "osc.txt", t, traces)

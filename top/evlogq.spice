@@ -1,14 +1,15 @@
 * evlogq: quadrature current-mode oscillator, 10 MHz, IHP SG13G2
 * Two lossless log-domain integrators in a loop, w0 = I_B/(V_T*sqrt(C1*C2)) = ln(8)/(R*sqrt(C1*C2))
-* with I_B = V_T*ln(8)/R from ptat_bias. peak_det reads the AC amplitude of the I state against
-* a replica of I_DC/2 and servo_ota sets integ_inv's damping current through vk until they agree.
+* with I_B = V_T*ln(8)/R from ptat_bias. peak_det reads the crests of I, -I, Q and -Q against a
+* replica of I_DC/2 and servo_ota sets integ_inv's damping current through vk until they agree.
 .subckt evlogq vdd vss en iamp ioi ioq
 xbias vdd vss en iamp enb pg pc nc vcas0 vcas1 iref ptat_bias
 * ab: integ_inv's level shift V(c1) + Vbe(I_B) into integ_ni's follower
 * ba: integ_ni's copy of I_Q, sunk from integ_inv's input diode
-xinv vdd vss enb ba ab ioi deti vk pg pc nc vcas0 vcas1 iref integ_inv
-xni vdd vss enb ab ba ioq detq pg pc nc vcas0 vcas1 iref integ_ni
-xpk vdd vss enb deti detq vpk vref iref pg nc vcas0 vcas1 peak_det
+* deti, detq: I_DC - i of each state; detib, detqb: I_DC + i
+xinv vdd vss enb ba ab ioi deti detib vk pg pc nc vcas0 vcas1 iref integ_inv
+xni vdd vss enb ab ba ioq detq detqb pg pc nc vcas0 vcas1 iref integ_ni
+xpk vdd vss enb deti detib detq detqb vpk vref iref pg nc vcas0 vcas1 peak_det
 * vpk above vref raises vk: more damping
 xsv vdd vss enb vpk vref vk pg nc servo_ota
 .ends evlogq
