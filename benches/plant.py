@@ -3,7 +3,9 @@
 
 For each run the envelope of pin I (half its peak-to-peak over one period) is followed from the
 release of the states, which starts it near 40 uA, and its growth rate sigma (1/s, negative
-while it decays) is fitted over the first stretch in which it stays between 20 and 60 uA.
+while it decays) is fitted from 0.2 us after it first passes 20 uA over the stretch in which it
+stays between 15 and 60 uA. At fast the most damped run falls from 32 to 20 uA in 0.5 us, so a
+floor of 20 uA left too short a stretch to fit; 15 uA moves sigma at tt and slow by under 1%.
 The fit of sigma against dvk gives dsigma_dvk (1/(V*s)) and dvk_bal, the dvk at which the
 envelope holds 40 uA.
 """
@@ -36,10 +38,10 @@ def sigma_at_40(path):
     if len(start) == 0:
         raise ValueError("%s: the envelope never reaches 20 uA" % path)
     k0 = start[0] + int(0.2e-6 / DT)
-    out = np.nonzero((env[k0:] < 20e-6) | (env[k0:] > 60e-6))[0]
+    out = np.nonzero((env[k0:] < 15e-6) | (env[k0:] > 60e-6))[0]
     k1 = k0 + (out[0] if len(out) else len(env) - k0)
     if k1 - k0 < int(0.5e-6 / DT):
-        raise ValueError("%s: the envelope leaves 20 to 60 uA within 0.5 us" % path)
+        raise ValueError("%s: the envelope leaves 15 to 60 uA within 0.5 us" % path)
     return np.polyfit(t[k0:k1], np.log(env[k0:k1]), 1)[0]
 
 

@@ -3,28 +3,41 @@
 
 Reads $SIGNOFF_DIR/servo_ac.txt (ngspice wrdata of an ac run: frequency and the complex values
 of v(outa), v(pina), v(outb), v(pinb), v(pka)). The loop gain is -v(out)/v(pin) for each of
-the two loops (a: half the corner's plant gain, b: twice it). Prints, for each, the crossover
-fc_X_khz and the phase margin pm_X_deg, and servo_f0_db, the servo's gain from vpk to vk at
-10 MHz (how much of the detector's ripple reaches vk). Exits non-zero, printing no figure, on a
-missing file, a loop gain that never crosses 1, or more than one crossing.
+the two loops (a: 0.7 times the corner's plant gain, b: 1.4 times it). Prints, for each, the
+crossover fc_X_khz and the phase margin pm_X_deg, and pm_min_deg, the lower margin.
+
+The servo's own gain H = v(outa)/v(pka), from vpk to vk, is a PI with vk's filter pole, and
+its phase runs from -90 deg up and back down: fz_khz, the zero, is where it rises through
+-45 deg, fp_mhz, vk's filter pole, where it next falls through -45 deg, servo_kp is |H(fz)|/sqrt(2),
+servo_40m_db |H| at 40 MHz (4*f0) and vk_ripple_mv the p-p ripple on vk for 12 mV p-p on vpk
+there (3% p-p of amplitude at 0.4 V per unit of ln A).
+
+Exits non-zero, printing no figure, on a missing or garbled file, a loop gain that does not
+cross 1 exactly once, or a servo gain with no zero or pole in the band.
 """
 import os
 import sys
 
 import numpy as np
 
+VPK_RIPPLE = 12e-3
+
 
 def columns(path):
-    d = np.loadtxt(path)
+    d = np.loadtxt(path, ndmin=2)
+    if d.shape[1] != 15 or d.shape[0] < 10:
+        raise ValueError("expected 15 columns of five traces, got %s" % (d.shape,))
     f = d[:, 0]
-    vals = [d[:, 1 + 3 * k] + 1j * d[:, 2 + 3 * k] for k in range((d.shape[1]) // 3)]
+    if np.any(np.diff(f) <= 0):
+        raise ValueError("frequency not increasing")
+    vals = [d[:, 1 + 3 * k] + 1j * d[:, 2 + 3 * k] for k in range(5)]
     return f, vals
 
 
 def margin(f, lg):
     mag = np.abs(lg)
     k = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
-    if len(k) != 1:
+    if len(k) != 1 or np.any(mag[k[0] + 1:] >= 1):
         raise ValueError("%d crossings of unity loop gain" % len(k))
     k = k[0]
     x = np.log(mag[k]) / (np.log(mag[k]) - np.log(mag[k + 1]))
@@ -34,25 +47,59 @@ def margin(f, lg):
     return fc, (180 + pc) % 360
 
 
+def crossing(f, y, level, k0, rising):
+    """First frequency from index k0 on at which y crosses level (log-f interpolation)."""
+    d = y[k0:] - level
+    k = np.nonzero((d[:-1] < 0) & (d[1:] >= 0) if rising else (d[:-1] > 0) & (d[1:] <= 0))[0]
+    if len(k) == 0:
+        return None, None
+    k = k0 + k[0]
+    x = (level - y[k]) / (y[k + 1] - y[k])
+    return np.exp(np.log(f[k]) + x * (np.log(f[k + 1]) - np.log(f[k]))), k + 1
+
+
+def servo(f, h):
+    mag = np.abs(h)
+    ph = np.degrees(np.unwrap(np.angle(h)))
+    ph -= 360 * np.round((ph[0] + 90) / 360)
+    if abs(ph[0] + 90) > 20:
+        raise ValueError("servo gain not an integral at %.3g Hz (%.1f deg)" % (f[0], ph[0]))
+    fz, k = crossing(f, ph, -45, 0, True)
+    if fz is None:
+        raise ValueError("servo phase never rises through -45 deg (no zero in the band)")
+    fp, _ = crossing(f, ph, -45, k, False)
+    if fp is None:
+        raise ValueError("servo phase never falls back through -45 deg (no pole in the band)")
+    if not f[0] < 40e6 < f[-1]:
+        raise ValueError("band does not hold 40 MHz")
+    lm = np.log(mag)
+    kp = np.exp(np.interp(np.log(fz), np.log(f), lm)) / np.sqrt(2)
+    g40 = np.exp(np.interp(np.log(40e6), np.log(f), lm))
+    return kp, fz, fp, g40
+
+
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "servo_ac.txt")
     try:
         f, v = columns(path)
-        if len(v) < 5:
-            raise ValueError("expected five traces")
         out = {}
         for name, (vo, vi) in (("a", (v[0], v[1])), ("b", (v[2], v[3]))):
             fc, pm = margin(f, -vo / vi)
             out["fc_%s_khz" % name] = fc / 1e3
             out["pm_%s_deg" % name] = pm
-        g = np.abs(v[0] / v[4])
-        out["servo_f0_db"] = 20 * np.log10(np.interp(10e6, f, g))
+        kp, fz, fp, g40 = servo(f, v[0] / v[4])
     except (OSError, ValueError, IndexError) as err:
         print("servo_ac.py: %s: %s" % (path, err), file=sys.stderr)
         return 1
-    for k in ("fc_a_khz", "pm_a_deg", "fc_b_khz", "pm_b_deg", "servo_f0_db"):
+    out["pm_min_deg"] = min(out["pm_a_deg"], out["pm_b_deg"])
+    out["servo_kp"] = kp
+    out["fz_khz"] = fz / 1e3
+    out["fp_mhz"] = fp / 1e6
+    out["servo_40m_db"] = 20 * np.log10(g40)
+    out["vk_ripple_mv"] = g40 * VPK_RIPPLE * 1e3
+    for k in ("fc_a_khz", "pm_a_deg", "fc_b_khz", "pm_b_deg", "pm_min_deg", "servo_kp",
+              "fz_khz", "fp_mhz", "servo_40m_db", "vk_ripple_mv"):
         print("%s = %.4g" % (k, out[k]))
-    print("pm_min_deg = %.4g" % min(out["pm_a_deg"], out["pm_b_deg"]))
     return 0
 
 

@@ -1,13 +1,20 @@
 servo_ota ac bench: the amplitude loop's gain around servo_ota with its real load
-* The servo drives the gate of integ_inv's damping pair (the same device, biased as there) and a
-* model of what it closes the loop through: the plant from vk to vpk, an integrator of gain kint
-* (V/s per V of vk, from the plant and detector block benches at the corner), and the
-* detector's lag, a pole at 1/tdet. The loop is broken at vk for ac (lbk, cbk) and closed at dc.
-* benches/servo_ac.py prints fc_khz, pm_deg and the servo's gain at f0 (vk's quietness), at the
-* corner's lowest plant gain (kint_lo) and its highest (kint_hi).
+* The servo drives the gate of integ_inv's damping pair (the same device, biased as there, with
+* an estimate of the wire to it) and a model of what it closes the loop through: the plant from
+* vk to vpk, an integrator of gain kint (V/s per V of vk), and the four-phase detector, a pole at
+* its lag tdet and the hold's refresh delay of T/8 (a matched lossless line). The loop is broken
+* at vk for ac (lbk, cbk) and closed at dc. benches/servo_ac.py prints the crossover and phase
+* margin at 0.7 and 1.4 times kint (a and b) and the servo's own gain from vpk to vk.
+
+* plant gain: the plant bench's dsigma_dvk at the corner (-1.242e7 / -1.127e7 / -1.064e7 1/(V*s)
+* at slow / tt / fast) times the detector's 0.4 V per unit of ln A at tt, scaled with rppd (its
+* loads are rppd: 1.089 at slow, 0.914 at fast)
 .param ib = {vdd < 2.6 ? 5.5u : (vdd > 2.9 ? 10.9u : 7.8u)}
-.param kint = {vdd < 2.6 ? 3.7e6 : (vdd > 2.9 ? 2.67e6 : 2.85e6)}
-.param tdet = {vdd < 2.6 ? 0.39u : (vdd > 2.9 ? 0.33u : 0.35u)}
+.param kint = {vdd < 2.6 ? 5.41e6 : (vdd > 2.9 ? 3.89e6 : 4.51e6)}
+* the detector's lag at its bound at every corner, and T/8 at the corner's frequency (tempco)
+.param tdet = 70n
+.param f0 = {vdd < 2.6 ? 7.9e6 : (vdd > 2.9 ? 11.5e6 : 9.5e6)}
+.param tref = {1/(8*f0)}
 .param vrefdc = 0.6
 vdd vdd 0 {vdd}
 venb enb 0 0
@@ -21,6 +28,7 @@ vref vref 0 {vrefdc}
 xsa vdd 0 enb pka vref outa pg nc servo_ota
 xla 0 outa lsa lsa sg13_hv_pmos w=4u l=1u
 rla vdd lsa 1meg
+cwa outa 0 20f
 lbka outa pina 1e12
 cbka pina aca 1e12
 vaca aca 0 dc 0 ac 1
@@ -28,12 +36,17 @@ gpa vpa vref pina nc {0.7*kint*1e-12}
 cpa vpa 0 1p
 rpa vpa vref 1.59g
 eda vba 0 vpa 0 1
-rda vba pka 1k
-cda pka 0 {tdet/1e3}
+rda vba vla 1k
+cda vla 0 {tdet/1e3}
+eta vta 0 vla 0 2
+rta vta ta 1k
+tda ta 0 pka 0 z0=1k td={tref}
+rtla pka 0 1k
 
 xsb vdd 0 enb pkb vref outb pg nc servo_ota
 xlb 0 outb lsb lsb sg13_hv_pmos w=4u l=1u
 rlb vdd lsb 1meg
+cwb outb 0 20f
 lbkb outb pinb 1e12
 cbkb pinb acb 1e12
 vacb acb 0 dc 0 ac 1
@@ -41,8 +54,12 @@ gpb vpb vref pinb nc {1.4*kint*1e-12}
 cpb vpb 0 1p
 rpb vpb vref 1.59g
 edb vbb 0 vpb 0 1
-rdb vbb pkb 1k
-cdb pkb 0 {tdet/1e3}
+rdb vbb vlb 1k
+cdb vlb 0 {tdet/1e3}
+etb vtb 0 vlb 0 2
+rtb vtb tb 1k
+tdb tb 0 pkb 0 z0=1k td={tref}
+rtlb pkb 0 1k
 
 .nodeset v(vpa)={vrefdc} v(vpb)={vrefdc} v(pka)={vrefdc} v(pkb)={vrefdc} v(vba)={vrefdc} v(vbb)={vrefdc} v(outa)=0.9 v(pina)=0.9 v(outb)=0.9 v(pinb)=0.9
 .control
