@@ -1,57 +1,98 @@
-* peak_det: AC peak detector on the I copy against a replica offset of R*I_DC/2
-.subckt peak_det vdd vss enb deti detq vpk vref iref pg nc vcas0 vcas1
+* peak_det: four-phase AC peak detector on I, -I, Q and -Q against a replica of one follower
+.subckt peak_det vdd vss enb deti detib detq detqb vpk vref iref pg nc vcas0 vcas1
 
-* det loads, identical on I and Q: 8 rppd units of 38 sq, R = 79 kohm
+* det loads, identical on all four copies: 8 rppd units of 38 sq, R = 79 kohm
 * R*5 uA keeps the trough at 0.36 V (bcs) at balance, R*20 uA the crest at 1.74 V (wcs) at start
 xrdi1 deti ri1 vss rppd w=0.5u l=19u b=0
-xrdi2 ri1  ri2 vss rppd w=0.5u l=19u b=0
-xrdi3 ri2  ri3 vss rppd w=0.5u l=19u b=0
-xrdi4 ri3  ri4 vss rppd w=0.5u l=19u b=0
-xrdi5 ri4  ri5 vss rppd w=0.5u l=19u b=0
-xrdi6 ri5  ri6 vss rppd w=0.5u l=19u b=0
-xrdi7 ri6  ri7 vss rppd w=0.5u l=19u b=0
-xrdi8 ri7  vss vss rppd w=0.5u l=19u b=0
+xrdi2 ri1 ri2 vss rppd w=0.5u l=19u b=0
+xrdi3 ri2 ri3 vss rppd w=0.5u l=19u b=0
+xrdi4 ri3 ri4 vss rppd w=0.5u l=19u b=0
+xrdi5 ri4 ri5 vss rppd w=0.5u l=19u b=0
+xrdi6 ri5 ri6 vss rppd w=0.5u l=19u b=0
+xrdi7 ri6 ri7 vss rppd w=0.5u l=19u b=0
+xrdi8 ri7 vss vss rppd w=0.5u l=19u b=0
+xrdib1 detib rib1 vss rppd w=0.5u l=19u b=0
+xrdib2 rib1 rib2 vss rppd w=0.5u l=19u b=0
+xrdib3 rib2 rib3 vss rppd w=0.5u l=19u b=0
+xrdib4 rib3 rib4 vss rppd w=0.5u l=19u b=0
+xrdib5 rib4 rib5 vss rppd w=0.5u l=19u b=0
+xrdib6 rib5 rib6 vss rppd w=0.5u l=19u b=0
+xrdib7 rib6 rib7 vss rppd w=0.5u l=19u b=0
+xrdib8 rib7 vss vss rppd w=0.5u l=19u b=0
 xrdq1 detq rq1 vss rppd w=0.5u l=19u b=0
-xrdq2 rq1  rq2 vss rppd w=0.5u l=19u b=0
-xrdq3 rq2  rq3 vss rppd w=0.5u l=19u b=0
-xrdq4 rq3  rq4 vss rppd w=0.5u l=19u b=0
-xrdq5 rq4  rq5 vss rppd w=0.5u l=19u b=0
-xrdq6 rq5  rq6 vss rppd w=0.5u l=19u b=0
-xrdq7 rq6  rq7 vss rppd w=0.5u l=19u b=0
-xrdq8 rq7  vss vss rppd w=0.5u l=19u b=0
+xrdq2 rq1 rq2 vss rppd w=0.5u l=19u b=0
+xrdq3 rq2 rq3 vss rppd w=0.5u l=19u b=0
+xrdq4 rq3 rq4 vss rppd w=0.5u l=19u b=0
+xrdq5 rq4 rq5 vss rppd w=0.5u l=19u b=0
+xrdq6 rq5 rq6 vss rppd w=0.5u l=19u b=0
+xrdq7 rq6 rq7 vss rppd w=0.5u l=19u b=0
+xrdq8 rq7 vss vss rppd w=0.5u l=19u b=0
+xrdqb1 detqb rqb1 vss rppd w=0.5u l=19u b=0
+xrdqb2 rqb1 rqb2 vss rppd w=0.5u l=19u b=0
+xrdqb3 rqb2 rqb3 vss rppd w=0.5u l=19u b=0
+xrdqb4 rqb3 rqb4 vss rppd w=0.5u l=19u b=0
+xrdqb5 rqb4 rqb5 vss rppd w=0.5u l=19u b=0
+xrdqb6 rqb5 rqb6 vss rppd w=0.5u l=19u b=0
+xrdqb7 rqb6 rqb7 vss rppd w=0.5u l=19u b=0
+xrdqb8 rqb7 vss vss rppd w=0.5u l=19u b=0
 
-* coupling, 1 pF with Rb = 7R (553 kohm): tau 0.63 us, so a copy's DC error never reaches the base
-* bottom plate on the det node, away from the base
+* coupling, 1 pF with Rb = 7R (553 kohm) onto the shared vbb: tau 0.63 us, so a copy's DC
+* error never reaches its base; I and -I, Q and -Q cancel on vbb. bottom plate on the det node
 xcci bi deti cap_cmim w=25.8u l=25.8u
-xrbi1 bi  rbi1 vss rppd w=0.5u l=133u b=0
+xrbi1 bi rbi1 vss rppd w=0.5u l=133u b=0
 xrbi2 rbi1 rbi2 vss rppd w=0.5u l=133u b=0
 xrbi3 rbi2 rbi3 vss rppd w=0.5u l=133u b=0
 xrbi4 rbi3 rbi4 vss rppd w=0.5u l=133u b=0
 xrbi5 rbi4 rbi5 vss rppd w=0.5u l=133u b=0
 xrbi6 rbi5 rbi6 vss rppd w=0.5u l=133u b=0
 xrbi7 rbi6 rbi7 vss rppd w=0.5u l=133u b=0
-xrbi8 rbi7 vbb  vss rppd w=0.5u l=133u b=0
-* the Q network is only a load; its Rb ends on vss, an AC ground like vbb, to keep Q out of vbb
+xrbi8 rbi7 vbb vss rppd w=0.5u l=133u b=0
+xccib bib detib cap_cmim w=25.8u l=25.8u
+xrbib1 bib rbib1 vss rppd w=0.5u l=133u b=0
+xrbib2 rbib1 rbib2 vss rppd w=0.5u l=133u b=0
+xrbib3 rbib2 rbib3 vss rppd w=0.5u l=133u b=0
+xrbib4 rbib3 rbib4 vss rppd w=0.5u l=133u b=0
+xrbib5 rbib4 rbib5 vss rppd w=0.5u l=133u b=0
+xrbib6 rbib5 rbib6 vss rppd w=0.5u l=133u b=0
+xrbib7 rbib6 rbib7 vss rppd w=0.5u l=133u b=0
+xrbib8 rbib7 vbb vss rppd w=0.5u l=133u b=0
 xccq bq detq cap_cmim w=25.8u l=25.8u
-xrbq1 bq  rbq1 vss rppd w=0.5u l=133u b=0
+xrbq1 bq rbq1 vss rppd w=0.5u l=133u b=0
 xrbq2 rbq1 rbq2 vss rppd w=0.5u l=133u b=0
 xrbq3 rbq2 rbq3 vss rppd w=0.5u l=133u b=0
 xrbq4 rbq3 rbq4 vss rppd w=0.5u l=133u b=0
 xrbq5 rbq4 rbq5 vss rppd w=0.5u l=133u b=0
 xrbq6 rbq5 rbq6 vss rppd w=0.5u l=133u b=0
 xrbq7 rbq6 rbq7 vss rppd w=0.5u l=133u b=0
-xrbq8 rbq7 vss  vss rppd w=0.5u l=133u b=0
+xrbq8 rbq7 vbb vss rppd w=0.5u l=133u b=0
+xccqb bqb detqb cap_cmim w=25.8u l=25.8u
+xrbqb1 bqb rbqb1 vss rppd w=0.5u l=133u b=0
+xrbqb2 rbqb1 rbqb2 vss rppd w=0.5u l=133u b=0
+xrbqb3 rbqb2 rbqb3 vss rppd w=0.5u l=133u b=0
+xrbqb4 rbqb3 rbqb4 vss rppd w=0.5u l=133u b=0
+xrbqb5 rbqb4 rbqb5 vss rppd w=0.5u l=133u b=0
+xrbqb6 rbqb5 rbqb6 vss rppd w=0.5u l=133u b=0
+xrbqb7 rbqb6 rbqb7 vss rppd w=0.5u l=133u b=0
+xrbqb8 rbqb7 vbb vss rppd w=0.5u l=133u b=0
 
-* detector follower and hold
-xqfi cf bi vpk vss npn13G2 Nx=1 selft=0
+* four followers on one hold: a crest every T/4
+xqfi cf bi vh vss npn13G2 Nx=1 selft=0
+xqfib cf bib vh vss npn13G2 Nx=1 selft=0
+xqfq cf bq vh vss npn13G2 Nx=1 selft=0
+xqfqb cf bqb vh vss npn13G2 Nx=1 selft=0
 xmcf vdd vcas1 cf vss sg13_hv_nmos w=10u l=0.5u
-* 3 pF; bleed about I_B/40, off while the hold is preset
-xch vpk vss cap_cmim w=44.7u l=44.7u
-xmbl vpk nc bl vss sg13_hv_nmos w=1u l=20u
+* 1.3 pF on about I_B/8: hold time constant C*V_T/I_bleed near 35 ns; off while preset
+xch vh vss cap_cmim w=29.4u l=29.4u
+xmbl vh nc bl vss sg13_hv_nmos w=1u l=4u
 xmbs bl run vss vss sg13_hv_nmos w=1u l=0.5u
+* 50 kohm and 0.3 pF with servo_ota's gate (15 ns): the hold's 4*f0 ripple down about three
+* times for 15 ns of lag, where a hold three times larger would add 80 ns; no DC flows in it
+xrv1 vh rv1 vss rppd w=0.5u l=48u b=0
+xrv2 rv1 vpk vss rppd w=0.5u l=48u b=0
+xcv vpk vss cap_cmim w=12.9u l=12.9u
 
-* preset until about 0.4 us after enb falls, ahead of the integrators: base on vbb, hold on
-* vref. 0.5 pF on the I_B/4 sink, so the base is free before the first crest reaches Cc
+* preset until about 0.4 us after enb falls, ahead of the integrators: bases on vbb, hold on
+* vref. 0.5 pF on the I_B/4 sink, so the bases are free before the first crest reaches Cc
 xmie enl enb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmien enl enb vss vss sg13_hv_nmos w=1u l=0.5u
 xmpu rel enl vdd vdd sg13_hv_pmos w=1u l=0.5u
@@ -62,9 +103,12 @@ xmrp run rel vdd vdd sg13_hv_pmos w=1u l=2u
 xmrn run rel vss vss sg13_hv_nmos w=1u l=2u
 xmhp hold run vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmhn hold run vss vss sg13_hv_nmos w=1u l=0.5u
-* both switches open on one edge, with the bleed turning on
-xmsb bi hold vbb vss sg13_hv_nmos w=1u l=0.5u
-xmsh vpk hold vref vss sg13_hv_nmos w=1u l=0.5u
+* every switch opens on one edge, with the bleed turning on
+xmsbi bi hold vbb vss sg13_hv_nmos w=1u l=0.5u
+xmsbib bib hold vbb vss sg13_hv_nmos w=1u l=0.5u
+xmsbq bq hold vbb vss sg13_hv_nmos w=1u l=0.5u
+xmsbqb bqb hold vbb vss sg13_hv_nmos w=1u l=0.5u
+xmsh vh hold vref vss sg13_hv_nmos w=1u l=0.5u
 
 * I_DC copy from iref, cascoded on vcas0; runs with the rails, ahead of enb
 xqr0 cq0 iref vss vss npn13G2 Nx=1 selft=0
@@ -92,9 +136,8 @@ xmpk1 vrb pcl so1 vdd sg13_hv_pmos w=8u l=0.5u
 xmpo2 so2 pd vdd vdd sg13_hv_pmos w=8u l=2u
 xmpk2 vrb pcl so2 vdd sg13_hv_pmos w=8u l=0.5u
 
-* replica string: R from vss to vbb (vbb = deti's DC), 0.42 R above it, half the base's AC gain.
-* With the block bench's 1 Mohm copy shunt the gain was 0.75 R and 3R/8 balanced it; the
-* integrators' cascoded copies are stiffer, and in the macro 3R/8 held the pins at 35.8 uA (tt)
+* replica string: R from vss to vbb (vbb = deti's DC), 3R/8 above it: the four followers' crest
+* less the replica's Vbe at the same current balances at I_DC/2 with the copies' own impedance
 xrs1 vbb rs1 vss rppd w=0.5u l=19u b=0
 xrs2 rs1 rs2 vss rppd w=0.5u l=19u b=0
 xrs3 rs2 rs3 vss rppd w=0.5u l=19u b=0
@@ -103,9 +146,9 @@ xrs5 rs4 rs5 vss rppd w=0.5u l=19u b=0
 xrs6 rs5 rs6 vss rppd w=0.5u l=19u b=0
 xrs7 rs6 rs7 vss rppd w=0.5u l=19u b=0
 xrs8 rs7 vss vss rppd w=0.5u l=19u b=0
-xro1 vrb ro1 vss rppd w=0.5u l=21.2u b=0
-xro2 ro1 ro2 vss rppd w=0.5u l=21.2u b=0
-xro3 ro2 vbb vss rppd w=0.5u l=21.2u b=0
+xro1 vrb ro1 vss rppd w=0.5u l=19u b=0
+xro2 ro1 ro2 vss rppd w=0.5u l=19u b=0
+xro3 ro2 vbb vss rppd w=0.5u l=19u b=0
 * small string caps, so vbb and vrb settle in the 0.8 us from the rails to the release;
 * the f0 ripple that the I network's Rb current leaves on vbb is filtered at the replica base
 xcbb vbb vss cap_cmim w=18.26u l=18.26u
