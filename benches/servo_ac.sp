@@ -10,7 +10,7 @@ servo_ota ac bench: the amplitude loop's gain around servo_ota with its real loa
 * at slow / tt / fast) times the detector's 0.4 V per unit of ln A at tt, scaled with rppd (its
 * loads are rppd: 1.089 at slow, 0.914 at fast)
 .param ib = {vdd < 2.6 ? 5.5u : (vdd > 2.9 ? 10.9u : 7.8u)}
-.param kint = {vdd < 2.6 ? 5.41e6 : (vdd > 2.9 ? 3.89e6 : 4.51e6)}
+.param kint = {vdd < 2.6 ? 3.92e6 : (vdd > 2.9 ? 2.66e6 : 3.23e6)}
 * the detector's lag at its bound at every corner, and T/8 at the corner's frequency (tempco)
 .param tdet = 70n
 .param f0 = {vdd < 2.6 ? 7.9e6 : (vdd > 2.9 ? 11.5e6 : 9.5e6)}

@@ -19,18 +19,9 @@ xm2 y inn sb sb sg13_hv_pmos w=4u l=1u
 * units sit at the middle, the pair's AC ground, where their five times larger capacitance per
 * ohm draws least current
 xrd1 sa d1 vss rhigh w=0.5u l=100u b=0
-xrd2 d1 d2 vss rppd w=0.5u l=100u b=0
-xrd3 d2 d3 vss rppd w=0.5u l=100u b=0
-xrd4 d3 d4 vss rppd w=0.5u l=100u b=0
-xrd5 d4 d5 vss rppd w=0.5u l=100u b=0
-xrd6 d5 d6 vss rppd w=0.5u l=100u b=0
-xrd7 d6 d7 vss rppd w=0.5u l=100u b=0
-xrd8 d7 d8 vss rppd w=0.5u l=100u b=0
-xrd9 d8 d9 vss rppd w=0.5u l=100u b=0
-xrd10 d9 d10 vss rppd w=0.5u l=100u b=0
-xrd11 d10 d11 vss rppd w=0.5u l=100u b=0
-xrd12 d11 d12 vss rppd w=0.5u l=100u b=0
-xrd13 d12 sb vss rhigh w=0.5u l=100u b=0
+xrd2 d1 d2 vss rhigh w=0.5u l=100u b=0
+xrd3 d2 d3 vss rhigh w=0.5u l=100u b=0
+xrd4 d3 sb vss rhigh w=0.5u l=100u b=0
 * load: W/L a twentieth of m6's, near m6's density (one N unit at I_B), so x1 and y sit near nc
 * at balance; x1 is the integrating node. The short gate keeps y's pole near 12 MHz, since half
 * the pair's current passes y
@@ -51,12 +42,15 @@ xrz3 z2 z3 vss rppd w=0.5u l=100u b=0
 xrz4 z3 z4 vss rppd w=0.5u l=100u b=0
 xrz5 z4 z5 vss rppd w=0.5u l=100u b=0
 xrz6 z5 z6 vss rppd w=0.5u l=100u b=0
-xrz7 z6 m vss rppd w=0.5u l=100u b=0
-xcc x1 m cap_cmim w=79u l=79u
+xrz7 z6 z7 vss rppd w=0.5u l=100u b=0
+xrz8 z7 z8 vss rppd w=0.5u l=100u b=0
+xrz9 z8 z9 vss rppd w=0.5u l=100u b=0
+xrz10 z9 m vss rppd w=0.5u l=100u b=0
+xcc x1 m cap_cmim w=58.9u l=58.9u
 * vk's filter pole: cz across Rz makes the resistive loop around m6 capacitive again above
 * about 11 MHz (9.4 at slow), which keeps vk's 4*f0 ripple under 2.2 mV p-p for 3% p-p on vpk
 * and costs 2 deg of margin at 1.4 times the plant's gain
-xcz out m cap_cmim w=5.5u l=5.5u
+xcz out m cap_cmim w=3.65u l=3.65u
 
 * clamps from out to x: at a limit (pg + |Vt| above, nc - Vt below) they pass the first stage's
 * current between x and out, so the Miller loop stays closed and nothing winds up on Cc
