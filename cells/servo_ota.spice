@@ -13,11 +13,9 @@ xmtb sb pg vdd vdd sg13_hv_pmos w=4u l=20u
 * 1/gm, which lags half the pair's current, far above the crossover
 xm1 x1 inp sa sa sg13_hv_pmos w=4u l=1u
 xm2 y inn sb sb sg13_hv_pmos w=4u l=1u
-* Rd, 1.1 Mohm: one rhigh unit at each end and eleven rppd units between. Half the resistance
-* on rhigh (+45% at slow, -37% at fast) makes Gm*Rz fall at slow and rise at fast against the
-* plant's gain (+20% and -14%), so the crossover stays within 4% over the corners. The rppd
-* units sit at the middle, the pair's AC ground, where their five times larger capacitance per
-* ohm draws least current
+* Rd, 1.2 Mohm of rhigh (+45% at slow, -37% at fast): Gm*Rz rises at fast, where the zero, on
+* rppd and cap_cmim at their bcs corner, sits highest against the crossover, and falls at slow,
+* where the plant's gain is highest; rhigh's capacitance per ohm is a fifth of rppd's
 xrd1 sa d1 vss rhigh w=0.5u l=100u b=0
 xrd2 d1 d2 vss rhigh w=0.5u l=100u b=0
 xrd3 d2 d3 vss rhigh w=0.5u l=100u b=0
@@ -32,10 +30,10 @@ xmlb x1 y vss vss sg13_hv_nmos w=0.7u l=7u
 * nc, where the plant balances at tt and slow: Cc then has little to charge after the release
 xm6 out x1 vss vss sg13_hv_nmos w=4.12u l=2u
 xm7 out pg vdd vdd sg13_hv_pmos w=8u l=2u
-* Miller branch: out - Rz - m - Cc - x. Rz = 7 rppd units, 361 kohm, sets Gm*Rz = 0.43 (tt),
-* a crossover of 223 kHz at 0.7 times the plant's gain; Cc = 9.4 pF puts the loop zero at
-* 50 kHz (loop budget in the design notes). Rz is rppd, whose tc is small, so the zero stays put
-* when rhigh falls at 105 C
+* Miller branch: out - Rz - m - Cc - x. Rz = 10 rppd units, 515 kohm, sets Gm*Rz = 0.60 (tt),
+* a crossover of 223 kHz at 0.7 times the plant's gain; Cc = 5.2 pF puts the loop zero at
+* 62 kHz, 52 kHz at slow (loop budget in the design notes). Rz is rppd, whose tc is small, so the
+* zero stays put when rhigh falls at 105 C
 xrz1 out z1 vss rppd w=0.5u l=100u b=0
 xrz2 z1 z2 vss rppd w=0.5u l=100u b=0
 xrz3 z2 z3 vss rppd w=0.5u l=100u b=0
@@ -48,8 +46,8 @@ xrz9 z8 z9 vss rppd w=0.5u l=100u b=0
 xrz10 z9 m vss rppd w=0.5u l=100u b=0
 xcc x1 m cap_cmim w=58.9u l=58.9u
 * vk's filter pole: cz across Rz makes the resistive loop around m6 capacitive again above
-* about 11 MHz (9.4 at slow), which keeps vk's 4*f0 ripple under 2.2 mV p-p for 3% p-p on vpk
-* and costs 2 deg of margin at 1.4 times the plant's gain
+* about 12 MHz, which keeps vk's 4*f0 ripple under 3.2 mV p-p for 3% p-p on vpk and costs about
+* 2 deg of margin at 1.4 times the plant's gain
 xcz out m cap_cmim w=3.65u l=3.65u
 
 * clamps from out to x: at a limit (pg + |Vt| above, nc - Vt below) they pass the first stage's
