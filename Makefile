@@ -1,6 +1,7 @@
 # evlogq: quadrature current-mode oscillator hard macro, IHP SG13G2.
 #   make sim BENCH=osc CORNER=tt   one bench at one corner, through signoff sim (no mismatch seeds)
 #   make seeds BENCH=osc           the same bench at tt with the 30 mismatch seeds of quad_mismatch
+#   make step-check                osc at each corner at a 0.25 ns step, against CI's 1 ns
 #   make loop                      the amplitude loop's design benches (plant, servo_ac) at each corner
 #   make blocks                    the block benches of peak_det and ptat_bias at each corner
 #   make layout                    draw integ_ni and integ_inv in Magic (build/layout/, with their subcells)
@@ -15,7 +16,7 @@ CORNER ?= tt
 CONFIG ?= signoff/evlogq.toml
 PYTHON ?= python3
 
-.PHONY: setup sim seeds loop blocks layout layout-png signoff test unit vce-deck pending
+.PHONY: setup sim seeds step-check loop blocks layout layout-png signoff test unit vce-deck pending
 
 # the Python packages that the post scripts and the tests import (the EDA tools and the kit are
 # on the machine: ngspice, signoff, $$PDK_ROOT/ihp-sg13g2)
@@ -28,6 +29,11 @@ sim: setup layout
 
 seeds: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner tt --out build/seeds_$(BENCH)
+
+step-check: setup layout
+	for c in tt slow fast; do \
+	  signoff sim $(CONFIG) osc --corner $$c --samples 0 --at tmax=0.25n --out build/step_$$c || exit 1; \
+	done
 
 # design benches, one corner a run in its own folder
 loop: setup
