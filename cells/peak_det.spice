@@ -36,44 +36,31 @@ xrdqb6 rqb5 rqb6 vss rppd w=0.5u l=19u b=0
 xrdqb7 rqb6 rqb7 vss rppd w=0.5u l=19u b=0
 xrdqb8 rqb7 vss vss rppd w=0.5u l=19u b=0
 
-* coupling, 1 pF with Rb = 7R (553 kohm) onto the shared vbb: tau 0.63 us, so a copy's DC
-* error never reaches its base; I and -I, Q and -Q cancel on vbb. bottom plate on the det node
-xcci bi deti cap_cmim w=25.8u l=25.8u
-xrbi1 bi rbi1 vss rppd w=0.5u l=133u b=0
-xrbi2 rbi1 rbi2 vss rppd w=0.5u l=133u b=0
-xrbi3 rbi2 rbi3 vss rppd w=0.5u l=133u b=0
-xrbi4 rbi3 rbi4 vss rppd w=0.5u l=133u b=0
-xrbi5 rbi4 rbi5 vss rppd w=0.5u l=133u b=0
-xrbi6 rbi5 rbi6 vss rppd w=0.5u l=133u b=0
-xrbi7 rbi6 rbi7 vss rppd w=0.5u l=133u b=0
-xrbi8 rbi7 vbb vss rppd w=0.5u l=133u b=0
-xccib bib detib cap_cmim w=25.8u l=25.8u
-xrbib1 bib rbib1 vss rppd w=0.5u l=133u b=0
-xrbib2 rbib1 rbib2 vss rppd w=0.5u l=133u b=0
-xrbib3 rbib2 rbib3 vss rppd w=0.5u l=133u b=0
-xrbib4 rbib3 rbib4 vss rppd w=0.5u l=133u b=0
-xrbib5 rbib4 rbib5 vss rppd w=0.5u l=133u b=0
-xrbib6 rbib5 rbib6 vss rppd w=0.5u l=133u b=0
-xrbib7 rbib6 rbib7 vss rppd w=0.5u l=133u b=0
-xrbib8 rbib7 vbb vss rppd w=0.5u l=133u b=0
-xccq bq detq cap_cmim w=25.8u l=25.8u
-xrbq1 bq rbq1 vss rppd w=0.5u l=133u b=0
-xrbq2 rbq1 rbq2 vss rppd w=0.5u l=133u b=0
-xrbq3 rbq2 rbq3 vss rppd w=0.5u l=133u b=0
-xrbq4 rbq3 rbq4 vss rppd w=0.5u l=133u b=0
-xrbq5 rbq4 rbq5 vss rppd w=0.5u l=133u b=0
-xrbq6 rbq5 rbq6 vss rppd w=0.5u l=133u b=0
-xrbq7 rbq6 rbq7 vss rppd w=0.5u l=133u b=0
-xrbq8 rbq7 vbb vss rppd w=0.5u l=133u b=0
-xccqb bqb detqb cap_cmim w=25.8u l=25.8u
-xrbqb1 bqb rbqb1 vss rppd w=0.5u l=133u b=0
-xrbqb2 rbqb1 rbqb2 vss rppd w=0.5u l=133u b=0
-xrbqb3 rbqb2 rbqb3 vss rppd w=0.5u l=133u b=0
-xrbqb4 rbqb3 rbqb4 vss rppd w=0.5u l=133u b=0
-xrbqb5 rbqb4 rbqb5 vss rppd w=0.5u l=133u b=0
-xrbqb6 rbqb5 rbqb6 vss rppd w=0.5u l=133u b=0
-xrbqb7 rbqb6 rbqb7 vss rppd w=0.5u l=133u b=0
-xrbqb8 rbqb7 vbb vss rppd w=0.5u l=133u b=0
+* coupling, 1 pF from the load's 7/8 tap with Rb = 7.5R (592 kohm) onto the shared vbb: tau
+* 0.59 us, so a copy's DC error never reaches its base; I and -I, Q and -Q cancel on vbb.
+* Rb is rhigh: an rppd Rb's own well capacitance took 9% of the base AC at f0, a share that
+* moved with f*R*C and the balance with it. the tap keeps the gain near 0.29 V per unit ln A.
+* bottom plate on the tap
+xcci bi ri1 cap_cmim w=25.8u l=25.8u
+xrbi1 bi rbi1 vss rhigh w=0.5u l=50u b=0
+xrbi2 rbi1 rbi2 vss rhigh w=0.5u l=50u b=0
+xrbi3 rbi2 rbi3 vss rhigh w=0.5u l=50u b=0
+xrbi4 rbi3 vbb vss rhigh w=0.5u l=50u b=0
+xccib bib rib1 cap_cmim w=25.8u l=25.8u
+xrbib1 bib rbib1 vss rhigh w=0.5u l=50u b=0
+xrbib2 rbib1 rbib2 vss rhigh w=0.5u l=50u b=0
+xrbib3 rbib2 rbib3 vss rhigh w=0.5u l=50u b=0
+xrbib4 rbib3 vbb vss rhigh w=0.5u l=50u b=0
+xccq bq rq1 cap_cmim w=25.8u l=25.8u
+xrbq1 bq rbq1 vss rhigh w=0.5u l=50u b=0
+xrbq2 rbq1 rbq2 vss rhigh w=0.5u l=50u b=0
+xrbq3 rbq2 rbq3 vss rhigh w=0.5u l=50u b=0
+xrbq4 rbq3 vbb vss rhigh w=0.5u l=50u b=0
+xccqb bqb rqb1 cap_cmim w=25.8u l=25.8u
+xrbqb1 bqb rbqb1 vss rhigh w=0.5u l=50u b=0
+xrbqb2 rbqb1 rbqb2 vss rhigh w=0.5u l=50u b=0
+xrbqb3 rbqb2 rbqb3 vss rhigh w=0.5u l=50u b=0
+xrbqb4 rbqb3 vbb vss rhigh w=0.5u l=50u b=0
 
 * four followers on one hold: a crest every T/4
 xqfi cf bi vh vss npn13G2 Nx=1 selft=0
@@ -91,23 +78,24 @@ xrv1 vh rv1 vss rppd w=0.5u l=48u b=0
 xrv2 rv1 vpk vss rppd w=0.5u l=48u b=0
 xcv vpk vss cap_cmim w=12.9u l=12.9u
 
-* preset until about 0.4 us after enb falls, ahead of the integrators: bases on vbb, hold on
-* vref. 0.5 pF on the I_B/4 sink, so the bases are free before the first crest reaches Cc
+* preset until about 0.4 us after enb falls, ahead of the integrators: each base on its own det
+* node, so Cc holds the det to tap drop and nothing loads vbb; hold on vref. 0.43 pF on the
+* I_B/4 sink releases the hold 0.9 times the integrators' delay at slow, never after it
 xmie enl enb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmien enl enb vss vss sg13_hv_nmos w=1u l=0.5u
 xmpu rel enl vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmpd rel nc vss vss sg13_hv_nmos w=1u l=2u
-xcrel rel vss cap_cmim w=18.26u l=18.26u
+xcrel rel vss cap_cmim w=16.9u l=16.9u
 * long devices limit the crossing current of the slow rel ramp
 xmrp run rel vdd vdd sg13_hv_pmos w=1u l=2u
 xmrn run rel vss vss sg13_hv_nmos w=1u l=2u
 xmhp hold run vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmhn hold run vss vss sg13_hv_nmos w=1u l=0.5u
 * every switch opens on one edge, with the bleed turning on
-xmsbi bi hold vbb vss sg13_hv_nmos w=1u l=0.5u
-xmsbib bib hold vbb vss sg13_hv_nmos w=1u l=0.5u
-xmsbq bq hold vbb vss sg13_hv_nmos w=1u l=0.5u
-xmsbqb bqb hold vbb vss sg13_hv_nmos w=1u l=0.5u
+xmsbi bi hold deti vss sg13_hv_nmos w=1u l=0.5u
+xmsbib bib hold detib vss sg13_hv_nmos w=1u l=0.5u
+xmsbq bq hold detq vss sg13_hv_nmos w=1u l=0.5u
+xmsbqb bqb hold detqb vss sg13_hv_nmos w=1u l=0.5u
 xmsh vh hold vref vss sg13_hv_nmos w=1u l=0.5u
 
 * I_DC copy from iref, cascoded on vcas0; runs with the rails, ahead of enb
@@ -136,8 +124,8 @@ xmpk1 vrb pcl so1 vdd sg13_hv_pmos w=8u l=0.5u
 xmpo2 so2 pd vdd vdd sg13_hv_pmos w=8u l=2u
 xmpk2 vrb pcl so2 vdd sg13_hv_pmos w=8u l=0.5u
 
-* replica string: R from vss to vbb (vbb = deti's DC), 3R/8 above it: the four followers' crest
-* less the replica's Vbe at the same current balances at I_DC/2 with the copies' own impedance
+* replica string: R from vss to vbb (vbb = deti's DC), 0.411R above it: the four followers'
+* crest less the replica's Vbe balances at I_DC/2 with the copies' own impedance
 xrs1 vbb rs1 vss rppd w=0.5u l=19u b=0
 xrs2 rs1 rs2 vss rppd w=0.5u l=19u b=0
 xrs3 rs2 rs3 vss rppd w=0.5u l=19u b=0
@@ -148,15 +136,17 @@ xrs7 rs6 rs7 vss rppd w=0.5u l=19u b=0
 xrs8 rs7 vss vss rppd w=0.5u l=19u b=0
 xro1 vrb ro1 vss rppd w=0.5u l=19u b=0
 xro2 ro1 ro2 vss rppd w=0.5u l=19u b=0
-xro3 ro2 vbb vss rppd w=0.5u l=19u b=0
+xro3 ro2 ro3 vss rppd w=0.5u l=19u b=0
+xro4 ro3 vbb vss rppd w=0.5u l=5.17u b=0
 * small string caps, so vbb and vrb settle in the 0.8 us from the rails to the release;
 * the f0 ripple that the I network's Rb current leaves on vbb is filtered at the replica base
 xcbb vbb vss cap_cmim w=18.26u l=18.26u
 xcrb vrb vss cap_cmim w=12.91u l=12.91u
 
-* replica follower at the detector's crest current
-* replica base filter, 316 kohm and 0.25 pF (tau 80 ns); its base current drops about 1 mV,
-* as the detector's does across Rb
+* replica follower at I_B*0.6, about 2.4 times the followers' crest current: V_T*ln of that
+* ratio rises 75 uV/K and cancels the detector's own drift (-53 uV/K at tt with the replica at
+* 0.65 times the crest), so the balance holds from -40 to 105 C
+* replica base filter, 316 kohm and 0.25 pF (tau 80 ns)
 xrf1 vrb rf1 vss rppd w=0.5u l=152u b=0
 xrf2 rf1 rf2 vss rppd w=0.5u l=152u b=0
 xrf3 rf2 rf3 vss rppd w=0.5u l=152u b=0
@@ -164,7 +154,7 @@ xrf4 rf3 vrf vss rppd w=0.5u l=152u b=0
 xcrf vrf vss cap_cmim w=12.91u l=12.91u
 xqr cr vrf vref vss npn13G2 Nx=1 selft=0
 xmcr vdd vcas1 cr vss sg13_hv_nmos w=10u l=0.5u
-xms vref nc vss vss sg13_hv_nmos w=1u l=3u
+xms vref nc vss vss sg13_hv_nmos w=1u l=1u
 
 * rails-down flag: dn high while vcas1 and nc are at vss; a weak pull-up against I_B/8
 xmdp dn vcas1 vdd vdd sg13_hv_pmos w=0.5u l=20u

@@ -9,6 +9,8 @@ peak_det block bench: balance, gain, ripple, lag, I/Q and DC sensitivity, decay,
 * Each copy is an ideal current through its source's output impedance: deti and detq from a
 * cascoded 4/0.5 P mirror (33 Mohm), detib and detqb from a cascoded P source of 2*I_DC against
 * a cascoded N copy (8.7 Mohm), each with 40 fF of wiring. vpk and vref load servo_ota's input pair.
+* The copies' AC falls with the rails, as a mirror's does: no source in the macro swings a det
+* node under vss.
 
 .option method=gear reltol=1e-4
 .param ib  = {vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}
@@ -39,8 +41,8 @@ Vc1 vcas1 0 PWL(0 0 0.19u 0 0.2u {vc1} 6.79u {vc1} 6.8u 0)
 .func rail(t) {min(max((t-0.2u)/20n, 0), 1)*(1 - min(max((t-6.8u)/20n, 0), 1))}
 .func acon(t) {min(max((t-tac)/5n, 0), 1)}
 .func stp(t, t0) {min(max((t-t0)/10n, 0), 1)}
-.func fc(t, a, f) {acon(t)*a*cos(2*pi*f*(t-tac))}
-.func fs(t, a, f) {acon(t)*a*sin(2*pi*f*(t-tac))}
+.func fc(t, a, f) {rail(t)*acon(t)*a*cos(2*pi*f*(t-tac))}
+.func fs(t, a, f) {rail(t)*acon(t)*a*sin(2*pi*f*(t-tac))}
 
 .subckt dets di dib dq dqb vs dci=10u ai=5u dcq=10u aq=5u f=10meg da=0 ts=5.5u
 Bi vs di I = rail(time)*dci + fc(time, ai + da*stp(time, ts), f)
@@ -358,13 +360,17 @@ meas tran d10 avg dd10 from=$&t1 to=$&t2
 let start10_mv = st10*1000
 let read10_ua = 5 + d10/gain
 
-* preset at the release: vbb and vrb settled, vpk on vref, bases on vbb
+* preset at the release: vbb and vrb settled, vpk on vref, bases at their running DC
 let tp = tac - 5e-9
 meas tran vbb_rel find v(x2.vbb) at=$&tp
 meas tran vrb_rel find v(x2.vrb) at=$&tp
 meas tran vpk_rel find v(vpk2) at=$&tp
 meas tran vref_rel find v(vref2) at=$&tp
+meas tran vbi_rel find v(x2.bi) at=$&tp
+meas tran vbqb_rel find v(x2.bqb) at=$&tp
 let vbb_rel_err_mv = (vbb_rel - vbb2)*1000
+let vbi_rel_err_mv = (vbi_rel - vbi2)*1000
+let vbqb_rel_err_mv = (vbqb_rel - vbi2)*1000
 let vrb_rel_err_mv = (vrb_rel - vrbm)*1000
 let vpk_rel_mv = (vpk_rel - vref_rel)*1000
 let vhalf = vfin/2
@@ -410,7 +416,7 @@ print ripple_pct ripple_7m5_pct ripple_12m5_pct ripple_q3_pct q3_err_pct vpk_pp_
 print lag_ns lag_up_ns lag_down_ns t63_up_ns t63_down_ns p8_mv p9_mv step_gain_up step_gain_down
 print dc_err_pct iq_err_pct iq_err_vs_larger_pct decay_v_per_us decay_pct_per_us
 print start_err_0us5_pct start_err_1us_pct start_err_2us_pct start10_mv read10_ua
-print vbb_rel_err_mv vrb_rel_err_mv vpk_rel_mv t_rel_ns tac_ns
+print vbb_rel_err_mv vrb_rel_err_mv vbi_rel_err_mv vbqb_rel_err_mv vpk_rel_mv t_rel_ns tac_ns
 print idd_ua idd_pre_ua idd_dis_na idd_dis_end_na vpk2m vref2m vbb2 vdi2 vdj2 vbi2 vrbm
 print vdis_start_mv vdis_end_mv vpk_end_mv vref_end_mv cf_dis cr_dis
 print ic_qf_max_ua ic_qf_op_ua ic_qfb_op_ua i_bleed_ua ic_qr_max_ua ic_qr_op_ua ic_q0_op_ua
