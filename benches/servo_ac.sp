@@ -6,13 +6,13 @@ servo_ota ac bench: the amplitude loop's gain around servo_ota with its real loa
 * at vk for ac (lbk, cbk) and closed at dc. benches/servo_ac.py prints the crossover and phase
 * margin at 0.7 and 1.4 times kint (a and b) and the servo's own gain from vpk to vk.
 
-* plant gain: the plant bench's dsigma_dvk at the corner (-1.242e7 / -1.127e7 / -1.064e7 1/(V*s)
-* at slow / tt / fast) times the detector's 0.4 V per unit of ln A at tt, scaled with rppd (its
-* loads are rppd: 1.089 at slow, 0.914 at fast)
+* plant gain: the plant bench's dsigma_dvk at the corner (-1.241e7 / -1.115e7 / -1.017e7 1/(V*s)
+* at slow / tt / fast) times the detector's gain from its block bench (0.316 / 0.281 / 0.242 V per
+* unit of ln A)
 .param ib = {vdd < 2.6 ? 5.5u : (vdd > 2.9 ? 10.9u : 7.8u)}
-.param kint = {vdd < 2.6 ? 3.92e6 : (vdd > 2.9 ? 2.66e6 : 3.23e6)}
-* the detector's lag at its bound at every corner, and T/8 at the corner's frequency (tempco)
-.param tdet = 70n
+.param kint = {vdd < 2.6 ? 3.92e6 : (vdd > 2.9 ? 2.46e6 : 3.13e6)}
+* the detector's lag from its block bench (60 / 50 / 40 ns), and T/8 at the corner's frequency
+.param tdet = {vdd < 2.6 ? 60n : (vdd > 2.9 ? 40n : 50n)}
 .param f0 = {vdd < 2.6 ? 7.9e6 : (vdd > 2.9 ? 11.5e6 : 9.5e6)}
 .param tref = {1/(8*f0)}
 .param vrefdc = 0.6
