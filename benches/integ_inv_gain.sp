@@ -28,9 +28,25 @@ iamp 0 iref 10u
 xqa iref iref 0 0 npn13G2 Nx=1 selft=0
 * integ_ni's copy of I_Q, sunk from the input diode
 biq in 0 i = 10u + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
-xinv vdd 0 enb in out outi det vk pg pc nc vcas0 vcas1 iref integ_inv
+xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref integ_inv
 vlo outi 0 {vload}
-vdt det 0 1.0
+* detector loads, as peak_det's: 8 rppd units of 38 sq, 79 kohm, on each copy
+xrdi1 det di1 0 rppd w=0.5u l=19u b=0
+xrdi2 di1 di2 0 rppd w=0.5u l=19u b=0
+xrdi3 di2 di3 0 rppd w=0.5u l=19u b=0
+xrdi4 di3 di4 0 rppd w=0.5u l=19u b=0
+xrdi5 di4 di5 0 rppd w=0.5u l=19u b=0
+xrdi6 di5 di6 0 rppd w=0.5u l=19u b=0
+xrdi7 di6 di7 0 rppd w=0.5u l=19u b=0
+xrdi8 di7 0 0 rppd w=0.5u l=19u b=0
+xrdib1 detb dib1 0 rppd w=0.5u l=19u b=0
+xrdib2 dib1 dib2 0 rppd w=0.5u l=19u b=0
+xrdib3 dib2 dib3 0 rppd w=0.5u l=19u b=0
+xrdib4 dib3 dib4 0 rppd w=0.5u l=19u b=0
+xrdib5 dib4 dib5 0 rppd w=0.5u l=19u b=0
+xrdib6 dib5 dib6 0 rppd w=0.5u l=19u b=0
+xrdib7 dib6 dib7 0 rppd w=0.5u l=19u b=0
+xrdib8 dib7 0 0 rppd w=0.5u l=19u b=0
 * servo: PI on the pin's error in uA from the precharge's release; until ts at 1 MHz, then at
 * 100 kHz behind a 500 kHz second-order low-pass (30 uV of the drive left on vk)
 be e 0 v = (10u - (-i(vlo))/8)*1e6*min(max((time - 1.6u)/0.2u, 0), 1)

@@ -38,9 +38,25 @@ isk n1 0 {ib}
 * integ_inv's input node stand-in
 i2 0 inn 20u
 xqin inn inn 0 0 npn13G2 Nx=1 selft=0
-xni vdd 0 enb in inn outq detq pg pc nc vcas0 vcas1 iref integ_ni
+xni vdd 0 enb in inn outq detq detqb pg pc nc vcas0 vcas1 iref integ_ni
 vlq outq 0 {vload}
-vdq detq 0 1.0
+* detector loads, as peak_det's: 8 rppd units of 38 sq, 79 kohm, on each copy
+xrdq1 detq dq1 0 rppd w=0.5u l=19u b=0
+xrdq2 dq1 dq2 0 rppd w=0.5u l=19u b=0
+xrdq3 dq2 dq3 0 rppd w=0.5u l=19u b=0
+xrdq4 dq3 dq4 0 rppd w=0.5u l=19u b=0
+xrdq5 dq4 dq5 0 rppd w=0.5u l=19u b=0
+xrdq6 dq5 dq6 0 rppd w=0.5u l=19u b=0
+xrdq7 dq6 dq7 0 rppd w=0.5u l=19u b=0
+xrdq8 dq7 0 0 rppd w=0.5u l=19u b=0
+xrdqb1 detqb dqb1 0 rppd w=0.5u l=19u b=0
+xrdqb2 dqb1 dqb2 0 rppd w=0.5u l=19u b=0
+xrdqb3 dqb2 dqb3 0 rppd w=0.5u l=19u b=0
+xrdqb4 dqb3 dqb4 0 rppd w=0.5u l=19u b=0
+xrdqb5 dqb4 dqb5 0 rppd w=0.5u l=19u b=0
+xrdqb6 dqb5 dqb6 0 rppd w=0.5u l=19u b=0
+xrdqb7 dqb6 dqb7 0 rppd w=0.5u l=19u b=0
+xrdqb8 dqb7 0 0 rppd w=0.5u l=19u b=0
 * DC servo (ideal, bench only): e in uA of state error (the pin sinks 8*(2*I_DC - I_Q)), PI
 * into n1. Until ts, with no drive on, a 1 MHz loop on e itself takes up the offset between the
 * drive's DC and the cell's own I_DC; from ts a 100 kHz loop behind two RC low-passes

@@ -3,7 +3,7 @@
 * by I_Q, so no term in I_Q is left: a mismatched device moves the gain or the DC level only.
 * Every npn13G2 has selft=0: the kit's self-heating network gives NaN at zero current, where
 * the disabled state puts every NPN; none dissipates more than 30 uW here.
-.subckt integ_ni vdd vss enb in out outq det pg pc nc vcas0 vcas1 iref
+.subckt integ_ni vdd vss enb in out outq det detb pg pc nc vcas0 vcas1 iref
 
 * state capacitor: 4.36 pF here and 0.43 pF of kick cap, whose far plate is held at vss once
 * the states run, make C2 about C1 = 4.76 pF
@@ -98,6 +98,17 @@ xmpd ppa pp vdd vdd sg13_hv_pmos w=4u l=0.5u
 xmpdc pp pc ppa vdd sg13_hv_pmos w=4u l=0.5u
 xmpk ppk pp vdd vdd sg13_hv_pmos w=4u l=0.5u
 xmpkc det pc ppk vdd sg13_hv_pmos w=4u l=0.5u
+* second detector copy, I_DC + i into detb: a fixed 2*I_DC folded against an N copy of ng,
+* whose cascode drains into the fold node near vdd; the P cascodes pass the rest into detb. An
+* N copy sinking from detb itself would need detb above about 0.5 V at slow (its cascode on
+* vcas0), over detb's trough at balance (0.36 to 0.43 V)
+xmba fb pr vdd vdd sg13_hv_pmos w=8u l=2u
+xmbb fb pr vdd vdd sg13_hv_pmos w=8u l=2u
+xmbac detb pc fb vdd sg13_hv_pmos w=8u l=0.5u
+xmbbc detb pc fb vdd sg13_hv_pmos w=8u l=0.5u
+* 2.3 fF more on ng, behind the follower's fixed 2*I_B: a lag that does not move with the state
+xmnb nkb ng vss vss sg13_hv_nmos w=2u l=0.5u
+xmnbc fb vcas0 nkb vss sg13_hv_nmos w=2u l=0.5u
 * x8 output, cascoded
 xmno1 no ng vss vss sg13_hv_nmos w=2u l=0.5u
 xmno2 no ng vss vss sg13_hv_nmos w=2u l=0.5u

@@ -97,7 +97,9 @@ proc devcell {type params} {
     return $key
 }
 
-# bands, bottom to top: {inst type params pins}, {gap um}, {cap inst w top bottom yoff [back]}
+# bands, bottom to top: {inst type params pins}, {gap um}, {cap inst w top bottom yoff [back]},
+# {tail}: the devices after it pull no trunk toward them and get their tracks after the rest,
+# so they move no other net's wiring (a few fF around c1 move the plant's balance by tens of mV)
 set mosn {sg13_hv_nmos}
 set mosp {sg13_hv_pmos}
 proc m {inst type w l d g s b} {
@@ -152,9 +154,11 @@ lappend bands [list \
     [m xmdd_2 $mosn 2 4 dd dd vss vss] [m xmdo_2 $mosn 2 4 c1 dd vss vss] \
     [m xmpre $mosn 1 0.5 c1 prs iref vss] [m xmien $mosn 1 0.5 enl enb vss vss] \
     [m xmqb $mosn 1 0.5 preb pre vss vss] [m xmqd $mosn 1 0.5 prs preb vss vss] \
-    [m xmdz $mosn 1 0.5 dt enb vss vss]]
+    [m xmdz $mosn 1 0.5 dt enb vss vss] {tail} \
+    [m xmnb $mosn 2 0.5 nkb ng vss vss] [m xmnbc $mosn 2 0.5 fb vcas0 nkb vss]]
 # pmos on vdd: the pr mirror in two fingers a device, common centroid, its cascodes in mirror
-# order, the I_B sources each beside its cascode, the pin stage's fixed sources ABBA
+# order, the I_B sources each beside its cascode, the pin stage's fixed sources ABBA; the
+# second detector copy at the end of both bands, so that no terminal lies beyond it
 lappend bands [list \
     [m xmi1_1 $mosp 4 2 ia1 pr vdd vdd] [m xmr1_1 $mosp 4 2 r1a pr vdd vdd] \
     [m xmrd_1 $mosp 4 2 pra pr vdd vdd] [m xmi2_1 $mosp 4 2 ia2 pr vdd vdd] \
@@ -173,9 +177,12 @@ lappend bands [list \
     [m xmsac $mosp 8 0.5 nn pc sa vdd] [m xmsbc $mosp 8 0.5 nn pc sb vdd] \
     [m xmpk $mosp 4 0.5 ppk pp vdd vdd] [m xmpkc $mosp 4 0.5 det pc ppk vdd] \
     [m xmie $mosp 1 0.5 enl enb vdd vdd] [m xmpu $mosp 1 0.5 pre enl vdd vdd] \
-    [m xmqa $mosp 1 0.5 preb pre vdd vdd] [m xmqc $mosp 2 0.5 prs preb vdd vdd]]
+    [m xmqa $mosp 1 0.5 preb pre vdd vdd] [m xmqc $mosp 2 0.5 prs preb vdd vdd] {tail} \
+    [m xmba_1 $mosp 4 2 fb pr vdd vdd] [m xmbb_1 $mosp 4 2 fb pr vdd vdd] \
+    [m xmbb_2 $mosp 4 2 fb pr vdd vdd] [m xmba_2 $mosp 4 2 fb pr vdd vdd] \
+    [m xmbac $mosp 8 0.5 detb pc fb vdd] [m xmbbc $mosp 8 0.5 detb pc fb vdd]]
 
-set ports {vdd vss enb in out outi det vk pg pc nc vcas0 vcas1 iref}
+set ports {vdd vss enb in out outi det detb vk pg pc nc vcas0 vcas1 iref}
 set trunked {c1 vss pre}
 
 # pass 1: x placement and terminals of each band, relative to the band's bottom
@@ -186,10 +193,12 @@ for {set b 0} {$b < $nb} {incr b} {
     set items {}
     set terms {}
     set island 1
+    set tail 0
     set rails($b) {}
     foreach it [lindex $bands $b] {
         set kind [lindex $it 0]
         if {$kind eq "gap"} { set x [expr {$x + [lindex $it 1]}]; set island 1; continue }
+        if {$kind eq "tail"} { set tail 1; continue }
         if {$kind eq "cap"} {
             lassign $it - inst w top bot yoff back
             set k [devcell cap_cmim [list w $w l $w wmax 60 lmax 60]]
@@ -217,7 +226,7 @@ for {set b 0} {$b < $nb} {incr b} {
             if {$lab eq "B" && $type ne "npn" && !$island} { continue }
             set net [dict get $pins $lab]
             lassign $p px py dir v
-            lappend terms [list $net [expr {$cx + $px}] [expr {$cy + $py}] $dir $v]
+            lappend terms [list $net [expr {$cx + $px}] [expr {$cy + $py}] $dir $v $tail]
         }
         if {$island && [string match sg13_* $type]} { lappend rails($b) [list $x $x] }
         set island 0
@@ -240,6 +249,7 @@ for {set b 0} {$b < $nb} {incr b} {
         set key [expr {$dir eq "S" ? "$b,hi,$net" : "[expr {$b + 1}],lo,$net"}]
         lappend tx($key) $x
         lappend nx($net) $x
+        if {![lindex $t 5]} { lappend nxh($net) $x; lappend txh($key) $x }
     }
 }
 proc slot {key} { lassign [split $key ,] c half; return [expr {2 * $c + ($half eq "hi")}] }
@@ -292,7 +302,7 @@ foreach net $trunks {
 }
 foreach o [lsort -integer -decreasing -index 1 $order] {
     set net [lindex $o 0]
-    set xs [lsort -real $nx($net)]
+    set xs [lsort -real [expr {[info exists nxh($net)] ? $nxh($net) : $nx($net)}]]
     set pref [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $pitch) * $pitch}]
     for {set k 0} {$k < 400} {incr k} {
         set x [expr {$pref + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $pitch}]
@@ -305,12 +315,31 @@ foreach key [array names tx] {
     if {[info exists trunkx($net)]} { lappend xs $trunkx($net) }
     set xs [lsort -real $xs]
     set span($key) [list [lindex $xs 0] [lindex $xs end]]
+    if {[info exists txh($key)]} {
+        set xs $txh($key)
+        if {[info exists trunkx($net)]} { lappend xs $trunkx($net) }
+        set xs [lsort -real $xs]
+        set hspan($key) [list [lindex $xs 0] [lindex $xs end]]
+    }
 }
-# rows: left edge first
+# rows: left edge first, on the spans without the tail devices; then each track that the tail
+# lengthens, or that only the tail has, stays in its row if it still fits there and else takes
+# the first row with room, so that the tail leaves every other track in its row
+proc fits {key r} {
+    global row span
+    lassign [split $key ,] c half
+    lassign $span($key) a z
+    foreach k [array names row "$c,$half,*"] {
+        if {$k eq $key || $row($k) != $r} { continue }
+        lassign $span($k) a2 z2
+        if {$a < $z2 + 1.06 && $a2 < $z + 1.06} { return 0 }
+    }
+    return 1
+}
 for {set c 0} {$c <= $nb} {incr c} {
     foreach half {lo hi} {
         set iv {}
-        foreach key [array names span "$c,$half,*"] { lappend iv [list $key {*}$span($key)] }
+        foreach key [array names hspan "$c,$half,*"] { lappend iv [list $key {*}$hspan($key)] }
         set ends {}
         foreach v [lsort -real -index 1 $iv] {
             lassign $v key a z
@@ -319,7 +348,21 @@ for {set c 0} {$c <= $nb} {incr c} {
             if {$r == [llength $ends]} { lappend ends $z } else { lset ends $r $z }
             set row($key) $r
         }
-        set nrows($c,$half) [llength $ends]
+        set n [llength $ends]
+        set iv {}
+        foreach key [array names span "$c,$half,*"] {
+            if {![info exists hspan($key)] || $hspan($key) ne $span($key)} { lappend iv [list $key {*}$span($key)] }
+        }
+        foreach v [lsort -real -index 1 $iv] {
+            set key [lindex $v 0]
+            if {[info exists row($key)] && [fits $key $row($key)]} { continue }
+            unset -nocomplain row($key)
+            set r 0
+            while {$r < $n && ![fits $key $r]} { incr r }
+            set row($key) $r
+            if {$r == $n} { incr n }
+        }
+        set nrows($c,$half) $n
     }
 }
 set margin 1.0

@@ -167,8 +167,11 @@ set nmos {
   {xmnk sg13_hv_nmos 2 0.5 1 nka ng vss}
   {xmnkc sg13_hv_nmos 2 0.5 1 pp vcas0 nka}
   {xmnoc sg13_hv_nmos 4 0.5 4 outq vcas0 no}
+  {xmnb sg13_hv_nmos 2 0.5 1 nkb ng vss}
+  {xmnbc sg13_hv_nmos 2 0.5 1 fb vcas0 nkb}
 }
-# pmos: the pr mirror ABBA, the pin stage's fixed sources ABBA, the detector mirror ABBA
+# pmos: the pr mirror ABBA, the pin stage's fixed sources ABBA, the detector mirror ABBA; the
+# second copy's fold at the end, so that no track near c2 moves
 set pmos {
   {xmie sg13_hv_pmos 1 0.5 1 enl enb vdd}
   {xmpu sg13_hv_pmos 1 0.5 1 pre enl vdd}
@@ -197,6 +200,10 @@ set pmos {
   {xmpkb sg13_hv_pmos 2 0.5 1 ppk pp vdd}
   {xmpdc sg13_hv_pmos 4 0.5 1 pp pc ppa}
   {xmpkc sg13_hv_pmos 4 0.5 1 det pc ppk}
+  {xmba sg13_hv_pmos 4 2 2 fb pr vdd}
+  {xmbb sg13_hv_pmos 4 2 2 fb pr vdd}
+  {xmbac sg13_hv_pmos 4 0.5 2 detb pc fb}
+  {xmbbc sg13_hv_pmos 4 0.5 2 detb pc fb}
 }
 
 # nets of a row's terminals that leave in one direction
@@ -313,8 +320,9 @@ foreach t $terms {
 }
 
 # spines for the cap nets and the ports; any other net in more than one channel climbs
-# on an M4 riser over its own devices, which keeps its tracks short
-set ports {vdd vss enb in out outq det pg pc nc vcas0 vcas1 iref}
+# on an M4 riser over its own devices, which keeps its tracks short. detb's spine is last, next
+# to the rows, so that no spine beside c2's moves
+set ports {vdd vss enb in out outq det pg pc nc vcas0 vcas1 iref detb}
 set spines {pre kk c2 vss}
 foreach n $ports {if {$n ni $spines} {lappend spines $n}}
 set XS0 59.0
