@@ -8,9 +8,9 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 iamp 0 iamp dc 10u
 xbias vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref ptat_bias
-xinv vdd 0 enb ba ab ioi deti vk pg pc nc vcas0 vcas1 iref integ_inv
-xni vdd 0 enb ab ba ioq detq pg pc nc vcas0 vcas1 iref integ_ni
-xpk vdd 0 enb deti detq vpk vref iref pg nc vcas0 vcas1 peak_det
+xinv vdd 0 enb ba ab ioi deti detib vk pg pc nc vcas0 vcas1 iref integ_inv
+xni vdd 0 enb ab ba ioq detq detqb pg pc nc vcas0 vcas1 iref integ_ni
+xpk vdd 0 enb deti detib detq detqb vpk vref iref pg nc vcas0 vcas1 peak_det
 bk vkb 0 v = v(nc) + dvk
 rk vkb vk 100k
 vli ioi 0 {vload}
