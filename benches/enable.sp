@@ -17,10 +17,10 @@ iamp 0 iamp dc 10u
 xdut vdd 0 en iamp ioi ioq evlogq
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
-.option method=trap reltol=1e-4
+.option method=gear reltol=1e-4
 .save i(vli) i(vlq) i(vdd) v(iamp)
 .control
-tran 2n 3.5u 0 2n
+tran 1n 3.5u 0 1n
 meas tran idd_dis avg i(vdd) from=3u to=3.5u
 meas tran v_iamp_dis avg v(iamp) from=3u to=3.5u
 let idd_dis_ua = -idd_dis * 1e6
@@ -28,14 +28,14 @@ print idd_dis_ua v_iamp_dis
 destroy all
 alterparam fr = 0.3
 reset
-tran 2n 3.5u 0 2n
+tran 1n 3.5u 0 1n
 meas tran idd_lo avg i(vdd) from=3u to=3.5u
 let idd_en03_ua = -idd_lo * 1e6
 print idd_en03_ua
 destroy all
 alterparam fr = 0.7
 reset
-tran 2n 9.5u 0 2n
+tran 1n 9.5u 0 1n
 meas tran ihi max i(vli) from=7.5u to=9.5u
 meas tran ilo min i(vli) from=7.5u to=9.5u
 meas tran dc_i avg i(vli) from=7.5u to=9.5u
@@ -50,7 +50,7 @@ set pin_bound = $&bound
 destroy all
 alterparam fr = 1
 reset
-tran 2n 3.5u 0 2n
+tran 1n 3.5u 0 1n
 meas tran pki min i(vli) from=1.5u to=3.5u
 meas tran pkq min i(vlq) from=1.5u to=3.5u
 let pin_max_i_ua = -pki * 1e6

@@ -10,10 +10,10 @@ biamp 0 iamp i = 10u + 1u * (time < t_step ? 0 : (time > t_step + 0.5u ? 1 : 0.5
 xdut vdd 0 en iamp ioi ioq evlogq
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
-.option method=trap reltol=1e-4
+.option method=gear reltol=1e-4
 .save i(vli) v(xdut.vk) v(xdut.vpk) v(xdut.vref)
 .control
-tran 2n 14u 0 2n
+tran 1n 14u 0 1n
 wrdata loopstep.txt i(vli) v(xdut.vk) v(xdut.vpk) v(xdut.vref)
 .endc
 .end

@@ -5,9 +5,9 @@ evlogq osc bench: enable at t = 0 from the disabled state, settle, then at least
 * and fails unless the envelope is settled within 1% there. The supply ramps from 0 V over
 * 0.5 us with en low, so the bench starts from the disabled state reached by power-up (the
 * disabled operating point itself does not converge in ngspice); en steps up at 1 us.
-* Trapezoidal integration at a largest step tmax of 2 ns reads the THD that gear does at 1 ns
-* in 60% of the time; make step-check reruns it at 0.25 ns (design notes).
-.param tmax = 2n
+* tmax, the largest step: 1 ns, and 0.5 ns at the fast corner, where THD stands nearest its
+* limit and 1 ns read it 0.075% high; make step-check reruns it at 0.25 ns (design notes).
+.param tmax = {vdd > 2.9 ? 0.5n : 1n}
 .include top/evlogq.spice
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
@@ -15,9 +15,9 @@ iamp 0 iamp dc 10u
 xdut vdd 0 en iamp ioi ioq evlogq
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
-.option method=trap reltol=1e-4
+.option method=gear reltol=1e-4
 .save i(vli) i(vlq) i(vdd) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(en)
-.tran 2n 17.5u 0 {tmax}
+.tran 1n 17.5u 0 {tmax}
 .control
 run
 wrdata osc.txt i(vli) i(vlq) i(vdd) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(en)

@@ -13,10 +13,10 @@ iamp 0 iamp dc 10u
 xdut vdd 0 en iamp ioi ioq evlogq
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
-.option method=trap reltol=1e-4
+.option method=gear reltol=1e-4
 .save i(vli) i(vlq) v(en) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(xdut.nc) v(xdut.vcas0) v(xdut.enb) v(xdut.xni.c2) v(xdut.xinv.c1)
 .control
-tran 2n 12u 0 2n
+tran 1n 12u 0 1n
 wrdata settle.txt i(vli) i(vlq) v(en) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(xdut.nc) v(xdut.vcas0) v(xdut.enb) v(xdut.xni.c2) v(xdut.xinv.c1)
 .endc
 .end

@@ -13,7 +13,7 @@ iamp 0 iamp pwl(0 0 0.5u 10u)
 xdut vdd 0 en iamp ioi ioq evlogq
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
-.option method=trap reltol=1e-4
+.option method=gear reltol=1e-4
 .save i(vli)
 .control
 option temp=-40
