@@ -124,8 +124,9 @@ xmpk1 vrb pcl so1 vdd sg13_hv_pmos w=8u l=0.5u
 xmpo2 so2 pd vdd vdd sg13_hv_pmos w=8u l=2u
 xmpk2 vrb pcl so2 vdd sg13_hv_pmos w=8u l=0.5u
 
-* replica string: R from vss to vbb (vbb = deti's DC), 0.411R above it: the four followers'
-* crest less the replica's Vbe balances at I_DC/2 with the copies' own impedance
+* replica string: R from vss to vbb (vbb = deti's DC), 0.43R above it: the four followers'
+* crest less the replica's Vbe balances at I_DC/2 on the block bench's copies at 0.411R, and
+* the integrators' own copies, whose AC reaches the pins 5% lower, need the 0.43R
 xrs1 vbb rs1 vss rppd w=0.5u l=19u b=0
 xrs2 rs1 rs2 vss rppd w=0.5u l=19u b=0
 xrs3 rs2 rs3 vss rppd w=0.5u l=19u b=0
@@ -137,7 +138,7 @@ xrs8 rs7 vss vss rppd w=0.5u l=19u b=0
 xro1 vrb ro1 vss rppd w=0.5u l=19u b=0
 xro2 ro1 ro2 vss rppd w=0.5u l=19u b=0
 xro3 ro2 ro3 vss rppd w=0.5u l=19u b=0
-xro4 ro3 vbb vss rppd w=0.5u l=5.17u b=0
+xro4 ro3 vbb vss rppd w=0.5u l=8.3u b=0
 * small string caps, so vbb and vrb settle in the 0.8 us from the rails to the release;
 * the f0 ripple that the I network's Rb current leaves on vbb is filtered at the replica base
 xcbb vbb vss cap_cmim w=18.26u l=18.26u
