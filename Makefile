@@ -2,7 +2,8 @@
 #   make sim BENCH=osc CORNER=tt   one bench at one corner, through signoff sim (no mismatch seeds)
 #   make seeds BENCH=osc           the same bench at tt with the 30 mismatch seeds of quad_mismatch
 #   make step-check                osc at each corner at a 0.25 ns step, against CI's 1 ns
-#   make loop                      the amplitude loop's design benches (plant, servo_ac) at each corner
+#   make loop                      the amplitude loop's design benches (plant, servo_ac, servo_ota_tb) at each corner
+#   make plant-seeds               the plant's growth rate at the servo's preset over 10 mismatch seeds
 #   make blocks                    the block benches of peak_det and ptat_bias at each corner
 #   make layout                    draw integ_ni and integ_inv in Magic (build/layout/, with their subcells)
 #   make layout-png                doc/integ_ni_layout.png and doc/integ_inv_layout.png from the GDS that
@@ -16,7 +17,7 @@ CORNER ?= tt
 CONFIG ?= signoff/evlogq.toml
 PYTHON ?= python3
 
-.PHONY: setup sim seeds step-check loop blocks layout layout-png signoff test unit vce-deck pending
+.PHONY: setup sim seeds step-check loop plant-seeds blocks layout layout-png signoff test unit vce-deck pending
 
 # the Python packages that the post scripts and the tests import (the EDA tools and the kit are
 # on the machine: ngspice, signoff, $$PDK_ROOT/ihp-sg13g2)
@@ -40,7 +41,12 @@ loop: setup
 	for c in tt slow fast; do \
 	  signoff sim signoff/loop.toml plant --corner $$c --samples 0 --out build/loop_plant_$$c || exit 1; \
 	  signoff sim signoff/loop.toml servo_ac --corner $$c --samples 0 --out build/loop_servo_$$c || exit 1; \
+	  signoff sim signoff/loop.toml servo_ota_tb --corner $$c --samples 0 --out build/loop_ota_$$c || exit 1; \
 	done
+
+# the plant's growth rate at the preset over the 10 mismatch seeds of the row plant_spread
+plant-seeds: setup
+	signoff sim signoff/loop.toml plant_preset --corner tt -j 4 --out build/loop_plant_seeds
 
 blocks: setup
 	for c in tt slow fast; do \

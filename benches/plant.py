@@ -47,6 +47,14 @@ def sigma_at_40(path):
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
+    # with --preset, the one run of benches/plant_preset.sp, at dvk = 0
+    if "--preset" in sys.argv:
+        try:
+            print("sigma_preset = %.4g" % sigma_at_40(os.path.join(run, "plant_0.txt")))
+        except (OSError, ValueError) as err:
+            print("plant.py: %s" % err, file=sys.stderr)
+            return 1
+        return 0
     s = []
     for k, dv in enumerate(DVK):
         try:

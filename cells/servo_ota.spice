@@ -26,9 +26,10 @@ xrd4 d3 sb vss rhigh w=0.5u l=100u b=0
 xmla y y vss vss sg13_hv_nmos w=0.7u l=7u
 xmlb x1 y vss vss sg13_hv_nmos w=0.7u l=7u
 
-* second stage. m6 3% wider than an N unit puts its balance, where vk starts, a few mV under
-* nc, where the plant balances at tt and slow: Cc then has little to charge after the release
-xm6 out x1 vss vss sg13_hv_nmos w=4.12u l=2u
+* second stage. m6 11% wider than an N unit puts its balance, where vk starts, about 10 mV
+* under nc: on the drawn core the plant balances 14 mV under a preset of 3 mV under nc at slow,
+* 6 under it at tt and 2 under it at fast, so Cc has little to charge after the release
+xm6 out x1 vss vss sg13_hv_nmos w=4.45u l=2u
 xm7 out pg vdd vdd sg13_hv_pmos w=8u l=2u
 * Miller branch: out - Rz - m - Cc - x. Rz = 10 rppd units, 515 kohm, sets Gm*Rz = 0.60 (tt),
 * a crossover of 223 kHz at 0.7 times the plant's gain; Cc = 5.2 pF puts the loop zero at
