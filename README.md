@@ -21,8 +21,9 @@ test or digital flow applies.
    │   │   ^    input diode carries 2·I_DC − I_Q                    │   │    │
    │   │   └──────────────── ba: copy of I_Q (sink) ─────────────────┘   │    │
    │   └─ ×8 pin stage ──> ioi                         ×8 pin stage ──> ioq  │
-   └─ deti ──────────────> [peak_det] <──────────────────────── detq (load only)
-                            vpk: AC crest of I's copy; vref: replica of I_DC/2
+   └─ deti, detib ───────> [peak_det] <────────────────────── detq, detqb
+                            vpk: one hold on four followers, the crests of I, −I, Q and −Q
+                            (refreshed every T/4); vref: replica at an AC peak of I_DC/2
                               v
                          [servo_ota] ── vk ──> integ_inv's damping input (zero near nc)
 ```
