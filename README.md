@@ -108,7 +108,7 @@ listed, with its reason, in signoff/pending, which CI prints.
 ## Set-up and use, on a fresh machine
 
 The main job, one simulation of the osc bench at the typical corner (it installs the Python
-packages it needs first):
+packages it needs first and draws the core, which the macro takes from its extracted layout):
 
     make sim BENCH=osc CORNER=tt
 
@@ -118,12 +118,15 @@ whole sign-off of integ_ni alone, integ_inv alone and the macro (what CI runs, t
     make test
 
 .ci/run installs the Python packages (and make, if missing), runs `make test` with an empty HOME,
-and fails on SIGNOFF FAIL or ERROR.
+fails on SIGNOFF FAIL or ERROR, and prints its wall minutes and its CPU-minutes (user and system
+time of all it ran) against the budget of 200. Both commands work in a clone with nothing beside
+it: signoff run compares the locked rows with ../shared/lock only where that folder exists.
 
 Other targets: `make sim BENCH=NAME CORNER=tt|slow|fast` for any bench of signoff/evlogq.toml
 (osc, settle, tempco, loopstep, startup, enable, vce, servo_ac), `make seeds BENCH=osc` for the 30
-mismatch seeds, `make loop` for the amplitude loop's design benches (plant, servo_ac) at every
-corner, `make blocks` for the block benches of peak_det and ptat_bias, `make layout` to draw
+mismatch seeds, `make step-check` for osc at a 0.25 ns step at each corner (the reference for
+the bench's own step), `make loop` for the amplitude loop's design benches (plant, servo_ac) at
+every corner, `make blocks` for the block benches of peak_det and ptat_bias, `make layout` to draw
 integ_ni and integ_inv, `make layout-png` for their pictures, `make signoff`, and `make vce-deck`
 after a cell gains or loses an NPN (benches/vce.sp is generated).
 
