@@ -481,3 +481,111 @@ to the cycle amplitudes of the last 4.5 us).
     slow +2.53% and fast −1.83% (not settled, as before). The plant's balance hangs on a few fF
     around c1: a drawing that shields c1, or a damping input with more authority per mV of vk,
     would make it robust (see the pending list).
+
+## The four-phase detector and the faster loop
+
+Figures in notes 52 to 60 come from the block benches named in each note (`signoff sim` of one
+bench at one corner), from the plant and servo_ac benches of signoff/loop.toml on schematic
+netlists, and from debug runs of the osc deck on the macro, on the work tree of the commit that
+adds these notes or on it with the one change named.
+
+52. **The loop was slow because of the detector, not the servo.** A type-2 loop keeps a slow
+    closed-loop pole near 1.4 times its zero, and the zero must sit about five times under the
+    crossover, which the detector's lag caps: one refresh a period gives ripple times lag =
+    V_T·T, 0.35 us of lag at ±1.15% ripple. After the start the envelope returned to its final
+    value with about 7 us of time constant at every corner, so osc read no figure at slow and
+    fast. Fix: the architecture's third revision, four followers refreshing the hold every T/4
+    (notes 53 to 55), and servo_ota retuned to a crossover over 200 kHz (note 57).
+53. **peak_det, four followers.** Each of deti, detib, detq and detqb has its own 79 kohm rppd
+    load and its own coupling onto the shared vbb, so I and −I cancel on vbb, as do Q and −Q. A
+    single hold could not meet 70 ns of lag and ±1.5% of ripple together (2 pF on I_B/8: 60 ns
+    and ±1.64% at tt, about 72 ns at slow); a 1.3 pF hold followed by 50 kohm and 0.3 pF (15 ns)
+    read 50 ns and ±0.94%. Unequal wiring on the copies makes ripple at f0 and 2·f0, which that
+    filter cannot remove: with 30 fF on deti and detq against 50 fF on detib and detqb the −I
+    crest read about 2% low (the 79 kohm load's pole sits at 40 to 70 MHz, about 1% of crest per
+    10 fF of difference), so the drawn det and detb lines are kept within about 10 fF.
+54. **peak_det's balance moved with f·R·C.** With the Rb strings in rppd the bases read the
+    copies' AC through the strings' own well capacitance: the base AC was 61.8 kohm per A at
+    10 MHz against 67.3 for an ideal 553 kohm, falling from 63.6 to 59.7 over 7.5 to 12.5 MHz,
+    so balance read +1.95% at slow and −1.68% at fast. Fix: Rb in rhigh (68.1 kohm per A, 68.9 to
+    67.1 over the band) and the coupling caps on the load's 7/8 tap, which restores the gain.
+    Without that term the balance drifted about −53 uV/K; a replica at I_B·0.6 (xms 1/1, 2.4
+    times the followers' crest current) cancels it, and the offset string was retrimmed to
+    0.411R. A replica nearer the crest current (the first proposal) made the drift worse
+    (−94 uV/K at 0.75 uA). The −53 uV/K itself was not traced. Balance 4.991 / 4.985 /
+    4.998 uA at slow / tt / fast.
+55. **peak_det's start read 10% low.** Presetting four bases on vbb hung about 4 pF, in series
+    with the det loads, on the 79 kohm replica string (about 0.36 us), so vbb was 69 mV low at
+    the release at tt and the reading started about 10% low. In the macro this threw vk low at
+    the release and the envelope overshot to 51 uA (osc at tt on the schematic, servo of note 57
+    before its retune). Fix: each base is preset on its own det node, so the coupling cap holds
+    the det-to-tap drop and nothing loads vbb. The 1.22 V of reverse V_EB that this first
+    showed after the rails fell came from the block bench, whose copies kept their AC with the
+    rails down and drove the det nodes below vss, which no mirror does; with the bench's AC
+    falling with the rails the largest reverse V_EB is 0.62 V. Start error −0.27 / −0.20 /
+    −0.30% at 0.5 us (tt / slow / fast).
+56. **The integrators' −I and −Q copies are folded.** An N copy sinking from detb, cascoded on
+    vcas0, would put detb's floor near 0.5 V at slow, above its trough at balance (0.36 to
+    0.43 V), the failure of note 43. detb instead takes what two P units of I_DC leave after an N
+    copy of ng, with the N cascode drained into the fold node near vdd. detb's swing matches
+    det's within 0.3% (integ_ni_damp with its nodes saved, slow and tt). xmnb adds 2.3 fF of gate
+    to ng, behind qh's fixed 2·I_B. Drawn, integ_ni's damping on its own bench rose from 0.24 to
+    0.45 deg at every corner (row 0.5); neither the six new devices alone nor the new wiring
+    alone explains it (each read 0.43), and the cause is open.
+57. **servo_ota for a four-times faster loop.** Rebuilt from the plant bench and the detector's
+    block bench. The plant's gain is dsigma/dvk −1.241e7 / −1.115e7 / −1.017e7 1/(V·s) at slow /
+    tt / fast on the integrated schematic, the detector's 0.316 / 0.281 / 0.242 V per unit of
+    ln A, its lag 60 / 50 / 40 ns, and the refresh adds T/8. The first sizing assumed 0.4 V per
+    unit of ln A, so the loop it gave was 30% slower than servo_ac said: at tt the envelope still
+    took 10.6 us into 1% with its tail at about 2.2 us. Sizes kept: the pair 4/1, the load 0.7/7
+    (at 2/20 the load's diode node had a pole near 1 MHz and took 18 deg at 400 kHz), Rd four
+    rhigh units (Gm·Rz rises at fast, where the zero sits highest against the crossover), Rz ten
+    rppd units, Cc 5.2 pF and cz 20 fF. servo_ac: crossover at 0.7 times 212 / 217 / 229 kHz,
+    servo_pm 69.7 / 68.4 / 66.8 deg, zero 52 / 62 / 76 kHz, vk's pole 12.2 / 12.7 / 12.3 MHz,
+    vk's ripple 2.0 / 2.6 / 3.2 mV p-p for 3% p-p on vpk (slow / tt / fast). With a zero of
+    47 kHz at slow (Cc 5.8 pF) slow missed the 50 kHz of the loop budget, and with the lag at its
+    70 ns bound fast read 64.8 deg; the measured lags are used. Input offset under mismatch
+    8.7 mV at one sigma (servo_ota_tb, 8 seeds) with the first sizing's Rd of two rhigh and
+    eleven rppd units (1.1 Mohm); the offset was not measured again on the 1.2 Mohm kept. The same servo on the old detector's 0.35 us lag reads 40 deg.
+58. **Constant currents on c1 set the plant's spread under mismatch (open; a fix tried and not
+    kept).** A constant current into c1 grows or damps the loop at about 2.9e6 1/s per uA. In an
+    operating point of the sources alone over 12 seeds, q2's I_B source (8/2 on pg) and sink
+    (4/2 on nc) differed by 0.19 uA at one sigma, the damping source and mirror by 0.04 uA. Over
+    10 seeds the plant_preset bench (vk at nc, schematic, before the detector's revision) read a
+    growth rate from −1.65e6 to 0 1/s, 0.54e6 at one sigma. Tried: q2's source and sink from one
+    P line through a local cascoded N diode, so the P and N lines' own ratio drops out, at 40
+    times a unit's area (P 52.8/12, N 36/18), and the damping tail 8.6/4, source 8.8/8 and
+    mirror 8/8. A long device at a unit's W/L carries 7 to 12% less than the unit: at 48/12 q2
+    carried 7.0 uA where integ_ni's gain asks for what an 8/2 unit carries (7.7 uA), and a tail
+    of 8/4 for 4/2 moved the plant's balance 43 mV up, so each W was set to carry what the unit
+    does. On the schematic 8 of 10 seeds then read −0.61e6 to −0.03e6 1/s (0.2e6 at one sigma)
+    and two left the fit's 20 to 60 uA band. Drawn, the cell grew from 13,608 to 20,034 um², and
+    the 3 pF that the two 634 um² P gates add to pg delayed pg's settling from about 1.2 to
+    1.8 us: integ_inv's unit-gain bench, whose DC servo starts at 1.6 us, wound up and read no
+    figure at tt and 5.2 MHz at slow (row 6.5 to 13.5). Not kept. Next: the same bias at smaller
+    P area or from a local P line, and the bench's servo started after the rails.
+59. **The osc bench's step.** On the integrated schematic at tt, gear at a largest step of
+    0.25 / 1 / 2 ns read 9.5472 / 9.5385 / 9.5107 MHz, THD of I 0.201 / 0.248 / 0.401%, of Q
+    0.234 / 0.284 / 0.450%, quad 0.063 / 0.064 / 0.077 deg. On the drawn core at fast (before the
+    trims of notes 61 and 62) gear at 0.25 / 1 ns read THD 0.776 / 0.851% of I and 0.596 /
+    0.664% of Q, so 1 ns read 0.075% high where a tenth of the margin is 0.022%; osc therefore
+    runs at 0.5 ns at the fast corner and 1 ns elsewhere. The trapezoidal rule at 2 ns read what
+    gear does at 1 ns (fast: 0.847 / 0.659%; tt: 0.535 / 0.388% against 0.536 / 0.391%) in 60%
+    of the CPU time, and at 1 ns 0.790 / 0.608% at fast, but it is not used: enable at tt
+    stopped with a timestep too small at the release (integ_ni's qt), and with xmu 0.45 osc at
+    fast stopped the same way in ptat_bias and quad at tt moved from 0.48 to 0.80 deg.
+60. **Where the CPU goes.** One osc run of the drawn core costs 0.3 CPU-minutes per us of
+    simulated time at a 1 ns step (3 us profile: 3103 equations, 3.2 Newton iterations a
+    timepoint, device loading 72% of the time). The 251 MOS devices, each a PSP103 OSDI model,
+    carry most of it: replacing servo_ota's 61 resistor units by 6 saved nothing, and reltol
+    1e-3 saved 12%.
+61. **The preset sat above the drawn plant's balance at every corner.** With m6 at 4.12 um vk
+    started 14 / 5.5 / 1.5 mV above the balance at slow / tt / fast (osc on the drawn core, vk at
+    the release against vk at 17 us), and at slow the envelope dipped to 35 uA and took 8.4 us
+    into 1%. m6 at 4.45 um lowers the preset about 8 mV: the envelope is within 1% by 2.3 us at
+    tt and 6.4 us at slow.
+62. **The pins sat 5% low in the macro.** The replica offset trimmed on the block bench (0.411R)
+    held the pins at 37.7 uA (osc at tt, drawn core): the integrators' copies reach peak_det with
+    less AC than the bench's stiff sources. At 0.43R the pins read 40.2 uA at tt and 40.1 uA at
+    slow.
+
