@@ -7,7 +7,9 @@ of the plan, R10 to R16 from the review of the first cut, R17 to R21 from the re
 added after it, C1 to C3 from a second review of the plan, and L1 to L13 from the review of the
 second amplitude loop's plan (held after that loop was first built; nothing was simulated for
 it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (design notes 47,
-49 and 50). The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
+49 and 50). R22 to R25 come from the review of the amplitude loop's third revision (the
+four-phase detector), held on the plan before it was built; D1 and D2 were found on the block
+benches of that revision (design notes 53 and 56). The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -213,3 +215,33 @@ it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (
      - fails quad_mismatch, peak
      - Tails of about I_B/20, the pair and load scaled to keep their densities (design note 50): about 30 mV over 8 seeds; the tenth-size variant (13 mV) missed servo_pm at fast.
      - servo_ota's operating point in unity feedback over seeds 1 to 8 (design note 50); servo_pm on servo_ac 67.4 / 72.4 / 65.9 deg at tt / slow / fast. quad_mismatch pending.
+   * - R22
+     - A 3-sigma seed of 0.75e6 1/s overshoots past m = 0.65: the type-2 loop's first excursion is about 0.8·sigma_off/w_c, 0.45 in ln A at 0.7 times the plant gain.
+     - fails quad_mismatch, start_m
+     - The loop four times faster (crossover over 200 kHz at 0.7 times, design note 57). The plant's spread, 0.54e6 1/s at one sigma, is not reduced: a bias of q2 from one P line at 40 times a unit's area read 0.2e6 on the schematic but slowed pg's settling so that integ_inv's own bench failed, and was not kept (design note 58).
+     - plant_preset over 10 seeds (row plant_spread in signoff/loop.toml, make plant-seeds); quad_mismatch's 30 seeds; start_m at slow. RESULT_R22
+   * - R23
+     - With the zero at 50 kHz and the crossover at 282 kHz the slow pole sits near 65 kHz (2.4 us), so a seed past about 0.65 sigma still drifts over 1% across a window that ends 12 us after en.
+     - fails quad_mismatch
+     - osc runs 17.5 us, its window from 12 us after en; the corners balance near the preset (m6 of design note 61).
+     - row env_settle (osc.t_env1_us ≤ 7 us, every corner) and quad_mismatch. RESULT_R23
+   * - R24
+     - 65 degrees at 0.7 times the plant gain left 56 at 1.4 times with a 0.1 us lag, the T/8 delay and vk's pole at 2 MHz.
+     - fails loop_overshoot
+     - servo_ac carries the detector's measured lag (60 / 50 / 40 ns at slow / tt / fast, bound 70), its T/8 refresh delay as a lossless line and vk's pole (12 MHz); the margin is taken at 0.7 and 1.4 times.
+     - rows servo_pm and servo_fc (servo_ac, every corner) and loop_overshoot. RESULT_R24
+   * - R25
+     - 10 mV p-p of vk at 4·f0 gives 0.16% HD4 at slow.
+     - fails thd
+     - vk's pole at 12 MHz; servo_ac prints vk's ripple for 3% p-p on vpk (2.0 / 2.6 / 3.2 mV at slow / tt / fast).
+     - row vk_ripple (osc.vk_pp_mv ≤ 6 mV, every corner) and the THD rows. RESULT_R25
+   * - D1
+     - The four-phase detector reads the larger of its two pairs: with the Q pair 4% high it reads 2.2% over I, where the second loop's requirement was at most 1% for a 4% I/Q mismatch.
+     - note
+     - Not fixed: the revision's own requirement, within 1.5% of the larger amplitude with the Q pair 3% low, is met (−1.39 / −1.34 / −1.43% at tt / slow / fast, peak_det_tb); the 1% requirement of the second loop is not met.
+     - peak_det_tb at each corner (design notes 53 and 54). open for the 1% requirement.
+   * - D2
+     - Drawn with the −I copy, integ_ni's damping on its own bench rose from 0.24 to 0.45 deg at every corner, against the row's 0.5.
+     - risk
+     - Not fixed; neither the new devices alone nor the new wiring alone explains it (design note 56).
+     - signoff/integ_ni.toml, row damping: met, 0.451 / 0.429 / 0.438 deg at tt / slow / fast. open (cause).
