@@ -7,26 +7,16 @@ L = kp*k/s*(1 + wz/s)/(1 + s/wp). With k chosen so that |L(j*wc)| = 1, the margi
 at the roots of f**2/fp - (1 - fz/fp)*f + fz = 0, the lower one read as the zero and the upper
 one as the pole.
 """
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from test_posts import run as run_post
+
 F = np.logspace(3, 8, 201)
 
 
 def run(folder):
-    e = dict(os.environ, SIGNOFF_DIR=str(folder))
-    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "servo_ac.py")], env=e,
-                       capture_output=True, text=True)
-    figs = {}
-    for line in p.stdout.splitlines():
-        k, _, v = line.partition(" = ")
-        figs[k.strip()] = float(v)
-    return p.returncode, figs
+    return run_post("servo_ac.py", folder)
 
 
 def loop(fc, kp=0.6, fz=50e3, fp=8e6):
