@@ -17,15 +17,15 @@ vlq ioq 0 {vload}
 .save i(vli)
 .control
 option temp=-40
-tran 2n 10u 0 2n
+tran 1n 10u 0 1n
 wrdata tempco_m40.txt i(vli)
 destroy all
 option temp=27
-tran 2n 10u 0 2n
+tran 1n 10u 0 1n
 wrdata tempco_27.txt i(vli)
 destroy all
 option temp=105
-tran 2n 10u 0 2n
+tran 1n 10u 0 1n
 wrdata tempco_105.txt i(vli)
 .endc
 .end

@@ -573,7 +573,9 @@ adds these notes or on it with the one change named.
     gear does at 1 ns (fast: 0.847 / 0.659%; tt: 0.535 / 0.388% against 0.536 / 0.391%) in 60%
     of the CPU time, and at 1 ns 0.790 / 0.608% at fast, but it is not used: enable at tt
     stopped with a timestep too small at the release (integ_ni's qt), and with xmu 0.45 osc at
-    fast stopped the same way in ptat_bias and quad at tt moved from 0.48 to 0.80 deg.
+    fast stopped the same way in ptat_bias and quad at tt moved from 0.48 to 0.80 deg. tempco,
+    which needs the frequency alone, stopped the same way at a 2 ns gear step at the fast
+    process and -40 C, and runs at 1 ns.
 60. **Where the CPU goes.** One osc run of the drawn core costs 0.3 CPU-minutes per us of
     simulated time at a 1 ns step (3 us profile: 3103 equations, 3.2 Newton iterations a
     timepoint, device loading 72% of the time). The 251 MOS devices, each a PSP103 OSDI model,
