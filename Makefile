@@ -86,12 +86,9 @@ pending:
 # failed is listed in signoff/pending) exits 0; FAIL and ERROR exit non-zero and stop make.
 # signoff run compares the locked files with ../shared/lock itself (N/A in a clone with nothing
 # beside it), so no separate signoff lock step stands here.
-# four runs at a time: with eight at once on this machine's eight cores each run took about half
-# as long again, which CI pays for in CPU-minutes
-JOBS ?= 4
 signoff: setup layout
-	signoff run signoff/integ_ni.toml -j $(JOBS)
-	signoff run signoff/integ_inv.toml -j $(JOBS)
-	signoff run signoff/evlogq.toml -j $(JOBS)
+	signoff run signoff/integ_ni.toml
+	signoff run signoff/integ_inv.toml
+	signoff run signoff/evlogq.toml
 
 test: unit pending signoff

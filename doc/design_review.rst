@@ -24,7 +24,7 @@ benches of that revision (design notes 53 and 56). The result column quotes the 
      - x_Q = (B/s)·x_I: a figure written as \|phase(Q) − phase(I) − 90\| reads 180° at every corner.
      - fails quad
      - I = cos, Q = sin, Q lags I; quad_err_deg = \|phase(I) − phase(Q) − 90°\| from the fundamentals; the signed phase is printed too.
-     - row quad (osc, every corner), quad_mismatch; fault swap_pins must fail spec:quad; tests/test_posts.py reads 180° for swapped synthetic pins. On the drawn core quad met at tt (0.825 deg, with the pin stage of design note 43 and the floor of note 49); no figure at slow and fast (osc not settled in its window, pending), so swap_pins cannot be judged there (pending).
+     - row quad (osc, every corner), quad_mismatch; fault swap_pins must fail spec:quad; tests/test_posts.py reads 180° for swapped synthetic pins. On the drawn core with the four-phase detector quad met at every corner (0.481 / 0.176 / 1.031 deg at tt / slow / fast); swap_pins judged at every corner (see the README's CI run).
    * - R2
      - Base currents of the state copies damp the integrators: 80 uA of copies would cost 1.2 to 1.6°.
      - fails quad
@@ -34,12 +34,12 @@ benches of that revision (design notes 53 and 56). The result column quotes the 
      - Without iref the held amplitude becomes c·I_B − 80 uA: 5.6 uA at slow, 85 uA at fast.
      - fails peak
      - peak_det takes iref; its replica offset is a copy of I_DC through a fraction of the detector's own resistor.
-     - rows peak_i, peak_q at every corner. met at tt on the drawn core (40.50 / 40.61 uA); no figure at slow and fast (pending).
+     - rows peak_i, peak_q at every corner. met on the drawn core: 40.17 / 40.15 uA at tt, 40.06 / 40.13 at slow, 40.77 / 40.65 at fast (replica offset 0.43R, design note 62).
    * - R4
      - A preset far from balance overshoots past m = 0.71 before the servo acts, and a wound-up servo takes 5 to 10 us to recover.
      - fails settle
      - The states are released at the final amplitude (c1 on iref, c2 kicked by nf·V_T·ln 2 through a cap ratio, the kick driven from I_B across 4 R_B); the servo is preset where the damping current is zero and released with the states; clamps from out to x. The one-sided fast path is not built (its first cut drove a relaxation cycle).
-     - row settle (slow); project row start_m ≤ 0.65 (settle, slow); fault no_kick must fail spec:settle. settle met at slow (3.79 us) and start_m met (0.557), on the drawn core with the pin stage of design note 43, the floor of note 49 and servo_ota of note 50 (1.54 us and 0.52 before the last two); no_kick now leaves the kick cap out of the schematic and the drawing alike: see CI's run.
+     - row settle (slow); project row start_m ≤ 0.65 (settle, slow); fault no_kick must fail spec:settle. settle met at slow (1.55 us) and start_m met (0.549) on the drawn core with the four-phase detector and the servo of design note 57; no_kick leaves the kick cap out of the schematic and the drawing alike: see the README's CI run.
    * - R5
      - A follower with its collector on vdd sees V_CE 2.3 V at fast; NPNs stacked one Vbe up saturate under a single cascode.
      - fails breakdown
@@ -49,12 +49,12 @@ benches of that revision (design notes 53 and 56). The result column quotes the 
      - At 3.0 V a legal low of 0.9 V turns an NMOS switch on; nothing pulls a node to vss without an inverted enable.
      - fails enable
      - Enable receiver in ptat_bias: two inverters, the first long and weak, switching near vdd/2.
-     - enable bench: rows en_low (0.3·vdd, vdd current ≤ 1 uA) and en_high (0.7·vdd, pin I 34 to 46 uA), slow and fast. en_low met at slow and fast; en_high missed at fast on the drawn core (48.6 uA with the floor and servo_ota of design notes 49 and 50, 48.4 uA with the pin stage of note 43, 51.2 uA before it: the envelope still falls from its start overshoot; pending); at slow met (36.6 uA).
+     - enable bench: rows en_low (0.3·vdd, vdd current ≤ 1 uA) and en_high (0.7·vdd, pin I 34 to 46 uA), slow and fast. met: en_low 0.0089 / 0.166 uA and en_high 39.9 / 41.2 uA at slow / fast on the drawn core with the four-phase detector (48.6 uA at fast before it, the envelope still falling from its start overshoot).
    * - R7
      - A DC replica at the bleed current reads the follower crest 7 to 10% high.
      - fails peak
      - The replica follower runs near the detector follower's crest current, from nc; the replica offset is trimmed in the macro (design note 30).
-     - rows peak_i, peak_q; peak_det's block bench prints the balance at 7.5, 10 and 12.5 MHz. peak rows met at tt on the drawn core; no figure at slow and fast; the block bench's balance moves by up to 4% between 7.5 and 12.5 MHz at slow, which no row holds.
+     - rows peak_i, peak_q; peak_det's block bench prints the balance at 7.5, 10 and 12.5 MHz. peak rows met at every corner on the drawn core (R3); the four-phase detector's balance moves by about ±1.5% over 7.5 to 12.5 MHz on its block bench (design note 54), which no row holds.
    * - R8
      - A cascoded PMOS mirror between the taps costs 0.8° at 10 MHz.
      - fails quad
@@ -74,17 +74,17 @@ benches of that revision (design notes 53 and 56). The result column quotes the 
      - No designed crossover or phase margin; the envelope overshot to m = 0.87 and settle missed 10 us at slow.
      - fails settle
      - Loop budget from measured plant, detector and servo gains (design notes 22 to 30); start at the final amplitude.
-     - rows settle, loop_overshoot, start_m; servo_pm. settle and start_m met at slow; loop_overshoot met at slow and fast, no figure at tt on the drawn core (pending).
+     - rows settle, loop_overshoot, start_m; servo_pm. met: settle 1.55 us and start_m 0.549 at slow; loop_overshoot 5.35 / 2.94 / 3.54% at tt / slow / fast on the drawn core (no figure at tt before the four-phase detector).
    * - R12
      - At fast the loop's own loss exceeded the growth side of the damping range and the oscillation died.
      - fails every osc row at fast
      - The loss was the lead resistor on C1 (design note 22), removed; the damping input is symmetric, ±I_B/4, centred where servo_ota presets vk.
-     - plant bench (benches/plant.sp) at tt, slow, fast and 10 seeds; every osc row at fast. on the schematic every osc row met at fast (11.64 MHz, THD 0.85 / 0.94%, 0.21 deg); on the drawn core osc at fast does not settle in its window (design notes 41 and 44; pending).
+     - plant bench (benches/plant.sp) at tt, slow, fast and plant_preset over 10 seeds; every osc row at fast. On the drawn core with the four-phase detector every osc row is met at fast (11.545 MHz, THD 0.882 / 0.687%, quad 1.03 deg, the envelope within 1% by 6.1 us); the plant's gain per V of vk is −1.24e7 / −1.12e7 / −1.02e7 1/(V·s) at slow / tt / fast on the schematic (design note 57).
    * - R13
      - The detector held DC plus peak, so a 4% copy error moved the amplitude 12% and a 30% one stopped the oscillation.
      - fails peak, quad_mismatch
      - peak_det reads the AC crest of the I copy only, AC-coupled; Q carries an identical load.
-     - peak_det's block bench: reading shift for +4% copy DC and for Q 4% larger; quad_mismatch on 30 seeds. block bench: 0.0001% and 0% of amplitude; quad_mismatch pending (the loop does not settle under mismatch).
+     - peak_det's block bench: reading shift for +4% copy DC and for Q 4% larger; quad_mismatch on 30 seeds. four-phase detector: 0.007 / 0.015 / 0.023% for a 4% DC error on one copy; the Q pair 4% high reads 2.2% over I (D1); quad_mismatch pending (design note 58).
    * - R14
      - Two instances named xmpd in each integrator.
      - fails LVS
@@ -94,7 +94,7 @@ benches of that revision (design notes 53 and 56). The result column quotes the 
      - The pins spike to 2 to 2.7 times their DC at the enable edge.
      - risk for the laser bias
      - nc driven by four P units, vcas1 trails vcas0 through 150 kohm, a clamp across the nc cascodes, the damping input's source cut while the states are held, servo_ota's preset on a local copy of nc (design notes 25, 27, 32, 33).
-     - enable bench: pin_max_ua and pin_bound_ua (figures, no row). pin_max 123.1 / 123.4 / 127.3 uA against bounds of 140.2 / 136.1 / 149.9 uA at tt / slow / fast, on the drawn core.
+     - enable bench: pin_max_ua and pin_bound_ua (figures, no row). pin_max 124.5 / 125.2 / 125.3 uA against bounds of 140.2 / 138.9 / 142.2 uA at tt / slow / fast, on the drawn core with the four-phase detector.
    * - R16
      - At the slow process and supply the frequency is under 7.5 MHz over most of the temperature range.
      - fails freq
@@ -104,12 +104,12 @@ benches of that revision (design notes 53 and 56). The result column quotes the 
      - A fast iamp step knocks the oscillation off centre by an amount that depends on its phase.
      - fails loop_overshoot
      - The row's 0.5 us raised-cosine edge; the envelope is read from one period after the edge.
-     - row loop_overshoot (loopstep bench); tests/test_loopstep.py reads the same synthetic step at two start phases a quarter period apart within 3 points. loop_overshoot met at slow and fast, no figure at tt on the drawn core (pending); test passes.
+     - row loop_overshoot (loopstep bench, the step 7 us after en); tests/test_loopstep.py reads the same synthetic step at two start phases a quarter period apart within 3 points. met at every corner on the drawn core (5.35 / 2.94 / 3.54%); test passes.
    * - R18
      - 25% overshoot is about 60° of phase margin, not 45°.
      - fails loop_overshoot
      - Designed for 65° at 0.7 of the corner's plant gain, the detector's lag included.
-     - servo_pm (servo_ac bench) and loop_overshoot. servo_pm 65.9 to 72.4 deg; loop_overshoot as R17.
+     - servo_pm (servo_ac bench) and loop_overshoot. servo_pm 68.4 / 69.7 / 66.9 deg at tt / slow / fast with the detector's lag and T/8 delay (R24); loop_overshoot as R17.
    * - R19
      - "Supply up" had no instant on a slow ramp.
      - row undefined
@@ -118,8 +118,8 @@ benches of that revision (design notes 53 and 56). The result column quotes the 
    * - R20
      - I² + Q² is ripple-free only with the copies' DC removed exactly.
      - fails peak, quad_mismatch
-     - The detector is the AC-coupled crest of one copy, not I² + Q².
-     - peak_det's block bench prints the ripple at f0 and 2·f0 and both sensitivities. ripple 0.5 to 1.6% at f0, over the limit at fast at 7.5 MHz on the block bench (peak_det_tb), not a row.
+     - The detector reads AC-coupled crests, not I² + Q²: one copy's in the second loop, those of I, −I, Q and −Q in the third revision (design note 53).
+     - peak_det's block bench prints the ripple and both sensitivities. four-phase detector: ripple ±0.38 / 0.28 / 0.51% at 10 MHz (tt / slow / fast), bound ±1.5%; vk's ripple in the macro 1.11 / 1.87 / 1.26 mV p-p (row vk_ripple).
    * - R21
      - CI cannot meet 30 minutes at the first cut's bench lengths.
      - CI time
@@ -139,22 +139,22 @@ benches of that revision (design notes 53 and 56). The result column quotes the 
      - The I pin tapped before an output mirror would put the mirror's lag into the quadrature error.
      - note
      - Already handled by the topology: the I to Q path has no mirror (q2, an NPN diode on c1, drives integ_ni's follower), and both pins are taken identically from their states' qt collectors through identical stages.
-     - row quad at every corner. quad 0.825 deg at tt on the drawn core; no figure at slow and fast (pending).
+     - row quad at every corner. met on the drawn core: 0.481 / 0.176 / 1.031 deg at tt / slow / fast.
    * - L1
      - The servo's preset leaves the plant's offset (−0.35e6 1/s at tt) to a slow integrator: settle at slow would take 17 to 23 us.
      - fails settle
      - The damping input is centred on the measured balance (its I_B/4 source trimmed, xmn2 cascoded; design notes 29 and 35).
-     - row settle at slow. settle met at slow (3.79 us). The preset was reworked (design note 37); on the drawn core the balance moves with process and temperature (notes 41 and 44) and osc at slow and fast is not settled within 1% in 25 us (pending).
+     - row settle at slow. settle met at slow (1.55 us). With the four-phase detector the osc rows read a figure at every corner; the preset is set 8 mV lower (design note 61), the envelope within 1% by 2.3 / 6.4 / 6.1 us at tt / slow / fast.
    * - L2
      - A plant offset spread of ±0.7e6 1/s at one sigma is 1.5 times the crossover, so mismatch seeds decay or clip for tens of us.
      - fails quad_mismatch
      - Not fixed: it needs a smaller spread at the source (q2's I_B source and sink on c1) or a faster detector than the ripple limit allows.
-     - row quad_mismatch. pending.
+     - row quad_mismatch. pending (design note 58).
    * - L3
      - If c2 carried a source and sink pair like c1, its mismatch would be damping in integ_ni and cost up to 2.8° at the worst of 30 seeds.
      - conditional
      - Not applicable: c2 carries no constant source or sink (its E+ and E− terms are translinear), so mismatch moves integ_ni's gain and DC level only.
-     - integ_ni's damping row; quad_mismatch where seeds settle. integ_ni's damping met on its layout; quad met at tt, no figure at slow and fast (pending).
+     - integ_ni's damping row; quad_mismatch where seeds settle. integ_ni's damping met on its layout (0.451 / 0.429 / 0.438 deg, D2); quad met at every corner (R1).
    * - L4
      - A kick from a rail edge is fixed by vdd while the amplitude it sets depends on V_T: m = 0.70 to 0.77 at −40 C.
      - fails start_m
@@ -164,7 +164,7 @@ benches of that revision (design notes 53 and 56). The result column quotes the 
      - A kick that lands before the precharge switch lets go is drained through it in about 13 ns.
      - risk
      - The kick is driven one gate delay after the switch's own edge (prk after prs).
-     - settle and osc at every corner. settle met; osc settled at tt only on the drawn core (pending).
+     - settle and osc at every corner. met on the drawn core: settle 1.55 us at slow, every osc row at every corner.
    * - L6
      - The phase margins cannot be reproduced from the plan's loop elements by hand (63° at 0.7× gain).
      - risk
@@ -174,27 +174,27 @@ benches of that revision (design notes 53 and 56). The result column quotes the 
      - The AC coupling delays vpk, not vref, on an iamp step, a false error pulse.
      - risk for loop_overshoot
      - A matched replica filter was tried and taken back (design note 31); the overshoot's cause was xmn2's V_DS (note 35).
-     - row loop_overshoot. met at slow and fast; no figure at tt on the drawn core (pending).
+     - row loop_overshoot. met at every corner on the drawn core (5.35 / 2.94 / 3.54%).
    * - L8
      - The loopstep bench ends too soon after its event to see the final value.
      - risk
      - The step comes 10 us after enable and the run ends 10 us after it; the post script fails if the envelope still drifts by more than 10% of the change.
-     - row loop_overshoot; tests/test_loopstep.py. met at slow and fast, no figure at tt on the drawn core (pending); test passes.
+     - row loop_overshoot; tests/test_loopstep.py. met at every corner (R17); test passes.
    * - L9
      - The detector's gain rests on an uncontrolled ratio (0.75 R).
      - risk for peak
      - The replica offset is trimmed in the macro (design note 30).
-     - rows peak_i, peak_q. met at tt; no figure at slow and fast (pending).
+     - rows peak_i, peak_q. met at every corner (R3).
    * - L10
      - The crest current is 7.4 to 9.4 times the bleed, so a replica at 5.5 times reads 3% of amplitude off.
      - note
      - The replica's sink is set on the block bench for a balance at 5 uA.
-     - peak_det_tb. block bench balance 4.9 to 5.1 uA.
+     - peak_det_tb. the four-phase detector's balance 4.985 / 4.991 / 4.998 uA at tt / slow / fast; 0.43R in the macro for its copies (design note 62).
    * - L11
      - The plan's own ripple, ±1.6% at fast, misses ±1.5%.
      - note
      - Not fixed; no row holds it.
-     - peak_det_tb prints it. open.
+     - peak_det_tb prints it. the four-phase detector's ripple is ±0.38 / 0.28 / 0.51% at 10 MHz; met.
    * - L12
      - "enb falls once the rails are up" could deadlock or release early.
      - risk
@@ -204,7 +204,7 @@ benches of that revision (design notes 53 and 56). The result column quotes the 
      - At slow the damping input's tail keeps about 0.45 V, under the 0.5 V of the headroom budget.
      - note
      - Not checked apart; the rows that depend on it are met at slow.
-     - osc, settle at slow. settle met; osc at slow not settled on the drawn core (pending).
+     - osc, settle at slow. settle met; osc at slow met on the drawn core (THD 0.185 / 0.151%).
    * - M1
      - A state that runs past 2·I_DC turns the pin stage's N diode off; nn falls until xmtc and qt saturate, and both states stay at zero (seeds 2 and 13 of quad_mismatch).
      - fails quad_mismatch
@@ -219,22 +219,22 @@ benches of that revision (design notes 53 and 56). The result column quotes the 
      - A 3-sigma seed of 0.75e6 1/s overshoots past m = 0.65: the type-2 loop's first excursion is about 0.8·sigma_off/w_c, 0.45 in ln A at 0.7 times the plant gain.
      - fails quad_mismatch, start_m
      - The loop four times faster (crossover over 200 kHz at 0.7 times, design note 57). The plant's spread, 0.54e6 1/s at one sigma, is not reduced: a bias of q2 from one P line at 40 times a unit's area read 0.2e6 on the schematic but slowed pg's settling so that integ_inv's own bench failed, and was not kept (design note 58).
-     - plant_preset over 10 seeds (row plant_spread in signoff/loop.toml, make plant-seeds); quad_mismatch's 30 seeds; start_m at slow. RESULT_R22
+     - plant_preset over 10 seeds (row plant_spread in signoff/loop.toml, make plant-seeds); quad_mismatch's 30 seeds; start_m at slow. start_m met (0.549); quad_mismatch pending: in CI's run 19 of 30 seeds read a figure (16 within 2 deg), three clip (4.1 to 12.4 deg) and 11 read none.
    * - R23
      - With the zero at 50 kHz and the crossover at 282 kHz the slow pole sits near 65 kHz (2.4 us), so a seed past about 0.65 sigma still drifts over 1% across a window that ends 12 us after en.
      - fails quad_mismatch
      - osc runs 17.5 us, its window from 12 us after en; the corners balance near the preset (m6 of design note 61).
-     - row env_settle (osc.t_env1_us ≤ 7 us, every corner) and quad_mismatch. RESULT_R23
+     - row env_settle (osc.t_env1_us ≤ 7 us, every corner) and quad_mismatch. env_settle met (2.29 / 6.41 / 6.09 us at tt / slow / fast); 8 of 30 seeds still drift across the window (pending).
    * - R24
      - 65 degrees at 0.7 times the plant gain left 56 at 1.4 times with a 0.1 us lag, the T/8 delay and vk's pole at 2 MHz.
      - fails loop_overshoot
      - servo_ac carries the detector's measured lag (60 / 50 / 40 ns at slow / tt / fast, bound 70), its T/8 refresh delay as a lossless line and vk's pole (12 MHz); the margin is taken at 0.7 and 1.4 times.
-     - rows servo_pm and servo_fc (servo_ac, every corner) and loop_overshoot. RESULT_R24
+     - rows servo_pm and servo_fc (servo_ac, every corner) and loop_overshoot. servo_pm 68.4 / 69.7 / 66.9 deg, servo_fc 217.6 / 212.2 / 229.8 kHz, loop_overshoot 5.35 / 2.94 / 3.54%: met.
    * - R25
      - 10 mV p-p of vk at 4·f0 gives 0.16% HD4 at slow.
      - fails thd
      - vk's pole at 12 MHz; servo_ac prints vk's ripple for 3% p-p on vpk (2.0 / 2.6 / 3.2 mV at slow / tt / fast).
-     - row vk_ripple (osc.vk_pp_mv ≤ 6 mV, every corner) and the THD rows. RESULT_R25
+     - row vk_ripple (osc.vk_pp_mv ≤ 6 mV, every corner) and the THD rows. vk_ripple 1.11 / 1.87 / 1.26 mV p-p, THD met at every corner (0.882% of I at fast is the highest).
    * - D1
      - The four-phase detector reads the larger of its two pairs: with the Q pair 4% high it reads 2.2% over I, where the second loop's requirement was at most 1% for a 4% I/Q mismatch.
      - note

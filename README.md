@@ -35,67 +35,62 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 
 ## Results
 
-Figures are from the circuit of commit 1950804 (the floor on nn of design note 49 and
-servo_ota's first stage of note 50), with integ_ni and integ_inv taken from their extracted
-layouts and the other three blocks from their schematics, in CI's run of that commit on a clean
-clone. osc and loopstep at tt, enable at every corner, settle and startup at slow, vce and tempco
-at slow and fast, and servo_ac at every corner also ran by `signoff sim` of one bench at one
-corner (`--samples 0`) on the same circuit, and read the same; en_low and en_high at tt, which
-the review does not set there, come from that enable run alone. The rows of each drawn cell alone
-come from `signoff run signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` in that CI
-run. Corners: tt (2.75 V, 27 C), slow (ss, 2.5 V, -40 C, res/cap/hbt wcs), fast (ff, 3.0 V,
-105 C, bcs).
+The table gives the drawn core's figures: integ_ni and integ_inv are taken from their extracted
+layouts and ptat_bias, peak_det and servo_ota from their schematics. They are from CI's run of
+commit 1700a99 on a clean clone (the commits after it change only the docs, the pending list
+and make signoff's parallel runs); the rows of each drawn cell alone come from `signoff run
+signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` in the same run. Corners: tt
+(2.75 V, 27 C), slow (ss, 2.5 V, -40 C, res/cap/hbt wcs), fast (ff, 3.0 V, 105 C, bcs). How each
+figure got where it is, and the block benches behind the amplitude loop, are in the design notes
+(52 to 62 for the four-phase detector).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| freq, freq_tt | 7.5 to 12.5 MHz | 9.492 | no figure (osc not settled, drift 2.49%) | no figure (drift -1.88%) | pending at slow and fast |
-| freq_tempco | ≤ 4 % | 1.76 | 2.11 | 1.62 | met |
-| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.33 to 9.59 | 7.66 to 7.93 | 11.51 to 11.81 | met |
-| thd_i, thd_q | ≤ 1 % | 0.478, 0.365 | no figure | no figure | met at tt, pending at slow and fast |
-| quad | ≤ 2 deg | 0.825 | no figure | no figure | pending at slow and fast |
-| quad_mismatch | ≤ 2 deg, 30 seeds | 5 seeds settled (0.88, 1.06, 1.28, 1.56 and 2.24 deg, the last at a 2.5 uA peak); 16 drifting (8 of them by 1.2 to 2.7%); 7 not oscillating; 2 under 32 cycles (design notes 49, 50) | | | pending |
-| peak_i, peak_q | 34 to 46 uA | 40.50, 40.61 | no figure | no figure | pending at slow and fast |
-| settle | ≤ 10 us, slow | | 3.79 | | met |
-| idd | ≤ 1.6 mA, tt | 0.351 | | | met |
-| loop_overshoot | ≤ 25 % | no figure (still drifting, 0.342 uA) | 9.51 | 1.92 | pending at tt |
-| bias_start | ≤ 2 us | 0.297 | 0.328 | 0.284 | met |
+| freq, freq_tt | 7.5 to 12.5 MHz | 9.486 | 7.922 | 11.545 | met |
+| freq_tempco | ≤ 4 % | 1.84 | 2.17 | 1.63 | met |
+| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.31 to 9.60 | 7.64 to 7.92 | 11.53 to 11.85 | met |
+| thd_i, thd_q | ≤ 1 % | 0.588, 0.434 | 0.185, 0.151 | 0.882, 0.687 | met |
+| quad | ≤ 2 deg | 0.481 | 0.176 | 1.031 | met |
+| quad_mismatch | ≤ 2 deg, 30 seeds | 19 of 30 seeds read a figure: 16 within 2 deg (0.04 to 1.27 deg), and seeds 15, 27 and 30 at 12.4, 4.8 and 4.1 deg with pin I clipping (THD 57, 23 and 22%); 8 still drifting across the window (1.7 to 118%), 2 with no cycle in it and 1 with 29 (design note 58) | | | pending |
+| peak_i, peak_q | 34 to 46 uA | 40.17, 40.15 | 40.06, 40.13 | 40.77, 40.65 | met |
+| env_settle (R23) | ≤ 7 us | 2.29 | 6.41 | 6.09 | met |
+| vk_ripple (R25) | ≤ 6 mV p-p | 1.11 | 1.87 | 1.26 | met |
+| settle | ≤ 10 us, slow | | 1.55 | | met |
+| idd | ≤ 1.6 mA, tt | 0.395 | | | met |
+| loop_overshoot | ≤ 25 % | 5.35 | 2.94 | 3.54 | met |
+| bias_start | ≤ 2 us | 0.295 | 0.325 | 0.282 | met |
 | model_freq | ≤ 3 % | no model yet | | | pending |
-| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.478, 0.365 | | | met |
-| quad_stretch | ≤ 1 deg (stretch) | 0.825 | | | met |
-| servo_pm (R10, R11, R18) | ≥ 65 deg | 67.4 | 72.4 | 65.9 | met |
-| npn_vce_max (R5) | ≤ 1.5 V, fast | | (1.66) | 1.47 | met |
-| npn_vce_min (R5) | ≥ 0.3 V, slow | | 0.444 | (0.264) | met |
-| npn_veb_rev | ≤ 1.2 V, fast | | (0.233) | 0.345 | met |
-| start_m (R4) | ≤ 0.65, slow | | 0.557 | | met |
-| idd_disabled (R9) | ≤ 1 uA | 0.0017 | 0.0004 | 0.0068 | met |
+| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.588, 0.434 | | | missed for I (stretch, gates nothing) |
+| quad_stretch | ≤ 1 deg (stretch) | 0.481 | | | met |
+| servo_pm (R10, R11, R18, R24) | ≥ 65 deg | 68.4 | 69.7 | 66.9 | met |
+| servo_fc (R24) | ≥ 200 kHz | 217.6 | 212.2 | 229.8 | met |
+| npn_vce_max (R5) | ≤ 1.5 V, fast | | (1.60) | 1.351 | met |
+| npn_vce_min (R5) | ≥ 0.3 V, slow | | 0.444 | (0.281) | met |
+| npn_veb_rev | ≤ 1.2 V, fast | | (0.575) | 0.393 | met |
+| start_m (R4) | ≤ 0.65, slow | | 0.549 | | met |
+| idd_disabled (R9) | ≤ 1 uA | 0.0011 | 0.0003 | 0.0080 | met |
 | iamp_disabled (R9) | ≤ 1.2 V | 0.726 | 0.810 | 0.621 | met |
-| en_low (R6) | ≤ 1 uA at 0.3·vdd | 0.060 | 0.0090 | 0.165 | met |
-| en_high (R6) | 34 to 46 uA at 0.7·vdd | 39.9 | 36.6 | 48.6 | missed at fast, pending |
-| pin spike at enable (R15, figure) | 1.25·DC + AC peak | 123.1 (bound 140.2) | 123.4 (bound 136.1) | 127.3 (bound 149.9) | within |
-| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.242 | 0.201 | 0.240 | met |
-| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.19 | 7.65 | 11.25 | met |
+| en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.059) | 0.0089 | 0.166 | met |
+| en_high (R6) | 34 to 46 uA at 0.7·vdd | (40.2) | 39.9 | 41.2 | met |
+| pin spike at enable (R15, figure) | 1.25·DC + AC peak | 124.5 (bound 140.2) | 125.2 (bound 138.9) | 125.3 (bound 142.2) | within |
+| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.451 | 0.429 | 0.438 | met |
+| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.27 | 7.70 | 11.36 | met |
 
 Figures in brackets are from corners that the row does not name. Planted faults: swap_pins
 (top level, I and Q swapped) must fail spec:quad; no_kick (the kick cap left out of integ_ni's
 schematic and drawing) must fail spec:settle; layout_swapped_finger (integ_ni's drawing) must
-fail lvs. Every unmet row stands in signoff/pending with its reason.
+fail lvs. In that run layout_swapped_finger was caught; no_kick no longer fails settle,
+because the faster loop grows the oscillation from the release itself (6.28 us at slow in
+`signoff sim` of the patched copy), and stands pending. Every unmet row stands in signoff/pending with its reason.
 
-On the schematic (osc with every block from its schematic, servo_ota as committed but m6 at
-4.08 um, and xmds at 1.95 um, before the trim of design note 40) the macro read at tt
-9.572 MHz, THD 0.553 / 0.551%, quad 0.249 deg, peak 40.61 / 40.68 uA; at slow 7.989 MHz,
-0.598 / 0.651%, 0.291 deg; at fast 11.643 MHz, 0.852 / 0.937%, 0.209 deg. One step earlier
-(sa and sb still held low) settle read 1.46 us and start_m 0.56 at slow. The drawn core
-moves the plant's balance (design notes 40, 41 and 44); its first pin stage doubled the THD
-(note 42), which the pin stage of note 43 takes back.
-
-CI: on this 8-core machine a clean clone of commit 1950804 ran `.ci/run` with an empty HOME in
-119 minutes: 39 tests passed, integ_ni and integ_inv ended in SIGNOFF PASS (the planted layout
-fault caught by lvs), and the macro in SIGNOFF OPEN, every failure listed in signoff/pending
-(the fault no_kick caught; swap_pins pending). The run is far past CI's 30-minute aim: the osc
-runs of the drawn core take about 15 to 25 minutes each on the loaded machine, against about 7
-on the schematic, and the 30 seeds are most of the run. The osc deck's 0.5 ns step is the
-largest lever: design note 39 kept it because 1 ns moved THD at fast by 0.04% when THD there
-stood at 0.9%.
+CI: the clean clone's `.ci/run` ran with an empty HOME on this 8-core machine: the tests passed,
+integ_ni and integ_inv ended in SIGNOFF PASS, and the macro's spec check was OPEN with only
+quad_mismatch and model_freq missed. Its simulations alone cost about 300 CPU-minutes (by bench,
+from `../shared/tools/run-minutes`: osc's 30 seeds 164, tempco 37, osc at the corners 26, enable
+20, loopstep 16, startup 13, settle 6, the faults 11, vce 6), against the budget of 200: the
+seeds cost 5.5 minutes each, and design note 60 says where the time goes. The run was made with
+four simulations at a time and took about 95 wall minutes; make signoff now runs them on every
+core.
 
 ## Tools
 
@@ -140,12 +135,12 @@ devices in rows with a routing channel beside each row and draws every wire itse
 router. The npn rows are mirrored about their middle with a dummy at each end, and the matched
 P mirrors are split into fingers in common-centroid order. Sizes and wiring are from `signoff
 run signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` (lvs and pex) in CI's run of
-commit 1950804, and the pictures from the same drawings (`make layout-png`).
+commit 1700a99, and the pictures from the same drawings (`make layout-png`).
 
 | cell | size | extracted wiring | picture |
 |---|---|---|---|
-| integ_ni | 158.1 × 77.8 um (12,300 um²) | 468 fF | doc/integ_ni_layout.png |
-| integ_inv | 98.3 × 115.4 um (11,345 um²) | 807 fF | doc/integ_inv_layout.png |
+| integ_ni | 175.5 × 77.8 um (13,651 um²) | 523 fF | doc/integ_ni_layout.png |
+| integ_inv | 116.9 × 116.4 um (13,608 um²) | 872 fF | doc/integ_inv_layout.png |
 
 signoff/integ_ni.toml and signoff/integ_inv.toml judge each cell alone (kind analog): DRC in
 the kit's KLayout deck, LVS by Magic and Netgen, extraction of capacitance, and one row on the

@@ -580,7 +580,13 @@ adds these notes or on it with the one change named.
     simulated time at a 1 ns step (3 us profile: 3103 equations, 3.2 Newton iterations a
     timepoint, device loading 72% of the time). The 251 MOS devices, each a PSP103 OSDI model,
     carry most of it: replacing servo_ota's 61 resistor units by 6 saved nothing, and reltol
-    1e-3 saved 12%.
+    1e-3 saved 12%. In CI's run of commit 1700a99 (four simulations at a time, run-minutes over
+    the macro's run folder) the benches cost: osc's 30 seeds 163.6 CPU-minutes (8.6 at most), tempco
+    36.9 (12.5), osc at the three corners 26.2 (10.9 at fast, at 0.5 ns), enable 20.4 (9.4), loopstep
+    16.1 (7.2), startup 12.6 (6.4), settle 6.4, the fault no_kick 6.0, vce 5.8, servo_ac 0.1;
+    about 300 in all with the fault swap_pins, against a budget of 200 for the whole of .ci/run.
+    Seeds that clip or do not settle cost most (5.5 on average against 3 to 4.7 for the nominal
+    run at tt), so the plant's spread (note 58) is also the largest lever on CI's time.
 61. **The preset sat above the drawn plant's balance at every corner.** With m6 at 4.12 um vk
     started 14 / 5.5 / 1.5 mV above the balance at slow / tt / fast (osc on the drawn core, vk at
     the release against vk at 17 us), and at slow the envelope dipped to 35 uA and took 8.4 us
