@@ -85,12 +85,13 @@ because the faster loop grows the oscillation from the release itself (6.28 us a
 
 CI: the clean clone's `.ci/run` ran with an empty HOME on this 8-core machine: the tests passed,
 integ_ni and integ_inv ended in SIGNOFF PASS, and the macro's spec check was OPEN with only
-quad_mismatch and model_freq missed. Its simulations alone cost about 300 CPU-minutes (by bench,
+quad_mismatch and model_freq missed. Its verdict was SIGNOFF FAIL on one item, the fault no_kick
+not caught, which that commit's pending list did not yet carry; the list now does. Its simulations alone cost about 300 CPU-minutes (by bench,
 from `../shared/tools/run-minutes`: osc's 30 seeds 164, tempco 37, osc at the corners 26, enable
 20, loopstep 16, startup 13, settle 6, the faults 11, vce 6), against the budget of 200: the
 seeds cost 5.5 minutes each, and design note 60 says where the time goes. The run was made with
-four simulations at a time and took about 95 wall minutes; make signoff now runs them on every
-core.
+four simulations at a time: .ci/run printed 101 wall minutes and 343.5 CPU-minutes. make signoff
+now runs them on every core; that was not run as a whole.
 
 ## Tools
 
