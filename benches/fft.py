@@ -4,8 +4,7 @@
 The spectrum is taken over the whole cycles of the last OSC_WINDOW_US of the run, which must
 hold 32 cycles with the envelope of I settled within 1%; t_env1_us counts from the en edge until
 the envelope of I stays within 1% of its value there, and vk_pp_mv is vk's ripple in the
-window. Below MIN_PEAK_UA at either pin there is no
-oscillator, and only the peaks, idd and the cycle count are printed.
+window. Below MIN_PEAK_UA at either pin there is no oscillator, and only the peaks, idd and the cycle count are printed.
 """
 import os
 import sys
@@ -18,9 +17,9 @@ MIN_PEAK_UA = 1.0  # below this AC peak at a pin (2.5% of 40 uA) there is no osc
 SETTLED = 0.01  # band of t_env1_us around the window's envelope
 
 
-def rising_crossings(t, x):
-    """Times where x crosses its mean upwards, interpolated."""
-    y = x - x.mean()
+def rising_crossings(t, x, level=None):
+    """Times where x crosses level (its mean unless given) upwards, interpolated."""
+    y = x - (x.mean() if level is None else level)
     k = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
     return t[k] - y[k] * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
 
@@ -28,9 +27,8 @@ def rising_crossings(t, x):
 def settling_time(t, x, dc, final, t_en):
     """Time from t_en after which every whole cycle's half peak-to-peak of x (cycles between
     rising crossings of dc) stays within SETTLED of final."""
-    y = x - dc
-    k = np.nonzero((y[:-1] < 0) & (y[1:] >= 0) & (t[1:] > t_en))[0]
-    zc = t[k] - y[k] * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
+    zc = rising_crossings(t, x, dc)
+    zc = zc[zc > t_en]
     idx = np.searchsorted(t, zc)
     out = t_en
     for a, b, tb in zip(idx[:-1], idx[1:], zc[1:]):
