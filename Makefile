@@ -1,7 +1,7 @@
 # evlogq: quadrature current-mode oscillator hard macro, IHP SG13G2.
 #   make sim BENCH=osc CORNER=tt   one bench at one corner, through signoff sim (no mismatch seeds)
 #   make seeds BENCH=osc           the same bench at tt with the 30 mismatch seeds of quad_mismatch
-#   make step-check                osc at each corner at a 0.25 ns step, against CI's 1 ns (0.5 ns at fast)
+#   make step-check                osc at each corner at a 0.25 ns step, the reference for osc's own step
 #   make loop                      the amplitude loop's design benches (plant, servo_ac, servo_ota_tb) at each corner
 #   make plant-seeds               the plant's growth rate at the servo's preset over 10 mismatch seeds
 #   make blocks                    the block benches of peak_det and ptat_bias at each corner

@@ -20,7 +20,8 @@ vlq ioq 0 {vload}
 .option method=gear reltol=1e-4
 .save i(vli) i(vlq) i(vdd) v(iamp)
 .control
-tran 1n 3.5u 0 1n
+* the two disabled runs hold a static state: a 10 ns step reads its mean current as 1 ns does
+tran 10n 3.5u 0 10n
 meas tran idd_dis avg i(vdd) from=3u to=3.5u
 meas tran v_iamp_dis avg v(iamp) from=3u to=3.5u
 let idd_dis_ua = -idd_dis * 1e6
@@ -28,7 +29,7 @@ print idd_dis_ua v_iamp_dis
 destroy all
 alterparam fr = 0.3
 reset
-tran 1n 3.5u 0 1n
+tran 10n 3.5u 0 10n
 meas tran idd_lo avg i(vdd) from=3u to=3.5u
 let idd_en03_ua = -idd_lo * 1e6
 print idd_en03_ua

@@ -70,10 +70,11 @@ bef ef 0 v = time < {ts} ? v(e) : v(e2)
 bui 0 ui i = (time < {ts} ? {kp0*wi0} : {kp*wi})*v(ef)
 cui ui 0 1
 bin 0 n1 i = -((time < {ts} ? {kp0} : {kp})*v(ef) + v(ui))*1e-6
+* a 0.5 ns step reads what 0.2 ns does to 0.001 deg (design notes, the benches' CPU time)
 .option method=gear reltol=1e-4
 .save i(vlq) v(n1) v(xni.c2)
 .control
-tran 0.2n 12u 0 0.2n
+tran 0.5n 12u 0 0.5n
 wrdata damp.txt v(xni.c2) i(vlq)
 .endc
 .end

@@ -2,6 +2,8 @@ evlogq tempco bench: frequency at -40, 27 and 105 C at the corner's process and 
 * Three transients at the three temperatures in turn (the corner's own temperature is
 * replaced). benches/tempco.py takes the frequency of pin I over the whole cycles of the last
 * 4 us of each and prints the three frequencies, drift_pct, f_min_mhz and f_max_mhz.
+* Each run ends 6.5 us after the en edge: its window then starts 2.5 us after it, where the
+* frequency already reads what a window 5 us later does to 0.04% (design notes, CPU time).
 * The supply ramps from 0 V over 0.5 us with en low, so the bench starts from the disabled state
 * reached by power-up (the disabled operating point itself does not converge in ngspice: see
 * the design notes); en steps up at 1 us. iamp's source ramps with the supply: held at 10 uA
@@ -17,15 +19,15 @@ vlq ioq 0 {vload}
 .save i(vli)
 .control
 option temp=-40
-tran 1n 10u 0 1n
+tran 1n 7.5u 0 1n
 wrdata tempco_m40.txt i(vli)
 destroy all
 option temp=27
-tran 1n 10u 0 1n
+tran 1n 7.5u 0 1n
 wrdata tempco_27.txt i(vli)
 destroy all
 option temp=105
-tran 1n 10u 0 1n
+tran 1n 7.5u 0 1n
 wrdata tempco_105.txt i(vli)
 .endc
 .end

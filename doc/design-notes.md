@@ -597,3 +597,48 @@ adds these notes or on it with the one change named.
     less AC than the bench's stiff sources. At 0.43R the pins read 40.2 uA at tt and 40.1 uA at
     slow.
 
+63. **The KLU solver and shorter benches.** ngspice's KLU sparse solver (`klu` in the [spice]
+    options of every configuration) reads what the default solver reads, to the digits printed,
+    in osc at tt, slow and fast, tempco at fast, enable at tt, servo_ac at tt, startup at slow,
+    vce at fast and settle at slow (`signoff sim` of each on the drawn core, against CI's run of
+    commit 1700a99); loopstep at slow read 2.907% overshoot against 2.936%. Run side by side on
+    the same machine, loopstep at slow cost 2.5 CPU-minutes with KLU against 5.7 without it, and
+    osc at tt 3.3 against 5.1 (each run with seven others going). No bench runs .noise, which
+    KLU breaks (kit notes). Three benches were also shortened where their figure does not move:
+    integ_inv_gain and integ_ni_damp at a 0.5 ns step in place of 0.2 ns read a unit-gain
+    frequency of 9.262 / 7.694 / 11.35 MHz against 9.265 / 7.697 / 11.36 and a damping of
+    0.4508 / 0.4284 / 0.4382 deg against 0.4505 / 0.4289 / 0.4375 (drawn cells, tt / slow /
+    fast), at 1.4 to 2.7 CPU-minutes a run against up to 7.2; tempco's three runs end 6.5 us
+    after the en edge in place of 9 us, and its window of 4 us starts 2.5 us after the edge
+    (on CI's waveforms of commit 1700a99 the three frequencies over that window read what the
+    window 5 us later did to 0.04% at every corner; at slow with KLU the bench read a drift of
+    2.148% against 2.169%); enable's two disabled runs step at 10 ns, and read the same idle
+    currents to 0.3% and the same figures of the two enabled runs.
+64. **osc's step on the drawn core.** osc at 0.25 ns against the bench's own step (`make
+    step-check` and `signoff sim osc --at tmax=...`, commit 48bb06c; the 0.85 and 0.4 ns runs
+    with KLU). THD falls with the square of the step. At tt THD of I read 0.5327 / 0.5437 /
+    0.5701 / 0.5876 / 0.7598% at 0.25 / 0.5 / 0.85 / 1 / 2 ns (Q 0.3871 / 0.3962 / 0.4190 /
+    0.4342 / 0.5963%): 1 ns read 0.055% high where a tenth of the margin is 0.041%, 0.85 ns
+    0.037%. At fast 0.25 / 0.4 / 0.5 ns read 0.8663 / 0.8745 / 0.8821% (Q 0.6727 / 0.6799 /
+    0.6867%): 0.5 ns read 0.016% high where a tenth of the margin is 0.012%, 0.4 ns 0.008%. At
+    slow 0.25 / 1 ns read 0.1597 / 0.1854% (Q 0.1549 / 0.1511%): 0.026% high against a tenth of
+    0.081%. osc therefore steps at 0.85 ns at tt, 0.4 ns at fast and 1 ns at slow. The quadrature
+    error and the frequency hardly move: at tt 0.4795 / 0.4812 deg and 9.4942 / 9.4860 MHz at
+    0.25 / 1 ns. The figures of the THD by linear and by four-point interpolation onto the FFT's
+    grid agree to 0.001%, so the difference is the integration's, not the resampling's.
+65. **How the mismatch seeds fail (read from CI's 30 seeds of commit 1700a99).** Plotted
+    together, the envelope of I, vk and vpk - vref of every seed: each starts with the same burst
+    (the envelope near 70 uA within 0.2 us of the release, gone by 1.5 us, back from 2 to
+    2.5 us). Over the last 3 us, 19 seeds hold vk still (under 0.5 mV/us) with envelopes from 31
+    to 52 uA and vpk - vref from -6 to +55 mV (12 mV on average, 15 mV at one sigma; servo_ota's
+    own offset over 10 seeds is 10 mV at one sigma, servo_ota_tb at tt on the schematic); their
+    windows hold 35 to 55 cycles (7.8 to 12.2 MHz: I_B itself spreads under mismatch). Six seeds
+    have vk still falling, at 0.32 to 0.63 V (0.25 to 0.55 V under nc, inside or at the edge of
+    the damping pair's linear range of nc +- 0.55 V), at 7 to 29 mV/us with vpk 20 to 225 mV
+    under vref and the envelope at 26 to 37 uA (one seed at 0.3 uA): there the envelope no
+    longer grows with vk as the plant bench's gain at the preset says, and the servo's integral
+    path, Gm*(vpk - vref)/Cc, is all that moves vk. Three more drift near nc at 1.3 to 2.1 mV/us.
+    Two have vk rising at 61 and 69 mV/us, one of them on the upper clamp at 2.3 V, with the
+    envelope clipped at 78 and 67 uA. So the plant's balance under
+    mismatch lies where the damping input's gain has fallen, and the spread of the balance, not
+    the servo's speed, decides which seeds settle.
