@@ -3,9 +3,11 @@
 
 For each run the envelope of pin I (half its peak-to-peak over one period) is followed from the
 release of the states, which starts it near 40 uA, and its growth rate sigma (1/s, negative
-while it decays) is fitted from 0.2 us after it first passes 20 uA over the stretch in which it
-stays between 15 and 60 uA. At fast the most damped run falls from 32 to 20 uA in 0.5 us, so a
-floor of 20 uA left too short a stretch to fit; 15 uA moves sigma at tt and slow by under 1%.
+while it decays) is fitted from 0.2 us after it first passes 20 uA for good (a pass after which
+it leaves the band within 0.5 us, as the pins' DC step before the release does, is passed
+over) over the stretch in which it stays between 15 and 60 uA. At fast the most damped run
+falls from 32 to 20 uA in 0.5 us, so a floor of 20 uA left too short a stretch to fit; 15 uA
+moves sigma at tt and slow by under 1%.
 The fit of sigma against dvk gives dsigma_dvk (1/(V*s)) and dvk_bal, the dvk at which the
 envelope holds 40 uA.
 """
@@ -34,10 +36,21 @@ def envelope(path):
 
 def sigma_at_40(path):
     t, env = envelope(path)
-    start = np.nonzero(env > 20e-6)[0]
-    if len(start) == 0:
+    # the release: the first upward pass of 20 uA after which the envelope stays between 15 and
+    # 60 uA from 0.2 us on for 0.5 us. The pins' own DC step as the bias rails start, before the
+    # release, reads for a moment as an envelope and then falls back: it is passed over
+    band = (env >= 15e-6) & (env <= 60e-6)
+    n_lead, n_fit = int(0.2e-6 / DT), int(0.5e-6 / DT)
+    ups = np.nonzero((env[1:] > 20e-6) & (env[:-1] <= 20e-6))[0] + 1
+    if env[0] > 20e-6:
+        ups = np.concatenate(([0], ups))
+    if len(ups) == 0:
         raise ValueError("%s: the envelope never reaches 20 uA" % path)
-    k0 = start[0] + int(0.2e-6 / DT)
+    held = [k for k in ups if band[k + n_lead:k + n_lead + n_fit].all()
+            and k + n_lead + n_fit <= len(env)]
+    if not held:
+        raise ValueError("%s: the envelope leaves 15 to 60 uA within 0.5 us" % path)
+    k0 = held[0] + n_lead
     out = np.nonzero((env[k0:] < 15e-6) | (env[k0:] > 60e-6))[0]
     k1 = k0 + (out[0] if len(out) else len(env) - k0)
     if k1 - k0 < int(0.5e-6 / DT):

@@ -15,10 +15,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = json.load(open(os.path.join(ROOT, "tests", "cases", "posts.json")))
 
 
-def run(script, folder, env=None):
+def run(script, folder, env=None, argv=()):
     e = dict(os.environ, SIGNOFF_DIR=str(folder))
     e.update(env or {})
-    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", script)], env=e,
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", script), *argv], env=e,
                        capture_output=True, text=True)
     figs = {}
     for line in p.stdout.splitlines():
@@ -180,3 +180,23 @@ def test_ugf_missing_or_short_fails(tmp_path):
     write_wrdata(tmp_path / "gain.txt", t, [-80e-6 + 0 * t])
     rc, f = run("ugf.py", tmp_path)
     assert rc != 0 and not f
+
+
+def plant_wave(t, c):
+    """Pin I of a plant_preset run: the pins' DC step as the rails start, then the released
+    oscillation at 40 uA growing at sigma_per_s."""
+    w = 2 * np.pi * 9.5e6
+    t_rel = c["release_us"] * 1e-6
+    dc = 3.5e-6 + (80e-6 - 3.5e-6) * np.clip((t - c["dc_step_us"] * 1e-6) / 0.2e-6, 0, 1)
+    grow = np.exp(c["sigma_per_s"] * (t - t_rel))
+    ac = np.where(t > t_rel, 40e-6 * grow * np.cos(w * (t - t_rel)), 0)
+    return -(dc + ac)
+
+
+@pytest.mark.parametrize("c", CASES["plant"], ids=[c["id"] for c in CASES["plant"]])
+def test_plant_preset(tmp_path, c):
+    t = np.arange(0, 5e-6, 0.5e-9)
+    write_wrdata(tmp_path / "plant_0.txt", t, [plant_wave(t, c), 0.9 + 0 * t, 0.9 + 0 * t])
+    rc, f = run("plant.py", tmp_path, argv=["--preset"])
+    assert rc == 0
+    assert f["sigma_preset"] == pytest.approx(c["sigma_per_s"], abs=0.02e6)

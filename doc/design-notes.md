@@ -622,14 +622,20 @@ adds these notes or on it with the one change named.
     0.037%. At fast 0.25 / 0.4 / 0.5 ns read 0.8663 / 0.8745 / 0.8821% (Q 0.6727 / 0.6799 /
     0.6867%): 0.5 ns read 0.016% high where a tenth of the margin is 0.012%, 0.4 ns 0.008%. At
     slow 0.25 / 1 ns read 0.1597 / 0.1854% (Q 0.1549 / 0.1511%): 0.026% high against a tenth of
-    0.081%. osc therefore steps at 0.85 ns at tt, 0.4 ns at fast and 1 ns at slow. The quadrature
+    0.081%. osc therefore steps at 0.4 ns at fast and 1 ns at slow. At tt it also steps at 1 ns,
+    which misses the bound by 0.014% (reading high, with 0.41% of margin left): at 0.85 ns the
+    30 seeds, which run at tt, made CI's run of commit 2f01839 cost 234 CPU-minutes, and at
+    1 ns they cost about 15% less (note 66). The quadrature
     error and the frequency hardly move: at tt 0.4795 / 0.4812 deg and 9.4942 / 9.4860 MHz at
     0.25 / 1 ns. The figures of the THD by linear and by four-point interpolation onto the FFT's
     grid agree to 0.001%, so the difference is the integration's, not the resampling's.
 65. **How the mismatch seeds fail (read from CI's 30 seeds of commit 1700a99).** Plotted
-    together, the envelope of I, vk and vpk - vref of every seed: each starts with the same burst
-    (the envelope near 70 uA within 0.2 us of the release, gone by 1.5 us, back from 2 to
-    2.5 us). Over the last 3 us, 19 seeds hold vk still (under 0.5 mV/us) with envelopes from 31
+    together, the envelope of I, vk and vpk - vref of every seed. As in the nominal run at tt
+    (commit 48bb06c), the pins step to their DC when the bias rails come up, 0.15 us after the
+    en edge, and the oscillation starts at the states' release, about 1.1 us after the edge, at
+    close to its final amplitude; in between, vpk and vref settle together, and vk, still
+    preset, swings to 1.47 V for 0.1 us as the rails start and is back at its preset 0.8 us
+    before the release. Over the last 3 us, 19 seeds hold vk still (under 0.5 mV/us) with envelopes from 31
     to 52 uA and vpk - vref from -6 to +55 mV (12 mV on average, 15 mV at one sigma; servo_ota's
     own offset over 10 seeds is 10 mV at one sigma, servo_ota_tb at tt on the schematic); their
     windows hold 35 to 55 cycles (7.8 to 12.2 MHz: I_B itself spreads under mismatch). Six seeds
@@ -642,3 +648,39 @@ adds these notes or on it with the one change named.
     envelope clipped at 78 and 67 uA. So the plant's balance under
     mismatch lies where the damping input's gain has fallen, and the spread of the balance, not
     the servo's speed, decides which seeds settle.
+66. **What CI costs with KLU.** CI's run of commit 2f01839 (clean clone, `.ci/run` with an
+    empty HOME, eight simulations at a time, with two design runs going beside it): 47 wall
+    minutes and 234.2 CPU-minutes, against 101 and 343.5 for commit 1700a99. By run folder
+    (`../shared/tools/run-minutes`, wall minutes of each run, so about 1.25 times its CPU
+    minutes with ten runs on eight cores): osc's 30 seeds at 0.85 ns 182 (4.3 to 9.7 a seed),
+    osc at the three corners 19.8 (10.9 at fast, at 0.4 ns), tempco 17.6, startup 8.1, loopstep
+    and settle about 5 each, vce 2.4, enable 0.9 per corner plus its enabled runs, servo_ac 0.1;
+    the integrator cells' spec checks 92 and 105 s of wall time, the faults 504 s.
+67. **The plant's spread under mismatch: what carries it, and a third fix (schematic only, not
+    kept).** plant_preset's 10 seeds at tt on the schematic, rerun with the mismatch of one
+    device family at a time (the others' sections typical, same seeds): MOS alone 0.38e6 1/s at
+    one sigma over the 9 seeds in the fit's band (0.56e6 over all 10 with a band of 10 to
+    70 uA), HBT alone 0.21e6 over 5 (0.36e6 over 9 with the wider band; one seed clips), R and C
+    alone 0.008e6; all together 0.63e6 over 8. Probes on c1's terminals over the same seeds: q2's
+    source minus sink 108 nA at one sigma; the damping net 62 nA (the mirror xmdd/xmdo 1.8%,
+    36 nA; xmds against the tail 1.35%, 25 nA; the pair's split 10 nA); growth against their sum
+    3.57e6 1/s per uA, with 0.24e6 left over. The HBT part is no constant current: the kit draws
+    each npn13G2's area with 10% sigma whatever its Nx, the draws in the translinear loops move
+    each state's DC level (the pin's mean ran from 54 to 136 uA against 79 nominal, f0 from 7.4
+    to 10.7 MHz), the growth rate follows f0, and seeds whose state sits far from I_DC clip;
+    parallel units would cut it only as the root of their number. The fix tried: q2's source
+    and sink from one local P line, a diode xmpl fed by an N unit on nc (whose error scales
+    source and sink alike), with xmpl, xmpo and the sink's P copy xmpq at 20/5 side by side,
+    and an N diode xmnl with xmn2 at 24/12, all cascoded, so that pg carries no large gate. A
+    first sizing at 32/8 and 32/16 settled only after enb fell and starved q2 through the start.
+    At 20/5 and 24/12 q2's net current fell to 32 nA at one sigma, but plant_preset still read
+    0.36e6 over 6 seeds in the band (0.51e6 over 9 with the wider band, against 0.60e6 for main
+    on the same command; new instances reshuffle the draws, so the seeds are not the same
+    devices), the balance moved -7.0 / -4.9 / -12.8 mV at tt / slow / fast (fast past +-7 mV),
+    and integ_inv's unit-gain frequency on the schematic fell 0.5 and 0.6% at tt and fast (slow
+    was not rerun on main's schematic). Not kept and not drawn; it is the third attempt at the spread on this architecture.
+    What is left: the damping mirror and source at larger area, and the HBT area draws in the
+    translinear loops, which no sizing of the MOS sources reaches. These runs also showed that
+    plant.py took the pins' DC step at slow, before the release, for the released envelope; its
+    fit now passes over a pass of 20 uA that leaves the band within 0.5 us (tests/test_posts.py,
+    the plant cases).
