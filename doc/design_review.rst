@@ -9,7 +9,8 @@ second amplitude loop's plan (held after that loop was first built; nothing was 
 it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (design notes 47,
 49 and 50). R22 to R25 come from the review of the amplitude loop's third revision (the
 four-phase detector), held on the plan before it was built; D1 and D2 were found on the block
-benches of that revision (design notes 53 and 56). The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
+benches of that revision (design notes 53 and 56), and D3 in the mismatch runs of the plant and
+the macro (design notes 65 and 67). The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +125,7 @@ benches of that revision (design notes 53 and 56). The result column quotes the 
      - CI cannot meet 30 minutes at the first cut's bench lengths.
      - CI time
      - osc measures the last 4.5 us (at least 32 cycles) and fails unless the envelope is settled within 1% there; runs start from a 1 us idle; tempco, loopstep and startup end a few us after their events.
-     - .ci/run's time in the README; each bench's CPU-minutes in the design notes. see the README for .ci/run's time; the osc window had to move to the last 4.5 us of 25 us for the corners to settle, so the 30 seeds still dominate, and the drawn core's runs at -40 C take about three times as long. Not met.
+     - .ci/run's time in the README; each bench's CPU-minutes in the design notes. CI's run of commit 0b7dc3a: 41 wall minutes and 219.2 CPU-minutes against 200, after the KLU solver and shorter cell, tempco and enable runs (design notes 63 and 66); the 30 seeds cost about 146. Not met (pending as ci_cpu).
    * - C1
      - The detector measures DC plus peak, so copy errors reach the amplitude three times over.
      - fails peak, quad_mismatch
@@ -219,7 +220,7 @@ benches of that revision (design notes 53 and 56). The result column quotes the 
      - A 3-sigma seed of 0.75e6 1/s overshoots past m = 0.65: the type-2 loop's first excursion is about 0.8·sigma_off/w_c, 0.45 in ln A at 0.7 times the plant gain.
      - fails quad_mismatch, start_m
      - The loop four times faster (crossover over 200 kHz at 0.7 times, design note 57). The plant's spread, 0.54e6 1/s at one sigma, is not reduced: a bias of q2 from one P line at 40 times a unit's area read 0.2e6 on the schematic but slowed pg's settling so that integ_inv's own bench failed, and was not kept (design note 58).
-     - plant_preset over 10 seeds (row plant_spread in signoff/loop.toml, make plant-seeds); quad_mismatch's 30 seeds; start_m at slow. start_m met (0.549); quad_mismatch pending: in CI's run 19 of 30 seeds read a figure (16 within 2 deg), three clip (4.1 to 12.4 deg) and 11 read none.
+     - plant_preset over 10 seeds (row plant_spread in signoff/loop.toml, make plant-seeds); quad_mismatch's 30 seeds; start_m at slow. start_m met (0.549); quad_mismatch pending: in CI's runs of commits 1700a99 and 0b7dc3a 19 of 30 seeds read a figure (16 within 2 deg), three clip (4.1 to 12.4 deg) and 11 read none. A third fix, q2's bias from a local P line, cut q2's share of the spread from 108 to 32 nA on the schematic but left the spread at 0.36e6 to 0.51e6 and was not kept (design note 67, D3).
    * - R23
      - With the zero at 50 kHz and the crossover at 282 kHz the slow pole sits near 65 kHz (2.4 us), so a seed past about 0.65 sigma still drifts over 1% across a window that ends 12 us after en.
      - fails quad_mismatch
@@ -245,3 +246,8 @@ benches of that revision (design notes 53 and 56). The result column quotes the 
      - risk
      - Not fixed; neither the new devices alone nor the new wiring alone explains it (design note 56).
      - signoff/integ_ni.toml, row damping: met, 0.451 / 0.429 / 0.438 deg at tt / slow / fast. open (cause).
+   * - D3
+     - Under mismatch the kit draws each npn13G2's area with 10% sigma whatever its Nx; in the translinear loops that moves each state's DC level (pin mean 54 to 136 uA over 10 seeds against 79 nominal, f0 7.4 to 10.7 MHz), and with the MOS constant currents on c1 it spreads the plant's growth rate at the preset by 0.6e6 1/s at one sigma, past the damping input's range in some seeds.
+     - fails quad_mismatch
+     - Not fixed. q2's source and sink from a local P line cut their share from 108 to 32 nA at one sigma on the schematic, but the spread stayed at 0.36e6 to 0.51e6 and the balance moved 12.8 mV at fast; not kept (design note 67, the third attempt). The HBT part is not reached by any MOS sizing.
+     - plant_preset over 10 seeds with one device family's mismatch at a time (design note 67); quad_mismatch's 30 seeds (design note 65). open.

@@ -37,27 +37,28 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 
 The table gives the drawn core's figures: integ_ni and integ_inv are taken from their extracted
 layouts and ptat_bias, peak_det and servo_ota from their schematics. They are from CI's run of
-commit 1700a99 on a clean clone (the commits after it change only the docs, the pending list
-and make signoff's parallel runs); the rows of each drawn cell alone come from `signoff run
-signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` in the same run. Corners: tt
+commit 0b7dc3a on a clean clone (the commits after it change only comments, the docs and the
+pending list's reasons); the rows of each drawn cell alone come from `signoff run
+signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` in the same run. osc steps at
+1 ns at tt and slow and 0.4 ns at fast (design note 64). Corners: tt
 (2.75 V, 27 C), slow (ss, 2.5 V, -40 C, res/cap/hbt wcs), fast (ff, 3.0 V, 105 C, bcs). How each
 figure got where it is, and the block benches behind the amplitude loop, are in the design notes
-(52 to 62 for the four-phase detector).
+(52 to 62 for the four-phase detector, 63 to 67 for CI's time and the mismatch runs).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| freq, freq_tt | 7.5 to 12.5 MHz | 9.486 | 7.922 | 11.545 | met |
-| freq_tempco | ≤ 4 % | 1.84 | 2.17 | 1.63 | met |
-| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.31 to 9.60 | 7.64 to 7.92 | 11.53 to 11.85 | met |
-| thd_i, thd_q | ≤ 1 % | 0.588, 0.434 | 0.185, 0.151 | 0.882, 0.687 | met |
+| freq, freq_tt | 7.5 to 12.5 MHz | 9.486 | 7.922 | 11.547 | met |
+| freq_tempco | ≤ 4 % | 1.83 | 2.15 | 1.64 | met |
+| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.31 to 9.60 | 7.64 to 7.92 | 11.53 to 11.84 | met |
+| thd_i, thd_q | ≤ 1 % | 0.588, 0.434 | 0.185, 0.151 | 0.875, 0.680 | met |
 | quad | ≤ 2 deg | 0.481 | 0.176 | 1.031 | met |
-| quad_mismatch | ≤ 2 deg, 30 seeds | 19 of 30 seeds read a figure: 16 within 2 deg (0.04 to 1.27 deg), and seeds 15, 27 and 30 at 12.4, 4.8 and 4.1 deg with pin I clipping (THD 57, 23 and 22%); 8 still drifting across the window (1.7 to 118%), 2 with no cycle in it and 1 with 29 (design note 58) | | | pending |
+| quad_mismatch | ≤ 2 deg, 30 seeds | 19 of 30 seeds read a figure: 16 within 2 deg (0.04 to 1.27 deg), and seeds 15, 27 and 30 at 12.4, 4.8 and 4.1 deg with pin I clipping (THD 57, 23 and 22%); 8 still drifting across the window (1.7 to 118%), 2 with no cycle in it and 1 with 29 (design notes 58, 65 and 67: three attempts recorded) | | | pending |
 | peak_i, peak_q | 34 to 46 uA | 40.17, 40.15 | 40.06, 40.13 | 40.77, 40.65 | met |
 | env_settle (R23) | ≤ 7 us | 2.29 | 6.41 | 6.09 | met |
 | vk_ripple (R25) | ≤ 6 mV p-p | 1.11 | 1.87 | 1.26 | met |
 | settle | ≤ 10 us, slow | | 1.55 | | met |
 | idd | ≤ 1.6 mA, tt | 0.395 | | | met |
-| loop_overshoot | ≤ 25 % | 5.35 | 2.94 | 3.54 | met |
+| loop_overshoot | ≤ 25 % | 5.32 | 2.91 | 3.54 | met |
 | bias_start | ≤ 2 us | 0.295 | 0.325 | 0.282 | met |
 | model_freq | ≤ 3 % | no model yet | | | pending |
 | thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.588, 0.434 | | | missed for I (stretch, gates nothing) |
@@ -68,13 +69,13 @@ figure got where it is, and the block benches behind the amplitude loop, are in 
 | npn_vce_min (R5) | ≥ 0.3 V, slow | | 0.444 | (0.281) | met |
 | npn_veb_rev | ≤ 1.2 V, fast | | (0.575) | 0.393 | met |
 | start_m (R4) | ≤ 0.65, slow | | 0.549 | | met |
-| idd_disabled (R9) | ≤ 1 uA | 0.0011 | 0.0003 | 0.0080 | met |
+| idd_disabled (R9) | ≤ 1 uA | 0.0011 | 0.0022 | 0.0080 | met |
 | iamp_disabled (R9) | ≤ 1.2 V | 0.726 | 0.810 | 0.621 | met |
-| en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.059) | 0.0089 | 0.166 | met |
+| en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.059) | 0.011 | 0.166 | met |
 | en_high (R6) | 34 to 46 uA at 0.7·vdd | (40.2) | 39.9 | 41.2 | met |
 | pin spike at enable (R15, figure) | 1.25·DC + AC peak | 124.5 (bound 140.2) | 125.2 (bound 138.9) | 125.3 (bound 142.2) | within |
-| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.451 | 0.429 | 0.438 | met |
-| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.27 | 7.70 | 11.36 | met |
+| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.451 | 0.428 | 0.438 | met |
+| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.26 | 7.69 | 11.35 | met |
 
 Figures in brackets are from corners that the row does not name. Planted faults: swap_pins
 (top level, I and Q swapped) must fail spec:quad; no_kick (the kick cap left out of integ_ni's
@@ -83,15 +84,16 @@ fail lvs. In that run layout_swapped_finger was caught; no_kick no longer fails 
 because the faster loop grows the oscillation from the release itself (6.28 us at slow in
 `signoff sim` of the patched copy), and stands pending. Every unmet row stands in signoff/pending with its reason.
 
-CI: the clean clone's `.ci/run` ran with an empty HOME on this 8-core machine: the tests passed,
-integ_ni and integ_inv ended in SIGNOFF PASS, and the macro's spec check was OPEN with only
-quad_mismatch and model_freq missed. Its verdict was SIGNOFF FAIL on one item, the fault no_kick
-not caught, which that commit's pending list did not yet carry; the list now does. Its simulations alone cost about 300 CPU-minutes (by bench,
-from `../shared/tools/run-minutes`: osc's 30 seeds 164, tempco 37, osc at the corners 26, enable
-20, loopstep 16, startup 13, settle 6, the faults 11, vce 6), against the budget of 200: the
-seeds cost 5.5 minutes each, and design note 60 says where the time goes. The run was made with
-four simulations at a time: .ci/run printed 101 wall minutes and 343.5 CPU-minutes. make signoff
-now runs them on every core; that was not run as a whole.
+CI: the clean clone's `.ci/run` of commit 0b7dc3a ran with an empty HOME on this 8-core
+machine, eight simulations at a time: the tests passed (51), integ_ni and integ_inv ended in
+SIGNOFF PASS, and the macro ended in SIGNOFF OPEN, with the spec check's only misses
+quad_mismatch and model_freq and the faults check's only miss no_kick, all three in
+signoff/pending. It printed 41 wall minutes and 219.2 CPU-minutes, against a budget of 200
+(343.5 for commit 1700a99). The KLU solver, the integrator cells' benches at 0.5 ns and the
+shorter tempco and enable runs took 124 CPU-minutes off, net of what osc at 0.4 ns at fast put
+back (design notes 63, 64 and 66). The 30 seeds still cost about 146 of it, 4.3 to 8.2 minutes
+a seed; the budget stands pending as ci_cpu. A third design run was going on the machine for
+ten of those minutes.
 
 ## Tools
 

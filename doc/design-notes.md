@@ -603,8 +603,10 @@ adds these notes or on it with the one change named.
     vce at fast and settle at slow (`signoff sim` of each on the drawn core, against CI's run of
     commit 1700a99); loopstep at slow read 2.907% overshoot against 2.936%. Run side by side on
     the same machine, loopstep at slow cost 2.5 CPU-minutes with KLU against 5.7 without it, and
-    osc at tt 3.3 against 5.1 (each run with seven others going). No bench runs .noise, which
-    KLU breaks (kit notes). Three benches were also shortened where their figure does not move:
+    osc at tt 3.3 against 5.1 (each run with seven others going). The one difference seen is at
+    the nanoampere level: at slow the disabled macro draws 2.2 nA with KLU against 0.29 nA
+    without it (10.8 against 8.9 nA at 0.3*vdd), where the rows allow 1 uA; KLU's figure is the
+    larger and is the one judged. No bench runs .noise, which KLU breaks (kit notes). Three benches were also shortened where their figure does not move:
     integ_inv_gain and integ_ni_damp at a 0.5 ns step in place of 0.2 ns read a unit-gain
     frequency of 9.262 / 7.694 / 11.35 MHz against 9.265 / 7.697 / 11.36 and a damping of
     0.4508 / 0.4284 / 0.4382 deg against 0.4505 / 0.4289 / 0.4375 (drawn cells, tt / slow /
@@ -655,7 +657,19 @@ adds these notes or on it with the one change named.
     minutes with ten runs on eight cores): osc's 30 seeds at 0.85 ns 182 (4.3 to 9.7 a seed),
     osc at the three corners 19.8 (10.9 at fast, at 0.4 ns), tempco 17.6, startup 8.1, loopstep
     and settle about 5 each, vce 2.4, enable 0.9 per corner plus its enabled runs, servo_ac 0.1;
-    the integrator cells' spec checks 92 and 105 s of wall time, the faults 504 s.
+    the integrator cells' spec checks 92 and 105 s of wall time, the faults 504 s. CI's run of
+    commit 0b7dc3a, the same with osc at 1 ns at tt (note 64): 41 wall minutes and 219.2
+    CPU-minutes, a helper's model run using about two cores beside it for ten minutes. By run
+    folder: osc's 30 seeds 145.7 (4.3 to 8.2 a seed; the seeds that clip or drift cost the
+    most), osc at the corners 20.1 (12.3 at fast), tempco 18.1, loopstep 10.5, enable 9.1,
+    startup 8.0, swap_pins's three osc runs 7.7, vce 3.7, settle 3.1, no_kick's settle 2.8,
+    servo_ac 0.1; the seeds read as in commit 1700a99's run, seed for seed. Checked and not
+    taken: tempco at a 2 ns step, which stopped at the fast corner and -40 C with a timestep too
+    small on integ_ni's qt, as it did without KLU; en at 0.5 us after a 0.3 us supply ramp in
+    osc, which read the same figures but started the envelope 0.2 us later and saves under 3%;
+    a shorter osc, which on CI's seed waveforms cut off at 16.5 / 15.5 / 14.5 us read 16 / 16 /
+    15 seeds against 18 read the same way at 17.5 us (fft.py on the truncated files; signoff
+    read 19 from the files as written). The budget stays unmet.
 67. **The plant's spread under mismatch: what carries it, and a third fix (schematic only, not
     kept).** plant_preset's 10 seeds at tt on the schematic, rerun with the mismatch of one
     device family at a time (the others' sections typical, same seeds): MOS alone 0.38e6 1/s at
