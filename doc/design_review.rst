@@ -125,7 +125,7 @@ the macro (design notes 65 and 67). The result column quotes the bench runs name
      - CI cannot meet 30 minutes at the first cut's bench lengths.
      - CI time
      - osc measures the last 4.5 us (at least 32 cycles) and fails unless the envelope is settled within 1% there; runs start from a 1 us idle; tempco, loopstep and startup end a few us after their events.
-     - .ci/run's time in the README; each bench's CPU-minutes in the design notes. CI's run of commit 0b7dc3a: 41 wall minutes and 219.2 CPU-minutes against 200, after the KLU solver and shorter cell, tempco and enable runs (design notes 63 and 66); the 30 seeds cost about 146. Not met (pending as ci_cpu).
+     - .ci/run's time in the README; each bench's CPU-minutes in the design notes. CI's run of commit 2b0bf5e: 35 wall minutes and 194.5 CPU-minutes against 200, after the KLU solver and shorter cell, tempco and enable runs (design notes 63 and 66); the 30 seeds cost about 105. Met (the aim of 30 wall minutes is not).
    * - C1
      - The detector measures DC plus peak, so copy errors reach the amplitude three times over.
      - fails peak, quad_mismatch
@@ -220,7 +220,7 @@ the macro (design notes 65 and 67). The result column quotes the bench runs name
      - A 3-sigma seed of 0.75e6 1/s overshoots past m = 0.65: the type-2 loop's first excursion is about 0.8·sigma_off/w_c, 0.45 in ln A at 0.7 times the plant gain.
      - fails quad_mismatch, start_m
      - The loop four times faster (crossover over 200 kHz at 0.7 times, design note 57). The plant's spread, 0.54e6 1/s at one sigma, is not reduced: a bias of q2 from one P line at 40 times a unit's area read 0.2e6 on the schematic but slowed pg's settling so that integ_inv's own bench failed, and was not kept (design note 58).
-     - plant_preset over 10 seeds (row plant_spread in signoff/loop.toml, make plant-seeds); quad_mismatch's 30 seeds; start_m at slow. start_m met (0.549); quad_mismatch pending: in CI's runs of commits 1700a99 and 0b7dc3a 19 of 30 seeds read a figure (16 within 2 deg), three clip (4.1 to 12.4 deg) and 11 read none. A third fix, q2's bias from a local P line, cut q2's share of the spread from 108 to 32 nA on the schematic but left the spread at 0.36e6 to 0.51e6 and was not kept (design note 67, D3).
+     - plant_preset over 10 seeds (row plant_spread in signoff/loop.toml, make plant-seeds); quad_mismatch's 30 seeds; start_m at slow. start_m met (0.549); quad_mismatch pending: in CI's runs of commits 0b7dc3a and 2b0bf5e 18 of 30 seeds read a figure (15 within 2 deg), three clip (4.1 to 12.4 deg) and 12 read none. A third fix, q2's bias from a local P line, cut q2's share of the spread from 108 to 32 nA on the schematic but left the spread at 0.36e6 to 0.51e6 and was not kept (design note 67, D3).
    * - R23
      - With the zero at 50 kHz and the crossover at 282 kHz the slow pole sits near 65 kHz (2.4 us), so a seed past about 0.65 sigma still drifts over 1% across a window that ends 12 us after en.
      - fails quad_mismatch

@@ -37,8 +37,8 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 
 The table gives the drawn core's figures: integ_ni and integ_inv are taken from their extracted
 layouts and ptat_bias, peak_det and servo_ota from their schematics. They are from CI's run of
-commit 0b7dc3a on a clean clone (the commits after it change only comments, the docs and the
-pending list's reasons); the rows of each drawn cell alone come from `signoff run
+commit 2b0bf5e on a clean clone (the commits after it change only the docs and the pending
+list); the rows of each drawn cell alone come from `signoff run
 signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` in the same run. osc steps at
 1 ns at tt and slow and 0.4 ns at fast (design note 64). Corners: tt
 (2.75 V, 27 C), slow (ss, 2.5 V, -40 C, res/cap/hbt wcs), fast (ff, 3.0 V, 105 C, bcs). How each
@@ -52,7 +52,7 @@ figure got where it is, and the block benches behind the amplitude loop, are in 
 | freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.31 to 9.60 | 7.64 to 7.92 | 11.53 to 11.84 | met |
 | thd_i, thd_q | ≤ 1 % | 0.588, 0.434 | 0.185, 0.151 | 0.875, 0.680 | met |
 | quad | ≤ 2 deg | 0.481 | 0.176 | 1.031 | met |
-| quad_mismatch | ≤ 2 deg, 30 seeds | 19 of 30 seeds read a figure: 16 within 2 deg (0.04 to 1.27 deg), and seeds 15, 27 and 30 at 12.4, 4.8 and 4.1 deg with pin I clipping (THD 57, 23 and 22%); 8 still drifting across the window (1.7 to 118%), 2 with no cycle in it and 1 with 29 (design notes 58, 65 and 67: three attempts recorded) | | | pending |
+| quad_mismatch | ≤ 2 deg, 30 seeds | 18 of 30 seeds read a figure: 15 within 2 deg (0.04 to 1.27 deg), and seeds 15, 27 and 30 at 12.4, 4.8 and 4.1 deg with pin I clipping (THD 57, 23 and 22%); 9 still drifting across the window (1.7 to 118%), 2 with no cycle in it and 1 with 29 (design notes 58, 65 and 67: three attempts recorded) | | | pending |
 | peak_i, peak_q | 34 to 46 uA | 40.17, 40.15 | 40.06, 40.13 | 40.77, 40.65 | met |
 | env_settle (R23) | ≤ 7 us | 2.29 | 6.41 | 6.09 | met |
 | vk_ripple (R25) | ≤ 6 mV p-p | 1.11 | 1.87 | 1.26 | met |
@@ -84,16 +84,16 @@ fail lvs. In that run layout_swapped_finger was caught; no_kick no longer fails 
 because the faster loop grows the oscillation from the release itself (6.28 us at slow in
 `signoff sim` of the patched copy), and stands pending. Every unmet row stands in signoff/pending with its reason.
 
-CI: the clean clone's `.ci/run` of commit 0b7dc3a ran with an empty HOME on this 8-core
-machine, eight simulations at a time: the tests passed (51), integ_ni and integ_inv ended in
-SIGNOFF PASS, and the macro ended in SIGNOFF OPEN, with the spec check's only misses
-quad_mismatch and model_freq and the faults check's only miss no_kick, all three in
-signoff/pending. It printed 41 wall minutes and 219.2 CPU-minutes, against a budget of 200
-(343.5 for commit 1700a99). The KLU solver, the integrator cells' benches at 0.5 ns and the
-shorter tempco and enable runs took 124 CPU-minutes off, net of what osc at 0.4 ns at fast put
-back (design notes 63, 64 and 66). The 30 seeds still cost about 146 of it, 4.3 to 8.2 minutes
-a seed; the budget stands pending as ci_cpu. A third design run was going on the machine for
-ten of those minutes.
+CI: the clean clone's `.ci/run` of commit 2b0bf5e ran with an empty HOME on this 8-core
+machine, idle but for it, eight simulations at a time: the tests passed (51), integ_ni and
+integ_inv ended in SIGNOFF PASS, and the macro ended in SIGNOFF OPEN, with the spec check's only
+misses quad_mismatch and model_freq and the faults check's only miss no_kick, all three in
+signoff/pending. It printed 35 wall minutes and 194.5 CPU-minutes, within the budget of 200
+(343.5 for commit 1700a99): the KLU solver, the integrator cells' benches at 0.5 ns and the
+shorter tempco and enable runs (design notes 63, 64 and 66). The 30 seeds cost about 105 of it,
+at most 5.2 minutes a seed, and no single run more than 8.7 (swap_pins's osc at fast, at
+0.4 ns). The run before it, of commit 0b7dc3a with the same benches and a design run beside
+it, printed 41 wall minutes and 219.2 CPU-minutes.
 
 ## Tools
 

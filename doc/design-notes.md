@@ -626,8 +626,8 @@ adds these notes or on it with the one change named.
     slow 0.25 / 1 ns read 0.1597 / 0.1854% (Q 0.1549 / 0.1511%): 0.026% high against a tenth of
     0.081%. osc therefore steps at 0.4 ns at fast and 1 ns at slow. At tt it also steps at 1 ns,
     which misses the bound by 0.014% (reading high, with 0.41% of margin left): at 0.85 ns the
-    30 seeds, which run at tt, made CI's run of commit 2f01839 cost 234 CPU-minutes, and at
-    1 ns they cost about 15% less (note 66). The quadrature
+    30 seeds, which run at tt, cost about 18% more, and CI at 1 ns took 194.5 of its 200
+    CPU-minutes (note 66). The quadrature
     error and the frequency hardly move: at tt 0.4795 / 0.4812 deg and 9.4942 / 9.4860 MHz at
     0.25 / 1 ns. The figures of the THD by linear and by four-point interpolation onto the FFT's
     grid agree to 0.001%, so the difference is the integration's, not the resampling's.
@@ -663,13 +663,18 @@ adds these notes or on it with the one change named.
     folder: osc's 30 seeds 145.7 (4.3 to 8.2 a seed; the seeds that clip or drift cost the
     most), osc at the corners 20.1 (12.3 at fast), tempco 18.1, loopstep 10.5, enable 9.1,
     startup 8.0, swap_pins's three osc runs 7.7, vce 3.7, settle 3.1, no_kick's settle 2.8,
-    servo_ac 0.1; the seeds read as in commit 1700a99's run, seed for seed. Checked and not
+    servo_ac 0.1. CI's run of commit 2b0bf5e, the same benches on a machine idle but for it:
+    35 wall minutes and 194.5 CPU-minutes, within the budget; by run folder the seeds 104.9
+    (at most 5.2 a seed), swap_pins's osc runs 16.6 (8.7 at fast), osc at the corners 15.6
+    (8.2 at fast), tempco 14.6, loopstep 8.1, enable 8.0, startup 6.8, vce 3.2, no_kick's settle
+    2.8, settle 2.2, servo_ac 0.1; the seeds read as in commit 0b7dc3a's run, seed for seed, and
+    so did every other figure. Under contention a run's CPU time grows: the same seeds cost
+    145.7 beside a design run and 182 at 0.85 ns beside two. Checked and not
     taken: tempco at a 2 ns step, which stopped at the fast corner and -40 C with a timestep too
     small on integ_ni's qt, as it did without KLU; en at 0.5 us after a 0.3 us supply ramp in
     osc, which read the same figures but started the envelope 0.2 us later and saves under 3%;
     a shorter osc, which on CI's seed waveforms cut off at 16.5 / 15.5 / 14.5 us read 16 / 16 /
-    15 seeds against 18 read the same way at 17.5 us (fft.py on the truncated files; signoff
-    read 19 from the files as written). The budget stays unmet.
+    15 seeds against 18 at 17.5 us (fft.py on the truncated files).
 67. **The plant's spread under mismatch: what carries it, and a third fix (schematic only, not
     kept).** plant_preset's 10 seeds at tt on the schematic, rerun with the mismatch of one
     device family at a time (the others' sections typical, same seeds): MOS alone 0.38e6 1/s at
