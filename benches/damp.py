@@ -6,9 +6,9 @@ The drive is I_I = 10 uA + 5 uA*cos(2*pi*f0*(t - 5 us)) from 5 us, f0 = 9.6 MHz.
 I_Q = Is*exp(V(c2)/V_T) (V_T = nf*k*T/q at $SIGNOFF_TEMP, nf = 1.018). Over the whole cycles
 from 8 us to the end, the fundamentals' phases give damping_signed_deg = phase(I_I) -
 phase(I_Q) - 90 (positive: I_Q lags by more than 90, an excess phase that grows the loop;
-negative: a loss) and damping_deg, its magnitude; pin_lag_deg is the lag of the pin current behind the state (the pin sinks
-8*(2*I_DC - I_Q), so a pin without lag reads -180). Exits non-zero, printing no figure, on a
-missing file or too few cycles.
+negative: a loss) and damping_deg, its magnitude; pin_lag_deg is the lag of the pin current
+behind the state (the pin sinks 8*(2*I_DC - I_Q), so a pin without lag reads -180). Exits
+non-zero, printing no figure, on a missing file or too few cycles.
 """
 import os
 import sys

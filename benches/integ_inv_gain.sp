@@ -59,7 +59,7 @@ bef ef 0 v = time < {ts} ? v(e) : v(e2)
 bui 0 ui i = (time < {ts} ? {kv*wi} : {kv2*wi2})*v(ef)
 cui ui 0 1
 bvk vk 0 v = v(ncd) + v(ui) + (time < {ts} ? {kv} : {kv2})*v(ef)
-* a 0.5 ns step reads what 0.2 ns does to 0.03% (design notes, the benches' CPU time)
+* a 0.5 ns step reads what 0.2 ns does to 0.1% (design notes, the benches' CPU time)
 .option method=gear reltol=1e-4
 .save i(vlo)
 .control

@@ -46,15 +46,13 @@ def sigma_at_40(path):
         ups = np.concatenate(([0], ups))
     if len(ups) == 0:
         raise ValueError("%s: the envelope never reaches 20 uA" % path)
-    held = [k for k in ups if band[k + n_lead:k + n_lead + n_fit].all()
-            and k + n_lead + n_fit <= len(env)]
+    held = [k for k in ups if k + n_lead + n_fit <= len(env)
+            and band[k + n_lead:k + n_lead + n_fit].all()]
     if not held:
         raise ValueError("%s: the envelope leaves 15 to 60 uA within 0.5 us" % path)
     k0 = held[0] + n_lead
-    out = np.nonzero((env[k0:] < 15e-6) | (env[k0:] > 60e-6))[0]
+    out = np.nonzero(~band[k0:])[0]
     k1 = k0 + (out[0] if len(out) else len(env) - k0)
-    if k1 - k0 < int(0.5e-6 / DT):
-        raise ValueError("%s: the envelope leaves 15 to 60 uA within 0.5 us" % path)
     return np.polyfit(t[k0:k1], np.log(env[k0:k1]), 1)[0]
 
 

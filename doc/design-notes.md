@@ -600,22 +600,24 @@ adds these notes or on it with the one change named.
 63. **The KLU solver and shorter benches.** ngspice's KLU sparse solver (`klu` in the [spice]
     options of every configuration) reads what the default solver reads, to the digits printed,
     in osc at tt, slow and fast, tempco at fast, enable at tt, servo_ac at tt, startup at slow,
-    vce at fast and settle at slow (`signoff sim` of each on the drawn core, against CI's run of
-    commit 1700a99); loopstep at slow read 2.907% overshoot against 2.936%. Run side by side on
-    the same machine, loopstep at slow cost 2.5 CPU-minutes with KLU against 5.7 without it, and
-    osc at tt 3.3 against 5.1 (each run with seven others going). The one difference seen is at
-    the nanoampere level: at slow the disabled macro draws 2.2 nA with KLU against 0.29 nA
-    without it (10.8 against 8.9 nA at 0.3*vdd), where the rows allow 1 uA; KLU's figure is the
-    larger and is the one judged. No bench runs .noise, which KLU breaks (kit notes). Three benches were also shortened where their figure does not move:
-    integ_inv_gain and integ_ni_damp at a 0.5 ns step in place of 0.2 ns read a unit-gain
-    frequency of 9.262 / 7.694 / 11.35 MHz against 9.265 / 7.697 / 11.36 and a damping of
-    0.4508 / 0.4284 / 0.4382 deg against 0.4505 / 0.4289 / 0.4375 (drawn cells, tt / slow /
-    fast), at 1.4 to 2.7 CPU-minutes a run against up to 7.2; tempco's three runs end 6.5 us
-    after the en edge in place of 9 us, and its window of 4 us starts 2.5 us after the edge
-    (on CI's waveforms of commit 1700a99 the three frequencies over that window read what the
-    window 5 us later did to 0.04% at every corner; at slow with KLU the bench read a drift of
-    2.148% against 2.169%); enable's two disabled runs step at 10 ns, and read the same idle
-    currents to 0.3% and the same figures of the two enabled runs.
+    vce at fast and settle at slow (`signoff sim` of each on the drawn core, commit 48bb06c with
+    the klu option that commit 2f01839 adds, against CI's run of commit 1700a99); loopstep at
+    slow read 2.907% overshoot against 2.936%. Run side by side on the same machine, loopstep at
+    slow cost 2.5 CPU-minutes with KLU against 5.7 without it, and osc at tt 3.3 against 5.1
+    (each run with seven others going). The one difference seen is at the nanoampere level: at
+    slow the disabled macro draws 2.2 nA with KLU against 0.29 nA without it (10.8 against 8.9
+    nA at 0.3*vdd), where the rows allow 1 uA; KLU's figure is the larger and is the one judged.
+    No bench runs .noise, which KLU breaks (kit notes). Three benches were also shortened where
+    their figure does not move: integ_inv_gain and integ_ni_damp at a 0.5 ns step in place of
+    0.2 ns read a unit-gain frequency of 9.262 / 7.694 / 11.35 MHz against 9.265 / 7.697 / 11.36
+    and a damping of 0.4508 / 0.4284 / 0.4382 deg against 0.4505 / 0.4289 / 0.4375 (`signoff
+    sim` of the drawn cells at tt / slow / fast, commit 48bb06c with 2f01839's steps), at 1.4 to
+    2.7 CPU-minutes a run against up to 7.2; tempco's three runs end 6.5 us after the en edge in
+    place of 9 us, and its window of 4 us starts 2.5 us after the edge (on CI's waveforms of
+    commit 1700a99 the three frequencies over that window read what the window 5 us later did to
+    0.04% at every corner; at slow with KLU the bench read a drift of 2.148% against 2.169%);
+    enable's two disabled runs step at 10 ns, and read the same idle currents to 0.3% and the
+    same figures of the two enabled runs.
 64. **osc's step on the drawn core.** osc at 0.25 ns against the bench's own step (`make
     step-check` and `signoff sim osc --at tmax=...`, commit 48bb06c; the 0.85 and 0.4 ns runs
     with KLU). THD falls with the square of the step. At tt THD of I read 0.5327 / 0.5437 /
@@ -627,32 +629,32 @@ adds these notes or on it with the one change named.
     0.081%. osc therefore steps at 0.4 ns at fast and 1 ns at slow. At tt it also steps at 1 ns,
     which misses the bound by 0.014% (reading high, with 0.41% of margin left): at 0.85 ns the
     30 seeds, which run at tt, cost about 18% more, and CI at 1 ns took 194.5 of its 200
-    CPU-minutes (note 66). The quadrature
-    error and the frequency hardly move: at tt 0.4795 / 0.4812 deg and 9.4942 / 9.4860 MHz at
-    0.25 / 1 ns. The figures of the THD by linear and by four-point interpolation onto the FFT's
-    grid agree to 0.001%, so the difference is the integration's, not the resampling's.
+    CPU-minutes (note 66). The quadrature error and the frequency hardly move: at tt 0.4795 /
+    0.4812 deg and 9.4942 / 9.4860 MHz at 0.25 / 1 ns. The figures of the THD by linear and by
+    four-point interpolation onto the FFT's grid agree to 0.001%, so the difference is the
+    integration's, not the resampling's.
 65. **How the mismatch seeds fail (read from CI's 30 seeds of commit 1700a99).** Plotted
     together, the envelope of I, vk and vpk - vref of every seed. As in the nominal run at tt
     (commit 48bb06c), the pins step to their DC when the bias rails come up, 0.15 us after the
     en edge, and the oscillation starts at the states' release, about 1.1 us after the edge, at
     close to its final amplitude; in between, vpk and vref settle together, and vk, still
     preset, swings to 1.47 V for 0.1 us as the rails start and is back at its preset 0.8 us
-    before the release. Over the last 3 us, 19 seeds hold vk still (under 0.5 mV/us) with envelopes from 31
-    to 52 uA and vpk - vref from -6 to +55 mV (12 mV on average, 15 mV at one sigma; servo_ota's
-    own offset over 10 seeds is 10 mV at one sigma, servo_ota_tb at tt on the schematic); their
-    windows hold 35 to 55 cycles (7.8 to 12.2 MHz: I_B itself spreads under mismatch). Six seeds
-    have vk still falling, at 0.32 to 0.63 V (0.25 to 0.55 V under nc, inside or at the edge of
-    the damping pair's linear range of nc +- 0.55 V), at 7 to 29 mV/us with vpk 20 to 225 mV
-    under vref and the envelope at 26 to 37 uA (one seed at 0.3 uA): there the envelope no
-    longer grows with vk as the plant bench's gain at the preset says, and the servo's integral
-    path, Gm*(vpk - vref)/Cc, is all that moves vk. Three more drift near nc at 1.3 to 2.1 mV/us.
-    Two have vk rising at 61 and 69 mV/us, one of them on the upper clamp at 2.3 V, with the
-    envelope clipped at 78 and 67 uA. So the plant's balance under
-    mismatch lies where the damping input's gain has fallen, and the spread of the balance, not
-    the servo's speed, decides which seeds settle.
-66. **What CI costs with KLU.** CI's run of commit 2f01839 (clean clone, `.ci/run` with an
-    empty HOME, eight simulations at a time, with two design runs going beside it): 47 wall
-    minutes and 234.2 CPU-minutes, against 101 and 343.5 for commit 1700a99. By run folder
+    before the release. Over the last 3 us, 19 seeds hold vk still (under 0.5 mV/us) with
+    envelopes from 31 to 52 uA and vpk - vref from -6 to +55 mV (12 mV on average, 15 mV at one
+    sigma; servo_ota's own offset over 10 seeds is 10 mV at one sigma, servo_ota_tb at tt on the
+    schematic); their windows hold 35 to 55 cycles (7.8 to 12.2 MHz: I_B itself spreads under
+    mismatch). Six seeds have vk still falling, at 0.32 to 0.63 V (0.25 to 0.55 V under nc,
+    inside or at the edge of the damping pair's linear range of nc +- 0.55 V), at 7 to 29 mV/us
+    with vpk 20 to 225 mV under vref and the envelope at 26 to 37 uA (one seed at 0.3 uA): there
+    the envelope no longer grows with vk as the plant bench's gain at the preset says, and the
+    servo's integral path, Gm*(vpk - vref)/Cc, is all that moves vk. Three more drift near nc at
+    1.3 to 2.1 mV/us. Two have vk rising at 61 and 69 mV/us, one of them on the upper clamp at
+    2.3 V, with the envelope clipped at 78 and 67 uA. So the plant's balance under mismatch lies
+    where the damping input's gain has fallen, and the spread of the balance, not the servo's
+    speed, decides which seeds settle.
+66. **What CI costs with KLU.** CI's run of commit 2f01839 (clean clone, `.ci/run` with an empty
+    HOME, eight simulations at a time, with two design runs going beside it): 47 wall minutes
+    and 234.2 CPU-minutes, against 101 and 343.5 for commit 1700a99. By run folder
     (`../shared/tools/run-minutes`, wall minutes of each run, so about 1.25 times its CPU
     minutes with ten runs on eight cores): osc's 30 seeds at 0.85 ns 182 (4.3 to 9.7 a seed),
     osc at the three corners 19.8 (10.9 at fast, at 0.4 ns), tempco 17.6, startup 8.1, loopstep
@@ -663,43 +665,59 @@ adds these notes or on it with the one change named.
     folder: osc's 30 seeds 145.7 (4.3 to 8.2 a seed; the seeds that clip or drift cost the
     most), osc at the corners 20.1 (12.3 at fast), tempco 18.1, loopstep 10.5, enable 9.1,
     startup 8.0, swap_pins's three osc runs 7.7, vce 3.7, settle 3.1, no_kick's settle 2.8,
-    servo_ac 0.1. CI's run of commit 2b0bf5e, the same benches on a machine idle but for it:
-    35 wall minutes and 194.5 CPU-minutes, within the budget; by run folder the seeds 104.9
-    (at most 5.2 a seed), swap_pins's osc runs 16.6 (8.7 at fast), osc at the corners 15.6
-    (8.2 at fast), tempco 14.6, loopstep 8.1, enable 8.0, startup 6.8, vce 3.2, no_kick's settle
-    2.8, settle 2.2, servo_ac 0.1; the seeds read as in commit 0b7dc3a's run, seed for seed, and
-    so did every other figure. Under contention a run's CPU time grows: the same seeds cost
-    145.7 beside a design run and 182 at 0.85 ns beside two. Checked and not
-    taken: tempco at a 2 ns step, which stopped at the fast corner and -40 C with a timestep too
-    small on integ_ni's qt, as it did without KLU; en at 0.5 us after a 0.3 us supply ramp in
-    osc, which read the same figures but started the envelope 0.2 us later and saves under 3%;
-    a shorter osc, which on CI's seed waveforms cut off at 16.5 / 15.5 / 14.5 us read 16 / 16 /
-    15 seeds against 18 at 17.5 us (fft.py on the truncated files).
+    servo_ac 0.1. CI's run of commit 2b0bf5e, the same benches on a machine idle but for it: 35
+    wall minutes and 194.5 CPU-minutes, within the budget; by run folder the seeds 104.9 (at
+    most 5.2 a seed), swap_pins's osc runs 16.6 (8.7 at fast), osc at the corners 15.6 (8.2 at
+    fast), tempco 14.6, loopstep 8.1, enable 8.0, startup 6.8, vce 3.2, no_kick's settle 2.8,
+    settle 2.2, servo_ac 0.1; the seeds read as in commit 0b7dc3a's run, seed for seed, and so
+    did every other figure. Under contention a run's CPU time grows: the same seeds cost 145.7
+    beside a design run and 182 at 0.85 ns beside two. Checked and not taken: tempco at a 2 ns
+    step, which stopped at the fast corner and -40 C with a timestep too small on integ_ni's qt,
+    as it did without KLU; en at 0.5 us after a 0.3 us supply ramp in osc, which read the same
+    figures but started the envelope 0.2 us later and saves under 3%; a shorter osc, which on
+    CI's seed waveforms cut off at 16.5 / 15.5 / 14.5 us read 16 / 16 / 15 seeds against 18 at
+    17.5 us (fft.py on the truncated files).
 67. **The plant's spread under mismatch: what carries it, and a third fix (schematic only, not
-    kept).** plant_preset's 10 seeds at tt on the schematic, rerun with the mismatch of one
-    device family at a time (the others' sections typical, same seeds): MOS alone 0.38e6 1/s at
-    one sigma over the 9 seeds in the fit's band (0.56e6 over all 10 with a band of 10 to
-    70 uA), HBT alone 0.21e6 over 5 (0.36e6 over 9 with the wider band; one seed clips), R and C
-    alone 0.008e6; all together 0.63e6 over 8. Probes on c1's terminals over the same seeds: q2's
-    source minus sink 108 nA at one sigma; the damping net 62 nA (the mirror xmdd/xmdo 1.8%,
-    36 nA; xmds against the tail 1.35%, 25 nA; the pair's split 10 nA); growth against their sum
-    3.57e6 1/s per uA, with 0.24e6 left over. The HBT part is no constant current: the kit draws
-    each npn13G2's area with 10% sigma whatever its Nx, the draws in the translinear loops move
-    each state's DC level (the pin's mean ran from 54 to 136 uA against 79 nominal, f0 from 7.4
-    to 10.7 MHz), the growth rate follows f0, and seeds whose state sits far from I_DC clip;
-    parallel units would cut it only as the root of their number. The fix tried: q2's source
-    and sink from one local P line, a diode xmpl fed by an N unit on nc (whose error scales
-    source and sink alike), with xmpl, xmpo and the sink's P copy xmpq at 20/5 side by side,
-    and an N diode xmnl with xmn2 at 24/12, all cascoded, so that pg carries no large gate. A
-    first sizing at 32/8 and 32/16 settled only after enb fell and starved q2 through the start.
-    At 20/5 and 24/12 q2's net current fell to 32 nA at one sigma, but plant_preset still read
-    0.36e6 over 6 seeds in the band (0.51e6 over 9 with the wider band, against 0.60e6 for main
-    on the same command; new instances reshuffle the draws, so the seeds are not the same
-    devices), the balance moved -7.0 / -4.9 / -12.8 mV at tt / slow / fast (fast past +-7 mV),
-    and integ_inv's unit-gain frequency on the schematic fell 0.5 and 0.6% at tt and fast (slow
-    was not rerun on main's schematic). Not kept and not drawn; it is the third attempt at the spread on this architecture.
-    What is left: the damping mirror and source at larger area, and the HBT area draws in the
-    translinear loops, which no sizing of the MOS sources reaches. These runs also showed that
-    plant.py took the pins' DC step at slow, before the release, for the released envelope; its
-    fit now passes over a pass of 20 uA that leaves the band within 0.5 us (tests/test_posts.py,
-    the plant cases).
+    kept).** plant_preset's 10 seeds at tt on the schematic (commit 48bb06c, `signoff sim
+    signoff/loop.toml plant_preset`, then ngspice on copies of its decks), rerun with the
+    mismatch of one device family at a time (the others' sections typical, same seeds): MOS
+    alone 0.38e6 1/s at one sigma over the 9 seeds in the fit's band (0.56e6 over all 10 with a
+    band of 10 to 70 uA), HBT alone 0.21e6 over 5 (0.36e6 over 9 with the wider band; one seed
+    clips), R and C alone 0.008e6; all together 0.63e6 over 8. Probes on c1's terminals over the
+    same seeds: q2's source minus sink 108 nA at one sigma; the damping net 62 nA (the mirror
+    xmdd/xmdo 1.8%, 36 nA; xmds against the tail 1.35%, 25 nA; the pair's split 10 nA); growth
+    against their sum 3.57e6 1/s per uA, with 0.24e6 left over. The HBT part is no constant
+    current: the kit draws each npn13G2's area with 10% sigma whatever its Nx, the draws in the
+    translinear loops move each state's DC level (the pin's mean ran from 54 to 136 uA against
+    79 nominal, f0 from 7.4 to 10.7 MHz), the growth rate follows f0, and seeds whose state sits
+    far from I_DC clip; parallel units would cut it only as the root of their number. The fix
+    tried: q2's source and sink from one local P line, a diode xmpl fed by an N unit on nc
+    (whose error scales source and sink alike), with xmpl, xmpo and the sink's P copy xmpq at
+    20/5 side by side, and an N diode xmnl with xmn2 at 24/12, all cascoded, so that pg carries
+    no large gate. A first sizing at 32/8 and 32/16 settled only after enb fell and starved q2
+    through the start. At 20/5 and 24/12 q2's net current fell to 32 nA at one sigma, but
+    plant_preset still read 0.36e6 over 6 seeds in the band (0.51e6 over 9 with the wider band,
+    against 0.60e6 for main on the same command; new instances reshuffle the draws, so the seeds
+    are not the same devices), the balance moved -7.0 / -4.9 / -12.8 mV at tt / slow / fast
+    (fast past +-7 mV), and integ_inv's unit-gain frequency on the schematic fell 0.5 and 0.6%
+    at tt and fast (slow was not rerun on main's schematic). (Those runs are of branch wip-q3,
+    commit aea2393.) Not kept and not drawn; it is the third attempt at the spread on this
+    architecture. What is left: the damping mirror and source at larger area, and the HBT area
+    draws in the translinear loops, which no sizing of the MOS sources reaches. These runs also
+    showed that plant.py took the pins' DC step at slow, before the release, for the released
+    envelope; its fit now passes over a pass of 20 uA that leaves the band within 0.5 us
+    (tests/test_posts.py, the plant cases).
+68. **The control nodes of the final loop.** CI's osc runs of commit 2b0bf5e at tt / slow /
+    fast, read over the last 4.5 us: vk a quiet level at 0.8695 / 0.8975 / 0.8620 V with 1.11 /
+    1.87 / 1.27 mV p-p of ripple and vpk - vref 0.12 / -0.02 / 1.22 mV on average. At the enable
+    edge vk, still preset, swings to 1.47 / 1.66 / 1.47 V for about 0.1 us while the rails
+    start, and is back 0.8 us before the release; the pins step once to their DC (about 90 uA
+    for a moment) as the rails come up. At slow and fast the envelope starts a few percent high
+    and comes down over about 5 us, the loop's slow closed-loop pole, which sets env_settle
+    there (6.41 / 6.09 us). osc at tt and slow with the bias rails and the state nodes also
+    saved (a copy of osc.sp with more .save lines, commit ad6ad36, drawn core): pg, nc and iref
+    still to 0.03 / 0.36 / 0.09 mV p-p at tt over the window (0.03 / 0.29 / 0.05 at slow), none
+    drifting by more than 0.04 mV from 3 us on; the cascode rails carry f0 ripple, vcas0 6.6 and
+    vcas1 9.4 mV p-p at tt (5.9 and 8.0 at slow), pc 2.4 mV; c1 and c2 swing 30 / 31 mV p-p at
+    tt and 23 / 24 mV at slow about 0.725 and 0.809 V, the log of the state current at its
+    modulation.
