@@ -125,7 +125,7 @@ the macro (design notes 65 and 67). The result column quotes the bench runs name
      - CI cannot meet 30 minutes at the first cut's bench lengths.
      - CI time
      - osc measures the last 4.5 us (at least 32 cycles) and fails unless the envelope is settled within 1% there; runs start from a 1 us idle; tempco, loopstep and startup end a few us after their events.
-     - .ci/run's time in the README; each bench's CPU-minutes in the design notes. CI's run of commit 2b0bf5e: 35 wall minutes and 194.5 CPU-minutes against 200, after the KLU solver and shorter cell, tempco and enable runs (design notes 63 and 66); the 30 seeds cost about 105. Met (the aim of 30 wall minutes is not).
+     - .ci/run's time in the README; each bench's CPU-minutes in the design notes. CI's runs of commits 2b0bf5e and c6a2547, the same simulations: 35 and 37 wall minutes, 194.5 and 208.8 CPU-minutes against 200, after the KLU solver and shorter cell, tempco and enable runs (design notes 63, 66 and 69); the 30 seeds cost 105 to 116. At the edge, not reliably met (pending as ci_cpu); the aim of 30 wall minutes is not met.
    * - C1
      - The detector measures DC plus peak, so copy errors reach the amplitude three times over.
      - fails peak, quad_mismatch

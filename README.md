@@ -37,7 +37,7 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 
 The table gives the drawn core's figures: integ_ni and integ_inv are taken from their extracted
 layouts and ptat_bias, peak_det and servo_ota from their schematics. They are from CI's run of
-commit 2b0bf5e on a clean clone (the commits after it change only the docs and the pending
+commit c6a2547 on a clean clone (the commits after it change only the docs and the pending
 list); the rows of each drawn cell alone come from `signoff run
 signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` in the same run. osc steps at
 1 ns at tt and slow and 0.4 ns at fast (design note 64). Corners: tt
@@ -84,16 +84,17 @@ fail lvs. In that run layout_swapped_finger was caught; no_kick no longer fails 
 because the faster loop grows the oscillation from the release itself (6.28 us at slow in
 `signoff sim` of the patched copy), and stands pending. Every unmet row stands in signoff/pending with its reason.
 
-CI: the clean clone's `.ci/run` of commit 2b0bf5e ran with an empty HOME on this 8-core
+CI: the clean clone's `.ci/run` of commit c6a2547 ran with an empty HOME on this 8-core
 machine, idle but for it, eight simulations at a time: the tests passed (51), integ_ni and
 integ_inv ended in SIGNOFF PASS, and the macro ended in SIGNOFF OPEN, with the spec check's only
 misses quad_mismatch and model_freq and the faults check's only miss no_kick, all three in
-signoff/pending. It printed 35 wall minutes and 194.5 CPU-minutes, within the budget of 200
-(343.5 for commit 1700a99): the KLU solver, the integrator cells' benches at 0.5 ns and the
-shorter tempco and enable runs (design notes 63, 64 and 66). The 30 seeds cost about 105 of it,
-at most 5.2 minutes a seed, and no single run more than 8.7 (swap_pins's osc at fast, at
-0.4 ns). The run before it, of commit 0b7dc3a with the same benches and a design run beside
-it, printed 41 wall minutes and 219.2 CPU-minutes.
+signoff/pending. It printed 37 wall minutes and 208.8 CPU-minutes against a budget of 200. The
+run of commit 2b0bf5e before it, with the same simulations and the same figures, printed 35 and
+194.5, so the budget sits at the edge of what one run to the next varies by, and it stands
+pending as ci_cpu (343.5 CPU-minutes for commit 1700a99; the KLU solver, the integrator cells'
+benches at 0.5 ns and the shorter tempco and enable runs took the rest off: design notes 63,
+64, 66 and 69). The 30 seeds cost 105 to 116 of it, at most 6.4 minutes a seed, and no single
+run more than 8.6 (swap_pins's osc at fast, at 0.4 ns).
 
 ## Tools
 

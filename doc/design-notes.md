@@ -628,8 +628,8 @@ adds these notes or on it with the one change named.
     slow 0.25 / 1 ns read 0.1597 / 0.1854% (Q 0.1549 / 0.1511%): 0.026% high against a tenth of
     0.081%. osc therefore steps at 0.4 ns at fast and 1 ns at slow. At tt it also steps at 1 ns,
     which misses the bound by 0.014% (reading high, with 0.41% of margin left): at 0.85 ns the
-    30 seeds, which run at tt, cost about 18% more, and CI at 1 ns took 194.5 of its 200
-    CPU-minutes (note 66). The quadrature error and the frequency hardly move: at tt 0.4795 /
+    30 seeds, which run at tt, cost about 18% more, and CI at 1 ns took 194.5 and 208.8 of its
+    200 CPU-minutes in two runs (notes 66 and 69). The quadrature error and the frequency hardly move: at tt 0.4795 /
     0.4812 deg and 9.4942 / 9.4860 MHz at 0.25 / 1 ns. The figures of the THD by linear and by
     four-point interpolation onto the FFT's grid agree to 0.001%, so the difference is the
     integration's, not the resampling's.
@@ -666,7 +666,7 @@ adds these notes or on it with the one change named.
     most), osc at the corners 20.1 (12.3 at fast), tempco 18.1, loopstep 10.5, enable 9.1,
     startup 8.0, swap_pins's three osc runs 7.7, vce 3.7, settle 3.1, no_kick's settle 2.8,
     servo_ac 0.1. CI's run of commit 2b0bf5e, the same benches on a machine idle but for it: 35
-    wall minutes and 194.5 CPU-minutes, within the budget; by run folder the seeds 104.9 (at
+    wall minutes and 194.5 CPU-minutes, within the budget in that run (note 69); by run folder the seeds 104.9 (at
     most 5.2 a seed), swap_pins's osc runs 16.6 (8.7 at fast), osc at the corners 15.6 (8.2 at
     fast), tempco 14.6, loopstep 8.1, enable 8.0, startup 6.8, vce 3.2, no_kick's settle 2.8,
     settle 2.2, servo_ac 0.1; the seeds read as in commit 0b7dc3a's run, seed for seed, and so
@@ -721,3 +721,11 @@ adds these notes or on it with the one change named.
     vcas1 9.4 mV p-p at tt (5.9 and 8.0 at slow), pc 2.4 mV; c1 and c2 swing 30 / 31 mV p-p at
     tt and 23 / 24 mV at slow about 0.725 and 0.809 V, the log of the state current at its
     modulation.
+69. **CI's CPU time varies from run to run.** CI's run of commit c6a2547 (clean clone, the
+    machine idle but for it) ran the same simulations as that of commit 2b0bf5e and read every
+    figure the same, row for row and seed for seed, but printed 208.8 CPU-minutes in 37 wall
+    minutes against 194.5 in 35. By run folder the seeds took 116.0 against 104.9 minutes (at
+    most 6.4 a seed against 5.2), and the other benches about the same. A spread of this size
+    between identical runs puts the budget of 200 at its edge: it is met in one run and missed in
+    the other, and stays pending until the seeds cost less. The lever left is the seeds
+    themselves, which clip or drift under mismatch (notes 65 and 67) and then cost the most.
