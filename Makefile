@@ -12,12 +12,14 @@
 #   make test                      what CI runs: the project's own tests, then the sign-off
 #   make setup                     the Python packages the benches' scripts import
 #   make vce-deck                  rewrite benches/vce.sp after a cell gains or loses an NPN
+#   make records                   the model's long records into doc/records.md (PARAMS=FILE: a model line)
+#   make plots                     the datasheet's plots from the last sign-off run and the records
 BENCH ?= osc
 CORNER ?= tt
 CONFIG ?= signoff/evlogq.toml
 PYTHON ?= python3
 
-.PHONY: setup sim seeds step-check loop plant-seeds blocks layout layout-png signoff test unit vce-deck pending
+.PHONY: setup sim seeds step-check loop plant-seeds blocks layout layout-png signoff test unit vce-deck pending records plots
 
 # the Python packages that the post scripts and the tests import (the EDA tools and the kit are
 # on the machine: ngspice, signoff, $$PDK_ROOT/ihp-sg13g2)
@@ -71,6 +73,16 @@ layout-png: layout
 	$${PYTHON_EXE:-python3} layout/png.py build/extracted/integ_ni.gds doc/integ_ni_layout.png
 	$${PYTHON_EXE:-python3} layout/png.py build/extracted/integ_inv.gds doc/integ_inv_layout.png
 	convert doc/integ_inv_layout.png -filter point -resize 1100x +dither -colors 16 PNG8:doc/integ_inv_layout.png
+
+# the model bench's failure is written into doc/records.md, and records.py then exits non-zero
+records: setup layout
+	mkdir -p build/records
+	openvaf models/evlogq.va -o build/records/evlogq.osdi
+	$(PYTHON) benches/records.py step bench -- signoff sim $(CONFIG) model --corner tt --samples 0 --out build/records/bench
+	$(PYTHON) benches/records.py $(if $(PARAMS),--params $(PARAMS))
+
+plots: setup
+	$(PYTHON) doc/plots.py build/signoff/evlogq --records build/records
 
 vce-deck:
 	$(PYTHON) benches/gen_npn_probe.py

@@ -1,6 +1,6 @@
 evlogq enable bench: the disabled state, en at 0.3*vdd, en at 0.7*vdd and the full enable edge
 * Four transients; in each the supply ramps from 0 V over 0.5 us with en low (the disabled state
-* reached by power-up, see docs/design-notes.md) and en steps to its level at 1.5 us:
+* reached by power-up, see the design notes, the disabled operating point) and en steps to its level at 1.5 us:
 *   en = 0 V       : idd_dis_ua (vdd current, mean over 3 to 3.5 us) and v_iamp_dis (design review R9)
 *   en = 0.3*vdd   : idd_en03_ua, the same mean: a legal low must leave the macro off (R6)
 *   en = 0.7*vdd   : peak_en07_ua, AC peak of pin I over 6 to 8 us after the edge: a legal high must run it (R6),

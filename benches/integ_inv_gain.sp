@@ -12,7 +12,7 @@ integ_inv on its own: unity-gain frequency of the inverting integrator
 * benches/ugf.py prints ugf_mhz.
 .param ib={vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}
 .param vc0={vdd < 2.6 ? 1.28 : (vdd < 2.9 ? 1.18 : 1.07)}
-.param f0=9.6e6 amp=5u ts=5u kv=2.3e-2 wi=3e6 kv2=2.3e-3 wi2=1.26e5
+.param f0=9.6e6 amp=5u ts=4.5u kv=2.3e-2 wi=3e6 kv2=2.3e-3 wi2=1.26e5
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
 ipg pgd 0 pwl(0 0 1u 0 1.1u {ib})
@@ -63,7 +63,7 @@ bvk vk 0 v = v(ncd) + v(ui) + (time < {ts} ? {kv} : {kv2})*v(ef)
 .option method=gear reltol=1e-4
 .save i(vlo)
 .control
-tran 0.5n 16u 0 0.5n
+tran 0.5n 7.7u 0 0.5n
 wrdata gain.txt i(vlo)
 .endc
 .end

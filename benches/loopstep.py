@@ -20,11 +20,11 @@ T_EDGE = 0.5e-6
 DT = 0.25e-9
 
 
-def envelope(t, x):
+def envelope(t, x, t_step=T_STEP):
     """(times, envelope) of x: half its peak-to-peak over one period, and the period."""
     tu = np.arange(t[0], t[-1], DT)
     xu = np.interp(tu, t, x)
-    pre = (tu > T_STEP - 2e-6) & (tu < T_STEP)
+    pre = (tu > t_step - 2e-6) & (tu < t_step)
     y = xu[pre] - xu[pre].mean()
     k = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
     if len(k) < 5:
@@ -35,9 +35,9 @@ def envelope(t, x):
     return tu[: len(env)] + n * DT / 2, env, n * DT
 
 
-def overshoot(t, x):
-    te, env, period = envelope(t, x)
-    before = env[(te > T_STEP - 2e-6) & (te < T_STEP - period)].mean()
+def overshoot(t, x, t_step=T_STEP):
+    te, env, period = envelope(t, x, t_step)
+    before = env[(te > t_step - 2e-6) & (te < t_step - period)].mean()
     tail = te > te[-1] - 2e-6
     final = env[tail].mean()
     change = final - before
@@ -47,7 +47,7 @@ def overshoot(t, x):
     drift = env[tail][~half].mean() - env[tail][half].mean()
     if abs(drift) > 0.1 * abs(change):
         raise ValueError("envelope still drifting at the end (%.3g uA)" % (drift * 1e6))
-    after = env[te > T_STEP + T_EDGE + period]
+    after = env[te > t_step + T_EDGE + period]
     peak = after.max() if change > 0 else after.min()
     return 100 * (peak - final) / change, before, final
 

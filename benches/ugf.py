@@ -3,7 +3,7 @@
 time and i(vlo), the x8 pin), written by benches/integ_inv_gain.sp.
 
 The drive sinks I_Q = 10 uA + 5 uA*cos(2*pi*f0*t) from 'in'. The pin sinks 8*(2*I_DC - I_I), so
-over the whole cycles from 8 us to the end the fundamental of -i(vlo)/8 has I_I's amplitude,
+over the whole cycles from 5.5 us to the end the fundamental of -i(vlo)/8 has I_I's amplitude,
 and ugf_mhz = f0*|I_I(f0)|/5 uA. Exits non-zero, printing no figure, on a missing file or too
 few cycles.
 """
@@ -26,7 +26,7 @@ def main():
         return 1
     d = np.loadtxt(path)
     t = d[:, 0]
-    tu, n = whole_cycles(t, F0, 8e-6)
+    tu, n = whole_cycles(t, F0, 5.5e-6)
     if tu is None:
         print("ugf.py: only %d cycles" % n, file=sys.stderr)
         return 1

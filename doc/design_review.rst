@@ -10,7 +10,8 @@ it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (
 49 and 50). R22 to R25 come from the review of the amplitude loop's third revision (the
 four-phase detector), held on the plan before it was built; D1 and D2 were found on the block
 benches of that revision (design notes 53 and 56), and D3 in the mismatch runs of the plant and
-the macro (design notes 65 and 67). The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
+the macro (design notes 65 and 67). D4 to D7 were found while the Verilog-A model, its planted
+faults and the datasheet were built (design notes 73 and 77, and the runs each row names). The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +252,23 @@ the macro (design notes 65 and 67). The result column quotes the bench runs name
      - fails quad_mismatch
      - Not fixed. q2's source and sink from a local P line cut their share from 108 to 32 nA at one sigma on the schematic, but the spread stayed at 0.36e6 to 0.51e6 and the balance moved 12.8 mV at fast; not kept (design note 67, the third attempt). The HBT part is not reached by any MOS sizing.
      - plant_preset over 10 seeds with one device family's mismatch at a time (design note 67); quad_mismatch's 30 seeds (design note 65). open.
+   * - D4
+     - The block decks read integ_inv 1.06 deg and integ_ni 0.70 deg of excess phase at tt, both growing the loop, but the loop of transistors balances 8 mV of vk under integ_inv's own balance, about 0.1 deg of net loss: the model, built from the blocks, settles with vk at 0.962 V against the transistors' 0.870 V.
+     - note
+     - Not fixed: the cause (the loads on ab and ba, the copies' DC) is not found. The model's figures after en (53% overshoot, 1% in 10.1 us at tt, against the transistors' 4.5% and 2.3 us) are the model's; its frequency, its loop after an iamp step and the servo's transfer do not hang on the balance (design note 73).
+     - model bench at tt (model.vk_v against osc's vk); rows model_freq, model_settle, model_loop_overshoot. open (cause).
+   * - D5
+     - The settle bench ends 11 us after en and takes its final value from its last 3 us: it cannot read more than about 10.94 us, reads an envelope stuck far from 40 uA as settled when it varies less than 10% in that window, and reads no figure for a dead oscillator.
+     - risk
+     - Not changed with this finding: the locked row settle and its bench stand as they are; env_settle (osc, 1% against the last 4.5 us of a 17.5 us run) and peak_i judge the envelope at every corner, and start_m the start's excursion.
+     - planted fault long_release reads 10.94 us against 10, caught only because its release falls in the last window (design note 77). open.
+   * - D6
+     - Two breakdown and headroom readings fall at corners their rows do not judge: V_CE of xpk.xqr reaches 1.600 V at slow about 1 us after en (settling to 0.97 V), over the 1.5 V budget that npn_vce_max holds at fast; and the smallest V_CE while enabled reads 0.281 V at fast (xinv.xqh), under the 0.3 V that npn_vce_min holds at slow.
+     - risk
+     - Not fixed, and the rows stay at the corners the review set; the readings are CI's vce runs of commit c6a2547.
+     - vce bench at slow and fast (vce.py prints the device). open.
+   * - D7
+     - ptat_bias, peak_det and servo_ota are simulated as schematics with no junction areas on their MOS devices and no estimate of wiring capacitance, where the specification asks schematics to carry junction areas and estimated wire loads.
+     - risk
+     - Not fixed: the integrators, which carry the 10 MHz signal, are drawn and extracted; the three schematic blocks carry neither yet (found reading the cells for the datasheet).
+     - none yet. open.

@@ -1,0 +1,421 @@
+#!/usr/bin/env python3
+"""The model bench: evlogq's Verilog-A model with its parameters from block simulations at the
+corner, against the transistors on frequency.
+
+Run by signoff as a command bench, once a corner, from the project's root, with
+$SIGNOFF_HEADER (the kit's libraries at the corner, .temp, .param vdd and vload), $SIGNOFF_NETLIST
+(the five leaf cells, the drawn ones extracted) and $SIGNOFF_DIR. In $SIGNOFF_DIR it
+1. runs the block decks of benches/model/ (integ_inv, integ_ni here; ptat_bias, peak_det and
+   servo_ota through benches/model/fit_blocks.py), each in its own folder, and reads the
+   model's parameters from them;
+2. compiles models/evlogq.va with OpenVAF and writes the parameters as model_params.spice, one
+   .model line (the records read it);
+3. runs the model from an enable edge, and the transistors (top/evlogq.spice over the same
+   cells) from theirs, and measures the frequency of each over whole cycles of pin I;
+4. prints freq_err_pct (model against transistors), the two frequencies, the model's settling
+   and every parameter.
+A block or run that fails, or a figure that can't be read, ends the bench with a non-zero exit
+and no figure.
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
+from sine_fit import fundamental, whole_cycles  # noqa: E402
+import loopstep  # noqa: E402
+
+ROOT = os.getcwd()
+K_Q = 1.380649e-23 / 1.602176634e-19
+NF = 1.018          # npn13G2 emission coefficient, as the model's nf
+C_STATE = 4.76e-12  # the model's C1 and C2 (F); the gains per unit bias carry the rest
+# how each model parameter is printed: a name suffix for its unit, and the scale to it
+SHOWN_AS = {"gd": ("_ua_per_v", 1e6), "phi_ni": ("_deg", 1.0), "phi_inv": ("_deg", 1.0), "vk0": ("_v", 1.0),
+            "r_b": ("_kohm", 1e-3), "tc_rb": ("_ppm_per_k", 1e6), "t_bias": ("_ns", 1e9),
+            "det_gain": ("_v", 1.0), "det_lag": ("_ns", 1e9), "det_decay": ("_v_per_us", 1e-6),
+            "det_ripple": ("_mv", 1e3), "gm": ("_us", 1e6), "rz": ("_kohm", 1e-3),
+            "cc": ("_pf", 1e12), "f_vk": ("_mhz", 1e-6), "vk_min": ("_v", 1.0),
+            "vk_max": ("_v", 1.0), "vk_preset": ("_v", 1.0)}
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def spiceinit(folder, extra=()):
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
+                       "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for o in OSDI:
+        path = os.path.join(kit, o)
+        if not os.path.exists(path):
+            raise BenchError("no OSDI file %s" % path)
+        lines.append("osdi " + path)
+    lines += list(extra)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def run_deck(name, deck_text, header, netlist, work, minutes=20):
+    """Runs one deck in work/name beside the corner's header and cells; returns its log."""
+    folder = os.path.join(work, name)
+    os.makedirs(folder, exist_ok=True)
+    shutil.copy(header, os.path.join(folder, "header.spice"))
+    shutil.copy(netlist, os.path.join(folder, "cells.spice"))
+    spiceinit(folder)
+    with open(os.path.join(folder, "deck.sp"), "w") as f:
+        f.write(deck_text)
+    try:
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                           text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise BenchError("%s: ngspice ran past %d minutes" % (name, minutes))
+    log = p.stdout + p.stderr
+    with open(os.path.join(folder, "log.txt"), "w") as f:
+        f.write(log)
+    bad = [l for l in log.splitlines()
+           if re.match(r"\s*(error|fatal)", l, re.I) or "simulation(s) aborted" in l
+           or "timestep too small" in l.lower() and "transient op" not in l.lower()]
+    if p.returncode != 0 or bad:
+        raise BenchError("%s: ngspice failed (exit %d): %s" % (name, p.returncode,
+                                                              "; ".join(bad[:3])))
+    return folder, log
+
+
+def load(folder, name):
+    path = os.path.join(folder, name)
+    if not os.path.exists(path):
+        raise BenchError("no waveform file %s" % path)
+    return np.loadtxt(path)
+
+
+def vt_at(temp):
+    return NF * K_Q * (temp + 273.15)
+
+
+def corner_ib(vdd):
+    """The integrator decks' bias stand-in, as their own benches' table."""
+    return 5.5e-6 if vdd < 2.6 else (7.8e-6 if vdd < 2.9 else 10.9e-6)
+
+
+def state_fundamental(tu, v, vt, f):
+    """Amplitude (per unit of the state's mean) and phase of I = Is*exp(V/V_T) at f."""
+    i = np.exp((v - v.mean()) / vt)
+    i /= i.mean()
+    return fundamental(tu, i, f)
+
+
+# ---- integrators: their decks drive at F_DRIVE with AMP about I_DC = 10 uA ----
+F_DRIVE = 9.6e6
+AMP = 5e-6
+I_DC = 10e-6
+T_DRIVE = 4.5e-6
+T_READ = 5.5e-6
+DI = 0.15e-6
+
+
+def drive_window(folder, name, block):
+    """A deck's waveforms, their time, and the grid of whole drive cycles from T_READ."""
+    d = load(folder, name)
+    tu, n = whole_cycles(d[:, 0], F_DRIVE, T_READ)
+    if tu is None:
+        raise BenchError("%s: only %d cycles" % (block, n))
+    return d, d[:, 0], tu
+
+
+def fit_integ_inv(folder, temp, vdd):
+    d, t, tu = drive_window(folder, "inv.txt", "integ_inv")
+    # the pin sinks 8*(2*I_DC - I_I): the state's AC is the pin's over 8 (the state node's own
+    # voltage is not a log of I_I: its follower's emitter does not sit at vss)
+    a_pin = fundamental(tu, -np.interp(tu, t, d[:, 1]) / 8, F_DRIVE)[0]
+    ugf = F_DRIVE * a_pin / AMP
+    if not 1e6 < ugf < 30e6:
+        raise BenchError("integ_inv: implausible ugf %.4g Hz" % ugf)
+    kg = 2 * math.pi * ugf * C_STATE * vt_at(temp) / corner_ib(vdd)
+    g = copy_gain(tu, t, d[:, 3], d[:, 5], a_pin, "integ_inv")
+    # its phase on 'out', the level shift V(c1) + Vbe(I_B) that integ_ni takes: the inverting
+    # integrator's I_I leads the drive I_Q by 90 deg; positive, a lag past that
+    ph_out = fundamental(tu, np.interp(tu, t, d[:, 7]), F_DRIVE)[1]
+    ph_q = math.degrees(-2 * math.pi * F_DRIVE * T_DRIVE)
+    phi = ((ph_q + 90.0) - ph_out + 180.0) % 360.0 - 180.0
+    return {"kg_inv": kg, "phi_inv": phi}, {"ugf_inv_mhz": ugf / 1e6, "det_copy_inv": g}
+
+
+def copy_gain(tu, t, i_det, i_detb, a_state, name):
+    """AC of the two detector copies against the state's, the mean of the two."""
+    a1 = fundamental(tu, np.interp(tu, t, i_det), F_DRIVE)[0]
+    a2 = fundamental(tu, np.interp(tu, t, i_detb), F_DRIVE)[0]
+    g = 0.5 * (a1 + a2) / a_state
+    if not 0.5 < g < 1.5:
+        raise BenchError("%s: detector copies at %.4g of the state's AC" % (name, g))
+    return g
+
+
+def fit_integ_inv_gd(folder, temp, vdd, kg_inv):
+    d = load(folder, "gd.txt")
+    t = d[:, 0]
+
+    def mean_between(col, a, b):
+        m = (t >= a) & (t <= b)
+        if m.sum() < 5:
+            raise BenchError("integ_inv_gd: no samples from %g to %g s" % (a, b))
+        return float(np.mean(d[m, col]))
+    vk_a = mean_between(3, 2.6e-6, 3.0e-6)
+    vk_b = mean_between(3, 5.6e-6, 6.0e-6)
+    nc = mean_between(5, 2.6e-6, 3.0e-6)
+    dvk = vk_b - vk_a
+    if not -0.3 < dvk < -5e-3:
+        raise BenchError("integ_inv_gd: vk moved %.4g V for the input's step" % dvk)
+    # di more sunk from 'in' takes kg*I_B*di/I_DC of net current off c1; the servo restores it
+    # by lowering vk: gd is that current per volt, in the model's terms
+    gd = kg_inv * corner_ib(vdd) * DI / I_DC / abs(dvk)
+    return {"gd": gd, "vk0": vk_a}, {"vk_step_mv": dvk * 1e3, "vk0_nc_mv": (vk_a - nc) * 1e3}
+
+
+def fit_integ_ni(folder, temp, vdd):
+    d, t, tu = drive_window(folder, "ni.txt", "integ_ni")
+    ph_i = math.degrees(-2 * math.pi * F_DRIVE * T_DRIVE)
+    # the copy into integ_inv: current from the 2*I_DC diode into 'out', -I_Q's AC
+    a_cp, ph_cp = fundamental(tu, -np.interp(tu, t, d[:, 1]), F_DRIVE)
+    ph_st = state_fundamental(tu, np.interp(tu, t, d[:, 3]), vt_at(temp), F_DRIVE)[1]
+    ugf_copy = F_DRIVE * a_cp / AMP
+    # positive: I_Q lags I_I by more than 90 deg, an excess phase that grows the loop
+    exc_state = (ph_i - ph_st - 90.0 + 180.0) % 360.0 - 180.0
+    exc_copy = (ph_i - ph_cp - 90.0 + 180.0) % 360.0 - 180.0
+    a_pin = fundamental(tu, -np.interp(tu, t, d[:, 5]) / 8, F_DRIVE)[0]
+    g = copy_gain(tu, t, d[:, 7], d[:, 9], a_pin, "integ_ni")
+    ib = corner_ib(vdd)
+    if not (1e6 < ugf_copy < 30e6):
+        raise BenchError("integ_ni: implausible ugf %.4g Hz" % ugf_copy)
+    kg = 2 * math.pi * ugf_copy * C_STATE * vt_at(temp) / ib
+    return {"kg_ni": kg, "phi_ni": exc_copy}, {
+        "ugf_ni_mhz": ugf_copy / 1e6, "det_copy_ni": g,
+        "excess_ni_deg": exc_copy, "excess_ni_state_deg": exc_state}
+
+
+def zero_cross_freq(t, x, t0, t1, name):
+    """Frequency from the rising crossings of x's mean over t0..t1, or BenchError under 20."""
+    m = (t >= t0) & (t <= t1)
+    tt, xx = t[m], x[m] - np.mean(x[m])
+    k = np.where((xx[:-1] < 0) & (xx[1:] >= 0))[0]
+    if len(k) < 21:
+        raise BenchError("%s: %d crossings from %g to %g s" % (name, len(k), t0, t1))
+    tc = tt[k] - xx[k] * (tt[k + 1] - tt[k]) / (xx[k + 1] - xx[k])
+    return (len(tc) - 1) / (tc[-1] - tc[0])
+
+
+def crest_envelope(t, x, f):
+    """Crests of x's AC, one a cycle: times and heights, each between its samples."""
+    period = 1.0 / f
+    n = int((t[-1] - t[0]) / period)
+    tc, hc = [], []
+    for j in range(n):
+        m = (t >= t[0] + j * period) & (t < t[0] + (j + 1) * period)
+        if m.sum() < 4:
+            continue
+        tm, xm = t[m], x[m]
+        k = int(np.argmax(xm))
+        if 0 < k < len(xm) - 1:
+            # the crest between samples: the vertex of a parabola through three of them
+            c2, c1, c0 = np.polyfit(tm[k - 1:k + 2] - tm[k], xm[k - 1:k + 2], 2)
+            if c2 < 0:
+                dt = -c1 / (2 * c2)
+                tc.append(tm[k] + dt)
+                hc.append(c0 - c1 * c1 / (4 * c2))
+                continue
+        tc.append(tm[k])
+        hc.append(xm[k])
+    return np.array(tc), np.array(hc)
+
+
+def settle_time(tc, hc, t_en, band, final=None):
+    """Time after t_en after which the crests stay within band of their final value (given, or
+    the last fifth's mean). An envelope still outside the band at its last crest reads the whole
+    span, from t_en to that crest: it was not settled by then."""
+    if final is None:
+        final = np.mean(hc[tc >= tc[0] + 0.8 * (tc[-1] - tc[0])])
+    out = np.abs(hc / final - 1.0) > band
+    if out[-1]:
+        return tc[-1] - t_en, final
+    if not out.any():
+        return 0.0, final
+    last = np.where(out)[0][-1]
+    return tc[last + 1] - t_en, final
+
+
+MODEL_DECK = """evlogq model at the corner: enable at 1 us, the iamp step at %(t_step)s s, to %(t_end)s s
+* the Verilog-A model with its parameters from this corner's block decks (model_params.spice);
+* both pins held at vload, iamp sourced at 10 uA, as the osc bench holds the transistors
+.include model_params.spice
+.temp %(temp)s
+vdd vdd 0 %(vdd)s
+ven en 0 pwl(0 0 1u 0 1.001u %(vdd)s)
+* iamp: 10 uA, then the loopstep bench's step to 11 uA along a 0.5 us raised cosine at t_step
+biamp 0 iamp i = 10u + 1u * (time < %(t_step)s ? 0 : (time > %(t_step)s + 0.5u ? 1 :
++ 0.5 - 0.5 * cos(pi * (time - %(t_step)s) / 0.5u)))
+ndut vdd 0 en iamp ioi ioq evlogq_m
+vli ioi 0 %(vload)s
+vlq ioq 0 %(vload)s
+.option reltol=1e-4
+.control
+pre_osdi evlogq.osdi
+save i(vli) i(vlq) v(ndut#vkf) v(ndut#vh)
+tran 1n %(t_end)s 0 1n
+wrdata model.txt i(vli) i(vlq) v(ndut#vkf) v(ndut#vh)
+.endc
+.end
+"""
+
+TR_DECK = """evlogq transistors for the model bench: frequency after the enable edge
+* the osc bench's macro, supply ramp, enable and loads, run only to 6.5 us: the frequency over
+* 3 to 6.5 us reads what the osc bench's window from 12 us reads to 0.04% at each corner
+.include header.spice
+.include cells.spice
+.include %(top)s
+vdd vdd 0 pwl(0 0 0.5u {vdd})
+ven en 0 pwl(0 0 1u 0 1.001u {vdd})
+iamp 0 iamp dc 10u
+xdut vdd 0 en iamp ioi ioq evlogq
+vli ioi 0 {vload}
+vlq ioq 0 {vload}
+.option method=gear reltol=1e-4
+.save i(vli)
+.control
+tran 1n 6.5u 0 1n
+wrdata tr.txt i(vli)
+.endc
+.end
+"""
+
+
+def deck_text(path):
+    with open(os.path.join(ROOT, path)) as f:
+        return f.read()
+
+
+def main():
+    work = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (work and header and netlist):
+        print("model.py: run by signoff (no SIGNOFF_DIR, _HEADER or _NETLIST)", file=sys.stderr)
+        return 2
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vload = float(os.environ["SIGNOFF_VLOAD"])
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(
+        "fit_blocks", os.path.join(ROOT, "benches", "model", "fit_blocks.py"))
+    fb = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(fb)
+
+    params, shown = {}, {}
+    folder, _ = run_deck("integ_inv", deck_text("benches/model/integ_inv.sp"), header, netlist,
+                         work)
+    p, s = fit_integ_inv(folder, temp, vdd)
+    params.update(p), shown.update(s)
+    folder, _ = run_deck("integ_inv_gd", deck_text("benches/model/integ_inv_gd.sp"), header,
+                         netlist, work)
+    p, s = fit_integ_inv_gd(folder, temp, vdd, params["kg_inv"])
+    params.update(p), shown.update(s)
+    folder, _ = run_deck("integ_ni", deck_text("benches/model/integ_ni.sp"), header, netlist,
+                         work)
+    p, s = fit_integ_ni(folder, temp, vdd)
+    params.update(p), shown.update(s)
+    for block in ("ptat_bias", "peak_det", "servo_ota"):
+        folder, log = run_deck(block, deck_text(fb.DECKS[block]), header, netlist, work)
+        try:
+            params.update(getattr(fb, block)(folder, log))
+        except fb.MeasurementError as e:
+            raise BenchError("%s: %s" % (block, e))
+    # peak_det's deck feeds it ideal copies of the state; the integrators' own copies carry
+    # det_copy of the state's AC, so the model's crest at balance is det_ref over their mean
+    g_det = 0.5 * (shown["det_copy_inv"] + shown["det_copy_ni"])
+    shown["det_ref_block"] = params["det_ref"]
+    params["det_ref"] /= g_det
+
+    # the model, compiled here, with the parameters found
+    osdi = os.path.join(work, "evlogq.osdi")
+    p = subprocess.run(["openvaf", os.path.join(ROOT, "models", "evlogq.va"), "-o", osdi],
+                       capture_output=True, text=True)
+    if p.returncode != 0 or not os.path.exists(osdi):
+        raise BenchError("openvaf failed: %s" % (p.stdout + p.stderr)[-400:])
+    card = ".model evlogq_m evlogq (%s)\n" % " ".join(
+        "%s=%.6g" % (k, v) for k, v in sorted(params.items()))
+    mfold = os.path.join(work, "model")
+    os.makedirs(mfold, exist_ok=True)
+    for f in (work, mfold):
+        with open(os.path.join(f, "model_params.spice"), "w") as fh:
+            fh.write("* evlogq model parameters from the block decks at %s (%s, %.3g V, %g C)\n"
+                     % (os.environ.get("SIGNOFF_CORNER", "?"),
+                        os.environ.get("SIGNOFF_PROCESS", "?"), vdd, temp))
+            fh.write(card)
+    shutil.copy(osdi, os.path.join(mfold, "evlogq.osdi"))
+    t_step, t_end = 25e-6, 40e-6
+    with open(os.path.join(mfold, "deck.sp"), "w") as f:
+        f.write(MODEL_DECK % {"t_step": "%g" % t_step, "t_end": "%g" % t_end,
+                              "temp": "%g" % temp, "vdd": "%g" % vdd, "vload": "%g" % vload})
+    with open(os.path.join(mfold, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=mfold, capture_output=True, text=True,
+                       timeout=600)
+    with open(os.path.join(mfold, "log.txt"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise BenchError("model run failed: %s" % (p.stdout + p.stderr)[-400:])
+    d = load(mfold, "model.txt")
+    t, pin_i = d[:, 0], -d[:, 1]
+    # frequency and settling after en, before the step; the step's overshoot as loopstep reads it
+    f_model = zero_cross_freq(t, pin_i, 15e-6, t_step, "model")
+    m = (t >= 1e-6) & (t < t_step)
+    tc, hc = crest_envelope(t[m], pin_i[m] - np.mean(pin_i[(t >= 15e-6) & (t < t_step)]),
+                            f_model)
+    vk_model = float(np.mean(d[(t >= 15e-6) & (t < t_step), 5]))
+    # final: the crests' mean over the 10 us before the step
+    final = float(np.mean(hc[tc >= 15e-6]))
+    t10, _ = settle_time(tc, hc, 1e-6, 0.10, final)
+    t1, _ = settle_time(tc, hc, 1e-6, 0.01, final)
+    try:
+        over = loopstep.overshoot(t, pin_i, t_step)[0]
+    except ValueError as e:
+        # an envelope that never settles has no overshoot to read: the row reads no figure
+        over = None
+        print("model.py: the iamp step's overshoot: %s" % e, file=sys.stderr)
+
+    # the transistors, over the same cells
+    folder, _ = run_deck("transistors", TR_DECK % {"top": os.path.join(ROOT, "top",
+                                                                        "evlogq.spice")},
+                         header, netlist, work, minutes=40)
+    d = load(folder, "tr.txt")
+    f_tr = zero_cross_freq(d[:, 0], -d[:, 1], 3e-6, 6.5e-6, "transistors")
+
+    print("freq_err_pct = %.4g" % abs(100.0 * (f_model - f_tr) / f_tr))
+    print("freq_err_signed_pct = %.4g" % (100.0 * (f_model - f_tr) / f_tr))
+    print("f_model_mhz = %.5g" % (f_model / 1e6))
+    print("f_tr_mhz = %.5g" % (f_tr / 1e6))
+    print("t_env10_us = %.4g" % (t10 * 1e6))
+    print("t_env1_us = %.4g" % (t1 * 1e6))
+    print("peak_i_ua = %.4g" % (final * 1e6))
+    print("vk_v = %.4g" % vk_model)
+    if over is not None:
+        print("loop_overshoot_pct = %.4g" % max(over, 0.0))
+    for k, v in sorted(shown.items()):
+        print("%s = %.5g" % (k, v))
+    for k, v in sorted(params.items()):
+        suffix, scale = SHOWN_AS.get(k, ("", 1.0))
+        print("p_%s%s = %.6g" % (k, suffix, v * scale))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as e:
+        print("model.py: %s" % e, file=sys.stderr)
+        sys.exit(1)

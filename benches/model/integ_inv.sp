@@ -1,0 +1,68 @@
+integ_inv for the model: gain per unit bias
+* integ_inv's own bench (the inverting integrator's unity-gain frequency) with its drive and
+* servo, shortened: the drive from ts = 4.5 us, and model.py reads the fundamental of the x8
+* pin over the whole cycles from 5.5 us. At tt it reads 9.250 MHz, where the full bench reads
+* 9.263 from 8 us at a 0.5 ns step; the 1 ns step here reads 0.07% under 0.5 ns.
+.include header.spice
+.include cells.spice
+.param ib={vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}
+.param vc0={vdd < 2.6 ? 1.28 : (vdd < 2.9 ? 1.18 : 1.07)}
+.param f0=9.6e6 amp=5u ts=4.5u kv=2.3e-2 wi=3e6 kv2=2.3e-3 wi2=1.26e5
+vdd vdd 0 pwl(0 0 0.5u {vdd})
+ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
+ipg pgd 0 pwl(0 0 1u 0 1.1u {ib})
+xpgd pgd pgd vdd vdd sg13_hv_pmos w=8u l=2u
+vpgb pg pgd 0
+vpc pc 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vdd-1.45})
+inc vdd ncd pwl(0 0 1u 0 1.1u {ib})
+xncd ncd ncd 0 0 sg13_hv_nmos w=4u l=2u
+vncb nc ncd 0
+vcas0 vcas0 0 pwl(0 0 1u 0 1.1u {vc0})
+vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc0+0.95})
+iamp 0 iref 10u
+xqa iref iref 0 0 npn13G2 Nx=1 selft=0
+* integ_ni's copy of I_Q, sunk from the input diode
+biq in 0 i = 10u + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
+xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref integ_inv
+vlo outi 0 {vload}
+* detector loads, as peak_det's: 8 rppd units of 38 sq, 79 kohm, on each copy
+* the detector copies read through 0 V sources: their AC against the state's sets the
+* crest that peak_det sees
+vmd det detm 0
+xrdi1 detm di1 0 rppd w=0.5u l=19u b=0
+xrdi2 di1 di2 0 rppd w=0.5u l=19u b=0
+xrdi3 di2 di3 0 rppd w=0.5u l=19u b=0
+xrdi4 di3 di4 0 rppd w=0.5u l=19u b=0
+xrdi5 di4 di5 0 rppd w=0.5u l=19u b=0
+xrdi6 di5 di6 0 rppd w=0.5u l=19u b=0
+xrdi7 di6 di7 0 rppd w=0.5u l=19u b=0
+xrdi8 di7 0 0 rppd w=0.5u l=19u b=0
+vmdb detb detbm 0
+xrdib1 detbm dib1 0 rppd w=0.5u l=19u b=0
+xrdib2 dib1 dib2 0 rppd w=0.5u l=19u b=0
+xrdib3 dib2 dib3 0 rppd w=0.5u l=19u b=0
+xrdib4 dib3 dib4 0 rppd w=0.5u l=19u b=0
+xrdib5 dib4 dib5 0 rppd w=0.5u l=19u b=0
+xrdib6 dib5 dib6 0 rppd w=0.5u l=19u b=0
+xrdib7 dib6 dib7 0 rppd w=0.5u l=19u b=0
+xrdib8 dib7 0 0 rppd w=0.5u l=19u b=0
+* servo: PI on the pin's error in uA from the precharge's release; until ts at 1 MHz, then at
+* 100 kHz behind a 500 kHz second-order low-pass (30 uV of the drive left on vk)
+be e 0 v = (10u - (-i(vlo))/8)*1e6*min(max((time - 1.6u)/0.2u, 0), 1)
+r1 e e1 1k
+c1 e1 0 318p
+be1 e1b 0 v = v(e1)
+r2 e1b e2 1k
+c2 e2 0 318p
+bef ef 0 v = time < {ts} ? v(e) : v(e2)
+bui 0 ui i = (time < {ts} ? {kv*wi} : {kv2*wi2})*v(ef)
+cui ui 0 1
+bvk vk 0 v = v(ncd) + v(ui) + (time < {ts} ? {kv} : {kv2})*v(ef)
+* a 0.5 ns step reads what 0.2 ns does to 0.1% (design notes, the benches' CPU time)
+.option method=gear reltol=1e-4
+.save i(vlo) i(vmd) i(vmdb) v(out)
+.control
+tran 1n 7.7u 0 1n
+wrdata inv.txt i(vlo) i(vmd) i(vmdb) v(out)
+.endc
+.end

@@ -1,0 +1,64 @@
+integ_inv for the model: the damping input's current per volt and its balance
+* integ_inv's own bench with no drive, its ideal servo at 1 MHz throughout, and a step of the
+* input's DC: I_Q = 10 uA + di from tdi, so the servo moves vk until the damping current takes
+* kg*I_B*di/I_DC back out of c1. model.py reads vk and nc before the step (2.6 to 3 us) and vk
+* after it (5.6 to 6 us). Nothing here moves at 10 MHz: a 5 ns step.
+.include header.spice
+.include cells.spice
+.param ib={vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}
+.param vc0={vdd < 2.6 ? 1.28 : (vdd < 2.9 ? 1.18 : 1.07)}
+.param f0=9.6e6 amp=0 ts=100u kv=2.3e-2 wi=3e6 kv2=2.3e-3 wi2=1.26e5 tdi=3u di=0.15u
+vdd vdd 0 pwl(0 0 0.5u {vdd})
+ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
+ipg pgd 0 pwl(0 0 1u 0 1.1u {ib})
+xpgd pgd pgd vdd vdd sg13_hv_pmos w=8u l=2u
+vpgb pg pgd 0
+vpc pc 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vdd-1.45})
+inc vdd ncd pwl(0 0 1u 0 1.1u {ib})
+xncd ncd ncd 0 0 sg13_hv_nmos w=4u l=2u
+vncb nc ncd 0
+vcas0 vcas0 0 pwl(0 0 1u 0 1.1u {vc0})
+vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc0+0.95})
+iamp 0 iref 10u
+xqa iref iref 0 0 npn13G2 Nx=1 selft=0
+* integ_ni's copy of I_Q, sunk from the input diode
+biq in 0 i = 10u + {di}*min(max((time - {tdi})/10n, 0), 1) + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
+xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref integ_inv
+vlo outi 0 {vload}
+* detector loads, as peak_det's: 8 rppd units of 38 sq, 79 kohm, on each copy
+xrdi1 det di1 0 rppd w=0.5u l=19u b=0
+xrdi2 di1 di2 0 rppd w=0.5u l=19u b=0
+xrdi3 di2 di3 0 rppd w=0.5u l=19u b=0
+xrdi4 di3 di4 0 rppd w=0.5u l=19u b=0
+xrdi5 di4 di5 0 rppd w=0.5u l=19u b=0
+xrdi6 di5 di6 0 rppd w=0.5u l=19u b=0
+xrdi7 di6 di7 0 rppd w=0.5u l=19u b=0
+xrdi8 di7 0 0 rppd w=0.5u l=19u b=0
+xrdib1 detb dib1 0 rppd w=0.5u l=19u b=0
+xrdib2 dib1 dib2 0 rppd w=0.5u l=19u b=0
+xrdib3 dib2 dib3 0 rppd w=0.5u l=19u b=0
+xrdib4 dib3 dib4 0 rppd w=0.5u l=19u b=0
+xrdib5 dib4 dib5 0 rppd w=0.5u l=19u b=0
+xrdib6 dib5 dib6 0 rppd w=0.5u l=19u b=0
+xrdib7 dib6 dib7 0 rppd w=0.5u l=19u b=0
+xrdib8 dib7 0 0 rppd w=0.5u l=19u b=0
+* servo: PI on the pin's error in uA from the precharge's release; until ts at 1 MHz, then at
+* 100 kHz behind a 500 kHz second-order low-pass (30 uV of the drive left on vk)
+be e 0 v = (10u - (-i(vlo))/8)*1e6*min(max((time - 1.6u)/0.2u, 0), 1)
+r1 e e1 1k
+c1 e1 0 318p
+be1 e1b 0 v = v(e1)
+r2 e1b e2 1k
+c2 e2 0 318p
+bef ef 0 v = time < {ts} ? v(e) : v(e2)
+bui 0 ui i = (time < {ts} ? {kv*wi} : {kv2*wi2})*v(ef)
+cui ui 0 1
+bvk vk 0 v = v(ncd) + v(ui) + (time < {ts} ? {kv} : {kv2})*v(ef)
+* a 0.5 ns step reads what 0.2 ns does to 0.1% (design notes, the benches' CPU time)
+.option method=gear reltol=1e-4
+.save i(vlo) v(vk) v(ncd)
+.control
+tran 5n 6u 0 5n
+wrdata gd.txt i(vlo) v(vk) v(ncd)
+.endc
+.end

@@ -1,0 +1,150 @@
+"""Tests of the model bench's measurements (benches/model.py) on synthetic waveforms whose
+figures are known: the frequency from zero crossings, the envelope's settling, and the
+integrator decks' fits. Cases: tests/cases/model.json."""
+import json
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import model  # noqa: E402
+
+CASES = json.load(open(os.path.join(ROOT, "tests", "cases", "model.json")))
+
+
+def grid(t1, step=1e-9):
+    """An uneven time grid, as a simulator's."""
+    rng = np.random.default_rng(7)
+    dt = step * (0.5 + rng.random(int(t1 / step * 1.1)))
+    t = np.cumsum(dt)
+    return t[t <= t1]
+
+
+@pytest.mark.parametrize("c", CASES["freq"])
+def test_zero_cross_freq(c):
+    t = grid(c["t1_us"] * 1e-6)
+    x = (c["dc_ua"] + c["peak_ua"] * np.sin(2 * np.pi * c["f_mhz"] * 1e6 * t + 0.3)) * 1e-6
+    f = model.zero_cross_freq(t, x, c["t0_us"] * 1e-6, c["t1_us"] * 1e-6, "case")
+    assert abs(f / (c["f_mhz"] * 1e6) - 1) < 2e-5
+
+
+def test_zero_cross_freq_too_few_cycles():
+    c = CASES["freq_short"]
+    t = grid(c["t1_us"] * 1e-6)
+    x = np.sin(2 * np.pi * c["f_mhz"] * 1e6 * t)
+    with pytest.raises(model.BenchError):
+        model.zero_cross_freq(t, x, c["t0_us"] * 1e-6, c["t1_us"] * 1e-6, "case")
+
+
+@pytest.mark.parametrize("c", CASES["settle"])
+def test_settle_time(c):
+    f = c["f_mhz"] * 1e6
+    t = grid(40e-6, 2e-9)
+    t = t[t >= 1e-6]
+    tau = c["tau_us"] * 1e-6
+    env = 40e-6 * (1 + c["step_pct"] / 100 * np.exp(-(t - 1e-6) / tau))
+    x = env * np.cos(2 * np.pi * f * t)
+    tc, hc = model.crest_envelope(t, x, f)
+    ts, final = model.settle_time(tc, hc, 1e-6, c["band"])
+    expect = tau * math.log(abs(c["step_pct"]) / 100 / c["band"])
+    assert abs(final / 40e-6 - 1) < 1e-3
+    # one crest a cycle: the reading is late by at most a period
+    assert -0.02e-6 < ts - expect < 1.0 / f + 0.02e-6
+
+
+def test_settle_time_not_settled():
+    f = 9.5e6
+    t = grid(20e-6, 2e-9)
+    t = t[t >= 1e-6]
+    # a limit cycle of the envelope: never within 10% of its mean
+    env = 40e-6 * (1 + 0.5 * np.sin(2 * np.pi * 0.3e6 * t))
+    tc, hc = model.crest_envelope(t, env * np.cos(2 * np.pi * f * t), f)
+    ts, _ = model.settle_time(tc, hc, 1e-6, 0.10, 40e-6)
+    assert ts > 18e-6
+
+
+def write(folder, name, cols):
+    with open(os.path.join(folder, name), "w") as fh:
+        for row in zip(*cols):
+            fh.write(" ".join("%.12e" % v for v in row) + "\n")
+
+
+@pytest.mark.parametrize("c", CASES["integ_inv"])
+def test_fit_integ_inv(tmp_path, c):
+    t = grid(7.7e-6, 0.5e-9)
+    w = 2 * np.pi * model.F_DRIVE
+    a = model.AMP * c["ugf_mhz"] * 1e6 / model.F_DRIVE
+    # I_Q = I_DC + AMP*cos(w(t - T_DRIVE)); the inverting integrator's state leads it by 90
+    # deg, less its excess lag
+    lead = math.radians(90 - c["excess_deg"])
+    ii = model.I_DC + a * np.cos(w * (t - model.T_DRIVE) + lead) * (t > model.T_DRIVE)
+    pin = -8 * (2 * model.I_DC - ii)
+    # detector copies, I_DC - i and I_DC + i, at 0.96 of the state's AC; 'out' a log of I_I
+    ac = ii - model.I_DC
+    out = 1.4 + model.vt_at(c["temp"]) * np.log(ii / model.I_DC)
+    write(tmp_path, "inv.txt", [t, pin, t, model.I_DC - 0.96 * ac, t, model.I_DC + 0.96 * ac,
+                                t, out])
+    p, s = model.fit_integ_inv(str(tmp_path), c["temp"], c["vdd"])
+    assert abs(s["ugf_inv_mhz"] / c["ugf_mhz"] - 1) < 1e-3
+    kg = 2 * math.pi * c["ugf_mhz"] * 1e6 * model.C_STATE * model.vt_at(c["temp"]) \
+        / model.corner_ib(c["vdd"])
+    assert abs(p["kg_inv"] / kg - 1) < 1e-3
+    assert abs(s["det_copy_inv"] - 0.96) < 1e-3
+    assert abs(p["phi_inv"] - c["excess_deg"]) < 0.01
+
+
+@pytest.mark.parametrize("c", CASES["integ_ni"])
+def test_fit_integ_ni(tmp_path, c):
+    t = grid(7.7e-6, 0.5e-9)
+    w = 2 * np.pi * model.F_DRIVE
+    a = model.AMP * c["ugf_mhz"] * 1e6 / model.F_DRIVE
+    ph = w * (t - model.T_DRIVE)
+    # I_Q lags I_I by 90 deg plus the excess; the copy is sunk, so i(vmo) = -I_Q
+    lag = math.radians(90 + c["excess_deg"])
+    iq = model.I_DC + a * np.cos(ph - lag)
+    vt = model.vt_at(c["temp"])
+    vc2 = 0.8 + vt * np.log(iq / model.I_DC)
+    ac = iq - model.I_DC
+    write(tmp_path, "ni.txt", [t, -iq, t, vc2, t, -8 * (2 * model.I_DC - iq),
+                               t, model.I_DC - 1.02 * ac, t, model.I_DC + 1.02 * ac])
+    p, s = model.fit_integ_ni(str(tmp_path), c["temp"], c["vdd"])
+    assert abs(s["ugf_ni_mhz"] / c["ugf_mhz"] - 1) < 1e-3
+    assert abs(p["phi_ni"] - c["excess_deg"]) < 0.01
+    assert abs(s["excess_ni_state_deg"] - c["excess_deg"]) < 0.05
+    assert abs(s["det_copy_ni"] - 1.02) < 1e-3
+
+
+@pytest.mark.parametrize("c", CASES["integ_inv_gd"])
+def test_fit_integ_inv_gd(tmp_path, c):
+    t = grid(6e-6, 5e-9)
+    dvk = c["dvk_mv"] * 1e-3
+    vk = c["vk_a"] + dvk * np.clip((t - 3.0e-6) / 1e-6, 0, 1)
+    nc = np.full_like(t, c["nc"])
+    write(tmp_path, "gd.txt", [t, np.full_like(t, -80e-6), t, vk, t, nc])
+    if c.get("fails"):
+        with pytest.raises(model.BenchError):
+            model.fit_integ_inv_gd(str(tmp_path), 27, c["vdd"], c["kg_inv"])
+        return
+    p, s = model.fit_integ_inv_gd(str(tmp_path), 27, c["vdd"], c["kg_inv"])
+    gd = c["kg_inv"] * model.corner_ib(c["vdd"]) * model.DI / model.I_DC / abs(dvk)
+    assert abs(p["gd"] / gd - 1) < 1e-6
+    assert abs(p["vk0"] - c["vk_a"]) < 1e-9
+    assert abs(s["vk0_nc_mv"] - (c["vk_a"] - c["nc"]) * 1e3) < 1e-6
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(model.BenchError):
+        model.fit_integ_inv(str(tmp_path), 27, 2.75)
+
+
+def test_outside_signoff_exits_nonzero():
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF")}
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model.py")], env=env,
+                       capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode != 0
+    assert "freq_err_pct" not in p.stdout

@@ -6,7 +6,8 @@ SG13G2. It delivers two class-A sink currents, I and Q, 90 degrees apart (Q lags
 of two lossless npn13G2 integrators, biased by a delta-Vbe/rppd PTAT current so that
 w0 = ln(8)/(R·sqrt(C1·C2)) follows R times C rather than temperature, with an amplitude servo.
 There is no logic: the enable is a pin with a transistor-level receiver, so no logic bench, reset
-test or digital flow applies.
+test, OpenROAD flow or logic fault applies. The datasheet is doc/datasheet.md; the Verilog-A
+model is models/evlogq.va, and its long records are in doc/records.md.
 
 ## Block diagram
 
@@ -79,10 +80,13 @@ figure got where it is, and the block benches behind the amplitude loop, are in 
 
 Figures in brackets are from corners that the row does not name. Planted faults: swap_pins
 (top level, I and Q swapped) must fail spec:quad; no_kick (the kick cap left out of integ_ni's
-schematic and drawing) must fail spec:settle; layout_swapped_finger (integ_ni's drawing) must
-fail lvs. In that run layout_swapped_finger was caught; no_kick no longer fails settle,
-because the faster loop grows the oscillation from the release itself (6.28 us at slow in
-`signoff sim` of the patched copy), and stands pending. Every unmet row stands in signoff/pending with its reason.
+schematic and drawing) must fail spec:settle; long_release (integ_inv's release sink 20 um long
+in place of 2 um, schematic and drawing) must fail spec:settle; servo_rz (servo_ota's Rz one
+rppd unit in place of ten) must fail spec:model_settle, a figure that the model computes from
+servo_ota's block deck; layout_swapped_finger (integ_ni's drawing) must fail lvs. no_kick no
+longer fails settle, because the faster loop grows the oscillation from the release itself
+(6.28 us at slow in `signoff sim` of the patched copy), and stands pending as a listed miss;
+long_release is its successor (design note 77). Every unmet row stands in signoff/pending with its reason.
 
 CI: the clean clone's `.ci/run` of commit c6a2547 ran with an empty HOME on this 8-core
 machine, idle but for it, eight simulations at a time: the tests passed (51), integ_ni and
@@ -98,9 +102,10 @@ run more than 8.6 (swap_pins's osc at fast, at 0.4 ns).
 
 ## Tools
 
-The project needs `signoff` (the project's sign-off, on PATH), ngspice 45, Magic (which draws
-the core; signoff also runs Netgen and KLayout for LVS and DRC) and the IHP SG13G2 kit under
-$PDK_ROOT, with python3 (numpy, matplotlib, pytest). The last line of `signoff run` is the
+The project needs `signoff` (the project's sign-off, on PATH), ngspice 45, OpenVAF (which
+compiles the Verilog-A model), Magic (which draws the core; signoff also runs Netgen and KLayout
+for LVS and DRC) and the IHP SG13G2 kit under $PDK_ROOT, with python3 (numpy, matplotlib,
+pytest). The last line of `signoff run` is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is
 listed, with its reason, in signoff/pending, which CI prints.
 
@@ -122,12 +127,32 @@ time of all it ran) against the budget of 200. Both commands work in a clone wit
 it: signoff run compares the locked rows with ../shared/lock only where that folder exists.
 
 Other targets: `make sim BENCH=NAME CORNER=tt|slow|fast` for any bench of signoff/evlogq.toml
-(osc, settle, tempco, loopstep, startup, enable, vce, servo_ac), `make seeds BENCH=osc` for the 30
+(osc, settle, tempco, loopstep, startup, enable, vce, servo_ac, model), `make seeds BENCH=osc` for the 30
 mismatch seeds, `make step-check` for osc at a 0.25 ns step at each corner (the reference for
 the bench's own step), `make loop` for the amplitude loop's design benches (plant, servo_ac) at
 every corner, `make blocks` for the block benches of peak_det and ptat_bias, `make layout` to draw
 integ_ni and integ_inv, `make layout-png` for their pictures, `make signoff`, and `make vce-deck`
 after a cell gains or loses an NPN (benches/vce.sp is generated).
+
+## Verilog-A model
+
+models/evlogq.va writes the macro as its equations (design note 70): the two log-domain states
+on their capacitors with each integrator's gain per unit bias and phase error, integ_inv's
+damping input, the four-phase detector as a hold with its refresh ripple, servo_ota's transfer
+with its clamps and preset, the PTAT bias and its temperature law, and the pins as current
+sinks. It is continuous in time (ddt on capacitors only). The command bench `model`
+(benches/model.py) takes every parameter from block decks that it runs at the corner through
+the corner's netlist (benches/model/: integ_inv, integ_inv_gd, integ_ni, ptat_bias, peak_det,
+servo_ota; the integrators extracted), compiles the model with OpenVAF, runs it, runs the
+transistors' frequency itself, and prints model.freq_err_pct, the model's settling and loop
+overshoot, and each parameter. The model agrees with the transistors on frequency to 0.87% at
+tt (row model_freq, at most 3%), and to 1.13% and 0.39% at slow and fast (project row
+model_freq_ends). Its balance is the blocks', which lies 92 mV of vk above the loop of
+transistors' at tt (design note 73, pending as model_balance), so its start after en is its
+own. `make records` runs the long records on the model (amplitude settling over iamp steps,
+a spectrum of over 2,000 cycles, frequency over temperature and supply with the model bench at
+each point) and writes doc/records.md. `make plots` draws the datasheet's plots from the last
+sign-off run and the records (doc/plots.py).
 
 ## Drawn core
 
@@ -165,7 +190,8 @@ converge with it, more slowly at -40 C; design note 40 gives its effect on the l
 | cells/ | the five leaf blocks: ptat_bias, integ_inv, integ_ni, peak_det, servo_ota |
 | layout/ | the Magic scripts of the drawn cells, and png.py, which renders their pictures |
 | top/ | evlogq.spice, the macro |
-| benches/ | the sign-off benches (plain ngspice decks) and their post scripts; benches/blocks/ holds block benches |
+| models/ | evlogq.va, the Verilog-A model (OpenVAF) |
+| benches/ | the sign-off benches (plain ngspice decks) and their post scripts; benches/blocks/ holds block benches, benches/model/ the model bench's block decks, benches/records/ the records' decks |
 | signoff/ | evlogq.toml (the macro), integ_ni.toml and integ_inv.toml (each drawn cell alone), the locked evlogq.limits.toml, loop.toml and block_*.toml (design benches, not part of the sign-off), pending |
 | tests/ | the project's own tests (pytest), tests/cases/ their inputs, tests/faults/ the planted faults |
-| doc/ | interfaces, design notes, design review table |
+| doc/ | datasheet (and plots.py, which draws its PNGs), records (generated by `make records`), interfaces, design notes, design review table |

@@ -1,0 +1,453 @@
+# evlogq datasheet
+
+evlogq is a quadrature current-mode sine source, a hard macro on IHP SG13G2 for an optical-link
+transceiver. It delivers two class-A sink currents, I and Q, with Q lagging I by 90 degrees,
+each 80 uA DC with 40 uA of AC peak near 10 MHz, from one 2.5 to 3.0 V rail over -40 to 105 C.
+The receive path uses them to put a pilot tone on the laser bias and to demodulate the monitor
+photodiode in I and Q. The oscillator needs no trim and no clock. An enable pin starts it from
+the disabled state, and a 10 uA reference current into the pin iamp sets its amplitude.
+
+## 1. The design
+
+### Block diagram
+
+```
+ en, iamp ──> [ptat_bias]  enable receiver, ΔVbe/rppd core (1:8), start-up, vcas0/vcas1 rails,
+                  │        iamp input diode = iref
+                  │  enb pg pc nc vcas0 vcas1 iref ──> every block
+                  v
+        ┌──────── ab = V(c1) + Vbe(I_B) (q2, a diode from c1) ──────────────┐
+        │                                                                   v
+ [integ_inv]  C1·V_T·dI_I/dt = I_B·(I_DC − I_Q) + I_I·I_d(vk)     [integ_ni]  C2·V_T·dI_Q/dt = I_B·(I_I − I_DC)
+   │   │   ^    input diode carries 2·I_DC − I_Q                    │   │    │
+   │   │   └──────────────── ba: copy of I_Q (sink) ─────────────────┘   │    │
+   │   └─ ×8 pin stage ──> ioi                         ×8 pin stage ──> ioq  │
+   └─ deti, detib ───────> [peak_det] <────────────────────── detq, detqb
+                            vpk: one hold on four followers, the crests of I, −I, Q and −Q
+                            (refreshed every T/4); vref: replica at an AC peak of I_DC/2
+                              v
+                         [servo_ota] ── vk ──> integ_inv's damping input (zero near nc)
+```
+
+The macro holds five leaf blocks, each one hand-written SPICE subcircuit: ptat_bias,
+integ_inv, integ_ni, peak_det and servo_ota. integ_inv and integ_ni, with their state
+capacitors, mirrors and pin stages, are drawn in Magic (integ_ni 175.5 × 77.8 um, integ_inv
+116.9 × 116.4 um). ptat_bias, peak_det and servo_ota are not drawn yet.
+
+### Technique
+
+The oscillator is a loop of two lossless log-domain integrators, the structure of
+"Log-Domain Current-mode Quadrature Sinusoidal Oscillator" (Prommee, Prapakorn and Swamy),
+sections 2.1 and 3. Each integrator holds its state as the collector current of an npn13G2
+whose base-emitter voltage sits on a grounded cap_cmim capacitor, so the capacitor voltage is
+the logarithm of the state current. Translinear loops around that capacitor turn the linear
+current equation into a voltage equation on the capacitor, as the lossless integrators of the
+same paper (section 2.2) and of "Log-domain Current-mode Third-order Sinusoidal Oscillator"
+(Prommee and Angkeaw, sections II.B and II.C) do. The two integrators obey
+
+    integ_inv:  C1·V_T·dI_I/dt = I_B·(I_DC − I_Q) + I_I·I_d(vk)
+    integ_ni:   C2·V_T·dI_Q/dt = I_B·(I_I − I_DC)
+
+With x_I = I_I − I_DC and x_Q = I_Q − I_DC this is x_Q = (B/s)·x_I and x_I = −(A/s)·x_Q with
+A = I_B/(C1·V_T) and B = I_B/(C2·V_T), so s² + AB = 0 and
+
+    w0 = sqrt(AB) = I_B / (V_T·sqrt(C1·C2))
+
+At j·w0, x_Q = −j·x_I, so Q lags I by 90 degrees. I_B comes from a delta-Vbe core, the
+difference of the base-emitter voltages of one npn13G2 and eight in parallel across an rppd
+resistor R:
+
+    I_B = nf·V_T·ln(8) / R
+
+The integrators' transconductance carries the same nf·V_T, which therefore cancels:
+
+    w0 = ln(8) / (R·sqrt(C1·C2)),   f0 = ln(8) / (2·pi·R·sqrt(C1·C2))
+
+The frequency follows R times C and not temperature. Its tempco is that of rppd (tc1 170 ppm/K,
+tc2 0.4 ppm/K²) and of cap_cmim (3.6 ppm/K), which by themselves move f0 by about +1.0% at -40 C
+and -1.6% at 105 C from its 27 C value. With R = 27.2 squares of rppd (7.07 kohm at the kit's
+260 ohm per square) and C1 = C2 = 4.76 pF the formula gives 9.8 MHz. The macro measures
+9.486 MHz at tt.
+
+The quadrature paper builds a lossless integrator as a lossy one with matched positive feedback (section
+2.2), and its inverting integrator adds a current mirror at the output. On this
+kit, which draws every npn13G2's area with 10% sigma, that construction keeps a residual damping
+of about 20% sigma, some 11 degrees of quadrature error. Each integrator here is lossless by
+construction instead. The E+ term enters the state node through an emitter follower, and the E−
+term, I_B·I_DC/I, leaves it through a translinear cross-over of three Q units (qc, qt, qs) with
+no mirror on the state node. Both terms reach the capacitor divided by the state current, so a
+mismatched device moves the gain or the DC level of the state, not its damping. integ_inv's
+input diode carries the complement 2·I_DC − I_Q of integ_ni's copy, so the inversion costs no
+mirror either. The only term
+that is not lossless is the damping current I_d(vk) into C1, which the amplitude loop sets.
+
+The class-A level I_DC is a copy of iamp (10 uA), constant over temperature, so the core runs
+at a modulation index of 0.5. The time constants come from I_B, which is PTAT (7.8 uA at tt,
+about 5.6 uA at slow and 10.8 uA at fast). Each output is a cascoded ×8 sg13_hv current stage
+fed from qt's collector, identical in the two integrators, so that their own lags cancel
+between the pins.
+
+### Amplitude loop
+
+A lossless loop keeps whatever amplitude it starts with, so a servo holds it. peak_det reads
+the amplitude, servo_ota compares it with a reference, and the damping input of integ_inv
+closes the loop.
+
+- peak_det: each integrator gives two copies of its state, I_DC − i on det and I_DC + i on detb,
+  each into its own 79 kohm rppd load. The four copies (I, −I, Q and −Q) are AC-coupled onto one
+  bias, and four npn13G2 emitter followers put their crests on one 1.3 pF hold, which is
+  refreshed every quarter period and followed by a 50 kohm and 0.3 pF filter. The detector reads
+  about 0.28 V per unit of ln A with a lag of 40 to 60 ns. vref is a replica follower at
+  I_B·0.6 on a replica string, equal to vpk at an AC peak of I_DC/2 on every copy.
+- servo_ota: a two-stage Miller OTA in sg13_hv. Its first stage is a degenerated P pair
+  (1.2 Mohm of rhigh), and its Miller branch carries Rz = 515 kohm and Cc = 5.2 pF, so that
+  vk = vk0 + Gm·(Rz + 1/(s·Cc))·(vpk − vref). The loop is type 2. Its zero sits at 52 to 76 kHz,
+  and a 20 fF capacitor across Rz places vk's filter pole near 12 MHz. Both the output and the
+  integrating node are clamped, so nothing winds up.
+- Damping input: a P pair in integ_inv compares vk with nc on an I_B/2 tail, with 120 kohm of
+  degeneration a side (3.4 uA/V, linear over nc ± 0.55 V), and steers up to ±I_B/4 into C1. vk
+  higher gives more damping.
+
+While disabled, both states are precharged to I_DC on iref, the hold is preset on vref and
+servo_ota's Cc is shorted. All four are released together about 0.4 us after the internal
+enable falls. At the release integ_ni's 0.43 pF kick capacitor pulls its state node down by
+nf·V_T·ln 2, so I_Q starts at I_DC/2, the trough of the final swing, and the servo only trims.
+
+## 2. Moves to this process
+
+The published quadrature oscillator is an NPN core whose bias currents come from NPN and PNP
+current mirrors, with a fixed stage gain ("Log-Domain Current-mode Quadrature Sinusoidal
+Oscillator", sections 4.5 and 5). Each change made for SG13G2 is listed here with its reason.
+
+**Cascoded sg13_hv PMOS mirrors, because there is no fast PNP.** The kit's only fast bipolar is
+the npn13G2. Every current into a node from vdd is therefore an sg13_hv PMOS unit (w 8 um,
+l 2 um, one I_B on pg) under a PMOS cascode (w 8 um, l 0.5 um, on pc). The pc diode leaves each
+P source about 0.15 V past saturation. The I_DC mirror of ptat_bias is the exception. It uses
+wide uncascoded devices (w 60 um, l 2 um) in weak inversion, because vcas1 sits only 0.2 V under
+vdd at the slow corner. The pin stage keeps P devices out of its signal path altogether. Two P
+units push a fixed 2·I_DC into the N diode, qt sinks the state from it, and the ×8 N mirror,
+whose gates are driven by an npn follower, carries 8·(I_DC − i) to the pin. In the drawn core,
+a P diode in that path lagged by an angle that moved with the class-A current and doubled the
+pins' HD2.
+
+**Cascoded NPN collectors, because npn13G2 breaks down near 1.6 V.** The kit gives npn13G2 a
+V_CE limit of 1.6 V. Every NPN collector in the translinear loops, copies and followers is held
+by an sg13_hv NMOS cascode on one of two tracking rails. vcas0 serves NPNs whose emitters are at
+vss, and vcas1, one Vbe higher, serves NPNs stacked one Vbe up. Each rail comes from a replica of
+an NPN stack and puts the cascode's source at 0.45 to 0.55 V at every corner. While disabled,
+the rails and the core's bases and collectors are pulled to vss, so every V_CE is zero by
+construction. The vce bench reads every npn13G2 in every state (rows npn_vce_max, npn_vce_min
+and npn_veb_rev): the largest V_CE is 1.351 V at the fast corner (peak_det's replica follower),
+the smallest settled V_CE 0.444 V at the slow corner (integ_inv's pin-stage follower), and the
+largest reverse V_EB 0.393 V at fast.
+
+**Delta-Vbe bias, because it cancels V_T.** The core is one Q unit against eight separate Q
+units across an rppd resistor of w 1 um and l 27.2 um, with a cascoded PMOS mirror. It gives
+I_B = nf·V_T·ln 8/R, 7.8 uA at tt, and with it w0 = ln(8)/(R·sqrt(C1·C2)). The eight units are
+separate instances, so that their area draws average. A start-up branch injects current until
+I_B exceeds about 1 uA, under a quarter of its nominal value at every corner, and then turns
+off. The nf of npn13G2 cancels between the core and the integrators.
+
+**An amplitude servo in place of a fixed stage gain.** The quadrature paper sets a fixed stage
+gain k above 1 (k = 1.472 in its section 5), and the oscillation grows until the transistors'
+own nonlinearity stops it. A fixed overdrive cannot hold amplitude and THD across process,
+supply and temperature. evlogq keeps both integrators lossless and closes a loop on the one
+non-lossless term. The detector reads the four crests against a replica of I_DC/2, servo_ota
+integrates the error, and the damping input of integ_inv sets the growth. The amplitude then
+follows iamp at every corner (40.06 to 40.77 uA of AC peak against 40 uA).
+
+## 3. Pins and operating conditions
+
+### Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 2.5 to 3.0 V | analog rail; 0.395 mA at tt while oscillating, the pins' DC excluded |
+| vss | ground | 0 V | ground of every block, substrate |
+| en | input | low below 0.3·vdd, high above 0.7·vdd | enable; a transistor-level receiver of two sg13_hv inverters switching near vdd/2 |
+| iamp | input, current sourced into the pin | 10 uA; the pin sits one Vbe up (0.726 V at tt, measured while disabled) | amplitude and class-A reference: I_DC = iamp |
+| ioi | output, current sink | held at vload, 1.0 to 1.6 V | output I, 8·(2·I_DC − I_I): 80 uA DC and 40 uA peak |
+| ioq | output, current sink | held at vload, 1.0 to 1.6 V | output Q, 8·(2·I_DC − I_Q): 80 uA DC and 40 uA peak, lagging I by 90 degrees |
+
+The output pins sink current from a load that holds them at a voltage vload. Each pin stage is
+a cascoded ×8 N mirror of 2·I_DC less its state, so the AC of both pins is inverted alike and Q
+still lags I. The pins' DC and AC both follow iamp. A step of iamp from 10 to 11 uA moves pin
+I's AC peak from 40.21 to 44.79 uA (loopstep, tt). The enable bench reads the pins' DC at
+77.4 uA (I) and 80.0 uA (Q) at tt, 76.3 and 79.2 uA at slow, and 78.4 and 80.8 uA at fast. While
+the bias rails start after en rises, either pin peaks at 124.5 uA at tt, 125.2 uA at slow and
+125.3 uA at fast, under a bound of 1.25 times the DC plus the AC peak (138.9 to 142.2 uA).
+
+iamp must be sourced in every state. While disabled the macro draws 1.1 nA at tt from vdd, and
+the iamp pin stays at 0.62 to 0.81 V. en must be driven to a legal level. At 0.3·vdd the macro
+stays off (at most 0.166 uA from vdd), and at 0.7·vdd it runs (pin I's AC peak 39.85 to
+41.17 uA).
+
+### Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 2.5 | 2.75 | 3.0 | V |
+| temperature | -40 | 27 | 105 | C |
+| iamp | | 10 | | uA |
+| output pin voltage vload | 1.0 | 1.3 | 1.6 | V |
+| en, low | 0 | | 0.3·vdd | V |
+| en, high | 0.7·vdd | | vdd | V |
+
+The figures are characterised at three corners. The benches hold both pins at the corner's
+vload.
+
+| corner | process (MOS) | res, cap, hbt | vdd | temperature | vload |
+|---|---|---|---|---|---|
+| tt | tt | typical | 2.75 V | 27 C | 1.3 V |
+| slow | ss | wcs | 2.5 V | -40 C | 1.0 V |
+| fast | ff | bcs | 3.0 V | 105 C | 1.6 V |
+
+## 4. evlogq has no logic
+
+The enable is a transistor-level receiver, two sg13_hv inverters inside ptat_bias, and the
+macro holds no other digital circuit, no register and no state machine. There is no RTL, so
+no logic bench, no reset test, no OpenROAD flow and no planted logic fault applies to it.
+Sign-off reports its logic, Liberty and timing checks as not applicable for that reason.
+
+## 5. Electrical characteristics
+
+Every figure below comes from CI's sign-off run of commit c6a2547 on a clean clone. In every
+bench of the macro, integ_ni and integ_inv are taken from their extracted layouts (capacitance
+only) and ptat_bias, peak_det and servo_ota from their schematics, which carry no estimate of
+wiring capacitance. The source column names this netlist "extracted core". Rows measured on
+one drawn cell alone say "extracted cell", and rows of the Verilog-A model say "model". The
+typical figure is the tt corner's. Min and max are taken over tt, slow and fast, and the
+corner that gives each is named. A figure in brackets comes from a corner at which its row is
+not judged. osc steps at 1 ns at tt and slow and 0.4 ns at fast.
+
+### Frequency
+
+| parameter | min | typ | max | unit | limit | source, bench | status |
+|---|---|---|---|---|---|---|---|
+| frequency, freq | 7.922 (slow) | 9.486 | 11.547 (fast) | MHz | 7.5 to 12.5 | extracted core, osc | met |
+| frequency at tt alone, freq_tt | | 9.486 | | MHz | 7.5 to 12.5 | extracted core, osc | met |
+| drift from the 27 C value over -40 to 105 C, freq_tempco | 1.636 (fast) | 1.834 | 2.148 (slow) | % | at most 4 | extracted core, tempco | met |
+| lowest frequency over -40, 27 and 105 C, freq_low_temp | 7.640 (slow) | 9.312 | 11.531 (fast) | MHz | at least 7.5 | extracted core, tempco | met |
+| highest frequency over -40, 27 and 105 C, freq_high_temp | 7.923 (slow) | 9.601 | 11.843 (fast) | MHz | at most 12.5 | extracted core, tempco | met |
+| model against transistors, model_freq | | to come from the model bench | | % | at most 3 | model, model | pending |
+| model against transistors at slow and fast (project rows) | to come from the model bench | | to come from the model bench | % | | model, model | pending |
+
+### Waveform
+
+| parameter | min | typ | max | unit | limit | source, bench | status |
+|---|---|---|---|---|---|---|---|
+| THD of output I, thd_i | 0.185 (slow) | 0.588 | 0.875 (fast) | % | at most 1 | extracted core, osc | met |
+| THD of output Q, thd_q | 0.151 (slow) | 0.434 | 0.680 (fast) | % | at most 1 | extracted core, osc | met |
+| THD of I, stretch, thd_i_stretch | | 0.588 | | % | at most 0.5 | extracted core, osc | missed (stretch) |
+| THD of Q, stretch, thd_q_stretch | | 0.434 | | % | at most 0.5 | extracted core, osc | met (stretch) |
+| quadrature error, quad | 0.176 (slow) | 0.481 | 1.031 (fast) | deg | at most 2 | extracted core, osc | met |
+| quadrature error, stretch, quad_stretch | | 0.481 | | deg | at most 1 | extracted core, osc | met (stretch) |
+| quadrature error under mismatch, 30 seeds at tt, quad_mismatch | 0.037 | | 12.35 | deg | at most 2 | extracted core, osc | pending |
+| AC peak of output I, peak_i | 40.06 (slow) | 40.17 | 40.77 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| AC peak of output Q, peak_q | 40.13 (slow) | 40.15 | 40.65 (fast) | uA | 34 to 46 | extracted core, osc | met |
+
+THD is that of the AC part of each pin, harmonics 2 to 10, over the whole cycles of the last
+4.5 us of a 17.5 us run. The quadrature error is |phase(I) − phase(Q) − 90| from the
+fundamentals.
+
+quad_mismatch is not met. Of the 30 mismatch seeds at tt, 18 read a figure and 15 of those
+are within 2 deg (0.037 to 1.27 deg). Seeds 15, 27 and 30 read 12.35, 4.84 and 4.14 deg with
+pin I clipping (THD of I 57, 23 and 22%). Twelve seeds read no figure: in nine the envelope of I
+still drifts across the window (by 1.7 to 118%), two hold no cycle in it and one holds 29
+cycles, under the 32 that the bench needs. The cause is the spread of the loop's balance under
+mismatch, which in some seeds lies past what the damping input covers ("evlogq design notes",
+section "The four-phase detector and the faster loop", notes 65 and 67). Three attempts at it
+on this architecture are recorded there (notes 57, 58 and 67), and the row stands on the
+pending list with its best figure, 15 of 30 seeds within 2 deg.
+
+### Amplitude loop and start
+
+| parameter | min | typ | max | unit | limit | source, bench | status |
+|---|---|---|---|---|---|---|---|
+| time until the amplitude stays within 10% of final, settle | | | 1.545 (slow) | us | at most 10, slow | extracted core, settle | met |
+| time until the envelope of I stays within 1% of final, env_settle | 2.294 (tt) | 2.294 | 6.408 (slow) | us | at most 7 | extracted core, osc | met |
+| largest core modulation index during start, start_m | | | 0.549 (slow) | | at most 0.65, slow | extracted core, settle | met |
+| overshoot of the envelope after an iamp step of 10 to 11 uA, loop_overshoot | 2.907 (slow) | 5.316 | 5.316 (tt) | % | at most 25 | extracted core, loopstep | met |
+| phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 66.85 (fast) | 68.41 | 69.74 (slow) | deg | at least 65 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
+| crossover at 0.7 times the plant gain, servo_fc | 212.2 (slow) | 217.6 | 229.8 (fast) | kHz | at least 200 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
+| ripple of vk in the window, vk_ripple | 1.114 (tt) | 1.114 | 1.873 (slow) | mV p-p | at most 6 | extracted core, osc | met |
+| PTAT core start, bias_start | 0.282 (fast) | 0.295 | 0.325 (slow) | us | at most 2 | extracted core, startup | met |
+
+Times count from the en edge. env_settle reads 6.088 us at fast. settle and start_m are judged
+at the slow corner alone. bias_start is the worse of a 10 us supply ramp with en tied to vdd and
+an en edge with vdd settled.
+
+### Supply, enable and disabled state
+
+| parameter | min | typ | max | unit | limit | source, bench | status |
+|---|---|---|---|---|---|---|---|
+| supply current from vdd, oscillating, idd | (0.347, slow) | 0.395 | (0.461, fast) | mA | at most 1.6, tt | extracted core, osc | met |
+| vdd current while disabled, idd_disabled | 0.0011 (tt) | 0.0011 | 0.0080 (fast) | uA | at most 1 | extracted core, enable | met |
+| iamp pin voltage while disabled, iamp_disabled | 0.621 (fast) | 0.726 | 0.810 (slow) | V | at most 1.2 | extracted core, enable | met |
+| vdd current with en at 0.3·vdd, en_low | 0.011 (slow) | (0.059) | 0.166 (fast) | uA | at most 1 | extracted core, enable | met |
+| AC peak of pin I with en at 0.7·vdd, en_high | 39.85 (slow) | (40.21) | 41.17 (fast) | uA | 34 to 46 | extracted core, enable | met |
+
+The supply current excludes the pins' 2 × 80 uA DC, which the load delivers.
+
+### Breakdown and headroom
+
+| parameter | min | typ | max | unit | limit | source, bench | status |
+|---|---|---|---|---|---|---|---|
+| largest V_CE of every npn13G2 in every state, npn_vce_max | | | 1.351 (fast) | V | at most 1.5, fast | extracted core, vce | met |
+| smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.444 (slow) | | | V | at least 0.3, slow | extracted core, vce | met |
+| largest reverse V_EB of every npn13G2, npn_veb_rev | | | 0.393 (fast) | V | at most 1.2, fast | extracted core, vce | met |
+
+The vce bench also ran at the slow corner, where no row judges its figures. There the largest
+V_CE reads 1.600 V, on peak_det's replica follower during a transient about 1 us after the en
+edge (0.97 V once settled). That is the kit's V_CE limit of npn13G2, above the 1.5 V that the
+row asks at fast. The largest reverse V_EB at slow is 0.573 V. At fast the smallest settled
+V_CE reads 0.281 V, where its row (set at slow) would ask 0.3 V.
+
+### Drawn cells alone
+
+| parameter | min | typ | max | unit | limit | source, bench | status |
+|---|---|---|---|---|---|---|---|
+| integ_ni damping angle | 0.428 (slow) | 0.451 | 0.451 (tt) | deg | at most 0.5 | extracted cell, integ_ni_damp | met |
+| integ_inv unit-gain frequency | 7.694 (slow) | 9.263 | 11.35 (fast) | MHz | 6.5 to 13.5 | extracted cell, integ_inv_gain | met |
+
+Both drawn cells pass DRC (the kit's KLayout deck) and LVS (Magic and Netgen) in the same run.
+integ_ni extracts 523 fF of wiring and integ_inv 872 fF.
+
+### Pending, and what was not run
+
+- quad_mismatch is unmet (above) and stands on the pending list.
+- model_freq and its slow and fast rows have no bench, because the Verilog-A model is not built.
+- The planted circuit fault no_kick no longer fails the settle row, because the faster loop grows
+  the oscillation from the release itself. It stands on the pending list.
+- CI's CPU time sits at its 200 CPU-minute budget (194.5 and 208.8 in two runs of the same
+  simulations) and stands on the pending list.
+- osc at tt steps at 1 ns, where THD of I reads 0.055% above a 0.25 ns step, against a tenth of
+  the margin, 0.041%. The reading errs high.
+- Not run: any noise analysis (ngspice has no periodic noise analysis, and no bench runs
+  .noise), the output resistance of the pins, supply rejection, vload other than the corner's
+  own value, mismatch at corners other than tt, and the long settling and spectrum records,
+  which are the model's.
+
+## 6. Plots
+
+![spectrum of pin I at tt](spectrum_i_tt.png)
+
+Figure 1. Spectrum of pin I at tt, in dBc of the fundamental. osc bench, corner tt (2.75 V,
+27 C, vload 1.3 V), drawn integrators extracted, other blocks schematic, CI's sign-off run of
+commit c6a2547. It is taken as the bench takes it, over the 41 whole cycles of the last 4.5 us,
+resampled at 64 points a cycle, with no window: f0 9.486 MHz, THD 0.588%, HD2 −45.2 dBc,
+HD3 −54.1 dBc.
+
+![settling envelope of pin I](settling_i.png)
+
+Figure 2. Envelope of pin I after the en edge, as the half peak-to-peak of each cycle, at the
+three corners. osc bench, corners tt, slow and fast, drawn integrators extracted, other blocks
+schematic, CI's sign-off run of commit c6a2547. The dashed lines mark where the envelope stays
+within 1% of its final value (2.29, 6.41 and 6.09 us). The grey band is the peak row's 34 to
+46 uA.
+
+![frequency against temperature](tempco.png)
+
+Figure 3. Frequency against temperature at each process and supply corner, absolute and from
+its 27 C value. tempco bench, corners tt, slow and fast, each at -40, 27 and 105 C, drawn
+integrators extracted, other blocks schematic, CI's sign-off run of commit c6a2547. The dotted
+lines are the limits of freq (7.5 and 12.5 MHz) and of freq_tempco (±4%).
+
+![quadrature error over the mismatch seeds](quad_mismatch.png)
+
+Figure 4. Quadrature error of each of the 30 mismatch seeds at tt. osc bench, corner tt with
+the kit's mismatch models, seeds 1 to 30, drawn integrators extracted, other blocks schematic,
+CI's sign-off run of commit c6a2547. The twelve seeds that read no figure are drawn on the
+bottom line, by their reason. The seeds over 2 deg carry the THD of pin I.
+
+The long settling record of the model (envelope and vk over at least 200 us, with steps of
+iamp) will be drawn by the same script once the model's records exist. It is not drawn in
+this edition.
+
+![integ_ni layout](integ_ni_layout.png)
+
+Figure 5. Drawing of integ_ni, 175.5 × 77.8 um, with its state capacitor, mirrors and pin
+stage (make layout-png).
+
+![integ_inv layout](integ_inv_layout.png)
+
+Figure 6. Drawing of integ_inv, 116.9 × 116.4 um, with its state capacitor, damping input,
+mirrors and pin stage (make layout-png).
+
+Every plot except the two drawings is made by `python3 doc/plots.py BUILD`, where BUILD is the
+macro's sign-off folder (build/signoff/evlogq after `make signoff`). The script reads the runs'
+waveforms with the benches' own rules, checks each figure it draws against what the run
+printed, and stops on any difference or missing input.
+
+## 7. Second pilot band (plan, not built)
+
+A second, lower pilot band from a switched cap_cmim bank is planned and not built. It stands on
+the pending list as pilot_band_2. This section is a plan. Its figures are hand estimates from
+the measured first band, and none of them has been simulated.
+
+**Band ratio.** The second band divides the frequency by 2, to 4.74 MHz at tt and about 3.96 to
+5.77 MHz over the corners, scaled from the first band's 7.92 to 11.55 MHz. A ratio of 2 keeps
+the bank as large as the fixed capacitors. A ratio of 4 would triple the bank's area and cut the
+switch's allowed on-resistance by 2.25 times (below).
+
+**Which capacitors are switched.** C1 in integ_inv and C2 in integ_ni are switched together by
+equal banks, so that sqrt(C1·C2) doubles and the two integrators keep equal gains. Each bank
+equals its fixed capacitor including the wiring and junction capacitance on the state node in
+the extracted cell, or the ratio falls short of 2 by that share. integ_ni's kick capacitor is
+doubled with its bank, so that the kick still starts I_Q at I_DC/2.
+
+**The switch and where it sits.** Each bank is one cap_cmim whose top plate sits on the state
+node and whose bottom plate goes to vss through a wide sg13_hv NMOS. The switch on the ground
+side has its source at vss and its gate at the full rail, so its on-resistance is smallest and
+does not move with the signal, and no switch junction touches the state node.
+
+- On-resistance against the state's impedance. The state node's impedance at f0 is
+  1/(w0·C) = R/ln 8, about 3.4 kohm. A series R_on on a bank of (N − 1)·C adds a loss angle of
+  (ln 8/R)·R_on·(N − 1)²/N² at the lower band, R_on/13.6 kohm radians for N = 2. integ_ni's
+  damping angle already reads 0.43 to 0.45 deg of its 0.5 deg row, so its switch may add at most
+  0.05 deg, which needs R_on of at most 12 ohm at the worst corner (slow for gate drive, fast for
+  mobility). In integ_inv the same loss is a growth offset of under 1% of the damping input's
+  range, which the servo absorbs. Both switches are sized alike, so that the cells stay
+  identical.
+- Off-capacitance. With the switch open, the bank hangs in series with the switch's drain
+  junction, its overlap and the bottom plate's capacitance to substrate, C_p, which then loads
+  the state node by nearly C_p. About 1% of C (50 fF) moves the first band by about 1%, which the
+  fixed C1 and C2 take back by being drawn smaller. The junction is nonlinear, but the state
+  node swings only about 30 mV p-p.
+- Junction leakage against I_B. The bank blocks DC, so the switch's leakage never reaches the
+  state node as a constant current. It can only move the floating plate, and its displacement
+  current into the state node is held under 1% of the 16 nA (0.2% of I_B) to which every
+  constant current on a state capacitor is matched. The switch is also closed while the macro
+  is disabled, so the plate starts every enable at vss, where the junction is unbiased.
+
+**Band select.** A new pin band, with a receiver like en's, drives the four gates. The band is
+changed only while en is low, so that each band starts from the precharge on I_DC.
+
+**The amplitude loop in the lower band.** Doubling C1 halves the plant's gain per volt of vk,
+and a detector refreshed every T/4 with the present hold doubles its ripple. The plan scales
+every time constant of the loop with the band. peak_det's 1.3 pF hold and its 0.3 pF filter
+capacitor get banks on ground-side switches, and servo_ota's Cc (5.2 pF) and the 20 fF across Rz
+get banks through a switch in series on the m side, where its R_on is negligible against
+Rz = 515 kohm. The crossover then moves to about 110 kHz and the zero to about 31 kHz, with the
+phase margins of the first band, and every settling time about doubles (env_settle near 13 us
+at slow against the first band's 7 us row). The excess phase of the integrators and the pin
+stages' lag scale with f0, so THD and quadrature error are expected to fall. The damping from
+base currents keeps its angle.
+
+**Area.** The banks add about 10,900 um² of cap_cmim: 3,170 um² for C1, 2,900 um² for C2,
+290 um² for the kick capacitor, 1,070 um² for the hold and its filter and 3,470 um² for Cc. With
+the switches and the receiver that is about 11,500 um², some 42% over the two drawn cells
+(27,259 um²).
+
+**Rows and benches.** The specification gives the second band no frequency and no limits yet.
+They are needed before it is built, as band-2 rows of freq, freq_tempco, freq_low_temp and
+freq_high_temp, thd_i and thd_q, quad and quad_mismatch, peak_i and peak_q, settle and
+env_settle, start_m, loop_overshoot, servo_pm and servo_fc (with a crossover limit for the
+band), vk_ripple, integ_ni's damping and integ_inv's unit-gain frequency on the drawn cells, and
+the enable rows for the band pin. Every first-band row is run again, since the open banks load
+the state nodes. osc, tempco, settle, loopstep, plant, servo_ac, enable, vce, integ_ni_damp and
+integ_inv_gain each take the band as a parameter. The lower band needs about twice the simulated
+time in osc for the same cycles and the slower settling, so its 30 seeds would cost about twice
+the first band's 105 to 116 CPU-minutes. That does not fit CI's budget of 200 CPU-minutes, which
+the first band already reaches, so the seeds of the second band would run as a make target with
+recorded results. The Verilog-A model takes C1, C2, the hold and Cc per band.
