@@ -100,8 +100,19 @@ def vt_at(temp):
 
 
 def corner_ib(vdd):
-    """The integrator decks' bias stand-in, as their own benches' table."""
+    """The integrator cell benches' bias stand-in, their table by the corner's supply."""
     return 5.5e-6 if vdd < 2.6 else (7.8e-6 if vdd < 2.9 else 10.9e-6)
+
+
+def with_stand_ins(text, ib, vcas0, vcas1):
+    """An integrator deck with its bias stand-ins at what ptat_bias's deck read at this point,
+    in place of its table by supply (which holds only at the three corners)."""
+    out, n = re.subn(r"(?m)^\.param ib=.*$", ".param ib=%.6g" % ib, text)
+    out, m = re.subn(r"(?m)^\.param vc0=.*$", ".param vc0=%.6g" % vcas0, out)
+    out, k = re.subn(r"\{vc0\+0\.95\}", "%.6g" % vcas1, out)
+    if (n, m, k) != (1, 1, 1):
+        raise BenchError("an integrator deck's stand-ins are not where model.py expects them")
+    return out
 
 
 def state_fundamental(tu, v, vt, f):
@@ -129,7 +140,7 @@ def drive_window(folder, name, block):
     return d, d[:, 0], tu
 
 
-def fit_integ_inv(folder, temp, vdd):
+def fit_integ_inv(folder, temp, ib):
     d, t, tu = drive_window(folder, "inv.txt", "integ_inv")
     # the pin sinks 8*(2*I_DC - I_I): the state's AC is the pin's over 8 (the state node's own
     # voltage is not a log of I_I: its follower's emitter does not sit at vss)
@@ -137,7 +148,7 @@ def fit_integ_inv(folder, temp, vdd):
     ugf = F_DRIVE * a_pin / AMP
     if not 1e6 < ugf < 30e6:
         raise BenchError("integ_inv: implausible ugf %.4g Hz" % ugf)
-    kg = 2 * math.pi * ugf * C_STATE * vt_at(temp) / corner_ib(vdd)
+    kg = 2 * math.pi * ugf * C_STATE * vt_at(temp) / ib
     g = copy_gain(tu, t, d[:, 3], d[:, 5], a_pin, "integ_inv")
     # its phase on 'out', the level shift V(c1) + Vbe(I_B) that integ_ni takes: the inverting
     # integrator's I_I leads the drive I_Q by 90 deg; positive, a lag past that
@@ -157,7 +168,7 @@ def copy_gain(tu, t, i_det, i_detb, a_state, name):
     return g
 
 
-def fit_integ_inv_gd(folder, temp, vdd, kg_inv):
+def fit_integ_inv_gd(folder, temp, ib, kg_inv):
     d = load(folder, "gd.txt")
     t = d[:, 0]
 
@@ -174,11 +185,11 @@ def fit_integ_inv_gd(folder, temp, vdd, kg_inv):
         raise BenchError("integ_inv_gd: vk moved %.4g V for the input's step" % dvk)
     # di more sunk from 'in' takes kg*I_B*di/I_DC of net current off c1; the servo restores it
     # by lowering vk: gd is that current per volt, in the model's terms
-    gd = kg_inv * corner_ib(vdd) * DI / I_DC / abs(dvk)
+    gd = kg_inv * ib * DI / I_DC / abs(dvk)
     return {"gd": gd, "vk0": vk_a}, {"vk_step_mv": dvk * 1e3, "vk0_nc_mv": (vk_a - nc) * 1e3}
 
 
-def fit_integ_ni(folder, temp, vdd):
+def fit_integ_ni(folder, temp, ib):
     d, t, tu = drive_window(folder, "ni.txt", "integ_ni")
     ph_i = math.degrees(-2 * math.pi * F_DRIVE * T_DRIVE)
     # the copy into integ_inv: current from the 2*I_DC diode into 'out', -I_Q's AC
@@ -190,7 +201,6 @@ def fit_integ_ni(folder, temp, vdd):
     exc_copy = (ph_i - ph_cp - 90.0 + 180.0) % 360.0 - 180.0
     a_pin = fundamental(tu, -np.interp(tu, t, d[:, 5]) / 8, F_DRIVE)[0]
     g = copy_gain(tu, t, d[:, 7], d[:, 9], a_pin, "integ_ni")
-    ib = corner_ib(vdd)
     if not (1e6 < ugf_copy < 30e6):
         raise BenchError("integ_ni: implausible ugf %.4g Hz" % ugf_copy)
     kg = 2 * math.pi * ugf_copy * C_STATE * vt_at(temp) / ib
@@ -274,13 +284,15 @@ wrdata model.txt i(vli) i(vlq) v(ndut#vkf) v(ndut#vh)
 
 TR_DECK = """evlogq transistors for the model bench: frequency after the enable edge
 * the osc bench's macro, supply ramp, enable and loads, run only to 6.5 us: the frequency over
-* 3 to 6.5 us reads what the osc bench's window from 12 us reads to 0.04% at each corner
+* 3 to 6.5 us reads what the osc bench's window from 12 us reads to 0.04% at each corner. iamp
+* ramps up with the supply, as the tempco bench's does: at tt and -40 C the operating point at
+* t = 0 did not converge with 10 uA forced into the unpowered macro
 .include header.spice
 .include cells.spice
 .include %(top)s
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
-iamp 0 iamp dc 10u
+iamp 0 iamp pwl(0 0 0.5u 10u)
 xdut vdd 0 en iamp ioi ioq evlogq
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
@@ -316,24 +328,37 @@ def main():
     spec.loader.exec_module(fb)
 
     params, shown = {}, {}
-    folder, _ = run_deck("integ_inv", deck_text("benches/model/integ_inv.sp"), header, netlist,
-                         work)
-    p, s = fit_integ_inv(folder, temp, vdd)
-    params.update(p), shown.update(s)
-    folder, _ = run_deck("integ_inv_gd", deck_text("benches/model/integ_inv_gd.sp"), header,
-                         netlist, work)
-    p, s = fit_integ_inv_gd(folder, temp, vdd, params["kg_inv"])
-    params.update(p), shown.update(s)
-    folder, _ = run_deck("integ_ni", deck_text("benches/model/integ_ni.sp"), header, netlist,
-                         work)
-    p, s = fit_integ_ni(folder, temp, vdd)
-    params.update(p), shown.update(s)
-    for block in ("ptat_bias", "peak_det", "servo_ota"):
-        folder, log = run_deck(block, deck_text(fb.DECKS[block]), header, netlist, work)
+
+    def block(name):
+        folder, log = run_deck(name, deck_text(fb.DECKS[name]), header, netlist, work)
         try:
-            params.update(getattr(fb, block)(folder, log))
+            params.update(getattr(fb, name)(folder, log))
         except fb.MeasurementError as e:
-            raise BenchError("%s: %s" % (block, e))
+            raise BenchError("%s: %s" % (name, e))
+        return fb.figures(log)
+
+    # ptat_bias first: its I_B and cascode rails are the integrator decks' stand-ins
+    figs = block("ptat_bias")
+    try:
+        ib = fb.need(figs, "ib_1", 1e-6, 30e-6)
+        vcas0 = fb.need(figs, "vcas0_1", 0.5, 2.5)
+        vcas1 = fb.need(figs, "vcas1_1", 0.5, 3.0)
+    except fb.MeasurementError as e:
+        raise BenchError("ptat_bias: %s" % e)
+    shown.update({"ib_ua": ib * 1e6, "vcas0_v": vcas0, "vcas1_v": vcas1})
+
+    def integ(name):
+        text = with_stand_ins(deck_text("benches/model/%s.sp" % name), ib, vcas0, vcas1)
+        return run_deck(name, text, header, netlist, work)[0]
+
+    p, s_ = fit_integ_inv(integ("integ_inv"), temp, ib)
+    params.update(p), shown.update(s_)
+    p, s_ = fit_integ_inv_gd(integ("integ_inv_gd"), temp, ib, params["kg_inv"])
+    params.update(p), shown.update(s_)
+    p, s_ = fit_integ_ni(integ("integ_ni"), temp, ib)
+    params.update(p), shown.update(s_)
+    block("peak_det")
+    block("servo_ota")
     # peak_det's deck feeds it ideal copies of the state; the integrators' own copies carry
     # det_copy of the state's AC, so the model's crest at balance is det_ref over their mean
     g_det = 0.5 * (shown["det_copy_inv"] + shown["det_copy_ni"])
@@ -363,8 +388,11 @@ def main():
                               "temp": "%g" % temp, "vdd": "%g" % vdd, "vload": "%g" % vload})
     with open(os.path.join(mfold, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=mfold, capture_output=True, text=True,
-                       timeout=600)
+    try:
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=mfold, capture_output=True,
+                           text=True, timeout=300)
+    except subprocess.TimeoutExpired:
+        raise BenchError("the model's run took over 300 s (it takes seconds)")
     with open(os.path.join(mfold, "log.txt"), "w") as f:
         f.write(p.stdout + p.stderr)
     if p.returncode != 0:

@@ -462,6 +462,8 @@ def record_grid():
                 for key in ("f_tr_mhz", "f_model_mhz"):
                     hit = re.search(r"(?:model\.)?%s=([-+0-9.eE]+)" % key, line.group(1))
                     row[key] = float(hit.group(1)) if hit else None
+                if not row.get("f_tr_mhz"):
+                    row["why_bench"] = line.group(1).strip().split("; see ")[0]
             rows.append(row)
     if done.returncode != 0 and not any(r.get("f_tr_mhz") for r in rows):
         reason = (done.stderr.strip() or done.stdout.strip()).splitlines()
@@ -646,6 +648,11 @@ def main(argv):
     for record in records:
         if record["error"]:
             failures.append((record["name"], record["error"]))
+    grid = records[2]["result"]
+    for row in (grid or {}).get("rows", []):
+        if not (row.get("f_tr_mhz") and row.get("f_model_mhz")):
+            failures.append(("Frequency at %g C, %g V" % (row["temp"], row["vdd"]),
+                             row.get("why_bench") or "the model bench printed no frequency"))
     spectrum = records[1]["result"]
     if spectrum and not spectrum["step_ok"]:
         failures.append(("Spectrum", "THD or HD2 moves by more than %.0f dB when the step is "

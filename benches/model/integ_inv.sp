@@ -3,6 +3,8 @@ integ_inv for the model: gain per unit bias
 * servo, shortened: the drive from ts = 4.5 us, and model.py reads the fundamental of the x8
 * pin over the whole cycles from 5.5 us. At tt it reads 9.250 MHz, where the full bench reads
 * 9.263 from 8 us at a 0.5 ns step; the 1 ns step here reads 0.07% under 0.5 ns.
+* model.py sets the stand-ins' I_B and cascode rails (ib, vc0, vcas1 below) to what
+* ptat_bias's deck reads at the same point, in place of the table by supply.
 .include header.spice
 .include cells.spice
 .param ib={vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}

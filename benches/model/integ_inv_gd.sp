@@ -3,6 +3,8 @@ integ_inv for the model: the damping input's current per volt and its balance
 * input's DC: I_Q = 10 uA + di from tdi, so the servo moves vk until the damping current takes
 * kg*I_B*di/I_DC back out of c1. model.py reads vk and nc before the step (2.6 to 3 us) and vk
 * after it (5.6 to 6 us). Nothing here moves at 10 MHz: a 5 ns step.
+* model.py sets the stand-ins' I_B and cascode rails (ib, vc0, vcas1 below) to what
+* ptat_bias's deck reads at the same point, in place of the table by supply.
 .include header.spice
 .include cells.spice
 .param ib={vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}

@@ -4,6 +4,8 @@ integ_ni for the model: gain per unit bias and excess phase
 * fundamental of the copy that drives integ_inv in the macro (i(vmo), sunk from the 2*I_DC diode)
 * and of the state V(c2) against the drive I_I. The 1 ns step reads the copy's gain 0.1% and
 * its phase 0.01 deg under a 0.5 ns step at tt.
+* model.py sets the stand-ins' I_B and cascode rails (ib, vc0, vcas1 below) to what
+* ptat_bias's deck reads at the same point, in place of the table by supply.
 .include header.spice
 .include cells.spice
 .param ib={vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}

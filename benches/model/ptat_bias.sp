@@ -42,7 +42,7 @@ btemp tc 0 v=temper
 
 .option method=gear
 .nodeset v(enb)={vdd} v(xb.enx)=0 v(pg)={vdd} v(pc)={vdd} v(xb.pr)={vdd} v(xb.su)={vdd}
-.save i(vlp) v(en) v(tc)
+.save i(vlp) v(en) v(tc) v(vcas0) v(vcas1)
 
 .control
 * at the corner's own temperature: I_B and its start
@@ -51,6 +51,9 @@ let vhalf = v(en)[length(v(en)) - 1]/2
 meas tran t_en when v(en)=vhalf rise=1
 meas tran temp_1 avg v(tc) from=2u to=2.5u
 meas tran ib_1 avg i(vlp) from=2u to=2.5u
+* the cascode rails, which the integrator decks of the model bench take as their stand-ins
+meas tran vcas0_1 avg v(vcas0) from=2u to=2.5u
+meas tran vcas1_1 avg v(vcas1) from=2u to=2.5u
 let ib = i(vlp)
 let err = abs(ib - ib_1) - 0.02*ib_1
 let k = length(time) - 1
