@@ -803,3 +803,14 @@ adds these notes or on it with the one change named.
     check does not count; so a start fault is caught only when its event falls in that last
     window. A sink 12 um long (release at 5.75 us) was still caught, the ptat_bias delay cap ten
     times larger (start 7.0 us after en) was not (7.05 us). no_kick stays in as a listed miss.
+78. **The integrator cell benches' cascode stand-ins sit 0.12 V under ptat_bias's rail (open).**
+    integ_inv_gain, integ_ni_damp and the model's first integrator decks bias the cell from
+    ideal stand-ins by a table on the supply: vcas0 1.28 / 1.18 / 1.07 V at slow / tt / fast,
+    vcas1 0.95 V above it. ptat_bias's own deck reads vcas0 at 1.304 V and vcas1 at 2.180 V at tt
+    under its loads, the 1.30 V that design note 10 gives for the macro. The model bench now takes
+    I_B, vcas0 and vcas1 from ptat_bias's deck at each point (the table held only at the three
+    corners, and at tt, 3.0 V, 27 C the model read 4.1% under the transistors with the fast
+    corner's stand-ins). At tt, with the rails as ptat_bias gives them, integ_inv's unit-gain
+    frequency reads 9.379 MHz against 9.250 with the table, the damping balance vk0 moves from
+    nc - 3 mV to nc - 24 mV, and integ_ni's state phase (the damping row's figure) reads 0.442
+    deg against 0.441. The cells' own rows (ugf, damping) are still judged at the table's rails.
