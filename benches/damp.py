@@ -2,9 +2,9 @@
 """Damping angle of integ_ni on its own, from $SIGNOFF_DIR/damp.txt (ngspice wrdata: time and
 value of v(xni.c2), i(vlq)), written by benches/integ_ni_damp.sp.
 
-The drive is I_I = 10 uA + 5 uA*cos(2*pi*f0*(t - 4.5 us)) from 4.5 us, f0 = 9.6 MHz.
+The drive is I_I = 10 uA + 5 uA*cos(2*pi*f0*(t - 5 us)) from 5 us, f0 = 9.6 MHz.
 I_Q = Is*exp(V(c2)/V_T) (V_T = nf*k*T/q at $SIGNOFF_TEMP, nf = 1.018). Over the whole cycles
-from 5.5 us to the end, the fundamentals' phases give damping_signed_deg = phase(I_I) -
+from 8 us to the end, the fundamentals' phases give damping_signed_deg = phase(I_I) -
 phase(I_Q) - 90 (positive: I_Q lags by more than 90, an excess phase that grows the loop;
 negative: a loss) and damping_deg, its magnitude; pin_lag_deg is the lag of the pin current
 behind the state (the pin sinks 8*(2*I_DC - I_Q), so a pin without lag reads -180). Exits
@@ -18,7 +18,7 @@ import numpy as np
 from sine_fit import fundamental, whole_cycles
 
 F0 = 9.6e6
-T_DRIVE = 4.5e-6
+T_DRIVE = 5e-6
 
 
 def main():
@@ -31,7 +31,7 @@ def main():
     vt = 1.018 * 1.380649e-23 * (temp + 273.15) / 1.602176634e-19
     d = np.loadtxt(path)
     t = d[:, 0]
-    tu, n = whole_cycles(t, F0, 5.5e-6)
+    tu, n = whole_cycles(t, F0, 8e-6)
     if tu is None:
         print("damp.py: only %d cycles" % n, file=sys.stderr)
         return 1

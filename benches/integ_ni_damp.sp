@@ -14,7 +14,7 @@ integ_ni on its own: damping angle of the non-inverting integrator (design revie
 * damping_signed_deg (positive: lossy).
 .param ib={vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}
 .param vc0={vdd < 2.6 ? 1.28 : (vdd < 2.9 ? 1.18 : 1.07)}
-.param f0=9.6e6 amp=5u ts=4.5u kp=0.011 wi=1.26e5 kp0=0.1 wi0=1e6
+.param f0=9.6e6 amp=5u ts=5u kp=0.011 wi=1.26e5 kp0=0.1 wi0=1e6
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
 ipg pgd 0 pwl(0 0 1u 0 1.1u {ib})
@@ -74,7 +74,7 @@ bin 0 n1 i = -((time < {ts} ? {kp0} : {kp})*v(ef) + v(ui))*1e-6
 .option method=gear reltol=1e-4
 .save i(vlq) v(n1) v(xni.c2)
 .control
-tran 0.5n 7.7u 0 0.5n
+tran 0.5n 12u 0 0.5n
 wrdata damp.txt v(xni.c2) i(vlq)
 .endc
 .end

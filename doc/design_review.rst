@@ -253,9 +253,9 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - Not fixed. q2's source and sink from a local P line cut their share from 108 to 32 nA at one sigma on the schematic, but the spread stayed at 0.36e6 to 0.51e6 and the balance moved 12.8 mV at fast; not kept (design note 67, the third attempt). The HBT part is not reached by any MOS sizing.
      - plant_preset over 10 seeds with one device family's mismatch at a time (design note 67); quad_mismatch's 30 seeds (design note 65). open.
    * - D4
-     - The block decks read integ_inv 1.06 deg and integ_ni 0.70 deg of excess phase at tt, both growing the loop, but the loop of transistors balances 8 mV of vk under integ_inv's own balance, about 0.1 deg of net loss: the model, built from the blocks, settles with vk at 0.962 V against the transistors' 0.870 V.
+     - The block decks read integ_inv 1.02 deg and integ_ni 0.70 deg of excess phase at tt, both growing the loop, but the loop of transistors balances 13 mV of vk above integ_inv's own balance, about a sixth of what those phases take in the model: the model, built from the blocks, settles with vk at 0.941 V against the transistors' 0.870 V.
      - note
-     - Not fixed: the cause (the loads on ab and ba, the copies' DC) is not found. The model's figures after en (53% overshoot, 1% in 10.1 us at tt, against the transistors' 4.5% and 2.3 us) are the model's; its frequency, its loop after an iamp step and the servo's transfer do not hang on the balance (design note 73).
+     - Not fixed: the cause (the loads on ab and ba, the copies' DC) is not found. The model's figures after en (within 1% 9.5 us after en at tt, against the transistors' 2.3 us) are the model's; its frequency and the servo's transfer do not hang on the balance (design note 73).
      - model bench at tt (model.vk_v against osc's vk); rows model_freq, model_settle, model_loop_overshoot. open (cause).
    * - D5
      - The settle bench ends 11 us after en and takes its final value from its last 3 us: it cannot read more than about 10.94 us, reads an envelope stuck far from 40 uA as settled when it varies less than 10% in that window, and reads no figure for a dead oscillator.

@@ -133,8 +133,8 @@ def damp_wave(t, damping_deg, pin_lag_deg, temp=27.0):
     """V(c2) and i(vlq) of integ_ni_damp for a known damping angle and pin lag."""
     w = 2 * np.pi * 9.6e6
     vt = 1.018 * 1.380649e-23 * (temp + 273.15) / 1.602176634e-19
-    # I_I = 10u + 5u*cos(w (t - 4.5 us)); a lossless integrator's I_Q lags it by 90 degrees
-    ph = w * (t - 4.5e-6) - np.radians(90 + damping_deg)
+    # I_I = 10u + 5u*cos(w (t - 5 us)); a lossless integrator's I_Q lags it by 90 degrees
+    ph = w * (t - 5e-6) - np.radians(90 + damping_deg)
     i_q = 10e-6 + 5e-6 * np.cos(ph)
     v_c2 = vt * np.log(i_q / 1e-18)
     # the pin sinks 8*(2*I_DC - I_Q), pin_lag_deg behind the state
@@ -144,7 +144,7 @@ def damp_wave(t, damping_deg, pin_lag_deg, temp=27.0):
 
 @pytest.mark.parametrize("c", CASES["damp"], ids=[c["id"] for c in CASES["damp"]])
 def test_damp(tmp_path, c):
-    t = np.arange(0, 7.7e-6, 0.2e-9)
+    t = np.arange(0, 12e-6, 0.2e-9)
     write_wrdata(tmp_path / "damp.txt", t, list(damp_wave(t, c["damping_deg"], c["pin_lag_deg"])))
     rc, f = run("damp.py", tmp_path, {"SIGNOFF_TEMP": "27"})
     assert rc == 0
@@ -157,7 +157,7 @@ def test_damp(tmp_path, c):
 def test_damp_missing_or_short_fails(tmp_path):
     rc, f = run("damp.py", tmp_path)
     assert rc != 0 and not f
-    t = np.arange(0, 7e-6, 0.2e-9)
+    t = np.arange(0, 9e-6, 0.2e-9)
     write_wrdata(tmp_path / "damp.txt", t, list(damp_wave(t, 0.3, 2.0)))
     rc, f = run("damp.py", tmp_path)
     assert rc != 0 and not f

@@ -76,7 +76,10 @@ figure got where it is, and the block benches behind the amplitude loop, are in 
 | en_high (R6) | 34 to 46 uA at 0.7·vdd | (40.2) | 39.9 | 41.2 | met |
 | pin spike at enable (R15, figure) | 1.25·DC + AC peak | 124.5 (bound 140.2) | 125.2 (bound 138.9) | 125.3 (bound 142.2) | within |
 | integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.451 | 0.428 | 0.438 | met |
-| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.26 | 7.69 | 11.35 | met |
+| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.256 | 7.684 | 11.36 | met |
+| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.26 | 0.51 | 0.11 | met |
+| model_settle: the model's envelope within 10% after en | ≤ 10 us, tt | 5.31 | | | met |
+| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 13.8 | | | met |
 
 Figures in brackets are from corners that the row does not name. Planted faults: swap_pins
 (top level, I and Q swapped) must fail spec:quad; no_kick (the kick cap left out of integ_ni's

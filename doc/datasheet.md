@@ -229,8 +229,8 @@ not judged. osc steps at 1 ns at tt and slow and 0.4 ns at fast.
 | drift from the 27 C value over -40 to 105 C, freq_tempco | 1.636 (fast) | 1.834 | 2.148 (slow) | % | at most 4 | extracted core, tempco | met |
 | lowest frequency over -40, 27 and 105 C, freq_low_temp | 7.640 (slow) | 9.312 | 11.531 (fast) | MHz | at least 7.5 | extracted core, tempco | met |
 | highest frequency over -40, 27 and 105 C, freq_high_temp | 7.923 (slow) | 9.601 | 11.843 (fast) | MHz | at most 12.5 | extracted core, tempco | met |
-| model against transistors, model_freq | | to come from the model bench | | % | at most 3 | model, model | pending |
-| model against transistors at slow and fast (project rows) | to come from the model bench | | to come from the model bench | % | | model, model | pending |
+| model against transistors on frequency, model_freq | | 0.26 | | % | at most 3, tt | model against extracted core, model | met |
+| model against transistors at slow and fast, model_freq_ends | 0.11 (fast) | | 0.51 (slow) | % | at most 3 | model against extracted core, model | met |
 
 ### Waveform
 
@@ -313,10 +313,45 @@ V_CE reads 0.281 V, where its row (set at slow) would ask 0.3 V.
 Both drawn cells pass DRC (the kit's KLayout deck) and LVS (Magic and Netgen) in the same run.
 integ_ni extracts 523 fF of wiring and integ_inv 872 fF.
 
+### Verilog-A model
+
+models/evlogq.va (OpenVAF) takes every parameter from block decks that the model bench runs at
+the corner through the corner's netlist, the integrators extracted: each integrator's gain per
+unit bias and phase error, the damping input's current per volt and balance, the detector's
+gain, balance, lag, decay and ripple, servo_ota's fitted transfer, clamps and preset, and
+ptat_bias's I_B and its temperature law. The bench then runs the model and the transistors
+from the same enable edge. Figures from the model bench (`model`, CI's sign-off run of the
+commit named at the head of this section), per corner:
+
+| figure | tt | slow | fast | unit | row |
+|---|---|---|---|---|---|
+| transistors' frequency, 3 to 6.5 us after en | 9.486 | 7.923 | 11.530 | MHz | |
+| model's frequency | 9.461 | 7.882 | 11.518 | MHz | |
+| model against transistors | -0.26 | -0.51 | -0.11 | % | model_freq (tt), model_freq_ends |
+| model's settling after en, within 10% | 5.31 | 5.51 | 5.25 | us | model_settle (tt, at most 10) |
+| model's settling after en, within 1% | 9.53 | 10.84 | 8.20 | us | |
+| model's overshoot after loopstep's iamp step | 13.8 | 12.0 | 16.0 | % | model_loop_overshoot (tt, at most 25) |
+| model's AC peak of pin I, settled | 41.4 | 40.7 | 41.9 | uA | |
+| model's vk, settled | 0.941 | 0.955 | 0.934 | V | |
+| integ_inv's and integ_ni's unit-gain frequency in their decks | 9.379, 9.561 | 7.786, 7.988 | 11.453, 11.607 | MHz | |
+| I_B from ptat_bias's deck | 7.810 | 5.510 | 10.907 | uA | |
+| detector gain at balance | 0.296 | 0.333 | 0.257 | V per unit of ln A | |
+| servo gm, rz, cc | 1.208 uS, 497 kohm, 5.21 pF | 0.878 uS, 540 kohm, 5.73 pF | 1.477 uS, 456 kohm, 4.69 pF | | |
+
+The model holds the frequency to 0.6% at every corner, and over -40 to 105 C and 2.5 to 3.0 V
+at tt process in its records. Its amplitude loop does not yet agree with the transistors' in
+two ways, both stated in the design notes (notes 73 and 74) and on the pending list as
+model_balance. It balances where the block decks put it, with vk 70 mV above the transistors'
+at tt, so it starts further from its balance and settles later after en (within 1% 9.5 us after
+en at tt, against 2.3 us on transistors). And its loop overshoots more after an iamp step
+(13.8% against 5.3% at tt). Its pins peak 1 to 3% above the transistors'. The model has no
+nonlinearity of its own beyond the exponentials, so its THD (0.015% at tt in the records) says
+nothing of the circuit's.
+
 ### Pending, and what was not run
 
 - quad_mismatch is unmet (above) and stands on the pending list.
-- model_freq and its slow and fast rows have no bench, because the Verilog-A model is not built.
+- The model's amplitude loop sits off the transistors' (above), pending as model_balance.
 - The planted circuit fault no_kick no longer fails the settle row, because the faster loop grows
   the oscillation from the release itself. It stands on the pending list.
 - CI's CPU time sits at its 200 CPU-minute budget (194.5 and 208.8 in two runs of the same
@@ -325,8 +360,8 @@ integ_ni extracts 523 fF of wiring and integ_inv 872 fF.
   the margin, 0.041%. The reading errs high.
 - Not run: any noise analysis (ngspice has no periodic noise analysis, and no bench runs
   .noise), the output resistance of the pins, supply rejection, vload other than the corner's
-  own value, mismatch at corners other than tt, and the long settling and spectrum records,
-  which are the model's.
+  own value and mismatch at corners other than tt. The long settling and spectrum records are
+  run on the model (`make records`, the page "Long records on the Verilog-A model").
 
 ## 6. Plots
 

@@ -737,18 +737,19 @@ adds these notes or on it with the one change named.
     as gm*(rz + 1/(s*cc)) behind the pole f_vk with its clamps and preset, I_B =
     nf*V_T*ln(8)/R_B(T), and the pins as sinks of 8*(2*I_DC - I). The command bench `model`
     (benches/model.py) runs, at each corner, block decks of the five cells through the corner's
-    header and netlist (the integrators extracted): integ_inv (gain, and its phase on `out`),
-    integ_inv_gd (the damping input), integ_ni (gain and phase on the copy that drives
-    integ_inv), ptat_bias (I_B at -40, 27 and 105 C), peak_det (gain, balance, lag, decay,
-    ripple) and servo_ota (its AC transfer fitted, clamps, preset). It compiles the model, runs
-    it with what it found, runs the transistors for their frequency over 3 to 6.5 us after en
-    (the osc window's frequency to 0.04% at each corner, read from CI's osc runs of commit
-    c6a2547) and prints freq_err_pct. `signoff sim` of the model bench at each corner (commit
-    before the merge, drawn integrators extracted): the model's frequency 9.404 / 7.833 / 11.486
-    MHz against the transistors' 9.486 / 7.923 / 11.530 at tt / slow / fast, -0.87 / -1.13 /
-    -0.39%. The integrator decks step at 1 ns: at tt integ_inv's gain reads 0.07% and integ_ni's
-    0.1% under a 0.5 ns step, and integ_ni's phase 0.01 deg. CPU: about 3 minutes a corner, of
-    which the transistors' run is about one.
+    header and netlist (the integrators extracted): ptat_bias first (I_B at -40, 27 and 105 C,
+    and the cascode rails, which the integrator decks then take as their stand-ins, note 78),
+    integ_inv (gain, and its phase on `out`), integ_inv_gd (the damping input), integ_ni (gain
+    and phase on the copy that drives integ_inv), peak_det (gain, balance, lag, decay, ripple)
+    and servo_ota (its AC transfer fitted, clamps, preset). It compiles the model, runs it with
+    what it found, runs the transistors for their frequency over 3 to 6.5 us after en (the osc
+    window's frequency to 0.04% at each corner, read from CI's osc runs of commit c6a2547) and
+    prints freq_err_pct. CI's run of commit 059c277: the model's frequency 9.461 / 7.882 / 11.518
+    MHz against the transistors' 9.486 / 7.923 / 11.530 at tt / slow / fast, -0.26 / -0.51 /
+    -0.11%. With the stand-ins by the supply's table instead, the same bench had read -0.87 /
+    -1.13 / -0.39%. The integrator decks step at 1 ns: at tt integ_inv's gain reads 0.07% and
+    integ_ni's 0.1% under a 0.5 ns step, and integ_ni's phase 0.01 deg. CPU: about 3 minutes a
+    corner, of which the transistors' run is about one.
 71. **integ_inv's state node is not a log of its state current.** The first integ_inv deck read
     the state's amplitude from V(c1) as exp(V/V_T) and found a unit-gain frequency of 13.47 MHz
     where the pin reads 9.25 at tt: the state's follower does not have its emitter at vss, so
@@ -765,44 +766,55 @@ adds these notes or on it with the one change named.
     Newton alone from those nodesets. An open lossless integrator has no DC level of its own,
     and the servo loop around it is too stiff for the solver. The decks stay transient.
 73. **The model balances where the blocks say, not where the loop does (open).** The block
-    decks read integ_inv 1.06 deg and integ_ni 0.70 deg of excess phase at tt, both growing the
-    loop, and integ_inv alone balances at vk0 = nc - 3 mV. The model therefore settles with vk at
-    0.962 V, to cancel 1.76 deg of growth, where the transistors settle at 0.870 V (CI's osc at
-    tt, commit c6a2547), 8 mV under vk0: the loop of transistors shows about 0.1 deg of net loss
-    that no block deck shows. Read against its own preset (0.867 V), the model starts 95 mV from
-    its balance and the transistors 3 mV, so the model's envelope overshoots by 53% after en and
-    comes within 1% 10.1 us after it, where the transistors' overshoots by 4.5% and settles in
-    2.3 us. integ_ni's copy into integ_inv also sits 2.7% under I_DC in its deck (9.73 uA),
-    which would move the model's balance further up, not down. The model's figures after en are
-    therefore the model's, not the circuit's, and the records say so; its frequency, its loop
-    after an iamp step and the servo's transfer do not hang on the balance. What moves the
-    loop's balance off the blocks' (the loads on ab and ba, the copies' DC) is not found yet.
+    decks read integ_inv 1.02 deg and integ_ni 0.70 deg of excess phase at tt, both growing the
+    loop, and integ_inv alone balances at vk0 = nc - 24 mV (CI's run of commit 059c277). The
+    model therefore settles with vk at 0.941 V, 85 mV above vk0 to cancel 1.7 deg of growth,
+    where the transistors settle at 0.870 V (CI's osc at tt), 13 mV above vk0: the loop of
+    transistors shows about a sixth of the growth that the block decks add up to. Read against its own preset (0.867 V),
+    the model starts 75 mV from its balance and the transistors 3 mV, so the model's envelope
+    overshoots after en (by 53% in the records' run of the bench as first built, with vk at
+    0.962 V) and comes within 1% 9.5 us after en at tt, where the transistors' overshoots by 4.5%
+    and settles in 2.3 us. integ_ni's copy into integ_inv also sat 2.7% under I_DC in its deck
+    (9.73 uA, with the table's rails), which would move the model's balance further up, not
+    down. The model's figures after en are therefore the model's, not the circuit's, and the
+    records say so; its frequency and the servo's transfer do not hang on the balance. What moves
+    the loop's balance off the blocks' (the loads on ab and ba, the copies' DC) is not found yet.
+    The model's loop also overshoots more after loopstep's iamp step than the transistors' (13.8
+    / 12.0 / 16.0% against 5.3 / 2.9 / 3.5% at tt / slow / fast): the loop's phase margin from
+    servo_ota's fitted transfer and the detector's lag reads about 70 deg by hand at tt, so the
+    extra ringing is the model's detector or plant, not yet found.
 74. **peak_det's deck feeds ideal copies.** Its balance reads a crest of 0.525*I_DC at tt, but
-    the integrators' own detector copies carry 1.025 (integ_inv) and 1.015 (integ_ni) of the
-    state's AC in their decks, so the model takes det_ref over their mean: 0.515. The model's
-    pin I then peaks at 40.5 uA against the transistors' 40.2 at tt.
+    the integrators' own detector copies carry 1.011 (integ_inv) and 1.005 (integ_ni) of the
+    state's AC in their decks with ptat_bias's rails (1.025 and 1.015 with the table's), so the
+    model takes det_ref over their mean: 0.521. The model's pin I then peaks at 41.4 / 40.7 /
+    41.9 uA against the transistors' 40.2 / 40.1 / 40.8 at tt / slow / fast (CI, commit
+    059c277). Its Q peaks 1.7% above its I (the two gains per unit bias differ by 1.9% and the
+    model's states scale by their square root), where the transistors' pins agree to 0.1%.
 75. **integ_inv's tap: a derivative of the other state would not start.** integ_ni's phase
     error is a delay written with ddt of its input state; the same for integ_inv made each
     state's equation carry the other's derivative, and the solver stopped at the enable edge
     (timestep 1.25e-21 s on an implicit equation; with phi_inv = 0 the lag node without
     capacitance ran 10 CPU-minutes for 40 us). The tap is now V(c2) less k_inv times its
     difference from a 1 ns lag of itself, a derivative at f0 of either sign.
-76. **The cell benches at 7.7 us.** integ_inv_gain and integ_ni_damp drive from 4.5 us and read
-    from 5.5 us, as the model's decks do, and end at 7.7 us (16 and 12 us before). `signoff sim`
-    at tt on the drawn cells: ugf 9.256 MHz against 9.262 at 16 us, damping 0.4519 deg against
-    0.4508 at 12 us. About 4 CPU-minutes less a CI run.
+76. **The cell benches' length.** integ_inv_gain drives from 4.5 us and reads from 5.5 us, as
+    the model's deck does, and ends at 7.7 us (16 us before): CI's run of commit 059c277 read
+    ugf 9.256 / 7.684 / 11.36 MHz against 9.262 / 7.694 / 11.35 at 16 us (commit c6a2547), 2.6
+    CPU-minutes against 5.7. integ_ni_damp was shortened alike in that run and read the damping
+    0.4519 / 0.4699 / 0.4398 deg against 0.4508 / 0.4284 / 0.4382 at 12 us: at slow the shorter
+    window read 0.04 deg higher, a tenth of the row's bound, so integ_ni_damp is back at 12 us.
 77. **Planted faults for the model and the start.** servo_rz (servo_ota's Rz one rppd unit in
     place of ten) leaves gm*rz at a sixteenth in the servo's deck (rz fit 31.6 kohm at tt), and
-    the model's envelope then swings between 25 and 77 uA for the whole run: its settling row
-    model_settle reads the whole span. long_release (integ_inv's release sink 20 um long in
-    place of 2 um, schematic and drawing) releases integ_inv's state about 9.2 us after en at
-    slow; the servo winds vk 0.4 V under its balance meanwhile, and the oscillation grows from
-    rest to twice its amplitude in the settle bench's last 2 us: t_settle_us 10.94 against 10.
-    That is the largest figure the settle bench can print (it ends 11 us after en and takes its
-    final value from the last 3 us), and a dead oscillator reads no figure, which the faults
-    check does not count; so a start fault is caught only when its event falls in that last
-    window. A sink 12 um long (release at 5.75 us) was still caught, the ptat_bias delay cap ten
-    times larger (start 7.0 us after en) was not (7.05 us). no_kick stays in as a listed miss.
+    the model's envelope then swings between about 25 and 77 uA for the whole run: model_settle
+    reads the whole span, 23.17 us against 10 in CI's run of commit 059c277. long_release
+    (integ_inv's release sink 20 um long in place of 2 um, schematic and drawing) releases
+    integ_inv's state about 9.2 us after en at slow; the servo winds vk 0.4 V under its balance
+    meanwhile, and the oscillation grows from rest to twice its amplitude in the settle bench's
+    last 2 us: t_settle_us 10.94 against 10 (the same run). That is the largest figure the
+    settle bench can print (it ends 11 us after en and takes its final value from the last 3
+    us), and a dead oscillator reads no figure, which the faults check does not count; so a
+    start fault is caught only when its event falls in that last window. A sink 12 um long
+    (release at 5.75 us) was still caught, the ptat_bias delay cap ten times larger (start 7.0
+    us after en) was not (7.05 us). no_kick stays in as a listed miss.
 78. **The integrator cell benches' cascode stand-ins sit 0.12 V under ptat_bias's rail (open).**
     integ_inv_gain, integ_ni_damp and the model's first integrator decks bias the cell from
     ideal stand-ins by a table on the supply: vcas0 1.28 / 1.18 / 1.07 V at slow / tt / fast,
