@@ -126,7 +126,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - CI cannot meet 30 minutes at the first cut's bench lengths.
      - CI time
      - osc measures the last 4.5 us (at least 32 cycles) and fails unless the envelope is settled within 1% there; runs start from a 1 us idle; tempco, loopstep and startup end a few us after their events.
-     - .ci/run's time in the README; each bench's CPU-minutes in the design notes. CI's runs of commits 2b0bf5e and c6a2547, the same simulations: 35 and 37 wall minutes, 194.5 and 208.8 CPU-minutes against 200, after the KLU solver and shorter cell, tempco and enable runs (design notes 63, 66 and 69); the 30 seeds cost 105 to 116. At the edge, not reliably met (pending as ci_cpu); the aim of 30 wall minutes is not met.
+     - .ci/run's time in the README; each bench's CPU-minutes in the design notes. CI's runs of commits 2b0bf5e and c6a2547, the same simulations: 35 and 37 wall minutes, 194.5 and 208.8 CPU-minutes against 200, after the KLU solver and shorter cell, tempco and enable runs (design notes 63, 66 and 69); the 30 seeds cost 105 to 116. With the model bench and two more planted faults, CI's runs of commits 059c277 and 4476466: 40 and 38 wall minutes, 220.1 and 213.0 CPU-minutes (design note 79). Not met (pending as ci_cpu); the aim of 30 wall minutes is not met.
    * - C1
      - The detector measures DC plus peak, so copy errors reach the amplitude three times over.
      - fails peak, quad_mismatch

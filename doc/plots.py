@@ -302,7 +302,7 @@ def model_settling(records):
     ax2.set_xlabel("time (us)")
     for ax in (ax1, ax2):
         ax.grid(alpha=0.3)
-    ax1.set_title("model: envelope and vk over the long settling record (%s)" % ", ".join(header[:4]),
+    ax1.set_title("Verilog-A model: envelope and vk over the long settling record",
                   fontsize=9)
     return save(fig, "model_settling.png"), "%d rows, %.1f to %.1f us" % (
         len(t), t[0] * 1e6, t[-1] * 1e6)

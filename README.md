@@ -38,9 +38,11 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 
 The table gives the drawn core's figures: integ_ni and integ_inv are taken from their extracted
 layouts and ptat_bias, peak_det and servo_ota from their schematics. They are from CI's run of
-commit c6a2547 on a clean clone (the commits after it change only the docs and the pending
-list); the rows of each drawn cell alone come from `signoff run
-signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` in the same run. osc steps at
+commit 4476466 on a clean clone (the commit after it changes only the docs, the plots and the
+pending list); its transistor figures are those of commit c6a2547's run, row for row and seed
+for seed. The rows of each drawn cell alone come from `signoff run signoff/integ_ni.toml` and
+`signoff run signoff/integ_inv.toml` in the same run, and the model's rows from the model bench
+in it (models/evlogq.va against the transistors, each from its own block decks and run). osc steps at
 1 ns at tt and slow and 0.4 ns at fast (design note 64). Corners: tt
 (2.75 V, 27 C), slow (ss, 2.5 V, -40 C, res/cap/hbt wcs), fast (ff, 3.0 V, 105 C, bcs). How each
 figure got where it is, and the block benches behind the amplitude loop, are in the design notes
@@ -91,17 +93,15 @@ longer fails settle, because the faster loop grows the oscillation from the rele
 (6.28 us at slow in `signoff sim` of the patched copy), and stands pending as a listed miss;
 long_release is its successor (design note 77). Every unmet row stands in signoff/pending with its reason.
 
-CI: the clean clone's `.ci/run` of commit c6a2547 ran with an empty HOME on this 8-core
-machine, idle but for it, eight simulations at a time: the tests passed (51), integ_ni and
+CI: the clean clone's `.ci/run` of commit 4476466 ran with an empty HOME on this 8-core
+machine, idle but for it, eight simulations at a time: the tests passed (75), integ_ni and
 integ_inv ended in SIGNOFF PASS, and the macro ended in SIGNOFF OPEN, with the spec check's only
-misses quad_mismatch and model_freq and the faults check's only miss no_kick, all three in
-signoff/pending. It printed 37 wall minutes and 208.8 CPU-minutes against a budget of 200. The
-run of commit 2b0bf5e before it, with the same simulations and the same figures, printed 35 and
-194.5, so the budget sits at the edge of what one run to the next varies by, and it stands
-pending as ci_cpu (343.5 CPU-minutes for commit 1700a99; the KLU solver, the integrator cells'
-benches at 0.5 ns and the shorter tempco and enable runs took the rest off: design notes 63,
-64, 66 and 69). The 30 seeds cost 105 to 116 of it, at most 6.4 minutes a seed, and no single
-run more than 8.6 (swap_pins's osc at fast, at 0.4 ns).
+miss quad_mismatch and the faults check's only miss no_kick, both in signoff/pending; swap_pins,
+long_release and servo_rz were caught (quad 179 deg, settle 10.94 us, model_settle 23.17 us).
+It printed 38 wall minutes and 213.0 CPU-minutes against a budget of 200 (220.1 for commit
+059c277, with integ_ni's cell bench shorter), and stands pending as ci_cpu: the model bench at
+three corners and the two new faults added about 15 (design note 79). The 30 seeds cost 112
+of it, at most 5.7 minutes a seed, and no single run more than 8.7 (osc at fast, at 0.4 ns).
 
 ## Tools
 

@@ -211,7 +211,8 @@ Sign-off reports its logic, Liberty and timing checks as not applicable for that
 
 ## 5. Electrical characteristics
 
-Every figure below comes from CI's sign-off run of commit c6a2547 on a clean clone. In every
+Every figure below comes from CI's sign-off run of commit 4476466 on a clean clone (its
+transistor figures are those of commit c6a2547's run, row for row and seed for seed). In every
 bench of the macro, integ_ni and integ_inv are taken from their extracted layouts (capacitance
 only) and ptat_bias, peak_det and servo_ota from their schematics, which carry no estimate of
 wiring capacitance. The source column names this netlist "extracted core". Rows measured on
@@ -308,7 +309,7 @@ V_CE reads 0.281 V, where its row (set at slow) would ask 0.3 V.
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
 | integ_ni damping angle | 0.428 (slow) | 0.451 | 0.451 (tt) | deg | at most 0.5 | extracted cell, integ_ni_damp | met |
-| integ_inv unit-gain frequency | 7.694 (slow) | 9.263 | 11.35 (fast) | MHz | 6.5 to 13.5 | extracted cell, integ_inv_gain | met |
+| integ_inv unit-gain frequency | 7.684 (slow) | 9.256 | 11.36 (fast) | MHz | 6.5 to 13.5 | extracted cell, integ_inv_gain | met |
 
 Both drawn cells pass DRC (the kit's KLayout deck) and LVS (Magic and Netgen) in the same run.
 integ_ni extracts 523 fF of wiring and integ_inv 872 fF.
@@ -320,8 +321,8 @@ the corner through the corner's netlist, the integrators extracted: each integra
 unit bias and phase error, the damping input's current per volt and balance, the detector's
 gain, balance, lag, decay and ripple, servo_ota's fitted transfer, clamps and preset, and
 ptat_bias's I_B and its temperature law. The bench then runs the model and the transistors
-from the same enable edge. Figures from the model bench (`model`, CI's sign-off run of the
-commit named at the head of this section), per corner:
+from the same enable edge. Figures from the model bench (`model`, CI's sign-off run of commit
+4476466), per corner:
 
 | figure | tt | slow | fast | unit | row |
 |---|---|---|---|---|---|
@@ -338,14 +339,14 @@ commit named at the head of this section), per corner:
 | detector gain at balance | 0.296 | 0.333 | 0.257 | V per unit of ln A | |
 | servo gm, rz, cc | 1.208 uS, 497 kohm, 5.21 pF | 0.878 uS, 540 kohm, 5.73 pF | 1.477 uS, 456 kohm, 4.69 pF | | |
 
-The model holds the frequency to 0.6% at every corner, and over -40 to 105 C and 2.5 to 3.0 V
-at tt process in its records. Its amplitude loop does not yet agree with the transistors' in
+The model holds the frequency to 0.6% at every corner, and to 0.37% over -40 to 105 C and 2.5
+to 3.0 V at tt process in its records, where the model bench ran at each point. Its amplitude loop does not yet agree with the transistors' in
 two ways, both stated in the design notes (notes 73 and 74) and on the pending list as
 model_balance. It balances where the block decks put it, with vk 70 mV above the transistors'
 at tt, so it starts further from its balance and settles later after en (within 1% 9.5 us after
 en at tt, against 2.3 us on transistors). And its loop overshoots more after an iamp step
 (13.8% against 5.3% at tt). Its pins peak 1 to 3% above the transistors'. The model has no
-nonlinearity of its own beyond the exponentials, so its THD (0.015% at tt in the records) says
+nonlinearity of its own beyond the exponentials, so its THD (0.014% at tt in the records) says
 nothing of the circuit's.
 
 ### Pending, and what was not run
@@ -369,7 +370,7 @@ nothing of the circuit's.
 
 Figure 1. Spectrum of pin I at tt, in dBc of the fundamental. osc bench, corner tt (2.75 V,
 27 C, vload 1.3 V), drawn integrators extracted, other blocks schematic, CI's sign-off run of
-commit c6a2547. It is taken as the bench takes it, over the 41 whole cycles of the last 4.5 us,
+commit 4476466. It is taken as the bench takes it, over the 41 whole cycles of the last 4.5 us,
 resampled at 64 points a cycle, with no window: f0 9.486 MHz, THD 0.588%, HD2 −45.2 dBc,
 HD3 −54.1 dBc.
 
@@ -377,7 +378,7 @@ HD3 −54.1 dBc.
 
 Figure 2. Envelope of pin I after the en edge, as the half peak-to-peak of each cycle, at the
 three corners. osc bench, corners tt, slow and fast, drawn integrators extracted, other blocks
-schematic, CI's sign-off run of commit c6a2547. The dashed lines mark where the envelope stays
+schematic, CI's sign-off run of commit 4476466. The dashed lines mark where the envelope stays
 within 1% of its final value (2.29, 6.41 and 6.09 us). The grey band is the peak row's 34 to
 46 uA.
 
@@ -385,28 +386,33 @@ within 1% of its final value (2.29, 6.41 and 6.09 us). The grey band is the peak
 
 Figure 3. Frequency against temperature at each process and supply corner, absolute and from
 its 27 C value. tempco bench, corners tt, slow and fast, each at -40, 27 and 105 C, drawn
-integrators extracted, other blocks schematic, CI's sign-off run of commit c6a2547. The dotted
+integrators extracted, other blocks schematic, CI's sign-off run of commit 4476466. The dotted
 lines are the limits of freq (7.5 and 12.5 MHz) and of freq_tempco (±4%).
 
 ![quadrature error over the mismatch seeds](quad_mismatch.png)
 
 Figure 4. Quadrature error of each of the 30 mismatch seeds at tt. osc bench, corner tt with
 the kit's mismatch models, seeds 1 to 30, drawn integrators extracted, other blocks schematic,
-CI's sign-off run of commit c6a2547. The twelve seeds that read no figure are drawn on the
+CI's sign-off run of commit 4476466. The twelve seeds that read no figure are drawn on the
 bottom line, by their reason. The seeds over 2 deg carry the THD of pin I.
 
-The long settling record of the model (envelope and vk over at least 200 us, with steps of
-iamp) will be drawn by the same script once the model's records exist. It is not drawn in
-this edition.
+![the model's long settling record](model_settling.png)
+
+Figure 5. The Verilog-A model's envelope of pins I and Q and its vk over 210 us: en at 1 us, iamp
+from 10 to 11 uA at 70 us and to 9 uA at 140 us on 10 ns edges. Model only, with the parameters
+that the model bench read from the block decks at tt (`make records`, run of commit 4397a18,
+drawn integrators extracted in the block decks; the page "Long records on the Verilog-A model").
+The start's overshoot is the model's own: it balances where the block decks put it, 70 mV of vk
+above the transistors (design note 73). vk holds a quiet level between the events.
 
 ![integ_ni layout](integ_ni_layout.png)
 
-Figure 5. Drawing of integ_ni, 175.5 × 77.8 um, with its state capacitor, mirrors and pin
+Figure 6. Drawing of integ_ni, 175.5 × 77.8 um, with its state capacitor, mirrors and pin
 stage (make layout-png).
 
 ![integ_inv layout](integ_inv_layout.png)
 
-Figure 6. Drawing of integ_inv, 116.9 × 116.4 um, with its state capacitor, damping input,
+Figure 7. Drawing of integ_inv, 116.9 × 116.4 um, with its state capacitor, damping input,
 mirrors and pin stage (make layout-png).
 
 Every plot except the two drawings is made by `python3 doc/plots.py BUILD`, where BUILD is the

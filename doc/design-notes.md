@@ -826,3 +826,13 @@ adds these notes or on it with the one change named.
     frequency reads 9.379 MHz against 9.250 with the table, the damping balance vk0 moves from
     nc - 3 mV to nc - 24 mV, and integ_ni's state phase (the damping row's figure) reads 0.442
     deg against 0.441. The cells' own rows (ugf, damping) are still judged at the table's rails.
+79. **What CI costs with the model.** CI's runs of commits 059c277 and 4476466 (clean clone,
+    `.ci/run` with an empty HOME, the machine idle but for it; the same transistor figures as
+    commit c6a2547's run, row for row and seed for seed) printed 220.1 and 213.0 CPU-minutes in
+    40 and 38 wall minutes. By run folder the macro's benches and faults took 200.2 and 192.0
+    (the seeds 114.1 and 111.9, osc 17.4 and 16.4, swap_pins 16.7 and 13.9, tempco 16.3 and
+    15.8, long_release's settle 2.4 and 1.9), integ_inv's cell bench 2.6 and 2.3 (5.7 at 16 us)
+    and integ_ni's 2.4 at 7.7 us and 3.8 back at 12 us. run-minutes does not count the command
+    bench: the model bench costs about 3 CPU-minutes a corner (3.0 at tt in `make records`),
+    and servo_rz reruns it at tt, so the model adds about 12 to 13. The budget of 200 is missed
+    by 13 to 20 (pending as ci_cpu); the seeds, half of the whole, are still the lever.
