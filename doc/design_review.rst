@@ -41,7 +41,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - A preset far from balance overshoots past m = 0.71 before the servo acts, and a wound-up servo takes 5 to 10 us to recover.
      - fails settle
      - The states are released at the final amplitude (c1 on iref, c2 kicked by nf·V_T·ln 2 through a cap ratio, the kick driven from I_B across 4 R_B); the servo is preset where the damping current is zero and released with the states; clamps from out to x. The one-sided fast path is not built (its first cut drove a relaxation cycle).
-     - row settle (slow); project row start_m ≤ 0.65 (settle, slow); fault no_kick must fail spec:settle. settle met at slow (1.55 us) and start_m met (0.549) on the drawn core with the four-phase detector and the servo of design note 57; no_kick leaves the kick cap out of the schematic and the drawing alike: see the README's CI run.
+     - row settle (slow); project row start_m ≤ 0.65 (settle, slow); fault no_kick must fail spec:settle. settle met at slow (1.55 us) and start_m met (0.549) on the drawn core with the four-phase detector and the servo of design note 57. no_kick (the kick cap left out of the schematic and the drawing) is not caught: the faster loop grows the oscillation from the release itself (6.28 us at slow), and it stands pending as a listed miss; its successor long_release (integ_inv's release 8 us late at slow) fails spec:settle at 10.94 us in CI's run of commit 4476466 (design note 77). open for the start kick itself.
    * - R5
      - A follower with its collector on vdd sees V_CE 2.3 V at fast; NPNs stacked one Vbe up saturate under a single cascode.
      - fails breakdown

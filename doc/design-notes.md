@@ -752,7 +752,8 @@ adds these notes or on it with the one change named.
     corner, of which the transistors' run is about one.
 71. **integ_inv's state node is not a log of its state current.** The first integ_inv deck read
     the state's amplitude from V(c1) as exp(V/V_T) and found a unit-gain frequency of 13.47 MHz
-    where the pin reads 9.25 at tt: the state's follower does not have its emitter at vss, so
+    where the pin reads 9.25 at tt (ngspice of the deck on the tt header and extracted cells that
+    `signoff sim` wrote from the tree of commit d65e854): the state's follower does not have its emitter at vss, so
     V(c1) carries I_I through more than one junction. The deck reads the gain at the x8 pin, as
     integ_inv's own bench does, and the phase on `out`, the level shift that integ_ni takes (a
     memoryless map keeps the fundamental's phase). The first deck also stepped the input's DC
@@ -760,7 +761,8 @@ adds these notes or on it with the one change named.
     moved the state's mean as the state swung, and the state ran down to 2.4 uA. The damping
     input has its own deck (integ_inv_gd), with no drive and a 5 ns step.
 72. **The integrators have no DC operating point open, so no AC analysis.** An .ac of integ_inv
-    about its balance failed every way tried at tt: .op from scratch (NaN in the rppd's thermal
+    about its balance failed every way tried at tt (ngspice on the same header and cells as note
+    71): .op from scratch (NaN in the rppd's thermal
     node), optran, nodesets of every node from a settled transient with an ideal DC servo on vk
     through two 1e6 H sections (gmin stepping fell to the dead state, with the pin at 0 uA), and
     Newton alone from those nodesets. An open lossless integrator has no DC level of its own,
@@ -770,10 +772,10 @@ adds these notes or on it with the one change named.
     loop, and integ_inv alone balances at vk0 = nc - 24 mV (CI's run of commit 059c277). The
     model therefore settles with vk at 0.941 V, 85 mV above vk0 to cancel 1.7 deg of growth,
     where the transistors settle at 0.870 V (CI's osc at tt), 13 mV above vk0: the loop of
-    transistors shows about a sixth of the growth that the block decks add up to. Read against its own preset (0.867 V),
-    the model starts 75 mV from its balance and the transistors 3 mV, so the model's envelope
-    overshoots after en (by 53% in the records' run of the bench as first built, with vk at
-    0.962 V) and comes within 1% 9.5 us after en at tt, where the transistors' overshoots by 4.5%
+    transistors shows about a sixth of the growth that the block decks add up to. Read against
+    its own preset (0.867 V), the model starts 75 mV from its balance and the transistors 3 mV, so
+    the model's envelope overshoots after en (by 53% in `make records` of commit 1de66b8, with vk
+    at 0.962 V; 39% in that of commit 4397a18) and comes within 1% 9.5 us after en at tt, where the transistors' overshoots by 4.5%
     and settles in 2.3 us. integ_ni's copy into integ_inv also sat 2.7% under I_DC in its deck
     (9.73 uA, with the table's rails), which would move the model's balance further up, not
     down. The model's figures after en are therefore the model's, not the circuit's, and the
@@ -794,7 +796,8 @@ adds these notes or on it with the one change named.
     error is a delay written with ddt of its input state; the same for integ_inv made each
     state's equation carry the other's derivative, and the solver stopped at the enable edge
     (timestep 1.25e-21 s on an implicit equation; with phi_inv = 0 the lag node without
-    capacitance ran 10 CPU-minutes for 40 us). The tap is now V(c2) less k_inv times its
+    capacitance ran 10 CPU-minutes for 40 us; ngspice of the model alone with the model bench's
+    tt parameters, tree before commit 1de66b8). The tap is now V(c2) less k_inv times its
     difference from a 1 ns lag of itself, a derivative at f0 of either sign.
 76. **The cell benches' length.** integ_inv_gain drives from 4.5 us and reads from 5.5 us, as
     the model's deck does, and ends at 7.7 us (16 us before): CI's run of commit 059c277 read
@@ -819,11 +822,12 @@ adds these notes or on it with the one change named.
     integ_inv_gain, integ_ni_damp and the model's first integrator decks bias the cell from
     ideal stand-ins by a table on the supply: vcas0 1.28 / 1.18 / 1.07 V at slow / tt / fast,
     vcas1 0.95 V above it. ptat_bias's own deck reads vcas0 at 1.304 V and vcas1 at 2.180 V at tt
-    under its loads, the 1.30 V that design note 10 gives for the macro. The model bench now takes
+    under its loads (the model bench in CI's run of commit 059c277), the 1.30 V that design note 10 gives for the macro. The model bench now takes
     I_B, vcas0 and vcas1 from ptat_bias's deck at each point (the table held only at the three
     corners, and at tt, 3.0 V, 27 C the model read 4.1% under the transistors with the fast
-    corner's stand-ins). At tt, with the rails as ptat_bias gives them, integ_inv's unit-gain
-    frequency reads 9.379 MHz against 9.250 with the table, the damping balance vk0 moves from
+    corner's stand-ins, in `make records` of commit 1de66b8). At tt, with the rails as ptat_bias
+    gives them, integ_inv's unit-gain frequency reads 9.379 MHz (CI, commit 059c277) against
+    9.250 with the table (`signoff sim` of the model bench, tree of commit 1de66b8), the damping balance vk0 moves from
     nc - 3 mV to nc - 24 mV, and integ_ni's state phase (the damping row's figure) reads 0.442
     deg against 0.441. The cells' own rows (ugf, damping) are still judged at the table's rails.
 79. **What CI costs with the model.** CI's runs of commits 059c277 and 4476466 (clean clone,
@@ -836,3 +840,41 @@ adds these notes or on it with the one change named.
     bench: the model bench costs about 3 CPU-minutes a corner (3.0 at tt in `make records`),
     and servo_rz reruns it at tt, so the model adds about 12 to 13. The budget of 200 is missed
     by 13 to 20 (pending as ci_cpu); the seeds, half of the whole, are still the lever.
+80. **Measurement and bench failures met while building the model, its records and plots.**
+    - The model bench first stopped with an error when the model's envelope did not settle,
+      and the faults check does not count an error as a catch: servo_rz read no figure
+      (`signoff sim` of the model bench on a patched copy of commit 1de66b8's tree, tt). The
+      settling time now reads the whole span when the envelope never stays in its band, and an
+      unreadable overshoot leaves only its own row without a figure.
+    - The records' grid at tt process (`make records` of commit 1de66b8): at -40 C the
+      transistors' operating point at t = 0 failed with 10 uA forced into the unpowered macro
+      (iamp now ramps with the supply, as in the tempco bench); at -40 C and 3.0 V integ_inv's
+      deck stopped on the fast corner's cascode stand-ins; at 105 C and 2.5 V the model's run
+      hung past 600 s on parameters from the slow corner's stand-ins. All three ran once the
+      stand-ins came from ptat_bias's deck (note 78); the model's run is bounded to 300 s.
+    - The spectrum record's HD2 moved with the step (-75.4 dBc at 1 ns, -89.1 at 31.25 ps, in
+      `make records` on the model's defaults at commit dd66738 of the records' branch) and coarse steps showed loop spurs that did not converge: the record runs at
+      62.5 and 31.25 ps and marks any figure that moves by more than 1 dB as not resolved.
+    - In the settling record, a pins' DC step before the release read as a first crest, the
+      cycle that straddles the next iamp edge read as the old final value, and an iamp edge of
+      10 ns was missed by a sample-to-sample test: cycles count only within 20% of the period
+      and before the next event, and an edge is where iamp leaves its level of 1 us before by
+      0.5%. doc/plots.py's settling plot met the same DC step and keeps the same 20% rule.
+    - peak_det's deck: a lag read from one step depended on where the step fell between
+      refreshes (45 to 59 ns at tt); it is the first moment of the rise after a step ramped over
+      T/4, less the same stretch whole periods earlier. Its gain read 0.5% low from a window
+      opened too soon after the release, and vpk - vref is nearly linear in the crest, so the
+      gain is the slope at balance from three amplitudes. servo_ota's AC transfer fixes only
+      gm/cc and gm*rz, so cc is the kit's Miller capacitance at the corner.
+
+81. **The control nodes of the last whole-loop runs.** CI's run of commit 4476466, read over
+    osc's window (12 to 17.5 us): vk a quiet level at 0.8695 / 0.8975 / 0.8620 V at tt / slow /
+    fast with 1.12 / 1.89 / 1.28 mV p-p of 4*f0 ripple, drifting 0.8 / 3.7 / 2.8 mV from 3 us to
+    the end; vpk - vref 0.13 / -0.06 / 1.24 mV on average; vref 0.399 / 0.410 / 0.411 V with
+    0.16 to 0.33 mV p-p. At the enable edge vk, still preset, swings to 1.47 / 1.66 / 1.47 V
+    for about 0.1 us while the rails start, as note 68 read. The bias rails are not saved in
+    osc; the circuit is that of note 68's runs, and its figures are the same row for row. The
+    model's run in the same CI (model bench, 15 to 25 us): vk at 0.941 / 0.955 / 0.934 V, a
+    quiet level with 0.5 mV p-p of ripple (the model's refresh ripple, a third of the
+    transistors'), the hold 0.05 / 0.23 / 0.00 mV from vref, and vk back on the same level
+    after the iamp step.
