@@ -5,17 +5,19 @@ corner, against the transistors on frequency.
 Run by signoff as a command bench, once a corner, from the project's root, with
 $SIGNOFF_HEADER (the kit's libraries at the corner, .temp, .param vdd and vload), $SIGNOFF_NETLIST
 (the five leaf cells, the drawn ones extracted) and $SIGNOFF_DIR. In $SIGNOFF_DIR it
-1. runs the block decks of benches/model/ (integ_inv, integ_ni here; ptat_bias, peak_det and
-   servo_ota through benches/model/fit_blocks.py), each in its own folder, and reads the
-   model's parameters from them;
+1. runs the block decks of benches/model/, each in its own folder, and reads the model's
+   parameters from them: ptat_bias first (through benches/model/fit_blocks.py), whose I_B and
+   cascode rails the integrator decks then take as their stand-ins; integ_inv, integ_inv_gd and
+   integ_ni (read here); peak_det and servo_ota (fit_blocks.py);
 2. compiles models/evlogq.va with OpenVAF and writes the parameters as model_params.spice, one
    .model line (the records read it);
 3. runs the model from an enable edge, and the transistors (top/evlogq.spice over the same
    cells) from theirs, and measures the frequency of each over whole cycles of pin I;
 4. prints freq_err_pct (model against transistors), the two frequencies, the model's settling
-   and every parameter.
+   and loop overshoot, and every parameter.
 A block or run that fails, or a figure that can't be read, ends the bench with a non-zero exit
-and no figure.
+and no figure, but for the loop overshoot: an envelope that never settles has none, and only
+that row then reads no figure.
 """
 import math
 import os
@@ -28,6 +30,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
 from sine_fit import fundamental, whole_cycles  # noqa: E402
+from fft import rising_crossings  # noqa: E402  (the osc bench's crossing rule)
 import loopstep  # noqa: E402
 
 ROOT = os.getcwd()
@@ -35,8 +38,8 @@ K_Q = 1.380649e-23 / 1.602176634e-19
 NF = 1.018          # npn13G2 emission coefficient, as the model's nf
 C_STATE = 4.76e-12  # the model's C1 and C2 (F); the gains per unit bias carry the rest
 # how each model parameter is printed: a name suffix for its unit, and the scale to it
-SHOWN_AS = {"gd": ("_ua_per_v", 1e6), "phi_ni": ("_deg", 1.0), "phi_inv": ("_deg", 1.0), "vk0": ("_v", 1.0),
-            "r_b": ("_kohm", 1e-3), "tc_rb": ("_ppm_per_k", 1e6), "t_bias": ("_ns", 1e9),
+SHOWN_AS = {"gd": ("_ua_per_v", 1e6), "phi_ni": ("_deg", 1.0), "phi_inv": ("_deg", 1.0),
+            "vk0": ("_v", 1.0), "r_b": ("_kohm", 1e-3), "tc_rb": ("_ppm_per_k", 1e6), "t_bias": ("_ns", 1e9),
             "det_gain": ("_v", 1.0), "det_lag": ("_ns", 1e9), "det_decay": ("_v_per_us", 1e-6),
             "det_ripple": ("_mv", 1e3), "gm": ("_us", 1e6), "rz": ("_kohm", 1e-3),
             "cc": ("_pf", 1e12), "f_vk": ("_mhz", 1e-6), "vk_min": ("_v", 1.0),
@@ -48,7 +51,7 @@ class BenchError(Exception):
     pass
 
 
-def spiceinit(folder, extra=()):
+def spiceinit(folder):
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
                        "ngspice", "osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
@@ -57,15 +60,18 @@ def spiceinit(folder, extra=()):
         if not os.path.exists(path):
             raise BenchError("no OSDI file %s" % path)
         lines.append("osdi " + path)
-    lines += list(extra)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("\n".join(lines) + "\n")
 
 
-def run_deck(name, deck_text, header, netlist, work, minutes=20):
-    """Runs one deck in work/name beside the corner's header and cells; returns its log."""
+def run_deck(name, deck_text, header, netlist, work, minutes=20, files=None):
+    """Runs one deck in work/name beside the corner's header and cells (and any files given as
+    name: text); returns its folder and log."""
     folder = os.path.join(work, name)
     os.makedirs(folder, exist_ok=True)
+    for fname, text in (files or {}).items():
+        with open(os.path.join(folder, fname), "w") as f:
+            f.write(text)
     shutil.copy(header, os.path.join(folder, "header.spice"))
     shutil.copy(netlist, os.path.join(folder, "cells.spice"))
     spiceinit(folder)
@@ -99,20 +105,10 @@ def vt_at(temp):
     return NF * K_Q * (temp + 273.15)
 
 
-def corner_ib(vdd):
-    """The integrator cell benches' bias stand-in, their table by the corner's supply."""
-    return 5.5e-6 if vdd < 2.6 else (7.8e-6 if vdd < 2.9 else 10.9e-6)
-
-
-def with_stand_ins(text, ib, vcas0, vcas1):
-    """An integrator deck with its bias stand-ins at what ptat_bias's deck read at this point,
-    in place of its table by supply (which holds only at the three corners)."""
-    out, n = re.subn(r"(?m)^\.param ib=.*$", ".param ib=%.6g" % ib, text)
-    out, m = re.subn(r"(?m)^\.param vc0=.*$", ".param vc0=%.6g" % vcas0, out)
-    out, k = re.subn(r"\{vc0\+0\.95\}", "%.6g" % vcas1, out)
-    if (n, m, k) != (1, 1, 1):
-        raise BenchError("an integrator deck's stand-ins are not where model.py expects them")
-    return out
+def stand_ins(ib, vcas0, vcas1):
+    """The integrator decks' standins.spice: their bias stand-ins at what ptat_bias's deck read
+    at this point."""
+    return ".param ib=%.6g vc0=%.6g vc1=%.6g\n" % (ib, vcas0, vcas1)
 
 
 def state_fundamental(tu, v, vt, f):
@@ -212,11 +208,9 @@ def fit_integ_ni(folder, temp, ib):
 def zero_cross_freq(t, x, t0, t1, name):
     """Frequency from the rising crossings of x's mean over t0..t1, or BenchError under 20."""
     m = (t >= t0) & (t <= t1)
-    tt, xx = t[m], x[m] - np.mean(x[m])
-    k = np.where((xx[:-1] < 0) & (xx[1:] >= 0))[0]
-    if len(k) < 21:
-        raise BenchError("%s: %d crossings from %g to %g s" % (name, len(k), t0, t1))
-    tc = tt[k] - xx[k] * (tt[k + 1] - tt[k]) / (xx[k + 1] - xx[k])
+    tc = rising_crossings(t[m], x[m])
+    if len(tc) < 21:
+        raise BenchError("%s: %d crossings from %g to %g s" % (name, len(tc), t0, t1))
     return (len(tc) - 1) / (tc[-1] - tc[0])
 
 
@@ -348,15 +342,18 @@ def main():
     shown.update({"ib_ua": ib * 1e6, "vcas0_v": vcas0, "vcas1_v": vcas1})
 
     def integ(name):
-        text = with_stand_ins(deck_text("benches/model/%s.sp" % name), ib, vcas0, vcas1)
-        return run_deck(name, text, header, netlist, work)[0]
+        return run_deck(name, deck_text("benches/model/%s.sp" % name), header, netlist, work,
+                        files={"standins.spice": stand_ins(ib, vcas0, vcas1)})[0]
 
     p, s_ = fit_integ_inv(integ("integ_inv"), temp, ib)
-    params.update(p), shown.update(s_)
+    params.update(p)
+    shown.update(s_)
     p, s_ = fit_integ_inv_gd(integ("integ_inv_gd"), temp, ib, params["kg_inv"])
-    params.update(p), shown.update(s_)
+    params.update(p)
+    shown.update(s_)
     p, s_ = fit_integ_ni(integ("integ_ni"), temp, ib)
-    params.update(p), shown.update(s_)
+    params.update(p)
+    shown.update(s_)
     block("peak_det")
     block("servo_ota")
     # peak_det's deck feeds it ideal copies of the state; the integrators' own copies carry

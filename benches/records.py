@@ -17,6 +17,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from fft import rising_crossings  # noqa: E402  (the osc bench's crossing rule)
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "records")
 DECKS = os.path.join(ROOT, "benches", "records")
@@ -431,12 +434,9 @@ def frequency_of(params, conditions, tag):
     t = trace(wave, "time")
     x = -trace(wave, "i(vli)")
     keep = t > t[-1] - 10e-6
-    y = x[keep] - x[keep].mean()
-    k = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
-    tk = t[keep]
-    if len(k) < 33:
+    zc = rising_crossings(t[keep], x[keep])
+    if len(zc) < 33:
         raise RecordError("the model does not oscillate at %s" % tag)
-    zc = tk[k] - y[k] * (tk[k + 1] - tk[k]) / (y[k + 1] - y[k])
     return (len(zc) - 1) / (zc[-1] - zc[0])
 
 

@@ -15,6 +15,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model  # noqa: E402
 
 CASES = json.load(open(os.path.join(ROOT, "tests", "cases", "model.json")))
+# the bias of the integrator decks at each corner's supply, as ptat_bias reads it there
+IB = {2.5: 5.51e-6, 2.75: 7.81e-6, 3.0: 10.907e-6}
 
 
 def grid(t1, step=1e-9):
@@ -89,10 +91,10 @@ def test_fit_integ_inv(tmp_path, c):
     out = 1.4 + model.vt_at(c["temp"]) * np.log(ii / model.I_DC)
     write(tmp_path, "inv.txt", [t, pin, t, model.I_DC - 0.96 * ac, t, model.I_DC + 0.96 * ac,
                                 t, out])
-    p, s = model.fit_integ_inv(str(tmp_path), c["temp"], model.corner_ib(c["vdd"]))
+    p, s = model.fit_integ_inv(str(tmp_path), c["temp"], IB[c["vdd"]])
     assert abs(s["ugf_inv_mhz"] / c["ugf_mhz"] - 1) < 1e-3
     kg = 2 * math.pi * c["ugf_mhz"] * 1e6 * model.C_STATE * model.vt_at(c["temp"]) \
-        / model.corner_ib(c["vdd"])
+        / IB[c["vdd"]]
     assert abs(p["kg_inv"] / kg - 1) < 1e-3
     assert abs(s["det_copy_inv"] - 0.96) < 1e-3
     assert abs(p["phi_inv"] - c["excess_deg"]) < 0.01
@@ -112,7 +114,7 @@ def test_fit_integ_ni(tmp_path, c):
     ac = iq - model.I_DC
     write(tmp_path, "ni.txt", [t, -iq, t, vc2, t, -8 * (2 * model.I_DC - iq),
                                t, model.I_DC - 1.02 * ac, t, model.I_DC + 1.02 * ac])
-    p, s = model.fit_integ_ni(str(tmp_path), c["temp"], model.corner_ib(c["vdd"]))
+    p, s = model.fit_integ_ni(str(tmp_path), c["temp"], IB[c["vdd"]])
     assert abs(s["ugf_ni_mhz"] / c["ugf_mhz"] - 1) < 1e-3
     assert abs(p["phi_ni"] - c["excess_deg"]) < 0.01
     assert abs(s["excess_ni_state_deg"] - c["excess_deg"]) < 0.05
@@ -128,21 +130,22 @@ def test_fit_integ_inv_gd(tmp_path, c):
     write(tmp_path, "gd.txt", [t, np.full_like(t, -80e-6), t, vk, t, nc])
     if c.get("fails"):
         with pytest.raises(model.BenchError):
-            model.fit_integ_inv_gd(str(tmp_path), 27, model.corner_ib(c["vdd"]), c["kg_inv"])
+            model.fit_integ_inv_gd(str(tmp_path), 27, IB[c["vdd"]], c["kg_inv"])
         return
-    p, s = model.fit_integ_inv_gd(str(tmp_path), 27, model.corner_ib(c["vdd"]), c["kg_inv"])
-    gd = c["kg_inv"] * model.corner_ib(c["vdd"]) * model.DI / model.I_DC / abs(dvk)
+    p, s = model.fit_integ_inv_gd(str(tmp_path), 27, IB[c["vdd"]], c["kg_inv"])
+    gd = c["kg_inv"] * IB[c["vdd"]] * model.DI / model.I_DC / abs(dvk)
     assert abs(p["gd"] / gd - 1) < 1e-6
     assert abs(p["vk0"] - c["vk_a"]) < 1e-9
     assert abs(s["vk0_nc_mv"] - (c["vk_a"] - c["nc"]) * 1e3) < 1e-6
 
 
 def test_stand_ins():
-    text = open(os.path.join(ROOT, "benches", "model", "integ_inv.sp")).read()
-    out = model.with_stand_ins(text, 7.81e-6, 1.2, 2.1)
-    assert ".param ib=7.81e-06" in out and ".param vc0=1.2" in out and "{vc0+0.95}" not in out
-    with pytest.raises(model.BenchError):
-        model.with_stand_ins("no stand-ins here", 7.8e-6, 1.2, 2.1)
+    text = model.stand_ins(7.81e-6, 1.304, 2.18)
+    assert text == ".param ib=7.81e-06 vc0=1.304 vc1=2.18\n"
+    # every integrator deck takes its stand-ins from that file alone
+    for name in ("integ_inv", "integ_inv_gd", "integ_ni"):
+        deck = open(os.path.join(ROOT, "benches", "model", name + ".sp")).read()
+        assert ".include standins.spice" in deck and ".param ib=" not in deck
 
 
 def test_missing_file(tmp_path):

@@ -3,12 +3,11 @@ integ_inv for the model: gain per unit bias
 * servo, shortened: the drive from ts = 4.5 us, and model.py reads the fundamental of the x8
 * pin over the whole cycles from 5.5 us. At tt it reads 9.250 MHz, where the full bench reads
 * 9.263 from 8 us at a 0.5 ns step; the 1 ns step here reads 0.07% under 0.5 ns.
-* model.py sets the stand-ins' I_B and cascode rails (ib, vc0, vcas1 below) to what
-* ptat_bias's deck reads at the same point, in place of the table by supply.
+* The stand-ins' I_B and cascode rails (ib, vc0, vc1) are what ptat_bias's deck reads at the
+* same point: model.py writes them into standins.spice beside the deck.
 .include header.spice
 .include cells.spice
-.param ib={vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}
-.param vc0={vdd < 2.6 ? 1.28 : (vdd < 2.9 ? 1.18 : 1.07)}
+.include standins.spice
 .param f0=9.6e6 amp=5u ts=4.5u kv=2.3e-2 wi=3e6 kv2=2.3e-3 wi2=1.26e5
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
@@ -20,7 +19,7 @@ inc vdd ncd pwl(0 0 1u 0 1.1u {ib})
 xncd ncd ncd 0 0 sg13_hv_nmos w=4u l=2u
 vncb nc ncd 0
 vcas0 vcas0 0 pwl(0 0 1u 0 1.1u {vc0})
-vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc0+0.95})
+vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc1})
 iamp 0 iref 10u
 xqa iref iref 0 0 npn13G2 Nx=1 selft=0
 * integ_ni's copy of I_Q, sunk from the input diode

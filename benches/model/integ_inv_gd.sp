@@ -3,12 +3,11 @@ integ_inv for the model: the damping input's current per volt and its balance
 * input's DC: I_Q = 10 uA + di from tdi, so the servo moves vk until the damping current takes
 * kg*I_B*di/I_DC back out of c1. model.py reads vk and nc before the step (2.6 to 3 us) and vk
 * after it (5.6 to 6 us). Nothing here moves at 10 MHz: a 5 ns step.
-* model.py sets the stand-ins' I_B and cascode rails (ib, vc0, vcas1 below) to what
-* ptat_bias's deck reads at the same point, in place of the table by supply.
+* The stand-ins' I_B and cascode rails (ib, vc0, vc1) are what ptat_bias's deck reads at the
+* same point: model.py writes them into standins.spice beside the deck.
 .include header.spice
 .include cells.spice
-.param ib={vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}
-.param vc0={vdd < 2.6 ? 1.28 : (vdd < 2.9 ? 1.18 : 1.07)}
+.include standins.spice
 .param f0=9.6e6 amp=0 ts=100u kv=2.3e-2 wi=3e6 kv2=2.3e-3 wi2=1.26e5 tdi=3u di=0.15u
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
@@ -20,7 +19,7 @@ inc vdd ncd pwl(0 0 1u 0 1.1u {ib})
 xncd ncd ncd 0 0 sg13_hv_nmos w=4u l=2u
 vncb nc ncd 0
 vcas0 vcas0 0 pwl(0 0 1u 0 1.1u {vc0})
-vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc0+0.95})
+vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc1})
 iamp 0 iref 10u
 xqa iref iref 0 0 npn13G2 Nx=1 selft=0
 * integ_ni's copy of I_Q, sunk from the input diode

@@ -4,12 +4,11 @@ integ_ni for the model: gain per unit bias and excess phase
 * fundamental of the copy that drives integ_inv in the macro (i(vmo), sunk from the 2*I_DC diode)
 * and of the state V(c2) against the drive I_I. The 1 ns step reads the copy's gain 0.1% and
 * its phase 0.01 deg under a 0.5 ns step at tt.
-* model.py sets the stand-ins' I_B and cascode rails (ib, vc0, vcas1 below) to what
-* ptat_bias's deck reads at the same point, in place of the table by supply.
+* The stand-ins' I_B and cascode rails (ib, vc0, vc1) are what ptat_bias's deck reads at the
+* same point: model.py writes them into standins.spice beside the deck.
 .include header.spice
 .include cells.spice
-.param ib={vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}
-.param vc0={vdd < 2.6 ? 1.28 : (vdd < 2.9 ? 1.18 : 1.07)}
+.include standins.spice
 .param f0=9.6e6 amp=5u ts=4.5u kp=0.011 wi=1.26e5 kp0=0.1 wi0=1e6
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
@@ -21,7 +20,7 @@ inc vdd ncd pwl(0 0 1u 0 1.1u {ib})
 xncd ncd ncd 0 0 sg13_hv_nmos w=4u l=2u
 vncb nc ncd 0
 vcas0 vcas0 0 pwl(0 0 1u 0 1.1u {vc0})
-vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc0+0.95})
+vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc1})
 iamp 0 iref 10u
 xqa iref iref 0 0 npn13G2 Nx=1 selft=0
 * log-domain drive
