@@ -99,7 +99,7 @@ integ_inv ended in SIGNOFF PASS, and the macro ended in SIGNOFF OPEN, with the s
 miss quad_mismatch and the faults check's only miss no_kick, both in signoff/pending; swap_pins,
 long_release and servo_rz were caught (quad 179 deg, settle 10.94 us, model_settle 23.17 us).
 It printed 38 wall minutes and 213.0 CPU-minutes against a budget of 200 (220.1 for commit
-059c277, with integ_ni's cell bench shorter), and stands pending as ci_cpu: the model bench at
+059c277, with integ_ni's cell bench shorter; 206.7 in 36 wall minutes for commit 85438bd, which reads every figure the same), and stands pending as ci_cpu: the model bench at
 three corners and the two new faults added about 15 (design note 79). The 30 seeds cost 112
 of it, at most 5.7 minutes a seed, and no single run more than 8.7 (osc at fast, at 0.4 ns).
 

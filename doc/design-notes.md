@@ -839,7 +839,9 @@ adds these notes or on it with the one change named.
     and integ_ni's 2.4 at 7.7 us and 3.8 back at 12 us. run-minutes does not count the command
     bench: the model bench costs about 3 CPU-minutes a corner (3.0 at tt in `make records`),
     and servo_rz reruns it at tt, so the model adds about 12 to 13. The budget of 200 is missed
-    by 13 to 20 (pending as ci_cpu); the seeds, half of the whole, are still the lever.
+    by 13 to 20 (pending as ci_cpu); the seeds, half of the whole, are still the lever. CI's run
+    of commit 85438bd, the same figures row for row and seed for seed, printed 206.7 in 36 wall
+    minutes.
 80. **Measurement and bench failures met while building the model, its records and plots.**
     - The model bench first stopped with an error when the model's envelope did not settle,
       and the faults check does not count an error as a catch: servo_rz read no figure
