@@ -5,6 +5,8 @@
 #   make loop                      the amplitude loop's design benches (plant, servo_ac, servo_ota_tb) at each corner
 #   make plant-seeds               the plant's growth rate at the servo's preset over 10 mismatch seeds
 #   make blocks                    the block benches of peak_det and ptat_bias at each corner
+#   make budget                    the DC-level budget under mismatch: one device at a time, then one
+#                                  device family over 10 seeds, at tt on the schematic (about 105 CPU-minutes)
 #   make layout                    draw integ_ni and integ_inv in Magic (build/layout/, with their subcells)
 #   make layout-png                doc/integ_ni_layout.png and doc/integ_inv_layout.png from the GDS that
 #                                  signoff extract writes (needs ImageMagick's convert)
@@ -12,6 +14,7 @@
 #   make test                      what CI runs: the project's own tests, then the sign-off
 #   make setup                     the Python packages the benches' scripts import
 #   make vce-deck                  rewrite benches/vce.sp after a cell gains or loses an NPN
+#   make wire-loads                rewrite the schematic blocks' wire loads after a block gains or loses a device
 #   make records                   the model's long records into doc/records.md (PARAMS=FILE: a model line)
 #   make plots                     the datasheet's plots from the last sign-off run and the records
 BENCH ?= osc
@@ -19,7 +22,7 @@ CORNER ?= tt
 CONFIG ?= signoff/evlogq.toml
 PYTHON ?= python3
 
-.PHONY: setup sim seeds step-check loop plant-seeds blocks layout layout-png signoff test unit vce-deck pending records plots
+.PHONY: setup sim seeds step-check loop plant-seeds blocks budget layout layout-png signoff test unit vce-deck wire-loads pending records plots
 
 # the Python packages that the post scripts and the tests import (the EDA tools and the kit are
 # on the machine: ngspice, signoff, $$PDK_ROOT/ihp-sg13g2)
@@ -56,6 +59,20 @@ blocks: setup
 	  signoff sim signoff/block_ptat_bias.toml ptat_bias_tb --corner $$c --samples 0 --out build/block_pb_$$c || exit 1; \
 	done
 
+# three runs at a time; each case's cells are copies in build/budget/cases/NAME
+BUDGET_SIM = signoff sim signoff/budget.toml budget --corner tt
+budget: setup
+	$(PYTHON) benches/budget_cases.py
+	$(BUDGET_SIM) --samples 0 --out build/budget/runs/nom > build/budget/nom.log 2>&1
+	cut -d' ' -f1 build/budget/cases/list.txt | xargs -P 3 -I{} sh -c \
+	  '$(BUDGET_SIM) --samples 0 -D cells=build/budget/cases/{} --out build/budget/runs/{} > build/budget/{}.log 2>&1'
+	for f in hbt mos rc; do \
+	  $(BUDGET_SIM) -j 3 --samples 10 -D cells=build/budget/cases/fam_$$f --out build/budget/runs/fam_$$f > build/budget/fam_$$f.log 2>&1 || exit 1; \
+	done
+	$(BUDGET_SIM) -j 3 --samples 10 --out build/budget/runs/fam_all > build/budget/fam_all.log 2>&1
+	$(PYTHON) benches/budget_table.py md
+	$(PYTHON) benches/budget_table.py moves
+
 MAGICRC = $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # both scripts write their generated subcells into build/layout; lvs of each cell, run after
@@ -86,6 +103,9 @@ plots: setup
 
 vce-deck:
 	$(PYTHON) benches/gen_npn_probe.py
+
+wire-loads:
+	$(PYTHON) benches/wire_loads.py
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

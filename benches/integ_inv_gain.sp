@@ -3,29 +3,18 @@ integ_inv on its own: unity-gain frequency of the inverting integrator
 * comes out at the x8 pin (outi, held at vload), which sinks 8*(2*I_DC - I_I). A lossless
 * integrator gives |I_I| = a*f_u/f at f, so f_u = f0*|I_I(f0)|/a; near the oscillation the two
 * amplitudes are close.
-* Bias from ideal stand-ins at the corner's I_B (the table of integ_ni_damp.sp). They come up
-* with the enable at 1 us, as ptat_bias's rails do: left on while enb was high, they ran qs and
-* emptied c1 through the precharge switch.
+* Bias and enb from ptat_bias itself (schematic), so the cell sees the rails it sees in the
+* macro; en rises at 0.6 us, once the supply is up.
 * The open integrator has no DC level of its own, and at vk = nc it leaves about 0.25 uA of
 * growth on c1. An ideal servo (bench only) sets vk from the pin's mean until ts, 1 MHz loop with
 * no drive on, then slower; the drive starts at ts in cosine phase, so its integral has no DC.
 * benches/ugf.py prints ugf_mhz.
-.param ib={vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}
-.param vc0={vdd < 2.6 ? 1.28 : (vdd < 2.9 ? 1.18 : 1.07)}
 .param f0=9.6e6 amp=5u ts=4.5u kv=2.3e-2 wi=3e6 kv2=2.3e-3 wi2=1.26e5
+.include cells/ptat_bias.spice
 vdd vdd 0 pwl(0 0 0.5u {vdd})
-ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
-ipg pgd 0 pwl(0 0 1u 0 1.1u {ib})
-xpgd pgd pgd vdd vdd sg13_hv_pmos w=8u l=2u
-vpgb pg pgd 0
-vpc pc 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vdd-1.45})
-inc vdd ncd pwl(0 0 1u 0 1.1u {ib})
-xncd ncd ncd 0 0 sg13_hv_nmos w=4u l=2u
-vncb nc ncd 0
-vcas0 vcas0 0 pwl(0 0 1u 0 1.1u {vc0})
-vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc0+0.95})
-iamp 0 iref 10u
-xqa iref iref 0 0 npn13G2 Nx=1 selft=0
+ven en 0 pwl(0 0 0.6u 0 0.601u {vdd})
+iamp 0 iamp 10u
+xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref ptat_bias
 * integ_ni's copy of I_Q, sunk from the input diode
 biq in 0 i = 10u + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
 xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref integ_inv
@@ -49,7 +38,7 @@ xrdib7 dib6 dib7 0 rppd w=0.5u l=19u b=0
 xrdib8 dib7 0 0 rppd w=0.5u l=19u b=0
 * servo: PI on the pin's error in uA from the precharge's release; until ts at 1 MHz, then at
 * 100 kHz behind a 500 kHz second-order low-pass (30 uV of the drive left on vk)
-be e 0 v = (10u - (-i(vlo))/8)*1e6*min(max((time - 1.6u)/0.2u, 0), 1)
+be e 0 v = (10u - (-i(vlo))/8)*1e6*min(max((time - 2.2u)/0.2u, 0), 1)
 r1 e e1 1k
 c1 e1 0 318p
 be1 e1b 0 v = v(e1)
@@ -58,7 +47,7 @@ c2 e2 0 318p
 bef ef 0 v = time < {ts} ? v(e) : v(e2)
 bui 0 ui i = (time < {ts} ? {kv*wi} : {kv2*wi2})*v(ef)
 cui ui 0 1
-bvk vk 0 v = v(ncd) + v(ui) + (time < {ts} ? {kv} : {kv2})*v(ef)
+bvk vk 0 v = v(nc) + v(ui) + (time < {ts} ? {kv} : {kv2})*v(ef)
 * a 0.5 ns step reads what 0.2 ns does to 0.1% (design notes, the benches' CPU time)
 .option method=gear reltol=1e-4
 .save i(vlo)

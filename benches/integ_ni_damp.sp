@@ -6,28 +6,20 @@ integ_ni on its own: damping angle of the non-inverting integrator (design revie
 * A lossless integrator gives an I_Q that lags I_I by exactly 90 degrees. An open lossless
 * integrator has no DC level of its own, so an ideal DC servo (bench only) trims the DC of I_I:
 * PI on the pin's mean, a 1 MHz loop until the drive starts and then a 100 kHz loop through a
-* 500 kHz second-order low-pass, which at f0 adds under 0.002 degrees. Bias comes from ideal stand-ins at the corner's I_B (ib below is set per
-* corner by the bench's own table from vdd: 2.5 V slow, 2.75 V tt, 3.0 V fast). The supply
-* ramps and the stand-ins come up with the enable at 1 us, as in the macro, because the
-* disabled operating point does not converge.
+* 500 kHz second-order low-pass, which at f0 adds under 0.002 degrees. Bias and enb come from
+* ptat_bias itself (schematic), so the cell sees the rails it sees in the macro. The drive's
+* own I_B sources stay ideal, at the corner's I_B by vdd: P and N units there put their drain
+* capacitance on n1, a bare diode node where c1 has 4.8 pF, and read 0.16 deg more at tt. The
+* supply ramps and en rises at 0.6 us, because the disabled operating point does not converge.
 * benches/damp.py prints damping_deg (|phase(I_I) - phase(I_Q) - 90|, I_Q read from V(c2)) and
 * damping_signed_deg (positive: lossy).
 .param ib={vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}
-.param vc0={vdd < 2.6 ? 1.28 : (vdd < 2.9 ? 1.18 : 1.07)}
 .param f0=9.6e6 amp=5u ts=5u kp=0.011 wi=1.26e5 kp0=0.1 wi0=1e6
+.include cells/ptat_bias.spice
 vdd vdd 0 pwl(0 0 0.5u {vdd})
-ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
-ipg pgd 0 pwl(0 0 1u 0 1.1u {ib})
-xpgd pgd pgd vdd vdd sg13_hv_pmos w=8u l=2u
-vpgb pg pgd 0
-vpc pc 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vdd-1.45})
-inc vdd ncd pwl(0 0 1u 0 1.1u {ib})
-xncd ncd ncd 0 0 sg13_hv_nmos w=4u l=2u
-vncb nc ncd 0
-vcas0 vcas0 0 pwl(0 0 1u 0 1.1u {vc0})
-vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc0+0.95})
-iamp 0 iref 10u
-xqa iref iref 0 0 npn13G2 Nx=1 selft=0
+ven en 0 pwl(0 0 0.6u 0 0.601u {vdd})
+iamp 0 iamp 10u
+xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref ptat_bias
 * log-domain drive
 * the drive starts at ts in cosine phase, so its integral leaves the state no DC step
 bii 0 n1 i = 10u + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
@@ -60,7 +52,7 @@ xrdqb8 dqb7 0 0 rppd w=0.5u l=19u b=0
 * DC servo (ideal, bench only): e in uA of state error (the pin sinks 8*(2*I_DC - I_Q)), PI
 * into n1. Until ts, with no drive on, a 1 MHz loop on e itself takes up the offset between the
 * drive's DC and the cell's own I_DC; from ts a 100 kHz loop behind two RC low-passes
-be e 0 v = (10u - (-i(vlq))/8)*1e6*min(max((time - 1.6u)/0.2u, 0), 1)
+be e 0 v = (10u - (-i(vlq))/8)*1e6*min(max((time - 2.2u)/0.2u, 0), 1)
 r1 e e1 1k
 c1 e1 0 318p
 be1 e1b 0 v = v(e1)

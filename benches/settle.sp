@@ -1,8 +1,9 @@
 evlogq settle bench: amplitude settling after the enable edge
-* benches/envelope.py takes each pin's envelope cycle by cycle, its final value over the last
-* 3 us, and prints t_settle_us (the time after which both envelopes stay within 10% of their
-* final values) and m_start_max (the largest modulation index of the core during start). The
-* control nodes are written beside the pins for plots.
+* benches/envelope.py takes each pin's envelope over a sliding period, its final value over the
+* last three periods, and prints t_settle_us (the time after which both envelopes stay within
+* 10% of their final values, or the whole span when they are not settled by the end) and
+* m_start_max (the largest modulation index of the core during start). The control nodes are
+* written beside the pins for plots.
 * The supply ramps from 0 V over 0.5 us with en low, so the bench starts from the disabled state
 * reached by power-up (the disabled operating point itself does not converge in ngspice), and
 * en steps up at 1 us, which is t = 0 of every figure.

@@ -67,8 +67,8 @@ xmtc nn vcas1 ct vss sg13_hv_nmos w=10u l=0.5u
 xq2 out out c1 vss npn13G2 Nx=1 selft=0
 xmpo oa pg vdd vdd sg13_hv_pmos w=8u l=2u
 xmpoc out pc oa vdd sg13_hv_pmos w=8u l=0.5u
-* cascoded on vcas0 as the nc diode is, so its V_DS follows the diode's: vcas0 moves with
-* I_DC (+61 mV for iamp +10 %) and nc with it (-1 mV), which left 49 nA of growth on c1
+* cascoded on vcas0 as the nc diode is: its V_DS, and so its current, follow the diode's when
+* iamp moves vcas0, and q2's source and sink cancel on c1
 xmn2 n2c nc vss vss sg13_hv_nmos w=4u l=2u
 xmn2c c1 vcas0 n2c vss sg13_hv_nmos w=10u l=0.5u
 
@@ -88,8 +88,8 @@ xmdb dd nc dsb dsb sg13_hv_pmos w=4u l=1u
 xmdk dda dda vss vss sg13_hv_nmos w=2u l=2u
 xmdd dd dd vss vss sg13_hv_nmos w=4u l=4u
 xmdo c1 dd vss vss sg13_hv_nmos w=4u l=4u
-* 10% under I_B/4, trimmed on the drawn core: at 2.5% under, the extracted core balanced 64 mV
-* above the preset at tt, where the schematic had balanced 3 mV under it
+* 10% under I_B/4: the drawn core grows faster than its schematic (wiring, self-heating), and
+* the difference damps it back to balance at the servo's preset
 xmds c1 pg dss vdd sg13_hv_pmos w=1.8u l=2u
 * while enb is high the tail is held at vss, which turns the pair off, and the I_B/4 source is
 * cut: left on, it ran into iref through the precharge switch and lifted every I_DC copy

@@ -68,6 +68,9 @@ xqfib cf bib vh vss npn13G2 Nx=1 selft=0
 xqfq cf bq vh vss npn13G2 Nx=1 selft=0
 xqfqb cf bqb vh vss npn13G2 Nx=1 selft=0
 xmcf vdd vcas1 cf vss sg13_hv_nmos w=10u l=0.5u
+* I_B/4 bleed, as the replica has: with the bases up on vbb before the hold is released from vref,
+* the followers carry next to nothing and cf floated to vcas1 - Vt over vh at vss (1.54 V at slow)
+xmcfb cf nc vss vss sg13_hv_nmos w=1u l=2u
 * 1.3 pF on about I_B/8: hold time constant C*V_T/I_bleed near 35 ns; off while preset
 xch vh vss cap_cmim w=29.4u l=29.4u
 xmbl vh nc bl vss sg13_hv_nmos w=1u l=4u
@@ -78,8 +81,8 @@ xrv1 vh rv1 vss rppd w=0.5u l=48u b=0
 xrv2 rv1 vpk vss rppd w=0.5u l=48u b=0
 xcv vpk vss cap_cmim w=12.9u l=12.9u
 
-* preset until about 0.4 us after enb falls, ahead of the integrators: each base on its own det
-* node, so Cc holds the det to tap drop and nothing loads vbb; hold on vref. 0.43 pF on the
+* preset until about 0.4 us after enb falls, ahead of the integrators: each base on vbb, so Cc
+* holds the tap to vbb drop and no base moves at the release; hold on vref. 0.43 pF on the
 * I_B/4 sink releases the hold 0.9 times the integrators' delay at slow, never after it
 xmie enl enb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmien enl enb vss vss sg13_hv_nmos w=1u l=0.5u
@@ -92,10 +95,10 @@ xmrn run rel vss vss sg13_hv_nmos w=1u l=2u
 xmhp hold run vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmhn hold run vss vss sg13_hv_nmos w=1u l=0.5u
 * every switch opens on one edge, with the bleed turning on
-xmsbi bi hold deti vss sg13_hv_nmos w=1u l=0.5u
-xmsbib bib hold detib vss sg13_hv_nmos w=1u l=0.5u
-xmsbq bq hold detq vss sg13_hv_nmos w=1u l=0.5u
-xmsbqb bqb hold detqb vss sg13_hv_nmos w=1u l=0.5u
+xmsbi bi hold vbb vss sg13_hv_nmos w=1u l=0.5u
+xmsbib bib hold vbb vss sg13_hv_nmos w=1u l=0.5u
+xmsbq bq hold vbb vss sg13_hv_nmos w=1u l=0.5u
+xmsbqb bqb hold vbb vss sg13_hv_nmos w=1u l=0.5u
 xmsh vh hold vref vss sg13_hv_nmos w=1u l=0.5u
 
 * I_DC copy from iref, cascoded on vcas0; runs with the rails, ahead of enb
@@ -124,22 +127,26 @@ xmpk1 vrb pcl so1 vdd sg13_hv_pmos w=8u l=0.5u
 xmpo2 so2 pd vdd vdd sg13_hv_pmos w=8u l=2u
 xmpk2 vrb pcl so2 vdd sg13_hv_pmos w=8u l=0.5u
 
-* replica string: R from vss to vbb (vbb = deti's DC), 0.43R above it: the four followers'
-* crest less the replica's Vbe balances at I_DC/2 on the block bench's copies at 0.411R, and
-* the integrators' own copies, whose AC reaches the pins 5% lower, need the 0.43R
-xrs1 vbb rs1 vss rppd w=0.5u l=19u b=0
-xrs2 rs1 rs2 vss rppd w=0.5u l=19u b=0
-xrs3 rs2 rs3 vss rppd w=0.5u l=19u b=0
-xrs4 rs3 rs4 vss rppd w=0.5u l=19u b=0
-xrs5 rs4 rs5 vss rppd w=0.5u l=19u b=0
-xrs6 rs5 rs6 vss rppd w=0.5u l=19u b=0
-xrs7 rs6 rs7 vss rppd w=0.5u l=19u b=0
-xrs8 rs7 vss vss rppd w=0.5u l=19u b=0
+* vbb, the followers' base level: a Q unit under one det-load unit, on 2*I_B and the replica
+* string's I_pd, so vbb = Vbe + 0.25 V (1.0 V at tt) does not scale with I_pd. vref = vbb +
+* 0.43R*I_pd - Vbe(xqr) then carries only 0.43R*I_pd's spread and sits near 0.62 V; from R*I_pd
+* it sat at 0.40 V and followed I_pd 2.9 times over. About 11 kohm, so vbb settles with the four
+* coupling caps on it
+xmpv1 sv1 pg vdd vdd sg13_hv_pmos w=8u l=2u
+xmpw1 vbb pcl sv1 vdd sg13_hv_pmos w=8u l=0.5u
+xmpv2 sv2 pg vdd vdd sg13_hv_pmos w=8u l=2u
+xmpw2 vbb pcl sv2 vdd sg13_hv_pmos w=8u l=0.5u
+xrvb vbb vq vss rppd w=0.5u l=19u b=0
+xqvb vq vq vss vss npn13G2 Nx=1 selft=0
+* replica offset, 0.425R above vbb (129 squares): the four followers' crest less the replica's
+* Vbe balances near I_DC/2 on the pins with the wire loads on (41.1 uA at slow). 0.411R put
+* the pins at 39.6 uA at slow, under the release's own amplitude, and the envelope then took
+* 7.1 us to settle there
 xro1 vrb ro1 vss rppd w=0.5u l=19u b=0
 xro2 ro1 ro2 vss rppd w=0.5u l=19u b=0
 xro3 ro2 ro3 vss rppd w=0.5u l=19u b=0
-xro4 ro3 vbb vss rppd w=0.5u l=8.3u b=0
-* small string caps, so vbb and vrb settle in the 0.8 us from the rails to the release;
+xro4 ro3 vbb vss rppd w=0.5u l=7.6u b=0
+* small caps, so vbb and vrb settle in the 0.8 us from the rails to the release;
 * the f0 ripple that the I network's Rb current leaves on vbb is filtered at the replica base
 xcbb vbb vss cap_cmim w=18.26u l=18.26u
 xcrb vrb vss cap_cmim w=12.91u l=12.91u
@@ -156,6 +163,9 @@ xcrf vrf vss cap_cmim w=12.91u l=12.91u
 xqr cr vrf vref vss npn13G2 Nx=1 selft=0
 xmcr vdd vcas1 cr vss sg13_hv_nmos w=10u l=0.5u
 xms vref nc vss vss sg13_hv_nmos w=1u l=1u
+* I_B/2 bleed: with the replica off while its base string and filter charge, cr floated to
+* vcas1 - Vt over a vref near vss (V_CE 1.60 V at slow, 0.45 us after en)
+xmcb cr nc vss vss sg13_hv_nmos w=2u l=2u
 
 * rails-down flag: dn high while vcas1 and nc are at vss; a weak pull-up against I_B/8
 xmdp dn vcas1 vdd vdd sg13_hv_pmos w=0.5u l=20u
@@ -165,5 +175,97 @@ xmun up dn vss vss sg13_hv_nmos w=1u l=0.5u
 
 * vref and vpk to vss only while the rails are down, so the reset never fights the replica
 xmrr vref dn vss vss sg13_hv_nmos w=0.5u l=10u
+
+* wire loads: 3 fF a net and 3 fF a device terminal, written by benches/wire_loads.py
+cw_bi bi vss 15f
+cw_bib bib vss 15f
+cw_bl bl vss 9f
+cw_bq bq vss 15f
+cw_bqb bqb vss 15f
+cw_cf cf vss 21f
+cw_cq0 cq0 vss 9f
+cw_cr cr vss 12f
+cw_deti deti vss 6f
+cw_detib detib vss 6f
+cw_detq detq vss 6f
+cw_detqb detqb vss 6f
+cw_dn dn vss 18f
+cw_enb enb vss 9f
+cw_enl enl vss 12f
+cw_hold hold vss 24f
+cw_iref iref vss 6f
+cw_nc nc vss 24f
+cw_pcl pcl vss 30f
+cw_pd pd vss 27f
+cw_pg pg vss 9f
+cw_rbi1 rbi1 vss 3f
+cw_rbi2 rbi2 vss 3f
+cw_rbi3 rbi3 vss 3f
+cw_rbib1 rbib1 vss 3f
+cw_rbib2 rbib2 vss 3f
+cw_rbib3 rbib3 vss 3f
+cw_rbq1 rbq1 vss 3f
+cw_rbq2 rbq2 vss 3f
+cw_rbq3 rbq3 vss 3f
+cw_rbqb1 rbqb1 vss 3f
+cw_rbqb2 rbqb2 vss 3f
+cw_rbqb3 rbqb3 vss 3f
+cw_rel rel vss 18f
+cw_rf1 rf1 vss 3f
+cw_rf2 rf2 vss 3f
+cw_rf3 rf3 vss 3f
+cw_ri1 ri1 vss 12f
+cw_ri2 ri2 vss 3f
+cw_ri3 ri3 vss 3f
+cw_ri4 ri4 vss 3f
+cw_ri5 ri5 vss 3f
+cw_ri6 ri6 vss 3f
+cw_ri7 ri7 vss 3f
+cw_rib1 rib1 vss 12f
+cw_rib2 rib2 vss 3f
+cw_rib3 rib3 vss 3f
+cw_rib4 rib4 vss 3f
+cw_rib5 rib5 vss 3f
+cw_rib6 rib6 vss 3f
+cw_rib7 rib7 vss 3f
+cw_ro1 ro1 vss 3f
+cw_ro2 ro2 vss 3f
+cw_ro3 ro3 vss 3f
+cw_rpb rpb vss 3f
+cw_rpc rpc vss 3f
+cw_rpd rpd vss 3f
+cw_rq1 rq1 vss 12f
+cw_rq2 rq2 vss 3f
+cw_rq3 rq3 vss 3f
+cw_rq4 rq4 vss 3f
+cw_rq5 rq5 vss 3f
+cw_rq6 rq6 vss 3f
+cw_rq7 rq7 vss 3f
+cw_rqb1 rqb1 vss 12f
+cw_rqb2 rqb2 vss 3f
+cw_rqb3 rqb3 vss 3f
+cw_rqb4 rqb4 vss 3f
+cw_rqb5 rqb5 vss 3f
+cw_rqb6 rqb6 vss 3f
+cw_rqb7 rqb7 vss 3f
+cw_run run vss 18f
+cw_rv1 rv1 vss 3f
+cw_sb sb vss 12f
+cw_sd1 sd1 vss 9f
+cw_sd2 sd2 vss 9f
+cw_so1 so1 vss 9f
+cw_so2 so2 vss 9f
+cw_sv1 sv1 vss 9f
+cw_sv2 sv2 vss 9f
+cw_up up vss 15f
+cw_vbb vbb vss 42f
+cw_vcas0 vcas0 vss 6f
+cw_vcas1 vcas1 vss 12f
+cw_vh vh vss 27f
+cw_vpk vpk vss 9f
+cw_vq vq vss 12f
+cw_vrb vrb vss 18f
+cw_vref vref vss 15f
+cw_vrf vrf vss 12f
 
 .ends peak_det

@@ -12,6 +12,41 @@ xmi1p enbi en vdd vdd sg13_hv_pmos w=1.5u l=20u
 * inv2 sees a full-rail input (enbi): no crowbar, so short devices for edge speed
 xmi2n enx enbi vss vss sg13_hv_nmos w=1u l=0.5u
 xmi2p enx enbi vdd vdd sg13_hv_pmos w=3u l=0.5u
+* late disable: the core, pg, pc, nc and vcas1 stay up for 0.3 to 0.6 us after en falls,
+* vcas0 and enb drop at once. With vcas0 down and pc up, each integrator's local I_DC diode (pr)
+* charges back to off and nc empties the pin stages' nn and ng; all down together, pr kept its
+* enabled level, and at a re-enable its copies drove nn up before vcas0 rose (pins to 395 uA
+* 0.15 us after the edge at tt)
+* ek: charged at I_B once the core runs with en high, emptied at I_B/4 after en falls, so a power-up
+* with en low never holds the core on
+xmekp eka pg vdd vdd sg13_hv_pmos w=8u l=2u
+xmeks ek enbi eka vdd sg13_hv_pmos w=1u l=0.5u
+xmekn ek enbi ekn vss sg13_hv_nmos w=1u l=0.5u
+xmekc ekn nc vss vss sg13_hv_nmos w=1u l=2u
+* latch: ek held at vss once the core is off
+xmekh ek dl vss vss sg13_hv_nmos w=1u l=0.5u
+xcek ek vss cap_cmim w=20u l=20u
+* two inverters square ek's slow fall: fed to the switches straight, its ramp switched the core
+* off over 80 ns, and the run stopped with a time step too small at fast
+xmeap ekb ek vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmean ekb ek vss vss sg13_hv_nmos w=1u l=0.5u
+xmebp ekd ekb vdd vdd sg13_hv_pmos w=2u l=0.5u
+xmebn ekd ekb vss vss sg13_hv_nmos w=1u l=0.5u
+* dl = nor(enx, ekd): core off only with en low and ek empty
+xmnra nra enx vdd vdd sg13_hv_pmos w=2u l=0.5u
+xmnrb dl ekd nra vdd sg13_hv_pmos w=2u l=0.5u
+xmnrc dl enx vss vss sg13_hv_nmos w=1u l=0.5u
+xmnrd dl ekd vss vss sg13_hv_nmos w=1u l=0.5u
+xmdbp dlb dl vdd vdd sg13_hv_pmos w=2u l=0.5u
+xmdbn dlb dl vss vss sg13_hv_nmos w=1u l=0.5u
+* I_B out of iref while vcas0 is down and nc up: integ_inv's q2 feeds I_B into c1, whose N sink
+* sits on vcas0, and the precharge switch passes it to iref. Uncompensated through the late
+* disable, iref rose 16 mV at tt, and a re-enable inside it overshot the pins to 153 uA at fast.
+* v0lo's weak load draws about 1 uA while enabled, nothing while disabled
+xmvlp v0lo vss vdd vdd sg13_hv_pmos w=0.5u l=20u
+xmvln v0lo vcas0 vss vss sg13_hv_nmos w=1u l=0.5u
+xmis1 iref v0lo is1 vss sg13_hv_nmos w=1u l=0.5u
+xmis3 is1 nc vss vss sg13_hv_nmos w=4u l=2u
 
 * delta-Vbe core
 * leg A (mirror input): P unit + P cascode, wide-swing diode at pg; N cascode (gate xg)
@@ -50,7 +85,7 @@ xmsa sua pg vdd vdd sg13_hv_pmos w=8u l=2u
 xmsac su pc sua vdd sg13_hv_pmos w=8u l=0.5u
 xmsb sub pg vdd vdd sg13_hv_pmos w=8u l=2u
 xmsbc su pc sub vdd sg13_hv_pmos w=8u l=0.5u
-xmsw su enx vss vss sg13_hv_nmos w=0.45u l=40u
+xmsw su dlb vss vss sg13_hv_nmos w=0.45u l=40u
 * injector: tens of uA into xg while su is low
 xmsi xg su vdd vdd sg13_hv_pmos w=0.6u l=2u
 
@@ -77,9 +112,13 @@ xr0 v0 vss vss rppd w=0.5u l=97.8u b=0
 xmp1 vc1 pr vdd vdd sg13_hv_pmos w=60u l=2u
 xmn1 vc1 vc1 n1 vss sg13_hv_nmos w=10u l=0.5u
 xqv1 n1 n1 v1 vss npn13G2 Nx=1 selft=0
-* R1 is 5 % over R0: the vcas1 cascodes run at lower V_DS (0.3 to 0.45 V) than this diode
-* (0.8 V), which costs them about 20 mV of source voltage; this recentres their V_CE
-xr1 v1 vss vss rppd w=0.5u l=102.7u b=0
+* R1 carries I_DC + I_B/4: I_B*R1 is PTAT and free of the res corner, so vcas1 rises 58 mV at
+* fast and 28 mV at tt against an R1 of 1.05*R0 alone, and stays put at slow, where it sits 0.11 V
+* under vdd. integ_inv's pin follower xqh (emitter on the pin mirror's gate, collector under a
+* vcas1 cascode) had 0.281 V of V_CE at fast: Vbe in vcas1 falls faster with temperature than
+* the mirror's Vgs, and I_DC*R0 is 10 % low at bcs
+xr1 v1 vss vss rppd w=0.5u l=89.8u b=0
+xmp1t v1 pg vdd vdd sg13_hv_pmos w=2u l=2u
 * 150 kohm into the gate load (about 45 ns): vcas1 must trail vcas0 at the enable edge. Up
 * first, it let the pin stages' copies draw current while their vcas0 cascodes were still off,
 * and the pin diodes overshot (a 10 ns spike to 134 uA at tt). No DC current flows in it.
@@ -112,23 +151,24 @@ xmnne nn nc vss vss sg13_hv_nmos w=4u l=2u
 xmncl nc nc nn vss sg13_hv_nmos w=20u l=0.5u
 
 * disable switches
-* enx low: P gates and su to vdd; enbi high: xg and the n-side rails to vss
-xmdpg pg enx vdd vdd sg13_hv_pmos w=1u l=0.5u
-xmdpc pc enx vdd vdd sg13_hv_pmos w=1u l=0.5u
+* dlb low: P gates and su to vdd; dl high: xg and the n-side rails to vss; vcas0 and pr (the
+* I_DC copies for both cascode rails) at once
+xmdpg pg dlb vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmdpc pc dlb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmdpr pr enx vdd vdd sg13_hv_pmos w=1u l=0.5u
-xmdsu su enx vdd vdd sg13_hv_pmos w=1u l=0.5u
-xmdxg xg enbi vss vss sg13_hv_nmos w=1u l=0.5u
+xmdsu su dlb vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmdxg xg dl vss vss sg13_hv_nmos w=1u l=0.5u
 xmdc0 vcas0 enbi vss vss sg13_hv_nmos w=1u l=0.5u
-xmdc1 vcas1 enbi vss vss sg13_hv_nmos w=1u l=0.5u
-xmdnc nc enbi vss vss sg13_hv_nmos w=1u l=0.5u
+xmdc1 vcas1 dl vss vss sg13_hv_nmos w=1u l=0.5u
+xmdnc nc dl vss vss sg13_hv_nmos w=1u l=0.5u
 * core NPN bases and collectors to vss: V_CE = 0 by construction while disabled, and no
 * floating node for the disabled operating point
-xmdvb vb enbi vss vss sg13_hv_nmos w=1u l=0.5u
-xmdc2 c2 enbi vss vss sg13_hv_nmos w=1u l=0.5u
-xmdc3 c3 enbi vss vss sg13_hv_nmos w=1u l=0.5u
-xmdcr cr enbi vss vss sg13_hv_nmos w=1u l=0.5u
+xmdvb vb dl vss vss sg13_hv_nmos w=1u l=0.5u
+xmdc2 c2 dl vss vss sg13_hv_nmos w=1u l=0.5u
+xmdc3 c3 dl vss vss sg13_hv_nmos w=1u l=0.5u
+xmdcr cr dl vss vss sg13_hv_nmos w=1u l=0.5u
 * enb for the other blocks: released once the bias is up
-* enbi (the receiver's own, above) switches this block; the other blocks get enb, which falls
+* dl, dlb and enbi (above) switch this block; the other blocks get enb, which falls
 * only after nc and vcas0 have risen and an I_B/4 sink has pulled rd down through its 0.6 pF
 * (about 0.5 us at tt). Released with the rails still settling, the peak detector's hold took
 * up the rails' overshoot (vpk held 0.7 V above vref at slow, the servo at full damping for
@@ -143,5 +183,52 @@ xmb1p rdb rd vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmb1n rdb rd vss vss sg13_hv_nmos w=1u l=0.5u
 xmb2p enb rdb vdd vdd sg13_hv_pmos w=2u l=0.5u
 xmb2n enb rdb vss vss sg13_hv_nmos w=1u l=0.5u
+
+* wire loads: 3 fF a net and 3 fF a device terminal, written by benches/wire_loads.py
+cw_c2 c2 vss 33f
+cw_c3 c3 vss 12f
+cw_cr cr vss 12f
+cw_dl dl vss 42f
+cw_dlb dlb vss 21f
+cw_e2 e2 vss 30f
+cw_ek ek vss 21f
+cw_eka eka vss 9f
+cw_ekb ekb vss 15f
+cw_ekd ekd vss 15f
+cw_ekn ekn vss 9f
+cw_en en vss 9f
+cw_enb enb vss 9f
+cw_enbi enbi vss 24f
+cw_enx enx vss 21f
+cw_iamp iamp vss 12f
+cw_iref iref vss 12f
+cw_is1 is1 vss 9f
+cw_n1 n1 vss 12f
+cw_nc nc vss 57f
+cw_nn nn vss 30f
+cw_nra nra vss 9f
+cw_pa pa vss 9f
+cw_pb pb vss 9f
+cw_pc pc vss 39f
+cw_pg pg vss 42f
+cw_pna pna vss 9f
+cw_pnb pnb vss 9f
+cw_pnd pnd vss 9f
+cw_pne pne vss 9f
+cw_pr pr vss 21f
+cw_rd rd vss 18f
+cw_rdb rdb vss 15f
+cw_rdn rdn vss 9f
+cw_su su vss 18f
+cw_sua sua vss 9f
+cw_sub sub vss 9f
+cw_v0 v0 vss 9f
+cw_v0lo v0lo vss 12f
+cw_v1 v1 vss 12f
+cw_vb vb vss 42f
+cw_vc1 vc1 vss 15f
+cw_vcas0 vcas0 vss 33f
+cw_vcas1 vcas1 vss 9f
+cw_xg xg vss 27f
 
 .ends ptat_bias

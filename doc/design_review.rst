@@ -11,7 +11,7 @@ it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (
 four-phase detector), held on the plan before it was built; D1 and D2 were found on the block
 benches of that revision (design notes 53 and 56), and D3 in the mismatch runs of the plant and
 the macro (design notes 65 and 67). D4 to D7 were found while the Verilog-A model, its planted
-faults and the datasheet were built (design notes 73 and 77, and the runs each row names). The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
+faults and the datasheet were built (design notes 73 and 77, and the runs each row names). R26 to R30 come from the review of the fourth revision (operating points under mismatch), held on the plan and the circuit as built; V1 to V9 from the review of the fifth revision's draft (centring loops, design note 87), held on the draft before anything of it was built. The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +95,8 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - R15
      - The pins spike to 2 to 2.7 times their DC at the enable edge.
      - risk for the laser bias
-     - nc driven by four P units, vcas1 trails vcas0 through 150 kohm, a clamp across the nc cascodes, the damping input's source cut while the states are held, servo_ota's preset on a local copy of nc (design notes 25, 27, 32, 33).
-     - enable bench: pin_max_ua and pin_bound_ua (figures, no row). pin_max 124.5 / 125.2 / 125.3 uA against bounds of 140.2 / 138.9 / 142.2 uA at tt / slow / fast, on the drawn core with the four-phase detector.
+     - nc driven by four P units, vcas1 trails vcas0 through 150 kohm, a clamp across the nc cascodes, the damping input's source cut while the states are held, servo_ota's preset on a local copy of nc (design notes 25, 27, 32, 33). A re-enable after 1 us low drove pin I to 404 / 793 / 177 uA at tt / slow / fast: ptat_bias now disables late, so each integrator's local I_DC diode and its pin stage are emptied before the next enable, with an I_B sink on iref through the late disable (design note 93).
+     - enable bench, first enable and re-enables after 1, 0.2 and 3 us low: project rows pin_spike (enable.pin_spike_ratio <= 1) and pin_restart (enable.pin_reen_dc_ratio >= 0.9), every corner. pin_spike_ratio 0.891 / 0.909 / 0.886 and pin_reen_dc_ratio 0.973 / 0.986 / 0.996 at tt / slow / fast (`signoff sim` on this tree); met.
    * - R16
      - At the slow process and supply the frequency is under 7.5 MHz over most of the temperature range.
      - fails freq
@@ -260,15 +260,85 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - D5
      - The settle bench ends 11 us after en and takes its final value from its last 3 us: it cannot read more than about 10.94 us, reads an envelope stuck far from 40 uA as settled when it varies less than 10% in that window, and reads no figure for a dead oscillator.
      - risk
-     - Not changed with this finding: the locked row settle and its bench stand as they are; env_settle (osc, 1% against the last 4.5 us of a 17.5 us run) and peak_i judge the envelope at every corner, and start_m the start's excursion.
-     - planted fault long_release reads 10.94 us against 10, caught only because its release falls in the last window (design note 77). open.
+     - Fixed: the final value is the envelope's mean over its last three periods, a pin is settled at the end only when its envelope moves by at most 1% there and ends within 34 to 46 uA, and otherwise t_settle_us is the whole span; a dead oscillator prints no figure (design note 90).
+     - tests/test_posts.py (settle cases: a known time, a late settle, stuck, growing, dead, both orders, garbled); long_release reads the whole span, 11 us, on the patched copy (signoff sim of settle at slow). met.
    * - D6
      - Two breakdown and headroom readings fall at corners their rows do not judge: V_CE of xpk.xqr reaches 1.600 V at slow about 1 us after en (settling to 0.97 V), over the 1.5 V budget that npn_vce_max holds at fast; and the smallest V_CE while enabled reads 0.281 V at fast (xinv.xqh), under the 0.3 V that npn_vce_min holds at slow.
      - risk
-     - Not fixed, and the rows stay at the corners the review set; the readings are CI's vce runs of commit c6a2547.
-     - vce bench at slow and fast (vce.py prints the device). open.
+     - Fixed: I_B/2 bleed on the replica's collector cr, I_B/4 on the followers' collector cf, and ptat_bias's R1 carries I_DC + I_B/4 so that vcas1 rises with temperature at fast (design notes 88 and 93); the rows npn_vce_max and npn_vce_min now hold at every corner.
+     - vce bench at every corner (rows npn_vce_max and npn_vce_min at tt, slow and fast): vce_max 1.36 / 1.42 / 1.23 V, vce_min_on 0.412 / 0.448 / 0.341 V at tt / slow / fast in `signoff sim` on this tree (the README's CI run gives the signed-off figures). met.
    * - D7
      - ptat_bias, peak_det and servo_ota are simulated as schematics with no junction areas on their MOS devices and no estimate of wiring capacitance, where the specification asks schematics to carry junction areas and estimated wire loads.
      - risk
-     - Not fixed: the integrators, which carry the 10 MHz signal, are drawn and extracted; the three schematic blocks carry neither yet (found reading the cells for the datasheet).
-     - none yet. open.
+     - Fixed: the kit's sg13_hv wrappers compute the MOS junction areas wherever as is 0; the three blocks now carry 3 fF a net plus 3 fF a device terminal to vss, a fit over the extracted integrators' 133 signal nets (design note 91); the replica offset was taken from 0.43R to 0.411R for the detector's loss to them. The routes between blocks at the top level are not estimated.
+     - tests/test_generated.py (the lines are what benches/wire_loads.py writes); every row of the macro on the blocks with their wire loads (the README's CI run). met.
+   * - R26
+     - The servo holds the largest detector copy's crest against peak_det's own HBT copy of iref, while each window is 2·I_DC from its own cell's copy, and each copy passes 2/0.5 um mirrors: the settled seeds' half swings run 28.9 to 53.5 uA, and with the mean at a 7.5% target the trough keeps only 0.04 to 0.13·I_DC at 4 sigma.
+     - fails quad_mismatch
+     - Not built. The DC-level budget (design notes 82 to 86) gives the swing 9.6 / 9.5% of I_DC at one sigma (peak_det's xqr0 5.8%, the iamp diode 5.3%, the loops' areas 4.6%, the pin diode 2.3%); the reference from the windows' line buys about one point alone. The fifth revision's draft and its review (design note 87, rows V1 to V9) size the copies for about 3%.
+     - osc prints trough_i_ua and trough_q_ua (tests/test_posts.py); quad_mismatch's 30 seeds with their means, troughs and vref in design note 94. open.
+   * - R27
+     - I's mean carries ten single-unit area draws and Q's twelve (32% at one sigma); one MOS copy of iref removes two; splitting needs about 15 units a device; a lower modulation index halves the detector's gain (servo_pm about 62 deg), doubles integ_ni's damping and lifts the crest past the design top.
+     - fails quad_mismatch
+     - The lower modulation index is not taken. The budget (design note 86) confirms the counts on the schematic: state means 29.7 / 32.5% at one sigma by the single-device rows, 23.7 / 28.1% over 10 seeds; splitting alone needs about 38 units a device (25 after MOS copies), a centring loop with MOS copies leaves 5.5%. Neither is built.
+     - make budget (the single-device rows and the family seeds, design notes 82 to 86); servo_pm, integ_ni's damping and the V_CE rows as in the README. open.
+   * - R28
+     - The precharge holds each state at a copy of iref, not at its own balance, and a lossless loop keeps the offset as amplitude: a 3-sigma seed starts past m = 0.65.
+     - fails start_m, quad_mismatch
+     - Not fixed. The budget reads the held offsets at 45 / 17% of I_DC at one sigma (the other state's imbalance flows through the precharge switch while held, design note 85) and the start's m at 0.54 to 0.93 over 10 seeds; m <= 0.65 at 3 sigma needs 13.8 / 10%. The draft's hold in a damped free run (V6) meets neither 7 us nor 5%.
+     - the budget's m_first over 10 seeds (design note 85); start_m at slow on the nominal corner. open (start_m on the worst seed not shown).
+   * - R29
+     - A second-band seed runs about 33 us against 17: both bands do not fit 200 CPU-minutes as planned.
+     - fails CI's time
+     - Belongs to the second band, which is not built (pending pilot_band_2); its CPU budget is written before the band is built.
+     - none yet (the second band's work). open.
+   * - R30
+     - vbb = R·I_pd and vref = 1.43·vbb − Vbe, with I_pd from single HBT copies of iref: 0.16 V of vref at one sigma, and at 2.5 sigma low the replica follower cuts off; nominal vref is only 0.1 V above servo_ota's input floor.
+     - fails quad_mismatch
+     - vbb is a Q unit under one det-load unit on 2·I_B and I_pd (Vbe + 0.25 V, 1.0 V at tt) and the bases are preset on it, so vref = vbb + 0.425R·I_pd − Vbe carries only the replica offset's spread and sits near 0.6 V (design note 88); I_pd is still an HBT copy of iref, so the swing's share of R26 stays.
+     - osc prints vref_v; quad_mismatch's 30 seeds' vref in design note 94. partly met: vref 0.61 / 0.60 / 0.63 V at tt / slow / fast; seed 1, whose vref sat at 0.11 to 0.20 V, settles at 0.28 deg (signoff sim, seeds 1 to 3).
+   * - V1
+     - Q's trim drawn from net ba centres the Q pin but leaves integ_inv's input diode q1 at k_inv·I_DC: with k = 0.6 its mean read 5.99 uA and its minimum 1.29 uA (a run of the reviewer's, ideal trim).
+     - fails thd_q, quad_mismatch
+     - Not built. Put Q's trim on integ_inv's reference node r1 (10.0 uA in the same run) and source 3·I_DC into ba, 2·I_DC into qr1, which holds 0.2·I_DC up to r = 1.87 (4.4 sigma).
+     - a block bench of the two integrators at k = 0.6 and 0.45, then quad_mismatch. open.
+   * - V2
+     - The trims' range at 4 sigma is log-normal and two-sided: I's reference current from 0.32 to 3.1·I_DC, Q's trim at ba from −2.15 to +0.88·I_DC; a one-signed trim serves about half the seeds.
+     - risk
+     - Not built: a pedestal and a source over 0.28 to 3.5·I_DC, or the exponential trim of V3.
+     - the same block bench at K = 0.32 and 3.1, both trims inside their clamps. open.
+   * - V3
+     - With a linear trim the centring loop's gain scales with K: crossover 19 to 186 kHz over 4 sigma, a 3-sigma low seed takes about 25 us to centre, and the moving mean reaches the envelope through the detector's coupling, so osc would need about 24 us.
+     - fails the 12 us settling on a 3-sigma seed; CPU
+     - Not built: an exponential trim (V_t on a weak-inversion MOS or an NPN base), so that every seed has the same loop gain (tau 2.65 us).
+     - osc on an emulated 3-sigma seed, each trim's time to 1%, .ci/run's CPU-minutes. open.
+   * - V4
+     - A two-Vbe vbb (vref = Vbe + 0.34 V) leaves the followers no V_CE at slow (an N cascode would need its gate at 2.46 to 2.52 V) and steps their bases by 0.75 V at the release.
+     - fails V_CE, settle
+     - Not taken as drafted: vbb is a Vbe plus 0.25 V, not two Vbe, and the bases are preset on it (design note 88); the followers' and the replica's collectors have bleeds so that their V_CE stays under 1.5 V at the start.
+     - vce bench at every corner (1.42 V at slow, xpk.xqfi); settle at slow. met.
+   * - V5
+     - Copies matched to 1% force the pin diode and the x8 output to grow too: 2.3 pF on ng (13.5 deg of lag a pin), or 0.47 V of headroom at slow at a larger overdrive.
+     - fails the pin-stage budget or headroom
+     - Not built: size the det copies, the pin diode and the x8 output for about 3% (0.25 pF on ng, about 1.5 deg a pin, 0.08 deg between pins at 3 sigma).
+     - a pin-stage AC bench over seeds; headroom and V_CE at slow. open.
+   * - V6
+     - A damped free run in the hold takes env_settle to 7.4 us at slow, its fixed offset carries 2.5% at one sigma, and without it converged trims still leave 14% of release offset from the iref precharge.
+     - fails env_settle, start_m
+     - No fix found inside the draft: the 1 us would have to come out of the enable sequence and the 2.5% into the release budget.
+     - settle at slow with the free run; start_m on the worst seed. open.
+   * - V7
+     - The draft does not say what the trim capacitor does while the states are held, while disabled and at a re-enable.
+     - risk
+     - Not built: freeze the centring pair while enb is high or the states are held, cut the trim with enb, hold and clamp C_t.
+     - the enable bench with C_t at each clamp; idd_disabled. open.
+   * - V8
+     - A centring loop takes up a DC slip such as Nx = 2 on integ_ni's qr1, which today fails thd_i and quad, so a planted DC fault is no longer caught; a state pinned at 0 or 2·I_DC runs the trim to its end.
+     - risk
+     - Not built: osc prints each converged trim, ln(I_r1/I_DC), against a project row at the 4-sigma range, and DC faults are aimed at it.
+     - a [[fault]] with that slip must fail the trim row. open.
+   * - V9
+     - The draft's formula for the trim's ripple at f0 was wrong; the right one, m·(f_c/f0)·(f_p/f0), gives 0.009%, and only 3% of it damps integ_ni.
+     - note
+     - None needed: about 5e-6 rad in the tap-to-tap path.
+     - none. closed.

@@ -15,3 +15,33 @@ def test_vce_deck_is_current(tmp_path):
         with open(os.path.join(ROOT, "benches", name)) as f:
             after = f.read()
         assert before == after, "benches/%s is stale: run make vce-deck" % name
+
+
+def test_wire_loads_are_current():
+    got = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "wire_loads.py"),
+                          "--check"], capture_output=True, text=True)
+    assert got.returncode == 0, got.stderr + " (run make wire-loads)"
+
+
+def test_wire_loads_count_terminals():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import wire_loads
+    lines = ["xm1 a g vss vss sg13_hv_nmos w=1u l=1u",
+             "xm2 a g b vdd sg13_hv_pmos w=1u l=1u",
+             "xr1 b j vss rppd w=0.5u l=19u b=0",
+             "xr2 j c vss rppd w=0.5u l=19u b=0",
+             "xc1 c vss cap_cmim w=5u l=5u"]
+    loads = {w[1]: w[3] for w in (l.split() for l in
+             wire_loads.wire_lines(wire_loads.terminal_counts(lines))[1:])}
+    # a: two drains; g: two gates; b: a source and a resistor end; j: a resistor joint
+    assert loads == {"a": "9f", "g": "9f", "b": "9f", "j": "3f", "c": "9f"}
+
+
+def test_wire_loads_refuse_unknown_elements():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import wire_loads
+    import pytest
+    with pytest.raises(ValueError):
+        wire_loads.terminal_counts(["r1 a b 1k"])
+    with pytest.raises(ValueError):
+        wire_loads.rewrite("* no subcircuit here\n", "peak_det")

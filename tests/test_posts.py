@@ -5,6 +5,7 @@ the bench would write into a temporary run folder and runs the script there, as 
 """
 import json
 import os
+import re
 import subprocess
 import sys
 
@@ -15,16 +16,27 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = json.load(open(os.path.join(ROOT, "tests", "cases", "posts.json")))
 
 
-def run(script, folder, env=None, argv=()):
+def _proc(script, folder, env=None, argv=()):
     e = dict(os.environ, SIGNOFF_DIR=str(folder))
     e.update(env or {})
-    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", script), *argv], env=e,
-                       capture_output=True, text=True)
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", script), *argv], env=e,
+                          capture_output=True, text=True)
+
+
+def run(script, folder, env=None, argv=()):
+    p = _proc(script, folder, env, argv)
     figs = {}
     for line in p.stdout.splitlines():
         k, _, v = line.partition(" = ")
         figs[k.strip()] = float(v)
     return p.returncode, figs
+
+
+def run_stderr(script, folder):
+    """(return code, stdout, the 'name = number' pairs on stderr)."""
+    p = _proc(script, folder)
+    found = re.findall(r"(\w+) = ([-+0-9.eE]+|nan|inf)", p.stderr)
+    return p.returncode, p.stdout, {k: float(v) for k, v in found}
 
 
 def pins(t, c):
@@ -38,9 +50,24 @@ def pins(t, c):
     # or one that starts off by step_pct at the en edge (1 us) and returns with tau_us
     if "tau_us" in c:
         a = a * (1 + c["step_pct"] / 100 * np.exp(-np.maximum(t - 1e-6, 0) / (c["tau_us"] * 1e-6)))
-    i_i = 80e-6 + a * (np.cos(w * t) + h2 * np.cos(2 * w * t))
-    i_q = 80e-6 + a * (np.cos(w * t - ph_q) + h2 * np.cos(2 * (w * t - ph_q)))
+    i_i = c.get("dc_i_ua", 80) * 1e-6 + a * (np.cos(w * t) + h2 * np.cos(2 * w * t))
+    i_q = c.get("dc_q_ua", 80) * 1e-6 + a * (np.cos(w * t - ph_q) + h2 * np.cos(2 * (w * t - ph_q)))
     return -i_i, -i_q
+
+
+def osc_traces(t, c):
+    """The seven traces of osc.txt for a case."""
+    i_i, i_q = pins(t, c)
+    ripple = np.sin(8 * np.pi * c["f_mhz"] * 1e6 * t)
+    # vk: a drift of 5 mV over the run, which is no ripple, and a ripple at 4*f0
+    vk = 0.9 + 5e-3 * t / t[-1] + c.get("vk_pp_mv", 0) / 2e3 * ripple
+    # vpk: vref plus its offset, with a 1 mV refresh ripple that averages out
+    vref = np.full_like(t, c.get("vref_v", 0.0))
+    vpk = vref + c.get("vpk_vref_mv", 0.0) * 1e-3 + 1e-3 * ripple
+    traces = [i_i, i_q, np.full_like(t, -c["idd_ma"] * 1e-3), vk, vpk, vref]
+    if not c.get("no_en"):
+        traces.append(np.where(t >= 1e-6, 2.75, 0.0))
+    return traces
 
 
 def write_wrdata(path, t, cols):
@@ -53,23 +80,48 @@ def write_wrdata(path, t, cols):
 @pytest.mark.parametrize("c", CASES["fft"], ids=[c["id"] for c in CASES["fft"]])
 def test_fft(tmp_path, c):
     t = np.arange(0, c["t_end_us"] * 1e-6, 0.5e-9)
-    i_i, i_q = pins(t, c)
-    flat = np.zeros_like(t)
-    # vk: a drift of 5 mV over the run, which is no ripple, and a ripple at 4*f0
-    vk = 0.9 + 5e-3 * t / t[-1] + c.get("vk_pp_mv", 0) / 2e3 * np.sin(8 * np.pi * c["f_mhz"] * 1e6 * t)
-    traces = [i_i, i_q, np.full_like(t, -c["idd_ma"] * 1e-3), vk, flat, flat]
-    if not c.get("no_en"):
-        traces.append(np.where(t >= 1e-6, 2.75, 0.0))
-    write_wrdata(tmp_path / "osc.txt", t, traces)
+    write_wrdata(tmp_path / "osc.txt", t, osc_traces(t, c))
     rc, f = run("fft.py", tmp_path)
     if c.get("fails"):
         assert rc != 0 and not f
+        # a failed window still shows its DC figures to a reader of the log
+        rc, out, err = run_stderr("fft.py", tmp_path)
+        assert rc != 0 and not out
+        for k, v in c.get("stderr_expect", {}).items():
+            assert err[k] == pytest.approx(v, abs=c["tol"].get(k, 1e-3)), k
         return
     assert rc == 0
     for k, v in c["expect"].items():
         assert f[k] == pytest.approx(v, abs=c["tol"].get(k, 1e-3)), k
     for k in c.get("absent", []):
         assert k not in f, k
+
+
+def garble(path, how):
+    """Spoil one line in the middle of a wrdata file."""
+    lines = open(path).read().splitlines()
+    k = len(lines) // 2
+    fields = lines[k].split()
+    if how == "text":
+        fields[3] = "1.2e-5uA"
+    elif how == "missing_column":
+        fields = fields[:-1]
+    elif how == "nan":
+        fields[1] = "nan"
+    else:
+        raise ValueError(how)
+    lines[k] = " ".join(fields)
+    open(path, "w").write("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("how", ["text", "missing_column", "nan"])
+def test_fft_garbled_fails(tmp_path, how):
+    c = CASES["fft"][0]
+    t = np.arange(0, c["t_end_us"] * 1e-6, 0.5e-9)
+    write_wrdata(tmp_path / "osc.txt", t, osc_traces(t, c))
+    garble(tmp_path / "osc.txt", how)
+    rc, f = run("fft.py", tmp_path)
+    assert rc != 0 and not f
 
 
 @pytest.mark.parametrize("c", CASES["envelope"], ids=[c["id"] for c in CASES["envelope"]])
@@ -102,6 +154,56 @@ def test_envelope_dc_step_is_not_modulation(tmp_path):
     rc, f = run("envelope.py", tmp_path)
     assert rc == 0
     assert f["m_start_max"] == pytest.approx(30 / 80, abs=0.02)
+
+
+def settle_envelope(t, p, t_en):
+    """One pin's envelope in A: exp (from_ua to to_ua with tau_us), const, ramp (from_ua at the
+    en edge to to_ua at the end), late (a fast rise to ua, entering 10% under it at entry_us)."""
+    s = t - t_en
+    kind = p["kind"]
+    if kind == "exp":
+        e = p["to_ua"] + (p["from_ua"] - p["to_ua"]) * np.exp(-s / (p["tau_us"] * 1e-6))
+    elif kind == "const":
+        e = np.full_like(t, p["ua"])
+    elif kind == "ramp":
+        e = p["from_ua"] + (p["to_ua"] - p["from_ua"]) * s / (t[-1] - t_en)
+    elif kind == "late":
+        rise = p["rise_us"] * 1e-6
+        tc = p["entry_us"] * 1e-6 - rise * np.log(9)
+        e = p["ua"] * np.exp(-np.logaddexp(0, -(t - tc) / rise))
+    return np.where(t > t_en, e, 0) * 1e-6
+
+
+def settle_file(path, c):
+    """The first columns of settle.sp's settle.txt: en at 1 us, the pins at 80 uA DC, Q lagging
+    I, then vk."""
+    t = np.arange(0, c.get("t_end_us", 12) * 1e-6, 0.5e-9)
+    t_en = 1e-6
+    w = 2 * np.pi * c.get("f_mhz", 10) * 1e6
+    i_i = -(80e-6 + settle_envelope(t, c["i"], t_en) * np.cos(w * t))
+    i_q = -(80e-6 + settle_envelope(t, c["q"], t_en) * np.sin(w * t))
+    en = np.where(t > t_en, 2.5, 0.0)
+    write_wrdata(path, t, [i_i, i_q, en, 0.9 + 0 * t])
+
+
+@pytest.mark.parametrize("c", CASES["settle"], ids=[c["id"] for c in CASES["settle"]])
+def test_settle_shapes(tmp_path, c):
+    settle_file(tmp_path / "settle.txt", c)
+    rc, f = run("envelope.py", tmp_path)
+    if c.get("fails"):
+        assert rc != 0 and not f
+        return
+    assert rc == 0
+    for k, v in c["expect"].items():
+        assert f[k] == pytest.approx(v, abs=c["tol"][k]), k
+
+
+@pytest.mark.parametrize("how", ["text", "missing_column", "nan"])
+def test_settle_garbled_fails(tmp_path, how):
+    settle_file(tmp_path / "settle.txt", CASES["settle"][0])
+    garble(tmp_path / "settle.txt", how)
+    rc, f = run("envelope.py", tmp_path)
+    assert rc != 0 and not f
 
 
 def test_envelope_without_en_fails(tmp_path):

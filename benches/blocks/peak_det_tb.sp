@@ -8,7 +8,8 @@ peak_det block bench: balance, gain, ripple, lag, I/Q and DC sensitivity, decay,
 * the amplitude steps come at 5.5 us (x2's at 6.1 us). Corner is taken from vdd: 2.5 slow, 2.75 tt, 3.0 fast.
 * Each copy is an ideal current through its source's output impedance: deti and detq from a
 * cascoded 4/0.5 P mirror (33 Mohm), detib and detqb from a cascoded P source of 2*I_DC against
-* a cascoded N copy (8.7 Mohm), each with 40 fF of wiring. vpk and vref load servo_ota's input pair.
+* a cascoded N copy (8.7 Mohm), each with 40 fF of wiring. vpk and vref load servo_ota's first
+* stage.
 * The copies' AC falls with the rails, as a mirror's does: no source in the macro swings a det
 * node under vss.
 
@@ -59,14 +60,20 @@ Rqb dqb vs 8.7meg
 Cqb dqb vs 40f
 .ends dets
 
-* servo_ota's input devices (xm1, xm2) on their 4/20 tails from pg, drains on its 2/20 load
+* servo_ota's first stage as it stands: 4/20 tails from pg, 4/1 inputs each in its own well,
+* 1.2 Mohm of rhigh between the sources, 0.7/7 loads; x1 is a diode here, because no second
+* stage closes the loop around it
 .subckt srvin vdd inp inn pg
 xmta sa pg vdd vdd sg13_hv_pmos w=4u l=20u
 xmtb sb pg vdd vdd sg13_hv_pmos w=4u l=20u
-xm1 x1 inp sa sa sg13_hv_pmos w=8u l=2u
-xm2 y inn sb sb sg13_hv_pmos w=8u l=2u
-xmlx x1 x1 0 0 sg13_hv_nmos w=2u l=20u
-xmly y y 0 0 sg13_hv_nmos w=2u l=20u
+xm1 x1 inp sa sa sg13_hv_pmos w=4u l=1u
+xm2 y inn sb sb sg13_hv_pmos w=4u l=1u
+xrd1 sa d1 0 rhigh w=0.5u l=100u b=0
+xrd2 d1 d2 0 rhigh w=0.5u l=100u b=0
+xrd3 d2 d3 0 rhigh w=0.5u l=100u b=0
+xrd4 d3 sb 0 rhigh w=0.5u l=100u b=0
+xmlx x1 x1 0 0 sg13_hv_nmos w=0.7u l=7u
+xmly y y 0 0 sg13_hv_nmos w=0.7u l=7u
 .ends srvin
 
 * x1..x3: 4.75, 5.00, 5.25 uA at 10 MHz (x2 steps to 3 uA at 6.1 us for the decay)

@@ -97,8 +97,10 @@ closes the loop.
   each into its own 79 kohm rppd load. The four copies (I, −I, Q and −Q) are AC-coupled onto one
   bias, and four npn13G2 emitter followers put their crests on one 1.3 pF hold, which is
   refreshed every quarter period and followed by a 50 kohm and 0.3 pF filter. The detector reads
-  about 0.28 V per unit of ln A with a lag of 40 to 60 ns. vref is a replica follower at
-  I_B·0.6 on a replica string, equal to vpk at an AC peak of I_DC/2 on every copy.
+  about 0.28 V per unit of ln A with a lag of 40 to 60 ns. The followers' bases sit at vbb, a Q
+  unit under one load unit (Vbe + 0.25 V, 1.0 V at tt). vref is a replica follower at I_B·0.6
+  whose base is 0.43R·I_DC above vbb, equal to vpk at an AC peak of I_DC/2 on every copy and
+  near 0.62 V, so its spread under mismatch is that of 0.43R·I_DC alone.
 - servo_ota: a two-stage Miller OTA in sg13_hv. Its first stage is a degenerated P pair
   (1.2 Mohm of rhigh), and its Miller branch carries Rz = 515 kohm and Cc = 5.2 pF, so that
   vk = vk0 + Gm·(Rz + 1/(s·Cc))·(vpk − vref). The loop is type 2. Its zero sits at 52 to 76 kHz,
@@ -108,9 +110,9 @@ closes the loop.
   degeneration a side (3.4 uA/V, linear over nc ± 0.55 V), and steers up to ±I_B/4 into C1. vk
   higher gives more damping.
 
-While disabled, both states are precharged to I_DC on iref, the hold is preset on vref and
-servo_ota's Cc is shorted. All four are released together about 0.4 us after the internal
-enable falls. At the release integ_ni's 0.43 pF kick capacitor pulls its state node down by
+While disabled, both states are precharged to I_DC on iref, the followers' bases are preset on
+vbb, the hold is preset on vref and servo_ota's Cc is shorted. All four are released together
+about 0.4 us after the internal enable falls. At the release integ_ni's 0.43 pF kick capacitor pulls its state node down by
 nf·V_T·ln 2, so I_Q starts at I_DC/2, the trough of the final swing, and the servo only trims.
 
 ## 2. Moves to this process

@@ -880,3 +880,414 @@ adds these notes or on it with the one change named.
     quiet level with 0.5 mV p-p of ripple (the model's refresh ripple, a third of the
     transistors'), the hold 0.05 / 0.23 / 0.00 mV from vref, and vk back on the same level
     after the iamp step.
+
+## Operating points under mismatch
+
+Every run of notes 82 to 86 is `signoff sim signoff/budget.toml budget --corner tt` (tt, 2.75 V, 27 C, all five cells
+schematic, 1 ns step, KLU), on cells whose netlists equal commit c39f899's (the working tree's
+cells differ from it in comments only). benches/budget_cases.py writes the copies of the netlists
+(build/budget/cases/), and benches/budget_table.py reads the runs and writes the tables of notes
+83 and 86; `make budget` runs it all (about 105 CPU-minutes; the three stiff-switch runs of note
+85 were made by hand from budget_cases.py's stiff_* copies). Notes 88 to 93 change peak_det and
+ptat_bias after these runs; `make budget` on a later tree reads that tree's cells.
+
+82. **The DC-level bench.** benches/budget.sp is benches/osc.sp ending at 8 us (en at 1 us,
+    each state released 1.10 us after it), saving each state (qt's collector, xmtc), each pin
+    stage's 2*I_DC sources (xmsac, xmsbc) and N diode (xmndc), vbb and each cell's prs.
+    benches/budget.py reads the whole cycles of the last 2 us:
+    - each pin's mean, half swing, trough and crest;
+    - the pin gain k8 = mean(pin)/mean(N diode), and the window win = k8*(xmsac + xmsbc): the pin
+      is k8*(2*I_DC - state), so win is the pin at a state of zero, and the pin clips at zero
+      where the state reaches 2*I_DC of its own cell;
+    - the same in the state's own terms, k8 divided out: the state's mean 2*I_DC - mean/k8, its
+      half swing, its trough above zero and its headroom under 2*I_DC (the figures that the
+      requirement bounds; a pin-gain error moves the pin, not where the state clips);
+    - amp_fin, the half swing scaled by exp((vref - vpk)/0.30 V): the swing once the servo has
+      brought vpk to vref. The amplitude loop is still moving at 8 us (vpk 7.8 mV under vref);
+    - vref, vpk, vbb, vk as means;
+    - the release offset of each state: its value 2 ns before its own prs falls through vdd/2
+      (the precharge, before Q's kick), less its mean in the window, in % of the nominal I_DC;
+      and m_first, the largest |state - mean|/mean of either state over the first two periods
+      after the release (the start's modulation index).
+    Nominal: pin means 79.03 / 78.50 uA (I / Q), settled half swings 39.84 / 39.88 uA, windows
+    156.6 / 156.6 uA (I_DC 9.924 uA in each cell, k8 7.889 / 7.891); states 9.829 / 9.899 uA,
+    troughs 4.78 / 4.85 uA (0.478 / 0.485 I_DC), headroom 4.97 / 4.89 uA; vref 0.4020, vpk
+    0.3941, vbb 0.7765, vk 0.8344 V; held states 9.699 / 9.801 uA, release offsets -1.09 /
+    -0.77%; m_first 0.540; the two releases 0.25 ns apart.
+    Settling (one nominal run to 14 us, read over 2 us windows ending at 7, 9, 11 and 14 us):
+    pin mean I 79.03 / 79.03 / 79.04 / 79.04 uA, Q 78.47 / 78.52 / 78.52 / 78.54 uA, so the means
+    are settled by the window (0.07 uA, 0.09% of I_DC); the half swing 38.09 / 39.26 / 39.65 /
+    39.80 uA with vpk - vref at -13.4 / -4.4 / -1.4 / -0.2 mV, which gives the detector gain of
+    0.297 to 0.315 V per unit ln A; amp_fin read at 8 us, 39.84 uA, against 39.80 read at 14 us.
+    `python3 benches/budget.py --test` checks the script on synthetic traces: unequal pins in
+    both orders, a known k8 and window, a release offset of either sign, a 4% drift of the mean,
+    and a run without a release, a short run, a missing, a garbled and a NaN file, which fail;
+    each of five planted errors (the state's mean sign, pins swapped, full in place of half
+    swing, the offset's sign, vref - vpk reversed) fails it.
+    Cost: 0.63 to 0.66 CPU-minutes a run on a quiet machine, 0.88 on average with three at a time.
+83. **Single-device shares.** One device moved by one sigma at a time, all others nominal.
+    - npn13G2: a copy of the cell with Nx=1.1 on the instance (area 10% high, one sigma of the
+      kit's draw). Nx scales is and the base and knee currents (ibei, iben, ikf, itf) exactly as
+      the kit's area draw does; cje scales as Nx^0.975, cjcp as Nx^0.8, rb as Nx^-0.95, re and rc as
+      1/Nx, and the substrate network outside the device (Rsub, Csub) moves slightly with Nx
+      where the area leaves it. Checked on integ_inv's xqref against the kit's own draw: the
+      mismatch sections (--samples 2) with mm_ok=0 on every other instance drew its area at
+      0.8861 and 0.9252 (read as integ_inv's I_DC over integ_ni's); Q's state read 8.762 and
+      9.151 uA against 8.759 and 9.150 from the Nx row scaled to the drawn area, and I's release
+      offset -16.60 and -11.25% against -16.61 and -11.29. With every draw off, the mismatch
+      sections read vref 1.2 mV higher and the windows 0.05% lower than the typical ones.
+    - sg13_hv MOS: a series source on the gate that raises |Vth| by A_VT/sqrt(W*L) (7.0 mV*um
+      n, 4.5 mV*um p; the device weaker), not the kit's mismatch parameters; factuo and the
+      3 nm W and L draws are left out. The x8 outputs xmno1 to xmno8 are one run (xmno1) counted
+      eight times in the sums.
+    Shares at one sigma: states' means, half swings (amp_fin, k8 divided out), windows (2*I_DC
+    of the cell), troughs and headroom in % of I_DC; k8 in %; pin means (pmean) in % of the
+    pin's 80 uA; voltages in mV; release offsets in points of % of I_DC; m_first as a change.
+    Root sums: rss over the rows, xmno1 eight times.
+
+| device | 1 sigma | mean_i | mean_q | amp_i | amp_q | win_i | win_q | k8_i | k8_q | pmean_i | pmean_q | trough_i | trough_q | head_i | head_q | vref | vbb | vpk | vk | rel_i | rel_q | m_first |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| integ_inv xqref | Nx 1.1 | 0.05 | 10.01 | -0.18 | 0.05 | 19.81 | -0.03 | -0.12 | 0.05 | 19.35 | -9.85 | 0.23 | 9.96 | 19.95 | -10.08 | 0.1 | 0.1 | 0.8 | -2.5 | 13.62 | 2.18 | 0.08 |
+| integ_inv xq1 | Nx 1.1 | -0.05 | -9.66 | -1.29 | 0.97 | 0.00 | -0.00 | 0.01 | -0.06 | 0.06 | 9.46 | 1.24 | -10.63 | 1.34 | 8.69 | -0.1 | -0.1 | 1.1 | -4.8 | -12.52 | -1.72 | 0.02 |
+| integ_inv xqb | Nx 1.1 | -0.05 | -9.61 | -1.27 | 0.95 | 0.00 | -0.00 | 0.00 | -0.06 | 0.06 | 9.41 | 1.21 | -10.56 | 1.32 | 8.66 | -0.1 | -0.1 | 1.3 | -4.7 | -12.51 | -1.78 | 0.02 |
+| integ_inv xqx | Nx 1.1 | 0.04 | 8.91 | 1.05 | -1.26 | 0.00 | 0.00 | -0.00 | 0.05 | -0.04 | -8.74 | -1.01 | 10.18 | -1.09 | -7.65 | 0.1 | 0.1 | -1.9 | 1.0 | 12.96 | 2.70 | 0.10 |
+| integ_inv xqr1 | Nx 1.1 | 0.03 | 8.88 | -0.03 | 0.04 | 0.00 | 0.00 | 0.00 | 0.05 | -0.03 | -8.72 | 0.06 | 8.84 | 0.00 | -8.92 | 0.1 | 0.1 | -2.0 | 0.2 | 12.24 | 2.06 | 0.07 |
+| integ_inv xqrb | Nx 1.1 | 0.03 | 8.87 | -0.03 | 0.04 | 0.00 | 0.00 | 0.00 | 0.05 | -0.03 | -8.71 | 0.06 | 8.83 | 0.00 | -8.91 | 0.1 | 0.1 | -2.0 | 0.2 | 12.21 | 2.05 | 0.07 |
+| integ_inv xqc | Nx 1.1 | 9.83 | 8.77 | 1.88 | -2.86 | 0.00 | 0.00 | 0.05 | 0.06 | -9.65 | -8.60 | 7.95 | 11.64 | -11.71 | -5.91 | 0.1 | 0.1 | -4.5 | 3.7 | 13.41 | 2.22 | 0.08 |
+| integ_inv xqt | Nx 1.1 | -0.04 | -9.59 | 0.05 | -0.07 | 0.00 | -0.00 | -0.00 | -0.05 | 0.04 | 9.40 | -0.09 | -9.52 | -0.01 | 9.67 | -0.1 | -0.1 | 0.4 | -5.3 | -13.32 | -2.53 | 0.02 |
+| integ_inv xqs | Nx 1.1 | -0.04 | -9.89 | 0.05 | -0.07 | 0.00 | -0.00 | -0.00 | -0.06 | 0.04 | 9.69 | -0.09 | -9.82 | -0.00 | 9.96 | -0.1 | -0.1 | 2.6 | 2.8 | -13.33 | -2.24 | 0.02 |
+| integ_inv xq2 | Nx 1.1 | 9.73 | 0.09 | 1.07 | -1.33 | 0.00 | 0.00 | 0.05 | 0.01 | -9.55 | -0.08 | 8.66 | 1.42 | -10.80 | 1.25 | -0.0 | -0.0 | -4.4 | -3.5 | -7.49 | -5.77 | 0.03 |
+| integ_ni xqref | Nx 1.1 | 9.86 | -0.02 | 0.06 | -0.15 | -0.03 | 19.81 | 0.05 | -0.12 | -9.70 | 19.42 | 9.80 | 0.13 | -9.95 | 19.98 | -0.0 | 0.0 | -1.1 | -1.3 | -7.53 | -6.13 | 0.04 |
+| integ_ni xqx | Nx 1.1 | -8.88 | 0.04 | -1.40 | 1.10 | -0.00 | 0.00 | -0.05 | -0.01 | 8.71 | -0.05 | -7.49 | -1.05 | 10.28 | -1.14 | 0.0 | 0.0 | 2.6 | 0.1 | 6.03 | 5.18 | -0.02 |
+| integ_ni xqr1 | Nx 1.1 | -8.85 | 0.06 | -0.09 | 0.03 | -0.00 | 0.00 | -0.05 | -0.00 | 8.66 | -0.06 | -8.76 | 0.03 | 8.93 | -0.09 | 0.0 | 0.0 | 2.6 | -0.5 | 6.19 | 4.87 | 0.01 |
+| integ_ni xqrb | Nx 1.1 | -8.83 | 0.06 | -0.09 | 0.03 | -0.00 | 0.00 | -0.05 | -0.00 | 8.65 | -0.06 | -8.74 | 0.03 | 8.92 | -0.09 | 0.0 | 0.0 | 2.6 | -0.5 | 6.18 | 4.86 | 0.01 |
+| integ_ni xqc | Nx 1.1 | -8.87 | 9.78 | -3.00 | 1.92 | -0.00 | 0.00 | -0.04 | 0.04 | 8.70 | -9.61 | -5.88 | 7.86 | 11.87 | -11.69 | 0.0 | 0.0 | 1.5 | 3.8 | 6.19 | 5.46 | 0.01 |
+| integ_ni xqt | Nx 1.1 | 9.74 | 0.12 | 0.05 | -0.01 | 0.00 | 0.00 | 0.05 | 0.00 | -9.55 | -0.12 | 9.68 | 0.14 | -9.79 | -0.11 | -0.0 | -0.0 | -4.5 | -4.5 | -7.41 | -6.15 | 0.03 |
+| integ_ni xqs | Nx 1.1 | 9.73 | -0.20 | 0.07 | -0.02 | 0.00 | 0.00 | 0.05 | 0.00 | -9.55 | 0.20 | 9.66 | -0.19 | -9.80 | 0.22 | -0.0 | -0.0 | -2.2 | 3.7 | -7.40 | -5.82 | 0.03 |
+| integ_ni xqo | Nx 1.1 | -0.03 | -9.05 | 1.12 | -1.38 | 0.00 | -0.00 | -0.01 | -0.05 | 0.02 | 8.88 | -1.15 | -7.68 | -1.09 | 10.43 | -0.1 | -0.1 | 2.0 | 2.3 | -13.11 | -2.87 | 0.02 |
+| peak_det xqfi | Nx 1.1 | 0.00 | 0.01 | -0.11 | -0.11 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | -0.01 | 0.11 | 0.12 | 0.11 | 0.10 | 0.0 | 0.0 | -0.1 | -0.4 | -0.00 | -0.01 | 0.00 |
+| peak_det xqfib | Nx 1.1 | -0.00 | -0.02 | -0.10 | -0.10 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.02 | 0.10 | 0.09 | 0.10 | 0.12 | 0.0 | 0.0 | 0.0 | 0.3 | 0.00 | 0.02 | -0.00 |
+| peak_det xqfq | Nx 1.1 | 0.00 | 0.00 | -0.11 | -0.11 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | -0.00 | 0.11 | 0.12 | 0.11 | 0.11 | 0.0 | 0.0 | -0.1 | -0.1 | -0.00 | -0.00 | -0.00 |
+| peak_det xqfqb | Nx 1.1 | -0.00 | -0.01 | -0.11 | -0.10 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.11 | 0.10 | 0.11 | 0.11 | 0.0 | 0.0 | -0.0 | 0.1 | -0.00 | 0.01 | -0.00 |
+| peak_det xqr0 | Nx 1.1 | -0.02 | -0.04 | 5.82 | 5.82 | -0.03 | -0.03 | -0.03 | -0.02 | -0.04 | -0.01 | -5.84 | -5.86 | -5.83 | -5.81 | 110.0 | 77.3 | 110.7 | 0.8 | -0.03 | 0.00 | -0.00 |
+| peak_det xqr | Nx 1.1 | -0.00 | -0.01 | 0.44 | 0.44 | 0.00 | 0.00 | -0.00 | -0.00 | -0.00 | 0.01 | -0.44 | -0.45 | -0.44 | -0.43 | 2.5 | -0.0 | 2.6 | 0.1 | 0.00 | 0.01 | -0.00 |
+| ptat_bias xqin | Nx 1.1 | -9.31 | -9.03 | -5.35 | -5.33 | -18.00 | -18.00 | -0.13 | -0.12 | -8.68 | -8.95 | -3.97 | -3.70 | -3.34 | -3.64 | -99.9 | -70.4 | -99.5 | 2.6 | 0.32 | 0.37 | -0.00 |
+| ptat_bias xqr | Nx 1.1 | 0.31 | 0.02 | 0.13 | 0.12 | 0.02 | 0.02 | 0.16 | 0.15 | -0.13 | 0.15 | 0.18 | -0.10 | -0.42 | -0.11 | 0.3 | 0.1 | -0.1 | -0.9 | -0.23 | -0.22 | 0.00 |
+| integ_inv xmrd | 1.125 mV | 0.00 | 0.50 | -0.01 | -0.00 | 1.00 | 0.00 | -0.01 | 0.00 | 0.98 | -0.49 | 0.02 | 0.50 | 1.01 | -0.50 | 0.0 | 0.0 | 0.0 | -0.1 | 0.69 | 0.12 | -0.00 |
+| integ_inv xmr1 | 1.125 mV | 0.00 | 0.49 | -0.01 | -0.00 | 0.00 | 0.00 | 0.00 | 0.00 | -0.00 | -0.48 | 0.01 | 0.49 | 0.00 | -0.49 | 0.0 | 0.0 | -0.1 | 0.0 | 0.69 | 0.13 | -0.00 |
+| integ_inv xmi1 | 1.125 mV | -0.00 | -0.51 | -0.00 | -0.01 | 0.00 | 0.00 | -0.00 | -0.00 | 0.00 | 0.50 | -0.00 | -0.50 | 0.00 | 0.51 | -0.0 | -0.0 | 0.1 | 0.0 | -0.69 | -0.12 | 0.00 |
+| integ_inv xmi2 | 1.125 mV | -0.00 | -0.51 | -0.00 | -0.01 | 0.00 | 0.00 | -0.00 | -0.00 | 0.00 | 0.50 | -0.00 | -0.50 | 0.00 | 0.51 | -0.0 | -0.0 | 0.1 | 0.0 | -0.69 | -0.12 | 0.00 |
+| integ_inv xmsa | 1.125 mV | -0.00 | -0.01 | 0.00 | 0.00 | -0.50 | 0.00 | 0.00 | 0.00 | -0.49 | 0.01 | -0.00 | -0.01 | -0.50 | 0.01 | 0.0 | 0.0 | -0.1 | -0.0 | -0.00 | 0.01 | -0.00 |
+| integ_inv xmsb | 1.125 mV | -0.00 | -0.01 | 0.00 | 0.00 | -0.50 | 0.00 | 0.00 | 0.00 | -0.49 | 0.01 | -0.00 | -0.01 | -0.50 | 0.01 | 0.0 | 0.0 | -0.1 | -0.0 | -0.00 | 0.01 | -0.00 |
+| integ_inv xmpa | 1.125 mV | -0.01 | -1.01 | -0.07 | 0.06 | 0.00 | -0.00 | 0.00 | -0.01 | 0.01 | 0.99 | 0.06 | -1.07 | 0.08 | 0.95 | -0.0 | -0.0 | 0.3 | -0.1 | -1.41 | -0.25 | 0.00 |
+| integ_inv xmni | 2.475 mV | 0.01 | 1.28 | -0.01 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | -0.01 | -1.25 | 0.01 | 1.27 | 0.00 | -1.28 | 0.0 | 0.0 | -0.4 | -0.1 | 1.74 | 0.31 | -0.00 |
+| integ_inv xmpb | 1.125 mV | 0.00 | 1.00 | -0.01 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | -0.00 | -0.98 | 0.01 | 1.00 | 0.00 | -1.01 | 0.0 | 0.0 | -0.2 | 0.1 | 1.37 | 0.22 | -0.00 |
+| integ_inv xmnr | 2.475 mV | -0.00 | -1.28 | 0.00 | -0.01 | 0.00 | -0.00 | -0.00 | -0.01 | 0.00 | 1.25 | -0.01 | -1.27 | 0.00 | 1.28 | -0.0 | -0.0 | 0.3 | -0.1 | -1.80 | -0.35 | 0.00 |
+| integ_inv xmpo | 1.125 mV | 0.57 | 0.02 | 0.06 | -0.08 | 0.00 | 0.00 | 0.01 | 0.00 | -0.55 | -0.02 | 0.51 | 0.10 | -0.63 | 0.05 | -0.0 | -0.0 | -4.1 | -16.2 | -1.19 | -1.06 | 0.01 |
+| integ_inv xmn2 | 2.475 mV | -0.02 | -0.07 | -0.02 | -0.02 | 0.00 | 0.00 | -0.01 | -0.01 | 0.01 | 0.06 | 0.00 | -0.05 | 0.04 | 0.09 | 0.0 | 0.0 | 11.3 | 44.9 | 2.19 | 2.04 | 0.02 |
+| integ_inv xmnd | 7 mV | -0.00 | -0.01 | -2.34 | -0.95 | -0.00 | 0.00 | 6.43 | 0.00 | 6.35 | 0.01 | 2.34 | 0.94 | 2.34 | 0.96 | 0.0 | 0.0 | 2.0 | 0.2 | 0.00 | 0.01 | -0.00 |
+| integ_inv xmno1 (x8) | 7 mV | 0.00 | 0.00 | 0.17 | 0.00 | 0.00 | 0.00 | -0.78 | 0.00 | -0.77 | 0.00 | -0.17 | 0.00 | -0.17 | 0.00 | 0.0 | 0.0 | 0.0 | 0.0 | 0.00 | -0.00 | 0.00 |
+| integ_inv xmnk | 7 mV | -0.00 | -0.05 | 0.40 | 0.40 | 0.00 | 0.00 | -0.00 | -0.00 | -0.00 | 0.05 | -0.40 | -0.45 | -0.40 | -0.34 | -0.0 | -0.0 | -0.4 | 1.4 | -0.00 | 0.04 | -0.00 |
+| integ_inv xmnb | 7 mV | 0.00 | 0.04 | 0.40 | 0.40 | 0.00 | 0.00 | -0.00 | -0.00 | -0.00 | -0.04 | -0.39 | -0.36 | -0.40 | -0.44 | 0.0 | 0.0 | -0.9 | -1.5 | -0.01 | -0.04 | 0.00 |
+| integ_inv xmds | 2.372 mV | 0.00 | 0.01 | -0.01 | -0.00 | 0.00 | 0.00 | 0.00 | 0.00 | -0.00 | -0.01 | 0.01 | 0.01 | 0.00 | -0.01 | -0.0 | -0.0 | -1.9 | -7.8 | -0.39 | -0.35 | 0.00 |
+| integ_inv xmdo | 1.75 mV | -0.00 | -0.02 | -0.00 | -0.01 | 0.00 | 0.00 | -0.00 | -0.00 | 0.00 | 0.02 | -0.00 | -0.01 | 0.01 | 0.03 | 0.0 | 0.0 | 2.5 | 10.0 | 0.49 | 0.47 | -0.00 |
+| integ_inv xmrel | 4.95 mV | 0.00 | 0.00 | -0.01 | -0.00 | 0.00 | 0.00 | 0.00 | 0.00 | -0.00 | -0.00 | 0.01 | 0.01 | 0.00 | 0.00 | 0.0 | 0.0 | -0.5 | -0.1 | 26.12 | 0.10 | -0.00 |
+| integ_inv xmqb | 9.899 mV | 0.00 | -0.01 | -0.00 | -0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.00 | -0.00 | 0.00 | 0.01 | 0.0 | 0.0 | -0.1 | -0.0 | 0.04 | -0.34 | 0.00 |
+| integ_ni xmrd | 1.125 mV | 0.50 | 0.00 | -0.00 | -0.01 | 0.00 | 1.00 | 0.00 | -0.01 | -0.49 | 0.98 | 0.50 | 0.01 | -0.50 | 1.01 | 0.0 | 0.0 | -0.1 | -0.1 | -0.38 | -0.29 | 0.00 |
+| integ_ni xmr1 | 1.125 mV | -0.50 | 0.00 | -0.01 | -0.00 | -0.00 | 0.00 | -0.00 | -0.00 | 0.49 | -0.00 | -0.49 | 0.00 | 0.50 | 0.00 | 0.0 | 0.0 | 0.2 | 0.0 | 0.36 | 0.29 | -0.00 |
+| integ_ni xmsa | 1.125 mV | -0.00 | -0.01 | -0.00 | 0.00 | 0.00 | -0.50 | 0.00 | 0.00 | 0.00 | -0.48 | 0.00 | -0.01 | 0.00 | -0.49 | 0.0 | 0.0 | -0.0 | 0.0 | 0.00 | 0.01 | -0.00 |
+| integ_ni xmsb | 1.125 mV | -0.00 | -0.01 | -0.00 | 0.00 | 0.00 | -0.50 | 0.00 | 0.00 | 0.00 | -0.48 | 0.00 | -0.01 | 0.00 | -0.49 | 0.0 | 0.0 | -0.0 | 0.0 | 0.00 | 0.01 | -0.00 |
+| integ_ni xmpb | 1.125 mV | -1.00 | 0.00 | -0.01 | 0.00 | -0.00 | 0.00 | -0.01 | -0.00 | 0.98 | -0.00 | -0.99 | 0.00 | 1.01 | -0.00 | 0.0 | 0.0 | 0.4 | 0.1 | 0.72 | 0.59 | -0.00 |
+| integ_ni xmnr | 2.475 mV | 1.27 | 0.00 | 0.01 | -0.00 | 0.00 | 0.00 | 0.01 | 0.00 | -1.25 | 0.00 | 1.26 | 0.00 | -1.28 | 0.00 | -0.0 | -0.0 | -0.5 | -0.1 | -0.93 | -0.76 | 0.00 |
+| integ_ni xmnd | 7 mV | -0.00 | -0.01 | -0.96 | -2.34 | 0.00 | -0.00 | 0.00 | 6.46 | 0.00 | 6.35 | 0.95 | 2.33 | 0.96 | 2.35 | 0.0 | 0.0 | 0.3 | 0.1 | 0.00 | 0.01 | -0.00 |
+| integ_ni xmno1 (x8) | 7 mV | 0.00 | 0.00 | 0.00 | 0.17 | 0.00 | 0.00 | 0.00 | -0.78 | 0.00 | -0.76 | -0.00 | -0.17 | 0.00 | -0.17 | 0.0 | 0.0 | 0.0 | 0.0 | 0.00 | 0.00 | 0.00 |
+| integ_ni xmnk | 7 mV | -0.00 | -0.02 | 0.40 | 0.41 | 0.00 | 0.00 | -0.00 | -0.00 | -0.00 | 0.02 | -0.40 | -0.44 | -0.40 | -0.39 | -0.0 | -0.0 | -0.0 | 0.5 | -0.00 | 0.01 | -0.00 |
+| integ_ni xmnb | 7 mV | 0.00 | 0.01 | 0.41 | 0.39 | 0.00 | 0.00 | -0.00 | -0.00 | -0.00 | -0.02 | -0.41 | -0.38 | -0.41 | -0.41 | 0.0 | 0.0 | -0.1 | -0.6 | -0.01 | -0.02 | -0.00 |
+| integ_ni xmrel | 4.95 mV | 0.00 | 0.00 | -0.01 | -0.00 | 0.00 | 0.00 | 0.00 | 0.00 | -0.00 | -0.00 | 0.01 | 0.01 | 0.00 | 0.00 | 0.0 | 0.0 | -0.4 | -0.1 | 0.08 | -0.88 | 0.00 |
+| peak_det xmpd1 | 1.125 mV | -0.00 | -0.01 | 0.20 | 0.21 | 0.00 | 0.00 | -0.00 | -0.00 | -0.00 | 0.01 | -0.20 | -0.21 | -0.20 | -0.20 | 3.9 | 2.8 | 3.9 | 0.0 | -0.00 | 0.01 | -0.00 |
+| peak_det xmpd2 | 1.125 mV | -0.00 | -0.01 | 0.20 | 0.21 | 0.00 | 0.00 | -0.00 | -0.00 | -0.00 | 0.01 | -0.20 | -0.21 | -0.20 | -0.20 | 3.9 | 2.8 | 3.9 | 0.0 | -0.00 | 0.01 | -0.00 |
+| peak_det xmpo1 | 1.125 mV | 0.00 | -0.00 | -0.21 | -0.21 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.21 | 0.20 | 0.21 | 0.21 | -3.9 | -2.8 | -3.9 | -0.0 | -0.02 | 0.01 | -0.00 |
+| peak_det xmpo2 | 1.125 mV | 0.00 | -0.00 | -0.21 | -0.21 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.21 | 0.20 | 0.21 | 0.21 | -3.9 | -2.8 | -3.9 | -0.0 | -0.02 | 0.01 | -0.00 |
+| peak_det xms | 7 mV | -0.00 | -0.00 | 0.23 | 0.23 | 0.00 | 0.00 | -0.00 | -0.00 | -0.00 | 0.00 | -0.23 | -0.23 | -0.23 | -0.23 | 1.3 | 0.0 | 1.4 | 0.0 | -0.00 | 0.00 | 0.00 |
+| peak_det xmbl | 3.5 mV | -0.00 | -0.01 | -0.11 | -0.11 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.11 | 0.10 | 0.11 | 0.11 | 0.0 | 0.0 | -0.0 | 0.0 | -0.02 | -0.02 | 0.00 |
+| servo_ota xm1 | 2.25 mV | 0.00 | -0.00 | -0.02 | -0.02 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.02 | 0.02 | 0.02 | 0.02 | -0.0 | -0.0 | -2.4 | -0.1 | -0.07 | -0.06 | 0.00 |
+| servo_ota xm2 | 2.25 mV | -0.00 | -0.01 | 0.01 | 0.01 | 0.00 | 0.00 | -0.00 | -0.00 | -0.00 | 0.01 | -0.01 | -0.02 | -0.01 | -0.00 | 0.0 | 0.0 | 2.4 | 0.1 | 0.07 | 0.06 | -0.00 |
+| servo_ota xmla | 3.162 mV | 0.00 | 0.00 | -0.06 | -0.06 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.06 | 0.06 | 0.06 | 0.05 | -0.0 | -0.0 | -6.2 | -0.1 | -0.20 | -0.18 | 0.00 |
+| servo_ota xmlb | 3.162 mV | -0.00 | -0.01 | 0.03 | 0.03 | 0.00 | 0.00 | -0.00 | -0.00 | -0.00 | 0.00 | -0.03 | -0.04 | -0.03 | -0.02 | 0.0 | 0.0 | 6.2 | 0.1 | 0.19 | 0.18 | -0.00 |
+| rss npn13G2 | | 29.64 | 32.39 | 9.17 | 9.10 | 26.77 | 26.77 | 0.28 | 0.29 | 34.81 | 37.26 | 26.84 | 32.84 | 37.41 | 37.31 | 148.6 | 104.6 | 149.3 | 13.3 | 45.24 | 17.26 | 0.20 |
+| rss MOS | | 1.85 | 2.51 | 2.75 | 2.75 | 1.23 | 1.23 | 6.79 | 6.82 | 7.05 | 7.24 | 3.29 | 3.73 | 3.55 | 3.92 | 7.9 | 5.5 | 17.7 | 49.5 | 26.51 | 2.84 | 0.02 |
+| rss all | | 29.70 | 32.49 | 9.57 | 9.50 | 26.79 | 26.79 | 6.80 | 6.83 | 35.52 | 37.96 | 27.04 | 33.05 | 37.58 | 37.52 | 148.8 | 104.7 | 150.4 | 51.2 | 52.43 | 17.49 | 0.20 |
+
+Under 0.1 in every column (1 mV for the voltages): integ_inv xqh, integ_ni xqh, integ_inv xmba,
+integ_inv xmbb, integ_inv xmpd, integ_inv xmpk, integ_ni xmba, integ_ni xmbb, integ_ni xmpd,
+integ_ni xmpk, servo_ota xmta, servo_ota xmtb.
+
+The root sums of rel_i include the two release timers (xmrel: 26.1 and 0.1); without them they
+are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released together
+(note 85).
+
+    What the table says:
+    - The means follow the plan's count: I's state moves 8.8 to 9.9% for each of integ_ni's qs,
+      qt, qr1, qrb, qx, qc and xqref and integ_inv's qc and q2; Q's for each of integ_inv's qs,
+      qt, q1, qb, qr1, qrb, qx, qc and xqref and integ_ni's qc and qo. The cell's own xqref moves
+      its window (19.8%), not its mean; both enter the margins, so I's margins carry ten draws
+      and Q's twelve, as the plan counts. xqin (the iamp diode) moves every I_DC copy alike:
+      means -9.3 / -9.0%, windows -18%, swing -5.3%, but the margins only -3.3 to -4.0%; the
+      state means' root sums are 29.7 / 32.5%.
+    - The swing: peak_det's own HBT copy xqr0 (5.8%) and xqin (5.3%) through vref; then the
+      loops' areas (4.6% together: the I/Q swing ratio follows the two integrators' gains) and
+      the pin stage's N diode xmnd (2.3% of its own state, 1.0% of the other's: the detector
+      copies hang on ng with the pin, so the servo takes the state down where the copy gain
+      rises). xmnd moves k8 by 6.4% a sigma, the largest MOS share, but k8 moves the pin, not the
+      state's margins.
+    - MOS shares of the means are the I_B sources of the stacks (xmpa, xmpb 1.0%; xmni, xmnr
+      1.3%), which enter the balance as an area ratio does, and the pr line's P units (0.5%
+      each). The damping balance vk moves 51 mV at one sigma (xmn2 45, xmpo 16, xmdo 10, xmds 8).
+    - vref: xqr0 110 mV and xqin 100 mV of 149 mV (vref moves 1.154 V per unit ln I_pd at
+      0.402 V), the pd mirror 7.9 mV, the replica follower xqr 2.5 mV.
+84. **Family runs.** 10 seeds (signoff's fixed seeds 1 to 10) with only one family drawn
+    (mm_ok=0 on every other instance, copies in build/budget/cases/fam_*), and 10 with all drawn
+    (cells/). Sample sigma over the seeds against the root sums of the rows (10 seeds leave
+    about 24% of uncertainty on a sigma):
+
+    | figure (one sigma) | rows, all | all drawn | HBT only | rows, HBT | MOS only | rows, MOS | R, C only | CI's 30 seeds |
+    |---|---|---|---|---|---|---|---|---|
+    | state mean I, % of I_DC | 29.7 | 23.7 | 25.3 | 29.6 | 2.3 | 1.9 | 0.01 | |
+    | state mean Q | 32.5 | 28.1 | 37.3 | 32.4 | 1.0 | 2.5 | 0.00 | |
+    | pin mean I, % of 80 uA | 35.5 | 33.1 | 31.3 | 34.8 | 9.3 | 7.1 | 0.00 | about 30 (27 to 161 uA) |
+    | pin mean Q | 38.0 | 28.6 | 44.4 | 37.3 | 7.7 | 7.2 | 0.01 | |
+    | half swing I (state) | 9.6 | 6.1 | 15.3 (a) | 9.2 | 2.6 | 2.8 | 0.20 | 28.9 to 53.5 uA settled |
+    | window I | 26.8 | 24.2 | 25.8 | 26.8 | 1.4 | 1.2 | 0.00 | |
+    | k8 I, % | 6.8 | 10.2 | 0.3 | 0.3 | 8.7 | 6.8 | 0.01 | |
+    | trough I | 27.0 | 22.8 | 25.9 | 26.8 | 2.5 | 3.3 | 0.20 | |
+    | trough Q | 33.0 | 26.2 | 45.2 | 32.8 | 2.8 | 3.7 | 0.20 | |
+    | headroom I | 37.6 | 30.4 | 41.2 | 37.4 | 4.2 | 3.6 | 0.19 | |
+    | headroom Q | 37.5 | 27.4 | 35.7 | 37.3 | 3.1 | 3.9 | 0.20 | |
+    | vref, mV | 149 | 148 | 150 | 149 | 9.7 | 7.9 | 1.4 | about 150 (0.108 to 0.732 V) |
+    | vk, mV | 51 | 50 | 59 | 13 | 56 | 49 | 0.8 | |
+    | release offset I, held | 45.5 (b) | 41.4 | 45.1 | 45.2 | 14.8 (c) | 4.5 (b) | 0.04 | |
+    | release offset Q, held | 17.5 | 13.8 | 17.9 | 17.3 | 2.5 | 2.7 | 0.05 | |
+    | m_first, range | 0.54 nominal | 0.54 to 0.93 | 0.49 to 1.72 | | 0.54 to 0.62 | | 0.54 | |
+
+    (a) seed 2 stalled (half swing 0.4 uA at pin I, Q's pin mean 13 uA: Q's state at its
+    window's top); without it 6.2. (b) without the release timers (note 85). (c) release skew.
+    The sums hold the seeds within their sampling error, family by family (the HBT seeds' trough
+    Q, 45 against 33, carries seed 2's 84); the R and C draws move no DC level. vk is the
+    exception: the HBT seeds spread it by 59 mV against 13 from the rows, most where a state's
+    mean fell far (seeds 3, 6 and 10: -43, -33 and -57% on a mean, vk -74, -114 and -131 mV), so
+    the damping balance is not linear in the areas. The schematic's 10 all-drawn seeds read the
+    pin means' and vref's spread as CI's 30 extracted seeds do. Two HBT seeds drift 2.0 and 3.4%
+    across the window (seed 2 stalled, seed 4 with Q's pin mean at 23 uA): they are read as they
+    stand.
+85. **The release offset: two causes the plan does not carry.**
+    - The precharge holds each state through a 1/0.5 um switch onto iref, and while held (the
+      last 0.4 us, with enb already low) each state's E+ - E- imbalance, set by the other
+      state's balance error, flows through it: the held I moves 1.3 to 1.45 times each share of
+      Q's mean, with its sign (xq1 -12.5, xqx +13.0, integ_inv's xqref +13.6), the held Q -0.6
+      times each share of I's (integ_ni's xqref -6.1, integ_ni's xqx +5.2). The plan's figure
+      (the state at a copy of iref, 28 and 32%) therefore reads 45 and 17%. A 20 um switch in
+      both cells (copies in build/budget/cases/ stiff_*) is no move: the nominal held states
+      went to -9.5 / -11.4%, m_first to 0.75, and the shares did not shrink as a whole (held I /
+      Q: xq1 -6.7 / +3.3 against -12.5 / -1.7, integ_ni's xqref -16.6 / -6.5 against -7.5 /
+      -6.1); the held states then load iref, and every I_DC copy with it.
+    - Each cell times its own release (xmrel, the I_B/4 sink on its 0.6 pF): one sigma of
+      xmrel (4.95 mV) moves that cell's release by 14.5 ns. With integ_inv released after
+      integ_ni, the held I follows Q's kick through the switch (+26% at 14.5 ns), but m_first
+      does not move (0.537 against 0.540): the held value is then no start offset. The MOS seeds
+      read skews of -16 to +29 ns and held offsets of I up to 40%, with m_first 0.54 to 0.62.
+    The start's own figure is m_first: 0.54 nominal, 0.54 to 0.93 over the 10 all-drawn seeds (4
+    over 0.65), 0.49 to 1.72 over the HBT seeds (7 over 0.65). It is not linear in the shares (the
+    rows' root sum, 0.20, is no sigma of it). For a bound per state: the kick halves the held Q
+    (nf*V_T*ln 2 on c2), so Q's held offset r_Q adds at half weight along the kick's 0.5, and
+    I's adds across it: m near sqrt(r_I^2 + (0.5 - r_Q/2)^2), and m <= 0.65 at 3 sigma needs
+    sigma(r_I) <= 13.8% and sigma(r_Q) <= 10% (one at a time); the table gives 45 and 17.
+86. **The budget at 4 sigma, and what each move buys.** Each state's trough at least 0.2*I_DC
+    above zero and its crest 0.2*I_DC under 2*I_DC of its own cell at 4 sigma: from the nominal
+    troughs 0.478 / 0.485 and headroom 0.497 / 0.489, one sigma may be at most 6.95 / 7.11 (troughs
+    I / Q) and 7.42 / 7.23% of I_DC (headroom). The rows give 27.0 / 33.0 and 37.6 / 37.5 per
+    device with their signs (the seeds 22.8 / 26.2 and 30.4 / 27.4); added as the architecture
+    adds them, mean, swing and window as a root sum, 31.2 / 33.8 (troughs) and 41.1 / 43.2
+    (headroom). vref: 0.402 V nominal, 149 mV at one sigma, against 0.7 V and at most 75 mV;
+    with vref + Vbe = 1.43 V per unit ln I_pd at 0.7 V, 75 mV needs I_pd within 5.2% (6.6% is
+    at today's 0.40 V). By the table (figures: troughs I / Q, headroom I / Q, one sigma, % of
+    I_DC; vref at a 0.7 V design; N the units each HBT must be split into to meet all four):
+
+    | move | troughs | headroom | vref at 0.7 V | held offsets I / Q | N |
+    |---|---|---|---|---|---|
+    | as drawn | 27.0 / 33.0 | 37.6 / 37.5 | 184 mV | 45.5 / 17.5 | 38 |
+    | a MOS copy of iref for every cell (1% a copy assumed) | 24.2 / 30.8 | 29.6 / 29.4 | 17 mV | 43.9 / 19.1 (d) | 25 |
+    | every HBT split into N units, N = 4 / 9 / 16 / 25 | 13.8 / 16.8, 9.5 / 11.6, 7.5 / 9.0, 6.3 / 7.6 | 19.0 / 19.1, 13.0 / 13.0, 10.0 / 10.1, 8.3 / 8.4 | 93 / 62 / 47 / 38 mV | 23.0 / 9.1, 15.7 / 6.3, 12.2 / 5.1, 10.1 / 4.4 | |
+    | a loop that centres each mean on its window | 13.4 / 13.3 | 13.4 / 13.3 | 184 mV | not in the table (e) | 4.2 |
+    | a precharge at each state's own balance | 27.0 / 33.0 | 37.6 / 37.5 | 184 mV | 0 / 0 and its own error | 38 |
+    | the detector's reference from the windows' line | 25.8 / 32.0 | 36.7 / 36.6 | 192 mV (f) | 45.5 / 17.5 | 36 |
+    | MOS copies and splitting, N = 16 / 25 | 6.8 / 8.5, 5.8 / 7.1 | 8.1 / 8.2, 6.8 / 7.0 | 10 / 9 mV | 11.8 / 5.4, 9.8 / 4.6 | 25 |
+    | MOS copies and a centring loop | 5.5 / 5.5 | 5.5 / 5.5 | 17 mV | (e) | none |
+    | MOS copies, centring loop, reference from the windows' line | 5.5 / 5.4 | 5.5 / 5.4 | 17 mV | (e) | none |
+
+    (d) xqin then sets only the precharge: 10% on each held state. (e) where the states sit
+    while held against a moved balance is not in these runs. (f) the windows' line is itself a
+    single HBT copy of iref; with MOS copies the reference follows a 1% line, and the move adds
+    nothing to the margins here, since the swing's remaining spread is the loops' (4.6%) and the
+    pin stage diode's (2.8%), not the reference's.
+    - A MOS copy of iref for every cell takes out both cells' xqref and peak_det's xqr0, and
+      xqin from every level: the windows' spread (26.8%) and vref's (to 14 mV today, 17 mV at a
+      0.7 V design) go, the means' eight loop draws each stay: the margins fall by a factor 1.07
+      to 1.28 only.
+    - Splitting alone needs about 38 units a device (25 after the MOS copies): by the
+      architecture's 0.16 to 0.3 pF for 15 units, 0.4 to 0.76 pF (25 units: 0.27 to 0.5 pF) of
+      junction on each state node, 8 to 16% of C1. Splitting into 16 already brings the held
+      offsets to 12.2 / 5.1% (11.8 / 5.4 with the MOS copies), within 13.8 / 10.
+    - A centring loop leaves the windows' halves and the swing: 13.4% with today's HBT copies;
+      with MOS copies 5.5%, inside the 6.95% with room for the loop's own error of 4.2% at one
+      sigma (root sum). It is the only single move that reaches a factor of four with the MOS
+      copies; its settling within env_settle and its quad cost are not measured.
+    - A precharge at each state's own balance removes the held offsets by construction and
+      touches no margin; the two cells' releases should come from one timer, or the skew (14.5
+      ns a sigma of xmrel) moves the held state though not the start.
+    - The reference from the windows' line buys about 1 point of margin alone and 0 to 0.1
+      after the MOS copies, and nothing on vref while the windows are HBT copies; vref at 0.7 V
+      with at most 75 mV needs I_pd from a MOS copy (17 mV): splitting xqr0 alone leaves xqin's
+      124 mV.
+    The moves' figures are computed from the single-device rows (linear, signs kept), not run.
+
+    CPU-minutes: 80 single-device runs 69.4 (0.88 average, 1.25 at most, three at a time with
+    other sessions' runs on the machine); the nominal run 1.15 and its 14 us check 1.24, a 7 us
+    trial 0.70; the three stiff-switch runs 1.93; the kit check (2 seeds) 1.31; the families
+    (10 seeds each, three at a time) 6.87 HBT, 6.28 MOS, 9.24 R and C, 6.41 all; about 105 in all.
+
+    Not measured: the shares on the extracted core (the schematic cells only); MOS
+    devices of ptat_bias, the cascodes, servo_ota's second stage, peak_det's release sink, and
+    the MOS mobility (factuo) and W, L draws (the MOS seeds read k8 and vk 14 to 28% above the
+    rows, within 10 seeds' error); each x8 output apart (one run, counted eight times); the
+    shares at other corners; any move itself (each is computed from the rows); the CPU time of
+    split devices; CI's 30 seeds seed by seed (only their spread in the architecture is on this
+    machine, and the schematic's seeds draw differently).
+87. **The fifth revision's plan, drafted and reviewed, not built.** The budget (note 86) leaves one
+    combination that reaches the 4-sigma margins: a MOS copy of iref for every cell and a loop
+    that centres each state's mean on its own window, as the reference paper proposes for area
+    mismatch (Log-Domain Current-mode Quadrature Sinusoidal Oscillator, section 4.3, Area
+    Mismatches: the gain error is compensated by adjusting one of the DC bias currents). The
+    draft: each state's mean sensed as the mean of its own detector pair's difference, V(detib)
+    - V(deti) = 2R*(<I> - I_DC), integrated on a capacitor and turned into a trim of the DC bias
+    current that sets the other integrator's balance (Q's drawn from net ba, I's into integ_ni's
+    reference node qr1 through a new port); the MOS copies; the detector's reference from the
+    windows' line with 1% copies; vbb from a two-Vbe stack; a damped free run in the hold, so
+    that each state is released at its own balance. One review of the draft against the
+    specification and the plan, with small decks of its own (about 2.7 CPU-minutes), found nine
+    faults (review rows V1 to V9): Q's trim at ba leaves integ_inv's input diode at k_inv*I_DC
+    (5.99 uA with k = 0.6, its trough at 1.29 uA), so both trims belong on the reference nodes,
+    with pedestals into ba and qr1; the trims' range is log-normal (0.32 to 3.1*I_DC at 4 sigma)
+    and a linear trim spreads the loop's crossover from 19 to 186 kHz (25 us to centre a 3-sigma
+    low seed), so the trim must be exponential; the two-Vbe vbb leaves the followers no V_CE at
+    slow; 1% copies put 2.3 pF on ng, so about 3% is the size; the free run costs env_settle
+    1 us at slow and its offset is not fixed, and without it a converged trim still leaves 14%
+    of release offset at one sigma from the iref precharge; the trim's state through a disable
+    is undefined; and a centring loop hides a planted DC slip unless the converged trims are
+    rows. The draft is not built: the centring loop needs the exponential trim, both reference
+    nodes as ports of the drawn cells, a new precharge and a row on each trim, and the release
+    offset has no fix yet that keeps env_settle.
+88. **vref from a Vbe level, not from R*I_pd (the revision's first move).** vbb, the followers'
+    base level, was R*I_pd (the replica string from vss), so vref = 1.43*R*I_pd - Vbe moved
+    1.154 V per unit ln I_pd at 0.40 V: peak_det's HBT copy xqr0 and the iamp diode gave 110 and
+    100 mV of its 149 mV at one sigma (note 83), and three of CI's 30 seeds sat under servo_ota's
+    input range. vbb is now a Q unit under one det-load unit on 2*I_B and the replica string's
+    I_pd, Vbe + 0.25 V, 1.0 V at tt, and the four bases are preset on vbb rather than on their
+    own det nodes, so that no base moves at the release. vref = vbb + 0.425R*I_pd - Vbe(xqr)
+    carries only the replica offset's spread and vbb's own share of I_pd. Before the wire loads
+    of note 91, `signoff sim` of osc on the drawn core read vref 0.625 / 0.615 / 0.646 V at tt /
+    slow / fast with quad 0.481 / 0.176 / 1.029 deg (0.481 / 0.176 / 1.031 before), env_settle
+    2.83 / 5.66 / 5.66 us (2.29 / 6.41 / 6.09) and the peaks within 0.4 uA of 40; seeds 1 to 3
+    at tt read: seed 1, whose vref had sat at 0.11 to 0.20 V, settled at 0.28 deg with vref at
+    0.536 V; seed 2 at 0.43 deg; seed 3 still clipped (Q's pin mean 40.7 uA, its trough at
+    zero), a mean that this move does not touch. Tried first and not kept:
+    - vbb raised to 1.25R*I_pd with the bases preset on it (vref 0.59 V): vref still followed
+      I_pd, and the 99 kohm string with the four coupling caps on it had not settled at the
+      release (vbb 0.1 V short), so the envelope started 5% high and env_settle read 5.58 us at
+      tt;
+    - with it, a MOS input diode for iamp (12/3, so that I_pd could be a MOS copy; iref then fed
+      from four P copies of ptat_bias's I_DC line into four Q units, at vss while disabled): the
+      pins came up 0.25 us later, and with vbb fed at 4*I_pd so that it settled, the envelope
+      still started about 4% high (crest 122 against 117 uA, osc at tt, 8 us); its cause was not
+      separated from the rest.
+    With the bases preset on vbb, the followers carry next to nothing until the hold leaves
+    vref, and their collector node cf floated to vcas1 - Vt over vh at vss: V_CE of xpk.xqfi read
+    1.542 V at slow about 0.9 us after en (vce bench on the tree with note 93's changes); cf
+    now has an I_B/2 bleed, as the replica's collector has.
+89. **The integrator cell benches on ptat_bias.** integ_inv_gain and integ_ni_damp take their
+    bias, cascode rails and enb from ptat_bias itself (schematic, included by the deck), in
+    place of ideal stand-ins by a table on the supply whose vcas0 sat 0.08 to 0.17 V under
+    ptat_bias's rail (note 78). `signoff sim` of each cell's configuration on its extracted cell,
+    with ptat_bias as it stood before note 93: integ_inv's unit-gain frequency 9.375 / 7.800 /
+    11.41 MHz at tt / slow / fast (9.256 / 7.684 / 11.36 before), integ_ni's damping 0.448 /
+    0.407 / 0.476 deg (0.451 / 0.428 / 0.438). With the drive's own I_B sources as P and N units
+    on ptat_bias's rails as well, integ_ni's damping read 0.609 / 0.550 / 0.674 deg: their drain
+    capacitance sits on n1, the drive's bare diode node, where integ_inv's c1 carries 4.8 pF, so
+    those two stay ideal at the corner's I_B.
+90. **What osc and settle now read.** osc prints each pin's mean and trough (the smallest sink
+    current) over the spectrum's whole cycles, vref's mean and the mean of vpk - vref, and prints
+    them on stderr when the window fails, so that a failed seed can still be read; on commit
+    c39f899's circuit at tt 77.51 / 80.04 uA, troughs 37.15 / 39.72 uA, vref 0.3992 V. The settle
+    bench's final value is the envelope's mean over its last three periods; a pin is settled at
+    the end when its envelope moves by at most 1% over them and its final value lies within
+    peak_i's 34 to 46 uA, and otherwise t_settle_us reads the whole span from the en edge to the
+    end of the run; a dead oscillator prints no figure. On c39f899's circuit at slow it reads
+    1.501 us (1.545 before, whose final value took in the envelope's last slow rise), and the
+    planted fault long_release reads the whole span, 11 us (`signoff sim` of settle at slow on the
+    patched copy). no_kick still settles in time and stays a listed miss.
+91. **Wire loads on the schematic blocks.** The kit's sg13_hv wrappers compute each MOS device's
+    junction areas and perimeters from W and ng wherever as is 0, so the schematic blocks had
+    those already; what they lacked is wiring. A fit over the 133 signal nets of the extracted
+    integ_ni and integ_inv (coupling capacitance counted whole on each of its nets) gives 2.8 fF
+    a net plus 3.3 fF a device terminal on it, a median of 9.6 fF at three terminals. ptat_bias,
+    peak_det and servo_ota now carry 3 fF a net plus 3 fF a terminal to vss, and a joint between
+    two units of a resistor string, drawn as a short strap, 3 fF (benches/wire_loads.py writes
+    the lines, make wire-loads; tests/test_generated.py checks them). The routes between blocks
+    at the top level are not estimated, since no top level is drawn. With them on (osc on the
+    drawn core, the tree of notes 88 and 93): the pins' AC rose 4.5% (41.81 / 41.59 / 42.32 uA at
+    tt / slow / fast), the detector losing that much of its copies' AC to the loads on the det
+    strings and bases, and THD of I at fast read 0.940%. A replica offset of 0.411R (125 squares,
+    from 130.6) brought the pins back to 39.82 uA at tt and 40.20 at fast, THD of I to 0.572 /
+    0.861%, but at slow the envelope then settled to 39.6 uA, under the release's own amplitude,
+    and env_settle read 7.10 us against the row's 7 (6.34 at 0.43R, 6.72 at 0.42R, 6.47 at
+    0.425R, osc at slow). The offset is now 0.425R (129 squares). vk's ripple doubled (2.08 / 2.47 mV p-p at tt / fast, against 1.09 /
+    1.34) and stays under the 6 mV row. servo_ac's operating point with servo_ota's loads on
+    failed its gmin stepping under KLU at slow and source stepping settled on a clamped servo
+    (vk at 0.18 V, no crossing): the deck now solves with the sparse solver and reads servo_pm
+    69.1 / 70.7 / 67.3 deg and servo_fc 218 / 213 / 231 kHz.
+92. **The planted fault swap_pins at one corner.** swap_pins failed spec:quad at every corner,
+    three osc runs of 14 to 17 CPU-minutes in CI (8.7 at fast, at 0.4 ns). A swap reads 180 deg
+    at every corner alike, so the fault is now judged on the project row quad_tt, the row quad's
+    figure at tt alone, one run.
+93. **Breakdown at every corner, and the re-enable edge.** Each from `signoff sim` runs on the
+    tree before notes 88 and 91 unless named.
+    - xpk.xqr reached 1.600 V at slow: with the replica off while its base string and filter
+      charge, its collector cr floated to vcas1 - Vt over a vref near vss. An I_B/2 bleed on cr
+      holds it to 1.309 V.
+    - xinv.xqh had 0.281 V of V_CE at fast, vcas1 - Vgs(xmhc) - ng at the crest: vcas1's Vbe
+      falls faster with temperature than the pin mirror's Vgs, and I_DC*R0 is 10% low at bcs.
+      ptat_bias's R1 now carries I_DC + I_B/4 (a P unit of 2/2 and R1 89.8 um in place of 102.7
+      um), and I_B*R is PTAT and free of the res corner: vcas1 rises 58 mV at fast and 28 mV at
+      tt and stays at slow. vce_min_on reads 0.411 / 0.447 / 0.339 V at tt / slow / fast, and
+      every other NPN on vcas1 gains; env_settle at tt moved from 2.29 to 2.09 us and quad from
+      0.481 to 0.490 deg with it.
+    - After a disable of 1 us, pin I reached 404 / 793 / 177 uA at tt / slow / fast. The local
+      I_DC diode pr of each integrator kept its enabled level while disabled (its cascode and its
+      sink both cut), with nn and ng floating, and at the re-enable pc fell about 40 ns before
+      vcas0 rose, so the copies on the stale pr drove nn up before the pin cascode opened.
+      ptat_bias now disables late: vcas0 and enb drop at once, and the core, pg, pc, nc and
+      vcas1 follow 0.3 to 0.6 us later (a timer node charged at I_B while enabled, emptied at
+      I_B/4, squared by two inverters), so pr charges back to off and nc empties nn and ng; while
+      vcas0 is down and nc up, an I_B sink takes from iref what integ_inv's q2 pushes into c1
+      through the precharge switch (without it a re-enable inside the late disable reached 153
+      uA at fast). The re-enables read 124.5 / 125.3 / 125.1 uA, the first enable's 124.5 / 125.2
+      / 125.1, under bounds of 140.2 / 138.6 / 142.3. The enable bench now re-enables after 1,
+      0.2 and 3 us low in a 15.2 us run, at a 0.5 ns step at fast (at 1 ns the run stopped with a
+      time step too small at the core's restart), and prints pin_spike_ratio (the largest over
+      every edge against the bound; project row pin_spike) and pin_reen_dc_ratio (pin I's mean
+      1.5 to 2 us after a re-enable over its settled DC; project row pin_restart), both at every
+      corner. It cost 10.8 CPU-minutes over the three corners, against 5.8. These two figures are
+      computed in the deck's control block, as pin_max_ua is, and have no tests of their own.
+    - In the drawn cells, a pull-up on pr and pp and a pull-down on ng while disabled would be
+      the cleaner fix (a disable port or a local flag from nc), after which the late disable and
+      the iref sink could go; a wider xmhc or wider pin mirror units would free vcas1 from the
+      PTAT term.
