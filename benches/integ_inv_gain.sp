@@ -4,7 +4,7 @@ integ_inv on its own: unity-gain frequency of the inverting integrator
 * integrator gives |I_I| = a*f_u/f at f, so f_u = f0*|I_I(f0)|/a; near the oscillation the two
 * amplitudes are close.
 * Bias and enb from ptat_bias itself (schematic), so the cell sees the rails it sees in the
-* macro; en rises at 0.6 us, once the supply is up.
+* macro; en rises at 1 us, as in the macro's benches.
 * The open integrator has no DC level of its own, and at vk = nc it leaves about 0.25 uA of
 * growth on c1. An ideal servo (bench only) sets vk from the pin's mean until ts, 1 MHz loop with
 * no drive on, then slower; the drive starts at ts in cosine phase, so its integral has no DC.
@@ -12,7 +12,7 @@ integ_inv on its own: unity-gain frequency of the inverting integrator
 .param f0=9.6e6 amp=5u ts=4.5u kv=2.3e-2 wi=3e6 kv2=2.3e-3 wi2=1.26e5
 .include cells/ptat_bias.spice
 vdd vdd 0 pwl(0 0 0.5u {vdd})
-ven en 0 pwl(0 0 0.6u 0 0.601u {vdd})
+ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 iamp 0 iamp 10u
 xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref ptat_bias
 * integ_ni's copy of I_Q, sunk from the input diode
@@ -38,7 +38,7 @@ xrdib7 dib6 dib7 0 rppd w=0.5u l=19u b=0
 xrdib8 dib7 0 0 rppd w=0.5u l=19u b=0
 * servo: PI on the pin's error in uA from the precharge's release; until ts at 1 MHz, then at
 * 100 kHz behind a 500 kHz second-order low-pass (30 uV of the drive left on vk)
-be e 0 v = (10u - (-i(vlo))/8)*1e6*min(max((time - 2.2u)/0.2u, 0), 1)
+be e 0 v = (10u - (-i(vlo))/8)*1e6*0.5*(1 - cos(pi*min(max((time - 2.6u)/0.2u, 0), 1)))
 r1 e e1 1k
 c1 e1 0 318p
 be1 e1b 0 v = v(e1)

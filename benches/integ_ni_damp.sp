@@ -10,14 +10,14 @@ integ_ni on its own: damping angle of the non-inverting integrator (design revie
 * ptat_bias itself (schematic), so the cell sees the rails it sees in the macro. The drive's
 * own I_B sources stay ideal, at the corner's I_B by vdd: P and N units there put their drain
 * capacitance on n1, a bare diode node where c1 has 4.8 pF, and read 0.16 deg more at tt. The
-* supply ramps and en rises at 0.6 us, because the disabled operating point does not converge.
+* supply ramps and en rises at 1 us, because the disabled operating point does not converge.
 * benches/damp.py prints damping_deg (|phase(I_I) - phase(I_Q) - 90|, I_Q read from V(c2)) and
 * damping_signed_deg (positive: lossy).
 .param ib={vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}
 .param f0=9.6e6 amp=5u ts=5u kp=0.011 wi=1.26e5 kp0=0.1 wi0=1e6
 .include cells/ptat_bias.spice
 vdd vdd 0 pwl(0 0 0.5u {vdd})
-ven en 0 pwl(0 0 0.6u 0 0.601u {vdd})
+ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 iamp 0 iamp 10u
 xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref ptat_bias
 * log-domain drive
@@ -52,7 +52,7 @@ xrdqb8 dqb7 0 0 rppd w=0.5u l=19u b=0
 * DC servo (ideal, bench only): e in uA of state error (the pin sinks 8*(2*I_DC - I_Q)), PI
 * into n1. Until ts, with no drive on, a 1 MHz loop on e itself takes up the offset between the
 * drive's DC and the cell's own I_DC; from ts a 100 kHz loop behind two RC low-passes
-be e 0 v = (10u - (-i(vlq))/8)*1e6*min(max((time - 2.2u)/0.2u, 0), 1)
+be e 0 v = (10u - (-i(vlq))/8)*1e6*0.5*(1 - cos(pi*min(max((time - 2.6u)/0.2u, 0), 1)))
 r1 e e1 1k
 c1 e1 0 318p
 be1 e1b 0 v = v(e1)

@@ -39,13 +39,13 @@ xmnrc dl enx vss vss sg13_hv_nmos w=1u l=0.5u
 xmnrd dl ekd vss vss sg13_hv_nmos w=1u l=0.5u
 xmdbp dlb dl vdd vdd sg13_hv_pmos w=2u l=0.5u
 xmdbn dlb dl vss vss sg13_hv_nmos w=1u l=0.5u
-* I_B out of iref while vcas0 is down and nc up: integ_inv's q2 feeds I_B into c1, whose N sink
-* sits on vcas0, and the precharge switch passes it to iref. Uncompensated through the late
-* disable, iref rose 16 mV at tt, and a re-enable inside it overshot the pins to 153 uA at fast.
-* v0lo's weak load draws about 1 uA while enabled, nothing while disabled
-xmvlp v0lo vss vdd vdd sg13_hv_pmos w=0.5u l=20u
-xmvln v0lo vcas0 vss vss sg13_hv_nmos w=1u l=0.5u
-xmis1 iref v0lo is1 vss sg13_hv_nmos w=1u l=0.5u
+* I_B out of iref through the late disable (enbi high, nc still up): integ_inv's q2 feeds I_B
+* into c1, whose N sink sits on vcas0, and the precharge switch passes it to iref. Uncompensated,
+* iref rose 16 mV at tt, and a re-enable inside the late disable overshot the pins to 153 uA at
+* fast. Gated from vcas0 itself (on below a threshold), the sink closed a loop through iref and
+* the I_DC line behind vcas0: in integ_inv's own bench at fast a dip of vcas0 at the enable
+* turned it on and iref and vcas0 latched low
+xmis1 iref enbi is1 vss sg13_hv_nmos w=1u l=0.5u
 xmis3 is1 nc vss vss sg13_hv_nmos w=4u l=2u
 
 * delta-Vbe core
@@ -198,7 +198,7 @@ cw_ekd ekd vss 15f
 cw_ekn ekn vss 9f
 cw_en en vss 9f
 cw_enb enb vss 9f
-cw_enbi enbi vss 24f
+cw_enbi enbi vss 27f
 cw_enx enx vss 21f
 cw_iamp iamp vss 12f
 cw_iref iref vss 12f
@@ -223,11 +223,10 @@ cw_su su vss 18f
 cw_sua sua vss 9f
 cw_sub sub vss 9f
 cw_v0 v0 vss 9f
-cw_v0lo v0lo vss 12f
 cw_v1 v1 vss 12f
 cw_vb vb vss 42f
 cw_vc1 vc1 vss 15f
-cw_vcas0 vcas0 vss 33f
+cw_vcas0 vcas0 vss 30f
 cw_vcas1 vcas1 vss 9f
 cw_xg xg vss 27f
 

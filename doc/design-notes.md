@@ -1212,14 +1212,16 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     With the bases preset on vbb, the followers carry next to nothing until the hold leaves
     vref, and their collector node cf floated to vcas1 - Vt over vh at vss: V_CE of xpk.xqfi read
     1.542 V at slow about 0.9 us after en (vce bench on the tree with note 93's changes); cf
-    now has an I_B/2 bleed, as the replica's collector has.
+    now has an I_B/4 bleed (an I_B/2 one stopped the vce run at slow with a time step too small).
 89. **The integrator cell benches on ptat_bias.** integ_inv_gain and integ_ni_damp take their
     bias, cascode rails and enb from ptat_bias itself (schematic, included by the deck), in
     place of ideal stand-ins by a table on the supply whose vcas0 sat 0.08 to 0.17 V under
-    ptat_bias's rail (note 78). `signoff sim` of each cell's configuration on its extracted cell,
-    with ptat_bias as it stood before note 93: integ_inv's unit-gain frequency 9.375 / 7.800 /
-    11.41 MHz at tt / slow / fast (9.256 / 7.684 / 11.36 before), integ_ni's damping 0.448 /
-    0.407 / 0.476 deg (0.451 / 0.428 / 0.438). With the drive's own I_B sources as P and N units
+    ptat_bias's rail (note 78). en rises at 1 us, as in the macro's benches, and the ideal
+    servo's error comes in on a raised cosine from 2.6 us: its linear ramp's corner stopped the
+    run with a time step too small at tt and slow once ptat_bias carried note 93's changes.
+    `signoff sim` of each cell's configuration on its extracted cell: integ_inv's unit-gain
+    frequency 9.313 / 7.803 / 11.32 MHz at tt / slow / fast (9.256 / 7.684 / 11.36 on the
+    stand-ins), integ_ni's damping 0.455 / 0.419 / 0.477 deg (0.451 / 0.428 / 0.438). With the drive's own I_B sources as P and N units
     on ptat_bias's rails as well, integ_ni's damping read 0.609 / 0.550 / 0.674 deg: their drain
     capacitance sits on n1, the drive's bare diode node, where integ_inv's c1 carries 4.8 pF, so
     those two stay ideal at the corner's I_B.
@@ -1276,10 +1278,19 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
       vcas0 rose, so the copies on the stale pr drove nn up before the pin cascode opened.
       ptat_bias now disables late: vcas0 and enb drop at once, and the core, pg, pc, nc and
       vcas1 follow 0.3 to 0.6 us later (a timer node charged at I_B while enabled, emptied at
-      I_B/4, squared by two inverters), so pr charges back to off and nc empties nn and ng; while
-      vcas0 is down and nc up, an I_B sink takes from iref what integ_inv's q2 pushes into c1
-      through the precharge switch (without it a re-enable inside the late disable reached 153
-      uA at fast). The re-enables read 124.5 / 125.3 / 125.1 uA, the first enable's 124.5 / 125.2
+      I_B/4, squared by two inverters), so pr charges back to off and nc empties nn and ng; an
+      I_B sink takes from iref what integ_inv's q2 pushes into c1 through the precharge switch
+      while vcas0 is down (without it a re-enable inside the late disable reached 153 uA at
+      fast). That sink was first gated from vcas0 itself (on below a threshold); integ_inv's own
+      bench on ptat_bias (note 89) then died at fast: a dip of vcas0 at the enable turned the sink
+      on, it took I_B (10.9 uA) from iref's 10 uA, and iref and the I_DC line behind vcas0 latched
+      low (ugf 8.7e-6 MHz in CI's run of commit 1bbedee, the pin dead from 2 us). The sink is now
+      gated by enbi, the receiver's own inverted enable, so it runs only while en is low and nc
+      still up, and no loop through iref is left. It lets go at the re-enable edge while q2's
+      I_B still flows, so a re-enable after 0.2 us low, inside the late disable, reaches 153.5 uA
+      at fast (pin_spike_ratio 1.070; 0.958 / 0.901 at tt / slow); the row pin_spike stands
+      pending at fast. Held on for about 80 ns past the edge by 300 kohm and 0.15 pF on its
+      gate, the sink spiked the first enable from power-up at fast to 321 uA, and was not kept. The re-enables read 124.5 / 125.3 / 125.1 uA, the first enable's 124.5 / 125.2
       / 125.1, under bounds of 140.2 / 138.6 / 142.3. The enable bench now re-enables after 1,
       0.2 and 3 us low in a 15.2 us run, at a 0.5 ns step at fast (at 1 ns the run stopped with a
       time step too small at the core's restart), and prints pin_spike_ratio (the largest over
