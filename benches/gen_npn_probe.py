@@ -85,8 +85,10 @@ def main():
     out.append(".option method=gear reltol=1e-4")
     for i in range(0, len(nodes), 8):
         out.append(".save " + " ".join("v(%s)" % n for n in nodes[i:i + 8]))
+    out.append("* 1 ns steps: at 2 ns the run stopped at slow with a time step too small on integ_ni's")
+    out.append("* qt 0.7 us after en")
     out.append(".control")
-    out.append("tran 2n 12u 0 2n")
+    out.append("tran 1n 12u 0 1n")
     for i in range(0, len(nodes), 8):
         out.append("wrdata vce_%02d.txt " % (i // 8) + " ".join("v(%s)" % n for n in nodes[i:i + 8]))
     out.append(".endc")

@@ -62,10 +62,6 @@ tdb tb 0 pkb 0 z0=1k td={tref}
 rtlb pkb 0 1k
 
 .nodeset v(vpa)={vrefdc} v(vpb)={vrefdc} v(pka)={vrefdc} v(pkb)={vrefdc} v(vba)={vrefdc} v(vbb)={vrefdc} v(outa)=0.9 v(pina)=0.9 v(outb)=0.9 v(pinb)=0.9
-* the sparse solver for this deck's operating point: with servo_ota's wire loads on, KLU's gmin
-* stepping failed at slow and source stepping settled on a clamped servo (vk at 0.18 V); this
-* bench is an ac analysis of under a second
-.option sparse
 .control
 ac dec 40 1k 100meg
 wrdata servo_ac.txt v(outa) v(pina) v(outb) v(pinb) v(pka)

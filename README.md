@@ -134,8 +134,11 @@ Other targets: `make sim BENCH=NAME CORNER=tt|slow|fast` for any bench of signof
 mismatch seeds, `make step-check` for osc at a 0.25 ns step at each corner (the reference for
 the bench's own step), `make loop` for the amplitude loop's design benches (plant, servo_ac) at
 every corner, `make blocks` for the block benches of peak_det and ptat_bias, `make layout` to draw
-integ_ni and integ_inv, `make layout-png` for their pictures, `make signoff`, and `make vce-deck`
-after a cell gains or loses an NPN (benches/vce.sp is generated).
+integ_ni and integ_inv, `make layout-png` for their pictures, `make signoff`, `make vce-deck`
+after a cell gains or loses an NPN (benches/vce.sp is generated), `make wire-loads` after a
+schematic block gains or loses a device (benches/wire_loads.py writes each block's wire loads),
+and `make budget` for the DC-level budget under mismatch (one device at a time, then one device
+family over 10 seeds, on the schematic at tt: about 105 CPU-minutes; design notes 82 to 86).
 
 ## Verilog-A model
 

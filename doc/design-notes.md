@@ -1240,22 +1240,27 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     junction areas and perimeters from W and ng wherever as is 0, so the schematic blocks had
     those already; what they lacked is wiring. A fit over the 133 signal nets of the extracted
     integ_ni and integ_inv (coupling capacitance counted whole on each of its nets) gives 2.8 fF
-    a net plus 3.3 fF a device terminal on it, a median of 9.6 fF at three terminals. ptat_bias,
-    peak_det and servo_ota now carry 3 fF a net plus 3 fF a terminal to vss, and a joint between
-    two units of a resistor string, drawn as a short strap, 3 fF (benches/wire_loads.py writes
-    the lines, make wire-loads; tests/test_generated.py checks them). The routes between blocks
-    at the top level are not estimated, since no top level is drawn. With them on (osc on the
-    drawn core, the tree of notes 88 and 93): the pins' AC rose 4.5% (41.81 / 41.59 / 42.32 uA at
-    tt / slow / fast), the detector losing that much of its copies' AC to the loads on the det
-    strings and bases, and THD of I at fast read 0.940%. A replica offset of 0.411R (125 squares,
-    from 130.6) brought the pins back to 39.82 uA at tt and 40.20 at fast, THD of I to 0.572 /
-    0.861%, but at slow the envelope then settled to 39.6 uA, under the release's own amplitude,
-    and env_settle read 7.10 us against the row's 7 (6.34 at 0.43R, 6.72 at 0.42R, 6.47 at
-    0.425R, osc at slow). The offset is now 0.425R (129 squares). vk's ripple doubled (2.08 / 2.47 mV p-p at tt / fast, against 1.09 /
-    1.34) and stays under the 6 mV row. servo_ac's operating point with servo_ota's loads on
-    failed its gmin stepping under KLU at slow and source stepping settled on a clamped servo
-    (vk at 0.18 V, no crossing): the deck now solves with the sparse solver and reads servo_pm
-    69.1 / 70.7 / 67.3 deg and servo_fc 218 / 213 / 231 kHz.
+    a net plus 3.3 fF a device terminal on it, a median of 9.6 fF at three terminals. ptat_bias
+    and peak_det now carry 3 fF a net plus 3 fF a terminal to vss, and a joint between two units
+    of a resistor string, drawn as a short strap, 3 fF (benches/wire_loads.py writes the lines,
+    make wire-loads; tests/test_generated.py checks them); the extracted integrators' own string
+    joints read 0.9 to 6.6 fF. The routes between blocks at the top level are not estimated,
+    since no top level is drawn. With the loads on all three blocks (osc on the drawn core, the
+    tree of notes 88 and 93): the pins' AC rose 4.5% (41.81 / 41.59 / 42.32 uA at tt / slow /
+    fast), the detector losing that much of its copies' AC to the loads on the det strings and
+    bases, and THD of I at fast read 0.940%. A replica offset of 0.411R (125 squares, from 130.6)
+    brought the pins back to 39.82 uA at tt and 40.20 at fast, THD of I to 0.572 / 0.861%, but at
+    slow the envelope then settled to 39.6 uA, under the release's own amplitude, and env_settle
+    read 7.10 us against the row's 7 (6.34 at 0.43R, 6.72 at 0.42R, 6.47 at 0.425R, osc at slow).
+    The offset is now 0.425R (129 squares). vk's ripple doubled (2.08 / 2.47 mV p-p at tt / fast,
+    against 1.09 / 1.34) and stays under the 6 mV row. servo_ota carried the loads too in CI's run
+    of commit 171e186, and the model bench stopped at every corner: its fit of servo_ota's
+    transfer, PI and one pole, missed by 15% (tt) and 24% (slow) in the loop's band against its
+    5%, the nine joints of the 515 kohm Rz string (27 fF) taking the proportional path down by
+    about that much at 2 MHz; servo_pm on servo_ac still read 69.1 / 70.7 / 67.3 deg, once that
+    deck's operating point was found with the sparse solver (under KLU, gmin stepping failed at
+    slow and source stepping settled on a clamped servo). servo_ota is left without them until
+    the model carries the string's own pole, and stands pending.
 92. **The planted fault swap_pins at one corner.** swap_pins failed spec:quad at every corner,
     three osc runs of 14 to 17 CPU-minutes in CI (8.7 at fast, at 0.4 ns). A swap reads 180 deg
     at every corner alike, so the fault is now judged on the project row quad_tt, the row quad's
