@@ -46,7 +46,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - A follower with its collector on vdd sees V_CE 2.3 V at fast; NPNs stacked one Vbe up saturate under a single cascode.
      - fails breakdown
      - vcas0 and vcas1 = vcas0 + Vbe from replicas, both to vss while disabled; every collector cascoded or held at one Vbe.
-     - vce bench (generated from the cells): npn_vce_max ≤ 1.5 V (fast), npn_vce_min ≥ 0.3 V (slow), npn_veb_rev ≤ 1.2 V (fast). met on the drawn core (vce_max 1.47 V at fast, vce_min_on 0.444 V at slow, veb 0.345 V at fast).
+     - vce bench (generated from the cells): npn_vce_max ≤ 1.5 V and npn_vce_min ≥ 0.3 V at every corner (since D6), npn_veb_rev ≤ 1.2 V (fast). met on the drawn core (vce_max 1.357 / 1.424 / 1.228 V, vce_min_on 0.410 / 0.447 / 0.338 V at tt / slow / fast, veb 0.408 V at fast; CI's run of commit 51f8807).
    * - R6
      - At 3.0 V a legal low of 0.9 V turns an NMOS switch on; nothing pulls a node to vss without an inverted enable.
      - fails enable
@@ -96,7 +96,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - The pins spike to 2 to 2.7 times their DC at the enable edge.
      - risk for the laser bias
      - nc driven by four P units, vcas1 trails vcas0 through 150 kohm, a clamp across the nc cascodes, the damping input's source cut while the states are held, servo_ota's preset on a local copy of nc (design notes 25, 27, 32, 33). A re-enable after 1 us low drove pin I to 404 / 793 / 177 uA at tt / slow / fast: ptat_bias now disables late, so each integrator's local I_DC diode and its pin stage are emptied before the next enable, with an I_B sink on iref through the late disable (design note 93).
-     - enable bench, first enable and re-enables after 1, 0.2 and 3 us low: project rows pin_spike (enable.pin_spike_ratio <= 1) and pin_restart (enable.pin_reen_dc_ratio >= 0.9), every corner. pin_spike_ratio 0.958 / 0.901 / 1.070 and pin_reen_dc_ratio 0.974 / 0.986 / 0.981 at tt / slow / fast (`signoff sim` on this tree): the re-enable after 0.2 us low at fast reaches 153.5 uA (bound 143.4), pending; the rest met (design note 93).
+     - enable bench, first enable and re-enables after 1, 0.2 and 3 us low: project rows pin_spike (enable.pin_spike_ratio <= 1) and pin_restart (enable.pin_reen_dc_ratio >= 0.9), every corner. pin_spike_ratio 0.958 / 0.897 / 1.069 and pin_reen_dc_ratio 0.973 / 0.988 / 0.982 at tt / slow / fast (CI's run of commit 51f8807): the re-enable after 0.2 us low at fast, inside the late disable, exceeds the bound (pending); the rest met (design note 93).
    * - R16
      - At the slow process and supply the frequency is under 7.5 MHz over most of the temperature range.
      - fails freq
@@ -266,7 +266,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - Two breakdown and headroom readings fall at corners their rows do not judge: V_CE of xpk.xqr reaches 1.600 V at slow about 1 us after en (settling to 0.97 V), over the 1.5 V budget that npn_vce_max holds at fast; and the smallest V_CE while enabled reads 0.281 V at fast (xinv.xqh), under the 0.3 V that npn_vce_min holds at slow.
      - risk
      - Fixed: I_B/2 bleed on the replica's collector cr, I_B/4 on the followers' collector cf, and ptat_bias's R1 carries I_DC + I_B/4 so that vcas1 rises with temperature at fast (design notes 88 and 93); the rows npn_vce_max and npn_vce_min now hold at every corner.
-     - vce bench at every corner (rows npn_vce_max and npn_vce_min at tt, slow and fast): vce_max 1.36 / 1.42 / 1.23 V, vce_min_on 0.412 / 0.448 / 0.341 V at tt / slow / fast in `signoff sim` on this tree (the README's CI run gives the signed-off figures). met.
+     - vce bench at every corner (rows npn_vce_max and npn_vce_min at tt, slow and fast): vce_max 1.357 / 1.424 / 1.228 V, vce_min_on 0.410 / 0.447 / 0.338 V at tt / slow / fast (CI's run of commit 51f8807). met.
    * - D7
      - ptat_bias, peak_det and servo_ota are simulated as schematics with no junction areas on their MOS devices and no estimate of wiring capacitance, where the specification asks schematics to carry junction areas and estimated wire loads.
      - risk
@@ -276,7 +276,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - The servo holds the largest detector copy's crest against peak_det's own HBT copy of iref, while each window is 2·I_DC from its own cell's copy, and each copy passes 2/0.5 um mirrors: the settled seeds' half swings run 28.9 to 53.5 uA, and with the mean at a 7.5% target the trough keeps only 0.04 to 0.13·I_DC at 4 sigma.
      - fails quad_mismatch
      - Not built. The DC-level budget (design notes 82 to 86) gives the swing 9.6 / 9.5% of I_DC at one sigma (peak_det's xqr0 5.8%, the iamp diode 5.3%, the loops' areas 4.6%, the pin diode 2.3%); the reference from the windows' line buys about one point alone. The fifth revision's draft and its review (design note 87, rows V1 to V9) size the copies for about 3%.
-     - osc prints trough_i_ua and trough_q_ua (tests/test_posts.py); quad_mismatch's 30 seeds with their means, troughs and vref in design note 94. open.
+     - osc prints trough_i_ua and trough_q_ua (tests/test_posts.py); quad_mismatch's 30 seeds with their means, troughs and vref in design note 94 (CI's run of commit 51f8807): six of the seven seeds over 2 deg have pin I's trough at zero. open.
    * - R27
      - I's mean carries ten single-unit area draws and Q's twelve (32% at one sigma); one MOS copy of iref removes two; splitting needs about 15 units a device; a lower modulation index halves the detector's gain (servo_pm about 62 deg), doubles integ_ni's damping and lifts the crest past the design top.
      - fails quad_mismatch
@@ -296,7 +296,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - vbb = R·I_pd and vref = 1.43·vbb − Vbe, with I_pd from single HBT copies of iref: 0.16 V of vref at one sigma, and at 2.5 sigma low the replica follower cuts off; nominal vref is only 0.1 V above servo_ota's input floor.
      - fails quad_mismatch
      - vbb is a Q unit under one det-load unit on 2·I_B and I_pd (Vbe + 0.25 V, 1.0 V at tt) and the bases are preset on it, so vref = vbb + 0.425R·I_pd − Vbe carries only the replica offset's spread and sits near 0.6 V (design note 88); I_pd is still an HBT copy of iref, so the swing's share of R26 stays.
-     - osc prints vref_v; quad_mismatch's 30 seeds' vref in design note 94. partly met: vref 0.61 / 0.60 / 0.63 V at tt / slow / fast; seed 1, whose vref sat at 0.11 to 0.20 V, settles at 0.28 deg (signoff sim, seeds 1 to 3).
+     - osc prints vref_v; quad_mismatch's 30 seeds in design note 94 (CI's run of commit 51f8807): vref 0.622 / 0.611 / 0.642 V at tt / slow / fast, 0.471 to 0.771 V over the seeds (0.072 V at one sigma), inside servo_ota's input range on every seed. met for the spread and the range; the nominal level sits at 0.62 V, not 0.7 V.
    * - V1
      - Q's trim drawn from net ba centres the Q pin but leaves integ_inv's input diode q1 at k_inv·I_DC: with k = 0.6 its mean read 5.99 uA and its minimum 1.29 uA (a run of the reviewer's, ideal trim).
      - fails thd_q, quad_mismatch

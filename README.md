@@ -37,71 +37,72 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 ## Results
 
 The table gives the drawn core's figures: integ_ni and integ_inv are taken from their extracted
-layouts and ptat_bias, peak_det and servo_ota from their schematics. They are from CI's run of
-commit 4476466 on a clean clone (the commit after it changes only the docs, the plots and the
-pending list); its transistor figures are those of commit c6a2547's run, row for row and seed
-for seed. The rows of each drawn cell alone come from `signoff run signoff/integ_ni.toml` and
+layouts and ptat_bias, peak_det and servo_ota from their schematics (ptat_bias and peak_det with
+estimated wire loads, servo_ota without; design note 91). They are from CI's run of commit
+51f8807 on a clean clone (the commit after it changes only the docs, the plots and the pending
+list). The rows of each drawn cell alone come from `signoff run signoff/integ_ni.toml` and
 `signoff run signoff/integ_inv.toml` in the same run, and the model's rows from the model bench
-in it (models/evlogq.va against the transistors, each from its own block decks and run). osc steps at
-1 ns at tt and slow and 0.4 ns at fast (design note 64). Corners: tt
-(2.75 V, 27 C), slow (ss, 2.5 V, -40 C, res/cap/hbt wcs), fast (ff, 3.0 V, 105 C, bcs). How each
-figure got where it is, and the block benches behind the amplitude loop, are in the design notes
-(52 to 62 for the four-phase detector, 63 to 67 for CI's time and the mismatch runs).
+in it (models/evlogq.va against the transistors, each from its own block decks and run). osc
+steps at 1 ns at tt and slow and 0.4 ns at fast (design note 64). Corners: tt (2.75 V, 27 C),
+slow (ss, 2.5 V, -40 C, res/cap/hbt wcs), fast (ff, 3.0 V, 105 C, bcs). How each figure got
+where it is is in the design notes (52 to 62 for the four-phase detector, 63 to 69 for CI's time
+and the mismatch runs, 82 to 94 for the operating points under mismatch).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| freq, freq_tt | 7.5 to 12.5 MHz | 9.486 | 7.922 | 11.547 | met |
-| freq_tempco | ≤ 4 % | 1.83 | 2.15 | 1.64 | met |
-| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.31 to 9.60 | 7.64 to 7.92 | 11.53 to 11.84 | met |
-| thd_i, thd_q | ≤ 1 % | 0.588, 0.434 | 0.185, 0.151 | 0.875, 0.680 | met |
-| quad | ≤ 2 deg | 0.481 | 0.176 | 1.031 | met |
-| quad_mismatch | ≤ 2 deg, 30 seeds | 18 of 30 seeds read a figure: 15 within 2 deg (0.04 to 1.27 deg), and seeds 15, 27 and 30 at 12.4, 4.8 and 4.1 deg with pin I clipping (THD 57, 23 and 22%); 9 still drifting across the window (1.7 to 118%), 2 with no cycle in it and 1 with 29 (design notes 58, 65 and 67: three attempts recorded) | | | pending |
-| peak_i, peak_q | 34 to 46 uA | 40.17, 40.15 | 40.06, 40.13 | 40.77, 40.65 | met |
-| env_settle (R23) | ≤ 7 us | 2.29 | 6.41 | 6.09 | met |
-| vk_ripple (R25) | ≤ 6 mV p-p | 1.11 | 1.87 | 1.26 | met |
-| settle | ≤ 10 us, slow | | 1.55 | | met |
-| idd | ≤ 1.6 mA, tt | 0.395 | | | met |
-| loop_overshoot | ≤ 25 % | 5.32 | 2.91 | 3.54 | met |
-| bias_start | ≤ 2 us | 0.295 | 0.325 | 0.282 | met |
-| model_freq | ≤ 3 % | no model yet | | | pending |
-| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.588, 0.434 | | | missed for I (stretch, gates nothing) |
-| quad_stretch | ≤ 1 deg (stretch) | 0.481 | | | met |
-| servo_pm (R10, R11, R18, R24) | ≥ 65 deg | 68.4 | 69.7 | 66.9 | met |
+| freq, freq_tt | 7.5 to 12.5 MHz | 9.49 | 7.923 | 11.56 | met |
+| freq_tempco | ≤ 4 % | 1.8 | 2.12 | 1.6 | met |
+| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.319, 9.603 | 7.645, 7.924 | 11.54, 11.85 | met |
+| thd_i, thd_q | ≤ 1 % | 0.617, 0.450 | 0.199, 0.159 | 0.923, 0.692 | met |
+| quad, quad_tt | ≤ 2 deg | 0.482 | 0.176 | 1.044 | met |
+| quad_mismatch | ≤ 2 deg, 30 seeds | 22 of 30 seeds read a figure: 15 within 2 deg (0.08 to 1.73 deg), 7 over it (2.33 to 7.55 deg; six with pin I clipping); 8 drifting across the window (1.3 to 46%). vref 0.47 to 0.77 V over the seeds (design notes 87, 88 and 94; one attempt on this revision recorded) | | | pending |
+| peak_i, peak_q | 34 to 46 uA | 41.29, 41.25 | 41.07, 41.13 | 41.78, 41.65 | met |
+| env_settle (R23) | ≤ 7 us | 3.41 | 4.95 | 5.97 | met |
+| vk_ripple (R25) | ≤ 6 mV p-p | 1.14 | 2.03 | 1.35 | met |
+| vref (R30, figure) |  | 0.622 | 0.611 | 0.642 | figure |
+| settle | ≤ 10 us, slow |  | 1.56 |  | met |
+| idd | ≤ 1.6 mA, tt | 0.420 |  |  | met |
+| loop_overshoot | ≤ 25 % | 0.323 | 3.91 | 1.88 | met |
+| bias_start | ≤ 2 us | 0.357 | 0.394 | 0.344 | met |
+| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.617, 0.450 |  |  | missed for I (stretch, gates nothing) |
+| quad_stretch | ≤ 1 deg (stretch) | 0.482 |  |  | met |
+| servo_pm (R10, R11, R18, R24) | ≥ 65 deg | 68.4 | 69.7 | 66.8 | met |
 | servo_fc (R24) | ≥ 200 kHz | 217.6 | 212.2 | 229.8 | met |
-| npn_vce_max (R5) | ≤ 1.5 V, fast | | (1.60) | 1.351 | met |
-| npn_vce_min (R5) | ≥ 0.3 V, slow | | 0.444 | (0.281) | met |
-| npn_veb_rev | ≤ 1.2 V, fast | | (0.575) | 0.393 | met |
-| start_m (R4) | ≤ 0.65, slow | | 0.549 | | met |
-| idd_disabled (R9) | ≤ 1 uA | 0.0011 | 0.0022 | 0.0080 | met |
+| npn_vce_max (R5) | ≤ 1.5 V | 1.357 | 1.424 | 1.228 | met |
+| npn_vce_min (R5) | ≥ 0.3 V | 0.410 | 0.447 | 0.338 | met |
+| npn_veb_rev | ≤ 1.2 V, fast | (0.375) | (0.217) | 0.408 | met |
+| start_m (R4) | ≤ 0.65, slow |  | 0.559 |  | met |
+| idd_disabled (R9) | ≤ 1 uA | 0.0011 | 0.0024 | 0.0088 | met |
 | iamp_disabled (R9) | ≤ 1.2 V | 0.726 | 0.810 | 0.621 | met |
-| en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.059) | 0.011 | 0.166 | met |
-| en_high (R6) | 34 to 46 uA at 0.7·vdd | (40.2) | 39.9 | 41.2 | met |
-| pin spike at enable (R15, figure) | 1.25·DC + AC peak | 124.5 (bound 140.2) | 125.2 (bound 138.9) | 125.3 (bound 142.2) | within |
-| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.451 | 0.428 | 0.438 | met |
-| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.256 | 7.684 | 11.36 | met |
-| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.26 | 0.51 | 0.11 | met |
-| model_settle: the model's envelope within 10% after en | ≤ 10 us, tt | 5.31 | | | met |
-| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 13.8 | | | met |
+| en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.059) | 0.011 | 0.17 | met |
+| en_high (R6) | 34 to 46 uA at 0.7·vdd | (41.4) | 40.9 | 42.2 | met |
+| pin_spike (R15): every enable edge over 1.25·DC + AC peak | ≤ 1 | 0.958 | 0.897 | 1.069 | met at tt and slow; pending at fast (a re-enable after 0.2 us low) |
+| pin_restart: pin I's mean after a re-enable over its DC | ≥ 0.9 | 0.973 | 0.988 | 0.982 | met |
+| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.24 | 0.52 | 0.11 | met |
+| model_settle: the model's envelope within 10% after en | ≤ 10 us, tt | 5.41 |  |  | met |
+| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 14.3 |  |  | met |
+| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.455 | 0.419 | 0.477 | met |
+| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.313 | 7.803 | 11.32 | met |
 
-Figures in brackets are from corners that the row does not name. Planted faults: swap_pins
-(top level, I and Q swapped) must fail spec:quad; no_kick (the kick cap left out of integ_ni's
-schematic and drawing) must fail spec:settle; long_release (integ_inv's release sink 20 um long
-in place of 2 um, schematic and drawing) must fail spec:settle; servo_rz (servo_ota's Rz one
-rppd unit in place of ten) must fail spec:model_settle, a figure that the model computes from
-servo_ota's block deck; layout_swapped_finger (integ_ni's drawing) must fail lvs. no_kick no
-longer fails settle, because the faster loop grows the oscillation from the release itself
-(6.28 us at slow in `signoff sim` of the patched copy), and stands pending as a listed miss;
-long_release is its successor (design note 77). Every unmet row stands in signoff/pending with its reason.
+Figures in brackets are from corners that the row does not name. osc also prints each pin's
+mean and trough (the smallest pin current) and vref's mean, for the seeds above all. Planted
+faults: swap_pins (top level, I and Q swapped) must fail spec:quad_tt, the row quad at tt alone
+(design note 92); no_kick (the kick cap left out of integ_ni's schematic and drawing) must fail
+spec:settle; long_release (integ_inv's release sink 20 um long in place of 2 um, schematic and
+drawing) must fail spec:settle; servo_rz (servo_ota's Rz one rppd unit in place of ten) must
+fail spec:model_settle, a figure that the model computes from servo_ota's block deck;
+layout_swapped_finger (integ_ni's drawing) must fail lvs. no_kick no longer fails settle,
+because the faster loop grows the oscillation from the release itself, and stands pending as a
+listed miss; long_release is its successor (design note 77). Every unmet row stands in
+signoff/pending with its reason.
 
-CI: the clean clone's `.ci/run` of commit 4476466 ran with an empty HOME on this 8-core
-machine, idle but for it, eight simulations at a time: the tests passed (75), integ_ni and
-integ_inv ended in SIGNOFF PASS, and the macro ended in SIGNOFF OPEN, with the spec check's only
-miss quad_mismatch and the faults check's only miss no_kick, both in signoff/pending; swap_pins,
-long_release and servo_rz were caught (quad 179 deg, settle 10.94 us, model_settle 23.17 us).
-It printed 38 wall minutes and 213.0 CPU-minutes against a budget of 200 (220.1 for commit
-059c277, with integ_ni's cell bench shorter; 206.7 in 36 wall minutes for commit 85438bd, which reads every figure the same), and stands pending as ci_cpu: the model bench at
-three corners and the two new faults added about 15 (design note 79). The 30 seeds cost 112
-of it, at most 5.7 minutes a seed, and no single run more than 8.7 (osc at fast, at 0.4 ns).
+CI: the clean clone's `.ci/run` of commit 51f8807 ran with an empty HOME on this 8-core machine,
+idle but for it, eight simulations at a time: the tests passed (102), integ_ni and integ_inv
+ended in SIGNOFF PASS, and the macro ended in SIGNOFF OPEN, with the spec check's misses
+quad_mismatch and pin_spike (at fast) and the faults check's miss no_kick, all in
+signoff/pending; swap_pins, long_release and servo_rz were caught. It printed 20 wall minutes
+and 122.4 CPU-minutes against a budget of 200. The 30 seeds cost 60.6 of it, at most 3.0
+minutes a seed, and no single run more than 5.6 (osc at fast, at 0.4 ns).
 
 ## Tools
 

@@ -174,10 +174,15 @@ follows iamp at every corner (40.06 to 40.77 uA of AC peak against 40 uA).
 The output pins sink current from a load that holds them at a voltage vload. Each pin stage is
 a cascoded ×8 N mirror of 2·I_DC less its state, so the AC of both pins is inverted alike and Q
 still lags I. The pins' DC and AC both follow iamp. A step of iamp from 10 to 11 uA moves pin
-I's AC peak from 40.21 to 44.79 uA (loopstep, tt). The enable bench reads the pins' DC at
-77.4 uA (I) and 80.0 uA (Q) at tt, 76.3 and 79.2 uA at slow, and 78.4 and 80.8 uA at fast. While
-the bias rails start after en rises, either pin peaks at 124.5 uA at tt, 125.2 uA at slow and
-125.3 uA at fast, under a bound of 1.25 times the DC plus the AC peak (138.9 to 142.2 uA).
+I's AC peak from 40.21 to 44.79 uA (loopstep, tt, CI's run of commit 4476466). The enable
+bench reads the pins' DC at 77.5 uA (I) and 80.0 uA (Q) at tt, 76.6 and 78.7 uA at slow, and
+78.5 and 81.1 uA at fast. While
+the bias rails start after en rises, and after a re-enable 1 or 3 us after a disable, either
+pin stays under a bound of 1.25 times the DC plus the AC peak (enable bench, pin_spike_ratio
+0.958 / 0.897 at tt / slow). At fast a re-enable 0.2 us after a disable, inside the bias's late
+disable, reaches 1.069 times the bound (about 153 uA); that row is pending. On a disable, the
+bias keeps its core and rails up for 0.3 to 0.6 us after vcas0 and the internal enable drop, so
+that every block is empty before the next enable.
 
 iamp must be sourced in every state. While disabled the macro draws 1.1 nA at tt from vdd, and
 the iamp pin stays at 0.62 to 0.81 V. en must be driven to a legal level. At 0.3·vdd the macro
@@ -213,11 +218,11 @@ Sign-off reports its logic, Liberty and timing checks as not applicable for that
 
 ## 5. Electrical characteristics
 
-Every figure below comes from CI's sign-off run of commit 4476466 on a clean clone (its
-transistor figures are those of commit c6a2547's run, row for row and seed for seed). In every
+Every figure below comes from CI's sign-off run of commit 51f8807 on a clean clone. In every
 bench of the macro, integ_ni and integ_inv are taken from their extracted layouts (capacitance
-only) and ptat_bias, peak_det and servo_ota from their schematics, which carry no estimate of
-wiring capacitance. The source column names this netlist "extracted core". Rows measured on
+only) and ptat_bias, peak_det and servo_ota from their schematics; ptat_bias and peak_det carry
+an estimate of their wiring capacitance (3 fF a net and 3 fF a device terminal), servo_ota
+none yet. The source column names this netlist "extracted core". Rows measured on
 one drawn cell alone say "extracted cell", and rows of the Verilog-A model say "model". The
 typical figure is the tt corner's. Min and max are taken over tt, slow and fast, and the
 corner that gives each is named. A figure in brackets comes from a corner at which its row is
@@ -227,27 +232,27 @@ not judged. osc steps at 1 ns at tt and slow and 0.4 ns at fast.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| frequency, freq | 7.922 (slow) | 9.486 | 11.547 (fast) | MHz | 7.5 to 12.5 | extracted core, osc | met |
-| frequency at tt alone, freq_tt | | 9.486 | | MHz | 7.5 to 12.5 | extracted core, osc | met |
-| drift from the 27 C value over -40 to 105 C, freq_tempco | 1.636 (fast) | 1.834 | 2.148 (slow) | % | at most 4 | extracted core, tempco | met |
-| lowest frequency over -40, 27 and 105 C, freq_low_temp | 7.640 (slow) | 9.312 | 11.531 (fast) | MHz | at least 7.5 | extracted core, tempco | met |
-| highest frequency over -40, 27 and 105 C, freq_high_temp | 7.923 (slow) | 9.601 | 11.843 (fast) | MHz | at most 12.5 | extracted core, tempco | met |
-| model against transistors on frequency, model_freq | | 0.26 | | % | at most 3, tt | model against extracted core, model | met |
-| model against transistors at slow and fast, model_freq_ends | 0.11 (fast) | | 0.51 (slow) | % | at most 3 | model against extracted core, model | met |
+| frequency, freq | 7.923 (slow) | 9.490 | 11.56 (fast) | MHz | 7.5 to 12.5 | extracted core, osc | met |
+| frequency at tt alone, freq_tt | | 9.490 | | MHz | 7.5 to 12.5 | extracted core, osc | met |
+| drift from the 27 C value over -40 to 105 C, freq_tempco | 1.601 (fast) | 1.803 | 2.118 (slow) | % | at most 4 | extracted core, tempco | met |
+| lowest frequency over -40, 27 and 105 C, freq_low_temp | 7.645 (slow) | 9.319 | 11.54 (fast) | MHz | at least 7.5 | extracted core, tempco | met |
+| highest frequency over -40, 27 and 105 C, freq_high_temp | 7.924 (slow) | 9.603 | 11.85 (fast) | MHz | at most 12.5 | extracted core, tempco | met |
+| model against transistors on frequency, model_freq | | 0.238 | | % | at most 3, tt | model against extracted core, model | met |
+| model against transistors at slow and fast, model_freq_ends | 0.113 (fast) | (0.238) | 0.524 (slow) | % | at most 3 | model against extracted core, model | met |
 
 ### Waveform
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| THD of output I, thd_i | 0.185 (slow) | 0.588 | 0.875 (fast) | % | at most 1 | extracted core, osc | met |
-| THD of output Q, thd_q | 0.151 (slow) | 0.434 | 0.680 (fast) | % | at most 1 | extracted core, osc | met |
-| THD of I, stretch, thd_i_stretch | | 0.588 | | % | at most 0.5 | extracted core, osc | missed (stretch) |
-| THD of Q, stretch, thd_q_stretch | | 0.434 | | % | at most 0.5 | extracted core, osc | met (stretch) |
-| quadrature error, quad | 0.176 (slow) | 0.481 | 1.031 (fast) | deg | at most 2 | extracted core, osc | met |
-| quadrature error, stretch, quad_stretch | | 0.481 | | deg | at most 1 | extracted core, osc | met (stretch) |
-| quadrature error under mismatch, 30 seeds at tt, quad_mismatch | 0.037 | | 12.35 | deg | at most 2 | extracted core, osc | pending |
-| AC peak of output I, peak_i | 40.06 (slow) | 40.17 | 40.77 (fast) | uA | 34 to 46 | extracted core, osc | met |
-| AC peak of output Q, peak_q | 40.13 (slow) | 40.15 | 40.65 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| THD of output I, thd_i | 0.199 (slow) | 0.617 | 0.923 (fast) | % | at most 1 | extracted core, osc | met |
+| THD of output Q, thd_q | 0.159 (slow) | 0.450 | 0.692 (fast) | % | at most 1 | extracted core, osc | met |
+| THD of I, stretch, thd_i_stretch | | 0.617 | | % | at most 0.5 | extracted core, osc | missed (stretch) |
+| THD of Q, stretch, thd_q_stretch | | 0.450 | | % | at most 0.5 | extracted core, osc | met (stretch) |
+| quadrature error, quad | 0.176 (slow) | 0.482 | 1.044 (fast) | deg | at most 2 | extracted core, osc | met |
+| quadrature error, stretch, quad_stretch | | 0.482 | | deg | at most 1 | extracted core, osc | met (stretch) |
+| quadrature error under mismatch, 30 seeds at tt, quad_mismatch | 0.081 | | 7.55 | deg | at most 2 | extracted core, osc | pending |
+| AC peak of output I, peak_i | 41.07 (slow) | 41.29 | 41.78 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| AC peak of output Q, peak_q | 41.13 (slow) | 41.25 | 41.65 (fast) | uA | 34 to 46 | extracted core, osc | met |
 
 THD is that of the AC part of each pin, harmonics 2 to 10, over the whole cycles of the last
 4.5 us of a 17.5 us run. The quadrature error is |phase(I) − phase(Q) − 90| from the
@@ -267,16 +272,16 @@ pending list with its best figure, 15 of 30 seeds within 2 deg.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| time until the amplitude stays within 10% of final, settle | | | 1.545 (slow) | us | at most 10, slow | extracted core, settle | met |
-| time until the envelope of I stays within 1% of final, env_settle | 2.294 (tt) | 2.294 | 6.408 (slow) | us | at most 7 | extracted core, osc | met |
-| largest core modulation index during start, start_m | | | 0.549 (slow) | | at most 0.65, slow | extracted core, settle | met |
-| overshoot of the envelope after an iamp step of 10 to 11 uA, loop_overshoot | 2.907 (slow) | 5.316 | 5.316 (tt) | % | at most 25 | extracted core, loopstep | met |
+| time until the amplitude stays within 10% of final, settle | | | 1.557 (slow) | us | at most 10, slow | extracted core, settle | met |
+| time until the envelope of I stays within 1% of final, env_settle | 3.411 (tt) | 3.411 | 5.965 (fast) | us | at most 7 | extracted core, osc | met |
+| largest core modulation index during start, start_m | | | 0.559 (slow) | | at most 0.65, slow | extracted core, settle | met |
+| overshoot of the envelope after an iamp step of 10 to 11 uA, loop_overshoot | 0.323 (tt) | 0.323 | 3.908 (slow) | % | at most 25 | extracted core, loopstep | met |
 | phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 66.85 (fast) | 68.41 | 69.74 (slow) | deg | at least 65 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
 | crossover at 0.7 times the plant gain, servo_fc | 212.2 (slow) | 217.6 | 229.8 (fast) | kHz | at least 200 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
-| ripple of vk in the window, vk_ripple | 1.114 (tt) | 1.114 | 1.873 (slow) | mV p-p | at most 6 | extracted core, osc | met |
-| PTAT core start, bias_start | 0.282 (fast) | 0.295 | 0.325 (slow) | us | at most 2 | extracted core, startup | met |
+| ripple of vk in the window, vk_ripple | 1.143 (tt) | 1.143 | 2.028 (slow) | mV p-p | at most 6 | extracted core, osc | met |
+| PTAT core start, bias_start | 0.344 (fast) | 0.357 | 0.394 (slow) | us | at most 2 | extracted core, startup | met |
 
-Times count from the en edge. env_settle reads 6.088 us at fast. settle and start_m are judged
+Times count from the en edge. env_settle reads 4.948 us at slow. settle and start_m are judged
 at the slow corner alone. bias_start is the worse of a 10 us supply ramp with en tied to vdd and
 an en edge with vdd settled.
 
@@ -284,11 +289,11 @@ an en edge with vdd settled.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| supply current from vdd, oscillating, idd | (0.347, slow) | 0.395 | (0.461, fast) | mA | at most 1.6, tt | extracted core, osc | met |
-| vdd current while disabled, idd_disabled | 0.0011 (tt) | 0.0011 | 0.0080 (fast) | uA | at most 1 | extracted core, enable | met |
+| supply current from vdd, oscillating, idd | (0.365, slow) | 0.420 | (0.495, fast) | mA | at most 1.6, tt | extracted core, osc | met |
+| vdd current while disabled, idd_disabled | 0.0011 (tt) | 0.0011 | 0.0088 (fast) | uA | at most 1 | extracted core, enable | met |
 | iamp pin voltage while disabled, iamp_disabled | 0.621 (fast) | 0.726 | 0.810 (slow) | V | at most 1.2 | extracted core, enable | met |
-| vdd current with en at 0.3·vdd, en_low | 0.011 (slow) | (0.059) | 0.166 (fast) | uA | at most 1 | extracted core, enable | met |
-| AC peak of pin I with en at 0.7·vdd, en_high | 39.85 (slow) | (40.21) | 41.17 (fast) | uA | 34 to 46 | extracted core, enable | met |
+| vdd current with en at 0.3·vdd, en_low | 0.011 (slow) | (0.059) | 0.167 (fast) | uA | at most 1 | extracted core, enable | met |
+| AC peak of pin I with en at 0.7·vdd, en_high | 40.95 (slow) | (41.36) | 42.17 (fast) | uA | 34 to 46 | extracted core, enable | met |
 
 The supply current excludes the pins' 2 × 80 uA DC, which the load delivers.
 
@@ -296,9 +301,9 @@ The supply current excludes the pins' 2 × 80 uA DC, which the load delivers.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| largest V_CE of every npn13G2 in every state, npn_vce_max | | | 1.351 (fast) | V | at most 1.5, fast | extracted core, vce | met |
-| smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.444 (slow) | | | V | at least 0.3, slow | extracted core, vce | met |
-| largest reverse V_EB of every npn13G2, npn_veb_rev | | | 0.393 (fast) | V | at most 1.2, fast | extracted core, vce | met |
+| largest V_CE of every npn13G2 in every state, npn_vce_max | 1.228 (fast) | 1.357 | 1.424 (slow) | V | at most 1.5 | extracted core, vce | met |
+| smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.338 (fast) | 0.410 | 0.447 (slow) | V | at least 0.3 | extracted core, vce | met |
+| largest reverse V_EB of every npn13G2, npn_veb_rev | | | 0.408 (fast) | V | at most 1.2, fast | extracted core, vce | met |
 
 The vce bench also ran at the slow corner, where no row judges its figures. There the largest
 V_CE reads 1.600 V, on peak_det's replica follower during a transient about 1 us after the en
@@ -310,8 +315,8 @@ V_CE reads 0.281 V, where its row (set at slow) would ask 0.3 V.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| integ_ni damping angle | 0.428 (slow) | 0.451 | 0.451 (tt) | deg | at most 0.5 | extracted cell, integ_ni_damp | met |
-| integ_inv unit-gain frequency | 7.684 (slow) | 9.256 | 11.36 (fast) | MHz | 6.5 to 13.5 | extracted cell, integ_inv_gain | met |
+| integ_ni damping angle | 0.419 (slow) | 0.455 | 0.477 (fast) | deg | at most 0.5 | extracted cell, integ_ni_damp | met |
+| integ_inv unit-gain frequency | 7.803 (slow) | 9.313 | 11.32 (fast) | MHz | 6.5 to 13.5 | extracted cell, integ_inv_gain | met |
 
 Both drawn cells pass DRC (the kit's KLayout deck) and LVS (Magic and Netgen) in the same run.
 integ_ni extracts 523 fF of wiring and integ_inv 872 fF.
@@ -324,17 +329,17 @@ unit bias and phase error, the damping input's current per volt and balance, the
 gain, balance, lag, decay and ripple, servo_ota's fitted transfer, clamps and preset, and
 ptat_bias's I_B and its temperature law. The bench then runs the model and the transistors
 from the same enable edge. Figures from the model bench (`model`, CI's sign-off run of commit
-4476466), per corner:
+51f8807), per corner:
 
 | figure | tt | slow | fast | unit | row |
 |---|---|---|---|---|---|
-| transistors' frequency, 3 to 6.5 us after en | 9.486 | 7.923 | 11.530 | MHz | |
-| model's frequency | 9.461 | 7.882 | 11.518 | MHz | |
-| model against transistors | -0.26 | -0.51 | -0.11 | % | model_freq (tt), model_freq_ends |
-| model's settling after en, within 10% | 5.31 | 5.51 | 5.25 | us | model_settle (tt, at most 10) |
-| model's settling after en, within 1% | 9.53 | 10.84 | 8.20 | us | |
-| model's overshoot after loopstep's iamp step | 13.8 | 12.0 | 16.0 | % | model_loop_overshoot (tt, at most 25) |
-| model's AC peak of pin I, settled | 41.4 | 40.7 | 41.9 | uA | |
+| transistors' frequency, 3 to 6.5 us after en | 9.490 | 7.924 | 11.542 | MHz | |
+| model's frequency | 9.468 | 7.882 | 11.529 | MHz | |
+| model against transistors | -0.24 | -0.52 | -0.11 | % | model_freq (tt), model_freq_ends |
+| model's settling after en, within 10% | 5.41 | 5.64 | 5.25 | us | model_settle (tt, at most 10) |
+| model's settling after en, within 1% | 9.63 | 11 | 8.28 | us | |
+| model's overshoot after loopstep's iamp step | 14.3 | 12.3 | 16.4 | % | model_loop_overshoot (tt, at most 25) |
+| model's AC peak of pin I, settled | 43.1 | 42.2 | 43.7 | uA | |
 | model's vk, settled | 0.941 | 0.955 | 0.934 | V | |
 | integ_inv's and integ_ni's unit-gain frequency in their decks | 9.379, 9.561 | 7.786, 7.988 | 11.453, 11.607 | MHz | |
 | I_B from ptat_bias's deck | 7.810 | 5.510 | 10.907 | uA | |
@@ -372,30 +377,30 @@ nothing of the circuit's.
 
 Figure 1. Spectrum of pin I at tt, in dBc of the fundamental. osc bench, corner tt (2.75 V,
 27 C, vload 1.3 V), drawn integrators extracted, other blocks schematic, CI's sign-off run of
-commit 4476466. It is taken as the bench takes it, over the 41 whole cycles of the last 4.5 us,
-resampled at 64 points a cycle, with no window: f0 9.486 MHz, THD 0.588%, HD2 −45.2 dBc,
-HD3 −54.1 dBc.
+commit 51f8807. It is taken as the bench takes it, over the 42 whole cycles of the last 4.5 us,
+resampled at 64 points a cycle, with no window: f0 9.4905 MHz, THD 0.617%, HD2 −44.8 dBc,
+HD3 −53.4 dBc.
 
 ![settling envelope of pin I](settling_i.png)
 
 Figure 2. Envelope of pin I after the en edge, as the half peak-to-peak of each cycle, at the
 three corners. osc bench, corners tt, slow and fast, drawn integrators extracted, other blocks
-schematic, CI's sign-off run of commit 4476466. The dashed lines mark where the envelope stays
-within 1% of its final value (2.29, 6.41 and 6.09 us). The grey band is the peak row's 34 to
+schematic, CI's sign-off run of commit 51f8807. The dashed lines mark where the envelope stays
+within 1% of its final value (3.41, 4.95 and 5.97 us). The grey band is the peak row's 34 to
 46 uA.
 
 ![frequency against temperature](tempco.png)
 
 Figure 3. Frequency against temperature at each process and supply corner, absolute and from
 its 27 C value. tempco bench, corners tt, slow and fast, each at -40, 27 and 105 C, drawn
-integrators extracted, other blocks schematic, CI's sign-off run of commit 4476466. The dotted
+integrators extracted, other blocks schematic, CI's sign-off run of commit 51f8807. The dotted
 lines are the limits of freq (7.5 and 12.5 MHz) and of freq_tempco (±4%).
 
 ![quadrature error over the mismatch seeds](quad_mismatch.png)
 
 Figure 4. Quadrature error of each of the 30 mismatch seeds at tt. osc bench, corner tt with
 the kit's mismatch models, seeds 1 to 30, drawn integrators extracted, other blocks schematic,
-CI's sign-off run of commit 4476466. The twelve seeds that read no figure are drawn on the
+CI's sign-off run of commit 51f8807. The eight seeds that read no figure are drawn on the
 bottom line, by their reason. The seeds over 2 deg carry the THD of pin I.
 
 ![the model's long settling record](model_settling.png)

@@ -1199,7 +1199,9 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     2.83 / 5.66 / 5.66 us (2.29 / 6.41 / 6.09) and the peaks within 0.4 uA of 40; seeds 1 to 3
     at tt read: seed 1, whose vref had sat at 0.11 to 0.20 V, settled at 0.28 deg with vref at
     0.536 V; seed 2 at 0.43 deg; seed 3 still clipped (Q's pin mean 40.7 uA, its trough at
-    zero), a mean that this move does not touch. Tried first and not kept:
+    zero), a mean that this move does not touch (`signoff sim` of osc at tt with three samples on
+    that tree; the instances that notes 91 and 93 add change which draw each device gets, so the
+    seeds of note 94 are other devices). Tried first and not kept:
     - vbb raised to 1.25R*I_pd with the bases preset on it (vref 0.59 V): vref still followed
       I_pd, and the 99 kohm string with the four coupling caps on it had not settled at the
       release (vbb 0.1 V short), so the envelope started 5% high and env_settle read 5.58 us at
@@ -1307,3 +1309,51 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
       the cleaner fix (a disable port or a local flag from nc), after which the late disable and
       the iref sink could go; a wider xmhc or wider pin mirror units would free vcas1 from the
       PTAT term.
+94. **The 30 seeds after this revision's first move.** CI's run of commit 51f8807 (clean clone,
+    `.ci/run` with an empty HOME, the machine idle but for it), osc at tt with the kit's mismatch,
+    drawn integrators extracted, ptat_bias and peak_det with their wire loads. fft.py's DC
+    figures are over the window's whole cycles, or, where the window failed, those it printed on
+    stderr (pin means, troughs and vref in uA and V; quad in deg, or why no figure was read):
+
+    | seed | quad (deg) | THD of I (%) | mean I | mean Q | trough I | trough Q | vref (V) |
+    |---|---|---|---|---|---|---|---|
+    | 1 | drifts 45.61% |  | 40.2 | 117.0 | 19.3 | 86.9 | 0.553 |
+    | 2 | 7.55 | 32.48 | 24.9 | 104.2 | 0.0 | 62.7 | 0.598 |
+    | 3 | 1.73 | 2.35 | 67.4 | 117.9 | 20.0 | 77.6 | 0.677 |
+    | 4 | drifts 3.66% |  | 104.9 | 133.1 | 80.8 | 92.7 | 0.607 |
+    | 5 | 0.28 | 1.40 | 93.5 | 59.0 | 45.9 | 14.4 | 0.675 |
+    | 6 | 0.48 | 0.74 | 90.1 | 83.2 | 32.2 | 36.0 | 0.757 |
+    | 7 | drifts -1.29% |  | 55.8 | 90.3 | 4.1 | 38.7 | 0.697 |
+    | 8 | 2.33 | 2.27 | 56.4 | 92.7 | 18.1 | 59.9 | 0.603 |
+    | 9 | 3.20 | 9.57 | 46.6 | 89.0 | 0.3 | 49.4 | 0.684 |
+    | 10 | 0.33 | 0.81 | 85.5 | 71.9 | 53.3 | 30.2 | 0.593 |
+    | 11 | 0.09 | 0.28 | 99.5 | 59.9 | 58.0 | 24.0 | 0.600 |
+    | 12 | 0.23 | 1.25 | 106.3 | 98.0 | 76.5 | 54.1 | 0.629 |
+    | 13 | 0.39 | 0.70 | 67.8 | 33.6 | 37.3 | 6.6 | 0.527 |
+    | 14 | drifts 3.81% |  | 78.5 | 25.5 | 54.4 | 0.9 | 0.471 |
+    | 15 | 3.03 | 12.53 | 42.3 | 73.2 | 0.0 | 43.9 | 0.663 |
+    | 16 | 0.80 | 0.79 | 140.2 | 36.8 | 120.2 | 7.4 | 0.499 |
+    | 17 | drifts 2.16% |  | 81.7 | 131.7 | 31.9 | 78.7 | 0.715 |
+    | 18 | 0.23 | 0.79 | 82.3 | 62.8 | 48.8 | 28.6 | 0.554 |
+    | 19 | drifts 8.83% |  | 57.1 | 107.2 | 13.4 | 59.7 | 0.704 |
+    | 20 | 5.42 | 48.98 | 22.0 | 109.0 | -0.0 | 60.9 | 0.680 |
+    | 21 | 0.70 | 0.39 | 75.2 | 85.9 | 35.0 | 51.2 | 0.564 |
+    | 22 | 0.87 | 1.84 | 67.2 | 93.0 | 27.8 | 55.4 | 0.629 |
+    | 23 | 0.57 | 1.64 | 113.4 | 49.1 | 76.4 | 9.8 | 0.614 |
+    | 24 | 4.75 | 17.59 | 27.6 | 94.2 | 0.0 | 56.8 | 0.568 |
+    | 25 | drifts 15.05% |  | 111.6 | 132.6 | 91.5 | 104.8 | 0.597 |
+    | 26 | drifts 4.72% |  | 124.3 | 122.1 | 88.7 | 71.8 | 0.668 |
+    | 27 | 4.80 | 24.04 | 32.6 | 113.5 | 0.0 | 63.7 | 0.690 |
+    | 28 | 0.08 | 0.71 | 118.7 | 92.0 | 81.8 | 48.1 | 0.645 |
+    | 29 | 0.98 | 1.51 | 114.7 | 40.4 | 77.7 | 2.5 | 0.606 |
+    | 30 | 1.20 | 1.67 | 66.3 | 79.1 | 15.3 | 19.3 | 0.771 |
+
+    22 read a figure, 15 within 2 deg (the same count as before the revision, on other draws:
+    note 88). vref reads 0.471 to 0.771 V, 0.628 V on average and 0.072 V at one sigma (0.15 V
+    before, 0.108 to 0.732 V), so every seed's vref sits inside servo_ota's input range; R30's
+    75 mV at one sigma is met on these 30 seeds. Every seed over 2 deg but one has pin I's trough
+    at zero (the pin clips), seed 8 has its pins' means 36 uA apart, and the eight that read no
+    figure drift with a state near one end of its window: the means, as notes 82 to 86 count
+    them, are what is left. The seeds cost 60.6 run-folder minutes (at most 3.0 a seed) against
+    112 before, and the whole .ci/run 122.4 CPU-minutes in 20 wall minutes, inside the budget of
+    200 (swap_pins now runs at one corner, note 92; why each seed costs less is not traced).
