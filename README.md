@@ -152,10 +152,10 @@ sinks. It is continuous in time (ddt on capacitors only). The command bench `mod
 the corner's netlist (benches/model/: integ_inv, integ_inv_gd, integ_ni, ptat_bias, peak_det,
 servo_ota; the integrators extracted), compiles the model with OpenVAF, runs it, runs the
 transistors' frequency itself, and prints model.freq_err_pct, the model's settling and loop
-overshoot, and each parameter. In CI's run of commit 4476466 the model agrees with the
-transistors on frequency to 0.26% at tt (row model_freq, at most 3%), and to 0.51% and 0.11% at
+overshoot, and each parameter. In CI's run of commit 51f8807 the model agrees with the
+transistors on frequency to 0.24% at tt (row model_freq, at most 3%), and to 0.52% and 0.11% at
 slow and fast (project row model_freq_ends). Its balance is the blocks', which puts vk 71 mV
-above the loop of transistors' at tt (0.941 against 0.870 V in the same run; design note 73,
+above the loop of transistors' at tt (0.941 against 0.870 V in CI's run of commit 4476466; design note 73,
 pending as model_balance), so its start after en is its own. `make records` runs the long records on the model (amplitude settling over iamp steps,
 a spectrum of over 2,000 cycles, frequency over temperature and supply with the model bench at
 each point) and writes doc/records.md. `make plots` draws the datasheet's plots from the last
