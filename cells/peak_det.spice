@@ -139,9 +139,8 @@ xmpw2 vbb pcl sv2 vdd sg13_hv_pmos w=8u l=0.5u
 xrvb vbb vq vss rppd w=0.5u l=19u b=0
 xqvb vq vq vss vss npn13G2 Nx=1 selft=0
 * replica offset, 0.425R above vbb (129 squares): the four followers' crest less the replica's
-* Vbe balances near I_DC/2 on the pins with the wire loads on (41.1 uA at slow). 0.411R put
-* the pins at 39.6 uA at slow, under the release's own amplitude, and the envelope then took
-* 7.1 us to settle there
+* Vbe balances near I_DC/2 on the pins; lower, the target falls under the release's own
+* amplitude and the envelope settles slowly at slow
 xro1 vrb ro1 vss rppd w=0.5u l=19u b=0
 xro2 ro1 ro2 vss rppd w=0.5u l=19u b=0
 xro3 ro2 ro3 vss rppd w=0.5u l=19u b=0
