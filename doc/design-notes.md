@@ -1357,3 +1357,11 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     them, are what is left. The seeds cost 60.6 run-folder minutes (at most 3.0 a seed) against
     112 before, and the whole .ci/run 122.4 CPU-minutes in 20 wall minutes, inside the budget of
     200 (swap_pins now runs at one corner, note 92; why each seed costs less is not traced).
+95. **The control nodes of the last whole-loop runs.** CI's osc runs of commit 51f8807, read over
+    the window (the last 4.5 us): vk a quiet level at 0.8697 / 0.8981 / 0.8620 V at tt / slow /
+    fast, drifting 0.02 mV or less across it, with 1.14 / 1.99 / 1.35 mV p-p of 4*f0 ripple;
+    vpk - vref 0.09 / 0.04 / 0.09 mV on average; vref 0.6220 / 0.6114 / 0.6425 V with 0.14 to
+    0.28 mV p-p. At the enable edge vk, still preset, swings to 1.64 / 1.65 / 1.60 V for about
+    0.1 us while the rails start (1.47 / 1.66 / 1.47 V in note 81's runs, before the late disable
+    and vcas1's I_B term); it is back at its level by 4 us. The bias rails and the state nodes
+    are not saved in osc and were not read in these runs.
