@@ -164,7 +164,7 @@ follows iamp at every corner (40.06 to 40.77 uA of AC peak against 40 uA).
 
 | pin | direction | level | function |
 |---|---|---|---|
-| vdd | supply | 2.5 to 3.0 V | analog rail; 0.395 mA at tt while oscillating, the pins' DC excluded |
+| vdd | supply | 2.5 to 3.0 V | analog rail; 0.420 mA at tt while oscillating (osc, CI's run of commit 51f8807), the pins' DC excluded |
 | vss | ground | 0 V | ground of every block, substrate |
 | en | input | low below 0.3·vdd, high above 0.7·vdd | enable; a transistor-level receiver of two sg13_hv inverters switching near vdd/2 |
 | iamp | input, current sourced into the pin | 10 uA; the pin sits one Vbe up (0.726 V at tt, measured while disabled) | amplitude and class-A reference: I_DC = iamp |

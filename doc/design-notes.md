@@ -1215,6 +1215,9 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     vref, and their collector node cf floated to vcas1 - Vt over vh at vss: V_CE of xpk.xqfi read
     1.542 V at slow about 0.9 us after en (vce bench on the tree with note 93's changes); cf
     now has an I_B/4 bleed (an I_B/2 one stopped the vce run at slow with a time step too small).
+    With the I_B/4 bleed and note 93's iref sink the vce bench at its 2 ns step stopped the same
+    way in CI's run of commit 171e186 (integ_ni's qt, 0.7 us after en), so it now steps at 1 ns
+    (about 1.3 CPU-minutes a corner).
 89. **The integrator cell benches on ptat_bias.** integ_inv_gain and integ_ni_damp take their
     bias, cascode rails and enb from ptat_bias itself (schematic, included by the deck), in
     place of ideal stand-ins by a table on the supply whose vcas0 sat 0.08 to 0.17 V under
@@ -1313,48 +1316,50 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     `.ci/run` with an empty HOME, the machine idle but for it), osc at tt with the kit's mismatch,
     drawn integrators extracted, ptat_bias and peak_det with their wire loads. fft.py's DC
     figures are over the window's whole cycles, or, where the window failed, those it printed on
-    stderr (pin means, troughs and vref in uA and V; quad in deg, or why no figure was read):
+    stderr (pin means, troughs and vref in uA and V; quad in deg, or why no figure was read), and from
+    each seed's waveform vk's mean over the last 1.5 us and its slope over the last 4.5 us:
 
-    | seed | quad (deg) | THD of I (%) | mean I | mean Q | trough I | trough Q | vref (V) |
-    |---|---|---|---|---|---|---|---|
-    | 1 | drifts 45.61% |  | 40.2 | 117.0 | 19.3 | 86.9 | 0.553 |
-    | 2 | 7.55 | 32.48 | 24.9 | 104.2 | 0.0 | 62.7 | 0.598 |
-    | 3 | 1.73 | 2.35 | 67.4 | 117.9 | 20.0 | 77.6 | 0.677 |
-    | 4 | drifts 3.66% |  | 104.9 | 133.1 | 80.8 | 92.7 | 0.607 |
-    | 5 | 0.28 | 1.40 | 93.5 | 59.0 | 45.9 | 14.4 | 0.675 |
-    | 6 | 0.48 | 0.74 | 90.1 | 83.2 | 32.2 | 36.0 | 0.757 |
-    | 7 | drifts -1.29% |  | 55.8 | 90.3 | 4.1 | 38.7 | 0.697 |
-    | 8 | 2.33 | 2.27 | 56.4 | 92.7 | 18.1 | 59.9 | 0.603 |
-    | 9 | 3.20 | 9.57 | 46.6 | 89.0 | 0.3 | 49.4 | 0.684 |
-    | 10 | 0.33 | 0.81 | 85.5 | 71.9 | 53.3 | 30.2 | 0.593 |
-    | 11 | 0.09 | 0.28 | 99.5 | 59.9 | 58.0 | 24.0 | 0.600 |
-    | 12 | 0.23 | 1.25 | 106.3 | 98.0 | 76.5 | 54.1 | 0.629 |
-    | 13 | 0.39 | 0.70 | 67.8 | 33.6 | 37.3 | 6.6 | 0.527 |
-    | 14 | drifts 3.81% |  | 78.5 | 25.5 | 54.4 | 0.9 | 0.471 |
-    | 15 | 3.03 | 12.53 | 42.3 | 73.2 | 0.0 | 43.9 | 0.663 |
-    | 16 | 0.80 | 0.79 | 140.2 | 36.8 | 120.2 | 7.4 | 0.499 |
-    | 17 | drifts 2.16% |  | 81.7 | 131.7 | 31.9 | 78.7 | 0.715 |
-    | 18 | 0.23 | 0.79 | 82.3 | 62.8 | 48.8 | 28.6 | 0.554 |
-    | 19 | drifts 8.83% |  | 57.1 | 107.2 | 13.4 | 59.7 | 0.704 |
-    | 20 | 5.42 | 48.98 | 22.0 | 109.0 | -0.0 | 60.9 | 0.680 |
-    | 21 | 0.70 | 0.39 | 75.2 | 85.9 | 35.0 | 51.2 | 0.564 |
-    | 22 | 0.87 | 1.84 | 67.2 | 93.0 | 27.8 | 55.4 | 0.629 |
-    | 23 | 0.57 | 1.64 | 113.4 | 49.1 | 76.4 | 9.8 | 0.614 |
-    | 24 | 4.75 | 17.59 | 27.6 | 94.2 | 0.0 | 56.8 | 0.568 |
-    | 25 | drifts 15.05% |  | 111.6 | 132.6 | 91.5 | 104.8 | 0.597 |
-    | 26 | drifts 4.72% |  | 124.3 | 122.1 | 88.7 | 71.8 | 0.668 |
-    | 27 | 4.80 | 24.04 | 32.6 | 113.5 | 0.0 | 63.7 | 0.690 |
-    | 28 | 0.08 | 0.71 | 118.7 | 92.0 | 81.8 | 48.1 | 0.645 |
-    | 29 | 0.98 | 1.51 | 114.7 | 40.4 | 77.7 | 2.5 | 0.606 |
-    | 30 | 1.20 | 1.67 | 66.3 | 79.1 | 15.3 | 19.3 | 0.771 |
+    | seed | quad (deg) | THD of I (%) | mean I | mean Q | trough I | trough Q | vref (V) | vk (V) | vk's drift (mV/us) |
+    |---|---|---|---|---|---|---|---|---|---|
+    | 1 | drifts 45.61% |  | 40.2 | 117.0 | 19.3 | 86.9 | 0.553 | 0.473 | 7.9 |
+    | 2 | 7.55 | 32.48 | 24.9 | 104.2 | 0.0 | 62.7 | 0.598 | 0.915 | -0.1 |
+    | 3 | 1.73 | 2.35 | 67.4 | 117.9 | 20.0 | 77.6 | 0.677 | 0.906 | 0.0 |
+    | 4 | drifts 3.66% |  | 104.9 | 133.1 | 80.8 | 92.7 | 0.607 | 0.681 | -2.9 |
+    | 5 | 0.28 | 1.40 | 93.5 | 59.0 | 45.9 | 14.4 | 0.675 | 0.782 | -0.0 |
+    | 6 | 0.48 | 0.74 | 90.1 | 83.2 | 32.2 | 36.0 | 0.757 | 0.813 | 0.1 |
+    | 7 | drifts -1.29% |  | 55.8 | 90.3 | 4.1 | 38.7 | 0.697 | 0.992 | 0.1 |
+    | 8 | 2.33 | 2.27 | 56.4 | 92.7 | 18.1 | 59.9 | 0.603 | 0.895 | -0.2 |
+    | 9 | 3.20 | 9.57 | 46.6 | 89.0 | 0.3 | 49.4 | 0.684 | 0.845 | -1.0 |
+    | 10 | 0.33 | 0.81 | 85.5 | 71.9 | 53.3 | 30.2 | 0.593 | 0.893 | -0.0 |
+    | 11 | 0.09 | 0.28 | 99.5 | 59.9 | 58.0 | 24.0 | 0.600 | 0.866 | 0.0 |
+    | 12 | 0.23 | 1.25 | 106.3 | 98.0 | 76.5 | 54.1 | 0.629 | 0.893 | 0.0 |
+    | 13 | 0.39 | 0.70 | 67.8 | 33.6 | 37.3 | 6.6 | 0.527 | 0.862 | 0.0 |
+    | 14 | drifts 3.81% |  | 78.5 | 25.5 | 54.4 | 0.9 | 0.471 | 0.991 | 0.9 |
+    | 15 | 3.03 | 12.53 | 42.3 | 73.2 | 0.0 | 43.9 | 0.663 | 0.832 | 0.1 |
+    | 16 | 0.80 | 0.79 | 140.2 | 36.8 | 120.2 | 7.4 | 0.499 | 0.844 | 0.0 |
+    | 17 | drifts 2.16% |  | 81.7 | 131.7 | 31.9 | 78.7 | 0.715 | 0.744 | -1.5 |
+    | 18 | 0.23 | 0.79 | 82.3 | 62.8 | 48.8 | 28.6 | 0.554 | 0.858 | 0.0 |
+    | 19 | drifts 8.83% |  | 57.1 | 107.2 | 13.4 | 59.7 | 0.704 | 0.470 | -11.5 |
+    | 20 | 5.42 | 48.98 | 22.0 | 109.0 | -0.0 | 60.9 | 0.680 | 0.935 | 0.0 |
+    | 21 | 0.70 | 0.39 | 75.2 | 85.9 | 35.0 | 51.2 | 0.564 | 0.842 | 0.0 |
+    | 22 | 0.87 | 1.84 | 67.2 | 93.0 | 27.8 | 55.4 | 0.629 | 0.873 | -0.0 |
+    | 23 | 0.57 | 1.64 | 113.4 | 49.1 | 76.4 | 9.8 | 0.614 | 0.782 | 0.0 |
+    | 24 | 4.75 | 17.59 | 27.6 | 94.2 | 0.0 | 56.8 | 0.568 | 0.766 | -0.1 |
+    | 25 | drifts 15.05% |  | 111.6 | 132.6 | 91.5 | 104.8 | 0.597 | 0.313 | -18.6 |
+    | 26 | drifts 4.72% |  | 124.3 | 122.1 | 88.7 | 71.8 | 0.668 | 0.626 | -6.9 |
+    | 27 | 4.80 | 24.04 | 32.6 | 113.5 | 0.0 | 63.7 | 0.690 | 0.875 | 0.0 |
+    | 28 | 0.08 | 0.71 | 118.7 | 92.0 | 81.8 | 48.1 | 0.645 | 0.941 | 0.0 |
+    | 29 | 0.98 | 1.51 | 114.7 | 40.4 | 77.7 | 2.5 | 0.606 | 0.876 | 0.0 |
+    | 30 | 1.20 | 1.67 | 66.3 | 79.1 | 15.3 | 19.3 | 0.771 | 0.929 | 0.0 |
 
     22 read a figure, 15 within 2 deg (the same count as before the revision, on other draws:
     note 88). vref reads 0.471 to 0.771 V, 0.628 V on average and 0.072 V at one sigma (0.15 V
     before, 0.108 to 0.732 V), so every seed's vref sits inside servo_ota's input range; R30's
     75 mV at one sigma is met on these 30 seeds. Every seed over 2 deg but one has pin I's trough
     at zero (the pin clips), seed 8 has its pins' means 36 uA apart, and the eight that read no
-    figure drift with a state near one end of its window: the means, as notes 82 to 86 count
-    them, are what is left. The seeds cost 60.6 run-folder minutes (at most 3.0 a seed) against
+    figure drift with a state near one end of its window, four of them with vk still moving (seeds
+    1, 19, 25 and 26, 6.9 to 18.6 mV/us, at 0.31 to 0.63 V); every seed that read a figure holds vk
+    at 0.77 to 0.94 V, drifting 1 mV/us or less. The means, as notes 82 to 86 count them, are what is left. The seeds cost 60.6 run-folder minutes (at most 3.0 a seed) against
     112 before, and the whole .ci/run 122.4 CPU-minutes in 20 wall minutes, inside the budget of
     200 (swap_pins now runs at one corner, note 92; why each seed costs less is not traced).
 95. **The control nodes of the last whole-loop runs.** CI's osc runs of commit 51f8807, read over

@@ -46,7 +46,7 @@ cascode on vcas0) sinks I_DC from a local PMOS diode, which a PMOS mirror copies
 | integ_inv.outi, integ_ni.outq | integ | pins ioi, ioq | sink current of the ×8 pin stage, 8·(I_DC − i): 80 uA DC + 40 uA peak, the AC inverted alike at both pins, into a load held at vload 1.0 to 1.6 V |
 | integ_inv.det, integ_ni.det | integ | peak_det.deti, detq | current sourced by a cascoded PMOS mirror of the pin stage's N diode, I_DC − i (10 uA DC, 5 uA peak), into peak_det; the node may sit from 0.3 V to vdd − 0.7 V |
 | integ_inv.detb, integ_ni.detb | integ | peak_det.detib, detqb | I_DC + i (10 uA DC, 5 uA peak), what two cascoded P sources of I_DC leave after an N copy of the pin stage's N diode; same range as det, and drawn within about 10 fF of det's wiring |
-| peak_det.vpk, vref | peak_det | servo_ota.inp, inn | vpk: the hold of four followers on the AC-coupled copies I, −I, Q and −Q, refreshed every quarter period, about 0.28 V per unit of ln A at tt; vref: a replica follower's level, equal to vpk at an AC peak of I_DC/2 on every copy; the servo drives vpk to vref; both near 0.62 V (0.63 / 0.62 / 0.65 V at tt / slow / fast, osc on the drawn core), the hold preset on vref until the states are released |
+| peak_det.vpk, vref | peak_det | servo_ota.inp, inn | vpk: the hold of four followers on the AC-coupled copies I, −I, Q and −Q, refreshed every quarter period, about 0.28 V per unit of ln A at tt; vref: a replica follower's level, equal to vpk at an AC peak of I_DC/2 on every copy; the servo drives vpk to vref; both near 0.62 V (0.622 / 0.611 / 0.642 V at tt / slow / fast, osc on the drawn core in CI's run of commit 51f8807), the hold preset on vref until the states are released |
 | servo_ota.out = integ_inv.vk | servo_ota | integ_inv | damping control, 3.4 uA/V: vk higher gives more damping (amplitude falls), about 1.1e7 1/s of envelope growth rate per V at tt (plant bench; 3.4 uA/V through 2·C1·nf·V_T alone would give 1.36e7, and the gap is not traced); zero damping current near nc (where the servo presets it), linear over nc ± 0.55 V |
 
 ## Sign of the loop
