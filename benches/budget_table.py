@@ -71,10 +71,6 @@ def main():
     print("nominal: " + ", ".join("%s %.4g" % (k, v) for k, v in nom.items()))
 
 
-if __name__ == "__main__" and not sys.argv[1:]:
-    main()
-
-
 def load():
     nom = figs("nom")
     rows = {}
@@ -273,11 +269,22 @@ def md():
     print("under 0.1 in every column (1 mV for the voltages): " + ", ".join(small))
 
 
-if __name__ == "__main__" and sys.argv[1:] == ["md"]:
-    md()
+def dispatch(argv):
+    """No argument: the share table; md: the notes' markdown table; fam NAME...: the family
+    runs; moves: what each move buys."""
+    if not argv:
+        main()
+    elif argv == ["md"]:
+        md()
+    elif argv[0] == "fam":
+        fam(argv[1:])
+    elif argv == ["moves"]:
+        moves()
+    else:
+        print("budget_table.py: usage: [md | fam NAME... | moves]", file=sys.stderr)
+        return 1
+    return 0
 
-if __name__ == "__main__" and sys.argv[1:2] == ["fam"]:
-    fam(sys.argv[2:])
 
-if __name__ == "__main__" and sys.argv[1:] == ["moves"]:
-    moves()
+if __name__ == "__main__":
+    sys.exit(dispatch(sys.argv[1:]))
