@@ -7,8 +7,10 @@ the envelope of I stays within 1% of its value there, and vk_pp_mv is vk's rippl
 window. Below MIN_PEAK_UA at either pin there is no oscillator, and only the peaks, idd, the cycle
 count and the DC figures are printed. The DC figures, over the same whole cycles: mean_i_ua and
 mean_q_ua, each pin's mean sink current; trough_i_ua and trough_q_ua, its smallest; vref_v,
-vref's mean; vpk_vref_mv, the mean of vpk - vref. A window that fails (too few cycles, or a
-drifting envelope) prints them on stderr only, over its whole cycles (all of it without one).
+vref's mean; vpk_vref_mv, the mean of vpk - vref; trim_i and trim_q, the means of the two
+centring trims (the deck's columns after v(en), in ln units of each cell's reference current).
+A window that fails (too few cycles, or a drifting envelope) prints them on stderr only, over
+its whole cycles (all of it without one).
 """
 import os
 import sys
@@ -41,7 +43,7 @@ def settling_time(t, x, dc, final, t_en):
     return out - t_en
 
 
-def dc_figures(t, i_i, i_q, vpk, vref, t0, t1, n):
+def dc_figures(t, i_i, i_q, vpk, vref, trims, t0, t1, n):
     """Means over n uniform points of t0..t1, and troughs over its samples, of the sink currents
     (the load sources' currents negated) and the detector's nodes."""
     inside = (t >= t0) & (t <= t1)
@@ -52,26 +54,29 @@ def dc_figures(t, i_i, i_q, vpk, vref, t0, t1, n):
         figs["trough_%s_ua" % name] = -1e6 * np.max(x[inside])
     figs["vref_v"] = np.mean(np.interp(tu, t, vref))
     figs["vpk_vref_mv"] = 1e3 * np.mean(np.interp(tu, t, vpk - vref))
+    for name, x in zip(("trim_i", "trim_q"), trims):
+        figs[name] = np.mean(np.interp(tu, t, x))
     return figs
 
 
-DC_KEYS = ["mean_i_ua", "mean_q_ua", "trough_i_ua", "trough_q_ua", "vref_v", "vpk_vref_mv"]
+DC_KEYS = ["mean_i_ua", "mean_q_ua", "trough_i_ua", "trough_q_ua", "vref_v", "vpk_vref_mv",
+           "trim_i", "trim_q"]
 
 
-def dc_to_stderr(t, i_i, i_q, vpk, vref, zc):
+def dc_to_stderr(t, i_i, i_q, vpk, vref, trims, zc):
     """The DC figures of a failed window, over its whole cycles, or all of it without one."""
     if len(zc) > 1:
         t0, t1, n = zc[0], zc[-1], 64 * (len(zc) - 1)
     else:
         t0, t1, n = t[0], t[-1], len(t)
-    figs = dc_figures(t, i_i, i_q, vpk, vref, t0, t1, n)
+    figs = dc_figures(t, i_i, i_q, vpk, vref, trims, t0, t1, n)
     print("fft.py: DC over %.3f to %.3f us: %s" % (t0 * 1e6, t1 * 1e6, ", ".join(
         "%s = %.6g" % (k, figs[k]) for k in DC_KEYS)), file=sys.stderr)
 
 
 def read_waveform(path, columns, who):
     """The wrdata table at path, or None, with the reason on stderr, when it is missing, holds
-    fewer than columns columns (the last being v(en)), or is not a table of finite numbers."""
+    fewer than columns columns, or is not a table of finite numbers."""
     if not os.path.exists(path):
         print("%s: no waveform file %s" % (who, path), file=sys.stderr)
         return None
@@ -81,7 +86,7 @@ def read_waveform(path, columns, who):
         print("%s: %s is not a table of numbers: %s" % (who, path, e), file=sys.stderr)
         return None
     if d.shape[1] < columns:
-        print("%s: %s has no v(en) trace" % (who, path), file=sys.stderr)
+        print("%s: %s has %d columns, not %d" % (who, path, d.shape[1], columns), file=sys.stderr)
         return None
     if not np.all(np.isfinite(d)):
         print("%s: %s holds a value that is not finite" % (who, path), file=sys.stderr)
@@ -91,22 +96,24 @@ def read_waveform(path, columns, who):
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
-    d = read_waveform(os.path.join(run, "osc.txt"), 14, "fft.py")
+    d = read_waveform(os.path.join(run, "osc.txt"), 18, "fft.py")
     if d is None:
         return 1
     t, i_i, i_q, i_dd, vk, en = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7], d[:, 13]
     vpk, vref = d[:, 9], d[:, 11]
+    trims = (d[:, 15], d[:, 17])
     t_en = t[np.argmax(en > 0.5 * en[-1])]
     t_all, i_all = t, i_i
     t_from = t[-1] - float(os.environ.get("OSC_WINDOW_US", "4.5")) * 1e-6
     keep = t >= t_from
     t, i_i, i_q, i_dd, vk = t[keep], i_i[keep], i_q[keep], i_dd[keep], vk[keep]
     vpk, vref = vpk[keep], vref[keep]
+    trims = tuple(x[keep] for x in trims)
     zc = rising_crossings(t, i_i)
     if len(zc) < MIN_CYCLES + 1:
         print("fft.py: only %d cycles after %.1f us" % (max(len(zc) - 1, 0), t_from * 1e6),
               file=sys.stderr)
-        dc_to_stderr(t, i_i, i_q, vpk, vref, zc)
+        dc_to_stderr(t, i_i, i_q, vpk, vref, trims, zc)
         return 1
     n_cyc = len(zc) - 1
     t0, t1 = zc[0], zc[-1]
@@ -117,7 +124,7 @@ def main():
         if abs(drift) > MAX_DRIFT:
             print("fft.py: the envelope of I drifts by %.2f%% across the window: not settled"
                   % (100 * drift), file=sys.stderr)
-            dc_to_stderr(t, i_i, i_q, vpk, vref, zc)
+            dc_to_stderr(t, i_i, i_q, vpk, vref, trims, zc)
             return 1
     f0 = n_cyc / (t1 - t0)
     t_env = settling_time(t_all, i_all, i_i.mean(), env.mean(), t_en) \
@@ -132,7 +139,7 @@ def main():
     figs = {"freq_mhz": f0 / 1e6, "cycles": n_cyc, "t_env1_us": t_env * 1e6,
             "vk_pp_mv": 1e3 * np.ptp(vk_rest),
             "idd_ma": -1e3 * np.mean(np.interp(tu, t, i_dd))}
-    figs.update(dc_figures(t, i_i, i_q, vpk, vref, t0, t1, n))
+    figs.update(dc_figures(t, i_i, i_q, vpk, vref, trims, t0, t1, n))
     phases = {}
     for name, x in (("i", i_i), ("q", i_q)):
         xu = np.interp(tu, t, x)

@@ -19,7 +19,7 @@ integ_ni on its own: damping angle of the non-inverting integrator (design revie
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 iamp 0 iamp 10u
-xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref ptat_bias
+xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref ptat_bias
 * log-domain drive
 * the drive starts at ts in cosine phase, so its integral leaves the state no DC step
 bii 0 n1 i = 10u + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
@@ -30,7 +30,7 @@ isk n1 0 {ib}
 * integ_inv's input node stand-in
 i2 0 inn 20u
 xqin inn inn 0 0 npn13G2 Nx=1 selft=0
-xni vdd 0 enb in inn outq detq detqb pg pc nc vcas0 vcas1 iref integ_ni
+xni vdd 0 enb in inn outq detq detqb pg pc nc vcas0 vcas1 iref vbri vbri nref integ_ni
 vlq outq 0 {vload}
 * detector loads, as peak_det's: 8 rppd units of 38 sq, 79 kohm, on each copy
 xrdq1 detq dq1 0 rppd w=0.5u l=19u b=0

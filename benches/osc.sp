@@ -17,10 +17,14 @@ xdut vdd 0 en iamp ioi ioq evlogq
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
 .option method=gear reltol=1e-4
-.save i(vli) i(vlq) i(vdd) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(en)
+* each centring trim in ln units of its cell's reference current, (vbt - vbr)/(nf*V_T), nf 1.018:
+* trim_i on integ_ni's, which sets I's mean, trim_q on integ_inv's, which sets Q's
+btri trim_i 0 v = (v(xdut.vbti) - v(xdut.vbri))/(1.018*8.617e-5*(temper + 273.15))
+btrq trim_q 0 v = (v(xdut.vbtq) - v(xdut.vbrq))/(1.018*8.617e-5*(temper + 273.15))
+.save i(vli) i(vlq) i(vdd) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(en) v(trim_i) v(trim_q)
 .tran 1n 17.5u 0 {tmax}
 .control
 run
-wrdata osc.txt i(vli) i(vlq) i(vdd) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(en)
+wrdata osc.txt i(vli) i(vlq) i(vdd) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(en) v(trim_i) v(trim_q)
 .endc
 .end

@@ -2,7 +2,7 @@
 * C1*V_T*dI_I/dt = I_B*(I_DC - I_Q) + I_I*I_d(vk), with I_I = Is*exp(V(c1)/V_T)
 * Every npn13G2 has selft=0: the kit's self-heating network gives NaN at zero current, where
 * the disabled state puts every NPN; none dissipates more than 30 uW here.
-.subckt integ_inv vdd vss enb in out outi det detb vk pg pc nc vcas0 vcas1 iref
+.subckt integ_inv vdd vss enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbt vbr nref
 
 * state capacitor, 4.76 pF, as C2 with integ_ni's kick cap: f sits 5% above the 9.1 MHz
 * that 5 pF gave at tt, so the slow process at 105 C stays above 7.5 MHz
@@ -23,8 +23,9 @@ xmqb preb pre vss vss sg13_hv_nmos w=1u l=0.5u
 xmqc prs preb vdd vdd sg13_hv_pmos w=2u l=0.5u
 xmqd prs preb vss vss sg13_hv_nmos w=1u l=0.5u
 
-* local I_DC: a Q unit on iref into a cascoded P diode; one copy to r1, two to the input node
-xqref cref iref vss vss npn13G2 Nx=1 selft=0
+* local I_DC: an N copy of ptat_bias's I_DC line nref into a cascoded P diode; one copy to r1,
+* two to the input node. 8/2 copies about 1.4% a sigma: a Q unit on iref moved the window 20%
+xmref cref nref vss vss sg13_hv_nmos w=8u l=2u
 xmrefc pr vcas0 cref vss sg13_hv_nmos w=10u l=0.5u
 xmrd pra pr vdd vdd sg13_hv_pmos w=8u l=2u
 xmrdc pr pc pra vdd sg13_hv_pmos w=8u l=0.5u
@@ -58,7 +59,9 @@ xmnr r1 nc vss vss sg13_hv_nmos w=4u l=2u
 * the state node: a mirror there (poles near 100 MHz) cost 13% of frequency and added damping.
 * qt's collector carries the state again and feeds the pin stage.
 xqc x c1 vss vss npn13G2 Nx=1 selft=0
-xqt ct vbr x vss npn13G2 Nx=1 selft=0
+* qt's base on vbt, held by centre's trim cap a few tens of mV from vbr: E- scales by
+* exp((vbt - vbr)/(nf*V_T)), which centres the other state's mean on its window
+xqt ct vbt x vss npn13G2 Nx=1 selft=0
 xqs c1 x vss vss npn13G2 Nx=1 selft=0
 xmtc nn vcas1 ct vss sg13_hv_nmos w=10u l=0.5u
 

@@ -3,7 +3,7 @@
 * by I_Q, so no term in I_Q is left: a mismatched device moves the gain or the DC level only.
 * Every npn13G2 has selft=0: the kit's self-heating network gives NaN at zero current, where
 * the disabled state puts every NPN; none dissipates more than 30 uW here.
-.subckt integ_ni vdd vss enb in out outq det detb pg pc nc vcas0 vcas1 iref
+.subckt integ_ni vdd vss enb in out outq det detb pg pc nc vcas0 vcas1 iref vbt vbr nref
 
 * state capacitor: 4.36 pF here and 0.43 pF of kick cap, whose far plate is held at vss once
 * the states run, make C2 about C1 = 4.76 pF
@@ -47,8 +47,9 @@ xmkz kk prk vss vss sg13_hv_nmos w=10u l=0.5u
 xqx cx in c2 vss npn13G2 Nx=1 selft=0
 xmxc vdd vcas1 cx vss sg13_hv_nmos w=10u l=0.5u
 
-* local I_DC: a Q unit on iref into a cascoded P diode, one copy to r1
-xqref cref iref vss vss npn13G2 Nx=1 selft=0
+* local I_DC: an N copy of ptat_bias's I_DC line nref into a cascoded P diode, one copy to r1.
+* 8/2 copies about 1.4% a sigma: a Q unit on iref moved the window 20%
+xmref cref nref vss vss sg13_hv_nmos w=8u l=2u
 xmrefc pr vcas0 cref vss sg13_hv_nmos w=10u l=0.5u
 xmrd pra pr vdd vdd sg13_hv_pmos w=8u l=2u
 xmrdc pr pc pra vdd sg13_hv_pmos w=8u l=0.5u
@@ -65,7 +66,9 @@ xmnr r1 nc vss vss sg13_hv_nmos w=4u l=2u
 * E- term, I_B*I_DC/I_Q out of c2 by a translinear cross-over (qc, qt, qs); qt's collector
 * carries the state again and feeds the pin stage
 xqc x c2 vss vss npn13G2 Nx=1 selft=0
-xqt ct vbr x vss npn13G2 Nx=1 selft=0
+* qt's base on vbt, held by centre's trim cap a few tens of mV from vbr: E- scales by
+* exp((vbt - vbr)/(nf*V_T)), which centres the other state's mean on its window
+xqt ct vbt x vss npn13G2 Nx=1 selft=0
 xqs c2 x vss vss npn13G2 Nx=1 selft=0
 xmtc nn vcas1 ct vss sg13_hv_nmos w=10u l=0.5u
 

@@ -1,5 +1,5 @@
 * peak_det: four-phase AC peak detector on I, -I, Q and -Q against a replica of one follower
-.subckt peak_det vdd vss enb deti detib detq detqb vpk vref iref pg nc vcas0 vcas1
+.subckt peak_det vdd vss enb deti detib detq detqb vpk vref pg nc vcas0 vcas1 ri4 rib4 rq4 rqb4 nref
 
 * det loads, identical on all four copies: 8 rppd units of 38 sq, R = 79 kohm
 * R*5 uA keeps the trough at 0.36 V (bcs) at balance, R*20 uA the crest at 1.74 V (wcs) at start
@@ -101,8 +101,9 @@ xmsbq bq hold vbb vss sg13_hv_nmos w=1u l=0.5u
 xmsbqb bqb hold vbb vss sg13_hv_nmos w=1u l=0.5u
 xmsh vh hold vref vss sg13_hv_nmos w=1u l=0.5u
 
-* I_DC copy from iref, cascoded on vcas0; runs with the rails, ahead of enb
-xqr0 cq0 iref vss vss npn13G2 Nx=1 selft=0
+* I_DC copy from ptat_bias's line nref, as the windows' copies, cascoded on vcas0; runs with
+* the rails, ahead of enb
+xmr0 cq0 nref vss vss sg13_hv_nmos w=8u l=2u
 xmc0 pd vcas0 cq0 vss sg13_hv_nmos w=10u l=0.5u
 
 * local P cascode bias, pcl = vdd - |Vgs| - I_B*42k
@@ -192,8 +193,8 @@ cw_dn dn vss 18f
 cw_enb enb vss 9f
 cw_enl enl vss 12f
 cw_hold hold vss 24f
-cw_iref iref vss 6f
 cw_nc nc vss 24f
+cw_nref nref vss 6f
 cw_pcl pcl vss 30f
 cw_pd pd vss 27f
 cw_pg pg vss 9f

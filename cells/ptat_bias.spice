@@ -1,7 +1,7 @@
 * ptat_bias: enable receiver, delta-Vbe core with start-up, bias rails, iamp input diode
 * every npn13G2 has selft=0: the kit's self-heating network gives NaN at zero current (the
 * disabled state); no NPN here dissipates more than 20 uW, under 0.3 K with the kit's rth
-.subckt ptat_bias vdd vss en iamp enb pg pc nc vcas0 vcas1 iref
+.subckt ptat_bias vdd vss en iamp enb pg pc nc vcas0 vcas1 iref nref
 
 * enable receiver: two inverters
 * inv1 is long and weak: at en = 0.3*vdd (0.9 V at 3.0 V, ff, 105 C) its nmos is
@@ -101,6 +101,11 @@ xmnr pr xg cr vss sg13_hv_nmos w=10u l=0.5u
 * vcas1 sits only 0.2 V under vdd at the slow corner (0.54 + Vbe 0.81 + Vgs 1.05 with body
 * effect, at 2.5 V); l=2u keeps the copy error from V_DS (0.2 to 1.1 V) to about 1 %
 xmpr pr pr vdd vdd sg13_hv_pmos w=60u l=2u
+
+* nref: the one I_DC line of both integrators' windows and of peak_det's replica, an N diode
+* whose 8/2 copies match to about 1.4% a sigma; each copy on its own Q unit of iref spread 20%
+xmpn nref pr vdd vdd sg13_hv_pmos w=60u l=2u
+xmnf nref nref vss vss sg13_hv_nmos w=8u l=2u
 
 * vcas0: cascode source at I_DC*R0
 * I_DC is flat over temperature, R0 moves -10/+10 % (res corners): source 0.45 to 0.55 V
@@ -207,6 +212,7 @@ cw_n1 n1 vss 12f
 cw_nc nc vss 57f
 cw_nn nn vss 30f
 cw_nra nra vss 9f
+cw_nref nref vss 12f
 cw_pa pa vss 9f
 cw_pb pb vss 9f
 cw_pc pc vss 39f
@@ -215,7 +221,7 @@ cw_pna pna vss 9f
 cw_pnb pnb vss 9f
 cw_pnd pnd vss 9f
 cw_pne pne vss 9f
-cw_pr pr vss 21f
+cw_pr pr vss 24f
 cw_rd rd vss 18f
 cw_rdb rdb vss 15f
 cw_rdn rdn vss 9f

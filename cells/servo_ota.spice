@@ -26,10 +26,10 @@ xrd4 d3 sb vss rhigh w=0.5u l=100u b=0
 xmla y y vss vss sg13_hv_nmos w=0.7u l=7u
 xmlb x1 y vss vss sg13_hv_nmos w=0.7u l=7u
 
-* second stage. m6 11% wider than an N unit puts its balance, where vk starts, about 10 mV
-* under nc: on the drawn core the plant balances 14 mV under a preset of 3 mV under nc at slow,
-* 6 under it at tt and 2 under it at fast, so Cc has little to charge after the release
-xm6 out x1 vss vss sg13_hv_nmos w=4.45u l=2u
+* second stage. m6, one N unit, sets vk's preset, its balance at m7's current: on the drawn core
+* the plant then settles 16 to 19 mV above it at every corner, so the states grow only a little
+* past the target after the release and Cc has little to charge
+xm6 out x1 vss vss sg13_hv_nmos w=4u l=2u
 xm7 out pg vdd vdd sg13_hv_pmos w=8u l=2u
 * Miller branch: out - Rz - m - Cc - x. Rz = 10 rppd units, 515 kohm, sets Gm*Rz = 0.60 (tt),
 * a crossover of 223 kHz at 0.7 times the plant's gain; Cc = 5.2 pF puts the loop zero at

@@ -11,7 +11,7 @@ it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (
 four-phase detector), held on the plan before it was built; D1 and D2 were found on the block
 benches of that revision (design notes 53 and 56), and D3 in the mismatch runs of the plant and
 the macro (design notes 65 and 67). D4 to D7 were found while the Verilog-A model, its planted
-faults and the datasheet were built (design notes 73 and 77, and the runs each row names). R26 to R30 come from the review of the fourth revision (operating points under mismatch), held on the plan and the circuit as built; V1 to V9 from the review of the fifth revision's draft (centring loops, design note 87), held on the draft before anything of it was built. The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
+faults and the datasheet were built (design notes 73 and 77, and the runs each row names). R26 to R30 come from the review of the fourth revision (operating points under mismatch), held on the plan and the circuit as built; V1 to V9 from the review of the fifth revision's draft (centring loops, design note 87), held on the draft before anything of it was built; W1 to W11 from the review of its second draft (exponential trims in series with qt's base, one I_DC line, design note 96), held on that draft and the cells before it, before it was built. The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -300,18 +300,18 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - V1
      - Q's trim drawn from net ba centres the Q pin but leaves integ_inv's input diode q1 at k_inv·I_DC: with k = 0.6 its mean read 5.99 uA and its minimum 1.29 uA (a run of the reviewer's, ideal trim).
      - fails thd_q, quad_mismatch
-     - Not built. Put Q's trim on integ_inv's reference node r1 (10.0 uA in the same run) and source 3·I_DC into ba, 2·I_DC into qr1, which holds 0.2·I_DC up to r = 1.87 (4.4 sigma).
-     - a block bench of the two integrators at k = 0.6 and 0.45, then quad_mismatch. open.
+     - Built otherwise: Q's trim scales integ_inv's E- term through qt's base, as a trim of its reference current does, and with the one I_DC line (nref) integ_inv's 2·I_DC and integ_ni's window come from copies of one diode, so q1 keeps about I_DC and no pedestal is drawn (design note 96).
+     - quad_mismatch's 30 seeds (design note 98); the block bench at k = 0.6 and 0.45 is not built. open.
    * - V2
      - The trims' range at 4 sigma is log-normal and two-sided: I's reference current from 0.32 to 3.1·I_DC, Q's trim at ba from −2.15 to +0.88·I_DC; a one-signed trim serves about half the seeds.
      - risk
-     - Not built: a pedestal and a source over 0.28 to 3.5·I_DC, or the exponential trim of V3.
-     - the same block bench at K = 0.32 and 3.1, both trims inside their clamps. open.
+     - Built: the exponential trim of V3; ln 0.32 to ln 3.1 is -31 to +30 mV at 27 C, inside the transconductor's output range on vbt.
+     - quad_mismatch's seeds print each trim (design note 98); no bench at K = 0.32 and 3.1. open.
    * - V3
      - With a linear trim the centring loop's gain scales with K: crossover 19 to 186 kHz over 4 sigma, a 3-sigma low seed takes about 25 us to centre, and the moving mean reaches the envelope through the detector's coupling, so osc would need about 24 us.
      - fails the 12 us settling on a 3-sigma seed; CPU
-     - Not built: an exponential trim (V_t on a weak-inversion MOS or an NPN base), so that every seed has the same loop gain (tau 2.65 us).
-     - osc on an emulated 3-sigma seed, each trim's time to 1%, .ci/run's CPU-minutes. open.
+     - Built: the trim is a voltage in series with qt's base, E- times exp(dV/(nf·V_T)), measured at 27.1 mV a unit of ln on the schematic (design note 96); tau 0.62 us at tt.
+     - osc at every corner and quad_mismatch's seeds (design note 98); .ci/run's CPU-minutes in the README. open for the emulated 3-sigma seed.
    * - V4
      - A two-Vbe vbb (vref = Vbe + 0.34 V) leaves the followers no V_CE at slow (an N cascode would need its gate at 2.46 to 2.52 V) and steps their bases by 0.75 V at the release.
      - fails V_CE, settle
@@ -330,15 +330,70 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - V7
      - The draft does not say what the trim capacitor does while the states are held, while disabled and at a re-enable.
      - risk
-     - Not built: freeze the centring pair while enb is high or the states are held, cut the trim with enb, hold and clamp C_t.
-     - the enable bench with C_t at each clamp; idd_disabled. open.
+     - Fixed: a transmission gate holds each trim at zero while disabled and until just after the states' release (design note 96); the pair's tails are cut while enb is high.
+     - the enable bench (first enable and re-enables after 1, 0.2 and 3 us) and idd_disabled at every corner (the README's CI run). met but for pin_spike at fast, which stands pending.
    * - V8
      - A centring loop takes up a DC slip such as Nx = 2 on integ_ni's qr1, which today fails thd_i and quad, so a planted DC fault is no longer caught; a state pinned at 0 or 2·I_DC runs the trim to its end.
      - risk
-     - Not built: osc prints each converged trim, ln(I_r1/I_DC), against a project row at the 4-sigma range, and DC faults are aimed at it.
-     - a [[fault]] with that slip must fail the trim row. open.
+     - Built: osc prints trim_i and trim_q; rows trim_i and trim_q hold them within +-0.3 at every nominal corner, where the design's own balance sits, and trim_i_tt carries the fault.
+     - fault ref_slip (integ_ni's r1 copy twice as wide) must fail spec:trim_i_tt (the README's CI run).
    * - V9
      - The draft's formula for the trim's ripple at f0 was wrong; the right one, m·(f_c/f0)·(f_p/f0), gives 0.009%, and only 3% of it damps integ_ni.
      - note
      - None needed: about 5e-6 rad in the tap-to-tap path.
+     - none. closed.
+   * - W1
+     - The loops centre the detector copies, not the states: det and detb still pass 2/0.5 N and 4/0.5 P mirrors, so a centred mean still spreads about 8.7% of I_DC at one sigma (10.8% at -40 C), 35 to 43% at 4 sigma against the plan's 0.3·I_DC.
+     - fails the 4-sigma window budget; risk for quad_mismatch
+     - Not built: the det copies, the pin diode and the x8 output sized for about 1 to 3% (V5), at the cost of ng's load.
+     - the budget bench with the loops closed, one det-copy device at a time. open.
+   * - W2
+     - Nothing sets C_t's charge: a disabled operating point put the trim at -0.17 to -0.22 V, both states dead, and each re-enable moves the trim by the plates' parasitics (about 3 mV).
+     - fails env_settle and settle if the operating point lands there
+     - Fixed: a transmission gate holds vbt on vbr while disabled and until just after the states' release, so every enable starts at a trim of zero (design notes 96 and 97).
+     - osc and settle at every corner from the first enable; enable bench (first enable and three re-enables). met.
+   * - W3
+     - One shared pr line would carry each cell's fold ripple into the other's window: -0.22 / -0.24 deg of quad at tt / fast (the reviewer's run).
+     - risk
+     - Not taken: each cell keeps its own P diode, fed by an N copy of the shared line nref, whose copies see the fold only through their vcas0 cascodes.
+     - osc's quad at every corner (the README's CI run). met.
+   * - W4
+     - The transconductor's inputs, the det strings' midpoints at R·I_DC/2 (0.35 to 0.39 V), sit near the pair's 0.3 V floor; the floor is reached about 1.7 sigma low on I_DC at tt.
+     - risk for quad_mismatch
+     - Not fixed: the pair's inputs are P devices in their own wells; no input-range bench of the transconductor is built.
+     - quad_mismatch's seeds (design note 98). open.
+   * - W5
+     - qt's base current is a DC load on C_t: 7 to 20 nA over temperature against Gm, 5 to 10% of I_DC on each mean.
+     - risk
+     - Fixed: a replica Q unit at I_DC under a vcas1 cascode feeds its base current into each vbt; the converged trims at the nominal corners read within 0.07 of zero.
+     - osc's trim_i and trim_q at every corner (rows trim_i, trim_q). met.
+   * - W6
+     - The trims' f0 ripple in the tap-to-tap path: 0.08 deg at tt by hand, up to 0.25 deg at fast.
+     - risk
+     - Measured: 0.02 mV p-p on each trim at tt with C_t on vbt (1.6 kohm at f0), against 1.7 mV p-p (quad 1.97 deg) through a buffer (design note 97).
+     - osc's quad at every corner. met.
+   * - W7
+     - The offset budget leaves out the output mirrors: about 18 mV more, 2.3% of I_DC.
+     - note
+     - Not sized: the output mirrors are 2/4 units; no mismatch run of the transconductor alone.
+     - none yet. open.
+   * - W8
+     - The tails turn on 0.4 us before the release and integrate the held states' error.
+     - note
+     - Fixed otherwise: the tails run from the enable and the trims are held at zero until just after the release (cut until the release, the mirrors' own start kicked the trims by 0.07, design note 97).
+     - osc's trims after the release (design note 97). met.
+   * - W9
+     - The sense network takes 1.1% of each det string's AC, not 0.5%.
+     - note
+     - Measured: the pins' peaks rose about 2% (41.9 / 42.3 uA at tt against 41.3); inside peak_i's limits, the replica offset not retuned.
+     - osc's peak_i and peak_q. met.
+   * - W10
+     - A new net named pr in ptat_bias would join its existing 60/2 line.
+     - note
+     - Avoided: the shared line is nref.
+     - LVS of both drawn cells; osc. closed.
+   * - W11
+     - The two 10 pF hold caps are 13,333 um², about half the two drawn integrators.
+     - note
+     - Kept: a smaller C_t needs a smaller Gm, and the base-current and ripple terms grow with it.
      - none. closed.

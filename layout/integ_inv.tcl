@@ -128,14 +128,15 @@ lappend bands $band0
 # middle, a dummy at each end; then the damping pair, each in its own well (1.8 um of pwell
 # between wells of different nets)
 lappend bands [list \
-    [q xqd1 vss vss vss] [q xqh ch nn ng] [q xqref cref iref vss] [q xqx cx va c1] \
+    [q xqd1 vss vss vss] [q xqh ch nn ng] [q xqd3 vss vss vss] [q xqx cx va c1] \
     [q xqb va va in] [q xqrb vbr vbr r1] [q xqr1 r1 r1 vss] [q xq1 in in vss] \
-    [q xqc x c1 vss] [q xqs c1 x vss] [q xqt ct vbr x] [q xq2 out out c1] [q xqd2 vss vss vss] \
+    [q xqc x c1 vss] [q xqs c1 x vss] [q xqt ct vbt x] [q xq2 out out c1] [q xqd2 vss vss vss] \
     {gap 3.4} [m xmda $mosp 4 1 dda vk dsa dsa] {gap 3.4} [m xmdb $mosp 4 1 dd nc dsb dsb]]
 # nmos on vss; the dd mirror in two fingers a device, common centroid; the pin cascode in two
 # so that it sets no height
 lappend bands [list \
-    [m xmrefc $mosn 10 0.5 pr vcas0 cref vss] [m xmxc $mosn 10 0.5 vdd vcas1 cx vss] \
+    [m xmrefc $mosn 10 0.5 pr vcas0 cref vss] [m xmref $mosn 8 2 cref nref vss vss] \
+    [m xmxc $mosn 10 0.5 vdd vcas1 cx vss] \
     [m xmtc $mosn 10 0.5 nn vcas1 ct vss] [m xmhc $mosn 10 0.5 vdd vcas1 ch vss] \
     [m xmn2c $mosn 10 0.5 c1 vcas0 n2c vss] [m xmn2 $mosn 4 2 n2c nc vss vss] \
     [m xmnoc_1 $mosn 8 0.5 outi vcas0 no vss] [m xmnoc_2 $mosn 8 0.5 outi vcas0 no vss] \
@@ -182,7 +183,7 @@ lappend bands [list \
     [m xmbb_2 $mosp 4 2 fb pr vdd vdd] [m xmba_2 $mosp 4 2 fb pr vdd vdd] \
     [m xmbac $mosp 8 0.5 detb pc fb vdd] [m xmbbc $mosp 8 0.5 detb pc fb vdd]]
 
-set ports {vdd vss enb in out outi det detb vk pg pc nc vcas0 vcas1 iref}
+set ports {vdd vss enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbt vbr nref}
 set trunked {c1 vss pre}
 
 # pass 1: x placement and terminals of each band, relative to the band's bottom

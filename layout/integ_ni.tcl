@@ -135,14 +135,14 @@ proc npnrow {row x0 y0 devs} {
   return [list [expr {$x - 3.6}] [expr {$yc + 4.3}]]
 }
 
-set X0 70.5
+set X0 72.3
 set Y0 1.0
 
 # npn row about xqx: xqc and xqo, the loop's xqt and xqs and the reference xqr1 and xqrb each
 # mirrored about it, so each pair and the two sides of the loop share a centroid; dummies at the ends
 lassign [npnrow q $X0 $Y0 {
-  {xqd1 vss vss vss} {xqh ch nn ng} {xqr1 r1 r1 vss} {xqt ct vbr x} {xqc x c2 vss} {xqx cx in c2}
-  {xqo out c2 vss} {xqs c2 x vss} {xqrb vbr vbr r1} {xqref cref iref vss} {xqd2 vss vss vss}
+  {xqd1 vss vss vss} {xqh ch nn ng} {xqr1 r1 r1 vss} {xqt ct vbt x} {xqc x c2 vss} {xqx cx in c2}
+  {xqo out c2 vss} {xqs c2 x vss} {xqrb vbr vbr r1} {xqd3 vss vss vss} {xqd2 vss vss vss}
 }] xq yq
 
 set nmos {
@@ -155,6 +155,7 @@ set nmos {
   {xmkz sg13_hv_nmos 5 0.5 2 kk prk vss}
   {xmnr sg13_hv_nmos 4 2 1 r1 nc vss}
   {xmrefc sg13_hv_nmos 5 0.5 2 pr vcas0 cref}
+  {xmref sg13_hv_nmos 4 2 2 cref nref vss}
   {xmxc sg13_hv_nmos 5 0.5 2 vdd vcas1 cx}
   {xmtc sg13_hv_nmos 5 0.5 2 nn vcas1 ct}
   {xmhc sg13_hv_nmos 5 0.5 2 vdd vcas1 ch}
@@ -322,13 +323,16 @@ foreach t $terms {
 # spines for the cap nets and the ports; any other net in more than one channel climbs
 # on an M4 riser over its own devices, which keeps its tracks short. detb's spine is last, next
 # to the rows, so that no spine beside c2's moves
-set ports {vdd vss enb in out outq det pg pc nc vcas0 vcas1 iref detb}
+set ports {vdd vss enb in out outq det pg pc nc vcas0 vcas1 iref detb vbt vbr nref}
 set spines {pre kk c2 vss}
 foreach n $ports {if {$n ni $spines} {lappend spines $n}}
 set XS0 59.0
+# spine pitch; the ports added last (vbt, vbr, nref) take the last spines, so that the
+# others keep their places, and the rows start 1.8 um further right for them
+set SP 0.6
 set i 0
-foreach n $spines {set sx($n) [expr {$XS0 + $i * 0.6}]; incr i}
-if {$XS0 + $i * 0.6 > $X0 - 1.0} {error "spines reach the rows"}
+foreach n $spines {set sx($n) [expr {$XS0 + $i * $SP}]; incr i}
+if {$XS0 + $i * $SP > $X0 - 1.0} {error "spines reach the rows"}
 set risers {}
 foreach c {q gn n gp p} {
   foreach n $ch($c) {

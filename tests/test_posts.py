@@ -56,7 +56,7 @@ def pins(t, c):
 
 
 def osc_traces(t, c):
-    """The seven traces of osc.txt for a case."""
+    """The nine traces of osc.txt for a case: the pins, idd, vk, vpk, vref, en and the trims."""
     i_i, i_q = pins(t, c)
     ripple = np.sin(8 * np.pi * c["f_mhz"] * 1e6 * t)
     # vk: a drift of 5 mV over the run, which is no ripple, and a ripple at 4*f0
@@ -67,6 +67,11 @@ def osc_traces(t, c):
     traces = [i_i, i_q, np.full_like(t, -c["idd_ma"] * 1e-3), vk, vpk, vref]
     if not c.get("no_en"):
         traces.append(np.where(t >= 1e-6, 2.75, 0.0))
+    if not c.get("no_en") and not c.get("no_trims"):
+        # each trim a level with a ripple at f0, which averages out over whole cycles
+        f_ripple = np.sin(2 * np.pi * c["f_mhz"] * 1e6 * t)
+        traces.append(c.get("trim_i", 0.0) + 0.01 * f_ripple)
+        traces.append(c.get("trim_q", 0.0) - 0.02 * f_ripple)
     return traces
 
 

@@ -3,13 +3,17 @@
 * with I_B = V_T*ln(8)/R from ptat_bias. peak_det reads the crests of I, -I, Q and -Q against a
 * replica of I_DC/2 and servo_ota sets integ_inv's damping current through vk until they agree.
 .subckt evlogq vdd vss en iamp ioi ioq
-xbias vdd vss en iamp enb pg pc nc vcas0 vcas1 iref ptat_bias
+xbias vdd vss en iamp enb pg pc nc vcas0 vcas1 iref nref ptat_bias
 * ab: integ_inv's level shift V(c1) + Vbe(I_B) into integ_ni's follower
 * ba: integ_ni's copy of I_Q, sunk from integ_inv's input diode
 * deti, detq: I_DC - i of each state; detib, detqb: I_DC + i
-xinv vdd vss enb ba ab ioi deti detib vk pg pc nc vcas0 vcas1 iref integ_inv
-xni vdd vss enb ab ba ioq detq detqb pg pc nc vcas0 vcas1 iref integ_ni
-xpk vdd vss enb deti detib detq detqb vpk vref iref pg nc vcas0 vcas1 peak_det
+xinv vdd vss enb ba ab ioi deti detib vk pg pc nc vcas0 vcas1 iref vbtq vbrq nref integ_inv
+xni vdd vss enb ab ba ioq detq detqb pg pc nc vcas0 vcas1 iref vbti vbri nref integ_ni
+xpk vdd vss enb deti detib detq detqb vpk vref pg nc vcas0 vcas1 ti tib tq tqb nref peak_det
 * vpk above vref raises vk: more damping
 xsv vdd vss enb vpk vref vk pg nc servo_ota
+* nref: the I_DC line of every window and of the replica; ti, tib, tq, tqb: the det strings'
+* midpoints; vbti, vbri: integ_ni's trim, which sets I's mean; vbtq, vbrq: integ_inv's, which
+* sets Q's
+xct vdd vss enb ti tib tq tqb vbti vbri vbtq vbrq pg nc nref vcas1 centre
 .ends evlogq

@@ -22,9 +22,12 @@ vcas0 vcas0 0 pwl(0 0 1u 0 1.1u {vc0})
 vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc1})
 iamp 0 iref 10u
 xqa iref iref 0 0 npn13G2 Nx=1 selft=0
+* ptat_bias's I_DC line: an N diode on I_DC, up with the rails
+inref 0 nref pwl(0 0 1u 0 1.1u 10u)
+xmnrd nref nref 0 0 sg13_hv_nmos w=8u l=2u
 * integ_ni's copy of I_Q, sunk from the input diode
 biq in 0 i = 10u + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
-xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref integ_inv
+xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbrq vbrq nref integ_inv
 vlo outi 0 {vload}
 * detector loads, as peak_det's: 8 rppd units of 38 sq, 79 kohm, on each copy
 * the detector copies read through 0 V sources: their AC against the state's sets the
@@ -47,9 +50,9 @@ xrdib5 dib4 dib5 0 rppd w=0.5u l=19u b=0
 xrdib6 dib5 dib6 0 rppd w=0.5u l=19u b=0
 xrdib7 dib6 dib7 0 rppd w=0.5u l=19u b=0
 xrdib8 dib7 0 0 rppd w=0.5u l=19u b=0
-* servo: PI on the pin's error in uA from the precharge's release; until ts at 1 MHz, then at
+* servo: PI on the pin's error in uA from the precharge's release, along a raised cosine; until ts at 1 MHz, then at
 * 100 kHz behind a 500 kHz second-order low-pass (30 uV of the drive left on vk)
-be e 0 v = (10u - (-i(vlo))/8)*1e6*min(max((time - 1.6u)/0.2u, 0), 1)
+be e 0 v = (10u - (-i(vlo))/8)*1e6*0.5*(1 - cos(pi*min(max((time - 1.6u)/0.2u, 0), 1)))
 r1 e e1 1k
 c1 e1 0 318p
 be1 e1b 0 v = v(e1)

@@ -23,6 +23,9 @@ vcas0 vcas0 0 pwl(0 0 1u 0 1.1u {vc0})
 vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc1})
 iamp 0 iref 10u
 xqa iref iref 0 0 npn13G2 Nx=1 selft=0
+* ptat_bias's I_DC line: an N diode on I_DC, up with the rails
+inref 0 nref pwl(0 0 1u 0 1.1u 10u)
+xmnrd nref nref 0 0 sg13_hv_nmos w=8u l=2u
 * log-domain drive
 * the drive starts at ts in cosine phase, so its integral leaves the state no DC step
 bii 0 n1 i = 10u + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
@@ -35,7 +38,7 @@ i2 0 inn 20u
 xqin inn inn 0 0 npn13G2 Nx=1 selft=0
 * the copy that drives integ_inv in the macro, read through a 0 V source
 vmo innx inn 0
-xni vdd 0 enb in innx outq detq detqb pg pc nc vcas0 vcas1 iref integ_ni
+xni vdd 0 enb in innx outq detq detqb pg pc nc vcas0 vcas1 iref vbri vbri nref integ_ni
 vlq outq 0 {vload}
 * detector loads, as peak_det's: 8 rppd units of 38 sq, 79 kohm, on each copy
 * the detector copies read through 0 V sources: their AC against the state's sets the
@@ -61,7 +64,7 @@ xrdqb8 dqb7 0 0 rppd w=0.5u l=19u b=0
 * DC servo (ideal, bench only): e in uA of state error (the pin sinks 8*(2*I_DC - I_Q)), PI
 * into n1. Until ts, with no drive on, a 1 MHz loop on e itself takes up the offset between the
 * drive's DC and the cell's own I_DC; from ts a 100 kHz loop behind two RC low-passes
-be e 0 v = (10u - (-i(vlq))/8)*1e6*min(max((time - 1.6u)/0.2u, 0), 1)
+be e 0 v = (10u - (-i(vlq))/8)*1e6*0.5*(1 - cos(pi*min(max((time - 1.6u)/0.2u, 0), 1)))
 r1 e e1 1k
 c1 e1 0 318p
 be1 e1b 0 v = v(e1)

@@ -82,11 +82,11 @@ cq dq 0 40f
 rqb dqb 0 8.7meg
 cqb dqb 0 40f
 
-* iamp input diode
+* the I_DC line nref: an N diode on I_DC
 iamp 0 ir dc {idc}
-xqd ir ir 0 0 npn13G2 Nx=1 selft=0
+xmd ir ir 0 0 sg13_hv_nmos w=8u l=2u
 
-xd vdd 0 enb di dib dq dqb vpk vref ir pg nc vcas0 vcas1 peak_det
+xd vdd 0 enb di dib dq dqb vpk vref pg nc vcas0 vcas1 ti tib tq tqb ir peak_det
 xs vdd 0 enb vpk vref vk pg nc servo_ota
 xlk 0 vk lsk lsk sg13_hv_pmos w=4u l=1u
 rlk vdd lsk 1meg

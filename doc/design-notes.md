@@ -1370,3 +1370,71 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     0.1 us while the rails start (1.47 / 1.66 / 1.47 V in note 81's runs, before the late disable
     and vcas1's I_B term); it is back at its level by 4 us. The bias rails and the state nodes
     are not saved in osc and were not read in these runs.
+96. **The fifth revision's second draft: exponential centring trims and one I_DC line.** The
+    draft (centring loops that trim each cell's E- term by a voltage in series with qt's base,
+    each from the state's own detector pair, and N copies of one I_DC line in place of each
+    cell's Q unit on iref) was reviewed before it was built, by a review given only the
+    specification, the plan and the draft, which ran about 3.9 CPU-minutes of its own checks: its
+    faults are review rows W1 to W11. What was built:
+    - Each drawn cell's qt takes its base from a new port vbt in place of vbr (which becomes a
+      port too): E- = I_B*I_DC*exp(dV/(nf*V_T))/state with dV = V(vbt) - V(vbr), so dV is an
+      exponential trim of that cell's reference current, the same loop gain at any draw (V3).
+      The plant, measured first (`signoff sim` of the budget bench at tt on schematic copies with
+      an ideal source in series with qt's base): +10 mV on integ_ni's trim took I's state mean
+      from 9.83 to 14.21 uA (ln 0.369, 27.1 mV a unit of ln); +10 mV on integ_inv's took Q's from
+      9.89 to 5.72 uA (-0.42 uA/mV, the 2*I_DC - K*I_DC balance).
+    - cells/centre.spice: for each state a gm-C integrator from its own detector pair, read at the
+      det strings' midpoints (peak_det's ri4, rib4, rq4, rqb4, now ports; 0.79 V a unit of (mean -
+      I_DC)/I_DC) through 2 Mohm and 0.1 pF a side (800 kHz), a degenerated P pair (1.1 uS) with
+      1:2 symmetric output (0.55 uS) into 10 pF from vbt to vbr of the cell that sets that state's
+      mean (I's into integ_ni, Q's into integ_inv, whose inputs swap for the sign). The loop's
+      budget: tau = C_t*nf*V_T/(Gm*0.79 V) = 0.62 us at tt. qt's base current, the trim's one DC
+      load, is fed by a replica (a Q unit at I_DC under a vcas1 cascode, as qt, with a follower
+      from its collector, whose base current a P mirror copies into each vbt).
+    - The trims are held at zero by a transmission gate from vbt to vbr until about 0.1 us after
+      the states' release (a copy of the integrators' release timer on 0.75 pF), so that every
+      enable starts from dV = 0 (W2 / V7); the pair's tails run from the enable.
+    - ptat_bias carries nref, an N diode on a 60/2 copy of its I_DC line, and each integrator's
+      local P diode is fed by an 8/2 N copy of it in place of its Q unit on iref (xqref, now a
+      dummy in the drawing's NPN row); peak_det's replica current is an 8/2 copy too (xqr0
+      gone, and its iref port with it). iref still sets the precharge.
+    - osc prints trim_i and trim_q (the trims' means over the window, in ln units of each cell's
+      reference, from the deck's (vbt - vbr)/(nf*V_T)); project rows trim_i and trim_q bound them
+      to +-0.3 at every nominal corner, trim_i_tt carries the planted fault ref_slip (integ_ni's
+      r1 copy twice as wide, a ln 2 slip that the loop would otherwise take up, V8).
+97. **What the trials of note 96 found.** Each from `signoff sim` of osc at one corner, the
+    schematic cells first (scratch configurations in build/), then the drawn core:
+    - Gm 0.23 uS (1:5 output) with C_t on vbt: the means were centred on the sensed pair, not the
+      windows: pins at 84.5 / 73.0 uA (tt, schematic), since qt's base current (about 14 nA)
+      stood 62 mV of the midpoints' difference against the Gm, 8% of I_DC.
+    - A unity buffer from C_t onto vbt: the means came to 77.4 / 79.2 uA, but the buffer's output
+      (about 20 kohm) let qt's base-emitter displacement current at f0 (about 0.1 uA) put 1.7 mV
+      p-p of ripple on the trim: quad 1.97 deg and f0 4% up (tt, schematic). C_t on vbt itself
+      (1.6 kohm at f0) leaves 0.02 mV p-p.
+    - Free trims (no zeroing): the rails' rise took 5 mV off each (vbt's wiring against C_t
+      across the 1.45 V step of vbr), and the pair, running through the hold, integrated the held
+      states' offsets.
+    - The tails cut until the release: the output mirrors' own start kicked both trims by -0.07
+      within 0.15 us of the release; a P switch alone left the trims at -0.2 / -0.29 while vbr
+      rose through its threshold, hence the transmission gate.
+    - The drawn core on the first cut (C_t on vbt, Gm 0.55 uS, enb-gated, HBT copies): quad
+      0.106 / 0.200 / 0.701 deg at tt / slow / fast (0.482 / 0.176 / 1.044 before), env_settle
+      4.95 / 6.02 / 4.64 us, THD of I 0.442 / 0.143 / 0.731%. Its 30 seeds (`signoff sim` of osc at
+      tt, --samples 30): 21 of the 29 that ran read a figure, all within 2 deg (0.08 to 0.90), and
+      8 failed: two with too few cycles (f0 about 6.9 MHz, the window's 32 cycles need 7.1), five
+      drifting 1.2 to 8% with one trim at -0.9 to -1.25 or vk still moving, one in a slow
+      relaxation of the envelope (80 to 16 uA and back); seed 6 stopped with a time step too small
+      at its initial point.
+    - With the N copies the drawn cells' own balances moved: integ_ni's damping read 0.565 deg at
+      tt (row 0.5) with its spines repitched for the new ports, 0.502 with the rows moved right
+      instead (the old spines in place), 0.449 with the Q unit back (schematic: 0.042 against
+      0.037, so the drawing, not the circuit): the N copy at the end of the N row with a long
+      cref track did it. Beside its cascode it reads 0.356 / 0.366 / 0.288 deg (0.455 / 0.419 /
+      0.477 before). integ_inv with the N copy at its N row's tail stopped the cell bench at tt
+      with a time step too small on nc at 1.74 us; beside its cascode the bench reads ugf 8.924 /
+      7.401 / 11.06 MHz (9.313 / 7.803 / 11.32; the schematic 9.139 against 9.367 before).
+    - With both, the plant balanced at a higher vk: vk's settled level stood 31.6 / 30.8 / 40.2 mV
+      over its preset at tt / slow / fast (17.2 / 13.5 / 26.8 before), so the states grew past
+      the target after the release and the loop's slow zero (62 kHz) took env_settle to 7.2 /
+      7.7 / 6.9 us. servo_ota's m6 at 4.0 um (from 4.45) raises the preset by about 17 mV:
+      env_settle 2.60 / 5.63 / 5.16 us, servo_pm 68.4 deg at tt.
