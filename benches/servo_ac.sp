@@ -61,6 +61,9 @@ rtb vtb tb 1k
 tdb tb 0 pkb 0 z0=1k td={tref}
 rtlb pkb 0 1k
 
+* the sparse solver: under KLU, gmin and source stepping both failed at slow and the transient
+* op settled on a clamped servo, which reads no crossover (design notes 91 and 97)
+.option sparse
 .nodeset v(vpa)={vrefdc} v(vpb)={vrefdc} v(pka)={vrefdc} v(pkb)={vrefdc} v(vba)={vrefdc} v(vbb)={vrefdc} v(outa)=0.9 v(pina)=0.9 v(outb)=0.9 v(pinb)=0.9
 .control
 ac dec 40 1k 100meg

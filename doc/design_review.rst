@@ -275,12 +275,12 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - R26
      - The servo holds the largest detector copy's crest against peak_det's own HBT copy of iref, while each window is 2·I_DC from its own cell's copy, and each copy passes 2/0.5 um mirrors: the settled seeds' half swings run 28.9 to 53.5 uA, and with the mean at a 7.5% target the trough keeps only 0.04 to 0.13·I_DC at 4 sigma.
      - fails quad_mismatch
-     - Not built. The DC-level budget (design notes 82 to 86) gives the swing 9.6 / 9.5% of I_DC at one sigma (peak_det's xqr0 5.8%, the iamp diode 5.3%, the loops' areas 4.6%, the pin diode 2.3%); the reference from the windows' line buys about one point alone. The fifth revision's draft and its review (design note 87, rows V1 to V9) size the copies for about 3%.
-     - osc prints trough_i_ua and trough_q_ua (tests/test_posts.py); quad_mismatch's 30 seeds with their means, troughs and vref in design note 94 (CI's run of commit 51f8807): six of the seven seeds over 2 deg have pin I's trough at zero. open.
+     - Partly built: peak_det's replica current and every window are 8/2 N copies of one I_DC line (nref), so the swing's reference follows the windows (design note 96); the det copies, the pin diode and the x8 output are not resized (W1).
+     - osc prints trough_i_ua and trough_q_ua (tests/test_posts.py); quad_mismatch's 30 seeds in design note 98: no pin trough at zero (the smallest 22.2 uA), against six in note 94. open (the 4-sigma margins are not shown).
    * - R27
      - I's mean carries ten single-unit area draws and Q's twelve (32% at one sigma); one MOS copy of iref removes two; splitting needs about 15 units a device; a lower modulation index halves the detector's gain (servo_pm about 62 deg), doubles integ_ni's damping and lifts the crest past the design top.
      - fails quad_mismatch
-     - The lower modulation index is not taken. The budget (design note 86) confirms the counts on the schematic: state means 29.7 / 32.5% at one sigma by the single-device rows, 23.7 / 28.1% over 10 seeds; splitting alone needs about 38 units a device (25 after MOS copies), a centring loop with MOS copies leaves 5.5%. Neither is built.
+     - The lower modulation index is not taken. The budget (design note 86) confirms the counts on the schematic: state means 29.7 / 32.5% at one sigma by the single-device rows, 23.7 / 28.1% over 10 seeds; splitting alone needs about 38 units a device (25 after MOS copies), a centring loop with MOS copies leaves 5.5%. The centring loops and the MOS copies are built (design notes 96 to 98): the converged trims over 30 seeds spread 0.28 / 0.33 at one sigma, what the loops take up, and the det copies' own mismatch (W1) is what is left on the means.
      - make budget (the single-device rows and the family seeds, design notes 82 to 86); servo_pm, integ_ni's damping and the V_CE rows as in the README. open.
    * - R28
      - The precharge holds each state at a copy of iref, not at its own balance, and a lossless loop keeps the offset as amplitude: a 3-sigma seed starts past m = 0.65.
@@ -296,7 +296,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - vbb = R·I_pd and vref = 1.43·vbb − Vbe, with I_pd from single HBT copies of iref: 0.16 V of vref at one sigma, and at 2.5 sigma low the replica follower cuts off; nominal vref is only 0.1 V above servo_ota's input floor.
      - fails quad_mismatch
      - vbb is a Q unit under one det-load unit on 2·I_B and I_pd (Vbe + 0.25 V, 1.0 V at tt) and the bases are preset on it, so vref = vbb + 0.425R·I_pd − Vbe carries only the replica offset's spread and sits near 0.6 V (design note 88); I_pd is still an HBT copy of iref, so the swing's share of R26 stays.
-     - osc prints vref_v; quad_mismatch's 30 seeds in design note 94 (CI's run of commit 51f8807): vref 0.622 / 0.611 / 0.642 V at tt / slow / fast, 0.471 to 0.771 V over the seeds (0.072 V at one sigma), inside servo_ota's input range on every seed. met for the spread and the range; the nominal level sits at 0.62 V, not 0.7 V.
+     - osc prints vref_v; quad_mismatch's 30 seeds in design note 94 (CI's run of commit 51f8807): vref 0.622 / 0.611 / 0.642 V at tt / slow / fast, 0.471 to 0.771 V over the seeds (0.072 V at one sigma). With the replica current from the one I_DC line (design note 98) the seeds read 0.516 to 0.899 V, 0.085 V at one sigma (other draws; 30 seeds leave about 13% of uncertainty on a sigma), inside servo_ota's input range on every seed. open: 75 mV at one sigma is not shown on these seeds, and the nominal level sits at 0.62 V, not 0.7 V.
    * - V1
      - Q's trim drawn from net ba centres the Q pin but leaves integ_inv's input diode q1 at k_inv·I_DC: with k = 0.6 its mean read 5.99 uA and its minimum 1.29 uA (a run of the reviewer's, ideal trim).
      - fails thd_q, quad_mismatch

@@ -13,8 +13,8 @@ model is models/evlogq.va, and its long records are in doc/records.md.
 
 ```
  en, iamp ──> [ptat_bias]  enable receiver, ΔVbe/rppd core (1:8), start-up, vcas0/vcas1 rails,
-                  │        iamp input diode = iref
-                  │  enb pg pc nc vcas0 vcas1 iref ──> every block
+                  │        iamp input diode = iref, the I_DC line nref
+                  │  enb pg pc nc vcas0 vcas1 iref nref ──> every block
                   v
         ┌──────── ab = V(c1) + Vbe(I_B) (q2, a diode from c1) ──────────────┐
         │                                                                   v
@@ -27,6 +27,11 @@ model is models/evlogq.va, and its long records are in doc/records.md.
                             (refreshed every T/4); vref: replica at an AC peak of I_DC/2
                               v
                          [servo_ota] ── vk ──> integ_inv's damping input (zero near nc)
+
+ [centre]  two centring loops: the det strings' midpoints of each state (ti/tib, tq/tqb) into a
+           hold cap between vbt and vbr of the other integrator, whose qt base then scales its
+           E- term by exp(trim): I's mean onto integ_inv's window through integ_ni, Q's onto
+           integ_ni's window through integ_inv
 ```
 
 Each leaf block is one hand-written SPICE subcircuit in cells/, with the reasons for its sizes
@@ -194,7 +199,7 @@ converge with it, more slowly at -40 C; design note 40 gives its effect on the l
 
 | folder | what |
 |---|---|
-| cells/ | the five leaf blocks: ptat_bias, integ_inv, integ_ni, peak_det, servo_ota |
+| cells/ | the six leaf blocks: ptat_bias, integ_inv, integ_ni, peak_det, servo_ota, centre |
 | layout/ | the Magic scripts of the drawn cells, and png.py, which renders their pictures |
 | top/ | evlogq.spice, the macro |
 | models/ | evlogq.va, the Verilog-A model (OpenVAF) |

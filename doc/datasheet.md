@@ -27,12 +27,18 @@ the disabled state, and a 10 uA reference current into the pin iamp sets its amp
                             (refreshed every T/4); vref: replica at an AC peak of I_DC/2
                               v
                          [servo_ota] ── vk ──> integ_inv's damping input (zero near nc)
+
+ [centre]  two centring loops: the det strings' midpoints of each state (ti/tib, tq/tqb) into a
+           hold cap between vbt and vbr of the other integrator, whose qt base then scales its
+           E- term by exp(trim): I's mean onto integ_inv's window through integ_ni, Q's onto
+           integ_ni's window through integ_inv
 ```
 
-The macro holds five leaf blocks, each one hand-written SPICE subcircuit: ptat_bias,
-integ_inv, integ_ni, peak_det and servo_ota. integ_inv and integ_ni, with their state
-capacitors, mirrors and pin stages, are drawn in Magic (integ_ni 175.5 × 77.8 um, integ_inv
-116.9 × 116.4 um). ptat_bias, peak_det and servo_ota are not drawn yet.
+The macro holds six leaf blocks, each one hand-written SPICE subcircuit: ptat_bias,
+integ_inv, integ_ni, peak_det, servo_ota and centre. integ_inv and integ_ni, with their state
+capacitors, mirrors and pin stages, are drawn in Magic. ptat_bias, peak_det, servo_ota and
+centre are not drawn yet. Every window (each integrator's 2·I_DC) and peak_det's replica
+current are 8/2 N copies of one I_DC line, nref, from ptat_bias.
 
 ### Technique
 
@@ -109,6 +115,21 @@ closes the loop.
 - Damping input: a P pair in integ_inv compares vk with nc on an I_B/2 tail, with 120 kohm of
   degeneration a side (3.4 uA/V, linear over nc ± 0.55 V), and steers up to ±I_B/4 into C1. vk
   higher gives more damping.
+
+### Centring loops
+
+Each state's mean is set by the other integrator's balance, through the area ratios of about
+ten translinear devices, so under mismatch it spread about 30% of I_DC at one sigma against
+its own window (2·I_DC of its own cell). centre holds each mean on its window's middle. Its
+loop for I reads integ_inv's detector pair at the det strings' midpoints, whose difference is
+R·(<I> − I_DC) (0.79 V a unit of the mean's error over I_DC), through 2 Mohm and 0.1 pF a side.
+A degenerated P pair with a 1:2 symmetric output (0.55 uS) charges 10 pF between integ_ni's
+vbt and vbr. vbt is qt's base, so the trim (vbt − vbr)/(nf·V_T) scales integ_ni's E- term by
+exp(trim), the same loop gain for any draw, tau about 0.62 us at tt. Q's loop is the same, from
+integ_ni's pair into integ_inv's vbt. A replica Q unit at I_DC feeds qt's base current into each
+vbt, and a transmission gate holds each trim at zero while disabled and until about 0.1 us after
+the states' release, so every enable starts from a trim of zero. osc prints both converged trims
+(trim_i, trim_q), which the rows trim_i and trim_q hold within ±0.3 at the nominal corners.
 
 While disabled, both states are precharged to I_DC on iref, the followers' bases are preset on
 vbb, the hold is preset on vref and servo_ota's Cc is shorted. All four are released together

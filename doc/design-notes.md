@@ -1438,3 +1438,60 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
       the target after the release and the loop's slow zero (62 kHz) took env_settle to 7.2 /
       7.7 / 6.9 us. servo_ota's m6 at 4.0 um (from 4.45) raises the preset by about 17 mV:
       env_settle 2.60 / 5.63 / 5.16 us, servo_pm 68.4 deg at tt.
+    - With m6 at 4.0 um, servo_ac at slow read no crossover in CI's run of commit e849ddd: under
+      KLU its operating point failed gmin and source stepping, and the transient op settled on a
+      clamped servo. The deck now runs on the sparse solver (servo_pm 68.37 / 69.71 / 66.80 deg,
+      servo_fc 217.2 / 211.9 / 229.3 kHz at tt / slow / fast), as note 91 found with the wire loads.
+    - The same run's startup bench read the PTAT core up 0.80 / 0.99 / 0.65 us after an en edge
+      (0.357 / 0.394 / 0.344 before; row bias_start at most 2): the nref diode's 60/2 copy and
+      the cells' N copies load the I_DC line that the core's start waits on. Not traced further.
+98. **The 30 seeds on the centring loops.** `signoff sim` of osc at tt with --samples 30 on the
+    tree of commit e849ddd (drawn integrators extracted; ptat_bias, peak_det and centre with
+    their wire loads), read as note 94 reads them; trim_i and trim_q are osc's new figures:
+
+    | seed | quad (deg) | THD of I (%) | mean I | mean Q | trough I | trough Q | vref (V) | trim_i | trim_q | vk (V) | vk's drift (mV/us) |
+    |---|---|---|---|---|---|---|---|---|---|---|---|
+    | 1 | drifts -1.34% |  | 64.8 | 62.4 | 39.4 | 27.0 | 0.516 | -0.382 | -0.443 | 0.867 | -0.2 |
+    | 2 | 0.41 | 1.07 | 65.0 | 83.1 | 28.9 | 38.9 | 0.638 | 0.314 | -0.195 | 0.932 | -0.0 |
+    | 3 | 0.06 | 0.63 | 127.7 | 125.7 | 66.9 | 51.8 | 0.899 | 0.156 | -0.302 | 0.831 | 0.1 |
+    | 4 | drifts 1.17% |  | 70.7 | 76.0 | 33.9 | 35.0 | 0.594 | 0.382 | 0.349 | 0.870 | -0.7 |
+    | 5 | 0.61 | 1.27 | 65.7 | 78.1 | 22.8 | 35.3 | 0.574 | 0.264 | -0.096 | 0.815 | -0.0 |
+    | 6 | 0.00 | 0.43 | 102.4 | 98.6 | 46.0 | 45.0 | 0.721 | -0.024 | 0.104 | 0.855 | -0.0 |
+    | 7 | 0.29 | 0.84 | 67.5 | 77.8 | 26.0 | 37.4 | 0.602 | 0.212 | 0.243 | 0.936 | -0.0 |
+    | 8 | drifts -1.09% |  | 69.4 | 79.9 | 32.5 | 46.6 | 0.589 | -0.136 | -0.252 | 1.007 | -0.1 |
+    | 9 | 0.14 | 0.72 | 78.5 | 82.1 | 40.9 | 37.8 | 0.603 | 0.396 | -0.222 | 0.844 | 0.0 |
+    | 10 | 0.00 | 0.48 | 93.3 | 108.4 | 46.2 | 52.1 | 0.732 | 0.103 | -0.393 | 0.899 | -0.0 |
+    | 11 | 0.04 | 0.81 | 98.4 | 100.5 | 47.2 | 49.4 | 0.718 | 0.396 | 0.426 | 0.829 | 0.0 |
+    | 12 | 0.12 | 0.76 | 75.6 | 78.4 | 29.7 | 37.0 | 0.675 | 0.037 | 0.411 | 0.897 | 0.0 |
+    | 13 | 0.28 | 0.72 | 83.9 | 88.3 | 42.4 | 39.6 | 0.645 | 0.234 | -0.098 | 0.824 | 0.0 |
+    | 14 | 0.33 | 0.71 | 61.3 | 66.3 | 32.8 | 32.8 | 0.545 | 0.057 | 0.048 | 0.903 | -0.0 |
+    | 15 | 0.06 | 0.81 | 67.9 | 59.6 | 37.6 | 28.1 | 0.526 | -0.388 | 0.056 | 0.848 | -0.0 |
+    | 16 | stopped: time step too small at the initial point |  |  |  |  |  |  |  |  |  |  |
+    | 17 | 0.04 | 0.73 | 96.5 | 104.0 | 40.5 | 51.6 | 0.710 | 0.159 | -0.011 | 0.859 | 0.0 |
+    | 18 | 0.03 | 0.70 | 69.2 | 62.5 | 37.1 | 28.9 | 0.564 | -0.090 | 0.051 | 0.872 | -0.0 |
+    | 19 | 30 cycles |  | 56.7 | 78.4 | 23.9 | 40.9 | 0.559 | 0.129 | 0.216 | 0.914 | -0.0 |
+    | 20 | 0.09 | 0.53 | 86.4 | 91.0 | 50.0 | 42.5 | 0.661 | 0.461 | 0.410 | 0.831 | 0.0 |
+    | 21 | 0.06 | 0.42 | 80.4 | 79.0 | 44.4 | 30.3 | 0.640 | 0.387 | -0.319 | 0.811 | -0.0 |
+    | 22 | 0.13 | 0.13 | 72.9 | 60.8 | 42.8 | 22.2 | 0.580 | 0.075 | -0.498 | 0.904 | -0.1 |
+    | 23 | 0.40 | 0.46 | 68.5 | 68.1 | 27.7 | 31.3 | 0.578 | -0.129 | -0.245 | 0.976 | -0.1 |
+    | 24 | drifts -9.44% |  | 69.3 | 77.0 | 35.3 | 27.6 | 0.614 | 0.623 | 0.819 | 0.900 | 0.9 |
+    | 25 | 0.19 | 0.64 | 83.8 | 72.4 | 39.1 | 29.4 | 0.616 | -0.423 | 0.042 | 0.940 | -0.0 |
+    | 26 | 0.24 | 1.03 | 69.7 | 78.2 | 30.8 | 50.8 | 0.573 | -0.310 | 0.597 | 0.874 | -0.0 |
+    | 27 | 0.12 | 0.79 | 69.3 | 81.0 | 25.2 | 40.5 | 0.629 | 0.146 | 0.166 | 0.881 | 0.0 |
+    | 28 | 0.09 | 0.58 | 92.1 | 102.3 | 37.5 | 47.5 | 0.772 | -0.190 | -0.256 | 1.007 | -0.1 |
+    | 29 | 0.02 | 0.58 | 85.8 | 86.8 | 38.9 | 39.0 | 0.690 | 0.034 | -0.111 | 0.826 | 0.0 |
+    | 30 | 0.23 | 0.40 | 103.8 | 104.6 | 56.4 | 43.8 | 0.753 | 0.561 | -0.277 | 0.917 | -0.0 |
+
+    24 read a figure, all within 2 deg (0.00 to 0.61), against 15 of 30 before the loops; no
+    seed's pin clips (the smallest trough 22.2 uA, against six at zero in note 94). The six
+    without a figure: seeds 1, 4 and 8 drift 1.09 to 1.34% across the window, just past the
+    bench's 1%, with vk settled; seed 24 drifts 9.4% with its trims at 0.62 and 0.82, the largest
+    of the 30; seed 19 runs under 7.1 MHz and holds 30 of the window's 32 cycles; seed 16 stopped
+    at its initial point with a time step too small in ptat_bias's core. The trims spread over
+    -0.42 to 0.62 (I) and -0.50 to 0.82 (Q), about 0.25 and 0.33 at one sigma, as the area draws
+    of notes 83 and 84 predict; the pins' means now follow the one I_DC line (56 to 128 uA, their
+    windows with them), and vref with it (0.52 to 0.90 V; its spread is now the line's, about
+    14% at one sigma, where note 94 read 0.47 to 0.77 V). Every seed that reads a figure settles
+    slowly: t_env1_us 3.5 to 11.7 us against 2.3 at the nominal tt, the amplitude loop's zero
+    (62 kHz) taking up a start whose vk preset sits off the seed's own balance (vk 0.81 to
+    1.01 V settled). start_m on the seed with the largest release offset is not shown.
