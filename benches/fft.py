@@ -9,8 +9,10 @@ count and the DC figures are printed. The DC figures, over the same whole cycles
 mean_q_ua, each pin's mean sink current; trough_i_ua and trough_q_ua, its smallest; vref_v,
 vref's mean; vpk_vref_mv, the mean of vpk - vref; trim_i and trim_q, the means of the two
 centring trims (the deck's columns after v(en), in ln units of each cell's reference current).
-A window that fails (too few cycles, or a drifting envelope) prints them on stderr only, over
-its whole cycles (all of it without one).
+A window that fails (too few cycles, or a drifting envelope) prints the reason on stderr and
+only the DC figures and the cycle count on stdout, over its whole cycles (all of it without
+one), so that every row of a spectral figure reads no value there while the trims, means and
+troughs, which hold over any whole cycles, are still judged.
 """
 import os
 import sys
@@ -63,15 +65,18 @@ DC_KEYS = ["mean_i_ua", "mean_q_ua", "trough_i_ua", "trough_q_ua", "vref_v", "vp
            "trim_i", "trim_q"]
 
 
-def dc_to_stderr(t, i_i, i_q, vpk, vref, trims, zc):
-    """The DC figures of a failed window, over its whole cycles, or all of it without one."""
+def dc_of_failed_window(t, i_i, i_q, vpk, vref, trims, zc):
+    """The DC figures and cycle count of a failed window on stdout, over its whole cycles, or
+    all of it without one; the span they cover on stderr."""
     if len(zc) > 1:
         t0, t1, n = zc[0], zc[-1], 64 * (len(zc) - 1)
     else:
         t0, t1, n = t[0], t[-1], len(t)
     figs = dc_figures(t, i_i, i_q, vpk, vref, trims, t0, t1, n)
-    print("fft.py: DC over %.3f to %.3f us: %s" % (t0 * 1e6, t1 * 1e6, ", ".join(
-        "%s = %.6g" % (k, figs[k]) for k in DC_KEYS)), file=sys.stderr)
+    figs["cycles"] = max(len(zc) - 1, 0)
+    print("fft.py: DC figures over %.3f to %.3f us only" % (t0 * 1e6, t1 * 1e6), file=sys.stderr)
+    for k in ["cycles"] + DC_KEYS:
+        print("%s = %.6g" % (k, figs[k]))
 
 
 def read_waveform(path, columns, who):
@@ -113,8 +118,8 @@ def main():
     if len(zc) < MIN_CYCLES + 1:
         print("fft.py: only %d cycles after %.1f us" % (max(len(zc) - 1, 0), t_from * 1e6),
               file=sys.stderr)
-        dc_to_stderr(t, i_i, i_q, vpk, vref, trims, zc)
-        return 1
+        dc_of_failed_window(t, i_i, i_q, vpk, vref, trims, zc)
+        return 0
     n_cyc = len(zc) - 1
     t0, t1 = zc[0], zc[-1]
     env = np.array([np.ptp(i_i[(t >= a) & (t < b)]) / 2 for a, b in zip(zc[:-1], zc[1:])])
@@ -124,8 +129,8 @@ def main():
         if abs(drift) > MAX_DRIFT:
             print("fft.py: the envelope of I drifts by %.2f%% across the window: not settled"
                   % (100 * drift), file=sys.stderr)
-            dc_to_stderr(t, i_i, i_q, vpk, vref, trims, zc)
-            return 1
+            dc_of_failed_window(t, i_i, i_q, vpk, vref, trims, zc)
+            return 0
     f0 = n_cyc / (t1 - t0)
     t_env = settling_time(t_all, i_all, i_i.mean(), env.mean(), t_en) \
         if env.mean() > MIN_PEAK_UA * 1e-6 else float("nan")

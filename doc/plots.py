@@ -225,6 +225,13 @@ def mismatch(build):
         run = os.path.join(build, "spec", "osc", "tt_sample_%d" % s)
         if not os.path.isdir(run):
             raise PlotError("no run folder for seed %d" % s)
+        if not os.path.exists(os.path.join(run, "post.log")):
+            log = os.path.join(run, "run.log")
+            text = open(log).read() if os.path.exists(log) else ""
+            if "Timestep too small" not in text:
+                raise PlotError("seed %d has neither a post.log nor a stopped simulation" % s)
+            missing[s] = "the simulation stopped: time step too small"
+            continue
         figs, why = post_figures(run)
         if "quad_err_deg" in figs:
             read[s] = figs
@@ -242,12 +249,15 @@ def mismatch(build):
                     textcoords="offset points", xytext=(-26, 6 if k % 2 == 0 else -12),
                     fontsize=6.5)
     drift = [s for s in missing if "not settled" in missing[s]]
-    short = [s for s in missing if s not in drift]
+    stopped = [s for s in missing if "simulation stopped" in missing[s]]
+    short = [s for s in missing if s not in drift and s not in stopped]
     floor = 0.015
     ax.semilogy(drift, [floor] * len(drift), "v", color="0.4", ms=6,
                 label="no figure: envelope drifting across the window (%d)" % len(drift))
     ax.semilogy(short, [floor] * len(short), "x", color="k", ms=6, mew=1.5,
                 label="no figure: under 32 cycles in the window (%d)" % len(short))
+    ax.semilogy(stopped, [floor] * len(stopped), "+", color="tab:purple", ms=8, mew=1.5,
+                label="no figure: the simulation stopped (%d)" % len(stopped))
     ax.axhline(2, color="k", lw=0.8, ls=":")
     ax.text(30.6, 2.1, "2 deg", fontsize=7, ha="right", va="bottom")
     ax.set_xlim(0, 31)

@@ -5,7 +5,6 @@ the bench would write into a temporary run folder and runs the script there, as 
 """
 import json
 import os
-import re
 import subprocess
 import sys
 
@@ -30,13 +29,6 @@ def run(script, folder, env=None, argv=()):
         k, _, v = line.partition(" = ")
         figs[k.strip()] = float(v)
     return p.returncode, figs
-
-
-def run_stderr(script, folder):
-    """(return code, stdout, the 'name = number' pairs on stderr)."""
-    p = _proc(script, folder)
-    found = re.findall(r"(\w+) = ([-+0-9.eE]+|nan|inf)", p.stderr)
-    return p.returncode, p.stdout, {k: float(v) for k, v in found}
 
 
 def pins(t, c):
@@ -89,11 +81,14 @@ def test_fft(tmp_path, c):
     rc, f = run("fft.py", tmp_path)
     if c.get("fails"):
         assert rc != 0 and not f
-        # a failed window still shows its DC figures to a reader of the log
-        rc, out, err = run_stderr("fft.py", tmp_path)
-        assert rc != 0 and not out
-        for k, v in c.get("stderr_expect", {}).items():
-            assert err[k] == pytest.approx(v, abs=c["tol"].get(k, 1e-3)), k
+        return
+    if c.get("window_fails"):
+        # a failed window prints its DC figures and no spectral one
+        assert rc == 0
+        for k in ("freq_mhz", "thd_i_pct", "quad_err_deg", "phase_i_q_deg", "t_env1_us"):
+            assert k not in f, k
+        for k, v in c.get("dc_expect", {}).items():
+            assert f[k] == pytest.approx(v, abs=c["tol"].get(k, 1e-3)), k
         return
     assert rc == 0
     for k, v in c["expect"].items():
