@@ -251,7 +251,7 @@ def mismatch(build):
     drift = [s for s in missing if "not settled" in missing[s]]
     stopped = [s for s in missing if "simulation stopped" in missing[s]]
     short = [s for s in missing if s not in drift and s not in stopped]
-    floor = 0.015
+    floor = 1.5e-4
     ax.semilogy(drift, [floor] * len(drift), "v", color="0.4", ms=6,
                 label="no figure: envelope drifting across the window (%d)" % len(drift))
     ax.semilogy(short, [floor] * len(short), "x", color="k", ms=6, mew=1.5,
@@ -262,7 +262,7 @@ def mismatch(build):
     ax.text(30.6, 2.1, "2 deg", fontsize=7, ha="right", va="bottom")
     ax.set_xlim(0, 31)
     ax.set_xticks(range(1, SEEDS + 1, 2))
-    ax.set_ylim(0.01, 30)
+    ax.set_ylim(1e-4, 30)
     ax.set_xlabel("mismatch seed (tt)")
     ax.set_ylabel("quadrature error (deg)")
     ax.set_title("quadrature error over the 30 mismatch seeds at tt (osc bench)", fontsize=9)

@@ -185,7 +185,7 @@ follows iamp at every corner (40.06 to 40.77 uA of AC peak against 40 uA).
 
 | pin | direction | level | function |
 |---|---|---|---|
-| vdd | supply | 2.5 to 3.0 V | analog rail; 0.420 mA at tt while oscillating (osc, CI's run of commit 51f8807), the pins' DC excluded |
+| vdd | supply | 2.5 to 3.0 V | analog rail; 0.452 mA at tt while oscillating (osc, CI's run of commit 6240a53), the pins' DC excluded |
 | vss | ground | 0 V | ground of every block, substrate |
 | en | input | low below 0.3·vdd, high above 0.7·vdd | enable; a transistor-level receiver of two sg13_hv inverters switching near vdd/2 |
 | iamp | input, current sourced into the pin | 10 uA; the pin sits one Vbe up (0.726 V at tt, measured while disabled) | amplitude and class-A reference: I_DC = iamp |
@@ -239,70 +239,70 @@ Sign-off reports its logic, Liberty and timing checks as not applicable for that
 
 ## 5. Electrical characteristics
 
-Every figure below comes from CI's sign-off run of commit 51f8807 on a clean clone. In every
+Every figure below comes from CI's sign-off run of commit 6240a53 on a clean clone. In every
 bench of the macro, integ_ni and integ_inv are taken from their extracted layouts (capacitance
-only) and ptat_bias, peak_det and servo_ota from their schematics; ptat_bias and peak_det carry
-an estimate of their wiring capacitance (3 fF a net and 3 fF a device terminal), servo_ota
-none yet. The source column names this netlist "extracted core". Rows measured on
-one drawn cell alone say "extracted cell", and rows of the Verilog-A model say "model". The
-typical figure is the tt corner's. Min and max are taken over tt, slow and fast, and the
-corner that gives each is named. A figure in brackets comes from a corner at which its row is
-not judged. osc steps at 1 ns at tt and slow and 0.4 ns at fast.
+only) and ptat_bias, peak_det, servo_ota and centre from their schematics; ptat_bias, peak_det
+and centre carry an estimate of their wiring capacitance (3 fF a net and 3 fF a device
+terminal), servo_ota none yet. The source column names this netlist "extracted core". Rows
+measured on one drawn cell alone say "extracted cell", and rows of the Verilog-A model say
+"model". The typical figure is the tt corner's. Min and max are taken over tt, slow and fast,
+and the corner that gives each is named. A figure in brackets comes from a corner at which its
+row is not judged. osc steps at 1 ns at tt and slow and 0.4 ns at fast.
 
 ### Frequency
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| frequency, freq | 7.923 (slow) | 9.490 | 11.56 (fast) | MHz | 7.5 to 12.5 | extracted core, osc | met |
-| frequency at tt alone, freq_tt | | 9.490 | | MHz | 7.5 to 12.5 | extracted core, osc | met |
-| drift from the 27 C value over -40 to 105 C, freq_tempco | 1.601 (fast) | 1.803 | 2.118 (slow) | % | at most 4 | extracted core, tempco | met |
-| lowest frequency over -40, 27 and 105 C, freq_low_temp | 7.645 (slow) | 9.319 | 11.54 (fast) | MHz | at least 7.5 | extracted core, tempco | met |
-| highest frequency over -40, 27 and 105 C, freq_high_temp | 7.924 (slow) | 9.603 | 11.85 (fast) | MHz | at most 12.5 | extracted core, tempco | met |
-| model against transistors on frequency, model_freq | | 0.238 | | % | at most 3, tt | model against extracted core, model | met |
-| model against transistors at slow and fast, model_freq_ends | 0.113 (fast) | (0.238) | 0.524 (slow) | % | at most 3 | model against extracted core, model | met |
+| frequency, freq | 7.882 (slow) | 9.427 | 11.45 (fast) | MHz | 7.5 to 12.5 | extracted core, osc | met |
+| frequency at tt alone, freq_tt | | 9.427 | | MHz | 7.5 to 12.5 | extracted core, osc | met |
+| drift from the 27 C value over -40 to 105 C, freq_tempco | 1.828 (fast) | 2.014 | 2.326 (slow) | % | at most 4 | extracted core, tempco | met |
+| lowest frequency over -40, 27 and 105 C, freq_low_temp | 7.578 (slow) | 9.237 | 11.43 (fast) | MHz | at least 7.5 | extracted core, tempco | met |
+| highest frequency over -40, 27 and 105 C, freq_high_temp | 7.884 (slow) | 9.556 | 11.79 (fast) | MHz | at most 12.5 | extracted core, tempco | met |
+| model against transistors on frequency, model_freq | | 0.377 | | % | at most 3, tt | model against extracted core, model | met |
+| model against transistors at slow and fast, model_freq_ends | 0.349 (fast) | (0.377) | 0.860 (slow) | % | at most 3 | model against extracted core, model | met |
 
 ### Waveform
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| THD of output I, thd_i | 0.199 (slow) | 0.617 | 0.923 (fast) | % | at most 1 | extracted core, osc | met |
-| THD of output Q, thd_q | 0.159 (slow) | 0.450 | 0.692 (fast) | % | at most 1 | extracted core, osc | met |
-| THD of I, stretch, thd_i_stretch | | 0.617 | | % | at most 0.5 | extracted core, osc | missed (stretch) |
-| THD of Q, stretch, thd_q_stretch | | 0.450 | | % | at most 0.5 | extracted core, osc | met (stretch) |
-| quadrature error, quad | 0.176 (slow) | 0.482 | 1.044 (fast) | deg | at most 2 | extracted core, osc | met |
-| quadrature error, stretch, quad_stretch | | 0.482 | | deg | at most 1 | extracted core, osc | met (stretch) |
-| quadrature error under mismatch, 30 seeds at tt, quad_mismatch | 0.081 | | 7.55 | deg | at most 2 | extracted core, osc | pending |
-| AC peak of output I, peak_i | 41.07 (slow) | 41.29 | 41.78 (fast) | uA | 34 to 46 | extracted core, osc | met |
-| AC peak of output Q, peak_q | 41.13 (slow) | 41.25 | 41.65 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| THD of output I, thd_i | 0.149 (slow) | 0.489 | 0.795 (fast) | % | at most 1 | extracted core, osc | met |
+| THD of output Q, thd_q | 0.166 (slow) | 0.552 | 0.846 (fast) | % | at most 1 | extracted core, osc | met |
+| THD of I, stretch, thd_i_stretch | | 0.489 | | % | at most 0.5 | extracted core, osc | met (stretch) |
+| THD of Q, stretch, thd_q_stretch | | 0.552 | | % | at most 0.5 | extracted core, osc | missed (stretch) |
+| quadrature error, quad | 0.059 (slow) | 0.120 | 0.416 (fast) | deg | at most 2 | extracted core, osc | met |
+| quadrature error, stretch, quad_stretch | | 0.120 | | deg | at most 1 | extracted core, osc | met (stretch) |
+| quadrature error under mismatch, 30 seeds at tt, quad_mismatch | 0.00 | | 0.61 (24 seeds read) | deg | at most 2 | extracted core, osc | pending |
+| AC peak of output I, peak_i | 41.33 (slow) | 41.87 | 42.71 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| AC peak of output Q, peak_q | 41.76 (slow) | 42.34 | 43.23 (fast) | uA | 34 to 46 | extracted core, osc | met |
 
 THD is that of the AC part of each pin, harmonics 2 to 10, over the whole cycles of the last
 4.5 us of a 17.5 us run. The quadrature error is |phase(I) − phase(Q) − 90| from the
 fundamentals.
 
-quad_mismatch is not met. Of the 30 mismatch seeds at tt, 18 read a figure and 15 of those
-are within 2 deg (0.037 to 1.27 deg). Seeds 15, 27 and 30 read 12.35, 4.84 and 4.14 deg with
-pin I clipping (THD of I 57, 23 and 22%). Twelve seeds read no figure: in nine the envelope of I
-still drifts across the window (by 1.7 to 118%), two hold no cycle in it and one holds 29
-cycles, under the 32 that the bench needs. The cause is the spread of the loop's balance under
-mismatch, which in some seeds lies past what the damping input covers ("evlogq design notes",
-section "The four-phase detector and the faster loop", notes 65 and 67). Three attempts at it
-on this architecture are recorded there (notes 57, 58 and 67), and the row stands on the
-pending list with its best figure, 15 of 30 seeds within 2 deg.
+quad_mismatch is not met. Of the 30 mismatch seeds at tt, 24 read a figure and all 24 are
+within 2 deg (0.00 to 0.61 deg); no pin clips at zero. Six read none: in four the envelope of
+I still drifts across the window (by 1.1 to 9.4%), one runs under 7.1 MHz and holds 30 of the
+window's 32 cycles, and one stopped at its initial point with a time step too small. Before the
+centring loops 15 of 30 were within 2 deg. What is left is the amplitude loop's slow tail on
+seeds whose damping balance sits off vk's preset, and the spread of the det copies that the
+loops centre ("evlogq design notes", section "Operating points under mismatch", notes 96 to
+98). One attempt on this revision is recorded there, and the row stands on the pending list
+with its best figure, 24 of 30 seeds within 2 deg.
 
 ### Amplitude loop and start
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| time until the amplitude stays within 10% of final, settle | | | 1.557 (slow) | us | at most 10, slow | extracted core, settle | met |
-| time until the envelope of I stays within 1% of final, env_settle | 3.411 (tt) | 3.411 | 5.965 (fast) | us | at most 7 | extracted core, osc | met |
-| largest core modulation index during start, start_m | | | 0.559 (slow) | | at most 0.65, slow | extracted core, settle | met |
-| overshoot of the envelope after an iamp step of 10 to 11 uA, loop_overshoot | 0.323 (tt) | 0.323 | 3.908 (slow) | % | at most 25 | extracted core, loopstep | met |
-| phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 66.85 (fast) | 68.41 | 69.74 (slow) | deg | at least 65 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
-| crossover at 0.7 times the plant gain, servo_fc | 212.2 (slow) | 217.6 | 229.8 (fast) | kHz | at least 200 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
-| ripple of vk in the window, vk_ripple | 1.143 (tt) | 1.143 | 2.028 (slow) | mV p-p | at most 6 | extracted core, osc | met |
-| PTAT core start, bias_start | 0.344 (fast) | 0.357 | 0.394 (slow) | us | at most 2 | extracted core, startup | met |
+| time until the amplitude stays within 10% of final, settle | | | 1.597 (slow) | us | at most 10, slow | extracted core, settle | met |
+| time until the envelope of I stays within 1% of final, env_settle | 2.282 (tt) | 2.282 | 6.011 (slow) | us | at most 7 | extracted core, osc | met |
+| largest core modulation index during start, start_m | | | 0.531 (slow) | | at most 0.65, slow | extracted core, settle | met |
+| overshoot of the envelope after an iamp step of 10 to 11 uA, loop_overshoot | 0.302 (tt) | 0.302 | 3.248 (slow) | % | at most 25 | extracted core, loopstep | met |
+| phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 66.8 (fast) | 68.37 | 69.71 (slow) | deg | at least 65 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
+| crossover at 0.7 times the plant gain, servo_fc | 211.9 (slow) | 217.2 | 229.3 (fast) | kHz | at least 200 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
+| ripple of vk in the window, vk_ripple | 1.137 (tt) | 1.137 | 1.972 (slow) | mV p-p | at most 6 | extracted core, osc | met |
+| PTAT core start, bias_start | 0.654 (fast) | 0.797 | 0.988 (slow) | us | at most 2 | extracted core, startup | met |
 
-Times count from the en edge. env_settle reads 4.948 us at slow. settle and start_m are judged
+Times count from the en edge. env_settle reads 6.011 us at slow and 5.071 us at fast. settle and start_m are judged
 at the slow corner alone. bias_start is the worse of a 10 us supply ramp with en tied to vdd and
 an en edge with vdd settled.
 
@@ -310,11 +310,11 @@ an en edge with vdd settled.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| supply current from vdd, oscillating, idd | (0.365, slow) | 0.420 | (0.495, fast) | mA | at most 1.6, tt | extracted core, osc | met |
-| vdd current while disabled, idd_disabled | 0.0011 (tt) | 0.0011 | 0.0088 (fast) | uA | at most 1 | extracted core, enable | met |
-| iamp pin voltage while disabled, iamp_disabled | 0.621 (fast) | 0.726 | 0.810 (slow) | V | at most 1.2 | extracted core, enable | met |
-| vdd current with en at 0.3·vdd, en_low | 0.011 (slow) | (0.059) | 0.167 (fast) | uA | at most 1 | extracted core, enable | met |
-| AC peak of pin I with en at 0.7·vdd, en_high | 40.95 (slow) | (41.36) | 42.17 (fast) | uA | 34 to 46 | extracted core, enable | met |
+| supply current from vdd, oscillating, idd | (0.396, slow) | 0.452 | (0.528, fast) | mA | at most 1.6, tt | extracted core, osc | met |
+| vdd current while disabled, idd_disabled | 0.0063 (slow) | 0.01 | 0.025 (fast) | uA | at most 1 | extracted core, enable | met |
+| iamp pin voltage while disabled, iamp_disabled | 0.622 (fast) | 0.726 | 0.810 (slow) | V | at most 1.2 | extracted core, enable | met |
+| vdd current with en at 0.3·vdd, en_low | 0.015 (slow) | (0.068) | 0.18 (fast) | uA | at most 1 | extracted core, enable | met |
+| AC peak of pin I with en at 0.7·vdd, en_high | 41.13 (slow) | (41.81) | 42.94 (fast) | uA | 34 to 46 | extracted core, enable | met |
 
 The supply current excludes the pins' 2 × 80 uA DC, which the load delivers.
 
@@ -322,25 +322,22 @@ The supply current excludes the pins' 2 × 80 uA DC, which the load delivers.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| largest V_CE of every npn13G2 in every state, npn_vce_max | 1.228 (fast) | 1.357 | 1.424 (slow) | V | at most 1.5 | extracted core, vce | met |
-| smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.338 (fast) | 0.410 | 0.447 (slow) | V | at least 0.3 | extracted core, vce | met |
-| largest reverse V_EB of every npn13G2, npn_veb_rev | | | 0.408 (fast) | V | at most 1.2, fast | extracted core, vce | met |
+| largest V_CE of every npn13G2 in every state, npn_vce_max | 1.233 (fast) | 1.364 | 1.427 (slow) | V | at most 1.5 | extracted core, vce | met |
+| smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.341 (fast) | 0.412 | 0.446 (slow) | V | at least 0.3 | extracted core, vce | met |
+| largest reverse V_EB of every npn13G2, npn_veb_rev | | | 0.517 (fast) | V | at most 1.2, fast | extracted core, vce | met |
 
-The vce bench also ran at the slow corner, where no row judges its figures. There the largest
-V_CE reads 1.600 V, on peak_det's replica follower during a transient about 1 us after the en
-edge (0.97 V once settled). That is the kit's V_CE limit of npn13G2, above the 1.5 V that the
-row asks at fast. The largest reverse V_EB at slow is 0.573 V. At fast the smallest settled
-V_CE reads 0.281 V, where its row (set at slow) would ask 0.3 V.
+Both V_CE rows are judged at every corner. The largest V_CE is on peak_det's followers
+(xpk.xqfi); centre's base-current replica sits under a vcas1 cascode, as qt does.
 
 ### Drawn cells alone
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| integ_ni damping angle | 0.419 (slow) | 0.455 | 0.477 (fast) | deg | at most 0.5 | extracted cell, integ_ni_damp | met |
-| integ_inv unit-gain frequency | 7.803 (slow) | 9.313 | 11.32 (fast) | MHz | 6.5 to 13.5 | extracted cell, integ_inv_gain | met |
+| integ_ni damping angle | 0.288 (fast) | 0.356 | 0.366 (slow) | deg | at most 0.5 | extracted cell, integ_ni_damp | met |
+| integ_inv unit-gain frequency | 7.401 (slow) | 8.924 | 11.06 (fast) | MHz | 6.5 to 13.5 | extracted cell, integ_inv_gain | met |
 
 Both drawn cells pass DRC (the kit's KLayout deck) and LVS (Magic and Netgen) in the same run.
-integ_ni extracts 523 fF of wiring and integ_inv 872 fF.
+integ_ni extracts 526 fF of wiring and integ_inv 832 fF.
 
 ### Verilog-A model
 
@@ -350,47 +347,52 @@ unit bias and phase error, the damping input's current per volt and balance, the
 gain, balance, lag, decay and ripple, servo_ota's fitted transfer, clamps and preset, and
 ptat_bias's I_B and its temperature law. The bench then runs the model and the transistors
 from the same enable edge. Figures from the model bench (`model`, CI's sign-off run of commit
-51f8807), per corner:
+6240a53), per corner:
 
 | figure | tt | slow | fast | unit | row |
 |---|---|---|---|---|---|
-| transistors' frequency, 3 to 6.5 us after en | 9.490 | 7.924 | 11.542 | MHz | |
-| model's frequency | 9.468 | 7.882 | 11.529 | MHz | |
-| model against transistors | -0.24 | -0.52 | -0.11 | % | model_freq (tt), model_freq_ends |
-| model's settling after en, within 10% | 5.41 | 5.64 | 5.25 | us | model_settle (tt, at most 10) |
-| model's settling after en, within 1% | 9.63 | 11 | 8.28 | us | |
-| model's overshoot after loopstep's iamp step | 14.3 | 12.3 | 16.4 | % | model_loop_overshoot (tt, at most 25) |
-| model's AC peak of pin I, settled | 43.1 | 42.2 | 43.7 | uA | |
-| model's vk, settled | 0.941 | 0.955 | 0.934 | V | |
-| integ_inv's and integ_ni's unit-gain frequency in their decks | 9.379, 9.561 | 7.786, 7.988 | 11.453, 11.607 | MHz | |
-| I_B from ptat_bias's deck | 7.810 | 5.510 | 10.907 | uA | |
-| detector gain at balance | 0.296 | 0.333 | 0.257 | V per unit of ln A | |
-| servo gm, rz, cc | 1.208 uS, 497 kohm, 5.21 pF | 0.878 uS, 540 kohm, 5.73 pF | 1.477 uS, 456 kohm, 4.69 pF | | |
+| transistors' frequency, 3 to 6.5 us after en | 9.426 | 7.886 | 11.43 | MHz | |
+| model's frequency | 9.391 | 7.818 | 11.39 | MHz | |
+| model against transistors | -0.38 | -0.86 | -0.35 | % | model_freq (tt), model_freq_ends |
+| model's settling after en, within 10% | 5.44 | 1.2 | 5.91 | us | model_settle (tt, at most 10) |
+| model's settling after en, within 1% | 9.17 | 3.12 | 7.66 | us | |
+| model's overshoot after loopstep's iamp step | 16.2 | 13.3 | 21.3 | % | model_loop_overshoot (tt, at most 25) |
+| model's AC peak of pin I, settled | 41.6 | 40.3 | 42.5 | uA | |
+| model's vk, settled | 0.947 | 0.909 | 0.964 | V | |
+| integ_inv's and integ_ni's unit-gain frequency in their decks | 9.245, 9.561 | 7.644, 8.005 | 11.21, 11.6 | MHz | |
+| I_B from ptat_bias's deck | 7.81 | 5.51 | 10.91 | uA | |
+| detector gain at balance | 0.283 | 0.317 | 0.247 | V per unit of ln A | |
+| servo gm, rz, cc | 1.206 uS, 496 kohm, 5.21 pF | 0.878 uS, 539 kohm, 5.73 pF | 1.302 uS, 456 kohm, 4.69 pF | | |
 
-The model holds the frequency to 0.6% at every corner, and to 0.37% over -40 to 105 C and 2.5
-to 3.0 V at tt process in its records, where the model bench ran at each point. Its amplitude loop does not yet agree with the transistors' in
-two ways, both stated in the design notes (notes 73 and 74) and on the pending list as
-model_balance. It balances where the block decks put it, with vk 70 mV above the transistors'
-at tt, so it starts further from its balance and settles later after en (within 1% 9.5 us after
-en at tt, against 2.3 us on transistors). And its loop overshoots more after an iamp step
-(13.8% against 5.3% at tt). Its pins peak 1 to 3% above the transistors'. The model has no
-nonlinearity of its own beyond the exponentials, so its THD (0.014% at tt in the records) says
-nothing of the circuit's.
+The model holds the frequency to 0.9% at every corner. It has no centring loop: it is built on
+the block decks, where each trim is zero, and the transistors' converged trims at the nominal
+corners lie within 0.04 of zero. Its amplitude loop does not yet agree with the transistors'
+in two ways, both stated in the design notes (notes 73 and 74) and on the pending list as
+model_balance. It balances where the block decks put it, with vk 69 mV above the transistors'
+at tt (0.947 against 0.878 V), so it starts further from its balance and settles later after en
+(within 1% 9.2 us after en at tt, against the transistors' 2.3 us). And its loop overshoots more
+after an iamp step (16.2% against 0.3% at tt). The model has no nonlinearity of its own beyond
+the exponentials, so its THD says nothing of the circuit's.
 
 ### Pending, and what was not run
 
 - quad_mismatch is unmet (above) and stands on the pending list.
+- pin_spike is missed at tt and fast (1.106 and 1.274 of the bound), on the re-enable after
+  0.2 us low, inside ptat_bias's late disable; it stands on the pending list.
 - The model's amplitude loop sits off the transistors' (above), pending as model_balance.
 - The planted circuit fault no_kick no longer fails the settle row, because the faster loop grows
   the oscillation from the release itself. It stands on the pending list.
-- CI's CPU time sits at its 200 CPU-minute budget (194.5 and 208.8 in two runs of the same
-  simulations) and stands on the pending list.
-- osc at tt steps at 1 ns, where THD of I reads 0.055% above a 0.25 ns step, against a tenth of
-  the margin, 0.041%. The reading errs high.
+- The 4-sigma margins that the plan asks of the operating points are not shown: the centring
+  loops centre the detector copies, whose own spread (about 8.7% of I_DC at one sigma by the
+  review's count) is not reduced yet; pending as operating_points.
+- The load range (fast with the pins at 1.0 V, slow at 1.6 V) has no rows yet (load_range).
+- osc at tt steps at 1 ns, where THD of I read 0.055% above a 0.25 ns step before this
+  revision, against a tenth of the margin, 0.041%. The reading errs high.
 - Not run: any noise analysis (ngspice has no periodic noise analysis, and no bench runs
   .noise), the output resistance of the pins, supply rejection, vload other than the corner's
   own value and mismatch at corners other than tt. The long settling and spectrum records are
-  run on the model (`make records`, the page "Long records on the Verilog-A model").
+  run on the model (`make records`, the page "Long records on the Verilog-A model"), and were
+  not rerun on this revision.
 
 ## 6. Plots
 
@@ -398,31 +400,31 @@ nothing of the circuit's.
 
 Figure 1. Spectrum of pin I at tt, in dBc of the fundamental. osc bench, corner tt (2.75 V,
 27 C, vload 1.3 V), drawn integrators extracted, other blocks schematic, CI's sign-off run of
-commit 51f8807. It is taken as the bench takes it, over the 42 whole cycles of the last 4.5 us,
-resampled at 64 points a cycle, with no window: f0 9.4905 MHz, THD 0.617%, HD2 −44.8 dBc,
-HD3 −53.4 dBc.
+commit 6240a53. It is taken as the bench takes it, over the 42 whole cycles of the last 4.5 us,
+resampled at 64 points a cycle, with no window: f0 9.4268 MHz, THD 0.489%, HD2 −47.1 dBc,
+HD3 −53.8 dBc.
 
 ![settling envelope of pin I](settling_i.png)
 
 Figure 2. Envelope of pin I after the en edge, as the half peak-to-peak of each cycle, at the
 three corners. osc bench, corners tt, slow and fast, drawn integrators extracted, other blocks
-schematic, CI's sign-off run of commit 51f8807. The dashed lines mark where the envelope stays
-within 1% of its final value (3.41, 4.95 and 5.97 us). The grey band is the peak row's 34 to
+schematic, CI's sign-off run of commit 6240a53. The dashed lines mark where the envelope stays
+within 1% of its final value (2.28, 6.01 and 5.07 us). The grey band is the peak row's 34 to
 46 uA.
 
 ![frequency against temperature](tempco.png)
 
 Figure 3. Frequency against temperature at each process and supply corner, absolute and from
 its 27 C value. tempco bench, corners tt, slow and fast, each at -40, 27 and 105 C, drawn
-integrators extracted, other blocks schematic, CI's sign-off run of commit 51f8807. The dotted
+integrators extracted, other blocks schematic, CI's sign-off run of commit 6240a53. The dotted
 lines are the limits of freq (7.5 and 12.5 MHz) and of freq_tempco (±4%).
 
 ![quadrature error over the mismatch seeds](quad_mismatch.png)
 
 Figure 4. Quadrature error of each of the 30 mismatch seeds at tt. osc bench, corner tt with
 the kit's mismatch models, seeds 1 to 30, drawn integrators extracted, other blocks schematic,
-CI's sign-off run of commit 51f8807. The eight seeds that read no figure are drawn on the
-bottom line, by their reason. The seeds over 2 deg carry the THD of pin I.
+CI's sign-off run of commit 6240a53. The six seeds that read no figure are drawn on the bottom
+line, by their reason; none reads over 2 deg.
 
 ![the model's long settling record](model_settling.png)
 
@@ -435,7 +437,7 @@ above the transistors (design note 73). vk holds a quiet level between the event
 
 ![integ_ni layout](integ_ni_layout.png)
 
-Figure 6. Drawing of integ_ni, 175.5 × 77.8 um, with its state capacitor, mirrors and pin
+Figure 6. Drawing of integ_ni, 177.3 × 77.8 um, with its state capacitor, mirrors and pin
 stage (make layout-png).
 
 ![integ_inv layout](integ_inv_layout.png)

@@ -1445,9 +1445,10 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     - The same run's startup bench read the PTAT core up 0.80 / 0.99 / 0.65 us after an en edge
       (0.357 / 0.394 / 0.344 before; row bias_start at most 2): the nref diode's 60/2 copy and
       the cells' N copies load the I_DC line that the core's start waits on. Not traced further.
-98. **The 30 seeds on the centring loops.** `signoff sim` of osc at tt with --samples 30 on the
-    tree of commit e849ddd (drawn integrators extracted; ptat_bias, peak_det and centre with
-    their wire loads), read as note 94 reads them; trim_i and trim_q are osc's new figures:
+98. **The 30 seeds on the centring loops.** CI's run of commit 6240a53 (clean clone, `.ci/run`
+    with an empty HOME; the same seeds read alike in `signoff sim` of osc at tt with --samples 30
+    on commit e849ddd's cells), drawn integrators extracted, ptat_bias, peak_det and centre with
+    their wire loads, read as note 94 reads them; trim_i and trim_q are osc's new figures:
 
     | seed | quad (deg) | THD of I (%) | mean I | mean Q | trough I | trough Q | vref (V) | trim_i | trim_q | vk (V) | vk's drift (mV/us) |
     |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -1495,3 +1496,17 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     slowly: t_env1_us 3.5 to 11.7 us against 2.3 at the nominal tt, the amplitude loop's zero
     (62 kHz) taking up a start whose vk preset sits off the seed's own balance (vk 0.81 to
     1.01 V settled). start_m on the seed with the largest release offset is not shown.
+    The seeds cost 81.3 run-folder minutes (at most 3.3 a seed, 60.6 in note 94), the whole
+    .ci/run 167.2 CPU-minutes in 29 wall minutes, inside the budget of 200.
+99. **The control nodes of CI's osc runs of commit 6240a53**, read over the window (the last
+    4.5 us) unless named: vk a quiet level at 0.8774 / 0.9039 / 0.8709 V at tt / slow / fast,
+    drifting 0.03 mV or less across it, with 1.13 / 1.96 / 1.40 mV p-p of 4*f0 ripple; vpk - vref
+    -0.07 / -0.12 / -0.09 mV on average; vref 0.6198 / 0.6068 / 0.6421 V with 0.04 to 0.06 mV
+    p-p; trim_i -0.005 / -0.040 / 0.021 and trim_q -0.013 / -0.008 / -0.012 with under 0.001 p-p
+    (30 uV) of ripple. At the enable edge vk, still preset, swings to 1.62 / 1.63 / 1.57 V for
+    about 0.1 us while the rails start (1.64 / 1.65 / 1.60 V in note 95). The trims dip to -0.12
+    to -0.25 while vbr rises through the transmission gate's dead band (1.2 to 1.4 us), are back
+    at zero within 0.2 us, read 0.00 to -0.02 at the release, and then move only as the loops
+    take up each corner's own balance. The bias rails and the state nodes are not
+    saved in osc and were not read in these runs.
+

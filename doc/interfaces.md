@@ -1,6 +1,6 @@
 # evlogq block interfaces
 
-The electrical meaning of every port between the five leaf blocks. Ports and their order are
+The electrical meaning of every port between the six leaf blocks. Ports and their order are
 those of the architecture (section "Blocks"); this page fixes what each port carries, so that
 the blocks can be designed apart and still join. Figures are targets at the typical corner
 (tt, 2.75 V, 27 C) unless a corner is named.
@@ -35,7 +35,7 @@ the blocks can be designed apart and still join. Figures are targets at the typi
 | iref | the iamp input diode: base and collector of a Q unit (emitter at vss) that carries iamp. It sets the states' precharge (each state held on iref until its release). Live in every state (the bench sources iamp while disabled too), about 0.73 V at tt | same, live |
 | nref | gate of the one I_DC line: an 8/2 N diode on a copy of ptat_bias's I_DC; an 8/2 sg13_hv_nmos on it (source at vss) sinks I_DC. It feeds each integrator's local I_DC diode (every window), peak_det's replica current and centre's base-current replica | off with ptat_bias's core, after the late disable |
 
-A block that needs an I_DC source makes it locally: a Q unit on iref (collector cascoded by an N
+A block that needs an I_DC source makes it locally: an 8/2 N copy on nref (drain cascoded by an N
 cascode on vcas0) sinks I_DC from a local PMOS diode, which a PMOS mirror copies.
 
 ## Signal ports
@@ -47,7 +47,7 @@ cascode on vcas0) sinks I_DC from a local PMOS diode, which a PMOS mirror copies
 | integ_inv.outi, integ_ni.outq | integ | pins ioi, ioq | sink current of the ×8 pin stage, 8·(I_DC − i): 80 uA DC + 40 uA peak, the AC inverted alike at both pins, into a load held at vload 1.0 to 1.6 V |
 | integ_inv.det, integ_ni.det | integ | peak_det.deti, detq | current sourced by a cascoded PMOS mirror of the pin stage's N diode, I_DC − i (10 uA DC, 5 uA peak), into peak_det; the node may sit from 0.3 V to vdd − 0.7 V |
 | integ_inv.detb, integ_ni.detb | integ | peak_det.detib, detqb | I_DC + i (10 uA DC, 5 uA peak), what two cascoded P sources of I_DC leave after an N copy of the pin stage's N diode; same range as det, and drawn within about 10 fF of det's wiring |
-| peak_det.vpk, vref | peak_det | servo_ota.inp, inn | vpk: the hold of four followers on the AC-coupled copies I, −I, Q and −Q, refreshed every quarter period, about 0.28 V per unit of ln A at tt; vref: a replica follower's level, equal to vpk at an AC peak of I_DC/2 on every copy; the servo drives vpk to vref; both near 0.62 V (0.622 / 0.611 / 0.642 V at tt / slow / fast, osc on the drawn core in CI's run of commit 51f8807), the hold preset on vref until the states are released |
+| peak_det.vpk, vref | peak_det | servo_ota.inp, inn | vpk: the hold of four followers on the AC-coupled copies I, −I, Q and −Q, refreshed every quarter period, about 0.28 V per unit of ln A at tt; vref: a replica follower's level, equal to vpk at an AC peak of I_DC/2 on every copy; the servo drives vpk to vref; both near 0.62 V (0.620 / 0.607 / 0.642 V at tt / slow / fast, osc on the drawn core in CI's run of commit 6240a53), the hold preset on vref until the states are released |
 | peak_det.ri4, rib4, rq4, rqb4 = centre.ti, tib, tq, tqb | peak_det | centre | the det strings' midpoints, half of each det voltage: R·(I_DC ∓ i)/2, 0.39 V DC at tt; tib - ti = R·(<I> - I_DC), 0.79 V a unit of (mean - I_DC)/I_DC; centre loads each with 2 Mohm and 0.1 pF |
 | integ_ni.vbt, vbr = centre.vbti, vbri; integ_inv.vbt, vbr = centre.vbtq, vbrq | centre, integ | integ, centre | vbr: the cell's reference stack, Vbe(I_DC) + Vbe(I_B); vbt: qt's base, held by centre's 10 pF a few tens of mV from vbr. trim = (vbt - vbr)/(nf·V_T) scales that cell's E- term by exp(trim): integ_ni's sets I's mean, integ_inv's sets Q's. centre feeds qt's base current (about 14 nA) into vbt and holds vbt on vbr while disabled and until just after the release |
 | servo_ota.out = integ_inv.vk | servo_ota | integ_inv | damping control, 3.4 uA/V: vk higher gives more damping (amplitude falls), about 1.1e7 1/s of envelope growth rate per V at tt (plant bench; 3.4 uA/V through 2·C1·nf·V_T alone would give 1.36e7, and the gap is not traced); zero damping current near nc (where the servo presets it), linear over nc ± 0.55 V |
