@@ -1445,6 +1445,12 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     - The same run's startup bench read the PTAT core up 0.80 / 0.99 / 0.65 us after an en edge
       (0.357 / 0.394 / 0.344 before; row bias_start at most 2): the nref diode's 60/2 copy and
       the cells' N copies load the I_DC line that the core's start waits on. Not traced further.
+    - pin_spike's re-enable after 0.2 us low, inside ptat_bias's late disable, reads 155 uA at tt
+      (bound 140) and 181 uA at fast (153 before at fast). `signoff sim` of enable at tt on scratch
+      copies read 155.2 uA with servo_ota's m6 back at 4.45 um and 155.4 uA with both trims held
+      at zero throughout: it is the N copies of nref. A likely path, not checked: they keep every
+      window's source alive through the late disable, where the Q units on iref followed iref
+      and its I_B sink. The other edges read 120 to 126 uA at every corner.
 98. **The 30 seeds on the centring loops.** CI's run of commit 6240a53 (clean clone, `.ci/run`
     with an empty HOME; the same seeds read alike in `signoff sim` of osc at tt with --samples 30
     on commit e849ddd's cells), drawn integrators extracted, ptat_bias, peak_det and centre with
