@@ -1,8 +1,8 @@
 evlogq osc bench: enable at t = 0 from the disabled state, settle, then at least 32 cycles
-* The whole macro (top/evlogq.spice over the five leaf cells); nothing but the en edge starts the
+* The whole macro (top/evlogq.spice over the six leaf cells); nothing but the en edge starts the
 * oscillation (no .ic, no kick from the bench, no noise source). Both pins are held at vload.
 * benches/fft.py measures the whole cycles of the last 4.5 us, from 12 us after the en edge,
-* and fails unless the envelope is settled within 1% there. The supply ramps from 0 V over
+* and reads its spectral figures only where the envelope is settled within 1% there. The supply ramps from 0 V over
 * 0.5 us with en low, so the bench starts from the disabled state reached by power-up (the
 * disabled operating point itself does not converge in ngspice); en steps up at 1 us.
 * tmax, the largest step: 0.4 ns at fast, where THD stands nearest its limit, and 1 ns at tt and

@@ -8,8 +8,8 @@
 .subckt centre vdd vss enb ti tib tq tqb vbti vbri vbtq vbrq pg nc nref vcas1
 * trims held at zero until just after the states' release: rel is the integrators' own timer
 * (an I_B/4 sink) on 0.75 pF against their 0.6 pF, so run rises about 0.1 us after their release
-* and the first cycles' start transient is not integrated. Left free, the trims took 5 mV from
-* the rails' rise (vbt's wiring against C_t) and the held states' offsets before the start
+* and the first cycles' start transient is not integrated; held, vbt's wiring cannot pull the
+* trim across the rails' rise, nor the held states' offsets charge it
 xmie enl enb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmien enl enb vss vss sg13_hv_nmos w=1u l=0.5u
 xmpu rel enl vdd vdd sg13_hv_pmos w=1u l=0.5u
@@ -23,8 +23,8 @@ xmrd hold run vss vss sg13_hv_nmos w=1u l=0.5u
 * qt's base current, about 14 nA at tt, is each trim's one DC load: against the Gm it stood
 * 25 mV of the midpoints' difference, 3% of I_DC on the mean (7 to 20 nA over -40 to 105 C).
 * A replica, a Q unit at I_DC whose base is fed by a follower from its collector, copies its
-* base current into each vbt. Its collector sits under a vcas1 cascode, as qt's does (V_CE about
-* 0.6 V): on the follower's Vgs alone it stood at 1.72 V at slow
+* base current into each vbt. Its collector sits under a vcas1 cascode, as qt's does, at about
+* 0.6 V of V_CE; the follower's Vgs alone would set it over 1.5 V
 xmrn rn nref vss vss sg13_hv_nmos w=8u l=2u
 xmrp rn rn vdd vdd sg13_hv_pmos w=8u l=2u
 xmrq cbx rn vdd vdd sg13_hv_pmos w=8u l=2u
@@ -83,8 +83,7 @@ xrfb4 rfb3 gb vss rhigh w=0.5u l=166u b=0
 xcfb gb vss cap_cmim w=8.2u l=8.2u
 
 * separate tails, about 0.5 uA each at tt, cut while enb is high. They run through the hold,
-* into the zeroing switch: switched on at the release, the mirrors' own start kicked both trims
-* by -0.07 in 0.15 us
+* into the zeroing switch, so the mirrors have settled when the release opens it
 xmta sa pg ta vdd sg13_hv_pmos w=2u l=8u
 xmtb sb pg tb vdd sg13_hv_pmos w=2u l=8u
 xmea ta enb vdd vdd sg13_hv_pmos w=1u l=0.5u

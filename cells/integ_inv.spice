@@ -24,7 +24,7 @@ xmqc prs preb vdd vdd sg13_hv_pmos w=2u l=0.5u
 xmqd prs preb vss vss sg13_hv_nmos w=1u l=0.5u
 
 * local I_DC: an N copy of ptat_bias's I_DC line nref into a cascoded P diode; one copy to r1,
-* two to the input node. 8/2 copies about 1.4% a sigma: a Q unit on iref moved the window 20%
+* two to the input node; 8/2 for about 1.4% a sigma on the window
 xmref cref nref vss vss sg13_hv_nmos w=8u l=2u
 xmrefc pr vcas0 cref vss sg13_hv_nmos w=10u l=0.5u
 xmrd pra pr vdd vdd sg13_hv_pmos w=8u l=2u

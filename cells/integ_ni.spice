@@ -48,7 +48,7 @@ xqx cx in c2 vss npn13G2 Nx=1 selft=0
 xmxc vdd vcas1 cx vss sg13_hv_nmos w=10u l=0.5u
 
 * local I_DC: an N copy of ptat_bias's I_DC line nref into a cascoded P diode, one copy to r1.
-* 8/2 copies about 1.4% a sigma: a Q unit on iref moved the window 20%
+* 8/2 for about 1.4% a sigma on the window
 xmref cref nref vss vss sg13_hv_nmos w=8u l=2u
 xmrefc pr vcas0 cref vss sg13_hv_nmos w=10u l=0.5u
 xmrd pra pr vdd vdd sg13_hv_pmos w=8u l=2u

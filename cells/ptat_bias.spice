@@ -103,7 +103,7 @@ xmnr pr xg cr vss sg13_hv_nmos w=10u l=0.5u
 xmpr pr pr vdd vdd sg13_hv_pmos w=60u l=2u
 
 * nref: the one I_DC line of both integrators' windows and of peak_det's replica, an N diode
-* whose 8/2 copies match to about 1.4% a sigma; each copy on its own Q unit of iref spread 20%
+* whose 8/2 copies match to about 1.4% a sigma, so the windows and the swing's reference agree
 xmpn nref pr vdd vdd sg13_hv_pmos w=60u l=2u
 xmnf nref nref vss vss sg13_hv_nmos w=8u l=2u
 

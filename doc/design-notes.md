@@ -1515,4 +1515,24 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     at zero within 0.2 us, read 0.00 to -0.02 at the release, and then move only as the loops
     take up each corner's own balance. The bias rails and the state nodes are not
     saved in osc and were not read in these runs.
+100. **The other failures met while building notes 96 to 98**, each with its fix:
+    - centre's base-current replica first had its collector on the follower's Vgs alone: V_CE
+      1.718 V at slow (vce bench, row 1.5 V); it now sits under a vcas1 cascode (1.427 V at slow
+      is peak_det's follower again).
+    - The model bench's integrator decks stopped with a time step too small at 1.6 us (on pgd,
+      then ncd): the ideal servo's error came in on a linear ramp whose corner the new cells'
+      release made stiff; it now comes in on a raised cosine, as the cell benches' does (note 89).
+      Their nref stand-in rises with the other rails.
+    - integ_ni's new ports did not fit its spines (the script stops: spines reach the rows), and
+      a 0.5 um pitch broke M4.b (0.21 um spacing) at the via pads; the rows now start 1.8 um
+      further right and the old spines keep their places (note 97 for what the repitching did to
+      the damping).
+    - The vce deck asked for xdut.xinv.vbr, now a port net: benches/vce.sp is rewritten by
+      gen_npn_probe.py for the top level as it stands (make vce-deck).
+    - In CI's run of commit a68f532 the planted swap_pins no longer applied (its hunk held the
+      top level's old lines), and ref_slip read no value: its drifting window made fft.py exit
+      with the trim (-0.689) on stderr only. The patch is rewritten on the new top level, and a
+      failed window now prints its DC figures and trims (note 96).
+    - With the N copies at the ends of both cells' N rows, THD of Q read 1.007% at fast (osc, the
+      tree before they moved beside their cascodes; 0.846% now).
 
