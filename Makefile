@@ -1,6 +1,7 @@
 # evlogq: quadrature current-mode oscillator hard macro, IHP SG13G2.
 #   make sim BENCH=osc CORNER=tt   one bench at one corner, through signoff sim (no mismatch seeds)
 #   make seeds BENCH=osc           the same bench at tt with the 30 mismatch seeds of quad_mismatch
+#   make seeds-table RUN=FOLDER    the design notes' table of those seeds from a run folder (FOLDER/spec/osc)
 #   make step-check                osc at each corner at a 0.25 ns step, the reference for osc's own step
 #   make loop                      the amplitude loop's design benches (plant, servo_ac, servo_ota_tb) at each corner
 #   make plant-seeds               the plant's growth rate at the servo's preset over 10 mismatch seeds
@@ -22,7 +23,7 @@ CORNER ?= tt
 CONFIG ?= signoff/evlogq.toml
 PYTHON ?= python3
 
-.PHONY: setup sim seeds step-check loop plant-seeds blocks budget layout layout-png signoff test unit vce-deck wire-loads pending records plots
+.PHONY: setup sim seeds seeds-table step-check loop plant-seeds blocks budget layout layout-png signoff test unit vce-deck wire-loads pending records plots
 
 # the Python packages that the post scripts and the tests import (the EDA tools and the kit are
 # on the machine: ngspice, signoff, $$PDK_ROOT/ihp-sg13g2)
@@ -35,6 +36,10 @@ sim: setup layout
 
 seeds: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner tt --out build/seeds_$(BENCH)
+
+RUN ?= build/signoff/evlogq
+seeds-table:
+	$(PYTHON) benches/seeds_table.py $(RUN)
 
 step-check: setup layout
 	for c in tt slow fast; do \

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes the estimated wire loads of the schematic blocks ptat_bias, peak_det and centre.
+"""Writes the estimated wire loads of the schematic blocks ptat_bias, peak_det, servo_ota and
+centre.
 
 Each net of a block other than vdd and vss gets one capacitor to vss of BASE_FF plus
 PER_TERMINAL_FF for every device terminal on it inside the block. The two figures are a fit over
@@ -14,9 +15,7 @@ import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-# servo_ota is left out for now: with its Rz string's joints loaded, the model bench's fit of its
-# transfer (PI and one pole) missed by 15% in the loop's band (design notes, wire loads)
-CELLS = ("ptat_bias", "peak_det", "centre", "centre_gm")
+CELLS = ("ptat_bias", "peak_det", "servo_ota", "centre", "centre_gm")
 # a subcircuit that lives in another block's file
 FILES = {"centre_gm": "centre"}
 BASE_FF = 3.0

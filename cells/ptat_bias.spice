@@ -12,11 +12,12 @@ xmi1p enbi en vdd vdd sg13_hv_pmos w=1.5u l=20u
 * inv2 sees a full-rail input (enbi): no crowbar, so short devices for edge speed
 xmi2n enx enbi vss vss sg13_hv_nmos w=1u l=0.5u
 xmi2p enx enbi vdd vdd sg13_hv_pmos w=3u l=0.5u
-* late disable: the core, pg, pc, nc and vcas1 stay up for 0.3 to 0.6 us after en falls,
-* vcas0 and enb drop at once. With vcas0 down and pc up, each integrator's local I_DC diode (pr)
-* charges back to off and nc empties the pin stages' nn and ng; all down together, pr kept its
-* enabled level, and at a re-enable its copies drove nn up before vcas0 rose (pins to 395 uA
-* 0.15 us after the edge at tt)
+* late disable: the core, pg, pc, nc, vcas0, vcas1 and the I_DC line stay up for 0.3 to 0.6 us
+* after en falls; enb drops at once, and nref with it, so each integrator's local I_DC diode
+* (pr) charges back to off and nc empties the pin stages' nn and ng while every cascode rail
+* holds its level. A re-enable inside the late disable then finds the line at its DC level: with
+* vcas0 and the line dropped at once, the cells' state nodes pushed up to 2*I_B into iref
+* through the precharge until vcas0 rose, and the line overshot the windows by half
 * ek: charged at I_B once the core runs with en high, emptied at I_B/4 after en falls, so a power-up
 * with en low never holds the core on
 xmekp eka pg vdd vdd sg13_hv_pmos w=8u l=2u
@@ -39,12 +40,8 @@ xmnrc dl enx vss vss sg13_hv_nmos w=1u l=0.5u
 xmnrd dl ekd vss vss sg13_hv_nmos w=1u l=0.5u
 xmdbp dlb dl vdd vdd sg13_hv_pmos w=2u l=0.5u
 xmdbn dlb dl vss vss sg13_hv_nmos w=1u l=0.5u
-* I_B out of iref through the late disable (enbi high, nc still up): integ_inv's q2 feeds I_B
-* into c1, whose N sink sits on vcas0, and the precharge switch passes it to iref. Uncompensated,
-* iref rose 16 mV at tt, and a re-enable inside the late disable overshot the pins to 153 uA at
-* fast. Gated from vcas0 itself (on below a threshold), the sink closed a loop through iref and
-* the I_DC line behind vcas0: in integ_inv's own bench at fast a dip of vcas0 at the enable
-* turned it on and iref and vcas0 latched low
+* I_B out of iref through the late disable (enbi high, nc still up). With the rails held there it
+* moves the re-enable little (design notes); without it the power-up operating point fails
 xmis1 iref enbi is1 vss sg13_hv_nmos w=1u l=0.5u
 xmis3 is1 nc vss vss sg13_hv_nmos w=4u l=2u
 
@@ -156,15 +153,16 @@ xmnne nn nc vss vss sg13_hv_nmos w=4u l=2u
 xmncl nc nc nn vss sg13_hv_nmos w=20u l=0.5u
 
 * disable switches
-* dlb low: P gates and su to vdd; dl high: xg and the n-side rails to vss; vcas0 and pr (the
-* I_DC copies for both cascode rails) at once
+* dlb low: P gates, pr and su to vdd; dl high: xg and the n-side rails to vss; nref at once
 xmdpg pg dlb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmdpc pc dlb vdd vdd sg13_hv_pmos w=1u l=0.5u
-xmdpr pr enx vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmdpr pr dlb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmdsu su dlb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmdxg xg dl vss vss sg13_hv_nmos w=1u l=0.5u
-xmdc0 vcas0 enbi vss vss sg13_hv_nmos w=1u l=0.5u
+xmdc0 vcas0 dl vss vss sg13_hv_nmos w=1u l=0.5u
 xmdc1 vcas1 dl vss vss sg13_hv_nmos w=1u l=0.5u
+* sinks the 60/2 copy xmpn (I_DC) while the late disable holds pr
+xmdnf nref enbi vss vss sg13_hv_nmos w=1u l=0.5u
 xmdnc nc dl vss vss sg13_hv_nmos w=1u l=0.5u
 * core NPN bases and collectors to vss: V_CE = 0 by construction while disabled, and no
 * floating node for the disabled operating point
@@ -193,8 +191,8 @@ xmb2n enb rdb vss vss sg13_hv_nmos w=1u l=0.5u
 cw_c2 c2 vss 33f
 cw_c3 c3 vss 12f
 cw_cr cr vss 12f
-cw_dl dl vss 42f
-cw_dlb dlb vss 21f
+cw_dl dl vss 45f
+cw_dlb dlb vss 24f
 cw_e2 e2 vss 30f
 cw_ek ek vss 21f
 cw_eka eka vss 9f
@@ -204,7 +202,7 @@ cw_ekn ekn vss 9f
 cw_en en vss 9f
 cw_enb enb vss 9f
 cw_enbi enbi vss 27f
-cw_enx enx vss 21f
+cw_enx enx vss 18f
 cw_iamp iamp vss 12f
 cw_iref iref vss 12f
 cw_is1 is1 vss 9f
@@ -212,7 +210,7 @@ cw_n1 n1 vss 12f
 cw_nc nc vss 57f
 cw_nn nn vss 30f
 cw_nra nra vss 9f
-cw_nref nref vss 12f
+cw_nref nref vss 15f
 cw_pa pa vss 9f
 cw_pb pb vss 9f
 cw_pc pc vss 39f

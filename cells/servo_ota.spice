@@ -72,4 +72,31 @@ xmpre1 x1 pr m vss sg13_hv_nmos w=1u l=0.5u
 * them, and that sink pulled x1 down and vk up to pg + |Vt| for the whole enb delay (slow)
 xmpre2 sa pr sb vss sg13_hv_nmos w=2u l=0.5u
 
+* wire loads: 3 fF a net and 3 fF a device terminal, written by benches/wire_loads.py
+cw_d1 d1 vss 3f
+cw_d2 d2 vss 3f
+cw_d3 d3 vss 3f
+cw_enb enb vss 9f
+cw_enl enl vss 12f
+cw_inn inn vss 6f
+cw_inp inp vss 6f
+cw_m m vss 15f
+cw_nc nc vss 9f
+cw_out out vss 21f
+cw_pg pg vss 15f
+cw_pr pr vss 18f
+cw_sa sa vss 18f
+cw_sb sb vss 18f
+cw_x1 x1 vss 24f
+cw_y y vss 15f
+cw_z1 z1 vss 3f
+cw_z2 z2 vss 3f
+cw_z3 z3 vss 3f
+cw_z4 z4 vss 3f
+cw_z5 z5 vss 3f
+cw_z6 z6 vss 3f
+cw_z7 z7 vss 3f
+cw_z8 z8 vss 3f
+cw_z9 z9 vss 3f
+
 .ends servo_ota

@@ -270,8 +270,8 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - D7
      - ptat_bias, peak_det and servo_ota are simulated as schematics with no junction areas on their MOS devices and no estimate of wiring capacitance, where the specification asks schematics to carry junction areas and estimated wire loads.
      - risk
-     - Partly fixed: the kit's sg13_hv wrappers compute the MOS junction areas wherever as is 0; ptat_bias and peak_det now carry 3 fF a net plus 3 fF a device terminal to vss, a fit over the extracted integrators' 133 signal nets (design note 91), and the replica offset went from 0.43R to 0.425R for the detector's loss to them. servo_ota's loads stopped the model bench's fit of its transfer and are left out (pending wire_loads). The routes between blocks at the top level are not estimated.
-     - tests/test_generated.py (the lines are what benches/wire_loads.py writes); every row of the macro on the blocks with their wire loads (the README's CI run). open for servo_ota.
+     - Partly fixed: the kit's sg13_hv wrappers compute the MOS junction areas wherever as is 0; ptat_bias and peak_det now carry 3 fF a net plus 3 fF a device terminal to vss, a fit over the extracted integrators' 133 signal nets (design note 91), and the replica offset went from 0.43R to 0.425R for the detector's loss to them. servo_ota carries them too since the model's servo carries the lead they add and vk's pole pair (design note 102). The routes between blocks at the top level are not estimated.
+     - tests/test_generated.py (the lines are what benches/wire_loads.py writes); every row of the macro on the blocks with their wire loads (the README's CI run). open for the routes between blocks (no top level is drawn).
    * - R26
      - The servo holds the largest detector copy's crest against peak_det's own HBT copy of iref, while each window is 2·I_DC from its own cell's copy, and each copy passes 2/0.5 um mirrors: the settled seeds' half swings run 28.9 to 53.5 uA, and with the mean at a 7.5% target the trough keeps only 0.04 to 0.13·I_DC at 4 sigma.
      - fails quad_mismatch

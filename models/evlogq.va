@@ -16,8 +16,8 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
     electrical c1, c2;
     // integ_inv's input tap of the Q state, behind its phase error
     electrical qd;
-    // detector's hold, servo's Cc, vk
-    electrical vh, vc, vkf;
+    // detector's hold, servo's Cc, vk's pole pair: vk and its second state
+    electrical vh, vc, vkf, vkb;
     // bias start and the release ramp, normalised to 1
     electrical bb, rr;
 
@@ -63,14 +63,19 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
     // the four-phase hold's refresh ripple on vpk at 4*f0, peak to peak
     parameter real det_ripple = 0.002171 from [0:inf); // V
 
-    // servo_ota: vk = vk_preset + Gm*(Rz + 1/(s*Cc))*(vpk - vref) behind the pole f_vk, clamped
-    parameter real gm = 1.208e-06 from (0:inf); // S
-    parameter real rz = 4.967e+05 from (0:inf); // ohm
+    // servo_ota: vk = vk_preset + Gm*(Rz + 1/(s*Cc))*(vpk - vref), clamped, then the lead over
+    // vk's pole pair, (1 + s/wl)/(1 + s/(q_vk*wv) + (s/wv)^2), wl = 2*pi*f_lead, wv = 2*pi*f_vk
+    parameter real gm = 1.209e-06 from (0:inf); // S
+    parameter real rz = 4.916e+05 from (0:inf); // ohm
     parameter real cc = 5.213e-12 from (0:inf); // F, the kit's Miller cap at the corner
-    parameter real vk_preset = 0.8668;         // V, vk while enb is high
-    parameter real vk_min = 0.2581;            // V, the clamps
+    parameter real vk_preset = 0.8829;         // V, vk while enb is high
+    parameter real vk_min = 0.261;             // V, the clamps
     parameter real vk_max = 2.453;             // V
-    parameter real f_vk = 1.307e+07 from (0:inf); // Hz, vk's filter pole
+    // vk's pole pair: m6's loop, closed through Rz and cz at MHz
+    parameter real f_vk = 1.285e+07 from (0:inf); // Hz
+    parameter real q_vk = 1.796 from (0:inf);
+    // the servo's lead: the wire loads on sa and sb bypass Rd at MHz; Rz's joints add a little
+    parameter real f_lead = 2.921e+07 from (0:inf); // Hz
 
     // start: release of states, hold and servo after en, and integ_ni's kick
     parameter real t_rel = 1.1e-6 from (0:inf);  // s, enb's delay and the release ramp
@@ -107,7 +112,7 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
     real vtn, dtemp, i_plus, i_minus, sat_i, sat_q, rb, ib0, w0, en_s, ben, tau_r, w_r, relk;
     real e_plus_i, e_minus_i, e_plus_q, e_minus_q, tau_ni, ii_tap, k_inv, iq_tap, lim;
     real i_ac, q_ac, ratio_ab, crest_i, crest_q, amp, u, vf, m4;
-    real vk_raw, vk_lo, vk_cl, wc, pin_i, pin_q;
+    real vk_raw, vk_lo, vk_cl, w_pair, wc, pin_i, pin_q;
 
     analog begin
         // bias
@@ -215,7 +220,13 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
         I(vc, vss) <+ cc * ddt(V(vc, vss)) - rel * gm * vpk + g_aw * (vk_raw - vk_cl);
         // Cc shorted while held
         I(vc, vss) <+ (1.0 - rel) * g_sw * V(vc, vss);
-        I(vkf, vss) <+ cn * ddt(V(vkf, vss)) + `M_TWO_PI * f_vk * cn * (V(vkf, vss) - vk_cl);
+        // the lead over the pair, vk itself its first state (an algebraic output node stalled
+        // the solver at the enable edge at fast):
+        // dvk/dt = wv*(V(vkb) - vk/q_vk + wv/wl*vk_cl), dV(vkb)/dt = wv*(vk_cl - vk)
+        w_pair = `M_TWO_PI * f_vk;
+        I(vkf, vss) <+ cn * ddt(V(vkf, vss)) + cn * w_pair * (V(vkf, vss) / q_vk - V(vkb, vss)
+                       - f_vk / f_lead * vk_cl);
+        I(vkb, vss) <+ cn * ddt(V(vkb, vss)) + cn * w_pair * (V(vkf, vss) - vk_cl);
         vk = V(vkf, vss);
 
         // x8 pin stages: n_pin*(2*I_DC - I), both inverted alike, so Q still lags I

@@ -45,3 +45,25 @@ def test_wire_loads_refuse_unknown_elements():
         wire_loads.terminal_counts(["r1 a b 1k"])
     with pytest.raises(ValueError):
         wire_loads.rewrite("* no subcircuit here\n", "peak_det")
+
+
+def test_wire_loads_cover_schematic_blocks():
+    # every block that the macro takes from its schematic carries wire loads
+    import tomllib
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import wire_loads
+    with open(os.path.join(ROOT, "signoff", "evlogq.toml"), "rb") as f:
+        conf = tomllib.load(f)
+    drawn = {c["name"] for c in conf.get("cell", []) if "layout" in c}
+    schematic = set(conf["library"]["cells"]) - drawn
+    assert schematic and schematic <= set(wire_loads.CELLS), schematic - set(wire_loads.CELLS)
+
+
+def test_wire_loads_servo_ota():
+    # the Rz string's nine joints a strap each; m and out with their terminals
+    text = open(os.path.join(ROOT, "cells", "servo_ota.spice")).read()
+    loads = dict(l.split()[1::2] for l in text.splitlines() if l.startswith("cw_"))
+    assert all(loads["z%d" % k] == "3f" for k in range(1, 10))
+    assert "z10" not in loads
+    # m: Rz's end, Cc, cz, the preset switch; out: Rz, cz, m6, m7, two clamps
+    assert loads["m"] == "15f" and loads["out"] == "21f"

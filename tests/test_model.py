@@ -159,3 +159,113 @@ def test_outside_signoff_exits_nonzero():
                        capture_output=True, text=True, cwd=ROOT)
     assert p.returncode != 0
     assert "freq_err_pct" not in p.stdout
+
+
+# ---- servo_ota's transfer (benches/model/fit_blocks.py), cases in tests/cases/servo_fit.json ----
+def fit_blocks():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(
+        "fit_blocks", os.path.join(ROOT, "benches", "model", "fit_blocks.py"))
+    fb = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(fb)
+    return fb
+
+
+SERVO = json.load(open(os.path.join(ROOT, "tests", "cases", "servo_fit.json")))
+# the deck's sweep, ac dec 20 1k 100meg
+SWEEP = np.logspace(3, 8, 101)
+SERVO_LOG = ("ib = 7.81e-06\nvnc = 0.8841\nvk_preset = 0.8829\ncc_kit = %g\nvk_op = 0.8842\n"
+             "vk_max = 2.453\nvk_min = 0.261\n")
+
+
+def servo_h(c, freq=SWEEP):
+    s = 2j * np.pi * freq
+    x = s / (2 * np.pi * c["f_vk"])
+    return (c["gm"] * c["rz"] + c["gm"] / (s * c["cc"])) * (1 + s / (2 * np.pi * c["f_lead"])) \
+        / (1 + x / c["q_vk"] + x * x)
+
+
+def write_servo(folder, h, freq=SWEEP):
+    # wrdata of v(outa), v(pka), v(inna): vk = h*(v(pka) - v(inna)), inna not at ground
+    pka = np.full_like(h, 0.93 + 0.05j)
+    inna = np.full_like(h, 0.02 - 0.01j)
+    vk = h * (pka - inna)
+    write(folder, "servo_ota.txt", [freq, vk.real, vk.imag, freq, pka.real, pka.imag,
+                                    freq, inna.real, inna.imag])
+
+
+@pytest.mark.parametrize("c", SERVO["known"])
+def test_fit_servo(tmp_path, c):
+    fb = fit_blocks()
+    write_servo(str(tmp_path), servo_h(c))
+    p = fb.servo_ota(str(tmp_path), SERVO_LOG % c["cc"])
+    assert abs(p["gm"] / c["gm"] - 1) < 2e-3
+    assert abs(p["rz"] / c["rz"] - 1) < 2e-3
+    assert p["cc"] == c["cc"]
+    # the pair is read between the sweep's points, 12% apart
+    assert abs(p["f_vk"] / c["f_vk"] - 1) < 0.02
+    assert abs(p["q_vk"] / c["q_vk"] - 1) < 0.05
+    assert abs(p["f_lead"] / c["f_lead"] - 1) < 0.1
+    assert p["vk_preset"] == 0.8829 and p["vk_min"] == 0.261 and p["vk_max"] == 2.453
+
+
+def test_fit_servo_lead_and_pair_apart(tmp_path):
+    # a lead twice as fast, or the pair's q halved, reads as such
+    fb = fit_blocks()
+    c = dict(SERVO["known"][0])
+    base = fb.servo_fit(SWEEP, servo_h(c))
+    c["f_lead"] *= 2
+    lead = fb.servo_fit(SWEEP, servo_h(c))
+    c = dict(SERVO["known"][0], q_vk=SERVO["known"][0]["q_vk"] / 2)
+    pair = fb.servo_fit(SWEEP, servo_h(c))
+    assert 1.8 < lead[2] / base[2] < 2.2 and abs(lead[4] / base[4] - 1) < 0.05
+    assert 0.45 < pair[4] / base[4] < 0.55 and abs(pair[2] / base[2] - 1) < 0.2
+
+
+@pytest.mark.parametrize("c", SERVO["misfit"])
+def test_fit_servo_misfit_fails(tmp_path, c):
+    fb = fit_blocks()
+    k = SERVO["known"][0]
+    s = 2j * np.pi * SWEEP
+    if "pole_hz" in c:
+        h = servo_h(k) / (1 + s / (2 * np.pi * c["pole_hz"]))
+    else:
+        h = servo_h(k) * s / (s + 2 * np.pi * c["integrator_pole_hz"])
+    write_servo(str(tmp_path), h)
+    with pytest.raises(fb.MeasurementError):
+        fb.servo_ota(str(tmp_path), SERVO_LOG % k["cc"])
+
+
+def test_fit_servo_inverted_fails(tmp_path):
+    fb = fit_blocks()
+    k = SERVO["known"][0]
+    write_servo(str(tmp_path), -servo_h(k))
+    with pytest.raises(fb.MeasurementError):
+        fb.servo_ota(str(tmp_path), SERVO_LOG % k["cc"])
+
+
+@pytest.mark.parametrize("garble", ["columns", "nan", "order", "short", "log", "missing"])
+def test_fit_servo_garbled_fails(tmp_path, garble):
+    fb = fit_blocks()
+    k = SERVO["known"][0]
+    write_servo(str(tmp_path), servo_h(k))
+    path = os.path.join(str(tmp_path), "servo_ota.txt")
+    rows = open(path).read().splitlines()
+    log = SERVO_LOG % k["cc"]
+    if garble == "columns":
+        rows = [" ".join(r.split()[:8]) for r in rows]
+    elif garble == "nan":
+        rows[60] = " ".join(["nan"] + rows[60].split()[1:])
+    elif garble == "order":
+        rows[40], rows[41] = rows[41], rows[40]
+    elif garble == "short":
+        # a sweep that ends at 20 MHz, under the fit's top
+        rows = rows[:87]
+    elif garble == "log":
+        log = log.replace("cc_kit = ", "cc_kit = x")
+    if garble == "missing":
+        os.remove(path)
+    else:
+        open(path, "w").write("\n".join(rows) + "\n")
+    with pytest.raises(fb.MeasurementError):
+        fb.servo_ota(str(tmp_path), log)

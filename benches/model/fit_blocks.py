@@ -26,6 +26,13 @@ LOG_RATIO = math.log(50.0)
 # servo_ota: the amplitude loop's band, five times its highest crossover, where the fit must hold
 LOOP_BAND = (1e4, 2e6)
 LOOP_FIT_TOL = 0.05
+# above the band a point of the fit weighs (band top/f)^2, as the loop's gain falls there (the
+# plant integrates the damping current, and the detector lags by det_lag, near 2.6 MHz)
+FIT_TOP = 50e6
+FIT_STEPS = 50
+# the lead's search, in decades of f_lead: 1 MHz, where it would sit inside the band, to 100 GHz,
+# where it is no lead at all
+LEAD_DECADES = (6.0, 11.0)
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)",
                      re.M)
@@ -140,17 +147,75 @@ def servo_transfer(path):
     return freq, vk / vin
 
 
-def pi_fit(freq, h, f_pole, band):
-    """gm*rz and gm/cc of h*(1 + s/w_pole) = gm*rz + gm/(s*cc) over the band, by least squares
-    weighted by 1/|h|."""
-    s = 2j * np.pi * freq[band]
-    y = h[band] * (1 + s / (2 * np.pi * f_pole))
-    w = 1 / np.abs(h[band])
-    basis = np.stack([np.ones_like(s), 1 / s], axis=1) * w[:, None]
+def servo_shape(freq, f_lead, f_vk, q_vk):
+    """The servo's transfer over its PI part: the lead over vk's pole pair."""
+    s = 2j * np.pi * freq
+    x = s / (2 * np.pi * f_vk)
+    return (1 + s / (2 * np.pi * f_lead)) / (1 + x / q_vk + x * x)
+
+
+def pi_fit(freq, h, shape, weight):
+    """gm*rz and gm/cc of h = (gm*rz + gm/(s*cc))*shape, by least squares of the relative error
+    at each point times its weight."""
+    s = 2j * np.pi * freq
+    w = weight / np.abs(h)
+    basis = np.stack([shape, shape / s], axis=1) * w[:, None]
     rows = np.concatenate([basis.real, basis.imag])
-    rhs = np.concatenate([(y * w).real, (y * w).imag])
+    rhs = np.concatenate([(h * w).real, (h * w).imag])
     (gain_p, gain_i), *_ = np.linalg.lstsq(rows, rhs, rcond=None)
     return gain_p, gain_i
+
+
+def lead_fit(f, h, weight, f_vk, q_vk):
+    """f_lead, gm*rz and gm/cc with vk's pair given, by weighted least squares: the best point of
+    a grid of tenths of a decade, then a golden-section search about it."""
+    def cost(decades):
+        shape = servo_shape(f, 10.0 ** decades, f_vk, q_vk)
+        gain_p, gain_i = pi_fit(f, h, shape, weight)
+        err = ((gain_p + gain_i / (2j * np.pi * f)) * shape / h - 1) * weight
+        return float(np.sum(np.abs(err) ** 2))
+
+    grid = np.arange(LEAD_DECADES[0], LEAD_DECADES[1] + 1e-9, 0.1)
+    k = int(np.argmin([cost(d) for d in grid]))
+    lo, hi = grid[max(k - 1, 0)], grid[min(k + 1, len(grid) - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        a, b = hi - ratio * (hi - lo), lo + ratio * (hi - lo)
+        if cost(a) < cost(b):
+            hi = b
+        else:
+            lo = a
+    f_lead = 10.0 ** (0.5 * (lo + hi))
+    gain_p, gain_i = pi_fit(f, h, servo_shape(f, f_lead, f_vk, q_vk), weight)
+    return f_lead, gain_p, gain_i
+
+
+def servo_fit(freq, h):
+    """gm*rz, gm/cc, f_lead, f_vk and q_vk of
+    h = (gm*rz + gm/(s*cc))*(1 + s/w_lead)/(1 + s/(q_vk*w_vk) + (s/w_vk)^2).
+    vk's pair is read where the excess phase of h over the PI part and the lead reaches -90 deg
+    above the band, q_vk as the excess gain there; the PI part and the lead are then fitted with
+    that pair, up to FIT_TOP, until both hold."""
+    fit = (freq >= LOOP_BAND[0]) & (freq <= FIT_TOP)
+    f, hf = freq[fit], h[fit]
+    s = 2j * np.pi * f
+    weight = np.minimum(1.0, (LOOP_BAND[1] / f) ** 2)
+    f_vk, q_vk = 10 * LOOP_BAND[1], 1.0
+    for _ in range(FIT_STEPS):
+        f_lead, gain_p, gain_i = lead_fit(f, hf, weight, f_vk, q_vk)
+        excess = hf / ((gain_p + gain_i / s) * (1 + s / (2 * np.pi * f_lead)))
+        phase = np.unwrap(np.angle(excess))
+        above = np.nonzero((f > LOOP_BAND[1]) & (phase < -np.pi / 2))[0]
+        if len(above) == 0 or above[0] == 0:
+            raise MeasurementError("vk's excess phase never reaches -90 deg above the loop's band")
+        k = above[0]
+        x = (-np.pi / 2 - phase[k - 1]) / (phase[k] - phase[k - 1])
+        f_new = math.exp(math.log(f[k - 1]) + x * math.log(f[k] / f[k - 1]))
+        q_new = math.exp((1 - x) * math.log(abs(excess[k - 1])) + x * math.log(abs(excess[k])))
+        if abs(f_new / f_vk - 1) < 1e-6 and abs(q_new / q_vk - 1) < 1e-6:
+            return gain_p, gain_i, f_lead, f_vk, q_vk
+        f_vk, q_vk = f_new, q_new
+    raise MeasurementError("vk's pair and the fit did not settle in %d steps" % FIT_STEPS)
 
 
 def servo_ota(folder, log):
@@ -164,28 +229,13 @@ def servo_ota(folder, log):
 
     freq, h = servo_transfer(os.path.join(folder, "servo_ota.txt"))
     band = (freq >= LOOP_BAND[0]) & (freq <= LOOP_BAND[1])
-    if band.sum() < 10 or freq[-1] < 10 * LOOP_BAND[1]:
-        raise MeasurementError("the sweep does not hold the loop's band and the pole above it")
+    if band.sum() < 10 or freq[0] > LOOP_BAND[0] or freq[-1] < FIT_TOP:
+        raise MeasurementError("the sweep does not hold the loop's band and the pair above it")
 
-    # vk's pole where the excess phase over the PI part reaches -45 deg; the PI part refitted
-    # with that pole, until both hold
-    s = 2j * np.pi * freq
-    f_pole = 10 * LOOP_BAND[1]
-    for _ in range(20):
-        gain_p, gain_i = pi_fit(freq, h, f_pole, band)
-        excess = np.unwrap(np.angle(h / (gain_p + gain_i / s)))
-        above = np.nonzero((freq > LOOP_BAND[1]) & (excess < -np.pi / 4))[0]
-        if len(above) == 0 or above[0] == 0:
-            raise MeasurementError("vk's excess phase never reaches -45 deg above the loop's band")
-        k = above[0]
-        x = (-np.pi / 4 - excess[k - 1]) / (excess[k] - excess[k - 1])
-        f_new = math.exp(math.log(freq[k - 1]) + x * math.log(freq[k] / freq[k - 1]))
-        if abs(f_new / f_pole - 1) < 1e-6:
-            break
-        f_pole = f_new
-    else:
-        raise MeasurementError("vk's pole and the PI fit did not settle")
-    model = (gain_p + gain_i / s) / (1 + s / (2 * np.pi * f_pole))
+    # the PI part, the lead of the first stage (the loads on sa and sb bypass Rd at MHz, and the
+    # Rz string's joints add a little) and vk's pole pair (m6's loop closed through Rz and cz)
+    gain_p, gain_i, f_lead, f_vk, q_vk = servo_fit(freq, h)
+    model = (gain_p + gain_i / (2j * np.pi * freq)) * servo_shape(freq, f_lead, f_vk, q_vk)
     check("servo transfer's error of fit in the loop's band",
           float(np.max(np.abs(model[band] / h[band] - 1))), 0.0, LOOP_FIT_TOL)
 
@@ -195,7 +245,9 @@ def servo_ota(folder, log):
         "gm": check("gm", gm, 0.1e-6, 20e-6),
         "rz": check("rz", float(gain_p / gm), 10e3, 5e6),
         "cc": cc,
-        "f_vk": check("f_vk", f_pole, 1e6, 100e6),
+        "f_vk": check("f_vk", float(f_vk), 1e6, 100e6),
+        "q_vk": check("q_vk", float(q_vk), 0.3, 5.0),
+        "f_lead": check("f_lead", float(f_lead), 1e6, 1e11),
         "vk_min": vk_min,
         "vk_max": vk_max,
         "vk_preset": vk_preset,

@@ -42,8 +42,8 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 ## Results
 
 The table gives the drawn core's figures: integ_ni and integ_inv are taken from their extracted
-layouts and ptat_bias, peak_det, servo_ota and centre from their schematics (ptat_bias, peak_det
-and centre with estimated wire loads, servo_ota without; design note 91). They are from CI's run
+layouts and ptat_bias, peak_det, servo_ota and centre from their schematics (all four with
+estimated wire loads; design notes 91 and 102). They are from CI's run
 of commit 6240a53 on a clean clone. The rows of each drawn cell alone come from `signoff run
 signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` in the same run, and the model's
 rows from the model bench in it (models/evlogq.va against the transistors, each from its own

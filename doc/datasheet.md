@@ -110,7 +110,8 @@ closes the loop.
 - servo_ota: a two-stage Miller OTA in sg13_hv. Its first stage is a degenerated P pair
   (1.2 Mohm of rhigh), and its Miller branch carries Rz = 515 kohm and Cc = 5.2 pF, so that
   vk = vk0 + Gm·(Rz + 1/(s·Cc))·(vpk − vref). The loop is type 2. Its zero sits at 52 to 76 kHz,
-  and a 20 fF capacitor across Rz places vk's filter pole near 12 MHz. Both the output and the
+  and a 20 fF capacitor across Rz makes vk's filter a pole pair near 13 MHz (with the wire loads, a
+  lead near 30 MHz and a peak near f0, design note 102). Both the output and the
   integrating node are clamped, so nothing winds up.
 - Damping input: a P pair in integ_inv compares vk with nc on an I_B/2 tail, with 120 kohm of
   degeneration a side (3.4 uA/V, linear over nc ± 0.55 V), and steers up to ±I_B/4 into C1. vk

@@ -1264,8 +1264,7 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     5%, the nine joints of the 515 kohm Rz string (27 fF) taking the proportional path down by
     about that much at 2 MHz; servo_pm on servo_ac still read 69.1 / 70.7 / 67.3 deg, once that
     deck's operating point was found with the sparse solver (under KLU, gmin stepping failed at
-    slow and source stepping settled on a clamped servo). servo_ota is left without them until
-    the model carries the string's own pole, and stands pending.
+    slow and source stepping settled on a clamped servo). servo_ota took them once the model carried the lead they add (note 102).
 92. **The planted fault swap_pins at one corner.** swap_pins failed spec:quad at every corner,
     three osc runs of 14 to 17 CPU-minutes in CI (8.7 at fast, at 0.4 ns). A swap reads 180 deg
     at every corner alike, so the fault is now judged on the project row quad_tt, the row quad's
@@ -1536,3 +1535,123 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     - With the N copies at the ends of both cells' N rows, THD of Q read 1.007% at fast (osc, the
       tree before they moved beside their cascodes; 0.846% now).
 
+101. **The re-enable inside the late disable.** pin_spike's re-enable after 0.2 us low read
+    155 uA at tt (bound 140). Measured first on a scratch copy (the enable deck's last transient
+    at tt, with iref, nref, vcas0, each window's local pr and a zero-volt source in each
+    integrator's iref lead saved): en falls at 8.0 us, vcas0 dropped at once and ptat_bias's pr
+    was pulled to vdd at once, and while vcas0 was down the two cells pushed 4 to 8 uA each into
+    iref through their precharge switches, against xmis1's I_B. At the re-enable (8.2 us) enbi cut
+    xmis1 while the push went on until vcas0 rose about 0.1 us later: iref stood 17 mV high
+    (0.744 V against 0.727), the line's pr 50 mV low, nref at 0.897 V against 0.820, vcas0 at
+    1.61 V against 1.30 and each window's local pr 110 to 130 mV low, and the pins reached 155 uA
+    at 8.335 us. Tried first: pr alone released with the late disable (dlb): the line stood about
+    1.5 times high through the late disable, and the pins reached 179 uA. Built: vcas0 and pr now
+    fall with the late disable (dl, dlb), and nref goes to vss at once through a switch on enbi
+    (xmdnf), so each window's local I_DC diode goes off through its N copy while every cascode
+    rail holds. On scratch copies of this tree (servo_ota's wire loads not yet in), `signoff sim`
+    of enable read pin_spike_ratio 0.864 / 0.871 / 0.892 at tt / slow / fast (1.106 / 0.955 /
+    1.274 before), the 0.2 us re-enable 120.6 / 121.7 / 125.2 uA, every other edge 118 to 126 uA,
+    pin_reen_dc_ratio 1.018 / 0.938 / 0.999. What it costs: inside the late disable iref now sags
+    to 0.548 V for about 0.1 us at tt (the state caps follow iref through the precharge while the
+    cells' drive decays), and the pins fall over about 0.1 us after en falls (55 uA 40 ns after
+    the edge, 9 uA at 0.1 us) where they fell at once. xmis1 no longer shapes the re-enable (iref's
+    sag read 0.547 V with its sink, 0.549 V with it held off); removed with xmis3, the power-up
+    operating point failed with a time step too small at the initial point in the core at tt and
+    at fast, so it stays.
+102. **servo_ota's wire loads: the fit missed a lead, not the Rz string's pole.** Measured first on the model bench's own servo_ota deck with note 91's loads on servo_ota
+    (`signoff sim` of model at tt / slow / fast, which stopped at the fit; the other blocks as in
+    commit 1740e0a). The old fit, PI and one pole read where the excess
+    phase reaches -45 deg, missed by 15.1 / 23.7 / 8.3%, each at 2 MHz, the band's top. Over its
+    PI part (fitted from 10 to 200 kHz) the transfer stays within 1.6% of unity in the band, and
+    its phase at 2 MHz reads -1.6 / +2.5 / -5.4 deg, where the unloaded cell's read -7.7 deg at
+    tt. Above the band it peaks at 2.28 / 2.64 / 1.76 times the band's gain at 10 / 8.9 /
+    11.2 MHz, where the unloaded cell's read 1.01. The single pole was read inside that peak
+    (11.0 / 10.1 / 11.1 MHz) and lagged about 10 deg at 2 MHz. The same deck at tt with the loads
+    on one group of nets at a time (scratch copies of its cells):
+    - the Rz string's nine joints alone: a miss of 6.3%, and a lead of 1.1 deg and a gain 0.7%
+      higher at 1.6 MHz. That is a zero, not a pole: an RC line driven from out with Cc's
+      current taken at m reads Rz*(1 + s*Rz*C/6), near 70 MHz for 27 fF, and the new fit puts
+      that case's lead at 72 MHz;
+    - sa and sb alone (18 fF each): a miss of 11.8%, a lead of 3.4 deg at 1 MHz and 8.9 deg at
+      2.5 MHz, a zero near 17 MHz. The capacitance at the pair's sources bypasses Rd, so Gm
+      rises at MHz towards the pair's own gm;
+    - every load but the joints: 11.3%; every load but sa and sb: 4.8%; x1, out and m alone:
+      5.4%; y alone: 3.0%.
+
+    The lead lifts m6's loop, which closes through Rz and cz at MHz, into the peak near f0.
+    Built: the model's servo is now Gm*(Rz + 1/(s*Cc))*(1 + s/wl)/(1 + s/(q_vk*wv) + (s/wv)^2):
+    a lead f_lead and vk's pole pair f_vk, q_vk. The pair's first state is vk itself. The first
+    form of the model took vk as an algebraic node on the pair's two states plus the lead, and at
+    fast its run stopped at the enable edge (time step too small on implicit_equation_0 at
+    1.0005 us). The old model with the same parameters, and the pair alone, ran.
+    fit_blocks.py reads the pair where the phase over the PI part and the lead reaches -90 deg,
+    with q_vk the gain there. It then fits the lead and the PI part with that pair by least
+    squares from 10 kHz to 50 MHz, a point above the band weighing (2 MHz/f)^2 as the loop's gain
+    falls there, and goes round until both hold. In the band it reads:
+    - 3.1 / 4.0 / 2.2% at tt / slow / fast: f_lead 29.2 / 13.6 / 113 MHz, f_vk 12.8 / 10.6 /
+      14.9 MHz, q_vk 1.80 / 1.96 / 1.30;
+    - 1.4% on the unloaded cell at tt, with no lead (f_lead at 100 GHz, the search's top);
+    - 2.0% on servo_rz with the joints' lines taken out.
+
+    What the fit leaves out: at 40 MHz, near 4*f0, the model's servo passes only 0.51 to 0.59 of
+    the deck's gain. The pair falls as 1/f^2 there, where the cell falls more slowly. Near 10 MHz
+    the model reaches 0.78 / 0.96 / 0.79 of the cell's peak.
+
+    With the loads on servo_ota (benches/wire_loads.py, CELLS), against CI's run of commit
+    6240a53:
+    - model: freq_err_pct 0.379 / 0.893 / 0.349% (0.38 / 0.86 / 0.35), model_settle 5.44 us at
+      tt, loop overshoot 16.5 / 14.0 / 21.2%. The runs' ptat_bias was note 101's; a copy with commit 1740e0a's other blocks read the same to within
+      0.001 of a percent;
+    - servo_ac: servo_pm 69.04 / 70.69 / 67.19 deg (68.4 / 69.7 / 66.8), servo_fc 218.1 / 212.7
+      / 230.2 kHz;
+    - osc at tt: env_settle 3.03 us (2.28), THD of I 0.485% (0.489), quad 0.122 deg (0.120),
+      vk_ripple 1.99 mV p-p (1.14);
+    - osc at slow and fast (on a copy with commit 1740e0a's other blocks): env_settle 5.63 /
+      4.72 us (6.01 / 5.07), THD of I 0.152 / 0.792% (0.149 / 0.795), quad 0.055 / 0.418 deg
+      (0.059 / 0.416), vk_ripple 3.84 / 2.20 mV p-p (1.97 / 1.40).
+
+    The model's overshoot at fast was 21.3% on commit 1740e0a as it stands, so it is not from
+    this change.
+
+    vk's ripple is now mostly at f0, not at 4*f0. Read from osc's window: vk carries 0.86 /
+    1.91 mV at f0 at tt / slow and 0.22 mV at 4*f0. vpk carries 0.66 / 1.72 mV at f0, which the
+    servo's peak near f0 now passes at about twice its band gain. The model's vpk has no f0 term,
+    so the model does not show that ripple.
+
+    servo_rz: the planted patch replaces the string with one unit but leaves cw_z1 to cw_z9, so
+    nine nodes float. The servo deck's operating point then fails (singular matrix at xsa.z1,
+    vk_op 0.47 V, vin_op -0.40 V), and the fit with it. With those nine lines also taken out by
+    the patch, the model bench reads model_settle 23.86 us at tt against 10, and the fault is
+    caught.
+103. **The pin cascode: a wider one tried and not kept.** With the pins held at 1.0 V, the fast
+    corner read THD of Q 0.994% and of I 0.885% (`signoff sim` of osc at fast with --at
+    vload=1.0 on the tree of note 101), against 0.846 / 0.795% at its own 1.6 V. Each
+    integrator's x8 output sits under one cascode xmnoc on vcas0, 16/0.5, at the density of the
+    pin diode's cascode xmndc (2/0.5 at an eighth of the current). On the schematic cells
+    (`signoff sim --schematic` of osc, servo_ota's wire loads in), THD of I / Q against xmnoc's
+    width:
+
+    | xmnoc | tt | slow | fast at 1.0 V | peak of I at tt |
+    |---|---|---|---|---|
+    | 16 um | 0.339 / 0.369% | 0.307 / 0.230% | 0.697 / 0.781% | 41.55 uA |
+    | 32 um | 0.145 / 0.123% | 0.288 / 0.304% | 0.603 / 0.330% | 42.58 uA |
+    | 64 um | 0.249 / 0.163% | | | 43.22 uA |
+
+    Drawn at 32 um (its second half at the end of integ_ni's N row and in integ_inv's N-row
+    tail), the core read THD of I / Q 0.414 / 0.332% at tt (0.485 / 0.549% at 16 um), but
+    1.022 / 0.506% at fast (row 1%) and 0.967 / 0.489% at fast with the pins at 1.0 V, with the
+    peaks up to 44.66 / 45.16 uA at fast (42.7 before; row 46). The peak's rise is the mirror's
+    ratio, not headroom: at half xmndc's density the wider cascode holds no (the x8 copies'
+    drains) a Vgs difference above nna (the diode's drain), and on 0.5 um devices that V_DS
+    difference lifts the copy, more at the crest than at the trough: at fast with the pins at
+    1.0 V, pin I's mean rose 2.8% (78.69 against 76.55 uA) and its peak 4.9% (44.42 against 42.34). THD's
+    minimum near 32 um at tt is that error cancelling part of the core's own, which does not
+    hold at fast. Reverted to 16 um. What 1.0 V costs at fast is the cascode's own margin:
+    it stays saturated while vload exceeds vcas0 - Vt, whatever its width, and at fast that
+    leaves about 0.1 V; a gate for the output cascodes below vcas0 is the move, not built, and
+    THD at fast with the pins at 1.0 V stays a thin margin (the rows thd_i_fast_1v0 and
+    thd_q_fast_1v0). The cell benches on the 32 um drawings read integ_ni's damping 0.344 / 0.354
+    / 0.276 deg and integ_inv's ugf 9.277 / 7.635 / 11.78 MHz at tt / slow / fast; under KLU
+    integ_inv_gain stopped with a time step too small at tt on each of three drawings of the
+    second half (in the tail, beside the first half, as two wider fingers), and read on the
+    sparse solver.
