@@ -7,7 +7,7 @@
 #   make plant-seeds               the plant's growth rate at the servo's preset over 10 mismatch seeds
 #   make blocks                    the block benches of peak_det and ptat_bias at each corner
 #   make budget                    the DC-level budget under mismatch: one device at a time, then one
-#                                  device family over 10 seeds, at tt on the schematic (about 105 CPU-minutes)
+#                                  device family over 10 seeds, at tt on the schematic (about 140 CPU-minutes)
 #   make layout                    draw integ_ni and integ_inv in Magic (build/layout/, with their subcells)
 #   make layout-png                doc/integ_ni_layout.png and doc/integ_inv_layout.png from the GDS that
 #                                  signoff extract writes (needs ImageMagick's convert)

@@ -16,7 +16,11 @@ Over the whole cycles of pin I in the last WINDOW_US of the run (rising crossing
   vdd/2 (the precharge, before Q's kick), less its mean in the window, in % of the nominal
   I_DC; m_first, the largest |state - mean| / mean of either state over the first two periods
   after the release, is the start's modulation index;
-- mean_drift_pct: the larger slope of either pin's cycle means times the window, as % of the mean.
+- mean_drift_pct: the larger slope of either pin's cycle means times the window, as % of the mean;
+- cen_i_pct, cen_q_pct: each state's mean less the middle of its own window (I_DC of its cell),
+  in % of that I_DC, the error that the centring loops leave;
+- trim_i, trim_q: the centring trims' means over the same cycles (ln units), and trim_i_drift,
+  trim_q_drift their change across the window by a straight-line fit.
 With fewer than three rising crossings the pin does not oscillate: cycles = 0, and every figure
 is taken over the whole window. A missing, short or garbled waveform fails.
 
@@ -32,7 +36,8 @@ I_DC = 10e-6  # nominal core class-A level; pin I_DC is 8 times that
 # detector gain, V of vpk per unit ln A: the nominal run read 0.297 to 0.315 from 7 to 14 us
 G_DET = 0.30
 NAMES = ["i_vli", "i_vlq", "en", "vk", "vpk", "vref", "vbb", "prs_inv", "prs_ni",
-         "st_inv", "st_ni", "sa_inv", "sb_inv", "sa_ni", "sb_ni", "nd_inv", "nd_ni"]
+         "st_inv", "st_ni", "sa_inv", "sb_inv", "sa_ni", "sb_ni", "nd_inv", "nd_ni", "trim_i",
+         "trim_q"]
 DT = 0.25e-9
 
 
@@ -111,6 +116,10 @@ def figures(t, w):
         out["s_amp_%s_ua" % name] = s_amp * 1e6
         out["s_trough_%s_ua" % name] = (s_mean - s_amp) * 1e6
         out["s_head_%s_ua" % name] = (src - s_mean - s_amp) * 1e6
+        out["cen_%s_pct" % name] = (s_mean - src / 2) / (src / 2) * 100
+        tr = u["trim_" + name][sel]
+        out["trim_" + name] = tr.mean()
+        out["trim_%s_drift" % name] = np.polyfit(tu[sel], tr, 1)[0] * WINDOW_US * 1e-6
         # the mean of each whole cycle against time: its slope across the window
         if len(edges) > 2:
             mids = np.array([tu[(a + b) // 2] for a, b in edges])
@@ -159,9 +168,10 @@ def main():
     return 0
 
 
-def synthetic(m_i, m_q, a_i, a_q, idc_inv, idc_ni, off_i, off_q, t_end=7e-6, f=9.5e6):
+def synthetic(m_i, m_q, a_i, a_q, idc_inv, idc_ni, off_i, off_q, t_end=7e-6, f=9.5e6,
+              tr_i=0.0, tr_q=0.0):
     """Traces in the bench's form: pin I = k8*(2*I_DC - state) with k8 = 8, state = its mean
-    plus a cosine, held at mean + offset until the release at 2.1 us."""
+    plus a cosine, held at mean + offset until the release at 2.1 us; trims held at tr_i, tr_q."""
     t = np.arange(0, t_end, 0.5e-9)
     en = np.where(t > 1e-6, 2.75, 0.0)
     rel = 2.1e-6
@@ -181,6 +191,8 @@ def synthetic(m_i, m_q, a_i, a_q, idc_inv, idc_ni, off_i, off_q, t_end=7e-6, f=9
     w["vpk"] = np.full_like(t, 0.38)
     w["vref"] = np.full_like(t, 0.40)
     w["vbb"] = np.full_like(t, 0.78)
+    w["trim_i"] = np.full_like(t, tr_i)
+    w["trim_q"] = np.full_like(t, tr_q)
     return t, w
 
 
@@ -192,12 +204,13 @@ def selftest():
             bad.append("%s: %.6g, expected %.6g" % (what, got, want))
 
     # unequal pins, both orders: every figure names its own pin
-    for m_i, m_q, a_i, a_q, idc_i, idc_q, o_i, o_q in (
-            (70e-6, 95e-6, 38e-6, 45e-6, 10e-6, 11e-6, 2e-6, -1e-6),
-            (95e-6, 70e-6, 45e-6, 38e-6, 11e-6, 10e-6, -1e-6, 2e-6)):
-        t, w = synthetic(m_i, m_q, a_i, a_q, idc_i, idc_q, o_i, o_q)
+    for m_i, m_q, a_i, a_q, idc_i, idc_q, o_i, o_q, tr_i, tr_q in (
+            (70e-6, 95e-6, 38e-6, 45e-6, 10e-6, 11e-6, 2e-6, -1e-6, 0.12, -0.31),
+            (95e-6, 70e-6, 45e-6, 38e-6, 11e-6, 10e-6, -1e-6, 2e-6, -0.31, 0.12)):
+        t, w = synthetic(m_i, m_q, a_i, a_q, idc_i, idc_q, o_i, o_q, tr_i=tr_i, tr_q=tr_q)
         f = figures(t, w)
-        for name, m, a, idc, off in (("i", m_i, a_i, idc_i, o_i), ("q", m_q, a_q, idc_q, o_q)):
+        for name, m, a, idc, off, tr in (("i", m_i, a_i, idc_i, o_i, tr_i),
+                                         ("q", m_q, a_q, idc_q, o_q, tr_q)):
             near("mean_" + name, f["mean_%s_ua" % name], m * 1e6, 0.05)
             near("amp_" + name, f["amp_%s_ua" % name], a * 1e6, 0.05)
             near("amp_fin_" + name, f["amp_fin_%s_ua" % name], a * np.exp(0.02 / G_DET) * 1e6, 0.05)
@@ -211,6 +224,10 @@ def selftest():
             near("s_trough_" + name, f["s_trough_%s_ua" % name], (s - s_a) * 1e6, 0.01)
             near("s_head_" + name, f["s_head_%s_ua" % name], (2 * idc - s - s_a) * 1e6, 0.01)
             near("rel_off_" + name, f["rel_off_%s_pct" % name], off / I_DC * 100, 0.05)
+            # mean against its window's middle: 70 uA on a 160 uA window is 12.5% high
+            near("cen_" + name, f["cen_%s_pct" % name], (s - idc) / idc * 100, 0.01)
+            near("trim_" + name, f["trim_" + name], tr, 1e-6)
+            near("trim_drift_" + name, f["trim_%s_drift" % name], 0.0, 1e-6)
         near("vref", f["vref"], 0.40, 1e-6)
         near("vbb", f["vbb"], 0.78, 1e-6)
         # the start: the first periods after the release swing by a/8 about the mean
@@ -224,6 +241,12 @@ def selftest():
     ramp = 1 + 0.04 * np.clip((t - 5e-6) / 2e-6, 0, 1)
     w["i_vli"] = w["i_vli"] * ramp
     near("drift of a 4% ramp", figures(t, w)["mean_drift_pct"], 4.0, 0.4)
+    # a trim that falls by 0.02 over the window reads as its own drift, the other's none
+    t, w = synthetic(80e-6, 80e-6, 40e-6, 40e-6, 10e-6, 10e-6, 0, 0, tr_i=0.1)
+    w["trim_q"] = -0.02 * np.clip((t - 5e-6) / 2e-6, 0, 1)
+    f = figures(t, w)
+    near("drift of a falling trim_q", f["trim_q_drift"], -0.02, 0.002)
+    near("trim_i beside it", f["trim_i_drift"], 0.0, 1e-6)
     # a run with no release, a run too short, and garbled or missing files must fail
     t, w = synthetic(80e-6, 80e-6, 40e-6, 40e-6, 10e-6, 10e-6, 0, 0)
     w["prs_ni"] = np.zeros_like(t)

@@ -887,9 +887,10 @@ Every run of notes 82 to 86 is `signoff sim signoff/budget.toml budget --corner 
 schematic, 1 ns step, KLU), on cells whose netlists equal commit c39f899's (the working tree's
 cells differ from it in comments only). benches/budget_cases.py writes the copies of the netlists
 (build/budget/cases/), and benches/budget_table.py reads the runs and writes the tables of notes
-83 and 86; `make budget` runs it all (about 105 CPU-minutes; the three stiff-switch runs of note
-85 were made by hand from budget_cases.py's stiff_* copies). Notes 88 to 93 change peak_det and
-ptat_bias after these runs; `make budget` on a later tree reads that tree's cells.
+83 and 86; `make budget` ran it all (about 105 CPU-minutes then; the three stiff-switch runs of
+note 85 were made by hand from copies that budget_cases.py no longer writes). Notes 88 to 100
+change the circuit after these runs; note 104 is the budget rerun on the centring loops' circuit
+(six cells, about 140 CPU-minutes).
 
 82. **The DC-level bench.** benches/budget.sp is benches/osc.sp ending at 8 us (en at 1 us,
     each state released 1.10 us after it), saving each state (qt's collector, xmtc), each pin
@@ -1655,3 +1656,104 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     integ_inv_gain stopped with a time step too small at tt on each of three drawings of the
     second half (in the tail, beside the first half, as two wider fingers), and read on the
     sparse solver.
+104. **The DC-level budget with the centring loops closed (review row W1).** `make budget` (every
+    run `signoff sim signoff/budget.toml budget --corner tt`: tt, 2.75 V, 27 C, the six schematic
+    cells, 1 ns step, KLU). The nominal run, the 111 single-device cases and the HBT, MOS and R/C
+    families ran on commit 1740e0a's cells with servo_ota's wire loads (as commit f4fc1b2 has them)
+    and commit 1740e0a's ptat_bias (`xmdc0 vcas0 enbi`); the all-drawn family read the tree at its
+    own run: ptat_bias as note 101 has it (`xmdc0 vcas0 dl`, xmdnf) and both pin cascodes at note
+    103's 32 um trial. A nominal run on note 101's ptat_bias read the same DC figures to five digits
+    (pins 77.064 / 78.292 uA, centring errors 0.816 / -0.760%). benches/budget_cases.py copies the
+    six cells, drops the removed xqref and xqr0, and adds centre's devices (the base-current
+    replica; each loop's pair, tails and mirrors through a renamed copy of centre_gm that only that
+    loop calls), the nref line (ptat_bias's xmpr, xmpn, xmnf, each cell's xmref, peak_det's xmr0),
+    ptat_bias's xqr (now the whole I_DC line's copy of iamp) and peak_det's xqvb. budget.sp saves
+    the trims as osc.sp writes them; budget.py adds each state's centring error (its mean less I_DC
+    of its own cell, in % of that I_DC) and each trim's mean and drift across the window.
+    - Nominal: pin means 77.06 / 78.29 uA, settled half swings 41.49 / 41.52 uA, windows 155.4 /
+      155.4 uA (I_DC 9.847 uA in each cell, k8 7.891); states 9.927 / 9.772 uA, centring errors
+      +0.82 / -0.76% (opposite signs, as one DC error on both trims' loads gives); troughs 0.474 /
+      0.458 and headroom 0.458 / 0.473 of the cell's own I_DC; trims 0.015 / 0.004, moving under
+      0.001 across the window; vref 0.620 V with vpk 16 mV under it at 8 us, vbb 1.001, vk 0.830 V;
+      release offsets -5.2 / -1.5%, m_first 0.556. f0 9.54 MHz.
+    - What now sets each mean against its window (one sigma, % of I_DC, I / Q): 8.9 / 9.0, from
+      three groups. The pin diode xmnd, 6.3 / 6.3: the detector copies hang on its gate, so its own
+      draw moves every copy that the loop reads against the pin's window. The det copies, 4.7 / 4.8:
+      xmnk and xmnb 3.2 each (each carries half of the loop's reading), xmpd and xmpk 0.9, xmba and
+      xmbb 0.26. centre itself, 4.2 / 4.2: the output mirror xmoa / xmob 2.3 each, the input diodes
+      xmla / xmlb 1.6, the P mirror xmpm / xmpo 0.9, the pair and its tails 0.3, the base-current
+      replica under 0.2; at 0.25 to 0.5 uA these run near weak inversion, and a few nA of output
+      error stand tens of mV of the midpoints' difference against 0.55 uS. The windows' own sources
+      (xmsa, xmsb, xmrd) give 0.36, the nref copies 0.06, the x8 output nothing (it moves k8, 0.78%
+      a device and 2.2% for the eight, and so the pin's mean, not the state), every npn13G2 together
+      0.55 / 0.23: the loops take up 9.6 to 9.9% of trim for each loop device, and the trims spread
+      29 / 32% at one sigma (ln 0.29 / 0.32; ln 1.16 / 1.29 at 4 sigma, against the ln 0.32 to ln
+      3.1 that review row V2 sized the trim for). The review's 8.7% holds; centre's mirrors are a
+      third share it did not list.
+    - The margins, in % of each cell's own I_DC (the architecture's 0.2*I_DC under 2*I_DC of its own
+      cell): troughs 12.6 / 12.3 and headroom 8.9 / 8.9 at one sigma by the rows, against at most
+      6.85 / 6.45 and 6.45 / 6.83 at 4 sigma from the nominal margins. The trough carries more than
+      the head: xmnd's draw moves the mean (6.3) and, through the same copies, the detector's gain
+      and so the swing (2.8), both the trough's way (8.9 on it, 3.9 on the head). The rest is the
+      swing: the loops' npn13G2 4.9 / 4.5 (xqc 2.0 / 2.9, xq1, xqb, xq2, xqx, xqo 1.2 to 1.6: the
+      four crests share one hold, so the larger state sets the servo and the I/Q swing ratio follows
+      the loops' areas), the I_DC line 2.3 / 1.7, peak_det and servo_ota 0.8. In % of the nominal 10
+      uA (note 86's reading) troughs 13.0 / 12.9 and headroom 10.1 / 9.9: the I_DC line, iamp's
+      diode xqin and its copy xqr as single units, moves every window by 18 / 20% a device (27%
+      together), vref by 60.5 of its 61.4 mV and the pins' DC by 14%. It cancels in the margins'
+      ratios but sets the pins' DC and swing: the pins' settled half swing spreads 8.4 uA at one
+      sigma (10.5% of 80 uA, 7.2 of it the line's), 20% of its 41.5 uA, where row peak_i allows 34
+      to 46 uA.
+    - Family seeds (10 each, signoff's seeds 1 to 10), one sigma against the rows' root sums (10
+      seeds leave about 24% of uncertainty on a sigma):
+
+      | figure (one sigma) | rows, all | all drawn | HBT only | rows, HBT | MOS only | rows, MOS | R, C only |
+      |---|---|---|---|---|---|---|---|
+      | centring error I / Q, % of I_DC | 8.9 / 9.0 | 7.3 / 9.2 | 0.70 / 0.57 | 0.55 / 0.23 | 7.6 / 7.9 | 8.9 / 9.0 | 0.29 / 0.20 |
+      | half swing I (state) | 10.8 | 19.7 (14.4) | 8.8 | 10.3 | 2.3 | 3.3 | 0.18 |
+      | window I | 27.7 | 50.3 (32.0) | 24.5 | 27.4 | 3.3 | 4.2 | 0.02 |
+      | trough I / Q, own I_DC | 12.6 / 12.3 | 15.4 / 14.8 | 4.4 / 3.8 | 5.5 / 4.8 | 9.0 / 9.1 | 11.3 / 11.3 | 0.28 / 0.30 |
+      | headroom I / Q, own I_DC | 8.9 / 8.9 | 8.0 / 11.8 | 3.9 / 3.6 | 5.1 / 5.0 | 6.8 / 7.0 | 7.2 / 7.3 | 0.39 / 0.23 |
+      | trim I / Q, % (ln x 100) | 29.1 / 32.3 | 27.7 / 24.7 | 23.7 / 28.0 | 27.5 / 30.7 | 8.8 / 10.1 | 9.5 / 10.0 | 0.29 / 0.20 |
+      | vref, mV | 61 | 103 (65) | 56 | 61 | 9.0 | 9.5 | 1.3 |
+      | vk, mV | 52 | 100 | 18 | 13 | 64 | 50 | 0.8 |
+      | release offset I / Q, held | 50 / 39 | 42 / 40 | 24 / 31 | 43 / 38 | 19 / 10 | 27 / 8.8 | 0.27 / 0.17 |
+      | m_first | 0.556 nominal | 0.59 to 3.01 | 0.63 to 1.95 | | 0.55 to 0.81 | | 0.55 to 0.56 |
+
+      (In brackets: without seed 3.) The MOS seeds, the kit's own draw with W, L and mobility, read
+      the centring error at 0.86 / 0.88 times the series-source rows. The all-drawn seed 3 runs its
+      I_DC line at 1.64 times (16.15 uA): a probe run of that seed with only ptat_bias drawn read
+      xqin at 9.97 uA under a Vbe 8 mV over the nominal and xqr at 16.16 uA, areas about 0.73 and
+      1.20 (3.5 sigma on the ratio). It is the seed that read 128 uA pins in note 98: ptat_bias's
+      draws come first in every all-drawn netlist. Seeds 8 to 10 of the all-drawn family still drift
+      1.9 to 3.0% at 8 us, read as they stand.
+    - Sizes, from the rows (each share by 1/sqrt(k) for k times a MOS device's area at its W/L, or k
+      units of an npn13G2): resizing one group alone reaches nothing. With the devices on ng (xmnd,
+      xmnk, xmnb, and the P mirror and 2*I_DC sources with them) and centre's mirrors each at 9
+      times their area, the worst margin in own I_DC stands at 0.99 of its allowance (4 and 4: 1.17;
+      16 and 4: 0.96); with every loop npn13G2 split into 4 units, 4 and 4 reach 1.00 and 9 and 4
+      reach 0.81. In um: xmnd, xmnk and xmnb 6/1.5 from 2/0.5, xmpd and xmpk 12/1.5 from 4/0.5 (xmba
+      and xmbb as drawn read the same, 0.99); centre's xmla / xmlb 6/12, xmoa / xmob 3/12, xmpm /
+      xmpo 6/12. The margins in the nominal's 10 uA also need the I_DC line split: 16 units each of
+      xqin and xqr, the loops' npn13G2 in 4 and 9 / 9 on ng and centre reach 0.78. Checked on
+      scratch copies (`signoff sim` of the budget bench): xmnd at 6/1.5 moved by one sigma (2.33 mV)
+      moved the centring error by 1.67 points and the trough by 2.4, against 2.09 and 2.9 from its
+      row scaled; with the three at 6/1.5 and the x8 output left at 2/0.5 k8 read 10.0 and the pins
+      98 uA, so the x8 output goes to 6/1.5 with them (k8 7.95, pins 78.1 / 78.6 uA, centring errors
+      0.25 / -0.38%, troughs 0.469 / 0.462 of own I_DC, f0 9.56 MHz). What the sizes cost, not
+      measured on quad, THD or env_settle: ng's gate area from 11 to 99 um2 a cell behind the 2*I_B
+      follower; centre's mirrors at 9 times took m_first from 0.556 to 0.660 and the held offsets to
+      -1.9 / +4.7% (the ng resize alone left m_first at 0.555). A lower gm/Id in centre's mirrors
+      (longer, narrower, or degenerated) buys the same share for less area; it was not run.
+    - Not changed by the loops: the held offsets, 50 / 39% at one sigma (the loops' npn13G2 42 / 38,
+      integ_inv's release timer xmrel 25 on I's), and m_first, 0.59 to 3.01 over the all-drawn seeds
+      (R28).
+    Failed: three runs of the x8-resized copy with centre's xmoa moved by a source (1.17 and 1.2 mV
+    in one loop's copy of centre_gm, 1.17 mV in centre_gm itself) stopped at the initial operating
+    point (gmin and source stepping failed, then a time step too small), where the same copy without
+    the source ran; the 20 loop cases on the drawn sizes all ran. Not traced.
+    Cost: 152 runs (the nominal, 111 cases, 40 seeds), 138.5 run-folder minutes, 1.27 at most, three
+    at a time beside other sessions' runs; ten checks on scratch copies and eleven 2.5 us probe runs
+    of seed 3, about 15 run-folder minutes more.
+    Not measured: the shares at other corners and on the drawn integrators; each x8 output apart
+    (one run, counted eight times); the moves' own cost on quad, THD, env_settle and start_m.
