@@ -5,7 +5,7 @@
 #   make step-check                osc at each corner at a 0.25 ns step, the reference for osc's own step
 #   make loop                      the amplitude loop's design benches (plant, servo_ac, servo_ota_tb) at each corner
 #   make plant-seeds               the plant's growth rate at the servo's preset over 10 mismatch seeds
-#   make blocks                    the block benches of peak_det and ptat_bias at each corner
+#   make blocks                    the block benches of peak_det, ptat_bias and centre at each corner
 #   make budget                    the DC-level budget under mismatch: one device at a time, then one
 #                                  device family over 10 seeds, at tt on the schematic (about 140 CPU-minutes)
 #   make layout                    draw integ_ni and integ_inv in Magic (build/layout/, with their subcells)
@@ -62,6 +62,7 @@ blocks: setup
 	for c in tt slow fast; do \
 	  signoff sim signoff/block_peak_det.toml peak_det_tb --corner $$c --samples 0 --out build/block_pk_$$c || exit 1; \
 	  signoff sim signoff/block_ptat_bias.toml ptat_bias_tb --corner $$c --samples 0 --out build/block_pb_$$c || exit 1; \
+	  signoff sim signoff/block_centre.toml centre_tb --corner $$c --samples 0 --out build/block_ct_$$c || exit 1; \
 	done
 
 # three runs at a time; each case's cells are copies in build/budget/cases/NAME
