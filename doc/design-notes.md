@@ -1761,8 +1761,8 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     (`make blocks`; `signoff sim signoff/block_centre.toml centre_tb`) holds both vbt at their vbr
     and ramps I's midpoint pair over its whole possible range, 0.395 V -+ 0.79 V/2 a side (each
     tap carries R/2 of a det copy of 0 to 2*I_DC), in 20 us. At tt / slow / fast: Gm 0.50 / 0.36
-    / 0.75 uS (the 1.6 Mohm of rhigh degeneration moves +45 / -37% at its corners; the loop's tau
-    of note 96 with it, 0.68 / 0.95 / 0.46 us); within 10% of that line from -0.72 to +0.79 V, from
+    / 0.75 uS (the 1.6 Mohm of rhigh degeneration moves +45 / -37% at its corners; note 96's tau
+    with it and with V_T, about 0.68 / 0.74 / 0.57 us, the det strings' R taken as nominal); within 10% of that line from -0.72 to +0.79 V, from
     -0.77 V to past +0.79 V, and from -0.57 to +0.62 V, so only at fast does a mean error past
     about 72% of I_DC slew instead of settle; Q's output with its pair at zero difference, the
     replica's feed for qt's base in it, -15.9 / -12.9 / -16.9 nA.
