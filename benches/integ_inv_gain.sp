@@ -51,6 +51,10 @@ bvk vk 0 v = v(nc) + v(ui) + (time < {ts} ? {kv} : {kv2})*v(ef)
 * a 0.5 ns step reads what 0.2 ns does to 0.1% (design notes, the benches' CPU time)
 .option method=gear reltol=1e-4
 .save i(vlo)
+* the sparse solver: under KLU this deck stopped with a time step too small at every corner in
+* ptat_bias's vcas1 diode near the enb edge, on the drawing of design note 106 and on three
+* drawings before it; on the drawing of commit 1740e0a both solvers read the same ugf
+.option sparse
 .control
 tran 0.5n 7.7u 0 0.5n
 wrdata gain.txt i(vlo)

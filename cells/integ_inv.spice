@@ -107,7 +107,9 @@ xmsac nn pc sa vdd sg13_hv_pmos w=8u l=0.5u
 xmsb sb pr vdd vdd sg13_hv_pmos w=8u l=2u
 xmsbc nn pc sb vdd sg13_hv_pmos w=8u l=0.5u
 xmnd nna ng vss vss sg13_hv_nmos w=2u l=0.5u
-xmndc nn vcas0 nna vss sg13_hv_nmos w=2u l=0.5u
+* every cascode over ng's copies at half its copy's density (xmndc, xmnkc, xmnbc, xmnoc): each
+* copy's drain sits alike and higher, so the x8 copies keep their V_DS at the crest (design notes)
+xmndc nn vcas0 nna vss sg13_hv_nmos w=4u l=0.5u
 * nn drives the mirror gates through an npn follower at 2*I_B: hung on nn itself, their
 * 21 fF gave a lag that moved with the class-A current
 xqh ch nn ng vss npn13G2 Nx=1 selft=0
@@ -120,7 +122,7 @@ xmfl vdd vcas1 nn vss sg13_hv_nmos w=1u l=2u
 * detector copy, I_DC - i, through a P mirror: its lag is in the amplitude loop alone, and an
 * N sink on det itself would leave the trough too little headroom
 xmnk nka ng vss vss sg13_hv_nmos w=2u l=0.5u
-xmnkc pp vcas0 nka vss sg13_hv_nmos w=2u l=0.5u
+xmnkc pp vcas0 nka vss sg13_hv_nmos w=4u l=0.5u
 xmpd ppa pp vdd vdd sg13_hv_pmos w=4u l=0.5u
 xmpdc pp pc ppa vdd sg13_hv_pmos w=4u l=0.5u
 xmpk ppk pp vdd vdd sg13_hv_pmos w=4u l=0.5u
@@ -135,7 +137,7 @@ xmbac detb pc fb vdd sg13_hv_pmos w=8u l=0.5u
 xmbbc detb pc fb vdd sg13_hv_pmos w=8u l=0.5u
 * 2.3 fF more on ng, behind the follower's fixed 2*I_B: a lag that does not move with the state
 xmnb nkb ng vss vss sg13_hv_nmos w=2u l=0.5u
-xmnbc fb vcas0 nkb vss sg13_hv_nmos w=2u l=0.5u
+xmnbc fb vcas0 nkb vss sg13_hv_nmos w=4u l=0.5u
 * x8 output, cascoded
 xmno1 no ng vss vss sg13_hv_nmos w=2u l=0.5u
 xmno2 no ng vss vss sg13_hv_nmos w=2u l=0.5u
@@ -145,5 +147,6 @@ xmno5 no ng vss vss sg13_hv_nmos w=2u l=0.5u
 xmno6 no ng vss vss sg13_hv_nmos w=2u l=0.5u
 xmno7 no ng vss vss sg13_hv_nmos w=2u l=0.5u
 xmno8 no ng vss vss sg13_hv_nmos w=2u l=0.5u
-xmnoc outi vcas0 no vss sg13_hv_nmos w=16u l=0.5u
+* half the x8 copies' density, as xmndc
+xmnoc outi vcas0 no vss sg13_hv_nmos w=32u l=0.5u
 .ends integ_inv

@@ -132,8 +132,8 @@ lappend bands [list \
     [q xqb va va in] [q xqrb vbr vbr r1] [q xqr1 r1 r1 vss] [q xq1 in in vss] \
     [q xqc x c1 vss] [q xqs c1 x vss] [q xqt ct vbt x] [q xq2 out out c1] [q xqd2 vss vss vss] \
     {gap 3.4} [m xmda $mosp 4 1 dda vk dsa dsa] {gap 3.4} [m xmdb $mosp 4 1 dd nc dsb dsb]]
-# nmos on vss; the dd mirror in two fingers a device, common centroid; the pin cascode in two
-# so that it sets no height
+# nmos on vss; the dd mirror in two fingers a device, common centroid; the pin cascode in four
+# so that it sets no height, its second half in the tail
 lappend bands [list \
     [m xmrefc $mosn 10 0.5 pr vcas0 cref vss] [m xmref $mosn 8 2 cref nref vss vss] \
     [m xmxc $mosn 10 0.5 vdd vcas1 cx vss] \
@@ -145,8 +145,8 @@ lappend bands [list \
     [m xmnd $mosn 2 0.5 nna ng vss vss] \
     [m xmno5 $mosn 2 0.5 no ng vss vss] [m xmno6 $mosn 2 0.5 no ng vss vss] \
     [m xmno7 $mosn 2 0.5 no ng vss vss] [m xmno8 $mosn 2 0.5 no ng vss vss] \
-    [m xmndc $mosn 2 0.5 nn vcas0 nna vss] \
-    [m xmnk $mosn 2 0.5 nka ng vss vss] [m xmnkc $mosn 2 0.5 pp vcas0 nka vss] \
+    [m xmndc $mosn 4 0.5 nn vcas0 nna vss] \
+    [m xmnk $mosn 2 0.5 nka ng vss vss] [m xmnkc $mosn 4 0.5 pp vcas0 nka vss] \
     [m xmfl $mosn 1 2 vdd vcas1 nn vss] \
     [m xmni $mosn 4 2 in nc vss vss] [m xmnr $mosn 4 2 r1 nc vss vss] \
     [m xmhs $mosn 8 2 ng nc vss vss] \
@@ -156,7 +156,8 @@ lappend bands [list \
     [m xmpre $mosn 1 0.5 c1 prs iref vss] [m xmien $mosn 1 0.5 enl enb vss vss] \
     [m xmqb $mosn 1 0.5 preb pre vss vss] [m xmqd $mosn 1 0.5 prs preb vss vss] \
     [m xmdz $mosn 1 0.5 dt enb vss vss] {tail} \
-    [m xmnb $mosn 2 0.5 nkb ng vss vss] [m xmnbc $mosn 2 0.5 fb vcas0 nkb vss]]
+    [m xmnb $mosn 2 0.5 nkb ng vss vss] [m xmnbc $mosn 4 0.5 fb vcas0 nkb vss] \
+    [m xmnoc_3 $mosn 8 0.5 outi vcas0 no vss] [m xmnoc_4 $mosn 8 0.5 outi vcas0 no vss]]
 # pmos on vdd: the pr mirror in two fingers a device, common centroid, its cascodes in mirror
 # order, the I_B sources each beside its cascode, the pin stage's fixed sources ABBA; the
 # second detector copy at the end of both bands, so that no terminal lies beyond it

@@ -145,6 +145,7 @@ lassign [npnrow q $X0 $Y0 {
   {xqo out c2 vss} {xqs c2 x vss} {xqrb vbr vbr r1} {xqd3 vss vss vss} {xqd2 vss vss vss}
 }] xq yq
 
+# the pin cascode's second half at the row's end, so that no other device moves
 set nmos {
   {xmpre sg13_hv_nmos 1 0.5 1 c2 prs iref}
   {xmien sg13_hv_nmos 1 0.5 1 enl enb vss}
@@ -164,12 +165,13 @@ set nmos {
   {xmno1 sg13_hv_nmos 2 0.5 4 no ng vss}
   {xmnd sg13_hv_nmos 2 0.5 1 nna ng vss}
   {xmno5 sg13_hv_nmos 2 0.5 4 no ng vss}
-  {xmndc sg13_hv_nmos 2 0.5 1 nn vcas0 nna}
+  {xmndc sg13_hv_nmos 4 0.5 1 nn vcas0 nna}
   {xmnk sg13_hv_nmos 2 0.5 1 nka ng vss}
-  {xmnkc sg13_hv_nmos 2 0.5 1 pp vcas0 nka}
+  {xmnkc sg13_hv_nmos 4 0.5 1 pp vcas0 nka}
   {xmnoc sg13_hv_nmos 4 0.5 4 outq vcas0 no}
   {xmnb sg13_hv_nmos 2 0.5 1 nkb ng vss}
-  {xmnbc sg13_hv_nmos 2 0.5 1 fb vcas0 nkb}
+  {xmnbc sg13_hv_nmos 4 0.5 1 fb vcas0 nkb}
+  {xmnoc2 sg13_hv_nmos 4 0.5 4 outq vcas0 no}
 }
 # pmos: the pr mirror ABBA, the pin stage's fixed sources ABBA, the detector mirror ABBA; the
 # second copy's fold at the end, so that no track near c2 moves

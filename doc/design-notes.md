@@ -1766,3 +1766,30 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     -0.77 V to past +0.79 V, and from -0.57 to +0.62 V, so only at fast does a mean error past
     about 72% of I_DC slew instead of settle; Q's output with its pair at zero difference, the
     replica's feed for qt's base in it, -15.9 / -12.9 / -16.9 nA.
+106. **The cascodes over ng's copies at half their copies' density.** Read on the runs of note
+    103: at fast the pin's copies' drains (no in each cell, saved in scratch runs of osc at fast)
+    swing 0.29 to 0.42 V against nna's 0.31 to 0.43 V, 12 to 28 mV under it (more at 1.0 V, where
+    the cascode's V_DS is smaller), and the x8 copies, 2/0.5 at 15 uA each at the crest, run
+    near the edge of saturation there. A wider xmnoc alone (note 103) lifted no but not nna.
+    Built: every N cascode over one of ng's copies (xmndc over the pin diode, xmnkc and xmnbc over
+    the det copies, xmnoc over the x8 output) at half its copy's density, 4/0.5 and 32/0.5, so
+    that every copy's drain sits alike and about 60 mV higher; xmnoc's second half is drawn at the
+    end of integ_ni's N row and in integ_inv's N-row tail, the others grew in place. `signoff
+    sim` of osc on the drawn core, against the same tree with the old cascodes (THD of I / Q,
+    peaks of I / Q, quad, env_settle):
+
+    | corner | old cascodes | all at half density | xmndc and xmnoc only (note 103's step) |
+    |---|---|---|---|
+    | tt | 0.485 / 0.549%, 41.87 / 42.33 uA, 0.122 deg, 3.03 us | 0.381 / 0.470%, 42.31 / 42.70 uA, 0.093 deg, 1.33 us | 0.361 / 0.486%, 42.92 / 43.36 uA, 0.010 deg, 3.45 us |
+    | slow | 0.152 / 0.166%, 41.33 / 41.76 uA, 0.055 deg, 5.63 us | 0.143 / 0.150%, 41.83 / 42.20 uA, 0.199 deg, 5.25 us | |
+    | fast | 0.792 / 0.843%, 42.71 / 43.23 uA, 0.418 deg, 4.72 us | 0.725 / 0.760%, 43.31 / 43.69 uA, 0.083 deg, 5.51 us | 0.713 / 0.807%, 44.66 / 45.10 uA, 0.206 deg, 4.99 us |
+    | fast at 1.0 V | 0.883 / 0.992%, 42.34 / 42.86 uA, 0.406 deg | 0.737 / 0.814%, 43.09 / 43.47 uA, 0.073 deg | 0.728 / 0.867%, 44.42 / 44.87 uA, 0.216 deg |
+
+    (the old cascodes' slow figures are from A3's run in note 102 on the same blocks). With the
+    det copies' cascodes left at their old density the peaks rose 2.5% at tt and 4.6% at fast:
+    the det copies then sat at a lower V_DS than the pin diode, read low, and the servo raised the
+    states; with them moved too the peaks rise 1.0 to 1.8%. The cell benches read integ_ni's
+    damping 0.348 / 0.356 / 0.271 deg at tt / slow / fast and integ_inv's ugf 9.078 / 7.546 /
+    11.25 MHz. integ_inv_gain now runs on the sparse solver: under KLU it stopped with a time step
+    too small at every corner in ptat_bias's vcas1 diode near the enb edge on this drawing (and at
+    tt on each of note 103's three), where on commit 1740e0a's drawing both solvers read the same.
