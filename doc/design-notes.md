@@ -1785,7 +1785,8 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     | fast | 0.792 / 0.843%, 42.71 / 43.23 uA, 0.418 deg, 4.72 us | 0.725 / 0.760%, 43.31 / 43.69 uA, 0.083 deg, 5.51 us | 0.713 / 0.807%, 44.66 / 45.10 uA, 0.206 deg, 4.99 us |
     | fast at 1.0 V | 0.883 / 0.992%, 42.34 / 42.86 uA, 0.406 deg | 0.737 / 0.814%, 43.09 / 43.47 uA, 0.073 deg | 0.728 / 0.867%, 44.42 / 44.87 uA, 0.216 deg |
 
-    (the old cascodes' slow figures are from A3's run in note 102 on the same blocks). With the
+    (the old cascodes at slow: THD of I, quad and env_settle from note 102's run on the same
+    blocks, THD of Q and the peaks from CI's run of commit 6240a53). With the
     det copies' cascodes left at their old density the peaks rose 2.5% at tt and 4.6% at fast:
     the det copies then sat at a lower V_DS than the pin diode, read low, and the servo raised the
     states; with them moved too the peaks rise 1.0 to 1.8%. The cell benches read integ_ni's
