@@ -286,7 +286,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - The precharge holds each state at a copy of iref, not at its own balance, and a lossless loop keeps the offset as amplitude: a 3-sigma seed starts past m = 0.65.
      - fails start_m, quad_mismatch
      - Not fixed. The budget reads the held offsets at 45 / 17% of I_DC at one sigma (the other state's imbalance flows through the precharge switch while held, design note 85) and the start's m at 0.54 to 0.93 over 10 seeds; m <= 0.65 at 3 sigma needs 13.8 / 10%. The draft's hold in a damped free run (V6) meets neither 7 us nor 5%.
-     - the budget's m_first over 10 seeds (design note 85); start_m at slow on the nominal corner. open (start_m on the worst seed not shown).
+     - the budget's m_first over 10 seeds (design notes 85 and 104); start_m at slow on the nominal corner; the settle bench at tt on the draw of quad_mismatch's seed 24, the seed with the largest trims (0.62 / 0.82, so the largest offset at the release, where the trims start at zero): start_m 0.792 and the envelopes not settled at 11 us (47.5 / 31.2 uA), against 0.548 on the nominal draw (seed 26, trims -0.31 / 0.60: 0.630) (design note 107). open: the start at 3 sigma is past m = 0.65.
    * - R29
      - A second-band seed runs about 33 us against 17: both bands do not fit 200 CPU-minutes as planned.
      - fails CI's time
@@ -345,8 +345,8 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - W1
      - The loops centre the detector copies, not the states: det and detb still pass 2/0.5 N and 4/0.5 P mirrors, so a centred mean still spreads about 8.7% of I_DC at one sigma (10.8% at -40 C), 35 to 43% at 4 sigma against the plan's 0.3·I_DC.
      - fails the 4-sigma window budget; risk for quad_mismatch
-     - Not built: the det copies, the pin diode and the x8 output sized for about 1 to 3% (V5), at the cost of ng's load.
-     - the budget bench with the loops closed, one det-copy device at a time. open.
+     - Not built: the sizes are known. make budget with the loops closed (design note 104) reads each mean against its window at 8.9 / 9.0% of I_DC at one sigma, from the pin diode xmnd (6.3), the det copies (4.7) and centre's own output mirrors (4.2); the 4-sigma margins need the devices on ng and centre's mirrors each at about 9 times their area (xmnd, xmnk, xmnb 6/1.5, xmpd and xmpk 12/1.5, the x8 output 6/1.5 with them; centre's mirrors 6/12, 3/12, 6/12), which took m_first from 0.556 to 0.660 on the schematic; quad, THD and env_settle with those sizes are not run.
+     - make budget, one device at a time with the loops closed, and the family seeds (design note 104). open.
    * - W2
      - Nothing sets C_t's charge: a disabled operating point put the trim at -0.17 to -0.22 V, both states dead, and each re-enable moves the trim by the plates' parasitics (about 3 mV).
      - fails env_settle and settle if the operating point lands there
@@ -360,8 +360,8 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - W4
      - The transconductor's inputs, the det strings' midpoints at R·I_DC/2 (0.35 to 0.39 V), sit near the pair's 0.3 V floor; the floor is reached about 1.7 sigma low on I_DC at tt.
      - risk for quad_mismatch
-     - Not fixed: the pair's inputs are P devices in their own wells; no input-range bench of the transconductor is built.
-     - quad_mismatch's seeds (design note 98). open.
+     - Not changed: the pair's inputs are P devices in their own wells. Its block bench (benches/blocks/centre_tb.sp, design note 105) ramps one pair across its whole range about 0.395 V: the output stays within 10% of its line with one input down to 0.035 / 0.01 / 0.11 V at tt / slow / fast, and in single runs of the failing seeds at tt the settled inputs sit at 0.26 to 0.39 V.
+     - centre_tb at every corner (make blocks): Gm 0.50 / 0.36 / 0.75 uS, linear within 10% from -0.72 to +0.79 V, -0.77 V to past +0.79 V, -0.57 to +0.62 V. met for the floor; at fast a mean error past about 72% of I_DC slews.
    * - W5
      - qt's base current is a DC load on C_t: 7 to 20 nA over temperature against Gm, 5 to 10% of I_DC on each mean.
      - risk
@@ -375,8 +375,8 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - W7
      - The offset budget leaves out the output mirrors: about 18 mV more, 2.3% of I_DC.
      - note
-     - Not sized: the output mirrors are 2/4 units; no mismatch run of the transconductor alone.
-     - none yet. open.
+     - Not sized: the output mirrors are 2/4 and 1/4 units. make budget (design note 104) reads centre's share of each mean's error at 4.2% of I_DC at one sigma (xmoa / xmob 2.3, xmla / xmlb 1.6, xmpm / xmpo 0.9, the pair and tails 0.3), a third share beside the pin diode and the det copies.
+     - make budget, centre's devices one at a time (design note 104). open.
    * - W8
      - The tails turn on 0.4 us before the release and integrate the held states' error.
      - note

@@ -661,7 +661,7 @@ adds these notes or on it with the one change named.
     and settle about 5 each, vce 2.4, enable 0.9 per corner plus its enabled runs, servo_ac 0.1;
     the integrator cells' spec checks 92 and 105 s of wall time, the faults 504 s. CI's run of
     commit 0b7dc3a, the same with osc at 1 ns at tt (note 64): 41 wall minutes and 219.2
-    CPU-minutes, a helper's model run using about two cores beside it for ten minutes. By run
+    CPU-minutes, another model run using about two cores beside it for ten minutes. By run
     folder: osc's 30 seeds 145.7 (4.3 to 8.2 a seed; the seeds that clip or drift cost the
     most), osc at the corners 20.1 (12.3 at fast), tempco 18.1, loopstep 10.5, enable 9.1,
     startup 8.0, swap_pins's three osc runs 7.7, vce 3.7, settle 3.1, no_kick's settle 2.8,
@@ -1794,3 +1794,52 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     11.25 MHz. integ_inv_gain now runs on the sparse solver: under KLU it stopped with a time step
     too small at every corner in ptat_bias's vcas1 diode near the enb edge on this drawing (and at
     tt on each of note 103's three), where on commit 1740e0a's drawing both solvers read the same.
+107. **What holds the six seeds without a figure.** Single-seed runs of osc at tt: a run folder of
+    `signoff sim` with the kit's mismatch sections and `.option seed=K` in its deck, one ngspice
+    run a seed, on commit 1740e0a's ptat_bias and servo_ota (drawn integrators extracted); on
+    that base the nominal reads CI's row of commit 6240a53 and seeds 1, 4, 8, 19 and 24 read note
+    98's rows to the digits given there. Scratch changes were made in each copy's netlist; a draw
+    was cut by a series gate source of a fraction of its delvto, so that every other draw stays.
+    - The slow tail of every seed is the amplitude loop's slow pole, the servo's zero, tau about
+      Rz*Cc = 2.7 us (fits 2.2 to 3.2 us), with a residue that grows with delta, the settled vk
+      less its preset (0.878 to 0.900 V over the seeds). delta spreads 54 mV at one sigma over
+      CI's seeds (note 83's rows: 51 mV), mostly the damping current into c1 from q2's source
+      and sink (integ_inv's xmpo and xmn2): xmn2's draw cut to a third moved vk by -50 / -11 /
+      -33 mV on seeds 8 / 24 / 4 against -52 / -11 / -34 from its row. The window drifts about
+      0.01% per mV of delta, so a clean start passes up to about 100 mV. Seed 8 (delta +119 mV)
+      reads quad 0.314 deg with xmn2's draw halved (delta +82 mV). The loop cannot go much
+      faster: servo_pm's 65 deg allows the zero near 77 kHz (an estimate from the phase budget,
+      not run). Resized at 8/4 and 16/4, xmn2 and xmpo moved seed 8's balance by about 0.4 V
+      (their L against their references' 2 um), so a resize needs xmds retrimmed; not run.
+    - The hold: while held, the states' imbalance runs through the precharge switches into
+      iref, iamp's own diode, and so moves the whole I_DC line until the release: iref -15.7 /
+      -13.7 / +12.5 mV in the hold on seeds 1 / 8 / 24, the line at 0.55 / 0.59 / 1.62 of its
+      running value, and every rail steps at the release. Seed 1 collapses to 4 uA after it and
+      drifts -1.34%; seed 24 latches both states (pin I at 137 uA, pin Q at zero) from 2.5 to 7.6
+      us while the trims wind to -5.45 and +3.74, and drifts -9.4%. With an ideal unity buffer
+      between iref and both precharge switches seed 1 reads 0.116 deg and seed 24's windup goes
+      (drift -1.16%); with a replica hold in each cell (a 4-unit npn13G2 diode fed 4*I_DC from
+      the cell's own line) seed 1 reads 0.114 deg and seed 24 0.399 deg. Both moved the nominal
+      start: t_env1 5.36 us with the ideal buffer (the start opens at 44.9 uA against 41.9: the
+      kick was sized on the old hold), 3.55 us at best with the replica.
+    - The start: the trims start at zero, so each state's mean starts off its window's centre
+      by its seed's trim, and the max-of-four crest detector reads the offset as amplitude: vpk
+      - vref +100 to +220 mV for 0.2 to 0.5 us on seeds 1, 4, 8 and 24, the servo throws vk 60
+      to 150 mV up, and the oscillation is damped down first.
+    - Seed 4 (drift +1.17%): a clean hold and delta -21 mV, but a 23% dip at the start and a tail
+      of 5.8 us; quasi-statically its plant limits its own amplitude (vk down 16.8 mV raised ln A
+      by 0.080), which puts the slow pole near 6.2 to 6.8 us. Neither the buffer nor the replica
+      helps; which device limits it is not shown.
+    - Seed 19 (6.787 MHz): the npn13G2 area draws, 10% a sigma per instance whatever Nx: all HBT
+      draws alone read 6.948 MHz; integ_ni's alone -17.7%, integ_inv's -9.0%; f0 follows the area
+      of integ_ni's E+ follower xqx as A^0.5 (8.52 MHz with its draw alone), and its I_Q copy xqo
+      and integ_inv's level shift xq2 carry most of the rest. ln f0 spreads about 0.14 to 0.18
+      at one sigma over the seeds run; only separate units in parallel would narrow it.
+    - Seed 16: the transient's operating point at t = 0 (vdd at 0 V, 10 uA into iamp) fails with
+      singular matrices and a time step too small, with selft=0 on every extracted npn13G2 too;
+      with iamp ramped with the supply (a stimulus changed in that one run, not in the bench) it
+      reads 0.524 deg.
+    - R28 on the seed with the largest release offset, seed 24 (trims 0.62 / 0.82, the largest of
+      the 30): the settle bench at tt on its draw, the same way, on the tree of note 101: start_m
+      0.792 and the envelopes not settled at 11 us (47.5 / 31.2 uA); seed 26 (trims -0.31 / 0.60)
+      0.630, settled at 3.1 us; the nominal draw 0.548, 1.24 us.
