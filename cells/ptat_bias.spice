@@ -88,12 +88,36 @@ xmsi xg su vdd vdd sg13_hv_pmos w=0.6u l=2u
 
 * iamp input diode and I_DC mirror
 xqin iamp iamp vss vss npn13G2 Nx=1 selft=0
-* strap: iamp and iref are one net; a subcircuit cannot short two ports (about 50 ohm,
-* carries only the base currents of the iref copies)
-xrst iamp iref vss rppd w=4u l=0.5u b=0
-* Q unit on iref sinks I_DC; collector held at xg - Vgs = about Vbe by an N cascode
-xqr cr iref vss vss npn13G2 Nx=1 selft=0
+* Q unit on the diode sinks I_DC; collector held at xg - Vgs = about Vbe by an N cascode
+xqr cr iamp vss vss npn13G2 Nx=1 selft=0
 xmnr pr xg cr vss sg13_hv_nmos w=10u l=0.5u
+
+* hold buffer: iref, the level both cells hold their states on, copies the diode's Vbe, so the
+* held states' imbalance (-4.5 to +6.2 uA under mismatch, design note 107) runs into xmhf / xmhk and not
+* into the diode under the I_DC line. OTA into an N follower; the dominant pole is at hb, and
+* the state caps (4.76 pF each behind a 2 kohm switch) sit on the follower's 1 kohm
+* 8/2 tail at I_B; pair 8/8 in strong inversion: 14 uS, 0.4 mV of draw a side
+xmht ht pg vdd vdd sg13_hv_pmos w=8u l=2u
+xmha hac iamp ht vdd sg13_hv_pmos w=8u l=8u
+* 0.3% wide: cancels the pair's V_DS offset (hac sits 0.6 V under hb), -0.9 mV at 8u
+xmhb hb hs ht vdd sg13_hv_pmos w=8.025u l=8u
+* N mirror, long for a small share of the draw; wide-swing cascodes on vcas0
+xmhm hm hac vss vss sg13_hv_nmos w=2u l=8u
+xmhmc hac vcas0 hm vss sg13_hv_nmos w=4u l=0.5u
+xmhn hn hac vss vss sg13_hv_nmos w=2u l=8u
+xmhnc hb vcas0 hn vss sg13_hv_nmos w=4u l=0.5u
+* 0.6 pF: 3 MHz unity gain, under the load's pole-zero pair near 15 MHz
+xchc hb vss cap_cmim w=20u l=20u
+* follower at 4 I_B over a sink on nc: sinks up to 31 uA; wide for a low V_GS under ht
+xmhf vdd hb hx vss sg13_hv_nmos w=40u l=1u
+xmhk hx nc vss vss sg13_hv_nmos w=16u l=2u
+* handover at enb's fall: until then xmdhr holds iref on the diode, as before, and the buffer
+* settles on hx alone. Sensing hx there, hb travelled from off to 1.6 V with the sink on, and
+* iref sank 130 mV for 0.4 us. xmsr then senses iref itself, so xmhw's 0.3 kohm is in the loop
+xmhw hx rdb iref vss sg13_hv_nmos w=20u l=0.5u
+xmsr hs rdb iref vss sg13_hv_nmos w=1u l=0.5u
+xmsx hs enb hx vss sg13_hv_nmos w=1u l=0.5u
+
 * I_DC P mirror: wide, uncascoded devices in weak inversion (V_DS,sat about 0.1 V), because
 * vcas1 sits only 0.2 V under vdd at the slow corner (0.54 + Vbe 0.81 + Vgs 1.05 with body
 * effect, at 2.5 V); l=2u keeps the copy error from V_DS (0.2 to 1.1 V) to about 1 %
@@ -170,6 +194,17 @@ xmdvb vb dl vss vss sg13_hv_nmos w=1u l=0.5u
 xmdc2 c2 dl vss vss sg13_hv_nmos w=1u l=0.5u
 xmdc3 c3 dl vss vss sg13_hv_nmos w=1u l=0.5u
 xmdcr cr dl vss vss sg13_hv_nmos w=1u l=0.5u
+* hold buffer off: hb and hx to vss (tied to the diode, they failed the disabled operating
+* point at fast); iref on the diode while enb is high, so it never floats, and the late
+* disable pushes into the diode as before
+xmdhb hb dl vss vss sg13_hv_nmos w=1u l=0.5u
+xmdhx hx dl vss vss sg13_hv_nmos w=1u l=0.5u
+xmdhr iref enb iamp vss sg13_hv_nmos w=1u l=0.5u
+* pair's tail and mirror to vss: no floating node for the disabled operating point
+xmdht ht dl vss vss sg13_hv_nmos w=1u l=0.5u
+xmdha hac dl vss vss sg13_hv_nmos w=1u l=0.5u
+xmdhm hm dl vss vss sg13_hv_nmos w=1u l=0.5u
+xmdhn hn dl vss vss sg13_hv_nmos w=1u l=0.5u
 * enb for the other blocks: released once the bias is up
 * dl, dlb and enbi (above) switch this block; the other blocks get enb, which falls
 * only after nc and vcas0 have risen and an I_B/4 sink has pulled rd down through its 0.6 pF
@@ -191,7 +226,7 @@ xmb2n enb rdb vss vss sg13_hv_nmos w=1u l=0.5u
 cw_c2 c2 vss 33f
 cw_c3 c3 vss 12f
 cw_cr cr vss 12f
-cw_dl dl vss 45f
+cw_dl dl vss 63f
 cw_dlb dlb vss 24f
 cw_e2 e2 vss 30f
 cw_ek ek vss 21f
@@ -200,28 +235,35 @@ cw_ekb ekb vss 15f
 cw_ekd ekd vss 15f
 cw_ekn ekn vss 9f
 cw_en en vss 9f
-cw_enb enb vss 9f
+cw_enb enb vss 15f
 cw_enbi enbi vss 27f
 cw_enx enx vss 18f
-cw_iamp iamp vss 12f
-cw_iref iref vss 12f
+cw_hac hac vss 18f
+cw_hb hb vss 18f
+cw_hm hm vss 12f
+cw_hn hn vss 12f
+cw_hs hs vss 12f
+cw_ht ht vss 15f
+cw_hx hx vss 18f
+cw_iamp iamp vss 18f
+cw_iref iref vss 15f
 cw_is1 is1 vss 9f
 cw_n1 n1 vss 12f
-cw_nc nc vss 57f
+cw_nc nc vss 60f
 cw_nn nn vss 30f
 cw_nra nra vss 9f
 cw_nref nref vss 15f
 cw_pa pa vss 9f
 cw_pb pb vss 9f
 cw_pc pc vss 39f
-cw_pg pg vss 42f
+cw_pg pg vss 45f
 cw_pna pna vss 9f
 cw_pnb pnb vss 9f
 cw_pnd pnd vss 9f
 cw_pne pne vss 9f
 cw_pr pr vss 24f
 cw_rd rd vss 18f
-cw_rdb rdb vss 15f
+cw_rdb rdb vss 21f
 cw_rdn rdn vss 9f
 cw_su su vss 18f
 cw_sua sua vss 9f
@@ -230,7 +272,7 @@ cw_v0 v0 vss 9f
 cw_v1 v1 vss 12f
 cw_vb vb vss 42f
 cw_vc1 vc1 vss 15f
-cw_vcas0 vcas0 vss 30f
+cw_vcas0 vcas0 vss 36f
 cw_vcas1 vcas1 vss 9f
 cw_xg xg vss 27f
 

@@ -13,7 +13,7 @@ model is models/evlogq.va, and its long records are in doc/records.md.
 
 ```
  en, iamp ──> [ptat_bias]  enable receiver, ΔVbe/rppd core (1:8), start-up, vcas0/vcas1 rails,
-                  │        iamp input diode = iref, the I_DC line nref
+                  │        iamp input diode, iref (its buffered copy, the hold level), the I_DC line nref
                   │  enb pg pc nc vcas0 vcas1 iref nref ──> every block
                   v
         ┌──────── ab = V(c1) + Vbe(I_B) (q2, a diode from c1) ──────────────┐

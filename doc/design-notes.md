@@ -1843,3 +1843,113 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
       the 30): the settle bench at tt on its draw, the same way, on the tree of note 101: start_m
       0.792 and the envelopes not settled at 11 us (47.5 / 31.2 uA); seed 26 (trims -0.31 / 0.60)
       0.630, settled at 3.1 us; the nominal draw 0.548, 1.24 us.
+108. **A buffered hold level in ptat_bias (the hold of note 107).** iref was iamp's own diode
+    (xqin, strapped to the port by xrst), and the Q unit xqr on it sets the whole I_DC line, so
+    the held states' imbalance ran through both precharge switches into the line. Built, in
+    ptat_bias only, with the same ports: xqr's base is on the diode (iamp), and iref is the
+    output of a hold buffer that copies the diode's Vbe:
+    - a P pair 8/8 in strong inversion (14 uS, 0.4 mV of draw a side) on an 8/2 tail at I_B, a
+      long N mirror (2/8 under wide-swing cascodes on vcas0) into hb, 0.6 pF on hb the dominant
+      pole (about 3 MHz of unity gain);
+    - an N follower 40/1 from hb onto hx at 4*I_B over a 16/2 sink on nc: it sinks up to 31 uA,
+      about three times the largest held imbalance of note 107's seeds (-4.5 to +6.2 uA); the
+      state caps (4.76 pF behind a 2 kohm switch each) sit on its 1 kohm;
+    - a handover at enb's fall: until then a 1/0.5 switch holds iref on the diode, as xrst did,
+      and the buffer settles on hx alone; then a 20/0.5 switch joins hx to iref and the pair
+      senses iref itself, so the switch's 0.3 kohm is inside the loop. The states sit on the
+      buffer for the last 0.4 us of the hold; the enable edge and the late disable see the diode;
+    - xmhb 0.3% wider than xmha (8.025 against 8 um), which cancels the -0.87 mV that the pair's
+      unequal V_DS left (hac sits 0.6 V under hb);
+    - disabled, hb, hx, the tail and the mirror go to vss and iref is strapped to the diode.
+    The loop's budget at tt: gm1 14 uS; the output impedance is the follower's 1 kohm over the
+    first stage's gain, 31.6 ohm measured, so 10 uA of imbalance leaves 0.3 mV (1.2% on the held
+    states); slew at hb I_B into 0.6 pF, about 13 V/us; it draws 39 uA (osc's idd 0.491 mA at
+    tt against 0.452). A block deck (ptat_bias under its block bench's gate loads, two 4.76 pF
+    caps behind 1/0.5 switches, +-5 uA steps of held imbalance into each, then the switches
+    open and a 1 uA step into iref alone), at tt / slow / fast: offset iref - iamp -0.005 /
+    -0.36 / +0.06 mV; output impedance 31.6 / 19.5 / 43.0 ohm; within 1 mV of final 299 / 371 /
+    249 ns after a 10 uA sink step; the I_DC copy moves 0.0005 / 0.008 / 0.001% across +-10 uA;
+    disabled, 0.07 / 0.7 / 4.5 nA. With the caps a 10 ns step crosses its final value once.
+    Failed on the way: a Miller two-stage rang for 0.8 us on the caps' 9.5 pF; the follower over
+    a plain N mirror read -1.5 mV and 114 ohm (the mirror's V_DS differed by the follower's
+    V_GS); the buffer on iref from the enable pulled iref 130 mV under the diode for 0.4 us
+    while hb rose from off (pins 145 / 157 uA at tt, pin_spike's bound 140), hence the handover;
+    hb and hx held on the diode while disabled failed ptat_bias_tb's disabled operating point at
+    fast, so they go to vss. On the whole circuit (`signoff sim` at one corner, this tree without
+    notes 107 and 108's texts): osc tt quad 0.069 deg, env_settle 2.08 us (1.33 on the diode),
+    THD 0.384 / 0.470%; osc slow quad 0.179 deg, env_settle 6.40 us (5.25); osc fast quad 0.122
+    deg, env_settle 5.26 us (5.51); settle slow 1.833 us, start_m 0.579 (1.601, 0.532);
+    pin_spike 0.899 / 0.904 / 0.899 and pin_restart 0.995 / 0.935 / 0.987 at tt / slow / fast.
+    What it costs is the start: the line no longer sags 1 to 3% through the release, so vref no
+    longer sits 10 mV low there, the first cycles open about 10% high, and the amplitude loop's
+    slow zero takes the overshoot up; the kick (xckick), sized on the old hold, would need about
+    16% less charge (an estimate from the start's amplitude, not run). On single seeds (note 107's
+    method, on this tree's draws, where seeds 1 and 24 read on the diode too): the line in the
+    hold at 0.479 / 1.472 of its running value on the diode and 1.001 / 1.000 with the buffer
+    just before the release; with the committed draws kept, quad 0.231 / 0.492 deg (0.206 / 0.479
+    on the diode). Until enb falls the states still sit on the diode (seed 1's line 21 to 34 mV
+    low from 1.5 to 1.7 us), and at the handover seed 1's iref dipped 61 mV and was back within
+    0.6 mV 0.05 us before the release: a handover on its own delay soon after nc rises would give
+    the buffer more of the hold; not built.
+109. **The 30 seeds with the hold buffer: the second attempt on this revision.** `signoff sim` of
+    osc at tt with --samples 30 (drawn integrators extracted, every schematic block with its wire
+    loads), once on commit 20d280f (notes 101 to 107: the late disable, servo_ota's loads, the
+    cascodes at half density) and once on that tree with note 108's hold buffer; the tables are
+    benches/seeds_table.py's (`make seeds-table RUN=...`). Every netlist change redraws the later
+    devices, so a seed number names another sample on each tree; the two runs compare as 30
+    draws each, not seed by seed. With the buffer:
+
+    | seed | quad (deg) | THD of I (%) | mean I | mean Q | trough I | trough Q | vref (V) | trim_i | trim_q | vk (V) | vk's drift (mV/us) |
+    |---|---|---|---|---|---|---|---|---|---|---|---|
+    | 1 | 0.10 | 0.65 | 62.8 | 55.4 | 35.0 | 19.3 | 0.548 | -0.307 | 0.377 | 0.900 | -0.0 |
+    | 2 | 0.30 | 0.60 | 61.3 | 62.3 | 37.1 | 29.4 | 0.525 | 0.624 | -0.054 | 0.855 | 0.0 |
+    | 3 | 0.53 | 0.49 | 115.9 | 112.0 | 56.6 | 53.0 | 0.770 | -0.472 | 0.702 | 0.816 | -0.0 |
+    | 4 | 0.08 | 0.45 | 64.7 | 61.8 | 33.7 | 26.3 | 0.554 | -0.488 | -0.036 | 0.883 | -0.0 |
+    | 5 | 0.06 | 0.40 | 94.8 | 91.2 | 44.0 | 47.4 | 0.630 | 0.094 | 0.112 | 0.899 | 0.0 |
+    | 6 | 0.36 | 0.37 | 88.5 | 79.5 | 54.3 | 33.2 | 0.595 | 0.304 | 0.057 | 0.805 | 0.0 |
+    | 7 | 0.02 | 0.65 | 78.3 | 78.6 | 42.4 | 28.1 | 0.644 | 0.214 | 0.360 | 0.839 | 0.0 |
+    | 8 | 0.09 | 1.06 | 68.4 | 67.7 | 33.1 | 29.6 | 0.556 | -0.119 | 0.088 | 0.842 | 0.0 |
+    | 9 | 0.11 | 0.95 | 67.2 | 73.8 | 28.7 | 34.8 | 0.574 | 0.273 | -0.039 | 0.865 | 0.0 |
+    | 10 | 0.17 | 0.32 | 81.7 | 84.1 | 31.3 | 44.7 | 0.646 | -0.275 | -0.283 | 0.893 | -0.0 |
+    | 11 | 0.00 | 0.19 | 79.0 | 63.3 | 36.3 | 23.1 | 0.606 | -0.254 | -0.109 | 0.909 | -0.1 |
+    | 12 | 0.27 | 0.36 | 98.7 | 94.3 | 50.6 | 47.9 | 0.667 | 0.127 | -0.555 | 0.964 | 0.5 |
+    | 13 | 0.12 | 0.79 | 63.2 | 65.4 | 25.7 | 29.2 | 0.578 | 0.425 | -0.008 | 0.930 | 0.0 |
+    | 14 | drifts -1.12% |  | 68.6 | 58.7 | 32.8 | 23.4 | 0.543 | -0.285 | -0.048 | 1.008 | -0.1 |
+    | 15 | 0.08 | 0.87 | 76.8 | 71.5 | 37.9 | 38.8 | 0.549 | -0.434 | 0.017 | 0.903 | -0.0 |
+    | 16 | 0.14 | 0.60 | 56.4 | 65.0 | 24.1 | 30.3 | 0.540 | -0.250 | 0.058 | 0.850 | -0.0 |
+    | 17 | 0.03 | 0.58 | 91.6 | 87.0 | 37.0 | 36.8 | 0.722 | 0.206 | 0.252 | 0.935 | -0.0 |
+    | 18 | 0.07 | 0.47 | 60.0 | 64.6 | 29.6 | 30.9 | 0.526 | -0.063 | -0.429 | 0.875 | -0.0 |
+    | 19 | 31 cycles |  | 101.0 | 93.0 | 53.3 | 36.0 | 0.746 | -0.273 | -0.524 | 0.762 | 0.1 |
+    | 20 | 0.18 | 0.65 | 73.3 | 81.4 | 42.3 | 35.5 | 0.616 | 0.412 | -0.386 | 0.962 | -0.0 |
+    | 21 | 29 cycles |  | 85.4 | 80.0 | 42.9 | 32.8 | 0.610 | -0.068 | -0.418 | 0.714 | 0.0 |
+    | 22 | 0.28 | 0.85 | 72.7 | 70.3 | 37.3 | 28.1 | 0.594 | 0.366 | -0.136 | 0.817 | 0.0 |
+    | 23 | 0.10 | 0.45 | 75.2 | 83.5 | 34.7 | 39.7 | 0.605 | 0.093 | 0.254 | 0.903 | 0.0 |
+    | 24 | 0.12 | 0.79 | 56.2 | 58.7 | 27.7 | 23.0 | 0.517 | 0.277 | 0.327 | 0.860 | -0.0 |
+    | 25 | 0.07 | 0.42 | 88.1 | 91.5 | 40.6 | 45.7 | 0.646 | 0.039 | -0.338 | 0.852 | 0.0 |
+    | 26 | 0.05 | 0.49 | 83.3 | 90.4 | 32.7 | 40.8 | 0.688 | -0.075 | -0.505 | 0.813 | 0.0 |
+    | 27 | 0.09 | 0.38 | 83.4 | 81.8 | 48.5 | 27.7 | 0.711 | 0.521 | -0.858 | 0.883 | -0.0 |
+    | 28 | 0.10 | 0.78 | 89.0 | 97.1 | 39.1 | 34.7 | 0.730 | 0.429 | -0.210 | 0.933 | -0.0 |
+    | 29 | 0.62 | 0.70 | 75.5 | 76.6 | 46.0 | 30.0 | 0.637 | 0.608 | -0.500 | 0.789 | 0.1 |
+    | 30 | 0.03 | 0.56 | 84.6 | 97.1 | 32.0 | 43.1 | 0.721 | 0.327 | -0.321 | 0.861 | 0.0 |
+
+    27 read a figure, all within 2 deg (0.00 to 0.62); seed 14 drifts -1.12% with vk settled at
+    1.008 V (note 107's delta); seeds 19 and 21 run too slowly for the window's 32 cycles (31 and 29,
+    vk 0.762 and 0.714 V, f0 under 7.1 MHz); none stopped at its initial point. On commit 20d280f
+    (the diode), 22 read a figure, all within 2 deg (0.00 to 0.36), and eight none: seed 8 collapses
+    (trough I 0.2 uA, drift -154%, vk falling 50 mV/us), seeds 9, 15, 23 and 26 drift 1.07 to
+    3.67%, seed 30 holds 29 cycles, and seeds 11 and 20 stopped at their initial point:
+
+    | seed | quad (deg) | THD of I (%) | mean I | mean Q | trough I | trough Q | vref (V) | trim_i | trim_q | vk (V) | vk's drift (mV/us) |
+    |---|---|---|---|---|---|---|---|---|---|---|---|
+    | 8 | drifts -154.17% |  | 63.7 | 68.2 | 0.2 | 17.4 | 0.583 | -0.507 | -0.578 | 1.013 | -49.6 |
+    | 9 | drifts 2.69% |  | 91.0 | 79.7 | 47.0 | 43.6 | 0.605 | -0.373 | 0.881 | 0.710 | -5.7 |
+    | 11 | stopped: time step too small at the initial point |  |  |  |  |  |  |  |  |  |  |
+    | 15 | drifts 2.18% |  | 72.7 | 68.2 | 39.3 | 39.2 | 0.526 | -0.098 | 0.616 | 0.795 | -0.6 |
+    | 20 | stopped: time step too small at the initial point |  |  |  |  |  |  |  |  |  |  |
+    | 23 | drifts 1.07% |  | 59.2 | 73.4 | 22.9 | 36.8 | 0.572 | 0.122 | 0.254 | 0.846 | -0.2 |
+    | 26 | drifts -3.67% |  | 75.4 | 62.0 | 24.1 | 28.7 | 0.571 | -0.381 | -0.595 | 1.098 | 11.9 |
+    | 30 | 29 cycles |  | 99.1 | 108.8 | 56.6 | 47.7 | 0.751 | 0.014 | -0.215 | 0.872 | -0.0 |
+
+    The pins' means still follow the single-unit I_DC line (55 to 116 uA with the buffer, 56 to
+    137 uA without, note 104), the trims spread 0.33 / 0.34 at one sigma with the buffer, and the
+    smallest trough of a seed that reads a figure is 19.3 uA.

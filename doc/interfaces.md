@@ -32,8 +32,8 @@ the blocks can be designed apart and still join. Figures are targets at the typi
 | nc | gate of N sink units: each N unit (with its cascode) sinks I_B | vss |
 | vcas0 | gate of N cascodes over NPNs whose emitters are at vss, and over N sinks: puts the cascode's source at 0.45 to 0.55 V at every corner | vss |
 | vcas1 | vcas0 plus one Vbe of a Q unit at I_DC: puts the cascode's source at one Vbe plus 0.45 to 0.55 V (NPNs whose emitters sit one Vbe up) | vss |
-| iref | the iamp input diode: base and collector of a Q unit (emitter at vss) that carries iamp. It sets the states' precharge (each state held on iref until its release). Live in every state (the bench sources iamp while disabled too), about 0.73 V at tt | same, live |
-| nref | gate of the one I_DC line: an 8/2 N diode on a copy of ptat_bias's I_DC; an 8/2 sg13_hv_nmos on it (source at vss) sinks I_DC. It feeds each integrator's local I_DC diode (every window), peak_det's replica current and centre's base-current replica | off with ptat_bias's core, after the late disable |
+| iref | the states' hold level: the iamp input diode's Vbe (a Q unit carrying iamp, base and collector at iamp), tied to the diode while enb is high and driven by a unity buffer for the last 0.4 us of the hold, so the held states' imbalance does not reach the diode under the I_DC line (design note 108). Each state is held on iref until its release. About 0.73 V at tt | tied to the iamp diode (the bench sources iamp while disabled too) |
+| nref | gate of the one I_DC line: an 8/2 N diode on a copy of ptat_bias's I_DC; an 8/2 sg13_hv_nmos on it (source at vss) sinks I_DC. It feeds each integrator's local I_DC diode (every window), peak_det's replica current and centre's base-current replica | at vss as soon as en falls (each window's local diode then charges off while the rails hold through the late disable, design note 101) |
 
 A block that needs an I_DC source makes it locally: an 8/2 N copy on nref (drain cascoded by an N
 cascode on vcas0) sinks I_DC from a local PMOS diode, which a PMOS mirror copies.
