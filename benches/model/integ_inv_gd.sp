@@ -60,6 +60,9 @@ cui ui 0 1
 bvk vk 0 v = v(ncd) + v(ui) + (time < {ts} ? {kv} : {kv2})*v(ef)
 * a 0.5 ns step reads what 0.2 ns does to 0.1% (design notes, the benches' CPU time)
 .option method=gear reltol=1e-4
+* the sparse solver: under KLU this deck stopped with a time step too small near the enb edge
+* at tt and slow on the drawing of design note 106, as integ_inv_gain did
+.option sparse
 .save i(vlo) v(vk) v(ncd)
 .control
 tran 5n 6u 0 5n

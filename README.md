@@ -43,52 +43,61 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 
 The table gives the drawn core's figures: integ_ni and integ_inv are taken from their extracted
 layouts and ptat_bias, peak_det, servo_ota and centre from their schematics (all four with
-estimated wire loads; design notes 91 and 102). They are from CI's run
-of commit 6240a53 on a clean clone. The rows of each drawn cell alone come from `signoff run
-signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` in the same run, and the model's
-rows from the model bench in it (models/evlogq.va against the transistors, each from its own
-block decks and run). osc steps at 1 ns at tt and slow and 0.4 ns at fast (design note 64).
+estimated wire loads; design notes 91 and 102). They are from CI's run of commit f0f5395 on a
+clean clone. The rows of each drawn cell alone come from `signoff run signoff/integ_ni.toml` and
+`signoff run signoff/integ_inv.toml` in the same run. The model's rows (models/evlogq.va against
+the transistors, each from its own block decks and run) are from `signoff sim` of the model
+bench at each corner on the commit after it, whose only other change is that the model bench's
+integ_inv decks run on the sparse solver: in CI's run of commit f0f5395 they stopped with a time
+step too small at tt and slow (design note 110). osc steps at 1 ns at tt and slow and 0.4 ns at fast (design note 64).
 Corners: tt (2.75 V, 27 C), slow (ss, 2.5 V, -40 C, res/cap/hbt wcs), fast (ff, 3.0 V, 105 C,
 bcs). How each figure got where it is is in the design notes (52 to 62 for the four-phase
 detector, 63 to 69 for CI's time and the mismatch runs, 82 to 95 for the operating points under
-mismatch, 96 to 98 for the centring loops and the one I_DC line).
+mismatch, 96 to 98 for the centring loops and the one I_DC line, 101 to 110 for the re-enable,
+the wire loads, the budget's rerun, the pin stage, the seeds' causes and the hold buffer).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| freq, freq_tt | 7.5 to 12.5 MHz | 9.427 | 7.882 | 11.45 | met |
-| freq_tempco | ≤ 4 % | 2.01 | 2.33 | 1.83 | met |
-| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.237, 9.556 | 7.578, 7.884 | 11.43, 11.79 | met |
-| thd_i, thd_q | ≤ 1 % | 0.489, 0.552 | 0.149, 0.166 | 0.795, 0.846 | met |
-| quad, quad_tt | ≤ 2 deg | 0.120 | 0.059 | 0.416 | met |
-| quad_mismatch | ≤ 2 deg, 30 seeds | 24 of 30 seeds read a figure, all within 2 deg (0.00 to 0.61 deg); 6 read none: 4 drifting across the window (1.1 to 9.4%), 1 under 32 cycles (f0 under 7.1 MHz), 1 stopped at its initial point. No pin clips (design notes 96 to 98; one attempt on this revision recorded) | | | pending |
-| peak_i, peak_q | 34 to 46 uA | 41.87, 42.34 | 41.33, 41.76 | 42.71, 43.23 | met |
-| env_settle (R23) | ≤ 7 us | 2.28 | 6.01 | 5.07 | met |
-| vk_ripple (R25) | ≤ 6 mV p-p | 1.14 | 1.97 | 1.4 | met |
+| freq, freq_tt | 7.5 to 12.5 MHz | 9.425 | 7.88 | 11.44 | met |
+| freq_tempco | ≤ 4 % | 2 | 2.3 | 1.83 | met |
+| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.236, 9.552 | 7.577, 7.88 | 11.43, 11.78 | met |
+| thd_i, thd_q | ≤ 1 % | 0.384, 0.470 | 0.141, 0.150 | 0.728, 0.760 | met |
+| quad, quad_tt | ≤ 2 deg | 0.069 | 0.180 | 0.123 | met |
+| quad_mismatch | ≤ 2 deg, 30 seeds | 27 of 30 seeds read a figure, all within 2 deg (0.00 to 0.62 deg); 3 read none: 1 drifting 1.12% across the window (vk settled at 1.008 V, about 0.12 V over its preset), 2 under 32 cycles (f0 under 7.1 MHz). None stopped at its initial point (design notes 107 to 109; two attempts on this revision recorded) | | | pending |
+| peak_i, peak_q | 34 to 46 uA | 42.31, 42.71 | 41.83, 42.2 | 43.31, 43.72 | met |
+| thd_i_fast_1v0, thd_q_fast_1v0: fast with both pins at 1.0 V | ≤ 1 % |  |  | 0.739, 0.814 | met |
+| quad_fast_1v0 | ≤ 2 deg |  |  | 0.113 | met |
+| peak_i_fast_1v0, peak_q_fast_1v0 | 34 to 46 uA |  |  | 43.09, 43.5 | met |
+| thd_i_slow_1v6, thd_q_slow_1v6: slow with both pins at 1.6 V | ≤ 1 % |  | 0.140, 0.148 |  | met |
+| quad_slow_1v6 | ≤ 2 deg |  | 0.177 |  | met |
+| peak_i_slow_1v6, peak_q_slow_1v6 | 34 to 46 uA |  | 41.96, 42.33 |  | met |
+| env_settle (R23) | ≤ 7 us | 2.08 | 6.4 | 5.26 | met |
+| vk_ripple (R25) | ≤ 6 mV p-p | 2.04 | 3.97 | 2.18 | met |
 | vref (R30, figure) |  | 0.620 | 0.607 | 0.642 | figure |
-| trim_i, trim_q (V8): converged centring trims, ln | -0.3 to 0.3 | -0.005, -0.013 | -0.040, -0.008 | 0.021, -0.012 | met |
-| settle | ≤ 10 us, slow |  | 1.6 |  | met |
-| idd | ≤ 1.6 mA, tt | 0.452 |  |  | met |
-| loop_overshoot | ≤ 25 % | 0.302 | 3.25 | 1.3 | met |
-| bias_start | ≤ 2 us | 0.797 | 0.988 | 0.654 | met |
-| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.489, 0.552 |  |  | missed for Q (stretch, gates nothing) |
-| quad_stretch | ≤ 1 deg (stretch) | 0.120 |  |  | met |
-| servo_pm (R10, R11, R18, R24) | ≥ 65 deg | 68.4 | 69.7 | 66.8 | met |
-| servo_fc (R24) | ≥ 200 kHz | 217.2 | 211.9 | 229.3 | met |
-| npn_vce_max (R5) | ≤ 1.5 V | 1.364 | 1.427 | 1.233 | met |
-| npn_vce_min (R5) | ≥ 0.3 V | 0.412 | 0.446 | 0.341 | met |
-| npn_veb_rev | ≤ 1.2 V, fast | (0.516) | (0.493) | 0.517 | met |
-| start_m (R4) | ≤ 0.65, slow |  | 0.531 |  | met |
-| idd_disabled (R9) | ≤ 1 uA | 0.01 | 0.0063 | 0.025 | met |
+| trim_i, trim_q (V8): converged centring trims, ln | -0.3 to 0.3 | -0.005, -0.014 | -0.040, -0.008 | 0.019, -0.012 | met |
+| settle | ≤ 10 us, slow |  | 1.84 |  | met |
+| idd | ≤ 1.6 mA, tt | 0.491 |  |  | met |
+| loop_overshoot | ≤ 25 % | 0.308 | 4.38 | 0.928 | met |
+| bias_start | ≤ 2 us | 0.81 | 1 | 0.666 | met |
+| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.384, 0.470 |  |  | met (stretch) |
+| quad_stretch | ≤ 1 deg (stretch) | 0.069 |  |  | met |
+| servo_pm (R10, R11, R18, R24) | ≥ 65 deg | 69 | 70.7 | 67.2 | met |
+| servo_fc (R24) | ≥ 200 kHz | 218.1 | 212.7 | 230.2 | met |
+| npn_vce_max (R5) | ≤ 1.5 V | 1.370 | 1.426 | 1.303 | met |
+| npn_vce_min (R5) | ≥ 0.3 V | 0.414 | 0.447 | 0.344 | met |
+| npn_veb_rev | ≤ 1.2 V, fast | (0.418) | (0.373) | 0.447 | met |
+| start_m (R4) | ≤ 0.65, slow |  | 0.579 |  | met |
+| idd_disabled (R9) | ≤ 1 uA | 0.0057 | 0.0063 | 0.024 | met |
 | iamp_disabled (R9) | ≤ 1.2 V | 0.726 | 0.810 | 0.622 | met |
-| en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.068) | 0.015 | 0.18 | met |
-| en_high (R6) | 34 to 46 uA at 0.7·vdd | (41.8) | 41.1 | 42.9 | met |
-| pin_spike (R15): every enable edge over 1.25·DC + AC peak | ≤ 1 | 1.106 | 0.955 | 1.274 | met at slow; pending at tt and fast (a re-enable after 0.2 us low) |
-| pin_restart: pin I's mean after a re-enable over its DC | ≥ 0.9 | 1.004 | 0.939 | 0.987 | met |
-| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.38 | 0.86 | 0.35 | met |
-| model_settle: the model's envelope within 10% after en | ≤ 10 us, tt | 5.44 |  |  | met |
-| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 16.2 |  |  | met |
-| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.356 | 0.366 | 0.288 | met |
-| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 8.924 | 7.401 | 11.06 | met |
+| en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.064) | 0.015 | 0.18 | met |
+| en_high (R6) | 34 to 46 uA at 0.7·vdd | (42.2) | 41.5 | 43.6 | met |
+| pin_spike (R15): every enable edge over 1.25·DC + AC peak | ≤ 1 | 0.899 | 0.904 | 0.899 | met |
+| pin_restart: pin I's mean after a re-enable over its DC | ≥ 0.9 | 0.995 | 0.935 | 0.987 | met |
+| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.34 | 0.015 | 1.33 | met |
+| model_settle: the model's envelope within 10% after en | ≤ 10 us, tt | 5.41 |  |  | met |
+| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 15.9 |  |  | met |
+| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.351 | 0.358 | 0.293 | met |
+| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.083 | 7.65 | 11.26 | met |
 
 Figures in brackets are from corners that the row does not name. osc also prints each pin's
 mean and trough (the smallest pin current), vref's mean and the two converged centring trims; a
@@ -105,13 +114,14 @@ because the faster loop grows the oscillation from the release itself, and stand
 listed miss; long_release is its successor (design note 77). Every unmet row stands in
 signoff/pending with its reason.
 
-CI: the clean clone's `.ci/run` of commit 6240a53 ran with an empty HOME on this 8-core machine,
-idle but for it, eight simulations at a time: the tests passed (103), integ_ni and integ_inv
-ended in SIGNOFF PASS, and the macro ended in SIGNOFF OPEN, with the spec check's misses
-quad_mismatch and pin_spike (at tt and fast) and the faults check's miss no_kick, all in
-signoff/pending; swap_pins, long_release, ref_slip and servo_rz were caught. It printed 29 wall
-minutes and 167.2 CPU-minutes against a budget of 200. The 30 seeds cost 81.3 of it, at most
-3.3 minutes a seed, and no single run more than 6.7 (osc at fast, at 0.4 ns).
+CI: the clean clone's `.ci/run` of commit f0f5395 ran with an empty HOME on this 8-core machine,
+idle but for it: the tests passed (131), integ_ni and integ_inv ended in SIGNOFF PASS, and the
+macro ended in SIGNOFF FAIL: the model bench stopped at tt and slow (its integ_inv decks under
+KLU), so the model's rows read no value and the planted servo_rz, judged on model_settle, could
+catch nothing. The spec check's other miss was quad_mismatch and the faults check's other miss
+no_kick, both in signoff/pending; swap_pins, long_release and ref_slip were caught. It printed 30
+wall minutes and 177.3 CPU-minutes against a budget of 200. The model bench's integ_inv decks run on
+the sparse solver since (design note 110).
 
 ## Drawn core
 
@@ -123,12 +133,12 @@ devices in rows with a routing channel beside each row and draws every wire itse
 router. The npn rows are mirrored about their middle with a dummy at each end, and the matched
 P mirrors are split into fingers in common-centroid order. Sizes and wiring are from `signoff
 run signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` (lvs and pex) in CI's run of
-commit 6240a53, and the pictures from the same drawings (`make layout-png`).
+commit f0f5395, and the pictures from the same drawings (`make layout-png`).
 
 | cell | size | extracted wiring | picture |
 |---|---|---|---|
-| integ_ni | 177.3 × 77.8 um (13,791 um²) | 526 fF | doc/integ_ni_layout.png |
-| integ_inv | 116.9 × 116.4 um (13,608 um²) | 832 fF | doc/integ_inv_layout.png |
+| integ_ni | 177.3 × 77.8 um (13,791 um²) | 540 fF | doc/integ_ni_layout.png |
+| integ_inv | 116.9 × 116.9 um (13,667 um²) | 874 fF | doc/integ_inv_layout.png |
 
 signoff/integ_ni.toml and signoff/integ_inv.toml judge each cell alone (kind analog): DRC in
 the kit's KLayout deck, LVS by Magic and Netgen, extraction of capacitance, and one row on the

@@ -13,8 +13,8 @@ the disabled state, and a 10 uA reference current into the pin iamp sets its amp
 
 ```
  en, iamp ──> [ptat_bias]  enable receiver, ΔVbe/rppd core (1:8), start-up, vcas0/vcas1 rails,
-                  │        iamp input diode = iref
-                  │  enb pg pc nc vcas0 vcas1 iref ──> every block
+                  │        iamp input diode, iref (its buffered copy), the I_DC line nref
+                  │  enb pg pc nc vcas0 vcas1 iref nref ──> every block
                   v
         ┌──────── ab = V(c1) + Vbe(I_B) (q2, a diode from c1) ──────────────┐
         │                                                                   v
@@ -132,7 +132,9 @@ vbt, and a transmission gate holds each trim at zero while disabled and until ab
 the states' release, so every enable starts from a trim of zero. osc prints both converged trims
 (trim_i, trim_q), which the rows trim_i and trim_q hold within ±0.3 at the nominal corners.
 
-While disabled, both states are precharged to I_DC on iref, the followers' bases are preset on
+While disabled, both states are precharged to I_DC on iref (iamp's diode voltage, driven for the
+last 0.4 us of the hold by a unity buffer so that the held states' imbalance does not move the
+I_DC line, design note 108), the followers' bases are preset on
 vbb, the hold is preset on vref and servo_ota's Cc is shorted. All four are released together
 about 0.4 us after the internal enable falls. At the release integ_ni's 0.43 pF kick capacitor pulls its state node down by
 nf·V_T·ln 2, so I_Q starts at I_DC/2, the trough of the final swing, and the servo only trims.
@@ -186,7 +188,7 @@ follows iamp at every corner (40.06 to 40.77 uA of AC peak against 40 uA).
 
 | pin | direction | level | function |
 |---|---|---|---|
-| vdd | supply | 2.5 to 3.0 V | analog rail; 0.452 mA at tt while oscillating (osc, CI's run of commit 6240a53), the pins' DC excluded |
+| vdd | supply | 2.5 to 3.0 V | analog rail; 0.491 mA at tt while oscillating (osc, CI's run of commit f0f5395), the pins' DC excluded |
 | vss | ground | 0 V | ground of every block, substrate |
 | en | input | low below 0.3·vdd, high above 0.7·vdd | enable; a transistor-level receiver of two sg13_hv inverters switching near vdd/2 |
 | iamp | input, current sourced into the pin | 10 uA; the pin sits one Vbe up (0.726 V at tt, measured while disabled) | amplitude and class-A reference: I_DC = iamp |
@@ -197,14 +199,13 @@ The output pins sink current from a load that holds them at a voltage vload. Eac
 a cascoded ×8 N mirror of 2·I_DC less its state, so the AC of both pins is inverted alike and Q
 still lags I. The pins' DC and AC both follow iamp. A step of iamp from 10 to 11 uA moves pin
 I's AC peak from 40.21 to 44.79 uA (loopstep, tt, CI's run of commit 4476466). The enable
-bench reads the pins' DC at 77.5 uA (I) and 80.0 uA (Q) at tt, 76.6 and 78.7 uA at slow, and
-78.5 and 81.1 uA at fast. While
-the bias rails start after en rises, and after a re-enable 1 or 3 us after a disable, either
-pin stays under a bound of 1.25 times the DC plus the AC peak (enable bench, pin_spike_ratio
-0.958 / 0.897 at tt / slow). At fast a re-enable 0.2 us after a disable, inside the bias's late
-disable, reaches 1.069 times the bound (about 153 uA); that row is pending. On a disable, the
-bias keeps its core and rails up for 0.3 to 0.6 us after vcas0 and the internal enable drop, so
-that every block is empty before the next enable.
+bench reads the pins' DC at 78.0 uA (I) and 79.3 uA (Q) at tt, 79.3 and 79.8 uA at slow, and
+77.4 and 79.3 uA at fast. While the bias rails start after en rises, and after a re-enable
+1, 0.2 or 3 us after a disable, either pin stays under a bound of 1.25 times the DC plus the AC
+peak (enable bench, pin_spike_ratio 0.899 / 0.904 / 0.899 at tt / slow / fast). On a disable, the
+bias keeps its core, its rails and the I_DC line up for 0.3 to 0.6 us while the I_DC line's
+shared gate (nref) and the internal enable drop, so that every block is empty before the next
+enable and a re-enable inside that time finds the rails at their levels.
 
 iamp must be sourced in every state. While disabled the macro draws 1.1 nA at tt from vdd, and
 the iamp pin stays at 0.62 to 0.81 V. en must be driven to a legal level. At 0.3·vdd the macro
@@ -240,11 +241,13 @@ Sign-off reports its logic, Liberty and timing checks as not applicable for that
 
 ## 5. Electrical characteristics
 
-Every figure below comes from CI's sign-off run of commit 6240a53 on a clean clone. In every
+Every figure below comes from CI's sign-off run of commit f0f5395 on a clean clone, but the
+model's, which come from `signoff sim` of the model bench on the commit after it (its integ_inv
+decks on the sparse solver; in that CI run they stopped). In every
 bench of the macro, integ_ni and integ_inv are taken from their extracted layouts (capacitance
 only) and ptat_bias, peak_det, servo_ota and centre from their schematics; ptat_bias, peak_det
 and centre carry an estimate of their wiring capacitance (3 fF a net and 3 fF a device
-terminal), servo_ota none yet. The source column names this netlist "extracted core". Rows
+terminal), and servo_ota too. The source column names this netlist "extracted core". Rows
 measured on one drawn cell alone say "extracted cell", and rows of the Verilog-A model say
 "model". The typical figure is the tt corner's. Min and max are taken over tt, slow and fast,
 and the corner that gives each is named. A figure in brackets comes from a corner at which its
@@ -254,54 +257,63 @@ row is not judged. osc steps at 1 ns at tt and slow and 0.4 ns at fast.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| frequency, freq | 7.882 (slow) | 9.427 | 11.45 (fast) | MHz | 7.5 to 12.5 | extracted core, osc | met |
-| frequency at tt alone, freq_tt | | 9.427 | | MHz | 7.5 to 12.5 | extracted core, osc | met |
-| drift from the 27 C value over -40 to 105 C, freq_tempco | 1.828 (fast) | 2.014 | 2.326 (slow) | % | at most 4 | extracted core, tempco | met |
-| lowest frequency over -40, 27 and 105 C, freq_low_temp | 7.578 (slow) | 9.237 | 11.43 (fast) | MHz | at least 7.5 | extracted core, tempco | met |
-| highest frequency over -40, 27 and 105 C, freq_high_temp | 7.884 (slow) | 9.556 | 11.79 (fast) | MHz | at most 12.5 | extracted core, tempco | met |
-| model against transistors on frequency, model_freq | | 0.377 | | % | at most 3, tt | model against extracted core, model | met |
-| model against transistors at slow and fast, model_freq_ends | 0.349 (fast) | (0.377) | 0.860 (slow) | % | at most 3 | model against extracted core, model | met |
+| frequency, freq | 7.88 (slow) | 9.425 | 11.44 (fast) | MHz | 7.5 to 12.5 | extracted core, osc | met |
+| frequency at tt alone, freq_tt | | 9.425 | | MHz | 7.5 to 12.5 | extracted core, osc | met |
+| drift from the 27 C value over -40 to 105 C, freq_tempco | 1.826 (fast) | 1.998 | 2.302 (slow) | % | at most 4 | extracted core, tempco | met |
+| lowest frequency over -40, 27 and 105 C, freq_low_temp | 7.577 (slow) | 9.236 | 11.43 (fast) | MHz | at least 7.5 | extracted core, tempco | met |
+| highest frequency over -40, 27 and 105 C, freq_high_temp | 7.88 (slow) | 9.552 | 11.78 (fast) | MHz | at most 12.5 | extracted core, tempco | met |
+| model against transistors on frequency, model_freq | | 0.344 | | % | at most 3, tt | model against extracted core, model | met |
+| model against transistors at slow and fast, model_freq_ends | 0.015 (slow) | (0.344) | 1.331 (fast) | % | at most 3 | model against extracted core, model | met |
 
 ### Waveform
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| THD of output I, thd_i | 0.149 (slow) | 0.489 | 0.795 (fast) | % | at most 1 | extracted core, osc | met |
-| THD of output Q, thd_q | 0.166 (slow) | 0.552 | 0.846 (fast) | % | at most 1 | extracted core, osc | met |
-| THD of I, stretch, thd_i_stretch | | 0.489 | | % | at most 0.5 | extracted core, osc | met (stretch) |
-| THD of Q, stretch, thd_q_stretch | | 0.552 | | % | at most 0.5 | extracted core, osc | missed (stretch) |
-| quadrature error, quad | 0.059 (slow) | 0.120 | 0.416 (fast) | deg | at most 2 | extracted core, osc | met |
-| quadrature error, stretch, quad_stretch | | 0.120 | | deg | at most 1 | extracted core, osc | met (stretch) |
-| quadrature error under mismatch, 30 seeds at tt, quad_mismatch | 0.00 | | 0.61 (24 seeds read) | deg | at most 2 | extracted core, osc | pending |
-| AC peak of output I, peak_i | 41.33 (slow) | 41.87 | 42.71 (fast) | uA | 34 to 46 | extracted core, osc | met |
-| AC peak of output Q, peak_q | 41.76 (slow) | 42.34 | 43.23 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| THD of output I, thd_i | 0.141 (slow) | 0.384 | 0.728 (fast) | % | at most 1 | extracted core, osc | met |
+| THD of output Q, thd_q | 0.150 (slow) | 0.470 | 0.760 (fast) | % | at most 1 | extracted core, osc | met |
+| THD of I, stretch, thd_i_stretch | | 0.384 | | % | at most 0.5 | extracted core, osc | met (stretch) |
+| THD of Q, stretch, thd_q_stretch | | 0.470 | | % | at most 0.5 | extracted core, osc | met (stretch) |
+| quadrature error, quad | 0.069 (tt) | 0.069 | 0.180 (slow) | deg | at most 2 | extracted core, osc | met |
+| quadrature error, stretch, quad_stretch | | 0.069 | | deg | at most 1 | extracted core, osc | met (stretch) |
+| quadrature error under mismatch, 30 seeds at tt, quad_mismatch | 0.00 | | 0.62 (27 seeds read) | deg | at most 2 | extracted core, osc | pending |
+| AC peak of output I, peak_i | 41.83 (slow) | 42.31 | 43.31 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| AC peak of output Q, peak_q | 42.2 (slow) | 42.71 | 43.72 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| THD of I and Q, fast with both pins at 1.0 V, thd_i_fast_1v0, thd_q_fast_1v0 | | | 0.739, 0.814 (fast) | % | at most 1 | extracted core, osc | met |
+| quadrature error, fast at 1.0 V, quad_fast_1v0 | | | 0.113 (fast) | deg | at most 2 | extracted core, osc | met |
+| AC peaks of I and Q, fast at 1.0 V, peak_i_fast_1v0, peak_q_fast_1v0 | | | 43.09, 43.50 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| THD of I and Q, slow with both pins at 1.6 V, thd_i_slow_1v6, thd_q_slow_1v6 | 0.140, 0.148 (slow) | | | % | at most 1 | extracted core, osc | met |
+| quadrature error, slow at 1.6 V, quad_slow_1v6 | 0.177 (slow) | | | deg | at most 2 | extracted core, osc | met |
+| AC peaks of I and Q, slow at 1.6 V, peak_i_slow_1v6, peak_q_slow_1v6 | 41.96, 42.33 (slow) | | | uA | 34 to 46 | extracted core, osc | met |
 
 THD is that of the AC part of each pin, harmonics 2 to 10, over the whole cycles of the last
 4.5 us of a 17.5 us run. The quadrature error is |phase(I) − phase(Q) − 90| from the
 fundamentals.
 
-quad_mismatch is not met. Of the 30 mismatch seeds at tt, 24 read a figure and all 24 are
-within 2 deg (0.00 to 0.61 deg); no pin clips at zero. Six read none: in four the envelope of
-I still drifts across the window (by 1.1 to 9.4%), one runs under 7.1 MHz and holds 30 of the
-window's 32 cycles, and one stopped at its initial point with a time step too small. Before the
-centring loops 15 of 30 were within 2 deg. What is left is the amplitude loop's slow tail on
-seeds whose damping balance sits off vk's preset, and the spread of the det copies that the
-loops centre ("evlogq design notes", section "Operating points under mismatch", notes 96 to
-98). One attempt on this revision is recorded there, and the row stands on the pending list
-with its best figure, 24 of 30 seeds within 2 deg.
+The corners pair slow with 1.0 V and fast with 1.6 V on the pins; the rows with 1.0 and 1.6 V
+in their names hold the other end of the load range at those corners.
+
+quad_mismatch is not met. Of the 30 mismatch seeds at tt, 27 read a figure and all 27 are
+within 2 deg (0.00 to 0.62 deg); no pin clips at zero. Three read none: in one the envelope of
+I still drifts 1.12% across the window, its vk settled about 0.12 V over its preset, where the
+amplitude loop's slow pole (tau about 2.7 us) still carries the start; two run under 7.1 MHz
+and hold 31 and 29 of the window's 32 cycles, because the npn13G2 area draws of the gain path
+set f0. Before the centring loops 15 of 30 were within 2 deg, and 24 with them. The causes and
+the moves not yet built are in "evlogq design notes", section "Operating points under
+mismatch", notes 104 and 107 to 109. Two attempts on this revision are recorded there, and the
+row stands on the pending list with its best figure, 27 of 30 seeds within 2 deg.
 
 ### Amplitude loop and start
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| time until the amplitude stays within 10% of final, settle | | | 1.597 (slow) | us | at most 10, slow | extracted core, settle | met |
-| time until the envelope of I stays within 1% of final, env_settle | 2.282 (tt) | 2.282 | 6.011 (slow) | us | at most 7 | extracted core, osc | met |
-| largest core modulation index during start, start_m | | | 0.531 (slow) | | at most 0.65, slow | extracted core, settle | met |
-| overshoot of the envelope after an iamp step of 10 to 11 uA, loop_overshoot | 0.302 (tt) | 0.302 | 3.248 (slow) | % | at most 25 | extracted core, loopstep | met |
-| phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 66.8 (fast) | 68.37 | 69.71 (slow) | deg | at least 65 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
-| crossover at 0.7 times the plant gain, servo_fc | 211.9 (slow) | 217.2 | 229.3 (fast) | kHz | at least 200 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
-| ripple of vk in the window, vk_ripple | 1.137 (tt) | 1.137 | 1.972 (slow) | mV p-p | at most 6 | extracted core, osc | met |
-| PTAT core start, bias_start | 0.654 (fast) | 0.797 | 0.988 (slow) | us | at most 2 | extracted core, startup | met |
+| time until the amplitude stays within 10% of final, settle | | | 1.838 (slow) | us | at most 10, slow | extracted core, settle | met |
+| time until the envelope of I stays within 1% of final, env_settle | 2.084 (tt) | 2.084 | 6.404 (slow) | us | at most 7 | extracted core, osc | met |
+| largest core modulation index during start, start_m | | | 0.579 (slow) | | at most 0.65, slow | extracted core, settle | met |
+| overshoot of the envelope after an iamp step of 10 to 11 uA, loop_overshoot | 0.308 (tt) | 0.308 | 4.382 (slow) | % | at most 25 | extracted core, loopstep | met |
+| phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 67.19 (fast) | 69.04 | 70.69 (slow) | deg | at least 65 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
+| crossover at 0.7 times the plant gain, servo_fc | 212.7 (slow) | 218.1 | 230.2 (fast) | kHz | at least 200 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
+| ripple of vk in the window, vk_ripple | 2.039 (tt) | 2.039 | 3.975 (slow) | mV p-p | at most 6 | extracted core, osc | met |
+| PTAT core start, bias_start | 0.666 (fast) | 0.810 | 1.004 (slow) | us | at most 2 | extracted core, startup | met |
 
 Times count from the en edge. env_settle reads 6.011 us at slow and 5.071 us at fast. settle and start_m are judged
 at the slow corner alone. bias_start is the worse of a 10 us supply ramp with en tied to vdd and
@@ -312,10 +324,10 @@ an en edge with vdd settled.
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
 | supply current from vdd, oscillating, idd | (0.396, slow) | 0.452 | (0.528, fast) | mA | at most 1.6, tt | extracted core, osc | met |
-| vdd current while disabled, idd_disabled | 0.0063 (slow) | 0.01 | 0.025 (fast) | uA | at most 1 | extracted core, enable | met |
+| vdd current while disabled, idd_disabled | 0.0057 (tt) | 0.0057 | 0.024 (fast) | uA | at most 1 | extracted core, enable | met |
 | iamp pin voltage while disabled, iamp_disabled | 0.622 (fast) | 0.726 | 0.810 (slow) | V | at most 1.2 | extracted core, enable | met |
-| vdd current with en at 0.3·vdd, en_low | 0.015 (slow) | (0.068) | 0.18 (fast) | uA | at most 1 | extracted core, enable | met |
-| AC peak of pin I with en at 0.7·vdd, en_high | 41.13 (slow) | (41.81) | 42.94 (fast) | uA | 34 to 46 | extracted core, enable | met |
+| vdd current with en at 0.3·vdd, en_low | 0.015 (slow) | (0.064) | 0.18 (fast) | uA | at most 1 | extracted core, enable | met |
+| AC peak of pin I with en at 0.7·vdd, en_high | 41.55 (slow) | (42.2) | 43.57 (fast) | uA | 34 to 46 | extracted core, enable | met |
 
 The supply current excludes the pins' 2 × 80 uA DC, which the load delivers.
 
@@ -323,8 +335,8 @@ The supply current excludes the pins' 2 × 80 uA DC, which the load delivers.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| largest V_CE of every npn13G2 in every state, npn_vce_max | 1.233 (fast) | 1.364 | 1.427 (slow) | V | at most 1.5 | extracted core, vce | met |
-| smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.341 (fast) | 0.412 | 0.446 (slow) | V | at least 0.3 | extracted core, vce | met |
+| largest V_CE of every npn13G2 in every state, npn_vce_max | 1.303 (fast) | 1.370 | 1.426 (slow) | V | at most 1.5 | extracted core, vce | met |
+| smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.344 (fast) | 0.414 | 0.447 (slow) | V | at least 0.3 | extracted core, vce | met |
 | largest reverse V_EB of every npn13G2, npn_veb_rev | | | 0.517 (fast) | V | at most 1.2, fast | extracted core, vce | met |
 
 Both V_CE rows are judged at every corner. The largest V_CE is on peak_det's followers
@@ -347,17 +359,17 @@ the corner through the corner's netlist, the integrators extracted: each integra
 unit bias and phase error, the damping input's current per volt and balance, the detector's
 gain, balance, lag, decay and ripple, servo_ota's fitted transfer, clamps and preset, and
 ptat_bias's I_B and its temperature law. The bench then runs the model and the transistors
-from the same enable edge. Figures from the model bench (`model`, CI's sign-off run of commit
-6240a53), per corner:
+from the same enable edge. Figures from the model bench (`signoff sim` of model at each corner
+on the commit after f0f5395), per corner:
 
 | figure | tt | slow | fast | unit | row |
 |---|---|---|---|---|---|
-| transistors' frequency, 3 to 6.5 us after en | 9.426 | 7.886 | 11.43 | MHz | |
-| model's frequency | 9.391 | 7.818 | 11.39 | MHz | |
-| model against transistors | -0.38 | -0.86 | -0.35 | % | model_freq (tt), model_freq_ends |
-| model's settling after en, within 10% | 5.44 | 1.2 | 5.91 | us | model_settle (tt, at most 10) |
-| model's settling after en, within 1% | 9.17 | 3.12 | 7.66 | us | |
-| model's overshoot after loopstep's iamp step | 16.2 | 13.3 | 21.3 | % | model_loop_overshoot (tt, at most 25) |
+| transistors' frequency, 3 to 6.5 us after en | 9.423 | 7.881 | 11.43 | MHz | |
+| model's frequency | 9.456 | 7.880 | 11.28 | MHz | |
+| model against transistors | +0.34 | -0.02 | -1.33 | % | model_freq (tt), model_freq_ends |
+| model's settling after en, within 10% | 5.41 | 1.2 | 6.05 | us | model_settle (tt, at most 10) |
+| model's settling after en, within 1% | 9.12 | 6.02 | 7.64 | us | |
+| model's overshoot after loopstep's iamp step | 15.9 | 13.0 | 21.5 | % | model_loop_overshoot (tt, at most 25) |
 | model's AC peak of pin I, settled | 41.6 | 40.3 | 42.5 | uA | |
 | model's vk, settled | 0.947 | 0.909 | 0.964 | V | |
 | integ_inv's and integ_ni's unit-gain frequency in their decks | 9.245, 9.561 | 7.644, 8.005 | 11.21, 11.6 | MHz | |
@@ -378,20 +390,21 @@ the exponentials, so its THD says nothing of the circuit's.
 ### Pending, and what was not run
 
 - quad_mismatch is unmet (above) and stands on the pending list.
-- pin_spike is missed at tt and fast (1.106 and 1.274 of the bound), on the re-enable after
-  0.2 us low, inside ptat_bias's late disable; it stands on the pending list.
 - The model's amplitude loop sits off the transistors' (above), pending as model_balance.
 - The planted circuit fault no_kick no longer fails the settle row, because the faster loop grows
   the oscillation from the release itself. It stands on the pending list.
-- The 4-sigma margins that the plan asks of the operating points are not shown: the centring
-  loops centre the detector copies, whose own spread (about 8.7% of I_DC at one sigma by the
-  review's count) is not reduced yet; pending as operating_points.
-- The load range (fast with the pins at 1.0 V, slow at 1.6 V) has no rows yet (load_range).
+- The 4-sigma margins that the plan asks of the operating points are not shown: with the
+  centring loops closed each mean still sits 8.9 / 9.0% of I_DC off its window at one sigma
+  (make budget: the pin diode, the det copies and centre's own mirrors), and the pins' DC and
+  swing follow the single-unit I_DC line (the half swing spreads about 20% at one sigma); pending
+  as operating_points.
+- At fast with the pins at 1.0 V, THD of Q reads 0.814% against 1%: the output cascodes stay
+  saturated only while vload exceeds vcas0 − Vt, about 0.1 V of margin at fast (design note 103).
 - osc at tt steps at 1 ns, where THD of I read 0.055% above a 0.25 ns step before this
   revision, against a tenth of the margin, 0.041%. The reading errs high.
 - Not run: any noise analysis (ngspice has no periodic noise analysis, and no bench runs
-  .noise), the output resistance of the pins, supply rejection, vload other than the corner's
-  own value and mismatch at corners other than tt. The long settling and spectrum records are
+  .noise), the output resistance of the pins, supply rejection, vload other than 1.0, 1.3 and
+  1.6 V and mismatch at corners other than tt. The long settling and spectrum records are
   run on the model (`make records`, the page "Long records on the Verilog-A model"), and were
   not rerun on this revision.
 
@@ -401,30 +414,30 @@ the exponentials, so its THD says nothing of the circuit's.
 
 Figure 1. Spectrum of pin I at tt, in dBc of the fundamental. osc bench, corner tt (2.75 V,
 27 C, vload 1.3 V), drawn integrators extracted, other blocks schematic, CI's sign-off run of
-commit 6240a53. It is taken as the bench takes it, over the 42 whole cycles of the last 4.5 us,
-resampled at 64 points a cycle, with no window: f0 9.4268 MHz, THD 0.489%, HD2 −47.1 dBc,
-HD3 −53.8 dBc.
+commit f0f5395. It is taken as the bench takes it, over the 41 whole cycles of the last 4.5 us,
+resampled at 64 points a cycle, with no window: f0 9.4246 MHz, THD 0.384%, HD2 −49.6 dBc,
+HD3 −54.5 dBc.
 
 ![settling envelope of pin I](settling_i.png)
 
 Figure 2. Envelope of pin I after the en edge, as the half peak-to-peak of each cycle, at the
 three corners. osc bench, corners tt, slow and fast, drawn integrators extracted, other blocks
-schematic, CI's sign-off run of commit 6240a53. The dashed lines mark where the envelope stays
-within 1% of its final value (2.28, 6.01 and 5.07 us). The grey band is the peak row's 34 to
+schematic, CI's sign-off run of commit f0f5395. The dashed lines mark where the envelope stays
+within 1% of its final value (2.08, 6.40 and 5.26 us). The grey band is the peak row's 34 to
 46 uA.
 
 ![frequency against temperature](tempco.png)
 
 Figure 3. Frequency against temperature at each process and supply corner, absolute and from
 its 27 C value. tempco bench, corners tt, slow and fast, each at -40, 27 and 105 C, drawn
-integrators extracted, other blocks schematic, CI's sign-off run of commit 6240a53. The dotted
+integrators extracted, other blocks schematic, CI's sign-off run of commit f0f5395. The dotted
 lines are the limits of freq (7.5 and 12.5 MHz) and of freq_tempco (±4%).
 
 ![quadrature error over the mismatch seeds](quad_mismatch.png)
 
 Figure 4. Quadrature error of each of the 30 mismatch seeds at tt. osc bench, corner tt with
 the kit's mismatch models, seeds 1 to 30, drawn integrators extracted, other blocks schematic,
-CI's sign-off run of commit 6240a53. The six seeds that read no figure are drawn on the bottom
+CI's sign-off run of commit f0f5395. The three seeds that read no figure are drawn on the bottom
 line, by their reason; none reads over 2 deg.
 
 ![the model's long settling record](model_settling.png)

@@ -1932,6 +1932,7 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     | 29 | 0.62 | 0.70 | 75.5 | 76.6 | 46.0 | 30.0 | 0.637 | 0.608 | -0.500 | 0.789 | 0.1 |
     | 30 | 0.03 | 0.56 | 84.6 | 97.1 | 32.0 | 43.1 | 0.721 | 0.327 | -0.321 | 0.861 | 0.0 |
 
+    CI's run of commit f0f5395 (this tree, clean clone) read the same 30 rows to the digit.
     27 read a figure, all within 2 deg (0.00 to 0.62); seed 14 drifts -1.12% with vk settled at
     1.008 V (note 107's delta); seeds 19 and 21 run too slowly for the window's 32 cycles (31 and 29,
     vk 0.762 and 0.714 V, f0 under 7.1 MHz); none stopped at its initial point. On commit 20d280f
@@ -1953,3 +1954,24 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     The pins' means still follow the single-unit I_DC line (55 to 116 uA with the buffer, 56 to
     137 uA without, note 104), the trims spread 0.33 / 0.34 at one sigma with the buffer, and the
     smallest trough of a seed that reads a figure is 19.3 uA.
+110. **CI's run of commit f0f5395, and its control nodes.** The clean clone's `.ci/run` (empty
+    HOME, the 8-core machine idle but for it): 131 tests passed, integ_ni and integ_inv SIGNOFF
+    PASS, the macro SIGNOFF FAIL in 30 wall minutes and 177.3 CPU-minutes. The model bench stopped
+    at tt and slow: its integ_inv deck stopped with a time step too small at 1.09 us (tt, in the pin
+    follower xqh) and 1.60 us (slow), near the enb edge, as integ_inv_gain had under KLU on the
+    drawing of note 106, so the model's four rows read no value and servo_rz, judged on
+    model_settle, could catch nothing. The model bench's integ_inv decks now run on the sparse
+    solver; `signoff sim` of model at tt / slow / fast then read freq_err_pct 0.344 / 0.015 /
+    1.331%, model_settle 5.41 / 1.20 / 6.05 us, loop_overshoot 15.9 / 13.0 / 21.5%, and the model's
+    vk 0.948 V at tt. Every other row read as the README gives it; the spec check's other miss was
+    quad_mismatch (note 109's seeds, the same to the digit), and the faults check's no_kick.
+    Control nodes of its osc runs, over the window unless named (osc saves vk, vpk, vref and the
+    trims; the bias rails and the state nodes are not saved there and were not read): vk a quiet
+    level at 0.8802 / 0.9036 / 0.8782 V at tt / slow / fast, drifting 0.011 mV/us or less, with
+    2.02 / 3.91 / 2.16 mV p-p of ripple (mostly at f0 since servo_ota's wire loads, note 102);
+    vpk - vref -0.09 / -0.14 / -0.09 mV on average; vref 0.6198 / 0.6068 / 0.6421 V; trims -0.005
+    / -0.040 / 0.019 (I) and -0.014 / -0.008 / -0.012 (Q). At the enable edge vk, still preset,
+    swings to 1.90 / 1.88 / 1.84 V and stays above 1.0 V for 0.10 to 0.13 us while the rails start
+    (1.62 V in note 99), and is at 0.886 / 0.914 / 0.872 V by 2.3 us; the trims dip to -0.14 to
+    -0.19 while vbr rises through the transmission gate's dead band and are back by the release;
+    vpk - vref peaks at 27 to 38 mV after the release.
