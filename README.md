@@ -121,7 +121,13 @@ KLU), so the model's rows read no value and the planted servo_rz, judged on mode
 catch nothing. The spec check's other miss was quad_mismatch and the faults check's other miss
 no_kick, both in signoff/pending; swap_pins, long_release and ref_slip were caught. It printed 30
 wall minutes and 177.3 CPU-minutes against a budget of 200. The model bench's integ_inv decks run on
-the sparse solver since (design note 110).
+the sparse solver since (design note 110). The clean clone's `.ci/run` of commit 3e781d1, the
+same way: rc 0, 131 tests passed, integ_ni and integ_inv SIGNOFF PASS, the macro SIGNOFF OPEN
+with the spec check's one miss quad_mismatch (27 of 30 seeds, the same to the digit) and the
+faults check's no_kick, both in signoff/pending; swap_pins, long_release, ref_slip and servo_rz
+were caught, and the model's rows read as the table gives them. It printed 39 wall minutes and
+244.6 CPU-minutes, over the budget of 200 (pending ci_cpu): the seeds took 116.0 run-folder
+minutes, at most 4.8 a seed, and no single run more than 8.8 (osc at fast).
 
 ## Drawn core
 

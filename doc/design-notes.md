@@ -1975,3 +1975,15 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     (1.62 V in note 99), and is at 0.886 / 0.914 / 0.872 V by 2.3 us; the trims dip to -0.14 to
     -0.19 while vbr rises through the transmission gate's dead band and are back by the release;
     vpk - vref peaks at 27 to 38 mV after the release.
+111. **CI's run of commit 3e781d1.** The clean clone's `.ci/run` (empty HOME, the 8-core machine
+    idle but for it): rc 0, 131 tests passed, integ_ni and integ_inv SIGNOFF PASS, the macro
+    SIGNOFF OPEN, its only misses quad_mismatch (note 109's 30 rows to the digit) and the fault
+    no_kick; servo_rz was caught again, and the model's rows read what note 110 gives. It printed
+    39 wall minutes and 244.6 CPU-minutes against the budget of 200. By run folder
+    (../shared/tools/run-minutes): osc's 30 seeds 116.0 (at most 4.8 a seed), osc's five corner
+    and load-range runs 29.4 (8.8 at most, fast at 1.0 V), enable 21.0, tempco 15.2, loopstep
+    10.6, startup 9.3, vce 8.9, the faults' runs 10.4, settle 2.9; 223.8 in all, the rest the
+    tests, the drawings and the model bench. The same 30 seeds cost 77.9 run-folder minutes in
+    `signoff sim` four at a time beside another four (note 109), and 81.3 in CI's run of commit
+    6240a53 on the circuit before notes 101 to 108. Why CI's seeds now cost half as much again is
+    not traced; the budget is not met on this commit.
