@@ -6,8 +6,8 @@ evlogq osc bench: enable at t = 0 from the disabled state, settle, then at least
 * 0.5 us with en low, so the bench starts from the disabled state reached by power-up (the
 * disabled operating point itself does not converge in ngspice); en steps up at 1 us.
 * tmax, the largest step: 0.4 ns at fast, where THD stands nearest its limit, and 1 ns at tt and
-* slow. Against a 0.25 ns step (make step-check) THD reads high by a tenth of its margin or less,
-* but by 0.055% at tt against a tenth of 0.041%, kept for the CI's time (design notes).
+* slow. Against a 0.25 ns step (make step-check) THD reads within a tenth of its margin at each
+* corner (design notes).
 .param tmax = {vdd > 2.9 ? 0.4n : 1n}
 .include top/evlogq.spice
 vdd vdd 0 pwl(0 0 0.5u {vdd})

@@ -91,8 +91,8 @@ xmdb dd nc dsb dsb sg13_hv_pmos w=4u l=1u
 xmdk dda dda vss vss sg13_hv_nmos w=2u l=2u
 xmdd dd dd vss vss sg13_hv_nmos w=4u l=4u
 xmdo c1 dd vss vss sg13_hv_nmos w=4u l=4u
-* 10% under I_B/4: the drawn core grows faster than its schematic (wiring, self-heating), and
-* the difference damps it back to balance at the servo's preset
+* 10% under I_B/4, so that the drawn core, which grows faster than its schematic (wiring,
+* self-heating), balances at the servo's preset
 xmds c1 pg dss vdd sg13_hv_pmos w=1.8u l=2u
 * while enb is high the tail is held at vss, which turns the pair off, and the I_B/4 source is
 * cut: left on, it ran into iref through the precharge switch and lifted every I_DC copy
@@ -117,7 +117,7 @@ xmhc vdd vcas1 ch vss sg13_hv_nmos w=10u l=0.5u
 xmhs ng nc vss vss sg13_hv_nmos w=8u l=2u
 * floor on nn: past a state of 2*I_DC the N diode is off, and nn would fall until xmtc and qt
 * saturate and both states die. This follower holds nn near a threshold under vcas1; at the
-* normal crest it leaks 0.4 nA at tt and 3.5 nA at fast (W/L 2 leaked 38 nA there)
+* normal crest it leaks 0.4 nA at tt and 3.5 nA at fast, which its length keeps low
 xmfl vdd vcas1 nn vss sg13_hv_nmos w=1u l=2u
 * detector copy, I_DC - i, through a P mirror: its lag is in the amplitude loop alone, and an
 * N sink on det itself would leave the trough too little headroom

@@ -24,11 +24,10 @@ xmqc prs preb vdd vdd sg13_hv_pmos w=2u l=0.5u
 xmqd prs preb vss vss sg13_hv_nmos w=1u l=0.5u
 * start kick: while the states are held, a P unit holds I_B across 4 R_B (four units of the
 * delta-Vbe resistor), so kk sits at 4*nf*V_T*ln 8. A gate delay after the switch opens, kk is
-* pulled to vss and pulls c2 down through 0.43 pF, about a twelfth of C2 + C_k, by nf*V_T*ln 2: I_Q
-* starts at I_DC/2, the trough of the final swing, at every temperature and supply. A kick from
-* a rail edge (vdd/100) started the pins at 45 to 57 uA at tt and near m = 0.7 at -40 C. With
-* exactly a twelfth (0.4 pF) they started 11% low at tt and slow: some charge goes while the
-* switch opens and into c2's own node capacitance.
+* pulled to vss and pulls c2 down by nf*V_T*ln 2: I_Q starts at I_DC/2, the trough of the
+* final swing, at every temperature and supply, because the step is a multiple of V_T. 0.43 pF
+* is a little over a twelfth of C2 + C_k: some of the charge goes while the switch opens and
+* into c2's own node capacitance
 xmqe prk prs vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmqf prk prs vss vss sg13_hv_nmos w=1u l=0.5u
 xmkp kp pg vdd vdd sg13_hv_pmos w=8u l=2u
@@ -93,7 +92,7 @@ xmhc vdd vcas1 ch vss sg13_hv_nmos w=10u l=0.5u
 xmhs ng nc vss vss sg13_hv_nmos w=8u l=2u
 * floor on nn: past a state of 2*I_DC the N diode is off, and nn would fall until xmtc and qt
 * saturate and both states die. This follower holds nn near a threshold under vcas1; at the
-* normal crest it leaks 0.4 nA at tt and 3.5 nA at fast (W/L 2 leaked 38 nA there)
+* normal crest it leaks 0.4 nA at tt and 3.5 nA at fast, which its length keeps low
 xmfl vdd vcas1 nn vss sg13_hv_nmos w=1u l=2u
 * detector copy, I_DC - i, through a P mirror: its lag is in the amplitude loop alone, and an
 * N sink on det itself would leave the trough too little headroom

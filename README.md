@@ -9,6 +9,78 @@ There is no logic: the enable is a pin with a transistor-level receiver, so no l
 test, OpenROAD flow or logic fault applies. The datasheet is doc/datasheet.md; the Verilog-A
 model is models/evlogq.va, and its long records are in doc/records.md.
 
+## Set-up and use on a fresh machine
+
+The project needs the tools listed under Tools below on the machine; everything else it installs
+itself. In a fresh clone, two commands do the whole set-up and the work.
+
+The main job, one simulation of the osc bench at the typical corner:
+
+    make sim BENCH=osc CORNER=tt
+
+It installs the Python packages that the post scripts import (numpy, matplotlib, pytest), draws
+integ_ni and integ_inv in Magic (the macro takes both from their extracted layouts), and runs
+`signoff sim` of osc at tt with no mismatch samples. It prints every figure of the bench (the
+frequency, THD and peak of each pin, the quadrature error, the supply current, the envelope's
+settling, vk's ripple, each pin's mean and trough and the centring trims) and the rows that
+judge them. The run folder is build/sim_osc_tt.
+
+The tests, which are what CI runs:
+
+    make test
+
+It runs the project's own tests (pytest on the post scripts, the model's fit and the generated
+files), prints signoff/pending, draws the core, and then runs the whole sign-off: `signoff run`
+of integ_ni alone and of integ_inv alone (DRC, LVS, extraction and one row on each extracted
+cell) and of the macro (every bench at tt, slow and fast, the 30 mismatch seeds, the model and
+the planted faults). `.ci/run` installs make and the Python packages where they are missing,
+runs `make test` with an empty HOME, fails on SIGNOFF FAIL or SIGNOFF ERROR, and prints its wall
+minutes and CPU-minutes. Both commands work in a clone with nothing beside it: `signoff run`
+compares the locked rows with ../shared/lock only where that folder exists.
+
+## Tools
+
+The project needs `signoff` (the project's sign-off, on PATH), ngspice 45, OpenVAF (which
+compiles the Verilog-A model), Magic (which draws the core; signoff also runs Netgen and KLayout
+for LVS and DRC), python3 and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run`
+is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that
+failed is listed, with its reason, in signoff/pending, which `make test` prints.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `make sim BENCH=NAME CORNER=tt\|slow\|fast` | one bench of signoff/evlogq.toml at one corner (osc, settle, tempco, loopstep, startup, enable, vce, servo_ac, model) |
+| `make seeds BENCH=osc` | osc at tt with the 30 mismatch seeds of quad_mismatch |
+| `make seeds-table RUN=FOLDER` | the design notes' table of those seeds from a run folder |
+| `make step-check` | osc at a 0.25 ns step at each corner, the reference for the bench's own step |
+| `make loop` | the amplitude loop's design benches (plant, servo_ac, servo_ota_tb) at each corner |
+| `make plant-seeds` | the plant's growth rate at the servo's preset over 10 mismatch seeds |
+| `make blocks` | the block benches of peak_det, ptat_bias and centre at each corner |
+| `make budget` | the DC-level budget under mismatch, one device at a time and then one device family over 10 seeds, on the schematic at tt (about 140 CPU-minutes) |
+| `make layout`, `make layout-png` | draw integ_ni and integ_inv; their pictures in doc/ |
+| `make signoff` | the whole sign-off of integ_ni, integ_inv and the macro |
+| `make vce-deck` | rewrite benches/vce.sp after a cell gains or loses an NPN |
+| `make wire-loads` | rewrite the schematic blocks' wire loads after a block gains or loses a device |
+| `make records`, `make plots` | the model's long records (doc/records.md) and the datasheet's plots |
+
+## Verilog-A model
+
+models/evlogq.va writes the macro as its equations: the two log-domain states on their
+capacitors with each integrator's gain per unit bias and phase error, integ_inv's damping input,
+the four-phase detector as a hold with its refresh ripple, servo_ota's transfer with its clamps,
+lead and preset, the PTAT bias and its temperature law, and the pins as current sinks. It is
+continuous in time (ddt on capacitors only), as OpenVAF requires. The command bench `model`
+(benches/model.py) takes every parameter from block decks that it runs at the corner through the
+corner's netlist (benches/model/: integ_inv, integ_inv_gd, integ_ni, ptat_bias, peak_det,
+servo_ota; the integrators extracted), compiles the model with OpenVAF, runs it and the
+transistors' frequency, and prints model.freq_err_pct, the model's settling after en and its
+overshoot after loopstep's iamp step. The results table gives its figures. The model's loop
+settles with vk about 70 mV above the transistors' at tt, so its settling after en is its own,
+not the circuit's (pending as model_balance). `make records` runs the long records on the model
+(amplitude settling over iamp steps, a spectrum of over 2,000 cycles, frequency over temperature
+and supply) and writes doc/records.md.
+
 ## Block diagram
 
 ```

@@ -400,8 +400,8 @@ the exponentials, so its THD says nothing of the circuit's.
   as operating_points.
 - At fast with the pins at 1.0 V, THD of Q reads 0.814% against 1%: the output cascodes stay
   saturated only while vload exceeds vcas0 − Vt, about 0.1 V of margin at fast (design note 103).
-- osc at tt steps at 1 ns, where THD of I read 0.055% above a 0.25 ns step before this
-  revision, against a tenth of the margin, 0.041%. The reading errs high.
+- osc steps at 1 ns at tt and slow and 0.4 ns at fast. Against a 0.25 ns step its THD reads
+  within a tenth of each corner's margin (0.040% high at tt against 0.062, design note 114).
 - Not run: any noise analysis (ngspice has no periodic noise analysis, and no bench runs
   .noise), the output resistance of the pins, supply rejection, vload other than 1.0, 1.3 and
   1.6 V and mismatch at corners other than tt. The long settling and spectrum records are

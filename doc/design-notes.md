@@ -1987,3 +1987,70 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     `signoff sim` four at a time beside another four (note 109), and 81.3 in CI's run of commit
     6240a53 on the circuit before notes 101 to 108. Why CI's seeds now cost half as much again is
     not traced; the budget is not met on this commit.
+
+## CI's time, the power-up and the supply
+
+112. **What a seed costs, alone and beside seven others.** On the tree of commit c55ac6c (the
+    circuit of commit f0f5395), on this project's 8-core host, idle but for the runs named:
+    `signoff sim signoff/evlogq.toml osc --corner tt --samples 0 -j 1` ran the nominal draw and
+    the two load-range copies one at a time, 108 s each from ngspice's start to its last file,
+    5.6 CPU-minutes for the three (user and system time); `--samples 6 -j 8` ran the nominal
+    draw and six seeds beside each other, 112 to 122 s each (the nominal 121 s). Beside seven
+    others a run costs 4 to 13% more than alone, not half as much again. The same deck run by
+    ngspice with `rusage all` takes 17,869 accepted time points (the 1 ns largest step sets
+    them, 17.5 us over 1 ns) and 256 rejected, 3.2 Newton iterations a point, and spends 80% of
+    its time loading the matrix, that is evaluating the devices: a run costs its length over
+    its step times the devices' evaluation. Two solver settings were read on the same deck,
+    four runs side by side: reltol 3e-4 in place of 1e-4 took 6% fewer iterations and read
+    every figure to four digits at tt and slow (quad 0.06927 against 0.06926 deg at tt, 0.17974
+    against 0.17972 at slow); method=trap took 5% fewer and read THD of I 0.351% against gear's
+    0.384% and the frequency 0.07% higher, another integration error, not a saving. Neither is
+    taken: 6% does not move the budget.
+    The 116 against 77.9 run-folder minutes of note 111 is a difference in what was counted.
+    The earlier ../shared/tools/run-minutes counted a run from its run.sp, which signoff writes
+    when it queues the run; `signoff run` queues every run of the macro at once, so each seed's
+    count held its wait for a core, while `signoff sim` of the seeds alone, eight at a time,
+    waited little. The tool now counts from ngspice's start (run.log's birth).
+    Hosts of this kind differ by more than the 1.5 times the plan assumed: osc at tt costs 1.8
+    CPU-minutes alone here, 5.3 on the host of the issue's review and about 4.8 a seed beside
+    seven others on the host of the README's run of commit 3e781d1. .ci/run therefore prints its
+    CPU-minutes also in units of the run's longest seed: the budget, 130 CPU-minutes where the
+    longest seed costs 4.8 and 200 where it costs 6.7, is about 27 of them.
+113. **The seeds at a coarser step.** The seed runs judge quadrature alone (the row
+    quad_mismatch), so the step they need is the one that holds quad. The osc deck that
+    `signoff sim` writes for a seed was run by ngspice with its seed and its largest step set by
+    hand, on the nominal draw and the five seeds with the largest errors in note 109's table,
+    four runs side by side, and read by benches/fft.py as signoff would:
+
+    | draw | quad at 1 ns (deg) | at 2 ns | at 3 ns | CPU at 1 / 2 / 3 ns (s) |
+    |---|---|---|---|---|
+    | nominal | 0.06926 | 0.06106 (-0.008) | 0.03735 (-0.032) | 114.6 / 72.8 / 53.1 |
+    | 29 | 0.62324 | 0.61015 (-0.013) | 0.57373 (-0.050) | 114.1 / 74.4 / 55.5 |
+    | 3 | 0.52612 | 0.52399 (-0.002) | 0.51585 (-0.010) | 109.2 / 74.5 / 50.3 |
+    | 6 | 0.35604 | 0.34728 (-0.009) | 0.32228 (-0.034) | 104.0 / 69.6 / 49.6 |
+    | 2 | 0.30469 | 0.29286 (-0.012) | 0.25998 (-0.045) | 107.7 / 69.3 / 52.8 |
+    | 22 | 0.27744 | 0.27428 (-0.003) | 0.26303 (-0.014) | 102.0 / 66.7 / 47.7 |
+
+    At 2 ns every draw reads quad within 0.013 deg of 1 ns, at 0.65 of the CPU time; at 3 ns the
+    error reaches 0.050 deg. The coarser step reads low, never high, on these six draws. The
+    other figures move more (THD of I on the nominal draw 0.384 / 0.538 / 0.812%, gear's error;
+    the frequency -0.27% at 2 ns; env_settle 2.08 / 4.75 us), so only the quadrature row can run
+    so. The osc runs of the seeds would cost 30 x 0.35 of a seed less, about 10 seed-units of
+    the budget's 27. The row is locked: it would need the seeds run with the osc deck's
+    parameter tmax at 2 ns (`at = {tmax = 2e-9}` on quad_mismatch), which only the
+    specification's owner can set. The seeds therefore still run at 1 ns.
+114. **osc's own step against 0.25 ns, on this circuit.** The osc decks that `signoff sim` wrote
+    for the nominal draw at each corner (tree of commit c55ac6c), run by ngspice with the
+    largest step set to 0.25 ns, against the bench's own step (1 ns at tt and slow, 0.4 ns at
+    fast), read by benches/fft.py:
+
+    | corner | THD of I, own step / 0.25 ns (%) | THD of Q (%) | a tenth of the margin | quad (deg) | frequency (MHz) |
+    |---|---|---|---|---|---|
+    | tt | 0.3844 / 0.3446 (+0.040) | 0.4697 / 0.4277 (+0.042) | 0.062 / 0.053 | 0.0693 / 0.0703 | 9.4246 / 9.4325 |
+    | slow | 0.1412 / 0.1610 (-0.020) | 0.1495 / 0.1524 (-0.003) | 0.086 / 0.085 | 0.1797 / 0.1802 | 7.8795 / 7.8841 |
+    | fast | 0.7276 / 0.7228 (+0.005) | 0.7604 / 0.7551 (+0.005) | 0.027 / 0.024 | 0.1227 / 0.1226 | 11.4448 / 11.4463 |
+
+    Every THD reads within a tenth of its corner's margin of the 0.25 ns figure, so the plan's
+    condition on osc's step holds at each corner on this circuit, and the row osc_step_tt (note
+    79: 0.055% high at tt on the circuit before the centring loops) is off the pending list.
+    The runs at 0.25 ns cost 7.0 CPU-minutes each here, against 1.8 at 1 ns.
