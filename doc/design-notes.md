@@ -2054,3 +2054,10 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     condition on osc's step holds at each corner on this circuit, and the row osc_step_tt (note
     79: 0.055% high at tt on the circuit before the centring loops) is off the pending list.
     The runs at 0.25 ns cost 7.0 CPU-minutes each here, against 1.8 at 1 ns.
+115. **Trials that stood beside devices, kept here.** integ_ni's start kick: a kick from a rail
+    edge (vdd/100 through a capacitor) started the pins at 45 to 57 uA at tt and near m = 0.7
+    at -40 C, which the V_T-sized kick of 4·nf·V_T·ln 8 across four R_B units replaced; with
+    the kick cap at exactly a twelfth of C2 + C_k (0.4 pF) the pins started 11% low at tt and
+    slow, hence 0.43 pF. The nn floor follower xmfl at 1/0.5 um leaked 38 nA at fast at the
+    normal crest (note 49's 1/2 um leaks 3.5 nA). integ_inv's I_B/4 source xmds went from 5%
+    over to 2.5% under and then 10% under I_B/4 (notes 29, 35 and 40).
