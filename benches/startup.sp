@@ -5,6 +5,10 @@ evlogq startup bench: the PTAT core from a slow supply ramp and from an enable e
 *   b: vdd ramps over 0.5 us with en low (the disabled operating point itself does not converge
 *      in ngspice), en rises on a 10 ns edge at 1.5 us; t0 is en crossing vdd/2
 * Each run ends at t0 + 5 us. The load is the whole macro, pins held at vload.
+* Case c holds both pins through a slow tied ramp (review R15): vdd ramps over 30 us with en tied
+* to it and the run ends 14 us after the ramp; benches/startup.py prints pin_ramp_ratio, the
+* largest pin current over R15's bound from the run's last 2 us. Its 10 ns step cap reads the
+* figure within 0.5% of a 2 ns cap at slow (design notes)
 .include top/evlogq.spice
 .param tramp=10u tied=1
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -14,7 +18,7 @@ xdut vdd 0 en iamp ioi ioq evlogq
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
 .option method=gear reltol=1e-4
-.save v(xdut.xbias.e2) v(vdd) v(en)
+.save v(xdut.xbias.e2) v(vdd) v(en) i(vli) i(vlq)
 .control
 tran 2n 15u 0 2n
 wrdata startup_a.txt v(xdut.xbias.e2) v(vdd) v(en)
@@ -24,5 +28,11 @@ alterparam tied = 0
 reset
 tran 2n 6.505u 0 2n
 wrdata startup_b.txt v(xdut.xbias.e2) v(vdd) v(en)
+destroy all
+alterparam tramp = 30u
+alterparam tied = 1
+reset
+tran 10n 44u 0 10n
+wrdata startup_c.txt i(vli) i(vlq) v(vdd)
 .endc
 .end

@@ -7,11 +7,50 @@
 * inv1 is long and weak: at en = 0.3*vdd (0.9 V at 3.0 V, ff, 105 C) its nmos is
 * half on, and the crowbar current must stay well under 1 uA. P/N = 3 in W/L puts the
 * switching point near vdd/2. It still slews its gate loads in tens of ns.
-xmi1n enbi en vss vss sg13_hv_nmos w=0.5u l=20u
-xmi1p enbi en vdd vdd sg13_hv_pmos w=1.5u l=20u
-* inv2 sees a full-rail input (enbi): no crowbar, so short devices for edge speed
-xmi2n enx enbi vss vss sg13_hv_nmos w=1u l=0.5u
-xmi2p enx enbi vdd vdd sg13_hv_pmos w=3u l=0.5u
+xmi1n enr en vss vss sg13_hv_nmos w=0.5u l=20u
+xmi1p enr en vdd vdd sg13_hv_pmos w=1.5u l=20u
+* inv2 is a nor of enr and ub: en counts as high only while the supply is good. Its inputs are
+* full-rail, so short devices for edge speed; the P pair in series is twice as wide
+xmi2p i2a enr vdd vdd sg13_hv_pmos w=6u l=0.5u
+xmi2q enx ub i2a vdd sg13_hv_pmos w=6u l=0.5u
+xmi2n enx enr vss vss sg13_hv_nmos w=1u l=0.5u
+xmi2m enx ub vss vss sg13_hv_nmos w=1u l=0.5u
+* inv3: enbi, the inverse of enx, for the switches that en low drove before
+xmi3n enbi enx vss vss sg13_hv_nmos w=1u l=0.5u
+xmi3p enbi enx vdd vdd sg13_hv_pmos w=3u l=0.5u
+
+* supply good: vdd against Vbe*(Ra + Rb)/Rb, on while en is high (enr low). A Vbe level is
+* highest cold, where the core's stack (I_DC*R0 + Vbe + Vgs) needs most headroom, and carries
+* no MOS threshold. Below the on-level ub holds the macro disabled exactly as en low does. On at
+* 2.44 / 2.17 / 1.86 V and off at 2.33 / 2.07 / 1.76 V at slow / tt / fast; the enable edge
+* at slow spikes the pins past review R15's bound below about 2.33 V
+xmus us enr vdd vdd sg13_hv_pmos w=4u l=0.5u
+* divider in rhigh: 1.03 Mohm, 2.2 uA at 2.3 V; ratio only, so its corner and tc cancel. w=1u
+* for matching (0.23% and 0.33% at 1 sigma on xrua and xrub1, 4 and 5 mV of the on-level)
+xrua us ut vss rhigh w=1u l=486u b=0
+xrub1 ut uh vss rhigh w=1u l=233u b=0
+* hysteresis: shorted while the supply is bad, so the on-level sits 4.4% above the off-level;
+* 4/0.5 is about 0.4 kohm against xrub2's 9.5 kohm
+xrub2 uh vss vss rhigh w=1u l=6.7u b=0
+xmuh uh ub vss vss sg13_hv_nmos w=4u l=0.5u
+* reference: one Q unit as a diode at about 2 uA from a 0.57 Mohm rhigh (V_CE = Vbe); its area
+* draw moves the on-level 6 mV at 1 sigma
+xrud us ux vss rhigh w=1u l=400u b=0
+xqud ux ux vss vss npn13G2 Nx=1 selft=0
+* P pair 8/4 (0.8 mV a side at 1 sigma), gates near Vbe, on a long tail of about 2 uA;
+* N mirror 4/8 (1.2 mV a side)
+xmut uc enr vdd vdd sg13_hv_pmos w=1u l=10u
+xmupa um ut uc vdd sg13_hv_pmos w=8u l=4u
+xmupb ug ux uc vdd sg13_hv_pmos w=8u l=4u
+xmuna um um vss vss sg13_hv_nmos w=4u l=8u
+xmunb ug um vss vss sg13_hv_nmos w=4u l=8u
+* ug rises once ut passes ux; ub is its inverse
+xmuip ub ug vdd vdd sg13_hv_pmos w=2u l=0.5u
+xmuin ub ug vss vss sg13_hv_nmos w=1u l=0.5u
+* off with en low: ug and the tail to vss, no floating node
+xmudg ug enr vss vss sg13_hv_nmos w=1u l=0.5u
+xmudt uc enr vss vss sg13_hv_nmos w=1u l=0.5u
+
 * late disable: the core, pg, pc, nc, vcas0, vcas1 and the I_DC line stay up for 0.3 to 0.6 us
 * after en falls; enb drops at once, and nref with it, so each integrator's local I_DC diode
 * (pr) charges back to off and nc empties the pin stages' nn and ng while every cascode rail
@@ -236,8 +275,9 @@ cw_ekd ekd vss 15f
 cw_ekn ekn vss 9f
 cw_en en vss 9f
 cw_enb enb vss 15f
-cw_enbi enbi vss 27f
-cw_enx enx vss 18f
+cw_enbi enbi vss 21f
+cw_enr enr vss 27f
+cw_enx enx vss 27f
 cw_hac hac vss 18f
 cw_hb hb vss 18f
 cw_hm hm vss 12f
@@ -245,6 +285,7 @@ cw_hn hn vss 12f
 cw_hs hs vss 12f
 cw_ht ht vss 15f
 cw_hx hx vss 18f
+cw_i2a i2a vss 9f
 cw_iamp iamp vss 18f
 cw_iref iref vss 15f
 cw_is1 is1 vss 9f
@@ -268,6 +309,14 @@ cw_rdn rdn vss 9f
 cw_su su vss 18f
 cw_sua sua vss 9f
 cw_sub sub vss 9f
+cw_ub ub vss 18f
+cw_uc uc vss 15f
+cw_ug ug vss 18f
+cw_uh uh vss 12f
+cw_um um vss 15f
+cw_us us vss 12f
+cw_ut ut vss 12f
+cw_ux ux vss 15f
 cw_v0 v0 vss 9f
 cw_v1 v1 vss 12f
 cw_vb vb vss 42f
