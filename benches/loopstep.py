@@ -1,13 +1,20 @@
 #!/usr/bin/env python3
-"""Overshoot of the amplitude loop after the iamp step of benches/loopstep.sp.
+"""Overshoot of the amplitude loop after the iamp step of benches/loopstep.sp, and the envelopes'
+deviation after its supply step.
 
-Reads $SIGNOFF_DIR/loopstep.txt (ngspice wrdata: time and i(vli), then the control nodes). The
-envelope of pin I is half its peak-to-peak over a sliding window of one period. Its value before
-the step is the mean over the 2 us before the edge, its final value the mean over the last 2 us.
-From one period after the edge's end, overshoot_pct is how far the envelope passes its final
-value, in percent of the change; env_before_ua and env_final_ua are printed beside it.
-Exits non-zero, printing no figure, on a missing or short file, a change under 0.5 uA, or an
-envelope still drifting at the end by more than 10% of the change.
+Reads $SIGNOFF_DIR/loopstep.txt (ngspice wrdata: time and i(vli), the control nodes, then
+i(vlq)). Each pin's envelope is half its peak-to-peak over a sliding window of one period.
+The iamp step: its value before the step is the mean over the 2 us before the edge, its final
+value the mean over the 2 us before the supply step. From one period after the edge's end,
+overshoot_pct is how far pin I's envelope passes its final value, in percent of the change;
+env_before_ua and env_final_ua are printed beside it.
+The supply step: each pin's final value is its envelope's mean over the run's last 1 us, and
+supply_dev_pct the larger of the two pins' largest deviation from it after the step, in percent
+of it; supply_settle_us is the last time after the step that either pin's envelope stands more
+than 1% off its final value.
+Exits non-zero, printing no figure, on a missing or short file, a change under 0.5 uA, an
+envelope still drifting before the supply step by more than 10% of the change, or an envelope
+drifting across the last 1 us by more than SUPPLY_DRIFT of its final value.
 """
 import os
 import sys
@@ -17,6 +24,8 @@ from numpy.lib.stride_tricks import sliding_window_view
 
 T_STEP = 8e-6  # t_step of benches/loopstep.sp
 T_EDGE = 0.5e-6
+T_SUPPLY = 14e-6  # t_vs of benches/loopstep.sp: the supply step
+SUPPLY_DRIFT = 0.002  # largest drift of a settled envelope across the last 1 us
 DT = 0.25e-9
 
 
@@ -35,7 +44,12 @@ def envelope(t, x, t_step=T_STEP):
     return tu[: len(env)] + n * DT / 2, env, n * DT
 
 
-def overshoot(t, x, t_step=T_STEP):
+def overshoot(t, x, t_step=T_STEP, t_end=None):
+    """(overshoot in % of the change, envelope before, final envelope) of the step at t_step,
+    read up to t_end (the end of the data if None)."""
+    if t_end is not None:
+        keep = t <= t_end
+        t, x = t[keep], x[keep]
     te, env, period = envelope(t, x, t_step)
     before = env[(te > t_step - 2e-6) & (te < t_step - period)].mean()
     tail = te > te[-1] - 2e-6
@@ -52,19 +66,45 @@ def overshoot(t, x, t_step=T_STEP):
     return 100 * (peak - final) / change, before, final
 
 
+def supply_deviation(t, x, t_supply=T_SUPPLY):
+    """(largest deviation in % of the final envelope, last time in s after t_supply outside 1% of
+    it, final envelope) of the envelope of x after the supply step at t_supply."""
+    te, env, _ = envelope(t, x, t_supply)
+    tail = te > te[-1] - 1e-6
+    final = env[tail].mean()
+    if final < 1e-6:
+        raise ValueError("no oscillation at the end (%.3g uA)" % (final * 1e6))
+    half = te[tail] < te[-1] - 0.5e-6
+    drift = env[tail][~half].mean() - env[tail][half].mean()
+    if abs(drift) > SUPPLY_DRIFT * final:
+        raise ValueError("envelope still drifting at the end (%.3g%%)" % (100 * drift / final))
+    after = te > t_supply
+    dev = (env[after] - final) / final
+    out = np.nonzero(np.abs(dev) > 0.01)[0]
+    t1 = te[after][out[-1]] - t_supply if len(out) else 0.0
+    return 100 * np.abs(dev).max(), t1, final
+
+
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loopstep.txt")
     try:
-        d = np.loadtxt(path)
-        if d.ndim != 2 or d[-1, 0] < T_STEP + 5e-6:
+        d = np.loadtxt(path, ndmin=2)
+        if d.shape[1] < 10 or d[-1, 0] < T_SUPPLY + 3e-6:
             raise ValueError("run too short")
-        pct, before, final = overshoot(d[:, 0], -d[:, 1])
+        t = d[:, 0]
+        pct, before, final = overshoot(t, -d[:, 1], t_end=T_SUPPLY)
+        dev_i, t1_i, _ = supply_deviation(t, -d[:, 1])
+        dev_q, t1_q, _ = supply_deviation(t, -d[:, 9])
     except (OSError, ValueError) as err:
         print("loopstep.py: %s: %s" % (path, err), file=sys.stderr)
         return 1
     print("overshoot_pct = %.4g" % max(pct, 0.0))
     print("env_before_ua = %.4g" % (before * 1e6))
     print("env_final_ua = %.4g" % (final * 1e6))
+    print("supply_dev_pct = %.4g" % max(dev_i, dev_q))
+    print("supply_dev_i_pct = %.4g" % dev_i)
+    print("supply_dev_q_pct = %.4g" % dev_q)
+    print("supply_settle_us = %.4g" % (max(t1_i, t1_q) * 1e6))
     return 0
 
 

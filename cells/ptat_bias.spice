@@ -127,6 +127,12 @@ xmpr pr pr vdd vdd sg13_hv_pmos w=60u l=2u
 * whose 8/2 copies match to about 1.4% a sigma, so the windows and the swing's reference agree
 xmpn nref pr vdd vdd sg13_hv_pmos w=60u l=2u
 xmnf nref nref vss vss sg13_hv_nmos w=8u l=2u
+* 5 pF on the diode's 16 kohm, about 80 ns: a supply edge leaves a charge on the line (pr lags
+* vdd by a few mV for about 15 ns), and the copies carry it into every window and the replica at
+* once. Inside a fifth of a period it kicked both states (18% on the envelopes after a 0.1 V step
+* in 10 ns); spread over about a period it kicks them far less. The cap also holds the line's
+* impedance at f0 under the diode's, so the windows' f0 ripple does not grow
+xcnf nref vss cap_cmim w=57.7u l=57.7u
 
 * vcas0: cascode source at I_DC*R0
 * I_DC is flat over temperature, R0 moves -10/+10 % (res corners): source 0.45 to 0.55 V
@@ -252,7 +258,7 @@ cw_n1 n1 vss 12f
 cw_nc nc vss 60f
 cw_nn nn vss 30f
 cw_nra nra vss 9f
-cw_nref nref vss 15f
+cw_nref nref vss 18f
 cw_pa pa vss 9f
 cw_pb pb vss 9f
 cw_pc pc vss 39f
