@@ -7,8 +7,8 @@ evlogq startup bench: the PTAT core from a slow supply ramp and from an enable e
 * Each run ends at t0 + 5 us. The load is the whole macro, pins held at vload.
 * Case c holds both pins through a slow tied ramp (review R15): vdd ramps over 30 us with en tied
 * to it and the run ends 14 us after the ramp; benches/startup.py prints pin_ramp_ratio, the
-* largest pin current over R15's bound from the run's last 2 us. Its 10 ns step cap reads the
-* figure within 0.5% of a 2 ns cap at slow (design notes)
+* largest pin current over R15's bound from the run's last 2 us. A 10 ns step cap stopped with
+* a time step too small at the start at slow (design notes)
 .include top/evlogq.spice
 .param tramp=10u tied=1
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -32,7 +32,7 @@ destroy all
 alterparam tramp = 30u
 alterparam tied = 1
 reset
-tran 10n 44u 0 10n
+tran 2n 44u 0 2n
 wrdata startup_c.txt i(vli) i(vlq) v(vdd)
 .endc
 .end

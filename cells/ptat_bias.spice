@@ -19,32 +19,38 @@ xmi2m enx ub vss vss sg13_hv_nmos w=1u l=0.5u
 xmi3n enbi enx vss vss sg13_hv_nmos w=1u l=0.5u
 xmi3p enbi enx vdd vdd sg13_hv_pmos w=3u l=0.5u
 
-* supply good: vdd against Vbe*(Ra + Rb)/Rb, on while en is high (enr low). A Vbe level is
-* highest cold, where the core's stack (I_DC*R0 + Vbe + Vgs) needs most headroom, and carries
-* no MOS threshold. Below the on-level ub holds the macro disabled exactly as en low does. On at
-* 2.44 / 2.17 / 1.86 V and off at 2.33 / 2.07 / 1.76 V at slow / tt / fast; the enable edge
-* at slow spikes the pins past review R15's bound below about 2.33 V
+* supply good: vdd against (Vbe + dV)*(Ra + Rb)/Rb, on while en is high (enr low). Vbe times
+* the ratio alone falls 3.9 mV/K; dV, the comparator's offset from its 16:1 pair and 1:32
+* mirror in weak inversion (about n*V_T*ln(512)), is PTAT and takes the level to 1.3 mV/K, so
+* it sits above the 2.15 V that an enable edge needs at fast and under 2.5 V cold. Below the on-level ub
+* holds the macro disabled exactly as en low does. On at 2.43 / 2.34 / 2.25 V and off at
+* 2.30 / 2.21 / 2.12 V at slow / tt / fast
 xmus us enr vdd vdd sg13_hv_pmos w=4u l=0.5u
-* divider in rhigh: 1.03 Mohm, 2.2 uA at 2.3 V; ratio only, so its corner and tc cancel. w=1u
-* for matching (0.23% and 0.33% at 1 sigma on xrua and xrub1, 4 and 5 mV of the on-level)
+* divider in rhigh: 1.25 Mohm, 2 uA at 2.4 V; ratio only, so its corner and tc cancel. w=1u
+* for matching (0.23% and 0.25% at 1 sigma on xrua and xrub1, 4 mV of the on-level each)
 xrua us ut vss rhigh w=1u l=486u b=0
-xrub1 ut uh vss rhigh w=1u l=233u b=0
-* hysteresis: shorted while the supply is bad, so the on-level sits 4.4% above the off-level;
-* 4/0.5 is about 0.4 kohm against xrub2's 9.5 kohm
-xrub2 uh vss vss rhigh w=1u l=6.7u b=0
+xrub1 ut uh vss rhigh w=1u l=398.6u b=0
+* hysteresis: shorted while the supply is bad; with the pair's own share the on-level sits 5.6%
+* above the off-level. 4/0.5 is about 0.4 kohm against xrub2's 20 kohm
+xrub2 uh vss vss rhigh w=1u l=14.4u b=0
 xmuh uh ub vss vss sg13_hv_nmos w=4u l=0.5u
 * reference: one Q unit as a diode at about 2 uA from a 0.57 Mohm rhigh (V_CE = Vbe); its area
-* draw moves the on-level 6 mV at 1 sigma
+* draw moves the on-level 5 mV at 1 sigma. 0.6 pF: ux trails ut at the enable edge, so the pair
+* starts on the good side (on the divider's pace, um charged up and held ug low for 0.55 us)
 xrud us ux vss rhigh w=1u l=400u b=0
 xqud ux ux vss vss npn13G2 Nx=1 selft=0
-* P pair 8/4 (0.8 mV a side at 1 sigma), gates near Vbe, on a long tail of about 2 uA;
-* N mirror 4/8 (1.2 mV a side)
-xmut uc enr vdd vdd sg13_hv_pmos w=1u l=10u
-xmupa um ut uc vdd sg13_hv_pmos w=8u l=4u
-xmupb ug ux uc vdd sg13_hv_pmos w=8u l=4u
-xmuna um um vss vss sg13_hv_nmos w=4u l=8u
-xmunb ug um vss vss sg13_hv_nmos w=4u l=8u
-* ug rises once ut passes ux; ub is its inverse
+xcux ux vss cap_cmim w=20u l=20u
+* P pair 64/0.5 against 4/0.5 on a 2/10 tail (2 to 6 uA), short for a small tail node: at
+* l=1u the tail took 0.7 us to charge it at slow. The unit side sets the match, 3.2 mV at 1
+* sigma, 9 mV of the on-level
+xmut uc enr vdd vdd sg13_hv_pmos w=2u l=10u
+xmupa um ut uc vdd sg13_hv_pmos w=64u l=0.5u
+xmupb ug ux uc vdd sg13_hv_pmos w=4u l=0.5u
+* N mirror 2/2 into 64/2: l=2u keeps um's gate load (about 0.9 pF) quick at a tail/33; at
+* l=8u um lagged the supply by about 3 us. 2/2 matches to 3.5 mV, 9 mV of the on-level
+xmuna um um vss vss sg13_hv_nmos w=2u l=2u
+xmunb ug um vss vss sg13_hv_nmos w=64u l=2u
+* ug rises once ut passes ux + dV; ub is its inverse
 xmuip ub ug vdd vdd sg13_hv_pmos w=2u l=0.5u
 xmuin ub ug vss vss sg13_hv_nmos w=1u l=0.5u
 * off with en low: ug and the tail to vss, no floating node
@@ -316,7 +322,7 @@ cw_uh uh vss 12f
 cw_um um vss 15f
 cw_us us vss 12f
 cw_ut ut vss 12f
-cw_ux ux vss 15f
+cw_ux ux vss 18f
 cw_v0 v0 vss 9f
 cw_v1 v1 vss 12f
 cw_vb vb vss 42f
