@@ -39,7 +39,7 @@ seeds: setup layout
 
 RUN ?= build/signoff/evlogq
 seeds-table:
-	$(PYTHON) benches/seeds_table.py $(RUN)
+	$(PYTHON) scripts/seeds_table.py $(RUN)
 
 step-check: setup layout
 	for c in tt slow fast; do \
@@ -68,7 +68,7 @@ blocks: setup
 # three runs at a time; each case's cells are copies in build/budget/cases/NAME
 BUDGET_SIM = signoff sim signoff/budget.toml budget --corner tt
 budget: setup
-	$(PYTHON) benches/budget_cases.py
+	$(PYTHON) scripts/budget_cases.py
 	$(BUDGET_SIM) --samples 0 --out build/budget/runs/nom > build/budget/nom.log 2>&1
 	cut -d' ' -f1 build/budget/cases/list.txt | xargs -P 3 -I{} sh -c \
 	  '$(BUDGET_SIM) --samples 0 -D cells=build/budget/cases/{} --out build/budget/runs/{} > build/budget/{}.log 2>&1'
@@ -76,8 +76,8 @@ budget: setup
 	  $(BUDGET_SIM) -j 3 --samples 10 -D cells=build/budget/cases/fam_$$f --out build/budget/runs/fam_$$f > build/budget/fam_$$f.log 2>&1 || exit 1; \
 	done
 	$(BUDGET_SIM) -j 3 --samples 10 --out build/budget/runs/fam_all > build/budget/fam_all.log 2>&1
-	$(PYTHON) benches/budget_table.py md
-	$(PYTHON) benches/budget_table.py moves
+	$(PYTHON) scripts/budget_table.py md
+	$(PYTHON) scripts/budget_table.py moves
 
 MAGICRC = $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -108,10 +108,10 @@ plots: setup
 	$(PYTHON) doc/plots.py build/signoff/evlogq --records build/records
 
 vce-deck:
-	$(PYTHON) benches/gen_npn_probe.py
+	$(PYTHON) scripts/gen_npn_probe.py
 
 wire-loads:
-	$(PYTHON) benches/wire_loads.py
+	$(PYTHON) scripts/wire_loads.py
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,6 @@
 evlogq budget bench: the DC levels of the macro after the en edge, on schematic cells
 * As benches/osc.sp, ending at tstop: the centring loops (tau about 0.6 us from 0.1 us after
-* the release) have taken up each mean by the window, and benches/budget.py reads each pin's
+* the release) have taken up each mean by the window, and scripts/budget.py reads each pin's
 * mean, half swing and trough over the whole cycles of the last 2 us. The states (qt's
 * collector, xmtc), the pin stages' 2*I_DC sources (xmsac, xmsbc) and N diodes (xmndc) give each
 * pin's window; prs marks each release; trim_i and trim_q are the centring trims as in osc.sp,

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """V_CE and reverse V_EB figures of every npn13G2, from the vce bench (design review R5).
 
-Reads benches/vce_npn.txt (the NPNs and saved nets, written by benches/gen_npn_probe.py) and
+Reads benches/vce_npn.txt (the NPNs and saved nets, written by scripts/gen_npn_probe.py) and
 $SIGNOFF_DIR/vce_NN.txt (ngspice wrdata, 8 nets a file). Prints vce_max_v (largest V_CE over
 the whole run: disabled, both edges, enabled), vce_min_on_v (smallest V_CE while enabled and
 settled, 7 to 10 us) and veb_rev_max_v (largest V_E - V_B over the whole run), and names the

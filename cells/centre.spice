@@ -39,7 +39,7 @@ xmbq vbtq fd vdd vdd sg13_hv_pmos w=2u l=2u
 xci vdd vss enb run hold ti tib vbti vbri pg nc centre_gm
 xcq vdd vss enb run hold tqb tq vbtq vbrq pg nc centre_gm
 
-* wire loads: 3 fF a net and 3 fF a device terminal, written by benches/wire_loads.py
+* wire loads: 3 fF a net and 3 fF a device terminal, written by scripts/wire_loads.py
 cw_bb bb vss 9f
 cw_cb cb vss 9f
 cw_cbx cbx vss 15f
@@ -115,7 +115,7 @@ xct vbt vbr cap_cmim w=81.6u l=81.6u
 xmz vbt run vbr vdd sg13_hv_pmos w=2u l=0.5u
 xmzn vbt hold vbr vss sg13_hv_nmos w=2u l=0.5u
 
-* wire loads: 3 fF a net and 3 fF a device terminal, written by benches/wire_loads.py
+* wire loads: 3 fF a net and 3 fF a device terminal, written by scripts/wire_loads.py
 cw_d1 d1 vss 3f
 cw_d2 d2 vss 3f
 cw_d3 d3 vss 3f

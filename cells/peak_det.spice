@@ -176,7 +176,7 @@ xmun up dn vss vss sg13_hv_nmos w=1u l=0.5u
 * vref and vpk to vss only while the rails are down, so the reset never fights the replica
 xmrr vref dn vss vss sg13_hv_nmos w=0.5u l=10u
 
-* wire loads: 3 fF a net and 3 fF a device terminal, written by benches/wire_loads.py
+* wire loads: 3 fF a net and 3 fF a device terminal, written by scripts/wire_loads.py
 cw_bi bi vss 15f
 cw_bib bib vss 15f
 cw_bl bl vss 9f

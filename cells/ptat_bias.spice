@@ -7,56 +7,11 @@
 * inv1 is long and weak: at en = 0.3*vdd (0.9 V at 3.0 V, ff, 105 C) its nmos is
 * half on, and the crowbar current must stay well under 1 uA. P/N = 3 in W/L puts the
 * switching point near vdd/2. It still slews its gate loads in tens of ns.
-xmi1n enr en vss vss sg13_hv_nmos w=0.5u l=20u
-xmi1p enr en vdd vdd sg13_hv_pmos w=1.5u l=20u
-* inv2 is a nor of enr and ub: en counts as high only while the supply is good. Its inputs are
-* full-rail, so short devices for edge speed; the P pair in series is twice as wide
-xmi2p i2a enr vdd vdd sg13_hv_pmos w=6u l=0.5u
-xmi2q enx ub i2a vdd sg13_hv_pmos w=6u l=0.5u
-xmi2n enx enr vss vss sg13_hv_nmos w=1u l=0.5u
-xmi2m enx ub vss vss sg13_hv_nmos w=1u l=0.5u
-* inv3: enbi, the inverse of enx, for the switches that en low drove before
-xmi3n enbi enx vss vss sg13_hv_nmos w=1u l=0.5u
-xmi3p enbi enx vdd vdd sg13_hv_pmos w=3u l=0.5u
-
-* supply good: vdd against (Vbe + dV)*(Ra + Rb)/Rb, on while en is high (enr low). Vbe times
-* the ratio alone falls 3.9 mV/K; dV, the comparator's offset from its 16:1 pair and 1:32
-* mirror in weak inversion (about n*V_T*ln(512)), is PTAT and takes the level to 1.3 mV/K, so
-* it sits above the 2.15 V that an enable edge needs at fast and under 2.5 V cold. Below the on-level ub
-* holds the macro disabled exactly as en low does. On at 2.43 / 2.34 / 2.25 V and off at
-* 2.30 / 2.21 / 2.12 V at slow / tt / fast
-xmus us enr vdd vdd sg13_hv_pmos w=4u l=0.5u
-* divider in rhigh: 1.25 Mohm, 2 uA at 2.4 V; ratio only, so its corner and tc cancel. w=1u
-* for matching (0.23% and 0.25% at 1 sigma on xrua and xrub1, 4 mV of the on-level each)
-xrua us ut vss rhigh w=1u l=486u b=0
-xrub1 ut uh vss rhigh w=1u l=398.6u b=0
-* hysteresis: shorted while the supply is bad; with the pair's own share the on-level sits 5.6%
-* above the off-level. 4/0.5 is about 0.4 kohm against xrub2's 20 kohm
-xrub2 uh vss vss rhigh w=1u l=14.4u b=0
-xmuh uh ub vss vss sg13_hv_nmos w=4u l=0.5u
-* reference: one Q unit as a diode at about 2 uA from a 0.57 Mohm rhigh (V_CE = Vbe); its area
-* draw moves the on-level 5 mV at 1 sigma. 0.6 pF: ux trails ut at the enable edge, so the pair
-* starts on the good side (on the divider's pace, um charged up and held ug low for 0.55 us)
-xrud us ux vss rhigh w=1u l=400u b=0
-xqud ux ux vss vss npn13G2 Nx=1 selft=0
-xcux ux vss cap_cmim w=20u l=20u
-* P pair 64/0.5 against 4/0.5 on a 2/10 tail (2 to 6 uA), short for a small tail node: at
-* l=1u the tail took 0.7 us to charge it at slow. The unit side sets the match, 3.2 mV at 1
-* sigma, 9 mV of the on-level
-xmut uc enr vdd vdd sg13_hv_pmos w=2u l=10u
-xmupa um ut uc vdd sg13_hv_pmos w=64u l=0.5u
-xmupb ug ux uc vdd sg13_hv_pmos w=4u l=0.5u
-* N mirror 2/2 into 64/2: l=2u keeps um's gate load (about 0.9 pF) quick at a tail/33; at
-* l=8u um lagged the supply by about 3 us. 2/2 matches to 3.5 mV, 9 mV of the on-level
-xmuna um um vss vss sg13_hv_nmos w=2u l=2u
-xmunb ug um vss vss sg13_hv_nmos w=64u l=2u
-* ug rises once ut passes ux + dV; ub is its inverse
-xmuip ub ug vdd vdd sg13_hv_pmos w=2u l=0.5u
-xmuin ub ug vss vss sg13_hv_nmos w=1u l=0.5u
-* off with en low: ug and the tail to vss, no floating node
-xmudg ug enr vss vss sg13_hv_nmos w=1u l=0.5u
-xmudt uc enr vss vss sg13_hv_nmos w=1u l=0.5u
-
+xmi1n enbi en vss vss sg13_hv_nmos w=0.5u l=20u
+xmi1p enbi en vdd vdd sg13_hv_pmos w=1.5u l=20u
+* inv2 sees a full-rail input (enbi): no crowbar, so short devices for edge speed
+xmi2n enx enbi vss vss sg13_hv_nmos w=1u l=0.5u
+xmi2p enx enbi vdd vdd sg13_hv_pmos w=3u l=0.5u
 * late disable: the core, pg, pc, nc, vcas0, vcas1 and the I_DC line stay up for 0.3 to 0.6 us
 * after en falls; enb drops at once, and nref with it, so each integrator's local I_DC diode
 * (pr) charges back to off and nc empties the pin stages' nn and ng while every cascode rail
@@ -172,12 +127,21 @@ xmpr pr pr vdd vdd sg13_hv_pmos w=60u l=2u
 * whose 8/2 copies match to about 1.4% a sigma, so the windows and the swing's reference agree
 xmpn nref pr vdd vdd sg13_hv_pmos w=60u l=2u
 xmnf nref nref vss vss sg13_hv_nmos w=8u l=2u
-* 5 pF on the diode's 16 kohm, about 80 ns: a supply edge leaves a charge on the line (pr lags
-* vdd by a few mV for about 15 ns), and the copies carry it into every window and the replica at
-* once. Inside a fifth of a period it kicked both states (18% on the envelopes after a 0.1 V step
-* in 10 ns); spread over about a period it kicks them far less. The cap also holds the line's
-* impedance at f0 under the diode's, so the windows' f0 ripple does not grow
-xcnf nref vss cap_cmim w=57.7u l=57.7u
+* 5 pF on the line once it runs: a supply edge leaves a charge on the line (pr lags vdd by a few
+* mV for about 15 ns), and the copies carry it into every window and the replica at once. Inside
+* a fifth of a period it kicked both states (18% on the envelopes after a 0.1 V step in 10 ns);
+* spread over about a period by the cap and the diodes it kicks them far less, and the line's
+* impedance at f0 stays under the diode's. While the rails start, the cap charges on a replica
+* diode with its own 60/2 copy; once rdb rises it is joined to nref and the replica is cut, so
+* the line keeps one copy's charge and one diode. On nref from the start it made the line slew
+* for 0.4 us at every enable edge, and the rails held the pin followers' collectors at 1.7 V
+xmpm npm pr vdd vdd sg13_hv_pmos w=60u l=2u
+xmps nrc rdb npm vdd sg13_hv_pmos w=8u l=0.5u
+xmnm nrc nrc nms vss sg13_hv_nmos w=8u l=2u
+xmns nms rd vss vss sg13_hv_nmos w=8u l=0.5u
+xcnf nrc vss cap_cmim w=57.7u l=57.7u
+* 4/0.5: about 2 kohm against the diode's 16 kohm
+xmnj nref rdb nrc vss sg13_hv_nmos w=4u l=0.5u
 
 * vcas0: cascode source at I_DC*R0
 * I_DC is flat over temperature, R0 moves -10/+10 % (res corners): source 0.45 to 0.55 V
@@ -238,6 +202,7 @@ xmdc0 vcas0 dl vss vss sg13_hv_nmos w=1u l=0.5u
 xmdc1 vcas1 dl vss vss sg13_hv_nmos w=1u l=0.5u
 * sinks the 60/2 copy xmpn (I_DC) while the late disable holds pr
 xmdnf nref enbi vss vss sg13_hv_nmos w=1u l=0.5u
+xmdnm nrc enbi vss vss sg13_hv_nmos w=1u l=0.5u
 xmdnc nc dl vss vss sg13_hv_nmos w=1u l=0.5u
 * core NPN bases and collectors to vss: V_CE = 0 by construction while disabled, and no
 * floating node for the disabled operating point
@@ -273,7 +238,7 @@ xmb1n rdb rd vss vss sg13_hv_nmos w=1u l=0.5u
 xmb2p enb rdb vdd vdd sg13_hv_pmos w=2u l=0.5u
 xmb2n enb rdb vss vss sg13_hv_nmos w=1u l=0.5u
 
-* wire loads: 3 fF a net and 3 fF a device terminal, written by benches/wire_loads.py
+* wire loads: 3 fF a net and 3 fF a device terminal, written by scripts/wire_loads.py
 cw_c2 c2 vss 33f
 cw_c3 c3 vss 12f
 cw_cr cr vss 12f
@@ -287,9 +252,8 @@ cw_ekd ekd vss 15f
 cw_ekn ekn vss 9f
 cw_en en vss 9f
 cw_enb enb vss 15f
-cw_enbi enbi vss 21f
-cw_enr enr vss 27f
-cw_enx enx vss 27f
+cw_enbi enbi vss 30f
+cw_enx enx vss 18f
 cw_hac hac vss 18f
 cw_hb hb vss 18f
 cw_hm hm vss 12f
@@ -297,14 +261,16 @@ cw_hn hn vss 12f
 cw_hs hs vss 12f
 cw_ht ht vss 15f
 cw_hx hx vss 18f
-cw_i2a i2a vss 9f
 cw_iamp iamp vss 18f
 cw_iref iref vss 15f
 cw_is1 is1 vss 9f
 cw_n1 n1 vss 12f
 cw_nc nc vss 60f
+cw_nms nms vss 9f
 cw_nn nn vss 30f
+cw_npm npm vss 9f
 cw_nra nra vss 9f
+cw_nrc nrc vss 21f
 cw_nref nref vss 18f
 cw_pa pa vss 9f
 cw_pb pb vss 9f
@@ -314,21 +280,13 @@ cw_pna pna vss 9f
 cw_pnb pnb vss 9f
 cw_pnd pnd vss 9f
 cw_pne pne vss 9f
-cw_pr pr vss 24f
-cw_rd rd vss 18f
-cw_rdb rdb vss 21f
+cw_pr pr vss 27f
+cw_rd rd vss 21f
+cw_rdb rdb vss 27f
 cw_rdn rdn vss 9f
 cw_su su vss 18f
 cw_sua sua vss 9f
 cw_sub sub vss 9f
-cw_ub ub vss 18f
-cw_uc uc vss 15f
-cw_ug ug vss 18f
-cw_uh uh vss 12f
-cw_um um vss 15f
-cw_us us vss 12f
-cw_ut ut vss 12f
-cw_ux ux vss 18f
 cw_v0 v0 vss 9f
 cw_v1 v1 vss 12f
 cw_vb vb vss 42f

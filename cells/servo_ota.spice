@@ -72,7 +72,7 @@ xmpre1 x1 pr m vss sg13_hv_nmos w=1u l=0.5u
 * them, and that sink pulled x1 down and vk up to pg + |Vt| for the whole enb delay (slow)
 xmpre2 sa pr sb vss sg13_hv_nmos w=2u l=0.5u
 
-* wire loads: 3 fF a net and 3 fF a device terminal, written by benches/wire_loads.py
+* wire loads: 3 fF a net and 3 fF a device terminal, written by scripts/wire_loads.py
 cw_d1 d1 vss 3f
 cw_d2 d2 vss 3f
 cw_d3 d3 vss 3f

@@ -11,7 +11,7 @@ it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (
 four-phase detector), held on the plan before it was built; D1 and D2 were found on the block
 benches of that revision (design notes 53 and 56), and D3 in the mismatch runs of the plant and
 the macro (design notes 65 and 67). D4 to D7 were found while the Verilog-A model, its planted
-faults and the datasheet were built (design notes 73 and 77, and the runs each row names). R26 to R30 come from the review of the fourth revision (operating points under mismatch), held on the plan and the circuit as built; V1 to V9 from the review of the fifth revision's draft (centring loops, design note 87), held on the draft before anything of it was built; W1 to W11 from the review of its second draft (exponential trims in series with qt's base, one I_DC line, design note 96), held on that draft and the cells before it, before it was built. The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
+faults and the datasheet were built (design notes 73 and 77, and the runs each row names). R26 to R30 come from the review of the fourth revision (operating points under mismatch), held on the plan and the circuit as built; V1 to V9 from the review of the fifth revision's draft (centring loops, design note 87), held on the draft before anything of it was built; W1 to W11 from the review of its second draft (exponential trims in series with qt's base, one I_DC line, design note 96), held on that draft and the cells before it, before it was built. R35 comes from the review of the plan's fifth revision (CI's time). P1 to P12 come from a review of the sixth revision's first part (a supply-good level in the enable receiver and the supply step), done by hand on the specification, the plan, ptat_bias as it stood and the kit's model cards; it was held while the first cut of that part was being built, so its findings reached the build only after that cut. The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -271,7 +271,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - ptat_bias, peak_det and servo_ota are simulated as schematics with no junction areas on their MOS devices and no estimate of wiring capacitance, where the specification asks schematics to carry junction areas and estimated wire loads.
      - risk
      - Partly fixed: the kit's sg13_hv wrappers compute the MOS junction areas wherever as is 0; ptat_bias and peak_det now carry 3 fF a net plus 3 fF a device terminal to vss, a fit over the extracted integrators' 133 signal nets (design note 91), and the replica offset went from 0.43R to 0.425R for the detector's loss to them. servo_ota carries them too since the model's servo carries the lead they add and vk's pole pair (design note 102). The routes between blocks at the top level are not estimated.
-     - tests/test_generated.py (the lines are what benches/wire_loads.py writes); every row of the macro on the blocks with their wire loads (the README's CI run). open for the routes between blocks (no top level is drawn).
+     - tests/test_generated.py (the lines are what scripts/wire_loads.py writes); every row of the macro on the blocks with their wire loads (the README's CI run). open for the routes between blocks (no top level is drawn).
    * - R26
      - The servo holds the largest detector copy's crest against peak_det's own HBT copy of iref, while each window is 2·I_DC from its own cell's copy, and each copy passes 2/0.5 um mirrors: the settled seeds' half swings run 28.9 to 53.5 uA, and with the mean at a 7.5% target the trough keeps only 0.04 to 0.13·I_DC at 4 sigma.
      - fails quad_mismatch
@@ -397,3 +397,68 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - note
      - Kept: a smaller C_t needs a smaller Gm, and the base-current and ripple terms grow with it.
      - none. closed.
+   * - R35
+     - osc's cost follows its length over its step, tempco already ends 6.5 us after en, and enable's and startup's lengths are set by their rows: shortening the benches takes .ci/run from 244.6 to about 194 CPU-minutes, and the second band to about 320, against 200.
+     - fails CI's time
+     - Traced: a run's cost is its time points times the devices' evaluation (80% of it in the matrix load), a seed costs 1.04 to 1.13 times a run alone beside seven other seeds and 1.2 to 1.4 times in a whole sign-off run beside the corners' heavier runs, which is note 111's rise (design note 112). Hosts differ by up to three times, so .ci/run also prints its cost in units of its longest seed. The seeds at a 2 ns step read quad within 0.013 deg of 1 ns at 0.65 of the CPU time (design note 113), which the locked row would have to set. The two-band table is design note 118.
+     - .ci/run's printed CPU-minutes and seed units; design notes 112, 113 and 118. open (pending ci_cpu).
+   * - P1
+     - The headroom that binds at slow is vcas1's chain (regulation lost under about 2.46 V, R5's 0.3 V floor at about 2.31 V), not two Vbe and a cascoded P source (2.2 V): the window for the off level at slow is 0.19 V.
+     - margin
+     - The attempts set the level from the plant measured on the macro (an enable edge stays under R15's bound from 2.33 V at slow) rather than from a chain: on at 2.435 V and off at 2.332 V at slow in the first (design note 117). No level has landed (design note 119).
+     - startup's pin_ramp at slow on each attempt's branch (design notes 117 and 119). open.
+   * - P2
+     - A divider against a Vbe carries Vbe's slope times about 3.2 (0.74 V over -40 to 105 C), so the level that fits slow releases the hot corners 0.2 to 0.3 V under their need.
+     - fails pin_ramp at fast
+     - Confirmed: the first attempt's level is 1.864 V at fast against the 2.15 V its damping tail needs, and pin_ramp reads 1.098 there (design note 117). The second attempt's PTAT offset and the third's second level fix the slope (0.905 and 0.940 at fast) but their operating point does not converge (design note 119).
+     - startup's pin_ramp at every corner on each attempt's branch. open (pending pin_ramp).
+   * - P3
+     - The on level at slow sits near 2.5 V, and CI runs mismatch at tt alone, so a 3-sigma part may never start at slow.
+     - fails rows on silicon
+     - Budgeted one device at a time on the block bench at slow for the first two attempts: 10.8 and 15.4 mV at one sigma, the on level at most 2.475 V at 3 sigma (design notes 117 and 119).
+     - the block bench's single-device runs; no seed run of a level at slow. open.
+   * - P4
+     - At the release the macro's current through the supply's source impedance drops vdd; past the hysteresis the macro toggles at the crossing.
+     - margin
+     - The attempts' hysteresis is 4.4 to 5.6% (0.10 to 0.13 V at slow); the macro's 0.5 mA through 100 ohm drops 50 mV. The benches feed vdd from an ideal source.
+     - none yet (no bench has a source impedance on vdd). open.
+   * - P5
+     - Gating from the en pin breaks the disabled current at 0.3·vdd; a gated divider foot forward-biases or reverse-biases an NPN; a detector biased from I_B deadlocks.
+     - fails idd_disabled, en_low, npn_veb_rev
+     - In each attempt: gated by enr (inv1's output) on P devices at the top of each branch, the nodes pulled to vss while gated, biased from vdd through rhigh, not from the core (design note 117).
+     - enable's idd_disabled and en_low at every corner on each attempt's branch. open (no level landed).
+   * - P6
+     - The detector's NPN has no cascode rail while the macro is disabled, so its V_CE can reach vdd.
+     - fails npn_vce_max
+     - Every NPN of the attempts is a diode (V_CE = V_BE).
+     - vce bench at slow and fast on the first attempt's branch (1.426 / 1.24 V). open (no level landed).
+   * - P7
+     - bias_start's 10 us ramp leaves the detector's delay and the whole core start about 2 us at slow.
+     - fails bias_start
+     - The attempts add 0.10 to 0.12 us from en to enx at slow; no filter on the output.
+     - bias_start at every corner on each attempt's branch (at most 1.11 us). open (no level landed).
+   * - P8
+     - A fast ramp passes the starved window in 1.6 us and can hide the fault; the row has no falling part.
+     - margin
+     - Case c ramps over 30 us (83 to 100 mV/us), which fails at every corner on the receiver without a level (1.062 / 1.080 / 1.061, design note 117). No falling ramp is run.
+     - startup case c, every corner (the README's CI run). open for a falling ramp.
+   * - P9
+     - A brown-out does not pass through the disabled state: the late-disable timer ek drains through nc, which a collapsed core leaves at vss.
+     - margin
+     - Not built; no run covers a dip.
+     - none yet. open.
+   * - P10
+     - A single 10 ns supply step kicks the states at one phase, so its reading depends on where in the cycle it lands.
+     - fails supply_step by luck
+     - Not built: the row reads one step a corner (up at tt and slow, down at fast).
+     - supply_step at every corner (design note 116). open for more phases.
+   * - P11
+     - A permanent step either moves loop_overshoot off its corner's supply or reads supply_step at the amplitude the iamp step left.
+     - margin
+     - The step comes after loop_overshoot's window, so loop_overshoot is read at the corner's supply; supply_step is read at iamp = 11 uA.
+     - loopstep: overshoot_pct is read on data up to the supply step (tests/test_loopstep.py: the step leaves overshoot_pct as it was).
+   * - P12
+     - 8% allows about 2.7 fC a state node; each unit source on pg and the hold level's coupling to vdd exceed it as drawn.
+     - fails supply_step
+     - The plant runs found nref's share the largest (13.5 of 17.5 points at tt); 5 pF on the line, joined once the rails run, takes the step to 5.6% at tt (design notes 116 and 120); the other shares (integ_ni 4.1, integ_inv 2.2, servo_ota 1.7, centre 2.1 points) are not charge-balanced.
+     - supply_step at every corner (the README's CI run).

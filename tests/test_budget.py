@@ -1,6 +1,6 @@
-"""The DC-level budget's scripts: the post script on synthetic waveforms (benches/budget.py), the
-case copies (benches/budget_cases.py) on the cells as they stand, and the share table
-(benches/budget_table.py) on figures with a known answer."""
+"""The DC-level budget's scripts: the post script on synthetic waveforms (scripts/budget.py), the
+case copies (scripts/budget_cases.py) on the cells as they stand, and the share table
+(scripts/budget_table.py) on figures with a known answer."""
 import os
 import subprocess
 import sys
@@ -8,14 +8,14 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import budget_cases  # noqa: E402
 import budget_table  # noqa: E402
 
 
 def test_budget_post_selftest():
-    got = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "budget.py"), "--test"],
+    got = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "budget.py"), "--test"],
                          capture_output=True, text=True)
     assert got.returncode == 0, got.stdout + got.stderr
 

@@ -10,7 +10,7 @@ def test_vce_deck_is_current(tmp_path):
     for name in ("vce.sp", "vce_npn.txt"):
         with open(os.path.join(ROOT, "benches", name)) as f:
             before = f.read()
-        subprocess.run([sys.executable, os.path.join(ROOT, "benches", "gen_npn_probe.py")],
+        subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "gen_npn_probe.py")],
                        check=True)
         with open(os.path.join(ROOT, "benches", name)) as f:
             after = f.read()
@@ -18,13 +18,13 @@ def test_vce_deck_is_current(tmp_path):
 
 
 def test_wire_loads_are_current():
-    got = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "wire_loads.py"),
+    got = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "wire_loads.py"),
                           "--check"], capture_output=True, text=True)
     assert got.returncode == 0, got.stderr + " (run make wire-loads)"
 
 
 def test_wire_loads_count_terminals():
-    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
     import wire_loads
     lines = ["xm1 a g vss vss sg13_hv_nmos w=1u l=1u",
              "xm2 a g b vdd sg13_hv_pmos w=1u l=1u",
@@ -38,7 +38,7 @@ def test_wire_loads_count_terminals():
 
 
 def test_wire_loads_refuse_unknown_elements():
-    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
     import wire_loads
     import pytest
     with pytest.raises(ValueError):
@@ -50,7 +50,7 @@ def test_wire_loads_refuse_unknown_elements():
 def test_wire_loads_cover_schematic_blocks():
     # every block that the macro takes from its schematic carries wire loads
     import tomllib
-    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
     import wire_loads
     with open(os.path.join(ROOT, "signoff", "evlogq.toml"), "rb") as f:
         conf = tomllib.load(f)

@@ -1,4 +1,4 @@
-"""Tests of benches/seeds_table.py on sample folders whose rows are known (tests/cases/seeds_table.json):
+"""Tests of scripts/seeds_table.py on sample folders whose rows are known (tests/cases/seeds_table.json):
 a settled seed, a drifting one and a stopped one in both orders, and inputs that must fail."""
 import json
 import os
@@ -29,7 +29,7 @@ def write_seed(folder, k, seed):
 
 
 def table(folder, n):
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "seeds_table.py"),
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "seeds_table.py"),
                            str(folder), str(n)], capture_output=True, text=True)
 
 

@@ -21,7 +21,7 @@ FILES = {"centre_gm": "centre"}
 BASE_FF = 3.0
 PER_TERMINAL_FF = 3.0
 SUPPLIES = ("vdd", "vss")
-MARKER = "* wire loads: %g fF a net and %g fF a device terminal, written by benches/wire_loads.py" \
+MARKER = "* wire loads: %g fF a net and %g fF a device terminal, written by scripts/wire_loads.py" \
     % (BASE_FF, PER_TERMINAL_FF)
 
 

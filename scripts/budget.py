@@ -24,7 +24,7 @@ Over the whole cycles of pin I in the last WINDOW_US of the run (rising crossing
 With fewer than three rising crossings the pin does not oscillate: cycles = 0, and every figure
 is taken over the whole window. A missing, short or garbled waveform fails.
 
-`python3 benches/budget.py --test` checks the script on synthetic waveforms.
+`python3 scripts/budget.py --test` checks the script on synthetic waveforms.
 """
 import os
 import sys

@@ -8,7 +8,7 @@ straight line's slope) over the last VK_DRIFT_US of osc.txt. A seed with no post
 'stopped' with the simulator's reason from its run.log. A post.log line that names a figure but
 holds no number, a run.log without a known reason, or a missing osc.txt fails the script.
 
-    python3 benches/seeds_table.py RUN_FOLDER [N]
+    python3 scripts/seeds_table.py RUN_FOLDER [N]
 """
 import os
 import re

@@ -207,6 +207,15 @@ bias keeps its core, its rails and the I_DC line up for 0.3 to 0.6 us while the 
 shared gate (nref) and the internal enable drop, so that every block is empty before the next
 enable and a re-enable inside that time finds the rails at their levels.
 
+The macro has no supply-good level yet. With en tied to vdd it runs from about 1.4 V on a
+rising supply, starved of headroom until about 2.3 V at slow and 2.1 V at tt, and on a 30 us
+tied ramp the pins pass the bound above (pin_ramp, pending; design notes 117 and 119). En should
+therefore rise once vdd is in its range. A supply step of 0.1 V in 10 ns, once settled, moves
+the envelope by at most the supply_step figure below. The I_DC line that sets every window
+carries 5 pF, charged on a replica diode while the rails start and joined to the line once they
+run, so a supply edge's charge on the line reaches the windows spread over about a period
+(design notes 116 and 120).
+
 iamp must be sourced in every state. While disabled the macro draws 1.1 nA at tt from vdd, and
 the iamp pin stays at 0.62 to 0.81 V. en must be driven to a legal level. At 0.3·vdd the macro
 stays off (at most 0.166 uA from vdd), and at 0.7·vdd it runs (pin I's AC peak 39.85 to

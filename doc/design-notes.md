@@ -2006,11 +2006,16 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     against 0.17972 at slow); method=trap took 5% fewer and read THD of I 0.351% against gear's
     0.384% and the frequency 0.07% higher, another integration error, not a saving. Neither is
     taken: 6% does not move the budget.
-    The 116 against 77.9 run-folder minutes of note 111 is a difference in what was counted.
-    The earlier ../shared/tools/run-minutes counted a run from its run.sp, which signoff writes
-    when it queues the run; `signoff run` queues every run of the macro at once, so each seed's
-    count held its wait for a core, while `signoff sim` of the seeds alone, eight at a time,
-    waited little. The tool now counts from ngspice's start (run.log's birth).
+    What a seed costs grows with what else the host runs. In a whole `signoff run` of the
+    macro on this host (the tree of commit 492dfa4, six runs at a time beside another worker's
+    two), the 30 seeds took 2.13 to 2.58 minutes each from ngspice's start to their last file,
+    1.2 to 1.4 times a run alone, where beside seven other seeds they took 1.04 to 1.13 times:
+    the eight cores of this kind of host share their caches and memory (and, under the
+    hypervisor, perhaps their physical cores), and the seeds then run beside the slow and fast
+    corners' heavier runs. That is the rise of note 111 (116 against 77.9 run-folder minutes for
+    the same seeds in `signoff run` and in `signoff sim`); the earlier counting from run.sp is
+    not it, since run.sp and run.log are written together in this signoff's run folders. How
+    much the rise is on another host is that host's; it is not measured here.
     Hosts of this kind differ by more than the 1.5 times the plan assumed: osc at tt costs 1.8
     CPU-minutes alone here, 5.3 on the host of the issue's review and about 4.8 a seed beside
     seven others on the host of the README's run of commit 3e781d1. .ci/run therefore prints its
@@ -2061,3 +2066,107 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     slow, hence 0.43 pF. The nn floor follower xmfl at 1/0.5 um leaked 38 nA at fast at the
     normal crest (note 49's 1/2 um leaks 3.5 nA). integ_inv's I_B/4 source xmds went from 5%
     over to 2.5% under and then 10% under I_B/4 (notes 29, 35 and 40).
+116. **The supply step and the I_DC line's cap.** loopstep now steps vdd once settled after its
+    iamp step: at 14 us, by +0.1 V in 10 ns at tt and slow and -0.1 V at fast, and reads each
+    pin's envelope against its mean over the run's last 1 us, to 20 us; the project row
+    supply_step bounds the larger deviation at 8%. On commit c55ac6c the step read 17.8% at tt
+    and 18.1% at slow (`signoff sim` of scratch copies of the deck), back within 1% after 3.3 and
+    4.1 us; commit c39f899 read 5.7% and 0.75 us at tt on the same reading. Measured as plants at
+    tt, one block at a time on its own stepped supply with its pg and pc following that supply:
+    ptat_bias carried -14.8 points, integ_ni -4.1, integ_inv -2.2, servo_ota -1.7 and centre
+    +2.1. With every block stepped and nref alone taken from a second ptat_bias on a steady
+    supply, -17.5% became -4.0%. pr lags vdd by 6.9 mV at the end of the edge (tau about 13 ns),
+    xmpn copies the lag into nref's diode, and the diode passed that charge within a fifth of a
+    period to every window and to the replica (vref +6.7 mV): both states took the same kick,
+    where the windows of commit c39f899 hung on iamp's diode with no P mirror between. Built:
+    5 pF from nref to vss (xcnf), which spreads that charge over about a period with the diode's
+    16 kohm and holds the line's impedance at f0 under the diode's. loopstep on the drawn core
+    reads supply_dev_pct 5.31 / 2.98 / 2.69% at tt / slow / fast, back within 1% after 0.83 /
+    3.39 / 0.13 us, and loop_overshoot 0.333 / 4.85 / 1.04% (0.308 / 4.38 / 0.928 before); osc
+    at tt reads quad 0.090 deg, THD 0.388 / 0.470%, peaks 42.32 / 42.69 uA; servo_ac is
+    unchanged (`signoff sim` of each on the branch's tree, one corner a run).
+    - What the cap costs is the start: nref slews for about 0.4 us at the enable edge, and
+      env_settle reads 5.27 us at tt (2.08 before) and 6.66 us at slow (6.40), because the
+      start's tail sags to -1.5% where it sagged to -0.9%, just outside the 1% band.
+    - Tried first: P cascodes on pc over xmpn and xmp0, so that their Cgd and drain junctions
+      leave pr and nref. That cut ptat_bias's share only from 14.8 to 10.1 points; with the cap
+      they added little (2.42 / 4.99% against 2.86 / 5.31) and lowered the peaks 1.2%.
+    - A series rhigh between the diode and the copies' gates, 0.5 Mohm to 30 kohm with 0.2 to
+      5 pF, spread the charge further (-2.4% with 0.5 Mohm and 0.2 pF) but left the port soft at
+      f0: quad read 0.30 / 0.14 / 0.10 deg at 0.2 / 1.5 / 5 pF, against 0.069 on the diode.
+    - 2.5 pF read 4.99 / 6.06%, back after 2.3 us.
+    - centre's trims still take +0.013 ln each from the step, through the lag of centre_gm's
+      P-mirror diodes pm and fd into vbt; that sets the 3.4 us at slow, and is not fixed.
+    - A single step lands at one phase of the oscillation, and a kick's effect on the envelope
+      depends on that phase (review P10): the row reads one phase a corner.
+117. **A supply-good level in the enable receiver (the tied power-up), first attempt.** A 100 us
+    supply ramp from 0 V with en tied to vdd (a scratch copy of startup's case a, 2 ns largest
+    step, the tree of commit c55ac6c) read the pins over R15's bound from vdd 1.956 to 2.399 V
+    at slow (155.1 uA at 2.112 V against 140.4) and from 1.853 to 2.364 V at tt (155.9 uA at
+    2.080 V): the bias runs from about 1.4 V, the pins sit at 145 to 150 uA DC while the stack
+    is starved, vk winds down to 0.28 V, and the oscillation then starts at m about 1. en
+    stepped at a fixed low supply read the plant: the edge stays under the bound from about
+    2.33 V at slow, 2.1 V at tt and 2.15 V at fast; below that the loop does not hold the
+    amplitude (vk climbing to 1.3 to 1.45 V at 1.8 to 2.0 V). Built, in ptat_bias only: inv2 is
+    nor(enr, ub) and a third inverter gives enbi, so a bad supply holds the macro exactly as en
+    low does and it starts through the late disable and enb's delay; ub comes from a P pair that
+    compares a 1.03 Mohm rhigh divider of vdd with one npn13G2 diode at about 2 uA, gated off by
+    en, with 4.4% of hysteresis from a switch across the divider's foot. On ptat_bias alone the
+    level is on at 2.435 / 2.174 / 1.864 V and off at 2.332 / 2.068 / 1.757 V at slow / tt /
+    fast, 10.8 mV at one sigma at slow (the diode's area draw 6.1 mV, xrub1 5.4, xrua 3.8, the
+    mirror 3.4 and the pair 2.5 a device, one device at a time on the block bench), so at
+    3 sigma the on-level stays 33 mV under 2.5 V and the off-level 36 mV under 2.4 V. A 0.1 V
+    step down from each corner's supply leaves the level alone. startup's new case c (a 30 us
+    tied ramp, run to 44 us at a 10 ns largest step; 2 ns read 0.9064 against 0.9026 at slow)
+    reads pin_ramp_ratio 0.902 / 0.903 / 1.098 at tt / slow / fast, against 1.062 / 1.080 /
+    1.061 on the old receiver (old slow at a 2 ns step: at 10 ns it stopped with a time step too
+    small at 24.6 us). Fast still fails: a Vbe level falls about 3.9 mV/K, so the one that fits
+    slow's window releases fast at 1.86 V, under the 2.15 V that it needs there, and the loop
+    winds up and restarts at 3.0 V with the pins at 154 uA. A flat level needs a PTAT term; one
+    from a delta-Vbe pair carries about 2% of the level at one sigma under the kit's 10% area
+    draw; a weak-inversion MOS offset in the comparator read 2.84 / 2.78 / 2.73 V on the block
+    bench at its first sizes, flat within 0.11 V, with 0.51 us from en to enx, and was not built.
+    What the level costs: idd at tt 0.503 mA (0.491), and 0.11 us from en to enx, which moves
+    env_settle at tt to 2.153 us (2.08) and pin_restart to 0.979 (0.995); enable at slow and fast
+    read pin_spike 0.904 / 0.896 and pin_restart 0.973 / 1.009 (`signoff sim` of each on the
+    branch's tree, one corner a run).
+119. **The supply-good level, second and third attempts, and why none landed.** Both were built
+    in ptat_bias's enable receiver on branches of the tree and read on `signoff sim` of startup,
+    one corner a run. Second: the first attempt's comparator with a PTAT offset from a 16:1 P
+    pair and a 1:32 N mirror in weak inversion, so that the level falls 1.3 mV/K where Vbe times a
+    ratio fell 3.9, with 0.6 pF on the diode for a 0.10 us delay from en: on at 2.339 / 2.429 /
+    2.246 V and off at 2.207 / 2.299 / 2.115 V at tt / slow / fast on ptat_bias alone (15.4 mV at
+    one sigma at slow, one device at a time), pin_ramp_ratio 0.901 / 0.902 / 0.905, bias_start
+    0.878 / 1.068 / 0.745 us, pin_spike 0.901 / 0.905 / 0.897. Third: a second comparator ANDed
+    with the first, whose level is Vbe plus a delta-Vbe term (a Q unit at four times the current
+    density of an Nx = 8 unit, two diodes in series), so the higher level wins at each corner:
+    on at 2.423 / 2.437 / 2.480 V, pin_ramp_ratio 0.901 / 0.906 / 0.940, 35 to 55 mV at one sigma
+    from the two NPN area draws; it traced the fast corner's need to integ_inv's damping tail
+    xmdt, in triode at 1.95 V (0.11 V across it), so the loop cannot damp there. Neither landed:
+    with either comparator no DC operating point of ptat_bias with en high at the full supply
+    converges at the slow corner (ptat_bias alone, gmin stepping, source stepping and the
+    transient operating point all fail with NaN), so the model bench's ptat_bias deck, which
+    starts from that point, and its servo_ota deck, which runs `op` on it, stop at slow and fast
+    (the whole `signoff run` of commit 492dfa4 with the first attempt, build/full1). With the
+    comparator's output forced low, or its tail held off, the operating point converges; with
+    ideal resistors in place of the rhigh divider, the diode replaced by a source, the hysteresis
+    switch held off, .nodeset on every node of the comparator or without noopiter, it still
+    fails. A user's bench that runs an operating point with the macro enabled would stop the
+    same way, so the receiver stays without a level and pin_ramp stays pending with its three
+    attempts.
+120. **The I_DC line's cap at the enable edge, and the cap joined once the rails run.** The
+    whole `signoff run` of commit 492dfa4 (build/full1) read npn_vce_max 1.725 / 1.624 / 1.728 V
+    at tt / slow / fast against 1.5, at integ_ni's pin follower xqh 0.5 us after en: with 5 pF on
+    nref the line slewed for about 0.4 us, while vcas1 held xqh's collector at 1.71 V and its
+    emitter (the pin mirror's gate ng) still sat at vss. pin_ramp at tt read 1.135 there, a spike
+    in the precharge before enb falls. Tried on scratch trees, `signoff sim` one corner a run:
+    2.5 pF on vcas1 behind its 150 kohm took V_CE back (1.369 / 1.348 / 1.254 V) but read
+    pin_spike 1.003 at fast (the 0.2 us re-enable, 143.3 uA against 142.9); 1.25 pF read 1.124
+    (the first edge, 159.7 uA); 2.5 pF on nref with 1.25 pF on vcas1 read 156 uA on the 0.2 us
+    re-enable. Built: the cap charges on a replica diode with its own 60/2 copy of pr while the
+    rails start, is joined to nref by a 4/0.5 switch once rdb rises, and the replica is then cut,
+    so the line keeps one copy's charge and one diode and rises as fast as before at every enable
+    edge; vcas1 keeps its 45 ns filter. Joined without cutting the replica (two copies and two
+    diodes on the line), the filter's time constant halved and supply_dev_pct read 7.03% at tt.
+    With the replica cut: supply_dev_pct 5.60% at tt, loop_overshoot 0.347%, npn_vce_max 1.298 V
+    at fast, osc at tt quad 0.089 deg and env_settle 4.75 us.
