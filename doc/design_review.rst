@@ -96,7 +96,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - The pins spike to 2 to 2.7 times their DC at the enable edge.
      - risk for the laser bias
      - nc driven by four P units, vcas1 trails vcas0 through 150 kohm, a clamp across the nc cascodes, the damping input's source cut while the states are held, servo_ota's preset on a local copy of nc (design notes 25, 27, 32, 33). A re-enable after 1 us low drove pin I to 404 / 793 / 177 uA at tt / slow / fast: ptat_bias now disables late, so each integrator's local I_DC diode and its pin stage are emptied before the next enable, with an I_B sink on iref through the late disable (design note 93); vcas0 and the I_DC line now fall with the late disable and nref at once (design note 101).
-     - enable bench, first enable and re-enables after 1, 0.2 and 3 us low: project rows pin_spike (enable.pin_spike_ratio <= 1) and pin_restart (enable.pin_reen_dc_ratio >= 0.9), every corner. pin_spike_ratio 0.899 / 0.904 / 0.899 and pin_reen_dc_ratio 0.995 / 0.935 / 0.987 at tt / slow / fast (CI's run of commit f0f5395): the re-enable after 0.2 us low, inside the late disable, now finds vcas0 and the I_DC line at their levels, since only nref drops at once (design note 101). met.
+     - enable bench, first enable and re-enables after 1, 0.2 and 3 us low: project rows pin_spike (enable.pin_spike_ratio <= 1) and pin_restart (enable.pin_reen_dc_ratio >= 0.9), every corner. pin_spike_ratio 0.899 / 0.904 / 0.899 and pin_reen_dc_ratio 0.995 / 0.935 / 0.987 at tt / slow / fast (CI's run of commit f0f5395): the re-enable after 0.2 us low, inside the late disable, now finds vcas0 and the I_DC line at their levels, since only nref drops at once (design note 101). met. A power-up with en tied to vdd: startup's case c (a 30 us tied ramp), project row pin_ramp (the largest pin current over the same bound, every corner), 1.062 / 1.080 / 1.061 at tt / slow / fast without a supply-good level; three attempts at a level, none landed (design notes 117, 119 and 121). open (pending pin_ramp).
    * - R16
      - At the slow process and supply the frequency is under 7.5 MHz over most of the temperature range.
      - fails freq

@@ -2017,7 +2017,7 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     not it, since run.sp and run.log are written together in this signoff's run folders. How
     much the rise is on another host is that host's; it is not measured here.
     Hosts of this kind differ by more than the 1.5 times the plan assumed: osc at tt costs 1.8
-    CPU-minutes alone here, 5.3 on the host of the issue's review and about 4.8 a seed beside
+    CPU-minutes alone here, 5.3 on the host of the plan's fifth review and about 4.8 a seed beside
     seven others on the host of the README's run of commit 3e781d1. .ci/run therefore prints its
     CPU-minutes also in units of the run's longest seed: the budget, 130 CPU-minutes where the
     longest seed costs 4.8 and 200 where it costs 6.7, is about 27 of them.
@@ -2170,3 +2170,102 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     diodes on the line), the filter's time constant halved and supply_dev_pct read 7.03% at tt.
     With the replica cut: supply_dev_pct 5.60% at tt, loop_overshoot 0.347%, npn_vce_max 1.298 V
     at fast, osc at tt quad 0.089 deg and env_settle 4.75 us.
+121. **The second attempt's operating point, mended in part.** A fixed shunt from every node to
+    vss (`.option gshunt`, what one gmin step adds) read the second attempt's path at slow: from
+    1e-5 to 1e-7 S the loaded divider tap sagged, the pair read a bad supply and held the core
+    off, where the cell without the level runs its core from 1e-5 S on; at 1e-8 S the pair read
+    good and the core had to start in one step, and the solution ran to NaN. Neither the
+    comparator's gain nor the hysteresis switch was the cause (a gain of 5 from ug to ub still
+    failed). Tried on a branch: the pair's diode-side gate through 2 Mohm of rhigh (no DC
+    current), so that under gmin it sags more than the tap, and a pull-up on ug from a node hung
+    on vdd through 2 Mohm, which carries no current in any state of the circuit and acts only on
+    the solver's early gmin steps. With both, the operating point with en high converged at tt,
+    slow and fast, the levels moved at most 10 mV (on 2.346 / 2.439 / 2.250 V at tt / slow /
+    fast), and, joined with note 120's line on the tree of commit e501ac9, startup read
+    pin_ramp_ratio 0.886 / 0.900 / 0.877 and bias_start 0.899 / 1.093 / 0.762 us, vce at fast
+    1.239 V, and the model bench passed at slow (freq_err_pct 0.126%) and, with its ptat_bias
+    deck's supply ramped from 0 V, at tt (0.281%). It did not land: the model bench's ptat_bias
+    deck still stopped at fast, at the operating point at t = 0 (vdd at 0 V with iamp sourced)
+    and, with iamp ramped too, at the run at 27 C; and the disabled operating point at the full
+    supply with en low or at 0.3·vdd fails at tt (as on commit c55ac6c's cell, where inv1's weak
+    pull-up lets enr sag under gmin). A pull-up that only the solver sees is also a device at
+    the wrong depth: a comparator whose operating point converges by construction is the move,
+    not built.
+118. **CI's time bench by bench, and the second band's budget (review R29, R35).** Run-folder
+    minutes of the clean clone's `.ci/run` of commit e501ac9 on this project's 8-core host (from
+    ngspice's start to each run's last file; up to three other runs shared the host for part of
+    it), and what each bench would cost in the second band as the plan builds it. The band-2
+    column assumes the band's runs stepped by points per period (2 ns where band 1 steps 1 ns)
+    over twice the length, which costs what band 1 costs, since a run's cost follows its time
+    points (note 112); it is an estimate, the band is not built.
+
+    | bench | runs a band | band 1 (minutes) | longest | band 2 as planned | lever |
+    |---|---|---|---|---|---|
+    | osc, seeds | 30 (band 2: 10) | 80.7 | 3.8 | 26.9 | 2 ns for the seeds reads quad within 0.013 deg at 0.65 of the time (note 113): 52.5 and 17.5, if the locked row runs them so |
+    | osc, corners and load range | 5 | 19.2 | 7.1 (fast, 0.4 ns) | 19.2 | points per period |
+    | tempco | 3 | 13.1 | 4.8 | 13.1 | points per period; each run already ends 6.5 us after en |
+    | startup | 3 | 12.6 | 4.4 | 0 | the bias core does not depend on the band: run once |
+    | enable | 3 | 11.2 | 4.4 | 0 | run once; its four transients end 2 us after their last event |
+    | loopstep | 3 | 7.8 | 2.7 | 7.8 | ends 6 us after the supply step |
+    | model | 3 | 4.6 | 1.6 | about 2 | one more transistor frequency run and model run a corner |
+    | vce | 3 | 4.2 | 1.4 | 4.2 | the V_CE rows in the band |
+    | faults | 5 | 8.6 | 2.2 | 0 | the faults stay on band 1's shortest benches |
+    | settle | 1 | 1.7 | 1.7 | 1.7 | |
+    | servo_ac | 3 | 0.1 | 0.0 | 0.1 | |
+    | all | 59 | 163.8 | | about 75 | |
+
+    .ci/run printed 152.9 CPU-minutes in 27 wall minutes, and its longest seed took 3.83
+    minutes, so the run cost 39.9 seed-units against the 27 that the budget allows (130
+    CPU-minutes where a seed costs 4.8, 200 where it costs 6.7). Both bands would cost about
+    240 minutes on this host, about 60 seed-units. The benches already end a few us after their
+    events, every fault runs on the shortest bench whose row it fails (osc at tt for swap_pins and
+    ref_slip, settle at slow for no_kick and long_release, the model bench at tt for servo_rz),
+    and no run costs over 7.1 minutes here (15 would be the limit). The seeds are 30 of the 40
+    seed-units. With them at 2 ns the first band would still cost about 125 CPU-minutes here,
+    about 33 seed-units, and both bands, with the second band's 10 seeds at 4 ns, about 200,
+    about 53: neither fits the budget with the levers measured, so ci_cpu stays pending with
+    these figures, and the second band needs fewer runs a band, not only cheaper ones.
+122. **The 30 seeds on this netlist.** Every netlist change redraws the seeds, so the draws of
+    note 109 are not these. CI's run of commit e501ac9 (the joined I_DC line of note 120, the
+    receiver without a supply-good level) reads all 30 within 2 deg, 0.009 to 0.593 deg, every
+    seed settled in osc's window, f0 7.33 to 11.81 MHz (seed 5 at 7.33 MHz holds exactly the
+    window's 32 cycles), env_settle 4.97 to 11.53 us; the table is scripts/seeds_table.py's:
+
+    | seed | quad (deg) | THD of I (%) | mean I | mean Q | trough I | trough Q | vref (V) | trim_i | trim_q | vk (V) | vk's drift (mV/us) |
+    |---|---|---|---|---|---|---|---|---|---|---|---|
+    | 1 | 0.01 | 0.61 | 63.4 | 66.6 | 33.2 | 34.0 | 0.537 | 0.148 | 0.081 | 0.948 | -0.1 |
+    | 2 | 0.08 | 1.21 | 60.6 | 60.9 | 27.2 | 24.4 | 0.538 | -0.140 | -0.308 | 0.911 | -0.1 |
+    | 3 | 0.21 | 0.97 | 110.4 | 113.5 | 46.9 | 51.2 | 0.779 | -0.752 | -0.344 | 0.782 | -0.1 |
+    | 4 | 0.07 | 0.83 | 59.3 | 66.8 | 24.1 | 26.8 | 0.560 | 0.111 | -0.142 | 0.757 | 0.0 |
+    | 5 | 0.10 | 0.40 | 92.4 | 88.7 | 49.8 | 39.8 | 0.655 | -0.231 | 0.232 | 0.859 | -0.0 |
+    | 6 | 0.36 | 0.39 | 80.6 | 72.9 | 45.3 | 33.7 | 0.591 | 0.275 | 0.086 | 0.888 | 0.0 |
+    | 7 | 0.03 | 0.81 | 77.8 | 72.8 | 35.5 | 28.1 | 0.649 | -0.058 | 0.373 | 0.927 | -0.0 |
+    | 8 | 0.24 | 0.21 | 74.6 | 72.1 | 40.3 | 36.2 | 0.556 | 0.014 | -0.123 | 0.921 | -0.0 |
+    | 9 | 0.07 | 0.54 | 70.6 | 74.4 | 31.2 | 40.1 | 0.568 | -0.470 | 0.099 | 0.809 | -0.0 |
+    | 10 | 0.13 | 0.57 | 91.2 | 72.4 | 43.5 | 32.1 | 0.647 | -0.163 | -0.168 | 0.859 | 0.0 |
+    | 11 | 0.59 | 0.53 | 70.1 | 75.8 | 36.9 | 34.1 | 0.591 | 0.269 | 0.076 | 0.960 | -0.1 |
+    | 12 | 0.32 | 0.57 | 83.6 | 94.2 | 35.0 | 42.7 | 0.662 | -0.101 | 0.476 | 0.931 | 0.0 |
+    | 13 | 0.01 | 0.81 | 76.6 | 64.3 | 35.6 | 33.7 | 0.585 | 0.355 | 0.284 | 0.791 | 0.1 |
+    | 14 | 0.03 | 0.49 | 54.7 | 52.3 | 30.5 | 19.8 | 0.551 | 0.045 | 0.104 | 0.880 | -0.0 |
+    | 15 | 0.13 | 0.48 | 66.5 | 70.4 | 34.3 | 32.5 | 0.543 | -0.112 | -0.161 | 0.907 | -0.0 |
+    | 16 | 0.12 | 0.24 | 69.1 | 72.7 | 43.6 | 35.6 | 0.543 | 0.108 | -0.480 | 0.891 | -0.1 |
+    | 17 | 0.06 | 0.71 | 87.0 | 99.8 | 32.8 | 51.1 | 0.714 | -0.081 | -0.316 | 0.915 | 0.0 |
+    | 18 | 0.01 | 0.72 | 51.3 | 61.5 | 23.5 | 36.6 | 0.500 | 0.104 | 0.588 | 0.941 | -0.0 |
+    | 19 | 0.43 | 0.41 | 99.4 | 94.5 | 45.1 | 49.4 | 0.702 | 0.281 | 0.299 | 0.963 | -0.0 |
+    | 20 | 0.24 | 0.52 | 74.4 | 72.2 | 33.4 | 29.5 | 0.611 | 0.138 | 0.264 | 0.892 | -0.0 |
+    | 21 | 0.10 | 0.48 | 97.8 | 80.6 | 53.4 | 33.9 | 0.616 | -0.344 | -0.636 | 0.825 | -0.0 |
+    | 22 | 0.08 | 0.70 | 73.7 | 75.8 | 31.9 | 34.3 | 0.605 | -0.243 | 0.269 | 0.934 | -0.0 |
+    | 23 | 0.03 | 0.62 | 63.5 | 63.2 | 30.9 | 26.3 | 0.599 | 0.104 | -0.059 | 0.883 | 0.0 |
+    | 24 | 0.21 | 0.80 | 52.0 | 69.5 | 18.9 | 48.1 | 0.511 | -0.640 | -0.108 | 1.038 | -0.1 |
+    | 25 | 0.11 | 0.19 | 90.5 | 85.5 | 47.3 | 36.8 | 0.665 | -0.110 | -0.493 | 0.857 | -0.0 |
+    | 26 | 0.05 | 0.33 | 78.3 | 89.1 | 29.6 | 46.4 | 0.677 | -0.056 | 0.308 | 0.755 | 0.0 |
+    | 27 | 0.30 | 0.78 | 85.8 | 104.8 | 31.0 | 56.9 | 0.716 | 0.343 | 0.160 | 0.860 | 0.0 |
+    | 28 | 0.17 | 0.56 | 93.0 | 99.9 | 38.7 | 68.7 | 0.715 | -0.730 | 0.065 | 0.783 | -0.2 |
+    | 29 | 0.18 | 0.70 | 73.4 | 85.8 | 32.5 | 42.3 | 0.637 | 0.489 | -0.005 | 0.824 | 0.0 |
+    | 30 | 0.01 | 0.26 | 93.5 | 80.0 | 35.4 | 38.8 | 0.714 | -0.157 | -0.286 | 0.834 | 0.0 |
+
+    The pins' means run from 51.3 to 113.5 uA and the smallest trough is 18.9 uA (seed 24, I);
+    vref 0.500 to 0.779 V; the trims reach -0.752 (seed 3) and 0.588 (seed 18); vk settles at
+    0.755 to 1.038 V, drifting at most 0.2 mV/us. THD of I reaches 1.21% on seed 2, which no row
+    judges under mismatch. quad_mismatch is met on these draws; its margin in cycles (seed 5) and
+    the spreads are the plan's fifth revision's work.
