@@ -194,10 +194,13 @@ with up to three other runs beside it for part of the time: the tests passed (15
 integ_inv ended in SIGNOFF PASS, and the macro in SIGNOFF FAIL, because nothing failed any more
 under the pending row of quad_mismatch (30 of 30 seeds within 2 deg on this netlist's draws).
 The spec check's other miss was pin_ramp and the faults check's no_kick, both pending;
-swap_pins, long_release, ref_slip and servo_rz were caught. It printed 27 wall minutes, 152.9
-CPU-minutes and 39.9 units of its longest seed (3.83 minutes) against a budget of 27 units
-(pending ci_cpu; design note 118). Hosts of this kind differ by up to three times for the same
-work: osc at tt costs 1.8 CPU-minutes alone here against 5.3 on another host (design note 112).
+swap_pins, long_release, ref_slip and servo_rz were caught. The clean clone's `.ci/run` of
+commit 34dfc43, which removes that row, ran the same way on the machine idle but for it: rc 0,
+150 tests passed, integ_ni and integ_inv SIGNOFF PASS, the macro SIGNOFF OPEN with the same
+figures and the same two pending misses. It printed 26 wall minutes, 168.5 CPU-minutes and 61.3
+units of its longest seed (2.75 minutes) against a budget of 27 units (pending ci_cpu; design
+note 118). Hosts of this kind differ by up to three times for the same work: osc at tt costs
+1.8 CPU-minutes alone here against 5.3 on another host (design note 112).
 
 ## Drawn core
 

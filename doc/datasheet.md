@@ -284,7 +284,7 @@ row is not judged. osc steps at 1 ns at tt and slow and 0.4 ns at fast.
 | THD of Q, stretch, thd_q_stretch | | 0.470 | | % | at most 0.5 | extracted core, osc | met (stretch) |
 | quadrature error, quad | 0.069 (tt) | 0.069 | 0.180 (slow) | deg | at most 2 | extracted core, osc | met |
 | quadrature error, stretch, quad_stretch | | 0.069 | | deg | at most 1 | extracted core, osc | met (stretch) |
-| quadrature error under mismatch, 30 seeds at tt, quad_mismatch | 0.00 | | 0.62 (27 seeds read) | deg | at most 2 | extracted core, osc | pending |
+| quadrature error under mismatch, 30 seeds at tt, quad_mismatch | 0.009 | | 0.593 | deg | at most 2 | extracted core, osc (CI's run of commit e501ac9) | met |
 | AC peak of output I, peak_i | 41.83 (slow) | 42.31 | 43.31 (fast) | uA | 34 to 46 | extracted core, osc | met |
 | AC peak of output Q, peak_q | 42.2 (slow) | 42.71 | 43.72 (fast) | uA | 34 to 46 | extracted core, osc | met |
 | THD of I and Q, fast with both pins at 1.0 V, thd_i_fast_1v0, thd_q_fast_1v0 | | | 0.739, 0.814 (fast) | % | at most 1 | extracted core, osc | met |
@@ -301,15 +301,12 @@ fundamentals.
 The corners pair slow with 1.0 V and fast with 1.6 V on the pins; the rows with 1.0 and 1.6 V
 in their names hold the other end of the load range at those corners.
 
-quad_mismatch is not met. Of the 30 mismatch seeds at tt, 27 read a figure and all 27 are
-within 2 deg (0.00 to 0.62 deg); no pin clips at zero. Three read none: in one the envelope of
-I still drifts 1.12% across the window, its vk settled about 0.12 V over its preset, where the
-amplitude loop's slow pole (tau about 2.7 us) still carries the start; two run under 7.1 MHz
-and hold 31 and 29 of the window's 32 cycles, because the npn13G2 area draws of the gain path
-set f0. Before the centring loops 15 of 30 were within 2 deg, and 24 with them. The causes and
-the moves not yet built are in "evlogq design notes", section "Operating points under
-mismatch", notes 104 and 107 to 109. Two attempts on this revision are recorded there, and the
-row stands on the pending list with its best figure, 27 of 30 seeds within 2 deg.
+quad_mismatch is met on this netlist: in CI's run of commit e501ac9 all 30 mismatch seeds at tt
+read a figure within 2 deg (0.009 to 0.593 deg), with f0 from 7.33 to 11.81 MHz. Every netlist
+change redraws the seeds, and the earlier draws read 27 of 30 (two under the window's 32 cycles,
+one drifting). The slowest of these seeds holds exactly the window's 32 cycles, so the margin is
+in the window's length rather than in the phase. The seeds are in "evlogq design notes", section
+"CI's time, the power-up and the supply", note 122.
 
 ### Amplitude loop and start
 
@@ -323,6 +320,7 @@ row stands on the pending list with its best figure, 27 of 30 seeds within 2 deg
 | crossover at 0.7 times the plant gain, servo_fc | 212.7 (slow) | 218.1 | 230.2 (fast) | kHz | at least 200 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
 | ripple of vk in the window, vk_ripple | 2.039 (tt) | 2.039 | 3.975 (slow) | mV p-p | at most 6 | extracted core, osc | met |
 | PTAT core start, bias_start | 0.666 (fast) | 0.810 | 1.004 (slow) | us | at most 2 | extracted core, startup | met |
+| largest envelope deviation after a 0.1 V supply step in 10 ns, supply_step | 4.31 (fast) | 5.60 | 6.07 (slow) | % | at most 8 | extracted core, loopstep (CI's run of commit e501ac9) | met |
 
 Times count from the en edge. env_settle reads 6.011 us at slow and 5.071 us at fast. settle and start_m are judged
 at the slow corner alone. bias_start is the worse of a 10 us supply ramp with en tied to vdd and
@@ -337,6 +335,7 @@ an en edge with vdd settled.
 | iamp pin voltage while disabled, iamp_disabled | 0.622 (fast) | 0.726 | 0.810 (slow) | V | at most 1.2 | extracted core, enable | met |
 | vdd current with en at 0.3·vdd, en_low | 0.015 (slow) | (0.064) | 0.18 (fast) | uA | at most 1 | extracted core, enable | met |
 | AC peak of pin I with en at 0.7·vdd, en_high | 41.55 (slow) | (42.2) | 43.57 (fast) | uA | 34 to 46 | extracted core, enable | met |
+| largest pin current on a 30 us tied supply ramp over 1.25·DC + AC peak, pin_ramp | 1.059 (tt) | 1.059 | 1.073 (slow) | | at most 1 | extracted core, startup (CI's run of commit e501ac9) | pending |
 
 The supply current excludes the pins' 2 × 80 uA DC, which the load delivers.
 
@@ -398,7 +397,6 @@ the exponentials, so its THD says nothing of the circuit's.
 
 ### Pending, and what was not run
 
-- quad_mismatch is unmet (above) and stands on the pending list.
 - The model's amplitude loop sits off the transistors' (above), pending as model_balance.
 - The planted circuit fault no_kick no longer fails the settle row, because the faster loop grows
   the oscillation from the release itself. It stands on the pending list.
@@ -409,10 +407,13 @@ the exponentials, so its THD says nothing of the circuit's.
   as operating_points.
 - At fast with the pins at 1.0 V, THD of Q reads 0.814% against 1%: the output cascodes stay
   saturated only while vload exceeds vcas0 − Vt, about 0.1 V of margin at fast (design note 103).
+- A power-up with en tied to vdd drives the pins over their bound while the rail passes about
+  1.9 to 2.4 V (pin_ramp 1.059 / 1.073 / 1.069 at tt / slow / fast): none of three attempts at a
+  supply-good level landed (design notes 117, 119 and 121). It stands on the pending list.
 - osc steps at 1 ns at tt and slow and 0.4 ns at fast. Against a 0.25 ns step its THD reads
   within a tenth of each corner's margin (0.040% high at tt against 0.062, design note 114).
 - Not run: any noise analysis (ngspice has no periodic noise analysis, and no bench runs
-  .noise), the output resistance of the pins, supply rejection, vload other than 1.0, 1.3 and
+  .noise), the output resistance of the pins, supply rejection other than the 0.1 V step, vload other than 1.0, 1.3 and
   1.6 V and mismatch at corners other than tt. The long settling and spectrum records are
   run on the model (`make records`, the page "Long records on the Verilog-A model"), and were
   not rerun on this revision.

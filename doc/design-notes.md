@@ -2192,6 +2192,103 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     the wrong depth: a comparator whose operating point converges by construction is the move,
     not built.
 118. **CI's time bench by bench, and the second band's budget (review R29, R35).** Run-folder
+    minutes of the clean clone's `.ci/run` of commit 34dfc43 on this project's 8-core host, idle
+    but for it (from ngspice's start to each run's last file; the model bench from its command's
+    start), and what each bench would cost in the second band as the plan builds it. The band-2
+    column assumes the band's runs stepped by points per period (2 ns where band 1 steps 1 ns)
+    over twice the length, which costs what band 1 costs, since a run's cost follows its time
+    points (note 112); it is an estimate, the band is not built.
+
+    | bench | runs a band | band 1 (minutes) | longest | band 2 as planned | lever |
+    |---|---|---|---|---|---|
+    | osc, seeds | 30 (band 2: 10) | 74.1 | 2.8 | 24.7 | 2 ns for the seeds reads quad within 0.013 deg at 0.65 of the time (note 113): 48.2 and 16.1, if the locked row runs them so |
+    | osc, corners and load range | 5 | 18.3 | 6.1 (fast, 0.4 ns) | 18.3 | points per period |
+    | startup | 3 | 15.1 | 5.2 | 0 | the bias core does not depend on the band: run once |
+    | enable | 3 | 13.2 | 5.3 | 0 | run once; its four transients end 2 us after their last event |
+    | tempco | 3 | 9.6 | 3.4 | 9.6 | points per period; each run already ends 6.5 us after en |
+    | faults | 5 | 10.2 | 2.2 | 0 | the faults stay on band 1's shortest benches |
+    | loopstep | 3 | 8.5 | 3.1 | 8.5 | ends 6 us after the supply step |
+    | model | 3 | 5.5 | 1.9 | about 2 | one more transistor frequency run and model run a corner |
+    | vce | 3 | 5.1 | 1.8 | 5.1 | the V_CE rows in the band |
+    | settle | 1 | 1.7 | 1.7 | 1.7 | |
+    | servo_ac | 3 | 0.0 | 0.0 | 0.1 | |
+    | all | 62 | 161.3 | | about 70 | |
+
+    .ci/run printed 168.5 CPU-minutes in 26 wall minutes, and its longest seed took 2.75
+    minutes, so the run cost 61.3 seed-units against the 27 that the budget allows (130
+    CPU-minutes where the longest seed costs 4.8, 200 where it costs 6.7). The unit moves with
+    the host's load: the run of commit e501ac9, with up to three other runs beside it, read 152.9
+    CPU-minutes and a longest seed of 3.83, 39.9 units. Both bands would cost about 240
+    CPU-minutes on this host, about 88 units. The benches already end a few us after their
+    events, every fault runs on the shortest bench whose row it fails (osc at tt for swap_pins and
+    ref_slip, settle at slow for no_kick and long_release, the model bench at tt for servo_rz),
+    and no run costs over 6.1 minutes here (15 would be the limit). The seeds are 74 of the 161
+    minutes. With them at 2 ns the first band would still cost about 142 CPU-minutes here, about
+    52 units, and both bands, with the second band's 10 seeds at 4 ns, about 205, about 75:
+    neither fits the budget with the levers measured, so ci_cpu stays pending with these
+    figures, and the second band needs fewer runs a band, not only cheaper ones.
+119. **The supply-good level, second and third attempts, and why none landed.** Both were built
+    in ptat_bias's enable receiver on branches of the tree and read on `signoff sim` of startup,
+    one corner a run. Second: the first attempt's comparator with a PTAT offset from a 16:1 P
+    pair and a 1:32 N mirror in weak inversion, so that the level falls 1.3 mV/K where Vbe times a
+    ratio fell 3.9, with 0.6 pF on the diode for a 0.10 us delay from en: on at 2.339 / 2.429 /
+    2.246 V and off at 2.207 / 2.299 / 2.115 V at tt / slow / fast on ptat_bias alone (15.4 mV at
+    one sigma at slow, one device at a time), pin_ramp_ratio 0.901 / 0.902 / 0.905, bias_start
+    0.878 / 1.068 / 0.745 us, pin_spike 0.901 / 0.905 / 0.897. Third: a second comparator ANDed
+    with the first, whose level is Vbe plus a delta-Vbe term (a Q unit at four times the current
+    density of an Nx = 8 unit, two diodes in series), so the higher level wins at each corner:
+    on at 2.423 / 2.437 / 2.480 V, pin_ramp_ratio 0.901 / 0.906 / 0.940, 35 to 55 mV at one sigma
+    from the two NPN area draws; it traced the fast corner's need to integ_inv's damping tail
+    xmdt, in triode at 1.95 V (0.11 V across it), so the loop cannot damp there. Neither landed:
+    with either comparator no DC operating point of ptat_bias with en high at the full supply
+    converges at the slow corner (ptat_bias alone, gmin stepping, source stepping and the
+    transient operating point all fail with NaN), so the model bench's ptat_bias deck, which
+    starts from that point, and its servo_ota deck, which runs `op` on it, stop at slow and fast
+    (the whole `signoff run` of commit 492dfa4 with the first attempt, build/full1). With the
+    comparator's output forced low, or its tail held off, the operating point converges; with
+    ideal resistors in place of the rhigh divider, the diode replaced by a source, the hysteresis
+    switch held off, .nodeset on every node of the comparator or without noopiter, it still
+    fails. A user's bench that runs an operating point with the macro enabled would stop the
+    same way, so the receiver stays without a level and pin_ramp stays pending with its three
+    attempts.
+120. **The I_DC line's cap at the enable edge, and the cap joined once the rails run.** The
+    whole `signoff run` of commit 492dfa4 (build/full1) read npn_vce_max 1.725 / 1.624 / 1.728 V
+    at tt / slow / fast against 1.5, at integ_ni's pin follower xqh 0.5 us after en: with 5 pF on
+    nref the line slewed for about 0.4 us, while vcas1 held xqh's collector at 1.71 V and its
+    emitter (the pin mirror's gate ng) still sat at vss. pin_ramp at tt read 1.135 there, a spike
+    in the precharge before enb falls. Tried on scratch trees, `signoff sim` one corner a run:
+    2.5 pF on vcas1 behind its 150 kohm took V_CE back (1.369 / 1.348 / 1.254 V) but read
+    pin_spike 1.003 at fast (the 0.2 us re-enable, 143.3 uA against 142.9); 1.25 pF read 1.124
+    (the first edge, 159.7 uA); 2.5 pF on nref with 1.25 pF on vcas1 read 156 uA on the 0.2 us
+    re-enable. Built: the cap charges on a replica diode with its own 60/2 copy of pr while the
+    rails start, is joined to nref by a 4/0.5 switch once rdb rises, and the replica is then cut,
+    so the line keeps one copy's charge and one diode and rises as fast as before at every enable
+    edge; vcas1 keeps its 45 ns filter. Joined without cutting the replica (two copies and two
+    diodes on the line), the filter's time constant halved and supply_dev_pct read 7.03% at tt.
+    With the replica cut: supply_dev_pct 5.60% at tt, loop_overshoot 0.347%, npn_vce_max 1.298 V
+    at fast, osc at tt quad 0.089 deg and env_settle 4.75 us.
+121. **The second attempt's operating point, mended in part.** A fixed shunt from every node to
+    vss (`.option gshunt`, what one gmin step adds) read the second attempt's path at slow: from
+    1e-5 to 1e-7 S the loaded divider tap sagged, the pair read a bad supply and held the core
+    off, where the cell without the level runs its core from 1e-5 S on; at 1e-8 S the pair read
+    good and the core had to start in one step, and the solution ran to NaN. Neither the
+    comparator's gain nor the hysteresis switch was the cause (a gain of 5 from ug to ub still
+    failed). Tried on a branch: the pair's diode-side gate through 2 Mohm of rhigh (no DC
+    current), so that under gmin it sags more than the tap, and a pull-up on ug from a node hung
+    on vdd through 2 Mohm, which carries no current in any state of the circuit and acts only on
+    the solver's early gmin steps. With both, the operating point with en high converged at tt,
+    slow and fast, the levels moved at most 10 mV (on 2.346 / 2.439 / 2.250 V at tt / slow /
+    fast), and, joined with note 120's line on the tree of commit e501ac9, startup read
+    pin_ramp_ratio 0.886 / 0.900 / 0.877 and bias_start 0.899 / 1.093 / 0.762 us, vce at fast
+    1.239 V, and the model bench passed at slow (freq_err_pct 0.126%) and, with its ptat_bias
+    deck's supply ramped from 0 V, at tt (0.281%). It did not land: the model bench's ptat_bias
+    deck still stopped at fast, at the operating point at t = 0 (vdd at 0 V with iamp sourced)
+    and, with iamp ramped too, at the run at 27 C; and the disabled operating point at the full
+    supply with en low or at 0.3·vdd fails at tt (as on commit c55ac6c's cell, where inv1's weak
+    pull-up lets enr sag under gmin). A pull-up that only the solver sees is also a device at
+    the wrong depth: a comparator whose operating point converges by construction is the move,
+    not built.
+118. **CI's time bench by bench, and the second band's budget (review R29, R35).** Run-folder
     minutes of the clean clone's `.ci/run` of commit e501ac9 on this project's 8-core host (from
     ngspice's start to each run's last file; up to three other runs shared the host for part of
     it), and what each bench would cost in the second band as the plan builds it. The band-2
@@ -2269,3 +2366,16 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     0.755 to 1.038 V, drifting at most 0.2 mV/us. THD of I reaches 1.21% on seed 2, which no row
     judges under mismatch. quad_mismatch is met on these draws; its margin in cycles (seed 5) and
     the spreads are the plan's fifth revision's work.
+123. **The control nodes of CI's runs of commit e501ac9.** osc, over its window (13 to 17.5 us):
+    vk a quiet level at 0.8793 / 0.9032 / 0.8749 V at tt / slow / fast, drifting 0.003 mV/us or
+    less, with 2.01 / 3.84 / 2.21 mV p-p about its drift; vpk - vref -0.05 / -0.03 / -0.08 mV on
+    average; vref 0.6198 / 0.6068 / 0.6421 V; trims -0.005 / -0.040 / 0.019 (I) and -0.013 /
+    -0.007 / -0.011 (Q). At the enable edge vk, still preset, swings to 1.90 / 1.88 / 1.84 V as
+    before (note 110) and is at 0.932 / 0.913 / 0.926 V by 2.3 us (0.886 / 0.914 / 0.872 V in
+    note 110); vpk - vref peaks at 107 / 79 / 103 mV between 2 and 8 us, against 27 to 38 mV
+    before the I_DC line's cap: the join of note 120 moves the line, and the detector reads that
+    as amplitude for a while, which is the longer start of env_settle (4.75 / 6.19 / 5.63 us).
+    loopstep, after the supply step at 14 us: vk moves +17.3 / +18.3 / -16.6 mV and is back to
+    within 0.2 mV by 20 us; vpk - vref peaks at 20.5 / 30.7 / 10.8 mV; vref moves under 0.5 mV.
+    The bias rails and the state nodes are not saved by osc or loopstep and were not read in
+    these runs; they were read in the supply step's plant runs of note 116.
