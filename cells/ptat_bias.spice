@@ -130,7 +130,7 @@ xmnf nref nref vss vss sg13_hv_nmos w=8u l=2u
 * 5 pF on the line once it runs: a supply edge leaves a charge on the line (pr lags vdd by a few
 * mV for about 15 ns), and the copies carry it into every window and the replica at once. Inside
 * a fifth of a period it kicked both states (18% on the envelopes after a 0.1 V step in 10 ns);
-* spread over about a period by the cap and the diodes it kicks them far less, and the line's
+* spread over about a period by the cap and the diode it kicks them far less, and the line's
 * impedance at f0 stays under the diode's. While the rails start, the cap charges on a replica
 * diode with its own 60/2 copy; once rdb rises it is joined to nref and the replica is cut, so
 * the line keeps one copy's charge and one diode. On nref from the start it made the line slew
@@ -202,6 +202,7 @@ xmdc0 vcas0 dl vss vss sg13_hv_nmos w=1u l=0.5u
 xmdc1 vcas1 dl vss vss sg13_hv_nmos w=1u l=0.5u
 * sinks the 60/2 copy xmpn (I_DC) while the late disable holds pr
 xmdnf nref enbi vss vss sg13_hv_nmos w=1u l=0.5u
+* the cap's side of the line to vss with it
 xmdnm nrc enbi vss vss sg13_hv_nmos w=1u l=0.5u
 xmdnc nc dl vss vss sg13_hv_nmos w=1u l=0.5u
 * core NPN bases and collectors to vss: V_CE = 0 by construction while disabled, and no

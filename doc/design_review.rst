@@ -11,7 +11,7 @@ it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (
 four-phase detector), held on the plan before it was built; D1 and D2 were found on the block
 benches of that revision (design notes 53 and 56), and D3 in the mismatch runs of the plant and
 the macro (design notes 65 and 67). D4 to D7 were found while the Verilog-A model, its planted
-faults and the datasheet were built (design notes 73 and 77, and the runs each row names). R26 to R30 come from the review of the fourth revision (operating points under mismatch), held on the plan and the circuit as built; V1 to V9 from the review of the fifth revision's draft (centring loops, design note 87), held on the draft before anything of it was built; W1 to W11 from the review of its second draft (exponential trims in series with qt's base, one I_DC line, design note 96), held on that draft and the cells before it, before it was built. R35 comes from the review of the plan's fifth revision (CI's time). P1 to P12 come from a review of the sixth revision's first part (a supply-good level in the enable receiver and the supply step), done by hand on the specification, the plan, ptat_bias as it stood and the kit's model cards; it was held while the first cut of that part was being built, so its findings reached the build only after that cut. The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
+faults and the datasheet were built (design notes 73 and 77, and the runs each row names). R26 to R30 come from the review of the fourth revision (operating points under mismatch), held on the plan and the circuit as built; V1 to V9 from the review of the fifth revision's draft (centring loops, design note 87), held on the draft before anything of it was built; W1 to W11 from the review of its second draft (exponential trims in series with qt's base, one I_DC line, design note 96), held on that draft and the cells before it, before it was built. R31 to R35 come from the review of the plan's fifth revision (start and balance under mismatch, CI's time); R31 to R34 are not built yet. P1 to P12 come from a review of the sixth revision's first part (a supply-good level in the enable receiver and the supply step), done by hand on the specification, the plan, ptat_bias as it stood and the kit's model cards; it was held while the first cut of that part was being built, so its findings reached the build only after that cut. The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -397,6 +397,26 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - note
      - Kept: a smaller C_t needs a smaller Gm, and the base-current and ripple terms grow with it.
      - none. closed.
+   * - R31
+     - Settling every seed by 6 us needs vk's balance within about 4 mV at one sigma against the servo's slow pole (Rz·Cc about 2.7 us); it spreads 54 mV.
+     - fails quad_mismatch
+     - Not built: vk's balance is not matched yet, and osc's window stays late (13 to 17.5 us).
+     - osc's vk and drift on each seed (design note 122: vk 0.755 to 1.038 V, drift at most 0.2 mV/us, all 30 settled in the window). open for the 25 mV balance.
+   * - R32
+     - The trims reach their balance about 0.6 us after the release, and the max-of-four hold reads a third of each mean's move as amplitude: vpk − vref up to +468 mV after the release.
+     - fails start_m on a seed
+     - Not built: no centring phase in the hold and no detector of the stated rejection.
+     - none yet: start_m on the seed with the largest trims is not run on this netlist. open.
+   * - R33
+     - 32 whole cycles need 33 periods, which 4.5 us holds only down to 7.33 MHz; the slowest of 30 seeds falls under 6.0 MHz about one time in six.
+     - fails quad_mismatch
+     - Not built: the window is 4.5 us. On this netlist's draws the slowest seed runs at 7.33 MHz and holds exactly 32 cycles (design note 122).
+     - osc's cycle count on the slowest seed (CI's run of commit 34dfc43). open.
+   * - R34
+     - An earlier window leaves the slow corner no margin: the envelope settles 6.4 us after en.
+     - margin
+     - The window is not moved earlier; env_settle at slow reads 6.19 us.
+     - env_settle and the spectral rows at slow (the README's CI run). open for env_settle against a reference after the tail.
    * - R35
      - osc's cost follows its length over its step, tempco already ends 6.5 us after en, and enable's and startup's lengths are set by their rows: shortening the benches takes .ci/run from 244.6 to about 194 CPU-minutes, and the second band to about 320, against 200.
      - fails CI's time
