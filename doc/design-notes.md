@@ -2130,67 +2130,6 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     env_settle at tt to 2.153 us (2.08) and pin_restart to 0.979 (0.995); enable at slow and fast
     read pin_spike 0.904 / 0.896 and pin_restart 0.973 / 1.009 (`signoff sim` of each on the
     branch's tree, one corner a run).
-119. **The supply-good level, second and third attempts, and why none landed.** Both were built
-    in ptat_bias's enable receiver on branches of the tree and read on `signoff sim` of startup,
-    one corner a run. Second: the first attempt's comparator with a PTAT offset from a 16:1 P
-    pair and a 1:32 N mirror in weak inversion, so that the level falls 1.3 mV/K where Vbe times a
-    ratio fell 3.9, with 0.6 pF on the diode for a 0.10 us delay from en: on at 2.339 / 2.429 /
-    2.246 V and off at 2.207 / 2.299 / 2.115 V at tt / slow / fast on ptat_bias alone (15.4 mV at
-    one sigma at slow, one device at a time), pin_ramp_ratio 0.901 / 0.902 / 0.905, bias_start
-    0.878 / 1.068 / 0.745 us, pin_spike 0.901 / 0.905 / 0.897. Third: a second comparator ANDed
-    with the first, whose level is Vbe plus a delta-Vbe term (a Q unit at four times the current
-    density of an Nx = 8 unit, two diodes in series), so the higher level wins at each corner:
-    on at 2.423 / 2.437 / 2.480 V, pin_ramp_ratio 0.901 / 0.906 / 0.940, 35 to 55 mV at one sigma
-    from the two NPN area draws; it traced the fast corner's need to integ_inv's damping tail
-    xmdt, in triode at 1.95 V (0.11 V across it), so the loop cannot damp there. Neither landed:
-    with either comparator no DC operating point of ptat_bias with en high at the full supply
-    converges at the slow corner (ptat_bias alone, gmin stepping, source stepping and the
-    transient operating point all fail with NaN), so the model bench's ptat_bias deck, which
-    starts from that point, and its servo_ota deck, which runs `op` on it, stop at slow and fast
-    (the whole `signoff run` of commit 492dfa4 with the first attempt, build/full1). With the
-    comparator's output forced low, or its tail held off, the operating point converges; with
-    ideal resistors in place of the rhigh divider, the diode replaced by a source, the hysteresis
-    switch held off, .nodeset on every node of the comparator or without noopiter, it still
-    fails. A user's bench that runs an operating point with the macro enabled would stop the
-    same way, so the receiver stays without a level and pin_ramp stays pending with its three
-    attempts.
-120. **The I_DC line's cap at the enable edge, and the cap joined once the rails run.** The
-    whole `signoff run` of commit 492dfa4 (build/full1) read npn_vce_max 1.725 / 1.624 / 1.728 V
-    at tt / slow / fast against 1.5, at integ_ni's pin follower xqh 0.5 us after en: with 5 pF on
-    nref the line slewed for about 0.4 us, while vcas1 held xqh's collector at 1.71 V and its
-    emitter (the pin mirror's gate ng) still sat at vss. pin_ramp at tt read 1.135 there, a spike
-    in the precharge before enb falls. Tried on scratch trees, `signoff sim` one corner a run:
-    2.5 pF on vcas1 behind its 150 kohm took V_CE back (1.369 / 1.348 / 1.254 V) but read
-    pin_spike 1.003 at fast (the 0.2 us re-enable, 143.3 uA against 142.9); 1.25 pF read 1.124
-    (the first edge, 159.7 uA); 2.5 pF on nref with 1.25 pF on vcas1 read 156 uA on the 0.2 us
-    re-enable. Built: the cap charges on a replica diode with its own 60/2 copy of pr while the
-    rails start, is joined to nref by a 4/0.5 switch once rdb rises, and the replica is then cut,
-    so the line keeps one copy's charge and one diode and rises as fast as before at every enable
-    edge; vcas1 keeps its 45 ns filter. Joined without cutting the replica (two copies and two
-    diodes on the line), the filter's time constant halved and supply_dev_pct read 7.03% at tt.
-    With the replica cut: supply_dev_pct 5.60% at tt, loop_overshoot 0.347%, npn_vce_max 1.298 V
-    at fast, osc at tt quad 0.089 deg and env_settle 4.75 us.
-121. **The second attempt's operating point, mended in part.** A fixed shunt from every node to
-    vss (`.option gshunt`, what one gmin step adds) read the second attempt's path at slow: from
-    1e-5 to 1e-7 S the loaded divider tap sagged, the pair read a bad supply and held the core
-    off, where the cell without the level runs its core from 1e-5 S on; at 1e-8 S the pair read
-    good and the core had to start in one step, and the solution ran to NaN. Neither the
-    comparator's gain nor the hysteresis switch was the cause (a gain of 5 from ug to ub still
-    failed). Tried on a branch: the pair's diode-side gate through 2 Mohm of rhigh (no DC
-    current), so that under gmin it sags more than the tap, and a pull-up on ug from a node hung
-    on vdd through 2 Mohm, which carries no current in any state of the circuit and acts only on
-    the solver's early gmin steps. With both, the operating point with en high converged at tt,
-    slow and fast, the levels moved at most 10 mV (on 2.346 / 2.439 / 2.250 V at tt / slow /
-    fast), and, joined with note 120's line on the tree of commit e501ac9, startup read
-    pin_ramp_ratio 0.886 / 0.900 / 0.877 and bias_start 0.899 / 1.093 / 0.762 us, vce at fast
-    1.239 V, and the model bench passed at slow (freq_err_pct 0.126%) and, with its ptat_bias
-    deck's supply ramped from 0 V, at tt (0.281%). It did not land: the model bench's ptat_bias
-    deck still stopped at fast, at the operating point at t = 0 (vdd at 0 V with iamp sourced)
-    and, with iamp ramped too, at the run at 27 C; and the disabled operating point at the full
-    supply with en low or at 0.3·vdd fails at tt (as on commit c55ac6c's cell, where inv1's weak
-    pull-up lets enr sag under gmin). A pull-up that only the solver sees is also a device at
-    the wrong depth: a comparator whose operating point converges by construction is the move,
-    not built.
 118. **CI's time bench by bench, and the second band's budget (review R29, R35).** Run-folder
     minutes of the clean clone's `.ci/run` of commit 34dfc43 on this project's 8-core host, idle
     but for it (from ngspice's start to each run's last file; the model bench from its command's
@@ -2288,40 +2227,6 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     pull-up lets enr sag under gmin). A pull-up that only the solver sees is also a device at
     the wrong depth: a comparator whose operating point converges by construction is the move,
     not built.
-118. **CI's time bench by bench, and the second band's budget (review R29, R35).** Run-folder
-    minutes of the clean clone's `.ci/run` of commit e501ac9 on this project's 8-core host (from
-    ngspice's start to each run's last file; up to three other runs shared the host for part of
-    it), and what each bench would cost in the second band as the plan builds it. The band-2
-    column assumes the band's runs stepped by points per period (2 ns where band 1 steps 1 ns)
-    over twice the length, which costs what band 1 costs, since a run's cost follows its time
-    points (note 112); it is an estimate, the band is not built.
-
-    | bench | runs a band | band 1 (minutes) | longest | band 2 as planned | lever |
-    |---|---|---|---|---|---|
-    | osc, seeds | 30 (band 2: 10) | 80.7 | 3.8 | 26.9 | 2 ns for the seeds reads quad within 0.013 deg at 0.65 of the time (note 113): 52.5 and 17.5, if the locked row runs them so |
-    | osc, corners and load range | 5 | 19.2 | 7.1 (fast, 0.4 ns) | 19.2 | points per period |
-    | tempco | 3 | 13.1 | 4.8 | 13.1 | points per period; each run already ends 6.5 us after en |
-    | startup | 3 | 12.6 | 4.4 | 0 | the bias core does not depend on the band: run once |
-    | enable | 3 | 11.2 | 4.4 | 0 | run once; its four transients end 2 us after their last event |
-    | loopstep | 3 | 7.8 | 2.7 | 7.8 | ends 6 us after the supply step |
-    | model | 3 | 4.6 | 1.6 | about 2 | one more transistor frequency run and model run a corner |
-    | vce | 3 | 4.2 | 1.4 | 4.2 | the V_CE rows in the band |
-    | faults | 5 | 8.6 | 2.2 | 0 | the faults stay on band 1's shortest benches |
-    | settle | 1 | 1.7 | 1.7 | 1.7 | |
-    | servo_ac | 3 | 0.1 | 0.0 | 0.1 | |
-    | all | 59 | 163.8 | | about 75 | |
-
-    .ci/run printed 152.9 CPU-minutes in 27 wall minutes, and its longest seed took 3.83
-    minutes, so the run cost 39.9 seed-units against the 27 that the budget allows (130
-    CPU-minutes where a seed costs 4.8, 200 where it costs 6.7). Both bands would cost about
-    240 minutes on this host, about 60 seed-units. The benches already end a few us after their
-    events, every fault runs on the shortest bench whose row it fails (osc at tt for swap_pins and
-    ref_slip, settle at slow for no_kick and long_release, the model bench at tt for servo_rz),
-    and no run costs over 7.1 minutes here (15 would be the limit). The seeds are 30 of the 40
-    seed-units. With them at 2 ns the first band would still cost about 125 CPU-minutes here,
-    about 33 seed-units, and both bands, with the second band's 10 seeds at 4 ns, about 200,
-    about 53: neither fits the budget with the levers measured, so ci_cpu stays pending with
-    these figures, and the second band needs fewer runs a band, not only cheaper ones.
 122. **The 30 seeds on this netlist.** Every netlist change redraws the seeds, so the draws of
     note 109 are not these. CI's run of commit e501ac9 (the joined I_DC line of note 120, the
     receiver without a supply-good level) reads all 30 within 2 deg, 0.009 to 0.593 deg, every
