@@ -7,8 +7,9 @@ the envelope of I stays within 1% of its value there, and vk_pp_mv is vk's rippl
 window. Below MIN_PEAK_UA at either pin there is no oscillator, and only the peaks, idd, the cycle
 count and the DC figures are printed. The DC figures, over the same whole cycles: mean_i_ua and
 mean_q_ua, each pin's mean sink current; trough_i_ua and trough_q_ua, its smallest; vref_v,
-vref's mean; vpk_vref_mv, the mean of vpk - vref; trim_i and trim_q, the means of the two
-centring trims (the deck's columns after v(en), in ln units of each cell's reference current).
+vref's mean; vpk_vref_mv, the mean of vpk - vref; vk_mean_v, the servo output's mean; trim_i and
+trim_q, the means of the two centring trims (the deck's columns after v(en), in ln units of each
+cell's reference current). swing_ratio is Q's half peak-to-peak over I's, printed with the peaks.
 A window that fails (too few cycles, or a drifting envelope) prints the reason on stderr and
 only the DC figures and the cycle count on stdout, over its whole cycles (all of it without
 one), so that every row of a spectral figure reads no value there while the trims, means and
@@ -45,7 +46,7 @@ def settling_time(t, x, dc, final, t_en):
     return out - t_en
 
 
-def dc_figures(t, i_i, i_q, vpk, vref, trims, t0, t1, n):
+def dc_figures(t, i_i, i_q, vk, vpk, vref, trims, t0, t1, n):
     """Means over n uniform points of t0..t1, and troughs over its samples, of the sink currents
     (the load sources' currents negated) and the detector's nodes."""
     inside = (t >= t0) & (t <= t1)
@@ -56,23 +57,24 @@ def dc_figures(t, i_i, i_q, vpk, vref, trims, t0, t1, n):
         figs["trough_%s_ua" % name] = -1e6 * np.max(x[inside])
     figs["vref_v"] = np.mean(np.interp(tu, t, vref))
     figs["vpk_vref_mv"] = 1e3 * np.mean(np.interp(tu, t, vpk - vref))
+    figs["vk_mean_v"] = np.mean(np.interp(tu, t, vk))
     for name, x in zip(("trim_i", "trim_q"), trims):
         figs[name] = np.mean(np.interp(tu, t, x))
     return figs
 
 
 DC_KEYS = ["mean_i_ua", "mean_q_ua", "trough_i_ua", "trough_q_ua", "vref_v", "vpk_vref_mv",
-           "trim_i", "trim_q"]
+           "vk_mean_v", "trim_i", "trim_q"]
 
 
-def dc_of_failed_window(t, i_i, i_q, vpk, vref, trims, zc):
+def dc_of_failed_window(t, i_i, i_q, vk, vpk, vref, trims, zc):
     """The DC figures and cycle count of a failed window on stdout, over its whole cycles, or
     all of it without one; the span they cover on stderr."""
     if len(zc) > 1:
         t0, t1, n = zc[0], zc[-1], 64 * (len(zc) - 1)
     else:
         t0, t1, n = t[0], t[-1], len(t)
-    figs = dc_figures(t, i_i, i_q, vpk, vref, trims, t0, t1, n)
+    figs = dc_figures(t, i_i, i_q, vk, vpk, vref, trims, t0, t1, n)
     figs["cycles"] = max(len(zc) - 1, 0)
     print("fft.py: DC figures over %.3f to %.3f us only" % (t0 * 1e6, t1 * 1e6), file=sys.stderr)
     for k in ["cycles"] + DC_KEYS:
@@ -109,7 +111,7 @@ def main():
     trims = (d[:, 15], d[:, 17])
     t_en = t[np.argmax(en > 0.5 * en[-1])]
     t_all, i_all = t, i_i
-    t_from = t[-1] - float(os.environ.get("OSC_WINDOW_US", "4.5")) * 1e-6
+    t_from = t[-1] - float(os.environ.get("OSC_WINDOW_US", "5.9")) * 1e-6
     keep = t >= t_from
     t, i_i, i_q, i_dd, vk = t[keep], i_i[keep], i_q[keep], i_dd[keep], vk[keep]
     vpk, vref = vpk[keep], vref[keep]
@@ -118,7 +120,7 @@ def main():
     if len(zc) < MIN_CYCLES + 1:
         print("fft.py: only %d cycles after %.1f us" % (max(len(zc) - 1, 0), t_from * 1e6),
               file=sys.stderr)
-        dc_of_failed_window(t, i_i, i_q, vpk, vref, trims, zc)
+        dc_of_failed_window(t, i_i, i_q, vk, vpk, vref, trims, zc)
         return 0
     n_cyc = len(zc) - 1
     t0, t1 = zc[0], zc[-1]
@@ -129,7 +131,7 @@ def main():
         if abs(drift) > MAX_DRIFT:
             print("fft.py: the envelope of I drifts by %.2f%% across the window: not settled"
                   % (100 * drift), file=sys.stderr)
-            dc_of_failed_window(t, i_i, i_q, vpk, vref, trims, zc)
+            dc_of_failed_window(t, i_i, i_q, vk, vpk, vref, trims, zc)
             return 0
     f0 = n_cyc / (t1 - t0)
     t_env = settling_time(t_all, i_all, i_i.mean(), env.mean(), t_en) \
@@ -144,7 +146,7 @@ def main():
     figs = {"freq_mhz": f0 / 1e6, "cycles": n_cyc, "t_env1_us": t_env * 1e6,
             "vk_pp_mv": 1e3 * np.ptp(vk_rest),
             "idd_ma": -1e3 * np.mean(np.interp(tu, t, i_dd))}
-    figs.update(dc_figures(t, i_i, i_q, vpk, vref, trims, t0, t1, n))
+    figs.update(dc_figures(t, i_i, i_q, vk, vpk, vref, trims, t0, t1, n))
     phases = {}
     for name, x in (("i", i_i), ("q", i_q)):
         xu = np.interp(tu, t, x)
@@ -155,15 +157,16 @@ def main():
         figs["thd_%s_pct" % name] = 100 * np.sqrt(np.sum(np.square(harm))) / abs(fund)
         figs["peak_%s_ua" % name] = 1e6 * (xu.max() - xu.min()) / 2
         phases[name] = np.degrees(np.angle(fund))
+    figs["swing_ratio"] = figs["peak_q_ua"] / figs["peak_i_ua"]
     dphi = (phases["i"] - phases["q"] + 180) % 360 - 180
     figs["phase_i_q_deg"] = dphi
     figs["quad_err_deg"] = abs(dphi - 90)
     keys = ["freq_mhz", "thd_i_pct", "thd_q_pct", "phase_i_q_deg", "quad_err_deg",
-            "peak_i_ua", "peak_q_ua", "idd_ma", "t_env1_us", "vk_pp_mv", "cycles"] + DC_KEYS
+            "peak_i_ua", "peak_q_ua", "swing_ratio", "idd_ma", "t_env1_us", "vk_pp_mv", "cycles"] + DC_KEYS
     if min(figs["peak_i_ua"], figs["peak_q_ua"]) < MIN_PEAK_UA:
         print("fft.py: AC peaks %.3g and %.3g uA: not oscillating; frequency, THD and phase not "
               "measured" % (figs["peak_i_ua"], figs["peak_q_ua"]), file=sys.stderr)
-        keys = ["peak_i_ua", "peak_q_ua", "idd_ma", "cycles"] + DC_KEYS
+        keys = ["peak_i_ua", "peak_q_ua", "swing_ratio", "idd_ma", "cycles"] + DC_KEYS
     for k in keys:
         print("%s = %.6g" % (k, figs[k]))
     return 0

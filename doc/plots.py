@@ -83,7 +83,7 @@ def load_osc(run):
 
 def window(t, x):
     """The whole cycles of pin I in osc's window, as fft.py takes them."""
-    t_from = t[-1] - float(os.environ.get("OSC_WINDOW_US", "4.5")) * 1e-6
+    t_from = t[-1] - float(os.environ.get("OSC_WINDOW_US", "5.9")) * 1e-6
     keep = t >= t_from
     tw, xw = t[keep], x[keep]
     zc = fft.rising_crossings(tw, xw)

@@ -37,13 +37,15 @@ def pins(t, c):
     a = c["peak_ua"] * 1e-6
     ph_q = np.radians(c["phase_i_q_deg"])
     h2 = c.get("hd2_pct", 0) / 100
-    # an envelope that moves by drift_pct across the last 4.5 us (the osc window)
-    a = a * (1 + c.get("drift_pct", 0) / 100 * (t - t[-1] + 2.25e-6) / 4.5e-6)
+    # an envelope that moves by drift_pct across the last 5.9 us (the osc window)
+    a = a * (1 + c.get("drift_pct", 0) / 100 * (t - t[-1] + 2.95e-6) / 5.9e-6)
     # or one that starts off by step_pct at the en edge (1 us) and returns with tau_us
     if "tau_us" in c:
         a = a * (1 + c["step_pct"] / 100 * np.exp(-np.maximum(t - 1e-6, 0) / (c["tau_us"] * 1e-6)))
     i_i = c.get("dc_i_ua", 80) * 1e-6 + a * (np.cos(w * t) + h2 * np.cos(2 * w * t))
-    i_q = c.get("dc_q_ua", 80) * 1e-6 + a * (np.cos(w * t - ph_q) + h2 * np.cos(2 * (w * t - ph_q)))
+    # Q's swing, when the case gives it, scales with I's envelope
+    a_q = a * c.get("peak_q_ua", c["peak_ua"]) / c["peak_ua"]
+    i_q = c.get("dc_q_ua", 80) * 1e-6 + a_q * (np.cos(w * t - ph_q) + h2 * np.cos(2 * (w * t - ph_q)))
     return -i_i, -i_q
 
 
