@@ -2,6 +2,7 @@
 #   make sim BENCH=osc CORNER=tt   one bench at one corner, through signoff sim (no mismatch seeds)
 #   make seeds BENCH=osc           the same bench at tt with the 30 mismatch seeds of quad_mismatch
 #   make seeds-table RUN=FOLDER    the design notes' table of those seeds from a run folder (FOLDER/spec/osc)
+#   make spreads RUN=FOLDER        the datasheet's table of spreads over those seeds (min, median, max, sigma)
 #   make step-check                osc at each corner at a 0.25 ns step, the reference for osc's own step
 #   make loop                      the amplitude loop's design benches (plant, servo_ac, servo_ota_tb) at each corner
 #   make plant-seeds               the plant's growth rate at the servo's preset over 10 mismatch seeds
@@ -23,7 +24,7 @@ CORNER ?= tt
 CONFIG ?= signoff/evlogq.toml
 PYTHON ?= python3
 
-.PHONY: setup sim seeds seeds-table step-check loop plant-seeds blocks budget layout layout-png signoff test unit vce-deck wire-loads pending records plots
+.PHONY: setup sim seeds seeds-table spreads step-check loop plant-seeds blocks budget layout layout-png signoff test unit vce-deck wire-loads pending records plots
 
 # the Python packages that the post scripts and the tests import (the EDA tools and the kit are
 # on the machine: ngspice, signoff, $$PDK_ROOT/ihp-sg13g2)
@@ -40,6 +41,9 @@ seeds: setup layout
 RUN ?= build/signoff/evlogq
 seeds-table:
 	$(PYTHON) scripts/seeds_table.py $(RUN)
+
+spreads:
+	$(PYTHON) scripts/spreads.py $(RUN)
 
 step-check: setup layout
 	for c in tt slow fast; do \
