@@ -66,19 +66,30 @@ xqs c1 x vss vss npn13G2 Nx=1 selft=0
 xmtc nn vcas1 ct vss sg13_hv_nmos w=10u l=0.5u
 
 * level shift to integ_ni, out = V(c1) + Vbe(I_B); q2's I_B is taken out of c1 by an N unit.
-* What the two units differ by is damping: about 0.25 uA of it at one sigma of mismatch
+* What the two units differ by is damping, and vk's balance moves 13.6 mV per mV of the P
+* source's threshold and 17.9 mV per mV of the N sink's (single-device steps at tt): each is
+* stacked in series of devices 2 um long, the length of its reference diode (pg, nc), so that
+* W/L stays and the area grows without moving the copy's ratio. P: two 16/2 in series, W/L 4
+* as before, 4 times the area
 xq2 out out c1 vss npn13G2 Nx=1 selft=0
-xmpo oa pg vdd vdd sg13_hv_pmos w=8u l=2u
+xmpoa oam pg vdd vdd sg13_hv_pmos w=16u l=2u
+xmpob oa pg oam vdd sg13_hv_pmos w=16u l=2u
 xmpoc out pc oa vdd sg13_hv_pmos w=8u l=0.5u
+* N: four 16/2 in series, W/L 2 as before, 16 times the area (0.62 mV a sigma)
 * cascoded on vcas0 as the nc diode is: its V_DS, and so its current, follow the diode's when
 * iamp moves vcas0, and q2's source and sink cancel on c1
-xmn2 n2c nc vss vss sg13_hv_nmos w=4u l=2u
+xmn2s1 n2s1 nc vss vss sg13_hv_nmos w=16u l=2u
+xmn2s2 n2s2 nc n2s1 vss sg13_hv_nmos w=16u l=2u
+xmn2s3 n2s3 nc n2s2 vss sg13_hv_nmos w=16u l=2u
+xmn2s4 n2c nc n2s3 vss sg13_hv_nmos w=16u l=2u
 xmn2c c1 vcas0 n2c vss sg13_hv_nmos w=10u l=0.5u
 
 * damping transconductor, I_d = I_B/4 - I_b(vk) into c1: a degenerated P pair, vk against nc,
 * on an I_B/2 tail. nc is where servo_ota presets vk, so the loop starts at I_d = 0; the range
 * is +-I_B/4 and the currents that oppose on c1 are only I_B/4 each. vk up, more damping.
-xmdt dt pg vdd vdd sg13_hv_pmos w=4u l=2u
+* the tail two 8/2 in series (W/L 2 as the 4/2 before, 4 times the area): 3.4 mV of vk per mV
+xmdta dtm pg vdd vdd sg13_hv_pmos w=8u l=2u
+xmdtb dt pg dtm vdd sg13_hv_pmos w=8u l=2u
 * 120 kohm a side: 3.4 uA/V, linear over nc +- 0.55 V
 xrsa1 dt dsa1 vss rppd w=0.5u l=115u b=0
 xrsa2 dsa1 dsa vss rppd w=0.5u l=115u b=0
@@ -87,13 +98,18 @@ xrsb2 dsb1 dsb vss rppd w=0.5u l=115u b=0
 * each pair device in its own well: no body effect, so vk can sit near nc
 xmda dda vk dsa dsa sg13_hv_pmos w=4u l=1u
 xmdb dd nc dsb dsb sg13_hv_pmos w=4u l=1u
-* the mirror 4 um by 4 um for matching: its error is damping too
+* the mirror's error is damping too, 5.3 mV of vk per mV between its two sides: each side two
+* 8/4 in series (W/L 1 as the 4/4 before, 4 times the area)
 xmdk dda dda vss vss sg13_hv_nmos w=2u l=2u
-xmdd dd dd vss vss sg13_hv_nmos w=4u l=4u
-xmdo c1 dd vss vss sg13_hv_nmos w=4u l=4u
+xmdda ddm dd vss vss sg13_hv_nmos w=8u l=4u
+xmddb dd dd ddm vss sg13_hv_nmos w=8u l=4u
+xmdoa dom dd vss vss sg13_hv_nmos w=8u l=4u
+xmdob c1 dd dom vss sg13_hv_nmos w=8u l=4u
 * 10% under I_B/4, so that the drawn core, which grows faster than its schematic (wiring,
-* self-heating), balances at the servo's preset
-xmds c1 pg dss vdd sg13_hv_pmos w=1.8u l=2u
+* self-heating), balances at the servo's preset; two 3.6/2 in series, 4 times the area of the
+* 1.8/2 before (3.1 mV of vk per mV)
+xmdsa dsm pg dss vdd sg13_hv_pmos w=3.6u l=2u
+xmdsb c1 pg dsm vdd sg13_hv_pmos w=3.6u l=2u
 * while enb is high the tail is held at vss, which turns the pair off, and the I_B/4 source is
 * cut: left on, it ran into iref through the precharge switch and lifted every I_DC copy
 xmdz dt enb vss vss sg13_hv_nmos w=1u l=0.5u

@@ -182,10 +182,16 @@ xmnnca nc vcas0 nn vss sg13_hv_nmos w=10u l=0.5u
 xmnncb nc vcas0 nn vss sg13_hv_nmos w=10u l=0.5u
 xmnncd nc vcas0 nn vss sg13_hv_nmos w=10u l=0.5u
 xmnnce nc vcas0 nn vss sg13_hv_nmos w=10u l=0.5u
-xmnna nn nc vss vss sg13_hv_nmos w=4u l=2u
-xmnnb nn nc vss vss sg13_hv_nmos w=4u l=2u
-xmnnd nn nc vss vss sg13_hv_nmos w=4u l=2u
-xmnne nn nc vss vss sg13_hv_nmos w=4u l=2u
+* each diode unit two 8/2 in series (W/L 2 as a 4/2, 4 times its area): nc's threshold error
+* moves every N copy of I_B, and integ_inv's q2 sink is one, 17.9 mV of vk per mV
+xmnna nna nc vss vss sg13_hv_nmos w=8u l=2u
+xmnnas nn nc nna vss sg13_hv_nmos w=8u l=2u
+xmnnb nnb nc vss vss sg13_hv_nmos w=8u l=2u
+xmnnbs nn nc nnb vss sg13_hv_nmos w=8u l=2u
+xmnnd nnd nc vss vss sg13_hv_nmos w=8u l=2u
+xmnnds nn nc nnd vss sg13_hv_nmos w=8u l=2u
+xmnne nne nc vss vss sg13_hv_nmos w=8u l=2u
+xmnnes nn nc nne vss sg13_hv_nmos w=8u l=2u
 * clamp across the cascodes: while vcas0 is still low (it trails pg by up to 0.3 us at slow,
 * waiting for iref), the cascodes are off and the four P units alone ran nc up to vdd. Off in
 * DC (V_GS = nc - nn, about 0.4 V); its leak (50 nA at fast) still flows in the diode
@@ -266,9 +272,13 @@ cw_iamp iamp vss 18f
 cw_iref iref vss 15f
 cw_is1 is1 vss 9f
 cw_n1 n1 vss 12f
-cw_nc nc vss 60f
+cw_nc nc vss 72f
 cw_nms nms vss 9f
 cw_nn nn vss 30f
+cw_nna nna vss 9f
+cw_nnb nnb vss 9f
+cw_nnd nnd vss 9f
+cw_nne nne vss 9f
 cw_npm npm vss 9f
 cw_nra nra vss 9f
 cw_nrc nrc vss 21f
