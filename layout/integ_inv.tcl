@@ -1,5 +1,6 @@
 # bands of devices in guard rings, a channel between bands: each terminal drops a metal2 stub
-# to its net's metal3 track; a net on more than one track gets a metal4 trunk
+# to its net's metal3 track; a net on more than one track gets a metal4 trunk. The damping
+# mirror's matched nets are drawn by hand over their group instead
 drc off
 set out [file normalize [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]]
 file mkdir $out
@@ -124,21 +125,56 @@ set band0 [list {cap xc1 56.3 c1 vss 0} {gap 4}]
 foreach k {0 4 1 5 2 6 3 7 8 12 9 13 10 14 11 15} { lappend band0 [r {*}[lindex $rl $k]] }
 lappend band0 {cap xcpre 20 pre vss 33.5 -26.3}
 lappend bands $band0
+# matched groups: a dummy of the group's unit at each end, gate, drain and source on its rail
+# (lvs drops shorted devices), and the units between in common-centroid order
+proc dummy {inst type w l} {
+    set rail [expr {[string match *pmos $type] ? "vdd" : "vss"}]
+    return [m $inst $type $w $l $rail $rail $rail $rail]
+}
+# xmds's unit width, the trim of its I_B/4 source: one number for all six units
+set wds 1.8
+
 # npn row: each copy beside its reference (qb-qrb, q1-qr1), the two loops of the state in the
 # middle, a dummy at each end; then the damping pair, each in its own well (1.8 um of pwell
-# between wells of different nets)
+# between wells of different nets), and the pair's tail, its two levels ABBA
 lappend bands [list \
     [q xqd1 vss vss vss] [q xqh ch nn ng] [q xqd3 vss vss vss] [q xqx cx va c1] \
     [q xqb va va in] [q xqrb vbr vbr r1] [q xqr1 r1 r1 vss] [q xq1 in in vss] \
     [q xqc x c1 vss] [q xqs c1 x vss] [q xqt ct vbt x] [q xq2 out out c1] [q xqd2 vss vss vss] \
-    {gap 3.4} [m xmda $mosp 4 1 dda vk dsa dsa] {gap 3.4} [m xmdb $mosp 4 1 dd nc dsb dsb]]
-# nmos on vss; the dd mirror in two fingers a device, common centroid; the pin cascode in four
-# so that it sets no height, its second half in the tail
+    {gap 3.4} [m xmda $mosp 4 1 dda vk dsa dsa] {gap 3.4} [m xmdb $mosp 4 1 dd nc dsb dsb] \
+    {gap 3.4} [dummy xmdtx_1 $mosp 4 2] \
+    [m xmdta_1 $mosp 4 2 dtm pg vdd vdd] [m xmdtb_1 $mosp 4 2 dt pg dtm vdd] \
+    [m xmdtb_2 $mosp 4 2 dt pg dtm vdd] [m xmdta_2 $mosp 4 2 dtm pg vdd vdd] \
+    [dummy xmdtx_2 $mosp 4 2]]
+# the matched band: q2's N sink, its four levels 1-2-3-4-4-3-2-1; the damping mirror with its
+# output on c1's trunk, xmdd's units against xmdo's ABAB-BABA and both levels a-a-b-b-b-b-a-a,
+# its nets dd, ddm and dom wired by hand (a net marked = gets no stub); xmds's two levels ABBA
+set n2 {}
+foreach s {1 2 3 4 4 3 2 1} {
+    set d [expr {$s == 4 ? "n2c" : "n2s$s"}]
+    set src [expr {$s == 1 ? "vss" : "n2s[expr {$s - 1}]"}]
+    set k [incr unit(n2s$s)]
+    lappend n2 [m xmn2s${s}_$k $mosn 8 2 $d nc $src vss]
+}
+set mirror [list \
+    [m xmdda_1 $mosn 4 4 =ddm =dd vss vss] [m xmdoa_1 $mosn 4 4 =dom =dd vss vss] \
+    [m xmddb_1 $mosn 4 4 =dd =dd =ddm vss] [m xmdob_1 $mosn 4 4 c1 =dd =dom vss] \
+    [m xmdob_2 $mosn 4 4 c1 =dd =dom vss] [m xmddb_2 $mosn 4 4 =dd =dd =ddm vss] \
+    [m xmdoa_2 $mosn 4 4 =dom =dd vss vss] [m xmdda_2 $mosn 4 4 =ddm =dd vss vss]]
+lappend bands [list \
+    [dummy xmn2x_1 $mosn 8 2] {*}$n2 [dummy xmn2x_2 $mosn 8 2] \
+    [dummy xmddx_1 $mosn 4 4] {*}$mirror [dummy xmddx_2 $mosn 4 4] \
+    [m xmn2c $mosn 10 0.5 c1 vcas0 n2c vss] \
+    {gap 3.4} [m xmdw $mosp 4 0.5 dss enb vdd vdd] [dummy xmdsx_1 $mosp $wds 2] \
+    [m xmdsa_1 $mosp $wds 2 dsm pg dss vdd] [m xmdsb_1 $mosp $wds 2 c1 pg dsm vdd] \
+    [m xmdsb_2 $mosp $wds 2 c1 pg dsm vdd] [m xmdsa_2 $mosp $wds 2 dsm pg dss vdd] \
+    [dummy xmdsx_2 $mosp $wds 2]]
+# nmos on vss; the pin cascode in four so that it sets no height, its second half in the tail;
+# q2's P source in its own well after them, its two levels ABBA beside its cascode
 lappend bands [list \
     [m xmrefc $mosn 10 0.5 pr vcas0 cref vss] [m xmref $mosn 8 2 cref nref vss vss] \
     [m xmxc $mosn 10 0.5 vdd vcas1 cx vss] \
     [m xmtc $mosn 10 0.5 nn vcas1 ct vss] [m xmhc $mosn 10 0.5 vdd vcas1 ch vss] \
-    [m xmn2c $mosn 10 0.5 c1 vcas0 n2c vss] [m xmn2 $mosn 4 2 n2c nc vss vss] \
     [m xmnoc_1 $mosn 8 0.5 outi vcas0 no vss] [m xmnoc_2 $mosn 8 0.5 outi vcas0 no vss] \
     [m xmno1 $mosn 2 0.5 no ng vss vss] [m xmno2 $mosn 2 0.5 no ng vss vss] \
     [m xmno3 $mosn 2 0.5 no ng vss vss] [m xmno4 $mosn 2 0.5 no ng vss vss] \
@@ -151,11 +187,13 @@ lappend bands [list \
     [m xmni $mosn 4 2 in nc vss vss] [m xmnr $mosn 4 2 r1 nc vss vss] \
     [m xmhs $mosn 8 2 ng nc vss vss] \
     [m xmrel $mosn 1 2 pre nc vss vss] [m xmdk $mosn 2 2 dda dda vss vss] \
-    [m xmdo_1 $mosn 2 4 c1 dd vss vss] [m xmdd_1 $mosn 2 4 dd dd vss vss] \
-    [m xmdd_2 $mosn 2 4 dd dd vss vss] [m xmdo_2 $mosn 2 4 c1 dd vss vss] \
     [m xmpre $mosn 1 0.5 c1 prs iref vss] [m xmien $mosn 1 0.5 enl enb vss vss] \
     [m xmqb $mosn 1 0.5 preb pre vss vss] [m xmqd $mosn 1 0.5 prs preb vss vss] \
-    [m xmdz $mosn 1 0.5 dt enb vss vss] {tail} \
+    [m xmdz $mosn 1 0.5 dt enb vss vss] \
+    {gap 3.4} [dummy xmpox_1 $mosp 8 2] \
+    [m xmpoa_1 $mosp 8 2 oam pg vdd vdd] [m xmpob_1 $mosp 8 2 oa pg oam vdd] \
+    [m xmpob_2 $mosp 8 2 oa pg oam vdd] [m xmpoa_2 $mosp 8 2 oam pg vdd vdd] \
+    [dummy xmpox_2 $mosp 8 2] [m xmpoc $mosp 8 0.5 out pc oa vdd] {gap 3.4} {tail} \
     [m xmnb $mosn 2 0.5 nkb ng vss vss] [m xmnbc $mosn 4 0.5 fb vcas0 nkb vss] \
     [m xmnoc_3 $mosn 8 0.5 outi vcas0 no vss] [m xmnoc_4 $mosn 8 0.5 outi vcas0 no vss]]
 # pmos on vdd: the pr mirror in two fingers a device, common centroid, its cascodes in mirror
@@ -170,9 +208,6 @@ lappend bands [list \
     [m xmr1c $mosp 8 0.5 r1 pc r1a vdd] [m xmi1c $mosp 8 0.5 in pc ia1 vdd] \
     [m xmpa $mosp 8 2 vaa pg vdd vdd] [m xmpac $mosp 8 0.5 va pc vaa vdd] \
     [m xmpb $mosp 8 2 vbra pg vdd vdd] [m xmpbc $mosp 8 0.5 vbr pc vbra vdd] \
-    [m xmpo $mosp 8 2 oa pg vdd vdd] [m xmpoc $mosp 8 0.5 out pc oa vdd] \
-    [m xmdt $mosp 4 2 dt pg vdd vdd] [m xmds $mosp 1.8 2 c1 pg dss vdd] \
-    [m xmdw $mosp 4 0.5 dss enb vdd vdd] \
     [m xmpd $mosp 4 0.5 ppa pp vdd vdd] [m xmpdc $mosp 4 0.5 pp pc ppa vdd] \
     [m xmsa_1 $mosp 4 2 sa pr vdd vdd] [m xmsb_1 $mosp 4 2 sb pr vdd vdd] \
     [m xmsb_2 $mosp 4 2 sb pr vdd vdd] [m xmsa_2 $mosp 4 2 sa pr vdd vdd] \
@@ -194,6 +229,7 @@ for {set b 0} {$b < $nb} {incr b} {
     set h 0
     set items {}
     set terms {}
+    set hands {}
     set island 1
     set tail 0
     set rails($b) {}
@@ -228,6 +264,12 @@ for {set b 0} {$b < $nb} {incr b} {
             if {$lab eq "B" && $type ne "npn" && !$island} { continue }
             set net [dict get $pins $lab]
             lassign $p px py dir v
+            if {[string index $net 0] eq "="} {
+                # on the drain or source strip's centre line, not the stub's
+                set px [expr {$px + ($lab eq "D" ? 0.05 : ($lab eq "S" ? -0.05 : 0))}]
+                lappend hands [list [string range $net 1 end] $lab [expr {$cx + $px}] [expr {$cy + $py}]]
+                continue
+            }
             lappend terms [list $net [expr {$cx + $px}] [expr {$cy + $py}] $dir $v $tail]
         }
         if {$island && [string match sg13_* $type]} { lappend rails($b) [list $x $x] }
@@ -235,6 +277,18 @@ for {set b 0} {$b < $nb} {incr b} {
         set x [expr {$x + [lindex $bb 2] - [lindex $bb 0]}]
         if {[string match sg13_* $type]} { lset rails($b) end [list [lindex $rails($b) end 0] $x] }
         set h [expr {max($h, [lindex $bb 3] - [lindex $bb 1])}]
+    }
+    # a hand-wired net with a gate leaves its group once, from between its middle gates, up to
+    # the channel, away from the drains below
+    set hand($b) $hands
+    set exits($b) {}
+    foreach net [lsort -unique [lmap hd $hands {lindex $hd 0}]] {
+        set gx [lsort -real [lmap hd $hands {expr {[lindex $hd 0] eq $net && [lindex $hd 1] eq "G" ? [lindex $hd 2] : [continue]}}]]
+        if {![llength $gx]} { continue }
+        set xm [expr {([lindex $gx [expr {([llength $gx] - 1) / 2}]] + [lindex $gx [expr {[llength $gx] / 2}]]) / 2.0}]
+        set yg [lindex [lmap hd $hands {expr {[lindex $hd 1] eq "G" ? [lindex $hd 3] : [continue]}}] 0]
+        lappend terms [list $net $xm $yg N - $tail]
+        lappend exits($b) [list $net $xm $yg]
     }
     set bitems($b) $items
     set bterms($b) $terms
@@ -425,6 +479,44 @@ for {set b 0} {$b < $nb} {incr b} {
     }
 }
 set h [expr {$tw / 2.0}]
+
+# the mirror's matched nets by hand, on metal3 over its units: dd along the top gate contacts
+# with a jog down to each diode's drain, ddm and dom across the whole group at their own
+# heights, so that both sides' wires are of one length and layer, a via at each terminal
+set handy {ddm 0.6 dom -0.6}
+for {set b 0} {$b < $nb} {incr b} {
+    if {![llength $hand($b)]} { continue }
+    set sd [lsort -real [lmap hd $hand($b) {expr {[lindex $hd 1] ne "G" ? [lindex $hd 2] : [continue]}}]]
+    set xa [expr {[lindex $sd 0] - 0.3}]
+    set xz [expr {[lindex $sd end] + 0.3}]
+    foreach {net off} $handy {
+        set yc [lindex [lmap hd $hand($b) {expr {[lindex $hd 0] eq $net ? [lindex $hd 3] : [continue]}}] 0]
+        set y [expr {$by($b) + $yc + $off}]
+        rect metal3 $xa [expr {$y - $h}] $xz [expr {$y + $h}]
+    }
+    foreach e $exits($b) {
+        lassign $e net xm yg
+        set yg [expr {$by($b) + $yg}]
+        set gx [lsort -real [lmap hd $hand($b) {expr {[lindex $hd 0] eq $net && [lindex $hd 1] eq "G" ? [lindex $hd 2] : [continue]}}]]
+        rect metal3 [expr {[lindex $gx 0] - 0.3}] [expr {$yg - $h}] [expr {[lindex $gx end] + 0.3}] [expr {$yg + $h}]
+        via via2 $xm $yg
+        rect metal2 [expr {$xm - 0.1}] [expr {$yg - 0.15}] [expr {$xm + 0.1}] [expr {$yg + 0.15}]
+        set gate($net) $yg
+    }
+    foreach hd $hand($b) {
+        lassign $hd net lab x y
+        set y [expr {$by($b) + $y}]
+        if {$lab eq "G"} {
+            via via2 $x $y
+        } elseif {[dict exists $handy $net]} {
+            via via2 $x [expr {$y + [dict get $handy $net]}]
+        } else {
+            via via2 $x [expr {$y + 1.5}]
+            rect metal3 [expr {$x - $h}] [expr {$y + 1.35}] [expr {$x + $h}] [expr {$gate($net) + $h}]
+        }
+    }
+}
+
 foreach key [array names span] {
     lassign [split $key ,] c half net
     lassign $span($key) a z
