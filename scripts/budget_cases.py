@@ -36,8 +36,11 @@ HBT = {
     "centre": "xqbr",
 }
 MOS = {
-    "integ_inv": "xmref xmrd xmr1 xmi1 xmi2 xmsa xmsb xmba xmbb xmpa xmni xmpb xmnr xmpo xmn2 "
-                 "xmnd xmno1 xmnk xmnb xmpd xmpk xmds xmdo xmrel xmqb",
+    # q2's source and sink, xmds and the damping mirror's output are series stacks: each
+    # device of a stack is its own case
+    "integ_inv": "xmref xmrd xmr1 xmi1 xmi2 xmsa xmsb xmba xmbb xmpa xmni xmpb xmnr xmpoa xmpob "
+                 "xmn2s1 xmn2s2 xmn2s3 xmn2s4 xmnd xmno1 xmnk xmnb xmpd xmpk xmdsa xmdsb xmdoa "
+                 "xmdob xmrel xmqb",
     "integ_ni": "xmref xmrd xmr1 xmsa xmsb xmba xmbb xmpb xmnr xmnd xmno1 xmnk xmnb xmpd xmpk "
                 "xmrel",
     "peak_det": "xmr0 xmpd1 xmpd2 xmpo1 xmpo2 xms xmbl",

@@ -210,14 +210,18 @@ build/layout/). The MOS devices, rppd bars and MIM caps come from the kit's Magi
 the npn13G2 from the kit's own cell in sg13g2_pr.gds, read read-only. Each script places the
 devices in rows with a routing channel beside each row and draws every wire itself; there is no
 router. The npn rows are mirrored about their middle with a dummy at each end, and the matched
-P mirrors are split into fingers in common-centroid order. Sizes and wiring are from `signoff
-run signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` (lvs and pex) in CI's run of
-commit f0f5395, and the pictures from the same drawings (`make layout-png`).
+P mirrors are split into fingers in common-centroid order. In integ_inv, q2's source and sink,
+the damping tail, its mirror and xmds are series stacks of units, each group common-centroid
+with a dummy of its unit at each end, and the mirror's dd and its stack midpoints are drawn by
+hand in the script, of one length a side. Sizes and wiring are from `signoff run
+signoff/integ_ni.toml` (CI's run of commit f0f5395) and `signoff run signoff/integ_inv.toml`
+(the drawing of commit 2ea3379), lvs and pex, and the pictures from the same drawings (`make
+layout-png`).
 
 | cell | size | extracted wiring | picture |
 |---|---|---|---|
 | integ_ni | 177.3 × 77.8 um (13,791 um²) | 540 fF | doc/integ_ni_layout.png |
-| integ_inv | 116.9 × 116.9 um (13,667 um²) | 874 fF | doc/integ_inv_layout.png |
+| integ_inv | 118.9 × 137.1 um (16,301 um²) | 1,130 fF | doc/integ_inv_layout.png |
 
 signoff/integ_ni.toml and signoff/integ_inv.toml judge each cell alone (kind analog): DRC in
 the kit's KLayout deck, LVS by Magic and Netgen, extraction of capacitance, and one row on the

@@ -2284,3 +2284,38 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     within 0.2 mV by 20 us; vpk - vref peaks at 20.5 / 30.7 / 10.8 mV; vref moves under 0.5 mV.
     The bias rails and the state nodes are not saved by osc or loopstep and were not read in
     these runs; they were read in the supply step's plant runs of note 116.
+
+## vk's balance, the window and the start under mismatch
+
+124. **What spreads vk's balance, and the stacks that match it (review R31).** Each from `signoff
+    sim` of osc at tt with `--schematic` (every block on its schematic, so that a scratch change
+    in a cell's netlist needs no drawing), on copies of the tree of commit 987f93e; vk is
+    fft.py's vk_mean_v over the window. A block's share: `mm_ok=0` on every kit device but
+    those of one block or device family, 10 seeds each. vk spread 49 mV at one sigma over 30
+    seeds with every device's draw (60 mV over the first 10); with only integ_inv's MOS drawn from the kit's mismatch 53.8
+    mV, only ptat_bias's MOS 17.8, only the HBTs 10.8, only integ_ni's MOS 5.2, only peak_det's,
+    servo_ota's and centre's MOS 0.9, only the resistors and caps 0.8. Inside integ_inv, with
+    only one group's draw: the damping set (q2's source xmpo and sink xmn2, the tail xmdt, the
+    pair, the mirror xmdd/xmdo and xmds) 59.8 mV; the local I_DC line 0.6, the input and
+    reference stacks 0.3, the pin stage and detector copies 3.8. A run of 30 seeds with the
+    damping set alone left out read 44 mV, but one seed of it (22) sat at 1.038 V; without it
+    the spread is about 19 mV (1.48 times the median absolute deviation), as the shares add.
+    Single-device steps at tt, a 10 mV source in series with one gate, against the nominal vk
+    of 0.8333 V: xmn2 -17.9 mV of vk per mV, xmpo -13.6, the mirror's output -5.3, xmdt +3.4,
+    xmds -3.1. Times each device's threshold sigma (the kit's 7 / 4.5 mV um over sqrt(W*L)):
+    xmn2 44 mV, xmpo 15, the mirror 13 (both its sides), xmds 7, xmdt 5, the pair 3; and nc's
+    diode in ptat_bias, which every N copy of I_B follows, about 22. So each of these devices
+    is now a series stack of devices 2 um long, the length of its reference diode, which keeps
+    W/L and the copy's ratio and grows the area: xmn2 four 16/2 in series (16 times), xmpo two
+    16/2 (4 times), xmdt two 8/2, the mirror two 8/4 a side, xmds two 3.6/2 (each 4 times),
+    and nc's four diode units each two 8/2 (4 times). A stack of L = 4 um devices in place of
+    the 2 um would move the copy's ratio: note 107 read 0.4 V of vk from 8/4 and 16/4. On the
+    schematic the stacks read the nominal vk at 0.7982 V (-35 mV) and, on the drawn core, 0.8869
+    V against 0.879 (+8 mV, osc at tt on the drawing of note 125), so xmds is left as it was.
+    With the stacks, only integ_inv's MOS draws read 18.5 mV and only ptat_bias's 8.2 (10 seeds
+    each); every draw on the schematic 33.3 mV over 30 seeds (29.5 mV over the 20 that
+    settled in the window). On the schematic 10 of those 30 seeds drift 1.2 to 42% across the
+    window (6 of 30 before the stacks, seeds drawn anew): their envelope first collapses while
+    the trims converge (seed 14 to 1.6 uA at 4.5 us, with vpk - vref at -163 mV and vk falling
+    to 0.675 V), and seed 13 swings between 32 and 53 uA with a period of about 8 us to the
+    end of the run. The drawn core's own seeds are in note 126.
