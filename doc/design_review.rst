@@ -400,23 +400,23 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - R31
      - Settling every seed by 6 us needs vk's balance within about 4 mV at one sigma against the servo's slow pole (Rz·Cc about 2.7 us); it spreads 54 mV.
      - fails quad_mismatch
-     - Not built: vk's balance is not matched yet, and osc's window stays late (13 to 17.5 us).
-     - osc's vk and drift on each seed (design note 122: vk 0.755 to 1.038 V, drift at most 0.2 mV/us, all 30 settled in the window). open for the 25 mV balance.
+     - Built in part: q2's source and sink, the damping tail, its mirror and xmds in integ_inv, and nc's diode units in ptat_bias, are series stacks of devices of their references' 2 um length, 4 to 16 times the area (design notes 124 and 125); osc's window stays late (12 us after en).
+     - osc's vk_mean_v on each of the 30 seeds, CI's run of commit ef412d3: 32 mV at one sigma (0.837 to 0.973 V), 25.5 mV over the 24 that settle, against 67 mV on the draws before; one block's draws at a time on the schematic: integ_inv's MOS 18.5 mV, HBTs 10.8, ptat_bias's MOS 8.2, integ_ni's MOS 5.2 (design notes 124 and 126). open (pending vk_balance).
    * - R32
      - The trims reach their balance about 0.6 us after the release, and the max-of-four hold reads a third of each mean's move as amplitude: vpk − vref up to +468 mV after the release.
      - fails start_m on a seed
-     - Not built: no centring phase in the hold and no detector of the stated rejection.
-     - none yet: start_m on the seed with the largest trims is not run on this netlist. open.
+     - Not built: no centring phase in the hold and no detector of the stated rejection; what each would need is in design note 127.
+     - start_m on the seeds with the largest trims, the settle bench on each draw at tt / slow: seed 20 0.512 (its envelope not within 10% by 11 us) / dead at 11 us, seed 27 0.839 / 0.546, seed 4 0.762 / 0.700; three of CI's 30 osc seeds of commit ef412d3 fail their window on the start (design notes 126 and 127). open (pending start_trims).
    * - R33
      - 32 whole cycles need 33 periods, which 4.5 us holds only down to 7.33 MHz; the slowest of 30 seeds falls under 6.0 MHz about one time in six.
      - fails quad_mismatch
-     - Not built: the window is 4.5 us. On this netlist's draws the slowest seed runs at 7.33 MHz and holds exactly 32 cycles (design note 122).
-     - osc's cycle count on the slowest seed (CI's run of commit 34dfc43). open.
+     - Fixed: osc's window is 5.9 us, 33 periods at 5.6 MHz, from 12 us after en to the run's end at 18.9 us; fft.py's too-few-cycles cases run at 5.3 MHz, under the window's 32 cycles (tests of the post scripts).
+     - osc's cycle count on the slowest seed, CI's run of commit ef412d3: seed 5 at 6.99 MHz, the slowest of the 24 that read a figure, holds 40 whole cycles (32 needed), and seed 21, the slowest of all (its window drifts), 39. closed.
    * - R34
      - An earlier window leaves the slow corner no margin: the envelope settles 6.4 us after en.
      - margin
-     - The window is not moved earlier; env_settle at slow reads 6.19 us.
-     - env_settle and the spectral rows at slow (the README's CI run). open for env_settle against a reference after the tail.
+     - The window starts 12 us after en, 5.6 us after the slow corner's settling (6.4 us), so the envelope's reference, the window's mean, lies after the tail; env_settle counts to that reference.
+     - env_settle and the spectral rows at slow, CI's run of commit ef412d3: env_settle 4.83 us at slow (4.18 / 6.03 us at tt / fast, limit 7), THD 0.258 / 0.187% and quad 0.092 deg at slow. closed.
    * - R35
      - osc's cost follows its length over its step, tempco already ends 6.5 us after en, and enable's and startup's lengths are set by their rows: shortening the benches takes .ci/run from 244.6 to about 194 CPU-minutes, and the second band to about 320, against 200.
      - fails CI's time

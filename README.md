@@ -116,9 +116,10 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 The table gives the drawn core's figures: integ_ni and integ_inv are taken from their extracted
 layouts and ptat_bias, peak_det, servo_ota and centre from their schematics (all four with
 estimated wire loads; design notes 91 and 102). They are from the clean clone's `.ci/run` of
-commit e501ac9, which ended in SIGNOFF FAIL only because nothing failed any more under the
-pending row of quad_mismatch (its other misses, pin_ramp and the fault no_kick, are pending); the
-commit after it removes that row and changes only documents. The rows of each
+commit ef412d3 (the matched stacks of design note 124 and osc's 5.9 us window), which ended in
+SIGNOFF FAIL because quad_mismatch was not yet on the pending list (its other misses, pin_ramp
+and the fault no_kick, are pending); the commit after it adds that row and changes only
+documents. The rows of each
 drawn cell alone come from `signoff run signoff/integ_ni.toml` and `signoff run
 signoff/integ_inv.toml` in the same run, and the model's rows from its model bench (models/evlogq.va
 against the transistors, each from its own block decks and run). osc steps at 1 ns at tt and slow and 0.4 ns at fast (design note 64).
@@ -127,55 +128,58 @@ bcs). How each figure got where it is is in the design notes (52 to 62 for the f
 detector, 63 to 69 for CI's time and the mismatch runs, 82 to 95 for the operating points under
 mismatch, 96 to 98 for the centring loops and the one I_DC line, 101 to 110 for the re-enable,
 the wire loads, the budget's rerun, the pin stage, the seeds' causes and the hold buffer, 112 to
-122 for CI's time, the supply step, the supply-good level's attempts and the seeds of this netlist).
+123 for CI's time, the supply step and the supply-good level's attempts, 124 to 127 for vk's
+balance, the matched stacks, the seeds of this netlist and the start).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| freq, freq_tt | 7.5 to 12.5 MHz | 9.423 | 7.878 | 11.44 | met |
-| freq_tempco | ≤ 4 % | 2.01 | 2.31 | 1.83 | met |
-| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.236, 9.553 | 7.579, 7.883 | 11.43, 11.78 | met |
-| thd_i, thd_q | ≤ 1 % | 0.388, 0.470 | 0.134, 0.145 | 0.735, 0.766 | met |
-| quad, quad_tt | ≤ 2 deg | 0.091 | 0.202 | 0.109 | met |
-| quad_mismatch | ≤ 2 deg, 30 seeds | 30 of 30 seeds within 2 deg (0.009 to 0.593 deg), f0 7.33 to 11.81 MHz; every netlist change redraws the seeds, and these are the draws of this netlist (design note 122) | | | met |
-| peak_i, peak_q | 34 to 46 uA | 42.32, 42.70 | 41.83, 42.20 | 43.33, 43.68 | met |
-| thd_i_fast_1v0, thd_q_fast_1v0: fast with both pins at 1.0 V | ≤ 1 % |  |  | 0.745, 0.820 | met |
-| quad_fast_1v0 | ≤ 2 deg |  |  | 0.099 | met |
-| peak_i_fast_1v0, peak_q_fast_1v0 | 34 to 46 uA |  |  | 43.11, 43.46 | met |
-| thd_i_slow_1v6, thd_q_slow_1v6: slow with both pins at 1.6 V | ≤ 1 % |  | 0.133, 0.143 |  | met |
-| quad_slow_1v6 | ≤ 2 deg |  | 0.199 |  | met |
-| peak_i_slow_1v6, peak_q_slow_1v6 | 34 to 46 uA |  | 41.96, 42.32 |  | met |
-| env_settle (R23) | ≤ 7 us | 4.75 | 6.19 | 5.63 | met |
-| vk_ripple (R25) | ≤ 6 mV p-p | 2.03 | 3.93 | 2.23 | met |
-| vref (R30, figure) |  | 0.620 | 0.607 | 0.642 | figure |
-| trim_i, trim_q (V8): converged centring trims, ln | -0.3 to 0.3 | -0.005, -0.013 | -0.040, -0.007 | 0.019, -0.011 | met |
-| settle | ≤ 10 us, slow |  | 4.06 |  | met |
-| idd | ≤ 1.6 mA, tt | 0.491 |  |  | met |
-| loop_overshoot | ≤ 25 % | 0.347 | 4.56 | 1.21 | met |
-| supply_step (P10 to P12): the envelope's largest deviation after a 0.1 V step in 10 ns | ≤ 8 % | 5.60 | 6.07 | 4.31 | met |
-| bias_start | ≤ 2 us | 0.834 | 1.03 | 0.686 | met |
-| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.388, 0.470 |  |  | met (stretch) |
-| quad_stretch | ≤ 1 deg (stretch) | 0.091 |  |  | met |
+| freq, freq_tt | 7.5 to 12.5 MHz | 9.428 | 7.883 | 11.44 | met |
+| freq_tempco | ≤ 4 % | 1.989 | 2.299 | 1.811 | met |
+| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.241, 9.552 | 7.584, 7.885 | 11.43, 11.77 | met |
+| thd_i, thd_q | ≤ 1 % | 0.324, 0.490 | 0.258, 0.187 | 0.650, 0.783 | met |
+| quad, quad_tt | ≤ 2 deg | 0.184 | 0.092 | 0.348 | met |
+| quad_mismatch | ≤ 2 deg, 30 seeds | 24 of 30 seeds read a figure, all within 2 deg (0.016 to 0.736 deg); six drift over 1% across the window: two on the slow tail, three on a start with a state clipped while its trim winds up, one on a limit cycle (design notes 126 and 127) | | | pending (three attempts on this revision; the best, 30 of 30, on the draws of commit e501ac9's netlist) |
+| peak_i, peak_q | 34 to 46 uA | 42.08, 42.9 | 41.63, 42.41 | 43.02, 43.92 | met |
+| thd_i_fast_1v0, thd_q_fast_1v0: fast with both pins at 1.0 V | ≤ 1 % |  |  | 0.636, 0.832 | met |
+| quad_fast_1v0 | ≤ 2 deg |  |  | 0.339 | met |
+| peak_i_fast_1v0, peak_q_fast_1v0 | 34 to 46 uA |  |  | 42.79, 43.70 | met |
+| thd_i_slow_1v6, thd_q_slow_1v6: slow with both pins at 1.6 V | ≤ 1 % |  | 0.258, 0.185 |  | met |
+| quad_slow_1v6 | ≤ 2 deg |  | 0.095 |  | met |
+| peak_i_slow_1v6, peak_q_slow_1v6 | 34 to 46 uA |  | 41.75, 42.53 |  | met |
+| env_settle (R23) | ≤ 7 us | 4.18 | 4.83 | 6.03 | met |
+| vk_ripple (R25) | ≤ 6 mV p-p | 1.84 | 2.61 | 2.22 | met |
+| vref (R30, figure) |  | 0.620 | 0.607 | 0.643 | figure |
+| vk_mean_v (R31, figure): the damping servo's output over the window |  | 0.887 | 0.917 | 0.872 | figure |
+| trim_i, trim_q (V8): converged centring trims, ln | -0.3 to 0.3 | -0.010, -0.015 | -0.036, -0.010 | -0.001, -0.013 | met |
+| settle | ≤ 10 us, slow |  | 1.68 |  | met |
+| idd | ≤ 1.6 mA, tt | 0.490 |  |  | met |
+| loop_overshoot | ≤ 25 % | 0.432 | 1.81 | 4.27 | met |
+| supply_step (P10 to P12): the envelope's largest deviation after a 0.1 V step in 10 ns | ≤ 8 % | 2.57 | 5.36 | 3.07 | met |
+| bias_start | ≤ 2 us | 0.894 | 1.10 | 0.739 | met |
+| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.324, 0.490 |  |  | met (stretch) |
+| quad_stretch | ≤ 1 deg (stretch) | 0.184 |  |  | met |
 | servo_pm (R10, R11, R18, R24) | ≥ 65 deg | 69.0 | 70.7 | 67.2 | met |
 | servo_fc (R24) | ≥ 200 kHz | 218.1 | 212.7 | 230.2 | met |
-| npn_vce_max (R5) | ≤ 1.5 V | 1.370 | 1.425 | 1.298 | met |
-| npn_vce_min (R5) | ≥ 0.3 V | 0.414 | 0.447 | 0.344 | met |
-| npn_veb_rev | ≤ 1.2 V, fast | (0.432) | (0.396) | 0.337 | met |
-| start_m (R4) | ≤ 0.65, slow |  | 0.551 |  | met |
-| idd_disabled (R9) | ≤ 1 uA | 0.0060 | 0.0065 | 0.025 | met |
+| npn_vce_max (R5) | ≤ 1.5 V | 1.383 | 1.449 | 1.251 | met |
+| npn_vce_min (R5) | ≥ 0.3 V | 0.415 | 0.447 | 0.347 | met |
+| npn_veb_rev | ≤ 1.2 V, fast | (0.523) | (0.504) | 0.548 | met |
+| start_m (R4) | ≤ 0.65, slow |  | 0.556 |  | met |
+| idd_disabled (R9) | ≤ 1 uA | 0.0064 | 0.0067 | 0.026 | met |
 | iamp_disabled (R9) | ≤ 1.2 V | 0.726 | 0.810 | 0.622 | met |
 | en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.064) | 0.015 | 0.18 | met |
-| en_high (R6) | 34 to 46 uA at 0.7·vdd | (42.3) | 41.7 | 43.7 | met |
-| pin_spike (R15): every enable edge over 1.25·DC + AC peak | ≤ 1 | 0.893 | 0.903 | 0.858 | met |
-| pin_ramp (R15): a 30 us tied supply ramp, over the same bound | ≤ 1 | 1.059 | 1.073 | 1.069 | pending (three attempts at a supply-good level, none landed; design notes 117, 119 and 121) |
-| pin_restart: pin I's mean after a re-enable over its DC | ≥ 0.9 | 1.020 | 0.956 | 1.002 | met |
-| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.31 | 0.22 | 0.76 | met |
-| model_settle: the model's envelope within 10% after en | ≤ 10 us, tt | 5.20 |  |  | met |
-| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 16.0 |  |  | met |
-| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.343 | 0.351 | 0.264 | met |
-| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.083 | 7.68 | 11.25 | met |
+| en_high (R6) | 34 to 46 uA at 0.7·vdd | (42.2) | 41.8 | 43.4 | met |
+| pin_spike (R15): every enable edge over 1.25·DC + AC peak | ≤ 1 | 0.898 | 0.905 | 0.861 | met |
+| pin_ramp (R15): a 30 us tied supply ramp, over the same bound | ≤ 1 | 1.066 | 1.069 | 1.069 | pending (three attempts at a supply-good level, none landed; design notes 117, 119 and 121) |
+| pin_restart: pin I's mean after a re-enable over its DC | ≥ 0.9 | 0.999 | 0.975 | 0.981 | met |
+| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.71 | 0.67 | 0.48 | met |
+| model_settle: the model's envelope within 10% after en | ≤ 10 us, tt | 6.84 |  |  | met |
+| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 18.2 |  |  | met |
+| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.350 | 0.358 | 0.246 | met |
+| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.042 | 7.744 | 11.15 | met |
 
 Figures in brackets are from corners that the row does not name. osc also prints each pin's
-mean and trough (the smallest pin current), vref's mean and the two converged centring trims; a
+mean and trough (the smallest pin current), vref's and vk's means, Q's swing over I's and the
+two converged centring trims; a
 run whose window fails prints only those and its cycle count, so that the trim rows still judge
 it. Planted faults: swap_pins (top level, I and Q swapped) must fail spec:quad_tt, the row quad
 at tt alone (design note 92); no_kick (the kick cap left out of integ_ni's schematic and
@@ -189,18 +193,16 @@ because the faster loop grows the oscillation from the release itself, and stand
 listed miss; long_release is its successor (design note 77). Every unmet row stands in
 signoff/pending with its reason.
 
-CI: the clean clone's `.ci/run` of commit e501ac9 ran with an empty HOME on this 8-core machine,
-with up to three other runs beside it for part of the time: the tests passed (150), integ_ni and
-integ_inv ended in SIGNOFF PASS, and the macro in SIGNOFF FAIL, because nothing failed any more
-under the pending row of quad_mismatch (30 of 30 seeds within 2 deg on this netlist's draws).
-The spec check's other miss was pin_ramp and the faults check's no_kick, both pending;
-swap_pins, long_release, ref_slip and servo_rz were caught. The clean clone's `.ci/run` of
-commit 34dfc43, which removes that row, ran the same way on the machine idle but for it: rc 0,
-150 tests passed, integ_ni and integ_inv SIGNOFF PASS, the macro SIGNOFF OPEN with the same
-figures and the same two pending misses. It printed 26 wall minutes, 168.5 CPU-minutes and 61.3
-units of its longest seed (2.75 minutes) against a budget of 27 units (pending ci_cpu; design
-note 118). Hosts of this kind differ by up to three times for the same work: osc at tt costs
-1.8 CPU-minutes alone here against 5.3 on another host (design note 112).
+CI: the clean clone's `.ci/run` of commit ef412d3 ran with an empty HOME on this 8-core machine,
+with up to four single-seed runs of the design beside it: the tests passed (154), integ_ni and
+integ_inv ended in SIGNOFF PASS, and the macro in SIGNOFF FAIL, because quad_mismatch (24 of 30
+seeds read a figure on this netlist's draws) was not yet on the pending list; the commit after
+it adds that row and changes only documents. The spec check's other miss was pin_ramp and the
+faults check's no_kick, both pending; swap_pins, long_release, ref_slip and servo_rz were
+caught. It printed 36 wall minutes, 184.4 CPU-minutes and 28.6 units of its longest seed (6.45
+minutes, on the shared host) against a budget of 27 units (pending ci_cpu; design note 118).
+Hosts of this kind differ by up to three times for the same work: osc at tt costs 1.8
+CPU-minutes alone here against 5.3 on another host (design note 112).
 
 ## Drawn core
 

@@ -163,9 +163,9 @@ vss, and vcas1, one Vbe higher, serves NPNs stacked one Vbe up. Each rail comes 
 an NPN stack and puts the cascode's source at 0.45 to 0.55 V at every corner. While disabled,
 the rails and the core's bases and collectors are pulled to vss, so every V_CE is zero by
 construction. The vce bench reads every npn13G2 in every state (rows npn_vce_max, npn_vce_min
-and npn_veb_rev): the largest V_CE is 1.351 V at the fast corner (peak_det's replica follower),
-the smallest settled V_CE 0.444 V at the slow corner (integ_inv's pin-stage follower), and the
-largest reverse V_EB 0.393 V at fast.
+and npn_veb_rev): the largest V_CE is 1.449 V at the slow corner (peak_det's follower xqfi),
+the smallest settled V_CE 0.347 V at the fast corner (integ_inv's pin-stage follower xqh), and
+the largest reverse V_EB 0.548 V at fast (the same follower; CI's run of commit ef412d3).
 
 **Delta-Vbe bias, because it cancels V_T.** The core is one Q unit against eight separate Q
 units across an rppd resistor of w 1 um and l 27.2 um, with a cascoded PMOS mirror. It gives
@@ -202,7 +202,8 @@ I's AC peak from 40.21 to 44.79 uA (loopstep, tt, CI's run of commit 4476466). T
 bench reads the pins' DC at 78.0 uA (I) and 79.3 uA (Q) at tt, 79.3 and 79.8 uA at slow, and
 77.4 and 79.3 uA at fast. While the bias rails start after en rises, and after a re-enable
 1, 0.2 or 3 us after a disable, either pin stays under a bound of 1.25 times the DC plus the AC
-peak (enable bench, pin_spike_ratio 0.899 / 0.904 / 0.899 at tt / slow / fast). On a disable, the
+peak (enable bench, pin_spike_ratio 0.898 / 0.905 / 0.861 at tt / slow / fast, CI's run of
+commit ef412d3). On a disable, the
 bias keeps its core, its rails and the I_DC line up for 0.3 to 0.6 us while the I_DC line's
 shared gate (nref) and the internal enable drop, so that every block is empty before the next
 enable and a re-enable inside that time finds the rails at their levels.
@@ -250,9 +251,10 @@ Sign-off reports its logic, Liberty and timing checks as not applicable for that
 
 ## 5. Electrical characteristics
 
-Every figure below comes from CI's sign-off run of commit f0f5395 on a clean clone, but the
-model's, which come from `signoff sim` of the model bench on the commit after it (its integ_inv
-decks on the sparse solver; in that CI run they stopped). In every
+Every figure in the tables below comes from CI's sign-off run of commit ef412d3 on a clean clone
+(its netlist is the one this page describes), but the table of the Verilog-A model's figures
+corner by corner, which comes from `signoff sim` of the model bench on the commit after f0f5395
+and names its run; figures in the text name their runs where they are older. In every
 bench of the macro, integ_ni and integ_inv are taken from their extracted layouts (capacitance
 only) and ptat_bias, peak_det, servo_ota and centre from their schematics; ptat_bias, peak_det
 and centre carry an estimate of their wiring capacitance (3 fF a net and 3 fF a device
@@ -266,63 +268,102 @@ row is not judged. osc steps at 1 ns at tt and slow and 0.4 ns at fast.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| frequency, freq | 7.88 (slow) | 9.425 | 11.44 (fast) | MHz | 7.5 to 12.5 | extracted core, osc | met |
-| frequency at tt alone, freq_tt | | 9.425 | | MHz | 7.5 to 12.5 | extracted core, osc | met |
-| drift from the 27 C value over -40 to 105 C, freq_tempco | 1.826 (fast) | 1.998 | 2.302 (slow) | % | at most 4 | extracted core, tempco | met |
-| lowest frequency over -40, 27 and 105 C, freq_low_temp | 7.577 (slow) | 9.236 | 11.43 (fast) | MHz | at least 7.5 | extracted core, tempco | met |
-| highest frequency over -40, 27 and 105 C, freq_high_temp | 7.88 (slow) | 9.552 | 11.78 (fast) | MHz | at most 12.5 | extracted core, tempco | met |
-| model against transistors on frequency, model_freq | | 0.344 | | % | at most 3, tt | model against extracted core, model | met |
-| model against transistors at slow and fast, model_freq_ends | 0.015 (slow) | (0.344) | 1.331 (fast) | % | at most 3 | model against extracted core, model | met |
+| frequency, freq | 7.883 (slow) | 9.428 | 11.44 (fast) | MHz | 7.5 to 12.5 | extracted core, osc | met |
+| frequency at tt alone, freq_tt | | 9.428 | | MHz | 7.5 to 12.5 | extracted core, osc | met |
+| drift from the 27 C value over -40 to 105 C, freq_tempco | 1.811 (fast) | 1.989 | 2.299 (slow) | % | at most 4 | extracted core, tempco | met |
+| lowest frequency over -40, 27 and 105 C, freq_low_temp | 7.584 (slow) | 9.241 | 11.43 (fast) | MHz | at least 7.5 | extracted core, tempco | met |
+| highest frequency over -40, 27 and 105 C, freq_high_temp | 7.885 (slow) | 9.552 | 11.77 (fast) | MHz | at most 12.5 | extracted core, tempco | met |
+| model against transistors on frequency, model_freq | | 0.7096 | | % | at most 3, tt | model against extracted core, model | met |
+| model against transistors at slow and fast, model_freq_ends | 0.4809 (fast) | (0.7096) | 0.6691 (slow) | % | at most 3 | model against extracted core, model | met |
 
 ### Waveform
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| THD of output I, thd_i | 0.141 (slow) | 0.384 | 0.728 (fast) | % | at most 1 | extracted core, osc | met |
-| THD of output Q, thd_q | 0.150 (slow) | 0.470 | 0.760 (fast) | % | at most 1 | extracted core, osc | met |
-| THD of I, stretch, thd_i_stretch | | 0.384 | | % | at most 0.5 | extracted core, osc | met (stretch) |
-| THD of Q, stretch, thd_q_stretch | | 0.470 | | % | at most 0.5 | extracted core, osc | met (stretch) |
-| quadrature error, quad | 0.069 (tt) | 0.069 | 0.180 (slow) | deg | at most 2 | extracted core, osc | met |
-| quadrature error, stretch, quad_stretch | | 0.069 | | deg | at most 1 | extracted core, osc | met (stretch) |
-| quadrature error under mismatch, 30 seeds at tt, quad_mismatch | 0.009 | | 0.593 | deg | at most 2 | extracted core, osc (CI's run of commit e501ac9) | met |
-| AC peak of output I, peak_i | 41.83 (slow) | 42.31 | 43.31 (fast) | uA | 34 to 46 | extracted core, osc | met |
-| AC peak of output Q, peak_q | 42.2 (slow) | 42.71 | 43.72 (fast) | uA | 34 to 46 | extracted core, osc | met |
-| THD of I and Q, fast with both pins at 1.0 V, thd_i_fast_1v0, thd_q_fast_1v0 | | | 0.739, 0.814 (fast) | % | at most 1 | extracted core, osc | met |
-| quadrature error, fast at 1.0 V, quad_fast_1v0 | | | 0.113 (fast) | deg | at most 2 | extracted core, osc | met |
-| AC peaks of I and Q, fast at 1.0 V, peak_i_fast_1v0, peak_q_fast_1v0 | | | 43.09, 43.50 (fast) | uA | 34 to 46 | extracted core, osc | met |
-| THD of I and Q, slow with both pins at 1.6 V, thd_i_slow_1v6, thd_q_slow_1v6 | 0.140, 0.148 (slow) | | | % | at most 1 | extracted core, osc | met |
-| quadrature error, slow at 1.6 V, quad_slow_1v6 | 0.177 (slow) | | | deg | at most 2 | extracted core, osc | met |
-| AC peaks of I and Q, slow at 1.6 V, peak_i_slow_1v6, peak_q_slow_1v6 | 41.96, 42.33 (slow) | | | uA | 34 to 46 | extracted core, osc | met |
+| THD of output I, thd_i | 0.2584 (slow) | 0.3244 | 0.6501 (fast) | % | at most 1 | extracted core, osc | met |
+| THD of output Q, thd_q | 0.1867 (slow) | 0.4895 | 0.7826 (fast) | % | at most 1 | extracted core, osc | met |
+| THD of I, stretch, thd_i_stretch | | 0.3244 | | % | at most 0.5 | extracted core, osc | met (stretch) |
+| THD of Q, stretch, thd_q_stretch | | 0.4895 | | % | at most 0.5 | extracted core, osc | met (stretch) |
+| quadrature error, quad | 0.09221 (slow) | 0.1837 | 0.3479 (fast) | deg | at most 2 | extracted core, osc | met |
+| quadrature error, stretch, quad_stretch | | 0.1837 | | deg | at most 1 | extracted core, osc | met (stretch) |
+| quadrature error under mismatch, 30 seeds at tt, quad_mismatch | 0.016 | 0.204 (median) | 0.736 | deg | at most 2, every seed | extracted core, osc | pending: 24 of 30 seeds read a figure |
+| AC peak of output I, peak_i | 41.63 (slow) | 42.08 | 43.02 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| AC peak of output Q, peak_q | 42.41 (slow) | 42.9 | 43.92 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| THD of I and Q, fast with both pins at 1.0 V, thd_i_fast_1v0, thd_q_fast_1v0 | | | 0.636, 0.832 (fast) | % | at most 1 | extracted core, osc | met |
+| quadrature error, fast at 1.0 V, quad_fast_1v0 | | | 0.339 (fast) | deg | at most 2 | extracted core, osc | met |
+| AC peaks of I and Q, fast at 1.0 V, peak_i_fast_1v0, peak_q_fast_1v0 | | | 42.79, 43.70 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| THD of I and Q, slow with both pins at 1.6 V, thd_i_slow_1v6, thd_q_slow_1v6 | 0.258, 0.185 (slow) | | | % | at most 1 | extracted core, osc | met |
+| quadrature error, slow at 1.6 V, quad_slow_1v6 | 0.095 (slow) | | | deg | at most 2 | extracted core, osc | met |
+| AC peaks of I and Q, slow at 1.6 V, peak_i_slow_1v6, peak_q_slow_1v6 | 41.75, 42.53 (slow) | | | uA | 34 to 46 | extracted core, osc | met |
 
 THD is that of the AC part of each pin, harmonics 2 to 10, over the whole cycles of the last
-4.5 us of a 17.5 us run. The quadrature error is |phase(I) − phase(Q) − 90| from the
+5.9 us of an 18.9 us run, from 12 us after en. The quadrature error is |phase(I) − phase(Q) − 90| from the
 fundamentals.
 
 The corners pair slow with 1.0 V and fast with 1.6 V on the pins; the rows with 1.0 and 1.6 V
 in their names hold the other end of the load range at those corners.
 
-quad_mismatch is met on this netlist: in CI's run of commit e501ac9 all 30 mismatch seeds at tt
-read a figure within 2 deg (0.009 to 0.593 deg), with f0 from 7.33 to 11.81 MHz. Every netlist
-change redraws the seeds, and the earlier draws read 27 of 30 (two under the window's 32 cycles,
-one drifting). The slowest of these seeds holds exactly the window's 32 cycles, so the margin is
-in the window's length rather than in the phase. The seeds are in "evlogq design notes", section
-"CI's time, the power-up and the supply", note 122.
+quad_mismatch is not met on this netlist: in CI's run of commit ef412d3, 24 of the 30 mismatch
+seeds at tt read a figure, all within 2 deg (0.016 to 0.736 deg), and six read none because
+their envelope still moves by over 1% across the window: two on the amplitude loop's slow tail,
+three on a start in which a state clips at zero while its centring trim winds up, and one on a
+limit cycle of the amplitude loop. The netlist before (commit e501ac9) read 30 of 30 on its own
+draws in a shorter window. Every netlist change redraws the seeds. The seeds are in "evlogq
+design notes", section "vk's balance, the window and the start under mismatch", notes 126 and
+127.
+
+### Spreads under mismatch
+
+The figures of the 30 mismatch seeds of quad_mismatch at tt: osc bench, the kit's mismatch
+models with `.option seed` 1 to 30, drawn integrators extracted, other blocks schematic, CI's
+sign-off run of commit ef412d3 (`make spreads RUN=build/signoff/evlogq` on that run). A seed
+whose window fails reads its DC figures (the means and vk) but no frequency, swing, THD or
+phase, so those rows hold 24 seeds. Sigma is the sample standard deviation over the seeds read.
+
+| figure | seeds read | min | median | max | sigma |
+|---|---|---|---|---|---|
+| f0 (MHz) | 24 of 30 | 6.99 | 9.45 | 13.49 | 1.35 (ln f0: 0.135) |
+| mean of I (uA) | 30 of 30 | 52.6 | 76.8 | 107.7 | 13.6 |
+| mean of Q (uA) | 30 of 30 | 56.3 | 78.3 | 103.6 | 14.8 |
+| half swing of I (uA) | 24 of 30 | 23.6 | 38.4 | 58.2 | 8.9 |
+| half swing of Q (uA) | 24 of 30 | 27.0 | 41.9 | 60.2 | 8.8 |
+| Q's swing over I's | 24 of 30 | 0.776 | 1.076 | 1.616 | 0.193 |
+| THD of I (%) | 24 of 30 | 0.12 | 0.62 | 1.13 | 0.29 |
+| THD of Q (%) | 24 of 30 | 0.26 | 0.63 | 1.70 | 0.34 |
+| quadrature error (deg) | 24 of 30 | 0.016 | 0.204 | 0.736 | 0.171 |
+| vk (V) | 30 of 30 | 0.837 | 0.876 | 0.973 | 0.032 |
+
+A demodulator that reads the pilot's phase from I and Q as atan(Q/I) errs by -7.2 deg at the smallest swing ratio (0.776) and +13.2 deg at the largest (1.616).
+
+What the spreads mean to a user:
+- f0 is untrimmed. Its spread at one sigma is about 13.5% (ln f0), set mostly by the npn13G2
+  area draws of the gain path, so some parts run outside the 7.5 to 12.5 MHz of the corners (2
+  of the 24 seeds that read a figure, at 6.99 and 13.49 MHz).
+- Each pin's mean and half swing follow the one I_DC line and its HBT ratio: at one sigma the
+  mean spreads about 18% of its 77 uA and the half swing about 22% of its 40 uA. A receiver that
+  needs the pilot's amplitude to a few percent calibrates it.
+- Q's swing over I's (g) sets the phase that a demodulator reads from I and Q alone: with g
+  from 0.776 to 1.616 it errs by -7.2 to +13.2 deg (atan(g) - 45 deg), against the 0.74 deg of
+  the quadrature error itself. A demodulator that must hold 2 deg needs |g - 1| within about 7%,
+  so it normalises I and Q (or measures g once) rather than relying on equal swings.
+- vk, the damping servo's output, spreads 32 mV at one sigma; it is an internal node and no
+  figure of the pins depends on it once the loop settles.
 
 ### Amplitude loop and start
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| time until the amplitude stays within 10% of final, settle | | | 1.838 (slow) | us | at most 10, slow | extracted core, settle | met |
-| time until the envelope of I stays within 1% of final, env_settle | 2.084 (tt) | 2.084 | 6.404 (slow) | us | at most 7 | extracted core, osc | met |
-| largest core modulation index during start, start_m | | | 0.579 (slow) | | at most 0.65, slow | extracted core, settle | met |
-| overshoot of the envelope after an iamp step of 10 to 11 uA, loop_overshoot | 0.308 (tt) | 0.308 | 4.382 (slow) | % | at most 25 | extracted core, loopstep | met |
+| time until the amplitude stays within 10% of final, settle | | | 1.681 (slow) | us | at most 10, slow | extracted core, settle | met |
+| time until the envelope of I stays within 1% of final, env_settle | 4.178 (tt) | 4.178 | 6.032 (fast) | us | at most 7 | extracted core, osc | met |
+| largest core modulation index during start, start_m | | | 0.556 (slow) | | at most 0.65, slow | extracted core, settle | met |
+| overshoot of the envelope after an iamp step of 10 to 11 uA, loop_overshoot | 0.4316 (tt) | 0.4316 | 4.272 (fast) | % | at most 25 | extracted core, loopstep | met |
 | phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 67.19 (fast) | 69.04 | 70.69 (slow) | deg | at least 65 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
 | crossover at 0.7 times the plant gain, servo_fc | 212.7 (slow) | 218.1 | 230.2 (fast) | kHz | at least 200 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
-| ripple of vk in the window, vk_ripple | 2.039 (tt) | 2.039 | 3.975 (slow) | mV p-p | at most 6 | extracted core, osc | met |
-| PTAT core start, bias_start | 0.666 (fast) | 0.810 | 1.004 (slow) | us | at most 2 | extracted core, startup | met |
-| largest envelope deviation after a 0.1 V supply step in 10 ns, supply_step | 4.31 (fast) | 5.60 | 6.07 (slow) | % | at most 8 | extracted core, loopstep (CI's run of commit e501ac9) | met |
+| ripple of vk in the window, vk_ripple | 1.842 (tt) | 1.842 | 2.608 (slow) | mV p-p | at most 6 | extracted core, osc | met |
+| PTAT core start, bias_start | 0.7392 (fast) | 0.8936 | 1.1 (slow) | us | at most 2 | extracted core, startup | met |
+| largest envelope deviation after a 0.1 V supply step in 10 ns, supply_step | 2.572 (tt) | 2.572 | 5.36 (slow) | % | at most 8 | extracted core, loopstep | met |
 
-Times count from the en edge. env_settle reads 6.011 us at slow and 5.071 us at fast. settle and start_m are judged
+Times count from the en edge. env_settle reads 4.827 us at slow and 6.032 us at fast. settle and start_m are judged
 at the slow corner alone. bias_start is the worse of a 10 us supply ramp with en tied to vdd and
 an en edge with vdd settled.
 
@@ -330,12 +371,12 @@ an en edge with vdd settled.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| supply current from vdd, oscillating, idd | (0.396, slow) | 0.452 | (0.528, fast) | mA | at most 1.6, tt | extracted core, osc | met |
-| vdd current while disabled, idd_disabled | 0.0057 (tt) | 0.0057 | 0.024 (fast) | uA | at most 1 | extracted core, enable | met |
-| iamp pin voltage while disabled, iamp_disabled | 0.622 (fast) | 0.726 | 0.810 (slow) | V | at most 1.2 | extracted core, enable | met |
-| vdd current with en at 0.3·vdd, en_low | 0.015 (slow) | (0.064) | 0.18 (fast) | uA | at most 1 | extracted core, enable | met |
-| AC peak of pin I with en at 0.7·vdd, en_high | 41.55 (slow) | (42.2) | 43.57 (fast) | uA | 34 to 46 | extracted core, enable | met |
-| largest pin current on a 30 us tied supply ramp over 1.25·DC + AC peak, pin_ramp | 1.059 (tt) | 1.059 | 1.073 (slow) | | at most 1 | extracted core, startup (CI's run of commit e501ac9) | pending |
+| supply current from vdd, oscillating, idd | (0.4234, slow) | 0.4903 | (0.5817, fast) | mA | at most 1.6, tt | extracted core, osc | met |
+| vdd current while disabled, idd_disabled | 0.006371 (tt) | 0.006371 | 0.02587 (fast) | uA | at most 1 | extracted core, enable | met |
+| iamp pin voltage while disabled, iamp_disabled | 0.6218 (fast) | 0.7263 | 0.8101 (slow) | V | at most 1.2 | extracted core, enable | met |
+| vdd current with en at 0.3·vdd, en_low | 0.01537 (slow) | (0.064) | 0.1837 (fast) | uA | at most 1 | extracted core, enable | met |
+| AC peak of pin I with en at 0.7·vdd, en_high | 41.81 (slow) | (42.2) | 43.44 (fast) | uA | 34 to 46 | extracted core, enable | met |
+| largest pin current on a 30 us tied supply ramp over 1.25·DC + AC peak, pin_ramp | 1.066 (tt) | 1.066 | 1.069 (slow, fast) | | at most 1 | extracted core, startup | pending |
 
 The supply current excludes the pins' 2 × 80 uA DC, which the load delivers.
 
@@ -343,9 +384,9 @@ The supply current excludes the pins' 2 × 80 uA DC, which the load delivers.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| largest V_CE of every npn13G2 in every state, npn_vce_max | 1.303 (fast) | 1.370 | 1.426 (slow) | V | at most 1.5 | extracted core, vce | met |
-| smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.344 (fast) | 0.414 | 0.447 (slow) | V | at least 0.3 | extracted core, vce | met |
-| largest reverse V_EB of every npn13G2, npn_veb_rev | | | 0.517 (fast) | V | at most 1.2, fast | extracted core, vce | met |
+| largest V_CE of every npn13G2 in every state, npn_vce_max | 1.251 (fast) | 1.383 | 1.449 (slow) | V | at most 1.5 | extracted core, vce | met |
+| smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.3466 (fast) | 0.4148 | 0.4473 (slow) | V | at least 0.3 | extracted core, vce | met |
+| largest reverse V_EB of every npn13G2, npn_veb_rev | | | 0.548 (fast) | V | at most 1.2, fast | extracted core, vce | met |
 
 Both V_CE rows are judged at every corner. The largest V_CE is on peak_det's followers
 (xpk.xqfi); centre's base-current replica sits under a vcas1 cascode, as qt does.
@@ -354,11 +395,11 @@ Both V_CE rows are judged at every corner. The largest V_CE is on peak_det's fol
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| integ_ni damping angle | 0.288 (fast) | 0.356 | 0.366 (slow) | deg | at most 0.5 | extracted cell, integ_ni_damp | met |
-| integ_inv unit-gain frequency | 7.401 (slow) | 8.924 | 11.06 (fast) | MHz | 6.5 to 13.5 | extracted cell, integ_inv_gain | met |
+| integ_ni damping angle | 0.2458 (fast) | 0.3502 | 0.3579 (slow) | deg | at most 0.5 | extracted cell, integ_ni_damp | met |
+| integ_inv unit-gain frequency | 7.744 (slow) | 9.042 | 11.15 (fast) | MHz | 6.5 to 13.5 | extracted cell, integ_inv_gain | met |
 
 Both drawn cells pass DRC (the kit's KLayout deck) and LVS (Magic and Netgen) in the same run.
-integ_ni extracts 526 fF of wiring and integ_inv 832 fF.
+integ_ni extracts 540 fF of wiring and integ_inv 1,130 fF (the drawing of commit 2ea3379).
 
 ### Verilog-A model
 
@@ -397,6 +438,13 @@ the exponentials, so its THD says nothing of the circuit's.
 
 ### Pending, and what was not run
 
+- quad_mismatch: 24 of 30 seeds read a figure (all within 2 deg); six drift over 1% across the
+  window, on the slow tail, on a start with a clipped state, or on a limit cycle (above). It
+  stands on the pending list with its three attempts on this revision.
+- vk's balance spreads 32 mV at one sigma over the seeds against the 25 mV of the plan, after
+  the matched stacks (67 mV before), and the start on the seeds with the largest centring trims
+  reads start_m up to 0.839 at tt, with one seed's oscillation dead at slow 10 us after en
+  (design note 127). Both stand on the pending list.
 - The model's amplitude loop sits off the transistors' (above), pending as model_balance.
 - The planted circuit fault no_kick no longer fails the settle row, because the faster loop grows
   the oscillation from the release itself. It stands on the pending list.
@@ -408,7 +456,7 @@ the exponentials, so its THD says nothing of the circuit's.
 - At fast with the pins at 1.0 V, THD of Q reads 0.814% against 1%: the output cascodes stay
   saturated only while vload exceeds vcas0 − Vt, about 0.1 V of margin at fast (design note 103).
 - A power-up with en tied to vdd drives the pins over their bound while the rail passes about
-  1.9 to 2.4 V (pin_ramp 1.059 / 1.073 / 1.069 at tt / slow / fast): none of three attempts at a
+  1.9 to 2.4 V (pin_ramp 1.066 / 1.069 / 1.069 at tt / slow / fast): none of three attempts at a
   supply-good level landed (design notes 117, 119 and 121). It stands on the pending list.
 - osc steps at 1 ns at tt and slow and 0.4 ns at fast. Against a 0.25 ns step its THD reads
   within a tenth of each corner's margin (0.040% high at tt against 0.062, design note 114).
@@ -424,31 +472,32 @@ the exponentials, so its THD says nothing of the circuit's.
 
 Figure 1. Spectrum of pin I at tt, in dBc of the fundamental. osc bench, corner tt (2.75 V,
 27 C, vload 1.3 V), drawn integrators extracted, other blocks schematic, CI's sign-off run of
-commit f0f5395. It is taken as the bench takes it, over the 41 whole cycles of the last 4.5 us,
-resampled at 64 points a cycle, with no window: f0 9.4246 MHz, THD 0.384%, HD2 −49.6 dBc,
-HD3 −54.5 dBc.
+commit ef412d3. It is taken as the bench takes it, over the 55 whole cycles of the last 5.9 us,
+resampled at 64 points a cycle, with no window: f0 9.4279 MHz, THD 0.324%, HD2 −51.2 dBc,
+HD3 −55.4 dBc.
 
 ![settling envelope of pin I](settling_i.png)
 
 Figure 2. Envelope of pin I after the en edge, as the half peak-to-peak of each cycle, at the
 three corners. osc bench, corners tt, slow and fast, drawn integrators extracted, other blocks
-schematic, CI's sign-off run of commit f0f5395. The dashed lines mark where the envelope stays
-within 1% of its final value (2.08, 6.40 and 5.26 us). The grey band is the peak row's 34 to
+schematic, CI's sign-off run of commit ef412d3. The dashed lines mark where the envelope stays
+within 1% of its final value (4.18, 4.83 and 6.03 us). The grey band is the peak row's 34 to
 46 uA.
 
 ![frequency against temperature](tempco.png)
 
 Figure 3. Frequency against temperature at each process and supply corner, absolute and from
 its 27 C value. tempco bench, corners tt, slow and fast, each at -40, 27 and 105 C, drawn
-integrators extracted, other blocks schematic, CI's sign-off run of commit f0f5395. The dotted
+integrators extracted, other blocks schematic, CI's sign-off run of commit ef412d3. The dotted
 lines are the limits of freq (7.5 and 12.5 MHz) and of freq_tempco (±4%).
 
 ![quadrature error over the mismatch seeds](quad_mismatch.png)
 
 Figure 4. Quadrature error of each of the 30 mismatch seeds at tt. osc bench, corner tt with
 the kit's mismatch models, seeds 1 to 30, drawn integrators extracted, other blocks schematic,
-CI's sign-off run of commit f0f5395. The three seeds that read no figure are drawn on the bottom
-line, by their reason; none reads over 2 deg.
+CI's sign-off run of commit ef412d3. The six seeds that read no figure (their envelope drifts
+over 1% across the window) are drawn on the bottom line, by their reason; none of the 24 others
+reads over 2 deg.
 
 ![the model's long settling record](model_settling.png)
 
@@ -466,8 +515,10 @@ stage (make layout-png).
 
 ![integ_inv layout](integ_inv_layout.png)
 
-Figure 7. Drawing of integ_inv, 116.9 × 116.4 um, with its state capacitor, damping input,
-mirrors and pin stage (make layout-png).
+Figure 7. Drawing of integ_inv, 118.9 × 137.1 um, with its state capacitor, damping input,
+its matched stacks (q2's source and sink, the damping tail, mirror and xmds, each
+common-centroid with dummies), mirrors and pin stage (make layout-png, the drawing of commit
+2ea3379).
 
 Every plot except the two drawings is made by `python3 doc/plots.py BUILD`, where BUILD is the
 macro's sign-off folder (build/signoff/evlogq after `make signoff`). The script reads the runs'

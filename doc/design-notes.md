@@ -2319,3 +2319,114 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     the trims converge (seed 14 to 1.6 uA at 4.5 us, with vpk - vref at -163 mV and vk falling
     to 0.675 V), and seed 13 swings between 32 and 53 uA with a period of about 8 us to the
     end of the run. The drawn core's own seeds are in note 126.
+125. **integ_inv's matched damping devices drawn (the stacks of note 124).** A band between the
+    npn row and the N band holds three groups, each with a dummy of its unit at each end (gate,
+    drain, source and body on the group's rail; LVS drops them as shorted devices): q2's N sink
+    (eight 8/2 units, stack levels 1-2-3-4-4-3-2-1), the damping mirror (eight 4/4 units, xmdd
+    against xmdo ABAB-BABA, levels a-a-b-b-b-b-a-a, its output units on c1's trunk, then xmn2c)
+    and xmds (four units ABBA, their width one number in the script). The tail's four 4/2 units
+    stand beside the damping pair in the npn row, and q2's P source's four 8/2 units with xmpoc
+    in their own well in the N band. The mirror's dd, ddm and dom are drawn by hand on metal3
+    over the group: ddm and dom of one length (8.77 and 8.53 fF extracted), and dd leaves the
+    group once, upward from between its middle gates. Led downward, past the output drains, dd's
+    exit put 5.9 to 6.3 fF between c1 and dd, against 0.90 fF upward (0.58 fF on the drawing
+    before). The first DRC failed M3.c1 and V2.c1: the hand vias sat 0.05 um off the drain
+    strips at the router's stub x; on the strips' centre lines with 0.05 um end caps they pass.
+    The cell is 118.9 × 137.1 um (16,301 um², was 13,667) with 1,130 fF of wiring; c1 carries
+    75.1 fF (67.5 before), 58.0 fF of it to the rails (41.0) and 17.2 fF to other nets (26.5).
+    `signoff run signoff/integ_inv.toml` on the drawing of commit 2ea3379: SIGNOFF PASS, ugf
+    9.042 / 7.744 / 11.15 MHz at tt / slow / fast. osc at tt on the same tree (the window of
+    commit 987f93e): f0 9.428 MHz, THD 0.324 / 0.490%, quad 0.184 deg, peaks 42.08 / 42.90 uA,
+    vk 0.8869 V (5.3 mV above nc) with 1.84 mV p-p, env_settle 4.18 us; the rails from a copy
+    of that deck with more nodes saved: pg 1.7305, nc 0.8816, vcas0 1.3048, iref 0.7266 and
+    nref 0.8196 V, c1 and c2 within 0.705 to 0.738 V, all steady in the window. The fault
+    long_release's drawing hunk was rewritten on the new N band (its old context, the 2/4
+    mirror fingers, is gone); the patched copy draws and passes LVS.
+126. **The 30 seeds on the matched stacks (review R31, R33).** CI's run of commit ef412d3 (a clean
+    clone's `.ci/run`, empty HOME, this project's 8-core host with up to four runs of the design
+    beside it), osc at tt with the kit's mismatch sections, the window 5.9 us from 12 us after
+    en; the table is scripts/seeds_table.py's (`make seeds-table`). The same draws, read by
+    `signoff sim` of osc at tt on the tree of commit 97e57e4 with the window from 11 us after
+    en to 17.9 us, read 21 of 30: seeds 7, 8 and 15 drifted 1.07 to 1.43% there, on the slow
+    pole's tail, and read a figure 1 us later.
+
+    | seed | quad (deg) | THD of I (%) | mean I | mean Q | trough I | trough Q | vref (V) | trim_i | trim_q | vk (V) | vk's drift (mV/us) |
+    |---|---|---|---|---|---|---|---|---|---|---|---|
+    | 1 | 0.17 | 0.36 | 63.6 | 56.3 | 35.5 | 22.2 | 0.548 | 0.083 | 0.144 | 0.931 | -0.0 |
+    | 2 | drifts -1.46% |  | 69.9 | 71.1 | 32.4 | 39.6 | 0.545 | -0.603 | -0.313 | 0.939 | 0.1 |
+    | 3 | 0.21 | 0.57 | 107.7 | 98.2 | 59.6 | 38.3 | 0.791 | 0.179 | 0.167 | 0.899 | -0.0 |
+    | 4 | 0.09 | 1.13 | 65.0 | 64.9 | 32.9 | 28.4 | 0.558 | 0.224 | 0.770 | 0.895 | -0.0 |
+    | 5 | 0.05 | 0.64 | 87.0 | 101.8 | 46.2 | 56.5 | 0.641 | 0.093 | 0.091 | 0.850 | 0.0 |
+    | 6 | 0.20 | 0.60 | 74.9 | 78.9 | 36.3 | 35.1 | 0.611 | 0.268 | 0.434 | 0.918 | -0.0 |
+    | 7 | 0.11 | 0.27 | 86.7 | 83.1 | 49.1 | 37.6 | 0.627 | 0.144 | -0.528 | 0.875 | -0.0 |
+    | 8 | 0.39 | 1.00 | 52.6 | 67.7 | 18.1 | 35.0 | 0.550 | -0.193 | -0.303 | 0.863 | -0.0 |
+    | 9 | 0.06 | 0.47 | 68.0 | 75.0 | 31.4 | 35.4 | 0.578 | -0.155 | 0.200 | 0.851 | -0.0 |
+    | 10 | 0.14 | 0.47 | 80.2 | 77.8 | 40.7 | 31.8 | 0.646 | 0.302 | 0.055 | 0.867 | -0.0 |
+    | 11 | drifts -1.75% |  | 75.5 | 65.3 | 50.1 | 23.7 | 0.603 | -0.106 | -0.584 | 0.871 | -0.1 |
+    | 12 | 0.09 | 0.75 | 81.9 | 84.0 | 50.1 | 31.8 | 0.659 | 0.662 | 0.041 | 0.885 | 0.0 |
+    | 13 | 0.04 | 0.86 | 66.0 | 67.6 | 24.9 | 30.0 | 0.590 | -0.533 | 0.216 | 0.890 | -0.0 |
+    | 14 | 0.74 | 1.08 | 55.7 | 64.7 | 20.7 | 37.7 | 0.547 | -0.201 | -0.233 | 0.875 | -0.0 |
+    | 15 | 0.04 | 0.59 | 60.8 | 65.3 | 37.2 | 30.2 | 0.533 | 0.389 | -0.222 | 0.926 | -0.1 |
+    | 16 | drifts 88.73% |  | 73.7 | 56.7 | 19.8 | 9.1 | 0.564 | -0.176 | -0.475 | 1.046 | 38.2 |
+    | 17 | 0.29 | 0.53 | 89.1 | 88.3 | 35.8 | 38.5 | 0.727 | 0.062 | 0.186 | 0.864 | -0.1 |
+    | 18 | 0.44 | 0.48 | 59.5 | 60.3 | 27.8 | 27.7 | 0.522 | -0.236 | -0.628 | 0.878 | -0.0 |
+    | 19 | 0.21 | 0.58 | 89.3 | 103.6 | 36.2 | 45.9 | 0.723 | 0.151 | 0.316 | 0.890 | -0.0 |
+    | 20 | drifts -18.18% |  | 78.0 | 82.4 | 21.2 | 48.8 | 0.614 | -0.881 | 0.407 | 0.879 | -0.9 |
+    | 21 | drifts -15.61% |  | 78.8 | 94.2 | 24.9 | 59.5 | 0.612 | -0.749 | 0.166 | 0.843 | -0.6 |
+    | 22 | 0.26 | 0.96 | 74.9 | 79.1 | 37.7 | 34.5 | 0.607 | 0.645 | 0.150 | 0.907 | 0.0 |
+    | 23 | 0.16 | 0.13 | 79.7 | 67.4 | 41.5 | 32.8 | 0.597 | -0.141 | -0.275 | 0.883 | 0.0 |
+    | 24 | 0.02 | 0.94 | 64.9 | 58.3 | 32.7 | 24.0 | 0.524 | 0.073 | 0.413 | 0.873 | 0.1 |
+    | 25 | 0.28 | 0.12 | 99.8 | 94.7 | 48.8 | 54.5 | 0.656 | -0.039 | -0.213 | 0.854 | 0.0 |
+    | 26 | 0.40 | 0.76 | 83.1 | 92.8 | 37.5 | 42.1 | 0.683 | 0.349 | -0.358 | 0.866 | 0.1 |
+    | 27 | drifts -11.48% |  | 97.4 | 99.6 | 44.4 | 32.5 | 0.715 | -0.074 | -0.807 | 0.836 | -0.4 |
+    | 28 | 0.22 | 1.11 | 98.1 | 99.1 | 39.4 | 45.0 | 0.731 | 0.274 | 0.566 | 0.943 | 0.0 |
+    | 29 | 0.45 | 0.87 | 73.9 | 75.5 | 33.6 | 36.9 | 0.628 | -0.277 | -0.353 | 0.868 | -0.0 |
+    | 30 | 0.34 | 0.64 | 86.1 | 90.5 | 33.7 | 39.6 | 0.703 | -0.097 | 0.044 | 0.862 | -0.0 |
+
+    24 of 30 read a figure, all within 0.736 deg (seed 14), so quad_mismatch fails on time: seeds
+    2 and 11 on the slow tail (-1.46 / -1.75% across the window; vk settled 0.939 / 0.871 V),
+    seeds 20, 21 and 27 on the start (note 127: a state clipped at zero while its trim winds up;
+    each recovers some 8 us after en and is still on the slow pole's tail in the window, -18.2 /
+    -15.6 / -11.5%), and seed 16 on a limit cycle of the amplitude loop: its envelope swings
+    between about 20 and 54 uA with vk between 0.89 and 1.05 V, a period of about 10 us, to the
+    run's end, with Q's trough at 9.1 uA at the crest of the cycle. vk spreads 32 mV at one sigma
+    over all 30 (0.837 to 0.973 V), 25.5 mV over the 24 that settle; the draws before the
+    stacks read 67 mV (note 122). On the draws before, the same window read two of note 122's
+    seeds drifting (9 and 28, -1.17 / -1.83%, fft.py on CI's osc.txt of commit bb642ec over
+    11.6 to 17.5 us), so the window's length alone costs seeds on the tail. Note 122's draws had
+    no clipped start and these have three; whether the stacks raise that rate (nc and pg carry, by an estimate from the added gate area,
+    about 0.9 pF more gate, and the mirror's dd four times its area) or these draws are the
+    rarer ones is not shown by 30 against 30. The spreads over these seeds are the datasheet's
+    table (`make spreads`).
+127. **The start on the seeds with the largest trims (review R28, R32), not yet mended.** Neither
+    of R32's two moves is built: a centring phase in the hold needs each cell's precharge
+    current sensed on its own, where both cells' precharge switches now run into the one
+    buffered iref; a detector that reads at most 1% of amplitude for a 0.3·I_DC move of a mean
+    (about 0.6 of a state's swing) with a 0.6 us time constant needs about 1/60 of that move,
+    where the single 0.59 us coupling passes about a third, and a first-order coupling short
+    enough for 1/60 (about 10 ns) would cut f0 itself. On this netlist's draws the seeds with
+    the largest converged trims are 20 (trim_i -0.878, trim_q +0.405), 27 (-0.074, -0.807) and
+    4 (+0.224, +0.770) in CI's osc runs. The settle bench on each draw (signoff's settle deck of
+    the tree of commit ef412d3 at tt, and the same deck with the slow corner's models, each with
+    the kit's mismatch sections and `.option seed=K`, one ngspice run a seed; the run of seed 20
+    at tt in the same way reproduced CI's osc figures of seed 20 to the digit):
+    - seed 20: start_m 0.512 at tt, the envelope not within 10% by 11 us (35.0 / 21.1 uA at the
+      end); at slow the oscillation is dead at 11 us (pin I under two cycles in the run's last
+      2 us). In osc at tt its trim_i winds to -3.93 by 1 us after en and -9.57 by 2 us while
+      pin I sits at 159 uA (state I at zero) and Q at zero, vk at 1.08 V and vpk - vref at
+      +331 and then +158 mV: the detector reads the clipped states' offsets as amplitude, the
+      servo holds the damping up, and the oscillation restarts only about 8 us after en;
+    - seed 27: start_m 0.839 at tt (still settling at 11 us: 58.2 / 73.0 uA) and 0.546 at slow,
+      where the envelope moves by 107% over the last three periods;
+    - seed 4: start_m 0.762 at tt and 0.700 at slow.
+    A plant run for the next attempt: CI's osc decks of seeds 16, 20, 21 and 27 with an ideal
+    clamp across each centring trim (a behavioural current of 0.1 mA/V beyond +-40 mV of vbt -
+    vbr, about +-1.5 ln units, in scratch copies of the run folders; not the design) read the
+    window's drift -4.48 / -6.15% on seeds 20 / 21 (-18.2 / -15.6% without it), and no change on
+    seeds 27 (-11.48%; its trims stay inside the clamp) and 16 (the limit cycle, 88.7%): bounding
+    the windup shortens the dead start but leaves the slow tail behind it, so a clamp alone does
+    not restore those seeds.
+    The nominal draw reads start_m 0.559 at tt (`signoff sim` of settle at tt on the same tree)
+    and 0.556 at slow, the row's corner (CI's run of commit ef412d3). start_m stays pending with these figures, with the clipped state's
+    recovery (the damping's range and the servo's rate against the growth of a seed with one
+    state at zero), which no block or loop bench has shown yet.
