@@ -93,13 +93,22 @@ def row(folder, k):
     return "| %d | %s |" % (k, " | ".join(cells))
 
 
-def main(argv):
+def folder_and_count(argv, doc):
+    """RUN_FOLDER and N (30 unless given) from the command line, or None with the usage line
+    of doc on stderr."""
     if len(argv) not in (2, 3):
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        print(doc.strip().splitlines()[-1], file=sys.stderr)
+        return None
+    return argv[1], int(argv[2]) if len(argv) == 3 else 30
+
+
+def main(argv):
+    got = folder_and_count(argv, __doc__)
+    if got is None:
         return 2
-    n = int(argv[2]) if len(argv) == 3 else 30
+    folder, n = got
     try:
-        rows = [row(argv[1], k) for k in range(1, n + 1)]
+        rows = [row(folder, k) for k in range(1, n + 1)]
     except (Unreadable, OSError, ValueError, KeyError) as e:
         print("seeds_table.py: %s" % e, file=sys.stderr)
         return 1

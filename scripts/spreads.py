@@ -15,22 +15,19 @@ a folder with no seed, fails the script.
 """
 import math
 import os
-import re
 import sys
 
 import numpy as np
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from seeds_table import FIGURE, Unreadable, folder_and_count  # noqa: E402  (the same post.log rules)
+
 FIGURES = (("freq_mhz", "f0 (MHz)", "%.2f"), ("mean_i_ua", "mean of I (uA)", "%.1f"),
            ("mean_q_ua", "mean of Q (uA)", "%.1f"), ("peak_i_ua", "half swing of I (uA)", "%.1f"),
            ("peak_q_ua", "half swing of Q (uA)", "%.1f"),
            ("swing_ratio", "Q's swing over I's", "%.3f"), ("thd_i_pct", "THD of I (%)", "%.2f"),
            ("thd_q_pct", "THD of Q (%)", "%.2f"), ("quad_err_deg", "quadrature error (deg)", "%.3f"),
            ("vk_mean_v", "vk (V)", "%.3f"))
-
-
-class Unreadable(Exception):
-    pass
 
 
 def figures(path):
@@ -74,12 +71,11 @@ def table(folder, n):
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+    got = folder_and_count(argv, __doc__)
+    if got is None:
         return 2
-    n = int(argv[2]) if len(argv) == 3 else 30
     try:
-        lines = table(argv[1], n)
+        lines = table(*got)
     except (Unreadable, OSError) as e:
         print("spreads.py: %s" % e, file=sys.stderr)
         return 1
