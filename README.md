@@ -196,13 +196,16 @@ signoff/pending with its reason.
 CI: the clean clone's `.ci/run` of commit ef412d3 ran with an empty HOME on this 8-core machine,
 with up to four single-seed runs of the design beside it: the tests passed (154), integ_ni and
 integ_inv ended in SIGNOFF PASS, and the macro in SIGNOFF FAIL, because quad_mismatch (24 of 30
-seeds read a figure on this netlist's draws) was not yet on the pending list; the commit after
-it adds that row and changes only documents. The spec check's other miss was pin_ramp and the
-faults check's no_kick, both pending; swap_pins, long_release, ref_slip and servo_rz were
-caught. It printed 36 wall minutes, 184.4 CPU-minutes and 28.6 units of its longest seed (6.45
-minutes, on the shared host) against a budget of 27 units (pending ci_cpu; design note 118).
-Hosts of this kind differ by up to three times for the same work: osc at tt costs 1.8
-CPU-minutes alone here against 5.3 on another host (design note 112).
+seeds read a figure on this netlist's draws) was not yet on the pending list. The spec check's
+other miss was pin_ramp and the faults check's no_kick, both pending; swap_pins, long_release,
+ref_slip and servo_rz were caught. The clean clone's `.ci/run` of commit cc082d4, which adds that
+row and changes only documents and a script's layout, ran the same way on the machine idle but
+for it: rc 0, 154 tests passed, integ_ni and integ_inv SIGNOFF PASS, the macro SIGNOFF OPEN with
+the same figures (values.csv identical) and the misses quad_mismatch, pin_ramp and no_kick, all
+pending. It printed 31 wall minutes, 193.3 CPU-minutes and 53.4 units of its longest seed (3.62
+minutes) against a budget of 27 units (pending ci_cpu; design notes 118 and 128). Hosts of this
+kind differ by up to three times for the same work: osc at tt costs 1.8 CPU-minutes alone here
+against 5.3 on another host (design note 112).
 
 ## Drawn core
 

@@ -443,8 +443,8 @@ the exponentials, so its THD says nothing of the circuit's.
   stands on the pending list with its three attempts on this revision.
 - vk's balance spreads 32 mV at one sigma over the seeds against the 25 mV of the plan, after
   the matched stacks (67 mV before), and the start on the seeds with the largest centring trims
-  reads start_m up to 0.839 at tt, with one seed's oscillation dead at slow 10 us after en
-  (design note 127). Both stand on the pending list.
+  reads start_m up to 0.839 at tt, with one seed's oscillation dead at slow at the end of the
+  settle run, 11 us after en (design note 127). Both stand on the pending list.
 - The model's amplitude loop sits off the transistors' (above), pending as model_balance.
 - The planted circuit fault no_kick no longer fails the settle row, because the faster loop grows
   the oscillation from the release itself. It stands on the pending list.

@@ -2430,3 +2430,14 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     and 0.556 at slow, the row's corner (CI's run of commit ef412d3). start_m stays pending with these figures, with the clipped state's
     recovery (the damping's range and the servo's rate against the growth of a seed with one
     state at zero), which no block or loop bench has shown yet.
+128. **CI's time on the matched stacks and the longer window.** The clean clone's `.ci/run` of
+    commit cc082d4 on this project's 8-core host, idle but for it, printed 193.3 CPU-minutes
+    (168.5 for commit 34dfc43, note 118) and 31 wall minutes. Its run-folder minutes
+    (read with the run-minutes tool), bench by bench, against note 118's: osc's 30 seeds 86.7
+    (74.1), longest 3.6; osc at the corners and the load range 21.6 (18.3), longest 6.6 (fast,
+    0.4 ns); startup 15.5 (15.1); enable 13.8 (13.2); tempco 11.1 (9.6); loopstep 8.0 (8.5); vce
+    4.9 (5.1); the faults 11.7 (10.2); settle 1.5; in all 174.8 (161). osc runs 18.9 us against
+    17.5 (8% more time points) and integ_inv's extracted netlist carries 113 MOS devices against
+    83 (the stacks' units and their dummies; the dummies are evaluated too); together they are
+    most of the 16 minutes that osc's runs gained. It is under 200 on this host and over it on
+    one 1.5 times slower, so ci_cpu stays pending with these figures.
