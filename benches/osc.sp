@@ -1,11 +1,12 @@
 evlogq osc bench: enable at t = 0 from the disabled state, settle, then at least 32 cycles
 * The whole macro (top/evlogq.spice over the six leaf cells); nothing but the en edge starts the
 * oscillation (no .ic, no kick from the bench, no noise source). Both pins are held at vload.
-* benches/fft.py measures the whole cycles of the last 5.9 us, from 12 us after the en edge,
+* benches/fft.py measures the whole cycles of the last 5.9 us, from 11 us after the en edge,
 * and reads its spectral figures only where the envelope is settled within 1% there. 5.9 us holds
 * 33 periods, 32 whole cycles, down to 5.6 MHz, the seeds' median f0 times exp(-3 sigma) of ln f0
-* (review R33); 12 us is 5.6 us past the slow corner's settling, and 1 us later than the 11 us
-* that left three more seeds drifting over 1% in the slow pole's tail (review R34, design notes). The supply ramps
+* (review R33); 11 us is 5 us past the slowest corner's settling (review R34). A start at 12 us
+* read three more seeds settled on the slow pole's tail, and took CI's run over its 200
+* CPU-minutes (design notes). The supply ramps
 * from 0 V over 0.5 us with en low, so the bench starts from the disabled state reached by
 * power-up (the disabled operating point itself does not converge in ngspice); en steps up at 1 us.
 * tmax, the largest step: 0.4 ns at fast, where THD stands nearest its limit, and 1 ns at tt and
@@ -25,7 +26,7 @@ vlq ioq 0 {vload}
 btri trim_i 0 v = (v(xdut.vbti) - v(xdut.vbri))/(1.018*8.617e-5*(temper + 273.15))
 btrq trim_q 0 v = (v(xdut.vbtq) - v(xdut.vbrq))/(1.018*8.617e-5*(temper + 273.15))
 .save i(vli) i(vlq) i(vdd) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(en) v(trim_i) v(trim_q)
-.tran 1n 18.9u 0 {tmax}
+.tran 1n 17.9u 0 {tmax}
 .control
 run
 wrdata osc.txt i(vli) i(vlq) i(vdd) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(en) v(trim_i) v(trim_q)

@@ -410,12 +410,12 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - R33
      - 32 whole cycles need 33 periods, which 4.5 us holds only down to 7.33 MHz; the slowest of 30 seeds falls under 6.0 MHz about one time in six.
      - fails quad_mismatch
-     - Fixed: osc's window is 5.9 us, 33 periods at 5.6 MHz, from 12 us after en to the run's end at 18.9 us; fft.py's too-few-cycles cases run at 5.3 MHz, under the window's 32 cycles (tests of the post scripts).
+     - Fixed: osc's window is 5.9 us, 33 periods at 5.6 MHz, from 11 us after en to the run's end at 17.9 us; fft.py's too-few-cycles cases run at 5.3 MHz, under the window's 32 cycles (tests of the post scripts).
      - osc's cycle count on the slowest seed, CI's run of commit ef412d3: seed 5 at 6.99 MHz, the slowest of the 24 that read a figure, holds 40 whole cycles (32 needed), and seed 21, the slowest of all (its window drifts), 39. closed.
    * - R34
      - An earlier window leaves the slow corner no margin: the envelope settles 6.4 us after en.
      - margin
-     - The window starts 12 us after en, 5.6 us after the slow corner's settling (6.4 us), so the envelope's reference, the window's mean, lies after the tail; env_settle counts to that reference.
+     - The window starts 11 us after en, 5 us after the slowest corner's settling (6.03 us at fast on this netlist), so the envelope's reference, the window's mean, lies after the tail; env_settle counts to that reference. A start at 12 us read three more seeds settled on the slow pole's tail (design note 126) and took CI's run over 200 CPU-minutes (design note 128).
      - env_settle and the spectral rows at slow, CI's run of commit ef412d3: env_settle 4.83 us at slow (4.18 / 6.03 us at tt / fast, limit 7), THD 0.258 / 0.187% and quad 0.092 deg at slow. closed.
    * - R35
      - osc's cost follows its length over its step, tempco already ends 6.5 us after en, and enable's and startup's lengths are set by their rows: shortening the benches takes .ci/run from 244.6 to about 194 CPU-minutes, and the second band to about 320, against 200.

@@ -297,7 +297,7 @@ row is not judged. osc steps at 1 ns at tt and slow and 0.4 ns at fast.
 | AC peaks of I and Q, slow at 1.6 V, peak_i_slow_1v6, peak_q_slow_1v6 | 41.75, 42.53 (slow) | | | uA | 34 to 46 | extracted core, osc | met |
 
 THD is that of the AC part of each pin, harmonics 2 to 10, over the whole cycles of the last
-5.9 us of an 18.9 us run, from 12 us after en. The quadrature error is |phase(I) − phase(Q) − 90| from the
+5.9 us of a 17.9 us run, from 11 us after en. The quadrature error is |phase(I) − phase(Q) − 90| from the
 fundamentals.
 
 The corners pair slow with 1.0 V and fast with 1.6 V on the pins; the rows with 1.0 and 1.6 V
