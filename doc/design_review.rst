@@ -401,7 +401,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - Settling every seed by 6 us needs vk's balance within about 4 mV at one sigma against the servo's slow pole (Rz·Cc about 2.7 us); it spreads 54 mV.
      - fails quad_mismatch
      - Built in part: q2's source and sink, the damping tail, its mirror and xmds in integ_inv, and nc's diode units in ptat_bias, are series stacks of devices of their references' 2 um length, 4 to 16 times the area (design notes 124 and 125); osc's window stays late (12 us after en).
-     - osc's vk_mean_v on each of the 30 seeds, CI's run of commit ef412d3: 32 mV at one sigma (0.837 to 0.973 V), 25.5 mV over the 24 that settle, against 67 mV on the draws before; one block's draws at a time on the schematic: integ_inv's MOS 18.5 mV, HBTs 10.8, ptat_bias's MOS 8.2, integ_ni's MOS 5.2 (design notes 124 and 126). open (pending vk_balance).
+     - osc's vk_mean_v on each of the 30 seeds: 30 mV at one sigma (0.837 to 0.949 V) in CI's run of commit ce5fa80, 32 mV in the later window of commit ef412d3 (25.5 mV over the 24 that settle there), against 67 mV on the draws before; one block's draws at a time on the schematic: integ_inv's MOS 18.5 mV, HBTs 10.8, ptat_bias's MOS 8.2, integ_ni's MOS 5.2 (design notes 124 and 126). open (pending vk_balance).
    * - R32
      - The trims reach their balance about 0.6 us after the release, and the max-of-four hold reads a third of each mean's move as amplitude: vpk − vref up to +468 mV after the release.
      - fails start_m on a seed

@@ -116,10 +116,9 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 The table gives the drawn core's figures: integ_ni and integ_inv are taken from their extracted
 layouts and ptat_bias, peak_det, servo_ota and centre from their schematics (all four with
 estimated wire loads; design notes 91 and 102). They are from the clean clone's `.ci/run` of
-commit ef412d3 (the matched stacks of design note 124 and osc's 5.9 us window), which ended in
-SIGNOFF FAIL because quad_mismatch was not yet on the pending list (its other misses, pin_ramp
-and the fault no_kick, are pending); the commit after it adds that row and changes only
-documents. The rows of each
+commit ce5fa80 (the matched stacks of design note 124 and osc's 5.9 us window from 11 us after
+en), which ended in SIGNOFF OPEN (its misses quad_mismatch, pin_ramp and the fault no_kick, all
+pending); the commit after it changes only documents. The rows of each
 drawn cell alone come from `signoff run signoff/integ_ni.toml` and `signoff run
 signoff/integ_inv.toml` in the same run, and the model's rows from its model bench (models/evlogq.va
 against the transistors, each from its own block decks and run). osc steps at 1 ns at tt and slow and 0.4 ns at fast (design note 64).
@@ -138,15 +137,15 @@ balance, the matched stacks, the seeds of this netlist and the start).
 | freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.241, 9.552 | 7.584, 7.885 | 11.43, 11.77 | met |
 | thd_i, thd_q | ≤ 1 % | 0.324, 0.490 | 0.258, 0.187 | 0.650, 0.783 | met |
 | quad, quad_tt | ≤ 2 deg | 0.184 | 0.092 | 0.348 | met |
-| quad_mismatch | ≤ 2 deg, 30 seeds | 24 of 30 seeds read a figure, all within 2 deg (0.016 to 0.736 deg); six drift over 1% across the window: two on the slow tail, three on a start with a state clipped while its trim winds up, one on a limit cycle (design notes 126 and 127) | | | pending (three attempts on this revision; the best, 30 of 30, on the draws of commit e501ac9's netlist) |
-| peak_i, peak_q | 34 to 46 uA | 42.08, 42.9 | 41.63, 42.41 | 43.02, 43.92 | met |
+| quad_mismatch | ≤ 2 deg, 30 seeds | 21 of 30 seeds read a figure, all within 2 deg (0.017 to 0.735 deg); nine drift over 1% across the window: five on the slow tail, three on a start with a state clipped while its trim winds up, one on a limit cycle (design notes 126, 127 and 129) | | | pending (three attempts on this revision; the best, 30 of 30, on the draws of commit e501ac9's netlist) |
+| peak_i, peak_q | 34 to 46 uA | 42.08, 42.90 | 41.64, 42.42 | 43.03, 43.93 | met |
 | thd_i_fast_1v0, thd_q_fast_1v0: fast with both pins at 1.0 V | ≤ 1 % |  |  | 0.636, 0.832 | met |
 | quad_fast_1v0 | ≤ 2 deg |  |  | 0.339 | met |
 | peak_i_fast_1v0, peak_q_fast_1v0 | 34 to 46 uA |  |  | 42.79, 43.70 | met |
 | thd_i_slow_1v6, thd_q_slow_1v6: slow with both pins at 1.6 V | ≤ 1 % |  | 0.258, 0.185 |  | met |
 | quad_slow_1v6 | ≤ 2 deg |  | 0.095 |  | met |
 | peak_i_slow_1v6, peak_q_slow_1v6 | 34 to 46 uA |  | 41.75, 42.53 |  | met |
-| env_settle (R23) | ≤ 7 us | 4.18 | 4.83 | 6.03 | met |
+| env_settle (R23) | ≤ 7 us | 4.18 | 4.83 | 5.94 | met |
 | vk_ripple (R25) | ≤ 6 mV p-p | 1.84 | 2.61 | 2.22 | met |
 | vref (R30, figure) |  | 0.620 | 0.607 | 0.643 | figure |
 | vk_mean_v (R31, figure): the damping servo's output over the window |  | 0.887 | 0.917 | 0.872 | figure |
@@ -193,19 +192,16 @@ because the faster loop grows the oscillation from the release itself, and stand
 listed miss; long_release is its successor (design note 77). Every unmet row stands in
 signoff/pending with its reason.
 
-CI: the clean clone's `.ci/run` of commit ef412d3 ran with an empty HOME on this 8-core machine,
-with up to four single-seed runs of the design beside it: the tests passed (154), integ_ni and
-integ_inv ended in SIGNOFF PASS, and the macro in SIGNOFF FAIL, because quad_mismatch (24 of 30
-seeds read a figure on this netlist's draws) was not yet on the pending list. The spec check's
-other miss was pin_ramp and the faults check's no_kick, both pending; swap_pins, long_release,
-ref_slip and servo_rz were caught. The clean clone's `.ci/run` of commit cc082d4, which adds that
-row and changes only documents and a script's layout, ran the same way on the machine idle but
-for it: rc 0, 154 tests passed, integ_ni and integ_inv SIGNOFF PASS, the macro SIGNOFF OPEN with
-the same figures (values.csv identical) and the misses quad_mismatch, pin_ramp and no_kick, all
-pending. It printed 31 wall minutes, 193.3 CPU-minutes and 53.4 units of its longest seed (3.62
-minutes) against a budget of 27 units (pending ci_cpu; design notes 118 and 128). Hosts of this
-kind differ by up to three times for the same work: osc at tt costs 1.8 CPU-minutes alone here
-against 5.3 on another host (design note 112).
+CI: the clean clone's `.ci/run` of commit ce5fa80 ran with an empty HOME on this 8-core machine,
+idle but for it: rc 0, 154 tests passed, integ_ni and integ_inv SIGNOFF PASS, and the macro
+SIGNOFF OPEN, its misses quad_mismatch (21 of 30 seeds read a figure), pin_ramp and the fault
+no_kick, all pending; swap_pins, long_release, ref_slip and servo_rz were caught. It printed 29
+wall minutes, 176.7 CPU-minutes and 59.2 units of its longest seed (2.98 minutes) against a
+budget of 27 units (pending ci_cpu; design notes 118, 128 and 129). With osc's window from 12
+us after en the same host printed 193.3 and 204.7 CPU-minutes for one tree (commits cc082d4 and
+d5931d4), so the window starts at 11 us. Hosts of this kind differ by up to three times for the
+same work: osc at tt costs 1.8 CPU-minutes alone here against 5.3 on another host (design note
+112).
 
 ## Drawn core
 

@@ -251,7 +251,7 @@ Sign-off reports its logic, Liberty and timing checks as not applicable for that
 
 ## 5. Electrical characteristics
 
-Every figure in the tables below comes from CI's sign-off run of commit ef412d3 on a clean clone
+Every figure in the tables below comes from CI's sign-off run of commit ce5fa80 on a clean clone
 (its netlist is the one this page describes), but the table of the Verilog-A model's figures
 corner by corner, which comes from `signoff sim` of the model bench on the commit after f0f5395
 and names its run; figures in the text name their runs where they are older. In every
@@ -286,9 +286,9 @@ row is not judged. osc steps at 1 ns at tt and slow and 0.4 ns at fast.
 | THD of Q, stretch, thd_q_stretch | | 0.4895 | | % | at most 0.5 | extracted core, osc | met (stretch) |
 | quadrature error, quad | 0.09221 (slow) | 0.1837 | 0.3479 (fast) | deg | at most 2 | extracted core, osc | met |
 | quadrature error, stretch, quad_stretch | | 0.1837 | | deg | at most 1 | extracted core, osc | met (stretch) |
-| quadrature error under mismatch, 30 seeds at tt, quad_mismatch | 0.016 | 0.204 (median) | 0.736 | deg | at most 2, every seed | extracted core, osc | pending: 24 of 30 seeds read a figure |
-| AC peak of output I, peak_i | 41.63 (slow) | 42.08 | 43.02 (fast) | uA | 34 to 46 | extracted core, osc | met |
-| AC peak of output Q, peak_q | 42.41 (slow) | 42.9 | 43.92 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| quadrature error under mismatch, 30 seeds at tt, quad_mismatch | 0.017 | 0.205 (median) | 0.735 | deg | at most 2, every seed | extracted core, osc | pending: 21 of 30 seeds read a figure |
+| AC peak of output I, peak_i | 41.64 (slow) | 42.08 | 43.03 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| AC peak of output Q, peak_q | 42.42 (slow) | 42.9 | 43.93 (fast) | uA | 34 to 46 | extracted core, osc | met |
 | THD of I and Q, fast with both pins at 1.0 V, thd_i_fast_1v0, thd_q_fast_1v0 | | | 0.636, 0.832 (fast) | % | at most 1 | extracted core, osc | met |
 | quadrature error, fast at 1.0 V, quad_fast_1v0 | | | 0.339 (fast) | deg | at most 2 | extracted core, osc | met |
 | AC peaks of I and Q, fast at 1.0 V, peak_i_fast_1v0, peak_q_fast_1v0 | | | 42.79, 43.70 (fast) | uA | 34 to 46 | extracted core, osc | met |
@@ -303,50 +303,50 @@ fundamentals.
 The corners pair slow with 1.0 V and fast with 1.6 V on the pins; the rows with 1.0 and 1.6 V
 in their names hold the other end of the load range at those corners.
 
-quad_mismatch is not met on this netlist: in CI's run of commit ef412d3, 24 of the 30 mismatch
-seeds at tt read a figure, all within 2 deg (0.016 to 0.736 deg), and six read none because
-their envelope still moves by over 1% across the window: two on the amplitude loop's slow tail,
+quad_mismatch is not met on this netlist: in CI's run of commit ce5fa80, 21 of the 30 mismatch
+seeds at tt read a figure, all within 2 deg (0.017 to 0.735 deg), and nine read none because
+their envelope still moves by over 1% across the window: five on the amplitude loop's slow tail,
 three on a start in which a state clips at zero while its centring trim winds up, and one on a
-limit cycle of the amplitude loop. The netlist before (commit e501ac9) read 30 of 30 on its own
-draws in a shorter window. Every netlist change redraws the seeds. The seeds are in "evlogq
-design notes", section "vk's balance, the window and the start under mismatch", notes 126 and
-127.
+limit cycle of the amplitude loop. A window 1 us later read 24 of 30 on the same draws (CI's run
+of commit cc082d4), and the netlist before (commit e501ac9) read 30 of 30 on its own draws in a
+shorter window. Every netlist change redraws the seeds. The seeds are in "evlogq design notes",
+section "vk's balance, the window and the start under mismatch", notes 126, 127 and 129.
 
 ### Spreads under mismatch
 
 The figures of the 30 mismatch seeds of quad_mismatch at tt: osc bench, the kit's mismatch
 models with `.option seed` 1 to 30, drawn integrators extracted, other blocks schematic, CI's
-sign-off run of commit ef412d3 (`make spreads RUN=build/signoff/evlogq` on that run). A seed
+sign-off run of commit ce5fa80 (`make spreads RUN=build/signoff/evlogq` on that run). A seed
 whose window fails reads its DC figures (the means and vk) but no frequency, swing, THD or
-phase, so those rows hold 24 seeds. Sigma is the sample standard deviation over the seeds read.
+phase, so those rows hold 21 seeds. Sigma is the sample standard deviation over the seeds read.
 
 | figure | seeds read | min | median | max | sigma |
 |---|---|---|---|---|---|
-| f0 (MHz) | 24 of 30 | 6.99 | 9.45 | 13.49 | 1.35 (ln f0: 0.135) |
-| mean of I (uA) | 30 of 30 | 52.6 | 76.8 | 107.7 | 13.6 |
+| f0 (MHz) | 21 of 30 | 6.99 | 9.60 | 13.49 | 1.41 (ln f0: 0.140) |
+| mean of I (uA) | 30 of 30 | 52.6 | 76.7 | 107.7 | 13.6 |
 | mean of Q (uA) | 30 of 30 | 56.3 | 78.3 | 103.6 | 14.8 |
-| half swing of I (uA) | 24 of 30 | 23.6 | 38.4 | 58.2 | 8.9 |
-| half swing of Q (uA) | 24 of 30 | 27.0 | 41.9 | 60.2 | 8.8 |
-| Q's swing over I's | 24 of 30 | 0.776 | 1.076 | 1.616 | 0.193 |
-| THD of I (%) | 24 of 30 | 0.12 | 0.62 | 1.13 | 0.29 |
-| THD of Q (%) | 24 of 30 | 0.26 | 0.63 | 1.70 | 0.34 |
-| quadrature error (deg) | 24 of 30 | 0.016 | 0.204 | 0.736 | 0.171 |
-| vk (V) | 30 of 30 | 0.837 | 0.876 | 0.973 | 0.032 |
+| half swing of I (uA) | 21 of 30 | 28.2 | 39.3 | 58.3 | 8.6 |
+| half swing of Q (uA) | 21 of 30 | 27.1 | 43.7 | 60.2 | 8.9 |
+| Q's swing over I's | 21 of 30 | 0.776 | 1.071 | 1.615 | 0.182 |
+| THD of I (%) | 21 of 30 | 0.12 | 0.64 | 1.13 | 0.29 |
+| THD of Q (%) | 21 of 30 | 0.26 | 0.63 | 1.70 | 0.36 |
+| quadrature error (deg) | 21 of 30 | 0.017 | 0.205 | 0.735 | 0.172 |
+| vk (V) | 30 of 30 | 0.837 | 0.876 | 0.949 | 0.030 |
 
-A demodulator that reads the pilot's phase from I and Q as atan(Q/I) errs by -7.2 deg at the smallest swing ratio (0.776) and +13.2 deg at the largest (1.616).
+A demodulator that reads the pilot's phase from I and Q as atan(Q/I) errs by -7.2 deg at the smallest swing ratio (0.776) and +13.2 deg at the largest (1.615).
 
 What the spreads mean to a user:
 - f0 is untrimmed. Its spread at one sigma is about 13.5% (ln f0), set mostly by the npn13G2
   area draws of the gain path, so some parts run outside the 7.5 to 12.5 MHz of the corners (2
-  of the 24 seeds that read a figure, at 6.99 and 13.49 MHz).
+  of the 21 seeds that read a figure, at 6.99 and 13.49 MHz).
 - Each pin's mean and half swing follow the one I_DC line and its HBT ratio: at one sigma the
   mean spreads about 18% of its 77 uA and the half swing about 22% of its 40 uA. A receiver that
   needs the pilot's amplitude to a few percent calibrates it.
 - Q's swing over I's (g) sets the phase that a demodulator reads from I and Q alone: with g
-  from 0.776 to 1.616 it errs by -7.2 to +13.2 deg (atan(g) - 45 deg), against the 0.74 deg of
+  from 0.776 to 1.615 it errs by -7.2 to +13.2 deg (atan(g) - 45 deg), against the 0.74 deg of
   the quadrature error itself. A demodulator that must hold 2 deg needs |g - 1| within about 7%,
   so it normalises I and Q (or measures g once) rather than relying on equal swings.
-- vk, the damping servo's output, spreads 32 mV at one sigma; it is an internal node and no
+- vk, the damping servo's output, spreads 30 mV at one sigma; it is an internal node and no
   figure of the pins depends on it once the loop settles.
 
 ### Amplitude loop and start
@@ -354,7 +354,7 @@ What the spreads mean to a user:
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
 | time until the amplitude stays within 10% of final, settle | | | 1.681 (slow) | us | at most 10, slow | extracted core, settle | met |
-| time until the envelope of I stays within 1% of final, env_settle | 4.178 (tt) | 4.178 | 6.032 (fast) | us | at most 7 | extracted core, osc | met |
+| time until the envelope of I stays within 1% of final, env_settle | 4.178 (tt) | 4.178 | 5.944 (fast) | us | at most 7 | extracted core, osc | met |
 | largest core modulation index during start, start_m | | | 0.556 (slow) | | at most 0.65, slow | extracted core, settle | met |
 | overshoot of the envelope after an iamp step of 10 to 11 uA, loop_overshoot | 0.4316 (tt) | 0.4316 | 4.272 (fast) | % | at most 25 | extracted core, loopstep | met |
 | phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 67.19 (fast) | 69.04 | 70.69 (slow) | deg | at least 65 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
@@ -363,7 +363,7 @@ What the spreads mean to a user:
 | PTAT core start, bias_start | 0.7392 (fast) | 0.8936 | 1.1 (slow) | us | at most 2 | extracted core, startup | met |
 | largest envelope deviation after a 0.1 V supply step in 10 ns, supply_step | 2.572 (tt) | 2.572 | 5.36 (slow) | % | at most 8 | extracted core, loopstep | met |
 
-Times count from the en edge. env_settle reads 4.827 us at slow and 6.032 us at fast. settle and start_m are judged
+Times count from the en edge. env_settle reads 4.827 us at slow and 5.944 us at fast. settle and start_m are judged
 at the slow corner alone. bias_start is the worse of a 10 us supply ramp with en tied to vdd and
 an en edge with vdd settled.
 
@@ -438,10 +438,10 @@ the exponentials, so its THD says nothing of the circuit's.
 
 ### Pending, and what was not run
 
-- quad_mismatch: 24 of 30 seeds read a figure (all within 2 deg); six drift over 1% across the
+- quad_mismatch: 21 of 30 seeds read a figure (all within 2 deg); nine drift over 1% across the
   window, on the slow tail, on a start with a clipped state, or on a limit cycle (above). It
   stands on the pending list with its three attempts on this revision.
-- vk's balance spreads 32 mV at one sigma over the seeds against the 25 mV of the plan, after
+- vk's balance spreads 30 mV at one sigma over the seeds against the 25 mV of the plan, after
   the matched stacks (67 mV before), and the start on the seeds with the largest centring trims
   reads start_m up to 0.839 at tt, with one seed's oscillation dead at slow at the end of the
   settle run, 11 us after en (design note 127). Both stand on the pending list.

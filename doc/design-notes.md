@@ -2441,3 +2441,14 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     83 (the stacks' units and their dummies; the dummies are evaluated too); together they are
     most of the 16 minutes that osc's runs gained. It is under 200 on this host and over it on
     one 1.5 times slower, so ci_cpu stays pending with these figures.
+129. **osc's window from 11 us again, for CI's time.** The clean clone's `.ci/run` of commit
+    d5931d4, the same work as commit cc082d4's (documents only between them), printed 204.7
+    CPU-minutes against 193.3, with every bench's run-folder minutes 5 to 15% over cc082d4's
+    (185.5 in all against 174.8): this host's speed moves by that much from run to run, and a
+    run over 200 does not land. The window now starts 11 us after en, 5 us after the slowest
+    corner's settling (6.03 us at fast), and the run ends at 17.9 us: CI's run of commit ce5fa80
+    printed 176.7 CPU-minutes (157.3 run-folder minutes) and 29 wall minutes, rc 0, SIGNOFF
+    OPEN. Its figures move in the fourth digit from cc082d4's, but env_settle at fast (5.94 us
+    against 6.03). quad_mismatch reads 21 of 30 seeds (0.017 to 0.735 deg): seeds 7, 8 and 15,
+    settled 1 us later, drift -1.37 / -1.07 / -1.43% here on the slow tail, with note 126's
+    six. vk spreads 30 mV at one sigma over the 30 seeds (0.837 to 0.949 V).
