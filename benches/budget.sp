@@ -10,7 +10,10 @@ evlogq budget bench: the DC levels of the macro after the en edge, on schematic 
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 iamp 0 iamp dc 10u
-xdut vdd 0 en iamp ioi ioq evlogq
+* band: 0 for the first band (the pin at vss), 1 for the second (the pin tied to vdd)
+.param band = 0
+eband band 0 vdd 0 {band}
+xdut vdd 0 en band iamp ioi ioq evlogq
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
 .option method=gear reltol=1e-4

@@ -23,7 +23,10 @@ ben en 0 v = {fr}*v(vdd)*(min(max(time-1.5u, 0)/1n, 1) - {cyc}*(
 + + min(max(time-8u, 0)/1n, 1) - min(max(time-8.2u, 0)/1n, 1)
 + + min(max(time-10.2u, 0)/1n, 1) - min(max(time-13.2u, 0)/1n, 1)))
 iamp 0 iamp dc 10u
-xdut vdd 0 en iamp ioi ioq evlogq
+* band: 0 for the first band (the pin at vss), 1 for the second (the pin tied to vdd)
+.param band = 0
+eband band 0 vdd 0 {band}
+xdut vdd 0 en band iamp ioi ioq evlogq
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
 .option method=gear reltol=1e-4

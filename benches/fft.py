@@ -111,7 +111,9 @@ def main():
     trims = (d[:, 15], d[:, 17])
     t_en = t[np.argmax(en > 0.5 * en[-1])]
     t_all, i_all = t, i_i
-    t_from = t[-1] - float(os.environ.get("OSC_WINDOW_US", "5.9")) * 1e-6
+    # the second band (SIGNOFF_BAND = 1) runs at half the frequency, with every time doubled
+    scale = 2.0 if float(os.environ.get("SIGNOFF_BAND", "0")) > 0.5 else 1.0
+    t_from = t[-1] - scale * float(os.environ.get("OSC_WINDOW_US", "5.9")) * 1e-6
     keep = t >= t_from
     t, i_i, i_q, i_dd, vk = t[keep], i_i[keep], i_q[keep], i_dd[keep], vk[keep]
     vpk, vref = vpk[keep], vref[keep]

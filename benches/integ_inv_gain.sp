@@ -17,7 +17,7 @@ iamp 0 iamp 10u
 xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref ptat_bias
 * integ_ni's copy of I_Q, sunk from the input diode
 biq in 0 i = 10u + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
-xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbrq vbrq nref integ_inv
+xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbrq vbrq nref 0 integ_inv
 vlo outi 0 {vload}
 * detector loads, as peak_det's: 8 rppd units of 38 sq, 79 kohm, on each copy
 xrdi1 det di1 0 rppd w=0.5u l=19u b=0

@@ -30,7 +30,7 @@ isk n1 0 {ib}
 * integ_inv's input node stand-in
 i2 0 inn 20u
 xqin inn inn 0 0 npn13G2 Nx=1 selft=0
-xni vdd 0 enb in inn outq detq detqb pg pc nc vcas0 vcas1 iref vbri vbri nref integ_ni
+xni vdd 0 enb in inn outq detq detqb pg pc nc vcas0 vcas1 iref vbri vbri nref 0 integ_ni
 vlq outq 0 {vload}
 * detector loads, as peak_det's: 8 rppd units of 38 sq, 79 kohm, on each copy
 xrdq1 detq dq1 0 rppd w=0.5u l=19u b=0

@@ -13,7 +13,10 @@ evlogq loopstep bench: the amplitude loop's response to a step of iamp, then to 
 vdd vdd 0 pwl(0 0 0.5u {vdd} {t_vs} {vdd} {t_vs + 10n} {vdd + dvs})
 ven en 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
 biamp 0 iamp i = 10u + 1u * (time < t_step ? 0 : (time > t_step + 0.5u ? 1 : 0.5 - 0.5 * cos(pi * (time - t_step) / 0.5u)))
-xdut vdd 0 en iamp ioi ioq evlogq
+* band: 0 for the first band (the pin at vss), 1 for the second (the pin tied to vdd)
+.param band = 0
+eband band 0 vdd 0 {band}
+xdut vdd 0 en band iamp ioi ioq evlogq
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
 .option method=gear reltol=1e-4

@@ -25,7 +25,7 @@ xncd nc nc 0 0 sg13_hv_nmos w=4u l=2u
 vref vref 0 {vrefdc}
 
 * two loops side by side: 0.7*kint and 1.4*kint
-xsa vdd 0 enb pka vref outa pg nc servo_ota
+xsa vdd 0 enb pka vref outa pg nc 0 servo_ota
 xla 0 outa lsa lsa sg13_hv_pmos w=4u l=1u
 rla vdd lsa 1meg
 cwa outa 0 20f
@@ -43,7 +43,7 @@ rta vta ta 1k
 tda ta 0 pka 0 z0=1k td={tref}
 rtla pka 0 1k
 
-xsb vdd 0 enb pkb vref outb pg nc servo_ota
+xsb vdd 0 enb pkb vref outb pg nc 0 servo_ota
 xlb 0 outb lsb lsb sg13_hv_pmos w=4u l=1u
 rlb vdd lsb 1meg
 cwb outb 0 20f

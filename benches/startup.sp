@@ -14,7 +14,10 @@ evlogq startup bench: the PTAT core from a slow supply ramp and from an enable e
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ben en 0 v = {tied}*v(vdd) + (1-{tied})*{vdd}*min(max(time-1.5u, 0)/10n, 1)
 iamp 0 iamp dc 10u
-xdut vdd 0 en iamp ioi ioq evlogq
+* band: 0 for the first band (the pin at vss), 1 for the second (the pin tied to vdd)
+.param band = 0
+eband band 0 vdd 0 {band}
+xdut vdd 0 en band iamp ioi ioq evlogq
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
 .option method=gear reltol=1e-4

@@ -12,7 +12,10 @@ evlogq tempco bench: frequency at -40, 27 and 105 C at the corner's process and 
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 iamp 0 iamp pwl(0 0 0.5u 10u)
-xdut vdd 0 en iamp ioi ioq evlogq
+* band: 0 for the first band (the pin at vss), 1 for the second (the pin tied to vdd)
+.param band = 0
+eband band 0 vdd 0 {band}
+xdut vdd 0 en band iamp ioi ioq evlogq
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
 .option method=gear reltol=1e-4

@@ -2,11 +2,20 @@
 * C1*V_T*dI_I/dt = I_B*(I_DC - I_Q) + I_I*I_d(vk), with I_I = Is*exp(V(c1)/V_T)
 * Every npn13G2 has selft=0: the kit's self-heating network gives NaN at zero current, where
 * the disabled state puts every NPN; none dissipates more than 30 uW here.
-.subckt integ_inv vdd vss enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbt vbr nref
+.subckt integ_inv vdd vss enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbt vbr nref bsw
 
-* state capacitor, 4.76 pF, as C2 with integ_ni's kick cap: f sits 5% above the 9.1 MHz
-* that 5 pF gave at tt, so the slow process at 105 C stays above 7.5 MHz
-xc1 c1 vss cap_cmim w=56.3u l=56.3u
+* state capacitor, 4.76 pF less the open bank's load, as C2 with integ_ni's kick cap: f sits 5%
+* above the 9.1 MHz that 5 pF gave at tt, so the slow process at 105 C stays above 7.5 MHz. The
+* open bank hangs about 0.1 pF on c1 through its switch's drain and its bottom plate, which
+* 55.7 um in place of 56.3 takes back
+xc1 c1 vss cap_cmim w=55.7u l=55.7u
+* second band's bank: C1 again, its bottom plate to vss through a ground-side switch whose gate
+* bsw is at vdd in the second band and while disabled. The bank with the fixed cap's own size
+* against the state node's whole capacitance (cap, wiring, junctions) makes the band ratio about
+* 1.95, which keeps the slow corner at 105 C above 3.75 MHz. 160/0.45 in 16 fingers: 11 ohm at
+* fast (17.7 ohm for 100 um at 105 C), a loss angle of R_on/13.6 kohm, 0.05 deg
+xc1b c1 p1 cap_cmim w=56.3u l=56.3u
+xms1 p1 bsw vss vss sg13_hv_nmos w=160u l=0.45u ng=16
 
 * precharge on iref (I_I = I_DC) until 0.4 us after enb falls: pre is held at vdd while enb is
 * high, then an I_B/4 sink discharges its 0.6 pF

@@ -3,11 +3,15 @@
 * by I_Q, so no term in I_Q is left: a mismatched device moves the gain or the DC level only.
 * Every npn13G2 has selft=0: the kit's self-heating network gives NaN at zero current, where
 * the disabled state puts every NPN; none dissipates more than 30 uW here.
-.subckt integ_ni vdd vss enb in out outq det detb pg pc nc vcas0 vcas1 iref vbt vbr nref
+.subckt integ_ni vdd vss enb in out outq det detb pg pc nc vcas0 vcas1 iref vbt vbr nref bsw
 
 * state capacitor: 4.36 pF here and 0.43 pF of kick cap, whose far plate is held at vss once
-* the states run, make C2 about C1 = 4.76 pF
-xc2 c2 vss cap_cmim w=53.9u l=53.9u
+* the states run, make C2 about C1 = 4.76 pF; 53.3 um in place of 53.9 takes back the open
+* bank's load on c2, as in integ_inv
+xc2 c2 vss cap_cmim w=53.3u l=53.3u
+* second band's bank, as integ_inv's: C2 again on a ground-side 160/0.45 switch, gate bsw
+xc2b c2 p2 cap_cmim w=53.9u l=53.9u
+xms2 p2 bsw vss vss sg13_hv_nmos w=160u l=0.45u ng=16
 
 * precharge on iref (I_Q = I_DC) until 0.4 us after enb falls, as in integ_inv
 xmpre c2 prs iref vss sg13_hv_nmos w=1u l=0.5u
@@ -37,6 +41,11 @@ xrk2 rk1 rk2 vss rppd w=1u l=27.2u b=0
 xrk3 rk2 rk3 vss rppd w=1u l=27.2u b=0
 xrk4 rk3 vss vss rppd w=1u l=27.2u b=0
 xckick c2 kk cap_cmim w=17u l=17u
+* the kick cap's bank: the kick still a twelfth of C2 + C_k in the second band, so I_Q starts at
+* I_DC/2 in both. Its far plate follows kk through the switch while bsw is high; open, it floats
+* near kk's held level and is never kicked. 4/0.45: 0.4 kohm, 0.2 ns with 0.43 pF
+xckb c2 kb cap_cmim w=17u l=17u
+xmkb kb bsw kk vss sg13_hv_nmos w=4u l=0.45u
 * kk then held hard at vss: through 4 R_B the kick cap would be a lossy shunt on c2 at f0
 * (the envelope decayed at -0.8e6 1/s); through this switch's 0.3 kohm the loss is 0.02e6
 xmkz kk prk vss vss sg13_hv_nmos w=10u l=0.5u

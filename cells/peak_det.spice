@@ -1,5 +1,5 @@
 * peak_det: four-phase AC peak detector on I, -I, Q and -Q against a replica of one follower
-.subckt peak_det vdd vss enb deti detib detq detqb vpk vref pg nc vcas0 vcas1 ri4 rib4 rq4 rqb4 nref
+.subckt peak_det vdd vss enb deti detib detq detqb vpk vref pg nc vcas0 vcas1 ri4 rib4 rq4 rqb4 nref bsw
 
 * det loads, identical on all four copies: 8 rppd units of 38 sq, R = 79 kohm
 * R*5 uA keeps the trough at 0.36 V (bcs) at balance, R*20 uA the crest at 1.74 V (wcs) at start
@@ -73,6 +73,10 @@ xmcf vdd vcas1 cf vss sg13_hv_nmos w=10u l=0.5u
 xmcfb cf nc vss vss sg13_hv_nmos w=1u l=2u
 * 1.3 pF on about I_B/8: hold time constant C*V_T/I_bleed near 35 ns; off while preset
 xch vh vss cap_cmim w=29.4u l=29.4u
+* second band: the hold doubled, so its droop over T/4 and its time constant scale with the
+* period; ground-side switch, gate bsw. 4/0.45: 0.5 ns with 1.3 pF against the hold's 35 ns
+xchb vh ph cap_cmim w=29.4u l=29.4u
+xmsh2 ph bsw vss vss sg13_hv_nmos w=4u l=0.45u
 xmbl vh nc bl vss sg13_hv_nmos w=1u l=4u
 xmbs bl run vss vss sg13_hv_nmos w=1u l=0.5u
 * 50 kohm and 0.3 pF with servo_ota's gate (15 ns): the hold's 4*f0 ripple down about three
@@ -80,6 +84,9 @@ xmbs bl run vss vss sg13_hv_nmos w=1u l=0.5u
 xrv1 vh rv1 vss rppd w=0.5u l=48u b=0
 xrv2 rv1 vpk vss rppd w=0.5u l=48u b=0
 xcv vpk vss cap_cmim w=12.9u l=12.9u
+* second band: the filter pole at 30 ns, as the hold; 1/0.45 against 50 kohm
+xcvb vpk pv cap_cmim w=12.9u l=12.9u
+xmsv pv bsw vss vss sg13_hv_nmos w=1u l=0.45u
 
 * preset until about 0.4 us after enb falls, ahead of the integrators: each base on vbb, so Cc
 * holds the tap to vbb drop and no base moves at the release; hold on vref. 0.43 pF on the
@@ -182,6 +189,7 @@ cw_bib bib vss 15f
 cw_bl bl vss 9f
 cw_bq bq vss 15f
 cw_bqb bqb vss 15f
+cw_bsw bsw vss 9f
 cw_cf cf vss 21f
 cw_cq0 cq0 vss 9f
 cw_cr cr vss 12f
@@ -198,6 +206,8 @@ cw_nref nref vss 6f
 cw_pcl pcl vss 30f
 cw_pd pd vss 27f
 cw_pg pg vss 9f
+cw_ph ph vss 9f
+cw_pv pv vss 9f
 cw_rbi1 rbi1 vss 3f
 cw_rbi2 rbi2 vss 3f
 cw_rbi3 rbi3 vss 3f
@@ -261,8 +271,8 @@ cw_up up vss 15f
 cw_vbb vbb vss 42f
 cw_vcas0 vcas0 vss 6f
 cw_vcas1 vcas1 vss 12f
-cw_vh vh vss 27f
-cw_vpk vpk vss 9f
+cw_vh vh vss 30f
+cw_vpk vpk vss 12f
 cw_vq vq vss 12f
 cw_vrb vrb vss 18f
 cw_vref vref vss 15f

@@ -1,7 +1,7 @@
 * servo_ota: amplitude servo, a two-stage Miller OTA in sg13_hv
 * vk = Gm*(Rz + 1/(s*Cc))*(vpk - vref): the integral and proportional paths of the amplitude
 * loop, with Gm = 2/(Rd + 2/gm). vk higher gives more damping in integ_inv.
-.subckt servo_ota vdd vss enb inp inn out pg nc
+.subckt servo_ota vdd vss enb inp inn out pg nc bsw
 
 * first stage: degenerated P pair on separate tails of 4/20, 0.25 / 0.36 / 0.51 uA at slow / tt /
 * fast. Every current error of the tails and the load reaches the input divided by Gm, so the
@@ -50,6 +50,18 @@ xcc x1 m cap_cmim w=58.9u l=58.9u
 * about 12 MHz, which keeps vk's 4*f0 ripple under 3.2 mV p-p for 3% p-p on vpk and costs about
 * 2 deg of margin at 1.4 times the plant's gain
 xcz out m cap_cmim w=3.65u l=3.65u
+* second band: Cc and cz doubled, so that the zero and the filter pole move with the plant's
+* crossover, which halves with the states' capacitance. Each bank's switch sits in series on
+* the m side, away from the integrating node x1, as a transmission gate (m follows vk, which
+* may reach pg + |Vt|): 4/0.45 N and 8/0.45 P, a few kohm against Rz's 515 kohm
+xccb x1 mb cap_cmim w=58.9u l=58.9u
+xmscn mb bsw m vss sg13_hv_nmos w=4u l=0.45u
+xmscp mb bswb m vdd sg13_hv_pmos w=8u l=0.45u
+xczb out mz cap_cmim w=3.65u l=3.65u
+xmszn mz bsw m vss sg13_hv_nmos w=1u l=0.45u
+xmszp mz bswb m vdd sg13_hv_pmos w=2u l=0.45u
+xmbi bswb bsw vdd vdd sg13_hv_pmos w=2u l=0.5u
+xmbn bswb bsw vss vss sg13_hv_nmos w=1u l=0.5u
 
 * clamps from out to x: at a limit (pg + |Vt| above, nc - Vt below) they pass the first stage's
 * current between x and out, so the Miller loop stays closed and nothing winds up on Cc
@@ -73,6 +85,8 @@ xmpre1 x1 pr m vss sg13_hv_nmos w=1u l=0.5u
 xmpre2 sa pr sb vss sg13_hv_nmos w=2u l=0.5u
 
 * wire loads: 3 fF a net and 3 fF a device terminal, written by scripts/wire_loads.py
+cw_bsw bsw vss 15f
+cw_bswb bswb vss 15f
 cw_d1 d1 vss 3f
 cw_d2 d2 vss 3f
 cw_d3 d3 vss 3f
@@ -80,14 +94,16 @@ cw_enb enb vss 9f
 cw_enl enl vss 12f
 cw_inn inn vss 6f
 cw_inp inp vss 6f
-cw_m m vss 15f
+cw_m m vss 27f
+cw_mb mb vss 12f
+cw_mz mz vss 12f
 cw_nc nc vss 9f
-cw_out out vss 21f
+cw_out out vss 24f
 cw_pg pg vss 15f
 cw_pr pr vss 18f
 cw_sa sa vss 18f
 cw_sb sb vss 18f
-cw_x1 x1 vss 24f
+cw_x1 x1 vss 27f
 cw_y y vss 15f
 cw_z1 z1 vss 3f
 cw_z2 z2 vss 3f

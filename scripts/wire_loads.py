@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Writes the estimated wire loads of the schematic blocks ptat_bias, peak_det, servo_ota and
-centre.
+"""Writes the estimated wire loads of the schematic blocks ptat_bias, peak_det, servo_ota, centre
+and band_sel.
 
 Each net of a block other than vdd and vss gets one capacitor to vss of BASE_FF plus
 PER_TERMINAL_FF for every device terminal on it inside the block. The two figures are a fit over
@@ -15,7 +15,7 @@ import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ("ptat_bias", "peak_det", "servo_ota", "centre", "centre_gm")
+CELLS = ("ptat_bias", "peak_det", "servo_ota", "centre", "centre_gm", "band_sel")
 # a subcircuit that lives in another block's file
 FILES = {"centre_gm": "centre"}
 BASE_FF = 3.0

@@ -108,17 +108,17 @@ xi9 ir9 0 irefd
 xi10 ir10 0 irefd
 xi11 ir11 0 irefd
 
-x1 vdd 0 enb di1 dj1 dq1 dr1 vpk1 vref1 pg nc vcas0 vcas1 ti1 tib1 tq1 tqb1 ir1 peak_det
-x2 vdd2 0 enb di2 dj2 dq2 dr2 vpk2 vref2 pg nc vcas0 vcas1 ti2 tib2 tq2 tqb2 ir2 peak_det
-x3 vdd 0 enb di3 dj3 dq3 dr3 vpk3 vref3 pg nc vcas0 vcas1 ti3 tib3 tq3 tqb3 ir3 peak_det
-x4 vdd 0 enb di4 dj4 dq4 dr4 vpk4 vref4 pg nc vcas0 vcas1 ti4 tib4 tq4 tqb4 ir4 peak_det
-x5 vdd 0 enb di5 dj5 dq5 dr5 vpk5 vref5 pg nc vcas0 vcas1 ti5 tib5 tq5 tqb5 ir5 peak_det
-x6 vdd 0 enb di6 dj6 dq6 dr6 vpk6 vref6 pg nc vcas0 vcas1 ti6 tib6 tq6 tqb6 ir6 peak_det
-x7 vdd 0 enb di7 dj7 dq7 dr7 vpk7 vref7 pg nc vcas0 vcas1 ti7 tib7 tq7 tqb7 ir7 peak_det
-x8 vdd 0 enb di8 dj8 dq8 dr8 vpk8 vref8 pg nc vcas0 vcas1 ti8 tib8 tq8 tqb8 ir8 peak_det
-x9 vdd 0 enb di9 dj9 dq9 dr9 vpk9 vref9 pg nc vcas0 vcas1 ti9 tib9 tq9 tqb9 ir9 peak_det
-x10 vdd 0 enb di10 dj10 dq10 dr10 vpk10 vref10 pg nc vcas0 vcas1 ti10 tib10 tq10 tqb10 ir10 peak_det
-x11 vdd 0 enb di11 dj11 dq11 dr11 vpk11 vref11 pg nc vcas0 vcas1 ti11 tib11 tq11 tqb11 ir11 peak_det
+x1 vdd 0 enb di1 dj1 dq1 dr1 vpk1 vref1 pg nc vcas0 vcas1 ti1 tib1 tq1 tqb1 ir1 0 peak_det
+x2 vdd2 0 enb di2 dj2 dq2 dr2 vpk2 vref2 pg nc vcas0 vcas1 ti2 tib2 tq2 tqb2 ir2 0 peak_det
+x3 vdd 0 enb di3 dj3 dq3 dr3 vpk3 vref3 pg nc vcas0 vcas1 ti3 tib3 tq3 tqb3 ir3 0 peak_det
+x4 vdd 0 enb di4 dj4 dq4 dr4 vpk4 vref4 pg nc vcas0 vcas1 ti4 tib4 tq4 tqb4 ir4 0 peak_det
+x5 vdd 0 enb di5 dj5 dq5 dr5 vpk5 vref5 pg nc vcas0 vcas1 ti5 tib5 tq5 tqb5 ir5 0 peak_det
+x6 vdd 0 enb di6 dj6 dq6 dr6 vpk6 vref6 pg nc vcas0 vcas1 ti6 tib6 tq6 tqb6 ir6 0 peak_det
+x7 vdd 0 enb di7 dj7 dq7 dr7 vpk7 vref7 pg nc vcas0 vcas1 ti7 tib7 tq7 tqb7 ir7 0 peak_det
+x8 vdd 0 enb di8 dj8 dq8 dr8 vpk8 vref8 pg nc vcas0 vcas1 ti8 tib8 tq8 tqb8 ir8 0 peak_det
+x9 vdd 0 enb di9 dj9 dq9 dr9 vpk9 vref9 pg nc vcas0 vcas1 ti9 tib9 tq9 tqb9 ir9 0 peak_det
+x10 vdd 0 enb di10 dj10 dq10 dr10 vpk10 vref10 pg nc vcas0 vcas1 ti10 tib10 tq10 tqb10 ir10 0 peak_det
+x11 vdd 0 enb di11 dj11 dq11 dr11 vpk11 vref11 pg nc vcas0 vcas1 ti11 tib11 tq11 tqb11 ir11 0 peak_det
 
 xl1 vdd vpk1 vref1 pg srvin
 xl2 vdd2 vpk2 vref2 pg srvin

@@ -15,7 +15,7 @@ xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref ptat_bias
 vin vin 0 0.85
 rin vin inf 100k
 vsf vdd vddf 0
-xsf vddf 0 enb inf vkf vkf pg nc servo_ota
+xsf vddf 0 enb inf vkf vkf pg nc 0 servo_ota
 xlf 0 vkf lsf lsf sg13_hv_pmos w=4u l=1u
 rlf vdd lsf 1meg
 cwf vkf 0 20f
@@ -25,7 +25,7 @@ rdr dr inr 100k
 vrr vrr 0 1.0
 rref vrr refr 100k
 vsr vdd vddr 0
-xsr vddr 0 enb inr refr vkr pg nc servo_ota
+xsr vddr 0 enb inr refr vkr pg nc 0 servo_ota
 xlr 0 vkr lsr lsr sg13_hv_pmos w=4u l=1u
 rlr vdd lsr 1meg
 cwr vkr 0 20f

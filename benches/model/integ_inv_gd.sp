@@ -27,7 +27,7 @@ inref 0 nref pwl(0 0 1u 0 1.1u 10u)
 xmnrd nref nref 0 0 sg13_hv_nmos w=8u l=2u
 * integ_ni's copy of I_Q, sunk from the input diode
 biq in 0 i = 10u + {di}*min(max((time - {tdi})/10n, 0), 1) + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
-xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbrq vbrq nref integ_inv
+xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbrq vbrq nref 0 integ_inv
 vlo outi 0 {vload}
 * detector loads, as peak_det's: 8 rppd units of 38 sq, 79 kohm, on each copy
 xrdi1 det di1 0 rppd w=0.5u l=19u b=0

@@ -38,7 +38,7 @@ i2 0 inn 20u
 xqin inn inn 0 0 npn13G2 Nx=1 selft=0
 * the copy that drives integ_inv in the macro, read through a 0 V source
 vmo innx inn 0
-xni vdd 0 enb in innx outq detq detqb pg pc nc vcas0 vcas1 iref vbri vbri nref integ_ni
+xni vdd 0 enb in innx outq detq detqb pg pc nc vcas0 vcas1 iref vbri vbri nref 0 integ_ni
 vlq outq 0 {vload}
 * detector loads, as peak_det's: 8 rppd units of 38 sq, 79 kohm, on each copy
 * the detector copies read through 0 V sources: their AC against the state's sets the

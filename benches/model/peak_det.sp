@@ -86,8 +86,8 @@ cqb dqb 0 40f
 iamp 0 ir dc {idc}
 xmd ir ir 0 0 sg13_hv_nmos w=8u l=2u
 
-xd vdd 0 enb di dib dq dqb vpk vref pg nc vcas0 vcas1 ti tib tq tqb ir peak_det
-xs vdd 0 enb vpk vref vk pg nc servo_ota
+xd vdd 0 enb di dib dq dqb vpk vref pg nc vcas0 vcas1 ti tib tq tqb ir 0 peak_det
+xs vdd 0 enb vpk vref vk pg nc 0 servo_ota
 xlk 0 vk lsk lsk sg13_hv_pmos w=4u l=1u
 rlk vdd lsk 1meg
 cwk vk 0 20f

@@ -25,7 +25,7 @@ lfa fb fa 1e12
 vaca aca 0 dc 0 ac 1
 cfa aca fa 1e12
 rfa fa pka 50k
-xsa vdd 0 run pka inna outa pg nc servo_ota
+xsa vdd 0 run pka inna outa pg nc 0 servo_ota
 xla 0 outa lsa lsa sg13_hv_pmos w=4u l=1u
 rla vdd lsa 1meg
 cwa outa 0 20f
@@ -33,7 +33,7 @@ cwa outa 0 20f
 * preset: enb held high, both inputs on vref
 rpp cm inpp 50k
 rpn cm innp 5k
-xsp vdd 0 hold inpp innp outp pg nc servo_ota
+xsp vdd 0 hold inpp innp outp pg nc 0 servo_ota
 xlp 0 outp lsp lsp sg13_hv_pmos w=4u l=1u
 rlp vdd lsp 1meg
 cwp outp 0 20f
@@ -42,7 +42,7 @@ cwp outp 0 20f
 vdif dif cm 0
 rcp dif inpc 50k
 rcn cm innc 5k
-xsc vdd 0 run inpc innc outc pg nc servo_ota
+xsc vdd 0 run inpc innc outc pg nc 0 servo_ota
 xlc 0 outc lsc lsc sg13_hv_pmos w=4u l=1u
 rlc vdd lsc 1meg
 cwc outc 0 20f
