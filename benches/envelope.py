@@ -23,20 +23,20 @@ import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from fft import read_waveform, rising_crossings  # noqa: E402  (the osc bench's rules)
+from fft import band_scale, read_waveform, rising_crossings  # noqa: E402  (the osc bench's rules)
 
 BAND = 0.10  # the row settle's band about the final value
 N_FINAL = 3  # periods of the final stretch
 FINAL_SPREAD = 0.01  # largest movement of a settled envelope over the final stretch
 TARGET_UA = (34.0, 46.0)  # row peak_i's band about the nominal 40 uA
 MIN_ENV_UA = 1.0  # below this final envelope there is no oscillation
-TAIL_US = 2.0  # end of the run that gives the period
+TAIL_US = 2.0  # end of the run that gives the period (twice that in the second band)
 DT = 0.25e-9  # uniform grid
 
 
 def pin_envelope(tu, x):
     """(period, te, env, mid) of x on the uniform grid tu, or None without two cycles at the end."""
-    tail = tu > tu[-1] - TAIL_US * 1e-6
+    tail = tu > tu[-1] - band_scale() * TAIL_US * 1e-6
     zc = rising_crossings(tu[tail], x[tail])
     if len(zc) < 3:
         return None
@@ -55,7 +55,7 @@ def main():
         return 1
     t, en = d[:, 0], d[:, 5]
     T_EN = t[np.argmax(en > 0.5 * en[-1])]
-    if t[-1] < T_EN + 8e-6:
+    if t[-1] < T_EN + band_scale() * 8e-6:
         print("envelope.py: run ends at %.1f us" % (t[-1] * 1e6), file=sys.stderr)
         return 1
     span = t[-1] - T_EN

@@ -26,6 +26,12 @@ MIN_PEAK_UA = 1.0  # below this AC peak at a pin (2.5% of 40 uA) there is no osc
 SETTLED = 0.01  # band of t_env1_us around the window's envelope
 
 
+def band_scale():
+    """Every time of a bench's run after the en edge, over the first band's: 2 in the second band
+    (SIGNOFF_BAND = 1, half the frequency, the loop's capacitors switched with the states'), else 1."""
+    return 2.0 if float(os.environ.get("SIGNOFF_BAND", "0")) > 0.5 else 1.0
+
+
 def rising_crossings(t, x, level=None):
     """Times where x crosses level (its mean unless given) upwards, interpolated."""
     y = x - (x.mean() if level is None else level)
@@ -111,9 +117,7 @@ def main():
     trims = (d[:, 15], d[:, 17])
     t_en = t[np.argmax(en > 0.5 * en[-1])]
     t_all, i_all = t, i_i
-    # the second band (SIGNOFF_BAND = 1) runs at half the frequency, with every time doubled
-    scale = 2.0 if float(os.environ.get("SIGNOFF_BAND", "0")) > 0.5 else 1.0
-    t_from = t[-1] - scale * float(os.environ.get("OSC_WINDOW_US", "5.9")) * 1e-6
+    t_from = t[-1] - band_scale() * float(os.environ.get("OSC_WINDOW_US", "5.9")) * 1e-6
     keep = t >= t_from
     t, i_i, i_q, i_dd, vk = t[keep], i_i[keep], i_q[keep], i_dd[keep], vk[keep]
     vpk, vref = vpk[keep], vref[keep]

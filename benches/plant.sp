@@ -7,10 +7,16 @@ vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 iamp 0 iamp dc 10u
 xbias vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref ptat_bias
-xinv vdd 0 enb ba ab ioi deti detib vk pg pc nc vcas0 vcas1 iref vbrq vbrq nref 0 integ_inv
-xni vdd 0 enb ab ba ioq detq detqb pg pc nc vcas0 vcas1 iref vbri vbri nref 0 integ_ni
-xpk vdd 0 enb deti detib detq detqb vpk vref pg nc vcas0 vcas1 ti tib tq tqb nref 0 peak_det
+xinv vdd 0 enb ba ab ioi deti detib vk pg pc nc vcas0 vcas1 iref vbrq vbrq nref bsw integ_inv
+xni vdd 0 enb ab ba ioq detq detqb pg pc nc vcas0 vcas1 iref vbri vbri nref bsw integ_ni
+xpk vdd 0 enb deti detib detq detqb vpk vref pg nc vcas0 vcas1 ti tib tq tqb nref bsw peak_det
 .param dvk = 0
+* band: 0 for the first band, 1 for the second (the banks' gate bsw at vdd); the second runs twice
+* as long at twice the step, the same points a period
+.param band = 0
+ebsw bsw 0 vdd 0 {band}
+.csparam tp = {band > 0.5 ? 12e-6 : 6e-6}
+.csparam tq = {band > 0.5 ? 1e-9 : 0.5e-9}
 bk vkb 0 v = v(nc) + dvk
 rk vkb vk 100k
 vli ioi 0 {vload}
@@ -20,22 +26,22 @@ vlq ioq 0 {vload}
 .control
 alterparam dvk = -0.04
 reset
-tran 0.5n 6u 0 0.5n
+tran $&tq $&tp 0 $&tq
 wrdata plant_0.txt i(vli) v(vk) v(nc)
 destroy all
 alterparam dvk = -0.013
 reset
-tran 0.5n 6u 0 0.5n
+tran $&tq $&tp 0 $&tq
 wrdata plant_1.txt i(vli) v(vk) v(nc)
 destroy all
 alterparam dvk = 0.013
 reset
-tran 0.5n 6u 0 0.5n
+tran $&tq $&tp 0 $&tq
 wrdata plant_2.txt i(vli) v(vk) v(nc)
 destroy all
 alterparam dvk = 0.04
 reset
-tran 0.5n 6u 0 0.5n
+tran $&tq $&tp 0 $&tq
 wrdata plant_3.txt i(vli) v(vk) v(nc)
 destroy all
 .endc

@@ -19,8 +19,12 @@ vli ioi 0 {vload}
 vlq ioq 0 {vload}
 .option method=gear reltol=1e-4
 .save i(vli) i(vlq) v(en) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(xdut.nc) v(xdut.vcas0) v(xdut.enb) v(xdut.xni.c2) v(xdut.xinv.c1)
+* the second band (band = 1): every time after the en edge and the step twice the first band's,
+* the same points a period
+.csparam tq = {band > 0.5 ? 2e-9 : 1e-9}
+.csparam te = {1e-6 + (band > 0.5 ? 2 : 1)*11e-6}
 .control
-tran 1n 12u 0 1n
+tran $&tq $&te 0 $&tq
 wrdata settle.txt i(vli) i(vlq) v(en) v(xdut.vk) v(xdut.vpk) v(xdut.vref) v(xdut.nc) v(xdut.vcas0) v(xdut.enb) v(xdut.xni.c2) v(xdut.xinv.c1)
 .endc
 .end

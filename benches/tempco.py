@@ -2,14 +2,15 @@
 """Frequency drift of the tempco bench over -40, 27 and 105 C.
 
 Each frequency is taken from pin I's rising mean crossings over the whole cycles of the last
-4 us of its run; a window with fewer than 20 cycles, or with pin I's AC peak under 1 uA, fails.
+4 us of its run (8 us in the second band, at half the frequency); a window with fewer than 20
+cycles, or with pin I's AC peak under 1 uA, fails.
 """
 import os
 import sys
 
 import numpy as np
 
-from fft import rising_crossings  # benches/fft.py: the same crossing rule as the osc bench
+from fft import band_scale, rising_crossings  # benches/fft.py: the osc bench's rules
 
 WINDOW = 4e-6
 
@@ -17,7 +18,7 @@ WINDOW = 4e-6
 def freq(path):
     d = np.loadtxt(path)
     t, x = d[:, 0], d[:, 1]
-    keep = t >= t[-1] - WINDOW
+    keep = t >= t[-1] - band_scale() * WINDOW
     t, x = t[keep], x[keep]
     tc = rising_crossings(t, x)
     if len(tc) < 21:

@@ -20,17 +20,21 @@ vli ioi 0 {vload}
 vlq ioq 0 {vload}
 .option method=gear reltol=1e-4
 .save i(vli)
+* the second band (band = 1): every time after the en edge and the step twice the first band's,
+* the same points a period
+.csparam tq = {band > 0.5 ? 2e-9 : 1e-9}
+.csparam te = {1e-6 + (band > 0.5 ? 2 : 1)*6.5e-6}
 .control
 option temp=-40
-tran 1n 7.5u 0 1n
+tran $&tq $&te 0 $&tq
 wrdata tempco_m40.txt i(vli)
 destroy all
 option temp=27
-tran 1n 7.5u 0 1n
+tran $&tq $&te 0 $&tq
 wrdata tempco_27.txt i(vli)
 destroy all
 option temp=105
-tran 1n 7.5u 0 1n
+tran $&tq $&te 0 $&tq
 wrdata tempco_105.txt i(vli)
 .endc
 .end

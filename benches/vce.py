@@ -4,7 +4,7 @@
 Reads benches/vce_npn.txt (the NPNs and saved nets, written by scripts/gen_npn_probe.py) and
 $SIGNOFF_DIR/vce_NN.txt (ngspice wrdata, 8 nets a file). Prints vce_max_v (largest V_CE over
 the whole run: disabled, both edges, enabled), vce_min_on_v (smallest V_CE while enabled and
-settled, 7 to 10 us) and veb_rev_max_v (largest V_E - V_B over the whole run), and names the
+settled, 7 to 10 us, or 12.5 to 18.5 us in the second band) and veb_rev_max_v (largest V_E - V_B over the whole run), and names the
 device behind each on stderr. Exits non-zero, printing no figure, on a missing file or net.
 """
 import glob
@@ -12,6 +12,9 @@ import os
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from fft import band_scale  # noqa: E402  (the osc bench's rules)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -39,7 +42,9 @@ def main():
         for j, n in enumerate(nets[8 * k:8 * k + 8]):
             v[n] = d[:, 2 * j + 1]
     v["0"] = np.zeros_like(t)
-    on = (t >= 7e-6) & (t <= 10e-6)
+    # enabled and settled: the last 3 us before the disable edge (doubled in the second band)
+    sc = band_scale()
+    on = (t >= 1.5e-6 + sc * 5.5e-6) & (t <= 1.5e-6 + sc * 8.5e-6)
     worst = {"max": (-1e9, ""), "min": (1e9, ""), "veb": (-1e9, "")}
     for inst, c, b, e in npns:
         for n in (c, b, e):
