@@ -13,6 +13,9 @@
 #   make layout-png                doc/integ_ni_layout.png and doc/integ_inv_layout.png from the GDS that
 #                                  signoff extract writes (needs ImageMagick's convert)
 #   make signoff                   the whole sign-off run of the macro, of integ_ni and of integ_inv alone
+#   make band2                     the macro's sign-off in both pilot bands (signoff/band2.toml: the first
+#                                  band's rows and every row again in the second; about 250 CPU-minutes)
+#   make seeds-band2               osc at tt in the second band with the 30 mismatch seeds of quad_mismatch
 #   make test                      what CI runs: the project's own tests, then the sign-off
 #   make setup                     the Python packages the benches' scripts import
 #   make vce-deck                  rewrite benches/vce.sp after a cell gains or loses an NPN
@@ -24,7 +27,7 @@ CORNER ?= tt
 CONFIG ?= signoff/evlogq.toml
 PYTHON ?= python3
 
-.PHONY: setup sim seeds seeds-table spreads step-check loop plant-seeds blocks budget layout layout-png signoff test unit vce-deck wire-loads pending records plots
+.PHONY: band2 seeds-band2 setup sim seeds seeds-table spreads step-check loop plant-seeds blocks budget layout layout-png signoff test unit vce-deck wire-loads pending records plots
 
 # the Python packages that the post scripts and the tests import (the EDA tools and the kit are
 # on the machine: ngspice, signoff, $$PDK_ROOT/ihp-sg13g2)
@@ -132,5 +135,12 @@ signoff: setup layout
 	signoff run signoff/integ_ni.toml
 	signoff run signoff/integ_inv.toml
 	signoff run signoff/evlogq.toml
+
+# not in CI's run: both bands cost more than its 200 CPU-minutes (signoff/pending, pilot_band_2)
+band2: setup layout
+	signoff run signoff/band2.toml
+
+seeds-band2: setup layout
+	signoff sim $(CONFIG) osc --corner tt --at band=1 --out build/seeds_band2
 
 test: unit pending signoff

@@ -9,7 +9,7 @@ crossover fc_X_khz and the phase margin pm_X_deg, and pm_min_deg, the lower marg
 The servo's own gain H = v(outa)/v(pka), from vpk to vk, is a PI with vk's filter pole, and
 its phase runs from -90 deg up and back down: fz_khz, the zero, is where it rises through
 -45 deg, fp_mhz, vk's filter pole, where it next falls through -45 deg, servo_kp is |H(fz)|/sqrt(2),
-servo_40m_db |H| at 40 MHz (4*f0) and vk_ripple_mv the p-p ripple on vk for 12 mV p-p on vpk
+servo_40m_db |H| at 40 MHz (4*f0; 20 MHz in the second band) and vk_ripple_mv the p-p ripple on vk for 12 mV p-p on vpk
 there (3% p-p of amplitude at 0.4 V per unit of ln A).
 
 Exits non-zero, printing no figure, on a missing or garbled file, a loop gain that does not
@@ -19,6 +19,9 @@ import os
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from fft import band_scale  # noqa: E402  (the osc bench's rules)
 
 VPK_RIPPLE = 12e-3
 
@@ -70,11 +73,12 @@ def servo(f, h):
     fp, _ = crossing(f, ph, -45, k, False)
     if fp is None:
         raise ValueError("servo phase never falls back through -45 deg (no pole in the band)")
-    if not f[0] < 40e6 < f[-1]:
-        raise ValueError("band does not hold 40 MHz")
+    f4 = 40e6 / band_scale()  # 4*f0: 20 MHz in the second band
+    if not f[0] < f4 < f[-1]:
+        raise ValueError("band does not hold %.3g MHz" % (f4 / 1e6))
     lm = np.log(mag)
     kp = np.exp(np.interp(np.log(fz), np.log(f), lm)) / np.sqrt(2)
-    g40 = np.exp(np.interp(np.log(40e6), np.log(f), lm))
+    g40 = np.exp(np.interp(np.log(f4), np.log(f), lm))
     return kp, fz, fp, g40
 
 

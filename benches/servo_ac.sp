@@ -10,10 +10,16 @@ servo_ota ac bench: the amplitude loop's gain around servo_ota with its real loa
 * at slow / tt / fast) times the detector's gain from its block bench (0.316 / 0.281 / 0.242 V per
 * unit of ln A)
 .param ib = {vdd < 2.6 ? 5.5u : (vdd > 2.9 ? 10.9u : 7.8u)}
-.param kint = {vdd < 2.6 ? 3.92e6 : (vdd > 2.9 ? 2.46e6 : 3.13e6)}
+* the second band (band = 1): every capacitor of the loop doubled. The plant's gain is the
+* first band's times 0.506 (the plant bench at tt on the schematic, -5.637e6 against -1.115e7
+* 1/(V*s)); the detector's lag doubles with its hold and filter, and f0 falls by the band
+* ratio, 1.95; servo_ota's banks are in (bsw at vdd)
+.param band = 0
+.param kint = {(band > 0.5 ? 0.506 : 1)*(vdd < 2.6 ? 3.92e6 : (vdd > 2.9 ? 2.46e6 : 3.13e6))}
 * the detector's lag from its block bench (60 / 50 / 40 ns), and T/8 at the corner's frequency
-.param tdet = {vdd < 2.6 ? 60n : (vdd > 2.9 ? 40n : 50n)}
-.param f0 = {vdd < 2.6 ? 7.9e6 : (vdd > 2.9 ? 11.5e6 : 9.5e6)}
+.param tdet = {(band > 0.5 ? 2 : 1)*(vdd < 2.6 ? 60n : (vdd > 2.9 ? 40n : 50n))}
+.param f0 = {(vdd < 2.6 ? 7.9e6 : (vdd > 2.9 ? 11.5e6 : 9.5e6))/(band > 0.5 ? 1.95 : 1)}
+ebsw bsw 0 vdd 0 {band}
 .param tref = {1/(8*f0)}
 .param vrefdc = 0.6
 vdd vdd 0 {vdd}
@@ -25,7 +31,7 @@ xncd nc nc 0 0 sg13_hv_nmos w=4u l=2u
 vref vref 0 {vrefdc}
 
 * two loops side by side: 0.7*kint and 1.4*kint
-xsa vdd 0 enb pka vref outa pg nc 0 servo_ota
+xsa vdd 0 enb pka vref outa pg nc bsw servo_ota
 xla 0 outa lsa lsa sg13_hv_pmos w=4u l=1u
 rla vdd lsa 1meg
 cwa outa 0 20f
@@ -43,7 +49,7 @@ rta vta ta 1k
 tda ta 0 pka 0 z0=1k td={tref}
 rtla pka 0 1k
 
-xsb vdd 0 enb pkb vref outb pg nc 0 servo_ota
+xsb vdd 0 enb pkb vref outb pg nc bsw servo_ota
 xlb 0 outb lsb lsb sg13_hv_pmos w=4u l=1u
 rlb vdd lsb 1meg
 cwb outb 0 20f
