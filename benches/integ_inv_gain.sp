@@ -14,7 +14,7 @@ integ_inv on its own: unity-gain frequency of the inverting integrator
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 iamp 0 iamp 10u
-xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref ptat_bias
+xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref dl ptat_bias
 * integ_ni's copy of I_Q, sunk from the input diode
 biq in 0 i = 10u + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
 xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbrq vbrq nref 0 integ_inv

@@ -19,7 +19,7 @@ integ_ni on its own: damping angle of the non-inverting integrator (design revie
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 iamp 0 iamp 10u
-xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref ptat_bias
+xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref dl ptat_bias
 * log-domain drive
 * the drive starts at ts in cosine phase, so its integral leaves the state no DC step
 bii 0 n1 i = 10u + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)

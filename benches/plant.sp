@@ -6,7 +6,7 @@ evlogq plant bench: envelope growth rate of the loop with the damping input held
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 iamp 0 iamp dc 10u
-xbias vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref ptat_bias
+xbias vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref dl ptat_bias
 xinv vdd 0 enb ba ab ioi deti detib vk pg pc nc vcas0 vcas1 iref vbrq vbrq nref bsw integ_inv
 xni vdd 0 enb ab ba ioq detq detqb pg pc nc vcas0 vcas1 iref vbri vbri nref bsw integ_ni
 xpk vdd 0 enb deti detib detq detqb vpk vref pg nc vcas0 vcas1 ti tib tq tqb nref bsw peak_det

@@ -1,7 +1,7 @@
 * ptat_bias: enable receiver, delta-Vbe core with start-up, bias rails, iamp input diode
 * every npn13G2 has selft=0: the kit's self-heating network gives NaN at zero current (the
 * disabled state); no NPN here dissipates more than 20 uW, under 0.3 K with the kit's rth
-.subckt ptat_bias vdd vss en iamp enb pg pc nc vcas0 vcas1 iref nref
+.subckt ptat_bias vdd vss en iamp enb pg pc nc vcas0 vcas1 iref nref dl
 
 * enable receiver: two inverters
 * inv1 is long and weak: at en = 0.3*vdd (0.9 V at 3.0 V, ff, 105 C) its nmos is
@@ -33,7 +33,8 @@ xmeap ekb ek vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmean ekb ek vss vss sg13_hv_nmos w=1u l=0.5u
 xmebp ekd ekb vdd vdd sg13_hv_pmos w=2u l=0.5u
 xmebn ekd ekb vss vss sg13_hv_nmos w=1u l=0.5u
-* dl = nor(enx, ekd): core off only with en low and ek empty
+* dl = nor(enx, ekd): core off only with en low and ek empty; a port too, band_sel's cue to put
+* the second band's banks in while the core is off
 xmnra nra enx vdd vdd sg13_hv_pmos w=2u l=0.5u
 xmnrb dl ekd nra vdd sg13_hv_pmos w=2u l=0.5u
 xmnrc dl enx vss vss sg13_hv_nmos w=1u l=0.5u

@@ -4,8 +4,8 @@
 * replica of I_DC/2 and servo_ota sets integ_inv's damping current through vk until they agree.
 .subckt evlogq vdd vss en band iamp ioi ioq
 * band low: the 10 MHz band; band high: the 5 MHz band (change it only while en is low)
-xbs vdd vss band enb bsw band_sel
-xbias vdd vss en iamp enb pg pc nc vcas0 vcas1 iref nref ptat_bias
+xbs vdd vss band dl bsw band_sel
+xbias vdd vss en iamp enb pg pc nc vcas0 vcas1 iref nref dl ptat_bias
 * ab: integ_inv's level shift V(c1) + Vbe(I_B) into integ_ni's follower
 * ba: integ_ni's copy of I_Q, sunk from integ_inv's input diode
 * deti, detq: I_DC - i of each state; detib, detqb: I_DC + i

@@ -14,7 +14,7 @@ centre block bench: the centring transconductors' output current against the inp
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 Iamp 0 iamp dc 10u
-xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref ptat_bias
+xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref dl ptat_bias
 vd vd 0 pwl(0 -0.79 4u -0.79 24u 0.79)
 ea ina 0 vol = '0.395 - v(vd)/2'
 eb inb 0 vol = '0.395 + v(vd)/2'

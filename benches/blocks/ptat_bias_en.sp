@@ -4,7 +4,7 @@ vddl vddl 0 {vdd}
 ven en 0 pwl(0 0 0.2u 0 0.201u {0.3*vdd} 2.5u {0.3*vdd} 2.501u {0.7*vdd} 5u {0.7*vdd}
 + 5.001u {vdd} 7u {vdd} 15u 0 23u {vdd})
 Iamp 0 iamp dc 10u
-xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref ptat_bias
+xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref dl ptat_bias
 * P unit + P cascode into 1 V (own supply): its current is I_B
 xlp lpa pg vddl vddl sg13_hv_pmos w=8u l=2u
 xlpc lp pc lpa vddl sg13_hv_pmos w=8u l=0.5u

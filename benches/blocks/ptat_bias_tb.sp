@@ -4,7 +4,7 @@ ven en 0 pwl(0 0 1u 0 1.001u {vdd} 3.6u {vdd} 3.601u 0)
 * the bench loads run from their own supply, so i(vdd) is the cell's own current
 vddl vddl 0 {vdd}
 Iamp 0 iamp dc 10u
-xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref ptat_bias
+xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref dl ptat_bias
 * P unit + P cascode into 1 V: its current is I_B
 xlp lpa pg vddl vddl sg13_hv_pmos w=8u l=2u
 xlpc lp pc lpa vddl sg13_hv_pmos w=8u l=0.5u

@@ -10,7 +10,7 @@ servo_ota block bench: input offset, preset, output range and supply current
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 iamp 0 iamp pwl(0 0 0.5u 10u)
-xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref ptat_bias
+xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref dl ptat_bias
 
 vin vin 0 0.85
 rin vin inf 100k

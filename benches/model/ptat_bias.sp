@@ -7,7 +7,7 @@ ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 * the loads run from their own supply
 vddl vddl 0 {vdd}
 iamp 0 iamp dc 10u
-xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref ptat_bias
+xb vdd 0 en iamp enb pg pc nc vcas0 vcas1 iref nref dl ptat_bias
 
 * P unit and P cascode into 1 V: its current is I_B
 xlp lpa pg vddl vddl sg13_hv_pmos w=8u l=2u

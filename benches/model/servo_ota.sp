@@ -6,7 +6,7 @@ servo_ota model deck: transfer from vpk - vref to vk on its damping-pair load, p
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 iamp 0 iamp dc 10u
-xb vdd 0 en iamp enbx pg pc nc vcas0 vcas1 iref nref ptat_bias
+xb vdd 0 en iamp enbx pg pc nc vcas0 vcas1 iref nref dl ptat_bias
 vrun run 0 0
 vhold hold 0 {vdd}
 * P unit and P cascode into 1 V, from its own supply: I_B, to show the bias came up
