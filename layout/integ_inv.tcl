@@ -121,7 +121,14 @@ foreach p {1 2} {
         lappend rl [list xrs${side}${p}_3 rp${side}${p}3 rp${side}${p}2] [list xrs${side}${p}_4 rp${side}${p}3 $t]
     }
 }
-set band0 [list {cap xc1 56.3 c1 vss 0} {gap 4}]
+# C1 and the second band's bank beside it, one number a side (the lead retrims them on the
+# extracted cell). C1's plate keeps its right edge at 57.5 um, so that the trunks in the gap
+# beside it, and every track of c1, stay where they were; the bank's plate 4 um right of it,
+# the two top plates joined on TopMetal1 across the gap, and the bank's switch under its
+# bottom plate. The resistors and xcpre follow 4 um on
+set wc1 55.7
+set wc1b 56.3
+set band0 [list [list gap [expr {56.3 - $wc1}]] [list cap xc1 $wc1 c1 vss 0] {gap 4} [list cap xc1b $wc1b c1 p1 0] {gap 4}]
 foreach k {0 4 1 5 2 6 3 7 8 12 9 13 10 14 11 15} { lappend band0 [r {*}[lindex $rl $k]] }
 lappend band0 {cap xcpre 20 pre vss 33.5 -26.3}
 lappend bands $band0
@@ -220,6 +227,7 @@ lappend bands [list \
     [m xmbac $mosp 8 0.5 detb pc fb vdd] [m xmbbc $mosp 8 0.5 detb pc fb vdd]]
 
 set ports {vdd vss enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbt vbr nref}
+# bsw, the bank switch's gate, is the last port: a label on the switch's gate bar
 set trunked {c1 vss pre}
 
 # pass 1: x placement and terminals of each band, relative to the band's bottom
@@ -290,6 +298,23 @@ for {set b 0} {$b < $nb} {incr b} {
         lappend terms [list $net $xm $yg N - $tail]
         lappend exits($b) [list $net $xm $yg]
     }
+    # xcpre's plates down to channel 0 in the gap right of the bank, on M2 drops that the
+    # channel takes as stubs: pre's track there runs to its trunk beside C1, vss joins its
+    # track; no wire of xcpre crosses the bank
+    if {$b == 0} {
+        foreach it $items {
+            if {[lindex $it 0] eq "xc1b"} { set xg2 [expr {[lindex $it 2] + [lindex [lindex $geo([lindex $it 1]) 1] 2]}] }
+            if {[lindex $it 0] eq "xcpre"} { set pre0 $it }
+        }
+        lassign $pre0 - k cx cy
+        set half [lindex [lindex $geo($k) 1] 2]
+        set drop(pre) [list [expr {$xg2 + 2.0}] $cy]
+        set drop(vss) [list [expr {$xg2 + 1.2}] [expr {$cy - $half + 1.5}]]
+        foreach net {pre vss} {
+            lassign $drop($net) dx dy
+            lappend terms [list $net $dx [expr {$dy + 0.2}] S - 0]
+        }
+    }
     set bitems($b) $items
     set bterms($b) $terms
     set bh($b) $h
@@ -322,7 +347,7 @@ foreach net [lsort [array names ntracks]] {
     if {$ntracks($net) > 1 || [lsearch -exact $trunked $net] >= 0} { lappend trunks $net }
 }
 # cap nets: in the gap beside xc1, clear of the MIM rules
-set xgap [expr {[lindex [lindex $bitems(0) 0] 2] * 2}]
+set xgap [expr {[lindex [lindex $bitems(0) 0] 2] + [lindex [lindex $geo([lindex [lindex $bitems(0) 0] 1]) 1] 2]}]
 set i 0
 foreach net $trunked {
     set trunkx($net) [expr {$xgap + 1.25 + $i * $pitch}]
@@ -336,6 +361,10 @@ foreach it $bitems(0) {
     set half [lindex [lindex $geo([lindex $it 1]) 1] 2]
     lappend keepout [list [expr {[lindex $it 2] - $half - 1}] [expr {[lindex $it 2] + $half + 1}]]
 }
+# and xcpre's drops in the gap after the bank; the gap between C1 and the bank holds only
+# C1's three trunks, so that no other net's trunk runs beside c1's or under its strap
+lappend keepout [list [expr {$xg2 - 0.5}] [expr {$xg2 + 4.0}]]
+lappend keepout [list [expr {$xgap - 1.0}] [expr {$xgap + 5.0}]]
 proc clear {net x} {
     global trunkx ext keepout pitch
     lassign $ext($net) a z
@@ -431,6 +460,26 @@ for {set c 0} {$c <= $nb} {incr c} {
     foreach key [array names row "$c,hi,*"] { set tracky($key) [expr {$y + $row($key) * $pitch}] }
     set y [expr {$y + $nrows($c,hi) * $pitch + $margin}]
     if {$c < $nb} { set by($c) $y; set y [expr {$y + $bh($c)}] }
+}
+
+# the bank's switch, 160/0.45 in 16 fingers with its guard ring, written out so that its strips
+# can be read
+set swc [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 0.45 nf 16 m 1 guard 1]
+set here [pwd]
+cd $out
+writeall force $swc
+cd $here
+proc layrects {cn layer} {
+    global out
+    set f [open $out/$cn.mag]; set txt [read $f]; close $f
+    set sc [expr {[regexp {magscale 1 2} $txt] ? 200.0 : 100.0}]
+    set rs {}
+    set on 0
+    foreach line [split $txt \n] {
+        if {[string match "<< *" $line]} { set on [expr {$line eq "<< $layer >>"}]; continue }
+        if {$on && [lindex $line 0] eq "rect"} { lappend rs [lmap v [lrange $line 1 4] {expr {$v / $sc}}] }
+    }
+    return $rs
 }
 
 # pass 2: draw
@@ -529,6 +578,15 @@ foreach key [array names span] {
 }
 
 # caps: top plate on TopMetal1 and bottom plate on Metal5 out to their trunks
+# a drop's top: via2 on the M2 stub, via3 and via4 up to Metal5
+proc dropvias {x y} {
+    via via2 $x $y
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via via3 $x $y
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via via4 $x $y
+    rect metal5 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+}
 proc stack {net y top} {
     global trunkx trunky
     set x $trunkx($net)
@@ -545,6 +603,21 @@ foreach it $bitems(0) {
     lassign $it inst k cx cy top bot
     set half [expr {[lindex [lindex $geo($k) 1] 2]}]
     set y [expr {$by(0) + $cy}]
+    if {$inst eq "xc1b"} { set bank [list $cx $y $half]; continue }
+    if {$inst eq "xc1"} { set yc1 $y }
+    if {$inst eq "xcpre"} {
+        # top plate: TopMetal1 tab left to pre's drop, down to M2; bottom plate: Metal5 tab to
+        # vss's drop
+        lassign $drop(pre) dx dy
+        rect metal6 [expr {$dx - 0.7}] [expr {$y - 1.0}] $cx [expr {$y + 1.0}]
+        rect via5 [expr {$dx - 0.45}] [expr {$y - 0.45}] [expr {$dx + 0.45}] [expr {$y + 0.45}]
+        dropvias $dx $y
+        lassign $drop(vss) dx dy
+        set yb [expr {$by(0) + $dy}]
+        rect metal5 [expr {$dx - 0.45}] [expr {$yb - 0.5}] [expr {$cx - $half + 1.0}] [expr {$yb + 0.5}]
+        dropvias $dx $yb
+        continue
+    }
     set xt $trunkx($top)
     rect metal6 [expr {min($cx, $xt - 0.7)}] [expr {$y - 1.0}] [expr {max($cx, $xt + 0.7)}] [expr {$y + 1.0}]
     stack $top $y 1
@@ -554,6 +627,75 @@ foreach it $bitems(0) {
     rect metal5 [expr {min($xe, $xt - 0.45)}] [expr {$yb - 0.5}] [expr {max($xe, $xt + 0.45)}] [expr {$yb + 0.5}]
     stack $bot $yb 0
 }
+# the bank: its top plate on C1's, TopMetal1 across the gap at C1's tab; its switch xms1 (p1
+# bsw vss vss) under its bottom plate, 1 um in from the corner by the gap. The inner strips
+# (p1) on M3 over the device's upper half, through via3 and via4 arrays straight up into the
+# bank's plate; the outer strips (vss, nine of the seventeen, so that p1 carries the smaller
+# junction) and the guard ring on M3 over the lower half, which runs left under the trunks,
+# onto vss's on a column of via3, and on into C1's bottom plate (vss) through via arrays
+lassign $bank bx by0c bh0
+set bl [expr {$bx - $bh0}]
+rect metal6 [expr {$trunkx(c1) - 0.7}] [expr {$yc1 - 1.0}] [expr {$bl + 2.0}] [expr {$yc1 + 1.0}]
+set xsw [expr {$bl + 1.0 + 7.3}]
+set ysw [expr {$by(0) + 1.0 + 5.74}]
+getcell $swc child 0 0 parent [snap $xsw]um [snap $ysw]um
+identify xms1
+lappend used $swc
+set st [lsort -real -index 0 [lmap q [layrects $swc hvndiffc] {
+    list [expr {$xsw + ([lindex $q 0] + [lindex $q 2]) / 2}] [expr {$ysw + [lindex $q 1]}] [expr {$ysw + [lindex $q 3]}]}]]
+set y1 [lindex $st 0 1]
+set y2 [lindex $st 0 2]
+set ym [expr {($y1 + $y2) / 2}]
+set k 0
+foreach q $st {
+    set sx [lindex $q 0]
+    if {$k % 2} { set a [expr {$ym + 0.3}]; set b [expr {$y2 - 0.15}] } else { set a [expr {$y1 + 0.15}]; set b [expr {$ym - 0.3}] }
+    rect via2 [expr {$sx - 0.1}] $a [expr {$sx + 0.1}] $b
+    incr k
+}
+set xa [expr {[lindex $st 0 0] - 0.1}]
+set xz [expr {[lindex $st end 0] + 0.1}]
+# p1
+set b1 [expr {$ym + 0.2}]
+set b2 [expr {$y2 - 0.05}]
+rect metal3 $xa $b1 $xz $b2
+rect metal4 $xa $b1 $xz $b2
+rect via3 [expr {$xa + 0.1}] [expr {$b1 + 0.1}] [expr {$xz - 0.1}] [expr {$b2 - 0.1}]
+rect via4 [expr {$xa + 0.1}] [expr {$b1 + 0.1}] [expr {$xz - 0.1}] [expr {$b2 - 0.1}]
+# vss: the plate, the ring's left side, the run to C1's plate
+set s1 [expr {$y1 + 0.05}]
+set s2 [expr {$ym - 0.2}]
+set xc1r [expr {$xgap - 1.1}]
+rect metal3 [expr {$xc1r - 3.6}] $s1 $xz $s2
+rect metal4 [expr {$xc1r - 3.6}] $s1 $xc1r $s2
+rect via3 [expr {$xc1r - 3.5}] [expr {$s1 + 0.1}] [expr {$xc1r - 0.1}] [expr {$s2 - 0.1}]
+rect via4 [expr {$xc1r - 3.5}] [expr {$s1 + 0.1}] [expr {$xc1r - 0.1}] [expr {$s2 - 0.1}]
+set tv $trunkx(vss)
+rect via3 [expr {$tv - 0.1}] [expr {$s1 + 0.1}] [expr {$tv + 0.1}] [expr {$s2 - 0.1}]
+lappend trunky(vss) $s1 $s2
+set rl [lindex [lsort -real -index 0 [layrects $swc hvpsubdiffcont]] 0]
+set rx [expr {$xsw + ([lindex $rl 0] + [lindex $rl 2]) / 2}]
+rect metal1 [expr {$rx - 0.15}] [expr {$y1 + 0.15}] [expr {$rx + 0.15}] [expr {$ym - 0.3}]
+rect metal2 [expr {$rx - 0.15}] [expr {$y1 + 0.15}] [expr {$rx + 0.15}] [expr {$ym - 0.3}]
+rect via1 [expr {$rx - 0.1}] [expr {$y1 + 0.25}] [expr {$rx + 0.1}] [expr {$ym - 0.4}]
+rect via2 [expr {$rx - 0.1}] [expr {$y1 + 0.25}] [expr {$rx + 0.1}] [expr {$ym - 0.4}]
+# the gates: an M3 bar over the top contacts, M2 under each bottom one for its area
+set top {}
+foreach q [lsort -real -index 0 [layrects $swc polycont]] {
+    set gx [expr {$xsw + ([lindex $q 0] + [lindex $q 2]) / 2}]
+    set gy [expr {$ysw + ([lindex $q 1] + [lindex $q 3]) / 2}]
+    if {$gy < $ym} {
+        rect metal2 [expr {$gx - 0.14}] [expr {$gy - 0.5}] [expr {$gx + 0.14}] [expr {$gy + 0.1}]
+        continue
+    }
+    rect metal2 [expr {$gx - 0.14}] [expr {$gy - 0.1}] [expr {$gx + 0.14}] [expr {$gy + 0.5}]
+    via via2 $gx [expr {$gy + 0.2}]
+    lappend top $gx
+    set gt $gy
+}
+set gb [list [expr {[lindex $top 0] - 0.3}] [expr {$gt - 0.05}] [expr {[lindex $top end] + 0.3}] [expr {$gt + 0.45}]]
+rect metal3 {*}$gb
+
 foreach net $trunks {
     set ys [lsort -real $trunky($net)]
     set x $trunkx($net)
@@ -580,6 +722,12 @@ foreach net $ports {
     port make $n
     incr n
 }
+
+lassign $gb a b c d
+box [snap [expr {$a + 0.2}]]um [snap [expr {$b + 0.15}]]um [snap [expr {$a + 0.4}]]um [snap [expr {$d - 0.15}]]um
+label bsw c metal3
+select area label
+port make $n
 
 select top cell
 puts "integ_inv: [box values] um, [llength $trunks] trunks"

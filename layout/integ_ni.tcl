@@ -419,11 +419,177 @@ proc strap {n x y} {
   sq via3 $::sx($n) $y 0.1
   lappend ::sy($n) $y
 }
+# each cap's side, one number a cap (the lead retrims them on the extracted cell): C2, its
+# second-band bank, the kick cap and its bank, the precharge cap
+set wC2 53.3
+set wC2B 53.9
+set wCK 17
+set wCKB 17
+set wCPRE 20
+# a cap's centre from its metal5 plate's right edge (the plate is 0.6 past the MIM a side)
+proc cx {xr w} {expr {$xr - $w / 2.0 - 0.6}}
 set yr [expr {$Y0 + 1.0}]
-cap xcpre 20 10.6 10.6 pre vss [expr {$yr + 5.5}] [expr {$yr + 1.5}]
-cap xckick 17 46.0 9.1 c2 kk [expr {$yr + 3.5}] [expr {$yr + 0.0}]
-set yc2 [expr {21.2 + 1.5 + 27.55}]
-cap xc2 53.9 27.55 $yc2 c2 vss [expr {$yP + 1.0}] [expr {$yN + 1.0}]
+# bottom row, right to left: the kick cap by the spines, its bank, then the precharge cap far
+# enough left for its tabs (TM1 1.64 um from the bank's plate)
+set xk [cx 55.1 $wCK]
+set xkbr [expr {55.1 - $wCK - 2.4}]
+set xkb [cx $xkbr $wCKB]
+set xpre [cx [expr {$xkbr - $wCKB - 1.2 - 4.0}] $wCPRE]
+cap xcpre $wCPRE $xpre [expr {$wCPRE / 2.0 + 0.6}] pre vss [expr {$yr + 5.5}] [expr {$yr + 1.5}]
+cap xckick $wCK $xk [expr {$wCK / 2.0 + 0.6}] c2 kk [expr {$yr + 3.5}] [expr {$yr + 0.0}]
+# C2 with its plate's right edge and top where they were; its bank left of it, the two top
+# plates 1.2 um apart and joined on TM1 across the gap, the shortest c2 strap there is
+set ytop 77.8
+set yc2 [expr {$ytop - $wC2 / 2.0 - 0.6}]
+cap xc2 $wC2 [cx 55.1 $wC2] $yc2 c2 vss [expr {$yP + 1.0}] [expr {$yN + 1.0}]
+# C2's return to the vss spine: the strap 1.5 um wide and a column of vias on the spine
+set e2 55.1
+rect m3 [expr {$e2 + 0.5}] [expr {$yN + 0.25}] [expr {$sx(vss) + 0.15}] [expr {$yN + 1.75}]
+rect via3 [expr {$sx(vss) - 0.1}] [expr {$yN + 0.35}] [expr {$sx(vss) + 0.1}] [expr {$yN + 1.65}]
+set xc2br [expr {55.1 - $wC2 - 1.2 - 1.2}]
+set xc2b [cx $xc2br $wC2B]
+set yc2b [expr {$ytop - $wC2B / 2.0 - 0.6}]
+gen xc2b cap_cmim $xc2b $yc2b [list w $wC2B l $wC2B wmax 60 lmax 60]
+set yj [expr {min($yc2, $yc2b)}]
+rect m6 [expr {$xc2br - 2.0}] [expr {$yj - 5.0}] [expr {$xc2br + 3.2}] [expr {$yj + 5.0}]
+# the kick cap's bank beside it, its top plate joined on TM1 straight up to C2's, 5 um; no wire
+# of the bank or of its switch runs through the kick cap, so the planted fault no_kick takes
+# the kick cap out alone
+set yk [expr {$wCK / 2.0 + 0.6}]
+gen xckb cap_cmim $xkb $yk [list w $wCKB l $wCKB wmax 60 lmax 60]
+rect m6 [expr {$xkb - 4.0}] [expr {$wCKB - 0.8}] [expr {$xkb + 4.0}] [expr {$yc2 - $wC2 / 2.0 + 1.4}]
+
+# rects of one layer of a generated cell, in um
+proc layrects {cn layer} {
+  set f [open $cn.mag]
+  set txt [read $f]
+  close $f
+  set s [expr {[regexp {magscale 1 2} $txt] ? 200.0 : 100.0}]
+  set rs {}
+  set on 0
+  foreach line [split $txt \n] {
+    if {[string match "<< *" $line]} {set on [expr {$line eq "<< $layer >>"}]; continue}
+    if {$on && [lindex $line 0] eq "rect"} {lappend rs [lmap v [lrange $line 1 4] {expr {$v / $s}}]}
+  }
+  return $rs
+}
+# a bank switch, wired by hand: the kit's device with its guard ring; the outer strips (odd
+# count) on M3 over the device's lower half, the inner ones over its upper half, each strip on
+# a column of via2; the gates on an M3 bar over the top contacts (the bottom ones get M2 for
+# its minimum area); the ring's left side up to M3 over the lower half. Returns the two plates
+# {x1 y1 x2 y2}, the gate bar and the ring's patch.
+proc bankswitch {inst w l nf x y} {
+  set cn [mkcell sg13_hv_nmos [list w $w l $l nf $nf m 1 guard 1]]
+  getcell $cn child 0 0 parent [r $x]um [r $y]um
+  identify $inst
+  select clear
+  set st [lsort -real -index 0 [lmap q [layrects $cn hvndiffc] {
+    list [expr {$x + ([lindex $q 0] + [lindex $q 2]) / 2}] [expr {$y + [lindex $q 1]}] [expr {$y + [lindex $q 3]}]}]]
+  set y1 [lindex $st 0 1]
+  set y2 [lindex $st 0 2]
+  set ym [expr {($y1 + $y2) / 2}]
+  set k 0
+  foreach q $st {
+    set sx [lindex $q 0]
+    if {$k % 2} {set a [expr {$ym + 0.3}]; set b [expr {$y2 - 0.15}]} else {set a [expr {$y1 + 0.15}]; set b [expr {$ym - 0.3}]}
+    rect via2 [expr {$sx - 0.1}] $a [expr {$sx + 0.1}] $b
+    incr k
+  }
+  set xa [expr {[lindex $st 0 0] - 0.1}]
+  set xz [expr {[lindex $st end 0] + 0.1}]
+  set outer [list $xa [expr {$y1 + 0.05}] $xz [expr {$ym - 0.2}]]
+  set inner [list $xa [expr {$ym + 0.2}] $xz [expr {$y2 - 0.05}]]
+  rect m3 {*}$outer
+  rect m3 {*}$inner
+  set gs [lmap q [layrects $cn polycont] {list [expr {$x + ([lindex $q 0] + [lindex $q 2]) / 2}] [expr {$y + ([lindex $q 1] + [lindex $q 3]) / 2}]}]
+  set top {}
+  foreach g [lsort -real -index 0 $gs] {
+    lassign $g gx gy
+    if {$gy < $ym} {
+      rect m2 [expr {$gx - 0.14}] [expr {$gy - 0.5}] [expr {$gx + 0.14}] [expr {$gy + 0.1}]
+      continue
+    }
+    rect m2 [expr {$gx - 0.14}] [expr {$gy - 0.1}] [expr {$gx + 0.14}] [expr {$gy + 0.5}]
+    sq via2 $gx [expr {$gy + 0.2}] 0.1
+    lappend top $g
+  }
+  set gy [lindex $top 0 1]
+  set gate [list [expr {[lindex $top 0 0] - 0.3}] [expr {$gy - 0.05}] [expr {[lindex $top end 0] + 0.3}] [expr {$gy + 0.45}]]
+  rect m3 {*}$gate
+  # the ring's left side: its contact column, widened on M1, up to M3 over the lower half
+  set rl [lindex [lsort -real -index 0 [layrects $cn hvpsubdiffcont]] 0]
+  set rx [expr {$x + ([lindex $rl 0] + [lindex $rl 2]) / 2}]
+  set ya [expr {$y1 + 0.15}]
+  set yb [expr {$ym - 0.3}]
+  rect m1 [expr {$rx - 0.15}] $ya [expr {$rx + 0.15}] $yb
+  rect m2 [expr {$rx - 0.15}] $ya [expr {$rx + 0.15}] $yb
+  rect via1 [expr {$rx - 0.1}] [expr {$ya + 0.1}] [expr {$rx + 0.1}] [expr {$yb - 0.1}]
+  rect via2 [expr {$rx - 0.1}] [expr {$ya + 0.1}] [expr {$rx + 0.1}] [expr {$yb - 0.1}]
+  set ring [list [expr {$rx - 0.15}] $ya [expr {$rx + 0.15}] $yb]
+  rect m3 {*}$ring
+  return [list $outer $inner $gate $ring]
+}
+# via3 and via4 over a rect, with M4 over it (M3 and M5 are drawn by the caller)
+proc v34 {x1 y1 x2 y2} {
+  rect m4 $x1 $y1 $x2 $y2
+  rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+  rect via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+# the bank's switch xms2 (p2 bsw vss vss), 160/0.45 in 16 fingers, under the bank's bottom
+# edge beside the precharge cap: its inner strips (p2) up through one via array into an M5 tab
+# of the bank's bottom plate, its outer strips and ring (vss) through another into an M5 tab
+# of the precharge cap's bottom plate, which an M5 bridge joins to C2's bottom plate: about
+# 0.1 ohm of plate to C2's strap. Its gate bar at the height of the kick switch's, so that bsw
+# runs straight between them
+set ybsw [expr {$yk + $wCK / 2.0 + 0.6 + 3.4}]
+set xprel [expr {$xpre - $wCPRE / 2.0 - 0.6}]
+set xs2 [expr {$xprel - 3.0 - 7.15}]
+set ys2 [expr {$ybsw - 0.2 - 5.22}]
+lassign [bankswitch xms2 10 0.45 16 $xs2 $ys2] so2 si2 g2 rg2
+# p2: the inner plate's via arrays up into a tab of the bank's plate
+lassign $si2 a b c d
+v34 $a $b $c $d
+rect m5 $a $b $c [expr {$yc2b - $wC2B / 2.0 - 0.6 + 0.5}]
+# vss: the outer plate and the ring's patch run right past the ring to the precharge cap's tab
+lassign $so2 a b c d
+set xv [expr {$xs2 + 7.15 + 0.5}]
+rect m3 [lindex $rg2 0] $b $a $d
+rect m3 $c $b [expr {$xprel - 0.2}] $d
+v34 $xv $b [expr {$xprel - 0.2}] $d
+rect m5 $xv $b [expr {$xprel + 0.5}] $d
+# the precharge cap's bottom plate joined to C2's, both vss
+set yc2bot [expr {$yc2 - $wC2 / 2.0 - 0.6}]
+rect m5 [expr {max($xprel + 1.0, 55.1 - $wC2 - 0.7)}] [expr {$wCPRE + 0.7}] [expr {$xpre + $wCPRE / 2.0 - 0.4}] [expr {$yc2bot + 0.5}]
+
+# the kick bank's switch xmkb (kb bsw kk vss), 4/0.45 in two fingers, in the gap above the two
+# kick caps: its middle strip (kb) into a tab of the bank's plate, its outer strips (kk) into a
+# tab of the kick cap's plate, its ring up an M4 riser into C2's bottom plate (vss)
+set xmk [expr {$xkbr + 0.6}]
+set ymk [expr {$ybsw - 0.2 - 1.22}]
+lassign [bankswitch xmkb 2 0.45 2 $xmk $ymk] sok sik gk rgk
+set ykt [expr {$wCK + 1.2}]
+lassign $sik a b c d
+rect m3 [expr {$xmk - 3.4}] $b $c $d
+v34 [expr {$xmk - 3.4}] $b [expr {$xmk - 2.2}] $d
+rect m5 [expr {$xmk - 3.6}] [expr {$ykt - 0.5}] [expr {$xmk - 2.0}] [expr {$d + 0.2}]
+lassign $sok a b c d
+rect m3 $a $b [expr {$xmk + 2.6}] $d
+v34 [expr {$xmk + 1.4}] $b [expr {$xmk + 2.6}] $d
+rect m5 [expr {$xmk + 1.2}] [expr {$ykt - 0.5}] [expr {$xmk + 2.8}] [expr {$d + 0.2}]
+# kk: down an M4 drop beside the switch and along M3 under the kick cap to kk's spine
+rect m4 [expr {$xmk + 1.8}] [expr {$yr - 0.25}] [expr {$xmk + 2.2}] $d
+sq via3 [expr {$xmk + 2.0}] $yr 0.1
+rect m3 [expr {$xmk + 1.75}] [expr {$yr - 0.25}] [expr {$sx(kk) + 0.15}] [expr {$yr + 0.25}]
+sq via3 $sx(kk) $yr 0.1
+lappend sy(kk) $yr
+lassign $rgk a b c d
+set xr [expr {($a + $c) / 2}]
+rect m4 [expr {$xr - 0.2}] $b [expr {$xr + 0.2}] [expr {$yc2bot + 0.55}]
+sq via3 $xr [expr {($b + $d) / 2}] 0.1
+sq via4 $xr [expr {$yc2bot + 0.3}] 0.1
+# bsw, the bank switches' gate, from xms2's gate bar to xmkb's: the cell's port
+rect m3 [lindex $g2 2] [lindex $g2 1] [lindex $gk 0] [lindex $g2 3]
 
 # spines, labelled where a port
 foreach n $spines {
@@ -436,6 +602,10 @@ foreach n $spines {
     port make
   }
 }
+
+box values [r [expr {[lindex $g2 2] + 1.0}]]um [r [lindex $g2 1]]um [r [expr {[lindex $g2 2] + 1.4}]]um [r [lindex $g2 3]]um
+label bsw c metal3
+port make
 
 select top cell
 puts "integ_ni bbox [box values]"
