@@ -673,6 +673,10 @@ rect via4 [expr {$xc1r - 3.5}] [expr {$s1 + 0.1}] [expr {$xc1r - 0.1}] [expr {$s
 set tv $trunkx(vss)
 rect via3 [expr {$tv - 0.1}] [expr {$s1 + 0.1}] [expr {$tv + 0.1}] [expr {$s2 - 0.1}]
 lappend trunky(vss) $s1 $s2
+# C1's bottom plate, now the return of both caps, onto vss's trunk by a Metal5 tab 8 um tall
+# and a column of via4 along the trunk, in place of the one via4 of C1's tab
+rect metal5 [expr {$xc1r - 1.0}] [expr {$by(0) + 1.0}] [expr {$tv + 0.45}] [expr {$by(0) + 9.0}]
+rect via4 [expr {$tv - 0.1}] [expr {$by(0) + 1.2}] [expr {$tv + 0.1}] [expr {$by(0) + 8.8}]
 set rl [lindex [lsort -real -index 0 [layrects $swc hvpsubdiffcont]] 0]
 set rx [expr {$xsw + ([lindex $rl 0] + [lindex $rl 2]) / 2}]
 rect metal1 [expr {$rx - 0.15}] [expr {$y1 + 0.15}] [expr {$rx + 0.15}] [expr {$ym - 0.3}]

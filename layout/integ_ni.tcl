@@ -442,10 +442,16 @@ cap xckick $wCK $xk [expr {$wCK / 2.0 + 0.6}] c2 kk [expr {$yr + 3.5}] [expr {$y
 set ytop 77.8
 set yc2 [expr {$ytop - $wC2 / 2.0 - 0.6}]
 cap xc2 $wC2 [cx 55.1 $wC2] $yc2 c2 vss [expr {$yP + 1.0}] [expr {$yN + 1.0}]
-# C2's return to the vss spine: the strap 1.5 um wide and a column of vias on the spine
+# C2's return to the vss spine, which the bank's switch shares through the precharge cap's
+# plate: the tab 3 um tall on via3 and via4 arrays, the strap 2.5 um wide, a column of six
+# via3 on the spine (9 ohm a cut: about 2.3 ohm from C2's plate to the spine, 9 before)
 set e2 55.1
-rect m3 [expr {$e2 + 0.5}] [expr {$yN + 0.25}] [expr {$sx(vss) + 0.15}] [expr {$yN + 1.75}]
-rect via3 [expr {$sx(vss) - 0.1}] [expr {$yN + 0.35}] [expr {$sx(vss) + 0.1}] [expr {$yN + 1.65}]
+rect m5 [expr {$e2 - 1.0}] [expr {$yN + 0.0}] [expr {$e2 + 2.0}] [expr {$yN + 3.0}]
+rect m4 [expr {$e2 + 0.2}] [expr {$yN + 0.15}] [expr {$e2 + 1.9}] [expr {$yN + 2.85}]
+rect via3 [expr {$e2 + 0.3}] [expr {$yN + 0.35}] [expr {$e2 + 1.8}] [expr {$yN + 2.65}]
+rect via4 [expr {$e2 + 0.3}] [expr {$yN + 0.35}] [expr {$e2 + 1.8}] [expr {$yN + 2.65}]
+rect m3 [expr {$e2 + 0.2}] [expr {$yN + 0.25}] [expr {$sx(vss) + 0.15}] [expr {$yN + 2.75}]
+rect via3 [expr {$sx(vss) - 0.1}] [expr {$yN + 0.35}] [expr {$sx(vss) + 0.1}] [expr {$yN + 2.65}]
 set xc2br [expr {55.1 - $wC2 - 1.2 - 1.2}]
 set xc2b [cx $xc2br $wC2B]
 set yc2b [expr {$ytop - $wC2B / 2.0 - 0.6}]
