@@ -6,8 +6,8 @@ integ_inv for the model: the damping input's current per volt and its balance
 * The stand-ins' I_B and cascode rails (ib, vc0, vc1) are what ptat_bias's deck reads at the
 * same point: model.py writes them into standins.spice beside the deck.
 * The second band (band = 1, which model.py sets from SIGNOFF_BAND): bsw at vdd, so C1's bank is
-* in; every time after the enb edge twice the first band's at twice the step (model.py's windows
-* too), and the servo's integral gains and low-pass poles at half theirs.
+* in; every time after the enb edge twice the first band's (model.py's windows too), and the
+* servo's integral gains and low-pass poles at half theirs.
 .include header.spice
 .include cells.spice
 .include standins.spice
@@ -16,7 +16,9 @@ integ_inv for the model: the damping input's current per volt and its balance
 .param f0={9.6e6/sc} amp=0 ts=100u kv=2.3e-2 wi={3e6/sc} kv2=2.3e-3 wi2={1.26e5/sc}
 .param tdi={1u + 2u*sc} di=0.15u tdr={10n*sc}
 .param tsv = {1u + 0.6u*sc} tsr = {0.2u*sc}
-.csparam tq = {5e-9*sc}
+* the step: 5 ns in the first band; 2 ns in the second, where at slow the bank's doubled C1 stopped
+* the deck at 10 ns and at 5 ns with a time step too small in xqx 0.13 us after the enb edge
+.csparam tq = {band > 0.5 ? 2e-9 : 5e-9}
 .csparam te = {1e-6 + 5e-6*sc}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
