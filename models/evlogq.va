@@ -143,13 +143,19 @@ module evlogq(vdd, vss, en, band, iamp, ioi, ioq);
         ben = max(V(bb, vss), 0.0);
         ib = ib0 * ben;
 
-        // band receiver at vdd/2, and each band's capacitors
-        b2 = 0.5 * (1.0 + tanh((V(band, vss) - 0.5 * V(vdd, vss)) / w_en));
+        // band receiver at vdd/2, a hard one: the band is set while en is low, and a smooth one
+        // coupled every capacitor's equation to V(band) and V(vdd), which moved the solver's
+        // pivots and stalled the first band's run at fast on the release edge
+        if (V(band, vss) > 0.5 * V(vdd, vss))
+            b2 = 1.0;
+        else
+            b2 = 0.0;
+        // each band's capacitors; at b2 = 0 each is the first band's to the bit
         c1b = c1_state + b2 * kg_inv * c1_bank;
         c2b = c2_state + b2 * kg_ni * c2_bank;
         chb = c_hold + b2 * c_hold_bank;
-        lag_b = det_lag * (chb + c_filt + b2 * c_filt_bank) / (c_hold + c_filt);
-        decay_b = det_decay * c_hold / chb;
+        lag_b = det_lag * ((chb + c_filt + b2 * c_filt_bank) / (c_hold + c_filt));
+        decay_b = det_decay / (chb / c_hold);
         ccb = cc + b2 * cc_bank;
 
         // release ramp crosses 1/2 at t_rel after en; en low resets it at once
