@@ -6,9 +6,10 @@
 
 * state capacitor, 4.76 pF less the open bank's load, as C2 with integ_ni's kick cap: f sits 5%
 * above the 9.1 MHz that 5 pF gave at tt, so the slow process at 105 C stays above 7.5 MHz. The
-* open bank hangs about 0.1 pF on c1 through its switch's drain and its bottom plate, which
-* 55.7 um in place of 56.3 takes back
-xc1 c1 vss cap_cmim w=55.7u l=55.7u
+* open bank hangs about 0.13 pF on c1 through its far plate p1 (its switch's drain, the plate's
+* wiring), with 10 fF more of c1's own wiring: 55.45 um in place of 56.3 takes them back, the
+* first band's 9.43 MHz at tt on the drawn core (55.7 read 9.35, 55.2 read 9.51)
+xc1 c1 vss cap_cmim w=55.45u l=55.45u
 * second band's bank: C1 again, its bottom plate to vss through a ground-side switch whose gate
 * bsw is at vdd in the second band and while disabled. The bank with the fixed cap's own size
 * against the state node's whole capacitance (cap, wiring, junctions) makes the band ratio about
@@ -24,7 +25,11 @@ xmie enl enb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmien enl enb vss vss sg13_hv_nmos w=1u l=0.5u
 xmpu pre enl vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmrel pre nc vss vss sg13_hv_nmos w=1u l=2u
-xcpre pre vss cap_cmim w=20u l=20u
+* 19.5 um where integ_ni's is 20: drawn, pre's route around the bank carries 47 fF against
+* 20 fF in integ_ni, which released integ_inv's state 4% of 0.4 us after integ_ni's, took the
+* start kick's first cycles off and slowed the envelope's settling from 4.2 to 6.6 us at tt
+* (design notes)
+xcpre pre vss cap_cmim w=19.5u l=19.5u
 * two inverters square pre's slow fall into prs, so the switch opens, and the kick lands, in
 * about a nanosecond: spread over pre's 0.4 us, a kick excites the 10 MHz loop hardly at all
 xmqa preb pre vdd vdd sg13_hv_pmos w=1u l=0.5u

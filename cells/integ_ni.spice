@@ -6,9 +6,9 @@
 .subckt integ_ni vdd vss enb in out outq det detb pg pc nc vcas0 vcas1 iref vbt vbr nref bsw
 
 * state capacitor: 4.36 pF here and 0.43 pF of kick cap, whose far plate is held at vss once
-* the states run, make C2 about C1 = 4.76 pF; 53.3 um in place of 53.9 takes back the open
-* bank's load on c2, as in integ_inv
-xc2 c2 vss cap_cmim w=53.3u l=53.3u
+* the states run, make C2 about C1 = 4.76 pF; 53.05 um in place of 53.9 takes back the open
+* bank's load on c2 and its wiring, as in integ_inv
+xc2 c2 vss cap_cmim w=53.05u l=53.05u
 * second band's bank, as integ_inv's: C2 again on a ground-side 160/0.45 switch, gate bsw
 xc2b c2 p2 cap_cmim w=53.9u l=53.9u
 xms2 p2 bsw vss vss sg13_hv_nmos w=160u l=0.45u ng=16

@@ -126,11 +126,11 @@ foreach p {1 2} {
 # beside it, and every track of c1, stay where they were; the bank's plate 4 um right of it,
 # the two top plates joined on TopMetal1 across the gap, and the bank's switch under its
 # bottom plate. The resistors and xcpre follow 4 um on
-set wc1 55.7
+set wc1 55.45
 set wc1b 56.3
 set band0 [list [list gap [expr {56.3 - $wc1}]] [list cap xc1 $wc1 c1 vss 0] {gap 4} [list cap xc1b $wc1b c1 p1 0] {gap 4}]
 foreach k {0 4 1 5 2 6 3 7 8 12 9 13 10 14 11 15} { lappend band0 [r {*}[lindex $rl $k]] }
-lappend band0 {cap xcpre 20 pre vss 33.5 -26.3}
+lappend band0 {cap xcpre 19.5 pre vss 33.5 -26.3}
 lappend bands $band0
 # matched groups: a dummy of the group's unit at each end, gate, drain and source on its rail
 # (lvs drops shorted devices), and the units between in common-centroid order

@@ -421,7 +421,7 @@ proc strap {n x y} {
 }
 # each cap's side, one number a cap (the lead retrims them on the extracted cell): C2, its
 # second-band bank, the kick cap and its bank, the precharge cap
-set wC2 53.3
+set wC2 53.05
 set wC2B 53.9
 set wCK 17
 set wCKB 17

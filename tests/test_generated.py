@@ -65,5 +65,6 @@ def test_wire_loads_servo_ota():
     loads = dict(l.split()[1::2] for l in text.splitlines() if l.startswith("cw_"))
     assert all(loads["z%d" % k] == "3f" for k in range(1, 10))
     assert "z10" not in loads
-    # m: Rz's end, Cc, cz, the preset switch; out: Rz, cz, m6, m7, two clamps
-    assert loads["m"] == "15f" and loads["out"] == "21f"
+    # m: Rz's end, Cc, cz, the preset switch and the second band's two transmission gates (four
+    # devices); out: Rz, cz, cz's bank, m6, m7, two clamps
+    assert loads["m"] == "27f" and loads["out"] == "24f"
