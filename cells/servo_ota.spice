@@ -31,6 +31,13 @@ xmlb x1 y vss vss sg13_hv_nmos w=0.7u l=7u
 * past the target after the release and Cc has little to charge
 xm6 out x1 vss vss sg13_hv_nmos w=4u l=2u
 xm7 out pg vdd vdd sg13_hv_pmos w=8u l=2u
+* second band: the plant balances lower there (less of the integrators' excess-phase growth
+* at half the frequency: vk 0.859 against 0.886 V at tt on the drawn core, -16 / -42 mV at slow
+* / fast), so 15% more of m6 in parallel lowers the preset by about 20 / 16 / 27 mV (its Vgs at
+* I_B) and the loop starts nearer its balance: env_settle 9.10 us at tt against 12.85 without
+* it and 10.77 with a fifth more (design notes); off in the first band (bsw low)
+xm6b out x1 m6b vss sg13_hv_nmos w=0.6u l=2u
+xm6s m6b bsw vss vss sg13_hv_nmos w=2u l=0.45u
 * Miller branch: out - Rz - m - Cc - x. Rz = 10 rppd units, 515 kohm, sets Gm*Rz = 0.60 (tt),
 * a crossover of 223 kHz at 0.7 times the plant's gain; Cc = 5.2 pF puts the loop zero at
 * 62 kHz, 52 kHz at slow (loop budget in the design notes). Rz is rppd, whose tc is small, so the
@@ -85,7 +92,7 @@ xmpre1 x1 pr m vss sg13_hv_nmos w=1u l=0.5u
 xmpre2 sa pr sb vss sg13_hv_nmos w=2u l=0.5u
 
 * wire loads: 3 fF a net and 3 fF a device terminal, written by scripts/wire_loads.py
-cw_bsw bsw vss 15f
+cw_bsw bsw vss 18f
 cw_bswb bswb vss 15f
 cw_d1 d1 vss 3f
 cw_d2 d2 vss 3f
@@ -95,15 +102,16 @@ cw_enl enl vss 12f
 cw_inn inn vss 6f
 cw_inp inp vss 6f
 cw_m m vss 27f
+cw_m6b m6b vss 9f
 cw_mb mb vss 12f
 cw_mz mz vss 12f
 cw_nc nc vss 9f
-cw_out out vss 24f
+cw_out out vss 27f
 cw_pg pg vss 15f
 cw_pr pr vss 18f
 cw_sa sa vss 18f
 cw_sb sb vss 18f
-cw_x1 x1 vss 27f
+cw_x1 x1 vss 30f
 cw_y y vss 15f
 cw_z1 z1 vss 3f
 cw_z2 z2 vss 3f

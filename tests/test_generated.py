@@ -66,5 +66,5 @@ def test_wire_loads_servo_ota():
     assert all(loads["z%d" % k] == "3f" for k in range(1, 10))
     assert "z10" not in loads
     # m: Rz's end, Cc, cz, the preset switch and the second band's two transmission gates (four
-    # devices); out: Rz, cz, cz's bank, m6, m7, two clamps
-    assert loads["m"] == "27f" and loads["out"] == "24f"
+    # devices); out: Rz, cz, cz's bank, m6 and its second-band unit, m7, two clamps
+    assert loads["m"] == "27f" and loads["out"] == "27f"
