@@ -35,7 +35,8 @@ xm7 out pg vdd vdd sg13_hv_pmos w=8u l=2u
 * at half the frequency: vk 0.859 against 0.886 V at tt on the drawn core, -16 / -42 mV at slow
 * / fast), so 15% more of m6 in parallel lowers the preset by about 20 / 16 / 27 mV (its Vgs at
 * I_B) and the loop starts nearer its balance: env_settle 9.10 us at tt against 12.85 without
-* it and 10.77 with a fifth more (design notes); off in the first band (bsw low)
+* it and 10.77 with a fifth more; slow's 15.4 us tail it does not move (design notes); off in
+* the first band (bsw low)
 xm6b out x1 m6b vss sg13_hv_nmos w=0.6u l=2u
 xm6s m6b bsw vss vss sg13_hv_nmos w=2u l=0.45u
 * Miller branch: out - Rz - m - Cc - x. Rz = 10 rppd units, 515 kohm, sets Gm*Rz = 0.60 (tt),

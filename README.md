@@ -58,6 +58,8 @@ failed is listed, with its reason, in signoff/pending, which `make test` prints.
 | `make plant-seeds` | the plant's growth rate at the servo's preset over 10 mismatch seeds |
 | `make blocks` | the block benches of peak_det, ptat_bias and centre at each corner |
 | `make budget` | the DC-level budget under mismatch, one device at a time and then one device family over 10 seeds, on the schematic at tt (about 140 CPU-minutes) |
+| `make band2` | the sign-off in both pilot bands: signoff/band2.toml, the first band's configuration and every binding row again in the second band (about 260 CPU-minutes; not in CI's run, see Results) |
+| `make seeds-band2` | osc at tt in the second band with the 30 mismatch seeds of quad_mismatch |
 | `make layout`, `make layout-png` | draw integ_ni and integ_inv; their pictures in doc/ |
 | `make signoff` | the whole sign-off of integ_ni, integ_inv and the macro |
 | `make vce-deck` | rewrite benches/vce.sp after a cell gains or loses an NPN |
@@ -66,7 +68,7 @@ failed is listed, with its reason, in signoff/pending, which `make test` prints.
 
 ## Verilog-A model
 
-models/evlogq.va writes the macro as its equations: the two log-domain states on their
+models/evlogq.va has the macro's pins (vdd vss en band iamp ioi ioq) and writes the macro as its equations: the two log-domain states on their
 capacitors with each integrator's gain per unit bias and phase error, integ_inv's damping input,
 the four-phase detector as a hold with its refresh ripple, servo_ota's transfer with its clamps,
 lead and preset, the PTAT bias and its temperature law, and the pins as current sinks. It is
@@ -75,7 +77,8 @@ continuous in time (ddt on capacitors only), as OpenVAF requires. The command be
 corner's netlist (benches/model/: integ_inv, integ_inv_gd, integ_ni, ptat_bias, peak_det,
 servo_ota; the integrators extracted), compiles the model with OpenVAF, runs it and the
 transistors' frequency, and prints model.freq_err_pct, the model's settling after en and its
-overshoot after loopstep's iamp step. The results table gives its figures. The model's loop
+overshoot after loopstep's iamp step. In the second band (the band pin high) the model takes
+each bank's capacitance from the cells in the netlist and the bench runs both in that band. The results table gives its figures. The model's loop
 settles with vk about 70 mV above the transistors' at tt, so its settling after en is its own,
 not the circuit's (pending as model_balance). `make records` runs the long records on the model
 (amplitude settling over iamp steps, a spectrum of over 2,000 cycles, frequency over temperature
@@ -84,6 +87,7 @@ and supply) and writes doc/records.md.
 ## Block diagram
 
 ```
+ band ─────> [band_sel]   the band pin's receiver: bsw, every bank switch's gate (band or core off)
  en, iamp ──> [ptat_bias]  enable receiver, ΔVbe/rppd core (1:8), start-up, vcas0/vcas1 rails,
                   │        iamp input diode, iref (its buffered copy, the hold level), the I_DC line nref
                   │  enb pg pc nc vcas0 vcas1 iref nref ──> every block
@@ -240,7 +244,7 @@ converge with it, more slowly at -40 C; design note 40 gives its effect on the l
 
 | folder | what |
 |---|---|
-| cells/ | the six leaf blocks: ptat_bias, integ_inv, integ_ni, peak_det, servo_ota, centre |
+| cells/ | the seven leaf blocks: ptat_bias, integ_inv, integ_ni, peak_det, servo_ota, centre, band_sel |
 | layout/ | the Magic scripts of the drawn cells, and png.py, which renders their pictures |
 | top/ | evlogq.spice, the macro |
 | models/ | evlogq.va, the Verilog-A model (OpenVAF) |

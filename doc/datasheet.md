@@ -34,10 +34,11 @@ the disabled state, and a 10 uA reference current into the pin iamp sets its amp
            integ_ni's window through integ_inv
 ```
 
-The macro holds six leaf blocks, each one hand-written SPICE subcircuit: ptat_bias,
-integ_inv, integ_ni, peak_det, servo_ota and centre. integ_inv and integ_ni, with their state
-capacitors, mirrors and pin stages, are drawn in Magic. ptat_bias, peak_det, servo_ota and
-centre are not drawn yet. Every window (each integrator's 2·I_DC) and peak_det's replica
+The macro holds seven leaf blocks, each one hand-written SPICE subcircuit: ptat_bias,
+integ_inv, integ_ni, peak_det, servo_ota, centre and band_sel (the band pin's receiver, section
+7). integ_inv and integ_ni, with their state capacitors and their second-band banks, mirrors and
+pin stages, are drawn in Magic. ptat_bias, peak_det, servo_ota, centre and band_sel are not
+drawn yet. Every window (each integrator's 2·I_DC) and peak_det's replica
 current are 8/2 N copies of one I_DC line, nref, from ptat_bias.
 
 ### Technique

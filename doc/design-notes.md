@@ -2452,3 +2452,175 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     against 6.03). quad_mismatch reads 21 of 30 seeds (0.017 to 0.735 deg): seeds 7, 8 and 15,
     settled 1 us later, drift -1.37 / -1.07 / -1.43% here on the slow tail, with note 126's
     six. vk spreads 30 mV at one sigma over the 30 seeds (0.837 to 0.949 V).
+130. **The second pilot band, built.** A pin band (low: the first band, high: the second) with a
+    receiver like en's, band_sel, drives bsw, the gate of every bank switch: bsw = band or dl,
+    ptat_bias's core-off signal, so every ground-side plate sits at vss while the core is off
+    and, in the first band, the banks open as soon as en starts the core (note 132). Each
+    capacitor of the loop gets an equal bank: C1 and C2 (cap_cmim 56.3 and 53.9 um on 160/0.45
+    ground-side switches of 16 fingers, 11 ohm at fast), integ_ni's kick cap (17 um, its far
+    plate joined to kk through a 4/0.45), peak_det's hold (1.3 pF, 4/0.45 to vss) and its
+    filter (0.3 pF, 1/0.45), servo_ota's Cc and cz (5.2 pF and 20 fF, each through a
+    transmission gate in series on the m side, away from the integrating node x1). The banks
+    are drawn with the integrators (a helper's drawing, note 131), the band receiver is not.
+    In the first band the open banks hang about 130 fF on each state through their far plates
+    (p1 136 fF, p2 132 fF extracted), and C1 and C2 were drawn smaller for it (55.45 and 53.05
+    um for 56.3 and 53.9: 55.7 and 53.3 read 9.35 MHz at tt, 55.2 and 52.8 read 9.51). The
+    band ratio on the drawn core is 1.965 at tt (9.430 against 4.798 MHz, `signoff sim` of osc
+    at tt, commit 34f7f2f), within the 1.883 to 2.02 that the first band's span over
+    corners and temperature (7.58 to 11.77 MHz) leaves for 3.75 to 6.25 MHz. The plant bench
+    in the second band (schematic, tt) reads dsigma/dvk -5.637e6 1/(V*s), 0.506 of the first
+    band's, so servo_ac's second band takes 0.506 of each corner's plant gain, twice the
+    detector's lag and f0 over 1.95: fc 110.4 kHz and pm 68.9 deg at tt on the schematic
+    against 218.8 kHz and 69.0 deg in the first band. The second band's plant balances lower
+    (vk 0.859 against 0.886 V at tt on the drawn core, 0.901 against 0.917 at slow, 0.830
+    against 0.872 at fast): at half the frequency the integrators' excess phase gives less
+    growth, so the loop starts off its balance and its slow pole, Rz times the doubled Cc
+    (5.4 us), leaves a long tail: env_settle 12.85 us at tt. servo_ota's m6 gains a bsw-switched
+    unit in the second band that lowers the preset (note 134).
+131. **The second band's banks drawn (a helper's drawing).** Each bank sits beside its state cap
+    with the top plates joined on TopMetal1 (integ_inv 5.6 um across C1's trunk gap at C1's tab,
+    integ_ni 1.2 um), each 160/0.45 switch (16 fingers of 10/0.45 in a guard ring) wired by
+    hand: its inner strips (p1, p2) up through via3 and via4 arrays into the bank's bottom
+    plate, its outer strips and ring (vss) into the fixed cap's bottom plate and onto vss's
+    trunk, about 0.9 ohm from bank plate to vss in integ_inv and 1.0 ohm to C2's plate in
+    integ_ni (estimates from 88 mohm a square and 9 ohm a cut; the extraction is capacitance
+    only). C1 and C2 keep their right edges, so the state's trunk and spine stay where they
+    were; a keep-out over the gap beside c1's trunk moved the damping tail's trunk away (the
+    first drawing put 1.5 fF between c1 and dt). The kick cap's bank sits beside the kick cap
+    and its switch in the gap above them, each reaching c2 and kk on its own wires, so the
+    fault no_kick still takes out the kick cap alone. Extracted, other than the cap_cmim
+    devices: c1 85.6 fF of wiring (75.1 before the banks), c2 63.6 (50.2), p1 136.0, p2 132.1
+    and kb 10.4 fF to AC ground. integ_ni is 232.96 × 77.80 um and integ_inv 149.87 × 137.05 um:
+    the core is 38,664 um² (0.0387 mm², under the specification's 0.04 mm²); the banks took
+    8,572 um² against the plan's 6,400. `signoff run` of each cell: SIGNOFF PASS. Not done: the
+    vss spine and trunk stay 0.3 and 0.24 um wide, and the damping pair's source nodes dsa and
+    dsb now couple by 14 fF (1.65 before; both DC nodes of one matched pair).
+132. **The banks held in until enb fell delayed the start by 0.5 us.** With bsw = band or enb,
+    the first band's banks stayed on the states while the macro came up, and iamp's 10 uA,
+    which precharges both states through their switches on iref, charged twice the
+    capacitance: the states reached their hold level 0.6 us later, and enb, which waits on the
+    rails, fell at 2.52 us in place of 2.05 at slow (settle on the drawn core, a helper's tree
+    of commit 623c57f). bsw is now band or dl, ptat_bias's core-off signal (a port now): the
+    first band's banks open as soon as en starts the core, and every plate still sits at vss
+    while the core is off. enb then falls at 2.25 us and settle reads 2.63 us at slow. The
+    second band still charges both states and banks from iamp (its own start is longer).
+133. **pre's route around the bank released integ_inv late.** With the banks drawn, env_settle
+    read 6.58 / 7.99 / 6.76 us at tt / slow / fast (4.18 / 4.83 / 5.94 before; the row is 7),
+    in the first band, where the banks are open. The banks were not the cause: the drawn run
+    with the bank caps taken out of the extracted netlist read 6.42 us at tt, and the run
+    with peak_det's and servo_ota's banks taken out 6.90. The extracted netlists' capacitance
+    pair by pair, before and after, gave integ_inv's pre 47.5 fF to vss against 19.6 (its
+    route to the trunk now passes the bank), on the 0.6 pF whose I_B/4 sink times the release:
+    integ_inv's state was released about 18 ns after integ_ni's kick, so the first cycles
+    started smaller and the loop overshot from below (the envelope 1.4% over its final value at
+    6 us). The same netlist with integ_inv's xcpre at 19.53 um read 4.65 us; the cells now draw
+    it 19.5 um where integ_ni's is 20, and C1 and C2 at 55.45 and 53.05 um: osc at tt on the
+    drawn core 9.430 MHz, env_settle 4.62 us, settle at slow 1.88 us (commit 34f7f2f).
+134. **The second band's preset.** In the second band the drawn core balances with vk 27 mV
+    lower than in the first at tt (0.859 against 0.886 V), 16 mV at slow and 42 mV at fast:
+    the integrators' excess phase gives growth that falls faster than the damping input's
+    range at half the frequency. servo_ota presets vk at m6's Vgs on I_B whatever the band, so
+    the second band starts off its balance and the integral path, twice as slow there, leaves
+    a long tail: env_settle 12.85 us at tt against the row's 14. A bsw-switched unit beside m6
+    lowers the preset in the second band (its Vgs on I_B: 4.8 against 4 um lowers it 26 / 21 /
+    35 mV at tt / slow / fast, single-device operating points). osc in the second band,
+    `signoff sim` one corner a run: with 0.8 um, env_settle 10.77 / 15.36 / 9.43 us; with
+    0.6 um, 9.10 us at tt and 15.36 at slow. At slow the envelope overshoots to 42.6 uA at 7.5
+    us and falls to 40.4 uA by 25 us while vk moves by a few mV at most, the same with either unit,
+    so the preset does not set that tail; what does is not found. 0.6 um stands.
+135. **The model and its bench in both bands (a helper's first cut).** models/evlogq.va takes
+    the macro's band pin (vdd vss en band iamp ioi ioq), read against vdd/2 by a comparison: a
+    smooth receiver coupled every capacitor to the band pin and vdd by vanishing derivatives and
+    stalled the model at fast. In the second band C1 and C2 (C2's bank with the kick cap's),
+    the hold, the filter and Cc each gain their bank; the detector's lag and droop scale with
+    the hold's and filter's capacitance. benches/model.py reads each bank from the cells in
+    the netlist (a cap_cmim on c1, c2, vh, vpk or x1 whose far plate meets only MOS switches on
+    bsw or bswb) at the kit's capacitance at the corner, runs the block decks with bsw at vdd,
+    and the model and the transistors in the band that SIGNOFF_BAND names, every time after en
+    doubled at twice the step; one model line holds both bands. `signoff sim` of model on the
+    schematic, commit b3331fc (a copy of the configuration with band_sel in the model bench's
+    cells, which the tree then lacked): freq_err_pct 2.143 / 0.847 at tt in the first / second
+    band, 2.272 / 0.805 at slow, 11.48 / 1.792 at fast; at tt t_env10 5.44 / 11.54 us and the
+    loop overshoot 19.89 / 20.25%. The first band reads as before the band (19.91% overshoot
+    then). The 11.48% at fast on the schematic is integ_inv's model deck: after its drive
+    starts, the deck's servo lets the state's DC run away (on the schematic at tt the pin's mean
+    over 8 falls from 9.9 to 4.9 uA and its trough reaches 0 by 7 us; at fast the mean reaches
+    0), so the deck reads the unit-gain frequency and phase low (9.19 MHz at tt against 9.45 to
+    9.63 over earlier 1 us windows; 9.08 against integ_ni's 11.65 at fast). Three times the
+    deck servo's proportional gain held the mean within 2 uA and read -0.38 / -0.19 / -0.78% in
+    the first band, but the model's own run in the second band at tt then passed 300 s: the
+    model's start-up edges stall on small changes of step or parameters, so that deck change is
+    not taken. model_balance, on the schematic: osc at tt reads vk 0.7986 / 0.7910 V in the
+    first / second band, the model 0.8081 / 0.7845 with the decks as committed and 0.8795 with
+    integ_inv's phase read on a steady state; the plant bench's slope (about -1.12e7 1/(V*s))
+    is 1.7 times the model's -gd/(2*C1*nf*V_T) with integ_inv_gd's DC gd, and the loop's slope
+    and balance imply 0.92 deg of excess phase against the decks' 1.55. What sets either is not
+    found; model_balance stays pending.
+136. **The two-band CPU budget (review R29), from the first band's measured minutes, before the second band's rows ran.** What
+    each bench costs a band, in CPU-minutes on this project's 8-core host: the first band's from
+    the run folders of the clean clone's `.ci/run` of commit e86ecbc (171.4 CPU-minutes printed,
+    154.4 in run folders, the rest the tests, the drawing and the model bench), the second
+    band's scaled by each run's time points against the first's, since a run's cost follows its
+    points (note 112), and checked against `signoff sim` of osc at tt on the schematic in both
+    bands (2.1 against 2.5 minutes, tree of commit 6e5c098). The second band runs every time
+    after en doubled at twice the step (0.8 ns at fast, 2 ns elsewhere), so a run holds the
+    first band's points, but vce (1 ns in both: at 2 ns the first band stopped at slow, note 88)
+    and bandchange (1 ns, one run holds both bands).
+
+    | bench | runs, first band | first band | runs, second band | second band (estimate) | lever taken |
+    |---|---|---|---|---|---|
+    | osc, 30 seeds / 10 seeds | 30 | 74.4 | 10 | 24.1 | points per period; 10 seeds, not 30 |
+    | osc, corners and load range | 5 | 19.3 | 5 | 18.7 | points per period |
+    | startup | 3 | 14.8 | 0 | 0 | the bias core does not depend on the band: run once |
+    | enable | 3 | 13.0 | 0 | 0 | run once; bandpin holds the band pin's levels |
+    | tempco | 3 | 10.1 | 3 | 9.4 | points per period |
+    | loopstep | 3 | 8.1 | 3 | 5.5 | the second band ends at the supply step (a first-band row) |
+    | faults | 4 | 8.0 | 0 | 0 | the faults stay on the first band's benches |
+    | vce | 3 | 5.0 | 3 | 8.5 | none: 1 ns |
+    | settle | 1 | 1.8 | 1 | 1.7 | |
+    | servo_ac | 3 | 0.1 | 3 | 0.1 | |
+    | model | 3 | about 5 | 1 | about 3 | model_freq_band2 at tt only |
+    | bandpin | 0 | 0 | 4 | about 4 | short runs: 6 us after en (12 us) |
+    | bandchange | 0 | 0 | 4 | about 13 | tt and slow, each way |
+    | tests, drawing, LVS | | about 12 | | 0 | |
+    | all | 58 | 171.4 | 40 | about 88 | |
+
+    Both bands would print about 260 CPU-minutes on this host, against CI's 200, and about 390
+    on a host 1.5 times slower; no single run passes 6.1 minutes here (15 is the limit). The
+    levers of R29 are taken where they apply: the second band is stepped by points per period,
+    the benches that do not hang on the band (startup, enable and the faults) run once, and
+    every run already ends a few us after its last event (osc's window ends 33 periods of the
+    slowest seed after the slowest corner's settling). A stop a set number of cycles after the
+    envelope settles would cut osc's runs only where they settle early, which the window's
+    start, set by the slowest seed (review R34), does not allow. The seeds, 98 of the 260
+    minutes, stay at 1 ns: the locked row quad_mismatch runs them at the osc deck's own step
+    (note 113). So the second band's rows stand in signoff/band2.toml, which includes the first
+    band's configuration, and run by `make band2` (about 260 CPU-minutes, about 40 wall minutes
+    with eight runs at a time), whose results are recorded below; CI runs the first band alone,
+    and pilot_band_2 and ci_cpu stay pending with these minutes. No row, seed, corner or fault is
+    dropped.
+137. **A review of the second band's plan, and what the runs say.** One helper read only the
+    specification, the architecture and the band's plan as it was being built (bsw = band or
+    enb at that time) and hunted faults with numbers; single-device scratch decks, no macro run.
+    Its findings, each with the run that answers it here:
+    - The preset is the same in both bands but the balance is not, since the integrators'
+      excess-phase growth falls as w0² and the damping input's range as w0: estimated 120 mV of
+      vk for 2 deg of excess phase. Measured on the drawn core: 27 / 16 / 42 mV at tt / slow /
+      fast (note 134), and the second band's m6 unit takes most of it at tt.
+    - The first band's slow corner has about 1% of frequency to spare, and the open bank's far
+      plate (switch drain about 74 fF, the bottom plate about 29 fF, its wiring) takes it unless
+      C1 and C2 are drawn smaller by what extraction reads: they are (note 130), and the first
+      band reads 9.430 MHz at tt as before the banks.
+    - With the banks in while disabled the precharge charges twice the capacitance in the same
+      time: it did, through iamp's 10 uA, and delayed the start by 0.5 us (note 132); the banks
+      now open when the core starts.
+    - loopstep's 0.5 us iamp edge displaces a lossless loop off centre by |G(f0)|, five times
+      more at 3.9 MHz than at 7.6 MHz: estimated 24 to 28.5% overshoot against 25. The edge is
+      twice as long in the second band (the bench scales every time), and loop_overshoot_band2
+      reads as note 138 gives.
+    - A band change while running steps the states by up to 1 V_T from the switches' charge and
+      halves Cc's voltage: the bandchange bench reads the recovery (note 138).
+    - Not found: the floating plates' loss (0.012 deg) and leak (2.4 nA against 16), the
+      switches' resistance (14.6 ohm, 0.073 deg), the transmission gates (at most 2.7 kohm), the
+      loop's phase margin (every element scales by 2), the kick (2.6% large in the second
+      band), the driver's edges (1.3 and 2.6 ns) and the supply current.

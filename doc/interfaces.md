@@ -1,6 +1,6 @@
 # evlogq block interfaces
 
-The electrical meaning of every port between the six leaf blocks. Ports and their order are
+The electrical meaning of every port between the seven leaf blocks. Ports and their order are
 those of the architecture (section "Blocks"); this page fixes what each port carries, so that
 the blocks can be designed apart and still join. Figures are targets at the typical corner
 (tt, 2.75 V, 27 C) unless a corner is named.
@@ -33,6 +33,7 @@ the blocks can be designed apart and still join. Figures are targets at the typi
 | vcas0 | gate of N cascodes over NPNs whose emitters are at vss, and over N sinks: puts the cascode's source at 0.45 to 0.55 V at every corner | vss |
 | vcas1 | vcas0 plus one Vbe of a Q unit at I_DC: puts the cascode's source at one Vbe plus 0.45 to 0.55 V (NPNs whose emitters sit one Vbe up) | vss |
 | iref | the states' hold level: the iamp input diode's Vbe (a Q unit carrying iamp, base and collector at iamp), tied to the diode while enb is high and driven by a unity buffer for the last 0.4 us of the hold, so the held states' imbalance does not reach the diode under the I_DC line (design note 108). Each state is held on iref until its release. About 0.73 V at tt | tied to the iamp diode (the bench sources iamp while disabled too) |
+| dl | ptat_bias's core-off signal, read by band_sel: low once en starts the core | vdd once the late disable has ended and the core is off |
 | nref | gate of the one I_DC line: an 8/2 N diode on a copy of ptat_bias's I_DC; an 8/2 sg13_hv_nmos on it (source at vss) sinks I_DC. It feeds each integrator's local I_DC diode (every window), peak_det's replica current and centre's base-current replica | at vss as soon as en falls (each window's local diode then charges off while the rails hold through the late disable, design note 101) |
 
 A block that needs an I_DC source makes it locally: an 8/2 N copy on nref (drain cascoded by an N
@@ -51,6 +52,13 @@ cascode on vcas0) sinks I_DC from a local PMOS diode, which a PMOS mirror copies
 | peak_det.ri4, rib4, rq4, rqb4 = centre.ti, tib, tq, tqb | peak_det | centre | the det strings' midpoints, half of each det voltage: R·(I_DC ∓ i)/2, 0.39 V DC at tt; tib - ti = R·(<I> - I_DC), 0.79 V a unit of (mean - I_DC)/I_DC; centre loads each with 2 Mohm and 0.1 pF |
 | integ_ni.vbt, vbr = centre.vbti, vbri; integ_inv.vbt, vbr = centre.vbtq, vbrq | centre, integ | integ, centre | vbr: the cell's reference stack, Vbe(I_DC) + Vbe(I_B); vbt: qt's base, held by centre's 10 pF a few tens of mV from vbr. trim = (vbt - vbr)/(nf·V_T) scales that cell's E- term by exp(trim): integ_ni's sets I's mean, integ_inv's sets Q's. centre feeds qt's base current (about 14 nA) into vbt and holds vbt on vbr while disabled and until just after the release |
 | servo_ota.out = integ_inv.vk | servo_ota | integ_inv | damping control, 3.4 uA/V: vk higher gives more damping (amplitude falls), about 1.1e7 1/s of envelope growth rate per V at tt (plant bench; 3.4 uA/V through 2·C1·nf·V_T alone would give 1.36e7, and the gap is not traced); zero damping current near nc (where the servo presets it), linear over nc ± 0.55 V |
+
+## The band (second pilot band)
+
+| port | from | to | what |
+|---|---|---|---|
+| band (pin) | outside | band_sel | low below 0.3·vdd: the first band; high above 0.7·vdd: the second; changed only while en is low |
+| bsw | band_sel | integ_inv, integ_ni, peak_det, servo_ota | the gate of every bank switch, full rail: vdd in the second band and while the core is off (dl high), vss in the first band while the core runs. In the second band C1, C2, integ_ni's kick cap, peak_det's hold and filter and servo_ota's Cc and cz each double, and servo_ota's preset moves down by a unit on m6 |
 
 ## Sign of the loop
 
