@@ -290,8 +290,8 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - R29
      - A second-band seed runs about 33 us against 17: both bands do not fit 200 CPU-minutes as planned.
      - fails CI's time
-     - Belongs to the second band, which is not built (pending pilot_band_2); its CPU budget is written before the band is built.
-     - none yet (the second band's work). open.
+     - The two-band budget is written bench by bench from the first band's measured minutes (design note 136): the second band stepped by points per period, startup, enable and the faults run once, loopstep's second band ending at its supply step, 10 seeds in the band. Both bands still come to about 260 CPU-minutes on this host, so the second band's rows stand in signoff/band2.toml, run by make band2, and CI runs the first band alone (pending pilot_band_2 and ci_cpu).
+     - make band2 on commit a6b0cdf: 287 CPU-minutes and 43.5 wall minutes for both bands, 106.5 run-folder minutes of them the second band's (design note 138). open: both bands do not fit CI's 200.
    * - R30
      - vbb = R·I_pd and vref = 1.43·vbb − Vbe, with I_pd from single HBT copies of iref: 0.16 V of vref at one sigma, and at 2.5 sigma low the replica follower cuts off; nominal vref is only 0.1 V above servo_ota's input floor.
      - fails quad_mismatch

@@ -68,7 +68,7 @@ failed is listed, with its reason, in signoff/pending, which `make test` prints.
 
 ## Verilog-A model
 
-models/evlogq.va has the macro's pins (vdd vss en band iamp ioi ioq) and writes the macro as its equations: the two log-domain states on their
+models/evlogq.va writes the macro as its equations: the two log-domain states on their
 capacitors with each integrator's gain per unit bias and phase error, integ_inv's damping input,
 the four-phase detector as a hold with its refresh ripple, servo_ota's transfer with its clamps,
 lead and preset, the PTAT bias and its temperature law, and the pins as current sinks. It is
@@ -77,8 +77,10 @@ continuous in time (ddt on capacitors only), as OpenVAF requires. The command be
 corner's netlist (benches/model/: integ_inv, integ_inv_gd, integ_ni, ptat_bias, peak_det,
 servo_ota; the integrators extracted), compiles the model with OpenVAF, runs it and the
 transistors' frequency, and prints model.freq_err_pct, the model's settling after en and its
-overshoot after loopstep's iamp step. In the second band (the band pin high) the model takes
-each bank's capacitance from the cells in the netlist and the bench runs both in that band. The results table gives its figures. The model's loop
+overshoot after loopstep's iamp step. The model holds the first band only (its pins are vdd vss
+en iamp ioi ioq; the band pin is tied low in the transistor deck): a two-band model was built
+and runs on the schematic (commit b3331fc), but on the drawn core its run stopped at the en edge,
+so it was taken back and the second band's model is pending (design note 138). The results table gives its figures. The model's loop
 settles with vk about 70 mV above the transistors' at tt, so its settling after en is its own,
 not the circuit's (pending as model_balance). `make records` runs the long records on the model
 (amplitude settling over iamp steps, a spectrum of over 2,000 cycles, frequency over temperature

@@ -529,75 +529,60 @@ macro's sign-off folder (build/signoff/evlogq after `make signoff`). The script 
 waveforms with the benches' own rules, checks each figure it draws against what the run
 printed, and stops on any difference or missing input.
 
-## 7. Second pilot band (plan, not built)
+## 7. Second pilot band
 
-A second, lower pilot band from a switched cap_cmim bank is planned and not built. It stands on
-the pending list as pilot_band_2. This section is a plan. Its figures are hand estimates from
-the measured first band, and none of them has been simulated.
+The pin band selects a second, lower pilot band (high: about 4.8 MHz at tt) by switching an
+equal cap_cmim bank onto every capacitor of the loop. Its rows stand in signoff/band2.toml and
+run by `make band2`, not by CI: both bands cost about 260 CPU-minutes against CI's 200, so the
+second band is on the pending list as pilot_band_2 (design notes 130 to 139). Every figure in
+this section is from `make band2` (signoff run of signoff/band2.toml) on commit a6b0cdf, on the
+drawn core: integ_ni and integ_inv extracted with their banks, the other blocks from their
+schematics with estimated wire loads.
 
-**Band ratio.** The second band divides the frequency by 2, to 4.74 MHz at tt and about 3.96 to
-5.77 MHz over the corners, scaled from the first band's 7.92 to 11.55 MHz. A ratio of 2 keeps
-the bank as large as the fixed capacitors. A ratio of 4 would triple the bank's area and cut the
-switch's allowed on-resistance by 2.25 times (below).
+**What is switched.** C1 and C2 each get a bank of the fixed cap's size, its bottom plate to vss
+through a 160/0.45 sg13_hv NMOS of 16 fingers (11 ohm at fast), so both integrators keep equal
+gains; integ_ni's kick cap gets its own bank, so the kick still starts I_Q at I_DC/2. peak_det's
+hold and its filter get banks on ground-side switches, servo_ota's Cc and the cap across Rz get
+banks through transmission gates on the m side, so that every time constant of the amplitude
+loop doubles with the period, and servo_ota's preset moves down by a unit on m6 (the plant
+balances lower at half the frequency). band_sel drives every switch's gate: high in the second
+band and while the bias core is off, so each ground-side plate sits at vss whenever the macro is
+off. In the first band the open banks load each state by about 130 fF, which the fixed caps take
+back by being drawn smaller. The band ratio is 1.965 at tt. The banks add 8,572 um² to the drawn
+cells; the core is 0.0387 mm².
 
-**Which capacitors are switched.** C1 in integ_inv and C2 in integ_ni are switched together by
-equal banks, so that sqrt(C1·C2) doubles and the two integrators keep equal gains. Each bank
-equals its fixed capacitor including the wiring and junction capacitance on the state node in
-the extracted cell, or the ratio falls short of 2 by that share. integ_ni's kick capacitor is
-doubled with its bank, so that the kick still starts I_Q at I_DC/2.
+**Using it.** Change the band only while en is low. A change while enabled is an error of use,
+from which the macro recovers: into the second band the envelope is within 10% of its final
+value 0.96 / 1.15 us after the move at tt / slow, into the first 1.12 / 2.11 us, with no dead or
+clipped state (bandchange bench). The band pin has en's receiver: at 0.3·vdd the macro runs in
+the first band (7.901 / 11.388 MHz at slow / fast) and at 0.7·vdd in the second (4.010 / 5.814
+MHz), drawing at most 0.19 uA while disabled with the pin at either level (bandpin bench).
 
-**The switch and where it sits.** Each bank is one cap_cmim whose top plate sits on the state
-node and whose bottom plate goes to vss through a wide sg13_hv NMOS. The switch on the ground
-side has its source at vss and its gate at the full rail, so its on-resistance is smallest and
-does not move with the signal, and no switch junction touches the state node.
+**The second band's figures** (tt / slow / fast):
 
-- On-resistance against the state's impedance. The state node's impedance at f0 is
-  1/(w0·C) = R/ln 8, about 3.4 kohm. A series R_on on a bank of (N − 1)·C adds a loss angle of
-  (ln 8/R)·R_on·(N − 1)²/N² at the lower band, R_on/13.6 kohm radians for N = 2. integ_ni's
-  damping angle already reads 0.43 to 0.45 deg of its 0.5 deg row, so its switch may add at most
-  0.05 deg, which needs R_on of at most 12 ohm at the worst corner (slow for gate drive, fast for
-  mobility). In integ_inv the same loss is a growth offset of under 1% of the damping input's
-  range, which the servo absorbs. Both switches are sized alike, so that the cells stay
-  identical.
-- Off-capacitance. With the switch open, the bank hangs in series with the switch's drain
-  junction, its overlap and the bottom plate's capacitance to substrate, C_p, which then loads
-  the state node by nearly C_p. About 1% of C (50 fF) moves the first band by about 1%, which the
-  fixed C1 and C2 take back by being drawn smaller. The junction is nonlinear, but the state
-  node swings only about 30 mV p-p.
-- Junction leakage against I_B. The bank blocks DC, so the switch's leakage never reaches the
-  state node as a constant current. It can only move the floating plate, and its displacement
-  current into the state node is held under 1% of the 16 nA (0.2% of I_B) to which every
-  constant current on a state capacitor is matched. The switch is also closed while the macro
-  is disabled, so the plate starts every enable at vss, where the junction is unbiased.
+| parameter | tt | slow | fast | limit | row |
+|---|---|---|---|---|---|
+| frequency (MHz) | 4.798 | 4.011 | 5.821 | 3.75 to 6.25 | freq_band2 |
+| drift over -40 to 105 C (%) | 2.04 | 2.36 | 1.87 | at most 4 | freq_tempco_band2 |
+| lowest / highest over temperature (MHz) | 4.700 / 4.862 | 3.853 / 4.010 | 5.814 / 5.994 | 3.75 to 6.25 | freq_low_temp_band2, freq_high_temp_band2 |
+| THD of I / Q (%) | 0.213 / 0.339 | 0.183 / 0.115 | 0.409 / 0.504 | at most 1 | thd_i_band2, thd_q_band2 |
+| quadrature error (deg) | 0.118 | 0.078 | 0.157 | at most 2 | quad_band2 |
+| AC peak of I / Q (uA) | 40.74 / 41.29 | 40.49 / 41.05 | 41.56 / 42.16 | 34 to 46 | peak_i_band2, peak_q_band2 |
+| envelope within 1% after en (us) | 9.10 | **15.36** | 6.85 | at most 14 | env_settle_band2 (missed at slow) |
+| vk's ripple (mV p-p) | 1.34 | 1.64 | 1.38 | at most 6 | vk_ripple_band2 |
+| loop overshoot after the iamp step (%) | 3.41 | 3.31 | 6.61 | at most 25 | loop_overshoot_band2 |
+| phase margin (deg) / crossover (kHz) of the amplitude loop | 68.9 / 110.5 | 70.3 / 107.9 | 67.4 / 116.7 | at least 65 / 100 | servo_pm_band2, servo_fc_band2 |
+| V_CE of every npn13G2, smallest / largest (V) | 0.415 / 1.391 | 0.447 / 1.358 | 0.349 / 1.242 | 0.3 to 1.5 | npn_vce_min_band2, npn_vce_max_band2 |
+| supply current (mA) | 0.490 | | | at most 1.6 | idd_band2 |
+| settle, start_m (slow) | | 2.18 us, 0.544 | | 10 us, 0.65 | settle_band2, start_m_band2 |
 
-**Band select.** A new pin band, with a receiver like en's, drives the four gates. The band is
-changed only while en is low, so that each band starts from the precharge on I_DC.
+At the other ends of the load range (fast with the pins at 1.0 V, slow at 1.6 V) THD is at most
+0.556%, the quadrature error at most 0.152 deg and the peaks 40.61 to 41.95 uA. Over 10 mismatch
+seeds at tt every seed reads its quadrature error, 0.017 to 0.298 deg (quad_mismatch_band2); the
+30 seeds of make seeds-band2 have not run. The reverse V_EB is 0.509 V at fast.
 
-**The amplitude loop in the lower band.** Doubling C1 halves the plant's gain per volt of vk,
-and a detector refreshed every T/4 with the present hold doubles its ripple. The plan scales
-every time constant of the loop with the band. peak_det's 1.3 pF hold and its 0.3 pF filter
-capacitor get banks on ground-side switches, and servo_ota's Cc (5.2 pF) and the 20 fF across Rz
-get banks through a switch in series on the m side, where its R_on is negligible against
-Rz = 515 kohm. The crossover then moves to about 110 kHz and the zero to about 31 kHz, with the
-phase margins of the first band, and every settling time about doubles (env_settle near 13 us
-at slow against the first band's 7 us row). The excess phase of the integrators and the pin
-stages' lag scale with f0, so THD and quadrature error are expected to fall. The damping from
-base currents keeps its angle.
-
-**Area.** The banks add about 10,900 um² of cap_cmim: 3,170 um² for C1, 2,900 um² for C2,
-290 um² for the kick capacitor, 1,070 um² for the hold and its filter and 3,470 um² for Cc. With
-the switches and the receiver that is about 11,500 um², some 42% over the two drawn cells
-(27,259 um²).
-
-**Rows and benches.** The specification gives the second band no frequency and no limits yet.
-They are needed before it is built, as band-2 rows of freq, freq_tempco, freq_low_temp and
-freq_high_temp, thd_i and thd_q, quad and quad_mismatch, peak_i and peak_q, settle and
-env_settle, start_m, loop_overshoot, servo_pm and servo_fc (with a crossover limit for the
-band), vk_ripple, integ_ni's damping and integ_inv's unit-gain frequency on the drawn cells, and
-the enable rows for the band pin. Every first-band row is run again, since the open banks load
-the state nodes. osc, tempco, settle, loopstep, plant, servo_ac, enable, vce, integ_ni_damp and
-integ_inv_gain each take the band as a parameter. The lower band needs about twice the simulated
-time in osc for the same cycles and the slower settling, so its 30 seeds would cost about twice
-the first band's 105 to 116 CPU-minutes. That does not fit CI's budget of 200 CPU-minutes, which
-the first band already reaches, so the seeds of the second band would run as a make target with
-recorded results. The Verilog-A model takes C1, C2, the hold and Cc per band.
+**Not met or not built.** env_settle_band2 at slow: the envelope overshoots to 42.6 uA 7.5 us
+after en and comes down to 40.4 uA on the loop's slow pole (Rz times the doubled Cc, 5.4 us),
+15.36 us against 14. The Verilog-A model holds the first band only (a two-band model stopped at
+the en edge on the drawn core and was taken back), so model_freq_band2 has no figure. band_sel is
+not drawn.

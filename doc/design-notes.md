@@ -2624,3 +2624,66 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
       switches' resistance (14.6 ohm, 0.073 deg), the transmission gates (at most 2.7 kohm), the
       loop's phase margin (every element scales by 2), the kick (2.6% large in the second
       band), the driver's edges (1.3 and 2.6 ns) and the supply current.
+138. **Both bands, `make band2` (signoff run of signoff/band2.toml) on commit a6b0cdf.** On this
+    project's 8-core host, eight runs at a time: 43.5 wall minutes, 287 CPU-minutes (user and
+    system time of make), 306 run-folder minutes, of which the second band's runs took 106.5
+    and the first band's 199.4 (note 136 estimated 88 and 171 for CI's quieter host: runs here
+    ran beside seven heavy others, note 112). Verdict SIGNOFF FAIL; what failed, each with its
+    cause:
+    - The model bench: its runs stopped at the en edge at tt ("timestep too small" on the
+      model's implicit equation) and ran past 300 s at slow, at fast and in the second band, on
+      the two-band model of note 135 with the drawn core's parameters. The model and its bench
+      are back to the first band's (the tree before the band, with the band pin tied low in the
+      transistor deck and bsw low in the block decks): `signoff sim` of model on commit 2141b7b
+      reads freq_err_pct 0.46 / 0.50 / 0.39% at tt / slow / fast, model_settle 6.83 / 6.03 /
+      7.16 us and the loop overshoot 18.35 / 13.71 / 24.69%. In the second band model.py prints
+      no figure: its model is pending, and so is the fault servo_rz's second run there.
+    - long_release's patch no longer applied (its cells hunk's context held xcpre); the fault
+      patches are rewritten on the cells and drawings as they now stand.
+    - supply_step 8.168% at slow against 8 (6.398 at tt, 2.398 at fast; 5.36 / 2.57 / 3.07 on
+      the tree before the band, CI's run of commit e86ecbc, and 5.36 at slow again on that tree
+      here). The same run's extracted netlist with the banks taken out read 8.06%, with
+      peak_det's and servo_ota's banks and m6's unit taken out 8.51%, with the damping pair's
+      and tail's couplings to vdd set back to the old drawing's 8.61%, so none of those is the
+      cause (see note 139).
+    - As before: pin_ramp 1.067 to 1.079, quad_mismatch 27 of 30 seeds with a figure (the three
+      others on the slow tail), the fault no_kick.
+    - env_settle_band2 15.36 us at slow against 14 (note 134).
+    Every other row of both bands is met at each of its corners on the drawn core. The second
+    band (tt / slow / fast): freq 4.798 / 4.011 / 5.821 MHz; drift over temperature 2.04 / 2.36 /
+    1.87%, lowest 3.853 MHz (slow) and highest 5.994 MHz (fast) over -40 to 105 C; THD of I
+    0.213 / 0.183 / 0.409% and of Q 0.339 / 0.115 / 0.504%; quad 0.118 / 0.078 / 0.157 deg;
+    peaks 40.74 / 40.49 / 41.56 uA (I) and 41.29 / 41.05 / 42.16 uA (Q); env_settle 9.10 /
+    15.36 / 6.85 us; vk ripple 1.34 / 1.64 / 1.38 mV; loop overshoot 3.41 / 3.31 / 6.61%;
+    servo_pm 68.9 / 70.3 / 67.4 deg and servo_fc 110.5 / 107.9 / 116.7 kHz; trims within
+    0.036; V_CE 0.349 to 1.391 V, reverse V_EB 0.509 V at fast; settle 2.18 us and start_m 0.544
+    at slow; idd 0.490 mA at tt; the load range's other ends (fast at 1.0 V, slow at 1.6 V)
+    THD at most 0.556%, quad at most 0.152 deg, peaks 40.61 to 41.95 uA. quad_mismatch_band2:
+    all 10 seeds read, 0.017 to 0.298 deg. The band pin: 7.901 / 11.388 MHz at 0.3·vdd and
+    4.010 / 5.814 MHz at 0.7·vdd at slow / fast, 0.17 and 0.19 uA at most while disabled with
+    the pin at either level. A band change while enabled: into the second band the envelope is
+    within 10% of its final value 0.96 / 1.15 us after the move at tt / slow (its lowest 0.94 /
+    0.97 of final), into the first 1.12 / 2.11 us (lowest 0.51 / 0.88); neither state dies or
+    clips. The first band on the same run: freq 9.430 / 7.906 / 11.410 MHz, env_settle 4.62 /
+    5.53 / 6.10 us, settle 1.88 us and start_m 0.560 at slow, freq_low_temp 7.604 MHz at slow.
+    The run-folder minutes a bench, first band / second band: osc's seeds 106.1 (30) / 29.2
+    (10), osc at the corners and ends 24.8 / 21.1, tempco 14.8 / 12.1, loopstep 8.2 / 7.0, vce
+    5.2 / 9.4, settle 1.9 / 2.0, servo_ac 0.1 / 0.1, the model 9.0 / 6.1 (failed runs), startup
+    14.9 and enable 14.4 (first band only), bandchange 14.3 and bandpin 5.2 (second band only),
+    the faults 6.5.
+139. **The supply step on the drawn banks (supply_step, not mended).** make band2's run of commit
+    a6b0cdf read supply_step 8.168% at slow (6.398 at tt, 2.398 at fast) against the row's 8;
+    the tree before the band reads 5.36% at slow on this host (`signoff sim` of loopstep at
+    slow, commit e86ecbc). After the 0.1 V step at 14 us pin I's envelope jumps from 47.00 to
+    about 49.4 uA within 0.2 us, dips to 45.7 at 16 us and settles at 46.71 by 19 us. The same
+    run's deck and extracted netlist, run by ngspice with one part changed at a time: the banks'
+    caps out of both integrators 8.06%; peak_det's and servo_ota's banks, their switches and
+    m6's second-band unit out 8.51%; the damping pair's source nodes and tail set back to the
+    old drawing's couplings to vdd (dsa 0.91, dsb 0.26, dt 6.31, dtm 5.62 fF; dsa to dsb 1.65)
+    8.61%; integ_inv's xcpre at 20 um 8.32%; the extracted integ_inv of the drawing before the
+    banks in place of the new one 5.54%; the extracted integ_ni before the banks in place of the
+    new one 2.68%. So the charges the step puts on the two states partly cancel (note 116's
+    shares were of both signs), and the redrawn integ_ni moved its share, not through the banks
+    nor through a coupling to vdd that the extraction lists as changed (its couplings to vdd
+    moved by under 0.3 fF each); which net carries it is not found. supply_step stays pending
+    with these figures; the next step is integ_ni's nets one at a time against the old drawing.
