@@ -11,10 +11,11 @@
 * first band's 9.43 MHz at tt on the drawn core (55.7 read 9.35, 55.2 read 9.51)
 xc1 c1 vss cap_cmim w=55.45u l=55.45u
 * second band's bank: C1 again, its bottom plate to vss through a ground-side switch whose gate
-* bsw is at vdd in the second band and while disabled. The bank with the fixed cap's own size
-* against the state node's whole capacitance (cap, wiring, junctions) makes the band ratio about
-* 1.95, which keeps the slow corner at 105 C above 3.75 MHz. 160/0.45 in 16 fingers: 11 ohm at
-* fast (17.7 ohm for 100 um at 105 C), a loss angle of R_on/13.6 kohm, 0.05 deg
+* bsw is at vdd in the second band and while the bias core is off. The bank with the fixed
+* cap's own size against the state node's whole capacitance (cap, wiring, junctions) makes the
+* band ratio 1.965 at tt on the drawn core, which keeps the slow process at 105 C above
+* 3.75 MHz. 160/0.45 in 16 fingers: 11 ohm at fast (17.7 ohm for 100 um at 105 C), a loss
+* angle of R_on/13.6 kohm, 0.05 deg
 xc1b c1 p1 cap_cmim w=56.3u l=56.3u
 xms1 p1 bsw vss vss sg13_hv_nmos w=160u l=0.45u ng=16
 

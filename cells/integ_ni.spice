@@ -42,8 +42,9 @@ xrk3 rk2 rk3 vss rppd w=1u l=27.2u b=0
 xrk4 rk3 vss vss rppd w=1u l=27.2u b=0
 xckick c2 kk cap_cmim w=17u l=17u
 * the kick cap's bank: the kick still a twelfth of C2 + C_k in the second band, so I_Q starts at
-* I_DC/2 in both. Its far plate follows kk through the switch while bsw is high; open, it floats
-* near kk's held level and is never kicked. 4/0.45: 0.4 kohm, 0.2 ns with 0.43 pF
+* I_DC/2 in both. Its far plate follows kk through the switch while bsw is high; open (the first
+* band), it floats behind the switch's junction and is never kicked. 4/0.45: 0.4 kohm, 0.2 ns
+* with 0.43 pF
 xckb c2 kb cap_cmim w=17u l=17u
 xmkb kb bsw kk vss sg13_hv_nmos w=4u l=0.45u
 * kk then held hard at vss: through 4 R_B the kick cap would be a lossy shunt on c2 at f0

@@ -119,12 +119,13 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 
 ## Results
 
-The table gives the drawn core's figures: integ_ni and integ_inv are taken from their extracted
-layouts and ptat_bias, peak_det, servo_ota and centre from their schematics (all four with
+The table gives the drawn core's figures in the first band (the band pin low): integ_ni and
+integ_inv are taken from their extracted layouts, with the second band's banks drawn and open,
+and ptat_bias, peak_det, servo_ota, centre and band_sel from their schematics (all with
 estimated wire loads; design notes 91 and 102). They are from the clean clone's `.ci/run` of
-commit ce5fa80 (the matched stacks of design note 124 and osc's 5.9 us window from 11 us after
-en), which ended in SIGNOFF OPEN (its misses quad_mismatch, pin_ramp and the fault no_kick, all
-pending); the commit after it changes only documents. The rows of each
+commit 12d204a (the second band built, design notes 130 to 139), which ended in SIGNOFF OPEN
+(its misses quad_mismatch, supply_step, pin_ramp and the fault no_kick, all pending); the commit
+after it changes only comments, documents and the fault patches' context lines. The rows of each
 drawn cell alone come from `signoff run signoff/integ_ni.toml` and `signoff run
 signoff/integ_inv.toml` in the same run, and the model's rows from its model bench (models/evlogq.va
 against the transistors, each from its own block decks and run). osc steps at 1 ns at tt and slow and 0.4 ns at fast (design note 64).
@@ -133,54 +134,54 @@ bcs). How each figure got where it is is in the design notes (52 to 62 for the f
 detector, 63 to 69 for CI's time and the mismatch runs, 82 to 95 for the operating points under
 mismatch, 96 to 98 for the centring loops and the one I_DC line, 101 to 110 for the re-enable,
 the wire loads, the budget's rerun, the pin stage, the seeds' causes and the hold buffer, 112 to
-123 for CI's time, the supply step and the supply-good level's attempts, 124 to 127 for vk's
-balance, the matched stacks, the seeds of this netlist and the start).
+123 for CI's time, the supply step and the supply-good level's attempts, 124 to 129 for vk's
+balance, the matched stacks, the seeds and the start, 130 to 140 for the second band).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| freq, freq_tt | 7.5 to 12.5 MHz | 9.428 | 7.883 | 11.44 | met |
-| freq_tempco | ≤ 4 % | 1.989 | 2.299 | 1.811 | met |
-| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.241, 9.552 | 7.584, 7.885 | 11.43, 11.77 | met |
-| thd_i, thd_q | ≤ 1 % | 0.324, 0.490 | 0.258, 0.187 | 0.650, 0.783 | met |
-| quad, quad_tt | ≤ 2 deg | 0.184 | 0.092 | 0.348 | met |
-| quad_mismatch | ≤ 2 deg, 30 seeds | 21 of 30 seeds read a figure, all within 2 deg (0.017 to 0.735 deg); nine drift over 1% across the window: five on the slow tail, three on a start with a state clipped while its trim winds up, one on a limit cycle (design notes 126, 127 and 129) | | | pending (three attempts on this revision; the best, 30 of 30, on the draws of commit e501ac9's netlist) |
-| peak_i, peak_q | 34 to 46 uA | 42.08, 42.90 | 41.64, 42.42 | 43.03, 43.93 | met |
+| freq, freq_tt | 7.5 to 12.5 MHz | 9.430 | 7.906 | 11.41 | met |
+| freq_tempco | ≤ 4 % | 2.018 | 2.332 | 1.835 | met |
+| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.241, 9.557 | 7.604, 7.909 | 11.40, 11.74 | met |
+| thd_i, thd_q | ≤ 1 % | 0.321, 0.488 | 0.262, 0.188 | 0.643, 0.777 | met |
+| quad, quad_tt | ≤ 2 deg | 0.183 | 0.092 | 0.359 | met |
+| quad_mismatch | ≤ 2 deg, 30 seeds | 27 of 30 seeds read a figure, all within 2 deg (0.00 to 0.65 deg); three drift over 1% across the window: seed 14 with vk still swinging between 0.59 and 0.85 V, seed 18 on a start whose envelope nearly dies from 7 to 9 us (trim_q -1.31), seed 27 on the slow tail, its envelope still rising near 28 uA (design note 140) | | | pending (three attempts on an earlier revision; every netlist change redraws the seeds) |
+| peak_i, peak_q | 34 to 46 uA | 42.10, 42.88 | 41.68, 42.41 | 43.05, 43.89 | met |
 | thd_i_fast_1v0, thd_q_fast_1v0: fast with both pins at 1.0 V | ≤ 1 % |  |  | 0.636, 0.832 | met |
 | quad_fast_1v0 | ≤ 2 deg |  |  | 0.339 | met |
 | peak_i_fast_1v0, peak_q_fast_1v0 | 34 to 46 uA |  |  | 42.79, 43.70 | met |
 | thd_i_slow_1v6, thd_q_slow_1v6: slow with both pins at 1.6 V | ≤ 1 % |  | 0.258, 0.185 |  | met |
 | quad_slow_1v6 | ≤ 2 deg |  | 0.095 |  | met |
 | peak_i_slow_1v6, peak_q_slow_1v6 | 34 to 46 uA |  | 41.75, 42.53 |  | met |
-| env_settle (R23) | ≤ 7 us | 4.18 | 4.83 | 5.94 | met |
-| vk_ripple (R25) | ≤ 6 mV p-p | 1.84 | 2.61 | 2.22 | met |
+| env_settle (R23) | ≤ 7 us | 4.62 | 5.53 | 6.10 | met |
+| vk_ripple (R25) | ≤ 6 mV p-p | 2.27 | 2.65 | 2.78 | met |
 | vref (R30, figure) |  | 0.620 | 0.607 | 0.643 | figure |
-| vk_mean_v (R31, figure): the damping servo's output over the window |  | 0.887 | 0.917 | 0.872 | figure |
-| trim_i, trim_q (V8): converged centring trims, ln | -0.3 to 0.3 | -0.010, -0.015 | -0.036, -0.010 | -0.001, -0.013 | met |
-| settle | ≤ 10 us, slow |  | 1.68 |  | met |
+| vk_mean_v (R31, figure): the damping servo's output over the window |  | 0.886 | 0.917 | 0.869 | figure |
+| trim_i, trim_q (V8): converged centring trims, ln | -0.3 to 0.3 | -0.010, -0.015 | -0.036, -0.010 | -0.001, -0.012 | met |
+| settle | ≤ 10 us, slow |  | 1.88 |  | met |
 | idd | ≤ 1.6 mA, tt | 0.490 |  |  | met |
-| loop_overshoot | ≤ 25 % | 0.432 | 1.81 | 4.27 | met |
-| supply_step (P10 to P12): the envelope's largest deviation after a 0.1 V step in 10 ns | ≤ 8 % | 2.57 | 5.36 | 3.07 | met |
-| bias_start | ≤ 2 us | 0.894 | 1.10 | 0.739 | met |
-| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.324, 0.490 |  |  | met (stretch) |
-| quad_stretch | ≤ 1 deg (stretch) | 0.184 |  |  | met |
-| servo_pm (R10, R11, R18, R24) | ≥ 65 deg | 69.0 | 70.7 | 67.2 | met |
-| servo_fc (R24) | ≥ 200 kHz | 218.1 | 212.7 | 230.2 | met |
-| npn_vce_max (R5) | ≤ 1.5 V | 1.383 | 1.449 | 1.251 | met |
-| npn_vce_min (R5) | ≥ 0.3 V | 0.415 | 0.447 | 0.347 | met |
-| npn_veb_rev | ≤ 1.2 V, fast | (0.523) | (0.504) | 0.548 | met |
-| start_m (R4) | ≤ 0.65, slow |  | 0.556 |  | met |
-| idd_disabled (R9) | ≤ 1 uA | 0.0064 | 0.0067 | 0.026 | met |
+| loop_overshoot | ≤ 25 % | 0.339 | 1.26 | 4.12 | met |
+| supply_step (P10 to P12): the envelope's largest deviation after a 0.1 V step in 10 ns | ≤ 8 % | 6.40 | 8.17 | 2.40 | pending (5.36 at slow before the banks; the redrawn integ_ni moved its share, cause not found, design note 139) |
+| bias_start | ≤ 2 us | 0.896 | 1.15 | 0.740 | met |
+| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.321, 0.488 |  |  | met (stretch) |
+| quad_stretch | ≤ 1 deg (stretch) | 0.183 |  |  | met |
+| servo_pm (R10, R11, R18, R24) | ≥ 65 deg | 69.0 | 70.6 | 67.2 | met |
+| servo_fc (R24) | ≥ 200 kHz | 218.8 | 213.4 | 231.0 | met |
+| npn_vce_max (R5) | ≤ 1.5 V | 1.373 | 1.415 | 1.302 | met |
+| npn_vce_min (R5) | ≥ 0.3 V | 0.415 | 0.447 | 0.346 | met |
+| npn_veb_rev | ≤ 1.2 V, fast | (0.523) | (0.504) | 0.507 | met |
+| start_m (R4) | ≤ 0.65, slow |  | 0.560 |  | met |
+| idd_disabled (R9) | ≤ 1 uA | 0.0066 | 0.0071 | 0.027 | met |
 | iamp_disabled (R9) | ≤ 1.2 V | 0.726 | 0.810 | 0.622 | met |
-| en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.064) | 0.015 | 0.18 | met |
-| en_high (R6) | 34 to 46 uA at 0.7·vdd | (42.2) | 41.8 | 43.4 | met |
-| pin_spike (R15): every enable edge over 1.25·DC + AC peak | ≤ 1 | 0.898 | 0.905 | 0.861 | met |
-| pin_ramp (R15): a 30 us tied supply ramp, over the same bound | ≤ 1 | 1.066 | 1.069 | 1.069 | pending (three attempts at a supply-good level, none landed; design notes 117, 119 and 121) |
-| pin_restart: pin I's mean after a re-enable over its DC | ≥ 0.9 | 0.999 | 0.975 | 0.981 | met |
-| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.71 | 0.67 | 0.48 | met |
-| model_settle: the model's envelope within 10% after en | ≤ 10 us, tt | 6.84 |  |  | met |
-| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 18.2 |  |  | met |
-| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.350 | 0.358 | 0.246 | met |
-| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.042 | 7.744 | 11.15 | met |
+| en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.064) | 0.016 | 0.18 | met |
+| en_high (R6) | 34 to 46 uA at 0.7·vdd | (42.2) | 41.8 | 43.5 | met |
+| pin_spike (R15): every enable edge over 1.25·DC + AC peak | ≤ 1 | 0.895 | 0.905 | 0.848 | met |
+| pin_ramp (R15): a 30 us tied supply ramp, over the same bound | ≤ 1 | 1.067 | 1.079 | 1.071 | pending (three attempts at a supply-good level, none landed; design notes 117, 119 and 121) |
+| pin_restart: pin I's mean after a re-enable over its DC | ≥ 0.9 | 1.002 | 0.966 | 0.989 | met |
+| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.46 | 0.50 | 0.39 | met |
+| model_settle: the model's envelope within 10% after en | ≤ 10 us, tt | 6.83 |  |  | met |
+| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 18.4 |  |  | met |
+| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.350 | 0.357 | 0.232 | met |
+| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.054 | 7.763 | 11.13 | met |
 
 Figures in brackets are from corners that the row does not name. osc also prints each pin's
 mean and trough (the smallest pin current), vref's and vk's means, Q's swing over I's and the
@@ -198,16 +199,48 @@ because the faster loop grows the oscillation from the release itself, and stand
 listed miss; long_release is its successor (design note 77). Every unmet row stands in
 signoff/pending with its reason.
 
-CI: the clean clone's `.ci/run` of commit ce5fa80 ran with an empty HOME on this 8-core machine,
-idle but for it: rc 0, 154 tests passed, integ_ni and integ_inv SIGNOFF PASS, and the macro
-SIGNOFF OPEN, its misses quad_mismatch (21 of 30 seeds read a figure), pin_ramp and the fault
-no_kick, all pending; swap_pins, long_release, ref_slip and servo_rz were caught. It printed 29
-wall minutes, 176.7 CPU-minutes and 59.2 units of its longest seed (2.98 minutes) against a
-budget of 27 units (pending ci_cpu; design notes 118, 128 and 129). With osc's window from 12
-us after en the same host printed 193.3 and 204.7 CPU-minutes for one tree (commits cc082d4 and
-d5931d4), so the window starts at 11 us. Hosts of this kind differ by up to three times for the
-same work: osc at tt costs 1.8 CPU-minutes alone here against 5.3 on another host (design note
-112).
+The second pilot band (the band pin high, about 4.8 MHz at tt) has its rows in
+signoff/band2.toml, run by `make band2`, not by CI: both bands cost about 260 CPU-minutes on
+this host against CI's 200 (pending pilot_band_2 and ci_cpu, design note 136). `make band2` on
+commit a6b0cdf (both bands, 287 CPU-minutes, 43.5 wall minutes; design note 138) met every
+second-band row at each of its corners on the drawn core but env_settle_band2 at slow (15.36 us
+against 14) and model_freq_band2 (the model holds the first band only):
+
+| row (second band) | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| freq_band2, freq_band2_tt | 3.75 to 6.25 MHz | 4.798 | 4.011 | 5.821 | met |
+| freq_tempco_band2 | ≤ 4 % | 2.04 | 2.36 | 1.87 | met |
+| freq_low_temp_band2, freq_high_temp_band2 | 3.75 to 6.25 MHz | 4.700, 4.862 | 3.853, 4.010 | 5.814, 5.994 | met |
+| thd_i_band2, thd_q_band2 | ≤ 1 % | 0.213, 0.339 | 0.183, 0.115 | 0.409, 0.504 | met |
+| quad_band2 | ≤ 2 deg | 0.118 | 0.078 | 0.157 | met |
+| quad_mismatch_band2 | ≤ 2 deg, 10 seeds | all 10 seeds read, 0.017 to 0.298 deg | | | met |
+| peak_i_band2, peak_q_band2 | 34 to 46 uA | 40.74, 41.29 | 40.49, 41.05 | 41.56, 42.16 | met |
+| the load range's other ends, second band | THD ≤ 1 %, quad ≤ 2 deg, 34 to 46 uA | | 0.182, 0.113; 0.079; 40.61, 41.17 (1.6 V) | 0.408, 0.556; 0.152; 41.35, 41.95 (1.0 V) | met |
+| env_settle_band2 | ≤ 14 us | 9.10 | 15.36 | 6.85 | missed at slow (pending, design note 134) |
+| vk_ripple_band2 | ≤ 6 mV p-p | 1.34 | 1.64 | 1.38 | met |
+| settle_band2, start_m_band2 | ≤ 10 us, ≤ 0.65, slow | | 2.18, 0.544 | | met |
+| idd_band2 | ≤ 1.6 mA, tt | 0.490 | | | met |
+| loop_overshoot_band2 | ≤ 25 % | 3.41 | 3.31 | 6.61 | met |
+| servo_pm_band2, servo_fc_band2 | ≥ 65 deg, ≥ 100 kHz | 68.9, 110.5 | 70.3, 107.9 | 67.4, 116.7 | met |
+| trim_i_band2, trim_q_band2 | -0.3 to 0.3 | -0.010, -0.005 | -0.036, -0.002 | -0.001, 0.000 | met |
+| npn_vce_max_band2, npn_vce_min_band2, npn_veb_rev_band2 | ≤ 1.5 V, ≥ 0.3 V, ≤ 1.2 V | 1.391, 0.415 | 1.358, 0.447 | 1.242, 0.349, 0.509 | met |
+| band_low, band_high: the band pin at 0.3·vdd and 0.7·vdd | 7.5 to 12.5, 3.75 to 6.25 MHz | | 7.901, 4.010 | 11.39, 5.814 | met |
+| band_low_idd, band_high_idd: disabled, the pin at either level | ≤ 1 uA | | 0.017, 0.010 | 0.187, 0.156 | met |
+| band_change_up, band_change_down: the band moved while enabled | ≤ 10 us to within 10% | 0.96, 1.12 | 1.15, 2.11 | | met |
+| band_change_up_alive, band_change_down_alive: lowest envelope after the move over final | ≥ 0.5 | 0.94, 0.51 | 0.97, 0.88 | | met |
+| model_freq_band2 | ≤ 3 %, tt | no figure | | | pending (the model holds the first band only) |
+
+CI: the clean clone's `.ci/run` of commit 12d204a ran with an empty HOME on this 8-core machine,
+idle but for it: rc 0, 167 tests passed, integ_ni and integ_inv SIGNOFF PASS, and the macro
+SIGNOFF OPEN, its misses quad_mismatch (27 of 30 seeds read a figure), supply_step (8.17% at
+slow), pin_ramp and the fault no_kick, all pending; swap_pins, long_release, ref_slip and
+servo_rz were caught. It printed 30 wall minutes, 191.8 CPU-minutes and 55.3 units of its
+longest seed (3.47 minutes) against a budget of 27 units (pending ci_cpu; design notes 118, 128,
+129, 136 and 140); its run folders hold 173.8 minutes (osc's 30 seeds 87.0, osc at the corners
+and ends 21.6, startup 14.8, enable 13.3, tempco 13.1, loopstep 8.5, vce 5.5, the faults 8.1,
+settle 1.7). CI runs the first band alone: with the second band's rows it would cost about 260
+CPU-minutes here. Hosts of this kind differ by up to three times for the same work: osc at tt
+costs 1.8 CPU-minutes alone here against 5.3 on another host (design note 112).
 
 ## Drawn core
 
@@ -220,15 +253,17 @@ router. The npn rows are mirrored about their middle with a dummy at each end, a
 P mirrors are split into fingers in common-centroid order. In integ_inv, q2's source and sink,
 the damping tail, its mirror and xmds are series stacks of units, each group common-centroid
 with a dummy of its unit at each end, and the mirror's dd and its stack midpoints are drawn by
-hand in the script, of one length a side. Sizes and wiring are from `signoff run
-signoff/integ_ni.toml` (CI's run of commit f0f5395) and `signoff run signoff/integ_inv.toml`
-(the drawing of commit 2ea3379), lvs and pex, and the pictures from the same drawings (`make
-layout-png`).
+hand in the script, of one length a side. Each cell holds its second-band banks beside its
+state cap, their ground-side switches wired by hand (design note 131); the core is 0.0387 mm².
+Areas are from `signoff run signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` in
+CI's run of commit 12d204a, the wiring from the same run's extracted netlists (the sum of their
+capacitors), and the pictures from the banks' drawing of commit 8c0a58d (`make layout-png`),
+before C1, C2 and integ_inv's xcpre were drawn a little smaller (design note 133).
 
 | cell | size | extracted wiring | picture |
 |---|---|---|---|
-| integ_ni | 177.3 × 77.8 um (13,791 um²) | 540 fF | doc/integ_ni_layout.png |
-| integ_inv | 118.9 × 137.1 um (16,301 um²) | 1,130 fF | doc/integ_inv_layout.png |
+| integ_ni | 18,105 um² (77.8 um tall) | 655 fF | doc/integ_ni_layout.png |
+| integ_inv | 20,615 um² (137.05 um tall) | 1,285 fF | doc/integ_inv_layout.png |
 
 signoff/integ_ni.toml and signoff/integ_inv.toml judge each cell alone (kind analog): DRC in
 the kit's KLayout deck, LVS by Magic and Netgen, extraction of capacitance, and one row on the

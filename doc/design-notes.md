@@ -2687,3 +2687,22 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     nor through a coupling to vdd that the extraction lists as changed (its couplings to vdd
     moved by under 0.3 fF each); which net carries it is not found. supply_step stays pending
     with these figures; the next step is integ_ni's nets one at a time against the old drawing.
+140. **CI's run of commit 12d204a, the first band with the banks drawn.** The clean clone's
+    `.ci/run` (empty HOME, shared/ beside it, this project's 8-core host idle but for it): rc 0,
+    167 tests passed, integ_ni and integ_inv SIGNOFF PASS, the macro SIGNOFF OPEN with its misses
+    quad_mismatch, supply_step, pin_ramp and the fault no_kick, all pending; swap_pins,
+    long_release, ref_slip and servo_rz caught. It printed 30 wall minutes, 191.8 CPU-minutes
+    and 55.3 units of its longest seed (3.47 minutes); its run folders hold 173.8 minutes (157.3
+    for commit ce5fa80): osc's 30 seeds 87.0 (74.4), osc at the corners and ends 21.6 (19.3),
+    startup 14.8, enable 13.3, tempco 13.1 (10.1), loopstep 8.5, vce 5.5, the faults 8.1,
+    settle 1.7. The banks' switches and floating plates are new nodes in every run, and the seeds
+    ran about a fifth longer each. Read on the control nodes at tt: vk a quiet level from about
+    5 us (0.886 V), vpk on vref (0.620 V), both trims settled by 5 us, vdd's current flat; vk
+    rises to 1.6 V at the enable edge as before. The 30 seeds read one by one (`make
+    seeds-table`): 27 read a figure, 0.000 to 0.651 deg; seed 14's vk still swings between 0.59
+    and 0.85 V in the window (trims -0.66 / 0.88), seed 18's envelope nearly dies from 7 to 9 us
+    on a start with trim_q at -1.31, then recovers, and seed 27 is on the slow tail, its
+    envelope still rising near 28 uA; troughs 20.7 to 58.6 uA, vref 0.524 to 0.776 V; vk spreads
+    34 mV at one sigma over the 29 seeds that settle. The first band's figures match make
+    band2's run of commit a6b0cdf (note 138) to the last digit at the corners, as they should:
+    the commits between change only the model bench and documents.
