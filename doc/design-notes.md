@@ -2705,4 +2705,4 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     envelope still rising near 28 uA; troughs 20.7 to 58.6 uA, vref 0.524 to 0.776 V; vk spreads
     34 mV at one sigma over the 29 seeds that settle. The first band's figures match make
     band2's run of commit a6b0cdf (note 138) to the last digit at the corners, as they should:
-    the commits between change only the model bench and documents.
+    the commits between change only the model bench, comments, the fault patches and documents.
