@@ -2706,3 +2706,15 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     34 mV at one sigma over the 29 seeds that settle. The first band's figures match make
     band2's run of commit a6b0cdf (note 138) to the last digit at the corners, as they should:
     the commits between change only the model bench, comments, the fault patches and documents.
+141. **CI's run of commit 4e0968c: the same work over 200 CPU-minutes.** The clean clone's
+    `.ci/run` of commit 4e0968c (comments, documents and the fault patches' context lines after
+    commit 12d204a) on the same host, idle but for it: rc 0, 167 tests passed, the same verdicts,
+    misses and caught faults, 33 wall minutes and 212.3 CPU-minutes against 191.8, its longest
+    seed 4.05 minutes against 3.47 (52.4 units against 55.3), every bench's run-folder minutes
+    10 to 27% up with the same figures (startup 17.1 against 14.8, osc's seeds 94.0 against
+    87.0; 192.6 in all against 173.8). The host's speed moves by that much from run to run (note
+    129), and this tree sits at the budget's edge: the band's two 160 um switches are drawn as 16
+    fingers of 10 um and extracted as 32 MOS devices (integ_inv 129 MOS, 113 before; integ_ni
+    104), each evaluated in every run though open in the first band. Drawn as 4 fingers of 40 um
+    they would be 8 devices; that redraw, with its LVS and a run of both bands, is the next
+    lever, and ci_cpu stays pending with both runs' figures.
