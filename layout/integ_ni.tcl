@@ -14,20 +14,25 @@ proc rect {layer x1 y1 x2 y2} {
 }
 proc sq {layer x y h} {rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]}
 
-# M2 pads of a generated cell (via1 and metal2), merged, in um
-proc pads {cn} {
+# rects of the given layers of a generated cell, in um, in the order the cell lists them
+proc layrects {cn layers} {
   set f [open $cn.mag]
   set txt [read $f]
   close $f
   set s [expr {[regexp {magscale 1 2} $txt] ? 200.0 : 100.0}]
+  set heads [lmap l $layers {string cat "<< " $l " >>"}]
   set rs {}
   set on 0
   foreach line [split $txt \n] {
-    if {[string match "<< *" $line]} {set on [expr {$line in {"<< metal2 >>" "<< via1 >>"}}]; continue}
-    if {$on && [lindex $line 0] eq "rect"} {
-      lappend rs [lmap v [lrange $line 1 4] {expr {$v / $s}}]
-    }
+    if {[string match "<< *" $line]} {set on [expr {$line in $heads}]; continue}
+    if {$on && [lindex $line 0] eq "rect"} {lappend rs [lmap v [lrange $line 1 4] {expr {$v / $s}}]}
   }
+  return $rs
+}
+
+# M2 pads of a generated cell (via1 and metal2), merged, in um
+proc pads {cn} {
+  set rs [layrects $cn {metal2 via1}]
   set done 0
   while {!$done} {
     set done 1
@@ -465,20 +470,6 @@ set yk [expr {$wCK / 2.0 + 0.6}]
 gen xckb cap_cmim $xkb $yk [list w $wCKB l $wCKB wmax 60 lmax 60]
 rect m6 [expr {$xkb - 4.0}] [expr {$wCKB - 0.8}] [expr {$xkb + 4.0}] [expr {$yc2 - $wC2 / 2.0 + 1.4}]
 
-# rects of one layer of a generated cell, in um
-proc layrects {cn layer} {
-  set f [open $cn.mag]
-  set txt [read $f]
-  close $f
-  set s [expr {[regexp {magscale 1 2} $txt] ? 200.0 : 100.0}]
-  set rs {}
-  set on 0
-  foreach line [split $txt \n] {
-    if {[string match "<< *" $line]} {set on [expr {$line eq "<< $layer >>"}]; continue}
-    if {$on && [lindex $line 0] eq "rect"} {lappend rs [lmap v [lrange $line 1 4] {expr {$v / $s}}]}
-  }
-  return $rs
-}
 # a bank switch, wired by hand: the kit's device with its guard ring; the outer strips (odd
 # count) on M3 over the device's lower half, the inner ones over its upper half, each strip on
 # a column of via2; the gates on an M3 bar over the top contacts (the bottom ones get M2 for
