@@ -192,7 +192,7 @@ follows iamp at every corner (40.06 to 40.77 uA of AC peak against 40 uA).
 | vdd | supply | 2.5 to 3.0 V | analog rail; 0.491 mA at tt while oscillating (osc, CI's run of commit f0f5395), the pins' DC excluded |
 | vss | ground | 0 V | ground of every block, substrate |
 | en | input | low below 0.3·vdd, high above 0.7·vdd | enable; a transistor-level receiver of two sg13_hv inverters switching near vdd/2 |
-| band | input | low below 0.3·vdd, high above 0.7·vdd | pilot band: low for the first band (about 9.4 MHz at tt), high for the second (about 4.8 MHz); a receiver like en's; change it only while en is low |
+| band | input | low below 0.3·vdd, high above 0.7·vdd | pilot band: low for the first band (9.430 MHz at tt, osc, CI's run of commit 12d204a), high for the second (4.798 MHz at tt, osc, make band2 on commit a6b0cdf); a receiver like en's; change it only while en is low |
 | iamp | input, current sourced into the pin | 10 uA; the pin sits one Vbe up (0.726 V at tt, measured while disabled) | amplitude and class-A reference: I_DC = iamp |
 | ioi | output, current sink | held at vload, 1.0 to 1.6 V | output I, 8·(2·I_DC − I_I): 80 uA DC and 40 uA peak |
 | ioq | output, current sink | held at vload, 1.0 to 1.6 V | output Q, 8·(2·I_DC − I_Q): 80 uA DC and 40 uA peak, lagging I by 90 degrees |
