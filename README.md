@@ -241,7 +241,7 @@ and ends 21.6, startup 14.8, enable 13.3, tempco 13.1, loopstep 8.5, vce 5.5, th
 settle 1.7). The run of commit 4e0968c, the same work with comments, documents and the fault
 patches' context lines changed, printed 33 wall minutes and 212.3 CPU-minutes, over the budget
 of 200 (the host's speed moved by 10%, every bench with it; rc 0, the same verdict and misses;
-pending ci_cpu, design note 141). CI runs the first band alone: with the second band's rows it
+pending ci_cpu, design note 141); the run of commit 457e5b6 (integ_ni's drawing script refactored, the same cells) printed 29 wall minutes and 183.8 CPU-minutes, rc 0, the same verdict and misses. CI runs the first band alone: with the second band's rows it
 would cost about 260 CPU-minutes here. Hosts of this kind differ by up to three times for the same work: osc at tt
 costs 1.8 CPU-minutes alone here against 5.3 on another host (design note 112).
 

@@ -2718,3 +2718,7 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     104), each evaluated in every run though open in the first band. Drawn as 4 fingers of 40 um
     they would be 8 devices; that redraw, with its LVS and a run of both bands, is the next
     lever, and ci_cpu stays pending with both runs' figures.
+    The clean clone's run of commit 457e5b6 (integ_ni.tcl's pads reading through layrects; the
+    generated cells the same but for Magic's timestamps) printed rc 0, 167 tests passed, the
+    same verdicts and misses, 29 wall minutes and 183.8 CPU-minutes, its longest seed 3.23
+    minutes: three runs of one circuit at 191.8, 212.3 and 183.8.
