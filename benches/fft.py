@@ -2,7 +2,8 @@
 """Spectrum and settling figures of the osc bench's two pin currents.
 
 The spectrum is taken over the whole cycles of the last OSC_WINDOW_US of the run, which must
-hold 32 cycles with the envelope of I settled within 1%; t_env1_us counts from the en edge until
+hold 32 cycles with the envelope of I settled: its straight-line drift within 1% and the span of
+its cycle amplitudes within 2% of their mean; t_env1_us counts from the en edge until
 the envelope of I stays within 1% of its value there, and vk_pp_mv is vk's ripple in the
 window. Below MIN_PEAK_UA at either pin there is no oscillator, and only the peaks, idd, the cycle
 count and the DC figures are printed. The DC figures, over the same whole cycles: mean_i_ua and
@@ -22,6 +23,8 @@ import numpy as np
 
 MIN_CYCLES = 32
 MAX_DRIFT = 0.01  # envelope drift across the window, as a fraction of its mean
+# a limit cycle centred on the window fits no slope, so the cycle amplitudes' span is read too
+MAX_SPAN = 0.02
 MIN_PEAK_UA = 1.0  # below this AC peak at a pin (2.5% of 40 uA) there is no oscillation
 SETTLED = 0.01  # band of t_env1_us around the window's envelope
 
@@ -134,9 +137,10 @@ def main():
     if env.mean() > MIN_PEAK_UA * 1e-6:
         mid = (zc[:-1] + zc[1:]) / 2
         drift = np.polyfit(mid, env, 1)[0] * (t1 - t0) / env.mean()
-        if abs(drift) > MAX_DRIFT:
-            print("fft.py: the envelope of I drifts by %.2f%% across the window: not settled"
-                  % (100 * drift), file=sys.stderr)
+        span = np.ptp(env) / env.mean()
+        if abs(drift) > MAX_DRIFT or span > MAX_SPAN:
+            print("fft.py: the envelope of I drifts by %.2f%% and spans %.2f%% across the window: "
+                  "not settled" % (100 * drift, 100 * span), file=sys.stderr)
             dc_of_failed_window(t, i_i, i_q, vk, vpk, vref, trims, zc)
             return 0
     f0 = n_cyc / (t1 - t0)

@@ -39,6 +39,10 @@ def pins(t, c):
     h2 = c.get("hd2_pct", 0) / 100
     # an envelope that moves by drift_pct across the last 5.9 us (the osc window)
     a = a * (1 + c.get("drift_pct", 0) / 100 * (t - t[-1] + 2.95e-6) / 5.9e-6)
+    # or a limit cycle of cos_pct and period cos_period_us centred on the window
+    if "cos_pct" in c:
+        a = a * (1 + c["cos_pct"] / 100 * np.cos(2 * np.pi * (t - t[-1] + 2.95e-6)
+                                                 / (c["cos_period_us"] * 1e-6)))
     # or one that starts off by step_pct at the en edge (1 us) and returns with tau_us
     if "tau_us" in c:
         a = a * (1 + c["step_pct"] / 100 * np.exp(-np.maximum(t - 1e-6, 0) / (c["tau_us"] * 1e-6)))
