@@ -2722,3 +2722,56 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     generated cells the same but for Magic's timestamps) printed rc 0, 167 tests passed, the
     same verdicts and misses, 29 wall minutes and 183.8 CPU-minutes, its longest seed 3.23
     minutes: three runs of one circuit at 191.8, 212.3 and 183.8.
+
+## The forced-state bench (review R36, R44)
+
+142. **Each state forced to either end of its window: no case comes back (R36's latch).**
+    benches/force.sp (commit 8ee9f21) starts the macro as osc.sp does and, from 8 us after en,
+    forces each state for 3 us in turn, I to zero, I to its window's top, Q to zero, Q to its
+    top, with 12 us of recovery after each (69 us, 2 ns largest step); a force is a bench
+    current out of or into c1 or c2 on 10 ns edges. benches/force.py reads pin I's envelope
+    cycle by cycle against its value before the first force and prints each case's time to
+    within 10% of it (the segment's 12 us where it does not come back) and force_recover_us. The
+    sizes, from 12.6 us runs of one force from 9 us (`signoff sim ... force --at a_XX=...` with
+    the other forces past the end), held at every corner: a state held when its pin stayed
+    within 5% of its window (2*I_DC) of its end for the force. I to zero: 100 uA let pin I sag
+    6.2% of its window off its top at tt, 150 uA 4.9% at fast in the sweep and 6.1% in the whole
+    run, 200 uA 2.7 / 3.5 / 3.7% at tt / slow / fast in the whole run. I to the top: 0.5 to 3 uA
+    only grow the swing to both rails (pins 0 to 158 uA), 4 uA holds at tt, 5 uA at every
+    corner. Q to the top: 4 uA grows the swing at tt, 5 uA holds at every corner. Q to zero: 400
+    uA leaves pin Q at 136.5 uA at tt (with I past its top integ_ni's E+ term, I_B*I_I/I_Q,
+    pushes into c2), 800 uA holds at every corner. `signoff sim signoff/evlogq.toml force
+    --corner C --samples 0` on commit 8ee9f21's tree: force_recover_us 12 at tt, slow and fast,
+    every case 12 (the row: 10), each case "dead" (no whole cycle over 1 uA in its segment's
+    last 0.7 to 6.0 us) but i_top at fast, whose envelope ends at 165% of final. Only the first
+    case is forced on the settled loop: after it the macro sits in a slow relaxation (at tt the
+    pins swing rail to rail over about 13 us), its trims at -12 to -41 ln units, and each later
+    case reads env_before_pct 0 to 4. At the end of I's force to zero: trim_i +3.46 / +2.99 /
+    +3.93, trim_q -3.10 / -2.72 / -3.58, vk 0.660 / 0.766 / 0.558 V, vpk - vref -245 / -257 /
+    -201 mV at tt / slow / fast: no qt saturates (base currents under 21 nA), and the trims wind
+    at the centring Gm's full output, 10 pF times their slope 0.31 and 0.34 uA at tt, 0.23 and
+    0.25 at slow, 0.42 and 0.47 at fast. After the removal I overshoots past its top (pin I at 0
+    from 0.1 us at tt and slow, 10 to 17 uA at fast), integ_inv's qt saturates (base current up
+    to 7.5 / 5.3 / 7.3 uA within 2 us, integ_ni's 14.5 / 0.02 / 17.8 uA) and trim_q falls to
+    -18.2 / -21.5 / -9.7 by 2 us. Cost: 4.6 / 4.6 / 4.9 CPU-minutes (run-minutes on each run
+    folder; ngspice's own analysis time 274 / 273 / 294 s), two runs at a time. The mechanism,
+    each force alone from the settled loop (the same deck with `--at t_XX=9u --at tstop=24u`,
+    the other forces past the end), read over 0.3 to 1 us into the force at tt / slow / fast. Q
+    to its top: integ_ni's qt draws 6.7 / 5.7 / 3.1 uA of base current out of vbti (10.3 / 7.9 /
+    12.3 uA at most), which 10 pF times trim_i's slope matches (-6.8 uA at tt); its collector ct
+    sits at 0.04 / 0.05 / 0.03 V, nn at 0.05 / 0.06 / 0.05 V, 10 mV over ct, so xmfl does not
+    hold nn near a threshold under vcas1, and x at 0.020 / 0.025 / 0.016 V: qt and qc are
+    saturated. trim_i reaches -23.6 / -34.5 / -15.6 ln units at the removal (vbt 0.52 to 0.70 V
+    under vbr), and I's node c1 is at 0.01 V (I at zero); integ_inv's qt draws under 0.2 uA. I
+    to its top: Q follows past its top within 0.1 us and both qt saturate alike (5.3 / 5.3 / 3.6
+    uA out of vbti, 5.9 / 5.7 / 4.1 uA out of vbtq; ct, nn 0.03 to 0.06 V, x 0.014 to 0.024 V),
+    both trims at -15.6 to -36.2 at the removal. vk 0.58 to 0.78 V and vpk - vref -259 to +11 mV
+    at the removals. Neither comes back within 12 us at any corner: after the removal the base
+    currents fall to about 0.4 uA and less, and the trims return only at the Gm's slew (trim_i
+    -23.6 to -14.8 over 11.5 us at tt). Q to zero at tt: no qt saturates while forced (under 52
+    nA), the trims wind to -2.2 / -3.5 on the Gm, and after the removal Q overshoots past its
+    top and integ_ni's qt draws up to 9.7 uA: the same latch. So R36 holds as written, with both
+    cells: a state past its window's top saturates its cell's qt, whose base current winds that
+    cell's trim, and a state forced to zero lands there too through its overshoot at the
+    removal. No fix is built here: the row force_recover stands in signoff/pending until centre
+    and the start are redesigned.
