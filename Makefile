@@ -1,6 +1,7 @@
 # evlogq: quadrature current-mode oscillator hard macro, IHP SG13G2.
 #   make sim BENCH=osc CORNER=tt   one bench at one corner, through signoff sim (no mismatch seeds)
 #   make seeds BENCH=osc           the same bench at tt with the 30 mismatch seeds of quad_mismatch
+#                                  (SEED=S: another draw, sample k at .option seed=S*10000+k)
 #   make seeds-table RUN=FOLDER    the design notes' table of those seeds from a run folder (FOLDER/spec/osc)
 #   make spreads RUN=FOLDER        the datasheet's table of spreads over those seeds (min, median, max, sigma)
 #   make step-check                osc at each corner at a 0.25 ns step, the reference for osc's own step
@@ -39,7 +40,7 @@ sim: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/sim_$(BENCH)_$(CORNER)
 
 seeds: setup layout
-	signoff sim $(CONFIG) $(BENCH) --corner tt --out build/seeds_$(BENCH)
+	signoff sim $(CONFIG) $(BENCH) --corner tt --at tmax=2n $(if $(SEED),--seed $(SEED)) --out build/seeds_$(BENCH)$(if $(SEED),_$(SEED))
 
 RUN ?= build/signoff/evlogq
 seeds-table:

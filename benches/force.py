@@ -180,7 +180,8 @@ def main():
         return 1
     period = float(np.median(np.diff(zc)))
     starts, ends, env = cycles(tu, x, period)
-    before = (starts >= first - PRE_US * 1e-6) & (ends <= first)
+    # a period clear of the force: the sliding mean of the last half period sees the force
+    before = (starts >= first - PRE_US * 1e-6) & (ends <= first - period)
     final = env[before].mean()
     if final < MIN_ENV_UA * 1e-6:
         print("force.py: the envelope of pin I before the first force is %.3g uA: dead"

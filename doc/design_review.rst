@@ -11,7 +11,7 @@ it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (
 four-phase detector), held on the plan before it was built; D1 and D2 were found on the block
 benches of that revision (design notes 53 and 56), and D3 in the mismatch runs of the plant and
 the macro (design notes 65 and 67). D4 to D7 were found while the Verilog-A model, its planted
-faults and the datasheet were built (design notes 73 and 77, and the runs each row names). R26 to R30 come from the review of the fourth revision (operating points under mismatch), held on the plan and the circuit as built; V1 to V9 from the review of the fifth revision's draft (centring loops, design note 87), held on the draft before anything of it was built; W1 to W11 from the review of its second draft (exponential trims in series with qt's base, one I_DC line, design note 96), held on that draft and the cells before it, before it was built. R31 to R35 come from the review of the plan's fifth revision (start and balance under mismatch, CI's time); R31 to R34 are not built yet. P1 to P12 come from a review of the sixth revision's first part (a supply-good level in the enable receiver and the supply step), done by hand on the specification, the plan, ptat_bias as it stood and the kit's model cards; it was held while the first cut of that part was being built, so its findings reached the build only after that cut. The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
+faults and the datasheet were built (design notes 73 and 77, and the runs each row names). R26 to R30 come from the review of the fourth revision (operating points under mismatch), held on the plan and the circuit as built; V1 to V9 from the review of the fifth revision's draft (centring loops, design note 87), held on the draft before anything of it was built; W1 to W11 from the review of its second draft (exponential trims in series with qt's base, one I_DC line, design note 96), held on that draft and the cells before it, before it was built. R31 to R35 come from the review of the plan's fifth revision (start and balance under mismatch, CI's time); R31 to R34 are not built yet. R36 to R41 come from a review of the design as built at commit 54c59cf and R42 to R46 from the review of the plan's sixth revision that answers them; the plan of the first part built here (design notes 144 to 147) was reviewed again by hand before it was built (design note 148). P1 to P12 come from a review of the sixth revision's first part (a supply-good level in the enable receiver and the supply step), done by hand on the specification, the plan, ptat_bias as it stood and the kit's model cards; it was held while the first cut of that part was being built, so its findings reached the build only after that cut. The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -422,6 +422,61 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - fails CI's time
      - Traced: a run's cost is its time points times the devices' evaluation (80% of it in the matrix load), a seed costs 1.04 to 1.13 times a run alone beside seven other seeds and 1.2 to 1.4 times in a whole sign-off run beside the corners' heavier runs, which is note 111's rise (design note 112). Hosts differ by up to three times, so .ci/run also prints its cost in units of its longest seed. The seeds at a 2 ns step read quad within 0.013 deg of 1 ns at 0.65 of the CPU time (design note 113), which the locked row would have to set. The two-band table is design note 118.
      - .ci/run's printed CPU-minutes and seed units; design notes 112, 113 and 118. open (pending ci_cpu).
+   * - R36
+     - A state at its window's end latches the start dead: with Q past its window integ_ni's qt saturates and its base current winds trim_i down, which pushes Q further (seed 14: trim_i -9.7 ln units 2 us after en, dead until 13.5 us).
+     - fails quad_mismatch, start_m
+     - Built in part: each trim clamped at +-2.08 ln units (design note 144). Not built: no draw from a trim by a clipped state; a follower on qt's base was built and not kept (design note 147), and the fix left is qt kept out of saturation in the drawn cells.
+     - force at tt, slow and fast before the clamps: force_recover_us 12 at every corner, qt's base current 3 to 12 uA out of the trim while Q is forced to its top (design note 142); with the clamps at tt: I to zero back in 10.10 us, I to its top dead (14 to 21 uA of base current against the clamps' 16 uA, design note 145). open (pending force_recover, start_trims).
+   * - R37
+     - The amplitude loop (crossover about 0.72 us, Rz·Cc 2.68 us), the detector's coupling (0.59 us) and the centring loops (0.62 us) share one time scale, and the max-of-four hold reads a mean's move as amplitude.
+     - fails quad_mismatch on the slow tail
+     - Not built: neither a detector that rejects mean moves nor the centring done in the hold has landed; the hold's first cut moved the means 13% after the release at the nominal draw and slowed env_settle to 7.04 us at tt (design note 146).
+     - none yet on the detector's response to a mean step. open (pending start_trims).
+   * - R38
+     - servo_ac types the plant's gain and the detector's lag by corner, so servo_pm and servo_fc cannot see the running loop.
+     - margin
+     - Not built yet.
+     - none yet. open.
+   * - R39
+     - The second band's seeds and start rows miss what fails in the first band.
+     - margin
+     - Not built yet.
+     - none yet. open (pending pilot_band_2).
+   * - R40
+     - osc's settled test is a straight-line fit, so a limit cycle centred on the window fits no slope.
+     - fails quad_mismatch by luck
+     - Fixed: fft.py also reads the cycle amplitudes' span across the window, within 2% of their mean.
+     - tests/test_posts.py: a 4% cosine envelope of 10 us centred on the window (drift 0.15%, span 4.83%) fails the window, a 1% one passes. closed.
+   * - R41
+     - Under mismatch f0, the swings and Q/I follow single-unit draws (about 13%, 14% and 19% at one sigma).
+     - margin (beyond the specification)
+     - Not built yet.
+     - the datasheet's spreads table (f0, swings, Q/I over 30 seeds). open.
+   * - R42
+     - Neither release move alone lands near the balance without breaking another row: a centring phase of three trim time constants delays every start by 1.1 to 1.7 us.
+     - fails env_settle
+     - Built and not landed: a centring phase inside the existing hold (trims run at about 140 ns while held, no later release), which converged within 0.2 us of enb's fall but nulled each cell at a held level 13% off Q's window centre (design note 146).
+     - osc at tt on the first cut: t_env1_us 7.04 against 2.69 without the phase (design note 146). open (pending start_trims).
+   * - R43
+     - A +-1.5 ln clamp sits 5 mV from a trim that the seeds need (1.31 ln units), and a junction clamp rises only 1.2 times over 5 mV.
+     - fails start_m on a seed
+     - Built: a pair of 1 and 8 npn units a direction, threshold +-ln 8 = +-2.08 ln units at any temperature, spread 0.14 ln at one sigma, the excess copied 16 times (8 uA per ln unit past the threshold), 2 to 4 nA of base current below it (design note 144).
+     - force at tt: the trims held at +-1.78 ln units while I is forced to zero (design note 145); osc at tt, slow and fast, vce at fast on this tree; the converged trims of the seeds against the threshold in CI's run (design note 149). open for the saturated qt (R36).
+   * - R44
+     - The forced-state row fails for as long as the latch lasts: Cc winds 80 to 92 mV/us while a state is forced.
+     - fails force_recover
+     - The force lasts 3 us and the row reads 10% by 10 us after it, at every corner (force.sp, force.py, row force_recover). Not built: servo_ota's integral held while a state sits at a window's end.
+     - force at tt, slow and fast (design notes 142 and 145). open (pending force_recover).
+   * - R45
+     - Every seed within 1% by 8 us does not fit the servo's slow pole: a 3-sigma seed of vk's balance reaches 1% at 11.5 us.
+     - fails quad_mismatch on the slow tail
+     - Not built: the loop budget with every time constant, and the window's start against t_rel + Rz·Cc·ln(0.59%/mV·3·sigma_vk/1%); osc's window stays at 11 us after en.
+     - quad_mismatch's 30 seeds in CI's run (design note 149). open (pending start_trims, vk_balance).
+   * - R46
+     - Both bands whole do not fit CI (about 265 CPU-minutes against 200).
+     - fails CI's time
+     - Built in part: quad_mismatch's seeds at the locked 2 ns step. The configurations are not split yet.
+     - .ci/run's printed minutes (design note 149). open (pending ci_cpu, pilot_band_2).
    * - P1
      - The headroom that binds at slow is vcas1's chain (regulation lost under about 2.46 V, R5's 0.3 V floor at about 2.31 V), not two Vbe and a cascoded P source (2.2 V): the window for the off level at slow is 0.19 V.
      - margin

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Writes benches/vce.sp, the bench that watches every npn13G2 of the macro (design review R5).
 
-It reads top/evlogq.spice and the leaf cells in cells/, finds every npn13G2 instance and the
-nets on its collector, base and emitter as the bench sees them (xdut.INSTANCE.NET, or a top-level
-net), and writes a deck that saves those nets and hands them to benches/vce.py. Run it again
+It reads top/evlogq.spice and the leaf cells in cells/, finds every npn13G2 instance, in the cells
+and in the subcircuits that they place, and the nets on its collector, base and emitter as the
+bench sees them (xdut.INSTANCE.NET, or a top-level net), and writes a deck that saves those nets and hands them to benches/vce.py. Run it again
 whenever a cell gains or loses an NPN; tests/test_generated.py checks that the committed deck is
 what this script writes now.
 """
@@ -53,20 +53,26 @@ def main():
         return bench_of_port.get(net, "xdut.%s" % net)
 
     npns = []
-    for words in top_lines:
-        inst, cell = words[0], words[-1]
-        nets = words[1:-1]
-        if cell not in cells:
-            sys.exit("gen_npn_probe.py: no cell %s for %s" % (cell, inst))
+
+    def walk(path, cell, outer):
+        """The npn13G2 of one instance of cell at path (its bench nets through outer, a map of its
+        ports), and of the subcircuits that it places in turn (centre's centre_gm)."""
         ports, body = cells[cell]
-        pmap = dict(zip(ports, nets))
+        pmap = dict(zip(ports, outer))
+
+        def net(n):
+            return pmap[n] if n in pmap else "xdut.%s.%s" % (path, n)
         for w in body:
             if len(w) >= 6 and w[5] == "npn13G2":
-                def net(n):
-                    if n in pmap:
-                        return top_net(pmap[n])
-                    return "xdut.%s.%s" % (inst, n)
-                npns.append(("%s.%s" % (inst, w[0]), net(w[1]), net(w[2]), net(w[3])))
+                npns.append(("%s.%s" % (path, w[0]), net(w[1]), net(w[2]), net(w[3])))
+            elif w[0].lower().startswith("x") and w[-1] in cells:
+                walk("%s.%s" % (path, w[0]), w[-1], [net(n) for n in w[1:-1]])
+
+    for words in top_lines:
+        inst, cell = words[0], words[-1]
+        if cell not in cells:
+            sys.exit("gen_npn_probe.py: no cell %s for %s" % (cell, inst))
+        walk(inst, cell, [top_net(n) for n in words[1:-1]])
     nodes = sorted({n for _, c, b, e in npns for n in (c, b, e) if n != "0"})
     out = []
     out.append("evlogq vce bench: V_CE and reverse V_EB of every npn13G2 (design review R5)")

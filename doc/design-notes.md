@@ -2775,3 +2775,102 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     cell's trim, and a state forced to zero lands there too through its overshoot at the
     removal. No fix is built here: the row force_recover stands in signoff/pending until centre
     and the start are redesigned.
+
+## The start under mismatch: the hold, the trims' clamps and the centring phase
+
+143. **The I_DC line dipped at the handover to the running states.** Read on a debug deck of
+    osc's start (the pins, nref, ptat_bias's nrc, pr, iamp, iref, rd and rdb saved, 1 ns steps,
+    `signoff sim` at tt on the tree of commit 7233aac): at enb's fall nref fell from 0.8185 to
+    0.7607 V within 0.1 us and came back by 0.35 us, the windows' 2*I_DC with it, so both pins
+    dipped to 40 and 14 uA from 77 uA through the hold, the dip of the nominal draw that the
+    architecture's sixth revision reads. Cause: the replica diode that charges the line's 5 pF
+    while the rails rise was cut by xmns with its gate on rd, the slow ramp, while xmnj joins the
+    cap to nref on rdb, its squared edge; for about 0.15 us the line had one 60/2 copy and two
+    diodes. Fix: xmns on enb, which falls one inverter after rdb. After it nref dips 6 mV, and
+    the pins dip to 56 and 47 uA for about 50 ns (ptat_bias's own hold-buffer handover, iref
+    +5.7 mV, is what is left). osc at tt on that tree with this fix alone reads every figure as
+    before to the digit printed but t_env1_us, 3.33 us against 4.62.
+144. **The trims' clamps (review R43).** Each trim, vbt - vbr of one cell, is watched by two npn
+    pairs of one unit and eight (Nx=1 and Nx=8 instances), bases on vbt and vbr, which carry equal
+    currents at +ln 8 or -ln 8 = 2.08 ln units at any temperature; the threshold's spread is that
+    of the two area draws, 0.14 ln units at one sigma, 5.5 sigma from the 1.31 ln units that the
+    largest seed needs. Past its threshold a pair's excess current, copied 16 times, drives vbt
+    back: 8 uA per ln unit and 16 uA at most on I_B/8 tails; below it the pairs' base currents,
+    2 to 4 nA, are the clamps' whole draw. Two forms failed first. With the positive pair's excess
+    into one N diode, the diode's node stands on the eight units' collector, about 0.6 V, over the
+    diode's threshold, and its copy sank from the trim while nothing was tripped. With two diodes
+    in series the eight units saturated there (vce at fast: vce_min_on_v 0.008 V). Built: the
+    positive excess from a P diode folded through an N mirror, as the negative one sources
+    straight into vbt, so every clamp npn stands under a vcas1 cascode at about 0.7 to 1 V of
+    V_CE. `signoff sim` on this tree: osc at tt 9.435 MHz, THD 0.312 / 0.476%, quad 0.248 deg,
+    t_env1_us 2.37, trims -0.015 / -0.017, idd 0.494 mA; vce at fast vce_max_v 1.25, vce_min_on_v
+    0.346, veb_rev_max_v 0.519. scripts/gen_npn_probe.py now also walks the subcircuits that a
+    cell places, so the vce bench watches the eight clamp npn in centre_gm.
+145. **The forced-state bench with the clamps.** force at tt on this tree (force.py with the
+    window before the first force ending a period before it, since the sliding mean of the last
+    half period saw the force and one run read a 47% spread there): I forced to zero comes back
+    within 10% 10.10 us after the removal (12, dead, without the clamps, note 142), its trims
+    ending the force at +1.78 and -1.78 ln units, held by the clamps where the Gm had wound them.
+    I forced to its window's top does not come back: both qt saturate, 14.0 and 14.7 uA of base
+    current at the end of the force (21 uA at most), over the clamps' 16 uA, and both trims reach
+    -19.9 ln units (vbt 0.92 V against vbr 1.45 V). Q's two cases are forced on that dead loop.
+    So the clamps bound the windup that the centring Gm drives, and they do not hold a saturated
+    qt's base current: no state may draw from its trim (R36's first requirement), which the
+    cells' own devices must give, and which is not built (note 147).
+146. **The centring phase in the hold, first cut, not landed (review R32, R42).** Built on a
+    copy of centre and read at tt on the debug deck of note 143, then osc at tt. Each cell is
+    held on its own line (its iref port): a copy of ptat_bias's hold buffer (OTA on iamp's diode,
+    N follower at 4*I_B over a sink on nc), whose follower current, less the sink, is the current
+    that the cell pushes into its held state; a quarter of it, against I_B from pg, is fed to that
+    cell's own trim while a timer (0.46 pF on an I_B/4 sink, a replica of the cells' own) runs from
+    enb's fall to about 0.1 us before the release, with the run-mode Gm's inputs shorted. Failures
+    met and mended on the way: shorted to the line while enb is high, the buffer's own loop had no
+    gain and ran the line up, so it settles on its follower alone and hands over at enb's fall, as
+    ptat_bias's does; on ptat_bias's iref the lines took that buffer's handover glitch (+13 mV), so
+    they hold on iamp; a 40/0.5 handover switch put 40 mV on the lines at the edge, a 4/0.5 one the
+    size of the switch it replaces 3 mV; the sense mirror's diode was wired with its lower device
+    on vcas0, a fixed source, so the loop ran the wrong way and the trims to -19 ln units. The cut
+    that works: the trims converge within 0.2 us of enb's fall, the pins stand at 73 to 75 uA
+    through the rest of the hold (a dip to 58 uA for 0.15 us at the handover), and the release
+    comes 0.1 us after the phase. But the hold's null is not the running loop's balance: at the
+    nominal draw trim_q ends the phase at -0.142 against -0.017 in the window (trim_i -0.037
+    against -0.013). Of it, 0.04 to 0.06 ln units is the pedestal's error (the cells still push
+    0.3 and 0.5 uA at the null, read on 0 V sources in a copy of the run folder); the rest is Q
+    held 13% over integ_inv's window centre, the held level not being the window's. Released
+    there, the means move 13% after the release, the max-of-four hold reads it as amplitude, and
+    osc at tt reads t_env1_us 7.04 (2.69 without the phase) and idd 0.601 mA. A second cut, each
+    held state set on its own window by a degenerated pair on its det midpoints (a still state
+    reads V(tib) - V(ti) = R*(I - I_DC) exactly) into the buffer, needed 2 pF on the buffer's gate
+    for that loop's gain of 30, and with it the buffer settling alone while enb is high was 0.1 V
+    short at the handover: both states fell to the bottom of their windows. Not landed; what it
+    needs next: the window loop on its own small capacitor with the iamp loop kept at 0.6 pF, the
+    pedestal's sink and source from one rail, and the trims' null checked against the window
+    balance on the seeds before the release is moved. Attempt 1 of the row start_trims' part 2.
+147. **A follower between the trim and qt's base, not kept (the plan review's C1).** Built: the
+    trim cap from t to vbr, vbt driven by a P source follower on t in its own well at 2.5*I_B
+    (cascoded for vbt's 0.76 V under vdd at slow), zeroed by making the follower a diode on its
+    own current with vbt on vbr, its drain released late (after its gate leaves the zeroing
+    switch: drawn on the same edge, t fell 0.38 V at the release and the start died). osc at tt:
+    9.48 to 9.50 MHz, THD 0.39 / 0.54%, quad 0.23 to 0.29 deg, vk 0.903 to 0.906 V and t_env1_us
+    5.8 to 6.7, against 9.434 MHz, 0.305 / 0.475%, 0.22 deg, 0.884 V and 2.69 us with the clamps
+    on vbt itself; a 5 pF and then a 20 pF cap from vbt to vbr did not take the frequency, THD or
+    vk back (9.479 MHz, 0.392 / 0.541%), so it is the follower's own response in qt's base loop,
+    not vbt's impedance at f0. And it does not hold a saturated qt: past the follower's 20 uA the
+    base current pulls vbt down (trims -3.6 to -19 ln units in the start runs where a state
+    clipped). The fix that R36 asks, no draw from a trim by a state at its window's end, is left
+    to the cells: nn's floor or qt's collector held so that qt stays out of saturation (the plan
+    review's C2), which redraws integ_ni and integ_inv.
+148. **The plan's review, and what the runs say.** One helper read only the specification, the
+    architecture and the plan of notes 144, 146 and 147 (the centring phase on per-cell buffers,
+    the comparator clamps, the follower), by hand and with the plan's own equations integrated,
+    and broke it in eight findings. F1: with a bare follower the held lines' 6.3 kohm couples the
+    two cells' pushes (k = 1.7 to 2.1) and slows the phase's slowest mode 4 to 5 times; built with
+    the OTA loop, as it proposed. F2: switching the lines back to iref before the release moves the
+    states by the buffers' offset; built with the lines on their buffers to the release. F3: the
+    pedestal's mirror errors put about 9% of I_DC on the null at 2% a mirror; read 0.04 to 0.06 ln
+    units at the nominal draw. F4: the held level is not the window's centre, so a 3-sigma seed's
+    first crest reaches the window's top; read 13% at the nominal draw for Q (note 146). F5: a
+    switched comparator clamp relaxes across the trim's range; built proportional, as it proposed.
+    F6: the follower's headroom and base current; built as a P follower, as it proposed, and not
+    kept (note 147). F7: nothing holds Cc during a force; not built. F8: the forced-state bench's
+    CPU time; about 4.6 CPU-minutes a corner (note 142).
