@@ -36,8 +36,8 @@ xccb cbx vss cap_cmim w=11.5u l=11.5u
 xmbd fd fd vdd vdd sg13_hv_pmos w=2u l=2u
 xmbi vbti fd vdd vdd sg13_hv_pmos w=2u l=2u
 xmbq vbtq fd vdd vdd sg13_hv_pmos w=2u l=2u
-xci vdd vss enb run hold ti tib vbti vbri pg nc vcas1 centre_gm
-xcq vdd vss enb run hold tqb tq vbtq vbrq pg nc vcas1 centre_gm
+xci vdd vss enb run hold ti tib vbti vbri pg nc centre_gm
+xcq vdd vss enb run hold tqb tq vbtq vbrq pg nc centre_gm
 
 * wire loads: 3 fF a net and 3 fF a device terminal, written by scripts/wire_loads.py
 cw_bb bb vss 9f
@@ -61,14 +61,14 @@ cw_vbri vbri vss 6f
 cw_vbrq vbrq vss 6f
 cw_vbti vbti vss 9f
 cw_vbtq vbtq vss 9f
-cw_vcas1 vcas1 vss 12f
+cw_vcas1 vcas1 vss 6f
 
 .ends centre
 
 * one loop: sink from vbt while inb is above ina
 * tau = C_t*nf*V_T/(Gm*R*I_DC) = 10p*27m/(0.55u*0.79) = 0.62 us at tt (R*I_DC of a midpoint
 * pair, 0.79 V per unit of (mean - I_DC)/I_DC)
-.subckt centre_gm vdd vss enb run hold ina inb vbt vbr pg nc vcas1
+.subckt centre_gm vdd vss enb run hold ina inb vbt vbr pg nc
 * 2 Mohm and 0.1 pF a side (800 kHz): f0 ripple down 12 times; 2 Mohm takes about 1% of
 * each det string's AC, alike on all four
 xrfa1 ina rfa1 vss rhigh w=0.5u l=166u b=0
@@ -115,48 +115,7 @@ xct vbt vbr cap_cmim w=81.6u l=81.6u
 xmz vbt run vbr vdd sg13_hv_pmos w=2u l=0.5u
 xmzn vbt hold vbr vss sg13_hv_nmos w=2u l=0.5u
 
-* clamps at +-ln 8 = +-2.08 ln units of vbt - vbr: each an npn pair of 1 and 8 units, equal at
-* that trim at any temperature, 0.14 ln units of spread at one sigma. Past it, the pair's excess,
-* copied 16 times, drives vbt back: 8 uA per ln unit and 16 uA at most on I_B/8 tails, against
-* a saturated qt's 3 to 10 uA of base current; below it the pairs draw 2 to 4 nA of base
-* current. Positive: the 8 units' copy against the 1
-xqcp1 cpc vbt cpe vss npn13G2 Nx=1 selft=0
-xqcp8 cpd vbr cpe vss npn13G2 Nx=8 selft=0
-xmcpt cpe nc vss vss sg13_hv_nmos w=1u l=4u
-* cascodes on vcas1: V_CE under 1 V at fast
-xmcpc cpw vcas1 cpc vss sg13_hv_nmos w=2u l=0.5u
-xmcpd cpm vcas1 cpd vss sg13_hv_nmos w=2u l=0.5u
-xmcpm cpm cpm vdd vdd sg13_hv_pmos w=1u l=2u
-xmcpo cpw cpm vdd vdd sg13_hv_pmos w=1u l=2u
-* the excess from a P diode, folded through an N mirror into a sink: below the trip cpw stands
-* near vdd and neither npn saturates (with the excess into N diodes the 8 did, V_CE 8 mV)
-xmcpw cpw cpw vdd vdd sg13_hv_pmos w=1u l=4u
-xmcpx cpn cpw vdd vdd sg13_hv_pmos w=16u l=4u
-xmcpn cpn cpn vss vss sg13_hv_nmos w=4u l=4u
-xmcpz vbt cpn vss vss sg13_hv_nmos w=4u l=4u
-* negative: the 8 units' copy against the 1, the excess from a P diode into vbt
-xqcn8 cnd vbt cne vss npn13G2 Nx=8 selft=0
-xqcn1 cnc vbr cne vss npn13G2 Nx=1 selft=0
-xmcnt cne nc vss vss sg13_hv_nmos w=1u l=4u
-xmcnd cnm vcas1 cnd vss sg13_hv_nmos w=2u l=0.5u
-xmcnc cnw vcas1 cnc vss sg13_hv_nmos w=2u l=0.5u
-xmcnm cnm cnm vdd vdd sg13_hv_pmos w=1u l=2u
-xmcno cnw cnm vdd vdd sg13_hv_pmos w=1u l=2u
-xmcnw cnw cnw vdd vdd sg13_hv_pmos w=1u l=4u
-xmcnz vbt cnw vdd vdd sg13_hv_pmos w=16u l=4u
-
 * wire loads: 3 fF a net and 3 fF a device terminal, written by scripts/wire_loads.py
-cw_cnc cnc vss 9f
-cw_cnd cnd vss 9f
-cw_cne cne vss 12f
-cw_cnm cnm vss 15f
-cw_cnw cnw vss 18f
-cw_cpc cpc vss 9f
-cw_cpd cpd vss 9f
-cw_cpe cpe vss 12f
-cw_cpm cpm vss 15f
-cw_cpn cpn vss 15f
-cw_cpw cpw vss 18f
 cw_d1 d1 vss 3f
 cw_d2 d2 vss 3f
 cw_d3 d3 vss 3f
@@ -168,7 +127,6 @@ cw_gb gb vss 12f
 cw_hold hold vss 6f
 cw_ina ina vss 6f
 cw_inb inb vss 6f
-cw_nc nc vss 9f
 cw_pg pg vss 9f
 cw_pm pm vss 15f
 cw_rfa1 rfa1 vss 3f
@@ -182,8 +140,7 @@ cw_sa sa vss 15f
 cw_sb sb vss 15f
 cw_ta ta vss 9f
 cw_tb tb vss 9f
-cw_vbr vbr vss 18f
-cw_vbt vbt vss 30f
-cw_vcas1 vcas1 vss 15f
+cw_vbr vbr vss 12f
+cw_vbt vbt vss 18f
 
 .ends centre_gm

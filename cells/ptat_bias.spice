@@ -139,7 +139,7 @@ xmnf nref nref vss vss sg13_hv_nmos w=8u l=2u
 xmpm npm pr vdd vdd sg13_hv_pmos w=60u l=2u
 xmps nrc rdb npm vdd sg13_hv_pmos w=8u l=0.5u
 xmnm nrc nrc nms vss sg13_hv_nmos w=8u l=2u
-xmns nms enb vss vss sg13_hv_nmos w=8u l=0.5u
+xmns nms rd vss vss sg13_hv_nmos w=8u l=0.5u
 xcnf nrc vss cap_cmim w=57.7u l=57.7u
 * 4/0.5: about 2 kohm against the diode's 16 kohm
 xmnj nref rdb nrc vss sg13_hv_nmos w=4u l=0.5u
@@ -259,7 +259,7 @@ cw_ekb ekb vss 15f
 cw_ekd ekd vss 15f
 cw_ekn ekn vss 9f
 cw_en en vss 9f
-cw_enb enb vss 18f
+cw_enb enb vss 15f
 cw_enbi enbi vss 30f
 cw_enx enx vss 18f
 cw_hac hac vss 18f
@@ -293,7 +293,7 @@ cw_pnb pnb vss 9f
 cw_pnd pnd vss 9f
 cw_pne pne vss 9f
 cw_pr pr vss 27f
-cw_rd rd vss 18f
+cw_rd rd vss 21f
 cw_rdb rdb vss 27f
 cw_rdn rdn vss 9f
 cw_su su vss 18f

@@ -425,8 +425,8 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - R36
      - A state at its window's end latches the start dead: with Q past its window integ_ni's qt saturates and its base current winds trim_i down, which pushes Q further (seed 14: trim_i -9.7 ln units 2 us after en, dead until 13.5 us).
      - fails quad_mismatch, start_m
-     - Built in part: each trim clamped at +-2.08 ln units (design note 144). Not built: no draw from a trim by a clipped state; a follower on qt's base was built and not kept (design note 147), and the fix left is qt kept out of saturation in the drawn cells.
-     - force at tt, slow and fast before the clamps: force_recover_us 12 at every corner, qt's base current 3 to 12 uA out of the trim while Q is forced to its top (design note 142); with the clamps at tt: I to zero back in 10.10 us, I to its top dead (14 to 21 uA of base current against the clamps' 16 uA, design note 145). open (pending force_recover, start_trims).
+     - Not built. Built and taken back: each trim clamped at +-2.08 ln units, which left the macro dead after startup's 30 us tied ramp (design note 144), and a follower on qt's base (design note 147). The fix left is qt kept out of saturation in the drawn cells.
+     - force at tt, slow and fast on this tree: force_recover_us 12 at every corner, qt's base current 3 to 12 uA out of the trim while Q is forced to its top (design note 142); with the clamps: I to zero back in 10.10 / 7.72 / 7.91 us, I to its top dead (14 to 21 uA of base current against the clamps' 16 uA, design note 145). open (pending force_recover, start_trims).
    * - R37
      - The amplitude loop (crossover about 0.72 us, Rz·Cc 2.68 us), the detector's coupling (0.59 us) and the centring loops (0.62 us) share one time scale, and the max-of-four hold reads a mean's move as amplitude.
      - fails quad_mismatch on the slow tail
@@ -460,8 +460,8 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - R43
      - A +-1.5 ln clamp sits 5 mV from a trim that the seeds need (1.31 ln units), and a junction clamp rises only 1.2 times over 5 mV.
      - fails start_m on a seed
-     - Built: a pair of 1 and 8 npn units a direction, threshold +-ln 8 = +-2.08 ln units at any temperature, spread 0.14 ln at one sigma, the excess copied 16 times (8 uA per ln unit past the threshold), 2 to 4 nA of base current below it (design note 144).
-     - force at tt: the trims held at +-1.78 ln units while I is forced to zero (design note 145); osc at tt, slow and fast, vce at fast on this tree; the converged trims of the seeds against the threshold in CI's run (design note 149). open for the saturated qt (R36).
+     - Built and taken back: a pair of 1 and 8 npn units a direction, threshold +-ln 8 = +-2.08 ln units at any temperature, spread 0.14 ln at one sigma, the excess copied 16 times (8 uA per ln unit past the threshold), 2 to 4 nA of base current below it; with it the macro did not start after startup's 30 us tied ramp, by a path not yet found (design note 144).
+     - force at tt: the trims held at +-1.78 ln units while I is forced to zero (design note 145); osc at tt and fast, vce at fast on that tree (design note 144); startup at tt: dead after case c. open (pending start_trims).
    * - R44
      - The forced-state row fails for as long as the latch lasts: Cc winds 80 to 92 mV/us while a state is forced.
      - fails force_recover

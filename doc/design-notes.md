@@ -2789,7 +2789,13 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     diodes. Fix: xmns on enb, which falls one inverter after rdb. After it nref dips 6 mV, and
     the pins dip to 56 and 47 uA for about 50 ns (ptat_bias's own hold-buffer handover, iref
     +5.7 mV, is what is left). osc at tt on that tree with this fix alone reads every figure as
-    before to the digit printed but t_env1_us, 3.33 us against 4.62.
+    before to the digit printed but t_env1_us, 3.33 us against 4.62, and startup at tt passes
+    (pin_ramp_ratio 1.067, t_bias_us 0.876). Taken back: in a clean clone's .ci/run of commit
+    d1febc8 the model bench's own ptat_bias deck found no operating point with it (timestep too
+    small on the core's xq2a at tt and slow), so model_freq, model_freq_ends, model_settle and
+    model_loop_overshoot read no value and the fault servo_rz could not be judged; with xmns on
+    rd again that deck runs (model at tt: freq_err_pct 0.523). The fix waits for an operating
+    point of that deck that holds with the replica cut on enb.
 144. **The trims' clamps (review R43).** Each trim, vbt - vbr of one cell, is watched by two npn
     pairs of one unit and eight (Nx=1 and Nx=8 instances), bases on vbt and vbr, which carry equal
     currents at +ln 8 or -ln 8 = 2.08 ln units at any temperature; the threshold's spread is that
@@ -2802,11 +2808,18 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     in series the eight units saturated there (vce at fast: vce_min_on_v 0.008 V). Built: the
     positive excess from a P diode folded through an N mirror, as the negative one sources
     straight into vbt, so every clamp npn stands under a vcas1 cascode at about 0.7 to 1 V of
-    V_CE. `signoff sim` on this tree: osc at tt 9.435 MHz, THD 0.312 / 0.476%, quad 0.248 deg,
-    t_env1_us 2.37, trims -0.015 / -0.017, idd 0.494 mA; vce at fast vce_max_v 1.25, vce_min_on_v
-    0.346, veb_rev_max_v 0.519. scripts/gen_npn_probe.py now also walks the subcircuits that a
-    cell places, so the vce bench watches the eight clamp npn in centre_gm.
-145. **The forced-state bench with the clamps.** force at tt on this tree (force.py with the
+    V_CE. `signoff sim` on that tree (with note 143's fix): osc at tt 9.435 MHz, THD 0.312 /
+    0.476%, quad 0.248 deg, t_env1_us 2.37, trims -0.015 / -0.017, idd 0.494 mA; osc at fast
+    11.416 MHz, THD 0.626 / 0.772%, quad 0.418 deg, t_env1_us 4.58, trims -0.005 / -0.014; vce at
+    fast vce_max_v 1.25, vce_min_on_v 0.346, veb_rev_max_v 0.519. scripts/gen_npn_probe.py now
+    also walks the subcircuits that a cell places, so the vce bench would watch the clamp npn in
+    centre_gm. Taken back: the clean clone's .ci/run of commit d1febc8 read the macro dead at the
+    end of startup's case c (the 30 us supply ramp with en tied to vdd: pin I swings 7e-5 uA at
+    tt), so bias_start and pin_ramp read no value at any corner; startup at tt with note 143's fix
+    and no clamps passes, and with the clamps' outputs switched off until run it still fails, so
+    the clamps' pairs or tails hold the start during the slow ramp by a path not yet found. The
+    clamps wait for that path; attempt 1 of the row start_trims' clamp part.
+145. **The forced-state bench with the clamps.** force on the tree of note 144 (force.py with the
     window before the first force ending a period before it, since the sliding mean of the last
     half period saw the force and one run read a 47% spread there): I forced to zero comes back
     within 10% 10.10 us after the removal (12, dead, without the clamps, note 142), its trims
@@ -2814,9 +2827,12 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     I forced to its window's top does not come back: both qt saturate, 14.0 and 14.7 uA of base
     current at the end of the force (21 uA at most), over the clamps' 16 uA, and both trims reach
     -19.9 ln units (vbt 0.92 V against vbr 1.45 V). Q's two cases are forced on that dead loop.
-    So the clamps bound the windup that the centring Gm drives, and they do not hold a saturated
-    qt's base current: no state may draw from its trim (R36's first requirement), which the
-    cells' own devices must give, and which is not built (note 147).
+    At slow and fast I to zero comes back in 7.72 and 7.91 us (trims +2.93 / -2.71 and +2.42 /
+    -2.32 at the force's end), and I to its top does not (trims -31 and -11.6). So the clamps
+    bound the windup that the centring Gm drives, and they do not hold a saturated qt's base
+    current: no state may draw from its trim (R36's first requirement), which the cells' own
+    devices must give, and which is not built (note 147). With the clamps taken back (note 144)
+    the row reads note 142's figures.
 146. **The centring phase in the hold, first cut, not landed (review R32, R42).** Built on a
     copy of centre and read at tt on the debug deck of note 143, then osc at tt. Each cell is
     held on its own line (its iref port): a copy of ptat_bias's hold buffer (OTA on iamp's diode,
