@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """The table of the 30 mismatch seeds of quad_mismatch, in the design notes' markdown.
 
-Reads a run folder of the osc bench with its seeds (signoff's spec/osc/tt_sample_K for K = 1 to
-N): each seed's figures from its post.log (fft.py's "name = number" lines), the reason a window
+Reads a run folder of the osc bench with its seeds (signoff's spec/osc/tt_sample_K, or
+tt_tmax_2n_sample_K at the row's own step, for K = 1 to N): each seed's figures from its post.log (fft.py's "name = number" lines), the reason a window
 failed (its drift or its cycle count), and vk's mean over the last VK_MEAN_US and its drift (a
 straight line's slope) over the last VK_DRIFT_US of osc.txt. A seed with no post.log reads
 'stopped' with the simulator's reason from its run.log. A post.log line that names a figure but
@@ -77,8 +77,18 @@ def stopped(run_log):
     raise Unreadable("%s: no post.log, and the run log names no reason" % run_log)
 
 
+def seed_dir(folder, k):
+    """Seed k's run folder: tt_tmax_2n_sample_K where the row runs its seeds at its own largest
+    step (quad_mismatch's 2 ns), else tt_sample_K."""
+    for name in ("tt_tmax_2n_sample_%d", "tt_sample_%d"):
+        d = os.path.join(folder, "spec", "osc", name % k)
+        if os.path.isdir(d):
+            return d
+    return os.path.join(folder, "spec", "osc", "tt_sample_%d" % k)
+
+
 def row(folder, k):
-    d = os.path.join(folder, "spec", "osc", "tt_sample_%d" % k)
+    d = seed_dir(folder, k)
     post = os.path.join(d, "post.log")
     if not os.path.exists(post):
         return "| %d | %s |%s" % (k, stopped(os.path.join(d, "run.log")), "  |" * 10)

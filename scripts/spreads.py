@@ -20,7 +20,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from seeds_table import FIGURE, Unreadable, folder_and_count  # noqa: E402  (the same post.log rules)
+from seeds_table import FIGURE, Unreadable, folder_and_count, seed_dir  # noqa: E402  (the same post.log rules)
 
 FIGURES = (("freq_mhz", "f0 (MHz)", "%.2f"), ("mean_i_ua", "mean of I (uA)", "%.1f"),
            ("mean_q_ua", "mean of Q (uA)", "%.1f"), ("peak_i_ua", "half swing of I (uA)", "%.1f"),
@@ -45,7 +45,7 @@ def figures(path):
 def table(folder, n):
     seeds = []
     for k in range(1, n + 1):
-        post = os.path.join(folder, "spec", "osc", "tt_sample_%d" % k, "post.log")
+        post = os.path.join(seed_dir(folder, k), "post.log")
         seeds.append(figures(post) if os.path.exists(post) else {})
     if not any(seeds):
         raise Unreadable("%s holds no seed's post.log" % folder)

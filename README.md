@@ -123,9 +123,10 @@ The table gives the drawn core's figures in the first band (the band pin low): i
 integ_inv are taken from their extracted layouts, with the second band's banks drawn and open,
 and ptat_bias, peak_det, servo_ota, centre and band_sel from their schematics (all with
 estimated wire loads; design notes 91 and 102). They are from the clean clone's `.ci/run` of
-commit 12d204a (the second band built, design notes 130 to 139), which ended in SIGNOFF OPEN
-(its misses quad_mismatch, supply_step, pin_ramp and the fault no_kick, all pending); the commit
-after it changes only comments, documents and the fault patches' context lines. The rows of each
+commit 0151dc3, which ended in SIGNOFF OPEN (its misses quad_mismatch, supply_step, pin_ramp,
+force_recover and the fault no_kick, all pending; design note 149). Its cells are those of commit
+12d204a, whose run printed the same figures to the digits shown; quad_mismatch's seeds now run at
+its locked 2 ns step. The rows of each
 drawn cell alone come from `signoff run signoff/integ_ni.toml` and `signoff run
 signoff/integ_inv.toml` in the same run, and the model's rows from its model bench (models/evlogq.va
 against the transistors, each from its own block decks and run). osc steps at 1 ns at tt and slow and 0.4 ns at fast (design note 64).
@@ -135,7 +136,8 @@ detector, 63 to 69 for CI's time and the mismatch runs, 82 to 95 for the operati
 mismatch, 96 to 98 for the centring loops and the one I_DC line, 101 to 110 for the re-enable,
 the wire loads, the budget's rerun, the pin stage, the seeds' causes and the hold buffer, 112 to
 123 for CI's time, the supply step and the supply-good level's attempts, 124 to 129 for vk's
-balance, the matched stacks, the seeds and the start, 130 to 140 for the second band).
+balance, the matched stacks, the seeds and the start, 130 to 140 for the second band, 142 to 149
+for the forced states, the trims' clamps and the centring phase in the hold).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -144,7 +146,7 @@ balance, the matched stacks, the seeds and the start, 130 to 140 for the second 
 | freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.241, 9.557 | 7.604, 7.909 | 11.40, 11.74 | met |
 | thd_i, thd_q | ≤ 1 % | 0.321, 0.488 | 0.262, 0.188 | 0.643, 0.777 | met |
 | quad, quad_tt | ≤ 2 deg | 0.183 | 0.092 | 0.359 | met |
-| quad_mismatch | ≤ 2 deg, 30 seeds | 27 of 30 seeds read a figure, all within 2 deg (0.00 to 0.65 deg); three drift over 1% across the window: seed 14 with vk still swinging between 0.59 and 0.85 V, seed 18 on a start whose envelope nearly dies from 7 to 9 us (trim_q -1.31), seed 27 on the slow tail, its envelope still rising near 28 uA (design note 140) | | | pending (three attempts on an earlier revision; every netlist change redraws the seeds) |
+| quad_mismatch | ≤ 2 deg, 30 seeds at a 2 ns step | 27 of 30 seeds read a figure, all within 2 deg (0.01 to 0.65 deg); seeds 14 and 18 die after the release (trim_i -9.8, trim_q -1.9 ln units, R36's latch) and seed 27 settles on the slow tail (2.30% across the window) (design note 149) | | | pending (three attempts on an earlier revision; every netlist change redraws the seeds) |
 | peak_i, peak_q | 34 to 46 uA | 42.10, 42.88 | 41.68, 42.41 | 43.05, 43.89 | met |
 | thd_i_fast_1v0, thd_q_fast_1v0: fast with both pins at 1.0 V | ≤ 1 % |  |  | 0.636, 0.832 | met |
 | quad_fast_1v0 | ≤ 2 deg |  |  | 0.339 | met |
@@ -157,6 +159,7 @@ balance, the matched stacks, the seeds and the start, 130 to 140 for the second 
 | vref (R30, figure) |  | 0.620 | 0.607 | 0.643 | figure |
 | vk_mean_v (R31, figure): the damping servo's output over the window |  | 0.886 | 0.917 | 0.869 | figure |
 | trim_i, trim_q (V8): converged centring trims, ln | -0.3 to 0.3 | -0.010, -0.015 | -0.036, -0.010 | -0.001, -0.012 | met |
+| force_recover (R44): each state forced to either end of its window for 3 us, the envelope within 10% after | ≤ 10 us | 12 | 12 | 12 | pending (no case comes back: a saturated qt draws its trim, R36; design notes 142 and 145) |
 | settle | ≤ 10 us, slow |  | 1.88 |  | met |
 | idd | ≤ 1.6 mA, tt | 0.490 |  |  | met |
 | loop_overshoot | ≤ 25 % | 0.339 | 1.26 | 4.12 | met |

@@ -2890,3 +2890,34 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     F6: the follower's headroom and base current; built as a P follower, as it proposed, and not
     kept (note 147). F7: nothing holds Cc during a force; not built. F8: the forced-state bench's
     CPU time; about 4.6 CPU-minutes a corner (note 142).
+149. **CI's run of commit 0151dc3, and the 30 seeds at the 2 ns step read from the en edge.** The
+    clean clone's `.ci/run` (empty HOME, shared/ beside it, this project's 8-core host idle but for
+    it): rc 0, 184 tests passed, integ_ni and integ_inv SIGNOFF PASS, the macro SIGNOFF OPEN with
+    quad_mismatch, supply_step (8.168% at slow), pin_ramp (1.067 / 1.079 / 1.071), force_recover
+    (12 us at every corner) and the fault no_kick open, every other row met with the README's
+    figures; 27 wall minutes and 170.0 CPU-minutes. Run-folder minutes (the run-minutes tool):
+    osc's 30 seeds 52.4 (86.7 at 1 ns in note 128), osc at the corners and the load range 19.4,
+    startup 16.1, force 14.4, enable 13.2, tempco 10.5, loopstep 9.9, vce 5.4, the faults 8.1,
+    settle 2.1, 151.4 in all. The seeds are the draws of commit 54c59cf's netlist (no cell changed
+    since), now at quad_mismatch's locked 2 ns step: 27 of 30 read a figure, 0.012 to 0.652 deg
+    (median 0.209), the same three without one as at 1 ns. Each seed's osc.txt read from the en
+    edge in 0.2 us blocks (a scratch reader, not committed): seed 14 is dead from the release
+    (trim_i to -9.8 ln units, trim_q to +4.0, vk up to 1.25 V) until about 13 us after en and reads
+    27 cycles in the window; seed 18 is dead from about 1.5 us after en (trim_q to -1.92, vk 0.62
+    to 1.25 V, the pins to 200 uA) and drifts -26% across the window; seed 27 settles within 1%
+    only 12.8 us after en (drift 2.30%). Of the 27 that read, the envelope after 2 us from en dips
+    under 0.3 of its final value on seed 21 (0.26) and to 0.32 to 0.5 on seeds 4, 6, 16, 20 and 27,
+    and the pins reach 181 uA (seed 21); 14 are within 1% of final only after 8 us and 4 only after
+    10 us. The spreads (`make spreads`): f0 6.73 to 13.37 MHz (sigma of ln f0 0.140), half swings
+    27.6 to 62.8 uA (I) and 25.9 to 61.4 uA (Q), Q/I 0.752 to 1.439, THD of I up to 1.08% and of Q
+    up to 1.47%, vk 0.552 to 0.938 V (0.069 V at one sigma with the two dead seeds). scripts/
+    seeds_table.py and spreads.py read the seeds' folders at the row's step (tt_tmax_2n_sample_K),
+    and .ci/run's scaled figure counts in those seeds: the longest took 1.98 minutes, so this run
+    cost 85.7 of them, where 200 CPU-minutes are about 100. A second draw, `make seeds BENCH=osc
+    SEED=2` on commit 0151dc3's tree (samples 20001 to 20030, `.option seed=20000+k`, osc at tt at
+    2 ns, build/seeds_osc_2), each seed read alike: 26 of 30 read a figure, all within 2 deg
+    (0.005 to 1.105 deg); the four without one fail on time: 20001's envelope nearly dies after
+    the release (0.02 of final 2 us after en, vk 0.68 to 1.11 V, trim_q to -0.71) and is within 1%
+    only 14.6 us after en (-12.0% across the window), 20010 (0.24 of final, -2.55%), 20003 (0.20,
+    -1.75%) and 20027 (+2.10%, a span of 2.10%) settle on the slow tail. None is dead at the
+    window, three dip under 0.3 of final after the release, and the pins reach 199 uA (20002).
