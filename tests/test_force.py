@@ -15,6 +15,8 @@ import sys
 import numpy as np
 import pytest
 
+from test_posts import garble  # noqa: E402  (the same spoiled line as the other posts' tests)
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = json.load(open(os.path.join(ROOT, "tests", "cases", "force.json")))
 NAMES = ["i_zero", "i_top", "q_zero", "q_top"]
@@ -203,23 +205,6 @@ def test_missing_file_fails(tmp_path):
     rc, f, err = run(tmp_path)
     assert rc != 0 and not f
     assert "no waveform file" in err
-
-
-def garble(path, how):
-    """Spoil one line in the middle of a wrdata file."""
-    lines = open(path).read().splitlines()
-    k = len(lines) // 2
-    fields = lines[k].split()
-    if how == "text":
-        fields[3] = "1.2e-5uA"
-    elif how == "missing_column":
-        fields = fields[:-1]
-    elif how == "nan":
-        fields[1] = "nan"
-    else:
-        raise ValueError(how)
-    lines[k] = " ".join(fields)
-    open(path, "w").write("\n".join(lines) + "\n")
 
 
 @pytest.mark.parametrize("how", ["text", "missing_column", "nan"])
