@@ -73,6 +73,12 @@ def cycles(tu, x, period):
     return zc[:-1][live], zc[1:][live], env[live]
 
 
+def clear_before(starts, ends, t_on, period):
+    """The whole cycles of the PRE_US before a force at t_on that end a period clear of it: the
+    sliding mean of the last half period already sees the force (one run read a 47% spread)."""
+    return (starts >= t_on - PRE_US * 1e-6) & (ends <= t_on - period)
+
+
 def force_window(t, f, name):
     """(start, end) of the one span where f stands over one half, interpolated, or None."""
     on = f > 0.5
@@ -180,8 +186,7 @@ def main():
         return 1
     period = float(np.median(np.diff(zc)))
     starts, ends, env = cycles(tu, x, period)
-    # a period clear of the force: the sliding mean of the last half period sees the force
-    before = (starts >= first - PRE_US * 1e-6) & (ends <= first - period)
+    before = clear_before(starts, ends, first, period)
     final = env[before].mean()
     if final < MIN_ENV_UA * 1e-6:
         print("force.py: the envelope of pin I before the first force is %.3g uA: dead"
@@ -203,7 +208,7 @@ def main():
         t_end = min(later) if later else t[-1]
         # the envelope over the whole cycles of the PRE_US before this force: a case forced
         # while the loop has not come back from the last one starts from elsewhere
-        pre_k = (starts >= t_on - PRE_US * 1e-6) & (ends <= t_on)
+        pre_k = clear_before(starts, ends, t_on, period)
         env_pre = env[pre_k].mean() / final if pre_k.any() else 0.0
         figs["%s_env_before_pct" % name] = 100 * env_pre
         if abs(env_pre - 1) > BAND:

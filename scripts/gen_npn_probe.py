@@ -4,8 +4,8 @@
 It reads top/evlogq.spice and the leaf cells in cells/, finds every npn13G2 instance, in the cells
 and in the subcircuits that they place, and the nets on its collector, base and emitter as the
 bench sees them (xdut.INSTANCE.NET, or a top-level net), and writes a deck that saves those nets
-and hands them to benches/vce.py. Run it again whenever a cell gains or loses an NPN; tests/test_generated.py checks that the committed deck is
-what this script writes now.
+and hands them to benches/vce.py. Run it again whenever a cell gains or loses an NPN;
+tests/test_generated.py checks that the committed deck is what this script writes now.
 """
 import os
 import re

@@ -2,11 +2,12 @@
 """The table of the 30 mismatch seeds of quad_mismatch, in the design notes' markdown.
 
 Reads a run folder of the osc bench with its seeds (signoff's spec/osc/tt_sample_K, or
-tt_tmax_2n_sample_K at the row's own step, for K = 1 to N): each seed's figures from its post.log (fft.py's "name = number" lines), the reason a window
-failed (its drift or its cycle count), and vk's mean over the last VK_MEAN_US and its drift (a
-straight line's slope) over the last VK_DRIFT_US of osc.txt. A seed with no post.log reads
-'stopped' with the simulator's reason from its run.log. A post.log line that names a figure but
-holds no number, a run.log without a known reason, or a missing osc.txt fails the script.
+tt_tmax_2n_sample_K at the row's own step, for K = 1 to N): each seed's figures from its post.log
+(fft.py's "name = number" lines), the reason a window failed (its drift or its cycle count), and
+vk's mean over the last VK_MEAN_US and its drift (a straight line's slope) over the last
+VK_DRIFT_US of osc.txt. A seed with no post.log reads 'stopped' with the simulator's reason from
+its run.log. A post.log line that names a figure but holds no number, a run.log without a known
+reason, or a missing osc.txt fails the script.
 
     python3 scripts/seeds_table.py RUN_FOLDER [N]
 """

@@ -20,7 +20,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from seeds_table import FIGURE, Unreadable, folder_and_count, seed_dir  # noqa: E402  (the same post.log rules)
+# the same post.log rules and seed folders as the seeds' table
+from seeds_table import FIGURE, Unreadable, folder_and_count, seed_dir  # noqa: E402
 
 FIGURES = (("freq_mhz", "f0 (MHz)", "%.2f"), ("mean_i_ua", "mean of I (uA)", "%.1f"),
            ("mean_q_ua", "mean of Q (uA)", "%.1f"), ("peak_i_ua", "half swing of I (uA)", "%.1f"),

@@ -2808,7 +2808,7 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     in series the eight units saturated there (vce at fast: vce_min_on_v 0.008 V). Built: the
     positive excess from a P diode folded through an N mirror, as the negative one sources
     straight into vbt, so every clamp npn stands under a vcas1 cascode at about 0.7 to 1 V of
-    V_CE. `signoff sim` on that tree (with note 143's fix): osc at tt 9.435 MHz, THD 0.312 /
+    V_CE. `signoff sim` on the tree of commit d1febc8 (with note 143's fix): osc at tt 9.435 MHz, THD 0.312 /
     0.476%, quad 0.248 deg, t_env1_us 2.37, trims -0.015 / -0.017, idd 0.494 mA; osc at fast
     11.416 MHz, THD 0.626 / 0.772%, quad 0.418 deg, t_env1_us 4.58, trims -0.005 / -0.014; vce at
     fast vce_max_v 1.25, vce_min_on_v 0.346, veb_rev_max_v 0.519. scripts/gen_npn_probe.py now
@@ -2819,7 +2819,7 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     and no clamps passes, and with the clamps' outputs switched off until run it still fails, so
     the clamps' pairs or tails hold the start during the slow ramp by a path not yet found. The
     clamps wait for that path; attempt 1 of the row start_trims' clamp part.
-145. **The forced-state bench with the clamps.** force on the tree of note 144 (force.py with the
+145. **The forced-state bench with the clamps.** force on the tree of commit d1febc8 (force.py with the
     window before the first force ending a period before it, since the sliding mean of the last
     half period saw the force and one run read a 47% spread there): I forced to zero comes back
     within 10% 10.10 us after the removal (12, dead, without the clamps, note 142), its trims
@@ -2834,7 +2834,8 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     devices must give, and which is not built (note 147). With the clamps taken back (note 144)
     the row reads note 142's figures.
 146. **The centring phase in the hold, first cut, not landed (review R32, R42).** Built on a
-    copy of centre and read at tt on the debug deck of note 143, then osc at tt. Each cell is
+    copy of centre over the cells of commit e3cc771 (build/ scratch files, not committed) and read
+    at tt on the debug deck of note 143, then osc at tt. Each cell is
     held on its own line (its iref port): a copy of ptat_bias's hold buffer (OTA on iamp's diode,
     N follower at 4*I_B over a sink on nc), whose follower current, less the sink, is the current
     that the cell pushes into its held state; a quarter of it, against I_B from pg, is fed to that
@@ -2862,7 +2863,8 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     needs next: the window loop on its own small capacitor with the iamp loop kept at 0.6 pF, the
     pedestal's sink and source from one rail, and the trims' null checked against the window
     balance on the seeds before the release is moved. Attempt 1 of the row start_trims' part 2.
-147. **A follower between the trim and qt's base, not kept (the plan review's C1).** Built: the
+147. **A follower between the trim and qt's base, not kept (the plan review's C1).** Built, on
+    a scratch copy of centre over the cells of commit e3cc771 and read by `signoff sim` at tt: the
     trim cap from t to vbr, vbt driven by a P source follower on t in its own well at 2.5*I_B
     (cascoded for vbt's 0.76 V under vdd at slow), zeroed by making the follower a diode on its
     own current with vbt on vbr, its drain released late (after its gate leaves the zeroing
@@ -2921,3 +2923,12 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     only 14.6 us after en (-12.0% across the window), 20010 (0.24 of final, -2.55%), 20003 (0.20,
     -1.75%) and 20027 (+2.10%, a span of 2.10%) settle on the slow tail. None is dead at the
     window, three dip under 0.3 of final after the release, and the pins reach 199 uA (20002).
+    The hold on commit 6e71612's run (the same cells), each of the 30 seeds read from 0.7 to 1.3 us
+    after en: it does not hold. Pin Q falls to 0 to 4 uA on 17 seeds and pin I to 1 to 16 uA on
+    six, at the handover of note 143; seed 18's pins pulse 0 to 120 uA, and seed 14 holds pin I at
+    1.4 to 27 uA, state I near its window's top before the release. The control nodes of that
+    run's osc at tt, slow and fast: from 6 us after en vk stands within 1.5 mV of 0.886 / 0.917 /
+    0.869 V, vpk - vref within +-4 mV, vref at 0.620 / 0.607 / 0.643 V and the trims within 0.01
+    ln units; between the release and 3 us vpk - vref swings -109 to +102 mV at tt (-77 to +84 at
+    slow, -18 to +49 at fast) and vk 0.81 to 0.96 V. The bias rails of the start (nref, pr, iamp,
+    iref, pg, nc) were read on the debug deck of note 143 on these cells.
