@@ -14,10 +14,10 @@ xc1 c1 vss cap_cmim w=55.45u l=55.45u
 * bsw is at vdd in the second band and while the bias core is off. The bank with the fixed
 * cap's own size against the state node's whole capacitance (cap, wiring, junctions) makes the
 * band ratio 1.965 at tt on the drawn core, which keeps the slow process at 105 C above
-* 3.75 MHz. 160/0.45 in 16 fingers: 11 ohm at fast (17.7 ohm for 100 um at 105 C), a loss
+* 3.75 MHz. 160/0.45, 4 fingers: 11 ohm at fast (17.7 ohm for 100 um at 105 C), a loss
 * angle of R_on/13.6 kohm, 0.05 deg
 xc1b c1 p1 cap_cmim w=56.3u l=56.3u
-xms1 p1 bsw vss vss sg13_hv_nmos w=160u l=0.45u ng=16
+xms1 p1 bsw vss vss sg13_hv_nmos w=160u l=0.45u ng=4
 
 * precharge on iref (I_I = I_DC) until 0.4 us after enb falls: pre is held at vdd while enb is
 * high, then an I_B/4 sink discharges its 0.6 pF

@@ -11,7 +11,7 @@
 xc2 c2 vss cap_cmim w=53.05u l=53.05u
 * second band's bank, as integ_inv's: C2 again on a ground-side 160/0.45 switch, gate bsw
 xc2b c2 p2 cap_cmim w=53.9u l=53.9u
-xms2 p2 bsw vss vss sg13_hv_nmos w=160u l=0.45u ng=16
+xms2 p2 bsw vss vss sg13_hv_nmos w=160u l=0.45u ng=8
 
 * precharge on iref (I_Q = I_DC) until 0.4 us after enb falls, as in integ_inv
 xmpre c2 prs iref vss sg13_hv_nmos w=1u l=0.5u

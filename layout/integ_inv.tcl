@@ -462,9 +462,11 @@ for {set c 0} {$c <= $nb} {incr c} {
     if {$c < $nb} { set by($c) $y; set y [expr {$y + $bh($c)}] }
 }
 
-# the bank's switch, 160/0.45 in 16 fingers with its guard ring, written out so that its strips
-# can be read
-set swc [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 0.45 nf 16 m 1 guard 1]
+# the bank's switch, 160/0.45 in 4 fingers of 40 um with its guard ring (4 devices extracted,
+# not 16), written out so that its strips can be read
+set swc [magic::gencell_makecell sg13g2::sg13_hv_nmos w 40 l 0.45 nf 4 m 1 guard 1]
+load $swc -silent
+set swbb [property FIXED_BBOX]
 set here [pwd]
 cd $out
 writeall force $swc
@@ -636,8 +638,8 @@ foreach it $bitems(0) {
 lassign $bank bx by0c bh0
 set bl [expr {$bx - $bh0}]
 rect metal6 [expr {$trunkx(c1) - 0.7}] [expr {$yc1 - 1.0}] [expr {$bl + 2.0}] [expr {$yc1 + 1.0}]
-set xsw [expr {$bl + 1.0 + 7.3}]
-set ysw [expr {$by(0) + 1.0 + 5.74}]
+set xsw [expr {$bl + 1.0 - [lindex $swbb 0]}]
+set ysw [expr {$by(0) + 1.0 - [lindex $swbb 1]}]
 getcell $swc child 0 0 parent [snap $xsw]um [snap $ysw]um
 identify xms1
 lappend used $swc
@@ -662,9 +664,10 @@ rect metal3 $xa $b1 $xz $b2
 rect metal4 $xa $b1 $xz $b2
 rect via3 [expr {$xa + 0.1}] [expr {$b1 + 0.1}] [expr {$xz - 0.1}] [expr {$b2 - 0.1}]
 rect via4 [expr {$xa + 0.1}] [expr {$b1 + 0.1}] [expr {$xz - 0.1}] [expr {$b2 - 0.1}]
-# vss: the plate, the ring's left side, the run to C1's plate
+# vss: the plate, the ring's left side, the run to C1's plate, 4.65 um tall
 set s1 [expr {$y1 + 0.05}]
-set s2 [expr {$ym - 0.2}]
+rect metal3 $xa $s1 $xz [expr {$ym - 0.2}]
+set s2 [expr {min($ym - 0.2, $s1 + 4.65)}]
 set xc1r [expr {$xgap - 1.1}]
 rect metal3 [expr {$xc1r - 3.6}] $s1 $xz $s2
 rect metal4 [expr {$xc1r - 3.6}] $s1 $xc1r $s2

@@ -533,7 +533,7 @@ proc v34 {x1 y1 x2 y2} {
   rect via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
-# the bank's switch xms2 (p2 bsw vss vss), 160/0.45 in 16 fingers, under the bank's bottom
+# the bank's switch xms2 (p2 bsw vss vss), 160/0.45 in 8 fingers of 20 um, under the bank's bottom
 # edge beside the precharge cap: its inner strips (p2) up through one via array into an M5 tab
 # of the bank's bottom plate, its outer strips and ring (vss) through another into an M5 tab
 # of the precharge cap's bottom plate, which an M5 bridge joins to C2's bottom plate: about
@@ -541,16 +541,22 @@ proc v34 {x1 y1 x2 y2} {
 # runs straight between them
 set ybsw [expr {$yk + $wCK / 2.0 + 0.6 + 3.4}]
 set xprel [expr {$xpre - $wCPRE / 2.0 - 0.6}]
-set xs2 [expr {$xprel - 3.0 - 7.15}]
-set ys2 [expr {$ybsw - 0.2 - 5.22}]
-lassign [bankswitch xms2 10 0.45 16 $xs2 $ys2] so2 si2 g2 rg2
+# placed by the generated cell's ring and top gate contacts (8 devices extracted, not 16)
+set cs2 [mkcell sg13_hv_nmos {w 20 l 0.45 nf 8 m 1 guard 1}]
+load $cs2 -silent
+set hw2 [lindex [property FIXED_BBOX] 2]
+load integ_ni -silent
+set gt2 [tcl::mathfunc::max {*}[lmap q [layrects $cs2 polycont] {expr {([lindex $q 1] + [lindex $q 3]) / 2}}]]
+set xs2 [expr {$xprel - 3.0 - $hw2}]
+set ys2 [expr {$ybsw - 0.2 - $gt2}]
+lassign [bankswitch xms2 20 0.45 8 $xs2 $ys2] so2 si2 g2 rg2
 # p2: the inner plate's via arrays up into a tab of the bank's plate
 lassign $si2 a b c d
 v34 $a $b $c $d
 rect m5 $a $b $c [expr {$yc2b - $wC2B / 2.0 - 0.6 + 0.5}]
 # vss: the outer plate and the ring's patch run right past the ring to the precharge cap's tab
 lassign $so2 a b c d
-set xv [expr {$xs2 + 7.15 + 0.5}]
+set xv [expr {$xs2 + $hw2 + 0.5}]
 rect m3 [lindex $rg2 0] $b $a $d
 rect m3 $c $b [expr {$xprel - 0.2}] $d
 v34 $xv $b [expr {$xprel - 0.2}] $d

@@ -2932,3 +2932,26 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     ln units; between the release and 3 us vpk - vref swings -109 to +102 mV at tt (-77 to +84 at
     slow, -18 to +49 at fast) and vk 0.81 to 0.96 V. The bias rails of the start (nref, pr, iamp,
     iref, pg, nc) were read on the debug deck of note 143 on these cells.
+
+## Lean drawings, the supply step and the loop's gain on transistors
+
+153. **The band's switches in fewer fingers; xmn2's units left as they were.** The second band's
+    160/0.45 switches were drawn as 16 fingers of 10 um and extracted as 16 MOS devices each,
+    every one evaluated at every time point of every run though open in the first band. Now
+    integ_inv's xms1 is 4 fingers of 40 um, still under the bank's bottom plate (its vss strap
+    run kept 4.65 um tall), and integ_ni's xms2 8 fingers of 20 um, in the room below the bank
+    beside the precharge cap, its gate bar where it was (4 fingers of 40 um would not fit there
+    upright). Extracted: integ_inv 149 devices (161 before), integ_ni 116 (124); DRC and LVS
+    clean (`signoff run` of each cell's configuration, drc, lvs and pex). The same junction
+    width on p1 and p2. osc at tt on the netlist with both switches so drawn, run by ngspice in
+    a copy of `signoff sim`'s folder on this tree: 9.4319 MHz, THD 0.321 / 0.488%, quad 0.183 deg,
+    t_env1_us 4.624, vk 0.8857 V, the figures of the drawing before to the third digit. Two runs
+    of osc at tt started together on an 8-core host shared with other runs, one on the netlist
+    before and one with the 24 switch devices merged into their new finger counts, took 198 and
+    186 CPU-seconds (6% less); CI's minutes bench by bench are in the note of CI's run below.
+    xmn2, q2's four-level N sink, drawn as four 16/2 units in place of eight 8/2 (the same W/L and
+    area, 145 devices) moved the plant's balance: osc at tt read vk 0.8595 V against 0.8857,
+    THD 0.350 / 0.504% and t_env1_us 7.48 against the row's 7. The taller units move every band
+    above them; the extraction then gives c1 5.2 fF more to n2c (the cascode's source, 7.35
+    against 2.18 fF), 4.7 fF less to vdd and 3.6 fF less to vss: a few fF at c1 move vk's balance
+    by tens of mV, as note 104 found. The eight units stay; the stacks are not drawn leaner.
