@@ -2954,4 +2954,4 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     THD 0.350 / 0.504% and t_env1_us 7.48 against the row's 7. The taller units move every band
     above them; the extraction then gives c1 5.2 fF more to n2c (the cascode's source, 7.35
     against 2.18 fF), 4.7 fF less to vdd and 3.6 fF less to vss: a few fF at c1 move vk's balance
-    by tens of mV, as note 104 found. The eight units stay; the stacks are not drawn leaner.
+    by tens of mV, as note 51 found. The eight units stay; the stacks are not drawn leaner.
