@@ -5,7 +5,7 @@
 #   make seeds-table RUN=FOLDER    the design notes' table of those seeds from a run folder (FOLDER/spec/osc)
 #   make spreads RUN=FOLDER        the datasheet's table of spreads over those seeds (min, median, max, sigma)
 #   make step-check                osc at each corner at a 0.25 ns step, the reference for osc's own step
-#   make loop                      the amplitude loop's design benches (plant, servo_ac, servo_ota_tb) at each corner
+#   make loop                      the amplitude loop's design benches (servo_ac with its plant, servo_ota_tb) at each corner
 #   make plant-seeds               the plant's growth rate at the servo's preset over 10 mismatch seeds
 #   make blocks                    the block benches of peak_det, ptat_bias and centre at each corner
 #   make budget                    the DC-level budget under mismatch: one device at a time, then one
@@ -54,10 +54,10 @@ step-check: setup layout
 	  signoff sim $(CONFIG) osc --corner $$c --samples 0 --at tmax=0.25n --out build/step_$$c || exit 1; \
 	done
 
-# design benches, one corner a run in its own folder
+# design benches, one corner a run in its own folder; servo_ac runs the plant deck itself and
+# prints its gain and balance, so plant is not run on its own here
 loop: setup
 	for c in tt slow fast; do \
-	  signoff sim signoff/loop.toml plant --corner $$c --samples 0 --out build/loop_plant_$$c || exit 1; \
 	  signoff sim signoff/loop.toml servo_ac --corner $$c --samples 0 --out build/loop_servo_$$c || exit 1; \
 	  signoff sim signoff/loop.toml servo_ota_tb --corner $$c --samples 0 --out build/loop_ota_$$c || exit 1; \
 	done

@@ -82,8 +82,12 @@ def servo(f, h):
     return kp, fz, fp, g40
 
 
-def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "servo_ac.txt")
+FIGURES = ("fc_a_khz", "pm_a_deg", "fc_b_khz", "pm_b_deg", "pm_min_deg", "servo_kp",
+           "fz_khz", "fp_mhz", "servo_40m_db", "vk_ripple_mv")
+
+
+def figures(path):
+    """Every figure of the ac run in path, by name; OSError or ValueError where one can't be read."""
     try:
         f, v = columns(path)
         out = {}
@@ -92,17 +96,25 @@ def main():
             out["fc_%s_khz" % name] = fc / 1e3
             out["pm_%s_deg" % name] = pm
         kp, fz, fp, g40 = servo(f, v[0] / v[4])
-    except (OSError, ValueError, IndexError) as err:
-        print("servo_ac.py: %s: %s" % (path, err), file=sys.stderr)
-        return 1
+    except IndexError as err:
+        raise ValueError(str(err))
     out["pm_min_deg"] = min(out["pm_a_deg"], out["pm_b_deg"])
     out["servo_kp"] = kp
     out["fz_khz"] = fz / 1e3
     out["fp_mhz"] = fp / 1e6
     out["servo_40m_db"] = 20 * np.log10(g40)
     out["vk_ripple_mv"] = g40 * VPK_RIPPLE * 1e3
-    for k in ("fc_a_khz", "pm_a_deg", "fc_b_khz", "pm_b_deg", "pm_min_deg", "servo_kp",
-              "fz_khz", "fp_mhz", "servo_40m_db", "vk_ripple_mv"):
+    return out
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "servo_ac.txt")
+    try:
+        out = figures(path)
+    except (OSError, ValueError) as err:
+        print("servo_ac.py: %s: %s" % (path, err), file=sys.stderr)
+        return 1
+    for k in FIGURES:
         print("%s = %.4g" % (k, out[k]))
     return 0
 

@@ -6,19 +6,14 @@ servo_ota ac bench: the amplitude loop's gain around servo_ota with its real loa
 * at vk for ac (lbk, cbk) and closed at dc. benches/servo_ac.py prints the crossover and phase
 * margin at 0.7 and 1.4 times kint (a and b) and the servo's own gain from vpk to vk.
 
-* plant gain: the plant bench's dsigma_dvk at the corner (-1.241e7 / -1.115e7 / -1.017e7 1/(V*s)
-* at slow / tt / fast) times the detector's gain from its block bench (0.316 / 0.281 / 0.242 V per
-* unit of ln A)
+* kint (V/s per V of vk), tdet (s) and f0 (Hz) are not set here: benches/servo_ac_run.py writes
+* them as .param lines above this deck from the plant and detector decks that it runs at the
+* corner (kint = -dsigma_dvk times the detector's gain per unit of ln A, tdet the detector's lag,
+* f0 the plant's frequency), so a run without them stops on an unknown parameter
 .param ib = {vdd < 2.6 ? 5.5u : (vdd > 2.9 ? 10.9u : 7.8u)}
-* the second band (band = 1): every capacitor of the loop doubled. The plant's gain is the
-* first band's times 0.506 (the plant bench at tt on the schematic, -5.637e6 against -1.115e7
-* 1/(V*s)); the detector's lag doubles with its hold and filter, and f0 falls by the band
-* ratio, 1.95; servo_ota's banks are in (bsw at vdd)
+* the second band (band = 1): servo_ota's banks are in (bsw at vdd); the plant and detector decks
+* run in the same band
 .param band = 0
-.param kint = {(band > 0.5 ? 0.506 : 1)*(vdd < 2.6 ? 3.92e6 : (vdd > 2.9 ? 2.46e6 : 3.13e6))}
-* the detector's lag from its block bench (60 / 50 / 40 ns), and T/8 at the corner's frequency
-.param tdet = {(band > 0.5 ? 2 : 1)*(vdd < 2.6 ? 60n : (vdd > 2.9 ? 40n : 50n))}
-.param f0 = {(vdd < 2.6 ? 7.9e6 : (vdd > 2.9 ? 11.5e6 : 9.5e6))/(band > 0.5 ? 1.95 : 1)}
 ebsw bsw 0 vdd 0 {band}
 .param tref = {1/(8*f0)}
 .param vrefdc = 0.6

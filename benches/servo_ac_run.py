@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+"""The servo_ac bench: the amplitude loop's gain around servo_ota, with the plant's gain, the
+detector's gain and lag and the frequency taken from decks run at the corner.
+
+Run by signoff as a command bench, once a corner, from the project's root, with $SIGNOFF_HEADER
+(the kit's libraries at the corner, .temp, .param vdd and vload), $SIGNOFF_NETLIST (ptat_bias,
+integ_inv, integ_ni, peak_det and servo_ota, the drawn ones extracted) and $SIGNOFF_DIR. In
+$SIGNOFF_DIR, each deck in its own folder as the model bench runs its block decks
+(benches/model.py's run_deck), it
+1. runs benches/plant.sp (folder plant): the loop without its servo, vk held at nc + dvk, one
+   transient a dvk of plant.DVK. Each run's growth rate is plant.py's sigma_at_40, and their
+   straight-line fit against dvk gives dsigma_dvk (1/(V*s), negative: a higher vk damps the
+   loop) and dvk_bal. f0 is the frequency of pin I over the second half of the two runs nearest
+   the balance (dvk = -13 and +13 mV), from the rising crossings of its mean (fft.py's rule);
+2. runs benches/blocks/peak_det_tb.sp (folder peak_det), the detector's block bench on stand-in
+   copies, and reads gain_v_per_lna, vpk - vref per unit of ln A at balance, and lag_ns, the
+   larger of the time constants after its +-2% amplitude steps (from their 30% and 80%
+   crossings); in the second band the eleven detectors' band pins are tied to vdd;
+3. writes kint = -dsigma_dvk * gain (V/s per V of vk), tdet = lag and f0 as .param lines above
+   benches/servo_ac.sp, which sets none of them itself, and runs it (folder servo_ac);
+4. prints servo_ac.py's figures of that run, then kint_per_us, tdet_ns, f0_mhz and what they
+   came from (dsigma_dvk_per_v_us, dvk_bal_mv, det_gain_v).
+Each deck's CPU time goes to stderr (command.log) and to cpu.txt in $SIGNOFF_DIR.
+A deck that fails, or a figure that can't be read or is out of its plausible range, ends the
+bench with a non-zero exit and no figure.
+"""
+import os
+import re
+import resource
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import plant  # noqa: E402
+import servo_ac  # noqa: E402
+from fft import rising_crossings  # noqa: E402  (the osc bench's crossing rule)
+from model import BenchError, run_deck  # noqa: E402  (the model bench's way of running a deck)
+
+ROOT = os.getcwd()
+PLANT_DECK = "benches/plant.sp"
+DET_DECK = "benches/blocks/peak_det_tb.sp"
+SERVO_DECK = "benches/servo_ac.sp"
+# the plant runs whose frequency is f0: plant.DVK's two nearest the balance
+F0_RUNS = (1, 2)
+N_DETECTORS = 11
+# plausible ranges; a figure outside one is a failed read, not a figure
+RANGES = {"dsigma_dvk": (-1e9, -1e5), "det_gain": (0.05, 1.0), "lag_ns": (5.0, 500.0),
+          "f0": (2e6, 20e6)}
+
+
+def band():
+    return float(os.environ.get("SIGNOFF_BAND", "0"))
+
+
+def with_includes(text, params=""):
+    """A signoff deck (title line, no includes) made to stand alone beside header.spice and
+    cells.spice, with the corner's band in place of the deck's own .param band line."""
+    title, _, body = text.partition("\n")
+    body, n = re.subn(r"(?m)^\.param band = \S+$", ".param band = %g" % band(), body)
+    if n > 1:
+        raise BenchError("more than one .param band line")
+    return "%s\n.include header.spice\n.include cells.spice\n%s%s" % (title, params, body)
+
+
+def det_deck(text):
+    """peak_det's block deck; in the second band its detectors' band pins (bsw, the port after
+    nref) are tied to vdd in place of vss."""
+    if band() <= 0.5:
+        return text
+    text, n = re.subn(r"(?m)^(x\d+ .* ir\d+) 0 peak_det$", r"\1 vdd peak_det", text)
+    if n != N_DETECTORS:
+        raise BenchError("%s: %d of %d detectors' band pins found" % (DET_DECK, n, N_DETECTORS))
+    return text
+
+
+def in_range(name, value):
+    low, high = RANGES[name]
+    if not (np.isfinite(value) and low <= value <= high):
+        raise BenchError("%s = %.6g outside %.6g to %.6g" % (name, value, low, high))
+    return value
+
+
+def plant_fit(folder, runs=None):
+    """dsigma_dvk and dvk_bal from the plant runs in folder (all of plant.DVK, or the indices
+    given), each run's sigma from plant.py's sigma_at_40."""
+    runs = range(len(plant.DVK)) if runs is None else runs
+    dvk, s = [], []
+    for k in runs:
+        try:
+            s.append(plant.sigma_at_40(os.path.join(folder, "plant_%d.txt" % k)))
+        except (OSError, ValueError) as err:
+            raise BenchError("plant: %s" % err)
+        dvk.append(plant.DVK[k])
+    p = np.polyfit(dvk, s, 1)
+    return in_range("dsigma_dvk", p[0]), -p[1] / p[0], s
+
+
+def plant_f0(folder):
+    """Frequency of pin I over the second half of the runs F0_RUNS, their mean."""
+    f = []
+    for k in F0_RUNS:
+        path = os.path.join(folder, "plant_%d.txt" % k)
+        try:
+            d = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as err:
+            raise BenchError("plant: %s" % err)
+        if d.shape[1] < 2 or d.shape[0] < 100:
+            raise BenchError("plant: %s holds %s" % (path, d.shape))
+        t, x = d[:, 0], -d[:, 1]
+        m = t >= t[-1] / 2
+        tc = rising_crossings(t[m], x[m])
+        if len(tc) < 11:
+            raise BenchError("plant: %d cycles in the second half of %s" % (max(len(tc) - 1, 0), path))
+        f.append((len(tc) - 1) / (tc[-1] - tc[0]))
+    return in_range("f0", float(np.mean(f)))
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$",
+                    re.M)
+
+
+def det_figures(log):
+    """The detector's gain per unit of ln A and its lag (ns) from its block deck's printout."""
+    figs = {m.group(1): float(m.group(2)) for m in FIGURE.finditer(log)}
+    out = []
+    for name, key in (("gain_v_per_lna", "det_gain"), ("lag_ns", "lag_ns")):
+        if name not in figs:
+            raise BenchError("peak_det: %s not printed as a number" % name)
+        out.append(in_range(key, figs[name]))
+    return tuple(out)
+
+
+def servo_params(kint, tdet, f0):
+    return (".param kint = %.6g\n.param tdet = %.6g\n.param f0 = %.6g\n" % (kint, tdet, f0))
+
+
+class Cpu:
+    """CPU time of the decks run, from the children's resource usage."""
+
+    def __init__(self, work):
+        self.path = os.path.join(work, "cpu.txt")
+        self.lines = []
+
+    def run(self, name, *args, **kw):
+        r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        out = run_deck(name, *args, **kw)
+        r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        minutes = (r1.ru_utime - r0.ru_utime + r1.ru_stime - r0.ru_stime) / 60
+        self.lines.append("%s %.3f" % (name, minutes))
+        print("servo_ac_run.py: %s took %.2f CPU-minutes" % (name, minutes), file=sys.stderr)
+        with open(self.path, "w") as f:
+            f.write("\n".join(self.lines) + "\n")
+        return out
+
+
+def deck_text(path):
+    with open(os.path.join(ROOT, path)) as f:
+        return f.read()
+
+
+def main():
+    work = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (work and header and netlist):
+        raise BenchError("run by signoff (no SIGNOFF_DIR, _HEADER or _NETLIST)")
+    cpu = Cpu(work)
+
+    folder, _ = cpu.run("plant", with_includes(deck_text(PLANT_DECK)), header, netlist, work,
+                        minutes=40)
+    dsdv, dvk_bal, _ = plant_fit(folder)
+    f0 = plant_f0(folder)
+
+    _, log = cpu.run("peak_det", with_includes(det_deck(deck_text(DET_DECK))), header, netlist,
+                     work)
+    gain, lag_ns = det_figures(log)
+
+    kint = -dsdv * gain
+    tdet = lag_ns * 1e-9
+    folder, _ = cpu.run("servo_ac", with_includes(deck_text(SERVO_DECK),
+                                                  servo_params(kint, tdet, f0)),
+                        header, netlist, work, minutes=10)
+    try:
+        figs = servo_ac.figures(os.path.join(folder, "servo_ac.txt"))
+    except (OSError, ValueError) as err:
+        raise BenchError("servo_ac: %s" % err)
+
+    for k in servo_ac.FIGURES:
+        print("%s = %.4g" % (k, figs[k]))
+    print("kint_per_us = %.4g" % (kint * 1e-6))
+    print("tdet_ns = %.4g" % lag_ns)
+    print("f0_mhz = %.4g" % (f0 * 1e-6))
+    print("dsigma_dvk_per_v_us = %.4g" % (dsdv * 1e-6))
+    print("dvk_bal_mv = %.4g" % (dvk_bal * 1e3))
+    print("det_gain_v = %.4g" % gain)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as e:
+        print("servo_ac_run.py: %s" % e, file=sys.stderr)
+        sys.exit(1)
