@@ -13,13 +13,16 @@ $SIGNOFF_DIR, each deck in its own folder as the model bench runs its block deck
    loop) and dvk_bal. f0 is the frequency of pin I over the second half of the two runs nearest
    the balance (dvk = -13 and +13 mV), from the rising crossings of its mean (fft.py's rule);
 2. runs benches/blocks/peak_det_tb.sp (folder peak_det), the detector's block bench on stand-in
-   copies, and reads gain_v_per_lna, vpk - vref per unit of ln A at balance, and lag_ns, the
-   larger of the time constants after its +-2% amplitude steps (from their 30% and 80%
-   crossings); in the second band the eleven detectors' band pins are tied to vdd;
+   copies, and reads gain_mv_per_ua, vpk - vref per uA of crest about 5 uA, a_bal_ua, the crest
+   at which vpk meets vref, and lag_ns, the larger of the time constants after its +-2% amplitude
+   steps (from their 30% and 80% crossings); in the second band the eleven detectors' band pins
+   are tied to vdd. The servo holds the detector at its balance, so the loop's gain per unit of
+   ln A is gain_mv_per_ua times a_bal_ua; the bench's own gain_v_per_lna takes 5 uA in place of
+   the balance, which the replica offset's retrim to 0.43R moved to about 5.4 uA (design note 62);
 3. writes kint = -dsigma_dvk * gain (V/s per V of vk), tdet = lag and f0 as .param lines above
    benches/servo_ac.sp, which sets none of them itself, and runs it (folder servo_ac);
 4. prints servo_ac.py's figures of that run, then kint_per_us, tdet_ns, f0_mhz and what they
-   came from (dsigma_dvk_per_v_us, dvk_bal_mv, det_gain_v).
+   came from (dsigma_dvk_per_v_us, dvk_bal_mv, det_gain_v, det_bal_ua).
 Each deck's CPU time goes to stderr (command.log) and to cpu.txt in $SIGNOFF_DIR.
 A deck that fails, or a figure that can't be read or is out of its plausible range, ends the
 bench with a non-zero exit and no figure.
@@ -46,8 +49,8 @@ SERVO_DECK = "benches/servo_ac.sp"
 F0_RUNS = (1, 2)
 N_DETECTORS = 11
 # plausible ranges; a figure outside one is a failed read, not a figure
-RANGES = {"dsigma_dvk": (-1e9, -1e5), "det_gain": (0.05, 1.0), "lag_ns": (5.0, 500.0),
-          "f0": (2e6, 20e6)}
+RANGES = {"dsigma_dvk": (-1e9, -1e5), "gain_mv_per_ua": (5.0, 500.0), "a_bal_ua": (2.5, 10.0),
+          "lag_ns": (5.0, 500.0), "f0": (2e6, 20e6)}
 
 
 def band():
@@ -122,14 +125,16 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 
 
 def det_figures(log):
-    """The detector's gain per unit of ln A and its lag (ns) from its block deck's printout."""
+    """The detector's gain per unit of ln A at its balance (V), that balance (uA) and its lag
+    (ns), from its block deck's printout."""
     figs = {m.group(1): float(m.group(2)) for m in FIGURE.finditer(log)}
     out = []
-    for name, key in (("gain_v_per_lna", "det_gain"), ("lag_ns", "lag_ns")):
+    for name in ("gain_mv_per_ua", "a_bal_ua", "lag_ns"):
         if name not in figs:
             raise BenchError("peak_det: %s not printed as a number" % name)
-        out.append(in_range(key, figs[name]))
-    return tuple(out)
+        out.append(in_range(name, figs[name]))
+    slope, a_bal, lag_ns = out
+    return slope * 1e-3 * a_bal, a_bal, lag_ns
 
 
 def servo_params(kint, tdet, f0):
@@ -175,7 +180,7 @@ def main():
 
     _, log = cpu.run("peak_det", with_includes(det_deck(deck_text(DET_DECK))), header, netlist,
                      work)
-    gain, lag_ns = det_figures(log)
+    gain, a_bal, lag_ns = det_figures(log)
 
     kint = -dsdv * gain
     tdet = lag_ns * 1e-9
@@ -195,6 +200,7 @@ def main():
     print("dsigma_dvk_per_v_us = %.4g" % (dsdv * 1e-6))
     print("dvk_bal_mv = %.4g" % (dvk_bal * 1e3))
     print("det_gain_v = %.4g" % gain)
+    print("det_bal_ua = %.4g" % a_bal)
     return 0
 
 

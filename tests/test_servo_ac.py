@@ -183,10 +183,13 @@ def test_run(tmp_path, c):
         return
     assert p.returncode == 0, p.stderr
     slope = np.polyfit(DVK, g["sigma_per_s"], 1)[0]
-    kint = -slope * 0.26432721
+    # the detector's gain per unit of ln A at its balance: 52.87 mV/uA at 5.378 uA
+    gain = 52.865442e-3 * 5.3781867032
+    kint = -slope * gain
     assert figs["dsigma_dvk_per_v_us"] == pytest.approx(slope * 1e-6, rel=0.01)
     assert figs["kint_per_us"] == pytest.approx(kint * 1e-6, rel=0.01)
-    assert figs["det_gain_v"] == pytest.approx(0.2643, rel=1e-3)
+    assert figs["det_gain_v"] == pytest.approx(gain, rel=1e-3)
+    assert figs["det_bal_ua"] == pytest.approx(5.378, rel=1e-3)
     assert figs["tdet_ns"] == pytest.approx(52.18, rel=1e-3)
     # plant_wave oscillates at 9.5 MHz
     assert figs["f0_mhz"] == pytest.approx(9.5, rel=1e-3)
