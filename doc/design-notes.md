@@ -2932,3 +2932,59 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     ln units; between the release and 3 us vpk - vref swings -109 to +102 mV at tt (-77 to +84 at
     slow, -18 to +49 at fast) and vk 0.81 to 0.96 V. The bias rails of the start (nref, pr, iamp,
     iref, pg, nc) were read on the debug deck of note 143 on these cells.
+
+## servo_ac from the plant and the detector at the corner (review R38)
+
+152. **servo_ac's kint, tdet and f0 from decks run at the corner.** servo_ac.sp typed the plant's
+    gain kint (3.92e6 / 3.13e6 / 2.46e6 V/s per V at slow / tt / fast), the detector's lag tdet
+    (60 / 50 / 40 ns) and f0 (7.9 / 9.5 / 11.5 MHz), the figures of note 57, so no change in the
+    integrators or the detector moved servo_pm or servo_fc. servo_ac is now a command bench
+    (benches/servo_ac_run.py, cells ptat_bias, integ_inv, integ_ni, peak_det and servo_ota) that
+    runs, each in its own folder of the run, the plant deck (benches/plant.sp, four 6 us
+    transients at dvk = -40, -13, +13 and +40 mV; plant.py's sigma_at_40 and its straight-line
+    fit give dsigma_dvk, and f0 is pin I's frequency over the second half of the two inner runs),
+    peak_det's block deck (benches/blocks/peak_det_tb.sp, its band pins at vdd in the second band),
+    and servo_ac.sp with kint = -dsigma_dvk times the detector's gain, tdet and f0 as .param lines
+    above it; the deck sets none of the three, and a run without them stops on an undefined
+    parameter. The block deck's gain_v_per_lna is its slope per uA times 5 uA, the bench's
+    nominal crest, where the detector balanced when note 57 read it (4.985 uA at tt, note 54); since
+    the replica offset's retrim to 0.43R (note 62) it balances at 5.378 / 5.454 / 5.362 uA (tt /
+    slow / fast), so gain_v_per_lna reads 7% under the gain at the balance, where the servo holds
+    the detector. With it (commit 779f779) kint read 2.879e6 / 3.576e6 / 2.305e6 and servo_fc
+    202.5 / 195.7 / 217.7 kHz, under the row's 200 at slow. The bench takes the slope
+    (gain_mv_per_ua) times the balance (a_bal_ua): 0.2843 / 0.3212 / 0.2464 V per unit of ln A
+    against note 57's 0.281 / 0.316 / 0.242, and the model bench's one-detector deck reads
+    0.2830 / 0.3171 / 0.2472 at its own balance. tdet is lag_ns, the larger of the time constants
+    after the +-2% steps; the model deck's lag, which carries the refresh's mean delay of T/8,
+    less T/8 reads 52.89 / 62.89 / 45.20 ns. `signoff sim signoff/evlogq.toml servo_ac --corner C
+    --samples 0` on commit a156e2a (integ_ni and integ_inv extracted, the other cells from their
+    schematics; build/sa_tt, sa_slow, sa_fast, sa_band2_tt):
+
+    | figure | tt | slow | fast | tt, second band |
+    |---|---|---|---|---|
+    | dsigma_dvk, 1/(V·s) (note 57, integrated schematic) | -1.089e7 (-1.115e7) | -1.214e7 (-1.241e7) | -1.003e7 (-1.017e7) | -5.635e6 (-5.637e6) |
+    | dvk_bal, mV | 4.46 | 1.54 | 15.68 | -30.06 |
+    | detector gain at balance, V per ln A (typed) | 0.2843 (0.281) | 0.3212 (0.316) | 0.2464 (0.242) | 0.2844 |
+    | kint, V/s per V (typed) | 3.097e6 (3.13e6) | 3.901e6 (3.92e6) | 2.472e6 (2.46e6) | 1.603e6 (1.584e6) |
+    | tdet, ns (typed) | 52.18 (50) | 61.88 (60) | 42.20 (40) | 99.05 (100) |
+    | f0, MHz (typed) | 9.457 (9.5) | 7.919 (7.9) | 11.43 (11.5) | 4.856 (4.872) |
+    | servo_pm, deg (README) | 68.74 (69.0) | 70.46 (70.6) | 67.05 (67.2) | 69.07 (68.9) |
+    | servo_fc, kHz (README) | 216.6 (218.8) | 212.4 (213.4) | 232.0 (231.0) | 111.7 (110.5) |
+    | CPU-minutes: plant, block deck | 5.51, 1.84 | 6.02, 2.27 | 5.23, 1.94 | 5.32, 2.07 |
+
+    The plant reads 1.1 to 2.3% under note 57's, which was read on the integrated schematic
+    before the drawing; the lags read 2 to 3 ns over the typed round figures. CPU-minutes are the
+    decks' own (user and system time of each ngspice, in cpu.txt of the run folder); the
+    run-minutes tool reads nothing in a command bench's folder, which holds no run.sp. servo_ac
+    cost 0.1 CPU-minutes a corner as a deck and now costs 7.3 to 8.3, about 23 over CI's three
+    corners. A cheaper plant read: two runs at dvk = -40 and +40 mV of 3.5 us each. A copy of
+    the plant deck with tp at 3.5 us and the two inner runs taken out (ngspice on build/sa_tt's
+    header and cells of commit 779f779) cost 2.19 CPU-minutes and read dsigma_dvk -1.089e7 (the
+    four-run fit's, to the digits), dvk_bal 4.24 mV (4.46) and f0 over 2.5 to 3.5 us 9.461 MHz
+    (9.457). The four 6 us runs cut at 3.5 us give the outer pair -1.215e7 at slow (+0.1%) and
+    -1.006e7 at fast (+0.3%); the inner pair reads -1.068e7 / -1.273e7 / -0.942e7 at full
+    length (2 to 6% off), and at slow the states release 2.56 us into the run, so 3.5 us leaves
+    the fit its 0.5 us. The model bench's one-detector deck (benches/model/peak_det.sp through
+    fit_blocks.peak_det) costs 0.12 CPU-minutes against 1.8 to 2.3 and reads the gain within
+    1.3% and tdet within 1.6% (7.1% at fast) of the block deck's; at fast 3 ns of tdet moves the
+    phase at the crossover by 0.25 deg. Both together would cost about 2.3 CPU-minutes a corner.
