@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Loop gain of the amplitude loop around servo_ota, from benches/servo_ac.sp.
 
-Reads $SIGNOFF_DIR/servo_ac.txt (ngspice wrdata of an ac run: frequency and the complex values
-of v(outa), v(pina), v(outb), v(pinb), v(pka)). The loop gain is -v(out)/v(pin) for each of
-the two loops (a: 0.7 times the corner's plant gain, b: 1.4 times it). Prints, for each, the
-crossover fc_X_khz and the phase margin pm_X_deg, and pm_min_deg, the lower margin.
+benches/servo_ac_run.py, the servo_ac bench, runs the deck and takes these figures through
+figures(); run on its own, this script reads $SIGNOFF_DIR/servo_ac.txt (ngspice wrdata of an
+ac run: frequency and the complex values of v(outa), v(pina), v(outb), v(pinb), v(pka)). The
+loop gain is -v(out)/v(pin) for each of the two loops (a: 0.7 times the corner's plant gain, b:
+1.4 times it). Prints, for each, the crossover fc_X_khz and the phase margin pm_X_deg, and
+pm_min_deg, the lower margin.
 
 The servo's own gain H = v(outa)/v(pka), from vpk to vk, is a PI with vk's filter pole, and
 its phase runs from -90 deg up and back down: fz_khz, the zero, is where it rises through

@@ -16,8 +16,8 @@ $SIGNOFF_DIR, each deck in its own folder as the model bench runs its block deck
    copies, and reads gain_mv_per_ua, vpk - vref per uA of crest about 5 uA, a_bal_ua, the crest
    at which vpk meets vref, and lag_ns, the larger of the time constants after its +-2% amplitude
    steps (from their 30% and 80% crossings); in the second band the eleven detectors' band pins
-   are tied to vdd. The servo holds the detector at its balance, so the loop's gain per unit of
-   ln A is gain_mv_per_ua times a_bal_ua; the bench's own gain_v_per_lna takes 5 uA in place of
+   are tied to vdd. The servo holds the detector at its balance, so its gain per unit of ln A
+   there is gain_mv_per_ua times a_bal_ua; the bench's own gain_v_per_lna takes 5 uA in place of
    the balance, which the replica offset's retrim to 0.43R moved to about 5.4 uA (design note 62);
 3. writes kint = -dsigma_dvk * gain (V/s per V of vk), tdet = lag and f0 as .param lines above
    benches/servo_ac.sp, which sets none of them itself, and runs it (folder servo_ac);

@@ -2972,12 +2972,12 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     | servo_fc, kHz (README) | 216.6 (218.8) | 212.4 (213.4) | 232.0 (231.0) | 111.7 (110.5) |
     | CPU-minutes: plant, block deck | 5.51, 1.84 | 6.02, 2.27 | 5.23, 1.94 | 5.32, 2.07 |
 
-    The plant reads 1.1 to 2.3% under note 57's, which was read on the integrated schematic
-    before the drawing; the lags read 2 to 3 ns over the typed round figures. CPU-minutes are the
+    The plant reads 1.4 to 2.3% under note 57's, which was read on the integrated schematic
+    before the drawing; the lags read about 2 ns over the typed round figures. CPU-minutes are the
     decks' own (user and system time of each ngspice, in cpu.txt of the run folder); the
     run-minutes tool reads nothing in a command bench's folder, which holds no run.sp. servo_ac
-    cost 0.1 CPU-minutes a corner as a deck and now costs 7.3 to 8.3, about 23 over CI's three
-    corners. A cheaper plant read: two runs at dvk = -40 and +40 mV of 3.5 us each. A copy of
+    cost 0.1 CPU-minutes over CI's three corners as a deck (note 60) and now costs 7.2 to 8.3 a
+    corner, about 23 over the three. A cheaper plant read: two runs at dvk = -40 and +40 mV of 3.5 us each. A copy of
     the plant deck with tp at 3.5 us and the two inner runs taken out (ngspice on build/sa_tt's
     header and cells of commit 779f779) cost 2.19 CPU-minutes and read dsigma_dvk -1.089e7 (the
     four-run fit's, to the digits), dvk_bal 4.24 mV (4.46) and f0 over 2.5 to 3.5 us 9.461 MHz
@@ -2988,3 +2988,6 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     fit_blocks.peak_det) costs 0.12 CPU-minutes against 1.8 to 2.3 and reads the gain within
     1.3% and tdet within 1.6% (7.1% at fast) of the block deck's; at fast 3 ns of tdet moves the
     phase at the crossover by 0.25 deg. Both together would cost about 2.3 CPU-minutes a corner.
+    On the schematic cells (`signoff sim signoff/loop.toml servo_ac --corner tt`, the bench of
+    `make loop`, commit 187e54d) the same bench read dsigma_dvk -1.133e7, dvk_bal -79.1 mV, f0
+    9.738 MHz, kint 3.223e6, servo_pm 69.11 deg and servo_fc 224.7 kHz in 5.5 CPU-minutes.
