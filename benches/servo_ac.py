@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Loop gain of the amplitude loop around servo_ota, from benches/servo_ac.sp.
 
-Reads $SIGNOFF_DIR/servo_ac.txt (ngspice wrdata of an ac run: frequency and the complex values
-of v(outa), v(pina), v(outb), v(pinb), v(pka)). The loop gain is -v(out)/v(pin) for each of
-the two loops (a: 0.7 times the corner's plant gain, b: 1.4 times it). Prints, for each, the
-crossover fc_X_khz and the phase margin pm_X_deg, and pm_min_deg, the lower margin.
+benches/servo_ac_run.py, the servo_ac bench, runs the deck and takes these figures through
+figures(); run on its own, this script reads $SIGNOFF_DIR/servo_ac.txt (ngspice wrdata of an
+ac run: frequency and the complex values of v(outa), v(pina), v(outb), v(pinb), v(pka)). The
+loop gain is -v(out)/v(pin) for each of the two loops (a: 0.7 times the corner's plant gain, b:
+1.4 times it). Prints, for each, the crossover fc_X_khz and the phase margin pm_X_deg, and
+pm_min_deg, the lower margin.
 
 The servo's own gain H = v(outa)/v(pka), from vpk to vk, is a PI with vk's filter pole, and
 its phase runs from -90 deg up and back down: fz_khz, the zero, is where it rises through
@@ -82,8 +84,12 @@ def servo(f, h):
     return kp, fz, fp, g40
 
 
-def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "servo_ac.txt")
+FIGURES = ("fc_a_khz", "pm_a_deg", "fc_b_khz", "pm_b_deg", "pm_min_deg", "servo_kp",
+           "fz_khz", "fp_mhz", "servo_40m_db", "vk_ripple_mv")
+
+
+def figures(path):
+    """Every figure of the ac run in path, by name; OSError or ValueError where one can't be read."""
     try:
         f, v = columns(path)
         out = {}
@@ -92,17 +98,25 @@ def main():
             out["fc_%s_khz" % name] = fc / 1e3
             out["pm_%s_deg" % name] = pm
         kp, fz, fp, g40 = servo(f, v[0] / v[4])
-    except (OSError, ValueError, IndexError) as err:
-        print("servo_ac.py: %s: %s" % (path, err), file=sys.stderr)
-        return 1
+    except IndexError as err:
+        raise ValueError(str(err))
     out["pm_min_deg"] = min(out["pm_a_deg"], out["pm_b_deg"])
     out["servo_kp"] = kp
     out["fz_khz"] = fz / 1e3
     out["fp_mhz"] = fp / 1e6
     out["servo_40m_db"] = 20 * np.log10(g40)
     out["vk_ripple_mv"] = g40 * VPK_RIPPLE * 1e3
-    for k in ("fc_a_khz", "pm_a_deg", "fc_b_khz", "pm_b_deg", "pm_min_deg", "servo_kp",
-              "fz_khz", "fp_mhz", "servo_40m_db", "vk_ripple_mv"):
+    return out
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "servo_ac.txt")
+    try:
+        out = figures(path)
+    except (OSError, ValueError) as err:
+        print("servo_ac.py: %s: %s" % (path, err), file=sys.stderr)
+        return 1
+    for k in FIGURES:
         print("%s = %.4g" % (k, out[k]))
     return 0
 
