@@ -15,7 +15,11 @@ xpk vdd 0 enb deti detib detq detqb vpk vref pg nc vcas0 vcas1 ti tib tq tqb nre
 * as long at twice the step, the same points a period
 .param band = 0
 ebsw bsw 0 vdd 0 {band}
-.csparam tp = {band > 0.5 ? 12e-6 : 6e-6}
+* outer = 1: the two outer runs alone, 3.5 us each (7 in the second band), servo_ac's read of the
+* plant's gain; their slope is the four runs' within 0.3% at each corner (design notes)
+.param outer = 0
+.csparam outer = {outer}
+.csparam tp = {(band > 0.5 ? 2 : 1)*(outer > 0.5 ? 3.5e-6 : 6e-6)}
 .csparam tq = {band > 0.5 ? 1e-9 : 0.5e-9}
 bk vkb 0 v = v(nc) + dvk
 rk vkb vk 100k
@@ -24,25 +28,19 @@ vlq ioq 0 {vload}
 .option method=gear reltol=1e-4
 .save i(vli) i(vlq) v(vk) v(nc)
 .control
-alterparam dvk = -0.04
-reset
-tran $&tq $&tp 0 $&tq
-wrdata plant_0.txt i(vli) v(vk) v(nc)
-destroy all
-alterparam dvk = -0.013
-reset
-tran $&tq $&tp 0 $&tq
-wrdata plant_1.txt i(vli) v(vk) v(nc)
-destroy all
-alterparam dvk = 0.013
-reset
-tran $&tq $&tp 0 $&tq
-wrdata plant_2.txt i(vli) v(vk) v(nc)
-destroy all
-alterparam dvk = 0.04
-reset
-tran $&tq $&tp 0 $&tq
-wrdata plant_3.txt i(vli) v(vk) v(nc)
-destroy all
+set dvks = ( -0.04 -0.013 0.013 0.04 )
+set names = ( 0 1 2 3 )
+if $&outer > 0.5
+  set runs = ( 1 4 )
+else
+  set runs = ( 1 2 3 4 )
+end
+foreach k $runs
+  alterparam dvk = $dvks[$k]
+  reset
+  tran $&tq $&tp 0 $&tq
+  wrdata plant_{$names[$k]}.txt i(vli) v(vk) v(nc)
+  destroy all
+end
 .endc
 .end

@@ -7,11 +7,13 @@ Run by signoff as a command bench, once a corner, from the project's root, with 
 integ_inv, integ_ni, peak_det and servo_ota, the drawn ones extracted) and $SIGNOFF_DIR. In
 $SIGNOFF_DIR, each deck in its own folder as the model bench runs its block decks
 (benches/model.py's run_deck), it
-1. runs benches/plant.sp (folder plant): the loop without its servo, vk held at nc + dvk, one
-   transient a dvk of plant.DVK. Each run's growth rate is plant.py's sigma_at_40, and their
-   straight-line fit against dvk gives dsigma_dvk (1/(V*s), negative: a higher vk damps the
-   loop) and dvk_bal. f0 is the frequency of pin I over the second half of the two runs nearest
-   the balance (dvk = -13 and +13 mV), from the rising crossings of its mean (fft.py's rule);
+1. runs benches/plant.sp (folder plant) with outer = 1: the loop without its servo, vk held at
+   nc + dvk, one 3.5 us transient at each of plant.DVK's two outer values (-40 and +40 mV;
+   7 us in the second band). Each run's growth rate is plant.py's sigma_at_40, and the line
+   through the two gives dsigma_dvk (1/(V*s), negative: a higher vk damps the loop) and dvk_bal,
+   within 0.3% of the four 6 us runs' fit at each corner (design note 152). f0 is the frequency
+   of pin I over the last 0.8 us of both runs (1.6 in the second band), after the states'
+   release at every corner, from the rising crossings of its mean (fft.py's rule);
 2. runs benches/blocks/peak_det_tb.sp (folder peak_det), the detector's block bench on stand-in
    copies, and reads gain_mv_per_ua, vpk - vref per uA of crest about 5 uA, a_bal_ua, the crest
    at which vpk meets vref, and lag_ns, the larger of the time constants after its +-2% amplitude
@@ -45,8 +47,10 @@ ROOT = os.getcwd()
 PLANT_DECK = "benches/plant.sp"
 DET_DECK = "benches/blocks/peak_det_tb.sp"
 SERVO_DECK = "benches/servo_ac.sp"
-# the plant runs whose frequency is f0: plant.DVK's two nearest the balance
-F0_RUNS = (1, 2)
+# the plant runs read (plant.DVK's outer two) and the stretch at each run's end whose frequency is f0
+PLANT_RUNS = (0, 3)
+F0_SPAN = 0.8e-6
+F0_CYCLES = 5
 N_DETECTORS = 11
 # plausible ranges; a figure outside one is a failed read, not a figure
 RANGES = {"dsigma_dvk": (-1e9, -1e5), "gain_mv_per_ua": (5.0, 500.0), "a_bal_ua": (2.5, 10.0),
@@ -57,14 +61,28 @@ def band():
     return float(os.environ.get("SIGNOFF_BAND", "0"))
 
 
+def set_param(body, name, value):
+    """The deck's one .param NAME line set to value (a deck without one is left as it is)."""
+    body, n = re.subn(r"(?m)^\.param %s = \S+$" % name, ".param %s = %g" % (name, value), body)
+    if n > 1:
+        raise BenchError("more than one .param %s line" % name)
+    return body, n
+
+
 def with_includes(text, params=""):
     """A signoff deck (title line, no includes) made to stand alone beside header.spice and
     cells.spice, with the corner's band in place of the deck's own .param band line."""
     title, _, body = text.partition("\n")
-    body, n = re.subn(r"(?m)^\.param band = \S+$", ".param band = %g" % band(), body)
-    if n > 1:
-        raise BenchError("more than one .param band line")
+    body, _ = set_param(body, "band", band())
     return "%s\n.include header.spice\n.include cells.spice\n%s%s" % (title, params, body)
+
+
+def plant_deck(text):
+    """The plant deck with its two outer runs alone (.param outer = 1)."""
+    text, n = set_param(text, "outer", 1)
+    if n != 1:
+        raise BenchError("%s: no .param outer line" % PLANT_DECK)
+    return text
 
 
 def det_deck(text):
@@ -85,10 +103,9 @@ def in_range(name, value):
     return value
 
 
-def plant_fit(folder, runs=None):
-    """dsigma_dvk and dvk_bal from the plant runs in folder (all of plant.DVK, or the indices
-    given), each run's sigma from plant.py's sigma_at_40."""
-    runs = range(len(plant.DVK)) if runs is None else runs
+def plant_fit(folder, runs=PLANT_RUNS):
+    """dsigma_dvk and dvk_bal from the plant runs in folder (the indices of plant.DVK given),
+    each run's sigma from plant.py's sigma_at_40."""
     dvk, s = [], []
     for k in runs:
         try:
@@ -101,9 +118,11 @@ def plant_fit(folder, runs=None):
 
 
 def plant_f0(folder):
-    """Frequency of pin I over the second half of the runs F0_RUNS, their mean."""
+    """Frequency of pin I over the last F0_SPAN of the runs PLANT_RUNS (twice as long in the
+    second band), their mean."""
+    span = F0_SPAN * (2 if band() > 0.5 else 1)
     f = []
-    for k in F0_RUNS:
+    for k in PLANT_RUNS:
         path = os.path.join(folder, "plant_%d.txt" % k)
         try:
             d = np.loadtxt(path, ndmin=2)
@@ -112,10 +131,11 @@ def plant_f0(folder):
         if d.shape[1] < 2 or d.shape[0] < 100:
             raise BenchError("plant: %s holds %s" % (path, d.shape))
         t, x = d[:, 0], -d[:, 1]
-        m = t >= t[-1] / 2
+        m = t >= t[-1] - span
         tc = rising_crossings(t[m], x[m])
-        if len(tc) < 11:
-            raise BenchError("plant: %d cycles in the second half of %s" % (max(len(tc) - 1, 0), path))
+        if len(tc) < F0_CYCLES + 1:
+            raise BenchError("plant: %d cycles in the last %.2g us of %s"
+                             % (max(len(tc) - 1, 0), span * 1e6, path))
         f.append((len(tc) - 1) / (tc[-1] - tc[0]))
     return in_range("f0", float(np.mean(f)))
 
@@ -173,8 +193,8 @@ def main():
         raise BenchError("run by signoff (no SIGNOFF_DIR, _HEADER or _NETLIST)")
     cpu = Cpu(work)
 
-    folder, _ = cpu.run("plant", with_includes(deck_text(PLANT_DECK)), header, netlist, work,
-                        minutes=40)
+    folder, _ = cpu.run("plant", with_includes(plant_deck(deck_text(PLANT_DECK))), header,
+                        netlist, work, minutes=40)
     dsdv, dvk_bal, _ = plant_fit(folder)
     f0 = plant_f0(folder)
 

@@ -182,7 +182,9 @@ def test_run(tmp_path, c):
         assert "servo_ac_run.py:" in p.stderr
         return
     assert p.returncode == 0, p.stderr
-    slope = np.polyfit(DVK, g["sigma_per_s"], 1)[0]
+    # the line through the two outer runs, the ones the bench reads
+    sg = g["sigma_per_s"]
+    slope = (sg[3] - sg[0]) / (DVK[3] - DVK[0])
     # the detector's gain per unit of ln A at its balance: 52.87 mV/uA at 5.378 uA
     gain = 52.865442e-3 * 5.3781867032
     kint = -slope * gain
