@@ -16,8 +16,10 @@ evlogq loopgain bench: the running amplitude loop's gain from a small sine in se
 * vk's 4*f0 ripple leaves in a tone's bin over 20 us.
 * benches/loopgain.py reads the Fourier component of each side at each tone over the window, the
 * loop gain T = -A/B, its crossover and its phase margin there; it checks the envelope of pin I
-* settled over the last 1 us before t_on. tmax 2 ns: the envelope's loop is all it reads.
-.param tmax = 2n
+* settled over the last 1 us before t_on. tmax 1 ns: at 2 ns the margin read 0.9 deg low at tt
+* and 1.7 deg low at fast, where f0 is highest, against 1 ns, which reads within 0.1 deg of 0.5 ns
+* at tt (design notes)
+.param tmax = 1n
 .param vinj = 1m
 .param fb = 50k
 .param t_on = 8u t_ramp = 2u t_read = 14u
@@ -45,7 +47,7 @@ binj vkb vka v = {vinj}*v(on)*(sin({6*pi*fb}*time) + sin({10*pi*fb}*time + {1.6*
 + + sin({14*pi*fb}*time + {0.8*pi}) + sin({18*pi*fb}*time + {1.6*pi}) + sin({22*pi*fb}*time))
 .option method=gear reltol=1e-4
 .save i(vli) v(vka) v(vkb) v(vpk) v(vref) v(en) v(on)
-.tran 2n {tstop} 0 {tmax}
+.tran 1n {tstop} 0 {tmax}
 .control
 run
 * the run's own CPU time into run.log, for the bench's cost
