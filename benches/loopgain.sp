@@ -17,8 +17,8 @@ evlogq loopgain bench: the running amplitude loop's gain from a small sine in se
 * benches/loopgain.py reads the Fourier component of each side at each tone over the window, the
 * loop gain T = -A/B, its crossover and its phase margin there; it checks the envelope of pin I
 * settled over the last 1 us before t_on. tmax 1 ns: at 2 ns the margin read 0.9 deg low at tt
-* and 1.7 deg low at fast, where f0 is highest, against 1 ns, which reads within 0.1 deg of 0.5 ns
-* at tt (design notes)
+* and 1.7 deg low at fast, where f0 is highest, against 1 ns, which reads 0.07 deg below 0.5 ns at
+* tt and 0.24 deg below it at fast (design notes)
 .param tmax = 1n
 .param vinj = 1m
 .param fb = 50k

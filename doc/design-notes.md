@@ -2932,3 +2932,59 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     ln units; between the release and 3 us vpk - vref swings -109 to +102 mV at tt (-77 to +84 at
     slow, -18 to +49 at fast) and vk 0.81 to 0.96 V. The bias rails of the start (nref, pr, iamp,
     iref, pg, nc) were read on the debug deck of note 143 on these cells.
+151. **The running amplitude loop's gain and phase margin on the whole macro (review R38).**
+    benches/loopgain.sp places the macro's leaf cells as top/evlogq.spice does, but for one split:
+    servo_ota's output (vka, side a) and integ_inv's damping input (vkb, side b) are two nets with a
+    bench source between them, v(vkb) - v(vka) = v_inj. Started as osc.sp is (supply ramp with en
+    low, en at 1 us, both pins at vload, no .ic); from 7 us after en the injection rises over 2 us
+    on a raised cosine to five tones of 1 mV each at 0.15, 0.25, 0.35, 0.45 and 0.55 MHz, odd
+    multiples of a 50 kHz base (Schroeder's phases, 2.67 mV peak), and the read window is the run's
+    last 20 us, from 13 us after en. benches/loopgain.py fits each side over the window,
+    Hann-weighted least squares on a constant, a line and every harmonic of 50 kHz to 1.2 MHz, and
+    reads T = -A/B at each tone, the crossover where |T| falls through 1 (log interpolation between
+    the bracketing tones) and 180 + arg T there; it refuses a record whose envelope of pin I spans
+    over 1% across the last 1 us before the injection, or whose tones hold under 95% of v_inj's
+    power. A rectangular window read the slow corner's 150 kHz tone 3.3 deg off: the loop's slow
+    tail in the window has curvature that a line does not take out, 0.11 mV at 50 kHz in the
+    rectangular fit against 0.009 mV Hann-weighted. `signoff sim signoff/evlogq.toml loopgain
+    --corner C --samples 0 --out build/lg1_C` on commit 02f03ad's tree (the drawn core: integ_ni and
+    integ_inv extracted, capacitance only, the other five blocks their schematics; the cells of
+    commit aef87de), 1 ns largest step:
+    | corner | loop_fc_khz | loop_pm_deg | abs(T) at 0.15 / 0.25 / 0.35 / 0.45 / 0.55 MHz | arg T (deg) | CPU-min |
+    |---|---|---|---|---|---|
+    | tt | 302.0 | 64.22 | 2.214 / 1.242 / 0.844 / 0.638 / 0.513 | -119.5 / -115.9 / -115.7 / -116.1 / -117.4 | 5.2 |
+    | slow | 276.7 | 61.92 | 2.038 / 1.122 / 0.765 / 0.586 / 0.476 | -122.1 / -118.5 / -117.1 / -117.7 / -119.4 | 4.7 |
+    | fast | 339.5 | 66.06 | 2.467 / 1.392 / 0.968 / 0.736 / 0.591 | -119.6 / -114.2 / -113.9 / -115.1 / -116.8 | 4.8 |
+    loop_fc is met at every corner; loop_pm is unmet at tt (64.22 deg) and slow (61.92), met at fast
+    (66.06). servo_ac on the same tree reads servo_pm 69.0 / 70.6 / 67.2 deg and servo_fc 218.8 /
+    213.4 / 231.0 kHz at tt / slow / fast at 0.7 times its typed-in plant gain; its loop a divided
+    by 0.7, the typed-in plant at 1.0 times, crosses at 306.2 / 299.7 / 321.9 kHz with 71.2 / 72.1 /
+    70.0 deg. Against that, the running loop's |T| over the five tones is 0.94 to 1.02 / 0.89 to
+    0.97 / 1.03 to 1.06 times the model's, close to kint, and its phase lags the model's by 3.7 to
+    7.6 / 8.8 to 10.0 / 0.0 to 7.2 deg, rising with frequency at tt and fast and flat at slow: the
+    typed-in plant and detector miss 4 to 10 deg of lag at the crossover (the margin 7.0 / 10.1 /
+    4.0 deg under the model's at 1.0 times), which is R38's point. Which block holds that lag is not
+    read here (the centring loops, whose 0.62 us lies on the same time scale (R37), the detector's
+    response beyond its 50 ns lag and T/8, or the plant's own phase). The checks, each one run: the
+    2 ns step (commit 9b27ac1, build/lg_C) read 299.1 / 274.5 / 334.5 kHz and 63.38 / 61.34 / 64.39
+    deg, 0.9, 0.6 and 1.7 deg under 1 ns; 0.5 ns (`--at tmax=0.5n`) read 302.6 kHz and 64.29 deg at
+    tt, 340.8 kHz and 66.30 deg at fast, so the deck steps at 1 ns, which still reads 0.07 and 0.24
+    deg low there (10.1 and 9.3 CPU-minutes at 0.5 ns). Linearity at tt (commit 9b27ac1, 2 ns, `--at
+    vinj=2m`): 299.08 kHz and 63.39 deg against 299.12 and 63.38 at 1 mV, every tone's |T| within
+    0.02% and arg T within 0.01 deg; the envelope's peak-to-peak in the window 5.77% against 2.88%,
+    and the largest second-order product on side a (an even harmonic of 50 kHz) 0.005 mV against the
+    tones' 0.57 to 1.17 mV at 1 mV, 0.016 mV at 2 mV. The window 10 us later at fast (2 ns, `--at
+    t_read=24u`, 44 us): 334.52 kHz and 64.397 deg against 334.54 and 64.392, so neither the
+    injection's start nor the loop's tail reaches the window (4.8 CPU-minutes). The waveforms (vk on
+    both sides, vpk - vref, pin I's envelope cycle by cycle; scratch plots, not committed): before
+    the injection vk is one net, within a band of 3.2 / 4.9 / 3.2 mV (its 4*f0 ripple and what is
+    left of its drift) about 0.885 / 0.916 / 0.869 V, vpk - vref within -2.7 to +1.7 mV at tt, and
+    the envelope spans 0.05 / 0.43 / 0.43% over the last 1 us; at fast it is still falling on the
+    loop's tail (43.82 to 43.29 uA from 5 to 7 us after en, 43.03 uA in the window), at slow it
+    stands 0.4% above its window mean. With the tones on, vk moves about +-4 mV on either side,
+    vpk - vref -5.6 to +5.3 mV at tt (-7.5 to +7.7 at slow), and the envelope 2.8 / 3.3 / 2.4%
+    p-p about a mean within 0.6% of its value before; vpk - vref averages -0.05 / +0.01 / -0.09 mV
+    over the window. The bench adds about 15 CPU-minutes to a whole run (three corners at 1 ns).
+    tests/test_loopgain.py (11 tests) writes records from a known T at each tone with a 40 MHz
+    ripple, the carrier and a drift; copies of the script with T = +A/B, with T = -B/A and with the
+    base doubled each failed the three known cases.
