@@ -2932,3 +2932,41 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     ln units; between the release and 3 us vpk - vref swings -109 to +102 mV at tt (-77 to +84 at
     slow, -18 to +49 at fast) and vk 0.81 to 0.96 V. The bias rails of the start (nref, pr, iamp,
     iref, pg, nc) were read on the debug deck of note 143 on these cells.
+150. **The supply step reads where in the cycle it lands, not a net of integ_ni (supply_step,
+    review P10).** loopstep at slow (`signoff sim`, no samples) read supply_dev_pct 8.168% on
+    commit aef87de and 5.36% on commit e86ecbc, the tree before the banks. integ_ni's extracted
+    subcircuits of the two runs, pair by pair: 21 pairs differ, none of them on vdd, pr, pc, pg,
+    nn, ct, x, r1, vbr, vbt, detb or fb (each of those pairs the same to the digit); c2 to vss
+    +6.03 fF (31.22 against 25.20), kk to vss +3.22, pre to vss +0.50, c2 to pre +0.31, c2 to kk
+    +0.13, kk to pre +0.06, and 13 pairs of the new nets p2, bsw and kb (p2 to vss 58.9 fF, bsw
+    to vss 22.8, bsw to p2 7.6, kb to vss 5.0, c2 to p2 4.8); the devices differ in C2 (53.05 um
+    against 53.9) and the banks. Copies of commit aef87de's run folder, run by ngspice alone
+    (one thread) and read by benches/loopstep.py: every capacitor of integ_ni set to the old
+    drawing's (the new nets' dropped) 6.44%, the old drawing's extracted integ_ni in place of the
+    new 2.676% (note 139's 2.68). Each moved the frequency (7.907 MHz over 12.5 to 14 us on
+    commit aef87de, 7.967 and 7.900 on the two), so the step, about 103 cycles after en, landed
+    elsewhere in the cycle: 0.594 cycles after pin I's rising mean crossing on commit aef87de,
+    0.296 and 0.087 on the two, 0.946 on commit e86ecbc (7.884 MHz). The same two with t_vs
+    moved so that the step lands at 0.594 (+37.4 and +64.2 ns, the run's end with it) read 8.192
+    and 8.181%: all the changed pairs and devices together carry 0.02 points at one phase, so no
+    half of them was bisected further. Nothing in the drawing is changed.
+    - Commit aef87de's deck with t_vs moved by eighths of the period, slow, the step's place in
+      cycles and supply_dev_pct: 0.094 2.974, 0.219 5.893, 0.345 6.810, 0.470 7.484, 0.594
+      8.168 (the row's run), 0.719 4.777, 0.844 4.267, 0.946 5.368. The two hybrids fall on it
+      (6.44 at 0.296 against 6.45 between its points; 2.676 at 0.087 against 2.974 at 0.094),
+      and so does commit e86ecbc's 5.36 at 0.946.
+    - Commit e86ecbc's deck the same way: 0.072 2.787, 0.196 5.998, 0.321 6.603, 0.446 7.839,
+      0.571 8.738, 0.696 6.473, 0.821 3.378, 0.946 5.360 (the row's run): the tree before the
+      banks misses the row at its worst phase by more than commit aef87de does.
+    - Commit aef87de at tt (eighths of 106.0 ns): 0.034 2.728, 0.158 4.454, 0.284 5.799, 0.409
+      6.805, 0.534 6.398 (the row's run), 0.658 4.654, 0.784 2.858, 0.908 4.954; at fast (vdd
+      down, eighths of 87.6 ns): 0.005 4.092, 0.130 2.398 (the row's run), 0.256 4.400, 0.380
+      5.251, 0.506 5.751, 0.630 3.762, 0.755 2.908, 0.880 5.633.
+    - Within 0.6 us of the step the envelope jumps by -5.4 to +8.7% of its final value with the
+      phase (pin I, slow, either tree), over a later dip of -0.8 to -2.2% that keeps its sign; a
+      0.3% change of frequency moves the row's one reading by a factor of three. The worst of
+      eight phases reads 8.17 / 6.81 / 5.75% at slow / tt / fast (slow's between 0.47 and 0.72
+      not resolved). What a mend must lower is the charge the step puts on the two states (note
+      116's shares, review P12), not one net's coupling, and the row reads it only at more
+      phases (P10). 32 runs of 2.6 to 3.4 CPU-minutes each, 94.7 in all, beside the four
+      `signoff sim` runs (3.5, 3.1, 2.9 and 3.0 CPU-minutes at slow, slow on e86ecbc, tt, fast).
