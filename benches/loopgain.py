@@ -39,11 +39,13 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from fft import read_waveform, rising_crossings  # noqa: E402  (the osc bench's rules)
 
-F_BASE = 50e3  # the deck's fb: the window is one of its periods
+# the second band (SIGNOFF_BAND 1, the band pin high): the deck doubles every time, fb halves
+SCALE = 2 if float(os.environ.get("SIGNOFF_BAND", "0")) > 0.5 else 1
+F_BASE = 50e3 / SCALE  # the deck's fb: the window is one of its periods
 HARMONICS = [3, 5, 7, 9, 11]  # the deck's tones, in multiples of F_BASE
-CLEAR_US = 3.0  # least time from the injection's full amplitude to the window
+CLEAR_US = 3.0 * SCALE  # least time from the injection's full amplitude to the window
 TONE_POWER = 0.95  # least share of v_inj's power about its line in the tones
-PRE_US = 1.0  # the stretch before the injection that must be settled
+PRE_US = 1.0 * SCALE  # the stretch before the injection that must be settled
 SETTLED = 0.01  # the span of the cycles' amplitudes there, over their mean
 MIN_CYCLES = 5  # least whole cycles in that stretch
 MIN_ENV_UA = 1.0  # below this there is no oscillation

@@ -19,16 +19,19 @@ evlogq loopgain bench: the running amplitude loop's gain from a small sine in se
 * settled over the last 1 us before t_on. tmax 1 ns: at 2 ns the margin read 0.9 deg low at tt
 * and 1.7 deg low at fast, where f0 is highest, against 1 ns, which reads 0.07 deg below 0.5 ns at
 * tt and 0.24 deg below it at fast (design notes)
-.param tmax = 1n
+* band: 0 for the first band (the pin at vss), 1 for the second (the pin tied to vdd), where
+* the loop's capacitors double with the states' and its crossover halves: every time of the run
+* doubles, the step too, and the base halves (loopgain.py reads the band alike)
+.param band = 0
+.param sc = {band > 0.5 ? 2 : 1}
+.param tmax = {sc*1n}
 .param vinj = 1m
-.param fb = 50k
-.param t_on = 8u t_ramp = 2u t_read = 14u
+.param fb = {50k/sc}
+.param t_on = {sc*8u} t_ramp = {sc*2u} t_read = {sc*14u}
 .param tstop = {t_read + 1/fb}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 iamp 0 iamp dc 10u
-* band: 0 for the first band (the pin at vss), 1 for the second (the pin tied to vdd)
-.param band = 0
 eband band 0 vdd 0 {band}
 * the top's leaf cells, vss at 0
 xbs vdd 0 band dl bsw band_sel

@@ -435,8 +435,8 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - R38
      - servo_ac types the plant's gain and the detector's lag by corner, so servo_pm and servo_fc cannot see the running loop.
      - margin
-     - Not built yet.
-     - none yet. open.
+     - Built: servo_ac is a command bench that runs the plant deck (its two outer runs) and the detector's block deck at the corner and takes kint, tdet and f0 from them (design note 152); the loopgain bench reads the running loop on the whole macro from five 1 mV tones in series with vk (design note 151), with rows loop_pm (at least 65 deg) and loop_fc (at least 200 kHz) at every corner, and the same in the second band in make band2.
+     - servo_ac at tt, slow and fast: servo_pm 68.74 / 70.46 / 67.05 deg, servo_fc 216.6 / 212.4 / 232.0 kHz (design note 152); loopgain: loop_fc 302.0 / 276.7 / 339.5 kHz, loop_pm 64.21 / 61.92 / 66.06 deg, unmet at tt and slow; the centring loops hold about 2 deg of the lag (design note 154). open (pending loop_pm).
    * - R39
      - The second band's seeds and start rows miss what fails in the first band.
      - margin
@@ -526,7 +526,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - A single 10 ns supply step kicks the states at one phase, so its reading depends on where in the cycle it lands.
      - fails supply_step by luck
      - Not built: the row reads one step a corner (up at tt and slow, down at fast).
-     - supply_step at every corner (design note 116). open for more phases.
+     - supply_step at every corner (design note 116); the step moved by eighths of the period reads 2.97 to 8.17% at slow, 2.73 to 6.81 at tt and 2.40 to 5.75 at fast, and 2.79 to 8.74 at slow on the tree before the banks, so the row's one phase passed or failed by where it landed (design note 150). open for more phases (pending supply_step).
    * - P11
      - A permanent step either moves loop_overshoot off its corner's supply or reads supply_step at the amplitude the iamp step left.
      - margin

@@ -54,7 +54,7 @@ failed is listed, with its reason, in signoff/pending, which `make test` prints.
 | `make seeds BENCH=osc [SEED=S]` | osc at tt with the 30 mismatch seeds of quad_mismatch at its 2 ns step, or with another draw (SEED=S: sample k at `.option seed=S·10000+k`) |
 | `make seeds-table RUN=FOLDER` | the design notes' table of those seeds from a run folder |
 | `make step-check` | osc at a 0.25 ns step at each corner, the reference for the bench's own step |
-| `make loop` | the amplitude loop's design benches (plant, servo_ac, servo_ota_tb) at each corner |
+| `make loop` | the amplitude loop's design benches (servo_ac, which runs the plant and the detector's block deck, and servo_ota_tb) at each corner on the schematic |
 | `make plant-seeds` | the plant's growth rate at the servo's preset over 10 mismatch seeds |
 | `make blocks` | the block benches of peak_det, ptat_bias and centre at each corner |
 | `make budget` | the DC-level budget under mismatch, one device at a time and then one device family over 10 seeds, on the schematic at tt (about 140 CPU-minutes) |
@@ -261,15 +261,16 @@ the damping tail, its mirror and xmds are series stacks of units, each group com
 with a dummy of its unit at each end, and the mirror's dd and its stack midpoints are drawn by
 hand in the script, of one length a side. Each cell holds its second-band banks beside its
 state cap, their ground-side switches wired by hand (design note 131); the core is 0.0387 mm².
-Areas are from `signoff run signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml` in
-CI's run of commit 12d204a, the wiring from the same run's extracted netlists (the sum of their
-capacitors), and the pictures from the banks' drawing of commit 8c0a58d (`make layout-png`),
-before C1, C2 and integ_inv's xcpre were drawn a little smaller (design note 133).
+The banks' switches are drawn in 4 fingers of 40 um (integ_inv) and 8 of 20 um (integ_ni), so
+that each extracts to a few devices (design note 153). Areas, the wiring (the sum of the extracted
+netlists' capacitors) and the pictures are from the drawing of commit 4283c74 (`signoff run
+signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml`, drc, lvs and pex, and `make
+layout-png`).
 
 | cell | size | extracted wiring | picture |
 |---|---|---|---|
-| integ_ni | 18,105 um² (77.8 um tall) | 655 fF | doc/integ_ni_layout.png |
-| integ_inv | 20,615 um² (137.05 um tall) | 1,285 fF | doc/integ_inv_layout.png |
+| integ_ni | 18,105 um² (77.8 um tall) | 650 fF | doc/integ_ni_layout.png |
+| integ_inv | 20,615 um² (137.05 um tall) | 1,280 fF | doc/integ_inv_layout.png |
 
 signoff/integ_ni.toml and signoff/integ_inv.toml judge each cell alone (kind analog): DRC in
 the kit's KLayout deck, LVS by Magic and Netgen, extraction of capacitance, and one row on the

@@ -517,15 +517,15 @@ above the transistors (design note 73). vk holds a quiet level between the event
 
 ![integ_ni layout](integ_ni_layout.png)
 
-Figure 6. Drawing of integ_ni, 177.3 × 77.8 um, with its state capacitor, mirrors and pin
-stage (make layout-png).
+Figure 6. Drawing of integ_ni, 232.7 × 77.8 um, with its state capacitor, mirrors and pin
+stage (make layout-png, the drawing of commit 4283c74).
 
 ![integ_inv layout](integ_inv_layout.png)
 
-Figure 7. Drawing of integ_inv, 118.9 × 137.1 um, with its state capacitor, damping input,
+Figure 7. Drawing of integ_inv, 150.4 × 137.1 um, with its state capacitor, damping input,
 its matched stacks (q2's source and sink, the damping tail, mirror and xmds, each
 common-centroid with dummies), mirrors and pin stage (make layout-png, the drawing of commit
-2ea3379).
+4283c74).
 
 Every plot except the two drawings is made by `python3 doc/plots.py BUILD`, where BUILD is the
 macro's sign-off folder (build/signoff/evlogq after `make signoff`). The script reads the runs'

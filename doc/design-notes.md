@@ -3105,3 +3105,22 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     above them; the extraction then gives c1 5.2 fF more to n2c (the cascode's source, 7.35
     against 2.18 fF), 4.7 fF less to vdd and 3.6 fF less to vss: a few fF at c1 move vk's balance
     by tens of mV, as note 51 found. The eight units stay; the stacks are not drawn leaner.
+154. **The running loop's lag: the centring loops hold about 2 deg of it.** loopgain on the tree
+    with the lean switches (note 153; `signoff sim signoff/evlogq.toml loopgain --corner C
+    --samples 0`, build/lg_C, commit ea781d3's tree): 302.01 kHz and 64.21 deg at tt, 276.71 kHz
+    and 61.92 deg at slow, note 151's figures to the second digit; 4.6 CPU-minutes at tt. The same
+    decks run by ngspice in copies of those folders with the trims held at zero (each integrator's
+    vbt tied to its vbr, as the plant bench ties them, and centre's outputs on nodes of their
+    own; build/lgx/nocentre_C): 297.4 kHz and 66.06 deg at tt, 274.2 kHz and 64.36 deg at slow,
+    arg T 0.6 to 1.7 deg less lagging at every tone. So the centring loops, whose time constant
+    lies on the amplitude loop's (R37), take about 2 deg of margin, and 2 to 8 deg of lag against
+    servo_ac's typed-in plant and detector remain with the trims held: the plant deck reads the
+    envelope's growth rate at fixed vk, and the detector's block deck its response to steps of
+    the crest, and neither reads their phase at 0.3 MHz. No servo change is built: arg T is flat
+    within 1 deg from 0.25 to 0.55 MHz at each corner, so a lower crossover gains nothing, and a
+    lower zero (Cc larger) lengthens the tail Rz·Cc that env_settle and quad_mismatch's seeds read
+    (R45). loop_pm stays pending at tt and slow with these figures. servo_ac as built (note 152)
+    with the plant's two outer runs of 3.5 us (plant.sp's outer = 1) at tt on this tree: servo_pm
+    68.74 deg, servo_fc 216.5 kHz, kint 3.095e6, tdet 52.18 ns, f0 9.459 MHz, dsigma_dvk
+    -1.089e7, the four-run figures but for dvk_bal (4.24 against 4.46 mV); 1.52 CPU-minutes of
+    plant and 1.79 of the detector's block deck (build/sa_tt).
