@@ -3124,3 +3124,24 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     68.74 deg, servo_fc 216.5 kHz, kint 3.095e6, tdet 52.18 ns, f0 9.459 MHz, dsigma_dvk
     -1.089e7, the four-run figures but for dvk_bal (4.24 against 4.46 mV); 1.52 CPU-minutes of
     plant and 1.79 of the detector's block deck (build/sa_tt).
+155. **A lead in servo_ota for the plant's own lag: loop_pm met at every corner.** The records of
+    note 154's loopgain runs, taken apart at each tone (a scratch reader of loopgain.txt: pin I's
+    envelope cycle by cycle, its tone components E beside those of vk's two sides and of
+    vpk - vref, each by loopgain.py's Hann-weighted fit): the detector's D/E reads 0.288 / 0.324 V
+    per unit of ln A at tt / slow, its block deck's gain, with 3.4 to 12.7 deg of lag at 0.15 to
+    0.55 MHz at tt (-6.7 deg at 0.3 MHz, 62 ns, its block lag and T/8); the servo's A/D is
+    servo_ac's H within 1.2 deg; the plant's E/B has |dsigma/dvk| 1.00 to 1.10e7 / 1.06 to
+    1.18e7 1/(V*s), the plant deck's, but lags an integrator by 3.7 to 7.3 deg at tt and 7.6 to
+    9.7 deg at slow (3.4 to 6.3 and 6.3 to 7.4 with the trims held at zero). servo_ac's typed-in
+    plant is an integrator, so its margin misses that lag; the lag is not a delay (it does not
+    grow with frequency) and which part of the plant holds it is not read. The servo takes it
+    back with a lead: 1 pF of cap_cmim across xrd2, one of the four units of Rd, so that Gm rises
+    by about a quarter of Rd's share above about 0.2 MHz. servo_ac.sp on build/sa_tt's header
+    and cells with the lead across one unit (ngspice, scratch copies): C = 1 / 2 / 3 pF moved H's
+    phase at 0.3 MHz by +5.3 / +6.1 / +5.4 deg and its gain by +5.7 / +13 / +18%, H at 40 MHz by
+    under 0.1 dB; 1 pF taken. `signoff sim signoff/evlogq.toml C --samples 0` with the lead on
+    commit f9a5940's tree: loopgain at tt / slow / fast 316.3 / 299.4 / 347.5 kHz and 68.95 /
+    67.63 / 69.48 deg (build/lead_lg_C), against 64.21 / 61.92 / 66.06; servo_ac at slow servo_pm
+    76.51 deg, servo_fc 228.4 kHz (70.46 and 212.4 before); osc at tt 9.4323 MHz, THD 0.321 /
+    0.488%, quad 0.183 deg, t_env1_us 5.05 (4.62 before), vk 0.8857 V, vk_pp 2.08 mV (2.27). The
+    whole sign-off with the lead is CI's run below.
