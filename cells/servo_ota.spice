@@ -18,10 +18,6 @@ xm2 y inn sb sb sg13_hv_pmos w=4u l=1u
 * where the plant's gain is highest; rhigh's capacitance per ohm is a fifth of rppd's
 xrd1 sa d1 vss rhigh w=0.5u l=100u b=0
 xrd2 d1 d2 vss rhigh w=0.5u l=100u b=0
-* lead: 1 pF across one of Rd's four units raises Gm by a quarter of Rd's share above about
-* 0.2 MHz, 5 deg of phase at the running loop's 0.3 MHz crossover, where the plant lags an
-* integrator by 4 to 10 deg (design notes); vk's 40 MHz ripple does not move
-xcl d1 d2 cap_cmim w=25.8u l=25.8u
 xrd3 d2 d3 vss rhigh w=0.5u l=100u b=0
 xrd4 d3 sb vss rhigh w=0.5u l=100u b=0
 * load: W/L a twentieth of m6's, near m6's density (one N unit at I_B), so x1 and y sit near nc
@@ -99,8 +95,8 @@ xmpre2 sa pr sb vss sg13_hv_nmos w=2u l=0.5u
 * wire loads: 3 fF a net and 3 fF a device terminal, written by scripts/wire_loads.py
 cw_bsw bsw vss 18f
 cw_bswb bswb vss 15f
-cw_d1 d1 vss 12f
-cw_d2 d2 vss 12f
+cw_d1 d1 vss 3f
+cw_d2 d2 vss 3f
 cw_d3 d3 vss 3f
 cw_enb enb vss 9f
 cw_enl enl vss 12f

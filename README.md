@@ -50,7 +50,7 @@ failed is listed, with its reason, in signoff/pending, which `make test` prints.
 
 | target | what it does |
 |---|---|
-| `make sim BENCH=NAME CORNER=tt\|slow\|fast` | one bench of signoff/evlogq.toml at one corner (osc, settle, tempco, loopstep, startup, enable, vce, servo_ac, model) |
+| `make sim BENCH=NAME CORNER=tt\|slow\|fast` | one bench of signoff/evlogq.toml at one corner (osc, settle, tempco, loopstep, startup, enable, vce, servo_ac, loopgain, force, model) |
 | `make seeds BENCH=osc [SEED=S]` | osc at tt with the 30 mismatch seeds of quad_mismatch at its 2 ns step, or with another draw (SEED=S: sample k at `.option seed=S·10000+k`) |
 | `make seeds-table RUN=FOLDER` | the design notes' table of those seeds from a run folder |
 | `make step-check` | osc at a 0.25 ns step at each corner, the reference for the bench's own step |

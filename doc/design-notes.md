@@ -3124,7 +3124,7 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     68.74 deg, servo_fc 216.5 kHz, kint 3.095e6, tdet 52.18 ns, f0 9.459 MHz, dsigma_dvk
     -1.089e7, the four-run figures but for dvk_bal (4.24 against 4.46 mV); 1.52 CPU-minutes of
     plant and 1.79 of the detector's block deck (build/sa_tt).
-155. **A lead in servo_ota for the plant's own lag: loop_pm met at every corner.** The records of
+155. **A lead in servo_ota for the plant's own lag: loop_pm met, the model's servo fit broken; taken back.** The records of
     note 154's loopgain runs, taken apart at each tone (a scratch reader of loopgain.txt: pin I's
     envelope cycle by cycle, its tone components E beside those of vk's two sides and of
     vpk - vref, each by loopgain.py's Hann-weighted fit): the detector's D/E reads 0.288 / 0.324 V
@@ -3144,4 +3144,17 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     67.63 / 69.48 deg (build/lead_lg_C), against 64.21 / 61.92 / 66.06; servo_ac at slow servo_pm
     76.51 deg, servo_fc 228.4 kHz (70.46 and 212.4 before); osc at tt 9.4323 MHz, THD 0.321 /
     0.488%, quad 0.183 deg, t_env1_us 5.05 (4.62 before), vk 0.8857 V, vk_pp 2.08 mV (2.27). The
-    whole sign-off with the lead is CI's run below.
+    clean clone's `.ci/run` of commit efbde59 (the lead, empty HOME, shared/ beside it, this 8-core
+    host idle but for it): rc 1, SIGNOFF FAIL. Every row on the transistors was met but the
+    pending ones (quad_mismatch 24 of 30 seeds, pin_ramp, force_recover): loop_pm 68.95 / 67.63 /
+    69.48 deg, loop_fc 316.3 / 299.4 / 347.5 kHz, servo_pm 73.57 / 76.51 / 69.94 deg, servo_fc
+    223.4 / 228.4 / 235.2 kHz, env_settle 5.05 / 5.65 / 6.10 us, vk_ripple 2.08 / 3.51 / 2.28 mV,
+    loop_overshoot 0.32 / 1.80 / 3.64%, start_m 0.565, and supply_step 6.27 / 7.86 / 2.94%, under
+    8 at slow on the phase where the step now lands (note 150). But the model bench stopped at
+    every corner: its fit of servo_ota's transfer (fit_blocks.servo_fit: a PI part, one lead zero
+    and vk's pole pair) leaves 8.5% of error in the loop's band against its 5%, since the lead is
+    a zero and a pole inside that band, so model_freq, model_freq_ends, model_settle and
+    model_loop_overshoot read no figure and the fault servo_rz, judged on model_settle, caught
+    nothing. It printed 30 wall minutes and 191.0 CPU-minutes. The lead is taken back, and
+    loop_pm stays pending at tt and slow: the next step is the model's servo with the lead's pair
+    (a zero and a pole in the Verilog-A model's servo and in servo_fit), then the lead again.
