@@ -123,10 +123,10 @@ The table gives the drawn core's figures in the first band (the band pin low): i
 integ_inv are taken from their extracted layouts, with the second band's banks drawn and open,
 and ptat_bias, peak_det, servo_ota, centre and band_sel from their schematics (all with
 estimated wire loads; design notes 91 and 102). They are from the clean clone's `.ci/run` of
-commit 0151dc3, which ended in SIGNOFF OPEN (its misses quad_mismatch, supply_step, pin_ramp,
-force_recover and the fault no_kick, all pending; design note 149). Its cells are those of commit
-12d204a, whose run printed the same figures to the digits shown; quad_mismatch's seeds now run at
-its locked 2 ns step. The rows of each
+commit f9a5940, which ended in SIGNOFF OPEN (its misses quad_mismatch, supply_step, pin_ramp,
+force_recover, loop_pm and the fault no_kick, all pending; design note 156), with the banks'
+switches drawn in fewer fingers (design note 153); quad_mismatch's seeds run at its locked 2 ns
+step. The rows of each
 drawn cell alone come from `signoff run signoff/integ_ni.toml` and `signoff run
 signoff/integ_inv.toml` in the same run, and the model's rows from its model bench (models/evlogq.va
 against the transistors, each from its own block decks and run). osc steps at 1 ns at tt and slow and 0.4 ns at fast (design note 64).
@@ -137,24 +137,26 @@ mismatch, 96 to 98 for the centring loops and the one I_DC line, 101 to 110 for 
 the wire loads, the budget's rerun, the pin stage, the seeds' causes and the hold buffer, 112 to
 123 for CI's time, the supply step and the supply-good level's attempts, 124 to 129 for vk's
 balance, the matched stacks, the seeds and the start, 130 to 140 for the second band, 142 to 149
-for the forced states, the trims' clamps and the centring phase in the hold).
+for the forced states, the trims' clamps and the centring phase in the hold, 150 to 156 for the
+supply step's phase, the running loop's gain, servo_ac's plant from benches and the lean
+switches).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| freq, freq_tt | 7.5 to 12.5 MHz | 9.430 | 7.906 | 11.41 | met |
+| freq, freq_tt | 7.5 to 12.5 MHz | 9.432 | 7.907 | 11.41 | met |
 | freq_tempco | ≤ 4 % | 2.018 | 2.332 | 1.835 | met |
-| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.241, 9.557 | 7.604, 7.909 | 11.40, 11.74 | met |
-| thd_i, thd_q | ≤ 1 % | 0.321, 0.488 | 0.262, 0.188 | 0.643, 0.777 | met |
-| quad, quad_tt | ≤ 2 deg | 0.183 | 0.092 | 0.359 | met |
-| quad_mismatch | ≤ 2 deg, 30 seeds at a 2 ns step | 27 of 30 seeds read a figure, all within 2 deg (0.01 to 0.65 deg); seeds 14 and 18 die after the release (trim_i -9.8, trim_q -1.9 ln units, R36's latch) and seed 27 settles on the slow tail (2.30% across the window) (design note 149) | | | pending (three attempts on an earlier revision; every netlist change redraws the seeds) |
-| peak_i, peak_q | 34 to 46 uA | 42.10, 42.88 | 41.68, 42.41 | 43.05, 43.89 | met |
-| thd_i_fast_1v0, thd_q_fast_1v0: fast with both pins at 1.0 V | ≤ 1 % |  |  | 0.636, 0.832 | met |
-| quad_fast_1v0 | ≤ 2 deg |  |  | 0.339 | met |
-| peak_i_fast_1v0, peak_q_fast_1v0 | 34 to 46 uA |  |  | 42.79, 43.70 | met |
-| thd_i_slow_1v6, thd_q_slow_1v6: slow with both pins at 1.6 V | ≤ 1 % |  | 0.258, 0.185 |  | met |
-| quad_slow_1v6 | ≤ 2 deg |  | 0.095 |  | met |
-| peak_i_slow_1v6, peak_q_slow_1v6 | 34 to 46 uA |  | 41.75, 42.53 |  | met |
-| env_settle (R23) | ≤ 7 us | 4.62 | 5.53 | 6.10 | met |
+| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.243, 9.559 | 7.605, 7.910 | 11.40, 11.75 | met |
+| thd_i, thd_q | ≤ 1 % | 0.321, 0.488 | 0.263, 0.188 | 0.643, 0.778 | met |
+| quad, quad_tt | ≤ 2 deg | 0.183 | 0.092 | 0.358 | met |
+| quad_mismatch | ≤ 2 deg, 30 seeds at a 2 ns step | 23 of 30 seeds read a figure, all within 2 deg (0.02 to 0.54 deg); the seven others fail on time: seed 3 falls to 0.03 of final after the release and is within 1% only 14.6 us after en, seed 12 16.6 us after en, five drift 1.1 to 2.6% on the slow tail (design note 156) | | | pending (three attempts on an earlier revision; every netlist change redraws the seeds) |
+| peak_i, peak_q | 34 to 46 uA | 42.10, 42.88 | 41.67, 42.41 | 43.05, 43.89 | met |
+| thd_i_fast_1v0, thd_q_fast_1v0: fast with both pins at 1.0 V | ≤ 1 % |  |  | 0.629, 0.828 | met |
+| quad_fast_1v0 | ≤ 2 deg |  |  | 0.349 | met |
+| peak_i_fast_1v0, peak_q_fast_1v0 | 34 to 46 uA |  |  | 42.82, 43.67 | met |
+| thd_i_slow_1v6, thd_q_slow_1v6: slow with both pins at 1.6 V | ≤ 1 % |  | 0.262, 0.186 |  | met |
+| quad_slow_1v6 | ≤ 2 deg |  | 0.094 |  | met |
+| peak_i_slow_1v6, peak_q_slow_1v6 | 34 to 46 uA |  | 41.80, 42.54 |  | met |
+| env_settle (R23) | ≤ 7 us | 4.62 | 5.40 | 6.10 | met |
 | vk_ripple (R25) | ≤ 6 mV p-p | 2.27 | 2.65 | 2.78 | met |
 | vref (R30, figure) |  | 0.620 | 0.607 | 0.643 | figure |
 | vk_mean_v (R31, figure): the damping servo's output over the window |  | 0.886 | 0.917 | 0.869 | figure |
@@ -162,29 +164,31 @@ for the forced states, the trims' clamps and the centring phase in the hold).
 | force_recover (R44): each state forced to either end of its window for 3 us, the envelope within 10% after | ≤ 10 us | 12 | 12 | 12 | pending (no case comes back: a saturated qt draws its trim, R36; design notes 142 and 145) |
 | settle | ≤ 10 us, slow |  | 1.88 |  | met |
 | idd | ≤ 1.6 mA, tt | 0.490 |  |  | met |
-| loop_overshoot | ≤ 25 % | 0.339 | 1.26 | 4.12 | met |
-| supply_step (P10 to P12): the envelope's largest deviation after a 0.1 V step in 10 ns | ≤ 8 % | 6.40 | 8.17 | 2.40 | pending (5.36 at slow before the banks; the redrawn integ_ni moved its share, cause not found, design note 139) |
+| loop_overshoot | ≤ 25 % | 0.455 | 1.22 | 4.19 | met |
+| supply_step (P10 to P12): the envelope's largest deviation after a 0.1 V step in 10 ns | ≤ 8 % | 6.32 | 8.02 | 2.95 | pending (the figure follows the phase at which the step lands: 2.97 to 8.17% at slow over eight phases, design note 150) |
 | bias_start | ≤ 2 us | 0.896 | 1.15 | 0.740 | met |
 | thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.321, 0.488 |  |  | met (stretch) |
 | quad_stretch | ≤ 1 deg (stretch) | 0.183 |  |  | met |
-| servo_pm (R10, R11, R18, R24) | ≥ 65 deg | 69.0 | 70.6 | 67.2 | met |
-| servo_fc (R24) | ≥ 200 kHz | 218.8 | 213.4 | 231.0 | met |
-| npn_vce_max (R5) | ≤ 1.5 V | 1.373 | 1.415 | 1.302 | met |
+| servo_pm (R10, R11, R18, R24, R38): plant and detector from their decks at the corner | ≥ 65 deg | 68.74 | 70.47 | 67.08 | met |
+| servo_fc (R24) | ≥ 200 kHz | 216.5 | 212.5 | 232.6 | met |
+| loop_pm (R38): the running loop's phase margin, a small sine in series with vk | ≥ 65 deg | 64.21 | 61.92 | 66.06 | pending (the plant lags an integrator by 4 to 10 deg at the crossover; a lead in servo_ota met it but broke the model's servo fit and was taken back, design notes 151, 154 and 155) |
+| loop_fc (R38) | ≥ 200 kHz | 302.0 | 276.7 | 339.6 | met |
+| npn_vce_max (R5) | ≤ 1.5 V | 1.373 | 1.415 | 1.303 | met |
 | npn_vce_min (R5) | ≥ 0.3 V | 0.415 | 0.447 | 0.346 | met |
-| npn_veb_rev | ≤ 1.2 V, fast | (0.523) | (0.504) | 0.507 | met |
+| npn_veb_rev | ≤ 1.2 V, fast | (0.523) | (0.504) | 0.508 | met |
 | start_m (R4) | ≤ 0.65, slow |  | 0.560 |  | met |
 | idd_disabled (R9) | ≤ 1 uA | 0.0066 | 0.0071 | 0.027 | met |
 | iamp_disabled (R9) | ≤ 1.2 V | 0.726 | 0.810 | 0.622 | met |
 | en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.064) | 0.016 | 0.18 | met |
 | en_high (R6) | 34 to 46 uA at 0.7·vdd | (42.2) | 41.8 | 43.5 | met |
-| pin_spike (R15): every enable edge over 1.25·DC + AC peak | ≤ 1 | 0.895 | 0.905 | 0.848 | met |
-| pin_ramp (R15): a 30 us tied supply ramp, over the same bound | ≤ 1 | 1.067 | 1.079 | 1.071 | pending (three attempts at a supply-good level, none landed; design notes 117, 119 and 121) |
+| pin_spike (R15): every enable edge over 1.25·DC + AC peak | ≤ 1 | 0.895 | 0.905 | 0.849 | met |
+| pin_ramp (R15): a 30 us tied supply ramp, over the same bound | ≤ 1 | 1.067 | 1.079 | 1.069 | pending (three attempts at a supply-good level, none landed; design notes 117, 119 and 121) |
 | pin_restart: pin I's mean after a re-enable over its DC | ≥ 0.9 | 1.002 | 0.966 | 0.989 | met |
-| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.46 | 0.50 | 0.39 | met |
+| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.47 | 0.54 | 0.38 | met |
 | model_settle: the model's envelope within 10% after en | ≤ 10 us, tt | 6.83 |  |  | met |
 | model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 18.4 |  |  | met |
 | integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.350 | 0.357 | 0.232 | met |
-| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.054 | 7.763 | 11.13 | met |
+| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.06 | 7.752 | 11.14 | met |
 
 Figures in brackets are from corners that the row does not name. osc also prints each pin's
 mean and trough (the smallest pin current), vref's and vk's means, Q's swing over I's and the
@@ -233,56 +237,12 @@ against 14) and model_freq_band2 (the model holds the first band only):
 | band_change_up_alive, band_change_down_alive: lowest envelope after the move over final | ≥ 0.5 | 0.94, 0.51 | 0.97, 0.88 | | met |
 | model_freq_band2 | ≤ 3 %, tt | no figure | | | pending (the model holds the first band only) |
 
-CI: the clean clone's `.ci/run` of commit 12d204a ran with an empty HOME on this 8-core machine,
-idle but for it: rc 0, 167 tests passed, integ_ni and integ_inv SIGNOFF PASS, and the macro
-SIGNOFF OPEN, its misses quad_mismatch (27 of 30 seeds read a figure), supply_step (8.17% at
-slow), pin_ramp and the fault no_kick, all pending; swap_pins, long_release, ref_slip and
-servo_rz were caught. It printed 30 wall minutes, 191.8 CPU-minutes and 55.3 units of its
-longest seed (3.47 minutes) against a budget of 27 units (pending ci_cpu; design notes 118, 128,
-129, 136 and 140); its run folders hold 173.8 minutes (osc's 30 seeds 87.0, osc at the corners
-and ends 21.6, startup 14.8, enable 13.3, tempco 13.1, loopstep 8.5, vce 5.5, the faults 8.1,
-settle 1.7). The run of commit 4e0968c, the same work with comments, documents and the fault
-patches' context lines changed, printed 33 wall minutes and 212.3 CPU-minutes, over the budget
-of 200 (the host's speed moved by 10%, every bench with it; rc 0, the same verdict and misses;
-pending ci_cpu, design note 141); the run of commit 457e5b6 (integ_ni's drawing script refactored, the same cells) printed 29 wall minutes and 183.8 CPU-minutes, rc 0, the same verdict and misses. CI runs the first band alone: with the second band's rows it
-would cost about 260 CPU-minutes here. Hosts of this kind differ by up to three times for the same work: osc at tt
-costs 1.8 CPU-minutes alone here against 5.3 on another host (design note 112).
-
-## Drawn core
-
-integ_ni and integ_inv, each with its state capacitor, mirrors and pin stage, are drawn in Magic
-by one Tcl script a cell (layout/integ_ni.tcl, layout/integ_inv.tcl; `make layout` writes
-build/layout/). The MOS devices, rppd bars and MIM caps come from the kit's Magic generators and
-the npn13G2 from the kit's own cell in sg13g2_pr.gds, read read-only. Each script places the
-devices in rows with a routing channel beside each row and draws every wire itself; there is no
-router. The npn rows are mirrored about their middle with a dummy at each end, and the matched
-P mirrors are split into fingers in common-centroid order. In integ_inv, q2's source and sink,
-the damping tail, its mirror and xmds are series stacks of units, each group common-centroid
-with a dummy of its unit at each end, and the mirror's dd and its stack midpoints are drawn by
-hand in the script, of one length a side. Each cell holds its second-band banks beside its
-state cap, their ground-side switches wired by hand (design note 131); the core is 0.0387 mm².
-The banks' switches are drawn in 4 fingers of 40 um (integ_inv) and 8 of 20 um (integ_ni), so
-that each extracts to a few devices (design note 153). Areas, the wiring (the sum of the extracted
-netlists' capacitors) and the pictures are from the drawing of commit 4283c74 (`signoff run
-signoff/integ_ni.toml` and `signoff run signoff/integ_inv.toml`, drc, lvs and pex, and `make
-layout-png`).
-
-| cell | size | extracted wiring | picture |
-|---|---|---|---|
-| integ_ni | 18,105 um² (77.8 um tall) | 650 fF | doc/integ_ni_layout.png |
-| integ_inv | 20,615 um² (137.05 um tall) | 1,280 fF | doc/integ_inv_layout.png |
-
-signoff/integ_ni.toml and signoff/integ_inv.toml judge each cell alone (kind analog): DRC in
-the kit's KLayout deck, LVS by Magic and Netgen, extraction of capacitance, and one row on the
-extracted cell (integ_ni's damping angle, integ_inv's unity-gain frequency). The planted layout
-fault layout_swapped_finger (one finger of integ_ni's detector copy drawn on the P diode's cascode)
-must fail lvs. In signoff/evlogq.toml both cells are taken from their extracted netlists in
-every bench of the macro.
-
-Magic's extracted netlist carries no instance parameter, so its npn13G2 run with the kit's
-default selft=1 (self-heating on), where the schematics set selft=0 (the kit's self-heating
-network gives NaN at zero current, where the disabled state puts every NPN). The macro's benches
-converge with it, more slowly at -40 C; design note 40 gives its effect on the loop.
+CI: the clean clone's `.ci/run` of commit ae7e5ec (the circuit and benches of commit f9a5940, whose
+figures the table gives) ran with an empty HOME on this 8-core machine, idle but for it: rc 0, 210
+tests passed, integ_ni and integ_inv SIGNOFF PASS, the macro SIGNOFF OPEN with the pending misses
+above and the fault no_kick; 28 wall minutes and 182.1 CPU-minutes (budget 200), 106.1 units of its
+longest seed against 100 (pending ci_cpu). Earlier runs, bench by bench, are in the design notes
+(149 and 156). CI runs the first band alone; make band2 runs both.
 
 ## Layout of the repository
 

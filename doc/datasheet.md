@@ -255,8 +255,10 @@ Sign-off reports its logic, Liberty and timing checks as not applicable for that
 
 ## 5. Electrical characteristics
 
-Every figure in the tables below comes from CI's sign-off run of commit 12d204a on a clean clone
-(its netlist is the one this page describes), but the table of the Verilog-A model's figures
+Every figure in the tables below comes from CI's sign-off run of commit 12d204a on a clean clone,
+but the rows servo_pm, servo_fc, loop_pm, loop_fc and supply_step, which come from CI's run of
+commit f9a5940 (the banks' switches in fewer fingers, design note 153; the README gives that
+run's figures of every row, design note 156 its seeds), and the table of the Verilog-A model's figures
 corner by corner, which comes from `signoff sim` of the model bench on the commit after f0f5395
 and names its run; figures in the text name their runs where they are older. In every
 bench of the macro, integ_ni and integ_inv are taken from their extracted layouts (capacitance
@@ -360,11 +362,13 @@ What the spreads mean to a user:
 | time until the envelope of I stays within 1% of final, env_settle | 4.625 (tt) | 4.625 | 6.102 (fast) | us | at most 7 | extracted core, osc | met |
 | largest core modulation index during start, start_m | | | 0.556 (slow) | | at most 0.65, slow | extracted core, settle | met |
 | overshoot of the envelope after an iamp step of 10 to 11 uA, loop_overshoot | 0.3388 (tt) | 0.3388 | 4.12 (fast) | % | at most 25 | extracted core, loopstep | met |
-| phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 67.18 (fast) | 69.01 | 70.63 (slow) | deg | at least 65 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
-| crossover at 0.7 times the plant gain, servo_fc | 213.4 (slow) | 218.8 | 231 (fast) | kHz | at least 200 | servo_ota schematic in a loop of the measured plant and detector gains, servo_ac | met |
+| phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 67.08 (fast) | 68.74 | 70.47 (slow) | deg | at least 65 | servo_ota schematic in a loop of the plant's and the detector's gains and lag, each read from its deck at the corner, servo_ac | met |
+| crossover at 0.7 times the plant gain, servo_fc | 212.5 (slow) | 216.5 | 232.6 (fast) | kHz | at least 200 | as servo_pm, servo_ac | met |
+| phase margin of the running loop, loop_pm | 61.92 (slow) | 64.21 | 66.06 (fast) | deg | at least 65 | extracted core, a small sine in series with vk, loopgain | pending |
+| crossover of the running loop, loop_fc | 276.7 (slow) | 302.0 | 339.6 (fast) | kHz | at least 200 | extracted core, loopgain | met |
 | ripple of vk in the window, vk_ripple | 2.271 (tt) | 2.271 | 2.777 (fast) | mV p-p | at most 6 | extracted core, osc | met |
 | PTAT core start, bias_start | 0.74 (fast) | 0.8957 | 1.153 (slow) | us | at most 2 | extracted core, startup | met |
-| largest envelope deviation after a 0.1 V supply step in 10 ns, supply_step | 2.398 (fast) | 6.398 | 8.168 (slow) | % | at most 8 | extracted core, loopstep | met |
+| largest envelope deviation after a 0.1 V supply step in 10 ns, supply_step | 2.946 (fast) | 6.324 | 8.015 (slow) | % | at most 8 | extracted core, loopstep | pending |
 
 Times count from the en edge. env_settle reads 4.827 us at slow and 5.944 us at fast. settle and start_m are judged
 at the slow corner alone. bias_start is the worse of a 10 us supply ramp with en tied to vdd and
@@ -443,9 +447,14 @@ the exponentials, so its THD says nothing of the circuit's.
 
 - quad_mismatch: 27 of 30 seeds read a figure (all within 2 deg); three drift over 1% across the
   window (above). It stands on the pending list with its three attempts on an earlier revision.
-- supply_step: 8.168% at slow against 8 (5.36 before the second band's banks were drawn): the
-  redrawn integ_ni moved its share of the step's charge on the states, through a net not yet
-  found (design note 139). It stands on the pending list.
+- supply_step: 8.015% at slow against 8 in CI's run of commit f9a5940. The figure follows where
+  in the cycle the step lands: moved by eighths of the period it reads 2.97 to 8.17% at slow on
+  commit aef87de's tree, and 2.79 to 8.74% on the tree before the banks (design note 150). It
+  stands on the pending list.
+- loop_pm: the running loop's phase margin reads 64.21 / 61.92 / 66.06 deg at tt / slow / fast
+  against 65: the plant lags an integrator by 4 to 10 deg at the crossover. A lead in servo_ota
+  met it at every corner but broke the model bench's servo fit and was taken back (design notes
+  151, 154 and 155). It stands on the pending list.
 - The second band (section 7) is signed off by `make band2`, not by CI, and stands on the
   pending list as pilot_band_2: env_settle in that band at slow and its model are not met.
 - vk's balance spreads 30 mV at one sigma over the seeds against the 25 mV of the plan, after

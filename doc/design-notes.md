@@ -3158,3 +3158,39 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     nothing. It printed 30 wall minutes and 191.0 CPU-minutes. The lead is taken back, and
     loop_pm stays pending at tt and slow: the next step is the model's servo with the lead's pair
     (a zero and a pole in the Verilog-A model's servo and in servo_fit), then the lead again.
+156. **CI's runs of commits f9a5940, efbde59 and ae7e5ec: the lean switches, the new benches
+    and their minutes.** Each a clean clone's `.ci/run` with an empty HOME and shared/ beside it
+    on this project's 8-core host. Commit f9a5940 (the lean switches, loopgain and servo_ac from
+    benches; started while loopgain, servo_ac and osc runs of note 155 ran beside it): rc 0, 210
+    tests passed, integ_ni and integ_inv SIGNOFF PASS, the macro SIGNOFF OPEN with its misses
+    quad_mismatch, supply_step (8.015% at slow), pin_ramp, force_recover, loop_pm (64.21 / 61.92
+    deg at tt / slow) and the fault no_kick, all pending; swap_pins, long_release, ref_slip and
+    servo_rz caught; 35 wall minutes, 208.3 CPU-minutes, the longest seed 3.72 minutes (200.6
+    run-folder minutes). Commit efbde59 (the same with note 155's lead), the host idle but for
+    it: rc 1 on the model bench's servo fit (note 155), 30 wall minutes, 191.0 CPU-minutes, the
+    longest seed 2.17 minutes. Its run-folder minutes bench by bench, against commit 0151dc3's
+    idle run (note 149; the switches in 16 fingers, no loopgain, servo_ac a deck): osc's 30 seeds
+    52.7 (52.4), osc at the corners and ends 19.1 (19.4), startup 15.8 (16.1), enable 14.3
+    (13.2), force 13.9 (14.4), loopgain 13.9 (new), tempco 10.4 (10.5), loopstep 8.3 (9.9), vce
+    6.2 (5.4), the faults 7.4 (8.1), settle 1.7 (2.1); 163.9 in all (151.4), and servo_ac's
+    plant and detector decks about 10 more over the three corners (3.3 at tt, note 154), which the
+    run-minutes tool does not read in a command bench's folder. So the 24 switch devices fewer
+    (6% on note 153's paired osc runs) do not show through the host's own spread of about 10%
+    from run to run (notes 129 and 141); the new benches cost about 24 CPU-minutes, and the run
+    stands 9 under CI's 200. Commit ae7e5ec (commit f9a5940's circuit and benches, the lead
+    taken back; the host idle but for it): rc 0, 210 tests passed, the same verdicts, misses and
+    caught faults, every figure of spec/values.csv the same as commit f9a5940's run to the last
+    digit; 28 wall minutes, 182.1 CPU-minutes, the longest seed 1.72 minutes, so 106.1 units of
+    it against .ci/run's 100 (the seeds ran faster than the rest of the run on this host). Its
+    run-folder minutes: osc's 30 seeds 46.2, osc at the corners and ends 18.3, force 14.5,
+    loopgain 14.2, startup 14.1, enable 14.0, tempco 9.1, loopstep 7.9, vce 5.2, the faults 8.4,
+    settle 1.6; 153.3 in all, 139.1 without loopgain against 151.4 on commit 0151dc3.
+    The 30 seeds of commit f9a5940's netlist, read one by one from the en edge (`make seeds-table`
+    on that run's folder and a scratch reader of each osc.txt in 0.2 us blocks): every netlist
+    change redraws the seeds, and this draw has no seed dead at the window. 23 read a figure,
+    0.02 to 0.54 deg. Seed 3's envelope falls to 0.03 of its final value after the release (trim_i
+    to -0.85 ln units, vk 0.68 to 1.13 V) and is within 1% only 14.6 us after en (-12.7% across the
+    window); seed 12 is within 1% 16.6 us after en (-30.0%, vk still falling 23.7 mV/us); seeds 8,
+    13, 21, 24 and 29 drift 1.1 to 2.6% on the slow tail. After the release the envelope dips
+    under 0.3 of final on seeds 3 (0.03), 23 (0.15), 8 and 21 (0.24), 26 (0.25), 24 (0.26) and 2
+    (0.30); the pins reach 206 uA (seed 23); the trims stay within -0.97 to +0.87 ln units.
