@@ -3184,7 +3184,12 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     it against .ci/run's 100 (the seeds ran faster than the rest of the run on this host). Its
     run-folder minutes: osc's 30 seeds 46.2, osc at the corners and ends 18.3, force 14.5,
     loopgain 14.2, startup 14.1, enable 14.0, tempco 9.1, loopstep 7.9, vce 5.2, the faults 8.4,
-    settle 1.6; 153.3 in all, 139.1 without loopgain against 151.4 on commit 0151dc3.
+    settle 1.6; 153.3 in all, 139.1 without loopgain against 151.4 on commit 0151dc3. Its osc at
+    tt, slow and fast read on the control nodes from the en edge: vk jumps to 1.87 / 0.99 / 1.79 V
+    within 0.3 us of en (as in note 149), swings 0.81 to 0.96 V between 1 and 2 us at tt with
+    vpk - vref -109 to +102 mV, and from 6 us after en stands within 3 mV of 0.886 / 0.917 /
+    0.869 V with vpk - vref within -2 to +4 mV, vref flat at 0.620 / 0.607 / 0.643 V and both
+    trims within 0.001 ln units of their final values.
     The 30 seeds of commit f9a5940's netlist, read one by one from the en edge (`make seeds-table`
     on that run's folder and a scratch reader of each osc.txt in 0.2 us blocks): every netlist
     change redraws the seeds, and this draw has no seed dead at the window. 23 read a figure,
