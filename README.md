@@ -241,8 +241,9 @@ CI: the clean clone's `.ci/run` of commit ae7e5ec (the circuit and benches of co
 figures the table gives) ran with an empty HOME on this 8-core machine, idle but for it: rc 0, 210
 tests passed, integ_ni and integ_inv SIGNOFF PASS, the macro SIGNOFF OPEN with the pending misses
 above and the fault no_kick; 28 wall minutes and 182.1 CPU-minutes (budget 200), 106.1 units of its
-longest seed against 100 (pending ci_cpu). Earlier runs, bench by bench, are in the design notes
-(149 and 156). CI runs the first band alone; make band2 runs both.
+longest seed against 100 (pending ci_cpu); the run of commit ed72308, the same work, printed 30
+wall minutes, 194.3 CPU-minutes and 98.8 units. Earlier runs, bench by bench, are in the design
+notes (149 and 156). CI runs the first band alone; make band2 runs both.
 
 ## Layout of the repository
 

@@ -3189,7 +3189,11 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     within 0.3 us of en (as in note 149), swings 0.81 to 0.96 V between 1 and 2 us at tt with
     vpk - vref -109 to +102 mV, and from 6 us after en stands within 3 mV of 0.886 / 0.917 /
     0.869 V with vpk - vref within -2 to +4 mV, vref flat at 0.620 / 0.607 / 0.643 V and both
-    trims within 0.001 ln units of their final values.
+    trims within 0.001 ln units of their final values. The clean clone's run of commit ed72308
+    (ae7e5ec with text only changed), the host idle but for it: rc 0, 210 tests passed, the same
+    verdicts and misses, spec/values.csv the same to the last digit; 30 wall minutes, 194.3
+    CPU-minutes, the longest seed 1.97 minutes, 98.8 units: the same work 7% dearer than an hour
+    before on the same host.
     The 30 seeds of commit f9a5940's netlist, read one by one from the en edge (`make seeds-table`
     on that run's folder and a scratch reader of each osc.txt in 0.2 us blocks): every netlist
     change redraws the seeds, and this draw has no seed dead at the window. 23 read a figure,
