@@ -41,13 +41,12 @@ sys.path.insert(0, HERE)
 import plant  # noqa: E402
 import servo_ac  # noqa: E402
 from fft import rising_crossings  # noqa: E402  (the osc bench's crossing rule)
-from model import BenchError, run_deck  # noqa: E402  (the model bench's way of running a deck)
+from model import BenchError, deck_text, run_deck  # noqa: E402  (the model bench's deck runs)
 
-ROOT = os.getcwd()
 PLANT_DECK = "benches/plant.sp"
 DET_DECK = "benches/blocks/peak_det_tb.sp"
 SERVO_DECK = "benches/servo_ac.sp"
-# the plant runs read (plant.DVK's outer two) and the stretch at each run's end whose frequency is f0
+# the plant runs read (plant.DVK's outer two) and the stretch at each run's end read for f0
 PLANT_RUNS = (0, 3)
 F0_SPAN = 0.8e-6
 F0_CYCLES = 5
@@ -178,11 +177,6 @@ class Cpu:
         with open(self.path, "w") as f:
             f.write("\n".join(self.lines) + "\n")
         return out
-
-
-def deck_text(path):
-    with open(os.path.join(ROOT, path)) as f:
-        return f.read()
 
 
 def main():
