@@ -632,7 +632,7 @@ foreach it $bitems(0) {
 # the bank: its top plate on C1's, TopMetal1 across the gap at C1's tab; its switch xms1 (p1
 # bsw vss vss) under its bottom plate, 1 um in from the corner by the gap. The inner strips
 # (p1) on M3 over the device's upper half, through via3 and via4 arrays straight up into the
-# bank's plate; the outer strips (vss, nine of the seventeen, so that p1 carries the smaller
+# bank's plate; the outer strips (vss, three of the five, so that p1 carries the smaller
 # junction) and the guard ring on M3 over the lower half, which runs left under the trunks,
 # onto vss's on a column of via3, and on into C1's bottom plate (vss) through via arrays
 lassign $bank bx by0c bh0
