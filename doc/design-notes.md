@@ -3203,3 +3203,7 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     13, 21, 24 and 29 drift 1.1 to 2.6% on the slow tail. After the release the envelope dips
     under 0.3 of final on seeds 3 (0.03), 23 (0.15), 8 and 21 (0.24), 26 (0.25), 24 (0.26) and 2
     (0.30); the pins reach 206 uA (seed 23); the trims stay within -0.97 to +0.87 ln units.
+    The hold, read on every seed of commit 569e001's run (the same netlist) from 0.7 to 1.3 us
+    after en, does not hold, as on note 149's draw: pin Q falls under 5 uA on 15 seeds and pin I
+    under 17 uA on nine (seeds 3, 4 and 24 take both pins to zero), and on 19 seeds a pin moves
+    by over 60 uA through it (note 143's handover dip; its fix was taken back).
