@@ -1,4 +1,8 @@
 * peak_det: four-phase AC peak detector on I, -I, Q and -Q against a replica of one follower
+* deti, detib, detq, detqb: the integrators' detector copies, I_DC -+ i; vpk: the four followers'
+* hold, about 0.28 V per unit ln A at tt; vref: the replica's level, vpk's at an AC peak of
+* I_DC/2 (servo_ota's inp, inn); ri4, rib4, rq4, rqb4: the det strings' midpoints, to centre;
+* bsw: bank switch gate. Bias ports: doc/interfaces.md
 .subckt peak_det vdd vss enb deti detib detq detqb vpk vref pg nc vcas0 vcas1 ri4 rib4 rq4 rqb4 nref bsw
 
 * det loads, identical on all four copies: 8 rppd units of 38 sq, R = 79 kohm
@@ -36,11 +40,8 @@ xrdqb6 rqb5 rqb6 vss rppd w=0.5u l=19u b=0
 xrdqb7 rqb6 rqb7 vss rppd w=0.5u l=19u b=0
 xrdqb8 rqb7 vss vss rppd w=0.5u l=19u b=0
 
-* coupling, 1 pF from the load's 7/8 tap with Rb = 7.5R (592 kohm) onto the shared vbb: tau
-* 0.59 us, so a copy's DC error never reaches its base; I and -I, Q and -Q cancel on vbb.
-* Rb is rhigh: an rppd Rb's own well capacitance took 9% of the base AC at f0, a share that
-* moved with f*R*C and the balance with it. the tap keeps the gain near 0.29 V per unit ln A.
-* bottom plate on the tap
+* coupling: 1 pF from the load's 7/8 tap, Rb = 7.5R (592 kohm) onto the shared vbb, tau 0.59 us;
+* Rb in rhigh for its small well capacitance; bottom plate on the tap
 xcci bi ri1 cap_cmim w=25.8u l=25.8u
 xrbi1 bi rbi1 vss rhigh w=0.5u l=50u b=0
 xrbi2 rbi1 rbi2 vss rhigh w=0.5u l=50u b=0
@@ -68,19 +69,18 @@ xqfib cf bib vh vss npn13G2 Nx=1 selft=0
 xqfq cf bq vh vss npn13G2 Nx=1 selft=0
 xqfqb cf bqb vh vss npn13G2 Nx=1 selft=0
 xmcf vdd vcas1 cf vss sg13_hv_nmos w=10u l=0.5u
-* I_B/4 bleed, as the replica has: with the bases up on vbb before the hold is released from vref,
-* the followers carry next to nothing and cf floated to vcas1 - Vt over vh at vss (1.54 V at slow)
+* I_B/4 bleed, as the replica's: holds cf's V_CE while the preset followers carry nothing
 xmcfb cf nc vss vss sg13_hv_nmos w=1u l=2u
 * 1.3 pF on about I_B/8: hold time constant C*V_T/I_bleed near 35 ns; off while preset
 xch vh vss cap_cmim w=29.4u l=29.4u
-* second band: the hold doubled, so its droop over T/4 and its time constant scale with the
-* period; ground-side switch, gate bsw. 4/0.45: 0.5 ns with 1.3 pF against the hold's 35 ns
+* second band: the hold doubled, its droop and time constant scaled with the period
+* ground-side switch, gate bsw; 4/0.45: 0.5 ns with 1.3 pF against the hold's 35 ns
 xchb vh ph cap_cmim w=29.4u l=29.4u
 xmsh2 ph bsw vss vss sg13_hv_nmos w=4u l=0.45u
 xmbl vh nc bl vss sg13_hv_nmos w=1u l=4u
 xmbs bl run vss vss sg13_hv_nmos w=1u l=0.5u
-* 50 kohm and 0.3 pF with servo_ota's gate (15 ns): the hold's 4*f0 ripple down about three
-* times for 15 ns of lag, where a hold three times larger would add 80 ns; no DC flows in it
+* output filter, 50 kohm and 0.3 pF with servo_ota's gate (15 ns): the hold's 4*f0 ripple
+* down about three times; no DC flows in it
 xrv1 vh rv1 vss rppd w=0.5u l=48u b=0
 xrv2 rv1 vpk vss rppd w=0.5u l=48u b=0
 xcv vpk vss cap_cmim w=12.9u l=12.9u
@@ -88,15 +88,14 @@ xcv vpk vss cap_cmim w=12.9u l=12.9u
 xcvb vpk pv cap_cmim w=12.9u l=12.9u
 xmsv pv bsw vss vss sg13_hv_nmos w=1u l=0.45u
 
-* preset until about 0.4 us after enb falls, ahead of the integrators: each base on vbb, so Cc
-* holds the tap to vbb drop and no base moves at the release; hold on vref. 0.43 pF on the
-* I_B/4 sink releases the hold 0.9 times the integrators' delay at slow, never after it
+* preset until about 0.4 us after enb falls: bases on vbb, hold on vref, so no base moves at
+* the release; 0.43 pF on I_B/4: released at 0.9 times the integrators' delay, never after
 xmie enl enb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmien enl enb vss vss sg13_hv_nmos w=1u l=0.5u
 xmpu rel enl vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmpd rel nc vss vss sg13_hv_nmos w=1u l=2u
 xcrel rel vss cap_cmim w=16.9u l=16.9u
-* long devices limit the crossing current of the slow rel ramp
+* long devices: little crowbar on the slow rel ramp
 xmrp run rel vdd vdd sg13_hv_pmos w=1u l=2u
 xmrn run rel vss vss sg13_hv_nmos w=1u l=2u
 xmhp hold run vdd vdd sg13_hv_pmos w=1u l=0.5u
@@ -108,8 +107,7 @@ xmsbq bq hold vbb vss sg13_hv_nmos w=1u l=0.5u
 xmsbqb bqb hold vbb vss sg13_hv_nmos w=1u l=0.5u
 xmsh vh hold vref vss sg13_hv_nmos w=1u l=0.5u
 
-* I_DC copy from ptat_bias's line nref, as the windows' copies, cascoded on vcas0; runs with
-* the rails, ahead of enb
+* I_DC copy from nref, as the windows', cascoded on vcas0; runs with the rails, ahead of enb
 xmr0 cq0 nref vss vss sg13_hv_nmos w=8u l=2u
 xmc0 pd vcas0 cq0 vss sg13_hv_nmos w=10u l=0.5u
 
@@ -135,32 +133,28 @@ xmpk1 vrb pcl so1 vdd sg13_hv_pmos w=8u l=0.5u
 xmpo2 so2 pd vdd vdd sg13_hv_pmos w=8u l=2u
 xmpk2 vrb pcl so2 vdd sg13_hv_pmos w=8u l=0.5u
 
-* vbb, the followers' base level: a Q unit under one det-load unit, on 2*I_B and the replica
-* string's I_pd, so vbb = Vbe + 0.25 V (1.0 V at tt) does not scale with I_pd. vref = vbb +
-* 0.43R*I_pd - Vbe(xqr) then carries only 0.43R*I_pd's spread and sits near 0.62 V; from R*I_pd
-* it sat at 0.40 V and followed I_pd 2.9 times over. About 11 kohm, so vbb settles with the four
-* coupling caps on it
+* vbb, the followers' base level: a Q unit under one det-load unit on 2*I_B and I_pd, Vbe +
+* 0.25 V, so vref = vbb + 0.425R*I_pd - Vbe(xqr) carries only the offset's spread; about
+* 11 kohm, so vbb settles with the four coupling caps on it
 xmpv1 sv1 pg vdd vdd sg13_hv_pmos w=8u l=2u
 xmpw1 vbb pcl sv1 vdd sg13_hv_pmos w=8u l=0.5u
 xmpv2 sv2 pg vdd vdd sg13_hv_pmos w=8u l=2u
 xmpw2 vbb pcl sv2 vdd sg13_hv_pmos w=8u l=0.5u
 xrvb vbb vq vss rppd w=0.5u l=19u b=0
 xqvb vq vq vss vss npn13G2 Nx=1 selft=0
-* replica offset, 0.425R above vbb (129 squares): the four followers' crest less the replica's
-* Vbe balances near I_DC/2 on the pins; lower, the target falls under the release's own
-* amplitude and the envelope settles slowly at slow
+* replica offset, 0.425R above vbb (129 squares): balance near I_DC/2 on the pins, above the
+* release's own amplitude
 xro1 vrb ro1 vss rppd w=0.5u l=19u b=0
 xro2 ro1 ro2 vss rppd w=0.5u l=19u b=0
 xro3 ro2 ro3 vss rppd w=0.5u l=19u b=0
 xro4 ro3 vbb vss rppd w=0.5u l=7.6u b=0
-* small caps, so vbb and vrb settle in the 0.8 us from the rails to the release;
-* the f0 ripple that the I network's Rb current leaves on vbb is filtered at the replica base
+* small caps, so vbb and vrb settle in the 0.8 us from the rails to the release; the replica
+* base's filter takes the f0 ripple off vbb
 xcbb vbb vss cap_cmim w=18.26u l=18.26u
 xcrb vrb vss cap_cmim w=12.91u l=12.91u
 
 * replica follower at I_B*0.6, about 2.4 times the followers' crest current: V_T*ln of that
-* ratio rises 75 uV/K and cancels the detector's own drift (-53 uV/K at tt with the replica at
-* 0.65 times the crest), so the balance holds from -40 to 105 C
+* ratio, 75 uV/K, cancels the detector's own drift from -40 to 105 C
 * replica base filter, 316 kohm and 0.25 pF (tau 80 ns)
 xrf1 vrb rf1 vss rppd w=0.5u l=152u b=0
 xrf2 rf1 rf2 vss rppd w=0.5u l=152u b=0
@@ -170,8 +164,7 @@ xcrf vrf vss cap_cmim w=12.91u l=12.91u
 xqr cr vrf vref vss npn13G2 Nx=1 selft=0
 xmcr vdd vcas1 cr vss sg13_hv_nmos w=10u l=0.5u
 xms vref nc vss vss sg13_hv_nmos w=1u l=1u
-* I_B/2 bleed: with the replica off while its base string and filter charge, cr floated to
-* vcas1 - Vt over a vref near vss (V_CE 1.60 V at slow, 0.45 us after en)
+* I_B/2 bleed: holds cr's V_CE while the replica is off, its base string and filter charging
 xmcb cr nc vss vss sg13_hv_nmos w=2u l=2u
 
 * rails-down flag: dn high while vcas1 and nc are at vss; a weak pull-up against I_B/8

@@ -1,25 +1,21 @@
 * ptat_bias: enable receiver, delta-Vbe core with start-up, bias rails, iamp input diode
-* every npn13G2 has selft=0: the kit's self-heating network gives NaN at zero current (the
-* disabled state); no NPN here dissipates more than 20 uW, under 0.3 K with the kit's rth
+* en: the enable pin; iamp: the amplitude pin, I_DC sourced into a Q-unit diode; enb, pg, pc,
+* nc, vcas0, vcas1, iref, nref, dl: the bias ports, their levels in doc/interfaces.md
+* selft=0 on every npn13G2: the kit's self-heating gives NaN at zero current (disabled); none
+* here dissipates over 20 uW
 .subckt ptat_bias vdd vss en iamp enb pg pc nc vcas0 vcas1 iref nref dl
 
 * enable receiver: two inverters
-* inv1 is long and weak: at en = 0.3*vdd (0.9 V at 3.0 V, ff, 105 C) its nmos is
-* half on, and the crowbar current must stay well under 1 uA. P/N = 3 in W/L puts the
-* switching point near vdd/2. It still slews its gate loads in tens of ns.
+* inv1 long and weak: crowbar well under 1 uA at en = 0.3*vdd; P/N = 3 in W/L for vdd/2
 xmi1n enbi en vss vss sg13_hv_nmos w=0.5u l=20u
 xmi1p enbi en vdd vdd sg13_hv_pmos w=1.5u l=20u
-* inv2 sees a full-rail input (enbi): no crowbar, so short devices for edge speed
+* inv2: full-rail input (enbi), no crowbar, short devices for edge speed
 xmi2n enx enbi vss vss sg13_hv_nmos w=1u l=0.5u
 xmi2p enx enbi vdd vdd sg13_hv_pmos w=3u l=0.5u
-* late disable: the core, pg, pc, nc, vcas0, vcas1 and the I_DC line stay up for 0.3 to 0.6 us
-* after en falls; enb drops at once, and nref with it, so each integrator's local I_DC diode
-* (pr) charges back to off and nc empties the pin stages' nn and ng while every cascode rail
-* holds its level. A re-enable inside the late disable then finds the line at its DC level: with
-* vcas0 and the line dropped at once, the cells' state nodes pushed up to 2*I_B into iref
-* through the precharge until vcas0 rose, and the line overshot the windows by half
-* ek: charged at I_B once the core runs with en high, emptied at I_B/4 after en falls, so a power-up
-* with en low never holds the core on
+* late disable: the core and every rail stay up 0.3 to 0.6 us after en falls, while enb and
+* nref drop at once, so the cells' local I_DC diodes and pin stages empty with the cascodes held
+* ek: charged at I_B once the core runs with en high, emptied at I_B/4 after en falls, so a
+* power-up with en low never holds the core on
 xmekp eka pg vdd vdd sg13_hv_pmos w=8u l=2u
 xmeks ek enbi eka vdd sg13_hv_pmos w=1u l=0.5u
 xmekn ek enbi ekn vss sg13_hv_nmos w=1u l=0.5u
@@ -27,22 +23,21 @@ xmekc ekn nc vss vss sg13_hv_nmos w=1u l=2u
 * latch: ek held at vss once the core is off
 xmekh ek dl vss vss sg13_hv_nmos w=1u l=0.5u
 xcek ek vss cap_cmim w=20u l=20u
-* two inverters square ek's slow fall: fed to the switches straight, its ramp switched the core
-* off over 80 ns, and the run stopped with a time step too small at fast
+* squarer: ek's slow fall switches the core off on one edge
 xmeap ekb ek vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmean ekb ek vss vss sg13_hv_nmos w=1u l=0.5u
 xmebp ekd ekb vdd vdd sg13_hv_pmos w=2u l=0.5u
 xmebn ekd ekb vss vss sg13_hv_nmos w=1u l=0.5u
-* dl = nor(enx, ekd): core off only with en low and ek empty; a port too, band_sel's cue to put
-* the second band's banks in while the core is off
+* dl = nor(enx, ekd): core off only with en low and ek empty; a port too, band_sel's cue to
+* put the second band's banks in while the core is off
 xmnra nra enx vdd vdd sg13_hv_pmos w=2u l=0.5u
 xmnrb dl ekd nra vdd sg13_hv_pmos w=2u l=0.5u
 xmnrc dl enx vss vss sg13_hv_nmos w=1u l=0.5u
 xmnrd dl ekd vss vss sg13_hv_nmos w=1u l=0.5u
 xmdbp dlb dl vdd vdd sg13_hv_pmos w=2u l=0.5u
 xmdbn dlb dl vss vss sg13_hv_nmos w=1u l=0.5u
-* I_B out of iref through the late disable (enbi high, nc still up). With the rails held there it
-* moves the re-enable little (design notes); without it the power-up operating point fails
+* I_B out of iref through the late disable (enbi high, nc still up); the power-up operating
+* point needs it
 xmis1 iref enbi is1 vss sg13_hv_nmos w=1u l=0.5u
 xmis3 is1 nc vss vss sg13_hv_nmos w=4u l=2u
 
@@ -93,14 +88,12 @@ xqin iamp iamp vss vss npn13G2 Nx=1 selft=0
 xqr cr iamp vss vss npn13G2 Nx=1 selft=0
 xmnr pr xg cr vss sg13_hv_nmos w=10u l=0.5u
 
-* hold buffer: iref, the level both cells hold their states on, copies the diode's Vbe, so the
-* held states' imbalance (-4.5 to +6.2 uA under mismatch, design note 107) runs into xmhf / xmhk and not
-* into the diode under the I_DC line. OTA into an N follower; the dominant pole is at hb, and
-* the state caps (4.76 pF each behind a 2 kohm switch) sit on the follower's 1 kohm
+* hold buffer: iref, the cells' hold level, copies the diode's Vbe, so the held states'
+* imbalance runs into xmhf / xmhk, not into the diode; OTA into an N follower, pole at hb
 * 8/2 tail at I_B; pair 8/8 in strong inversion: 14 uS, 0.4 mV of draw a side
 xmht ht pg vdd vdd sg13_hv_pmos w=8u l=2u
 xmha hac iamp ht vdd sg13_hv_pmos w=8u l=8u
-* 0.3% wide: cancels the pair's V_DS offset (hac sits 0.6 V under hb), -0.9 mV at 8u
+* 0.3% wide: cancels the pair's V_DS offset (hac sits 0.6 V under hb)
 xmhb hb hs ht vdd sg13_hv_pmos w=8.025u l=8u
 * N mirror, long for a small share of the draw; wide-swing cascodes on vcas0
 xmhm hm hac vss vss sg13_hv_nmos w=2u l=8u
@@ -112,30 +105,22 @@ xchc hb vss cap_cmim w=20u l=20u
 * follower at 4 I_B over a sink on nc: sinks up to 31 uA; wide for a low V_GS under ht
 xmhf vdd hb hx vss sg13_hv_nmos w=40u l=1u
 xmhk hx nc vss vss sg13_hv_nmos w=16u l=2u
-* handover at enb's fall: until then xmdhr holds iref on the diode, as before, and the buffer
-* settles on hx alone. Sensing hx there, hb travelled from off to 1.6 V with the sink on, and
-* iref sank 130 mV for 0.4 us. xmsr then senses iref itself, so xmhw's 0.3 kohm is in the loop
+* handover at enb's fall: until then xmdhr holds iref on the diode and the buffer settles on
+* hx; then xmsr senses iref itself, with xmhw's 0.3 kohm inside the loop
 xmhw hx rdb iref vss sg13_hv_nmos w=20u l=0.5u
 xmsr hs rdb iref vss sg13_hv_nmos w=1u l=0.5u
 xmsx hs enb hx vss sg13_hv_nmos w=1u l=0.5u
 
-* I_DC P mirror: wide, uncascoded devices in weak inversion (V_DS,sat about 0.1 V), because
-* vcas1 sits only 0.2 V under vdd at the slow corner (0.54 + Vbe 0.81 + Vgs 1.05 with body
-* effect, at 2.5 V); l=2u keeps the copy error from V_DS (0.2 to 1.1 V) to about 1 %
+* I_DC P mirror: wide, uncascoded, weak inversion (V_DS,sat about 0.1 V), since vcas1 sits only
+* 0.2 V under vdd at slow; l=2u keeps the copy error from V_DS to about 1 %
 xmpr pr pr vdd vdd sg13_hv_pmos w=60u l=2u
 
 * nref: the one I_DC line of both integrators' windows and of peak_det's replica, an N diode
 * whose 8/2 copies match to about 1.4% a sigma, so the windows and the swing's reference agree
 xmpn nref pr vdd vdd sg13_hv_pmos w=60u l=2u
 xmnf nref nref vss vss sg13_hv_nmos w=8u l=2u
-* 5 pF on the line once it runs: a supply edge leaves a charge on the line (pr lags vdd by a few
-* mV for about 15 ns), and the copies carry it into every window and the replica at once. Inside
-* a fifth of a period it kicked both states (18% on the envelopes after a 0.1 V step in 10 ns);
-* spread over about a period by the cap and the diode it kicks them far less, and the line's
-* impedance at f0 stays under the diode's. While the rails start, the cap charges on a replica
-* diode with its own 60/2 copy; once rdb rises it is joined to nref and the replica is cut, so
-* the line keeps one copy's charge and one diode. On nref from the start it made the line slew
-* for 0.4 us at every enable edge, and the rails held the pin followers' collectors at 1.7 V
+* line cap, 5 pF: spreads a supply edge's charge (pr lags vdd) over about a period; charged on a
+* replica diode with its own 60/2 copy while the rails start, joined to nref once rdb rises
 xmpm npm pr vdd vdd sg13_hv_pmos w=60u l=2u
 xmps nrc rdb npm vdd sg13_hv_pmos w=8u l=0.5u
 xmnm nrc nrc nms vss sg13_hv_nmos w=8u l=2u
@@ -144,8 +129,7 @@ xcnf nrc vss cap_cmim w=57.7u l=57.7u
 * 4/0.5: about 2 kohm against the diode's 16 kohm
 xmnj nref rdb nrc vss sg13_hv_nmos w=4u l=0.5u
 
-* vcas0: cascode source at I_DC*R0
-* I_DC is flat over temperature, R0 moves -10/+10 % (res corners): source 0.45 to 0.55 V
+* vcas0: cascode source at I_DC*R0, 0.45 to 0.55 V over the res corners
 xmp0 vcas0 pr vdd vdd sg13_hv_pmos w=60u l=2u
 xmn0 vcas0 vcas0 v0 vss sg13_hv_nmos w=10u l=0.5u
 xr0 v0 vss vss rppd w=0.5u l=97.8u b=0
@@ -154,23 +138,15 @@ xr0 v0 vss vss rppd w=0.5u l=97.8u b=0
 xmp1 vc1 pr vdd vdd sg13_hv_pmos w=60u l=2u
 xmn1 vc1 vc1 n1 vss sg13_hv_nmos w=10u l=0.5u
 xqv1 n1 n1 v1 vss npn13G2 Nx=1 selft=0
-* R1 carries I_DC + I_B/4: I_B*R1 is PTAT and free of the res corner, so vcas1 rises 58 mV at
-* fast and 28 mV at tt against an R1 of 1.05*R0 alone, and stays put at slow, where it sits 0.11 V
-* under vdd. integ_inv's pin follower xqh (emitter on the pin mirror's gate, collector under a
-* vcas1 cascode) had 0.281 V of V_CE at fast: Vbe in vcas1 falls faster with temperature than
-* the mirror's Vgs, and I_DC*R0 is 10 % low at bcs
+* R1 carries I_DC + I_B/4: the PTAT I_B*R1 lifts vcas1 at fast, for the pin followers' V_CE,
+* and leaves it at slow, 0.11 V under vdd
 xr1 v1 vss vss rppd w=0.5u l=89.8u b=0
 xmp1t v1 pg vdd vdd sg13_hv_pmos w=2u l=2u
-* 150 kohm into the gate load (about 45 ns): vcas1 must trail vcas0 at the enable edge. Up
-* first, it let the pin stages' copies draw current while their vcas0 cascodes were still off,
-* and the pin diodes overshot (a 10 ns spike to 134 uA at tt). No DC current flows in it.
+* 150 kohm into the gate load (about 45 ns): vcas1 trails vcas0 at the enable edge; no DC in it
 xrc1 vc1 vcas1 vss rppd w=0.5u l=288u b=0
 
 * nc: N unit with N cascode on vcas0, wide-swing diode
-* four P units into a diode four N units wide: nc slews its gate load (about 1 pF) four times
-* faster. With one unit nc trailed pg by about 100 ns at the enable edge, the P side charged the
-* state caps through their precharge switches, iref rose with them and the pins reached 2.1 times
-* their DC at tt
+* four P units into a diode four N units wide: nc slews its 1 pF of gates four times faster
 xmpna pna pg vdd vdd sg13_hv_pmos w=8u l=2u
 xmpnac nc pc pna vdd sg13_hv_pmos w=8u l=0.5u
 xmpnb pnb pg vdd vdd sg13_hv_pmos w=8u l=2u
@@ -183,8 +159,8 @@ xmnnca nc vcas0 nn vss sg13_hv_nmos w=10u l=0.5u
 xmnncb nc vcas0 nn vss sg13_hv_nmos w=10u l=0.5u
 xmnncd nc vcas0 nn vss sg13_hv_nmos w=10u l=0.5u
 xmnnce nc vcas0 nn vss sg13_hv_nmos w=10u l=0.5u
-* each diode unit two 8/2 in series (W/L 2 as a 4/2, 4 times its area): nc's threshold error
-* moves every N copy of I_B, and integ_inv's q2 sink is one, 17.9 mV of vk per mV
+* each diode unit two 8/2 in series (W/L 2, 4 times the area): nc's threshold error moves
+* every N copy of I_B, integ_inv's q2 sink among them
 xmnna nna nc vss vss sg13_hv_nmos w=8u l=2u
 xmnnas nn nc nna vss sg13_hv_nmos w=8u l=2u
 xmnnb nnb nc vss vss sg13_hv_nmos w=8u l=2u
@@ -193,9 +169,8 @@ xmnnd nnd nc vss vss sg13_hv_nmos w=8u l=2u
 xmnnds nn nc nnd vss sg13_hv_nmos w=8u l=2u
 xmnne nne nc vss vss sg13_hv_nmos w=8u l=2u
 xmnnes nn nc nne vss sg13_hv_nmos w=8u l=2u
-* clamp across the cascodes: while vcas0 is still low (it trails pg by up to 0.3 us at slow,
-* waiting for iref), the cascodes are off and the four P units alone ran nc up to vdd. Off in
-* DC (V_GS = nc - nn, about 0.4 V); its leak (50 nA at fast) still flows in the diode
+* clamp across the cascodes: while vcas0 is still low (up to 0.3 us after pg at slow) the four
+* P units would run nc to vdd; off in DC (V_GS = nc - nn, about 0.4 V)
 xmncl nc nc nn vss sg13_hv_nmos w=20u l=0.5u
 
 * disable switches
@@ -218,9 +193,7 @@ xmdvb vb dl vss vss sg13_hv_nmos w=1u l=0.5u
 xmdc2 c2 dl vss vss sg13_hv_nmos w=1u l=0.5u
 xmdc3 c3 dl vss vss sg13_hv_nmos w=1u l=0.5u
 xmdcr cr dl vss vss sg13_hv_nmos w=1u l=0.5u
-* hold buffer off: hb and hx to vss (tied to the diode, they failed the disabled operating
-* point at fast); iref on the diode while enb is high, so it never floats, and the late
-* disable pushes into the diode as before
+* hold buffer off: hb and hx to vss; iref on the diode while enb is high, so it never floats
 xmdhb hb dl vss vss sg13_hv_nmos w=1u l=0.5u
 xmdhx hx dl vss vss sg13_hv_nmos w=1u l=0.5u
 xmdhr iref enb iamp vss sg13_hv_nmos w=1u l=0.5u
@@ -229,13 +202,8 @@ xmdht ht dl vss vss sg13_hv_nmos w=1u l=0.5u
 xmdha hac dl vss vss sg13_hv_nmos w=1u l=0.5u
 xmdhm hm dl vss vss sg13_hv_nmos w=1u l=0.5u
 xmdhn hn dl vss vss sg13_hv_nmos w=1u l=0.5u
-* enb for the other blocks: released once the bias is up
-* dl, dlb and enbi (above) switch this block; the other blocks get enb, which falls
-* only after nc and vcas0 have risen and an I_B/4 sink has pulled rd down through its 0.6 pF
-* (about 0.5 us at tt). Released with the rails still settling, the peak detector's hold took
-* up the rails' overshoot (vpk held 0.7 V above vref at slow, the servo at full damping for
-* 6 us). Two inverters square rd's slow fall into a full-rail enb; no static current in either
-* state.
+* enb for the other blocks: falls once nc and vcas0 are up and an I_B/4 sink has pulled rd
+* down through 0.6 pF (about 0.5 us at tt); two inverters square rd's fall, no static current
 xmrdu rd enx vdd vdd sg13_hv_pmos w=1u l=0.5u
 * cascoded on vcas0, the last rail up: the delay starts only once nc and vcas0 are both up
 xmrdc rd vcas0 rdn vss sg13_hv_nmos w=1u l=0.5u

@@ -119,27 +119,10 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 
 ## Results
 
-The table gives the drawn core's figures in the first band (the band pin low): integ_ni and
-integ_inv are taken from their extracted layouts, with the second band's banks drawn and open,
-and ptat_bias, peak_det, servo_ota, centre and band_sel from their schematics (all with
-estimated wire loads; design notes 91 and 102). They are from the clean clone's `.ci/run` of
-commit f9a5940, which ended in SIGNOFF OPEN (its misses quad_mismatch, supply_step, pin_ramp,
-force_recover, loop_pm and the fault no_kick, all pending; design note 156), with the banks'
-switches drawn in fewer fingers (design note 153); quad_mismatch's seeds run at its locked 2 ns
-step. The rows of each
-drawn cell alone come from `signoff run signoff/integ_ni.toml` and `signoff run
-signoff/integ_inv.toml` in the same run, and the model's rows from its model bench (models/evlogq.va
-against the transistors, each from its own block decks and run). osc steps at 1 ns at tt and slow and 0.4 ns at fast (design note 64).
-Corners: tt (2.75 V, 27 C), slow (ss, 2.5 V, -40 C, res/cap/hbt wcs), fast (ff, 3.0 V, 105 C,
-bcs). How each figure got where it is is in the design notes (52 to 62 for the four-phase
-detector, 63 to 69 for CI's time and the mismatch runs, 82 to 95 for the operating points under
-mismatch, 96 to 98 for the centring loops and the one I_DC line, 101 to 110 for the re-enable,
-the wire loads, the budget's rerun, the pin stage, the seeds' causes and the hold buffer, 112 to
-123 for CI's time, the supply step and the supply-good level's attempts, 124 to 129 for vk's
-balance, the matched stacks, the seeds and the start, 130 to 140 for the second band, 142 to 149
-for the forced states, the trims' clamps and the centring phase in the hold, 150 to 156 for the
-supply step's phase, the running loop's gain, servo_ac's plant from benches and the lean
-switches).
+From the clean clone's `.ci/run` of commit f9a5940 (SIGNOFF OPEN, every miss pending; its rerun
+as commit ae7e5ec, the same figures, 28 wall and 182.1 CPU-minutes; design notes 156 and 160), in
+the first band, integ_ni and integ_inv extracted and the other blocks on their schematics with
+wire loads; figures in brackets are from corners that the row does not name.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -190,28 +173,8 @@ switches).
 | integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.350 | 0.357 | 0.232 | met |
 | integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.06 | 7.752 | 11.14 | met |
 
-Figures in brackets are from corners that the row does not name. osc also prints each pin's
-mean and trough (the smallest pin current), vref's and vk's means, Q's swing over I's and the
-two converged centring trims; a
-run whose window fails prints only those and its cycle count, so that the trim rows still judge
-it. Planted faults: swap_pins (top level, I and Q swapped) must fail spec:quad_tt, the row quad
-at tt alone (design note 92); no_kick (the kick cap left out of integ_ni's schematic and
-drawing) must fail spec:settle; long_release (integ_inv's release sink 20 um long in place of
-2 um, schematic and drawing) must fail spec:settle; ref_slip (integ_ni's r1 copy twice as wide,
-schematic and drawing, a DC slip of ln 2 that the centring loop would otherwise take up) must
-fail spec:trim_i_tt; servo_rz (servo_ota's Rz one rppd unit in place of ten) must fail
-spec:model_settle, a figure that the model computes from servo_ota's block deck;
-layout_swapped_finger (integ_ni's drawing) must fail lvs. no_kick no longer fails settle,
-because the faster loop grows the oscillation from the release itself, and stands pending as a
-listed miss; long_release is its successor (design note 77). Every unmet row stands in
-signoff/pending with its reason.
 
-The second pilot band (the band pin high, about 4.8 MHz at tt) has its rows in
-signoff/band2.toml, run by `make band2`, not by CI: both bands cost about 260 CPU-minutes on
-this host against CI's 200 (pending pilot_band_2 and ci_cpu, design note 136). `make band2` on
-commit a6b0cdf (both bands, 287 CPU-minutes, 43.5 wall minutes; design note 138) met every
-second-band row at each of its corners on the drawn core but env_settle_band2 at slow (15.36 us
-against 14) and model_freq_band2 (the model holds the first band only):
+The second band (band pin high), from `make band2` on commit a6b0cdf, not run by CI (note 138):
 
 | row (second band) | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -236,14 +199,6 @@ against 14) and model_freq_band2 (the model holds the first band only):
 | band_change_up, band_change_down: the band moved while enabled | ≤ 10 us to within 10% | 0.96, 1.12 | 1.15, 2.11 | | met |
 | band_change_up_alive, band_change_down_alive: lowest envelope after the move over final | ≥ 0.5 | 0.94, 0.51 | 0.97, 0.88 | | met |
 | model_freq_band2 | ≤ 3 %, tt | no figure | | | pending (the model holds the first band only) |
-
-CI: the clean clone's `.ci/run` of commit ae7e5ec (the circuit and benches of commit f9a5940, whose
-figures the table gives) ran with an empty HOME on this 8-core machine, idle but for it: rc 0, 210
-tests passed, integ_ni and integ_inv SIGNOFF PASS, the macro SIGNOFF OPEN with the pending misses
-above and the fault no_kick; 28 wall minutes and 182.1 CPU-minutes (budget 200), 106.1 units of its
-longest seed against 100 (pending ci_cpu); the run of commit ed72308, the same work, printed 30
-wall minutes, 194.3 CPU-minutes and 98.8 units. Earlier runs, bench by bench, are in the design
-notes (149 and 156). CI runs the first band alone; make band2 runs both.
 
 ## Layout of the repository
 

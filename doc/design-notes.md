@@ -3207,3 +3207,124 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     after en, does not hold, as on note 149's draw: pin Q falls under 5 uA on 15 seeds and pin I
     under 17 uA on nine (seeds 3, 4 and 24 take both pins to zero), and on 19 seeds a pin moves
     by over 60 uA through it (note 143's handover dip; its fix was taken back).
+
+## The cells' comments and the README's results (issue 31)
+
+160. **What the cells' comments and the README's Results section held.** The comments of
+    cells/band_sel, centre, integ_inv, integ_ni, peak_det and ptat_bias are now labels, port
+    lists and one or two lines of sizing reason beside the devices; no device line changed. The
+    trials and figures that they carried up to commit b6f17cb stand below, cell by cell, where
+    no earlier note held them, each beside the note that it belongs with. The comments named no
+    run for these figures; each is given as the comment gave it.
+    - band_sel (notes 130 and 132): the receiver's crowbar bound, well under 1 uA, is judged at
+      band = 0.3·vdd at the fast corner, 0.9 V at 3.0 V, ff, 105 C, as en's in ptat_bias. bsw
+      follows dl, so each ground-side plate sits at vss while the macro is off, where its
+      switch's junction is unbiased; the driver (8/0.5 and 4/0.5) moves its 0.9 pF of gates in
+      about 10 ns, long before the states' precharge is done.
+    - centre (notes 96, 97 and 100): qt's base current, each trim's one DC load, is about 14 nA
+      at tt and 7 to 20 nA over -40 to 105 C; against the built loop's 0.55 uS it stood 25 mV of
+      the midpoints' difference, 3% of I_DC on the mean (note 97's 62 mV and 8% were on the
+      first cut's 0.23 uS), hence the base-current replica. Under its vcas1 cascode the
+      replica's collector sits at about 0.6 V of V_CE; the follower's Vgs alone set it over 1.5
+      V (note 100: 1.718 V at slow). The trims run about 0.1 us after the states' release, so
+      that the first cycles' start transient is not integrated; held, vbt's wiring cannot pull
+      a trim across the rails' rise, nor the held states' offsets charge it (note 97's free
+      trims). The zeroing switch is a transmission gate because vbr runs from about 0.5 V while
+      the rails rise, where the P half is off, to 1.5 V and more, where the N half is off.
+    - integ_inv (notes 1, 25, 26, 29, 35, 40, 43, 49, 56, 115, 124, 130, 133 and 153): 5 pF of
+      state cap gave 9.1 MHz at tt; 4.76 pF puts f0 5% above that, so that the slow process at
+      105 C stays above 7.5 MHz. The open bank hangs about 0.13 pF on c1 through its far plate
+      p1 (its switch's drain and the plate's wiring) and c1's own wiring 10 fF more; 55.45 um in
+      place of 56.3 takes both back (note 130: 55.7 read 9.35 and 55.2 read 9.51 MHz; note 133:
+      9.430 MHz at tt on the drawn core). The bank at the fixed cap's own size, against the
+      state node's whole capacitance, gives the band ratio 1.965 at tt on the drawn core (note
+      130). The bank switch, 160/0.45 in 4 fingers (note 153): 11 ohm at fast (17.7 ohm for 100
+      um at 105 C), a loss angle of R_on/13.6 kohm, 0.05 deg. q2's N sink as four 16/2 in
+      series draws 0.62 mV a sigma; the stacks, each device's mV of vk per mV of threshold
+      (xmn2 17.9, xmpo 13.6, the damping mirror 5.3, the tail 3.4, xmds 3.1) and the sizes
+      before them (a 4/2 tail, 4/4 mirror units, a 1.8/2 xmds) are note 124's. An N copy
+      sinking from detb would need detb above about 0.5 V at slow, over its trough at balance
+      (0.36 to 0.43 V, note 56). xcpre at 19.5 um: note 133 (pre's route past the bank, 47.5
+      against 19.6 fF; env_settle 6.58 against 4.18 us at tt). The other history that the
+      comments held: the mirror on the state node that cost 13% of frequency (note 1), the
+      I_B/4 source cut while disabled (note 25), the squared release (note 26), the P diode in
+      the pin's path that doubled the pins' HD2 (note 43), the nn floor's leak of 0.4 nA at tt
+      and 3.5 nA at fast (note 49) and xmds 10% under I_B/4 (notes 29, 35, 40 and 115).
+    - integ_ni (notes 26, 115 and 130): through 4 R_B alone the kick cap was a lossy shunt on
+      c2 at f0, the envelope decaying at -0.8e6 1/s; with kk held at vss through xmkz's 0.3
+      kohm the loss is 0.02e6 1/s. In the first band the kick cap's bank floats behind its
+      switch's junction and is never kicked. The kick cap's 0.43 pF is note 115's.
+    - peak_det (notes 53, 54, 88, 91 and 93): an rppd Rb's own well capacitance took 9% of the
+      base AC at f0, a share that moved with f·R·C and the balance with it (note 54: 61.8
+      against 67.3 kohm per A), hence rhigh; the 7/8 tap keeps the gain near 0.29 V per unit of
+      ln A. The output filter (50 kohm, 0.3 pF, 15 ns) takes the hold's 4·f0 ripple down about
+      three times, where a hold three times larger would add 80 ns of lag (note 53 for the
+      single hold). Without the I_B/4 bleed, cf floated to vcas1 - Vt over vh at vss, 1.54 V of
+      V_CE at slow (note 88: 1.542 V); without the I_B/2 bleed, cr did, 1.60 V at slow 0.45 us
+      after en (note 93). vref from R·I_pd sat at 0.40 V and followed I_pd 2.9 times over; from
+      vbb = Vbe + 0.25 V (1.0 V at tt) it sits near 0.62 V (note 88). With a lower replica
+      offset the target falls under the release's own amplitude and the envelope settles
+      slowly at slow (note 91). With the replica at 0.65 times the crest current the detector
+      drifted -53 uV/K at tt; at I_B·0.6, 2.4 times the crest current, V_T·ln of the ratio
+      rises 75 uV/K and cancels it from -40 to 105 C (note 54).
+    - ptat_bias (notes 2, 13, 32, 33, 93, 101, 107, 108, 116, 120 and 124): no NPN here dissipates
+      over 20 uW, under 0.3 K with the kit's rth. At en = 0.3·vdd (0.9 V at 3.0 V, ff, 105 C)
+      inv1's nmos is half on; inv1 still slews its gate loads in tens of ns. Fed to the switches
+      straight, ek's slow fall switched the core off over 80 ns, and the run at fast stopped
+      with a time step too small, hence its two inverters. With vcas0 and the I_DC line dropped
+      at once at en's fall, the cells' state nodes pushed up to 2·I_B into iref through the
+      precharge until vcas0 rose, and the line overshot the windows by half (note 101's
+      re-enable). xmis1 moves the re-enable little with the rails held (note 101). The hold
+      buffer (note 108): sensing hx at enb's fall, hb travelled from off to 1.6 V with the sink
+      on and iref sank 130 mV for 0.4 us, hence the handover; xmhb's 0.3% cancels -0.9 mV
+      (-0.87); hb and hx tied to the diode failed the disabled operating point at fast; the held
+      imbalance reaches -4.5 to +6.2 uA under mismatch (note 107) and the state caps (4.76 pF
+      behind 2 kohm each) sit on the follower's 1 kohm. The I_DC P mirror: vcas1 sits only 0.2
+      V under vdd at slow (0.54 + Vbe 0.81 + Vgs 1.05 with body effect, at 2.5 V), and l = 2 um
+      keeps the copy error over V_DS of 0.2 to 1.1 V to about 1%. The line cap (notes 116 and
+      120): pr lags vdd by a few mV for about 15 ns; inside a fifth of a period that charge
+      kicked both states, 18% on the envelopes after a 0.1 V step in 10 ns; on nref from the
+      start the cap made the line slew for 0.4 us at every enable edge, with the pin followers'
+      collectors at 1.7 V. vcas0: I_DC is flat over temperature and R0 moves -10 / +10% over
+      the res corners. R1 (note 93): vcas1 rises 58 mV at fast and 28 mV at tt against an R1 of
+      1.05·R0 alone, and stays put at slow; integ_inv's xqh had 0.281 V of V_CE at fast before
+      it. vcas1's 150 kohm: up first, vcas1 let the pin stages' copies draw current while their
+      vcas0 cascodes were still off, and the pin diodes overshot in a 10 ns spike to 134 uA at
+      tt (note 33, with nc's four units and the 2.1 times). The nc diode's units: 17.9 mV of vk
+      per mV of its threshold through integ_inv's q2 sink (note 124). The clamp xmncl (note 32):
+      it leaks 50 nA at fast, which still flows in the diode. enb's delay: released with the
+      rails still settling, the hold took up the rails' overshoot, vpk 0.7 V above vref at slow
+      and the servo at full damping for 6 us (note 13).
+    - The README's Results section now holds its two tables and one line on the CI run of commit
+      f9a5940 that made the first. The rest of its text stands here or where it points. The
+      figures are the drawn core's in the first band (the band pin low): integ_ni and integ_inv
+      from their extracted layouts, with the second band's banks drawn and open, the other
+      blocks from their schematics, all with estimated wire loads (notes 91 and 102), the banks'
+      switches in fewer fingers (note 153); quad_mismatch's seeds run at its locked 2 ns step;
+      the rows of each drawn cell alone come from `signoff run signoff/integ_ni.toml` and
+      `signoff run signoff/integ_inv.toml` in the same run, and the model's rows from its model
+      bench (models/evlogq.va against the transistors, each from its own block decks and run);
+      osc steps at 1 ns at tt and slow and 0.4 ns at fast (note 64). The corners are the
+      datasheet's (section 3, Pins and operating conditions). osc also prints each pin's mean
+      and trough, vref's and vk's means, Q's swing over I's and the two converged trims; a run
+      whose window fails prints only those and its cycle count, so that the trim rows still
+      judge it. The planted faults and the rows that each must fail stand in signoff/evlogq.toml
+      and signoff/integ_ni.toml, each described in its patch's first lines; no_kick no longer
+      fails settle, since the faster loop grows the oscillation from the release itself, and
+      stands pending as a listed miss, long_release its successor (note 77); swap_pins is judged
+      on quad at tt alone (note 92). The second band's rows are in signoff/band2.toml, run by
+      `make band2` and not by CI, since both bands cost about 260 CPU-minutes on this host
+      against CI's 200 (pending pilot_band_2 and ci_cpu, note 136); `make band2` on commit
+      a6b0cdf (both bands, 287 CPU-minutes, 43.5 wall minutes, note 138) met every second-band
+      row at each of its corners on the drawn core but env_settle_band2 at slow (15.36 us
+      against 14) and model_freq_band2 (the model holds the first band only). CI's runs of
+      commits ae7e5ec and ed72308, with their verdicts, minutes and units, are note 156's; the
+      earlier runs bench by bench are notes 149 and 156. Where each figure got where it is:
+      notes 52 to 62 for the four-phase detector, 63 to 69 for CI's time and the mismatch runs,
+      82 to 95 for the operating points under mismatch, 96 to 98 for the centring loops and the
+      one I_DC line, 101 to 110 for the re-enable, the wire loads, the budget's rerun, the pin
+      stage, the seeds' causes and the hold buffer, 112 to 123 for CI's time, the supply step and
+      the supply-good level's attempts, 124 to 129 for vk's balance, the matched stacks, the
+      seeds and the start, 130 to 140 for the second band, 142 to 149 for the forced states, the
+      trims' clamps and the centring phase in the hold, 150 to 156 for the supply step's phase,
+      the running loop's gain, servo_ac's plant from benches and the lean switches.
