@@ -43,7 +43,8 @@ SHOWN_AS = {"gd": ("_ua_per_v", 1e6), "phi_ni": ("_deg", 1.0), "phi_inv": ("_deg
             "det_gain": ("_v", 1.0), "det_lag": ("_ns", 1e9), "det_decay": ("_v_per_us", 1e-6),
             "det_ripple": ("_mv", 1e3), "gm": ("_us", 1e6), "rz": ("_kohm", 1e-3),
             "cc": ("_pf", 1e12), "f_vk": ("_mhz", 1e-6), "vk_min": ("_v", 1.0),
-            "vk_max": ("_v", 1.0), "vk_preset": ("_v", 1.0)}
+            "vk_max": ("_v", 1.0), "vk_preset": ("_v", 1.0), "f_dz": ("_khz", 1e-3),
+            "f_dp": ("_khz", 1e-3)}
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 

@@ -3,7 +3,7 @@
 * in: integ_ni's copy of I_Q, sunk from the input diode; out: V(c1) + Vbe(I_B), to integ_ni;
 * outi: pin sink, 8*(I_DC - i); det, detb: detector copies, I_DC - i and I_DC + i; vk: damping
 * control, 3.4 uA/V, higher for more damping; vbt, vbr: qt's base and the reference stack,
-* centre's trim of Q's mean; bsw: bank switch gate. Bias ports: doc/interfaces.md
+* centre's trim of Q's mean; bsw: bank switch gate. Bias ports: the block interfaces, "Bias ports"
 * selft=0 on every npn13G2: the kit's self-heating gives NaN at zero current (disabled); none
 * here dissipates over 30 uW
 .subckt integ_inv vdd vss enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbt vbr nref bsw

@@ -4,7 +4,7 @@
 * in: integ_inv's V(c1) + Vbe(I_B); out: a copy of I_Q, sunk from integ_inv's input diode;
 * outq: pin sink, 8*(I_DC - i); det, detb: detector copies, I_DC - i and I_DC + i; vbt, vbr:
 * qt's base and the reference stack, centre's trim of I's mean; bsw: bank switch gate. Bias
-* ports: doc/interfaces.md
+* ports: the block interfaces, "Bias ports"
 * selft=0 on every npn13G2: the kit's self-heating gives NaN at zero current (disabled); none
 * here dissipates over 30 uW
 .subckt integ_ni vdd vss enb in out outq det detb pg pc nc vcas0 vcas1 iref vbt vbr nref bsw

@@ -2,7 +2,7 @@
 * deti, detib, detq, detqb: the integrators' detector copies, I_DC -+ i; vpk: the four followers'
 * hold, about 0.28 V per unit ln A at tt; vref: the replica's level, vpk's at an AC peak of
 * I_DC/2 (servo_ota's inp, inn); ri4, rib4, rq4, rqb4: the det strings' midpoints, to centre;
-* bsw: bank switch gate. Bias ports: doc/interfaces.md
+* bsw: bank switch gate. Bias ports: the block interfaces, "Bias ports"
 .subckt peak_det vdd vss enb deti detib detq detqb vpk vref pg nc vcas0 vcas1 ri4 rib4 rq4 rqb4 nref bsw
 
 * det loads, identical on all four copies: 8 rppd units of 38 sq, R = 79 kohm

@@ -1,6 +1,6 @@
 * ptat_bias: enable receiver, delta-Vbe core with start-up, bias rails, iamp input diode
 * en: the enable pin; iamp: the amplitude pin, I_DC sourced into a Q-unit diode; enb, pg, pc,
-* nc, vcas0, vcas1, iref, nref, dl: the bias ports, their levels in doc/interfaces.md
+* nc, vcas0, vcas1, iref, nref, dl: the bias ports, their levels in the block interfaces, "Bias ports"
 * selft=0 on every npn13G2: the kit's self-heating gives NaN at zero current (disabled); none
 * here dissipates over 20 uW
 .subckt ptat_bias vdd vss en iamp enb pg pc nc vcas0 vcas1 iref nref dl

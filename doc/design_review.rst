@@ -436,7 +436,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - servo_ac types the plant's gain and the detector's lag by corner, so servo_pm and servo_fc cannot see the running loop.
      - margin
      - Built: servo_ac is a command bench that runs the plant deck (its two outer runs) and the detector's block deck at the corner and takes kint, tdet and f0 from them (design note 152); the loopgain bench reads the running loop on the whole macro from five 1 mV tones in series with vk (design note 151), with rows loop_pm (at least 65 deg) and loop_fc (at least 200 kHz) at every corner, and the same in the second band in make band2.
-     - servo_ac at tt, slow and fast: servo_pm 68.74 / 70.46 / 67.05 deg, servo_fc 216.6 / 212.4 / 232.0 kHz (design note 152); loopgain: loop_fc 302.0 / 276.7 / 339.5 kHz, loop_pm 64.21 / 61.92 / 66.06 deg, unmet at tt and slow: the plant lags an integrator by 4 to 10 deg at the crossover, about 2 of them from the centring loops (design notes 154 and 155); with a lead of 1 pF across one of servo_ota's four Rd units, 316.3 / 299.4 / 347.5 kHz and 68.95 / 67.63 / 69.48 deg, but the model bench's servo fit then failed and the lead was taken back (design note 155). The second band at tt: 159.8 kHz and 68.74 deg (make band2's rows not run). open (pending loop_pm).
+     - servo_ac at tt, slow and fast: servo_pm 68.74 / 70.46 / 67.05 deg, servo_fc 216.6 / 212.4 / 232.0 kHz (design note 152); loopgain: loop_fc 302.0 / 276.7 / 339.5 kHz, loop_pm 64.21 / 61.92 / 66.06 deg, unmet at tt and slow: the plant lags an integrator by 4 to 10 deg at the crossover, about 2 of them from the centring loops (design notes 154 and 155); with a lead of 1 pF across one of servo_ota's four Rd units, 316.3 / 299.4 / 347.5 kHz and 68.95 / 67.63 / 69.48 deg (CI's run of commit efbde59, design note 155); the model's servo then carries the lead's doublet, its fit within 1.24 / 1.74 / 1.11% in the loop's band, and the lead stands (design note 157). The second band at tt, before the lead: 159.8 kHz and 68.74 deg (make band2's rows not run with the lead). closed for the first band.
    * - R39
      - The second band's seeds and start rows miss what fails in the first band.
      - margin
@@ -526,7 +526,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - A single 10 ns supply step kicks the states at one phase, so its reading depends on where in the cycle it lands.
      - fails supply_step by luck
      - Not built: the row reads one step a corner (up at tt and slow, down at fast).
-     - supply_step at every corner (design note 116); the step moved by eighths of the period reads 2.97 to 8.17% at slow, 2.73 to 6.81 at tt and 2.40 to 5.75 at fast, and 2.79 to 8.74 at slow on the tree before the banks, so the row's one phase passed or failed by where it landed (design note 150). open for more phases (pending supply_step).
+     - supply_step at every corner (design note 116); the step moved by eighths of the period reads 2.97 to 8.17% at slow, 2.73 to 6.81 at tt and 2.40 to 5.75 at fast, and 2.79 to 8.74 at slow on the tree before the banks, so the row's one phase passed or failed by where it landed (design note 150). With servo_ota's lead the eight phases at slow read 3.61 to 7.86% (design note 157); tt and fast not swept on that tree. The row still reads one phase a corner. open for a row that reads more phases.
    * - P11
      - A permanent step either moves loop_overshoot off its corner's supply or reads supply_step at the amplitude the iamp step left.
      - margin
@@ -535,5 +535,5 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - P12
      - 8% allows about 2.7 fC a state node; each unit source on pg and the hold level's coupling to vdd exceed it as drawn.
      - fails supply_step
-     - The plant runs found nref's share the largest (13.5 of 17.5 points at tt); 5 pF on the line, joined once the rails run, takes the step to 5.6% at tt (design notes 116 and 120); the other shares (integ_ni 4.1, integ_inv 2.2, servo_ota 1.7, centre 2.1 points) are not charge-balanced.
-     - supply_step at every corner (the README's CI run).
+     - The plant runs found nref's share the largest (13.5 of 17.5 points at tt); 5 pF on the line, joined once the rails run, takes the step to 5.6% at tt (design notes 116 and 120); the other shares (integ_ni 4.1, integ_inv 2.2, servo_ota 1.7, centre 2.1 points) are not charge-balanced. The row is met at slow over eight phases with servo_ota's lead (at most 7.86%, design note 157), by the loop's damping, not by less charge.
+     - supply_step at every corner (the README's CI run); loopstep at slow over eight phases (design note 157).

@@ -16,8 +16,8 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
     electrical c1, c2;
     // integ_inv's input tap of the Q state, behind its phase error
     electrical qd;
-    // detector's hold, servo's Cc, vk's pole pair: vk and its second state
-    electrical vh, vc, vkf, vkb;
+    // detector's hold, servo's doublet, servo's Cc, vk's pole pair: vk and its second state
+    electrical vh, vd, vc, vkf, vkb;
     // bias start and the release ramp, normalised to 1
     electrical bb, rr;
 
@@ -27,10 +27,10 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
     // ptat_bias: I_B = nf*V_T*ln(n_ratio)/R_B, R_B = r_b*(1 + tc_rb*(T - tnom))
     parameter real tnom = 27.0;              // C
     parameter real nf = 1.018 from (0:inf);   // npn13G2 emission coefficient
-    parameter real n_ratio = 8.0 from (1:inf);
+    parameter real n_ratio = 8 from (1:inf);
     parameter real r_b = 7011 from (0:inf); // ohm
-    parameter real tc_rb = 1.996e-05;              // 1/K
-    parameter real t_bias = 1.099e-07 from (0:inf); // s
+    parameter real tc_rb = 1.992e-05;              // 1/K
+    parameter real t_bias = 1.353e-07 from (0:inf); // s
 
     // the iamp input diode, a Q unit; its current is the class-A level I_DC
     parameter real is_q = 1.2025e-17 from (0:inf); // A, npn13G2 Nx=1
@@ -42,40 +42,44 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
     parameter real c1_state = 4.76e-12 from (0:inf); // F
     parameter real c2_state = 4.76e-12 from (0:inf); // F
     // the block decks' values at tt; benches/model.py passes each corner's
-    parameter real kg_inv = 0.9339 from (0:inf);
-    parameter real kg_ni = 0.9644 from (0:inf);
+    parameter real kg_inv = 0.9329 from (0:inf);
+    parameter real kg_ni = 0.9641 from (0:inf);
     // each integrator's phase error at f0 beyond the ideal 90 deg, as its block deck reads it
     // on the signal the other integrator takes (integ_inv's out, integ_ni's copy): positive, a
     // lag, an excess phase that grows the loop
-    parameter real phi_inv = 1.065;            // deg
-    parameter real phi_ni = 0.6998;             // deg
+    parameter real phi_inv = 2.539;            // deg
+    parameter real phi_ni = 0.6744;             // deg
 
     // damping input of integ_inv, current into c1: -gd*(vk - vk0), limited to +-I_B/4, gd in
     // the model's terms (against kg_inv*I_B/I_DC); vk0 balances integ_inv alone at DC
-    parameter real gd = 2.703e-06 from (0:inf); // A/V
-    parameter real vk0 = 0.8778;               // V
+    parameter real gd = 1.922e-06 from (0:inf); // A/V
+    parameter real vk0 = 0.7898;               // V
 
     // peak_det: vpk - vref = det_gain*ln(A/(det_ref*I_DC)) of the crest A, through a hold
-    parameter real det_gain = 0.296 from (0:inf);   // V per unit of ln A, the slope at balance
-    parameter real det_lag = 6.167e-08 from (0:inf); // s, the hold's lag and the refresh's mean T/8
-    parameter real det_decay = 5.611e+05 from (0:inf); // V/s, the bleed on the hold and vpk
-    parameter real det_ref = 0.5146 from (0:inf);   // crest at balance, per I_DC, as the copies carry it
+    parameter real det_gain = 0.283 from (0:inf);   // V per unit of ln A, the slope at balance
+    parameter real det_lag = 6.606e-08 from (0:inf); // s, the hold's lag and the refresh's mean T/8
+    parameter real det_decay = 5.336e+05 from (0:inf); // V/s, the bleed on the hold and vpk
+    parameter real det_ref = 0.5326 from (0:inf);   // crest at balance, per I_DC, as the copies carry it
     // the four-phase hold's refresh ripple on vpk at 4*f0, peak to peak
-    parameter real det_ripple = 0.002171 from [0:inf); // V
+    parameter real det_ripple = 0.001832 from [0:inf); // V
 
-    // servo_ota: vk = vk_preset + Gm*(Rz + 1/(s*Cc))*(vpk - vref), clamped, then the lead over
-    // vk's pole pair, (1 + s/wl)/(1 + s/(q_vk*wv) + (s/wv)^2), wl = 2*pi*f_lead, wv = 2*pi*f_vk
-    parameter real gm = 1.209e-06 from (0:inf); // S
-    parameter real rz = 4.916e+05 from (0:inf); // ohm
+    // servo_ota: vk = vk_preset + Gm*D(s)*(Rz + 1/(s*Cc))*(vpk - vref), clamped, then the lead
+    // over vk's pole pair, (1 + s/wl)/(1 + s/(q_vk*wv) + (s/wv)^2), wl = 2*pi*f_lead,
+    // wv = 2*pi*f_vk; D(s) = (1 + s/wdz)/(1 + s/wdp), wdz = 2*pi*f_dz, wdp = 2*pi*f_dp
+    parameter real gm = 1.208e-06 from (0:inf); // S
+    parameter real rz = 4.959e+05 from (0:inf); // ohm
     parameter real cc = 5.213e-12 from (0:inf); // F, the kit's Miller cap at the corner
     parameter real vk_preset = 0.8829;         // V, vk while enb is high
-    parameter real vk_min = 0.261;             // V, the clamps
+    parameter real vk_min = 0.259;             // V, the clamps
     parameter real vk_max = 2.453;             // V
     // vk's pole pair: m6's loop, closed through Rz and cz at MHz
-    parameter real f_vk = 1.285e+07 from (0:inf); // Hz
-    parameter real q_vk = 1.796 from (0:inf);
+    parameter real f_vk = 1.015e+07 from (0:inf); // Hz
+    parameter real q_vk = 1.761 from (0:inf);
     // the servo's lead: the wire loads on sa and sb bypass Rd at MHz; Rz's joints add a little
-    parameter real f_lead = 2.921e+07 from (0:inf); // Hz
+    parameter real f_lead = 2.645e+07 from (0:inf); // Hz
+    // Gm's doublet: the cap across one of Rd's four units
+    parameter real f_dz = 3.952e+05 from (0:inf); // Hz
+    parameter real f_dp = 4.814e+05 from (0:inf); // Hz
 
     // start: release of states, hold and servo after en, and integ_ni's kick
     parameter real t_rel = 1.1e-6 from (0:inf);  // s, enb's delay and the release ramp
@@ -109,10 +113,10 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
     localparam real v_rail = 1.0;
     localparam real v_qs = 0.3;
 
-    real vtn, dtemp, i_plus, i_minus, sat_i, sat_q, rb, ib0, w0, en_s, ben, tau_r, w_r, relk;
+    real vtn, dtemp, i_plus, i_minus, sat_i, sat_q, rb, ib0, w0, w0f, en_s, ben, tau_r, w_r, relk;
     real e_plus_i, e_minus_i, e_plus_q, e_minus_q, tau_ni, ii_tap, k_inv, iq_tap, lim;
     real i_ac, q_ac, ratio_ab, crest_i, crest_q, amp, u, vf, m4;
-    real vk_raw, vk_lo, vk_cl, w_pair, wc, pin_i, pin_q;
+    real vk_raw, vk_lo, vk_cl, w_pair, wc, pin_i, pin_q, vpd;
 
     analog begin
         // bias
@@ -162,8 +166,11 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
         // (a derivative of V(c2) itself, as integ_ni's tap below, coupled the two states'
         // derivatives, which the solver could not start from the enable edge)
         w0 = ib * sqrt(kg_inv * kg_ni / (c1_state * c2_state)) / vtn;
+        // while I_B comes up the states are held, and the taps' phase terms, scaled by 1/w0,
+        // would be stiff there: they take w0 no lower than at a tenth of I_B
+        w0f = max(w0, 0.1 * ib0 * sqrt(kg_inv * kg_ni / (c1_state * c2_state)) / vtn);
         I(qd, vss) <+ g_tap * (tau_t * ddt(V(qd, vss)) + V(qd, vss) - V(c2, vss));
-        k_inv = tan(phi_inv * `M_PI / 180.0) / (max(w0, 1.0) * tau_t);
+        k_inv = tan(phi_inv * `M_PI / 180.0) / (w0f * tau_t);
         iq_tap = iq * limexp(-k_inv * (V(c2, vss) - V(qd, vss)) / vtn);
         e_plus_i = `BOUND(kg_inv * ib * wc * `SOFTPLUS((2.0 * idc - iq_tap) / wc) / ii, i_plus);
         e_minus_i = `BOUND(kg_inv * ib * idc / ii, i_minus) * sat_i;
@@ -177,7 +184,7 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
         // a delay of the I tap, tau_ni = tan(phi_ni)/w0, so the angle holds as I_B moves. Its
         // first-order form is bounded to a factor e: unbounded, the fast fall of a clipping
         // state ran the tap, and the Q state with it, away
-        tau_ni = tan(phi_ni * `M_PI / 180.0) / max(w0, 1.0);
+        tau_ni = tan(phi_ni * `M_PI / 180.0) / w0f;
         ii_tap = ii * exp(-tanh(tau_ni * ddt(V(c1, vss)) / vtn));
         e_plus_q = `BOUND(kg_ni * ib * ii_tap / iq, i_plus);
         e_minus_q = `BOUND(kg_ni * ib * idc / iq, i_minus) * sat_q;
@@ -213,11 +220,15 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
         vpk = V(vh, vss) + rel * det_ripple * (m4 / crest_i - 2.0 * sqrt(2.0) / `M_PI)
                            / (1.0 - 1.0 / sqrt(2.0));
 
-        // servo: Cc integrates Gm*(vpk - vref); past a clamp the excess is taken off Cc
-        vk_raw = vk_preset + V(vc, vss) + gm * rz * vpk;
+        // Gm's doublet, r*vpk - (r - 1)*vpk/(1 + s/wdp) with r = f_dp/f_dz, one state on vd
+        I(vd, vss) <+ cn * ddt(V(vd, vss)) + cn * `M_TWO_PI * f_dp * (V(vd, vss) - vpk);
+        vpd = (f_dp * vpk - (f_dp - f_dz) * V(vd, vss)) / f_dz;
+
+        // servo: Cc integrates Gm*D(s)*(vpk - vref); past a clamp the excess is taken off Cc
+        vk_raw = vk_preset + V(vc, vss) + gm * rz * vpd;
         vk_lo = vk_min + w_vk * `SOFTPLUS((vk_raw - vk_min) / w_vk);
         vk_cl = vk_max - w_vk * `SOFTPLUS((vk_max - vk_lo) / w_vk);
-        I(vc, vss) <+ cc * ddt(V(vc, vss)) - rel * gm * vpk + g_aw * (vk_raw - vk_cl);
+        I(vc, vss) <+ cc * ddt(V(vc, vss)) - rel * gm * vpd + g_aw * (vk_raw - vk_cl);
         // Cc shorted while held
         I(vc, vss) <+ (1.0 - rel) * g_sw * V(vc, vss);
         // the lead over the pair, vk itself its first state (an algebraic output node stalled

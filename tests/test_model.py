@@ -178,11 +178,18 @@ SERVO_LOG = ("ib = 7.81e-06\nvnc = 0.8841\nvk_preset = 0.8829\ncc_kit = %g\nvk_o
              "vk_max = 2.453\nvk_min = 0.261\n")
 
 
+def doublet(c, freq=SWEEP):
+    s = 2j * np.pi * freq
+    if "f_dz" not in c:
+        return np.ones_like(s)
+    return (1 + s / (2 * np.pi * c["f_dz"])) / (1 + s / (2 * np.pi * c["f_dp"]))
+
+
 def servo_h(c, freq=SWEEP):
     s = 2j * np.pi * freq
     x = s / (2 * np.pi * c["f_vk"])
     return (c["gm"] * c["rz"] + c["gm"] / (s * c["cc"])) * (1 + s / (2 * np.pi * c["f_lead"])) \
-        / (1 + x / c["q_vk"] + x * x)
+        * doublet(c, freq) / (1 + x / c["q_vk"] + x * x)
 
 
 def write_servo(folder, h, freq=SWEEP):
@@ -206,6 +213,12 @@ def test_fit_servo(tmp_path, c):
     assert abs(p["f_vk"] / c["f_vk"] - 1) < 0.02
     assert abs(p["q_vk"] / c["q_vk"] - 1) < 0.05
     assert abs(p["f_lead"] / c["f_lead"] - 1) < 0.1
+    # the doublet as written, or none (a ratio of 1) where the transfer has none
+    band = (SWEEP >= fb.LOOP_BAND[0]) & (SWEEP <= fb.LOOP_BAND[1])
+    assert np.max(np.abs(doublet(p)[band] / doublet(c)[band] - 1)) < 2e-3
+    if "f_dz" in c:
+        assert abs(p["f_dz"] / c["f_dz"] - 1) < 0.05
+        assert abs(p["f_dp"] / c["f_dp"] - 1) < 0.05
     assert p["vk_preset"] == 0.8829 and p["vk_min"] == 0.261 and p["vk_max"] == 2.453
 
 
@@ -229,6 +242,9 @@ def test_fit_servo_misfit_fails(tmp_path, c):
     s = 2j * np.pi * SWEEP
     if "pole_hz" in c:
         h = servo_h(k) / (1 + s / (2 * np.pi * c["pole_hz"]))
+    elif "lag_pole_hz" in c:
+        h = servo_h(k) * (1 + s / (2 * np.pi * c["lag_zero_hz"])) \
+            / (1 + s / (2 * np.pi * c["lag_pole_hz"]))
     else:
         h = servo_h(k) * s / (s + 2 * np.pi * c["integrator_pole_hz"])
     write_servo(str(tmp_path), h)

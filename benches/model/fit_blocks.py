@@ -33,6 +33,11 @@ FIT_STEPS = 50
 # the lead's search, in decades of f_lead: 1 MHz, where it would sit inside the band, to 100 GHz,
 # where it is no lead at all
 LEAD_DECADES = (6.0, 11.0)
+# the doublet of the lead across one of Rd's units: its zero in decades, 100 kHz to the band's
+# 2 MHz top about the crossover, and its pole at 1 to 4 times the zero (4 for a bypass of three
+# units of four); a ratio of 1 is no doublet
+DOUBLET_DECADES = (5.0, 6.3)
+DOUBLET_RATIO = 4.0
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)",
                      re.M)
@@ -147,11 +152,12 @@ def servo_transfer(path):
     return freq, vk / vin
 
 
-def servo_shape(freq, f_lead, f_vk, q_vk):
-    """The servo's transfer over its PI part: the lead over vk's pole pair."""
+def servo_shape(freq, f_lead, f_vk, q_vk, f_dz, f_dp):
+    """The servo's transfer over its PI part: the lead and the doublet over vk's pole pair."""
     s = 2j * np.pi * freq
     x = s / (2 * np.pi * f_vk)
-    return (1 + s / (2 * np.pi * f_lead)) / (1 + x / q_vk + x * x)
+    return ((1 + s / (2 * np.pi * f_lead)) * (1 + s / (2 * np.pi * f_dz))
+            / ((1 + s / (2 * np.pi * f_dp)) * (1 + x / q_vk + x * x)))
 
 
 def pi_fit(freq, h, shape, weight):
@@ -166,44 +172,83 @@ def pi_fit(freq, h, shape, weight):
     return gain_p, gain_i
 
 
-def lead_fit(f, h, weight, f_vk, q_vk):
-    """f_lead, gm*rz and gm/cc with vk's pair given, by weighted least squares: the best point of
-    a grid of tenths of a decade, then a golden-section search about it."""
-    def cost(decades):
-        shape = servo_shape(f, 10.0 ** decades, f_vk, q_vk)
-        gain_p, gain_i = pi_fit(f, h, shape, weight)
-        err = ((gain_p + gain_i / (2j * np.pi * f)) * shape / h - 1) * weight
+def line_search(cost, p, k, span, step):
+    """p with its k-th entry moved to cost's least over span: the best point of a grid of the
+    given step, then a golden-section search about it."""
+    def at(v):
+        q = list(p)
+        q[k] = v
+        return cost(q)
+
+    grid = np.arange(span[0], span[1] + 1e-9, step)
+    j = int(np.argmin([at(v) for v in grid]))
+    lo, hi = grid[max(j - 1, 0)], grid[min(j + 1, len(grid) - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    a, b = hi - ratio * (hi - lo), lo + ratio * (hi - lo)
+    ca, cb = at(a), at(b)
+    for _ in range(30):
+        if ca < cb:
+            hi, b, cb = b, a, ca
+            a = hi - ratio * (hi - lo)
+            ca = at(a)
+        else:
+            lo, a, ca = a, b, cb
+            b = lo + ratio * (hi - lo)
+            cb = at(b)
+    q = list(p)
+    q[k] = 0.5 * (lo + hi)
+    return q
+
+
+def lead_fit(f, h, weight, f_vk, q_vk, start=None):
+    """f_lead, f_dz, f_dp, gm*rz, gm/cc and p with vk's pair given, by weighted least squares over
+    p = (decades of f_lead, decades of f_dz, f_dp/f_dz): from start, or from the lead alone and
+    then a grid of the doublet, each of the three in turn until the cost stops falling."""
+    def shape(p):
+        return servo_shape(f, 10.0 ** p[0], f_vk, q_vk, 10.0 ** p[1], p[2] * 10.0 ** p[1])
+
+    def cost(p):
+        sh = shape(p)
+        gain_p, gain_i = pi_fit(f, h, sh, weight)
+        err = ((gain_p + gain_i / (2j * np.pi * f)) * sh / h - 1) * weight
         return float(np.sum(np.abs(err) ** 2))
 
-    grid = np.arange(LEAD_DECADES[0], LEAD_DECADES[1] + 1e-9, 0.1)
-    k = int(np.argmin([cost(d) for d in grid]))
-    lo, hi = grid[max(k - 1, 0)], grid[min(k + 1, len(grid) - 1)]
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(40):
-        a, b = hi - ratio * (hi - lo), lo + ratio * (hi - lo)
-        if cost(a) < cost(b):
-            hi = b
-        else:
-            lo = a
-    f_lead = 10.0 ** (0.5 * (lo + hi))
-    gain_p, gain_i = pi_fit(f, h, servo_shape(f, f_lead, f_vk, q_vk), weight)
-    return f_lead, gain_p, gain_i
+    if start is None:
+        p = line_search(cost, [LEAD_DECADES[0], DOUBLET_DECADES[0], 1.0], 0, LEAD_DECADES, 0.1)
+        grid = [[p[0], z, r] for z in np.arange(DOUBLET_DECADES[0], DOUBLET_DECADES[1] + 1e-9, 0.1)
+                for r in np.arange(1.0, DOUBLET_RATIO + 1e-9, 0.1)]
+        p = min(grid, key=cost)
+    else:
+        p = list(start)
+    c = cost(p)
+    for _ in range(FIT_STEPS):
+        p = line_search(cost, p, 0, LEAD_DECADES, 0.1)
+        p = line_search(cost, p, 1, DOUBLET_DECADES, 0.1)
+        p = line_search(cost, p, 2, (1.0, DOUBLET_RATIO), 0.1)
+        c_new = cost(p)
+        # a point's error of 1e-7 is exact to the deck's printed digits
+        if c - c_new <= 1e-9 * c or c_new < len(f) * 1e-14:
+            break
+        c = c_new
+    gain_p, gain_i = pi_fit(f, h, shape(p), weight)
+    return 10.0 ** p[0], 10.0 ** p[1], p[2] * 10.0 ** p[1], gain_p, gain_i, p
 
 
 def servo_fit(freq, h):
-    """gm*rz, gm/cc, f_lead, f_vk and q_vk of
-    h = (gm*rz + gm/(s*cc))*(1 + s/w_lead)/(1 + s/(q_vk*w_vk) + (s/w_vk)^2).
-    vk's pair is read where the excess phase of h over the PI part and the lead reaches -90 deg
-    above the band, q_vk as the excess gain there; the PI part and the lead are then fitted with
+    """gm*rz, gm/cc, f_lead, f_vk, q_vk, f_dz and f_dp of
+    h = (gm*rz + gm/(s*cc))*(1 + s/w_lead)*(1 + s/w_dz)/((1 + s/w_dp)*(1 + s/(q_vk*w_vk) + (s/w_vk)^2)).
+    vk's pair is read where the excess phase of h over the PI part, the lead and the doublet
+    reaches -90 deg above the band, q_vk as the excess gain there; the rest is then fitted with
     that pair, up to FIT_TOP, until both hold."""
     fit = (freq >= LOOP_BAND[0]) & (freq <= FIT_TOP)
     f, hf = freq[fit], h[fit]
     s = 2j * np.pi * f
     weight = np.minimum(1.0, (LOOP_BAND[1] / f) ** 2)
-    f_vk, q_vk = 10 * LOOP_BAND[1], 1.0
+    f_vk, q_vk, p = 10 * LOOP_BAND[1], 1.0, None
     for _ in range(FIT_STEPS):
-        f_lead, gain_p, gain_i = lead_fit(f, hf, weight, f_vk, q_vk)
-        excess = hf / ((gain_p + gain_i / s) * (1 + s / (2 * np.pi * f_lead)))
+        f_lead, f_dz, f_dp, gain_p, gain_i, p = lead_fit(f, hf, weight, f_vk, q_vk, p)
+        excess = hf / ((gain_p + gain_i / s) * (1 + s / (2 * np.pi * f_lead))
+                       * (1 + s / (2 * np.pi * f_dz)) / (1 + s / (2 * np.pi * f_dp)))
         phase = np.unwrap(np.angle(excess))
         above = np.nonzero((f > LOOP_BAND[1]) & (phase < -np.pi / 2))[0]
         if len(above) == 0 or above[0] == 0:
@@ -213,7 +258,7 @@ def servo_fit(freq, h):
         f_new = math.exp(math.log(f[k - 1]) + x * math.log(f[k] / f[k - 1]))
         q_new = math.exp((1 - x) * math.log(abs(excess[k - 1])) + x * math.log(abs(excess[k])))
         if abs(f_new / f_vk - 1) < 1e-6 and abs(q_new / q_vk - 1) < 1e-6:
-            return gain_p, gain_i, f_lead, f_vk, q_vk
+            return gain_p, gain_i, f_lead, f_vk, q_vk, f_dz, f_dp
         f_vk, q_vk = f_new, q_new
     raise MeasurementError("vk's pair and the fit did not settle in %d steps" % FIT_STEPS)
 
@@ -233,9 +278,11 @@ def servo_ota(folder, log):
         raise MeasurementError("the sweep does not hold the loop's band and the pair above it")
 
     # the PI part, the lead of the first stage (the loads on sa and sb bypass Rd at MHz, and the
-    # Rz string's joints add a little) and vk's pole pair (m6's loop closed through Rz and cz)
-    gain_p, gain_i, f_lead, f_vk, q_vk = servo_fit(freq, h)
-    model = (gain_p + gain_i / (2j * np.pi * freq)) * servo_shape(freq, f_lead, f_vk, q_vk)
+    # Rz string's joints add a little), the doublet of the cap across one Rd unit and vk's pole
+    # pair (m6's loop closed through Rz and cz)
+    gain_p, gain_i, f_lead, f_vk, q_vk, f_dz, f_dp = servo_fit(freq, h)
+    model = ((gain_p + gain_i / (2j * np.pi * freq))
+             * servo_shape(freq, f_lead, f_vk, q_vk, f_dz, f_dp))
     check("servo transfer's error of fit in the loop's band",
           float(np.max(np.abs(model[band] / h[band] - 1))), 0.0, LOOP_FIT_TOL)
 
@@ -248,6 +295,8 @@ def servo_ota(folder, log):
         "f_vk": check("f_vk", float(f_vk), 1e6, 100e6),
         "q_vk": check("q_vk", float(q_vk), 0.3, 5.0),
         "f_lead": check("f_lead", float(f_lead), 1e6, 1e11),
+        "f_dz": float(f_dz),
+        "f_dp": float(f_dp),
         "vk_min": vk_min,
         "vk_max": vk_max,
         "vk_preset": vk_preset,

@@ -3208,7 +3208,58 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     under 17 uA on nine (seeds 3, 4 and 24 take both pins to zero), and on 19 seeds a pin moves
     by over 60 uA through it (note 143's handover dip; its fix was taken back).
 
-## The cells' comments and the README's results (issue 31)
+157. **The model's servo with the lead's doublet; the lead back in servo_ota (loop_pm, attempt 2).**
+    Note 155's lead (1 pF of cap_cmim across xrd2, one of Rd's four units) bypasses a quarter
+    of Rd above about 0.4 MHz, so Gm gains a zero and a pole: with the unit's R and the cap C,
+    Gm(s) = Gm*(1 + s*R*C)/(1 + s*(3/4)*R*C), a doublet whose pole sits 4/3 above its zero,
+    inside the loop's band. The model's servo had a PI part, one lead zero and vk's pole pair,
+    so its fit left 8.5% of error in the band (note 155). The model's servo now carries the
+    doublet on Gm, vk = vk_preset + Gm*D(s)*(Rz + 1/(s*Cc))*(vpk - vref) with
+    D(s) = (1 + s/w_dz)/(1 + s/w_dp), one state (a pole at f_dp on vpk, taken back by the ratio),
+    and fit_blocks.servo_fit fits f_dz within 100 kHz to the band's 2 MHz top and f_dp/f_dz
+    within 1 to 4 (a ratio of 1 is no doublet; a lag doublet is not in the form, so a servo that
+    lags inside the band still fails the fit: a new misfit case in tests/cases/servo_fit.json),
+    by a grid of the doublet and then each of f_lead, f_dz and the ratio in turn. On servo_ota's
+    block deck with the lead (`signoff sim signoff/evlogq.toml model --samples 0` at each corner
+    on this tree, build/mdl2_CORNER): the fit's largest error in the band 1.24 / 1.74 / 1.11% at
+    tt / slow / fast against 5%; f_dz 395.3 / 248.8 / 710.5 kHz, f_dp 481.4 / 309.9 / 826.3 kHz
+    (ratio 1.22 / 1.25 / 1.16, under the 4/3 of a lumped unit, as rhigh's own capacitance takes
+    part of the bypass), gm 1.208 / 0.880 / 1.304 uS, rz 495.9 / 536.8 / 457.1 kohm, f_vk
+    10.15 / 8.77 / 10.89 MHz, q_vk 1.76 / 1.85 / 1.58. The three transfers without the lead in
+    the test cases still fit with the doublet at a ratio of 1.
+
+    At fast the model's run then stopped at the en edge (over its 300 s, at 1.0 to 1.3 us;
+    ngspice of the model deck alone, the corner's parameters). Swapping the fast parameters
+    for tt's a group at a time, the run went through with tt's integrator phases, gains or bias,
+    and stopped with tt's servo, detector, pair or doublet, so it followed no one block. The
+    cause is integ_inv's tap: k_inv = tan(phi_inv)/(w0*tau_t) with w0 floored at 1 rad/s, so
+    while I_B comes up from zero the tap's exponent runs to 3.5e7 per volt of c2's move, a stiff
+    equation on held states (integ_ni's tau_ni = tan(phi_ni)/w0 alike). Both now take w0 no lower
+    than at a tenth of I_B, which changes nothing once I_B is up: at tt and slow the rows read the
+    same figures to the third digit as before the floor. The two-band model of note 138 stopped
+    at the en edge as well, which this may be; it was not run again. The model's defaults are the
+    block decks' readings at tt on this tree (build/mdl_tt): phi_inv 2.539 deg (1.065 in the file
+    before, a reading of the schematic era), vk0 0.790 V, gd 1.922 uA/V, det_gain 0.283 V, f_vk
+    10.15 MHz.
+
+    The model bench on this tree: model_freq 0.476 / 0.539 / 0.388% at tt / slow / fast (0.474 /
+    0.536 / 0.384 without the lead, CI's run of commit ae7e5ec), model_settle 6.93 / 6.03 / 7.33 us
+    (6.83 / 5.77 / 7.24), loop_overshoot_pct 16.52 / 11.2 / 23.41% (18.39 / 13.78 / 24.33), the
+    model's vk 1.009 / 0.966 / 1.005 V as before the lead (the transistors' 0.886 / 0.917 / 0.869:
+    model_balance). The fault servo_rz on a patched copy at tt: gm*rz a thirtieth of the cell's,
+    the doublet at 603 and 1245 kHz, the envelope between about 29 and 75 uA for the whole run,
+    model_settle 23.87 us against 10, caught. The transistors with the lead are note 155's circuit
+    (CI's run of commit efbde59): loop_pm 68.95 / 67.63 / 69.48 deg, loop_fc 316.3 / 299.4 /
+    347.5 kHz, every locked row met but the pending ones; supply_step 6.27 / 7.86 / 2.94%, met at
+    the row's phase. loopstep at slow on this tree reads 7.855% (build/ls_slow), and with the
+    supply step moved by eighths of the period (T = 126.4 ns at slow; ngspice of copies of that
+    run's deck with t_vs later by k*T/8, loopstep.py on each) 3.627 / 5.003 / 4.858 / 3.614 /
+    6.059 / 7.164 / 7.823% at k = 1 to 7: at most 7.855% over the eight phases at slow, against
+    2.97 to 8.17% without the lead (note 150). The lead's margin damps what the step kicks, at
+    every phase, so supply_step comes off the pending list; its phase at tt and fast was not swept
+    on this tree (at most 6.81 and 5.75% without the lead). About 2.6 CPU-minutes a phase.
+
+## The cells' comments and the README's results
 
 160. **What the cells' comments and the README's Results section held.** The comments of
     cells/band_sel, centre, integ_inv, integ_ni, peak_det and ptat_bias are now labels, port
