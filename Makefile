@@ -14,8 +14,9 @@
 #   make layout-png                doc/integ_ni_layout.png and doc/integ_inv_layout.png from the GDS that
 #                                  signoff extract writes (needs ImageMagick's convert)
 #   make signoff                   the whole sign-off run of the macro, of integ_ni and of integ_inv alone
-#   make band2                     the macro's sign-off in both pilot bands (signoff/band2.toml: the first
-#                                  band's rows and every row again in the second; about 250 CPU-minutes)
+#   make band2                     the macro's sign-off in both pilot bands (design/band2.toml: the first
+#                                  band's rows, the second band's at tt on osc, and every other row again in
+#                                  the second; about 250 CPU-minutes)
 #   make seeds-band2               osc at tt in the second band with the 30 mismatch seeds of quad_mismatch
 #   make test                      what CI runs: the project's own tests, then the sign-off
 #   make setup                     the Python packages the benches' scripts import
@@ -58,23 +59,23 @@ step-check: setup layout
 # prints its gain and balance, so plant is not run on its own here
 loop: setup
 	for c in tt slow fast; do \
-	  signoff sim signoff/loop.toml servo_ac --corner $$c --samples 0 --out build/loop_servo_$$c || exit 1; \
-	  signoff sim signoff/loop.toml servo_ota_tb --corner $$c --samples 0 --out build/loop_ota_$$c || exit 1; \
+	  signoff sim design/loop.toml servo_ac --corner $$c --samples 0 --out build/loop_servo_$$c || exit 1; \
+	  signoff sim design/loop.toml servo_ota_tb --corner $$c --samples 0 --out build/loop_ota_$$c || exit 1; \
 	done
 
 # the plant's growth rate at the preset over the 10 mismatch seeds of the row plant_spread
 plant-seeds: setup
-	signoff sim signoff/loop.toml plant_preset --corner tt -j 4 --out build/loop_plant_seeds
+	signoff sim design/loop.toml plant_preset --corner tt -j 4 --out build/loop_plant_seeds
 
 blocks: setup
 	for c in tt slow fast; do \
-	  signoff sim signoff/block_peak_det.toml peak_det_tb --corner $$c --samples 0 --out build/block_pk_$$c || exit 1; \
-	  signoff sim signoff/block_ptat_bias.toml ptat_bias_tb --corner $$c --samples 0 --out build/block_pb_$$c || exit 1; \
-	  signoff sim signoff/block_centre.toml centre_tb --corner $$c --samples 0 --out build/block_ct_$$c || exit 1; \
+	  signoff sim design/block_peak_det.toml peak_det_tb --corner $$c --samples 0 --out build/block_pk_$$c || exit 1; \
+	  signoff sim design/block_ptat_bias.toml ptat_bias_tb --corner $$c --samples 0 --out build/block_pb_$$c || exit 1; \
+	  signoff sim design/block_centre.toml centre_tb --corner $$c --samples 0 --out build/block_ct_$$c || exit 1; \
 	done
 
 # three runs at a time; each case's cells are copies in build/budget/cases/NAME
-BUDGET_SIM = signoff sim signoff/budget.toml budget --corner tt
+BUDGET_SIM = signoff sim design/budget.toml budget --corner tt
 budget: setup
 	$(PYTHON) scripts/budget_cases.py
 	$(BUDGET_SIM) --samples 0 --out build/budget/runs/nom > build/budget/nom.log 2>&1
@@ -137,9 +138,10 @@ signoff: setup layout
 	signoff run signoff/integ_inv.toml
 	signoff run signoff/evlogq.toml
 
-# not in CI's run: both bands cost more than its 200 CPU-minutes (signoff/pending, pilot_band_2)
+# not in CI's run: both bands whole cost more than its 200 CPU-minutes (signoff/pending,
+# pilot_band_2); CI runs the second band's rows at tt on osc, which signoff/evlogq.toml holds
 band2: setup layout
-	signoff run signoff/band2.toml
+	signoff run design/band2.toml
 
 seeds-band2: setup layout
 	signoff sim $(CONFIG) osc --corner tt --at band=1 --out build/seeds_band2

@@ -13,18 +13,44 @@ evlogq enable bench: the disabled state, en at 0.3*vdd, en at 0.7*vdd, the enabl
 *                    maxima over pin_bound_ua; pin_reen_dc_ratio is the lowest mean of pin I over 1.5 to 2 us
 *                    after a re-enable, over its settled DC (a macro that does not restart reads near 0)
 * The bench keeps sourcing 10 uA into iamp in every state.
+* The second band (band = 1): every wait after an en edge and every window twice the first
+* band's, as the loop's time constants double with the period; the times en stays low (1, 0.2
+* and 3 us) and the edges stand. At the first band's times, at slow, the AC peak's window read
+* the start's overshoot (42.6 uA against 40.8 at 15 us) and each restart's mean the release
+* itself (73 uA, 80 over the next 0.5 us; design notes)
 .include top/evlogq.spice
+* band: 0 for the first band (the pin at vss), 1 for the second (the pin tied to vdd)
+.param band = 0
+.param sc = {band > 0.5 ? 2 : 1}
+* the cycle's edges: en falls at t_lo1, t_lo2 and t_lo3 and rises again at t_re1, t_re2 and
+* t_re3; the run ends at t_end; the legal high's run ends at t_hi (5, 6, 8, 8.2, 10.2, 13.2,
+* 15.2 and 9.5 us in the first band)
+.param t_lo1 = {1.5u + 3.5u*sc} t_re1 = {t_lo1 + 1u}
+.param t_lo2 = {t_re1 + 2u*sc} t_re2 = {t_lo2 + 0.2u}
+.param t_lo3 = {t_re2 + 2u*sc} t_re3 = {t_lo3 + 3u}
+.param t_end = {t_re3 + 2u*sc} t_hi = {1.5u + 8u*sc}
+.csparam c_re1 = {t_re1}
+.csparam c_lo2 = {t_lo2}
+.csparam c_re2 = {t_re2}
+.csparam c_lo3 = {t_lo3}
+.csparam c_re3 = {t_re3}
+.csparam c_end = {t_end}
+.csparam c_hi = {t_hi}
+* each window's start: the legal high's AC peak, the first edge's maximum and each restart's mean
+.csparam c_pk = {1.5u + 6u*sc}
+.csparam c_max0 = {1.5u + 2u*sc}
+.csparam c_m1 = {t_re1 + 1.5u*sc}
+.csparam c_m02 = {t_re2 + 1.5u*sc}
+.csparam c_m3 = {t_re3 + 1.5u*sc}
 .param fr=0 cyc=0
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 * en = fr*vdd, stepped from 0 V at 1.5 us (a 1 ns edge); fr and cyc are changed with alterparam.
-* With cyc = 1, en is low from 5 to 6 us, 8 to 8.2 us and 10.2 to 13.2 us
+* With cyc = 1, en is low from t_lo1 to t_re1, t_lo2 to t_re2 and t_lo3 to t_re3
 ben en 0 v = {fr}*v(vdd)*(min(max(time-1.5u, 0)/1n, 1) - {cyc}*(
-+ min(max(time-5u, 0)/1n, 1) - min(max(time-6u, 0)/1n, 1)
-+ + min(max(time-8u, 0)/1n, 1) - min(max(time-8.2u, 0)/1n, 1)
-+ + min(max(time-10.2u, 0)/1n, 1) - min(max(time-13.2u, 0)/1n, 1)))
++ min(max(time-{t_lo1}, 0)/1n, 1) - min(max(time-{t_re1}, 0)/1n, 1)
++ + min(max(time-{t_lo2}, 0)/1n, 1) - min(max(time-{t_re2}, 0)/1n, 1)
++ + min(max(time-{t_lo3}, 0)/1n, 1) - min(max(time-{t_re3}, 0)/1n, 1)))
 iamp 0 iamp dc 10u
-* band: 0 for the first band (the pin at vss), 1 for the second (the pin tied to vdd)
-.param band = 0
 eband band 0 vdd 0 {band}
 xdut vdd 0 en band iamp ioi ioq evlogq
 vli ioi 0 {vload}
@@ -55,11 +81,11 @@ print idd_en03_ua
 destroy all
 alterparam fr = 0.7
 reset
-tran 1n 9.5u 0 1n
-meas tran ihi max i(vli) from=7.5u to=9.5u
-meas tran ilo min i(vli) from=7.5u to=9.5u
-meas tran dc_i avg i(vli) from=7.5u to=9.5u
-meas tran dc_q avg i(vlq) from=7.5u to=9.5u
+tran 1n $&c_hi 0 1n
+meas tran ihi max i(vli) from=$&c_pk to=$&c_hi
+meas tran ilo min i(vli) from=$&c_pk to=$&c_hi
+meas tran dc_i avg i(vli) from=$&c_pk to=$&c_hi
+meas tran dc_q avg i(vlq) from=$&c_pk to=$&c_hi
 let peak_en07_ua = (ihi - ilo) / 2 * 1e6
 let pin_dc_i_ua = -dc_i * 1e6
 let pin_dc_q_ua = -dc_q * 1e6
@@ -72,18 +98,18 @@ destroy all
 alterparam fr = 1
 alterparam cyc = 1
 reset
-tran 1n 15.2u 0 $tstep
-meas tran pki min i(vli) from=1.5u to=3.5u
-meas tran pkq min i(vlq) from=1.5u to=3.5u
-meas tran r1i min i(vli) from=6u to=8u
-meas tran r1q min i(vlq) from=6u to=8u
-meas tran r02i min i(vli) from=8.2u to=10.2u
-meas tran r02q min i(vlq) from=8.2u to=10.2u
-meas tran r3i min i(vli) from=13.2u to=15.2u
-meas tran r3q min i(vlq) from=13.2u to=15.2u
-meas tran m1 avg i(vli) from=7.5u to=8u
-meas tran m02 avg i(vli) from=9.7u to=10.2u
-meas tran m3 avg i(vli) from=14.7u to=15.2u
+tran 1n $&c_end 0 $tstep
+meas tran pki min i(vli) from=1.5u to=$&c_max0
+meas tran pkq min i(vlq) from=1.5u to=$&c_max0
+meas tran r1i min i(vli) from=$&c_re1 to=$&c_lo2
+meas tran r1q min i(vlq) from=$&c_re1 to=$&c_lo2
+meas tran r02i min i(vli) from=$&c_re2 to=$&c_lo3
+meas tran r02q min i(vlq) from=$&c_re2 to=$&c_lo3
+meas tran r3i min i(vli) from=$&c_re3 to=$&c_end
+meas tran r3q min i(vlq) from=$&c_re3 to=$&c_end
+meas tran m1 avg i(vli) from=$&c_m1 to=$&c_lo2
+meas tran m02 avg i(vli) from=$&c_m02 to=$&c_lo3
+meas tran m3 avg i(vli) from=$&c_m3 to=$&c_end
 let pin_max_i_ua = -pki * 1e6
 let pin_max_q_ua = -pkq * 1e6
 let pin_max_ua = max(pin_max_i_ua, pin_max_q_ua)

@@ -221,7 +221,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - A 3-sigma seed of 0.75e6 1/s overshoots past m = 0.65: the type-2 loop's first excursion is about 0.8·sigma_off/w_c, 0.45 in ln A at 0.7 times the plant gain.
      - fails quad_mismatch, start_m
      - The loop four times faster (crossover over 200 kHz at 0.7 times, design note 57). The plant's spread, 0.54e6 1/s at one sigma, is not reduced: a bias of q2 from one P line at 40 times a unit's area read 0.2e6 on the schematic but slowed pg's settling so that integ_inv's own bench failed, and was not kept (design note 58).
-     - plant_preset over 10 seeds (row plant_spread in signoff/loop.toml, make plant-seeds); quad_mismatch's 30 seeds; start_m at slow. start_m met (0.549); quad_mismatch pending: in CI's runs of commits 0b7dc3a and 2b0bf5e 18 of 30 seeds read a figure (15 within 2 deg), three clip (4.1 to 12.4 deg) and 12 read none. A third fix, q2's bias from a local P line, cut q2's share of the spread from 108 to 32 nA on the schematic but left the spread at 0.36e6 to 0.51e6 and was not kept (design note 67, D3).
+     - plant_preset over 10 seeds (row plant_spread in design/loop.toml, make plant-seeds); quad_mismatch's 30 seeds; start_m at slow. start_m met (0.549); quad_mismatch pending: in CI's runs of commits 0b7dc3a and 2b0bf5e 18 of 30 seeds read a figure (15 within 2 deg), three clip (4.1 to 12.4 deg) and 12 read none. A third fix, q2's bias from a local P line, cut q2's share of the spread from 108 to 32 nA on the schematic but left the spread at 0.36e6 to 0.51e6 and was not kept (design note 67, D3).
    * - R23
      - With the zero at 50 kHz and the crossover at 282 kHz the slow pole sits near 65 kHz (2.4 us), so a seed past about 0.65 sigma still drifts over 1% across a window that ends 12 us after en.
      - fails quad_mismatch
@@ -290,7 +290,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - R29
      - A second-band seed runs about 33 us against 17: both bands do not fit 200 CPU-minutes as planned.
      - fails CI's time
-     - The two-band budget is written bench by bench from the first band's measured minutes (design note 136): the second band stepped by points per period, startup, enable and the faults run once, loopstep's second band ending at its supply step, 10 seeds in the band. Both bands still come to about 260 CPU-minutes on this host, so the second band's rows stand in signoff/band2.toml, run by make band2, and CI runs the first band alone (pending pilot_band_2 and ci_cpu).
+     - The two-band budget is written bench by bench from the first band's measured minutes (design note 136): the second band stepped by points per period, startup, enable and the faults run once, loopstep's second band ending at its supply step, 10 seeds in the band. Both bands still come to about 260 CPU-minutes on this host, so the second band's rows stand in design/band2.toml, run by make band2, and CI runs the first band with the second band's rows at tt on osc alone (pending pilot_band_2 and ci_cpu; design note 158).
      - make band2 on commit a6b0cdf: 287 CPU-minutes and 43.5 wall minutes for both bands, 106.5 run-folder minutes of them the second band's (design note 138). open: both bands do not fit CI's 200.
    * - R30
      - vbb = R·I_pd and vref = 1.43·vbb − Vbe, with I_pd from single HBT copies of iref: 0.16 V of vref at one sigma, and at 2.5 sigma low the replica follower cuts off; nominal vref is only 0.1 V above servo_ota's input floor.
@@ -440,8 +440,8 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - R39
      - The second band's seeds and start rows miss what fails in the first band.
      - margin
-     - Not built yet.
-     - none yet. open (pending pilot_band_2).
+     - Built in part: rows pin_spike_band2, pin_restart_band2 and bias_start_band2 at slow with the band pin high in make band2 (design/band2.toml), enable's waits and windows doubled in the second band; not run: make seeds-band2's 30 seeds.
+     - startup and enable at slow in the second band: bias_start 1.283 us, pin_spike 0.891, pin_restart 1.005, met (design note 158). open (pending pilot_band_2).
    * - R40
      - osc's settled test is a straight-line fit, so a limit cycle centred on the window fits no slope.
      - fails quad_mismatch by luck
@@ -475,8 +475,8 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - R46
      - Both bands whole do not fit CI (about 265 CPU-minutes against 200).
      - fails CI's time
-     - Built in part: quad_mismatch's seeds at the locked 2 ns step. The configurations are not split yet.
-     - .ci/run's printed minutes (design note 149). open (pending ci_cpu, pilot_band_2).
+     - Built in part: quad_mismatch's seeds at the locked 2 ns step; signoff/ holds what CI runs, with the second band's rows at tt on osc in signoff/evlogq.toml, and the design configurations (band2.toml, loop.toml, budget.toml, block_*.toml) stand in design/ (design note 158).
+     - .ci/run's printed minutes (design note 149); the second band's osc run at tt costs 2.6 CPU-minutes (design note 158). open (pending ci_cpu, pilot_band_2).
    * - P1
      - The headroom that binds at slow is vcas1's chain (regulation lost under about 2.46 V, R5's 0.3 V floor at about 2.31 V), not two Vbe and a cascoded P source (2.2 V): the window for the off level at slow is 0.19 V.
      - margin

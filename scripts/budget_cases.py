@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Copies of the six cell netlists for the DC-level budget runs (build/budget/cases/NAME/).
 
-make budget runs them with signoff/budget.toml and scripts/budget_table.py reads the results.
+make budget runs them with design/budget.toml and scripts/budget_table.py reads the results.
 
 hbt cases: Nx=1.1 on one npn13G2 (area 10% high, 1 sigma of the kit's draw).
 mos cases: a series source on one MOS gate, |Vth| up by A_VT/sqrt(W*L) (the device weaker).

@@ -32,10 +32,10 @@ The tests, which are what CI runs:
 It runs the project's own tests (pytest on the post scripts, the model's fit and the generated
 files), prints signoff/pending, draws the core, and then runs the whole sign-off: `signoff run`
 of integ_ni alone and of integ_inv alone (DRC, LVS, extraction and one row on each extracted
-cell) and of the macro (every bench at tt, slow and fast, the 30 mismatch seeds, the model and
-the planted faults). `.ci/run` installs make and the Python packages where they are missing,
-runs `make test` with an empty HOME, fails on SIGNOFF FAIL or SIGNOFF ERROR, and prints its wall
-minutes and CPU-minutes. Both commands work in a clone with nothing beside it: `signoff run`
+cell) and of the macro (every bench at tt, slow and fast, the 30 mismatch seeds, the model, the
+planted faults and osc at tt in the second band). `.ci/run` installs make and the Python
+packages where they are missing, runs `make test` with an empty HOME, fails on SIGNOFF FAIL or
+SIGNOFF ERROR, and prints its wall minutes and CPU-minutes. Both commands work in a clone with nothing beside it: `signoff run`
 compares the locked rows with ../shared/lock only where that folder exists.
 
 ## Tools
@@ -54,11 +54,11 @@ failed is listed, with its reason, in signoff/pending, which `make test` prints.
 | `make seeds BENCH=osc [SEED=S]` | osc at tt with the 30 mismatch seeds of quad_mismatch at its 2 ns step, or with another draw (SEED=S: sample k at `.option seed=S·10000+k`) |
 | `make seeds-table RUN=FOLDER` | the design notes' table of those seeds from a run folder |
 | `make step-check` | osc at a 0.25 ns step at each corner, the reference for the bench's own step |
-| `make loop` | the amplitude loop's design benches (servo_ac, which runs the plant and the detector's block deck, and servo_ota_tb) at each corner on the schematic |
-| `make plant-seeds` | the plant's growth rate at the servo's preset over 10 mismatch seeds |
-| `make blocks` | the block benches of peak_det, ptat_bias and centre at each corner |
-| `make budget` | the DC-level budget under mismatch, one device at a time and then one device family over 10 seeds, on the schematic at tt (about 140 CPU-minutes) |
-| `make band2` | the sign-off in both pilot bands: signoff/band2.toml, the first band's configuration and every binding row again in the second band (about 260 CPU-minutes; not in CI's run, see Results) |
+| `make loop` | the amplitude loop's design benches (design/loop.toml: servo_ac, which runs the plant and the detector's block deck, and servo_ota_tb) at each corner on the schematic |
+| `make plant-seeds` | the plant's growth rate at the servo's preset over 10 mismatch seeds (design/loop.toml) |
+| `make blocks` | the block benches of peak_det, ptat_bias and centre at each corner (design/block_*.toml) |
+| `make budget` | the DC-level budget under mismatch, one device at a time and then one device family over 10 seeds, on the schematic at tt (design/budget.toml; about 140 CPU-minutes) |
+| `make band2` | the sign-off in both pilot bands: design/band2.toml, the first band's configuration (with the second band's rows at tt on osc) and every other binding row again in the second band (about 260 CPU-minutes; not in CI's run, see Results) |
 | `make seeds-band2` | osc at tt in the second band with the 30 mismatch seeds of quad_mismatch |
 | `make layout`, `make layout-png` | draw integ_ni and integ_inv; their pictures in doc/ |
 | `make signoff` | the whole sign-off of integ_ni, integ_inv and the macro |
@@ -206,9 +206,13 @@ because the faster loop grows the oscillation from the release itself, and stand
 listed miss; long_release is its successor (design note 77). Every unmet row stands in
 signoff/pending with its reason.
 
-The second pilot band (the band pin high, about 4.8 MHz at tt) has its rows in
-signoff/band2.toml, run by `make band2`, not by CI: both bands cost about 260 CPU-minutes on
-this host against CI's 200 (pending pilot_band_2 and ci_cpu, design note 136). `make band2` on
+The second pilot band (the band pin high, about 4.8 MHz at tt) has its rows at tt on osc
+(freq_band2_tt, thd_i_band2_tt, thd_q_band2_tt, quad_band2_tt, peak_i_band2_tt, peak_q_band2_tt
+and env_settle_band2_tt) in signoff/evlogq.toml, which CI runs (one osc run, about 2.6
+CPU-minutes, design note 158), and the rest in design/band2.toml, run by `make band2`, not by CI:
+both bands whole cost about 260 CPU-minutes on this host against CI's 200 (pending pilot_band_2
+and ci_cpu, design note 136). The rows of the same figures in design/band2.toml (freq_band2,
+thd_i_band2 and so on) run at slow and fast. `make band2` on
 commit a6b0cdf (both bands, 287 CPU-minutes, 43.5 wall minutes; design note 138) met every
 second-band row at each of its corners on the drawn core but env_settle_band2 at slow (15.36 us
 against 14) and model_freq_band2 (the model holds the first band only):
@@ -237,13 +241,21 @@ against 14) and model_freq_band2 (the model holds the first band only):
 | band_change_up_alive, band_change_down_alive: lowest envelope after the move over final | ≥ 0.5 | 0.94, 0.51 | 0.97, 0.88 | | met |
 | model_freq_band2 | ≤ 3 %, tt | no figure | | | pending (the model holds the first band only) |
 
+The rows added since, each from one `signoff sim` run on commit b6f17cb's cells and the drawn core
+(design note 158): pin_spike_band2, pin_restart_band2 and bias_start_band2 (review R39), at slow
+with the band pin high, read 0.891 (≤ 1), 1.005 (≥ 0.9) and 1.283 us (≤ 2), met, with enable's
+waits and windows doubled in the second band; osc at tt in the second band, the run that CI now
+makes, reads 4.798 MHz, THD 0.213 / 0.339%, quad 0.118 deg, peaks 40.74 / 41.29 uA and
+env_settle 8.89 us, met.
+
 CI: the clean clone's `.ci/run` of commit ae7e5ec (the circuit and benches of commit f9a5940, whose
 figures the table gives) ran with an empty HOME on this 8-core machine, idle but for it: rc 0, 210
 tests passed, integ_ni and integ_inv SIGNOFF PASS, the macro SIGNOFF OPEN with the pending misses
 above and the fault no_kick; 28 wall minutes and 182.1 CPU-minutes (budget 200), 106.1 units of its
 longest seed against 100 (pending ci_cpu); the run of commit ed72308, the same work, printed 30
 wall minutes, 194.3 CPU-minutes and 98.8 units. Earlier runs, bench by bench, are in the design
-notes (149 and 156). CI runs the first band alone; make band2 runs both.
+notes (149 and 156). CI runs the first band and the second band's rows at tt on osc; make band2
+runs both bands whole.
 
 ## Layout of the repository
 
@@ -255,6 +267,7 @@ notes (149 and 156). CI runs the first band alone; make band2 runs both.
 | models/ | evlogq.va, the Verilog-A model (OpenVAF) |
 | benches/ | the sign-off benches (plain ngspice decks) and their post scripts; benches/blocks/ holds block benches, benches/model/ the model bench's block decks, benches/records/ the records' decks |
 | scripts/ | design aids that are not sign-off benches: the DC-level budget's post script, cases and tables (budget.py, budget_cases.py, budget_table.py), the schematic blocks' wire loads (wire_loads.py), the generator of benches/vce.sp (gen_npn_probe.py) and the seeds' table (seeds_table.py) |
-| signoff/ | evlogq.toml (the macro), integ_ni.toml and integ_inv.toml (each drawn cell alone), the locked evlogq.limits.toml, loop.toml and block_*.toml (design benches, not part of the sign-off), pending |
+| signoff/ | what CI runs: evlogq.toml (the macro, with the second band's rows at tt on osc), integ_ni.toml and integ_inv.toml (each drawn cell alone), the locked evlogq.limits.toml, pending |
+| design/ | the configurations of the design runs, not part of CI's sign-off: band2.toml (make band2, both pilot bands), loop.toml (make loop, make plant-seeds), budget.toml (make budget) and block_*.toml (make blocks, and block_loss.toml's loop-loss bench) |
 | tests/ | the project's own tests (pytest), tests/cases/ their inputs, tests/faults/ the planted faults |
 | doc/ | datasheet (and plots.py, which draws its PNGs), records (generated by `make records`), interfaces, design notes, design review table |

@@ -455,8 +455,9 @@ the exponentials, so its THD says nothing of the circuit's.
   against 65: the plant lags an integrator by 4 to 10 deg at the crossover. A lead in servo_ota
   met it at every corner but broke the model bench's servo fit and was taken back (design notes
   151, 154 and 155). It stands on the pending list.
-- The second band (section 7) is signed off by `make band2`, not by CI, and stands on the
-  pending list as pilot_band_2: env_settle in that band at slow and its model are not met.
+- The second band (section 7) is signed off by `make band2`, with CI judging only its rows at
+  tt on osc, and stands on the pending list as pilot_band_2: env_settle in that band at slow and
+  its model are not met.
 - vk's balance spreads 30 mV at one sigma over the seeds against the 25 mV of the plan, after
   the matched stacks (67 mV before), and the start on the seeds with the largest centring trims
   reads start_m up to 0.839 at tt, with one seed's oscillation dead at slow at the end of the
@@ -544,12 +545,15 @@ printed, and stops on any difference or missing input.
 ## 7. Second pilot band
 
 The pin band selects a second, lower pilot band (high: about 4.8 MHz at tt) by switching an
-equal cap_cmim bank onto every capacitor of the loop. Its rows stand in signoff/band2.toml and
-run by `make band2`, not by CI: both bands cost about 260 CPU-minutes against CI's 200, so the
-second band is on the pending list as pilot_band_2 (design notes 130 to 139). Every figure in
-this section is from `make band2` (signoff run of signoff/band2.toml) on commit a6b0cdf, on the
-drawn core: integ_ni and integ_inv extracted with their banks, the other blocks from their
-schematics with estimated wire loads.
+equal cap_cmim bank onto every capacitor of the loop. CI judges its rows at tt on osc (frequency,
+THD, quadrature, peaks and env_settle, in signoff/evlogq.toml); the rest stand in
+design/band2.toml and run by `make band2`, not by CI: both bands whole cost about 260 CPU-minutes
+against CI's 200, so the second band is on the pending list as pilot_band_2 (design notes 130 to
+139 and 158). Every figure in this section is from `make band2` (signoff run of what is now
+design/band2.toml) on commit a6b0cdf, but the start and enable rows at slow, which are from
+`signoff sim` of startup and enable (design note 158); all on the drawn core: integ_ni and
+integ_inv extracted with their banks, the other blocks from their schematics with estimated wire
+loads.
 
 **What is switched.** C1 and C2 each get a bank of the fixed cap's size, its bottom plate to vss
 through a 160/0.45 sg13_hv NMOS of 16 fingers (11 ohm at fast), so both integrators keep equal
@@ -587,6 +591,8 @@ MHz), drawing at most 0.19 uA while disabled with the pin at either level (bandp
 | V_CE of every npn13G2, smallest / largest (V) | 0.415 / 1.391 | 0.447 / 1.358 | 0.349 / 1.242 | 0.3 to 1.5 | npn_vce_min_band2, npn_vce_max_band2 |
 | supply current (mA) | 0.490 | | | at most 1.6 | idd_band2 |
 | settle, start_m (slow) | | 2.18 us, 0.544 | | 10 us, 0.65 | settle_band2, start_m_band2 |
+| enable edges' largest pin current over R15's bound, restart's pin I mean over its DC (slow) | | 0.891, 1.005 | | at most 1, at least 0.9 | pin_spike_band2, pin_restart_band2 |
+| PTAT core's start-up (us, slow) | | 1.283 | | at most 2 | bias_start_band2 |
 
 At the other ends of the load range (fast with the pins at 1.0 V, slow at 1.6 V) THD is at most
 0.556%, the quadrature error at most 0.152 deg and the peaks 40.61 to 41.95 uA. Over 10 mismatch
