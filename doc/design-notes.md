@@ -3207,3 +3207,70 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     after en, does not hold, as on note 149's draw: pin Q falls under 5 uA on 15 seeds and pin I
     under 17 uA on nine (seeds 3, 4 and 24 take both pins to zero), and on 19 seeds a pin moves
     by over 60 uA through it (note 143's handover dip; its fix was taken back).
+
+## The sign-off configurations: CI's and the design runs' (issue 31)
+
+158. **signoff/ holds what CI runs, design/ the design runs; the second band at tt in CI; start and
+    enable at slow in the second band (review R39, R46).** What moved: loop.toml, budget.toml,
+    block_centre.toml, block_loss.toml, block_peak_det.toml, block_ptat_bias.toml and band2.toml
+    from signoff/ to design/, with make loop, plant-seeds, blocks, budget and band2 unchanged in
+    name and effect (the Makefile, scripts/budget_cases.py, the README, the datasheet, the review
+    table and the pending rows name the new paths; the notes before this one name the paths as they
+    were run). signoff/ keeps evlogq.toml, integ_ni.toml, integ_inv.toml, the locked
+    evlogq.limits.toml and pending. signoff serves a configuration outside signoff/: the project's
+    root is where it is started, a configuration's name is its file's (band2), and the pending list
+    is read at the root (signoff/pending) wherever the configuration is. Checked from the root:
+    `signoff sim design/band2.toml startup --corner slow --samples 0 --at band=1` on commit
+    b6f17cb's tree with band2.toml moved (below); and on the tree of commit 45c92c1 `signoff
+    validate design/band2.toml`, `signoff run design/band2.toml --only lock`, passed, and `signoff
+    run design/band2.toml --only =spec --items=model_freq_band2 -j 1` (the item filter that
+    signoff's own fault runs use, so that one row runs), which printed that row's miss with the
+    reason of band2:spec:model_freq_band2 as open and the check OPEN, not FAIL. `--only faults` was
+    started and stopped: with spec not in the same run it first runs the whole spec on a clean copy
+    to compare with, make band2's cost.
+    CI's configuration, signoff/evlogq.toml, gains the second band's rows at tt on osc, the band pin
+    high: freq_band2_tt (moved from band2.toml), thd_i_band2_tt, thd_q_band2_tt, quad_band2_tt,
+    peak_i_band2_tt, peak_q_band2_tt and env_settle_band2_tt, with band2.toml's limits. Since an
+    included file's rows can't be overridden, band2.toml's rows of the same figures (freq_band2,
+    thd_i_band2, thd_q_band2, quad_band2, peak_i_band2, peak_q_band2, env_settle_band2) now run at
+    slow and fast only, so make band2 runs each second-band row at each corner it ran before, once,
+    and CI runs the tt ones once; the other rows on the same osc run at tt (idd_band2,
+    vk_ripple_band2, the trims) stay in band2.toml, judged by the same run there. The run CI now
+    adds, `signoff sim signoff/evlogq.toml osc --corner tt --samples 0 --at band=1` on commit
+    b6f17cb (drawn integ_ni and integ_inv extracted, the other blocks schematic): 2.6 minutes from
+    ngspice's start to its last file (155 s, one thread, this 8-core host loaded at about 3 by other
+    work, three other runs of this note beside it for its first 17 s), about 1.4% of CI's 182.1 to
+    194.3 CPU-minutes (note 156). It reads 4.798 MHz, THD 0.213 / 0.339%, quad 0.118 deg, peaks
+    40.74 / 41.29 uA, env_settle 8.89 us (9.10 on commit a6b0cdf, note 138), vk ripple 1.34 mV, idd
+    0.490 mA and trims -0.010 / -0.005: every new row met. (A `--corner tt` run also starts the load
+    range's variants at tt: those two runs were stopped, and no row of CI runs them.)
+    make band2 gains startup and enable once at slow with the band pin high (review R39), rows
+    pin_spike_band2, pin_restart_band2 and bias_start_band2 with the first band's figures and
+    limits. Both benches take the band pin. startup.sp needs no change: `signoff sim
+    design/band2.toml startup --corner slow --samples 0 --at band=1` on commit b6f17cb reads
+    t_bias_us 1.283 us (case b, the en edge; case a 0, the core's current within 0.02% of final from
+    0.5 us after the ramp), well before the final-value window 4 to 5 us after t0, and case c's pins
+    with I's AC peak at 40.75 uA over the run's last 2 us (44.9 at the ramp's end, settling);
+    pin_ramp_ratio 1.081 (1.079 in the first band at slow in CI's run of commit f9a5940, pending
+    pin_ramp; no second-band row); 4.2 run-folder minutes. enable.sp at the first band's times
+    (`signoff sim design/band2.toml enable --corner slow --samples 0 --at band=1`, same tree) read
+    pin_spike_ratio 0.882 and pin_reen_dc_ratio 0.923 in 3.9 minutes, but a copy of that run's deck
+    with the pins written out (ngspice in a scratch folder) shows the windows reading the second
+    band's start at another phase: the legal high's AC peak over 6 to 8 us after the edge is 42.64
+    uA, the start's overshoot, against 40.84 at 15 us, so the bound was 1.3% loose; and each
+    restart's mean 1.5 to 2 us after a re-enable (72.8 uA) falls on the release itself, pin I's mean
+    79.6 uA over the next 0.5 us. Each edge's largest pin current (124.8 to 125.1 uA) came 1 to 2 us
+    after it, inside its window, and none larger after (at most 123.6 uA up to 6 us after the last
+    re-enable). So enable.sp now doubles, with the band pin high, every wait after an edge and every
+    window, as loopstep.sp does, and keeps the times en stays low (1, 0.2, 3 us): `signoff sim
+    design/band2.toml enable --corner slow --samples 0 --at band=1` on commit 45c92c1 (enable.sp as
+    committed there, the cells of b6f17cb) reads pin_spike_ratio 0.891 (the largest pin current
+    125.07 uA over a bound of 140.36), pin_reen_dc_ratio 1.005 and the AC peak 41.24 uA, in 6.5
+    minutes; with bias_start 1.283 us, all three new rows met, so no new pending row. In the first
+    band the new deck reads what the old one read at slow (`signoff sim signoff/evlogq.toml enable
+    --corner slow --samples 0` on that tree against commit b6f17cb's deck run by ngspice in a
+    scratch folder on the same run's header and cells): every figure that a row judges the same to
+    the last digit (pin_spike_ratio 0.9052794, pin_reen_dc_ratio 0.9658939, peak_en07_ua 41.80698,
+    idd_dis_ua 0.007065893), and pin_reen02_ua and pin_reen3_ua, which no row judges, 0.008 and
+    0.001 uA apart (the edges' times now sums of parameters). make band2 costs about 10.7
+    CPU-minutes more for the two runs.
