@@ -23,7 +23,9 @@ integ_ni and integ_inv in Magic (the macro takes both from their extracted layou
 `signoff sim` of osc at tt with no mismatch samples. It prints every figure of the bench (the
 frequency, THD and peak of each pin, the quadrature error, the supply current, the envelope's
 settling, vk's ripple, each pin's mean and trough and the centring trims) and the rows that
-judge them. The run folder is build/sim_osc_tt.
+judge them. Like every `signoff sim` at a corner it also runs the bench at the other settings
+that its rows name there: osc with both pins at 1.0 and at 1.6 V, and with the band pin high
+for the second band's rows (one run each). The run folder is build/sim_osc_tt.
 
 The tests, which are what CI runs:
 
@@ -53,7 +55,7 @@ failed is listed, with its reason, in signoff/pending, which `make test` prints.
 | `make sim BENCH=NAME CORNER=tt\|slow\|fast` | one bench of signoff/evlogq.toml at one corner (osc, settle, tempco, loopstep, startup, enable, vce, servo_ac, loopgain, force, model) |
 | `make seeds BENCH=osc [SEED=S]` | osc at tt with the 30 mismatch seeds of quad_mismatch at its 2 ns step, or with another draw (SEED=S: sample k at `.option seed=S·10000+k`) |
 | `make seeds-table RUN=FOLDER` | the design notes' table of those seeds from a run folder |
-| `make step-check` | osc at a 0.25 ns step at each corner, the reference for the bench's own step |
+| `make step-check` | osc at a 0.25 ns step at each corner (with its rows' other settings there: the load range's ends and the second band), the reference for the bench's own step |
 | `make loop` | the amplitude loop's design benches (design/loop.toml: servo_ac, which runs the plant and the detector's block deck, and servo_ota_tb) at each corner on the schematic |
 | `make plant-seeds` | the plant's growth rate at the servo's preset over 10 mismatch seeds (design/loop.toml) |
 | `make blocks` | the block benches of peak_det, ptat_bias and centre at each corner (design/block_*.toml) |
