@@ -23,7 +23,9 @@ integ_ni and integ_inv in Magic (the macro takes both from their extracted layou
 `signoff sim` of osc at tt with no mismatch samples. It prints every figure of the bench (the
 frequency, THD and peak of each pin, the quadrature error, the supply current, the envelope's
 settling, vk's ripple, each pin's mean and trough and the centring trims) and the rows that
-judge them. The run folder is build/sim_osc_tt.
+judge them. Like every `signoff sim` at a corner it also runs the bench at the other settings
+that its rows name there: osc with both pins at 1.0 and at 1.6 V, and with the band pin high
+for the second band's rows (one run each). The run folder is build/sim_osc_tt.
 
 The tests, which are what CI runs:
 
@@ -32,10 +34,10 @@ The tests, which are what CI runs:
 It runs the project's own tests (pytest on the post scripts, the model's fit and the generated
 files), prints signoff/pending, draws the core, and then runs the whole sign-off: `signoff run`
 of integ_ni alone and of integ_inv alone (DRC, LVS, extraction and one row on each extracted
-cell) and of the macro (every bench at tt, slow and fast, the 30 mismatch seeds, the model and
-the planted faults). `.ci/run` installs make and the Python packages where they are missing,
-runs `make test` with an empty HOME, fails on SIGNOFF FAIL or SIGNOFF ERROR, and prints its wall
-minutes and CPU-minutes. Both commands work in a clone with nothing beside it: `signoff run`
+cell) and of the macro (every bench at tt, slow and fast, the 30 mismatch seeds, the model, the
+planted faults and osc at tt in the second band). `.ci/run` installs make and the Python
+packages where they are missing, runs `make test` with an empty HOME, fails on SIGNOFF FAIL or
+SIGNOFF ERROR, and prints its wall minutes and CPU-minutes. Both commands work in a clone with nothing beside it: `signoff run`
 compares the locked rows with ../shared/lock only where that folder exists.
 
 ## Tools
@@ -53,12 +55,12 @@ failed is listed, with its reason, in signoff/pending, which `make test` prints.
 | `make sim BENCH=NAME CORNER=tt\|slow\|fast` | one bench of signoff/evlogq.toml at one corner (osc, settle, tempco, loopstep, startup, enable, vce, servo_ac, loopgain, force, model) |
 | `make seeds BENCH=osc [SEED=S]` | osc at tt with the 30 mismatch seeds of quad_mismatch at its 2 ns step, or with another draw (SEED=S: sample k at `.option seed=S·10000+k`) |
 | `make seeds-table RUN=FOLDER` | the design notes' table of those seeds from a run folder |
-| `make step-check` | osc at a 0.25 ns step at each corner, the reference for the bench's own step |
-| `make loop` | the amplitude loop's design benches (servo_ac, which runs the plant and the detector's block deck, and servo_ota_tb) at each corner on the schematic |
-| `make plant-seeds` | the plant's growth rate at the servo's preset over 10 mismatch seeds |
-| `make blocks` | the block benches of peak_det, ptat_bias and centre at each corner |
-| `make budget` | the DC-level budget under mismatch, one device at a time and then one device family over 10 seeds, on the schematic at tt (about 140 CPU-minutes) |
-| `make band2` | the sign-off in both pilot bands: signoff/band2.toml, the first band's configuration and every binding row again in the second band (about 260 CPU-minutes; not in CI's run, see Results) |
+| `make step-check` | osc at a 0.25 ns step at each corner (with its rows' other settings there: the load range's ends and the second band), the reference for the bench's own step |
+| `make loop` | the amplitude loop's design benches (design/loop.toml: servo_ac, which runs the plant and the detector's block deck, and servo_ota_tb) at each corner on the schematic |
+| `make plant-seeds` | the plant's growth rate at the servo's preset over 10 mismatch seeds (design/loop.toml) |
+| `make blocks` | the block benches of peak_det, ptat_bias and centre at each corner (design/block_*.toml) |
+| `make budget` | the DC-level budget under mismatch, one device at a time and then one device family over 10 seeds, on the schematic at tt (design/budget.toml; about 140 CPU-minutes) |
+| `make band2` | the sign-off in both pilot bands: design/band2.toml, the first band's configuration (with the second band's rows at tt on osc) and every other binding row again in the second band (about 260 CPU-minutes; not in CI's run, see Results) |
 | `make seeds-band2` | osc at tt in the second band with the 30 mismatch seeds of quad_mismatch |
 | `make layout`, `make layout-png` | draw integ_ni and integ_inv; their pictures in doc/ |
 | `make signoff` | the whole sign-off of integ_ni, integ_inv and the macro |
@@ -174,7 +176,10 @@ wire loads; figures in brackets are from corners that the row does not name.
 | integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.06 | 7.752 | 11.14 | met |
 
 
-The second band (band pin high), from `make band2` on commit a6b0cdf, not run by CI (note 138):
+The second band (band pin high): CI runs its rows at tt on osc (freq_band2_tt, thd_i_band2_tt,
+thd_q_band2_tt, quad_band2_tt, peak_i_band2_tt, peak_q_band2_tt and env_settle_band2_tt, in
+signoff/evlogq.toml); the rest stand in design/band2.toml, run by `make band2`. The table is
+from `make band2` on commit a6b0cdf, not run by CI (note 138; the rows added since, note 158):
 
 | row (second band) | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -210,6 +215,7 @@ The second band (band pin high), from `make band2` on commit a6b0cdf, not run by
 | models/ | evlogq.va, the Verilog-A model (OpenVAF) |
 | benches/ | the sign-off benches (plain ngspice decks) and their post scripts; benches/blocks/ holds block benches, benches/model/ the model bench's block decks, benches/records/ the records' decks |
 | scripts/ | design aids that are not sign-off benches: the DC-level budget's post script, cases and tables (budget.py, budget_cases.py, budget_table.py), the schematic blocks' wire loads (wire_loads.py), the generator of benches/vce.sp (gen_npn_probe.py) and the seeds' table (seeds_table.py) |
-| signoff/ | evlogq.toml (the macro), integ_ni.toml and integ_inv.toml (each drawn cell alone), the locked evlogq.limits.toml, loop.toml and block_*.toml (design benches, not part of the sign-off), pending |
+| signoff/ | what CI runs: evlogq.toml (the macro, with the second band's rows at tt on osc), integ_ni.toml and integ_inv.toml (each drawn cell alone), the locked evlogq.limits.toml, pending |
+| design/ | the configurations of the design runs, not part of CI's sign-off: band2.toml (make band2, both pilot bands), loop.toml (make loop, make plant-seeds), budget.toml (make budget) and block_*.toml (make blocks, and block_loss.toml's loop-loss bench) |
 | tests/ | the project's own tests (pytest), tests/cases/ their inputs, tests/faults/ the planted faults |
 | doc/ | datasheet (and plots.py, which draws its PNGs), records (generated by `make records`), interfaces, design notes, design review table |
