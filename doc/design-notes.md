@@ -3258,6 +3258,10 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     2.97 to 8.17% without the lead (note 150). The lead's margin damps what the step kicks, at
     every phase, so supply_step comes off the pending list; its phase at tt and fast was not swept
     on this tree (at most 6.81 and 5.75% without the lead). About 2.6 CPU-minutes a phase.
+    In the second band, loopgain with the lead (`signoff sim design/band2.toml loopgain --corner C
+    --at band=1 --samples 0` on commit 9540562's cells): loop_pm_band2 72.27 / 72.00 / 71.93 deg
+    and loop_fc_band2 162.9 / 155.9 / 177.1 kHz at tt / slow / fast, met (68.74 deg and 159.8 kHz
+    at tt before the lead, note 154).
 
 ## The sign-off configurations: CI's and the design runs'
 
