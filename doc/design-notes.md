@@ -3450,3 +3450,40 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
       seeds and the start, 130 to 140 for the second band, 142 to 149 for the forced states, the
       trims' clamps and the centring phase in the hold, 150 to 156 for the supply step's phase,
       the running loop's gain, servo_ac's plant from benches and the lean switches.
+
+## The amplitude loop's budget (review R45)
+
+162. **Every time constant of the start and the loop, and the window's start against the tail.**
+    The figures of the first band on this tree (servo_ota with its lead): the transistors' loop
+    from loopgain in CI's run of commit efbde59 (the same circuit, note 157), the servo's and
+    detector's from the model bench's block decks at each corner (build/mdl2_CORNER, note 157),
+    the rest from the notes named. At tt / slow / fast:
+
+    | time constant | tt | slow | fast | from |
+    |---|---|---|---|---|
+    | crossover of the running loop, 1/(2*pi*loop_fc) | 0.503 us (316.3 kHz) | 0.532 us (299.4 kHz) | 0.458 us (347.5 kHz) | loopgain, note 155 |
+    | phase margin of the running loop | 68.95 deg | 67.63 deg | 69.48 deg | loopgain, note 155 |
+    | the servo's zero, Rz*Cc | 2.585 us (61.6 kHz) | 3.077 us (51.7 kHz) | 2.146 us (74.2 kHz) | servo_ota deck: rz 495.9 / 536.8 / 457.1 kohm, Cc 5.213 / 5.732 / 4.694 pF |
+    | the lead's doublet on Gm, zero / pole | 395 / 481 kHz | 249 / 310 kHz | 710 / 826 kHz | servo_ota deck, note 157 |
+    | vk's pole pair | 10.15 MHz, q 1.76 | 8.77 MHz, q 1.85 | 10.89 MHz, q 1.58 | servo_ota deck |
+    | the detector's lag (hold and T/8 refresh) | 66.1 ns | 78.4 ns | 56.1 ns | peak_det deck |
+    | the detector's bleed on a falling crest | 0.534 V/us | 0.361 V/us | 0.701 V/us | peak_det deck |
+    | the detector's coupling to the means, 1 pF * 592 kohm | 0.59 us | | | review R37 |
+    | the centring loops after the release, C_t*nf*V_T/(Gm*0.79 V) | 0.62 us | | | note 97 (centre's first cut) |
+    | the centring loops while held | held at zero until about 0.1 us after the release; no centring in the hold (R42, pending start_trims) | | | note 97 |
+    | the release after en (enb's delay and the release ramp) | about 1.4 us | | | osc at tt, note 156 |
+
+    The crossover, the detector's coupling and the centring loops lie within 0.5 to 0.62 us of one
+    another at tt (R37): a mean's move after the release reaches the detector as amplitude on the
+    loop's own time scale. The tail that sets when a seed is settled is the servo's zero: Cc must
+    travel each seed's balance offset, and the envelope's error, about 0.59% per mV of Cc's
+    distance (review R44), decays with Rz*Cc. The window opens 11 us after en (osc's window, 5.9
+    us long; the locked row). A seed of 3 sigma is within 1% by t_rel + Rz*Cc*ln(0.59%/mV *
+    3*sigma_vk / 1%): with sigma_vk 34 mV (vk_balance, CI's run of commit 12d204a) that is 1.4 +
+    10.6 = 12.0 us at tt, 1.4 + 12.6 = 14.0 us at slow and 1.4 + 8.8 = 10.2 us at fast, and with
+    the architecture's 25 mV 11.2 / 13.1 / 9.5 us. So at tt and slow a 3-sigma seed of vk's
+    balance is not within 1% at the window's start on this loop, even at 25 mV, and the seeds
+    that fail quad_mismatch on time (note 156) are the slow tail's, as R45 found. What would meet
+    it is a faster tail with the margin held: a zero at about 1.5 times the frequency (Rz*Cc near
+    1.7 us at tt) with the lead's phase kept, or a large-signal path in the servo; neither is
+    built. The lead of note 157 leaves Rz*Cc as it was.
