@@ -3469,7 +3469,7 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     | the detector's lag (hold and T/8 refresh) | 66.1 ns | 78.4 ns | 56.1 ns | peak_det deck |
     | the detector's bleed on a falling crest | 0.534 V/us | 0.361 V/us | 0.701 V/us | peak_det deck |
     | the detector's coupling to the means, 1 pF * 592 kohm | 0.59 us | | | review R37 |
-    X
+    | the centring loops after the release, C_t*nf*V_T/(Gm*0.79 V) | 0.62 us | | | note 96 (centre's first cut) |
     | the centring loops while held | held at zero until about 0.1 us after the release; no centring in the hold (R42, pending start_trims) | | | note 96 |
     | the release after en (enb's delay and the release ramp) | about 1.4 us | | | osc at tt, note 156 |
 
