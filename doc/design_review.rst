@@ -470,7 +470,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - R45
      - Every seed within 1% by 8 us does not fit the servo's slow pole: a 3-sigma seed of vk's balance reaches 1% at 11.5 us.
      - fails quad_mismatch on the slow tail
-     - Not built: the loop budget with every time constant, and the window's start against t_rel + Rz·Cc·ln(0.59%/mV·3·sigma_vk/1%); osc's window stays at 11 us after en.
+     - The loop budget with every time constant is written, with the window's start against t_rel + Rz·Cc·ln(0.59%/mV·3·sigma_vk/1%): 12.0 / 14.0 / 10.2 us at tt / slow / fast with sigma_vk 34 mV, 11.2 / 13.1 / 9.5 at 25 mV, against osc's window at 11 us after en (design note 162). Not built: a faster tail with the margin held (Rz·Cc near 1.7 us at tt, or a large-signal path in the servo).
      - quad_mismatch's 30 seeds in CI's run (design note 149). open (pending start_trims, vk_balance).
    * - R46
      - Both bands whole do not fit CI (about 265 CPU-minutes against 200).
