@@ -35,9 +35,12 @@ xmupa um ut uc vdd sg13_hv_pmos w=64u l=0.5u
 xmupb ug ux uc vdd sg13_hv_pmos w=4u l=0.5u
 xmuna um um vss vss sg13_hv_nmos w=2u l=2u
 xmunb ug um vss vss sg13_hv_nmos w=64u l=2u
-* off with en low: ug and the tail to vss, no floating node
+* off with en low: every node of the level to vss, none left floating
 xmudg ug ens vss vss sg13_hv_nmos w=1u l=0.5u
 xmudt uc ens vss vss sg13_hv_nmos w=1u l=0.5u
+xmudm um ens vss vss sg13_hv_nmos w=1u l=0.5u
+xmuds us ens vss vss sg13_hv_nmos w=1u l=0.5u
+xmudx ux ens vss vss sg13_hv_nmos w=1u l=0.5u
 * ug swings only to uc, under vdd: an N stage on a weak pull-up (1/20, about 1 to 3 uA),
 * no crowbar; ub at vdd with en low (ug at vss)
 xmuin ub ug vss vss sg13_hv_nmos w=2u l=0.5u
@@ -238,11 +241,11 @@ xmdhn hn dl vss vss sg13_hv_nmos w=1u l=0.5u
 * enb for the other blocks: falls once nc and vcas0 are up and an I_B/4 sink has pulled rd
 * down through 0.6 pF (about 0.5 us at tt); two inverters square rd's fall, no static current
 xmrdu rd enx vdd vdd sg13_hv_pmos w=1u l=0.5u
-* held up while the supply is bad (sg low)
+* held up while the supply is bad (sg low), over the I_B/4 sink; no switch in the sink, whose
+* middle node would float with the core off
 xmrds rd sg vdd vdd sg13_hv_pmos w=1u l=0.5u
-xmrdg rd sg rdg vss sg13_hv_nmos w=1u l=0.5u
 * cascoded on vcas0, the last rail up: the delay starts only once nc and vcas0 are both up
-xmrdc rdg vcas0 rdn vss sg13_hv_nmos w=1u l=0.5u
+xmrdc rd vcas0 rdn vss sg13_hv_nmos w=1u l=0.5u
 xmrdd rdn nc vss vss sg13_hv_nmos w=1u l=2u
 xcrd rd vss cap_cmim w=20u l=20u
 xmb1p rdb rd vdd vdd sg13_hv_pmos w=1u l=0.5u
@@ -265,7 +268,7 @@ cw_ekn ekn vss 9f
 cw_en en vss 9f
 cw_enb enb vss 15f
 cw_enbi enbi vss 30f
-cw_ens ens vss 21f
+cw_ens ens vss 30f
 cw_enx enx vss 24f
 cw_hac hac vss 18f
 cw_hb hb vss 18f
@@ -300,19 +303,18 @@ cw_pne pne vss 9f
 cw_pr pr vss 27f
 cw_rd rd vss 24f
 cw_rdb rdb vss 27f
-cw_rdg rdg vss 9f
 cw_rdn rdn vss 9f
-cw_sg sg vss 15f
+cw_sg sg vss 12f
 cw_su su vss 18f
 cw_sua sua vss 9f
 cw_sub sub vss 9f
 cw_ub ub vss 15f
 cw_uc uc vss 15f
 cw_ug ug vss 15f
-cw_um um vss 15f
-cw_us us vss 12f
+cw_um um vss 18f
+cw_us us vss 15f
 cw_ut ut vss 12f
-cw_ux ux vss 18f
+cw_ux ux vss 21f
 cw_v0 v0 vss 9f
 cw_v1 v1 vss 12f
 cw_vb vb vss 42f
