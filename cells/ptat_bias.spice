@@ -35,12 +35,10 @@ xmupa um ut uc vdd sg13_hv_pmos w=64u l=0.5u
 xmupb ug ux uc vdd sg13_hv_pmos w=4u l=0.5u
 xmuna um um vss vss sg13_hv_nmos w=2u l=2u
 xmunb ug um vss vss sg13_hv_nmos w=64u l=2u
-* off with en low: every node of the level to vss, none left floating
+* off with en low: ug, the tail and the mirror to vss (us, ut and ux sit on the resistors)
 xmudg ug ens vss vss sg13_hv_nmos w=1u l=0.5u
 xmudt uc ens vss vss sg13_hv_nmos w=1u l=0.5u
 xmudm um ens vss vss sg13_hv_nmos w=1u l=0.5u
-xmuds us ens vss vss sg13_hv_nmos w=1u l=0.5u
-xmudx ux ens vss vss sg13_hv_nmos w=1u l=0.5u
 * ug swings only to uc, under vdd: an N stage on a weak pull-up (1/20, about 1 to 3 uA),
 * no crowbar; ub at vdd with en low (ug at vss)
 xmuin ub ug vss vss sg13_hv_nmos w=2u l=0.5u
@@ -268,7 +266,7 @@ cw_ekn ekn vss 9f
 cw_en en vss 9f
 cw_enb enb vss 15f
 cw_enbi enbi vss 30f
-cw_ens ens vss 30f
+cw_ens ens vss 24f
 cw_enx enx vss 24f
 cw_hac hac vss 18f
 cw_hb hb vss 18f
@@ -312,9 +310,9 @@ cw_ub ub vss 15f
 cw_uc uc vss 15f
 cw_ug ug vss 15f
 cw_um um vss 18f
-cw_us us vss 15f
+cw_us us vss 12f
 cw_ut ut vss 12f
-cw_ux ux vss 21f
+cw_ux ux vss 18f
 cw_v0 v0 vss 9f
 cw_v1 v1 vss 12f
 cw_vb vb vss 42f
