@@ -5,47 +5,13 @@
 * here dissipates over 20 uW
 .subckt ptat_bias vdd vss en iamp enb pg pc nc vcas0 vcas1 iref nref dl
 
-* enable receiver: three inverters and a supply-good level
+* enable receiver: two inverters
 * inv1 long and weak: crowbar well under 1 uA at en = 0.3*vdd; P/N = 3 in W/L for vdd/2
 xmi1n enbi en vss vss sg13_hv_nmos w=0.5u l=20u
 xmi1p enbi en vdd vdd sg13_hv_pmos w=1.5u l=20u
 * inv2: full-rail input (enbi), no crowbar, short devices for edge speed
 xmi2n enx enbi vss vss sg13_hv_nmos w=1u l=0.5u
 xmi2p enx enbi vdd vdd sg13_hv_pmos w=3u l=0.5u
-* inv3: ens, enbi at full drive for the supply-good level's gates
-xmi3n ens enx vss vss sg13_hv_nmos w=1u l=0.5u
-xmi3p ens enx vdd vdd sg13_hv_pmos w=3u l=0.5u
-
-* supply good: sg high once vdd passes (Vbe + dV)*(Ra + Rb)/Rb, while en is high. Feedforward
-* from vdd to sg, no hysteresis: one operating point at every vdd. sg holds rd up, so enb and
-* the other blocks wait for it; the core and the late disable never see it
-xmus us ens vdd vdd sg13_hv_pmos w=4u l=0.5u
-* divider in rhigh, about 1.2 Mohm: ratio only, so its corner and tc cancel; w=1u for matching
-xrua us ut vss rhigh w=1u l=486u b=0
-xrub ut vss vss rhigh w=1u l=389u b=0
-* reference: one Q unit as a diode at about 2 uA (V_CE = Vbe); 0.6 pF: ux trails ut at the
-* enable edge, so sg comes up on the good side at once
-xrud us ux vss rhigh w=1u l=400u b=0
-xqud ux ux vss vss npn13G2 Nx=1 selft=0
-xcux ux vss cap_cmim w=20u l=20u
-* dV: P pair 64/0.5 against 4/0.5, N mirror 2/2 into 64/2, in weak inversion: about
-* n*V_T*ln(512), PTAT, so the level falls about 1.3 mV/K where Vbe times the ratio falls 3.9
-xmut uc ens vdd vdd sg13_hv_pmos w=2u l=10u
-xmupa um ut uc vdd sg13_hv_pmos w=64u l=0.5u
-xmupb ug ux uc vdd sg13_hv_pmos w=4u l=0.5u
-xmuna um um vss vss sg13_hv_nmos w=2u l=2u
-xmunb ug um vss vss sg13_hv_nmos w=64u l=2u
-* off with en low: ug, the tail and the mirror to vss (us, ut and ux sit on the resistors)
-xmudg ug ens vss vss sg13_hv_nmos w=1u l=0.5u
-xmudt uc ens vss vss sg13_hv_nmos w=1u l=0.5u
-xmudm um ens vss vss sg13_hv_nmos w=1u l=0.5u
-* ug swings only to uc, under vdd: an N stage on a weak pull-up (1/20, about 1 to 3 uA),
-* no crowbar; ub at vdd with en low (ug at vss)
-xmuin ub ug vss vss sg13_hv_nmos w=2u l=0.5u
-xmuip ub vss vdd vdd sg13_hv_pmos w=1u l=20u
-xmsgp sg ub vdd vdd sg13_hv_pmos w=2u l=0.5u
-xmsgn sg ub vss vss sg13_hv_nmos w=1u l=0.5u
-
 * late disable: the core and every rail stay up 0.3 to 0.6 us after en falls, while enb and
 * nref drop at once, so the cells' local I_DC diodes and pin stages empty with the cascodes held
 * ek: charged at I_B once the core runs with en high, emptied at I_B/4 after en falls, so a
@@ -239,9 +205,6 @@ xmdhn hn dl vss vss sg13_hv_nmos w=1u l=0.5u
 * enb for the other blocks: falls once nc and vcas0 are up and an I_B/4 sink has pulled rd
 * down through 0.6 pF (about 0.5 us at tt); two inverters square rd's fall, no static current
 xmrdu rd enx vdd vdd sg13_hv_pmos w=1u l=0.5u
-* held up while the supply is bad (sg low), over the I_B/4 sink; no switch in the sink, whose
-* middle node would float with the core off
-xmrds rd sg vdd vdd sg13_hv_pmos w=1u l=0.5u
 * cascoded on vcas0, the last rail up: the delay starts only once nc and vcas0 are both up
 xmrdc rd vcas0 rdn vss sg13_hv_nmos w=1u l=0.5u
 xmrdd rdn nc vss vss sg13_hv_nmos w=1u l=2u
@@ -266,8 +229,7 @@ cw_ekn ekn vss 9f
 cw_en en vss 9f
 cw_enb enb vss 15f
 cw_enbi enbi vss 30f
-cw_ens ens vss 24f
-cw_enx enx vss 24f
+cw_enx enx vss 18f
 cw_hac hac vss 18f
 cw_hb hb vss 18f
 cw_hm hm vss 12f
@@ -299,20 +261,12 @@ cw_pnb pnb vss 9f
 cw_pnd pnd vss 9f
 cw_pne pne vss 9f
 cw_pr pr vss 27f
-cw_rd rd vss 24f
+cw_rd rd vss 21f
 cw_rdb rdb vss 27f
 cw_rdn rdn vss 9f
-cw_sg sg vss 12f
 cw_su su vss 18f
 cw_sua sua vss 9f
 cw_sub sub vss 9f
-cw_ub ub vss 15f
-cw_uc uc vss 15f
-cw_ug ug vss 15f
-cw_um um vss 18f
-cw_us us vss 12f
-cw_ut ut vss 12f
-cw_ux ux vss 18f
 cw_v0 v0 vss 9f
 cw_v1 v1 vss 12f
 cw_vb vb vss 42f

@@ -3379,3 +3379,116 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
       seeds and the start, 130 to 140 for the second band, 142 to 149 for the forced states, the
       trims' clamps and the centring phase in the hold, 150 to 156 for the supply step's phase,
       the running loop's gain, servo_ac's plant from benches and the lean switches.
+
+## The supply-good level, fourth attempt
+
+161. **A supply-good level with one operating point; the disabled operating point at 27 C
+    (pin_ramp, attempt 4, not landed).** Built in ptat_bias's enable receiver (commits e7e7cd1,
+    278761a and 9ae9e21 on branch ramp): a third inverter gives ens, enbi at full drive; the
+    second attempt's comparator (a 1.2 Mohm rhigh divider of vdd against one Q-unit diode fed
+    from the divider's top through 0.54 Mohm, with the PTAT offset of a 64/0.5 against 4/0.5 P
+    pair and a 2/2 into 64/2 N mirror in weak inversion, note 119) without its hysteresis switch, its output ug into an N
+    stage on a 1/20 pull-up, since ug swings only to the pair's tail, under vdd (an inverter
+    there drew 30 uA of crowbar at fast), and an inverter to sg. sg low holds rd up through a 1/0.5
+    P device over rd's I_B/4 sink, so enb, and with it every other block, waits for the supply,
+    while the core, the late disable and dl never see the level. With en low, ens switches off
+    the divider's top and the tail and takes ug, the tail and the mirror to vss.
+
+    Why it has one operating point: from vdd to sg each node is a single-valued, monotone
+    function of the nodes before it (us is vdd through a switch, ut a tap of us, ux the one
+    crossing of a diode's rising current with a resistor's falling one, um and ug the outputs of
+    a pair and mirror whose currents each rise or fall with their inputs, ub an N stage on a
+    fixed load, sg an inverter), and nothing after sg feeds back into the chain: there is no
+    hysteresis and no path from sg, rd or enb back to it. sg drives rd alone; rd, rdb and enb
+    drive the hold buffer's handover and the line cap's switches, none of which feeds the core,
+    ek or dl. So the operating point with en high is the core's problem of the cell without a
+    level, with a feedforward tail that has one solution at every vdd. The second and third
+    attempts gated enx, so the solver had to start the core in one step at the gmin or source
+    step where the comparator turned (note 121); this level holds nothing that the core needs.
+    A rising and a falling supply cross the same level, and the start's own delay is its filter:
+    rd's fall through 0.6 pF, about 0.5 us after sg rises. Without hysteresis, a supply that
+    sags at the release through a source impedance can cross the level again (review P4); no
+    bench feeds vdd through one.
+
+    The level, from a dc sweep of vdd with en tied on ptat_bias alone (the corner's models, the
+    project's spice options): sg and enb turn at 2.317 / 2.422 / 2.212 V at tt / slow / fast
+    (within 1 mV of each other; Rb 389 um, tuned from 376.7 um, 2.492 V at slow, and 397 um,
+    2.392 V), 0.22 V above the 2.1 V that an enable edge needs at tt, 0.09 V above slow's 2.33
+    V and 0.06 V above fast's 2.15 V (note 117), and 0.078 V under slow's 2.5 V supply. The
+    comparator is the second attempt's less its hysteresis switch, whose mismatch read 15.4 mV at
+    one sigma at slow one device at a time (note 119); it was not read again. The level draws
+    16.8 / 12.3 / 23.0 uA more with en high at tt / slow / fast (ptat_bias alone, op: 155.0 /
+    121.5 / 199.6 uA against 138.2 / 109.2 / 176.6).
+
+    `signoff sim` one bench at one corner, `--samples 0`, on commit 9ae9e21 (build/ramp_BENCH_C):
+
+    | bench | rows | tt | slow | fast |
+    |---|---|---|---|---|
+    | startup | pin_ramp_ratio | 0.8911 | 0.9168 | 0.8805 |
+    | startup | bias_start (us) | 0.8991 | 1.157 | 0.7429 |
+    | enable | idd_disabled (uA) | 0.00719 | 0.00787 | 0.0275 |
+    | enable | en_low (uA at 0.3·vdd) | 0.0652 | 0.0165 | 0.185 |
+    | enable | en_high (uA) | 42.11 | 41.76 | 43.47 |
+    | enable | iamp_disabled (V) | 0.726 | 0.810 | 0.622 |
+    | enable | pin_spike | 0.9003 | 0.9114 | 0.8513 |
+    | enable | pin_restart | 1.0035 | 0.9367 | 0.9956 |
+    | vce | npn_vce_max, npn_vce_min, npn_veb_rev (V) | 1.373, 0.4149, 0.2488 | 1.415, 0.4473, 0.2033 | 1.302, 0.3465, 0.508 |
+    | model | model_freq, model_settle, loop_overshoot | stops at ptat_bias's deck | 0.53%, 6.027 us, 11.15% | stops at ptat_bias's deck |
+
+    pin_ramp's largest pin current sits at 125.2 / 128.6 / 124.9 uA (bound 140.5 / 140.2 /
+    141.9), reached at vdd 2.448 / 2.500 / 2.554 V, after the release, against 1.067 / 1.079 /
+    1.069 on the receiver without a level (the README's run). Commit e7e7cd1 (the same level,
+    rd's sink through a switch on sg) read 0.8913 / 0.9173 / 0.8808 and bias_start 0.9006 /
+    1.160 / 0.7443 us, and enable at tt on commit 278761a read pin_spike 0.9004 and
+    pin_restart 1.0027. osc at tt on commit 9ae9e21 reads freq 9.4323 MHz, thd_i 0.321%, thd_q
+    0.488%, quad 0.183 deg, env_settle 5.052 us, vk_ripple 2.08 mV and idd 0.507 mA, against
+    9.4323 MHz, 0.321%, 0.488%, 0.183 deg, 5.049 us, 2.08 mV and 0.490 mA on the receiver
+    without a level (the same run on the tree of the branch's last commit, whose cells are
+    commit 9540562's, build/ramp_osc_tt_base).
+
+    The model bench at tt and fast stops in its ptat_bias deck, at the operating point with en
+    low at the full supply before the transient at 27 C (tt's first, fast's third, with the
+    deck's nodesets); at tt the second, at -40 C, then stops the same way. That operating point
+    fails on the receiver without a level too: gmin stepping, true gmin stepping and source
+    stepping all fail at 27 C at tt and fast, and the deck runs only because ngspice's transient
+    operating point, started after them, lands. With the level it does not land: it stops at
+    its initial time point (trouble named on xqud, or on xqr or xq2a as the circuit is varied),
+    with KLU reporting a singular matrix at an internal node of xrud or xrc1. Started alone
+    (`optran 0 0 0 100n 10u 0`, no stepping before it) it lands on both cells, so it is what the
+    failed stepping leaves behind that stops it. ptat_bias alone, op at the full supply, the
+    corner's models and options, no nodesets (commit 9ae9e21 against the receiver without a
+    level): en high converges at tt, slow and fast on both; en low fails at tt on both, and with
+    the level also at slow; en at 0.3·vdd fails at tt on both, and with the level also at fast;
+    en low with the model deck's nodesets fails at tt on both, and with the level also at slow
+    and fast. Without KLU the disabled op at tt converges on both. A fresh op at each `.option
+    gshunt` from 1e-3 to 1e-13 S converges on both cells at tt with en low, and fails at 1e-14 S
+    and at 0: what stops the last step is nodes that only off devices hold with the core off,
+    whose voltage moves as the shunt falls (from 1e-11 to 1e-13 S: pa 0.08 to 2.67 V, pb, pna
+    to pne 0.05 to 0.67 V, sua and sub as pa, eka, npm and rdn; and the model deck's own lpa,
+    between its P unit and P cascode, with pg and pc both at vdd). rd's sink through a switch
+    added one more (rdg, named singular), taken out in commit 278761a.
+
+    Tried on scratch copies of the cell, each on the model bench's ptat_bias and servo_ota decks
+    at tt, slow and fast (ngspice of the two decks alone on the bench's cells, 30 s a set; PB
+    lands or stops at tt / slow / fast, SO the servo_ota deck): commit e7e7cd1 PB stop / lands /
+    stop, SO lands at all three; us and ux too to vss with en low (commit 278761a) PB the same, SO
+    stops at slow (its op with vdif = 0.6 V); only um to vss (commit 9ae9e21) PB the same, SO
+    lands at all three; the Q unit swapped for an ideal diode PB stop / lands / lands; the
+    reference on the core's vb in place of its own Q unit (no new NPN) PB lands at tt, stops at
+    fast; an N diode as the reference (not usable: its threshold moves the level the wrong way
+    at both ends) lands at tt, stops at fast; iamp's diode as the reference PB stop / stop /
+    lands, SO stops at slow; ux without its 0.6 pF PB stop at tt, lands at fast; switches on
+    dl or dlb that hold pa, pb, pna to pne, sua, sub, eka, rdn and n1 with the core off (one on
+    npm drew 107 uA through xmps): the disabled op of ptat_bias alone at tt converges without
+    nodesets, PB lands at tt and slow and stops at fast at 105 and 27 C, SO stops at tt. With
+    `.option rshunt=1e12` the receiver without a level lands every deck at every corner (tt
+    without the transient operating point); with the level (commit 9ae9e21) PB lands at tt and
+    slow and stops at fast at 105 and 27 C. So no variant ran every deck at every corner, and
+    which one lands where follows no part of the circuit: the disabled operating point at 27 C
+    is not reached by construction on either cell, and the level moves which corner the
+    transient fallback saves. It did not land: the cell on branch ramp's last commit is the
+    receiver without a level, and pin_ramp stays pending with this attempt's figures. What
+    would land it is a disabled state in which every node keeps a DC path with the core off,
+    the cascoded loads of the other blocks and of the benches among them (pc at vdd leaves each
+    P unit's drain held by off devices only), so that the disabled operating point converges in
+    gmin stepping rather than through the transient fallback; not built.
