@@ -14,8 +14,9 @@ xm2 y inn sb sb sg13_hv_pmos w=4u l=1u
 * Rd: 1.2 Mohm of rhigh, whose spread lowers Gm*Rz at slow, where the plant's gain is highest
 xrd1 sa d1 vss rhigh w=0.5u l=100u b=0
 xrd2 d1 d2 vss rhigh w=0.5u l=100u b=0
-* lead: 1 pF across one unit, a zero and a pole about the crossover for the plant's own lag
-xcl d1 d2 cap_cmim w=25.8u l=25.8u
+* lead: 1 pF across two units, a zero and a pole an octave apart about the crossover, for the
+* plant's own lag and a faster zero (Cc)
+xcl d1 d3 cap_cmim w=25.8u l=25.8u
 xrd3 d2 d3 vss rhigh w=0.5u l=100u b=0
 xrd4 d3 sb vss rhigh w=0.5u l=100u b=0
 * load: a twentieth of m6's W/L, so x1 and y sit near nc at balance; x1 integrates
@@ -40,12 +41,12 @@ xrz7 z6 z7 vss rppd w=0.5u l=100u b=0
 xrz8 z7 z8 vss rppd w=0.5u l=100u b=0
 xrz9 z8 z9 vss rppd w=0.5u l=100u b=0
 xrz10 z9 m vss rppd w=0.5u l=100u b=0
-xcc x1 m cap_cmim w=58.9u l=58.9u
+xcc x1 m cap_cmim w=48.1u l=48.1u
 * vk's filter: cz across Rz, a pole near 12 MHz against vk's 4*f0 ripple
 xcz out m cap_cmim w=3.65u l=3.65u
 * second band: Cc and cz doubled, so the zero and the filter follow the halved crossover;
 * transmission gates on the m side, away from x1 (m follows vk, up to pg + |Vt|)
-xccb x1 mb cap_cmim w=58.9u l=58.9u
+xccb x1 mb cap_cmim w=48.1u l=48.1u
 xmscn mb bsw m vss sg13_hv_nmos w=4u l=0.45u
 xmscp mb bswb m vdd sg13_hv_pmos w=8u l=0.45u
 xczb out mz cap_cmim w=3.65u l=3.65u
@@ -74,8 +75,8 @@ xmpre2 sa pr sb vss sg13_hv_nmos w=2u l=0.5u
 cw_bsw bsw vss 18f
 cw_bswb bswb vss 15f
 cw_d1 d1 vss 12f
-cw_d2 d2 vss 12f
-cw_d3 d3 vss 3f
+cw_d2 d2 vss 3f
+cw_d3 d3 vss 12f
 cw_enb enb vss 9f
 cw_enl enl vss 12f
 cw_inn inn vss 6f

@@ -470,8 +470,8 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - R45
      - Every seed within 1% by 8 us does not fit the servo's slow pole: a 3-sigma seed of vk's balance reaches 1% at 11.5 us.
      - fails quad_mismatch on the slow tail
-     - The loop budget with every time constant is written, with the window's start against t_rel + Rz·Cc·ln(0.59%/mV·3·sigma_vk/1%): 12.0 / 14.0 / 10.2 us at tt / slow / fast with sigma_vk 34 mV, 11.2 / 13.1 / 9.5 at 25 mV, against osc's window at 11 us after en (design note 162). Not built: a faster tail with the margin held (Rz·Cc near 1.7 us at tt, or a large-signal path in the servo).
-     - quad_mismatch's 30 seeds in CI's run (design note 149). open (pending start_trims, vk_balance).
+     - The loop budget with every time constant is written, with the window's start against t_rel + Rz·Cc·ln(0.59%/mV·3·sigma_vk/1%): 12.0 / 14.0 / 10.2 us at tt / slow / fast with sigma_vk 34 mV, 11.2 / 13.1 / 9.5 at 25 mV, against osc's window at 11 us after en (design note 162). Built: the faster tail with the margin held, servo_ota's lead across two Rd units and Cc at 2/3 (Rz·Cc 1.709 / 1.957 / 1.444 us), which puts the 3-sigma seed's time at 8.4 / 9.4 / 7.3 us, loop_pm 71.76 / 68.35 / 71.98 deg (design note 163).
+     - quad_mismatch's 30 seeds in CI's run (design note 149); loopgain and osc at each corner and the 30 seeds on a probe of the faster tail (design note 163). closed for the tail; the seeds that dip after the release are R36 and R42's (pending start_trims).
    * - R46
      - Both bands whole do not fit CI (about 265 CPU-minutes against 200).
      - fails CI's time

@@ -3600,3 +3600,48 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     it is a faster tail with the margin held: a zero at about 1.5 times the frequency (Rz*Cc near
     1.7 us at tt) with the lead's phase kept, or a large-signal path in the servo; neither is
     built. The lead of note 157 leaves Rz*Cc as it was.
+
+## A faster tail: the lead across two units and a smaller Cc (review R45)
+
+163. **The servo's zero 1.5 times faster with the margin held.** Note 162's budget put a 3-sigma
+    seed of vk's balance 1% off at the window's start at tt and slow, on the servo's zero, Rz*Cc.
+    A faster zero costs phase at the crossover (the PI part's lag atan(f_z/f_c)), so the lead
+    grows to pay for it: 1 pF across two of Rd's four units (xcl from d1 to d3), a doublet an
+    octave wide in place of a third of one, and Cc and its second-band bank 48.1 um square in
+    place of 58.9 (2/3 of the area), so Rz*Cc falls from 2.585 to 1.709 us at tt. Probes on
+    scratch copies of commit f331d05's tree, `signoff sim` one bench a corner: the two-unit lead
+    with Cc kept read loopgain at slow 72.01 deg and 402.8 kHz; with Cc at 2/3 (the first band's
+    only) 68.34 deg and 410.4 kHz, osc at tt env_settle 4.84 us and vk_ripple 2.43 mV, at slow
+    5.53 us and 3.83 mV, and its 30 seeds at tt (osc at the 2 ns step, that netlist's draw, each
+    read from the en edge) 27 of 30: seeds 3 and 23 dip to 0.01 and 0.10 of final after the
+    release and are within 1% 14.4 and 12.2 us after en, seed 12 at 14.0 us; the five that read
+    no figure on the slow tail in CI's run of commit f9a5940 (8, 13, 21, 24 and 29) are within
+    1% 6.4 to 10.4 us after en there.
+
+    Built (both bands' Cc at 48.1 um, the wire loads rewritten), this tree's runs at tt / slow /
+    fast: loopgain loop_pm 71.76 / 68.35 / 71.98 deg, loop_fc 405.9 / 409.7 / 408.7 kHz; servo_ac
+    servo_pm 75.64 / 70.18 / 71.50 deg, servo_fc 278.2 / 316.4 / 265.6 kHz; loopstep's
+    loop_overshoot 0.546 / 1.90 / 5.09% and supply_step 6.242 / 7.751 / 2.95%, and at slow over
+    the eight phases of note 157 (T = 126.4 ns) 3.997 / 4.732 / 4.882 / 3.405 / 5.928 / 6.961 /
+    7.469% at k = 1 to 7, so at most 7.751%; settle at slow 2.868 us, start_m 0.568; the model
+    bench (fit error in the band 1.52 / 2.44 / 1.67%, doublet ratio 1.67 / 1.80 / 1.51)
+    model_freq 0.474 / 0.529 / 0.389%, model_settle 5.66 / 5.01 / 5.75 us, model_loop_overshoot
+    15.79% at tt (24.92% at fast, where no row reads it); the fault servo_rz on a patched copy at
+    tt model_settle 18.97 us against 10, caught. In the second band, osc at slow with the band pin
+    high (`signoff sim design/band2.toml osc --corner slow --at band=1 --samples 0`):
+    env_settle_band2 12.61 us against 14 (15.36 on commit a6b0cdf, note 134: the slow pole was
+    Rz times the doubled Cc), 4.011 MHz, THD 0.180 / 0.114%, quad 0.079 deg, so that row comes
+    off the pending list. The budget of note 162 on this tree:
+
+    | time constant | tt | slow | fast |
+    |---|---|---|---|
+    | crossover of the running loop | 0.392 us (405.9 kHz) | 0.388 us (409.7 kHz) | 0.389 us (408.7 kHz) |
+    | the servo's zero, Rz*Cc | 1.709 us (93.1 kHz) | 1.957 us (81.3 kHz) | 1.444 us (110.2 kHz) |
+    | Cc at the corner | 3.478 pF | 3.824 pF | 3.132 pF |
+    | the doublet on Gm, zero / pole | 216 / 360 kHz | 127 / 229 kHz | 401 / 606 kHz |
+    | vk's pole pair | 10.77 MHz, q 1.20 | 9.84 MHz, q 1.24 | 10.89 MHz, q 1.29 |
+    | the window's start for a 3-sigma seed, sigma_vk 34 mV | 8.4 us | 9.4 us | 7.3 us |
+
+    (the detector's lag, its coupling and the centring loops as note 162 gives them). Every
+    corner now lies under osc's 11 us, with 1.6 us to spare at slow. The seeds that die or dip
+    after the release (3, 12, 23 on the probe's draw) are the start's (start_trims), not the tail's.
