@@ -481,7 +481,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - The headroom that binds at slow is vcas1's chain (regulation lost under about 2.46 V, R5's 0.3 V floor at about 2.31 V), not two Vbe and a cascoded P source (2.2 V): the window for the off level at slow is 0.19 V.
      - margin
      - The attempts set the level from the plant measured on the macro (an enable edge stays under R15's bound from 2.33 V at slow) rather than from a chain: on at 2.435 V and off at 2.332 V at slow in the first (design note 117). No level has landed (design note 119).
-     - startup's pin_ramp at slow on each attempt's branch (design notes 117 and 119). open.
+     - startup's pin_ramp at slow on each attempt's branch (design notes 117 and 119); a fourth attempt, a level with one operating point (feedforward from vdd, no hysteresis, holding rd only), on at 2.317 / 2.422 / 2.212 V at tt / slow / fast, read pin_ramp 0.891 / 0.917 / 0.881 and met every enable, start and vce row, but the model bench's ptat_bias deck stopped at its disabled operating point at tt and fast (nodes held only by off devices), so it was taken back (design note 161). open.
    * - P2
      - A divider against a Vbe carries Vbe's slope times about 3.2 (0.74 V over -40 to 105 C), so the level that fits slow releases the hot corners 0.2 to 0.3 V under their need.
      - fails pin_ramp at fast
