@@ -15,6 +15,13 @@ $SIGNOFF_HEADER (the kit's libraries at the corner, .temp, .param vdd and vload)
    cells) from theirs, and measures the frequency of each over whole cycles of pin I;
 4. prints freq_err_pct (model against transistors), the two frequencies, the model's settling
    and loop overshoot, and every parameter.
+It runs in the band that SIGNOFF_BAND names (0, the first, unless set): in the second band each
+block deck with banks has bsw at vdd, the model's band pin and the transistors' are high, and
+every time after the enable edge is twice the first band's at twice the step, the same points a
+period. The banks' capacitances come from the cells in $SIGNOFF_NETLIST (each cap_cmim on a
+node of the loop whose far plate only bsw's switches reach), as the kit gives them at the corner;
+the model line then carries the first band's figures, the second band's readings referred back
+through those capacitances (refer_to_band1), so that one line holds both bands.
 A block or run that fails, or a figure that can't be read, ends the bench with a non-zero exit
 and no figure, but for the loop overshoot: an envelope that never settles has none, and only
 that row then reads no figure.
@@ -30,13 +37,14 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
 from sine_fit import fundamental, whole_cycles  # noqa: E402
-from fft import rising_crossings  # noqa: E402  (the osc bench's crossing rule)
+from fft import band_scale, rising_crossings  # noqa: E402  (the osc bench's rules)
 import loopstep  # noqa: E402
 
 ROOT = os.getcwd()
 K_Q = 1.380649e-23 / 1.602176634e-19
 NF = 1.018          # npn13G2 emission coefficient, as the model's nf
 C_STATE = 4.76e-12  # the model's C1 and C2 (F); the gains per unit bias carry the rest
+T_EN = 1e-6         # the enable edge of every deck here; the second band stretches what follows
 # how each model parameter is printed: a name suffix for its unit, and the scale to it
 SHOWN_AS = {"gd": ("_ua_per_v", 1e6), "phi_ni": ("_deg", 1.0), "phi_inv": ("_deg", 1.0),
             "vk0": ("_v", 1.0), "r_b": ("_kohm", 1e-3), "tc_rb": ("_ppm_per_k", 1e6), "t_bias": ("_ns", 1e9),
@@ -44,7 +52,16 @@ SHOWN_AS = {"gd": ("_ua_per_v", 1e6), "phi_ni": ("_deg", 1.0), "phi_inv": ("_deg
             "det_ripple": ("_mv", 1e3), "gm": ("_us", 1e6), "rz": ("_kohm", 1e-3),
             "cc": ("_pf", 1e12), "f_vk": ("_mhz", 1e-6), "vk_min": ("_v", 1.0),
             "vk_max": ("_v", 1.0), "vk_preset": ("_v", 1.0), "f_dz": ("_khz", 1e-3),
-            "f_dp": ("_khz", 1e-3)}
+            "f_dp": ("_khz", 1e-3), "c1_bank": ("_pf", 1e12),
+            "c2_bank": ("_pf", 1e12), "c_hold": ("_pf", 1e12), "c_hold_bank": ("_pf", 1e12),
+            "c_filt": ("_pf", 1e12), "c_filt_bank": ("_pf", 1e12), "cc_bank": ("_pf", 1e12)}
+# the model's capacitors read from the cells: (name, cell, node, which), the fixed caps on the
+# node or its bank; cc itself is the servo deck's reading of the kit's Miller cap (fit_blocks.py)
+CELL_CAPS = [("c1_bank", "integ_inv", "c1", "bank"), ("c2_bank", "integ_ni", "c2", "bank"),
+             ("c_hold", "peak_det", "vh", "fixed"), ("c_hold_bank", "peak_det", "vh", "bank"),
+             ("c_filt", "peak_det", "vpk", "fixed"), ("c_filt_bank", "peak_det", "vpk", "bank"),
+             ("cc_fixed", "servo_ota", "x1", "fixed"), ("cc_bank", "servo_ota", "x1", "bank")]
+BANK_GATES = ("bsw", "bswb")
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 
@@ -95,6 +112,161 @@ def run_deck(name, deck_text, header, netlist, work, minutes=20, files=None):
     return folder, log
 
 
+def band_of(env=None):
+    """The run's band, 0 or 1, from SIGNOFF_BAND (0 where unset), as fft.band_scale reads it."""
+    return 1 if float((env if env is not None else os.environ).get("SIGNOFF_BAND", "0")) > 0.5 \
+        else 0
+
+
+def set_band(text, band, name):
+    """A block deck's text with its `.param band = 0` set to the run's band; a deck without that
+    line cannot take the band."""
+    lines = [l for l in text.splitlines() if re.match(r"\s*\.param\s+band\s*=\s*0\s*$", l)]
+    if len(lines) != 1:
+        raise BenchError("%s: no single line `.param band = 0` to set the band" % name)
+    return text.replace(lines[0], ".param band = %d" % band)
+
+
+def subckts(text):
+    """{name: [instance lines]} of every .subckt in a netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    out, name = {}, None
+    for line in joined.splitlines():
+        w = line.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].lower() == ".subckt":
+            name = w[1]
+            out[name] = []
+        elif w[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            out[name].append(w)
+    return out
+
+
+def instance_nodes(w):
+    """(nodes, model) of one instance line split into words: a subcircuit call's nodes stand
+    before its model, the last word before the parameters."""
+    words = [x for x in w[1:] if "=" not in x]
+    if w[0][0] in "xX":
+        return words[:-1], (words[-1] if words else "")
+    return words[:2], ""
+
+
+def cell_caps(text):
+    """Every cap_cmim of CELL_CAPS's nodes: {name: [(w, l), ...]}. A bank is a cap on the node
+    whose far plate meets nothing but the channels of MOS switches gated by bsw or bswb; every
+    other cap_cmim on the node is fixed. The cells as $SIGNOFF_NETLIST holds them, drawn or not:
+    the nets are matched by name, and the instances by their terminals alone."""
+    cells = subckts(text)
+    found = {}
+    for name, cell, node, which in CELL_CAPS:
+        if cell not in cells:
+            raise BenchError("the netlist holds no subcircuit %s" % cell)
+        rows = cells[cell]
+        caps = [w for w in rows if w[0][0] in "xX" and instance_nodes(w)[1] == "cap_cmim"]
+
+        def only_switches(net, me):
+            # every device on the net but wiring capacitance: a MOS switch gated by bsw or bswb
+            # with the net on its channel
+            others = [w for w in rows if w is not me and w[0][0] not in "cC"
+                      and net in instance_nodes(w)[0]]
+            return bool(others) and all(
+                "mos" in instance_nodes(w)[1] and len(w) > 4 and w[2] in BANK_GATES
+                and net in (w[1], w[3]) for w in others)
+
+        picked = []
+        for w in caps:
+            if node not in (w[1], w[2]):
+                continue
+            far = w[2] if w[1] == node else w[1]
+            is_bank = far not in ("0", "vss") and only_switches(far, w)
+            if is_bank == (which == "bank"):
+                size = dict(re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)u", " ".join(w[4:])))
+                if "w" not in size or "l" not in size:
+                    raise BenchError("%s: %s gives no w and l in um" % (cell, w[0]))
+                picked.append((float(size["w"]), float(size["l"])))
+        if not picked:
+            raise BenchError("%s: no %s cap_cmim on %s" % (cell, which, node))
+        found[name] = picked
+    return found
+
+
+CAP_DECK = """the kit's capacitance of the cells' cap_cmim at the corner, for the model bench
+.include header.spice
+%(devices)s
+.control
+op
+%(prints)s
+.endc
+.end
+"""
+
+
+def kit_caps(sizes, header, work):
+    """{name: F}, the sum of each name's cap_cmim as the kit gives them at the corner (each
+    device's own capacitance, as the servo deck reads Cc's)."""
+    devices, prints, keys = [], [], []
+    for name in sorted(sizes):
+        for k, (w, l) in enumerate(sizes[name]):
+            tag = "%s_%d" % (name, k)
+            devices.append("x%s n%s 0 cap_cmim w=%gu l=%gu" % (tag, tag, w, l))
+            devices.append("v%s n%s 0 0" % (tag, tag))
+            prints.append("let cap_%s = @c.x%s.c1[capacitance]" % (tag, tag))
+            prints.append("print cap_%s" % tag)
+            keys.append((name, tag))
+    folder = os.path.join(work, "caps")
+    os.makedirs(folder, exist_ok=True)
+    shutil.copy(header, os.path.join(folder, "header.spice"))
+    spiceinit(folder)
+    with open(os.path.join(folder, "deck.sp"), "w") as f:
+        f.write(CAP_DECK % {"devices": "\n".join(devices), "prints": "\n".join(prints)})
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                       timeout=120)
+    log = p.stdout + p.stderr
+    with open(os.path.join(folder, "log.txt"), "w") as f:
+        f.write(log)
+    got = {m.group(1): float(m.group(2)) for m in
+           re.finditer(r"^\s*cap_(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+    total = {}
+    for name, tag in keys:
+        c = got.get(tag.lower(), got.get(tag))
+        if p.returncode != 0 or c is None or not 1e-15 < c < 50e-12:
+            raise BenchError("caps: no capacitance of %s (%s)" % (tag, "exit %d" % p.returncode))
+        total[name] = total.get(name, 0.0) + c
+    return total
+
+
+def refer_to_band1(params, caps, band):
+    """The model line's figures from a run's readings: the first band's as read; the second
+    band's referred back through the banks, so that the model with its band pin high gives what
+    the decks read. kg: the decks read 2*pi*ugf*C_STATE*V_T/I_B, the node's whole capacitance C_n
+    as C_STATE/kg, and C_n less the bank is the first band's; gd is kg times the damping current
+    per volt, so it moves with kg; the detector's lag scales with the hold's and filter's
+    capacitance and its droop rate with the hold's; gm and rz are read through gm/Cc, and Cc
+    holds its bank."""
+    if not band:
+        return dict(params)
+    out = dict(params)
+    for kg, bank in (("kg_inv", "c1_bank"), ("kg_ni", "c2_bank")):
+        rest = C_STATE / params[kg] - caps[bank]
+        if not rest > 0.2 * C_STATE:
+            raise BenchError("%s: the node reads %.4g F with its bank, under the bank's %.4g F"
+                             % (kg, C_STATE / params[kg], caps[bank]))
+        out[kg] = C_STATE / rest
+    out["gd"] = params["gd"] * out["kg_inv"] / params["kg_inv"]
+    det = (caps["c_hold"] + caps["c_filt"]) / (caps["c_hold"] + caps["c_hold_bank"]
+                                               + caps["c_filt"] + caps["c_filt_bank"])
+    out["det_lag"] = params["det_lag"] * det
+    out["det_decay"] = params["det_decay"] * (caps["c_hold"] + caps["c_hold_bank"]) \
+        / caps["c_hold"]
+    cc_total = (params["cc"] + caps["cc_bank"]) / params["cc"]
+    out["gm"] = params["gm"] * cc_total
+    out["rz"] = params["rz"] / cc_total
+    return out
+
+
 def load(folder, name):
     path = os.path.join(folder, name)
     if not os.path.exists(path):
@@ -128,48 +300,57 @@ T_READ = 5.5e-6
 DI = 0.15e-6
 
 
-def drive_window(folder, name, block):
-    """A deck's waveforms, their time, and the grid of whole drive cycles from T_READ."""
+def stretched(t, sc):
+    """A time of the first band's decks in a band whose times after the enable edge are sc
+    times the first band's."""
+    return T_EN + sc * (t - T_EN)
+
+
+def drive_window(folder, name, block, sc=1.0):
+    """A deck's waveforms, their time, and the grid of whole drive cycles from T_READ (both
+    stretched by sc, the drive at F_DRIVE/sc)."""
     d = load(folder, name)
-    tu, n = whole_cycles(d[:, 0], F_DRIVE, T_READ)
+    tu, n = whole_cycles(d[:, 0], F_DRIVE / sc, stretched(T_READ, sc))
     if tu is None:
         raise BenchError("%s: only %d cycles" % (block, n))
     return d, d[:, 0], tu
 
 
-def fit_integ_inv(folder, temp, ib):
-    d, t, tu = drive_window(folder, "inv.txt", "integ_inv")
+def fit_integ_inv(folder, temp, ib, sc=1.0):
+    d, t, tu = drive_window(folder, "inv.txt", "integ_inv", sc)
+    f_dr = F_DRIVE / sc
     # the pin sinks 8*(2*I_DC - I_I): the state's AC is the pin's over 8 (the state node's own
     # voltage is not a log of I_I: its follower's emitter does not sit at vss)
-    a_pin = fundamental(tu, -np.interp(tu, t, d[:, 1]) / 8, F_DRIVE)[0]
-    ugf = F_DRIVE * a_pin / AMP
+    a_pin = fundamental(tu, -np.interp(tu, t, d[:, 1]) / 8, f_dr)[0]
+    ugf = f_dr * a_pin / AMP
     if not 1e6 < ugf < 30e6:
         raise BenchError("integ_inv: implausible ugf %.4g Hz" % ugf)
     kg = 2 * math.pi * ugf * C_STATE * vt_at(temp) / ib
-    g = copy_gain(tu, t, d[:, 3], d[:, 5], a_pin, "integ_inv")
+    g = copy_gain(tu, t, d[:, 3], d[:, 5], a_pin, "integ_inv", f_dr)
     # its phase on 'out', the level shift V(c1) + Vbe(I_B) that integ_ni takes: the inverting
     # integrator's I_I leads the drive I_Q by 90 deg; positive, a lag past that
-    ph_out = fundamental(tu, np.interp(tu, t, d[:, 7]), F_DRIVE)[1]
-    ph_q = math.degrees(-2 * math.pi * F_DRIVE * T_DRIVE)
+    ph_out = fundamental(tu, np.interp(tu, t, d[:, 7]), f_dr)[1]
+    ph_q = math.degrees(-2 * math.pi * f_dr * stretched(T_DRIVE, sc))
     phi = ((ph_q + 90.0) - ph_out + 180.0) % 360.0 - 180.0
     return {"kg_inv": kg, "phi_inv": phi}, {"ugf_inv_mhz": ugf / 1e6, "det_copy_inv": g}
 
 
-def copy_gain(tu, t, i_det, i_detb, a_state, name):
+def copy_gain(tu, t, i_det, i_detb, a_state, name, f_dr=F_DRIVE):
     """AC of the two detector copies against the state's, the mean of the two."""
-    a1 = fundamental(tu, np.interp(tu, t, i_det), F_DRIVE)[0]
-    a2 = fundamental(tu, np.interp(tu, t, i_detb), F_DRIVE)[0]
+    a1 = fundamental(tu, np.interp(tu, t, i_det), f_dr)[0]
+    a2 = fundamental(tu, np.interp(tu, t, i_detb), f_dr)[0]
     g = 0.5 * (a1 + a2) / a_state
     if not 0.5 < g < 1.5:
         raise BenchError("%s: detector copies at %.4g of the state's AC" % (name, g))
     return g
 
 
-def fit_integ_inv_gd(folder, temp, ib, kg_inv):
+def fit_integ_inv_gd(folder, temp, ib, kg_inv, sc=1.0):
     d = load(folder, "gd.txt")
     t = d[:, 0]
 
     def mean_between(col, a, b):
+        a, b = stretched(a, sc), stretched(b, sc)
         m = (t >= a) & (t <= b)
         if m.sum() < 5:
             raise BenchError("integ_inv_gd: no samples from %g to %g s" % (a, b))
@@ -186,18 +367,19 @@ def fit_integ_inv_gd(folder, temp, ib, kg_inv):
     return {"gd": gd, "vk0": vk_a}, {"vk_step_mv": dvk * 1e3, "vk0_nc_mv": (vk_a - nc) * 1e3}
 
 
-def fit_integ_ni(folder, temp, ib):
-    d, t, tu = drive_window(folder, "ni.txt", "integ_ni")
-    ph_i = math.degrees(-2 * math.pi * F_DRIVE * T_DRIVE)
+def fit_integ_ni(folder, temp, ib, sc=1.0):
+    d, t, tu = drive_window(folder, "ni.txt", "integ_ni", sc)
+    f_dr = F_DRIVE / sc
+    ph_i = math.degrees(-2 * math.pi * f_dr * stretched(T_DRIVE, sc))
     # the copy into integ_inv: current from the 2*I_DC diode into 'out', -I_Q's AC
-    a_cp, ph_cp = fundamental(tu, -np.interp(tu, t, d[:, 1]), F_DRIVE)
-    ph_st = state_fundamental(tu, np.interp(tu, t, d[:, 3]), vt_at(temp), F_DRIVE)[1]
-    ugf_copy = F_DRIVE * a_cp / AMP
+    a_cp, ph_cp = fundamental(tu, -np.interp(tu, t, d[:, 1]), f_dr)
+    ph_st = state_fundamental(tu, np.interp(tu, t, d[:, 3]), vt_at(temp), f_dr)[1]
+    ugf_copy = f_dr * a_cp / AMP
     # positive: I_Q lags I_I by more than 90 deg, an excess phase that grows the loop
     exc_state = (ph_i - ph_st - 90.0 + 180.0) % 360.0 - 180.0
     exc_copy = (ph_i - ph_cp - 90.0 + 180.0) % 360.0 - 180.0
-    a_pin = fundamental(tu, -np.interp(tu, t, d[:, 5]) / 8, F_DRIVE)[0]
-    g = copy_gain(tu, t, d[:, 7], d[:, 9], a_pin, "integ_ni")
+    a_pin = fundamental(tu, -np.interp(tu, t, d[:, 5]) / 8, f_dr)[0]
+    g = copy_gain(tu, t, d[:, 7], d[:, 9], a_pin, "integ_ni", f_dr)
     if not (1e6 < ugf_copy < 30e6):
         raise BenchError("integ_ni: implausible ugf %.4g Hz" % ugf_copy)
     kg = 2 * math.pi * ugf_copy * C_STATE * vt_at(temp) / ib
@@ -257,21 +439,24 @@ def settle_time(tc, hc, t_en, band, final=None):
 MODEL_DECK = """evlogq model at the corner: enable at 1 us, the iamp step at %(t_step)s s, to %(t_end)s s
 * the Verilog-A model with its parameters from this corner's block decks (model_params.spice);
 * both pins held at vload, iamp sourced at 10 uA, as the osc bench holds the transistors
+* band: 0 for the first band (the pin at vss), 1 for the second (the pin tied to vdd); in the
+* second every time after en, the iamp edge too, twice the first band's at twice the step
 .include model_params.spice
 .temp %(temp)s
 vdd vdd 0 %(vdd)s
 ven en 0 pwl(0 0 1u 0 1.001u %(vdd)s)
-* iamp: 10 uA, then the loopstep bench's step to 11 uA along a 0.5 us raised cosine at t_step
-biamp 0 iamp i = 10u + 1u * (time < %(t_step)s ? 0 : (time > %(t_step)s + 0.5u ? 1 :
-+ 0.5 - 0.5 * cos(pi * (time - %(t_step)s) / 0.5u)))
-ndut vdd 0 en iamp ioi ioq evlogq_m
+vband band 0 %(v_band)s
+* iamp: 10 uA, then the loopstep bench's step to 11 uA along a raised cosine at t_step
+biamp 0 iamp i = 10u + 1u * (time < %(t_step)s ? 0 : (time > %(t_step)s + %(t_edge)s ? 1 :
++ 0.5 - 0.5 * cos(pi * (time - %(t_step)s) / %(t_edge)s)))
+ndut vdd 0 en band iamp ioi ioq evlogq_m
 vli ioi 0 %(vload)s
 vlq ioq 0 %(vload)s
 .option reltol=1e-4
 .control
 pre_osdi evlogq.osdi
 save i(vli) i(vlq) v(ndut#vkf) v(ndut#vh)
-tran 1n %(t_end)s 0 1n
+tran %(dt)s %(t_end)s 0 %(dt)s
 wrdata model.txt i(vli) i(vlq) v(ndut#vkf) v(ndut#vh)
 .endc
 .end
@@ -279,17 +464,18 @@ wrdata model.txt i(vli) i(vlq) v(ndut#vkf) v(ndut#vh)
 
 TR_DECK = """evlogq transistors for the model bench: frequency after the enable edge
 * the osc bench's macro, supply ramp, enable and loads, run only to 6.5 us: the frequency over
-* 3 to 6.5 us reads what the osc bench's window from 12 us reads to 0.04% at each corner. iamp
+* 3 to 6.5 us reads what the osc bench's window from 12 us reads to 0.04%% at each corner. iamp
 * ramps up with the supply, as the tempco bench's does: at tt and -40 C the operating point at
-* t = 0 did not converge with 10 uA forced into the unpowered macro
+* t = 0 did not converge with 10 uA forced into the unpowered macro. In the second band every
+* time after en is twice the first band's at twice the step: to 12 us, read from 5 us
 .include header.spice
 .include cells.spice
 .include %(top)s
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 iamp 0 iamp pwl(0 0 0.5u 10u)
-* band: 0 for the first band (the pin at vss); the model bench runs the first band only
-.param band = 0
+* band: 0 for the first band (the pin at vss), 1 for the second (the pin tied to vdd)
+.param band = %(band)d
 eband band 0 vdd 0 {band}
 xdut vdd 0 en band iamp ioi ioq evlogq
 vli ioi 0 {vload}
@@ -297,16 +483,18 @@ vlq ioq 0 {vload}
 .option method=gear reltol=1e-4
 .save i(vli)
 .control
-tran 1n 6.5u 0 1n
+tran %(dt)s %(t_end)s 0 %(dt)s
 wrdata tr.txt i(vli)
 .endc
 .end
 """
 
 
-def deck_text(path):
+def deck_text(path, band=None):
+    """A deck's text; with band given, its band set (set_band)."""
     with open(os.path.join(ROOT, path)) as f:
-        return f.read()
+        text = f.read()
+    return text if band is None else set_band(text, band, path)
 
 
 def main():
@@ -316,15 +504,11 @@ def main():
     if not (work and header and netlist):
         print("model.py: run by signoff (no SIGNOFF_DIR, _HEADER or _NETLIST)", file=sys.stderr)
         return 2
-    if float(os.environ.get("SIGNOFF_BAND", "0")) > 0.5:
-        # the model holds the first band only; a second-band run would compare the
-        # transistors' first band with the model's, so it prints no figure
-        print("model.py: the model holds the first band only (the second band's model is pending)",
-              file=sys.stderr)
-        return 1
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vload = float(os.environ["SIGNOFF_VLOAD"])
+    band = band_of()
+    sc = band_scale()
     import importlib.util
     spec = importlib.util.spec_from_file_location(
         "fit_blocks", os.path.join(ROOT, "benches", "model", "fit_blocks.py"))
@@ -333,8 +517,15 @@ def main():
 
     params, shown = {}, {}
 
+    # the capacitors that the model takes from the cells, both bands' in either band
+    with open(netlist) as f:
+        caps = kit_caps(cell_caps(f.read()), header, work)
+    cc_fixed = caps.pop("cc_fixed")
+
+    # ptat_bias has no bank, and its start does not hang on the band: it runs as in the first
     def block(name):
-        folder, log = run_deck(name, deck_text(fb.DECKS[name]), header, netlist, work)
+        text = deck_text(fb.DECKS[name], None if name == "ptat_bias" else band)
+        folder, log = run_deck(name, text, header, netlist, work)
         try:
             params.update(getattr(fb, name)(folder, log))
         except fb.MeasurementError as e:
@@ -352,16 +543,16 @@ def main():
     shown.update({"ib_ua": ib * 1e6, "vcas0_v": vcas0, "vcas1_v": vcas1})
 
     def integ(name):
-        return run_deck(name, deck_text("benches/model/%s.sp" % name), header, netlist, work,
-                        files={"standins.spice": stand_ins(ib, vcas0, vcas1)})[0]
+        return run_deck(name, deck_text("benches/model/%s.sp" % name, band), header, netlist,
+                        work, files={"standins.spice": stand_ins(ib, vcas0, vcas1)})[0]
 
-    p, s_ = fit_integ_inv(integ("integ_inv"), temp, ib)
+    p, s_ = fit_integ_inv(integ("integ_inv"), temp, ib, sc)
     params.update(p)
     shown.update(s_)
-    p, s_ = fit_integ_inv_gd(integ("integ_inv_gd"), temp, ib, params["kg_inv"])
+    p, s_ = fit_integ_inv_gd(integ("integ_inv_gd"), temp, ib, params["kg_inv"], sc)
     params.update(p)
     shown.update(s_)
-    p, s_ = fit_integ_ni(integ("integ_ni"), temp, ib)
+    p, s_ = fit_integ_ni(integ("integ_ni"), temp, ib, sc)
     params.update(p)
     shown.update(s_)
     block("peak_det")
@@ -371,6 +562,17 @@ def main():
     g_det = 0.5 * (shown["det_copy_inv"] + shown["det_copy_ni"])
     shown["det_ref_block"] = params["det_ref"]
     params["det_ref"] /= g_det
+    # the servo deck's Cc against the cells' cap_cmim on x1, the same device at the same corner
+    if abs(cc_fixed / params["cc"] - 1) > 1e-3:
+        raise BenchError("servo_ota: Cc %.5g F in its deck, %.5g F from the cells"
+                         % (params["cc"], cc_fixed))
+    # the band's readings as the deck took them, then the model line's (refer_to_band1)
+    if band:
+        for k in ("kg_inv", "kg_ni", "gd", "det_lag", "det_decay", "gm", "rz"):
+            suffix, scale = SHOWN_AS.get(k, ("", 1.0))
+            shown["read_%s%s" % (k, suffix)] = params[k] * scale
+    params = refer_to_band1(params, caps, band)
+    params.update(caps)
 
     # the model, compiled here, with the parameters found
     osdi = os.path.join(work, "evlogq.osdi")
@@ -389,10 +591,14 @@ def main():
                         os.environ.get("SIGNOFF_PROCESS", "?"), vdd, temp))
             fh.write(card)
     shutil.copy(osdi, os.path.join(mfold, "evlogq.osdi"))
-    t_step, t_end = 25e-6, 40e-6
+    # every time after en stretched by sc: the step, the end, the windows and the time step
+    t_step, t_end = stretched(25e-6, sc), stretched(40e-6, sc)
+    t_from = stretched(15e-6, sc)
     with open(os.path.join(mfold, "deck.sp"), "w") as f:
         f.write(MODEL_DECK % {"t_step": "%g" % t_step, "t_end": "%g" % t_end,
-                              "temp": "%g" % temp, "vdd": "%g" % vdd, "vload": "%g" % vload})
+                              "t_edge": "%g" % (0.5e-6 * sc), "dt": "%g" % (1e-9 * sc),
+                              "v_band": "%g" % (vdd * band), "temp": "%g" % temp,
+                              "vdd": "%g" % vdd, "vload": "%g" % vload})
     with open(os.path.join(mfold, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
     try:
@@ -407,28 +613,30 @@ def main():
     d = load(mfold, "model.txt")
     t, pin_i = d[:, 0], -d[:, 1]
     # frequency and settling after en, before the step; the step's overshoot as loopstep reads it
-    f_model = zero_cross_freq(t, pin_i, 15e-6, t_step, "model")
-    m = (t >= 1e-6) & (t < t_step)
-    tc, hc = crest_envelope(t[m], pin_i[m] - np.mean(pin_i[(t >= 15e-6) & (t < t_step)]),
+    f_model = zero_cross_freq(t, pin_i, t_from, t_step, "model")
+    m = (t >= T_EN) & (t < t_step)
+    tc, hc = crest_envelope(t[m], pin_i[m] - np.mean(pin_i[(t >= t_from) & (t < t_step)]),
                             f_model)
-    vk_model = float(np.mean(d[(t >= 15e-6) & (t < t_step), 5]))
-    # final: the crests' mean over the 10 us before the step
-    final = float(np.mean(hc[tc >= 15e-6]))
-    t10, _ = settle_time(tc, hc, 1e-6, 0.10, final)
-    t1, _ = settle_time(tc, hc, 1e-6, 0.01, final)
+    vk_model = float(np.mean(d[(t >= t_from) & (t < t_step), 5]))
+    # final: the crests' mean over the 10 us (first band) before the step
+    final = float(np.mean(hc[tc >= t_from]))
+    t10, _ = settle_time(tc, hc, T_EN, 0.10, final)
+    t1, _ = settle_time(tc, hc, T_EN, 0.01, final)
     try:
-        over = loopstep.overshoot(t, pin_i, t_step)[0]
+        over = loopstep.overshoot(t, pin_i, t_step, scale=sc)[0]
     except ValueError as e:
         # an envelope that never settles has no overshoot to read: the row reads no figure
         over = None
         print("model.py: the iamp step's overshoot: %s" % e, file=sys.stderr)
 
     # the transistors, over the same cells
-    folder, _ = run_deck("transistors", TR_DECK % {"top": os.path.join(ROOT, "top",
-                                                                        "evlogq.spice")},
-                         header, netlist, work, minutes=40)
+    folder, _ = run_deck("transistors", TR_DECK % {
+        "top": os.path.join(ROOT, "top", "evlogq.spice"), "band": band,
+        "dt": "%g" % (1e-9 * sc), "t_end": "%g" % stretched(6.5e-6, sc)},
+        header, netlist, work, minutes=40)
     d = load(folder, "tr.txt")
-    f_tr = zero_cross_freq(d[:, 0], -d[:, 1], 3e-6, 6.5e-6, "transistors")
+    f_tr = zero_cross_freq(d[:, 0], -d[:, 1], stretched(3e-6, sc), stretched(6.5e-6, sc),
+                           "transistors")
 
     print("freq_err_pct = %.4g" % abs(100.0 * (f_model - f_tr) / f_tr))
     print("freq_err_signed_pct = %.4g" % (100.0 * (f_model - f_tr) / f_tr))

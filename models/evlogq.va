@@ -8,9 +8,11 @@
 // a follower's current x >= 0, bounded to m by its base drive; 2.5e-5 low at x = m/10
 `define BOUND(x, m) ((x) / pow(1.0 + pow((x) / (m), 4), 0.25))
 
-module evlogq(vdd, vss, en, iamp, ioi, ioq);
-    inout vdd, vss, en, iamp, ioi, ioq;
-    electrical vdd, vss, en, iamp, ioi, ioq;
+// band low: the first pilot band; band high: the second, every capacitor of the loop with its
+// bank (change it only while en is low, as on the macro)
+module evlogq(vdd, vss, en, band, iamp, ioi, ioq);
+    inout vdd, vss, en, band, iamp, ioi, ioq;
+    electrical vdd, vss, en, band, iamp, ioi, ioq;
 
     // states on their capacitors, V = nf*V_T*ln(I/Is) as on the cells' state nodes
     electrical c1, c2;
@@ -38,9 +40,14 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
     parameter real beta = 700.0 from (1:inf);
 
     // integrators: C*nf*V_T*dI/dt = kg*I_B*(...), kg the gain per unit bias against
-    // 1/(C*nf*V_T)
+    // 1/(C*nf*V_T). In the second band each state node gains its bank: C = c_state + kg*c_bank,
+    // since the model's C is kg times the node's whole capacitance and the bank adds its own
     parameter real c1_state = 4.76e-12 from (0:inf); // F
     parameter real c2_state = 4.76e-12 from (0:inf); // F
+    // the banks as the kit gives them at the corner (benches/model.py reads them from the cells);
+    // C2's holds the kick cap's bank, which keeps the kick at nf*V_T*ln(1/kick_ratio)
+    parameter real c1_bank = 4.764e-12 from [0:inf); // F
+    parameter real c2_bank = 4.803e-12 from [0:inf); // F
     // the block decks' values at tt; benches/model.py passes each corner's
     parameter real kg_inv = 0.9329 from (0:inf);
     parameter real kg_ni = 0.9641 from (0:inf);
@@ -55,10 +62,17 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
     parameter real gd = 1.922e-06 from (0:inf); // A/V
     parameter real vk0 = 0.7898;               // V
 
-    // peak_det: vpk - vref = det_gain*ln(A/(det_ref*I_DC)) of the crest A, through a hold
+    // peak_det: vpk - vref = det_gain*ln(A/(det_ref*I_DC)) of the crest A, through a hold.
+    // det_lag and det_decay are the first band's; in the second the hold and its filter gain
+    // their banks and the period doubles with the states, so the lag scales with the hold's and
+    // filter's capacitance and the bleed's droop rate with the hold's
     parameter real det_gain = 0.283 from (0:inf);   // V per unit of ln A, the slope at balance
     parameter real det_lag = 6.606e-08 from (0:inf); // s, the hold's lag and the refresh's mean T/8
     parameter real det_decay = 5.336e+05 from (0:inf); // V/s, the bleed on the hold and vpk
+    parameter real c_hold = 1.301e-12 from (0:inf);      // F, the hold
+    parameter real c_hold_bank = 1.301e-12 from [0:inf); // F
+    parameter real c_filt = 0.2517e-12 from (0:inf);     // F, the filter on vpk
+    parameter real c_filt_bank = 0.2517e-12 from [0:inf); // F
     parameter real det_ref = 0.5326 from (0:inf);   // crest at balance, per I_DC, as the copies carry it
     // the four-phase hold's refresh ripple on vpk at 4*f0, peak to peak
     parameter real det_ripple = 0.001832 from [0:inf); // V
@@ -69,6 +83,7 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
     parameter real gm = 1.208e-06 from (0:inf); // S
     parameter real rz = 4.959e+05 from (0:inf); // ohm
     parameter real cc = 5.213e-12 from (0:inf); // F, the kit's Miller cap at the corner
+    parameter real cc_bank = 5.213e-12 from [0:inf); // F, its bank, in the second band
     parameter real vk_preset = 0.8829;         // V, vk while enb is high
     parameter real vk_min = 0.259;             // V, the clamps
     parameter real vk_max = 2.453;             // V
@@ -107,7 +122,6 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
     localparam real g_aw = 1e-3;
     localparam real g_tap = 1e-6;
     localparam real tau_t = 1e-9;
-    localparam real c_hold = 1.3e-12;
     localparam real w_en = 0.01;
     localparam real w_vk = 5e-3;
     localparam real v_rail = 1.0;
@@ -117,6 +131,7 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
     real e_plus_i, e_minus_i, e_plus_q, e_minus_q, tau_ni, ii_tap, k_inv, iq_tap, lim;
     real i_ac, q_ac, ratio_ab, crest_i, crest_q, amp, u, vf, m4;
     real vk_raw, vk_lo, vk_cl, w_pair, wc, pin_i, pin_q, vpd;
+    real b2, c1b, c2b, chb, lag_b, decay_b, ccb;
 
     analog begin
         // bias
@@ -131,6 +146,21 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
         I(bb, vss) <+ cn * ddt(V(bb, vss)) + cn / t_bias * (V(bb, vss) - en_s);
         ben = max(V(bb, vss), 0.0);
         ib = ib0 * ben;
+
+        // band receiver at vdd/2, a hard one: the band is set while en is low, and a smooth one
+        // coupled every capacitor's equation to V(band) and V(vdd), which moved the solver's
+        // pivots and stalled the first band's run at fast on the release edge
+        if (V(band, vss) > 0.5 * V(vdd, vss))
+            b2 = 1.0;
+        else
+            b2 = 0.0;
+        // each band's capacitors; at b2 = 0 each is the first band's to the bit
+        c1b = c1_state + b2 * kg_inv * c1_bank;
+        c2b = c2_state + b2 * kg_ni * c2_bank;
+        chb = c_hold + b2 * c_hold_bank;
+        lag_b = det_lag * ((chb + c_filt + b2 * c_filt_bank) / (c_hold + c_filt));
+        decay_b = det_decay / (chb / c_hold);
+        ccb = cc + b2 * cc_bank;
 
         // release ramp crosses 1/2 at t_rel after en; en low resets it at once
         tau_r = t_rel / ln(2.0);
@@ -165,10 +195,10 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
         // k_inv of the difference, a derivative at f0 that turns the tap by phi_inv either way
         // (a derivative of V(c2) itself, as integ_ni's tap below, coupled the two states'
         // derivatives, which the solver could not start from the enable edge)
-        w0 = ib * sqrt(kg_inv * kg_ni / (c1_state * c2_state)) / vtn;
+        w0 = ib * sqrt(kg_inv * kg_ni / (c1b * c2b)) / vtn;
         // while I_B comes up the states are held, and the taps' phase terms, scaled by 1/w0,
         // would be stiff there: they take w0 no lower than at a tenth of I_B
-        w0f = max(w0, 0.1 * ib0 * sqrt(kg_inv * kg_ni / (c1_state * c2_state)) / vtn);
+        w0f = max(w0, 0.1 * ib0 * sqrt(kg_inv * kg_ni / (c1b * c2b)) / vtn);
         I(qd, vss) <+ g_tap * (tau_t * ddt(V(qd, vss)) + V(qd, vss) - V(c2, vss));
         k_inv = tan(phi_inv * `M_PI / 180.0) / (w0f * tau_t);
         iq_tap = iq * limexp(-k_inv * (V(c2, vss) - V(qd, vss)) / vtn);
@@ -176,7 +206,7 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
         e_minus_i = `BOUND(kg_inv * ib * idc / ii, i_minus) * sat_i;
         lim = 0.25 * ib + 1e-15;
         id = -rel * lim * tanh(gd * (V(vkf, vss) - vk0) / lim);
-        I(c1, vss) <+ c1_state * ddt(V(c1, vss)) - (e_plus_i - e_minus_i + id);
+        I(c1, vss) <+ c1b * ddt(V(c1, vss)) - (e_plus_i - e_minus_i + id);
         // precharge on iref (the iamp diode) while held
         I(c1, iamp) <+ (1.0 - rel) * g_sw * V(c1, iamp);
 
@@ -188,17 +218,17 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
         ii_tap = ii * exp(-tanh(tau_ni * ddt(V(c1, vss)) / vtn));
         e_plus_q = `BOUND(kg_ni * ib * ii_tap / iq, i_plus);
         e_minus_q = `BOUND(kg_ni * ib * idc / iq, i_minus) * sat_q;
-        I(c2, vss) <+ c2_state * ddt(V(c2, vss)) - (e_plus_q - e_minus_q);
+        I(c2, vss) <+ c2b * ddt(V(c2, vss)) - (e_plus_q - e_minus_q);
         I(c2, iamp) <+ (1.0 - rel) * g_sw * V(c2, iamp);
         // kick: c2 pulled down by nf*V_T*ln(1/kick_ratio) as the switch opens
-        I(c2, vss) <+ c2_state * vtn * ln(1.0 / kick_ratio) * ddt(relk);
+        I(c2, vss) <+ c2b * vtn * ln(1.0 / kick_ratio) * ddt(relk);
 
         // detector: the AC of each state about its own rest point (the damping current shifts
         // Q's). b*i^2 + a*q^2 holds over a cycle of the lossless loop, so the crests follow
         // without ripple, and the larger one is read
         i_ac = ii - idc;
         q_ac = iq - idc * (1.0 + id / (kg_inv * ib + 1e-15));
-        ratio_ab = kg_inv * c2_state / (kg_ni * c1_state);
+        ratio_ab = kg_inv * c2b / (kg_ni * c1b);
         crest_i = sqrt(i_ac * i_ac + ratio_ab * q_ac * q_ac + 1e-6 * idc * idc);
         crest_q = sqrt(i_ac * i_ac / ratio_ab + q_ac * q_ac + 1e-6 * idc * idc);
         amp = 0.5 * (crest_i + crest_q - 1e-3 * idc
@@ -206,9 +236,9 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
         u = det_gain * ln(amp / (det_ref * idc));
         // the follower charges the hold by an exponential of its drive, the bleed discharges
         // it: lag det_lag for small steps, det_decay on a falling crest
-        vf = det_lag * det_decay;
-        I(vh, vss) <+ c_hold * ddt(V(vh, vss))
-                      - rel * c_hold * det_decay * (limexp((u - V(vh, vss)) / vf) - 1.0);
+        vf = lag_b * decay_b;
+        I(vh, vss) <+ chb * ddt(V(vh, vss))
+                      - rel * chb * decay_b * (limexp((u - V(vh, vss)) / vf) - 1.0);
         // hold preset on vref while held
         I(vh, vss) <+ (1.0 - rel) * g_sw * V(vh, vss);
         // ripple: the four crests refresh the hold every quarter cycle and the bleed droops it
@@ -228,7 +258,7 @@ module evlogq(vdd, vss, en, iamp, ioi, ioq);
         vk_raw = vk_preset + V(vc, vss) + gm * rz * vpd;
         vk_lo = vk_min + w_vk * `SOFTPLUS((vk_raw - vk_min) / w_vk);
         vk_cl = vk_max - w_vk * `SOFTPLUS((vk_max - vk_lo) / w_vk);
-        I(vc, vss) <+ cc * ddt(V(vc, vss)) - rel * gm * vpd + g_aw * (vk_raw - vk_cl);
+        I(vc, vss) <+ ccb * ddt(V(vc, vss)) - rel * gm * vpd + g_aw * (vk_raw - vk_cl);
         // Cc shorted while held
         I(vc, vss) <+ (1.0 - rel) * g_sw * V(vc, vss);
         // the lead over the pair, vk itself its first state (an algebraic output node stalled

@@ -76,22 +76,29 @@ def write(folder, name, cols):
             fh.write(" ".join("%.12e" % v for v in row) + "\n")
 
 
+def band_times(c):
+    """sc, the drive's frequency and its start in the case's band (the second's stretched)."""
+    sc = 2.0 if c.get("band") else 1.0
+    return sc, model.F_DRIVE / sc, model.stretched(model.T_DRIVE, sc)
+
+
 @pytest.mark.parametrize("c", CASES["integ_inv"])
 def test_fit_integ_inv(tmp_path, c):
-    t = grid(7.7e-6, 0.5e-9)
-    w = 2 * np.pi * model.F_DRIVE
-    a = model.AMP * c["ugf_mhz"] * 1e6 / model.F_DRIVE
+    sc, f_dr, t_dr = band_times(c)
+    t = grid(model.stretched(7.7e-6, sc), 0.5e-9 * sc)
+    w = 2 * np.pi * f_dr
+    a = model.AMP * c["ugf_mhz"] * 1e6 / f_dr
     # I_Q = I_DC + AMP*cos(w(t - T_DRIVE)); the inverting integrator's state leads it by 90
     # deg, less its excess lag
     lead = math.radians(90 - c["excess_deg"])
-    ii = model.I_DC + a * np.cos(w * (t - model.T_DRIVE) + lead) * (t > model.T_DRIVE)
+    ii = model.I_DC + a * np.cos(w * (t - t_dr) + lead) * (t > t_dr)
     pin = -8 * (2 * model.I_DC - ii)
     # detector copies, I_DC - i and I_DC + i, at 0.96 of the state's AC; 'out' a log of I_I
     ac = ii - model.I_DC
     out = 1.4 + model.vt_at(c["temp"]) * np.log(ii / model.I_DC)
     write(tmp_path, "inv.txt", [t, pin, t, model.I_DC - 0.96 * ac, t, model.I_DC + 0.96 * ac,
                                 t, out])
-    p, s = model.fit_integ_inv(str(tmp_path), c["temp"], IB[c["vdd"]])
+    p, s = model.fit_integ_inv(str(tmp_path), c["temp"], IB[c["vdd"]], sc)
     assert abs(s["ugf_inv_mhz"] / c["ugf_mhz"] - 1) < 1e-3
     kg = 2 * math.pi * c["ugf_mhz"] * 1e6 * model.C_STATE * model.vt_at(c["temp"]) \
         / IB[c["vdd"]]
@@ -102,10 +109,11 @@ def test_fit_integ_inv(tmp_path, c):
 
 @pytest.mark.parametrize("c", CASES["integ_ni"])
 def test_fit_integ_ni(tmp_path, c):
-    t = grid(7.7e-6, 0.5e-9)
-    w = 2 * np.pi * model.F_DRIVE
-    a = model.AMP * c["ugf_mhz"] * 1e6 / model.F_DRIVE
-    ph = w * (t - model.T_DRIVE)
+    sc, f_dr, t_dr = band_times(c)
+    t = grid(model.stretched(7.7e-6, sc), 0.5e-9 * sc)
+    w = 2 * np.pi * f_dr
+    a = model.AMP * c["ugf_mhz"] * 1e6 / f_dr
+    ph = w * (t - t_dr)
     # I_Q lags I_I by 90 deg plus the excess; the copy is sunk, so i(vmo) = -I_Q
     lag = math.radians(90 + c["excess_deg"])
     iq = model.I_DC + a * np.cos(ph - lag)
@@ -114,7 +122,7 @@ def test_fit_integ_ni(tmp_path, c):
     ac = iq - model.I_DC
     write(tmp_path, "ni.txt", [t, -iq, t, vc2, t, -8 * (2 * model.I_DC - iq),
                                t, model.I_DC - 1.02 * ac, t, model.I_DC + 1.02 * ac])
-    p, s = model.fit_integ_ni(str(tmp_path), c["temp"], IB[c["vdd"]])
+    p, s = model.fit_integ_ni(str(tmp_path), c["temp"], IB[c["vdd"]], sc)
     assert abs(s["ugf_ni_mhz"] / c["ugf_mhz"] - 1) < 1e-3
     assert abs(p["phi_ni"] - c["excess_deg"]) < 0.01
     assert abs(s["excess_ni_state_deg"] - c["excess_deg"]) < 0.05
@@ -123,16 +131,18 @@ def test_fit_integ_ni(tmp_path, c):
 
 @pytest.mark.parametrize("c", CASES["integ_inv_gd"])
 def test_fit_integ_inv_gd(tmp_path, c):
-    t = grid(6e-6, 5e-9)
+    sc = band_times(c)[0]
+    t = grid(model.stretched(6e-6, sc), 5e-9 * sc)
     dvk = c["dvk_mv"] * 1e-3
-    vk = c["vk_a"] + dvk * np.clip((t - 3.0e-6) / 1e-6, 0, 1)
+    # vk moves over the step's first microsecond (two in the second band), then holds
+    vk = c["vk_a"] + dvk * np.clip((t - model.stretched(3.0e-6, sc)) / (1e-6 * sc), 0, 1)
     nc = np.full_like(t, c["nc"])
     write(tmp_path, "gd.txt", [t, np.full_like(t, -80e-6), t, vk, t, nc])
     if c.get("fails"):
         with pytest.raises(model.BenchError):
-            model.fit_integ_inv_gd(str(tmp_path), 27, IB[c["vdd"]], c["kg_inv"])
+            model.fit_integ_inv_gd(str(tmp_path), 27, IB[c["vdd"]], c["kg_inv"], sc)
         return
-    p, s = model.fit_integ_inv_gd(str(tmp_path), 27, IB[c["vdd"]], c["kg_inv"])
+    p, s = model.fit_integ_inv_gd(str(tmp_path), 27, IB[c["vdd"]], c["kg_inv"], sc)
     gd = c["kg_inv"] * IB[c["vdd"]] * model.DI / model.I_DC / abs(dvk)
     assert abs(p["gd"] / gd - 1) < 1e-6
     assert abs(p["vk0"] - c["vk_a"]) < 1e-9
@@ -146,6 +156,82 @@ def test_stand_ins():
     for name in ("integ_inv", "integ_inv_gd", "integ_ni"):
         deck = open(os.path.join(ROOT, "benches", "model", name + ".sp")).read()
         assert ".include standins.spice" in deck and ".param ib=" not in deck
+
+
+# ---- the second band: the decks' band, the banks from the cells, the model line's figures ----
+BANKED = ("integ_inv", "integ_inv_gd", "integ_ni", "peak_det", "servo_ota")
+
+
+@pytest.mark.parametrize("name", BANKED)
+def test_set_band(name):
+    text = open(os.path.join(ROOT, "benches", "model", name + ".sp")).read()
+    for band in (0, 1):
+        out = model.set_band(text, band, name)
+        assert out.count(".param band = %d" % band) == 1
+        assert len(out.splitlines()) == len(text.splitlines())
+    assert model.set_band(text, 0, name) == text
+
+
+def test_set_band_refuses_a_deck_without_the_band():
+    text = open(os.path.join(ROOT, "benches", "model", "ptat_bias.sp")).read()
+    with pytest.raises(model.BenchError):
+        model.set_band(text, 1, "ptat_bias")
+
+
+def test_band_of():
+    assert model.band_of({}) == 0
+    assert model.band_of({"SIGNOFF_BAND": "0"}) == 0
+    assert model.band_of({"SIGNOFF_BAND": "1.0"}) == 1
+
+
+def test_cell_caps():
+    c = CASES["cell_caps"]
+    text = open(os.path.join(ROOT, "tests", "cases", c["file"])).read()
+    found = model.cell_caps(text)
+    assert {k: [list(x) for x in v] for k, v in found.items()} == c["expect"]
+
+
+def test_cell_caps_without_a_bank():
+    c = CASES["cell_caps"]
+    text = open(os.path.join(ROOT, "tests", "cases", c["file"])).read()
+    # integ_inv's bank switch gated by enb: then no cap on c1 is a bank, and the bench stops
+    with pytest.raises(model.BenchError):
+        model.cell_caps(text.replace("xms1 p1 bsw vss", "xms1 p1 enb vss"))
+
+
+def model_reads(p, caps, band):
+    """What the decks read in a band, from the model line's figures by the model's equations:
+    the node C_STATE/kg gains the bank, the lag its hold's and filter's banks, the droop rate
+    falls with the hold, gm/Cc and gm*rz with Cc's bank."""
+    if not band:
+        return dict(p)
+    r = dict(p)
+    for kg, bank in (("kg_inv", "c1_bank"), ("kg_ni", "c2_bank")):
+        r[kg] = model.C_STATE / (model.C_STATE / p[kg] + caps[bank])
+    r["gd"] = p["gd"] * r["kg_inv"] / p["kg_inv"]
+    k = (caps["c_hold"] + caps["c_hold_bank"] + caps["c_filt"] + caps["c_filt_bank"]) \
+        / (caps["c_hold"] + caps["c_filt"])
+    r["det_lag"] = p["det_lag"] * k
+    r["det_decay"] = p["det_decay"] * caps["c_hold"] / (caps["c_hold"] + caps["c_hold_bank"])
+    cc_total = (p["cc"] + caps["cc_bank"]) / p["cc"]
+    r["gm"] = p["gm"] / cc_total
+    r["rz"] = p["rz"] * cc_total
+    return r
+
+
+@pytest.mark.parametrize("band", [0, 1])
+def test_refer_to_band1(band):
+    c = CASES["refer"]
+    back = model.refer_to_band1(model_reads(c["band1"], c["caps"], band), c["caps"], band)
+    for k, v in c["band1"].items():
+        assert abs(back[k] / v - 1) < 1e-12, k
+
+
+def test_refer_to_band1_a_bank_larger_than_its_node():
+    c = CASES["refer"]
+    reads = dict(c["band1"], kg_inv=model.C_STATE / (0.8 * c["caps"]["c1_bank"]))
+    with pytest.raises(model.BenchError):
+        model.refer_to_band1(reads, c["caps"], 1)
 
 
 def test_missing_file(tmp_path):

@@ -5,10 +5,19 @@ integ_inv for the model: gain per unit bias
 * 9.263 from 8 us at a 0.5 ns step; the 1 ns step here reads 0.07% under 0.5 ns.
 * The stand-ins' I_B and cascode rails (ib, vc0, vc1) are what ptat_bias's deck reads at the
 * same point: model.py writes them into standins.spice beside the deck.
+* The second band (band = 1, which model.py sets from SIGNOFF_BAND): bsw at vdd, so C1's bank is
+* in; every time after the enb edge twice the first band's at twice the step, the drive at half
+* the frequency and the servo's integral gains and low-pass poles at half theirs, so that the
+* servo meets the cell's halved gain as it does in the first band.
 .include header.spice
 .include cells.spice
 .include standins.spice
-.param f0=9.6e6 amp=5u ts=4.5u kv=2.3e-2 wi=3e6 kv2=2.3e-3 wi2=1.26e5
+.param band = 0
+.param sc = {band > 0.5 ? 2 : 1}
+.param f0={9.6e6/sc} amp=5u ts={1u + 3.5u*sc} kv=2.3e-2 wi={3e6/sc} kv2=2.3e-3 wi2={1.26e5/sc}
+.param tsv = {1u + 0.6u*sc} tsr = {0.2u*sc}
+.csparam tq = {1e-9*sc}
+.csparam te = {1e-6 + 6.7e-6*sc}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
 ipg pgd 0 pwl(0 0 1u 0 1.1u {ib})
@@ -27,7 +36,13 @@ inref 0 nref pwl(0 0 1u 0 1.1u 10u)
 xmnrd nref nref 0 0 sg13_hv_nmos w=8u l=2u
 * integ_ni's copy of I_Q, sunk from the input diode
 biq in 0 i = 10u + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
+* bsw on vdd in the second band, on vss in the first: a source on bsw, even at 0 V, moved the
+* solver's steps and the first band's readings by up to 0.07% (ugf), the step's own error
+.if (band > 0.5)
+xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbrq vbrq nref vdd integ_inv
+.else
 xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbrq vbrq nref 0 integ_inv
+.endif
 vlo outi 0 {vload}
 * detector loads, as peak_det's: 8 rppd units of 38 sq, 79 kohm, on each copy
 * the detector copies read through 0 V sources: their AC against the state's sets the
@@ -52,12 +67,12 @@ xrdib7 dib6 dib7 0 rppd w=0.5u l=19u b=0
 xrdib8 dib7 0 0 rppd w=0.5u l=19u b=0
 * servo: PI on the pin's error in uA from the precharge's release, along a raised cosine; until ts at 1 MHz, then at
 * 100 kHz behind a 500 kHz second-order low-pass (30 uV of the drive left on vk)
-be e 0 v = (10u - (-i(vlo))/8)*1e6*0.5*(1 - cos(pi*min(max((time - 1.6u)/0.2u, 0), 1)))
+be e 0 v = (10u - (-i(vlo))/8)*1e6*0.5*(1 - cos(pi*min(max((time - {tsv})/{tsr}, 0), 1)))
 r1 e e1 1k
-c1 e1 0 318p
+c1 e1 0 {318p*sc}
 be1 e1b 0 v = v(e1)
 r2 e1b e2 1k
-c2 e2 0 318p
+c2 e2 0 {318p*sc}
 bef ef 0 v = time < {ts} ? v(e) : v(e2)
 bui 0 ui i = (time < {ts} ? {kv*wi} : {kv2*wi2})*v(ef)
 cui ui 0 1
@@ -69,7 +84,7 @@ bvk vk 0 v = v(ncd) + v(ui) + (time < {ts} ? {kv} : {kv2})*v(ef)
 .option sparse
 .save i(vlo) i(vmd) i(vmdb) v(out)
 .control
-tran 1n 7.7u 0 1n
+tran $&tq $&te 0 $&tq
 wrdata inv.txt i(vlo) i(vmd) i(vmdb) v(out)
 .endc
 .end

@@ -5,10 +5,21 @@ integ_inv for the model: the damping input's current per volt and its balance
 * after it (5.6 to 6 us). Nothing here moves at 10 MHz: a 5 ns step.
 * The stand-ins' I_B and cascode rails (ib, vc0, vc1) are what ptat_bias's deck reads at the
 * same point: model.py writes them into standins.spice beside the deck.
+* The second band (band = 1, which model.py sets from SIGNOFF_BAND): bsw at vdd, so C1's bank is
+* in; every time after the enb edge twice the first band's (model.py's windows too), and the
+* servo's integral gains and low-pass poles at half theirs.
 .include header.spice
 .include cells.spice
 .include standins.spice
-.param f0=9.6e6 amp=0 ts=100u kv=2.3e-2 wi=3e6 kv2=2.3e-3 wi2=1.26e5 tdi=3u di=0.15u
+.param band = 0
+.param sc = {band > 0.5 ? 2 : 1}
+.param f0={9.6e6/sc} amp=0 ts=100u kv=2.3e-2 wi={3e6/sc} kv2=2.3e-3 wi2={1.26e5/sc}
+.param tdi={1u + 2u*sc} di=0.15u tdr={10n*sc}
+.param tsv = {1u + 0.6u*sc} tsr = {0.2u*sc}
+* the step: 5 ns in the first band; 2 ns in the second, where at slow the bank's doubled C1 stopped
+* the deck at 10 ns and at 5 ns with a time step too small in xqx 0.13 us after the enb edge
+.csparam tq = {band > 0.5 ? 2e-9 : 5e-9}
+.csparam te = {1e-6 + 5e-6*sc}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
 ipg pgd 0 pwl(0 0 1u 0 1.1u {ib})
@@ -26,8 +37,14 @@ xqa iref iref 0 0 npn13G2 Nx=1 selft=0
 inref 0 nref pwl(0 0 1u 0 1.1u 10u)
 xmnrd nref nref 0 0 sg13_hv_nmos w=8u l=2u
 * integ_ni's copy of I_Q, sunk from the input diode
-biq in 0 i = 10u + {di}*min(max((time - {tdi})/10n, 0), 1) + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
+biq in 0 i = 10u + {di}*min(max((time - {tdi})/{tdr}, 0), 1) + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
+* bsw on vdd in the second band, on vss in the first: a source on bsw, even at 0 V, moved the
+* solver's steps and the first band's readings by up to 0.07% (ugf), the step's own error
+.if (band > 0.5)
+xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbrq vbrq nref vdd integ_inv
+.else
 xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbrq vbrq nref 0 integ_inv
+.endif
 vlo outi 0 {vload}
 * detector loads, as peak_det's: 8 rppd units of 38 sq, 79 kohm, on each copy
 xrdi1 det di1 0 rppd w=0.5u l=19u b=0
@@ -48,12 +65,12 @@ xrdib7 dib6 dib7 0 rppd w=0.5u l=19u b=0
 xrdib8 dib7 0 0 rppd w=0.5u l=19u b=0
 * servo: PI on the pin's error in uA from the precharge's release, along a raised cosine; until ts at 1 MHz, then at
 * 100 kHz behind a 500 kHz second-order low-pass (30 uV of the drive left on vk)
-be e 0 v = (10u - (-i(vlo))/8)*1e6*0.5*(1 - cos(pi*min(max((time - 1.6u)/0.2u, 0), 1)))
+be e 0 v = (10u - (-i(vlo))/8)*1e6*0.5*(1 - cos(pi*min(max((time - {tsv})/{tsr}, 0), 1)))
 r1 e e1 1k
-c1 e1 0 318p
+c1 e1 0 {318p*sc}
 be1 e1b 0 v = v(e1)
 r2 e1b e2 1k
-c2 e2 0 318p
+c2 e2 0 {318p*sc}
 bef ef 0 v = time < {ts} ? v(e) : v(e2)
 bui 0 ui i = (time < {ts} ? {kv*wi} : {kv2*wi2})*v(ef)
 cui ui 0 1
@@ -65,7 +82,7 @@ bvk vk 0 v = v(ncd) + v(ui) + (time < {ts} ? {kv} : {kv2})*v(ef)
 .option sparse
 .save i(vlo) v(vk) v(ncd)
 .control
-tran 5n 6u 0 5n
+tran $&tq $&te 0 $&tq
 wrdata gd.txt i(vlo) v(vk) v(ncd)
 .endc
 .end

@@ -6,10 +6,18 @@ integ_ni for the model: gain per unit bias and excess phase
 * its phase 0.01 deg under a 0.5 ns step at tt.
 * The stand-ins' I_B and cascode rails (ib, vc0, vc1) are what ptat_bias's deck reads at the
 * same point: model.py writes them into standins.spice beside the deck.
+* The second band (band = 1, which model.py sets from SIGNOFF_BAND): bsw at vdd, so C2's bank and
+* the kick cap's are in; every time after the enb edge twice the first band's at twice the step,
+* the drive at half the frequency and the servo's integral gains and low-pass poles at half theirs.
 .include header.spice
 .include cells.spice
 .include standins.spice
-.param f0=9.6e6 amp=5u ts=4.5u kp=0.011 wi=1.26e5 kp0=0.1 wi0=1e6
+.param band = 0
+.param sc = {band > 0.5 ? 2 : 1}
+.param f0={9.6e6/sc} amp=5u ts={1u + 3.5u*sc} kp=0.011 wi={1.26e5/sc} kp0=0.1 wi0={1e6/sc}
+.param tsv = {1u + 0.6u*sc} tsr = {0.2u*sc}
+.csparam tq = {1e-9*sc}
+.csparam te = {1e-6 + 6.7e-6*sc}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
 ipg pgd 0 pwl(0 0 1u 0 1.1u {ib})
@@ -38,7 +46,13 @@ i2 0 inn 20u
 xqin inn inn 0 0 npn13G2 Nx=1 selft=0
 * the copy that drives integ_inv in the macro, read through a 0 V source
 vmo innx inn 0
+* bsw on vdd in the second band, on vss in the first: a source on bsw, even at 0 V, moved the
+* solver's steps and the first band's readings by up to 0.07% (ugf), the step's own error
+.if (band > 0.5)
+xni vdd 0 enb in innx outq detq detqb pg pc nc vcas0 vcas1 iref vbri vbri nref vdd integ_ni
+.else
 xni vdd 0 enb in innx outq detq detqb pg pc nc vcas0 vcas1 iref vbri vbri nref 0 integ_ni
+.endif
 vlq outq 0 {vload}
 * detector loads, as peak_det's: 8 rppd units of 38 sq, 79 kohm, on each copy
 * the detector copies read through 0 V sources: their AC against the state's sets the
@@ -64,12 +78,12 @@ xrdqb8 dqb7 0 0 rppd w=0.5u l=19u b=0
 * DC servo (ideal, bench only): e in uA of state error (the pin sinks 8*(2*I_DC - I_Q)), PI
 * into n1. Until ts, with no drive on, a 1 MHz loop on e itself takes up the offset between the
 * drive's DC and the cell's own I_DC; from ts a 100 kHz loop behind two RC low-passes
-be e 0 v = (10u - (-i(vlq))/8)*1e6*0.5*(1 - cos(pi*min(max((time - 1.6u)/0.2u, 0), 1)))
+be e 0 v = (10u - (-i(vlq))/8)*1e6*0.5*(1 - cos(pi*min(max((time - {tsv})/{tsr}, 0), 1)))
 r1 e e1 1k
-c1 e1 0 318p
+c1 e1 0 {318p*sc}
 be1 e1b 0 v = v(e1)
 r2 e1b e2 1k
-c2 e2 0 318p
+c2 e2 0 {318p*sc}
 bef ef 0 v = time < {ts} ? v(e) : v(e2)
 bui 0 ui i = (time < {ts} ? {kp0*wi0} : {kp*wi})*v(ef)
 cui ui 0 1
@@ -78,7 +92,7 @@ bin 0 n1 i = -((time < {ts} ? {kp0} : {kp})*v(ef) + v(ui))*1e-6
 .option method=gear reltol=1e-4
 .save i(vlq) i(vmo) v(xni.c2) i(vmd) i(vmdb)
 .control
-tran 1n 7.7u 0 1n
+tran $&tq $&te 0 $&tq
 wrdata ni.txt i(vmo) v(xni.c2) i(vlq) i(vmd) i(vmdb)
 .endc
 .end

@@ -6,13 +6,18 @@ peak_det model deck: gain per unit of ln A, balance, small-step lag and decay of
 * block bench runs eleven side by side: 5.5, 5.0 and 5.25 uA peak on each copy, about its
 * balance, then a 2% step up and a step down to 3 uA. Bias stand-ins, copies and the start
 * sequence are the block bench's; vpk and vref drive servo_ota itself.
+* The second band (band = 1, which model.py sets from SIGNOFF_BAND): bsw at vdd, so the hold's and
+* the filter's banks are in (servo_ota's Cc and cz too); the copies at half the frequency, and
+* every time after the enb edge twice the first band's at twice the step.
 
 .option method=gear
+.param band = 0
+.param sc  = {band > 0.5 ? 2 : 1}
 .param ib  = {vdd < 2.6 ? 5.5u : (vdd < 2.9 ? 7.8u : 10.9u)}
 .param vc0 = {vdd < 2.6 ? 1.28 : (vdd < 2.9 ? 1.18 : 1.07)}
 .param vc1 = {vdd < 2.6 ? 2.09 : (vdd < 2.9 ? 1.91 : 1.69)}
-.param tac = {vdd < 2.6 ? 1.15u : (vdd < 2.9 ? 1.10u : 1.05u)}
-.param f0  = {vdd < 2.6 ? 7.9meg : (vdd < 2.9 ? 9.5meg : 11.5meg)}
+.param tac = {0.7u + sc*(vdd < 2.6 ? 0.45u : (vdd < 2.9 ? 0.40u : 0.35u))}
+.param f0  = {(vdd < 2.6 ? 7.9meg : (vdd < 2.9 ? 9.5meg : 11.5meg))/sc}
 .param idc = 10u
 .param ahi = 5.5u
 .param alo = 5.0u
@@ -21,15 +26,17 @@ peak_det model deck: gain per unit of ln A, balance, small-step lag and decay of
 .param tp  = {1/f0}
 .param tw  = {5*tp}
 * every window and step a whole number of periods after the release
-.param t1  = {tac + ceil(2.4u*f0)*tp}
+.param t1  = {tac + ceil(2.4u*sc*f0)*tp}
 .param ts1 = {t1 + tw}
-.param t2  = {ts1 + ceil(0.4u*f0)*tp}
+.param t2  = {ts1 + ceil(0.4u*sc*f0)*tp}
 .param ts2 = {t2 + tw}
-.param t3  = {ts2 + ceil(0.4u*f0)*tp}
+.param t3  = {ts2 + ceil(0.4u*sc*f0)*tp}
 .param ts3 = {t3 + tw}
-.param tb  = {ceil(0.4u*f0)*tp}
+.param tb  = {ceil(0.4u*sc*f0)*tp}
 .param ts4 = {ts3 + tb + 2*tp}
-.param tend = {ts4 + 0.25u}
+.param tend = {ts4 + 0.25u*sc}
+.param tstp = {1n*sc}
+.param tmax = {2n*sc}
 
 * timing, handed to .control as node voltages
 vpw pw 0 {tw}
@@ -63,8 +70,8 @@ vc1 vcas1 0 pwl(0 0 0.19u 0 0.2u {vc1})
 * copies: I = I_DC +- a*cos, Q = I_DC +- a*sin, a stepping at ts1 to ts4; deti and detq behind
 * a cascoded P mirror's 33 Mohm, detib and detqb behind a P source against an N copy's 8.7 Mohm
 .func rail(t) {min(max((t-0.2u)/20n, 0), 1)}
-.func acon(t) {min(max((t-tac)/5n, 0), 1)}
-.func stp(t, t0) {min(max((t-t0)/10n, 0), 1)}
+.func acon(t) {min(max((t-tac)/(5n*sc), 0), 1)}
+.func stp(t, t0) {min(max((t-t0)/(10n*sc), 0), 1)}
 .func stq(t, t0) {min(max((t-t0)/(0.25*tp), 0), 1)}
 .func amp(t) {ahi + (alo - ahi)*stp(t, ts1) + (amid - alo)*stp(t, ts2) + 0.02*amid*stq(t, ts3) + (adec - 1.02*amid)*stp(t, ts4)}
 .func wc(t) {rail(t)*acon(t)*amp(t)*cos(2*pi*f0*(t-tac))}
@@ -86,13 +93,14 @@ cqb dqb 0 40f
 iamp 0 ir dc {idc}
 xmd ir ir 0 0 sg13_hv_nmos w=8u l=2u
 
-xd vdd 0 enb di dib dq dqb vpk vref pg nc vcas0 vcas1 ti tib tq tqb ir 0 peak_det
-xs vdd 0 enb vpk vref vk pg nc 0 servo_ota
+ebsw bsw 0 vdd 0 {band}
+xd vdd 0 enb di dib dq dqb vpk vref pg nc vcas0 vcas1 ti tib tq tqb ir bsw peak_det
+xs vdd 0 enb vpk vref vk pg nc bsw servo_ota
 xlk 0 vk lsk lsk sg13_hv_pmos w=4u l=1u
 rlk vdd lsk 1meg
 cwk vk 0 20f
 
-.tran 1n {tend} 0 2n
+.tran {tstp} {tend} 0 {tmax}
 .save v(vpk) v(vref) v(vdd) v(pw) v(p1) v(p2) v(p3) v(ps3) v(ps4) v(pb) v(pf) v(pi) v(ah) v(al) v(am)
 
 .control

@@ -2,7 +2,11 @@ servo_ota model deck: transfer from vpk - vref to vk on its damping-pair load, p
 .include header.spice
 .include cells.spice
 
-* ptat_bias gives the rails; each servo's enb comes from the bench, so that one can be held
+* ptat_bias gives the rails; each servo's enb comes from the bench, so that one can be held.
+* The second band (band = 1, which model.py sets from SIGNOFF_BAND): bsw at vdd, so Cc's and cz's
+* banks are in on every servo here
+.param band = 0
+ebsw bsw 0 vdd 0 {band}
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 iamp 0 iamp dc 10u
@@ -25,7 +29,7 @@ lfa fb fa 1e12
 vaca aca 0 dc 0 ac 1
 cfa aca fa 1e12
 rfa fa pka 50k
-xsa vdd 0 run pka inna outa pg nc 0 servo_ota
+xsa vdd 0 run pka inna outa pg nc bsw servo_ota
 xla 0 outa lsa lsa sg13_hv_pmos w=4u l=1u
 rla vdd lsa 1meg
 cwa outa 0 20f
@@ -33,7 +37,7 @@ cwa outa 0 20f
 * preset: enb held high, both inputs on vref
 rpp cm inpp 50k
 rpn cm innp 5k
-xsp vdd 0 hold inpp innp outp pg nc 0 servo_ota
+xsp vdd 0 hold inpp innp outp pg nc bsw servo_ota
 xlp 0 outp lsp lsp sg13_hv_pmos w=4u l=1u
 rlp vdd lsp 1meg
 cwp outp 0 20f
@@ -42,7 +46,7 @@ cwp outp 0 20f
 vdif dif cm 0
 rcp dif inpc 50k
 rcn cm innc 5k
-xsc vdd 0 run inpc innc outc pg nc 0 servo_ota
+xsc vdd 0 run inpc innc outc pg nc bsw servo_ota
 xlc 0 outc lsc lsc sg13_hv_pmos w=4u l=1u
 rlc vdd lsc 1meg
 cwc outc 0 20f

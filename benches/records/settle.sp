@@ -8,7 +8,8 @@ ren ens en 1k
 iamp 0 iamp pwl(0 10u 70u 10u 70.01u 11u 140u 11u 140.01u 9u)
 riamp iamp 0 100meg
 ciamp iamp 0 1p
-ndut vdd 0 en iamp ioi ioq evlogq_m
+* the band pin at vss: the first band
+ndut vdd 0 en 0 iamp ioi ioq evlogq_m
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
 .option reltol=1e-4

@@ -7,7 +7,8 @@ ren ens en 1k
 iamp 0 iamp dc 10u
 riamp iamp 0 100meg
 ciamp iamp 0 1p
-ndut vdd 0 en iamp ioi ioq evlogq_m
+* the band pin at vss: the first band
+ndut vdd 0 en 0 iamp ioi ioq evlogq_m
 vli ioi 0 {vload}
 vlq ioq 0 {vload}
 .option reltol=1e-4
