@@ -36,7 +36,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
-from sine_fit import fundamental, whole_cycles  # noqa: E402
+from sine_fit import whole_cycles  # noqa: E402
 from fft import band_scale, rising_crossings  # noqa: E402  (the osc bench's rules)
 import loopstep  # noqa: E402
 
@@ -284,11 +284,23 @@ def stand_ins(ib, vcas0, vcas1):
     return ".param ib=%.6g vc0=%.6g vc1=%.6g\n" % (ib, vcas0, vcas1)
 
 
+def fundamental_drift(t, x, f):
+    """Amplitude and phase (deg, of a cosine) of x at f, fitted beside a straight line. The
+    integrator decks' servos hold each state's mean only loosely once the drive runs: at tt on
+    the drawn core integ_inv's mean drifted by 2 uA over its read window, and a mean that moves
+    leaks into a plain fit's sine term (2.539 deg read where the fit with the line reads 2.17)."""
+    tau = (t - t.mean()) * f
+    a = np.column_stack([np.ones_like(t), tau, np.cos(2 * np.pi * f * t),
+                         np.sin(2 * np.pi * f * t)])
+    c = np.linalg.lstsq(a, x, rcond=None)[0]
+    return np.hypot(c[2], c[3]), np.degrees(np.arctan2(-c[3], c[2]))
+
+
 def state_fundamental(tu, v, vt, f):
     """Amplitude (per unit of the state's mean) and phase of I = Is*exp(V/V_T) at f."""
     i = np.exp((v - v.mean()) / vt)
     i /= i.mean()
-    return fundamental(tu, i, f)
+    return fundamental_drift(tu, i, f)
 
 
 # ---- integrators: their decks drive at F_DRIVE with AMP about I_DC = 10 uA ----
@@ -321,7 +333,7 @@ def fit_integ_inv(folder, temp, ib, sc=1.0):
     f_dr = F_DRIVE / sc
     # the pin sinks 8*(2*I_DC - I_I): the state's AC is the pin's over 8 (the state node's own
     # voltage is not a log of I_I: its follower's emitter does not sit at vss)
-    a_pin = fundamental(tu, -np.interp(tu, t, d[:, 1]) / 8, f_dr)[0]
+    a_pin = fundamental_drift(tu, -np.interp(tu, t, d[:, 1]) / 8, f_dr)[0]
     ugf = f_dr * a_pin / AMP
     if not 1e6 < ugf < 30e6:
         raise BenchError("integ_inv: implausible ugf %.4g Hz" % ugf)
@@ -329,20 +341,31 @@ def fit_integ_inv(folder, temp, ib, sc=1.0):
     g = copy_gain(tu, t, d[:, 3], d[:, 5], a_pin, "integ_inv", f_dr)
     # its phase on 'out', the level shift V(c1) + Vbe(I_B) that integ_ni takes: the inverting
     # integrator's I_I leads the drive I_Q by 90 deg; positive, a lag past that
-    ph_out = fundamental(tu, np.interp(tu, t, d[:, 7]), f_dr)[1]
+    ph_out = fundamental_drift(tu, np.interp(tu, t, d[:, 7]), f_dr)[1]
     ph_q = math.degrees(-2 * math.pi * f_dr * stretched(T_DRIVE, sc))
     phi = ((ph_q + 90.0) - ph_out + 180.0) % 360.0 - 180.0
-    return {"kg_inv": kg, "phi_inv": phi}, {"ugf_inv_mhz": ugf / 1e6, "det_copy_inv": g}
+    # vk while driven, where the deck's servo holds the state's mean: the phase is read there,
+    # and the model's damping is zero at integ_inv_gd's vk0, which should be the same point
+    vk = float(np.mean(np.interp(tu, t, d[:, 9])))
+    return {"kg_inv": kg, "phi_inv": phi}, {"ugf_inv_mhz": ugf / 1e6, "det_copy_inv": g,
+                                             "vk_inv_drive_v": vk}
 
 
 def copy_gain(tu, t, i_det, i_detb, a_state, name, f_dr=F_DRIVE):
     """AC of the two detector copies against the state's, the mean of the two."""
-    a1 = fundamental(tu, np.interp(tu, t, i_det), f_dr)[0]
-    a2 = fundamental(tu, np.interp(tu, t, i_detb), f_dr)[0]
+    a1 = fundamental_drift(tu, np.interp(tu, t, i_det), f_dr)[0]
+    a2 = fundamental_drift(tu, np.interp(tu, t, i_detb), f_dr)[0]
     g = 0.5 * (a1 + a2) / a_state
     if not 0.5 < g < 1.5:
         raise BenchError("%s: detector copies at %.4g of the state's AC" % (name, g))
     return g
+
+
+# integ_inv_gd's windows (first band's times): the last microsecond before the step and after it
+GD_BEFORE = (6.0e-6, 7.0e-6)
+GD_AFTER = (11.0e-6, 12.0e-6)
+# a window whose halves differ by more than this share of the step's move is not settled
+GD_SETTLED = 0.05
 
 
 def fit_integ_inv_gd(folder, temp, ib, kg_inv, sc=1.0):
@@ -352,15 +375,23 @@ def fit_integ_inv_gd(folder, temp, ib, kg_inv, sc=1.0):
     def mean_between(col, a, b):
         a, b = stretched(a, sc), stretched(b, sc)
         m = (t >= a) & (t <= b)
-        if m.sum() < 5:
+        if m.sum() < 10:
             raise BenchError("integ_inv_gd: no samples from %g to %g s" % (a, b))
-        return float(np.mean(d[m, col]))
-    vk_a = mean_between(3, 2.6e-6, 3.0e-6)
-    vk_b = mean_between(3, 5.6e-6, 6.0e-6)
-    nc = mean_between(5, 2.6e-6, 3.0e-6)
+        mid = 0.5 * (a + b)
+        return float(np.mean(d[m, col])), (float(np.mean(d[m & (t < mid), col])),
+                                           float(np.mean(d[m & (t >= mid), col])))
+    vk_a, halves_a = mean_between(3, *GD_BEFORE)
+    vk_b, halves_b = mean_between(3, *GD_AFTER)
+    nc = mean_between(5, *GD_BEFORE)[0]
     dvk = vk_b - vk_a
     if not -0.3 < dvk < -5e-3:
         raise BenchError("integ_inv_gd: vk moved %.4g V for the input's step" % dvk)
+    # the deck's servo rings after the release and after the step: a window still moving reads
+    # neither balance (the first cut read vk0 16 mV high and gd 27% low at tt, in the ringing)
+    for name, (h1, h2) in (("before", halves_a), ("after", halves_b)):
+        if abs(h2 - h1) > GD_SETTLED * abs(dvk):
+            raise BenchError("integ_inv_gd: vk not settled %s the step (%.4g V to %.4g V over "
+                             "its window, against a move of %.4g V)" % (name, h1, h2, dvk))
     # di more sunk from 'in' takes kg*I_B*di/I_DC of net current off c1; the servo restores it
     # by lowering vk: gd is that current per volt, in the model's terms
     gd = kg_inv * ib * DI / I_DC / abs(dvk)
@@ -371,21 +402,30 @@ def fit_integ_ni(folder, temp, ib, sc=1.0):
     d, t, tu = drive_window(folder, "ni.txt", "integ_ni", sc)
     f_dr = F_DRIVE / sc
     ph_i = math.degrees(-2 * math.pi * f_dr * stretched(T_DRIVE, sc))
+    vt = vt_at(temp)
     # the copy into integ_inv: current from the 2*I_DC diode into 'out', -I_Q's AC
-    a_cp, ph_cp = fundamental(tu, -np.interp(tu, t, d[:, 1]), f_dr)
-    ph_st = state_fundamental(tu, np.interp(tu, t, d[:, 3]), vt_at(temp), f_dr)[1]
+    a_cp, ph_cp = fundamental_drift(tu, -np.interp(tu, t, d[:, 1]), f_dr)
+    ph_st = state_fundamental(tu, np.interp(tu, t, d[:, 3]), vt, f_dr)[1]
+    # integ_ni's own input, V(in): in the macro integ_inv's out, whose lag behind its state is
+    # integ_inv's phi_inv. The drive reaches 'in' through two diodes of its own (the log of the
+    # drive on n1 and a follower in q2's place), which lag it by about 0.6 deg at 9.6 MHz at tt:
+    # read against the drive, the phase would hold that lag, which no block of the macro has
+    ph_in = state_fundamental(tu, np.interp(tu, t, d[:, 11]), vt, f_dr)[1]
     ugf_copy = f_dr * a_cp / AMP
     # positive: I_Q lags I_I by more than 90 deg, an excess phase that grows the loop
-    exc_state = (ph_i - ph_st - 90.0 + 180.0) % 360.0 - 180.0
-    exc_copy = (ph_i - ph_cp - 90.0 + 180.0) % 360.0 - 180.0
-    a_pin = fundamental(tu, -np.interp(tu, t, d[:, 5]) / 8, f_dr)[0]
+    wrap = lambda a: (a + 180.0) % 360.0 - 180.0
+    exc_copy = wrap(ph_in - ph_cp - 90.0)
+    exc_state = wrap(ph_in - ph_st - 90.0)
+    exc_drive = wrap(ph_i - ph_cp - 90.0)
+    a_pin = fundamental_drift(tu, -np.interp(tu, t, d[:, 5]) / 8, f_dr)[0]
     g = copy_gain(tu, t, d[:, 7], d[:, 9], a_pin, "integ_ni", f_dr)
     if not (1e6 < ugf_copy < 30e6):
         raise BenchError("integ_ni: implausible ugf %.4g Hz" % ugf_copy)
-    kg = 2 * math.pi * ugf_copy * C_STATE * vt_at(temp) / ib
+    kg = 2 * math.pi * ugf_copy * C_STATE * vt / ib
     return {"kg_ni": kg, "phi_ni": exc_copy}, {
         "ugf_ni_mhz": ugf_copy / 1e6, "det_copy_ni": g,
-        "excess_ni_deg": exc_copy, "excess_ni_state_deg": exc_state}
+        "excess_ni_deg": exc_copy, "excess_ni_state_deg": exc_state,
+        "excess_ni_drive_deg": exc_drive}
 
 
 def zero_cross_freq(t, x, t0, t1, name):

@@ -89,22 +89,42 @@ def test_fit_integ_inv(tmp_path, c):
     w = 2 * np.pi * f_dr
     a = model.AMP * c["ugf_mhz"] * 1e6 / f_dr
     # I_Q = I_DC + AMP*cos(w(t - T_DRIVE)); the inverting integrator's state leads it by 90
-    # deg, less its excess lag
+    # deg, less its excess lag; its mean drifts by drift_ua_per_us from the drive's start, as
+    # the deck's loose servo lets it
     lead = math.radians(90 - c["excess_deg"])
-    ii = model.I_DC + a * np.cos(w * (t - t_dr) + lead) * (t > t_dr)
+    drift = c.get("drift_ua_per_us", 0.0) * (t - t_dr).clip(0) / sc
+    ii = model.I_DC + drift + a * np.cos(w * (t - t_dr) + lead) * (t > t_dr)
     pin = -8 * (2 * model.I_DC - ii)
     # detector copies, I_DC - i and I_DC + i, at 0.96 of the state's AC; 'out' a log of I_I
     ac = ii - model.I_DC
     out = 1.4 + model.vt_at(c["temp"]) * np.log(ii / model.I_DC)
+    vk = np.full_like(t, 0.7737)
     write(tmp_path, "inv.txt", [t, pin, t, model.I_DC - 0.96 * ac, t, model.I_DC + 0.96 * ac,
-                                t, out])
+                                t, out, t, vk])
     p, s = model.fit_integ_inv(str(tmp_path), c["temp"], IB[c["vdd"]], sc)
     assert abs(s["ugf_inv_mhz"] / c["ugf_mhz"] - 1) < 1e-3
     kg = 2 * math.pi * c["ugf_mhz"] * 1e6 * model.C_STATE * model.vt_at(c["temp"]) \
         / IB[c["vdd"]]
     assert abs(p["kg_inv"] / kg - 1) < 1e-3
     assert abs(s["det_copy_inv"] - 0.96) < 1e-3
-    assert abs(p["phi_inv"] - c["excess_deg"]) < 0.01
+    # a drifting mean's own curvature in the log of the state: within 0.06 deg, where the plain
+    # fit errs by up to 0.31 deg at 0.9 uA/us
+    assert abs(p["phi_inv"] - c["excess_deg"]) < (0.06 if "drift_ua_per_us" in c else 0.01)
+    assert abs(s["vk_inv_drive_v"] - 0.7737) < 1e-9
+
+
+def test_fundamental_drift():
+    # a mean that rises 2 uA over the window moves a plain fit's phase; the fit with a line does
+    # not (the integ_inv deck's drift at tt on the drawn core)
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    from sine_fit import fundamental
+    f = model.F_DRIVE
+    t = np.linspace(5.5e-6, 5.5e-6 + 21 / f, 21 * 64, endpoint=False)
+    x = 10e-6 + 2e-6 * (t - t[0]) / (t[-1] - t[0]) + 5e-6 * np.cos(2 * np.pi * f * t)
+    a, ph = model.fundamental_drift(t, x, f)
+    assert abs(a / 5e-6 - 1) < 1e-6 and abs(ph) < 1e-6
+    # (by up to 0.35 deg here, as the window's middle falls in the cycle)
+    assert abs(fundamental(t, x, f)[1]) > 0.05
 
 
 @pytest.mark.parametrize("c", CASES["integ_ni"])
@@ -114,28 +134,36 @@ def test_fit_integ_ni(tmp_path, c):
     w = 2 * np.pi * f_dr
     a = model.AMP * c["ugf_mhz"] * 1e6 / f_dr
     ph = w * (t - t_dr)
-    # I_Q lags I_I by 90 deg plus the excess; the copy is sunk, so i(vmo) = -I_Q
-    lag = math.radians(90 + c["excess_deg"])
-    iq = model.I_DC + a * np.cos(ph - lag)
+    # the drive's two diodes: V(in) lags the drive by drive_lag_deg; I_Q lags V(in)'s current
+    # by 90 deg plus the excess; the copy is sunk, so i(vmo) = -I_Q
     vt = model.vt_at(c["temp"])
+    lag_in = math.radians(c["drive_lag_deg"])
+    vin = 1.4 + vt * np.log(1 + model.AMP / model.I_DC * np.cos(ph - lag_in))
+    lag = lag_in + math.radians(90 + c["excess_deg"])
+    iq = model.I_DC + a * np.cos(ph - lag)
     vc2 = 0.8 + vt * np.log(iq / model.I_DC)
     ac = iq - model.I_DC
     write(tmp_path, "ni.txt", [t, -iq, t, vc2, t, -8 * (2 * model.I_DC - iq),
-                               t, model.I_DC - 1.02 * ac, t, model.I_DC + 1.02 * ac])
+                               t, model.I_DC - 1.02 * ac, t, model.I_DC + 1.02 * ac, t, vin])
     p, s = model.fit_integ_ni(str(tmp_path), c["temp"], IB[c["vdd"]], sc)
     assert abs(s["ugf_ni_mhz"] / c["ugf_mhz"] - 1) < 1e-3
     assert abs(p["phi_ni"] - c["excess_deg"]) < 0.01
     assert abs(s["excess_ni_state_deg"] - c["excess_deg"]) < 0.05
+    assert abs(s["excess_ni_drive_deg"] - c["excess_deg"] - c["drive_lag_deg"]) < 0.01
     assert abs(s["det_copy_ni"] - 1.02) < 1e-3
 
 
 @pytest.mark.parametrize("c", CASES["integ_inv_gd"])
 def test_fit_integ_inv_gd(tmp_path, c):
     sc = band_times(c)[0]
-    t = grid(model.stretched(6e-6, sc), 5e-9 * sc)
+    t = grid(model.stretched(12e-6, sc), 5e-9 * sc)
     dvk = c["dvk_mv"] * 1e-3
-    # vk moves over the step's first microsecond (two in the second band), then holds
-    vk = c["vk_a"] + dvk * np.clip((t - model.stretched(3.0e-6, sc)) / (1e-6 * sc), 0, 1)
+    # vk moves over the step's first microsecond (two in the second band), then holds; a deck
+    # whose servo still rings (ring_mv, decaying over ring_tau_us) is not read
+    vk = c["vk_a"] + dvk * np.clip((t - model.stretched(7.0e-6, sc)) / (1e-6 * sc), 0, 1)
+    if "ring_mv" in c:
+        vk = vk + c["ring_mv"] * 1e-3 * np.exp(-(t - 1e-6) / (c["ring_tau_us"] * 1e-6 * sc)) \
+            * np.sin(2 * np.pi * 0.65e6 / sc * t)
     nc = np.full_like(t, c["nc"])
     write(tmp_path, "gd.txt", [t, np.full_like(t, -80e-6), t, vk, t, nc])
     if c.get("fails"):
@@ -147,6 +175,14 @@ def test_fit_integ_inv_gd(tmp_path, c):
     assert abs(p["gd"] / gd - 1) < 1e-6
     assert abs(p["vk0"] - c["vk_a"]) < 1e-9
     assert abs(s["vk0_nc_mv"] - (c["vk_a"] - c["nc"]) * 1e3) < 1e-6
+
+
+def test_integ_inv_gd_deck_reads_after_settling():
+    # the deck's step comes after the first read window and before the second, each a whole
+    # microsecond after the servo's ringing (model.py's windows)
+    deck = open(os.path.join(ROOT, "benches", "model", "integ_inv_gd.sp")).read()
+    assert ".param tdi={1u + 6u*sc}" in deck and ".csparam te = {1e-6 + 11e-6*sc}" in deck
+    assert model.GD_BEFORE[1] <= 7e-6 and model.GD_AFTER == (11e-6, 12e-6)
 
 
 def test_stand_ins():
@@ -371,3 +407,56 @@ def test_fit_servo_garbled_fails(tmp_path, garble):
         open(path, "w").write("\n".join(rows) + "\n")
     with pytest.raises(fb.MeasurementError):
         fb.servo_ota(str(tmp_path), log)
+
+
+# ---- loop_phase.py: each integrator's excess phase in the running loop, vk held ----
+def loop_phase():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(
+        "loop_phase", os.path.join(ROOT, "benches", "model", "loop_phase.py"))
+    lp = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(lp)
+    return lp
+
+
+@pytest.mark.parametrize("sigma, inv_c1, lag_ab", [(0.0, -0.49, 0.52), (0.5e6, 0.72, 0.54),
+                                                   (-0.5e6, -1.48, 0.52)])
+def test_loop_phase_reads_a_growing_loop(tmp_path, sigma, inv_c1, lag_ab):
+    lp = loop_phase()
+    f, vt = 9.45e6, model.vt_at(27)
+    t = grid(4e-6, 0.5e-9)
+    w = 2 * np.pi * f
+    g = math.degrees(sigma / w)
+    # phases of the copy, the state and ab as an ideal pair of integrators at s = sigma + jw
+    # would have them with these excesses: the state leads the copy by 90 - inv_c1 - g
+    ph_c1 = math.radians(90.0 - inv_c1 + g)
+    ph_ab = ph_c1 - math.radians(lag_ab)
+    env = np.exp(sigma * (t - 2.4e-6)) * (t > 1.6e-6)
+    i_ac = 5e-6 * env * np.cos(w * t + ph_c1)
+    pin = -8 * (model.I_DC - i_ac)
+    copy = model.I_DC + 5e-6 * env * np.cos(w * t)
+    vab = 1.4 + vt * np.log(1 + 0.3 * env * np.cos(w * t + ph_ab))
+    vc1 = 0.8 + vt * np.log(1 + 0.3 * env * np.cos(w * t + ph_c1))
+    ones = np.ones_like(t)
+    write(tmp_path, "loop_0.txt", [t, pin, t, 0.88 * ones, t, 0.88 * ones, t, copy, t, vab,
+                                   t, pin, t, vc1, t, 0.7 * ones])
+    r = lp.read_run(os.path.join(str(tmp_path), "loop_0.txt"), vt)
+    assert abs(r["f_mhz"] / (f * 1e-6) - 1) < 1e-4
+    assert abs(r["sigma_per_us"] - sigma * 1e-6) < 0.01
+    assert abs(r["inv_c1"] - inv_c1) < 0.02
+    assert abs(r["c1_ab_lag"] - lag_ab) < 0.02
+    assert abs(r["inv_ab"] - (inv_c1 + lag_ab)) < 0.02
+    # the two halves of the loop add up to its growth as read, whatever the split
+    g_read = math.degrees(r["sigma_per_us"] / r["f_mhz"] / (2 * np.pi))
+    assert abs(r["inv_c1"] + r["ni_c1"] - 2 * g_read) < 1e-9
+    assert abs(r["inv_ab"] + r["ni_ab"] - 2 * g_read) < 1e-9
+
+
+def test_loop_phase_without_an_envelope_fails(tmp_path):
+    lp = loop_phase()
+    t = grid(4e-6, 0.5e-9)
+    ones = np.ones_like(t)
+    write(tmp_path, "loop_0.txt", [t, -80e-6 * ones, t, ones, t, ones, t, 1e-5 * ones,
+                                   t, ones, t, ones, t, ones, t, ones])
+    with pytest.raises(ValueError):
+        lp.read_run(os.path.join(str(tmp_path), "loop_0.txt"), model.vt_at(27))

@@ -14,7 +14,7 @@ integ_inv for the model: gain per unit bias
 .include standins.spice
 .param band = 0
 .param sc = {band > 0.5 ? 2 : 1}
-.param f0={9.6e6/sc} amp=5u ts={1u + 3.5u*sc} kv=2.3e-2 wi={3e6/sc} kv2=2.3e-3 wi2={1.26e5/sc}
+.param f0={9.6e6/sc} amp=5u ts={1u + 3.5u*sc} kv=2.3e-2 wi={3e6/sc} kv2=6.9e-3 wi2={3.78e5/sc}
 .param tsv = {1u + 0.6u*sc} tsr = {0.2u*sc}
 .csparam tq = {1e-9*sc}
 .csparam te = {1e-6 + 6.7e-6*sc}
@@ -66,7 +66,9 @@ xrdib6 dib5 dib6 0 rppd w=0.5u l=19u b=0
 xrdib7 dib6 dib7 0 rppd w=0.5u l=19u b=0
 xrdib8 dib7 0 0 rppd w=0.5u l=19u b=0
 * servo: PI on the pin's error in uA from the precharge's release, along a raised cosine; until ts at 1 MHz, then at
-* 100 kHz behind a 500 kHz second-order low-pass (30 uV of the drive left on vk)
+* 300 kHz behind a 500 kHz second-order low-pass (90 uV of the drive left on vk). At 100 kHz the
+* state's mean drifted 2 uA over the read window at tt on the drawn core; at 300 kHz 0.5 uA, and
+* model.py's fit takes a straight line beside the drive (2.238 against 2.173 deg at 100 kHz)
 be e 0 v = (10u - (-i(vlo))/8)*1e6*0.5*(1 - cos(pi*min(max((time - {tsv})/{tsr}, 0), 1)))
 r1 e e1 1k
 c1 e1 0 {318p*sc}
@@ -82,9 +84,9 @@ bvk vk 0 v = v(ncd) + v(ui) + (time < {ts} ? {kv} : {kv2})*v(ef)
 * the sparse solver: under KLU this deck stopped with a time step too small near the enb edge
 * at tt and slow on the drawing of design note 106, as integ_inv_gain did
 .option sparse
-.save i(vlo) i(vmd) i(vmdb) v(out)
+.save i(vlo) i(vmd) i(vmdb) v(out) v(vk)
 .control
 tran $&tq $&te 0 $&tq
-wrdata inv.txt i(vlo) i(vmd) i(vmdb) v(out)
+wrdata inv.txt i(vlo) i(vmd) i(vmdb) v(out) v(vk)
 .endc
 .end

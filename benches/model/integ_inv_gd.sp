@@ -1,8 +1,11 @@
 integ_inv for the model: the damping input's current per volt and its balance
 * integ_inv's own bench with no drive, its ideal servo at 1 MHz throughout, and a step of the
 * input's DC: I_Q = 10 uA + di from tdi, so the servo moves vk until the damping current takes
-* kg*I_B*di/I_DC back out of c1. model.py reads vk and nc before the step (2.6 to 3 us) and vk
-* after it (5.6 to 6 us). Nothing here moves at 10 MHz: a 5 ns step.
+* kg*I_B*di/I_DC back out of c1. The servo rings for about 3 us after the release and after the
+* step (vk within 0.1 mV by 5 us and 4 us after the step at tt, slow and fast on the drawn
+* core): model.py reads vk and nc over the last microsecond before the step (6 to 7 us) and vk
+* over the last after it (11 to 12 us), and refuses a window whose halves differ by over 5% of
+* the step's move. Nothing here moves at 10 MHz: a 5 ns step.
 * The stand-ins' I_B and cascode rails (ib, vc0, vc1) are what ptat_bias's deck reads at the
 * same point: model.py writes them into standins.spice beside the deck.
 * The second band (band = 1, which model.py sets from SIGNOFF_BAND): bsw at vdd, so C1's bank is
@@ -14,12 +17,12 @@ integ_inv for the model: the damping input's current per volt and its balance
 .param band = 0
 .param sc = {band > 0.5 ? 2 : 1}
 .param f0={9.6e6/sc} amp=0 ts=100u kv=2.3e-2 wi={3e6/sc} kv2=2.3e-3 wi2={1.26e5/sc}
-.param tdi={1u + 2u*sc} di=0.15u tdr={10n*sc}
+.param tdi={1u + 6u*sc} di=0.15u tdr={10n*sc}
 .param tsv = {1u + 0.6u*sc} tsr = {0.2u*sc}
 * the step: 5 ns in the first band; 2 ns in the second, where at slow the bank's doubled C1 stopped
 * the deck at 10 ns and at 5 ns with a time step too small in xqx 0.13 us after the enb edge
 .csparam tq = {band > 0.5 ? 2e-9 : 5e-9}
-.csparam te = {1e-6 + 5e-6*sc}
+.csparam te = {1e-6 + 11e-6*sc}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
 ipg pgd 0 pwl(0 0 1u 0 1.1u {ib})

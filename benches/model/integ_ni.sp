@@ -2,8 +2,9 @@ integ_ni for the model: gain per unit bias and excess phase
 * integ_ni's own bench (its damping angle) with the same log-domain drive and DC servo,
 * shortened: the drive from ts = 4.5 us, read over the whole cycles from 5.5 us. model.py takes the
 * fundamental of the copy that drives integ_inv in the macro (i(vmo), sunk from the 2*I_DC diode)
-* and of the state V(c2) against the drive I_I. The 1 ns step reads the copy's gain 0.1% and
-* its phase 0.01 deg under a 0.5 ns step at tt.
+* and of the state V(c2) against integ_ni's own input V(in), which in the macro is integ_inv's
+* out (the drive's diodes xq1 and xq2 lag the drive by about 0.6 deg at tt). The 1 ns step
+* reads the copy's gain 0.1% and its phase 0.01 deg under a 0.5 ns step at tt.
 * The stand-ins' I_B and cascode rails (ib, vc0, vc1) are what ptat_bias's deck reads at the
 * same point: model.py writes them into standins.spice beside the deck.
 * The second band (band = 1, which model.py sets from SIGNOFF_BAND): bsw at vdd, so C2's bank and
@@ -90,9 +91,9 @@ cui ui 0 1
 bin 0 n1 i = -((time < {ts} ? {kp0} : {kp})*v(ef) + v(ui))*1e-6
 * a 0.5 ns step reads what 0.2 ns does to 0.001 deg (design notes, the benches' CPU time)
 .option method=gear reltol=1e-4
-.save i(vlq) i(vmo) v(xni.c2) i(vmd) i(vmdb)
+.save i(vlq) i(vmo) v(xni.c2) i(vmd) i(vmdb) v(in)
 .control
 tran $&tq $&te 0 $&tq
-wrdata ni.txt i(vmo) v(xni.c2) i(vlq) i(vmd) i(vmdb)
+wrdata ni.txt i(vmo) v(xni.c2) i(vlq) i(vmd) i(vmdb) v(in)
 .endc
 .end
