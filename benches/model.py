@@ -278,10 +278,19 @@ def vt_at(temp):
     return NF * K_Q * (temp + 273.15)
 
 
-def stand_ins(ib, vcas0, vcas1):
+# ptat_bias's rails that the integrator decks take, by their names in its deck's figures and in
+# standins.spice, with the plausible range of each (V). Not the I_DC line nref: the decks' drive
+# sets I_DC at 10 uA, and their line is a diode on it (ptat_bias's deck, loaded otherwise than
+# the macro, reads nref 5.9 mV under the running loop's at tt, 4% of I_DC)
+RAILS = (("vcas0_1", "vc0", 0.5, 2.5), ("vcas1_1", "vc1", 0.5, 3.0), ("pg_1", "vpg", 0.5, 3.0),
+         ("pc_1", "vpc", 0.5, 3.0), ("nc_1", "vnc", 0.3, 1.5))
+
+
+def stand_ins(ib, rails):
     """The integrator decks' standins.spice: their bias stand-ins at what ptat_bias's deck read
-    at this point."""
-    return ".param ib=%.6g vc0=%.6g vc1=%.6g\n" % (ib, vcas0, vcas1)
+    at this point, I_B and the rails (a dict by their names in standins.spice)."""
+    return ".param ib=%.6g %s\n" % (ib, " ".join("%s=%.6g" % (k, rails[k])
+                                                 for _, k, _, _ in RAILS))
 
 
 def fundamental_drift(t, x, f):
@@ -572,19 +581,19 @@ def main():
             raise BenchError("%s: %s" % (name, e))
         return fb.figures(log)
 
-    # ptat_bias first: its I_B and cascode rails are the integrator decks' stand-ins
+    # ptat_bias first: its I_B and rails are the integrator decks' stand-ins
     figs = block("ptat_bias")
     try:
         ib = fb.need(figs, "ib_1", 1e-6, 30e-6)
-        vcas0 = fb.need(figs, "vcas0_1", 0.5, 2.5)
-        vcas1 = fb.need(figs, "vcas1_1", 0.5, 3.0)
+        rails = {k: fb.need(figs, fig, low, high) for fig, k, low, high in RAILS}
     except fb.MeasurementError as e:
         raise BenchError("ptat_bias: %s" % e)
-    shown.update({"ib_ua": ib * 1e6, "vcas0_v": vcas0, "vcas1_v": vcas1})
+    shown.update({"ib_ua": ib * 1e6})
+    shown.update({fig.replace("_1", "_v"): rails[k] for fig, k, _, _ in RAILS})
 
     def integ(name):
         return run_deck(name, deck_text("benches/model/%s.sp" % name, band), header, netlist,
-                        work, files={"standins.spice": stand_ins(ib, vcas0, vcas1)})[0]
+                        work, files={"standins.spice": stand_ins(ib, rails)})[0]
 
     p, s_ = fit_integ_inv(integ("integ_inv"), temp, ib, sc)
     params.update(p)

@@ -49,19 +49,19 @@ module evlogq(vdd, vss, en, band, iamp, ioi, ioq);
     parameter real c1_bank = 4.764e-12 from [0:inf); // F
     parameter real c2_bank = 4.803e-12 from [0:inf); // F
     // the block decks' values at tt; benches/model.py passes each corner's
-    parameter real kg_inv = 0.9326 from (0:inf);
-    parameter real kg_ni = 0.9641 from (0:inf);
+    parameter real kg_inv = 0.9415 from (0:inf);
+    parameter real kg_ni = 0.9657 from (0:inf);
     // each integrator's phase error at f0 beyond the ideal 90 deg, as its block deck reads it
     // on the signal the other integrator takes (integ_inv's out, integ_ni's copy), integ_ni's
     // against its own input: positive, a lag, an excess phase that grows the loop
-    parameter real phi_inv = 2.238;            // deg
-    parameter real phi_ni = 0.0711;             // deg
+    parameter real phi_inv = 2.054;            // deg
+    parameter real phi_ni = 0.0895;             // deg
 
     // damping input of integ_inv, current into c1: -gd*(vk - vk0), limited to +-I_B/4, gd in
     // the model's terms (against kg_inv*I_B/I_DC); vk0 balances integ_inv alone at DC, both
     // read once the deck's servo has settled
-    parameter real gd = 2.623e-06 from (0:inf); // A/V
-    parameter real vk0 = 0.7737;               // V
+    parameter real gd = 2.641e-06 from (0:inf); // A/V
+    parameter real vk0 = 0.7798;               // V
 
     // peak_det: vpk - vref = det_gain*ln(A/(det_ref*I_DC)) of the crest A, through a hold.
     // det_lag and det_decay are the first band's; in the second the hold and its filter gain
@@ -74,7 +74,7 @@ module evlogq(vdd, vss, en, band, iamp, ioi, ioq);
     parameter real c_hold_bank = 1.301e-12 from [0:inf); // F
     parameter real c_filt = 0.2517e-12 from (0:inf);     // F, the filter on vpk
     parameter real c_filt_bank = 0.2517e-12 from [0:inf); // F
-    parameter real det_ref = 0.5327 from (0:inf);   // crest at balance, per I_DC, as the copies carry it
+    parameter real det_ref = 0.5332 from (0:inf);   // crest at balance, per I_DC, as the copies carry it
     // the four-phase hold's refresh ripple on vpk at 4*f0, peak to peak
     parameter real det_ripple = 0.001832 from [0:inf); // V
 

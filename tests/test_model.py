@@ -186,12 +186,21 @@ def test_integ_inv_gd_deck_reads_after_settling():
 
 
 def test_stand_ins():
-    text = model.stand_ins(7.81e-6, 1.304, 2.18)
-    assert text == ".param ib=7.81e-06 vc0=1.304 vc1=2.18\n"
-    # every integrator deck takes its stand-ins from that file alone
+    rails = {"vc0": 1.304, "vc1": 2.18, "vpg": 1.7305, "vpc": 1.4421, "vnc": 0.8816}
+    text = model.stand_ins(7.81e-6, rails)
+    assert text == ".param ib=7.81e-06 vc0=1.304 vc1=2.18 vpg=1.7305 vpc=1.4421 vnc=0.8816\n"
+    # every integrator deck takes its stand-ins from that file alone, each rail as a source at
+    # ptat_bias's level (no diode on an ideal current, no pc typed in against vdd)
     for name in ("integ_inv", "integ_inv_gd", "integ_ni"):
         deck = open(os.path.join(ROOT, "benches", "model", name + ".sp")).read()
         assert ".include standins.spice" in deck and ".param ib=" not in deck
+        for k in rails:
+            assert "{%s}" % k in deck, (name, k)
+        assert "vdd-1.45" not in deck and "xpgd" not in deck and "xncd" not in deck
+    # ptat_bias's deck prints each rail that the stand-ins take
+    deck = open(os.path.join(ROOT, "benches", "model", "ptat_bias.sp")).read()
+    for fig, _, _, _ in model.RAILS:
+        assert "meas tran %s avg" % fig in deck
 
 
 # ---- the second band: the decks' band, the banks from the cells, the model line's figures ----

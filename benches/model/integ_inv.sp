@@ -3,8 +3,12 @@ integ_inv for the model: gain per unit bias
 * servo, shortened: the drive from ts = 4.5 us, and model.py reads the fundamental of the x8
 * pin over the whole cycles from 5.5 us. At tt it reads 9.250 MHz, where the full bench reads
 * 9.263 from 8 us at a 0.5 ns step; the 1 ns step here reads 0.07% under 0.5 ns.
-* The stand-ins' I_B and cascode rails (ib, vc0, vc1) are what ptat_bias's deck reads at the
-* same point: model.py writes them into standins.spice beside the deck.
+* The stand-ins' I_B and rails (ib; pg, pc, nc and the cascode rails vc0, vc1) are what
+* ptat_bias's deck reads at the same point: model.py writes them into standins.spice beside the
+* deck. The gate rails are sources at ptat_bias's levels: diodes on I_B in their place, and pc
+* at vdd - 1.45 V, put pg 1.7 mV, nc 0.7 mV and pc 142 mV off the running loop's at tt, where
+* integ_inv's unit-gain frequency read 0.9% low (design notes). The I_DC line stays a diode on
+* the drive's 10 uA, so that the cell's own I_DC and the drive's agree.
 * The second band (band = 1, which model.py sets from SIGNOFF_BAND): bsw at vdd, so C1's bank is
 * in; every time after the enb edge twice the first band's at twice the step, the drive at half
 * the frequency and the servo's integral gains and low-pass poles at half theirs, so that the
@@ -20,12 +24,9 @@ integ_inv for the model: gain per unit bias
 .csparam te = {1e-6 + 6.7e-6*sc}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
-ipg pgd 0 pwl(0 0 1u 0 1.1u {ib})
-xpgd pgd pgd vdd vdd sg13_hv_pmos w=8u l=2u
-vpgb pg pgd 0
-vpc pc 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vdd-1.45})
-inc vdd ncd pwl(0 0 1u 0 1.1u {ib})
-xncd ncd ncd 0 0 sg13_hv_nmos w=4u l=2u
+vpg pg 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vpg})
+vpc pc 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vpc})
+vncd ncd 0 pwl(0 0 1u 0 1.1u {vnc})
 vncb nc ncd 0
 vcas0 vcas0 0 pwl(0 0 1u 0 1.1u {vc0})
 vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc1})

@@ -5,8 +5,12 @@ integ_ni for the model: gain per unit bias and excess phase
 * and of the state V(c2) against integ_ni's own input V(in), which in the macro is integ_inv's
 * out (the drive's diodes xq1 and xq2 lag the drive by about 0.6 deg at tt). The 1 ns step
 * reads the copy's gain 0.1% and its phase 0.01 deg under a 0.5 ns step at tt.
-* The stand-ins' I_B and cascode rails (ib, vc0, vc1) are what ptat_bias's deck reads at the
-* same point: model.py writes them into standins.spice beside the deck.
+* The stand-ins' I_B and rails (ib; pg, pc, nc and the cascode rails vc0, vc1) are what
+* ptat_bias's deck reads at the same point: model.py writes them into standins.spice beside the
+* deck. The gate rails are sources at ptat_bias's levels: diodes on I_B in their place, and pc
+* at vdd - 1.45 V, put pg 1.7 mV, nc 0.7 mV and pc 142 mV off the running loop's at tt, where
+* integ_inv's unit-gain frequency read 0.9% low (design notes). The I_DC line stays a diode on
+* the drive's 10 uA, so that the cell's own I_DC and the drive's agree.
 * The second band (band = 1, which model.py sets from SIGNOFF_BAND): bsw at vdd, so C2's bank and
 * the kick cap's are in; every time after the enb edge twice the first band's at twice the step,
 * the drive at half the frequency and the servo's integral gains and low-pass poles at half theirs.
@@ -21,12 +25,9 @@ integ_ni for the model: gain per unit bias and excess phase
 .csparam te = {1e-6 + 6.7e-6*sc}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
-ipg pgd 0 pwl(0 0 1u 0 1.1u {ib})
-xpgd pgd pgd vdd vdd sg13_hv_pmos w=8u l=2u
-vpgb pg pgd 0
-vpc pc 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vdd-1.45})
-inc vdd ncd pwl(0 0 1u 0 1.1u {ib})
-xncd ncd ncd 0 0 sg13_hv_nmos w=4u l=2u
+vpg pg 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vpg})
+vpc pc 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vpc})
+vncd ncd 0 pwl(0 0 1u 0 1.1u {vnc})
 vncb nc ncd 0
 vcas0 vcas0 0 pwl(0 0 1u 0 1.1u {vc0})
 vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc1})

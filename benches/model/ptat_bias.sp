@@ -42,7 +42,7 @@ btemp tc 0 v=temper
 
 .option method=gear
 .nodeset v(enb)={vdd} v(xb.enx)=0 v(pg)={vdd} v(pc)={vdd} v(xb.pr)={vdd} v(xb.su)={vdd}
-.save i(vlp) v(en) v(tc) v(vcas0) v(vcas1)
+.save i(vlp) v(en) v(tc) v(vcas0) v(vcas1) v(pg) v(pc) v(nc)
 
 .control
 * at the corner's own temperature: I_B and its start
@@ -51,9 +51,14 @@ let vhalf = v(en)[length(v(en)) - 1]/2
 meas tran t_en when v(en)=vhalf rise=1
 meas tran temp_1 avg v(tc) from=2u to=2.5u
 meas tran ib_1 avg i(vlp) from=2u to=2.5u
-* the cascode rails, which the integrator decks of the model bench take as their stand-ins
+* the rails, which the integrator decks of the model bench take as their stand-ins: the cascode
+* rails and the gate rails of every P unit, P cascode and N unit (gates only, so the loads here
+* hold them where the running loop's do: within 0.5 mV at tt)
 meas tran vcas0_1 avg v(vcas0) from=2u to=2.5u
 meas tran vcas1_1 avg v(vcas1) from=2u to=2.5u
+meas tran pg_1 avg v(pg) from=2u to=2.5u
+meas tran pc_1 avg v(pc) from=2u to=2.5u
+meas tran nc_1 avg v(nc) from=2u to=2.5u
 let ib = i(vlp)
 let err = abs(ib - ib_1) - 0.02*ib_1
 let k = length(time) - 1
