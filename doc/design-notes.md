@@ -3379,3 +3379,89 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
       seeds and the start, 130 to 140 for the second band, 142 to 149 for the forced states, the
       trims' clamps and the centring phase in the hold, 150 to 156 for the supply step's phase,
       the running loop's gain, servo_ac's plant from benches and the lean switches.
+
+## The model in both bands, and its balance
+
+159. **The model in both bands, and where its balance sat off the transistors' (model_balance,
+    model_freq_band2).** Every figure below is from `signoff sim` of one bench at one corner
+    (`--samples 0`) on the drawn core (integ_ni and integ_inv extracted, the other blocks from
+    their schematics), first band unless named; the second band's runs are `signoff sim
+    signoff/band2.toml model --at band=1`. The transistors' vk is CI's osc of commit f9a5940
+    (0.886 / 0.917 / 0.869 V at tt / slow / fast), the plant's the servo_ac bench's.
+    - The two-band model (commit 80f2237). Note 135's model and bench, taken back in commit
+      2738f1d, are back on note 157's integrators' taps (w0 no lower than at a tenth of I_B):
+      the band pin (vdd vss en band iamp ioi ioq), each bank's capacitance from the cells at the
+      corner, the block decks with bsw high and the transistor deck with the band pin high in
+      the second band, one model line for both. Nothing of it stalled: at tt in the second band
+      model_freq_band2 reads 0.060% (f_model 4.7949 against f_tr 4.7978 MHz), t_env10 12.73 us,
+      the loop overshoot 21.77%, the model's vk 0.973 V; the first band reads model_freq 0.476 /
+      0.539 / 0.388%, model_settle 6.93 / 6.03 / 7.33 us, loop overshoot 16.51 / 11.15 / 23.53%
+      and vk 1.009 / 0.966 / 1.005 V at tt / slow / fast, note 157's figures; servo_rz on a
+      patched copy at tt 23.87 us, caught. The stall of note 138 was the integ_inv tap's
+      stiffness that note 157 found.
+    - What the block decks read wrong, found by reading each deck's waveforms at tt. (1)
+      integ_inv_gd read vk0 and gd while its servo still rang after the release and after the
+      step (vk swinging 0.77 to 0.80 V over the window before the step): run to 12 us with the
+      step at 7 us, vk settles within 0.1 mV by 5 us and 4 us after the step at each corner and
+      in the second band, and reads vk0 0.7737 V (0.7898 in the ringing) and a move of -41.65
+      mV (-56.85), so gd 2.623 uA/V (1.922); slow -32.43 mV (-33.40), fast -53.12 mV (-84.10).
+      It is linear: a step of -0.9 uA moves vk by 6 times -41.54 mV at tt (-52.86 per 0.15 uA at
+      fast, -32.45 at slow), over vk0 to vk0 + 317 mV. (2) integ_inv's phase was fitted over a
+      mean that drifted 2 uA in the read window (the deck's servo at 100 kHz): 2.539 deg plain,
+      2.173 beside a straight line; with the servo at 300 kHz the mean drifts 0.5 uA and reads
+      2.320 / 2.238 (500 kHz: 2.320 / 2.203). (3) integ_ni's phase was read against the drive,
+      two diodes upstream of integ_ni's input (the drive's log on n1 and its follower in q2's
+      place): 0.671 deg against the drive, 0.377 against V(n1), 0.071 against V(in). (4) The
+      decks' bias stand-ins: pg and nc were diodes on an ideal I_B and pc sat at vdd - 1.45 V,
+      1.7 mV, 0.7 mV and 142 mV off the running loop's rails at tt (pg 1.7305, pc 1.4421, nc
+      0.8816 V, read in the loop deck below); with the rails at ptat_bias's levels integ_inv's
+      unit-gain frequency reads 9.337 MHz (9.249). The I_DC line stays a diode on the drive's
+      10 uA: ptat_bias's deck reads nref 0.8137 V where the loop sits at 0.8196, and on that
+      level integ_inv's deck lost its state (its I_DC 4% off the drive's).
+    - The transistors' own balance. The plant (servo_ac at tt) reads dsigma/dvk -10.89 per V.us
+      and its balance at nc + 4.24 mV, 0.886 V; the model's own slope gd/(2*C1*nf*V_T) was
+      -7.67 with the ringing gd and is -10.54 with the settled one. A new deck,
+      benches/model/loop_phase.sp (the plant's loop, vk held at nc - 50, + 4 and + 50 mV, a 0 V
+      source between integ_ni's copy and integ_inv's input), with loop_phase.py (each signal
+      fitted as a line plus e^(sigma*t) times a sine, so that a growing run reads its phases as
+      a steady one) reads each integrator's excess phase in the running loop. At tt, over the
+      runs at + 4 and + 50 mV (37.7 and 23.6 uA of envelope): integ_inv from the copy to c1
+      -0.492 and -1.484 deg, to ab 0.031 and -0.962, that is 21.58 deg/V of damping against the
+      model's 20.36 (gd 2.641 uA/V at 9.444 MHz); integ_ni from ab to the copy -0.001 and
+      -0.006 deg; c1 to ab 0.523 deg, where integ_inv's deck, its out unloaded, reads 0.330.
+      Carried to the deck's vk0 along that line, integ_inv's c1 reads 1.924 deg against its
+      deck's 1.925 (the stand-ins of (4) as they were). What the decks still leave out, at tt:
+      integ_ni's input on ab (0.19 deg), and the damping 6% steeper at f0 than at DC. With all
+      of ptat_bias's rails held by ideal sources at the loop's own means the loop's excess moves
+      0.07 / 0.06 / 0.08 deg at tt / slow / fast (their ripple, 0.6 to 4 mV p-p on pg, 3 to 8 on
+      pc, 9 to 13 on vcas0, does not set the balance); with integ_inv's input driven by an ideal
+      copy of integ_ni's current, 0.003 deg at tt and 0.001 at fast.
+    - The mend (commits f061792 and 99f0bc5): integ_inv_gd reads over 6 to 7 and 11 to 12 us
+      and refuses a window whose halves differ by more than 5% of the move; integ_inv's deck
+      servo at 300 kHz, its fits beside a straight line; integ_ni's phase against V(in); the
+      integrator decks' pg, pc and nc at the levels ptat_bias's deck reads (pg_1, pc_1, nc_1).
+      The model then reads, at tt / slow / fast: vk 0.886 / 0.915 / 0.845 V against the
+      transistors' 0.886 / 0.917 / 0.869 (f061792 alone: 0.888 / 0.937 / 0.840); model_freq
+      0.110 / 0.035 / 0.174% (f_model 9.4441 / 7.9155 / 11.419 against 9.4337 / 7.9127 / 11.399
+      MHz); model_settle 1.40 / 1.33 / 2.31 us (t_env1 6.16 / 6.00 / 5.20); the loop overshoot
+      12.60 / 10.61 / 16.84%; the decks' vk0 0.7798 / 0.8383 / 0.7247 V, gd 2.641 / 2.197 / 3.157
+      uA/V, phi_inv 2.054 / 1.849 / 1.887 deg, phi_ni 0.090 / 0.134 / 0.018 deg. The second band:
+      model_freq_band2 0.432 / 0.371 / 0.624% (f_model 4.8186 / 4.0243 / 5.8504 against 4.7978 /
+      4.0094 / 5.8141 MHz), vk 0.851 / 0.891 / 0.795 V; the plant in the second band at tt
+      (servo_ac --at band=1) balances at nc - 29.23 mV, 0.852 V, with dsigma/dvk -5.703 per
+      V.us. The model's settling after en is now near its preset, so t_env10 falls from 6.93 to
+      1.40 us at tt; the loop overshoot after the iamp step (12.6% against the transistors'
+      0.32% in loopstep) did not hang on the balance.
+    - Still off: at fast the model sits 24 mV under the transistors. In the loop at fast
+      integ_inv reads 0.117 and -0.678 deg (at ab) at nc + 4 and + 50 mV, 17.28 deg/V against
+      the model's 15.97; carried to vk0 (0.7247 V) 2.465 deg at ab against the deck's 1.887 at
+      its unloaded out, 0.22 of it integ_ni's input on ab (c1 to ab 0.515 against 0.298) and the
+      rest at c1; integ_ni reads 0.096 deg from ab against its deck's 0.018. At slow the loop
+      reads 28.27 deg/V against 26.00, and the two differ by 2 mV.
+    - servo_rz. With the balance right, the fault's envelope is a limit cycle of about 8 us and
+      9% (crests 38.1 to 47.7 uA before the step), and model_settle reads 5.53 us on a patched
+      copy at tt (12.47 on commit f061792): within the row's 10 us, so the fault no longer fails
+      it. The transistors agree: osc at tt on the same patched copy reads a limit cycle of
+      about 8 us and 8% (crests 38.0 to 45.7 uA from 3 to 17 us, no settled window), so a 10%
+      band cannot catch this fault on either. model_loop_overshoot reads no figure under it
+      (the envelope still drifts 1.92 uA at the run's end), so that row fails.
