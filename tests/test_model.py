@@ -76,76 +76,207 @@ def write(folder, name, cols):
             fh.write(" ".join("%.12e" % v for v in row) + "\n")
 
 
+def band_times(c):
+    """sc, the drive's frequency and its start in the case's band (the second's stretched)."""
+    sc = 2.0 if c.get("band") else 1.0
+    return sc, model.F_DRIVE / sc, model.stretched(model.T_DRIVE, sc)
+
+
 @pytest.mark.parametrize("c", CASES["integ_inv"])
 def test_fit_integ_inv(tmp_path, c):
-    t = grid(7.7e-6, 0.5e-9)
-    w = 2 * np.pi * model.F_DRIVE
-    a = model.AMP * c["ugf_mhz"] * 1e6 / model.F_DRIVE
+    sc, f_dr, t_dr = band_times(c)
+    t = grid(model.stretched(7.7e-6, sc), 0.5e-9 * sc)
+    w = 2 * np.pi * f_dr
+    a = model.AMP * c["ugf_mhz"] * 1e6 / f_dr
     # I_Q = I_DC + AMP*cos(w(t - T_DRIVE)); the inverting integrator's state leads it by 90
-    # deg, less its excess lag
+    # deg, less its excess lag; its mean drifts by drift_ua_per_us from the drive's start, as
+    # the deck's loose servo lets it
     lead = math.radians(90 - c["excess_deg"])
-    ii = model.I_DC + a * np.cos(w * (t - model.T_DRIVE) + lead) * (t > model.T_DRIVE)
+    drift = c.get("drift_ua_per_us", 0.0) * (t - t_dr).clip(0) / sc
+    ii = model.I_DC + drift + a * np.cos(w * (t - t_dr) + lead) * (t > t_dr)
     pin = -8 * (2 * model.I_DC - ii)
     # detector copies, I_DC - i and I_DC + i, at 0.96 of the state's AC; 'out' a log of I_I
     ac = ii - model.I_DC
     out = 1.4 + model.vt_at(c["temp"]) * np.log(ii / model.I_DC)
+    vk = np.full_like(t, 0.7737)
     write(tmp_path, "inv.txt", [t, pin, t, model.I_DC - 0.96 * ac, t, model.I_DC + 0.96 * ac,
-                                t, out])
-    p, s = model.fit_integ_inv(str(tmp_path), c["temp"], IB[c["vdd"]])
+                                t, out, t, vk])
+    p, s = model.fit_integ_inv(str(tmp_path), c["temp"], IB[c["vdd"]], sc)
     assert abs(s["ugf_inv_mhz"] / c["ugf_mhz"] - 1) < 1e-3
     kg = 2 * math.pi * c["ugf_mhz"] * 1e6 * model.C_STATE * model.vt_at(c["temp"]) \
         / IB[c["vdd"]]
     assert abs(p["kg_inv"] / kg - 1) < 1e-3
     assert abs(s["det_copy_inv"] - 0.96) < 1e-3
-    assert abs(p["phi_inv"] - c["excess_deg"]) < 0.01
+    # a drifting mean's own curvature in the log of the state: within 0.06 deg, where the plain
+    # fit errs by up to 0.31 deg at 0.9 uA/us
+    assert abs(p["phi_inv"] - c["excess_deg"]) < (0.06 if "drift_ua_per_us" in c else 0.01)
+    assert abs(s["vk_inv_drive_v"] - 0.7737) < 1e-9
+
+
+def test_fundamental_drift():
+    # a mean that rises 2 uA over the window moves a plain fit's phase; the fit with a line does
+    # not (the integ_inv deck's drift at tt on the drawn core)
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    from sine_fit import fundamental
+    f = model.F_DRIVE
+    t = np.linspace(5.5e-6, 5.5e-6 + 21 / f, 21 * 64, endpoint=False)
+    x = 10e-6 + 2e-6 * (t - t[0]) / (t[-1] - t[0]) + 5e-6 * np.cos(2 * np.pi * f * t)
+    a, ph = model.fundamental_drift(t, x, f)
+    assert abs(a / 5e-6 - 1) < 1e-6 and abs(ph) < 1e-6
+    # (by up to 0.35 deg here, as the window's middle falls in the cycle)
+    assert abs(fundamental(t, x, f)[1]) > 0.05
 
 
 @pytest.mark.parametrize("c", CASES["integ_ni"])
 def test_fit_integ_ni(tmp_path, c):
-    t = grid(7.7e-6, 0.5e-9)
-    w = 2 * np.pi * model.F_DRIVE
-    a = model.AMP * c["ugf_mhz"] * 1e6 / model.F_DRIVE
-    ph = w * (t - model.T_DRIVE)
-    # I_Q lags I_I by 90 deg plus the excess; the copy is sunk, so i(vmo) = -I_Q
-    lag = math.radians(90 + c["excess_deg"])
-    iq = model.I_DC + a * np.cos(ph - lag)
+    sc, f_dr, t_dr = band_times(c)
+    t = grid(model.stretched(7.7e-6, sc), 0.5e-9 * sc)
+    w = 2 * np.pi * f_dr
+    a = model.AMP * c["ugf_mhz"] * 1e6 / f_dr
+    ph = w * (t - t_dr)
+    # the drive's two diodes: V(in) lags the drive by drive_lag_deg; I_Q lags V(in)'s current
+    # by 90 deg plus the excess; the copy is sunk, so i(vmo) = -I_Q
     vt = model.vt_at(c["temp"])
+    lag_in = math.radians(c["drive_lag_deg"])
+    vin = 1.4 + vt * np.log(1 + model.AMP / model.I_DC * np.cos(ph - lag_in))
+    lag = lag_in + math.radians(90 + c["excess_deg"])
+    iq = model.I_DC + a * np.cos(ph - lag)
     vc2 = 0.8 + vt * np.log(iq / model.I_DC)
     ac = iq - model.I_DC
     write(tmp_path, "ni.txt", [t, -iq, t, vc2, t, -8 * (2 * model.I_DC - iq),
-                               t, model.I_DC - 1.02 * ac, t, model.I_DC + 1.02 * ac])
-    p, s = model.fit_integ_ni(str(tmp_path), c["temp"], IB[c["vdd"]])
+                               t, model.I_DC - 1.02 * ac, t, model.I_DC + 1.02 * ac, t, vin])
+    p, s = model.fit_integ_ni(str(tmp_path), c["temp"], IB[c["vdd"]], sc)
     assert abs(s["ugf_ni_mhz"] / c["ugf_mhz"] - 1) < 1e-3
     assert abs(p["phi_ni"] - c["excess_deg"]) < 0.01
     assert abs(s["excess_ni_state_deg"] - c["excess_deg"]) < 0.05
+    assert abs(s["excess_ni_drive_deg"] - c["excess_deg"] - c["drive_lag_deg"]) < 0.01
     assert abs(s["det_copy_ni"] - 1.02) < 1e-3
 
 
 @pytest.mark.parametrize("c", CASES["integ_inv_gd"])
 def test_fit_integ_inv_gd(tmp_path, c):
-    t = grid(6e-6, 5e-9)
+    sc = band_times(c)[0]
+    t = grid(model.stretched(12e-6, sc), 5e-9 * sc)
     dvk = c["dvk_mv"] * 1e-3
-    vk = c["vk_a"] + dvk * np.clip((t - 3.0e-6) / 1e-6, 0, 1)
+    # vk moves over the step's first microsecond (two in the second band), then holds; a deck
+    # whose servo still rings (ring_mv, decaying over ring_tau_us) is not read
+    vk = c["vk_a"] + dvk * np.clip((t - model.stretched(7.0e-6, sc)) / (1e-6 * sc), 0, 1)
+    if "ring_mv" in c:
+        vk = vk + c["ring_mv"] * 1e-3 * np.exp(-(t - 1e-6) / (c["ring_tau_us"] * 1e-6 * sc)) \
+            * np.sin(2 * np.pi * 0.65e6 / sc * t)
     nc = np.full_like(t, c["nc"])
     write(tmp_path, "gd.txt", [t, np.full_like(t, -80e-6), t, vk, t, nc])
     if c.get("fails"):
         with pytest.raises(model.BenchError):
-            model.fit_integ_inv_gd(str(tmp_path), 27, IB[c["vdd"]], c["kg_inv"])
+            model.fit_integ_inv_gd(str(tmp_path), 27, IB[c["vdd"]], c["kg_inv"], sc)
         return
-    p, s = model.fit_integ_inv_gd(str(tmp_path), 27, IB[c["vdd"]], c["kg_inv"])
+    p, s = model.fit_integ_inv_gd(str(tmp_path), 27, IB[c["vdd"]], c["kg_inv"], sc)
     gd = c["kg_inv"] * IB[c["vdd"]] * model.DI / model.I_DC / abs(dvk)
     assert abs(p["gd"] / gd - 1) < 1e-6
     assert abs(p["vk0"] - c["vk_a"]) < 1e-9
     assert abs(s["vk0_nc_mv"] - (c["vk_a"] - c["nc"]) * 1e3) < 1e-6
 
 
+def test_integ_inv_gd_deck_reads_after_settling():
+    # the deck's step comes after the first read window and before the second, each a whole
+    # microsecond after the servo's ringing (model.py's windows)
+    deck = open(os.path.join(ROOT, "benches", "model", "integ_inv_gd.sp")).read()
+    assert ".param tdi={1u + 6u*sc}" in deck and ".csparam te = {1e-6 + 11e-6*sc}" in deck
+    assert model.GD_BEFORE[1] <= 7e-6 and model.GD_AFTER == (11e-6, 12e-6)
+
+
 def test_stand_ins():
-    text = model.stand_ins(7.81e-6, 1.304, 2.18)
-    assert text == ".param ib=7.81e-06 vc0=1.304 vc1=2.18\n"
-    # every integrator deck takes its stand-ins from that file alone
+    rails = {"vc0": 1.304, "vc1": 2.18, "vpg": 1.7305, "vpc": 1.4421, "vnc": 0.8816}
+    text = model.stand_ins(7.81e-6, rails)
+    assert text == ".param ib=7.81e-06 vc0=1.304 vc1=2.18 vpg=1.7305 vpc=1.4421 vnc=0.8816\n"
+    # every integrator deck takes its stand-ins from that file alone, each rail as a source at
+    # ptat_bias's level (no diode on an ideal current, no pc typed in against vdd)
     for name in ("integ_inv", "integ_inv_gd", "integ_ni"):
         deck = open(os.path.join(ROOT, "benches", "model", name + ".sp")).read()
         assert ".include standins.spice" in deck and ".param ib=" not in deck
+        for k in rails:
+            assert "{%s}" % k in deck, (name, k)
+        assert "vdd-1.45" not in deck and "xpgd" not in deck and "xncd" not in deck
+    # ptat_bias's deck prints each rail that the stand-ins take
+    deck = open(os.path.join(ROOT, "benches", "model", "ptat_bias.sp")).read()
+    for fig, _, _, _ in model.RAILS:
+        assert "meas tran %s avg" % fig in deck
+
+
+# ---- the second band: the decks' band, the banks from the cells, the model line's figures ----
+BANKED = ("integ_inv", "integ_inv_gd", "integ_ni", "peak_det", "servo_ota")
+
+
+@pytest.mark.parametrize("name", BANKED)
+def test_set_band(name):
+    text = open(os.path.join(ROOT, "benches", "model", name + ".sp")).read()
+    for band in (0, 1):
+        out = model.set_band(text, band, name)
+        assert out.count(".param band = %d" % band) == 1
+        assert len(out.splitlines()) == len(text.splitlines())
+    assert model.set_band(text, 0, name) == text
+
+
+def test_set_band_refuses_a_deck_without_the_band():
+    text = open(os.path.join(ROOT, "benches", "model", "ptat_bias.sp")).read()
+    with pytest.raises(model.BenchError):
+        model.set_band(text, 1, "ptat_bias")
+
+
+def test_band_of():
+    assert model.band_of({}) == 0
+    assert model.band_of({"SIGNOFF_BAND": "0"}) == 0
+    assert model.band_of({"SIGNOFF_BAND": "1.0"}) == 1
+
+
+def test_cell_caps():
+    c = CASES["cell_caps"]
+    text = open(os.path.join(ROOT, "tests", "cases", c["file"])).read()
+    found = model.cell_caps(text)
+    assert {k: [list(x) for x in v] for k, v in found.items()} == c["expect"]
+
+
+def test_cell_caps_without_a_bank():
+    c = CASES["cell_caps"]
+    text = open(os.path.join(ROOT, "tests", "cases", c["file"])).read()
+    # integ_inv's bank switch gated by enb: then no cap on c1 is a bank, and the bench stops
+    with pytest.raises(model.BenchError):
+        model.cell_caps(text.replace("xms1 p1 bsw vss", "xms1 p1 enb vss"))
+
+
+def model_reads(p, caps, band):
+    """What the decks read in a band, from the model line's figures by the model's equations:
+    the node C_STATE/kg gains the bank, the lag its hold's and filter's banks, the droop rate
+    falls with the hold, gm/Cc and gm*rz with Cc's bank."""
+    if not band:
+        return dict(p)
+    r = dict(p)
+    for kg, bank in (("kg_inv", "c1_bank"), ("kg_ni", "c2_bank")):
+        r[kg] = model.C_STATE / (model.C_STATE / p[kg] + caps[bank])
+    r["gd"] = p["gd"] * r["kg_inv"] / p["kg_inv"]
+    k = (caps["c_hold"] + caps["c_hold_bank"] + caps["c_filt"] + caps["c_filt_bank"]) \
+        / (caps["c_hold"] + caps["c_filt"])
+    r["det_lag"] = p["det_lag"] * k
+    r["det_decay"] = p["det_decay"] * caps["c_hold"] / (caps["c_hold"] + caps["c_hold_bank"])
+    cc_total = (p["cc"] + caps["cc_bank"]) / p["cc"]
+    r["gm"] = p["gm"] / cc_total
+    r["rz"] = p["rz"] * cc_total
+    return r
+
+
+@pytest.mark.parametrize("band", [0, 1])
+def test_refer_to_band1(band):
+    c = CASES["refer"]
+    back = model.refer_to_band1(model_reads(c["band1"], c["caps"], band), c["caps"], band)
+    for k, v in c["band1"].items():
+        assert abs(back[k] / v - 1) < 1e-12, k
+
+
+def test_refer_to_band1_a_bank_larger_than_its_node():
+    c = CASES["refer"]
+    reads = dict(c["band1"], kg_inv=model.C_STATE / (0.8 * c["caps"]["c1_bank"]))
+    with pytest.raises(model.BenchError):
+        model.refer_to_band1(reads, c["caps"], 1)
 
 
 def test_missing_file(tmp_path):
@@ -285,3 +416,56 @@ def test_fit_servo_garbled_fails(tmp_path, garble):
         open(path, "w").write("\n".join(rows) + "\n")
     with pytest.raises(fb.MeasurementError):
         fb.servo_ota(str(tmp_path), log)
+
+
+# ---- loop_phase.py: each integrator's excess phase in the running loop, vk held ----
+def loop_phase():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(
+        "loop_phase", os.path.join(ROOT, "benches", "model", "loop_phase.py"))
+    lp = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(lp)
+    return lp
+
+
+@pytest.mark.parametrize("sigma, inv_c1, lag_ab", [(0.0, -0.49, 0.52), (0.5e6, 0.72, 0.54),
+                                                   (-0.5e6, -1.48, 0.52)])
+def test_loop_phase_reads_a_growing_loop(tmp_path, sigma, inv_c1, lag_ab):
+    lp = loop_phase()
+    f, vt = 9.45e6, model.vt_at(27)
+    t = grid(4e-6, 0.5e-9)
+    w = 2 * np.pi * f
+    g = math.degrees(sigma / w)
+    # phases of the copy, the state and ab as an ideal pair of integrators at s = sigma + jw
+    # would have them with these excesses: the state leads the copy by 90 - inv_c1 - g
+    ph_c1 = math.radians(90.0 - inv_c1 + g)
+    ph_ab = ph_c1 - math.radians(lag_ab)
+    env = np.exp(sigma * (t - 2.4e-6)) * (t > 1.6e-6)
+    i_ac = 5e-6 * env * np.cos(w * t + ph_c1)
+    pin = -8 * (model.I_DC - i_ac)
+    copy = model.I_DC + 5e-6 * env * np.cos(w * t)
+    vab = 1.4 + vt * np.log(1 + 0.3 * env * np.cos(w * t + ph_ab))
+    vc1 = 0.8 + vt * np.log(1 + 0.3 * env * np.cos(w * t + ph_c1))
+    ones = np.ones_like(t)
+    write(tmp_path, "loop_0.txt", [t, pin, t, 0.88 * ones, t, 0.88 * ones, t, copy, t, vab,
+                                   t, pin, t, vc1, t, 0.7 * ones])
+    r = lp.read_run(os.path.join(str(tmp_path), "loop_0.txt"), vt)
+    assert abs(r["f_mhz"] / (f * 1e-6) - 1) < 1e-4
+    assert abs(r["sigma_per_us"] - sigma * 1e-6) < 0.01
+    assert abs(r["inv_c1"] - inv_c1) < 0.02
+    assert abs(r["c1_ab_lag"] - lag_ab) < 0.02
+    assert abs(r["inv_ab"] - (inv_c1 + lag_ab)) < 0.02
+    # the two halves of the loop add up to its growth as read, whatever the split
+    g_read = math.degrees(r["sigma_per_us"] / r["f_mhz"] / (2 * np.pi))
+    assert abs(r["inv_c1"] + r["ni_c1"] - 2 * g_read) < 1e-9
+    assert abs(r["inv_ab"] + r["ni_ab"] - 2 * g_read) < 1e-9
+
+
+def test_loop_phase_without_an_envelope_fails(tmp_path):
+    lp = loop_phase()
+    t = grid(4e-6, 0.5e-9)
+    ones = np.ones_like(t)
+    write(tmp_path, "loop_0.txt", [t, -80e-6 * ones, t, ones, t, ones, t, 1e-5 * ones,
+                                   t, ones, t, ones, t, ones, t, ones])
+    with pytest.raises(ValueError):
+        lp.read_run(os.path.join(str(tmp_path), "loop_0.txt"), model.vt_at(27))

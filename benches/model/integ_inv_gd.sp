@@ -1,22 +1,37 @@
 integ_inv for the model: the damping input's current per volt and its balance
 * integ_inv's own bench with no drive, its ideal servo at 1 MHz throughout, and a step of the
 * input's DC: I_Q = 10 uA + di from tdi, so the servo moves vk until the damping current takes
-* kg*I_B*di/I_DC back out of c1. model.py reads vk and nc before the step (2.6 to 3 us) and vk
-* after it (5.6 to 6 us). Nothing here moves at 10 MHz: a 5 ns step.
-* The stand-ins' I_B and cascode rails (ib, vc0, vc1) are what ptat_bias's deck reads at the
-* same point: model.py writes them into standins.spice beside the deck.
+* kg*I_B*di/I_DC back out of c1. The servo rings for about 3 us after the release and after the
+* step (vk within 0.1 mV by 5 us and 4 us after the step at tt, slow and fast on the drawn
+* core): model.py reads vk and nc over the last microsecond before the step (6 to 7 us) and vk
+* over the last after it (11 to 12 us), and refuses a window whose halves differ by over 5% of
+* the step's move. Nothing here moves at 10 MHz: a 5 ns step.
+* The stand-ins' I_B and rails (ib; pg, pc, nc and the cascode rails vc0, vc1) are what
+* ptat_bias's deck reads at the same point: model.py writes them into standins.spice beside the
+* deck. The gate rails are sources at ptat_bias's levels: diodes on I_B in their place, and pc
+* at vdd - 1.45 V, put pg 1.7 mV, nc 0.7 mV and pc 142 mV off the running loop's at tt, where
+* integ_inv's unit-gain frequency read 0.9% low (design notes). The I_DC line stays a diode on
+* the drive's 10 uA, so that the cell's own I_DC and the drive's agree.
+* The second band (band = 1, which model.py sets from SIGNOFF_BAND): bsw at vdd, so C1's bank is
+* in; every time after the enb edge twice the first band's (model.py's windows too), and the
+* servo's integral gains and low-pass poles at half theirs.
 .include header.spice
 .include cells.spice
 .include standins.spice
-.param f0=9.6e6 amp=0 ts=100u kv=2.3e-2 wi=3e6 kv2=2.3e-3 wi2=1.26e5 tdi=3u di=0.15u
+.param band = 0
+.param sc = {band > 0.5 ? 2 : 1}
+.param f0={9.6e6/sc} amp=0 ts=100u kv=2.3e-2 wi={3e6/sc} kv2=2.3e-3 wi2={1.26e5/sc}
+.param tdi={1u + 6u*sc} di=0.15u tdr={10n*sc}
+.param tsv = {1u + 0.6u*sc} tsr = {0.2u*sc}
+* the step: 5 ns in the first band; 2 ns in the second, where at slow the bank's doubled C1 stopped
+* the deck at 10 ns and at 5 ns with a time step too small in xqx 0.13 us after the enb edge
+.csparam tq = {band > 0.5 ? 2e-9 : 5e-9}
+.csparam te = {1e-6 + 11e-6*sc}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
-ipg pgd 0 pwl(0 0 1u 0 1.1u {ib})
-xpgd pgd pgd vdd vdd sg13_hv_pmos w=8u l=2u
-vpgb pg pgd 0
-vpc pc 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vdd-1.45})
-inc vdd ncd pwl(0 0 1u 0 1.1u {ib})
-xncd ncd ncd 0 0 sg13_hv_nmos w=4u l=2u
+vpg pg 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vpg})
+vpc pc 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vpc})
+vncd ncd 0 pwl(0 0 1u 0 1.1u {vnc})
 vncb nc ncd 0
 vcas0 vcas0 0 pwl(0 0 1u 0 1.1u {vc0})
 vcas1 vcas1 0 pwl(0 0 1.05u 0 1.15u {vc1})
@@ -26,8 +41,14 @@ xqa iref iref 0 0 npn13G2 Nx=1 selft=0
 inref 0 nref pwl(0 0 1u 0 1.1u 10u)
 xmnrd nref nref 0 0 sg13_hv_nmos w=8u l=2u
 * integ_ni's copy of I_Q, sunk from the input diode
-biq in 0 i = 10u + {di}*min(max((time - {tdi})/10n, 0), 1) + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
+biq in 0 i = 10u + {di}*min(max((time - {tdi})/{tdr}, 0), 1) + (time > {ts} ? {amp}*cos(2*pi*{f0}*(time - {ts})) : 0)
+* bsw on vdd in the second band, on vss in the first: a source on bsw, even at 0 V, moved the
+* solver's steps and the first band's readings by up to 0.07% (ugf), the step's own error
+.if (band > 0.5)
+xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbrq vbrq nref vdd integ_inv
+.else
 xinv vdd 0 enb in out outi det detb vk pg pc nc vcas0 vcas1 iref vbrq vbrq nref 0 integ_inv
+.endif
 vlo outi 0 {vload}
 * detector loads, as peak_det's: 8 rppd units of 38 sq, 79 kohm, on each copy
 xrdi1 det di1 0 rppd w=0.5u l=19u b=0
@@ -48,12 +69,12 @@ xrdib7 dib6 dib7 0 rppd w=0.5u l=19u b=0
 xrdib8 dib7 0 0 rppd w=0.5u l=19u b=0
 * servo: PI on the pin's error in uA from the precharge's release, along a raised cosine; until ts at 1 MHz, then at
 * 100 kHz behind a 500 kHz second-order low-pass (30 uV of the drive left on vk)
-be e 0 v = (10u - (-i(vlo))/8)*1e6*0.5*(1 - cos(pi*min(max((time - 1.6u)/0.2u, 0), 1)))
+be e 0 v = (10u - (-i(vlo))/8)*1e6*0.5*(1 - cos(pi*min(max((time - {tsv})/{tsr}, 0), 1)))
 r1 e e1 1k
-c1 e1 0 318p
+c1 e1 0 {318p*sc}
 be1 e1b 0 v = v(e1)
 r2 e1b e2 1k
-c2 e2 0 318p
+c2 e2 0 {318p*sc}
 bef ef 0 v = time < {ts} ? v(e) : v(e2)
 bui 0 ui i = (time < {ts} ? {kv*wi} : {kv2*wi2})*v(ef)
 cui ui 0 1
@@ -65,7 +86,7 @@ bvk vk 0 v = v(ncd) + v(ui) + (time < {ts} ? {kv} : {kv2})*v(ef)
 .option sparse
 .save i(vlo) v(vk) v(ncd)
 .control
-tran 5n 6u 0 5n
+tran $&tq $&te 0 $&tq
 wrdata gd.txt i(vlo) v(vk) v(ncd)
 .endc
 .end
