@@ -3731,3 +3731,18 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     (the detector's lag, its coupling and the centring loops as note 162 gives them). Every
     corner now lies under osc's 11 us, with 1.6 us to spare at slow. The seeds that die or dip
     after the release (3, 12, 23 on the probe's draw) are the start's (start_trims), not the tail's.
+
+## The fault servo_rz on the merged tree
+
+164. **servo_rz judged on the transistors' settling at tt.** On the tree that joins note 159's
+    model balance and note 163's servo (commit e9fb807), the model bench at tt / slow / fast
+    reads model_freq 0.111 / 0.045 / 0.173%, model_settle 1.29 / 1.33 / 1.96 us and
+    model_loop_overshoot 11.52 / 8.77 / 17.97% (`signoff sim` one corner a run). With the fault
+    (servo_ota's Rz one unit, a patched copy, model and osc at tt) the model reads model_settle
+    4.25 us, within its 10 us, since its limit cycle of about 9% stays inside the row's 10% band
+    (note 159), and model_loop_overshoot reads no figure; osc on the transistors reads the
+    envelope of I drifting -3.46% and spanning 6.49% across its window, not settled, so no
+    t_env1_us. The fault now names the row env_settle_tt, env_settle at tt alone (one osc run,
+    as quad_tt carries swap_pins), which the unsettled window fails; the model's rows judge the
+    model, not this fault. The model bench's fault run (about 5 CPU-minutes) gives way to one osc
+    run at tt (about 2.5).
