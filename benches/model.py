@@ -5,14 +5,16 @@ corner, against the transistors on frequency.
 Run by signoff as a command bench, once a corner, from the project's root, with
 $SIGNOFF_HEADER (the kit's libraries at the corner, .temp, .param vdd and vload), $SIGNOFF_NETLIST
 (the five leaf cells, the drawn ones extracted) and $SIGNOFF_DIR. In $SIGNOFF_DIR it
-1. runs the block decks of benches/model/, each in its own folder, and reads the model's
+1. runs the transistors (top/evlogq.spice over the same cells) from an enable edge and
+   measures their frequency over whole cycles of pin I, f_tr;
+2. runs the block decks of benches/model/, each in its own folder, and reads the model's
    parameters from them: ptat_bias first (through benches/model/fit_blocks.py), whose I_B and
-   cascode rails the integrator decks then take as their stand-ins; integ_inv, integ_inv_gd and
-   integ_ni (read here); peak_det and servo_ota (fit_blocks.py);
-2. compiles models/evlogq.va with OpenVAF and writes the parameters as model_params.spice, one
-   .model line (the records read it);
-3. runs the model from an enable edge, and the transistors (top/evlogq.spice over the same
-   cells) from theirs, and measures the frequency of each over whole cycles of pin I;
+   rails the integrator decks then take as their stand-ins; integ_inv, integ_inv_gd and
+   integ_ni (read here), the two driven at f_tr, so that each reads its phase at the macro's own
+   frequency; peak_det and servo_ota (fit_blocks.py);
+3. compiles models/evlogq.va with OpenVAF, writes the parameters as model_params.spice, one
+   .model line (the records read it), runs the model from an enable edge and measures its
+   frequency as the transistors';
 4. prints freq_err_pct (model against transistors), the two frequencies, the model's settling
    and loop overshoot, and every parameter.
 It runs in the band that SIGNOFF_BAND names (0, the first, unless set): in the second band each
@@ -312,8 +314,12 @@ def state_fundamental(tu, v, vt, f):
     return fundamental_drift(tu, i, f)
 
 
-# ---- integrators: their decks drive at F_DRIVE with AMP about I_DC = 10 uA ----
+# ---- integrators: their decks drive at the macro's frequency (drive.spice, fdrive) with AMP
+# about I_DC = 10 uA. Driven at 9.6 MHz at every corner, integ_inv read its phase 0.50 deg under
+# the running loop's at fast (11.4 MHz), where the two agree at the loop's own frequency; F_DRIVE
+# is the first band's frequency at tt, the tests' drive ----
 F_DRIVE = 9.6e6
+F_DRIVE_RANGE = (2e6, 20e6)
 AMP = 5e-6
 I_DC = 10e-6
 T_DRIVE = 4.5e-6
@@ -327,19 +333,27 @@ def stretched(t, sc):
     return T_EN + sc * (t - T_EN)
 
 
-def drive_window(folder, name, block, sc=1.0):
-    """A deck's waveforms, their time, and the grid of whole drive cycles from T_READ (both
-    stretched by sc, the drive at F_DRIVE/sc)."""
+def drive(f):
+    """The AC integrator decks' drive.spice: their drive's frequency."""
+    if not F_DRIVE_RANGE[0] < f < F_DRIVE_RANGE[1]:
+        raise BenchError("a drive at %.4g Hz, outside %g to %g" % ((f,) + F_DRIVE_RANGE))
+    return ".param fdrive=%.7g\n" % f
+
+
+def drive_window(folder, name, block, sc=1.0, f_dr=None):
+    """A deck's waveforms, their time, and the grid of whole drive cycles from T_READ (stretched
+    by sc), the drive at f_dr (F_DRIVE/sc unless given)."""
     d = load(folder, name)
-    tu, n = whole_cycles(d[:, 0], F_DRIVE / sc, stretched(T_READ, sc))
+    f_dr = F_DRIVE / sc if f_dr is None else f_dr
+    tu, n = whole_cycles(d[:, 0], f_dr, stretched(T_READ, sc))
     if tu is None:
         raise BenchError("%s: only %d cycles" % (block, n))
     return d, d[:, 0], tu
 
 
-def fit_integ_inv(folder, temp, ib, sc=1.0):
-    d, t, tu = drive_window(folder, "inv.txt", "integ_inv", sc)
-    f_dr = F_DRIVE / sc
+def fit_integ_inv(folder, temp, ib, sc=1.0, f_dr=None):
+    f_dr = F_DRIVE / sc if f_dr is None else f_dr
+    d, t, tu = drive_window(folder, "inv.txt", "integ_inv", sc, f_dr)
     # the pin sinks 8*(2*I_DC - I_I): the state's AC is the pin's over 8 (the state node's own
     # voltage is not a log of I_I: its follower's emitter does not sit at vss)
     a_pin = fundamental_drift(tu, -np.interp(tu, t, d[:, 1]) / 8, f_dr)[0]
@@ -407,9 +421,9 @@ def fit_integ_inv_gd(folder, temp, ib, kg_inv, sc=1.0):
     return {"gd": gd, "vk0": vk_a}, {"vk_step_mv": dvk * 1e3, "vk0_nc_mv": (vk_a - nc) * 1e3}
 
 
-def fit_integ_ni(folder, temp, ib, sc=1.0):
-    d, t, tu = drive_window(folder, "ni.txt", "integ_ni", sc)
-    f_dr = F_DRIVE / sc
+def fit_integ_ni(folder, temp, ib, sc=1.0, f_dr=None):
+    f_dr = F_DRIVE / sc if f_dr is None else f_dr
+    d, t, tu = drive_window(folder, "ni.txt", "integ_ni", sc, f_dr)
     ph_i = math.degrees(-2 * math.pi * f_dr * stretched(T_DRIVE, sc))
     vt = vt_at(temp)
     # the copy into integ_inv: current from the 2*I_DC diode into 'out', -I_Q's AC
@@ -566,6 +580,15 @@ def main():
 
     params, shown = {}, {}
 
+    # the transistors, over the same cells, first: the integrator decks drive at their frequency
+    folder, _ = run_deck("transistors", TR_DECK % {
+        "top": os.path.join(ROOT, "top", "evlogq.spice"), "band": band,
+        "dt": "%g" % (1e-9 * sc), "t_end": "%g" % stretched(6.5e-6, sc)},
+        header, netlist, work, minutes=40)
+    d = load(folder, "tr.txt")
+    f_tr = zero_cross_freq(d[:, 0], -d[:, 1], stretched(3e-6, sc), stretched(6.5e-6, sc),
+                           "transistors")
+
     # the capacitors that the model takes from the cells, both bands' in either band
     with open(netlist) as f:
         caps = kit_caps(cell_caps(f.read()), header, work)
@@ -593,15 +616,16 @@ def main():
 
     def integ(name):
         return run_deck(name, deck_text("benches/model/%s.sp" % name, band), header, netlist,
-                        work, files={"standins.spice": stand_ins(ib, rails)})[0]
+                        work, files={"standins.spice": stand_ins(ib, rails),
+                                     "drive.spice": drive(f_tr)})[0]
 
-    p, s_ = fit_integ_inv(integ("integ_inv"), temp, ib, sc)
+    p, s_ = fit_integ_inv(integ("integ_inv"), temp, ib, sc, f_tr)
     params.update(p)
     shown.update(s_)
     p, s_ = fit_integ_inv_gd(integ("integ_inv_gd"), temp, ib, params["kg_inv"], sc)
     params.update(p)
     shown.update(s_)
-    p, s_ = fit_integ_ni(integ("integ_ni"), temp, ib, sc)
+    p, s_ = fit_integ_ni(integ("integ_ni"), temp, ib, sc, f_tr)
     params.update(p)
     shown.update(s_)
     block("peak_det")
@@ -677,15 +701,6 @@ def main():
         # an envelope that never settles has no overshoot to read: the row reads no figure
         over = None
         print("model.py: the iamp step's overshoot: %s" % e, file=sys.stderr)
-
-    # the transistors, over the same cells
-    folder, _ = run_deck("transistors", TR_DECK % {
-        "top": os.path.join(ROOT, "top", "evlogq.spice"), "band": band,
-        "dt": "%g" % (1e-9 * sc), "t_end": "%g" % stretched(6.5e-6, sc)},
-        header, netlist, work, minutes=40)
-    d = load(folder, "tr.txt")
-    f_tr = zero_cross_freq(d[:, 0], -d[:, 1], stretched(3e-6, sc), stretched(6.5e-6, sc),
-                           "transistors")
 
     print("freq_err_pct = %.4g" % abs(100.0 * (f_model - f_tr) / f_tr))
     print("freq_err_signed_pct = %.4g" % (100.0 * (f_model - f_tr) / f_tr))

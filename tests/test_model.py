@@ -77,15 +77,17 @@ def write(folder, name, cols):
 
 
 def band_times(c):
-    """sc, the drive's frequency and its start in the case's band (the second's stretched)."""
+    """sc, the drive's frequency and its start in the case's band (the second's stretched); the
+    drive at the case's f_drive_mhz where it names one, as model.py drives at the macro's."""
     sc = 2.0 if c.get("band") else 1.0
-    return sc, model.F_DRIVE / sc, model.stretched(model.T_DRIVE, sc)
+    f_dr = c["f_drive_mhz"] * 1e6 if "f_drive_mhz" in c else model.F_DRIVE / sc
+    return sc, f_dr, model.stretched(model.T_DRIVE, sc)
 
 
 @pytest.mark.parametrize("c", CASES["integ_inv"])
 def test_fit_integ_inv(tmp_path, c):
     sc, f_dr, t_dr = band_times(c)
-    t = grid(model.stretched(7.7e-6, sc), 0.5e-9 * sc)
+    t = grid(model.stretched(8.4e-6, sc), 0.5e-9 * sc)
     w = 2 * np.pi * f_dr
     a = model.AMP * c["ugf_mhz"] * 1e6 / f_dr
     # I_Q = I_DC + AMP*cos(w(t - T_DRIVE)); the inverting integrator's state leads it by 90
@@ -101,7 +103,7 @@ def test_fit_integ_inv(tmp_path, c):
     vk = np.full_like(t, 0.7737)
     write(tmp_path, "inv.txt", [t, pin, t, model.I_DC - 0.96 * ac, t, model.I_DC + 0.96 * ac,
                                 t, out, t, vk])
-    p, s = model.fit_integ_inv(str(tmp_path), c["temp"], IB[c["vdd"]], sc)
+    p, s = model.fit_integ_inv(str(tmp_path), c["temp"], IB[c["vdd"]], sc, f_dr)
     assert abs(s["ugf_inv_mhz"] / c["ugf_mhz"] - 1) < 1e-3
     kg = 2 * math.pi * c["ugf_mhz"] * 1e6 * model.C_STATE * model.vt_at(c["temp"]) \
         / IB[c["vdd"]]
@@ -130,7 +132,7 @@ def test_fundamental_drift():
 @pytest.mark.parametrize("c", CASES["integ_ni"])
 def test_fit_integ_ni(tmp_path, c):
     sc, f_dr, t_dr = band_times(c)
-    t = grid(model.stretched(7.7e-6, sc), 0.5e-9 * sc)
+    t = grid(model.stretched(8.4e-6, sc), 0.5e-9 * sc)
     w = 2 * np.pi * f_dr
     a = model.AMP * c["ugf_mhz"] * 1e6 / f_dr
     ph = w * (t - t_dr)
@@ -145,7 +147,7 @@ def test_fit_integ_ni(tmp_path, c):
     ac = iq - model.I_DC
     write(tmp_path, "ni.txt", [t, -iq, t, vc2, t, -8 * (2 * model.I_DC - iq),
                                t, model.I_DC - 1.02 * ac, t, model.I_DC + 1.02 * ac, t, vin])
-    p, s = model.fit_integ_ni(str(tmp_path), c["temp"], IB[c["vdd"]], sc)
+    p, s = model.fit_integ_ni(str(tmp_path), c["temp"], IB[c["vdd"]], sc, f_dr)
     assert abs(s["ugf_ni_mhz"] / c["ugf_mhz"] - 1) < 1e-3
     assert abs(p["phi_ni"] - c["excess_deg"]) < 0.01
     assert abs(s["excess_ni_state_deg"] - c["excess_deg"]) < 0.05
@@ -175,6 +177,17 @@ def test_fit_integ_inv_gd(tmp_path, c):
     assert abs(p["gd"] / gd - 1) < 1e-6
     assert abs(p["vk0"] - c["vk_a"]) < 1e-9
     assert abs(s["vk0_nc_mv"] - (c["vk_a"] - c["nc"]) * 1e3) < 1e-6
+
+
+def test_drive():
+    assert model.drive(11.399e6) == ".param fdrive=1.1399e+07\n"
+    for f in (1e6, 25e6):
+        with pytest.raises(model.BenchError):
+            model.drive(f)
+    # the two AC decks drive at fdrive from drive.spice, which model.py writes beside them
+    for name in ("integ_inv", "integ_ni"):
+        deck = open(os.path.join(ROOT, "benches", "model", name + ".sp")).read()
+        assert ".include drive.spice" in deck and ".param f0={fdrive}" in deck
 
 
 def test_integ_inv_gd_deck_reads_after_settling():

@@ -1,8 +1,9 @@
 integ_inv for the model: gain per unit bias
 * integ_inv's own bench (the inverting integrator's unity-gain frequency) with its drive and
 * servo, shortened: the drive from ts = 4.5 us, and model.py reads the fundamental of the x8
-* pin over the whole cycles from 5.5 us. At tt it reads 9.250 MHz, where the full bench reads
-* 9.263 from 8 us at a 0.5 ns step; the 1 ns step here reads 0.07% under 0.5 ns.
+* pin over the whole cycles from 5.5 us to 8.4 us (22 at slow's 7.9 MHz). At tt, driven at
+* 9.6 MHz, it read 9.250 MHz, where the full bench reads 9.263 from 8 us at a 0.5 ns step; the
+* 1 ns step here reads 0.07% under 0.5 ns.
 * The stand-ins' I_B and rails (ib; pg, pc, nc and the cascode rails vc0, vc1) are what
 * ptat_bias's deck reads at the same point: model.py writes them into standins.spice beside the
 * deck. The gate rails are sources at ptat_bias's levels: diodes on I_B in their place, and pc
@@ -10,18 +11,22 @@ integ_inv for the model: gain per unit bias
 * integ_inv's unit-gain frequency read 0.9% low (design notes). The I_DC line stays a diode on
 * the drive's 10 uA, so that the cell's own I_DC and the drive's agree.
 * The second band (band = 1, which model.py sets from SIGNOFF_BAND): bsw at vdd, so C1's bank is
-* in; every time after the enb edge twice the first band's at twice the step, the drive at half
-* the frequency and the servo's integral gains and low-pass poles at half theirs, so that the
-* servo meets the cell's halved gain as it does in the first band.
+* in; every time after the enb edge twice the first band's at twice the step, and the servo's
+* integral gains and low-pass poles at half theirs, so that the servo meets the cell's halved
+* gain as it does in the first band. The drive runs at the macro's own frequency at the corner
+* and band (drive.spice, from the transistors' run): at 9.6 MHz at fast, where the loop runs at
+* 11.4 MHz, the phase read 0.50 deg under the running loop's at c1 (design notes).
 .include header.spice
 .include cells.spice
 .include standins.spice
+* the drive at the macro's frequency at this corner and band, the transistors' (model.py)
+.include drive.spice
 .param band = 0
 .param sc = {band > 0.5 ? 2 : 1}
-.param f0={9.6e6/sc} amp=5u ts={1u + 3.5u*sc} kv=2.3e-2 wi={3e6/sc} kv2=6.9e-3 wi2={3.78e5/sc}
+.param f0={fdrive} amp=5u ts={1u + 3.5u*sc} kv=2.3e-2 wi={3e6/sc} kv2=6.9e-3 wi2={3.78e5/sc}
 .param tsv = {1u + 0.6u*sc} tsr = {0.2u*sc}
 .csparam tq = {1e-9*sc}
-.csparam te = {1e-6 + 6.7e-6*sc}
+.csparam te = {1e-6 + 7.4e-6*sc}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
 vpg pg 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vpg})

@@ -1,10 +1,10 @@
 integ_ni for the model: gain per unit bias and excess phase
 * integ_ni's own bench (its damping angle) with the same log-domain drive and DC servo,
-* shortened: the drive from ts = 4.5 us, read over the whole cycles from 5.5 us. model.py takes the
-* fundamental of the copy that drives integ_inv in the macro (i(vmo), sunk from the 2*I_DC diode)
-* and of the state V(c2) against integ_ni's own input V(in), which in the macro is integ_inv's
-* out (the drive's diodes xq1 and xq2 lag the drive by about 0.6 deg at tt). The 1 ns step
-* reads the copy's gain 0.1% and its phase 0.01 deg under a 0.5 ns step at tt.
+* shortened: the drive from ts = 4.5 us, read over the whole cycles from 5.5 us to 8.4 us.
+* model.py takes the fundamental of the copy that drives integ_inv in the macro (i(vmo), sunk
+* from the 2*I_DC diode) and of the state V(c2) against integ_ni's own input V(in), which in the
+* macro is integ_inv's out (the drive's diodes xq1 and xq2 lag the drive by about 0.6 deg at
+* tt). The 1 ns step reads the copy's gain 0.1% and its phase 0.01 deg under a 0.5 ns step at tt.
 * The stand-ins' I_B and rails (ib; pg, pc, nc and the cascode rails vc0, vc1) are what
 * ptat_bias's deck reads at the same point: model.py writes them into standins.spice beside the
 * deck. The gate rails are sources at ptat_bias's levels: diodes on I_B in their place, and pc
@@ -13,16 +13,19 @@ integ_ni for the model: gain per unit bias and excess phase
 * the drive's 10 uA, so that the cell's own I_DC and the drive's agree.
 * The second band (band = 1, which model.py sets from SIGNOFF_BAND): bsw at vdd, so C2's bank and
 * the kick cap's are in; every time after the enb edge twice the first band's at twice the step,
-* the drive at half the frequency and the servo's integral gains and low-pass poles at half theirs.
+* and the servo's integral gains and low-pass poles at half theirs. The drive runs at the
+* macro's own frequency at the corner and band (drive.spice, from the transistors' run).
 .include header.spice
 .include cells.spice
 .include standins.spice
+* the drive at the macro's frequency at this corner and band, the transistors' (model.py)
+.include drive.spice
 .param band = 0
 .param sc = {band > 0.5 ? 2 : 1}
-.param f0={9.6e6/sc} amp=5u ts={1u + 3.5u*sc} kp=0.011 wi={1.26e5/sc} kp0=0.1 wi0={1e6/sc}
+.param f0={fdrive} amp=5u ts={1u + 3.5u*sc} kp=0.011 wi={1.26e5/sc} kp0=0.1 wi0={1e6/sc}
 .param tsv = {1u + 0.6u*sc} tsr = {0.2u*sc}
 .csparam tq = {1e-9*sc}
-.csparam te = {1e-6 + 6.7e-6*sc}
+.csparam te = {1e-6 + 7.4e-6*sc}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven enb 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
 vpg pg 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.1u {vpg})
