@@ -49,18 +49,18 @@ module evlogq(vdd, vss, en, band, iamp, ioi, ioq);
     parameter real c1_bank = 4.764e-12 from [0:inf); // F
     parameter real c2_bank = 4.803e-12 from [0:inf); // F
     // the block decks' values at tt; benches/model.py passes each corner's
-    parameter real kg_inv = 0.9415 from (0:inf);
-    parameter real kg_ni = 0.9657 from (0:inf);
+    parameter real kg_inv = 0.9412 from (0:inf);
+    parameter real kg_ni = 0.9656 from (0:inf);
     // each integrator's phase error at f0 beyond the ideal 90 deg, as its block deck reads it
     // on the signal the other integrator takes (integ_inv's out, integ_ni's copy), integ_ni's
     // against its own input: positive, a lag, an excess phase that grows the loop
-    parameter real phi_inv = 2.054;            // deg
-    parameter real phi_ni = 0.0895;             // deg
+    parameter real phi_inv = 2.026;            // deg
+    parameter real phi_ni = 0.0799;             // deg
 
     // damping input of integ_inv, current into c1: -gd*(vk - vk0), limited to +-I_B/4, gd in
     // the model's terms (against kg_inv*I_B/I_DC); vk0 balances integ_inv alone at DC, both
     // read once the deck's servo has settled
-    parameter real gd = 2.641e-06 from (0:inf); // A/V
+    parameter real gd = 2.640e-06 from (0:inf); // A/V
     parameter real vk0 = 0.7798;               // V
 
     // peak_det: vpk - vref = det_gain*ln(A/(det_ref*I_DC)) of the crest A, through a hold.

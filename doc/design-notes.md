@@ -3405,9 +3405,10 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
       step at 7 us, vk settles within 0.1 mV by 5 us and 4 us after the step at each corner and
       in the second band, and reads vk0 0.7737 V (0.7898 in the ringing) and a move of -41.65
       mV (-56.85), so gd 2.623 uA/V (1.922); slow -32.43 mV (-33.40), fast -53.12 mV (-84.10).
-      It is linear: a step of -0.9 uA moves vk by 6 times -41.54 mV at tt (-52.86 per 0.15 uA at
-      fast, -32.45 at slow), over vk0 to vk0 + 317 mV. (2) integ_inv's phase was fitted over a
-      mean that drifted 2 uA in the read window (the deck's servo at 100 kHz): 2.539 deg plain,
+      It is linear: steps of -0.45 and -0.9 uA move vk by +124.5 and +249.3 mV at tt, -41.5 mV
+      per +0.15 uA as the step itself (-52.86 at fast, -32.45 at slow), up to vk0 + 317 mV.
+      (2) integ_inv's phase was fitted over a mean that drifted 2 uA in the read window (the
+      deck's servo at 100 kHz): 2.539 deg plain,
       2.173 beside a straight line; with the servo at 300 kHz the mean drifts 0.5 uA and reads
       2.320 / 2.238 (500 kHz: 2.320 / 2.203). (3) integ_ni's phase was read against the drive,
       two diodes upstream of integ_ni's input (the drive's log on n1 and its follower in q2's
@@ -3434,34 +3435,45 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
       integ_ni's input on ab (0.19 deg), and the damping 6% steeper at f0 than at DC. With all
       of ptat_bias's rails held by ideal sources at the loop's own means the loop's excess moves
       0.07 / 0.06 / 0.08 deg at tt / slow / fast (their ripple, 0.6 to 4 mV p-p on pg, 3 to 8 on
-      pc, 9 to 13 on vcas0, does not set the balance); with integ_inv's input driven by an ideal
-      copy of integ_ni's current, 0.003 deg at tt and 0.001 at fast.
-    - The mend (commits f061792 and 99f0bc5): integ_inv_gd reads over 6 to 7 and 11 to 12 us
-      and refuses a window whose halves differ by more than 5% of the move; integ_inv's deck
-      servo at 300 kHz, its fits beside a straight line; integ_ni's phase against V(in); the
-      integrator decks' pg, pc and nc at the levels ptat_bias's deck reads (pg_1, pc_1, nc_1).
-      The model then reads, at tt / slow / fast: vk 0.886 / 0.915 / 0.845 V against the
-      transistors' 0.886 / 0.917 / 0.869 (f061792 alone: 0.888 / 0.937 / 0.840); model_freq
-      0.110 / 0.035 / 0.174% (f_model 9.4441 / 7.9155 / 11.419 against 9.4337 / 7.9127 / 11.399
-      MHz); model_settle 1.40 / 1.33 / 2.31 us (t_env1 6.16 / 6.00 / 5.20); the loop overshoot
-      12.60 / 10.61 / 16.84%; the decks' vk0 0.7798 / 0.8383 / 0.7247 V, gd 2.641 / 2.197 / 3.157
-      uA/V, phi_inv 2.054 / 1.849 / 1.887 deg, phi_ni 0.090 / 0.134 / 0.018 deg. The second band:
-      model_freq_band2 0.432 / 0.371 / 0.624% (f_model 4.8186 / 4.0243 / 5.8504 against 4.7978 /
-      4.0094 / 5.8141 MHz), vk 0.851 / 0.891 / 0.795 V; the plant in the second band at tt
-      (servo_ac --at band=1) balances at nc - 29.23 mV, 0.852 V, with dsigma/dvk -5.703 per
-      V.us. The model's settling after en is now near its preset, so t_env10 falls from 6.93 to
-      1.40 us at tt; the loop overshoot after the iamp step (12.6% against the transistors'
-      0.32% in loopstep) did not hang on the balance.
-    - Still off: at fast the model sits 24 mV under the transistors. In the loop at fast
-      integ_inv reads 0.117 and -0.678 deg (at ab) at nc + 4 and + 50 mV, 17.28 deg/V against
-      the model's 15.97; carried to vk0 (0.7247 V) 2.465 deg at ab against the deck's 1.887 at
-      its unloaded out, 0.22 of it integ_ni's input on ab (c1 to ab 0.515 against 0.298) and the
-      rest at c1; integ_ni reads 0.096 deg from ab against its deck's 0.018. At slow the loop
-      reads 28.27 deg/V against 26.00, and the two differ by 2 mV.
-    - servo_rz. With the balance right, the fault's envelope is a limit cycle of about 8 us and
-      9% (crests 38.1 to 47.7 uA before the step), and model_settle reads 5.53 us on a patched
-      copy at tt (12.47 on commit f061792): within the row's 10 us, so the fault no longer fails
-      it. The transistors agree: osc at tt on the same patched copy reads a limit cycle of
-      about 8 us and 8% (crests 38.0 to 45.7 uA from 3 to 17 us, no settled window), so a 10%
-      band cannot catch this fault on either. model_loop_overshoot reads no figure under it
-      (the envelope still drifts 1.92 uA at the run's end), so that row fails.
+      pc, 9 to 13 on vcas0, does not set the balance), and with the decks' stand-ins of (4) in
+      their place it reads 0.19 / -0.15 / 0.41 deg less (their levels do); with integ_inv's
+      input driven by an ideal copy of integ_ni's current, 0.003 deg at tt and 0.001 at fast.
+    - The drive's frequency. The AC decks drove at 9.6 MHz at every corner. At fast, with vk at
+      nc + 4 mV, integ_inv's deck (its input DC lowered 0.384 uA so that its servo holds vk at
+      0.8602 V) read -0.802 deg from the copy to c1, where the loop with integ_ni's input
+      behind an ideal follower of ab (so ab unloaded, as in the deck) reads -0.306; driven at
+      the loop's 11.399 MHz the deck reads -0.302 there, and c1 to out 0.182 against that
+      loop's 0.192. The follower itself takes 0.19 deg of the loop's excess at tt and 0.21 at
+      fast (c1 to ab 0.523 and 0.515 loaded, 0.196 and 0.192 behind it): integ_ni's input on ab.
+    - The mend, three commits, the model's vk at tt / slow / fast after each against the
+      transistors' 0.886 / 0.917 / 0.869 V: integ_inv_gd read over 6 to 7 and 11 to 12 us
+      (refusing a window whose halves differ by more than 5% of the move), integ_inv's deck
+      servo at 300 kHz and its fits beside a straight line, integ_ni's phase against V(in)
+      (commit f061792: 0.888 / 0.937 / 0.840 V); the integrator decks' pg, pc and nc at the
+      levels ptat_bias's deck reads, pg_1, pc_1 and nc_1 (99f0bc5: 0.886 / 0.915 / 0.845 V;
+      model_freq 0.110 / 0.035 / 0.174%); integ_inv's and integ_ni's decks driven at the
+      transistors' frequency, the transistors run first, the decks to 8.4 us for 20 whole cycles
+      at slow (77ec6ab: 0.884 / 0.912 / 0.871 V). On commit 77ec6ab: model_freq 0.094 / 0.029
+      / 0.194% (f_model 9.4426 / 7.9104 / 11.421 against 9.4337 / 7.9127 / 11.399 MHz),
+      model_settle 1.40 / 1.33 / 1.43 us (t_env1 5.74 / 2.46 / 6.51), the loop overshoot 12.51 /
+      10.92 / 17.03%; the decks' vk0 0.7798 / 0.8383 / 0.7247 V, gd 2.640 / 2.193 / 3.158 uA/V,
+      phi_inv 2.026 / 1.850 / 2.131 deg, phi_ni 0.080 / 0.042 / 0.183 deg. The second band:
+      model_freq_band2 0.451% at tt (f_model 4.8195 against 4.7978 MHz; 0.344 / 0.682% at slow
+      / fast), vk 0.848 V against the plant's balance there, nc - 29.23 mV = 0.852 V (servo_ac
+      --at band=1 at tt, dsigma/dvk -5.703 per V.us). The model's settling after en is now near its
+      preset, so t_env10 falls from 6.93 to 1.40 us at tt; the loop overshoot after the iamp
+      step (12.5% at tt against the transistors' 0.32% in loopstep) did not move with the
+      balance, and what sets it is not found.
+    - What the decks still leave out: integ_ni's input on ab (about 0.2 deg of the loop's
+      excess), and the damping 6 to 9% steeper at f0 than at DC (21.58 / 28.27 / 17.28 deg/V
+      in the loop against the model's 20.36 / 26.00 / 15.97); at the balance the two offset
+      to within 6 mV at each corner.
+    - servo_rz. With the balance right, the fault's envelope is a limit cycle of about 8 us
+      (crests 38.2 to 47.4 uA from 3 to 25 us about a final 41.8 uA), and model_settle reads
+      5.63 us on a patched copy of commit 77ec6ab at tt (5.53 on 99f0bc5, 12.47 on f061792):
+      within the row's 10 us, so the fault no longer fails it. The transistors agree: osc at tt
+      on a patched copy of 99f0bc5 reads a limit cycle of about 8 us and 8% (crests 38.0 to
+      45.7 uA from 3 to 17 us, no settled window), so a 10% band cannot catch this fault on
+      either. model_loop_overshoot reads no figure under it (the envelope still drifts at the
+      run's end), so that row fails.
+    - Pending: model_balance and band2:spec:model_freq_band2 come off the list, both met.
