@@ -79,12 +79,10 @@ continuous in time (ddt on capacitors only), as OpenVAF requires. The command be
 corner's netlist (benches/model/: integ_inv, integ_inv_gd, integ_ni, ptat_bias, peak_det,
 servo_ota; the integrators extracted), compiles the model with OpenVAF, runs it and the
 transistors' frequency, and prints model.freq_err_pct, the model's settling after en and its
-overshoot after loopstep's iamp step. The model holds the first band only (its pins are vdd vss
-en iamp ioi ioq; the band pin is tied low in the transistor deck): a two-band model was built
-and runs on the schematic (commit b3331fc), but on the drawn core its run stopped at the en edge,
-so it was taken back and the second band's model is pending (design note 138). The results table gives its figures. The model's loop
-settles with vk about 70 mV above the transistors' at tt, so its settling after en is its own,
-not the circuit's (pending as model_balance). `make records` runs the long records on the model
+overshoot after loopstep's iamp step. It holds both bands (its pins are vdd vss en band iamp ioi
+ioq; each band's capacitors from the cells at the corner), and its servo carries the doublet of
+servo_ota's lead on Gm (design notes 157 and 159). Its loop balances within a few mV of the
+transistors' vk (design note 159). The results table gives its figures. `make records` runs the long records on the model
 (amplitude settling over iamp steps, a spectrum of over 2,000 cycles, frequency over temperature
 and supply) and writes doc/records.md.
 
