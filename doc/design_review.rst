@@ -450,8 +450,8 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - R41
      - Under mismatch f0, the swings and Q/I follow single-unit draws (about 13%, 14% and 19% at one sigma).
      - margin (beyond the specification)
-     - Not built yet.
-     - the datasheet's spreads table (f0, swings, Q/I over 30 seeds). open.
+     - Not built yet: no unit of the gain path, the pin stages or the I_DC line is split or enlarged for it.
+     - the spreads over CI's 30 seeds of commit f947f40 (`make spreads`, the datasheet's table): f0 7.69 to 11.59 MHz (ln f0 0.104 at one sigma, 27 seeds read), the half swing of I 19.8 to 60.6 uA (9.7 at one sigma), Q's swing over I's 0.737 to 1.849 (0.259), THD of Q up to 2.85% and vk 0.811 to 0.955 V (35 mV at one sigma). open.
    * - R42
      - Neither release move alone lands near the balance without breaking another row: a centring phase of three trim time constants delays every start by 1.1 to 1.7 us.
      - fails env_settle
@@ -476,7 +476,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - Both bands whole do not fit CI (about 265 CPU-minutes against 200).
      - fails CI's time
      - Built in part: quad_mismatch's seeds at the locked 2 ns step; signoff/ holds what CI runs, with the second band's rows at tt on osc in signoff/evlogq.toml, and the design configurations (band2.toml, loop.toml, budget.toml, block_*.toml) stand in design/ (design note 158).
-     - .ci/run's printed minutes (design note 149); the second band's osc run at tt costs 2.6 CPU-minutes (design note 158). open (pending ci_cpu, pilot_band_2).
+     - .ci/run's printed minutes (design note 149); the second band's osc run at tt costs 2.6 CPU-minutes (design note 158); CI's run of commit 24fce1a, with it: 188.6 CPU-minutes, 29 wall minutes, 101.9 seed units (design note 165). open (pending ci_cpu, pilot_band_2).
    * - P1
      - The headroom that binds at slow is vcas1's chain (regulation lost under about 2.46 V, R5's 0.3 V floor at about 2.31 V), not two Vbe and a cascoded P source (2.2 V): the window for the off level at slow is 0.19 V.
      - margin

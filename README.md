@@ -119,57 +119,57 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 
 ## Results
 
-From the clean clone's `.ci/run` of commit f9a5940 (SIGNOFF OPEN, every miss pending; its rerun
-as commit ae7e5ec, the same figures, 28 wall and 182.1 CPU-minutes; design notes 156 and 160), in
-the first band, integ_ni and integ_inv extracted and the other blocks on their schematics with
-wire loads; figures in brackets are from corners that the row does not name.
+From the clean clone's `.ci/run` of commit 24fce1a (rc 0, SIGNOFF OPEN, every miss pending; 29 wall
+and 188.6 CPU-minutes; design note 165), in the first band, integ_ni and integ_inv extracted and
+the other blocks on their schematics with wire loads; figures in brackets are from corners that
+the row does not name.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | freq, freq_tt | 7.5 to 12.5 MHz | 9.432 | 7.907 | 11.41 | met |
-| freq_tempco | ≤ 4 % | 2.018 | 2.332 | 1.835 | met |
-| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.243, 9.559 | 7.605, 7.910 | 11.40, 11.75 | met |
-| thd_i, thd_q | ≤ 1 % | 0.321, 0.488 | 0.263, 0.188 | 0.643, 0.778 | met |
+| freq_tempco | ≤ 4 % | 2.025 | 2.350 | 1.835 | met |
+| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.243, 9.560 | 7.603, 7.911 | 11.40, 11.75 | met |
+| thd_i, thd_q | ≤ 1 % | 0.322, 0.488 | 0.259, 0.187 | 0.643, 0.778 | met |
 | quad, quad_tt | ≤ 2 deg | 0.183 | 0.092 | 0.358 | met |
-| quad_mismatch | ≤ 2 deg, 30 seeds at a 2 ns step | 23 of 30 seeds read a figure, all within 2 deg (0.02 to 0.54 deg); the seven others fail on time: seed 3 falls to 0.03 of final after the release and is within 1% only 14.6 us after en, seed 12 16.6 us after en, five drift 1.1 to 2.6% on the slow tail (design note 156) | | | pending (three attempts on an earlier revision; every netlist change redraws the seeds) |
-| peak_i, peak_q | 34 to 46 uA | 42.10, 42.88 | 41.67, 42.41 | 43.05, 43.89 | met |
-| thd_i_fast_1v0, thd_q_fast_1v0: fast with both pins at 1.0 V | ≤ 1 % |  |  | 0.629, 0.828 | met |
+| quad_mismatch | ≤ 2 deg, 30 seeds at a 2 ns step | 27 of 30 seeds read a figure, all within 2 deg (0.024 to 0.741 deg); the three others fail on time: seeds 3 and 23 dip to 0.01 and 0.10 of final after the release and are within 1% 14.4 and 12.2 us after en, seed 12 at 14.0 us (design note 165) | | | pending (the start's: start_trims; every netlist change redraws the seeds) |
+| peak_i, peak_q | 34 to 46 uA | 42.10, 42.87 | 41.66, 42.40 | 43.03, 43.88 | met |
+| thd_i_fast_1v0, thd_q_fast_1v0: fast with both pins at 1.0 V | ≤ 1 % |  |  | 0.629, 0.827 | met |
 | quad_fast_1v0 | ≤ 2 deg |  |  | 0.349 | met |
-| peak_i_fast_1v0, peak_q_fast_1v0 | 34 to 46 uA |  |  | 42.82, 43.67 | met |
-| thd_i_slow_1v6, thd_q_slow_1v6: slow with both pins at 1.6 V | ≤ 1 % |  | 0.262, 0.186 |  | met |
+| peak_i_fast_1v0, peak_q_fast_1v0 | 34 to 46 uA |  |  | 42.81, 43.65 | met |
+| thd_i_slow_1v6, thd_q_slow_1v6: slow with both pins at 1.6 V | ≤ 1 % |  | 0.259, 0.185 |  | met |
 | quad_slow_1v6 | ≤ 2 deg |  | 0.094 |  | met |
-| peak_i_slow_1v6, peak_q_slow_1v6 | 34 to 46 uA |  | 41.80, 42.54 |  | met |
-| env_settle (R23) | ≤ 7 us | 4.62 | 5.40 | 6.10 | met |
-| vk_ripple (R25) | ≤ 6 mV p-p | 2.27 | 2.65 | 2.78 | met |
+| peak_i_slow_1v6, peak_q_slow_1v6 | 34 to 46 uA |  | 41.79, 42.53 |  | met |
+| env_settle (R23), env_settle_tt | ≤ 7 us | 4.84 | 5.40 | 5.40 | met |
+| vk_ripple (R25) | ≤ 6 mV p-p | 2.41 | 3.80 | 2.38 | met |
 | vref (R30, figure) |  | 0.620 | 0.607 | 0.643 | figure |
-| vk_mean_v (R31, figure): the damping servo's output over the window |  | 0.886 | 0.917 | 0.869 | figure |
+| vk_mean_v (R31, figure): the damping servo's output over the window (the model's 0.884 / 0.912 / 0.871) |  | 0.886 | 0.917 | 0.869 | figure |
 | trim_i, trim_q (V8): converged centring trims, ln | -0.3 to 0.3 | -0.010, -0.015 | -0.036, -0.010 | -0.001, -0.012 | met |
-| force_recover (R44): each state forced to either end of its window for 3 us, the envelope within 10% after | ≤ 10 us | 12 | 12 | 12 | pending (no case comes back: a saturated qt draws its trim, R36; design notes 142 and 145) |
-| settle | ≤ 10 us, slow |  | 1.88 |  | met |
+| force_recover (R44): each state forced to either end of its window for 3 us, the envelope within 10% after | ≤ 10 us | no figure (ngspice: timestep too small at 13.4 us) | 12 | 12 | pending (no case comes back: a saturated qt draws its trim, R36; design notes 142, 145 and 165) |
+| settle | ≤ 10 us, slow |  | 2.87 |  | met |
 | idd | ≤ 1.6 mA, tt | 0.490 |  |  | met |
-| loop_overshoot | ≤ 25 % | 0.455 | 1.22 | 4.19 | met |
-| supply_step (P10 to P12): the envelope's largest deviation after a 0.1 V step in 10 ns | ≤ 8 % | 6.32 | 8.02 | 2.95 | pending (the figure follows the phase at which the step lands: 2.97 to 8.17% at slow over eight phases, design note 150) |
-| bias_start | ≤ 2 us | 0.896 | 1.15 | 0.740 | met |
-| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.321, 0.488 |  |  | met (stretch) |
+| loop_overshoot | ≤ 25 % | 0.546 | 1.90 | 5.09 | met |
+| supply_step (P10 to P12): the envelope's largest deviation after a 0.1 V step in 10 ns | ≤ 8 % | 6.24 | 7.75 | 2.95 | met (at slow at most 7.75% over eight phases of the step, design note 163) |
+| bias_start | ≤ 2 us | 0.896 | 1.153 | 0.740 | met |
+| thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.322, 0.488 |  |  | met (stretch) |
 | quad_stretch | ≤ 1 deg (stretch) | 0.183 |  |  | met |
-| servo_pm (R10, R11, R18, R24, R38): plant and detector from their decks at the corner | ≥ 65 deg | 68.74 | 70.47 | 67.08 | met |
-| servo_fc (R24) | ≥ 200 kHz | 216.5 | 212.5 | 232.6 | met |
-| loop_pm (R38): the running loop's phase margin, a small sine in series with vk | ≥ 65 deg | 64.21 | 61.92 | 66.06 | pending (the plant lags an integrator by 4 to 10 deg at the crossover; a lead in servo_ota met it but broke the model's servo fit and was taken back, design notes 151, 154 and 155) |
-| loop_fc (R38) | ≥ 200 kHz | 302.0 | 276.7 | 339.6 | met |
+| servo_pm (R10, R11, R18, R24, R38): plant and detector from their decks at the corner | ≥ 65 deg | 75.64 | 70.18 | 71.50 | met |
+| servo_fc (R24) | ≥ 200 kHz | 278.2 | 316.4 | 265.6 | met |
+| loop_pm (R38): the running loop's phase margin, a small sine in series with vk | ≥ 65 deg | 71.76 | 68.35 | 71.98 | met (servo_ota's lead across two Rd units, design notes 155, 157 and 163) |
+| loop_fc (R38) | ≥ 200 kHz | 405.9 | 409.7 | 408.7 | met |
 | npn_vce_max (R5) | ≤ 1.5 V | 1.373 | 1.415 | 1.303 | met |
 | npn_vce_min (R5) | ≥ 0.3 V | 0.415 | 0.447 | 0.346 | met |
-| npn_veb_rev | ≤ 1.2 V, fast | (0.523) | (0.504) | 0.508 | met |
-| start_m (R4) | ≤ 0.65, slow |  | 0.560 |  | met |
+| npn_veb_rev | ≤ 1.2 V, fast | (0.249) | (0.204) | 0.508 | met |
+| start_m (R4) | ≤ 0.65, slow |  | 0.568 |  | met |
 | idd_disabled (R9) | ≤ 1 uA | 0.0066 | 0.0071 | 0.027 | met |
 | iamp_disabled (R9) | ≤ 1.2 V | 0.726 | 0.810 | 0.622 | met |
-| en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.064) | 0.016 | 0.18 | met |
-| en_high (R6) | 34 to 46 uA at 0.7·vdd | (42.2) | 41.8 | 43.5 | met |
-| pin_spike (R15): every enable edge over 1.25·DC + AC peak | ≤ 1 | 0.895 | 0.905 | 0.849 | met |
-| pin_ramp (R15): a 30 us tied supply ramp, over the same bound | ≤ 1 | 1.067 | 1.079 | 1.069 | pending (three attempts at a supply-good level, none landed; design notes 117, 119 and 121) |
-| pin_restart: pin I's mean after a re-enable over its DC | ≥ 0.9 | 1.002 | 0.966 | 0.989 | met |
-| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.47 | 0.54 | 0.38 | met |
-| model_settle: the model's envelope within 10% after en | ≤ 10 us, tt | 6.83 |  |  | met |
-| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 18.4 |  |  | met |
+| en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.065) | 0.016 | 0.18 | met |
+| en_high (R6) | 34 to 46 uA at 0.7·vdd | (42.2) | 41.7 | 43.3 | met |
+| pin_spike (R15): every enable edge over 1.25·DC + AC peak | ≤ 1 | 0.906 | 0.918 | 0.854 | met |
+| pin_ramp (R15): a 30 us tied supply ramp, over the same bound | ≤ 1 | 1.067 | 1.079 | 1.071 | pending (four attempts at a supply-good level, none landed; design notes 117, 119, 121 and 161) |
+| pin_restart: pin I's mean after a re-enable over its DC | ≥ 0.9 | 1.003 | 0.966 | 0.989 | met |
+| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.096 | 0.019 | 0.193 | met |
+| model_settle: the model's envelope within 10% after en | ≤ 10 us, tt | 1.29 |  |  | met |
+| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 11.5 |  |  | met (the transistors' 0.55%: pending model_overshoot) |
 | integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.350 | 0.357 | 0.232 | met |
 | integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.06 | 7.752 | 11.14 | met |
 
@@ -177,7 +177,8 @@ wire loads; figures in brackets are from corners that the row does not name.
 The second band (band pin high): CI runs its rows at tt on osc (freq_band2_tt, thd_i_band2_tt,
 thd_q_band2_tt, quad_band2_tt, peak_i_band2_tt, peak_q_band2_tt and env_settle_band2_tt, in
 signoff/evlogq.toml); the rest stand in design/band2.toml, run by `make band2`. The table is
-from `make band2` on commit a6b0cdf, not run by CI (note 138; the rows added since, note 158):
+from `make band2` on commit a6b0cdf (note 138), not run whole on this tree, but where a figure
+names its run: CI's on this tree, or one `signoff sim` a corner (notes 157, 158, 159 and 163):
 
 | row (second band) | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -187,9 +188,9 @@ from `make band2` on commit a6b0cdf, not run by CI (note 138; the rows added sin
 | thd_i_band2, thd_q_band2 | ≤ 1 % | 0.213, 0.339 | 0.183, 0.115 | 0.409, 0.504 | met |
 | quad_band2 | ≤ 2 deg | 0.118 | 0.078 | 0.157 | met |
 | quad_mismatch_band2 | ≤ 2 deg, 10 seeds | all 10 seeds read, 0.017 to 0.298 deg | | | met |
-| peak_i_band2, peak_q_band2 | 34 to 46 uA | 40.74, 41.29 | 40.49, 41.05 | 41.56, 42.16 | met |
+| peak_i_band2, peak_q_band2 | 34 to 46 uA | 40.73, 41.28 (CI) | 40.49, 41.05 | 41.56, 42.16 | met |
 | the load range's other ends, second band | THD ≤ 1 %, quad ≤ 2 deg, 34 to 46 uA | | 0.182, 0.113; 0.079; 40.61, 41.17 (1.6 V) | 0.408, 0.556; 0.152; 41.35, 41.95 (1.0 V) | met |
-| env_settle_band2 | ≤ 14 us | 9.10 | 15.36 | 6.85 | missed at slow (pending, design note 134) |
+| env_settle_band2, env_settle_band2_tt | ≤ 14 us | 4.93 (CI) | 12.61 (note 163) | 6.85 | met |
 | vk_ripple_band2 | ≤ 6 mV p-p | 1.34 | 1.64 | 1.38 | met |
 | settle_band2, start_m_band2 | ≤ 10 us, ≤ 0.65, slow | | 2.18, 0.544 | | met |
 | idd_band2 | ≤ 1.6 mA, tt | 0.490 | | | met |
@@ -201,7 +202,9 @@ from `make band2` on commit a6b0cdf, not run by CI (note 138; the rows added sin
 | band_low_idd, band_high_idd: disabled, the pin at either level | ≤ 1 uA | | 0.017, 0.010 | 0.187, 0.156 | met |
 | band_change_up, band_change_down: the band moved while enabled | ≤ 10 us to within 10% | 0.96, 1.12 | 1.15, 2.11 | | met |
 | band_change_up_alive, band_change_down_alive: lowest envelope after the move over final | ≥ 0.5 | 0.94, 0.51 | 0.97, 0.88 | | met |
-| model_freq_band2 | ≤ 3 %, tt | no figure | | | pending (the model holds the first band only) |
+| model_freq_band2 | ≤ 3 %, tt | 0.451 (note 159, one unit of lead) | | | met |
+| loop_pm_band2, loop_fc_band2 | ≥ 65 deg, ≥ 100 kHz | 72.27, 162.9 (note 157, one unit of lead) | 72.00, 155.9 | 71.93, 177.1 | met |
+| pin_spike_band2, pin_restart_band2, bias_start_band2 | ≤ 1, ≥ 0.9, ≤ 2 us, slow | | 0.891, 1.005, 1.283 (note 158) | | met |
 
 ## Layout of the repository
 

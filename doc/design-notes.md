@@ -3754,7 +3754,42 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     4.25 us, within its 10 us, since its limit cycle of about 9% stays inside the row's 10% band
     (note 159), and model_loop_overshoot reads no figure; osc on the transistors reads the
     envelope of I drifting -3.46% and spanning 6.49% across its window, not settled, so no
-    t_env1_us. The fault now names the row env_settle_tt, env_settle at tt alone (one osc run,
+    t_env1_us (on the final tree, commit 24fce1a, the model reads model_freq 0.096 / 0.019 /
+    0.193%, model_settle 1.29 / 1.33 / 1.43 us and vk 0.884 / 0.912 / 0.871 V in CI's run, and
+    CI's fault run reads osc unsettled, caught: note 165). The fault now names the row env_settle_tt, env_settle at tt alone (one osc run,
     as quad_tt carries swap_pins), which the unsettled window fails; the model's rows judge the
     model, not this fault. The model bench's fault run (about 5 CPU-minutes) gives way to one osc
     run at tt (about 2.5).
+
+## CI on this tree
+
+165. **CI's runs of commits f947f40 and 24fce1a.** Each a clean clone's `.ci/run` with an empty
+    HOME and shared/ beside it, on this project's 8-core host. Commit 24fce1a (the tip of the
+    code, the host idle but for it): rc 0, 240 tests passed, integ_ni and integ_inv SIGNOFF PASS,
+    the macro SIGNOFF OPEN with 57 of 60 spec items met; its misses quad_mismatch (27 of 30
+    seeds), pin_ramp (1.067 / 1.079 / 1.071) and force_recover (12 us at slow and fast; at tt the
+    run stopped at 13.4 us on ngspice's timestep too small in ptat_bias's xq2a while a state was
+    forced, so no figure) and the fault no_kick, all pending; swap_pins, long_release, ref_slip
+    and servo_rz (now on env_settle_tt, note 164) caught. 29 wall minutes, 188.6 CPU-minutes,
+    the longest seed 1.85 minutes, 101.9 seed units. Run-folder minutes (the run-minutes tool):
+    osc's seeds 49.0, osc 21.7 (six runs: the corners, the load range's ends and the second band
+    at tt), startup 14.7, enable 14.3, loopgain 13.1, force 10.7, tempco 10.1, loopstep 8.6, vce
+    5.0, the faults 11.1, settle 1.7: 160.0, and the command benches model and servo_ac besides.
+    Commit f947f40 (the same circuit; the model's decks before note 159's last commit; a
+    helper's model runs and merges ran beside it for its first 10 minutes): the same figures on
+    every row but the model's, 35 wall minutes, 225.5 CPU-minutes and 3.23 minutes for its
+    longest seed (osc's seeds 68.0 run-folder minutes against 49.0), so a run beside others is
+    no measure of the budget. The model's rows on 24fce1a: model_freq 0.096% at tt,
+    model_freq_ends 0.019 / 0.193% at slow / fast, model_settle 1.29 us, model_loop_overshoot
+    11.49% (the transistors' loopstep 0.546 / 1.90 / 5.09%: pending model_overshoot). Every
+    other figure is the README's table. The 30 seeds, each read from the en edge (a reader of
+    osc.txt: the envelope in 0.2 us blocks against the mean of the last 2 us): 27 read
+    quad within 0.024 to 0.741 deg; seeds 3, 12 and 23 are within 1% of final only 14.4, 14.0
+    and 12.2 us after en, seeds 3 and 23 after dipping to 0.01 and 0.10 of final after the
+    release (their windows drift -17.2%, -9.8% and +2.9%); seven dip under 0.3 of final after the
+    release (3, 23, 10 at 0.19, 21 and 26 at 0.21, 2 at 0.26, 24 at 0.28), the start's R36 and
+    R42, not the tail's; no seed is dead at its window. `make spreads` on the run: f0 7.69 to
+    11.59 MHz (ln f0 0.104 at one sigma), the half swing of I 19.8 to 60.6 uA, Q's swing over
+    I's 0.737 to 1.849, vk 0.811 to 0.955 V (35 mV at one sigma), all 30 seeds' loops settled.
+    Not run on this tree: make band2 whole (its rows read one `signoff sim` a corner where notes
+    157, 158, 159 and 163 name them), make seeds-band2, a second seed draw.
