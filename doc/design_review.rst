@@ -436,7 +436,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - servo_ac types the plant's gain and the detector's lag by corner, so servo_pm and servo_fc cannot see the running loop.
      - margin
      - Built: servo_ac is a command bench that runs the plant deck (its two outer runs) and the detector's block deck at the corner and takes kint, tdet and f0 from them (design note 152); the loopgain bench reads the running loop on the whole macro from five 1 mV tones in series with vk (design note 151), with rows loop_pm (at least 65 deg) and loop_fc (at least 200 kHz) at every corner, and the same in the second band in make band2.
-     - servo_ac at tt, slow and fast: servo_pm 68.74 / 70.46 / 67.05 deg, servo_fc 216.6 / 212.4 / 232.0 kHz (design note 152); loopgain: loop_fc 302.0 / 276.7 / 339.5 kHz, loop_pm 64.21 / 61.92 / 66.06 deg, unmet at tt and slow: the plant lags an integrator by 4 to 10 deg at the crossover, about 2 of them from the centring loops (design notes 154 and 155); with a lead of 1 pF across one of servo_ota's four Rd units, 316.3 / 299.4 / 347.5 kHz and 68.95 / 67.63 / 69.48 deg (CI's run of commit efbde59, design note 155); the model's servo then carries the lead's doublet, its fit within 1.24 / 1.74 / 1.11% in the loop's band, and the lead stands (design note 157). The second band with the lead: loop_pm_band2 72.27 / 72.00 / 71.93 deg, loop_fc_band2 162.9 / 155.9 / 177.1 kHz at tt / slow / fast (one `signoff sim` a corner, design note 157). closed.
+     - servo_ac at tt, slow and fast: servo_pm 68.74 / 70.46 / 67.05 deg, servo_fc 216.6 / 212.4 / 232.0 kHz (design note 152); loopgain: loop_fc 302.0 / 276.7 / 339.5 kHz, loop_pm 64.21 / 61.92 / 66.06 deg, unmet at tt and slow: the plant lags an integrator by 4 to 10 deg at the crossover, about 2 of them from the centring loops (design notes 154 and 155); with a lead of 1 pF across one of servo_ota's four Rd units, 316.3 / 299.4 / 347.5 kHz and 68.95 / 67.63 / 69.48 deg (CI's run of commit efbde59, design note 155); the model's servo then carries the lead's doublet, its fit within 1.24 / 1.74 / 1.11% in the loop's band, and the lead stands (design note 157). With the lead across two units and Cc at 2/3 (design note 163), CI's run of commit 24fce1a: loop_pm 71.76 / 68.35 / 71.98 deg, loop_fc 405.9 / 409.7 / 408.7 kHz, servo_pm 75.64 / 70.18 / 71.50 deg (design note 165). The second band with the lead: loop_pm_band2 72.27 / 72.00 / 71.93 deg, loop_fc_band2 162.9 / 155.9 / 177.1 kHz at tt / slow / fast (one `signoff sim` a corner, design note 157). closed.
    * - R39
      - The second band's seeds and start rows miss what fails in the first band.
      - margin
