@@ -3791,5 +3791,10 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     R42, not the tail's; no seed is dead at its window. `make spreads` on the run: f0 7.69 to
     11.59 MHz (ln f0 0.104 at one sigma), the half swing of I 19.8 to 60.6 uA, Q's swing over
     I's 0.737 to 1.849, vk 0.811 to 0.955 V (35 mV at one sigma), all 30 seeds' loops settled.
+    osc's control nodes in the run of commit 24fce1a (osc.txt at each corner): vk's mean 0.884 /
+    0.915 / 0.869 V from 3 to 6 us after en and 0.886 / 0.917 / 0.869 V over the window, within
+    2.5 mV of it from 3 us on, its window p-p 2.4 / 3.8 / 2.4 mV (the 4*f0 refresh); vpk - vref
+    over the window -0.1 / +0.1 / -0.1 mV; vref 0.620 / 0.607 / 0.643 V, 0.12 to 0.14 mV p-p. The
+    bias rails are not in osc's record.
     Not run on this tree: make band2 whole (its rows read one `signoff sim` a corner where notes
     157, 158, 159 and 163 name them), make seeds-band2, a second seed draw.
