@@ -306,13 +306,18 @@ def test_outside_signoff_exits_nonzero():
 
 
 # ---- servo_ota's transfer (benches/model/fit_blocks.py), cases in tests/cases/servo_fit.json ----
-def fit_blocks():
+def bench_module(name):
+    """benches/model/NAME.py as a module."""
     import importlib.util
     spec = importlib.util.spec_from_file_location(
-        "fit_blocks", os.path.join(ROOT, "benches", "model", "fit_blocks.py"))
-    fb = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(fb)
-    return fb
+        name, os.path.join(ROOT, "benches", "model", name + ".py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def fit_blocks():
+    return bench_module("fit_blocks")
 
 
 SERVO = json.load(open(os.path.join(ROOT, "tests", "cases", "servo_fit.json")))
@@ -433,12 +438,7 @@ def test_fit_servo_garbled_fails(tmp_path, garble):
 
 # ---- loop_phase.py: each integrator's excess phase in the running loop, vk held ----
 def loop_phase():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location(
-        "loop_phase", os.path.join(ROOT, "benches", "model", "loop_phase.py"))
-    lp = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(lp)
-    return lp
+    return bench_module("loop_phase")
 
 
 @pytest.mark.parametrize("sigma, inv_c1, lag_ab", [(0.0, -0.49, 0.52), (0.5e6, 0.72, 0.54),
