@@ -74,7 +74,7 @@ The frequency follows R times C and not temperature. Its tempco is that of rppd 
 tc2 0.4 ppm/K²) and of cap_cmim (3.6 ppm/K), which by themselves move f0 by about +1.0% at -40 C
 and -1.6% at 105 C from its 27 C value. With R = 27.2 squares of rppd (7.07 kohm at the kit's
 260 ohm per square) and C1 = C2 = 4.76 pF the formula gives 9.8 MHz. The macro measures
-9.486 MHz at tt.
+9.432 MHz at tt (osc, CI's run of commit f947f40).
 
 The quadrature paper builds a lossless integrator as a lossy one with matched positive feedback (section
 2.2), and its inverting integrator adds a current mirror at the output. On this
@@ -89,8 +89,9 @@ mirror either. The only term
 that is not lossless is the damping current I_d(vk) into C1, which the amplitude loop sets.
 
 The class-A level I_DC is a copy of iamp (10 uA), constant over temperature, so the core runs
-at a modulation index of 0.5. The time constants come from I_B, which is PTAT (7.8 uA at tt,
-about 5.6 uA at slow and 10.8 uA at fast). Each output is a cascoded ×8 sg13_hv current stage
+at a modulation index of 0.5. The time constants come from I_B, which is PTAT (7.81 uA at tt,
+5.51 uA at slow and 10.9 uA at fast in ptat_bias's deck of the model bench, CI's run of commit
+24fce1a). Each output is a cascoded ×8 sg13_hv current stage
 fed from qt's collector, identical in the two integrators, so that their own lags cancel
 between the pins.
 
@@ -104,19 +105,31 @@ closes the loop.
   each into its own 79 kohm rppd load. The four copies (I, −I, Q and −Q) are AC-coupled onto one
   bias, and four npn13G2 emitter followers put their crests on one 1.3 pF hold, which is
   refreshed every quarter period and followed by a 50 kohm and 0.3 pF filter. The detector reads
-  about 0.28 V per unit of ln A with a lag of 40 to 60 ns. The followers' bases sit at vbb, a Q
+  0.283 / 0.317 / 0.247 V per unit of ln A at tt / slow / fast, with a lag of 66 / 78 / 56 ns
+  that holds the refresh's mean delay of T/8 (the model bench's peak_det deck, CI's run of
+  commit 24fce1a). The followers' bases sit at vbb, a Q
   unit under one load unit (Vbe + 0.25 V, 1.0 V at tt). vref is a replica follower at I_B·0.6
   whose base is 0.43R·I_DC above vbb, equal to vpk at an AC peak of I_DC/2 on every copy and
-  near 0.62 V, so its spread under mismatch is that of 0.43R·I_DC alone.
+  near 0.62 V (0.620 / 0.607 / 0.643 V at tt / slow / fast, osc, CI's run of commit f947f40), so
+  its spread under mismatch is that of 0.43R·I_DC alone.
 - servo_ota: a two-stage Miller OTA in sg13_hv. Its first stage is a degenerated P pair
-  (1.2 Mohm of rhigh), and its Miller branch carries Rz = 515 kohm and Cc = 5.2 pF, so that
-  vk = vk0 + Gm·(Rz + 1/(s·Cc))·(vpk − vref). The loop is type 2. Its zero sits at 52 to 76 kHz,
-  and a 20 fF capacitor across Rz makes vk's filter a pole pair near 13 MHz (with the wire loads, a
-  lead near 30 MHz and a peak near f0, design note 102). Both the output and the
-  integrating node are clamped, so nothing winds up.
+  (1.2 Mohm of rhigh in four units), and its Miller branch carries Rz (ten rppd units) and Cc
+  (48.1 um square of cap_cmim), so that vk = vk0 + Gm·D(s)·(Rz + 1/(s·Cc))·(vpk − vref). The
+  loop is type 2. Cc is 2/3 of its earlier 5.2 pF, so the zero is 1.5 times faster (design note
+  163): Rz·Cc is 1.709 / 1.958 / 1.444 us at tt / slow / fast (rz 491 / 512 / 461 kohm, Cc 3.48 /
+  3.82 / 3.13 pF), a zero at 81 to 110 kHz. A lead pays for the faster zero and for the plant's
+  own lag of 4 to 10 deg at the crossover (design notes 151 and 155): 1 pF of cap_cmim across two
+  of Rd's four units bypasses half of Rd at high frequency, so Gm carries a doublet
+  D(s) = (1 + s/w_dz)/(1 + s/w_dp), a zero and a pole 1.5 to 1.8 times apart, at and below the
+  crossover (216 / 360 kHz at tt, 127 / 229 at slow, 401 / 606 at fast). A 20 fF capacitor
+  across Rz makes vk's filter a pole pair near 10 MHz (10.77 / 9.84 / 10.89 MHz; with the wire
+  loads, a lead near 30 MHz and a peak near f0, design note 102). Every figure of this item but
+  the drawn sizes is the model bench's fit of servo_ota's deck in CI's run of commit 24fce1a.
+  Both the output and the integrating node are clamped, so nothing winds up.
 - Damping input: a P pair in integ_inv compares vk with nc on an I_B/2 tail, with 120 kohm of
-  degeneration a side (3.4 uA/V, linear over nc ± 0.55 V), and steers up to ±I_B/4 into C1. vk
-  higher gives more damping.
+  degeneration a side (linear over nc ± 0.55 V; 2.64 / 2.19 / 3.16 uA/V at tt / slow / fast in
+  the model bench's integ_inv_gd deck, CI's run of commit 24fce1a), and steers up to ±I_B/4
+  into C1. vk higher gives more damping.
 
 ### Centring loops
 
@@ -127,11 +140,13 @@ loop for I reads integ_inv's detector pair at the det strings' midpoints, whose 
 R·(<I> − I_DC) (0.79 V a unit of the mean's error over I_DC), through 2 Mohm and 0.1 pF a side.
 A degenerated P pair with a 1:2 symmetric output (0.55 uS) charges 10 pF between integ_ni's
 vbt and vbr. vbt is qt's base, so the trim (vbt − vbr)/(nf·V_T) scales integ_ni's E- term by
-exp(trim), the same loop gain for any draw, tau about 0.62 us at tt. Q's loop is the same, from
-integ_ni's pair into integ_inv's vbt. A replica Q unit at I_DC feeds qt's base current into each
-vbt, and a transmission gate holds each trim at zero while disabled and until about 0.1 us after
+exp(trim), the same loop gain for any draw, tau about 0.62 us at tt (design note 96). Q's loop
+is the same, from integ_ni's pair into integ_inv's vbt. A replica Q unit at I_DC feeds qt's base
+current into each vbt, and a transmission gate holds each trim at zero while disabled and until about 0.1 us after
 the states' release, so every enable starts from a trim of zero. osc prints both converged trims
-(trim_i, trim_q), which the rows trim_i and trim_q hold within ±0.3 at the nominal corners.
+(trim_i, trim_q), which the rows trim_i and trim_q hold within ±0.3 at the nominal corners
+(-0.036 to -0.001 in CI's run of commit f947f40).
+
 
 While disabled, both states are precharged to I_DC on iref (iamp's diode voltage, driven for the
 last 0.4 us of the hold by a unity buffer so that the held states' imbalance does not move the
@@ -164,9 +179,9 @@ vss, and vcas1, one Vbe higher, serves NPNs stacked one Vbe up. Each rail comes 
 an NPN stack and puts the cascode's source at 0.45 to 0.55 V at every corner. While disabled,
 the rails and the core's bases and collectors are pulled to vss, so every V_CE is zero by
 construction. The vce bench reads every npn13G2 in every state (rows npn_vce_max, npn_vce_min
-and npn_veb_rev): the largest V_CE is 1.449 V at the slow corner (peak_det's follower xqfi),
+and npn_veb_rev): the largest V_CE is 1.415 V at the slow corner (peak_det's follower xqfi),
 the smallest settled V_CE 0.347 V at the fast corner (integ_inv's pin-stage follower xqh), and
-the largest reverse V_EB 0.548 V at fast (the same follower; CI's run of commit ef412d3).
+the largest reverse V_EB 0.508 V at fast (the same follower; CI's run of commit f947f40).
 
 **Delta-Vbe bias, because it cancels V_T.** The core is one Q unit against eight separate Q
 units across an rppd resistor of w 1 um and l 27.2 um, with a cascoded PMOS mirror. It gives
@@ -181,7 +196,9 @@ own nonlinearity stops it. A fixed overdrive cannot hold amplitude and THD acros
 supply and temperature. evlogq keeps both integrators lossless and closes a loop on the one
 non-lossless term. The detector reads the four crests against a replica of I_DC/2, servo_ota
 integrates the error, and the damping input of integ_inv sets the growth. The amplitude then
-follows iamp at every corner (40.06 to 40.77 uA of AC peak against 40 uA).
+follows iamp at every corner (41.66 to 43.03 uA of AC peak of pin I against 40 uA over tt, slow
+and fast, osc, CI's run of commit f947f40).
+
 
 ## 3. Pins and operating conditions
 
@@ -189,10 +206,10 @@ follows iamp at every corner (40.06 to 40.77 uA of AC peak against 40 uA).
 
 | pin | direction | level | function |
 |---|---|---|---|
-| vdd | supply | 2.5 to 3.0 V | analog rail; 0.491 mA at tt while oscillating (osc, CI's run of commit f0f5395), the pins' DC excluded |
+| vdd | supply | 2.5 to 3.0 V | analog rail; 0.490 mA at tt while oscillating (osc, CI's run of commit f947f40), the pins' DC excluded |
 | vss | ground | 0 V | ground of every block, substrate |
 | en | input | low below 0.3·vdd, high above 0.7·vdd | enable; a transistor-level receiver of two sg13_hv inverters switching near vdd/2 |
-| band | input | low below 0.3·vdd, high above 0.7·vdd | pilot band: low for the first band (9.430 MHz at tt, osc, CI's run of commit 12d204a), high for the second (4.798 MHz at tt, osc, make band2 on commit a6b0cdf); a receiver like en's; change it only while en is low |
+| band | input | low below 0.3·vdd, high above 0.7·vdd | pilot band: low for the first band (9.432 MHz at tt), high for the second (4.798 MHz at tt, freq_band2_tt; both osc, CI's run of commit f947f40); a receiver like en's; change it only while en is low |
 | iamp | input, current sourced into the pin | 10 uA; the pin sits one Vbe up (0.726 V at tt, measured while disabled) | amplitude and class-A reference: I_DC = iamp |
 | ioi | output, current sink | held at vload, 1.0 to 1.6 V | output I, 8·(2·I_DC − I_I): 80 uA DC and 40 uA peak |
 | ioq | output, current sink | held at vload, 1.0 to 1.6 V | output Q, 8·(2·I_DC − I_Q): 80 uA DC and 40 uA peak, lagging I by 90 degrees |
@@ -200,29 +217,34 @@ follows iamp at every corner (40.06 to 40.77 uA of AC peak against 40 uA).
 The output pins sink current from a load that holds them at a voltage vload. Each pin stage is
 a cascoded ×8 N mirror of 2·I_DC less its state, so the AC of both pins is inverted alike and Q
 still lags I. The pins' DC and AC both follow iamp. A step of iamp from 10 to 11 uA moves pin
-I's AC peak from 40.21 to 44.79 uA (loopstep, tt, CI's run of commit 4476466). The enable
-bench reads the pins' DC at 78.0 uA (I) and 79.3 uA (Q) at tt, 79.3 and 79.8 uA at slow, and
-77.4 and 79.3 uA at fast. While the bias rails start after en rises, and after a re-enable
-1, 0.2 or 3 us after a disable, either pin stays under a bound of 1.25 times the DC plus the AC
-peak (enable bench, pin_spike_ratio 0.898 / 0.905 / 0.861 at tt / slow / fast, CI's run of
-commit ef412d3). On a disable, the
+I's AC peak from 42.03 to 47.32 uA (loopstep, tt). The enable bench reads the pins' DC at
+77.6 uA (I) and 79.3 uA (Q) at tt, 79.0 and 79.8 uA at slow, and 77.2 and 79.5 uA at fast.
+While the bias rails start after en rises, and after a re-enable 1, 0.2 or 3 us after a
+disable, either pin stays under a bound of 1.25 times the DC plus the AC peak (enable bench,
+pin_spike_ratio 0.906 / 0.918 / 0.854 at tt / slow / fast). All three from CI's run of commit
+f947f40. On a disable, the
 bias keeps its core, its rails and the I_DC line up for 0.3 to 0.6 us while the I_DC line's
 shared gate (nref) and the internal enable drop, so that every block is empty before the next
 enable and a re-enable inside that time finds the rails at their levels.
 
 The macro has no supply-good level yet. With en tied to vdd it runs from about 1.4 V on a
-rising supply, starved of headroom until about 2.3 V at slow and 2.1 V at tt, and on a 30 us
-tied ramp the pins pass the bound above (pin_ramp, pending; design notes 117 and 119). En should
+rising supply, starved of headroom until about 2.3 V at slow and 2.1 V at tt (design note 117),
+and on a 30 us
+
+tied ramp the pins pass the bound above (pin_ramp 1.067 / 1.079 / 1.071 at tt / slow / fast,
+the largest pin current reached at vdd 1.92 / 2.04 / 1.98 V, startup, CI's run of commit
+f947f40; pending after four attempts at a level, design notes 117, 119, 121 and 161). En should
 therefore rise once vdd is in its range. A supply step of 0.1 V in 10 ns, once settled, moves
 the envelope by at most the supply_step figure below. The I_DC line that sets every window
 carries 5 pF, charged on a replica diode while the rails start and joined to the line once they
 run, so a supply edge's charge on the line reaches the windows spread over about a period
 (design notes 116 and 120).
 
-iamp must be sourced in every state. While disabled the macro draws 1.1 nA at tt from vdd, and
+iamp must be sourced in every state. While disabled the macro draws 6.6 nA at tt from vdd, and
 the iamp pin stays at 0.62 to 0.81 V. en must be driven to a legal level. At 0.3·vdd the macro
-stays off (at most 0.166 uA from vdd), and at 0.7·vdd it runs (pin I's AC peak 39.85 to
-41.17 uA).
+stays off (at most 0.185 uA from vdd), and at 0.7·vdd it runs (pin I's AC peak 41.73 to
+43.28 uA). All from the enable bench at tt, slow and fast, CI's run of commit f947f40.
+
 
 ### Operating conditions
 
@@ -255,52 +277,59 @@ Sign-off reports its logic, Liberty and timing checks as not applicable for that
 
 ## 5. Electrical characteristics
 
-Every figure in the tables below comes from CI's sign-off run of commit 12d204a on a clean clone,
-but the rows servo_pm, servo_fc, loop_pm, loop_fc and supply_step, which come from CI's run of
-commit f9a5940 (the banks' switches in fewer fingers, design note 153; the README gives that
-run's figures of every row, design note 156 its seeds), and the table of the Verilog-A model's figures
-corner by corner, which comes from `signoff sim` of the model bench on the commit after f0f5395
-and names its run; figures in the text name their runs where they are older. In every
+Every figure in the tables below comes from CI's sign-off run of commit f947f40 on a clean clone
+(`.ci/run`, SIGNOFF OPEN with every miss on the pending list), but the model's rows
+(model_freq, model_freq_ends, model_settle and model_loop_overshoot) and the table of the
+Verilog-A model's figures corner by corner, which come from CI's run of commit 24fce1a on a
+clean clone, the same circuit and benches with the model bench's integrator decks driven at the
+transistors' own frequency (design note 159). Every other row of that second run reads as in
+the first: its spec/values.csv differs from the first's only in model_freq, model_freq_ends
+and model_loop_overshoot, and its verdict is the same, SIGNOFF OPEN with the same misses.
+Figures in the text name their runs. In every
+
 bench of the macro, integ_ni and integ_inv are taken from their extracted layouts (capacitance
 only) and ptat_bias, peak_det, servo_ota, centre and band_sel from their schematics, each with an
-estimate of its wiring capacitance (3 fF a net and 3 fF a device terminal). The band pin is
+estimate of its wiring capacitance (3 fF a net and 3 fF a device terminal); signoff's own
+table labels every row "schematic" all the same (netlist_label on the pending list). The band pin is
 low (the first band) in these tables; the second band's are in section 7. The source column names this netlist "extracted core". Rows
 measured on one drawn cell alone say "extracted cell", and rows of the Verilog-A model say
 "model". The typical figure is the tt corner's. Min and max are taken over tt, slow and fast,
 and the corner that gives each is named. A figure in brackets comes from a corner at which its
-row is not judged. osc steps at 1 ns at tt and slow and 0.4 ns at fast.
+row is not judged. osc steps at 1 ns at tt and slow and 0.4 ns at fast, and at 2 ns on the
+mismatch seeds.
 
 ### Frequency
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| frequency, freq | 7.906 (slow) | 9.43 | 11.41 (fast) | MHz | 7.5 to 12.5 | extracted core, osc | met |
-| frequency at tt alone, freq_tt | | 9.428 | | MHz | 7.5 to 12.5 | extracted core, osc | met |
-| drift from the 27 C value over -40 to 105 C, freq_tempco | 1.835 (fast) | 2.018 | 2.332 (slow) | % | at most 4 | extracted core, tempco | met |
-| lowest frequency over -40, 27 and 105 C, freq_low_temp | 7.604 (slow) | 9.241 | 11.4 (fast) | MHz | at least 7.5 | extracted core, tempco | met |
-| highest frequency over -40, 27 and 105 C, freq_high_temp | 7.909 (slow) | 9.557 | 11.74 (fast) | MHz | at most 12.5 | extracted core, tempco | met |
-| model against transistors on frequency, model_freq | | 0.4619 | | % | at most 3, tt | model against extracted core, model | met |
-| model against transistors at slow and fast, model_freq_ends | 0.3935 (fast) | (0.4619) | 0.4952 (slow) | % | at most 3 | model against extracted core, model | met |
+| frequency, freq | 7.907 (slow) | 9.432 | 11.41 (fast) | MHz | 7.5 to 12.5 | extracted core, osc | met |
+| frequency at tt alone, freq_tt | | 9.432 | | MHz | 7.5 to 12.5 | extracted core, osc | met |
+| drift from the 27 C value over -40 to 105 C, freq_tempco | 1.835 (fast) | 2.025 | 2.35 (slow) | % | at most 4 | extracted core, tempco | met |
+| lowest frequency over -40, 27 and 105 C, freq_low_temp | 7.603 (slow) | 9.243 | 11.4 (fast) | MHz | at least 7.5 | extracted core, tempco | met |
+| highest frequency over -40, 27 and 105 C, freq_high_temp | 7.911 (slow) | 9.56 | 11.75 (fast) | MHz | at most 12.5 | extracted core, tempco | met |
+| model against transistors on frequency, model_freq | | 0.09636 | | % | at most 3, tt | model against extracted core, model (second run) | met |
+| model against transistors at slow and fast, model_freq_ends | 0.01928 (slow) | (0.09636) | 0.193 (fast) | % | at most 3 | model against extracted core, model (second run) | met |
 
 ### Waveform
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| THD of output I, thd_i | 0.2622 (slow) | 0.3212 | 0.6427 (fast) | % | at most 1 | extracted core, osc | met |
-| THD of output Q, thd_q | 0.1883 (slow) | 0.4881 | 0.7774 (fast) | % | at most 1 | extracted core, osc | met |
-| THD of I, stretch, thd_i_stretch | | 0.3244 | | % | at most 0.5 | extracted core, osc | met (stretch) |
-| THD of Q, stretch, thd_q_stretch | | 0.4895 | | % | at most 0.5 | extracted core, osc | met (stretch) |
-| quadrature error, quad | 0.09164 (slow) | 0.1833 | 0.3589 (fast) | deg | at most 2 | extracted core, osc | met |
-| quadrature error, stretch, quad_stretch | | 0.1837 | | deg | at most 1 | extracted core, osc | met (stretch) |
-| quadrature error under mismatch, 30 seeds at tt, quad_mismatch | 0.000 | 0.222 (median) | 0.651 | deg | at most 2, every seed | extracted core, osc | pending: 27 of 30 seeds read a figure |
-| AC peak of output I, peak_i | 41.68 (slow) | 42.1 | 43.05 (fast) | uA | 34 to 46 | extracted core, osc | met |
-| AC peak of output Q, peak_q | 42.41 (slow) | 42.88 | 43.89 (fast) | uA | 34 to 46 | extracted core, osc | met |
-| THD of I and Q, fast with both pins at 1.0 V, thd_i_fast_1v0, thd_q_fast_1v0 | | | 0.636, 0.832 (fast) | % | at most 1 | extracted core, osc | met |
-| quadrature error, fast at 1.0 V, quad_fast_1v0 | | | 0.339 (fast) | deg | at most 2 | extracted core, osc | met |
-| AC peaks of I and Q, fast at 1.0 V, peak_i_fast_1v0, peak_q_fast_1v0 | | | 42.79, 43.70 (fast) | uA | 34 to 46 | extracted core, osc | met |
-| THD of I and Q, slow with both pins at 1.6 V, thd_i_slow_1v6, thd_q_slow_1v6 | 0.258, 0.185 (slow) | | | % | at most 1 | extracted core, osc | met |
-| quadrature error, slow at 1.6 V, quad_slow_1v6 | 0.095 (slow) | | | deg | at most 2 | extracted core, osc | met |
-| AC peaks of I and Q, slow at 1.6 V, peak_i_slow_1v6, peak_q_slow_1v6 | 41.75, 42.53 (slow) | | | uA | 34 to 46 | extracted core, osc | met |
+| THD of output I, thd_i | 0.2595 (slow) | 0.3217 | 0.643 (fast) | % | at most 1 | extracted core, osc | met |
+| THD of output Q, thd_q | 0.1873 (slow) | 0.4883 | 0.7776 (fast) | % | at most 1 | extracted core, osc | met |
+| THD of I, stretch, thd_i_stretch | | 0.3217 | | % | at most 0.5 | extracted core, osc | met (stretch) |
+| THD of Q, stretch, thd_q_stretch | | 0.4883 | | % | at most 0.5 | extracted core, osc | met (stretch) |
+| quadrature error, quad | 0.09145 (slow) | 0.1833 | 0.3584 (fast) | deg | at most 2 | extracted core, osc | met |
+| quadrature error at tt alone, quad_tt | | 0.1833 | | deg | at most 2 | extracted core, osc | met |
+| quadrature error, stretch, quad_stretch | | 0.1833 | | deg | at most 1 | extracted core, osc | met (stretch) |
+| quadrature error under mismatch, 30 seeds at tt, quad_mismatch | 0.024 | 0.293 (median) | 0.741 | deg | at most 2, every seed | extracted core, osc at a 2 ns step | pending: 27 of 30 seeds read a figure |
+| AC peak of output I, peak_i | 41.66 (slow) | 42.1 | 43.03 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| AC peak of output Q, peak_q | 42.4 (slow) | 42.87 | 43.88 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| THD of I and Q, fast with both pins at 1.0 V, thd_i_fast_1v0, thd_q_fast_1v0 | | | 0.629, 0.827 (fast) | % | at most 1 | extracted core, osc | met |
+| quadrature error, fast at 1.0 V, quad_fast_1v0 | | | 0.349 (fast) | deg | at most 2 | extracted core, osc | met |
+| AC peaks of I and Q, fast at 1.0 V, peak_i_fast_1v0, peak_q_fast_1v0 | | | 42.81, 43.65 (fast) | uA | 34 to 46 | extracted core, osc | met |
+| THD of I and Q, slow with both pins at 1.6 V, thd_i_slow_1v6, thd_q_slow_1v6 | 0.259, 0.185 (slow) | | | % | at most 1 | extracted core, osc | met |
+| quadrature error, slow at 1.6 V, quad_slow_1v6 | 0.094 (slow) | | | deg | at most 2 | extracted core, osc | met |
+| AC peaks of I and Q, slow at 1.6 V, peak_i_slow_1v6, peak_q_slow_1v6 | 41.79, 42.53 (slow) | | | uA | 34 to 46 | extracted core, osc | met |
 
 THD is that of the AC part of each pin, harmonics 2 to 10, over the whole cycles of the last
 5.9 us of a 17.9 us run, from 11 us after en. The quadrature error is |phase(I) − phase(Q) − 90| from the
@@ -309,179 +338,215 @@ fundamentals.
 The corners pair slow with 1.0 V and fast with 1.6 V on the pins; the rows with 1.0 and 1.6 V
 in their names hold the other end of the load range at those corners.
 
-quad_mismatch is not met on this netlist: in CI's run of commit 12d204a, 27 of the 30 mismatch
-seeds at tt read a figure, all within 2 deg (0.000 to 0.651 deg), and three read none because
-their envelope still moves by over 1% across the window: seed 14 with vk still swinging between
-0.59 and 0.85 V, seed 18 on a start whose envelope nearly dies from 7 to 9 us (its trim_q -1.31)
-and seed 27 on the slow tail. The banks added devices, so these are new draws: every netlist
-change redraws the seeds (design notes 126, 129 and 140).
+quad_mismatch is not met on this netlist: in CI's run of commit f947f40, 27 of the 30 mismatch
+seeds at tt (osc at its 2 ns step) read a figure, all within 2 deg (0.024 to 0.741 deg), and
+three read none because their envelope still moves by over 1% across the window: seed 3 by
+-17.2% (trim_i -0.90, vk still falling 1.2 mV/us), seed 12 by -9.8% (vk falling 4.5 mV/us) and
+seed 23 by +2.9% (trim_q -1.06), read by `make seeds-table` on that run. Every netlist change
+redraws the seeds, and servo_ota's smaller Cc changed the netlist (design notes 126, 129, 140
+and 163); on the probe's draw of note 163 seeds 3, 12 and 23 were the ones that dipped after
+the release, the start's and not the tail's.
 
 ### Spreads under mismatch
 
-The figures of the 30 mismatch seeds of quad_mismatch at tt: osc bench, the kit's mismatch
-models with `.option seed` 1 to 30, drawn integrators extracted, other blocks schematic, CI's
-sign-off run of commit 12d204a (`make spreads RUN=build/signoff/evlogq` on that run). A seed
-whose window fails reads its DC figures (the means and vk) but no frequency, swing, THD or
+The figures of the 30 mismatch seeds of quad_mismatch at tt: osc bench at its 2 ns step, the
+kit's mismatch models with `.option seed` 1 to 30, drawn integrators extracted, other blocks
+schematic, CI's sign-off run of commit f947f40 (`make spreads RUN=FOLDER` on that run's folder).
+A seed whose window fails reads its DC figures (the means and vk) but no frequency, swing, THD or
 phase, so those rows hold 27 seeds. Sigma is the sample standard deviation over the seeds read.
 
 | figure | seeds read | min | median | max | sigma |
 |---|---|---|---|---|---|
-| f0 (MHz) | 27 of 30 | 6.74 | 9.75 | 13.43 | 1.39 (ln f0: 0.141) |
-| mean of I (uA) | 30 of 30 | 58.4 | 84.0 | 111.1 | 12.8 |
-| mean of Q (uA) | 30 of 30 | 58.7 | 80.9 | 113.3 | 12.9 |
-| half swing of I (uA) | 27 of 30 | 27.6 | 41.0 | 62.8 | 8.7 |
-| half swing of Q (uA) | 27 of 30 | 25.9 | 44.1 | 61.4 | 8.7 |
-| Q's swing over I's | 27 of 30 | 0.752 | 1.048 | 1.439 | 0.192 |
-| THD of I (%) | 27 of 30 | 0.18 | 0.46 | 0.80 | 0.18 |
-| THD of Q (%) | 27 of 30 | 0.23 | 0.66 | 1.20 | 0.28 |
-| quadrature error (deg) | 27 of 30 | 0.000 | 0.222 | 0.651 | 0.167 |
-| vk (V) | 30 of 30 | 0.605 | 0.887 | 0.940 | 0.061 |
+| f0 (MHz) | 27 of 30 | 7.69 | 9.18 | 11.59 | 0.98 (ln f0: 0.104) |
+| mean of I (uA) | 30 of 30 | 52.1 | 80.1 | 106.3 | 12.2 |
+| mean of Q (uA) | 30 of 30 | 57.3 | 82.7 | 109.2 | 12.8 |
+| half swing of I (uA) | 27 of 30 | 19.8 | 39.9 | 60.6 | 9.7 |
+| half swing of Q (uA) | 27 of 30 | 30.8 | 43.4 | 62.1 | 7.9 |
+| Q's swing over I's | 27 of 30 | 0.737 | 1.030 | 1.849 | 0.259 |
+| THD of I (%) | 27 of 30 | 0.18 | 0.77 | 1.41 | 0.38 |
+| THD of Q (%) | 27 of 30 | 0.16 | 0.79 | 2.85 | 0.65 |
+| quadrature error (deg) | 27 of 30 | 0.024 | 0.293 | 0.741 | 0.204 |
+| vk (V) | 30 of 30 | 0.811 | 0.878 | 0.955 | 0.035 |
 
-A demodulator that reads the pilot's phase from I and Q as atan(Q/I) errs by -8.1 deg at the smallest swing ratio (0.752) and +10.2 deg at the largest (1.439).
+A demodulator that reads the pilot's phase from I and Q as atan(Q/I) errs by -8.6 deg at the smallest swing ratio (0.737) and +16.6 deg at the largest (1.849).
 
 What the spreads mean to a user:
-- f0 is untrimmed. Its spread at one sigma is about 14% (ln f0), set mostly by the npn13G2
-  area draws of the gain path, so some parts run outside the 7.5 to 12.5 MHz of the corners (at
-  6.74 and 13.43 MHz among the 27 seeds that read a figure).
+- f0 is untrimmed. Its spread at one sigma is about 10% (ln f0), set mostly by the npn13G2
+  area draws of the gain path. On this draw the 27 seeds that read a figure lie within 7.69 to
+  11.59 MHz, inside the corners' 7.5 to 12.5 MHz, but at 10% a sigma some parts will not.
 - Each pin's mean and half swing follow the one I_DC line and its HBT ratio: at one sigma the
-  mean spreads about 16% of its 80 uA and the half swing about 21% of its 41 uA. A receiver that
-  needs the pilot's amplitude to a few percent calibrates it.
+  mean spreads about 15% of its 80 uA and the half swing about 24% (I) and 18% (Q) of its 40 uA.
+  A receiver that needs the pilot's amplitude to a few percent calibrates it.
 - Q's swing over I's (g) sets the phase that a demodulator reads from I and Q alone: with g
-  from 0.752 to 1.439 it errs by -8.1 to +10.2 deg (atan(g) - 45 deg), against the 0.65 deg of
+  from 0.737 to 1.849 it errs by -8.6 to +16.6 deg (atan(g) - 45 deg), against the 0.74 deg of
   the quadrature error itself. A demodulator that must hold 2 deg needs |g - 1| within about 7%,
   so it normalises I and Q (or measures g once) rather than relying on equal swings.
-- vk, the damping servo's output, spreads 61 mV at one sigma over the 30 seeds, 0.605 V on seed
-  14, whose loop has not settled in the window, and 0.816 to 0.940 V on the others; it is an
-  internal node and no figure of the pins depends on it once the loop settles.
+- THD is judged at the corners only. Under mismatch, at the seeds' 2 ns step, THD of I reads over
+  1% on 8 of the 27 seeds and THD of Q on 6 (at most 1.41 and 2.85%).
+- vk, the damping servo's output, spreads 35 mV at one sigma over the 30 seeds (0.811 to
+  0.955 V) against the 25 mV of the plan (vk_balance, pending); it is an internal node and no
+  figure of the pins depends on it once the loop settles.
 
 ### Amplitude loop and start
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| time until the amplitude stays within 10% of final, settle | | | 1.681 (slow) | us | at most 10, slow | extracted core, settle | met |
-| time until the envelope of I stays within 1% of final, env_settle | 4.625 (tt) | 4.625 | 6.102 (fast) | us | at most 7 | extracted core, osc | met |
-| largest core modulation index during start, start_m | | | 0.556 (slow) | | at most 0.65, slow | extracted core, settle | met |
-| overshoot of the envelope after an iamp step of 10 to 11 uA, loop_overshoot | 0.3388 (tt) | 0.3388 | 4.12 (fast) | % | at most 25 | extracted core, loopstep | met |
-| phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 67.08 (fast) | 68.74 | 70.47 (slow) | deg | at least 65 | servo_ota schematic in a loop of the plant's and the detector's gains and lag, each read from its deck at the corner, servo_ac | met |
-| crossover at 0.7 times the plant gain, servo_fc | 212.5 (slow) | 216.5 | 232.6 (fast) | kHz | at least 200 | as servo_pm, servo_ac | met |
-| phase margin of the running loop, loop_pm | 61.92 (slow) | 64.21 | 66.06 (fast) | deg | at least 65 | extracted core, a small sine in series with vk, loopgain | pending |
-| crossover of the running loop, loop_fc | 276.7 (slow) | 302.0 | 339.6 (fast) | kHz | at least 200 | extracted core, loopgain | met |
-| ripple of vk in the window, vk_ripple | 2.271 (tt) | 2.271 | 2.777 (fast) | mV p-p | at most 6 | extracted core, osc | met |
+| time until the amplitude stays within 10% of final, settle | | | 2.868 (slow) | us | at most 10, slow | extracted core, settle | met |
+| time until the envelope of I stays within 1% of final, env_settle | 4.837 (tt) | 4.837 | 5.401 (fast) | us | at most 7 | extracted core, osc | met |
+| env_settle at tt alone, env_settle_tt | | 4.837 | | us | at most 7 | extracted core, osc | met |
+| largest core modulation index during start, start_m | | | 0.5677 (slow) | | at most 0.65, slow | extracted core, settle | met |
+| overshoot of the envelope after an iamp step of 10 to 11 uA, loop_overshoot | 0.5462 (tt) | 0.5462 | 5.089 (fast) | % | at most 25 | extracted core, loopstep | met |
+| phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 70.18 (slow) | 75.64 | 75.64 (tt) | deg | at least 65 | servo_ota schematic in a loop of the plant's and the detector's gains and lag, each read from its deck at the corner, servo_ac | met |
+| crossover at 0.7 times the plant gain, servo_fc | 265.6 (fast) | 278.2 | 316.4 (slow) | kHz | at least 200 | as servo_pm, servo_ac | met |
+| phase margin of the running loop, loop_pm | 68.35 (slow) | 71.76 | 71.98 (fast) | deg | at least 65 | extracted core, a small sine in series with vk, loopgain | met |
+| crossover of the running loop, loop_fc | 405.9 (tt) | 405.9 | 409.7 (slow) | kHz | at least 200 | extracted core, loopgain | met |
+| ripple of vk in the window, vk_ripple | 2.381 (fast) | 2.405 | 3.796 (slow) | mV p-p | at most 6 | extracted core, osc | met |
 | PTAT core start, bias_start | 0.74 (fast) | 0.8957 | 1.153 (slow) | us | at most 2 | extracted core, startup | met |
-| largest envelope deviation after a 0.1 V supply step in 10 ns, supply_step | 2.946 (fast) | 6.324 | 8.015 (slow) | % | at most 8 | extracted core, loopstep | pending |
+| largest envelope deviation after a 0.1 V supply step in 10 ns, supply_step | 2.95 (fast) | 6.242 | 7.751 (slow) | % | at most 8 | extracted core, loopstep | met |
 
-Times count from the en edge. env_settle reads 4.827 us at slow and 5.944 us at fast. settle and start_m are judged
-at the slow corner alone. bias_start is the worse of a 10 us supply ramp with en tied to vdd and
-an en edge with vdd settled.
+Times count from the en edge. env_settle reads 5.400 us at slow and 5.401 us at fast. settle and
+start_m are judged at the slow corner alone. bias_start is the worse of a 10 us supply ramp with
+en tied to vdd and an en edge with vdd settled. The servo's zero at Rz·Cc 1.709 / 1.957 /
+1.444 us and the lead across two of Rd's units (section 1) give loop_pm 3.3 to 7.0 deg over
+the 65 of the row at every corner. supply_step follows where in the cycle the step lands: with
+the step moved by eighths of the period at slow it reads 3.41 to 7.75%, at most the row's own
+7.751% (design note 163, `signoff sim` of loopstep on that tree and copies of its deck); the
+phases at tt and fast were not swept on this tree. The fault servo_rz (servo_ota's Rz one unit)
+is caught on env_settle_tt: osc at tt on the patched copy reads the envelope of I drifting by
+-3.46% and spanning 6.49% across its window, so no settling time (CI's run of commit 24fce1a;
+design note 164).
 
 ### Supply, enable and disabled state
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| supply current from vdd, oscillating, idd | (0.4903, tt) | 0.4903 | (0.4903, tt) | mA | at most 1.6, tt | extracted core, osc | met |
-| vdd current while disabled, idd_disabled | 0.006558 (tt) | 0.006558 | 0.02678 (fast) | uA | at most 1 | extracted core, enable | met |
+| supply current from vdd, oscillating, idd | (0.4234, slow) | 0.4903 | (0.5817, fast) | mA | at most 1.6, tt | extracted core, osc | met |
+| vdd current while disabled, idd_disabled | 0.006559 (tt) | 0.006559 | 0.02678 (fast) | uA | at most 1 | extracted core, enable | met |
 | iamp pin voltage while disabled, iamp_disabled | 0.6218 (fast) | 0.7263 | 0.8101 (slow) | V | at most 1.2 | extracted core, enable | met |
-| vdd current with en at 0.3·vdd, en_low | 0.01575 (slow) | (0.064) | 0.1846 (fast) | uA | at most 1 | extracted core, enable | met |
-| AC peak of pin I with en at 0.7·vdd, en_high | 41.81 (slow) | (42.2) | 43.47 (fast) | uA | 34 to 46 | extracted core, enable | met |
-| largest pin current on a 30 us tied supply ramp over 1.25·DC + AC peak, pin_ramp | 1.066 (tt) | 1.066 | 1.069 (slow, fast) | | at most 1 | extracted core, startup | pending |
+| vdd current with en at 0.3·vdd, en_low | 0.0157 (slow) | (0.06456) | 0.1846 (fast) | uA | at most 1 | extracted core, enable | met |
+| AC peak of pin I with en at 0.7·vdd, en_high | 41.73 (slow) | (42.16) | 43.28 (fast) | uA | 34 to 46 | extracted core, enable | met |
+| largest pin current over every enable edge over 1.25·DC + AC peak, pin_spike | 0.854 (fast) | 0.9063 | 0.9179 (slow) | | at most 1 | extracted core, enable | met |
+| lowest mean of pin I 1.5 to 2 us after a re-enable over its DC, pin_restart | 0.9656 (slow) | 1.003 | 1.003 (tt) | | at least 0.9 | extracted core, enable | met |
+| largest pin current on a 30 us tied supply ramp over 1.25·DC + AC peak, pin_ramp | 1.067 (tt) | 1.067 | 1.079 (slow) | | at most 1 | extracted core, startup | pending |
 
-The supply current excludes the pins' 2 × 80 uA DC, which the load delivers.
+The supply current excludes the pins' 2 × 80 uA DC, which the load delivers; the row judges it
+at tt, and osc prints it at slow and fast too.
 
 ### Breakdown and headroom
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| largest V_CE of every npn13G2 in every state, npn_vce_max | 1.302 (fast) | 1.373 | 1.415 (slow) | V | at most 1.5 | extracted core, vce | met |
-| smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.3465 (fast) | 0.4149 | 0.4473 (slow) | V | at least 0.3 | extracted core, vce | met |
-| largest reverse V_EB of every npn13G2, npn_veb_rev | | | 0.548 (fast) | V | at most 1.2, fast | extracted core, vce | met |
+| largest V_CE of every npn13G2 in every state, npn_vce_max | 1.303 (fast) | 1.373 | 1.415 (slow) | V | at most 1.5 | extracted core, vce | met |
+| smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.3467 (fast) | 0.4149 | 0.4473 (slow) | V | at least 0.3 | extracted core, vce | met |
+| largest reverse V_EB of every npn13G2, npn_veb_rev | (0.2035, slow) | (0.2488) | 0.5082 (fast) | V | at most 1.2, fast | extracted core, vce | met |
 
 Both V_CE rows are judged at every corner. The largest V_CE is on peak_det's followers
-(xpk.xqfi); centre's base-current replica sits under a vcas1 cascode, as qt does.
+(xpk.xqfi) at tt and slow and on integ_ni's pin-stage follower (xni.xqh) at fast; the smallest
+is on integ_inv's pin-stage follower (xinv.xqh) at every corner. centre's base-current replica
+sits under a vcas1 cascode, as qt does.
 
 ### Drawn cells alone
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| integ_ni damping angle | 0.2458 (fast) | 0.3502 | 0.3579 (slow) | deg | at most 0.5 | extracted cell, integ_ni_damp | met |
-| integ_inv unit-gain frequency | 7.744 (slow) | 9.042 | 11.15 (fast) | MHz | 6.5 to 13.5 | extracted cell, integ_inv_gain | met |
+| integ_ni damping angle | 0.2323 (fast) | 0.35 | 0.3574 (slow) | deg | at most 0.5 | extracted cell, integ_ni_damp | met |
+| integ_inv unit-gain frequency | 7.752 (slow) | 9.06 | 11.14 (fast) | MHz | 6.5 to 13.5 | extracted cell, integ_inv_gain | met |
 
-Both drawn cells pass DRC (the kit's KLayout deck) and LVS (Magic and Netgen) in the same run.
-integ_ni extracts 540 fF of wiring and integ_inv 1,130 fF (the drawing of commit 2ea3379).
+Both drawn cells pass DRC (the kit's KLayout deck) and LVS (Magic and Netgen) in the same run
+(`signoff run` of signoff/integ_ni.toml and signoff/integ_inv.toml, SIGNOFF PASS each).
+integ_ni extracts 650 fF of wiring in 424 capacitors and integ_inv 1,280 fF in 817 (the
+extracted netlists of CI's run of commit f947f40, summed).
 
 ### Verilog-A model
 
 models/evlogq.va (OpenVAF) takes every parameter from block decks that the model bench runs at
 the corner through the corner's netlist, the integrators extracted: each integrator's gain per
 unit bias and phase error, the damping input's current per volt and balance, the detector's
-gain, balance, lag, decay and ripple, servo_ota's fitted transfer, clamps and preset, and
-ptat_bias's I_B and its temperature law. The bench then runs the model and the transistors
-from the same enable edge. Figures from the model bench (`signoff sim` of model at each corner
-on the commit after f0f5395), per corner:
+gain, balance, lag, decay and ripple, servo_ota's fitted transfer (its PI part, the lead's
+doublet on Gm and vk's pole pair, design note 157), clamps and preset, and ptat_bias's I_B and
+its temperature law. The bench first runs the transistors, then drives integ_inv's and
+integ_ni's decks at the transistors' own frequency (design note 159), and runs the model and
+the transistors from the same enable edge. Figures from the model bench in CI's run of commit
+24fce1a, per corner:
 
 | figure | tt | slow | fast | unit | row |
 |---|---|---|---|---|---|
-| transistors' frequency, 3 to 6.5 us after en | 9.423 | 7.881 | 11.43 | MHz | |
-| model's frequency | 9.456 | 7.880 | 11.28 | MHz | |
-| model against transistors | +0.34 | -0.02 | -1.33 | % | model_freq (tt), model_freq_ends |
-| model's settling after en, within 10% | 5.41 | 1.2 | 6.05 | us | model_settle (tt, at most 10) |
-| model's settling after en, within 1% | 9.12 | 6.02 | 7.64 | us | |
-| model's overshoot after loopstep's iamp step | 15.9 | 13.0 | 21.5 | % | model_loop_overshoot (tt, at most 25) |
-| model's AC peak of pin I, settled | 41.6 | 40.3 | 42.5 | uA | |
-| model's vk, settled | 0.947 | 0.909 | 0.964 | V | |
-| integ_inv's and integ_ni's unit-gain frequency in their decks | 9.245, 9.561 | 7.644, 8.005 | 11.21, 11.6 | MHz | |
-| I_B from ptat_bias's deck | 7.81 | 5.51 | 10.91 | uA | |
-| detector gain at balance | 0.283 | 0.317 | 0.247 | V per unit of ln A | |
-| servo gm, rz, cc | 1.206 uS, 496 kohm, 5.21 pF | 0.878 uS, 539 kohm, 5.73 pF | 1.302 uS, 456 kohm, 4.69 pF | | |
+| transistors' frequency, 3 to 6.5 us after en | 9.434 | 7.912 | 11.4 | MHz |  |
+| model's frequency | 9.443 | 7.91 | 11.42 | MHz |  |
+| model against transistors | +0.096 | -0.019 | +0.193 | % | model_freq (tt), model_freq_ends |
+| model's settling after en, within 10% | 1.29 | 1.33 | 1.43 | us | model_settle (tt, at most 10) |
+| model's settling after en, within 1% | 5.21 | 2.21 | 5.55 | us |  |
+| model's overshoot after loopstep's iamp step | 11.5 | 9.04 | 18.1 | % | model_loop_overshoot (tt, at most 25) |
+| model's AC peak of pin I, settled | 42.1 | 41.5 | 43.1 | uA |  |
+| model's vk, settled | 0.884 | 0.911 | 0.871 | V |  |
+| integ_inv's and integ_ni's unit-gain frequency in their decks | 9.334, 9.576 | 7.801, 8.036 | 11.29, 11.59 | MHz | |
+| integ_inv's and integ_ni's phase error in their decks, phi_inv, phi_ni | 2.027, 0.080 | 1.850, 0.042 | 2.133, 0.183 | deg | |
+| damping input's balance and slope, vk0, gd | 0.7798, 2.640 | 0.8383, 2.193 | 0.7247, 3.158 | V, uA/V | |
+| I_B from ptat_bias's deck | 7.81 | 5.51 | 10.9 | uA | |
+| detector gain at balance, lag | 0.283, 66.1 | 0.317, 78.2 | 0.247, 56.1 | V per unit of ln A, ns | |
+| servo gm, rz, cc | 1.208 uS, 491 kohm, 3.478 pF | 0.880 uS, 512 kohm, 3.824 pF | 1.303 uS, 461 kohm, 3.132 pF | | |
+| servo's doublet on Gm, zero / pole | 216 / 360 | 127 / 229 | 401 / 606 | kHz | |
+| vk's pole pair, f_vk, q_vk | 10.77, 1.20 | 9.84, 1.24 | 10.89, 1.29 | MHz, q | |
 
-The model holds the frequency to 0.9% at every corner. It has no centring loop: it is built on
-the block decks, where each trim is zero, and the transistors' converged trims at the nominal
-corners lie within 0.04 of zero. Its amplitude loop does not yet agree with the transistors'
-in two ways, both stated in the design notes (notes 73 and 74) and on the pending list as
-model_balance. It balances where the block decks put it, with vk 69 mV above the transistors'
-at tt (0.947 against 0.878 V), so it starts further from its balance and settles later after en
-(within 1% 9.2 us after en at tt, against the transistors' 2.3 us). And its loop overshoots more
-after an iamp step (16.2% against 0.3% at tt). The model has no nonlinearity of its own beyond
-the exponentials, so its THD says nothing of the circuit's.
+The model holds the frequency to 0.2% at every corner, and its loop balances where the
+transistors' does: its vk within 6 mV of the transistors' settled vk (0.886 / 0.917 /
+0.869 V at tt / slow / fast, osc, CI's run of commit f947f40; model_balance, met, design note
+159). It has no centring loop: it is built on the block decks, where each trim is zero, and
+the transistors' converged trims at the nominal corners lie within 0.04 of zero. Its step
+response is not yet the circuit's: after loopstep's iamp step it overshoots 11.5% at tt
+against the transistors' 0.55% (loopstep, CI's run of commit f947f40), within
+model_loop_overshoot's 25% but off the circuit, and what sets it is not found (model_overshoot,
+pending). The model has no nonlinearity of its own beyond the exponentials, so its THD says
+nothing of the circuit's.
 
 ### Pending, and what was not run
 
 - quad_mismatch: 27 of 30 seeds read a figure (all within 2 deg); three drift over 1% across the
-  window (above). It stands on the pending list with its three attempts on an earlier revision.
-- supply_step: 8.015% at slow against 8 in CI's run of commit f9a5940. The figure follows where
-  in the cycle the step lands: moved by eighths of the period it reads 2.97 to 8.17% at slow on
-  commit aef87de's tree, and 2.79 to 8.74% on the tree before the banks (design note 150). It
-  stands on the pending list.
-- loop_pm: the running loop's phase margin reads 64.21 / 61.92 / 66.06 deg at tt / slow / fast
-  against 65: the plant lags an integrator by 4 to 10 deg at the crossover. A lead in servo_ota
-  met it at every corner but broke the model bench's servo fit and was taken back (design notes
-  151, 154 and 155). It stands on the pending list.
+  window (above). It stands on the pending list with its three attempts on an earlier revision,
+  and waits for the start's redesign (start_trims).
+- force_recover: with each state forced to either end of its window for 3 us, no case comes
+  back within its 12 us segment at slow and fast, and at tt the run stopped with a time step too
+  small 13.4 us into it, so the row reads no figure (force, CI's run of commit f947f40): a
+  saturated qt draws its trim (review R36; design notes 142, 145 and 147). It stands on the
+  pending list.
 - The second band (section 7) is signed off by `make band2`, with CI judging only its rows at
-  tt on osc, and stands on the pending list as pilot_band_2: env_settle in that band at slow and
-  its model are not met.
-- vk's balance spreads 30 mV at one sigma over the seeds against the 25 mV of the plan, after
-  the matched stacks (67 mV before), and the start on the seeds with the largest centring trims
-  reads start_m up to 0.839 at tt, with one seed's oscillation dead at slow at the end of the
-  settle run, 11 us after en (design note 127). Both stand on the pending list.
-- The model's amplitude loop sits off the transistors' (above), pending as model_balance.
+  tt on osc, and stands on the pending list as pilot_band_2: make band2 has not run whole on
+  this tree, make seeds-band2 has not run, and band_sel is not drawn.
+- vk's balance spreads 35 mV at one sigma over the 30 seeds of CI's run of commit f947f40
+  against the 25 mV of the plan, and the start on the seeds with the largest centring trims
+  read start_m up to 0.839 at tt on the draws of commit ef412d3, with one seed's oscillation
+  dead at slow at the end of the settle run, 11 us after en (design note 127; not read on this
+  tree's draws). Both stand on the pending list (vk_balance, start_trims).
+- The model's step response after the iamp step (above), pending as model_overshoot.
 - The planted circuit fault no_kick no longer fails the settle row, because the faster loop grows
-  the oscillation from the release itself. It stands on the pending list.
+  the oscillation from the release itself. It stands on the pending list. The other four faults
+  are caught in CI's runs: swap_pins, long_release and ref_slip in that of commit f947f40, and
+  servo_rz, on env_settle_tt, in that of commit 24fce1a.
 - The 4-sigma margins that the plan asks of the operating points are not shown: with the
   centring loops closed each mean still sits 8.9 / 9.0% of I_DC off its window at one sigma
-  (make budget: the pin diode, the det copies and centre's own mirrors), and the pins' DC and
-  swing follow the single-unit I_DC line (the half swing spreads about 20% at one sigma); pending
-  as operating_points.
-- At fast with the pins at 1.0 V, THD of Q reads 0.814% against 1%: the output cascodes stay
+  (make budget, design note 104: the pin diode, the det copies and centre's own mirrors), and
+  the pins' DC and swing follow the single-unit I_DC line (the half swing spreads 18 to 24% at
+  one sigma, above); pending as operating_points.
+- At fast with the pins at 1.0 V, THD of Q reads 0.827% against 1%: the output cascodes stay
   saturated only while vload exceeds vcas0 − Vt, about 0.1 V of margin at fast (design note 103).
-- A power-up with en tied to vdd drives the pins over their bound while the rail passes about
-  1.9 to 2.4 V (pin_ramp 1.066 / 1.069 / 1.069 at tt / slow / fast): none of three attempts at a
-  supply-good level landed (design notes 117, 119 and 121). It stands on the pending list.
+- A power-up with en tied to vdd drives the pins over their bound, the largest pin current at
+  vdd 1.92 to 2.04 V (pin_ramp 1.067 / 1.079 / 1.071 at tt / slow / fast): none of four attempts at a
+  supply-good level landed (design notes 117, 119, 121 and 161; the fourth met the row at 0.891 /
+  0.917 / 0.881 but stopped the model bench's ptat_bias deck at tt and fast). It stands on the
+  pending list.
 - osc steps at 1 ns at tt and slow and 0.4 ns at fast. Against a 0.25 ns step its THD reads
-  within a tenth of each corner's margin (0.040% high at tt against 0.062, design note 114).
+  within a tenth of each corner's margin (0.040% high at tt against 0.062, design note 114, an
+  earlier revision; not rerun on this tree).
+- CI's run of commit f947f40 took 35 wall minutes and 225.5 CPU-minutes against `.ci/run`'s
+  budget of 200, and that of commit 24fce1a 29 wall minutes and 188.6 CPU-minutes, its longest
+  seed 1.85 minutes, so 101.9 seed units against 100 (ci_cpu, pending).
+
 - Not run: any noise analysis (ngspice has no periodic noise analysis, and no bench runs
-  .noise), the output resistance of the pins, supply rejection other than the 0.1 V step, vload other than 1.0, 1.3 and
-  1.6 V and mismatch at corners other than tt. The long settling and spectrum records are
-  run on the model (`make records`, the page "Long records on the Verilog-A model"), and were
-  not rerun on this revision.
+  .noise), the output resistance of the pins, supply rejection other than the 0.1 V step, vload
+  other than 1.0, 1.3 and 1.6 V and mismatch at corners other than tt. The long settling and
+  spectrum records are run on the model (`make records`, the page "Long records on the
+  Verilog-A model"), rerun on this tree by `make records` on commit 24fce1a.
+
 
 ## 6. Plots
 
@@ -489,41 +554,43 @@ the exponentials, so its THD says nothing of the circuit's.
 
 Figure 1. Spectrum of pin I at tt, in dBc of the fundamental. osc bench, corner tt (2.75 V,
 27 C, vload 1.3 V), drawn integrators extracted, other blocks schematic, CI's sign-off run of
-commit ef412d3. It is taken as the bench takes it, over the 55 whole cycles of the last 5.9 us,
-resampled at 64 points a cycle, with no window: f0 9.4279 MHz, THD 0.324%, HD2 −51.2 dBc,
+commit f947f40. It is taken as the bench takes it, over the 54 whole cycles of the last 5.9 us,
+resampled at 64 points a cycle, with no window: f0 9.4323 MHz, THD 0.322%, HD2 −51.3 dBc,
 HD3 −55.4 dBc.
 
 ![settling envelope of pin I](settling_i.png)
 
 Figure 2. Envelope of pin I after the en edge, as the half peak-to-peak of each cycle, at the
 three corners. osc bench, corners tt, slow and fast, drawn integrators extracted, other blocks
-schematic, CI's sign-off run of commit ef412d3. The dashed lines mark where the envelope stays
-within 1% of its final value (4.18, 4.83 and 6.03 us). The grey band is the peak row's 34 to
-46 uA.
+schematic, CI's sign-off run of commit f947f40. The dashed lines mark where the envelope stays
+within 1% of its final value (4.84, 5.40 and 5.40 us; slow's and fast's lie on one another).
+The grey band is the peak row's 34 to 46 uA.
 
 ![frequency against temperature](tempco.png)
 
 Figure 3. Frequency against temperature at each process and supply corner, absolute and from
 its 27 C value. tempco bench, corners tt, slow and fast, each at -40, 27 and 105 C, drawn
-integrators extracted, other blocks schematic, CI's sign-off run of commit ef412d3. The dotted
+integrators extracted, other blocks schematic, CI's sign-off run of commit f947f40. The dotted
 lines are the limits of freq (7.5 and 12.5 MHz) and of freq_tempco (±4%).
 
 ![quadrature error over the mismatch seeds](quad_mismatch.png)
 
-Figure 4. Quadrature error of each of the 30 mismatch seeds at tt. osc bench, corner tt with
-the kit's mismatch models, seeds 1 to 30, drawn integrators extracted, other blocks schematic,
-CI's sign-off run of commit ef412d3. The six seeds that read no figure (their envelope drifts
-over 1% across the window) are drawn on the bottom line, by their reason; none of the 24 others
-reads over 2 deg.
+Figure 4. Quadrature error of each of the 30 mismatch seeds at tt. osc bench at its 2 ns step,
+corner tt with the kit's mismatch models, seeds 1 to 30, drawn integrators extracted, other
+blocks schematic, CI's sign-off run of commit f947f40. The three seeds that read no figure
+(seeds 3, 12 and 23: their envelope drifts over 1% across the window) are drawn on the bottom
+line, by their reason; none of the 27 others reads over 2 deg.
+
 
 ![the model's long settling record](model_settling.png)
 
 Figure 5. The Verilog-A model's envelope of pins I and Q and its vk over 210 us: en at 1 us, iamp
 from 10 to 11 uA at 70 us and to 9 uA at 140 us on 10 ns edges. Model only, with the parameters
-that the model bench read from the block decks at tt (`make records`, run of commit 4397a18,
-drawn integrators extracted in the block decks; the page "Long records on the Verilog-A model").
-The start's overshoot is the model's own: it balances where the block decks put it, 70 mV of vk
-above the transistors (design note 73). vk holds a quiet level between the events.
+that the model bench read from the block decks at tt (`make records` on commit 24fce1a, drawn
+integrators extracted in the block decks; the page "Long records on the Verilog-A model"). The
+model now balances where the transistors do (vk about 0.884 V against their 0.886 V at tt,
+design note 159), so its start passes its final envelope by little; vk holds a quiet level
+between the events.
 
 ![integ_ni layout](integ_ni_layout.png)
 
@@ -537,10 +604,14 @@ its matched stacks (q2's source and sink, the damping tail, mirror and xmds, eac
 common-centroid with dummies), mirrors and pin stage (make layout-png, the drawing of commit
 4283c74).
 
-Every plot except the two drawings is made by `python3 doc/plots.py BUILD`, where BUILD is the
-macro's sign-off folder (build/signoff/evlogq after `make signoff`). The script reads the runs'
-waveforms with the benches' own rules, checks each figure it draws against what the run
-printed, and stops on any difference or missing input.
+Every plot except the two drawings is made by `python3 doc/plots.py BUILD --records DIR`, where
+BUILD is the macro's sign-off folder (build/signoff/evlogq after `make signoff`) and DIR the
+model's records. The script reads the runs' waveforms with the benches' own rules, checks each
+figure it draws against what the run printed, and stops on any difference or missing input.
+Figures 1 to 4 are from CI's folder of commit f947f40; plots.py reads the seeds from folders
+named tt_sample_K, where that run holds them as tt_tmax_2n_sample_K (quad_mismatch's seeds at
+their 2 ns step), so it read them through links of the first name to the second.
+
 
 ## 7. Second pilot band
 
@@ -549,7 +620,13 @@ equal cap_cmim bank onto every capacitor of the loop. CI judges its rows at tt o
 THD, quadrature, peaks and env_settle, in signoff/evlogq.toml); the rest stand in
 design/band2.toml and run by `make band2`, not by CI: both bands whole cost about 260 CPU-minutes
 against CI's 200, so the second band is on the pending list as pilot_band_2 (design notes 130 to
-139 and 158). Every figure in this section is from `make band2` (signoff run of what is now
+139 and 158). CI gates seven rows at tt with the band pin high (one osc run), which in CI's run
+of commit f947f40 read freq_band2_tt 4.798 MHz, thd_i_band2_tt 0.213%, thd_q_band2_tt 0.339%,
+quad_band2_tt 0.118 deg, peak_i_band2_tt 40.73 uA, peak_q_band2_tt 41.28 uA and
+env_settle_band2_tt 4.930 us, all met; make band2 has not run whole on this tree. Every other
+figure in this section is from `make band2` (signoff run of what is now
+
+
 design/band2.toml) on commit a6b0cdf, but the start and enable rows at slow, which are from
 `signoff sim` of startup and enable (design note 158); all on the drawn core: integ_ni and
 integ_inv extracted with their banks, the other blocks from their schematics with estimated wire
