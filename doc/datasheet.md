@@ -375,7 +375,7 @@ What the spreads mean to a user:
   area draws of the gain path. On this draw the 27 seeds that read a figure lie within 7.69 to
   11.59 MHz, inside the corners' 7.5 to 12.5 MHz, but at 10% a sigma some parts will not.
 - Each pin's mean and half swing follow the one I_DC line and its HBT ratio: at one sigma the
-  mean spreads about 15% of its 80 uA and the half swing about 24% (I) and 18% (Q) of its 40 uA.
+  mean spreads 15 to 16% of its 80 uA and the half swing about 24% (I) and 20% (Q) of its 40 uA.
   A receiver that needs the pilot's amplitude to a few percent calibrates it.
 - Q's swing over I's (g) sets the phase that a demodulator reads from I and Q alone: with g
   from 0.737 to 1.849 it errs by -8.6 to +16.6 deg (atan(g) - 45 deg), against the 0.74 deg of
@@ -525,7 +525,8 @@ nothing of the circuit's.
 - The 4-sigma margins that the plan asks of the operating points are not shown: with the
   centring loops closed each mean still sits 8.9 / 9.0% of I_DC off its window at one sigma
   (make budget, design note 104: the pin diode, the det copies and centre's own mirrors), and
-  the pins' DC and swing follow the single-unit I_DC line (the half swing spreads 18 to 24% at
+  the pins' DC and swing follow the single-unit I_DC line (the half swing spreads 20 to 24% at
+
   one sigma, above); pending as operating_points.
 - At fast with the pins at 1.0 V, THD of Q reads 0.827% against 1%: the output cascodes stay
   saturated only while vload exceeds vcas0 − Vt, about 0.1 V of margin at fast (design note 103).
@@ -545,7 +546,12 @@ nothing of the circuit's.
   .noise), the output resistance of the pins, supply rejection other than the 0.1 V step, vload
   other than 1.0, 1.3 and 1.6 V and mismatch at corners other than tt. The long settling and
   spectrum records are run on the model (`make records`, the page "Long records on the
-  Verilog-A model"), rerun on this tree by `make records` on commit 24fce1a.
+  Verilog-A model"), rerun on this tree by `make records` on commit 24fce1a: the settling and
+spectrum records ran, and the grid of frequency over temperature and supply read no figure at
+105 C, where the model bench's integ_ni deck stopped at its operating point (time step too
+small at xqa) at each of the three supplies at the tt process; at -40 and 27 C the model reads
+within +0.076 to +0.128% of the transistors.
+
 
 
 ## 6. Plots
@@ -589,8 +595,8 @@ from 10 to 11 uA at 70 us and to 9 uA at 140 us on 10 ns edges. Model only, with
 that the model bench read from the block decks at tt (`make records` on commit 24fce1a, drawn
 integrators extracted in the block decks; the page "Long records on the Verilog-A model"). The
 model now balances where the transistors do (vk about 0.884 V against their 0.886 V at tt,
-design note 159), so its start passes its final envelope by little; vk holds a quiet level
-between the events.
+design note 159), so its start passes its final envelope of 42.09 uA by 1.92% and is within 1%
+5.18 us after en; vk holds a quiet level between the events.
 
 ![integ_ni layout](integ_ni_layout.png)
 

@@ -6,12 +6,12 @@ Every figure on this page is from the Verilog-A model of evlogq (compiled by Ope
 
 | run | value |
 |---|---|
-| commit | 4397a18, with uncommitted changes |
+| commit | 24fce1a, clean tree |
 | parameters | the model bench's parameters at tt, build/records/bench/spec/model/tt/model_params.spice |
 | conditions | tt, 2.75 V, 27 C, pins held at 1.3 V, iamp 10 uA |
-| CPU-minutes | model bench 3.0043, settling 0.12, spectrum 5.76, grid 22.89 |
+| CPU-minutes | model bench 2.0867, settling 0.06, spectrum 7.41, grid 16.86 |
 
-The model bench at tt ran (`signoff sim signoff/evlogq.toml model --corner tt --samples 0 --out build/records/bench`, run folder build/records/bench, 3.0043 CPU-minutes).
+The model bench at tt ran (`signoff sim signoff/evlogq.toml model --corner tt --samples 0 --out build/records/bench`, run folder build/records/bench, 2.0867 CPU-minutes).
 
 ## Amplitude settling
 
@@ -19,30 +19,30 @@ One run of 210 us: en rises at 1 us, and iamp, sourced into its pin through 100 
 
 | event | at (us) | iamp (uA) | within 10% after (us) | within 1% after (us) | overshoot | final peak I (uA) | final peak Q (uA) | peak I per uA of iamp | envelope p-p over the last 10 us |
 |---|---|---|---|---|---|---|---|---|---|
-| en rises | 1.01 | 10 | 5.274 | 9.502 | 39.41% | 41.235 | 41.658 | 4.1235 | 0.0001% |
-| iamp 10 to 11 uA | 70.00 | 11 | 0.642 | 5.610 | 47.93% | 45.362 | 45.827 | 4.1238 | 0.0001% |
-| iamp 11 to 9 uA | 140.00 | 9 | 0.512 | 5.268 | 96.27% | 37.109 | 37.490 | 4.1232 | 0.0001% |
+| en rises | 1.01 | 10 | 1.263 | 5.181 | 1.92% | 42.090 | 42.674 | 4.2090 | 0.0002% |
+| iamp 10 to 11 uA | 70.00 | 11 | 0.049 | 3.120 | 12.22% | 46.293 | 46.935 | 4.2085 | 0.0002% |
+| iamp 11 to 9 uA | 140.00 | 9 | 0.361 | 4.598 | 10.98% | 37.866 | 38.390 | 4.2073 | 0.0001% |
 
 iamp also sets the class-A level, so a 10 ns edge knocks the oscillation off centre and the overshoot here is larger than the loop's own. The specification's row loop_overshoot uses a 0.5 us raised-cosine edge for that reason, and this record is not that row.
 
-The pins' peak should be 4 uA per uA of iamp (40 uA at 10 uA). The run steps at 1 ns, and the oscillation runs at 9.4631 MHz at its end. The envelope, crest of Q and vk, one row a cycle, are in build/records/settle.txt.
+The pins' peak should be 4 uA per uA of iamp (40 uA at 10 uA). The run steps at 1 ns, and the oscillation runs at 9.4417 MHz at its end. The envelope, crest of Q and vk, one row a cycle, are in build/records/settle.txt.
 
 ## Spectrum
 
-2083 whole cycles of pin I and Q at 9.4635 MHz, 14.8 to 234.9 us, once the envelope of I has stayed within 0.1% of its final value; 4-point interpolation onto 64 points a cycle, a 7-term Blackman-Harris window, levels against the fundamental. Each figure is given at a step of 0.03125 ns, with the step of 0.0625 ns in brackets. A figure that moves by more than 1 dB between the two steps is the integration's, not the model's, and is marked not resolved.
+2135 whole cycles of pin I and Q at 9.4447 MHz, 8.9 to 235.0 us, once the envelope of I has stayed within 0.1% of its final value; 4-point interpolation onto 64 points a cycle, a 7-term Blackman-Harris window, levels against the fundamental. Each figure is given at a step of 0.03125 ns, with the step of 0.0625 ns in brackets. A figure that moves by more than 1 dB between the two steps is the integration's, not the model's, and is marked not resolved.
 
 | figure | I (dBc) | Q (dBc) |
 |---|---|---|
-| HD2 | -77.5 (-77.5) | -83.2 (-83.2) |
-| HD3 | -88.0 (-88.0) | -96.4 (-96.4) |
-| HD4 | -89.1 (-89.1) | -101.3 (-101.2) |
-| HD5 | -104.8 (-104.9) | -118.1 (-118.0) |
-| THD, HD2 to HD10 | -76.8 (-76.8), 0.0144% | -83.0 (-82.9), 0.0071% |
-| largest spur 100 to 600 kHz from f0 | -176.0 (-156.9), not resolved at +154.5 kHz | -176.1 (-157.1), not resolved at +154.5 kHz |
-| largest spur within 600 kHz of 4·f0, HD4 left out | -213.0 (-196.3), not resolved at +545.2 kHz | -222.3 (-209.6), not resolved at +545.2 kHz |
-| floor, median of the bins from 0.1·f0 to 5.5·f0 off the tones | -235.1 (-222.1) | -241.6 (-227.1) |
+| HD2 | -71.3 (-71.3) | -77.2 (-77.2) |
+| HD3 | -86.2 (-86.3) | -95.6 (-95.6) |
+| HD4 | -99.7 (-99.7) | -111.0 (-111.0) |
+| HD5 | -119.8 (-119.7) | -136.9 (-136.2) |
+| THD, HD2 to HD10 | -71.1 (-71.1), 0.0278% | -77.2 (-77.2), 0.0138% |
+| largest spur 100 to 600 kHz from f0 | -179.7 (-189.5), not resolved at +101.7 kHz | -179.7 (-189.3), not resolved at +101.7 kHz |
+| largest spur within 600 kHz of 4·f0, HD4 left out | -250.1 (-254.6), not resolved at -39.8 kHz | -262.0 (-265.2), not resolved at -39.8 kHz |
+| floor, median of the bins from 0.1·f0 to 5.5·f0 off the tones | -266.9 (-274.0) | -266.3 (-275.8) |
 
-The model has no noise sources and its detector reads the crests continuously (it has no four-phase refresh), so its spectrum holds only its own distortion and the integration's error; the floor is the integration's, not a noise floor. A bin is 4.54 kHz wide. The spectrum at 0.03125 ns is in build/records/spectrum.txt (the largest bin of each group of bins).
+The model has no noise sources and its detector reads the crests continuously (it has no four-phase refresh), so its spectrum holds only its own distortion and the integration's error; the floor is the integration's, not a noise floor. A bin is 4.42 kHz wide. The spectrum at 0.03125 ns is in build/records/spectrum.txt (the largest bin of each group of bins).
 
 ## Frequency against temperature and supply
 
@@ -50,16 +50,20 @@ The model bench at each point (`signoff sim signoff/evlogq.toml model --corner t
 
 | temp (C) | vdd (V) | f_tr (MHz) | f_model (MHz) | f_model - f_tr | f_record (MHz) |
 |---|---|---|---|---|---|
-| -40 | 2.5 | 9.5978 | 9.5650 | -0.342% | 9.5650 |
-| -40 | 2.75 | 9.6006 | 9.5678 | -0.342% | 9.5678 |
-| -40 | 3 | 9.6029 | 9.5698 | -0.345% | 9.5698 |
-| 27 | 2.5 | 9.4835 | 9.4586 | -0.263% | 9.4586 |
-| 27 | 2.75 | 9.4860 | 9.4614 | -0.259% | 9.4614 |
-| 27 | 3 | 9.4882 | 9.4644 | -0.251% | 9.4644 |
-| 105 | 2.5 | 9.3100 | 9.2762 | -0.363% | 9.2762 |
-| 105 | 2.75 | 9.3124 | 9.2817 | -0.330% | 9.2817 |
-| 105 | 3 | 9.3144 | 9.2802 | -0.367% | 9.2802 |
+| -40 | 2.5 | 9.5560 | 9.5669 | +0.114% | 9.5669 |
+| -40 | 2.75 | 9.5583 | 9.5692 | +0.114% | 9.5692 |
+| -40 | 3 | 9.5593 | 9.5715 | +0.128% | 9.5715 |
+| 27 | 2.5 | 9.4315 | 9.4387 | +0.076% | 9.4387 |
+| 27 | 2.75 | 9.4335 | 9.4426 | +0.096% | 9.4426 |
+| 27 | 3 | 9.4351 | 9.4438 | +0.092% | 9.4438 |
+| 105 | 2.5 | not measured | not measured | not measured | not measured (no model_params.spice) |
+| 105 | 2.75 | not measured | not measured | not measured | not measured (no model_params.spice) |
+| 105 | 3 | not measured | not measured | not measured | not measured (no model_params.spice) |
 
 ## Failed
 
-None of the records failed.
+| record | reason |
+|---|---|
+| Frequency at 105 C, 2.5 V | the command of bench model exited with 1: model.py: integ_ni: ngspice failed (exit 1): Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xqa:npn13g2_nx_vbic-instance q.xqa.qnpn13g2 |
+| Frequency at 105 C, 2.75 V | the command of bench model exited with 1: model.py: integ_ni: ngspice failed (exit 1): Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xqa:npn13g2_nx_vbic-instance q.xqa.qnpn13g2 |
+| Frequency at 105 C, 3 V | the command of bench model exited with 1: model.py: integ_ni: ngspice failed (exit 1): Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xqa:npn13g2_nx_vbic-instance q.xqa.qnpn13g2 |
