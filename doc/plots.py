@@ -25,6 +25,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import fft  # noqa: E402
 import tempco  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from seeds_table import seed_dir  # noqa: E402
 
 DOC = os.path.join(ROOT, "doc")
 CORNERS = ("tt", "slow", "fast")
@@ -222,7 +224,7 @@ def temperature(build):
 def mismatch(build):
     read, missing = {}, {}
     for s in range(1, SEEDS + 1):
-        run = os.path.join(build, "spec", "osc", "tt_sample_%d" % s)
+        run = seed_dir(build, s)
         if not os.path.isdir(run):
             raise PlotError("no run folder for seed %d" % s)
         if not os.path.exists(os.path.join(run, "post.log")):
