@@ -286,7 +286,6 @@ transistors' own frequency (design note 159). Every other row of that second run
 the first: its spec/values.csv differs from the first's only in model_freq, model_freq_ends
 and model_loop_overshoot, and its verdict is the same, SIGNOFF OPEN with the same misses.
 Figures in the text name their runs. In every
-
 bench of the macro, integ_ni and integ_inv are taken from their extracted layouts (capacitance
 only) and ptat_bias, peak_det, servo_ota, centre and band_sel from their schematics, each with an
 estimate of its wiring capacitance (3 fF a net and 3 fF a device terminal); signoff's own
