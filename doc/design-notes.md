@@ -3791,6 +3791,12 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     R42, not the tail's; no seed is dead at its window. `make spreads` on the run: f0 7.69 to
     11.59 MHz (ln f0 0.104 at one sigma), the half swing of I 19.8 to 60.6 uA, Q's swing over
     I's 0.737 to 1.849, vk 0.811 to 0.955 V (35 mV at one sigma), all 30 seeds' loops settled.
+    The hold on this draw (CI's run of commit 24fce1a, each seed's osc.txt from the pins' rise, 0.45
+    to 1.35 us after en, to 1.3 us after en): pin Q falls under 5 uA on 14 seeds (3, 4, 9, 10, 13,
+    16, 17, 18, 20, 23, 24, 26, 29, 30) and pin I under 17 uA on nine (2, 3, 4, 9, 10, 15, 18, 23,
+    24), seeds 3, 4, 23 and 24 both under 5 uA, as on note 156's draw: the hold still does not
+    hold (start_trims). Each seed's mean and trough over the window (osc's post): means 52.1 to
+    106.3 uA (I) and 57.3 to 109.2 (Q), troughs 17.9 to 56.1 and 25.5 to 63.4 uA, no pin at zero.
     osc's control nodes in the run of commit 24fce1a (osc.txt at each corner): vk's mean 0.884 /
     0.915 / 0.869 V from 3 to 6 us after en and 0.886 / 0.917 / 0.869 V over the window, within
     2.5 mV of it from 3 us on, its window p-p 2.4 / 3.8 / 2.4 mV (the 4*f0 refresh); vpk - vref
