@@ -54,13 +54,13 @@ module evlogq(vdd, vss, en, band, iamp, ioi, ioq);
     // each integrator's phase error at f0 beyond the ideal 90 deg, as its block deck reads it
     // on the signal the other integrator takes (integ_inv's out, integ_ni's copy), integ_ni's
     // against its own input: positive, a lag, an excess phase that grows the loop
-    parameter real phi_inv = 2.026;            // deg
-    parameter real phi_ni = 0.0799;             // deg
+    parameter real phi_inv = 2.027;            // deg
+    parameter real phi_ni = 0.07957;             // deg
 
     // damping input of integ_inv, current into c1: -gd*(vk - vk0), limited to +-I_B/4, gd in
     // the model's terms (against kg_inv*I_B/I_DC); vk0 balances integ_inv alone at DC, both
     // read once the deck's servo has settled
-    parameter real gd = 2.640e-06 from (0:inf); // A/V
+    parameter real gd = 2.64e-06 from (0:inf); // A/V
     parameter real vk0 = 0.7798;               // V
 
     // peak_det: vpk - vref = det_gain*ln(A/(det_ref*I_DC)) of the crest A, through a hold.
@@ -68,13 +68,13 @@ module evlogq(vdd, vss, en, band, iamp, ioi, ioq);
     // their banks and the period doubles with the states, so the lag scales with the hold's and
     // filter's capacitance and the bleed's droop rate with the hold's
     parameter real det_gain = 0.283 from (0:inf);   // V per unit of ln A, the slope at balance
-    parameter real det_lag = 6.606e-08 from (0:inf); // s, the hold's lag and the refresh's mean T/8
-    parameter real det_decay = 5.336e+05 from (0:inf); // V/s, the bleed on the hold and vpk
+    parameter real det_lag = 6.61e-08 from (0:inf); // s, the hold's lag and the refresh's mean T/8
+    parameter real det_decay = 5.334e+05 from (0:inf); // V/s, the bleed on the hold and vpk
     parameter real c_hold = 1.301e-12 from (0:inf);      // F, the hold
     parameter real c_hold_bank = 1.301e-12 from [0:inf); // F
-    parameter real c_filt = 0.2517e-12 from (0:inf);     // F, the filter on vpk
-    parameter real c_filt_bank = 0.2517e-12 from [0:inf); // F
-    parameter real det_ref = 0.5332 from (0:inf);   // crest at balance, per I_DC, as the copies carry it
+    parameter real c_filt = 2.517e-13 from (0:inf);     // F, the filter on vpk
+    parameter real c_filt_bank = 2.517e-13 from [0:inf); // F
+    parameter real det_ref = 0.5331 from (0:inf);   // crest at balance, per I_DC, as the copies carry it
     // the four-phase hold's refresh ripple on vpk at 4*f0, peak to peak
     parameter real det_ripple = 0.001832 from [0:inf); // V
 
@@ -82,20 +82,20 @@ module evlogq(vdd, vss, en, band, iamp, ioi, ioq);
     // over vk's pole pair, (1 + s/wl)/(1 + s/(q_vk*wv) + (s/wv)^2), wl = 2*pi*f_lead,
     // wv = 2*pi*f_vk; D(s) = (1 + s/wdz)/(1 + s/wdp), wdz = 2*pi*f_dz, wdp = 2*pi*f_dp
     parameter real gm = 1.208e-06 from (0:inf); // S
-    parameter real rz = 4.959e+05 from (0:inf); // ohm
-    parameter real cc = 5.213e-12 from (0:inf); // F, the kit's Miller cap at the corner
-    parameter real cc_bank = 5.213e-12 from [0:inf); // F, its bank, in the second band
+    parameter real rz = 4.914e+05 from (0:inf); // ohm
+    parameter real cc = 3.478e-12 from (0:inf); // F, the kit's Miller cap at the corner
+    parameter real cc_bank = 3.478e-12 from [0:inf); // F, its bank, in the second band
     parameter real vk_preset = 0.8829;         // V, vk while enb is high
     parameter real vk_min = 0.259;             // V, the clamps
     parameter real vk_max = 2.453;             // V
     // vk's pole pair: m6's loop, closed through Rz and cz at MHz
-    parameter real f_vk = 1.015e+07 from (0:inf); // Hz
-    parameter real q_vk = 1.761 from (0:inf);
+    parameter real f_vk = 1.077e+07 from (0:inf); // Hz
+    parameter real q_vk = 1.195 from (0:inf);
     // the servo's lead: the wire loads on sa and sb bypass Rd at MHz; Rz's joints add a little
-    parameter real f_lead = 2.645e+07 from (0:inf); // Hz
+    parameter real f_lead = 1.23e+08 from (0:inf); // Hz
     // Gm's doublet: the cap across one of Rd's four units
-    parameter real f_dz = 3.952e+05 from (0:inf); // Hz
-    parameter real f_dp = 4.814e+05 from (0:inf); // Hz
+    parameter real f_dz = 2.155e+05 from (0:inf); // Hz
+    parameter real f_dp = 3.602e+05 from (0:inf); // Hz
 
     // start: release of states, hold and servo after en, and integ_ni's kick
     parameter real t_rel = 1.1e-6 from (0:inf);  // s, enb's delay and the release ramp
