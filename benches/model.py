@@ -206,7 +206,7 @@ op
 """
 
 
-def kit_caps(sizes, header, work):
+def kit_caps(sizes, header, netlist, work):
     """{name: F}, the sum of each name's cap_cmim as the kit gives them at the corner (each
     device's own capacitance, as the servo deck reads Cc's)."""
     devices, prints, keys = [], [], []
@@ -218,24 +218,16 @@ def kit_caps(sizes, header, work):
             prints.append("let cap_%s = @c.x%s.c1[capacitance]" % (tag, tag))
             prints.append("print cap_%s" % tag)
             keys.append((name, tag))
-    folder = os.path.join(work, "caps")
-    os.makedirs(folder, exist_ok=True)
-    shutil.copy(header, os.path.join(folder, "header.spice"))
-    spiceinit(folder)
-    with open(os.path.join(folder, "deck.sp"), "w") as f:
-        f.write(CAP_DECK % {"devices": "\n".join(devices), "prints": "\n".join(prints)})
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                       timeout=120)
-    log = p.stdout + p.stderr
-    with open(os.path.join(folder, "log.txt"), "w") as f:
-        f.write(log)
+    _, log = run_deck("caps", CAP_DECK % {"devices": "\n".join(devices),
+                                           "prints": "\n".join(prints)},
+                      header, netlist, work, minutes=2)
     got = {m.group(1): float(m.group(2)) for m in
            re.finditer(r"^\s*cap_(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
     total = {}
     for name, tag in keys:
         c = got.get(tag.lower(), got.get(tag))
-        if p.returncode != 0 or c is None or not 1e-15 < c < 50e-12:
-            raise BenchError("caps: no capacitance of %s (%s)" % (tag, "exit %d" % p.returncode))
+        if c is None or not 1e-15 < c < 50e-12:
+            raise BenchError("caps: no capacitance of %s" % tag)
         total[name] = total.get(name, 0.0) + c
     return total
 
@@ -591,7 +583,7 @@ def main():
 
     # the capacitors that the model takes from the cells, both bands' in either band
     with open(netlist) as f:
-        caps = kit_caps(cell_caps(f.read()), header, work)
+        caps = kit_caps(cell_caps(f.read()), header, netlist, work)
     cc_fixed = caps.pop("cc_fixed")
 
     # ptat_bias has no bank, and its start does not hang on the band: it runs as in the first
