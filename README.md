@@ -147,7 +147,7 @@ the row does not name.
 | force_recover (R44): each state forced to either end of its window for 3 us, the envelope within 10% after | ≤ 10 us | no figure (ngspice: timestep too small at 13.4 us) | 12 | 12 | pending (no case comes back: a saturated qt draws its trim, R36; design notes 142, 145 and 165) |
 | settle | ≤ 10 us, slow |  | 2.87 |  | met |
 | idd | ≤ 1.6 mA, tt | 0.490 |  |  | met |
-| loop_overshoot | ≤ 25 % | 0.546 | 1.90 | 5.09 | met |
+| loop_overshoot: past the envelope's mean 4 to 6 us after the iamp step (not yet settled) | ≤ 25 % | 0.546 | 1.90 | 5.09 | met |
 | supply_step (P10 to P12): the envelope's largest deviation after a 0.1 V step in 10 ns | ≤ 8 % | 6.24 | 7.75 | 2.95 | met (at slow at most 7.75% over eight phases of the step, design note 163) |
 | bias_start | ≤ 2 us | 0.896 | 1.153 | 0.740 | met |
 | thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.322, 0.488 |  |  | met (stretch) |
@@ -169,7 +169,7 @@ the row does not name.
 | pin_restart: pin I's mean after a re-enable over its DC | ≥ 0.9 | 1.003 | 0.966 | 0.989 | met |
 | model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.096 | 0.019 | 0.193 | met |
 | model_settle: the model's envelope within 10% after en | ≤ 10 us, tt | 1.29 |  |  | met |
-| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 11.5 |  |  | met (the transistors' 0.55%: pending model_overshoot) |
+| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 11.5 |  |  | met (the transistors' 0.55% past their mean 4 to 6 us after the step, not yet settled: pending model_overshoot) |
 | integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.350 | 0.357 | 0.232 | met |
 | integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.06 | 7.752 | 11.14 | met |
 
@@ -194,7 +194,7 @@ names its run: CI's on this tree, or one `signoff sim` a corner (notes 157, 158,
 | vk_ripple_band2 | ≤ 6 mV p-p | 1.34 | 1.64 | 1.38 | met |
 | settle_band2, start_m_band2 | ≤ 10 us, ≤ 0.65, slow | | 2.18, 0.544 | | met |
 | idd_band2 | ≤ 1.6 mA, tt | 0.490 | | | met |
-| loop_overshoot_band2 | ≤ 25 % | 3.41 | 3.31 | 6.61 | met |
+| loop_overshoot_band2: past the envelope's mean 8 to 12 us after the iamp step (not yet settled) | ≤ 25 % | 3.41 | 3.31 | 6.61 | met |
 | servo_pm_band2, servo_fc_band2 | ≥ 65 deg, ≥ 100 kHz | 68.9, 110.5 | 70.3, 107.9 | 67.4, 116.7 | met |
 | trim_i_band2, trim_q_band2 | -0.3 to 0.3 | -0.010, -0.005 | -0.036, -0.002 | -0.001, 0.000 | met |
 | npn_vce_max_band2, npn_vce_min_band2, npn_veb_rev_band2 | ≤ 1.5 V, ≥ 0.3 V, ≤ 1.2 V | 1.391, 0.415 | 1.358, 0.447 | 1.242, 0.349, 0.509 | met |

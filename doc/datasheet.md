@@ -178,7 +178,8 @@ by an sg13_hv NMOS cascode on one of two tracking rails. vcas0 serves NPNs whose
 vss, and vcas1, one Vbe higher, serves NPNs stacked one Vbe up. Each rail comes from a replica of
 an NPN stack and puts the cascode's source at 0.45 to 0.55 V at every corner. While disabled,
 the rails and the core's bases and collectors are pulled to vss, so every V_CE is zero by
-construction. The vce bench reads every npn13G2 in every state (rows npn_vce_max, npn_vce_min
+construction. The vce bench reads every npn13G2 in every state reached with en rising after
+vdd (rows npn_vce_max, npn_vce_min
 and npn_veb_rev): the largest V_CE is 1.415 V at the slow corner (peak_det's follower xqfi),
 the smallest settled V_CE 0.347 V at the fast corner (integ_inv's pin-stage follower xqh), and
 the largest reverse V_EB 0.508 V at fast (the same follower; CI's run of commit f947f40).
@@ -227,14 +228,14 @@ bias keeps its core, its rails and the I_DC line up for 0.3 to 0.6 us while the 
 shared gate (nref) and the internal enable drop, so that every block is empty before the next
 enable and a re-enable inside that time finds the rails at their levels.
 
-The macro has no supply-good level yet. With en tied to vdd it runs from about 1.4 V on a
-rising supply, starved of headroom until about 2.3 V at slow and 2.1 V at tt (design note 117),
-and on a 30 us
-
-tied ramp the pins pass the bound above (pin_ramp 1.067 / 1.079 / 1.071 at tt / slow / fast,
-the largest pin current reached at vdd 1.92 / 2.04 / 1.98 V, startup, CI's run of commit
-f947f40; pending after four attempts at a level, design notes 117, 119, 121 and 161). En should
-therefore rise once vdd is in its range. A supply step of 0.1 V in 10 ns, once settled, moves
+The macro has no supply-good level yet, so en must rise only once vdd is in its range. With
+en high while vdd rises it runs from about 1.4 V, starved of headroom until about 2.3 V at slow
+and 2.1 V at tt (design note 117). At the slow corner such a start can leave a state at its
+window's end, and the oscillation then comes late, past the settle row's 10 us, or not at all,
+depending on where in the ramp the start lands. On a 30 us tied ramp the pins also pass the
+bound above (pin_ramp 1.067 / 1.079 / 1.071 at tt / slow / fast, the largest pin current
+reached at vdd 1.92 / 2.04 / 1.98 V, startup, CI's run of commit f947f40; pending after four
+attempts at a level, design notes 117, 119, 121 and 161). A supply step of 0.1 V in 10 ns, once settled, moves
 the envelope by at most the supply_step figure below. The I_DC line that sets every window
 carries 5 pF, charged on a replica diode while the rails start and joined to the line once they
 run, so a supply edge's charge on the line reaches the windows spread over about a period
@@ -394,7 +395,7 @@ What the spreads mean to a user:
 | time until the envelope of I stays within 1% of final, env_settle | 4.837 (tt) | 4.837 | 5.401 (fast) | us | at most 7 | extracted core, osc | met |
 | env_settle at tt alone, env_settle_tt | | 4.837 | | us | at most 7 | extracted core, osc | met |
 | largest core modulation index during start, start_m | | | 0.5677 (slow) | | at most 0.65, slow | extracted core, settle | met |
-| overshoot of the envelope after an iamp step of 10 to 11 uA, loop_overshoot | 0.5462 (tt) | 0.5462 | 5.089 (fast) | % | at most 25 | extracted core, loopstep | met |
+| overshoot of the envelope after an iamp step of 10 to 11 uA along a 0.5 us raised-cosine edge, past its mean 4 to 6 us after the step (not yet settled), loop_overshoot | 0.5462 (tt) | 0.5462 | 5.089 (fast) | % | at most 25 | extracted core, loopstep | met |
 | phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 70.18 (slow) | 75.64 | 75.64 (tt) | deg | at least 65 | servo_ota schematic in a loop of the plant's and the detector's gains and lag, each read from its deck at the corner, servo_ac | met |
 | crossover at 0.7 times the plant gain, servo_fc | 265.6 (fast) | 278.2 | 316.4 (slow) | kHz | at least 200 | as servo_pm, servo_ac | met |
 | phase margin of the running loop, loop_pm | 68.35 (slow) | 71.76 | 71.98 (fast) | deg | at least 65 | extracted core, a small sine in series with vk, loopgain | met |
@@ -435,7 +436,7 @@ at tt, and osc prints it at slow and fast too.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| largest V_CE of every npn13G2 in every state, npn_vce_max | 1.303 (fast) | 1.373 | 1.415 (slow) | V | at most 1.5 | extracted core, vce | met |
+| largest V_CE of every npn13G2 in every state reached with en rising after vdd, npn_vce_max | 1.303 (fast) | 1.373 | 1.415 (slow) | V | at most 1.5 | extracted core, vce | met |
 | smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.3467 (fast) | 0.4149 | 0.4473 (slow) | V | at least 0.3 | extracted core, vce | met |
 | largest reverse V_EB of every npn13G2, npn_veb_rev | (0.2035, slow) | (0.2488) | 0.5082 (fast) | V | at most 1.2, fast | extracted core, vce | met |
 
@@ -493,7 +494,8 @@ transistors' does: its vk within 6 mV of the transistors' settled vk (0.886 / 0.
 159). It has no centring loop: it is built on the block decks, where each trim is zero, and
 the transistors' converged trims at the nominal corners lie within 0.04 of zero. Its step
 response is not yet the circuit's: after loopstep's iamp step it overshoots 11.5% at tt
-against the transistors' 0.55% (loopstep, CI's run of commit f947f40), within
+against the transistors' 0.55% past their mean 4 to 6 us after the step (not yet settled;
+loopstep, CI's run of commit f947f40), within
 model_loop_overshoot's 25% but off the circuit, and what sets it is not found (model_overshoot,
 pending). The model has no nonlinearity of its own beyond the exponentials, so its THD says
 nothing of the circuit's.
@@ -529,7 +531,9 @@ nothing of the circuit's.
   one sigma, above); pending as operating_points.
 - At fast with the pins at 1.0 V, THD of Q reads 0.827% against 1%: the output cascodes stay
   saturated only while vload exceeds vcas0 − Vt, about 0.1 V of margin at fast (design note 103).
-- A power-up with en tied to vdd drives the pins over their bound, the largest pin current at
+- A power-up with en high while vdd ramps can leave a state at its window's end at the slow
+  corner, with the oscillation late or absent (above). A power-up with en tied to vdd drives the
+  pins over their bound, the largest pin current at
   vdd 1.92 to 2.04 V (pin_ramp 1.067 / 1.079 / 1.071 at tt / slow / fast): none of four attempts at a
   supply-good level landed (design notes 117, 119, 121 and 161; the fourth met the row at 0.891 /
   0.917 / 0.881 but stopped the model bench's ptat_bias deck at tt and fast). It stands on the
@@ -668,7 +672,7 @@ MHz), drawing at most 0.19 uA while disabled with the pin at either level (bandp
 | AC peak of I / Q (uA) | 40.74 / 41.29 | 40.49 / 41.05 | 41.56 / 42.16 | 34 to 46 | peak_i_band2, peak_q_band2 |
 | envelope within 1% after en (us) | 9.10 | **15.36** | 6.85 | at most 14 | env_settle_band2 (missed at slow) |
 | vk's ripple (mV p-p) | 1.34 | 1.64 | 1.38 | at most 6 | vk_ripple_band2 |
-| loop overshoot after the iamp step (%) | 3.41 | 3.31 | 6.61 | at most 25 | loop_overshoot_band2 |
+| loop overshoot after the iamp step, past its mean 8 to 12 us after the step (not yet settled) (%) | 3.41 | 3.31 | 6.61 | at most 25 | loop_overshoot_band2 |
 | phase margin (deg) / crossover (kHz) of the amplitude loop | 68.9 / 110.5 | 70.3 / 107.9 | 67.4 / 116.7 | at least 65 / 100 | servo_pm_band2, servo_fc_band2 |
 | V_CE of every npn13G2, smallest / largest (V) | 0.415 / 1.391 | 0.447 / 1.358 | 0.349 / 1.242 | 0.3 to 1.5 | npn_vce_min_band2, npn_vce_max_band2 |
 | supply current (mA) | 0.490 | | | at most 1.6 | idd_band2 |

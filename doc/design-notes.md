@@ -3804,3 +3804,16 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     bias rails are not in osc's record.
     Not run on this tree: make band2 whole (its rows read one `signoff sim` a corner where notes
     157, 158, 159 and 163 name them), make seeds-band2, a second seed draw.
+
+## What the documents claim of loop_overshoot and of a start with en high
+
+166. **loop_overshoot is read against an envelope still relaxing.** loopstep.py takes the
+    envelope's final value as its mean over the 2 us before the supply step, 4 to 6 us after the
+    iamp edge (8 to 12 us in the second band), and the envelope still falls there from its peak
+    towards its settled value. The row's 25% holds on either reading, but the figure is an
+    overshoot past that mean, not past the settled envelope, and model_overshoot compares the
+    model with it. The datasheet's and the README's rows, the model section and the pending row
+    now say so; no bench changed. The same pass narrows section 3's start with en tied to vdd and
+    the breakdown table to what the benches ran: at the slow corner a start with en high on a
+    rising supply can leave a state at its window's end (the next note), and npn_vce_max reads
+    the states that the vce bench reaches with en rising after vdd.
