@@ -48,6 +48,42 @@ def pin_envelope(tu, x):
     return period, tu[: len(hi)] + period / 2, (hi - lo) / 2, (hi + lo) / 2
 
 
+def pin_settle(tu, x, t0, name, who):
+    """(t_settle, final, period, te, env, mid) of one pin's signal x on the uniform grid tu:
+    the last time after t0 that its envelope is outside BAND of its final value (the whole span
+    to the run's end when it is not settled, with the reason on stderr), or None, with the
+    reason on stderr, when it is dead."""
+    got = pin_envelope(tu, x)
+    if got is None:
+        print("%s: pin %s has under two cycles in the last %.1f us: dead" % (who, name, TAIL_US),
+              file=sys.stderr)
+        return None
+    period, te, env, mid = got
+    last = te >= te[-1] - N_FINAL * period
+    final = env[last].mean()
+    if final < MIN_ENV_UA * 1e-6:
+        print("%s: final envelope of pin %s is %.3g uA: dead" % (who, name, final * 1e6),
+              file=sys.stderr)
+        return None
+    out = np.nonzero(np.abs(env / final - 1) > BAND)[0]
+    spread = np.ptp(env[last]) / final
+    why = []
+    if spread > FINAL_SPREAD:
+        why.append("moves by %.2f%% over its last %d periods" % (100 * spread, N_FINAL))
+    if len(out) and last[out[-1]]:
+        why.append("is outside %d%% of its final value at %.3f us"
+                   % (100 * BAND, (te[out[-1]] - t0) * 1e6))
+    if not TARGET_UA[0] <= final * 1e6 <= TARGET_UA[1]:
+        why.append("ends at %.2f uA, outside %g to %g uA" % ((final * 1e6,) + TARGET_UA))
+    if why:
+        print("%s: pin %s not settled: its envelope %s; the settling time is the whole span"
+              % (who, name, "; ".join(why)), file=sys.stderr)
+        ts = tu[-1] - t0
+    else:
+        ts = max(te[out[-1]] - t0, 0.0) if len(out) else 0.0
+    return ts, final, period, te, env, mid
+
+
 def main():
     d = read_waveform(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "settle.txt"), 6,
                       "envelope.py")
@@ -58,40 +94,16 @@ def main():
     if t[-1] < T_EN + band_scale() * 8e-6:
         print("envelope.py: run ends at %.1f us" % (t[-1] * 1e6), file=sys.stderr)
         return 1
-    span = t[-1] - T_EN
     tu = np.arange(0, t[-1], DT)
     res = {}
     t_set = 0.0
     for name, col in (("i", 1), ("q", 3)):
         x = -np.interp(tu, t, d[:, col])
-        got = pin_envelope(tu, x)
+        got = pin_settle(tu, x, T_EN, name, "envelope.py")
         if got is None:
-            print("envelope.py: pin %s has under two cycles in the last %.1f us: dead"
-                  % (name, TAIL_US), file=sys.stderr)
             return 1
-        period, te, env, mid = got
+        ts, final, period, te, env, mid = got
         last = te >= te[-1] - N_FINAL * period
-        final = env[last].mean()
-        if final < MIN_ENV_UA * 1e-6:
-            print("envelope.py: final envelope of pin %s is %.3g uA: dead" % (name, final * 1e6),
-                  file=sys.stderr)
-            return 1
-        out = np.nonzero(np.abs(env / final - 1) > BAND)[0]
-        spread = np.ptp(env[last]) / final
-        why = []
-        if spread > FINAL_SPREAD:
-            why.append("moves by %.2f%% over its last %d periods" % (100 * spread, N_FINAL))
-        if len(out) and last[out[-1]]:
-            why.append("is outside %d%% of its final value at %.3f us"
-                       % (100 * BAND, (te[out[-1]] - T_EN) * 1e6))
-        if not TARGET_UA[0] <= final * 1e6 <= TARGET_UA[1]:
-            why.append("ends at %.2f uA, outside %g to %g uA" % ((final * 1e6,) + TARGET_UA))
-        if why:
-            print("envelope.py: pin %s not settled: its envelope %s; t_settle_us is the whole "
-                  "span" % (name, "; ".join(why)), file=sys.stderr)
-            ts = span
-        else:
-            ts = te[out[-1]] - T_EN if len(out) else 0.0
         t_set = max(t_set, ts)
         res["env_final_%s_ua" % name] = final * 1e6
         # m cycle by cycle, between upward crossings of the final DC, over cycles within 20% of

@@ -208,7 +208,9 @@ xmrdu rd enx vdd vdd sg13_hv_pmos w=1u l=0.5u
 * cascoded on vcas0, the last rail up: the delay starts only once nc and vcas0 are both up
 xmrdc rd vcas0 rdn vss sg13_hv_nmos w=1u l=0.5u
 xmrdd rdn nc vss vss sg13_hv_nmos w=1u l=2u
-xcrd rd vss cap_cmim w=20u l=20u
+* on vdd, not vss: rd starts high on any supply ramp, so a power-up with en tied to vdd is
+* held and released as an en edge is
+xcrd rd vdd cap_cmim w=20u l=20u
 xmb1p rdb rd vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmb1n rdb rd vss vss sg13_hv_nmos w=1u l=0.5u
 xmb2p enb rdb vdd vdd sg13_hv_pmos w=2u l=0.5u

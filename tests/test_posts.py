@@ -31,6 +31,19 @@ def run(script, folder, env=None, argv=()):
     return p.returncode, figs
 
 
+def judged(script, folder, c):
+    """The figures of script run in folder, held to case c: none where c fails, else each of c's
+    expect within its tol (None where c fails)."""
+    rc, f = run(script, folder)
+    if c.get("fails"):
+        assert rc != 0 and not f
+        return None
+    assert rc == 0
+    for k, v in c["expect"].items():
+        assert f[k] == pytest.approx(v, abs=c["tol"][k]), k
+    return f
+
+
 def pins(t, c):
     """Load-source currents (negative: the pins sink) for an osc-like case."""
     w = 2 * np.pi * c["f_mhz"] * 1e6
@@ -195,13 +208,7 @@ def settle_file(path, c):
 @pytest.mark.parametrize("c", CASES["settle"], ids=[c["id"] for c in CASES["settle"]])
 def test_settle_shapes(tmp_path, c):
     settle_file(tmp_path / "settle.txt", c)
-    rc, f = run("envelope.py", tmp_path)
-    if c.get("fails"):
-        assert rc != 0 and not f
-        return
-    assert rc == 0
-    for k, v in c["expect"].items():
-        assert f[k] == pytest.approx(v, abs=c["tol"][k]), k
+    judged("envelope.py", tmp_path, c)
 
 
 @pytest.mark.parametrize("how", ["text", "missing_column", "nan"])

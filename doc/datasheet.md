@@ -152,7 +152,9 @@ While disabled, both states are precharged to I_DC on iref (iamp's diode voltage
 last 0.4 us of the hold by a unity buffer so that the held states' imbalance does not move the
 I_DC line, design note 108), the followers' bases are preset on
 vbb, the hold is preset on vref and servo_ota's Cc is shorted. All four are released together
-about 0.4 us after the internal enable falls. At the release integ_ni's 0.43 pF kick capacitor pulls its state node down by
+about 0.4 us after the internal enable falls. That falls about 0.5 us after the bias core and
+vcas0 are up, on a timer whose 0.6 pF hangs from vdd, so that it starts held on any supply
+ramp and a power-up with en tied to vdd is precharged and released as an en edge is. At the release integ_ni's 0.43 pF kick capacitor pulls its state node down by
 nf·V_T·ln 2, so I_Q starts at I_DC/2, the trough of the final swing, and the servo only trims.
 
 ## 2. Moves to this process
@@ -178,8 +180,8 @@ by an sg13_hv NMOS cascode on one of two tracking rails. vcas0 serves NPNs whose
 vss, and vcas1, one Vbe higher, serves NPNs stacked one Vbe up. Each rail comes from a replica of
 an NPN stack and puts the cascode's source at 0.45 to 0.55 V at every corner. While disabled,
 the rails and the core's bases and collectors are pulled to vss, so every V_CE is zero by
-construction. The vce bench reads every npn13G2 in every state reached with en rising after
-vdd (rows npn_vce_max, npn_vce_min
+construction. The vce bench reads every npn13G2 disabled, enabled and at both enable edges, and
+through a 5 us supply ramp with en tied to vdd (rows npn_vce_max_ramp, npn_vce_max, npn_vce_min
 and npn_veb_rev): the largest V_CE is 1.415 V at the slow corner (peak_det's follower xqfi),
 the smallest settled V_CE 0.347 V at the fast corner (integ_inv's pin-stage follower xqh), and
 the largest reverse V_EB 0.508 V at fast (the same follower; CI's run of commit f947f40).
@@ -228,14 +230,18 @@ bias keeps its core, its rails and the I_DC line up for 0.3 to 0.6 us while the 
 shared gate (nref) and the internal enable drop, so that every block is empty before the next
 enable and a re-enable inside that time finds the rails at their levels.
 
-The macro has no supply-good level yet, so en must rise only once vdd is in its range. With
-en high while vdd rises it runs from about 1.4 V, starved of headroom until about 2.3 V at slow
-and 2.1 V at tt (design note 117). At the slow corner such a start can leave a state at its
-window's end, and the oscillation then comes late, past the settle row's 10 us, or not at all,
-depending on where in the ramp the start lands. On a 30 us tied ramp the pins also pass the
-bound above (pin_ramp 1.067 / 1.079 / 1.071 at tt / slow / fast, the largest pin current
-reached at vdd 1.92 / 2.04 / 1.98 V, startup, CI's run of commit f947f40; pending after four
-attempts at a level, design notes 117, 119, 121 and 161). A supply step of 0.1 V in 10 ns, once settled, moves
+The macro has no supply-good level. With en tied to vdd it runs from about 1.4 V on a rising
+supply, starved of headroom until about 2.3 V at slow and 2.1 V at tt (design note 117), and it
+starts as from an en edge: the states are held until about 0.5 us after the bias rails are up,
+then released. At the slow corner, after tied ramps of 0.1, 1, 3, 5 and 7 us, both pins'
+envelopes are within 10% of their final values at most 2.95 us after the ramp (ramp_settle,
+the 0.1 us ramp, ramp bench). On a 30 us tied ramp the release still comes while the supply is
+starved, and the pins pass the bound above (pin_ramp 1.056 / 1.054 / 1.073 at tt / slow / fast,
+the largest pin current reached at vdd 1.92 / 2.01 / 1.96 V, startup; pending after four
+attempts at a level, design notes 117, 119, 121 and 161), so en should rise once vdd is in its
+range where the pins' overshoot matters. A supply dip with en high does not pass through the
+disabled state, and how the macro comes back from one depends on where in the cycle it lands
+(design note 167). A supply step of 0.1 V in 10 ns, once settled, moves
 the envelope by at most the supply_step figure below. The I_DC line that sets every window
 carries 5 pF, charged on a replica diode while the rails start and joined to the line once they
 run, so a supply edge's charge on the line reaches the windows spread over about a period
@@ -392,6 +398,7 @@ What the spreads mean to a user:
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
 | time until the amplitude stays within 10% of final, settle | | | 2.868 (slow) | us | at most 10, slow | extracted core, settle | met |
+| time after a supply ramp of 0.1 to 7 us with en tied to vdd until both envelopes stay within 10% of final, the worst ramp, ramp_settle | | | 2.95 (slow) | us | at most 10, slow | extracted core, ramp | met |
 | time until the envelope of I stays within 1% of final, env_settle | 4.837 (tt) | 4.837 | 5.401 (fast) | us | at most 7 | extracted core, osc | met |
 | env_settle at tt alone, env_settle_tt | | 4.837 | | us | at most 7 | extracted core, osc | met |
 | largest core modulation index during start, start_m | | | 0.5677 (slow) | | at most 0.65, slow | extracted core, settle | met |
@@ -404,7 +411,7 @@ What the spreads mean to a user:
 | PTAT core start, bias_start | 0.74 (fast) | 0.8957 | 1.153 (slow) | us | at most 2 | extracted core, startup | met |
 | largest envelope deviation after a 0.1 V supply step in 10 ns, supply_step | 2.95 (fast) | 6.242 | 7.751 (slow) | % | at most 8 | extracted core, loopstep | met |
 
-Times count from the en edge. env_settle reads 5.400 us at slow and 5.401 us at fast. settle and
+Times count from the en edge, and ramp_settle's from the end of the supply ramp. env_settle reads 5.400 us at slow and 5.401 us at fast. settle and
 start_m are judged at the slow corner alone. bias_start is the worse of a 10 us supply ramp with
 en tied to vdd and an en edge with vdd settled. The servo's zero at Rz·Cc 1.709 / 1.957 /
 1.444 us and the lead across two of Rd's units (section 1) give loop_pm 3.3 to 7.0 deg over
@@ -436,7 +443,8 @@ at tt, and osc prints it at slow and fast too.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| largest V_CE of every npn13G2 in every state reached with en rising after vdd, npn_vce_max | 1.303 (fast) | 1.373 | 1.415 (slow) | V | at most 1.5 | extracted core, vce | met |
+| largest V_CE of every npn13G2, disabled, enabled and at both enable edges, npn_vce_max | 1.303 (fast) | 1.373 | 1.415 (slow) | V | at most 1.5 | extracted core, vce | met |
+| largest V_CE of every npn13G2 through a 5 us supply ramp with en tied to vdd, npn_vce_max_ramp | | | 1.398 (slow) | V | at most 1.5, slow | extracted core, vce | met |
 | smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.3467 (fast) | 0.4149 | 0.4473 (slow) | V | at least 0.3 | extracted core, vce | met |
 | largest reverse V_EB of every npn13G2, npn_veb_rev | (0.2035, slow) | (0.2488) | 0.5082 (fast) | V | at most 1.2, fast | extracted core, vce | met |
 
@@ -531,9 +539,7 @@ nothing of the circuit's.
   one sigma, above); pending as operating_points.
 - At fast with the pins at 1.0 V, THD of Q reads 0.827% against 1%: the output cascodes stay
   saturated only while vload exceeds vcas0 − Vt, about 0.1 V of margin at fast (design note 103).
-- A power-up with en high while vdd ramps can leave a state at its window's end at the slow
-  corner, with the oscillation late or absent (above). A power-up with en tied to vdd drives the
-  pins over their bound, the largest pin current at
+- A power-up with en tied to vdd drives the pins over their bound, the largest pin current at
   vdd 1.92 to 2.04 V (pin_ramp 1.067 / 1.079 / 1.071 at tt / slow / fast): none of four attempts at a
   supply-good level landed (design notes 117, 119, 121 and 161; the fourth met the row at 0.891 /
   0.917 / 0.881 but stopped the model bench's ptat_bias deck at tt and fast). It stands on the

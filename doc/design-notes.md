@@ -3817,3 +3817,67 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     the breakdown table to what the benches ran: at the slow corner a start with en high on a
     rising supply can leave a state at its window's end (the next note), and npn_vce_max reads
     the states that the vce bench reaches with en rising after vdd.
+
+## A power-up with en tied to vdd
+
+167. **The release timer started released on a tied power-up.** enb, the internal enable that
+    holds every block, falls once rd has been pulled from vdd to the inverter's threshold by an
+    I_B/4 sink cascoded on vcas0 and nc. rd's 0.6 pF hung from vss, and only xmrdu (on while en is
+    low) charged it. With en tied to vdd, xmrdu is never on, so rd started at 0 V on every supply
+    ramp and enb was low from the moment the inverters ran: the states were never precharged or
+    kicked, and centre's release timer, which follows enb, left both trims integrating from the
+    start while the supply was still under the states' headroom. A state then reached its window's
+    end, the centring loops wound both trims far off (-35 to -44 ln units), and a state at its
+    window's end draws its trim through qt's base (R36). Fix: xcrd hangs from vdd, so rd rises with
+    the supply on any ramp and enb stays high until 0.5 us after nc and vcas0 are up, as after an
+    en edge; with vdd settled the timer's discharge is the same as before.
+
+    The ramp bench (new, benches/ramp.sp: vdd from 0 V over tramp with en = v(vdd), both pins at
+    vload, read to 30 us after the ramp; row ramp_settle, the time from the ramp's end until both
+    envelopes stay within 10% of final, at most 10 us, the worst of five ramps at slow), `signoff
+    sim` of ramp at slow, one run a ramp:
+
+    | tramp | 0.1 us | 1 us | 3 us | 5 us | 7 us |
+    |---|---|---|---|---|---|
+    | before, 2 ns step (us) | 18.07 | 21.67 | dead | dead | 10.0 |
+    | the fix, 2 ns step (us) | 2.91 | 2.50 | 1.85 | 0.34 | 1.93 |
+    | the fix, 4 ns step (us) | 2.95 | 2.54 | 1.95 | 1.08 | 2.05 |
+    | the fix, 5 ns step (us) | 3.08 | 2.67 | 2.12 | 1.41 | 2.16 |
+
+    Before the fix the trims reached 11.8 and 14.7 ln units on the 0.1 and 1 us ramps, and on the
+    3 and 5 us ramps pin I had no cycle in the run's last 2 us. After it the largest trim after
+    the ramp is 0.128 (0.1 us ramp), and the final envelopes, vk (0.917 V) and the trims (-0.036,
+    -0.010) are osc's at slow. On the 5 us ramp enb now follows vdd from about 1.6 us, falls at
+    4.0 us with vdd near 2.05 V, and the oscillation is up by 4.6 us; on the 0.1 us ramp enb falls
+    at 1.35 us and the start is an en edge's (settle at slow reads 2.84 us from the edge). The
+    bench steps at 4 ns, 32 points a period at slow: nearly every step is at the bound, so the run costs
+    in proportion to 1/tmax (655 CPU-s for the five ramps against 1,145 at 2 ns), the worst ramp
+    reads 1.4% over the 2 ns reference and vk 3.4 mV under it; at 5 ns the worst reads 6% over and
+    vk 7 mV under for 11% less time, so 4 ns is kept. The 5 us ramp's figure moves most with the
+    step (0.34 to 1.41 us), since its envelope hovers at the band's edge; the worst ramp is the
+    0.1 us one at every step.
+
+    The largest V_CE through the 5 us tied ramp is read on the vce bench (the generated deck takes
+    tramp: vdd ramped over it with en following, disabled at 10 us; row npn_vce_max_ramp at slow):
+    1.398 V, against 1.77 V on integ_ni's pin follower xqh in the stuck state before the fix, and
+    vce's own run at slow reads 1.420 V. Each at one corner, `signoff sim` on this tree: the model
+    bench model_freq 0.103 / 0.013 / 0.203% at tt / slow / fast, model_settle 1.29 / 1.33 / 1.43
+    us, model_loop_overshoot 11.6 / 9.0 / 18.1%; startup bias_start 0.899 / 1.132 / 0.743 us and
+    pin_ramp 1.056 / 1.054 / 1.073 (the largest pin current at vdd 1.92 / 2.01 / 1.96 V: the
+    30 us ramp releases the states near 1.9 V, still starved, so the pins' overshoot stays; pending
+    pin_ramp); settle at slow 2.838 us, start_m 0.568; loopstep loop_overshoot 2.00 / 5.10% and
+    supply_step 4.05 / 5.75% at slow / fast. supply_step at slow read 7.751% on the tree before
+    the fix (the same run on a copy of commit 739f5b9), and the fix moves where the step lands:
+    after the en edge vcas0 comes up 31 ns earlier at slow (1.545 against 1.576 us from t = 0, en
+    at 1 us; a 1 fF cap from rd to vdd added to the old cell moves nothing, so it is the 0.6 pF on
+    the other rail through the en-low power-up, not traced further), enb falls 31 ns earlier, and
+    the oscillation's phase at the step moves by about 80 degrees; the eight phases of note 163
+    read 3.41 to 7.75%, so the row's worst phase is not changed by this, only the phase it reads.
+
+    A supply dip with en high is not mended: the dip does not pass through the disabled state, so
+    nothing holds the states while vdd is low. A probe at tt (a scratch deck: en edge at 1 us, vdd
+    to 1.8 V in 10 ns at 8 us for 1 us, 4 ns step) read both envelopes within 10% 2.96 us after
+    vdd returns on the new cell and 10.7 us on the old (trim_i -3.6 during the dip); the same
+    probe at 2 ns on the new cell sent trim_i to -2.1, so where in the cycle the dip lands sets
+    what it does. rd is pulled to -0.48 V by the dip and kicked to +0.85 V at the return, under
+    rdb's threshold, so nothing switches (review P9, still open).
