@@ -11,7 +11,7 @@ it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (
 four-phase detector), held on the plan before it was built; D1 and D2 were found on the block
 benches of that revision (design notes 53 and 56), and D3 in the mismatch runs of the plant and
 the macro (design notes 65 and 67). D4 to D7 were found while the Verilog-A model, its planted
-faults and the datasheet were built (design notes 73 and 77, and the runs each row names). R26 to R30 come from the review of the fourth revision (operating points under mismatch), held on the plan and the circuit as built; V1 to V9 from the review of the fifth revision's draft (centring loops, design note 87), held on the draft before anything of it was built; W1 to W11 from the review of its second draft (exponential trims in series with qt's base, one I_DC line, design note 96), held on that draft and the cells before it, before it was built. R31 to R35 come from the review of the plan's fifth revision (start and balance under mismatch, CI's time); R31 to R34 are not built yet. R36 to R41 come from a review of the design as built at commit 54c59cf and R42 to R46 from the review of the plan's sixth revision that answers them; the plan of the first part built here (design notes 144 to 147) was reviewed again by hand before it was built (design note 148). P1 to P12 come from a review of the sixth revision's first part (a supply-good level in the enable receiver and the supply step), done by hand on the specification, the plan, ptat_bias as it stood and the kit's model cards; it was held while the first cut of that part was being built, so its findings reached the build only after that cut. The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
+faults and the datasheet were built (design notes 73 and 77, and the runs each row names). R26 to R30 come from the review of the fourth revision (operating points under mismatch), held on the plan and the circuit as built; V1 to V9 from the review of the fifth revision's draft (centring loops, design note 87), held on the draft before anything of it was built; W1 to W11 from the review of its second draft (exponential trims in series with qt's base, one I_DC line, design note 96), held on that draft and the cells before it, before it was built. R31 to R35 come from the review of the plan's fifth revision (start and balance under mismatch, CI's time); R31 to R34 are not built yet. R36 to R41 come from a review of the design as built at commit 54c59cf and R42 to R46 from the review of the plan's sixth revision that answers them; the plan of the first part built here (design notes 144 to 147) was reviewed again by hand before it was built (design note 148). P1 to P12 come from a review of the sixth revision's first part (a supply-good level in the enable receiver and the supply step), done by hand on the specification, the plan, ptat_bias as it stood and the kit's model cards; it was held while the first cut of that part was being built, so its findings reached the build only after that cut. S1 was found by running a power-up with en tied to vdd on supply ramps of 0.1 to 7 us at the slow corner, not by a review (design note 167). The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -520,8 +520,8 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - P9
      - A brown-out does not pass through the disabled state: the late-disable timer ek drains through nc, which a collapsed core leaves at vss.
      - margin
-     - Not built; no run covers a dip.
-     - none yet. open.
+     - Not built. With the release timer's capacitor on vdd (S1) a dip still does not pass through the disabled state: rd is pulled under vss and kicked back under rdb's threshold, so nothing holds the states while vdd is low.
+     - no row; a probe of a dip to 1.8 V for 1 us at tt came back in 2.96 us on the new cell and 10.7 us on the old, and at a 2 ns step on the new cell sent trim_i to -2.1, so the outcome follows where in the cycle the dip lands (design note 167). open.
    * - P10
      - A single 10 ns supply step kicks the states at one phase, so its reading depends on where in the cycle it lands.
      - fails supply_step by luck
@@ -537,3 +537,8 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - fails supply_step
      - The plant runs found nref's share the largest (13.5 of 17.5 points at tt); 5 pF on the line, joined once the rails run, takes the step to 5.6% at tt (design notes 116 and 120); the other shares (integ_ni 4.1, integ_inv 2.2, servo_ota 1.7, centre 2.1 points) are not charge-balanced. The row is met at slow over eight phases with servo_ota's lead (at most 7.86%, design note 157), by the loop's damping, not by less charge.
      - supply_step at every corner (the README's CI run); loopstep at slow over eight phases (design note 157).
+   * - S1
+     - A power-up with en tied to vdd at slow: rd, the release timer's node, starts at 0 V on a 0.6 pF to vss that only xmrdu (on while en is low) charges, so enb is low from the start. The states are never precharged or kicked and the trims integrate while the supply is under the states' headroom; after 0.1, 1 and 7 us ramps the envelope is within 10% 18.1, 21.7 and 10.0 us after the ramp, after 3 and 5 us ramps the macro does not oscillate, both trims at -35 to -44 ln units and integ_ni's pin follower xqh at V_CE 1.77 V.
+     - fails settle (a start with en high)
+     - rd's 0.6 pF hangs from vdd, so the timer starts held on any supply ramp and enb falls 0.5 us after nc and vcas0 are up, as after an en edge (design note 167).
+     - row ramp_settle (ramp bench, five tied ramps at slow, at most 10 us): 1.08 to 2.95 us after the fix, at most 2.95 on the 0.1 us ramp; row npn_vce_max_ramp (vce through a 5 us tied ramp at slow, at most 1.5 V): 1.398 V on xni.xqh (CI's run of commit 4da61f2). met.

@@ -52,7 +52,7 @@ failed is listed, with its reason, in signoff/pending, which `make test` prints.
 
 | target | what it does |
 |---|---|
-| `make sim BENCH=NAME CORNER=tt\|slow\|fast` | one bench of signoff/evlogq.toml at one corner (osc, settle, tempco, loopstep, startup, enable, vce, servo_ac, loopgain, force, model) |
+| `make sim BENCH=NAME CORNER=tt\|slow\|fast` | one bench of signoff/evlogq.toml at one corner (osc, settle, tempco, loopstep, startup, ramp, enable, vce, servo_ac, loopgain, force, model) |
 | `make seeds BENCH=osc [SEED=S]` | osc at tt with the 30 mismatch seeds of quad_mismatch at its 2 ns step, or with another draw (SEED=S: sample k at `.option seed=S·10000+k`) |
 | `make seeds-table RUN=FOLDER` | the design notes' table of those seeds from a run folder |
 | `make step-check` | osc at a 0.25 ns step at each corner (with its rows' other settings there: the load range's ends and the second band), the reference for the bench's own step |
@@ -119,19 +119,20 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 
 ## Results
 
-From the clean clone's `.ci/run` of commit 24fce1a (rc 0, SIGNOFF OPEN, every miss pending; 29 wall
-and 188.6 CPU-minutes; design note 165), in the first band, integ_ni and integ_inv extracted and
+From the clean clone's `.ci/run` of commit 4da61f2 (rc 0, SIGNOFF OPEN, every miss pending; 47 wall
+and 313.1 CPU-minutes on a host whose runs took about 1.5 times as long as those of the run of
+commit 24fce1a, 103.2 seed units; design note 167), in the first band, integ_ni and integ_inv extracted and
 the other blocks on their schematics with wire loads; figures in brackets are from corners that
 the row does not name.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| freq, freq_tt | 7.5 to 12.5 MHz | 9.432 | 7.907 | 11.41 | met |
-| freq_tempco | ≤ 4 % | 2.025 | 2.350 | 1.835 | met |
-| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.243, 9.560 | 7.603, 7.911 | 11.40, 11.75 | met |
+| freq, freq_tt | 7.5 to 12.5 MHz | 9.431 | 7.907 | 11.41 | met |
+| freq_tempco | ≤ 4 % | 2.025 | 2.352 | 1.837 | met |
+| freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.242, 9.560 | 7.602, 7.910 | 11.40, 11.75 | met |
 | thd_i, thd_q | ≤ 1 % | 0.322, 0.488 | 0.259, 0.187 | 0.643, 0.778 | met |
-| quad, quad_tt | ≤ 2 deg | 0.183 | 0.092 | 0.358 | met |
-| quad_mismatch | ≤ 2 deg, 30 seeds at a 2 ns step | 27 of 30 seeds read a figure, all within 2 deg (0.024 to 0.741 deg); the three others fail on time: seeds 3 and 23 dip to 0.01 and 0.10 of final after the release and are within 1% 14.4 and 12.2 us after en, seed 12 at 14.0 us (design note 165) | | | pending (the start's: start_trims; every netlist change redraws the seeds) |
+| quad, quad_tt | ≤ 2 deg | 0.183 | 0.091 | 0.358 | met |
+| quad_mismatch | ≤ 2 deg, 30 seeds at a 2 ns step | 27 of 30 seeds read a figure, all within 2 deg (0.024 to 0.741 deg); the three others fail on time: seeds 3 and 23 dip to 0.01 and 0.11 of final after the release and are within 1% 14.5 and 12.3 us after en, seed 12 at 16.7 us (design note 167) | | | pending (the start's: start_trims; every netlist change redraws the seeds) |
 | peak_i, peak_q | 34 to 46 uA | 42.10, 42.87 | 41.66, 42.40 | 43.03, 43.88 | met |
 | thd_i_fast_1v0, thd_q_fast_1v0: fast with both pins at 1.0 V | ≤ 1 % |  |  | 0.629, 0.827 | met |
 | quad_fast_1v0 | ≤ 2 deg |  |  | 0.349 | met |
@@ -139,39 +140,41 @@ the row does not name.
 | thd_i_slow_1v6, thd_q_slow_1v6: slow with both pins at 1.6 V | ≤ 1 % |  | 0.259, 0.185 |  | met |
 | quad_slow_1v6 | ≤ 2 deg |  | 0.094 |  | met |
 | peak_i_slow_1v6, peak_q_slow_1v6 | 34 to 46 uA |  | 41.79, 42.53 |  | met |
-| env_settle (R23), env_settle_tt | ≤ 7 us | 4.84 | 5.40 | 5.40 | met |
+| env_settle (R23), env_settle_tt | ≤ 7 us | 4.80 | 5.37 | 5.37 | met |
 | vk_ripple (R25) | ≤ 6 mV p-p | 2.41 | 3.80 | 2.38 | met |
 | vref (R30, figure) |  | 0.620 | 0.607 | 0.643 | figure |
-| vk_mean_v (R31, figure): the damping servo's output over the window (the model's 0.884 / 0.912 / 0.871) |  | 0.886 | 0.917 | 0.869 | figure |
+| vk_mean_v (R31, figure): the damping servo's output over the window (the model's 0.884 / 0.912 / 0.870) |  | 0.886 | 0.917 | 0.869 | figure |
 | trim_i, trim_q (V8): converged centring trims, ln | -0.3 to 0.3 | -0.010, -0.015 | -0.036, -0.010 | -0.001, -0.012 | met |
-| force_recover (R44): each state forced to either end of its window for 3 us, the envelope within 10% after | ≤ 10 us | no figure (ngspice: timestep too small at 13.4 us) | 12 | 12 | pending (no case comes back: a saturated qt draws its trim, R36; design notes 142, 145 and 165) |
-| settle | ≤ 10 us, slow |  | 2.87 |  | met |
+| force_recover (R44): each state forced to either end of its window for 3 us, the envelope within 10% after | ≤ 10 us | 12 | 12 | 12 | pending (no case comes back within its 12 us segment: a saturated qt draws its trim, R36; design notes 142, 145 and 165) |
+| settle | ≤ 10 us, slow |  | 2.84 |  | met |
+| ramp_settle: vdd ramped from 0 V over 0.1, 1, 3, 5 and 7 us with en tied to it, both envelopes within 10% of final after the ramp's end, the worst ramp | ≤ 10 us, slow |  | 2.95 (0.1 us; 1.08 to 2.95) |  | met (design note 167) |
 | idd | ≤ 1.6 mA, tt | 0.490 |  |  | met |
-| loop_overshoot: past the envelope's mean 4 to 6 us after the iamp step (not yet settled) | ≤ 25 % | 0.546 | 1.90 | 5.09 | met |
-| supply_step (P10 to P12): the envelope's largest deviation after a 0.1 V step in 10 ns | ≤ 8 % | 6.24 | 7.75 | 2.95 | met (at slow at most 7.75% over eight phases of the step, design note 163) |
-| bias_start | ≤ 2 us | 0.896 | 1.153 | 0.740 | met |
+| loop_overshoot: past the envelope's mean 4 to 6 us after the iamp step (not yet settled) | ≤ 25 % | 0.598 | 2.00 | 5.10 | met |
+| supply_step (P10 to P12): the envelope's largest deviation after a 0.1 V step in 10 ns | ≤ 8 % | 4.51 | 4.05 | 5.75 | met (one phase of the step a corner; at slow 3.41 to 7.75% over eight phases on the tree before the release timer's change, design notes 163 and 167) |
+| bias_start | ≤ 2 us | 0.899 | 1.132 | 0.743 | met |
 | thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.322, 0.488 |  |  | met (stretch) |
 | quad_stretch | ≤ 1 deg (stretch) | 0.183 |  |  | met |
-| servo_pm (R10, R11, R18, R24, R38): plant and detector from their decks at the corner | ≥ 65 deg | 75.64 | 70.18 | 71.50 | met |
-| servo_fc (R24) | ≥ 200 kHz | 278.2 | 316.4 | 265.6 | met |
-| loop_pm (R38): the running loop's phase margin, a small sine in series with vk | ≥ 65 deg | 71.76 | 68.35 | 71.98 | met (servo_ota's lead across two Rd units, design notes 155, 157 and 163) |
-| loop_fc (R38) | ≥ 200 kHz | 405.9 | 409.7 | 408.7 | met |
-| npn_vce_max (R5) | ≤ 1.5 V | 1.373 | 1.415 | 1.303 | met |
-| npn_vce_min (R5) | ≥ 0.3 V | 0.415 | 0.447 | 0.346 | met |
-| npn_veb_rev | ≤ 1.2 V, fast | (0.249) | (0.204) | 0.508 | met |
+| servo_pm (R10, R11, R18, R24, R38): plant and detector from their decks at the corner | ≥ 65 deg | 75.64 | 70.20 | 71.50 | met |
+| servo_fc (R24) | ≥ 200 kHz | 278.2 | 316.1 | 265.6 | met |
+| loop_pm (R38): the running loop's phase margin, a small sine in series with vk | ≥ 65 deg | 71.77 | 68.33 | 71.96 | met (servo_ota's lead across two Rd units, design notes 155, 157 and 163) |
+| loop_fc (R38) | ≥ 200 kHz | 405.9 | 409.7 | 408.6 | met |
+| npn_vce_max (R5) | ≤ 1.5 V | 1.379 | 1.420 | 1.302 | met |
+| npn_vce_max_ramp (R5): through a 5 us supply ramp with en tied to vdd | ≤ 1.5 V, slow |  | 1.398 |  | met |
+| npn_vce_min (R5) | ≥ 0.3 V | 0.415 | 0.447 | 0.347 | met |
+| npn_veb_rev | ≤ 1.2 V, fast | (0.525) | (0.195) | 0.531 | met |
 | start_m (R4) | ≤ 0.65, slow |  | 0.568 |  | met |
-| idd_disabled (R9) | ≤ 1 uA | 0.0066 | 0.0071 | 0.027 | met |
+| idd_disabled (R9) | ≤ 1 uA | 0.0065 | 0.0070 | 0.027 | met |
 | iamp_disabled (R9) | ≤ 1.2 V | 0.726 | 0.810 | 0.622 | met |
 | en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.065) | 0.016 | 0.18 | met |
 | en_high (R6) | 34 to 46 uA at 0.7·vdd | (42.2) | 41.7 | 43.3 | met |
-| pin_spike (R15): every enable edge over 1.25·DC + AC peak | ≤ 1 | 0.906 | 0.918 | 0.854 | met |
-| pin_ramp (R15): a 30 us tied supply ramp, over the same bound | ≤ 1 | 1.067 | 1.079 | 1.071 | pending (four attempts at a supply-good level, none landed; design notes 117, 119, 121 and 161) |
-| pin_restart: pin I's mean after a re-enable over its DC | ≥ 0.9 | 1.003 | 0.966 | 0.989 | met |
-| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.096 | 0.019 | 0.193 | met |
+| pin_spike (R15): every enable edge over 1.25·DC + AC peak | ≤ 1 | 0.906 | 0.920 | 0.854 | met |
+| pin_ramp (R15): a 30 us tied supply ramp, over the same bound | ≤ 1 | 1.056 | 1.054 | 1.073 | pending (four attempts at a supply-good level, none landed; design notes 117, 119, 121 and 161) |
+| pin_restart: pin I's mean after a re-enable over its DC | ≥ 0.9 | 1.003 | 0.972 | 0.989 | met |
+| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.103 | 0.013 | 0.203 | met |
 | model_settle: the model's envelope within 10% after en | ≤ 10 us, tt | 1.29 |  |  | met |
-| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 11.5 |  |  | met (the transistors' 0.55% past their mean 4 to 6 us after the step, not yet settled: pending model_overshoot) |
+| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 11.6 |  |  | met (the transistors' 0.60% past their mean 4 to 6 us after the step, not yet settled: pending model_overshoot) |
 | integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.350 | 0.357 | 0.232 | met |
-| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.06 | 7.752 | 11.14 | met |
+| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.06 | 7.755 | 11.14 | met |
 
 
 The second band (band pin high): CI runs its rows at tt on osc (freq_band2_tt, thd_i_band2_tt,
@@ -190,7 +193,7 @@ names its run: CI's on this tree, or one `signoff sim` a corner (notes 157, 158,
 | quad_mismatch_band2 | ≤ 2 deg, 10 seeds | all 10 seeds read, 0.017 to 0.298 deg | | | met |
 | peak_i_band2, peak_q_band2 | 34 to 46 uA | 40.73, 41.28 (CI) | 40.49, 41.05 | 41.56, 42.16 | met |
 | the load range's other ends, second band | THD ≤ 1 %, quad ≤ 2 deg, 34 to 46 uA | | 0.182, 0.113; 0.079; 40.61, 41.17 (1.6 V) | 0.408, 0.556; 0.152; 41.35, 41.95 (1.0 V) | met |
-| env_settle_band2, env_settle_band2_tt | ≤ 14 us | 4.93 (CI) | 12.61 (note 163) | 6.85 | met |
+| env_settle_band2, env_settle_band2_tt | ≤ 14 us | 4.87 (CI) | 12.61 (note 163) | 6.85 | met |
 | vk_ripple_band2 | ≤ 6 mV p-p | 1.34 | 1.64 | 1.38 | met |
 | settle_band2, start_m_band2 | ≤ 10 us, ≤ 0.65, slow | | 2.18, 0.544 | | met |
 | idd_band2 | ≤ 1.6 mA, tt | 0.490 | | | met |

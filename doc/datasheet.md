@@ -74,7 +74,7 @@ The frequency follows R times C and not temperature. Its tempco is that of rppd 
 tc2 0.4 ppm/K²) and of cap_cmim (3.6 ppm/K), which by themselves move f0 by about +1.0% at -40 C
 and -1.6% at 105 C from its 27 C value. With R = 27.2 squares of rppd (7.07 kohm at the kit's
 260 ohm per square) and C1 = C2 = 4.76 pF the formula gives 9.8 MHz. The macro measures
-9.432 MHz at tt (osc, CI's run of commit f947f40).
+9.431 MHz at tt (osc, CI's run of commit 4da61f2).
 
 The quadrature paper builds a lossless integrator as a lossy one with matched positive feedback (section
 2.2), and its inverting integrator adds a current mirror at the output. On this
@@ -110,7 +110,7 @@ closes the loop.
   commit 24fce1a). The followers' bases sit at vbb, a Q
   unit under one load unit (Vbe + 0.25 V, 1.0 V at tt). vref is a replica follower at I_B·0.6
   whose base is 0.43R·I_DC above vbb, equal to vpk at an AC peak of I_DC/2 on every copy and
-  near 0.62 V (0.620 / 0.607 / 0.643 V at tt / slow / fast, osc, CI's run of commit f947f40), so
+  near 0.62 V (0.620 / 0.607 / 0.643 V at tt / slow / fast, osc, CI's run of commit 4da61f2), so
   its spread under mismatch is that of 0.43R·I_DC alone.
 - servo_ota: a two-stage Miller OTA in sg13_hv. Its first stage is a degenerated P pair
   (1.2 Mohm of rhigh in four units), and its Miller branch carries Rz (ten rppd units) and Cc
@@ -145,7 +145,7 @@ is the same, from integ_ni's pair into integ_inv's vbt. A replica Q unit at I_DC
 current into each vbt, and a transmission gate holds each trim at zero while disabled and until about 0.1 us after
 the states' release, so every enable starts from a trim of zero. osc prints both converged trims
 (trim_i, trim_q), which the rows trim_i and trim_q hold within ±0.3 at the nominal corners
-(-0.036 to -0.001 in CI's run of commit f947f40).
+(-0.036 to -0.001 in CI's run of commit 4da61f2).
 
 
 While disabled, both states are precharged to I_DC on iref (iamp's diode voltage, driven for the
@@ -182,9 +182,10 @@ an NPN stack and puts the cascode's source at 0.45 to 0.55 V at every corner. Wh
 the rails and the core's bases and collectors are pulled to vss, so every V_CE is zero by
 construction. The vce bench reads every npn13G2 disabled, enabled and at both enable edges, and
 through a 5 us supply ramp with en tied to vdd (rows npn_vce_max_ramp, npn_vce_max, npn_vce_min
-and npn_veb_rev): the largest V_CE is 1.415 V at the slow corner (peak_det's follower xqfi),
-the smallest settled V_CE 0.347 V at the fast corner (integ_inv's pin-stage follower xqh), and
-the largest reverse V_EB 0.508 V at fast (the same follower; CI's run of commit f947f40).
+and npn_veb_rev): the largest V_CE is 1.420 V at the slow corner (peak_det's follower xqfi)
+and 1.398 V through the tied ramp (integ_ni's pin-stage follower xqh), the smallest settled V_CE
+0.347 V at the fast corner (integ_inv's pin-stage follower xqh), and the largest reverse V_EB
+0.531 V at fast (the same follower; CI's run of commit 4da61f2).
 
 **Delta-Vbe bias, because it cancels V_T.** The core is one Q unit against eight separate Q
 units across an rppd resistor of w 1 um and l 27.2 um, with a cascoded PMOS mirror. It gives
@@ -200,7 +201,7 @@ supply and temperature. evlogq keeps both integrators lossless and closes a loop
 non-lossless term. The detector reads the four crests against a replica of I_DC/2, servo_ota
 integrates the error, and the damping input of integ_inv sets the growth. The amplitude then
 follows iamp at every corner (41.66 to 43.03 uA of AC peak of pin I against 40 uA over tt, slow
-and fast, osc, CI's run of commit f947f40).
+and fast, osc, CI's run of commit 4da61f2).
 
 
 ## 3. Pins and operating conditions
@@ -209,10 +210,10 @@ and fast, osc, CI's run of commit f947f40).
 
 | pin | direction | level | function |
 |---|---|---|---|
-| vdd | supply | 2.5 to 3.0 V | analog rail; 0.490 mA at tt while oscillating (osc, CI's run of commit f947f40), the pins' DC excluded |
+| vdd | supply | 2.5 to 3.0 V | analog rail; 0.490 mA at tt while oscillating (osc, CI's run of commit 4da61f2), the pins' DC excluded |
 | vss | ground | 0 V | ground of every block, substrate |
 | en | input | low below 0.3·vdd, high above 0.7·vdd | enable; a transistor-level receiver of two sg13_hv inverters switching near vdd/2 |
-| band | input | low below 0.3·vdd, high above 0.7·vdd | pilot band: low for the first band (9.432 MHz at tt), high for the second (4.798 MHz at tt, freq_band2_tt; both osc, CI's run of commit f947f40); a receiver like en's; change it only while en is low |
+| band | input | low below 0.3·vdd, high above 0.7·vdd | pilot band: low for the first band (9.431 MHz at tt), high for the second (4.798 MHz at tt, freq_band2_tt; both osc, CI's run of commit 4da61f2); a receiver like en's; change it only while en is low |
 | iamp | input, current sourced into the pin | 10 uA; the pin sits one Vbe up (0.726 V at tt, measured while disabled) | amplitude and class-A reference: I_DC = iamp |
 | ioi | output, current sink | held at vload, 1.0 to 1.6 V | output I, 8·(2·I_DC − I_I): 80 uA DC and 40 uA peak |
 | ioq | output, current sink | held at vload, 1.0 to 1.6 V | output Q, 8·(2·I_DC − I_Q): 80 uA DC and 40 uA peak, lagging I by 90 degrees |
@@ -221,11 +222,11 @@ The output pins sink current from a load that holds them at a voltage vload. Eac
 a cascoded ×8 N mirror of 2·I_DC less its state, so the AC of both pins is inverted alike and Q
 still lags I. The pins' DC and AC both follow iamp. A step of iamp from 10 to 11 uA moves pin
 I's AC peak from 42.03 to 47.32 uA (loopstep, tt). The enable bench reads the pins' DC at
-77.6 uA (I) and 79.3 uA (Q) at tt, 79.0 and 79.8 uA at slow, and 77.2 and 79.5 uA at fast.
+77.6 uA (I) and 79.4 uA (Q) at tt, 78.4 and 79.6 uA at slow, and 77.2 and 79.6 uA at fast.
 While the bias rails start after en rises, and after a re-enable 1, 0.2 or 3 us after a
 disable, either pin stays under a bound of 1.25 times the DC plus the AC peak (enable bench,
-pin_spike_ratio 0.906 / 0.918 / 0.854 at tt / slow / fast). All three from CI's run of commit
-f947f40. On a disable, the
+pin_spike_ratio 0.906 / 0.920 / 0.854 at tt / slow / fast). All three from CI's run of commit
+4da61f2. On a disable, the
 bias keeps its core, its rails and the I_DC line up for 0.3 to 0.6 us while the I_DC line's
 shared gate (nref) and the internal enable drop, so that every block is empty before the next
 enable and a re-enable inside that time finds the rails at their levels.
@@ -234,10 +235,10 @@ The macro has no supply-good level. With en tied to vdd it runs from about 1.4 V
 supply, starved of headroom until about 2.3 V at slow and 2.1 V at tt (design note 117), and it
 starts as from an en edge: the states are held until about 0.5 us after the bias rails are up,
 then released. At the slow corner, after tied ramps of 0.1, 1, 3, 5 and 7 us, both pins'
-envelopes are within 10% of their final values at most 2.95 us after the ramp (ramp_settle,
-the 0.1 us ramp, ramp bench). On a 30 us tied ramp the release still comes while the supply is
+envelopes are within 10% of their final values 1.08 to 2.95 us after the ramp (ramp_settle,
+the worst on the 0.1 us ramp, ramp bench, CI's run of commit 4da61f2). On a 30 us tied ramp the release still comes while the supply is
 starved, and the pins pass the bound above (pin_ramp 1.056 / 1.054 / 1.073 at tt / slow / fast,
-the largest pin current reached at vdd 1.92 / 2.01 / 1.96 V, startup; pending after four
+the largest pin current reached at vdd 1.92 / 2.01 / 1.96 V, startup, the same run; pending after four
 attempts at a level, design notes 117, 119, 121 and 161), so en should rise once vdd is in its
 range where the pins' overshoot matters. A supply dip with en high does not pass through the
 disabled state, and how the macro comes back from one depends on where in the cycle it lands
@@ -247,10 +248,10 @@ carries 5 pF, charged on a replica diode while the rails start and joined to the
 run, so a supply edge's charge on the line reaches the windows spread over about a period
 (design notes 116 and 120).
 
-iamp must be sourced in every state. While disabled the macro draws 6.6 nA at tt from vdd, and
+iamp must be sourced in every state. While disabled the macro draws 6.5 nA at tt from vdd, and
 the iamp pin stays at 0.62 to 0.81 V. en must be driven to a legal level. At 0.3·vdd the macro
-stays off (at most 0.185 uA from vdd), and at 0.7·vdd it runs (pin I's AC peak 41.73 to
-43.28 uA). All from the enable bench at tt, slow and fast, CI's run of commit f947f40.
+stays off (at most 0.185 uA from vdd), and at 0.7·vdd it runs (pin I's AC peak 41.74 to
+43.28 uA). All from the enable bench at tt, slow and fast, CI's run of commit 4da61f2.
 
 
 ### Operating conditions
@@ -284,15 +285,10 @@ Sign-off reports its logic, Liberty and timing checks as not applicable for that
 
 ## 5. Electrical characteristics
 
-Every figure in the tables below comes from CI's sign-off run of commit f947f40 on a clean clone
-(`.ci/run`, SIGNOFF OPEN with every miss on the pending list), but the model's rows
-(model_freq, model_freq_ends, model_settle and model_loop_overshoot) and the table of the
-Verilog-A model's figures corner by corner, which come from CI's run of commit 24fce1a on a
-clean clone, the same circuit and benches with the model bench's integrator decks driven at the
-transistors' own frequency (design note 159). Every other row of that second run reads as in
-the first: its spec/values.csv differs from the first's only in model_freq, model_freq_ends
-and model_loop_overshoot, and its verdict is the same, SIGNOFF OPEN with the same misses.
-Figures in the text name their runs. In every
+Every figure in the tables below comes from CI's sign-off run of commit 4da61f2 on a clean clone
+(`.ci/run`, SIGNOFF OPEN with every miss on the pending list), but the table of the Verilog-A
+model's figures corner by corner, which comes from CI's run of commit 24fce1a, the tree before
+the release timer's capacitor moved to vdd (design note 167). Figures in the text name their runs. In every
 bench of the macro, integ_ni and integ_inv are taken from their extracted layouts (capacitance
 only) and ptat_bias, peak_det, servo_ota, centre and band_sel from their schematics, each with an
 estimate of its wiring capacitance (3 fF a net and 3 fF a device terminal); signoff's own
@@ -308,25 +304,25 @@ mismatch seeds.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| frequency, freq | 7.907 (slow) | 9.432 | 11.41 (fast) | MHz | 7.5 to 12.5 | extracted core, osc | met |
-| frequency at tt alone, freq_tt | | 9.432 | | MHz | 7.5 to 12.5 | extracted core, osc | met |
-| drift from the 27 C value over -40 to 105 C, freq_tempco | 1.835 (fast) | 2.025 | 2.35 (slow) | % | at most 4 | extracted core, tempco | met |
-| lowest frequency over -40, 27 and 105 C, freq_low_temp | 7.603 (slow) | 9.243 | 11.4 (fast) | MHz | at least 7.5 | extracted core, tempco | met |
-| highest frequency over -40, 27 and 105 C, freq_high_temp | 7.911 (slow) | 9.56 | 11.75 (fast) | MHz | at most 12.5 | extracted core, tempco | met |
-| model against transistors on frequency, model_freq | | 0.09636 | | % | at most 3, tt | model against extracted core, model (second run) | met |
-| model against transistors at slow and fast, model_freq_ends | 0.01928 (slow) | (0.09636) | 0.193 (fast) | % | at most 3 | model against extracted core, model (second run) | met |
+| frequency, freq | 7.907 (slow) | 9.431 | 11.41 (fast) | MHz | 7.5 to 12.5 | extracted core, osc | met |
+| frequency at tt alone, freq_tt | | 9.431 | | MHz | 7.5 to 12.5 | extracted core, osc | met |
+| drift from the 27 C value over -40 to 105 C, freq_tempco | 1.837 (fast) | 2.025 | 2.352 (slow) | % | at most 4 | extracted core, tempco | met |
+| lowest frequency over -40, 27 and 105 C, freq_low_temp | 7.602 (slow) | 9.242 | 11.4 (fast) | MHz | at least 7.5 | extracted core, tempco | met |
+| highest frequency over -40, 27 and 105 C, freq_high_temp | 7.91 (slow) | 9.56 | 11.75 (fast) | MHz | at most 12.5 | extracted core, tempco | met |
+| model against transistors on frequency, model_freq | | 0.1032 | | % | at most 3, tt | model against extracted core, model | met |
+| model against transistors at slow and fast, model_freq_ends | 0.01291 (slow) | (0.1032) | 0.2031 (fast) | % | at most 3 | model against extracted core, model | met |
 
 ### Waveform
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| THD of output I, thd_i | 0.2595 (slow) | 0.3217 | 0.643 (fast) | % | at most 1 | extracted core, osc | met |
-| THD of output Q, thd_q | 0.1873 (slow) | 0.4883 | 0.7776 (fast) | % | at most 1 | extracted core, osc | met |
+| THD of output I, thd_i | 0.2594 (slow) | 0.3217 | 0.6429 (fast) | % | at most 1 | extracted core, osc | met |
+| THD of output Q, thd_q | 0.1874 (slow) | 0.4883 | 0.7775 (fast) | % | at most 1 | extracted core, osc | met |
 | THD of I, stretch, thd_i_stretch | | 0.3217 | | % | at most 0.5 | extracted core, osc | met (stretch) |
 | THD of Q, stretch, thd_q_stretch | | 0.4883 | | % | at most 0.5 | extracted core, osc | met (stretch) |
-| quadrature error, quad | 0.09145 (slow) | 0.1833 | 0.3584 (fast) | deg | at most 2 | extracted core, osc | met |
-| quadrature error at tt alone, quad_tt | | 0.1833 | | deg | at most 2 | extracted core, osc | met |
-| quadrature error, stretch, quad_stretch | | 0.1833 | | deg | at most 1 | extracted core, osc | met (stretch) |
+| quadrature error, quad | 0.09137 (slow) | 0.1832 | 0.358 (fast) | deg | at most 2 | extracted core, osc | met |
+| quadrature error at tt alone, quad_tt | | 0.1832 | | deg | at most 2 | extracted core, osc | met |
+| quadrature error, stretch, quad_stretch | | 0.1832 | | deg | at most 1 | extracted core, osc | met (stretch) |
 | quadrature error under mismatch, 30 seeds at tt, quad_mismatch | 0.024 | 0.293 (median) | 0.741 | deg | at most 2, every seed | extracted core, osc at a 2 ns step | pending: 27 of 30 seeds read a figure |
 | AC peak of output I, peak_i | 41.66 (slow) | 42.1 | 43.03 (fast) | uA | 34 to 46 | extracted core, osc | met |
 | AC peak of output Q, peak_q | 42.4 (slow) | 42.87 | 43.88 (fast) | uA | 34 to 46 | extracted core, osc | met |
@@ -344,10 +340,10 @@ fundamentals.
 The corners pair slow with 1.0 V and fast with 1.6 V on the pins; the rows with 1.0 and 1.6 V
 in their names hold the other end of the load range at those corners.
 
-quad_mismatch is not met on this netlist: in CI's run of commit f947f40, 27 of the 30 mismatch
+quad_mismatch is not met on this netlist: in CI's run of commit 4da61f2, 27 of the 30 mismatch
 seeds at tt (osc at its 2 ns step) read a figure, all within 2 deg (0.024 to 0.741 deg), and
 three read none because their envelope still moves by over 1% across the window: seed 3 by
--17.2% (trim_i -0.90, vk still falling 1.2 mV/us), seed 12 by -9.8% (vk falling 4.5 mV/us) and
+-17.1% (trim_i -0.90, vk still falling 1.1 mV/us), seed 12 by -9.8% (vk falling 4.3 mV/us) and
 seed 23 by +2.9% (trim_q -1.06), read by `make seeds-table` on that run. Every netlist change
 redraws the seeds, and servo_ota's smaller Cc changed the netlist (design notes 126, 129, 140
 and 163); on the probe's draw of note 163 seeds 3, 12 and 23 were the ones that dipped after
@@ -357,7 +353,7 @@ the release, the start's and not the tail's.
 
 The figures of the 30 mismatch seeds of quad_mismatch at tt: osc bench at its 2 ns step, the
 kit's mismatch models with `.option seed` 1 to 30, drawn integrators extracted, other blocks
-schematic, CI's sign-off run of commit f947f40 (`make spreads RUN=FOLDER` on that run's folder).
+schematic, CI's sign-off run of commit 4da61f2 (`make spreads RUN=FOLDER` on that run's folder).
 A seed whose window fails reads its DC figures (the means and vk) but no frequency, swing, THD or
 phase, so those rows hold 27 seeds. Sigma is the sample standard deviation over the seeds read.
 
@@ -367,9 +363,9 @@ phase, so those rows hold 27 seeds. Sigma is the sample standard deviation over 
 | mean of I (uA) | 30 of 30 | 52.1 | 80.1 | 106.3 | 12.2 |
 | mean of Q (uA) | 30 of 30 | 57.3 | 82.7 | 109.2 | 12.8 |
 | half swing of I (uA) | 27 of 30 | 19.8 | 39.9 | 60.6 | 9.7 |
-| half swing of Q (uA) | 27 of 30 | 30.8 | 43.4 | 62.1 | 7.9 |
-| Q's swing over I's | 27 of 30 | 0.737 | 1.030 | 1.849 | 0.259 |
-| THD of I (%) | 27 of 30 | 0.18 | 0.77 | 1.41 | 0.38 |
+| half swing of Q (uA) | 27 of 30 | 30.8 | 43.3 | 62.1 | 7.9 |
+| Q's swing over I's | 27 of 30 | 0.737 | 1.029 | 1.849 | 0.259 |
+| THD of I (%) | 27 of 30 | 0.19 | 0.77 | 1.41 | 0.38 |
 | THD of Q (%) | 27 of 30 | 0.16 | 0.79 | 2.85 | 0.65 |
 | quadrature error (deg) | 27 of 30 | 0.024 | 0.293 | 0.741 | 0.204 |
 | vk (V) | 30 of 30 | 0.811 | 0.878 | 0.955 | 0.035 |
@@ -397,28 +393,30 @@ What the spreads mean to a user:
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| time until the amplitude stays within 10% of final, settle | | | 2.868 (slow) | us | at most 10, slow | extracted core, settle | met |
+| time until the amplitude stays within 10% of final, settle | | | 2.838 (slow) | us | at most 10, slow | extracted core, settle | met |
 | time after a supply ramp of 0.1 to 7 us with en tied to vdd until both envelopes stay within 10% of final, the worst ramp, ramp_settle | | | 2.95 (slow) | us | at most 10, slow | extracted core, ramp | met |
-| time until the envelope of I stays within 1% of final, env_settle | 4.837 (tt) | 4.837 | 5.401 (fast) | us | at most 7 | extracted core, osc | met |
-| env_settle at tt alone, env_settle_tt | | 4.837 | | us | at most 7 | extracted core, osc | met |
-| largest core modulation index during start, start_m | | | 0.5677 (slow) | | at most 0.65, slow | extracted core, settle | met |
-| overshoot of the envelope after an iamp step of 10 to 11 uA along a 0.5 us raised-cosine edge, past its mean 4 to 6 us after the step (not yet settled), loop_overshoot | 0.5462 (tt) | 0.5462 | 5.089 (fast) | % | at most 25 | extracted core, loopstep | met |
-| phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 70.18 (slow) | 75.64 | 75.64 (tt) | deg | at least 65 | servo_ota schematic in a loop of the plant's and the detector's gains and lag, each read from its deck at the corner, servo_ac | met |
-| crossover at 0.7 times the plant gain, servo_fc | 265.6 (fast) | 278.2 | 316.4 (slow) | kHz | at least 200 | as servo_pm, servo_ac | met |
-| phase margin of the running loop, loop_pm | 68.35 (slow) | 71.76 | 71.98 (fast) | deg | at least 65 | extracted core, a small sine in series with vk, loopgain | met |
+| time until the envelope of I stays within 1% of final, env_settle | 4.803 (tt) | 4.803 | 5.372 (fast) | us | at most 7 | extracted core, osc | met |
+| env_settle at tt alone, env_settle_tt | | 4.803 | | us | at most 7 | extracted core, osc | met |
+| largest core modulation index during start, start_m | | | 0.5678 (slow) | | at most 0.65, slow | extracted core, settle | met |
+| overshoot of the envelope after an iamp step of 10 to 11 uA along a 0.5 us raised-cosine edge, past its mean 4 to 6 us after the step (not yet settled), loop_overshoot | 0.5981 (tt) | 0.5981 | 5.095 (fast) | % | at most 25 | extracted core, loopstep | met |
+| phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 70.2 (slow) | 75.64 | 75.64 (tt) | deg | at least 65 | servo_ota schematic in a loop of the plant's and the detector's gains and lag, each read from its deck at the corner, servo_ac | met |
+| crossover at 0.7 times the plant gain, servo_fc | 265.6 (fast) | 278.2 | 316.1 (slow) | kHz | at least 200 | as servo_pm, servo_ac | met |
+| phase margin of the running loop, loop_pm | 68.33 (slow) | 71.77 | 71.96 (fast) | deg | at least 65 | extracted core, a small sine in series with vk, loopgain | met |
 | crossover of the running loop, loop_fc | 405.9 (tt) | 405.9 | 409.7 (slow) | kHz | at least 200 | extracted core, loopgain | met |
-| ripple of vk in the window, vk_ripple | 2.381 (fast) | 2.405 | 3.796 (slow) | mV p-p | at most 6 | extracted core, osc | met |
-| PTAT core start, bias_start | 0.74 (fast) | 0.8957 | 1.153 (slow) | us | at most 2 | extracted core, startup | met |
-| largest envelope deviation after a 0.1 V supply step in 10 ns, supply_step | 2.95 (fast) | 6.242 | 7.751 (slow) | % | at most 8 | extracted core, loopstep | met |
+| ripple of vk in the window, vk_ripple | 2.382 (fast) | 2.405 | 3.796 (slow) | mV p-p | at most 6 | extracted core, osc | met |
+| PTAT core start, bias_start | 0.7434 (fast) | 0.8993 | 1.132 (slow) | us | at most 2 | extracted core, startup | met |
+| largest envelope deviation after a 0.1 V supply step in 10 ns, supply_step | 4.045 (slow) | 4.505 | 5.754 (fast) | % | at most 8 | extracted core, loopstep | met |
 
-Times count from the en edge, and ramp_settle's from the end of the supply ramp. env_settle reads 5.400 us at slow and 5.401 us at fast. settle and
+Times count from the en edge, and ramp_settle's from the end of the supply ramp. env_settle reads 5.371 us at slow and 5.372 us at fast. settle and
 start_m are judged at the slow corner alone. bias_start is the worse of a 10 us supply ramp with
 en tied to vdd and an en edge with vdd settled. The servo's zero at Rz·Cc 1.709 / 1.957 /
 1.444 us and the lead across two of Rd's units (section 1) give loop_pm 3.3 to 7.0 deg over
-the 65 of the row at every corner. supply_step follows where in the cycle the step lands: with
-the step moved by eighths of the period at slow it reads 3.41 to 7.75%, at most the row's own
-7.751% (design note 163, `signoff sim` of loopstep on that tree and copies of its deck); the
-phases at tt and fast were not swept on this tree. The fault servo_rz (servo_ota's Rz one unit)
+the 65 of the row at every corner. supply_step follows where in the cycle the step lands, and the row reads one
+phase a corner: on the tree before the release timer's capacitor moved to vdd the step moved by
+eighths of the period at slow read 3.41 to 7.75% (design note 163, `signoff sim` of loopstep on
+that tree and copies of its deck), and the move shifts the oscillation's phase at the step by
+about 80 degrees at slow, from 7.751 to 4.045% (design note 167); the phases were not swept on
+this tree. The fault servo_rz (servo_ota's Rz one unit)
 is caught on env_settle_tt: osc at tt on the patched copy reads the envelope of I drifting by
 -3.46% and spanning 6.49% across its window, so no settling time (CI's run of commit 24fce1a;
 design note 164).
@@ -428,13 +426,13 @@ design note 164).
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
 | supply current from vdd, oscillating, idd | (0.4234, slow) | 0.4903 | (0.5817, fast) | mA | at most 1.6, tt | extracted core, osc | met |
-| vdd current while disabled, idd_disabled | 0.006559 (tt) | 0.006559 | 0.02678 (fast) | uA | at most 1 | extracted core, enable | met |
+| vdd current while disabled, idd_disabled | 0.006505 (tt) | 0.006505 | 0.02681 (fast) | uA | at most 1 | extracted core, enable | met |
 | iamp pin voltage while disabled, iamp_disabled | 0.6218 (fast) | 0.7263 | 0.8101 (slow) | V | at most 1.2 | extracted core, enable | met |
-| vdd current with en at 0.3·vdd, en_low | 0.0157 (slow) | (0.06456) | 0.1846 (fast) | uA | at most 1 | extracted core, enable | met |
-| AC peak of pin I with en at 0.7·vdd, en_high | 41.73 (slow) | (42.16) | 43.28 (fast) | uA | 34 to 46 | extracted core, enable | met |
-| largest pin current over every enable edge over 1.25·DC + AC peak, pin_spike | 0.854 (fast) | 0.9063 | 0.9179 (slow) | | at most 1 | extracted core, enable | met |
-| lowest mean of pin I 1.5 to 2 us after a re-enable over its DC, pin_restart | 0.9656 (slow) | 1.003 | 1.003 (tt) | | at least 0.9 | extracted core, enable | met |
-| largest pin current on a 30 us tied supply ramp over 1.25·DC + AC peak, pin_ramp | 1.067 (tt) | 1.067 | 1.079 (slow) | | at most 1 | extracted core, startup | pending |
+| vdd current with en at 0.3·vdd, en_low | 0.01566 (slow) | (0.06451) | 0.1846 (fast) | uA | at most 1 | extracted core, enable | met |
+| AC peak of pin I with en at 0.7·vdd, en_high | 41.74 (slow) | (42.16) | 43.28 (fast) | uA | 34 to 46 | extracted core, enable | met |
+| largest pin current over every enable edge over 1.25·DC + AC peak, pin_spike | 0.8539 (fast) | 0.9062 | 0.9199 (slow) | | at most 1 | extracted core, enable | met |
+| lowest mean of pin I 1.5 to 2 us after a re-enable over its DC, pin_restart | 0.9724 (slow) | 1.003 | 1.003 (tt) | | at least 0.9 | extracted core, enable | met |
+| largest pin current on a 30 us tied supply ramp over 1.25·DC + AC peak, pin_ramp | 1.054 (slow) | 1.056 | 1.073 (fast) | | at most 1 | extracted core, startup | pending |
 
 The supply current excludes the pins' 2 × 80 uA DC, which the load delivers; the row judges it
 at tt, and osc prints it at slow and fast too.
@@ -443,10 +441,10 @@ at tt, and osc prints it at slow and fast too.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| largest V_CE of every npn13G2, disabled, enabled and at both enable edges, npn_vce_max | 1.303 (fast) | 1.373 | 1.415 (slow) | V | at most 1.5 | extracted core, vce | met |
+| largest V_CE of every npn13G2, disabled, enabled and at both enable edges, npn_vce_max | 1.302 (fast) | 1.379 | 1.42 (slow) | V | at most 1.5 | extracted core, vce | met |
 | largest V_CE of every npn13G2 through a 5 us supply ramp with en tied to vdd, npn_vce_max_ramp | | | 1.398 (slow) | V | at most 1.5, slow | extracted core, vce | met |
-| smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.3467 (fast) | 0.4149 | 0.4473 (slow) | V | at least 0.3 | extracted core, vce | met |
-| largest reverse V_EB of every npn13G2, npn_veb_rev | (0.2035, slow) | (0.2488) | 0.5082 (fast) | V | at most 1.2, fast | extracted core, vce | met |
+| smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.3468 (fast) | 0.4149 | 0.4473 (slow) | V | at least 0.3 | extracted core, vce | met |
+| largest reverse V_EB of every npn13G2, npn_veb_rev | (0.1945, slow) | (0.5248) | 0.5312 (fast) | V | at most 1.2, fast | extracted core, vce | met |
 
 Both V_CE rows are judged at every corner. The largest V_CE is on peak_det's followers
 (xpk.xqfi) at tt and slow and on integ_ni's pin-stage follower (xni.xqh) at fast; the smallest
@@ -457,8 +455,8 @@ sits under a vcas1 cascode, as qt does.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| integ_ni damping angle | 0.2323 (fast) | 0.35 | 0.3574 (slow) | deg | at most 0.5 | extracted cell, integ_ni_damp | met |
-| integ_inv unit-gain frequency | 7.752 (slow) | 9.06 | 11.14 (fast) | MHz | 6.5 to 13.5 | extracted cell, integ_inv_gain | met |
+| integ_ni damping angle | 0.2319 (fast) | 0.35 | 0.3565 (slow) | deg | at most 0.5 | extracted cell, integ_ni_damp | met |
+| integ_inv unit-gain frequency | 7.755 (slow) | 9.055 | 11.14 (fast) | MHz | 6.5 to 13.5 | extracted cell, integ_inv_gain | met |
 
 Both drawn cells pass DRC (the kit's KLayout deck) and LVS (Magic and Netgen) in the same run
 (`signoff run` of signoff/integ_ni.toml and signoff/integ_inv.toml, SIGNOFF PASS each).
@@ -498,12 +496,12 @@ the transistors from the same enable edge. Figures from the model bench in CI's 
 
 The model holds the frequency to 0.2% at every corner, and its loop balances where the
 transistors' does: its vk within 6 mV of the transistors' settled vk (0.886 / 0.917 /
-0.869 V at tt / slow / fast, osc, CI's run of commit f947f40; model_balance, met, design note
+0.869 V at tt / slow / fast, osc, CI's run of commit 4da61f2; model_balance, met, design note
 159). It has no centring loop: it is built on the block decks, where each trim is zero, and
 the transistors' converged trims at the nominal corners lie within 0.04 of zero. Its step
-response is not yet the circuit's: after loopstep's iamp step it overshoots 11.5% at tt
-against the transistors' 0.55% past their mean 4 to 6 us after the step (not yet settled;
-loopstep, CI's run of commit f947f40), within
+response is not yet the circuit's: after loopstep's iamp step it overshoots 11.6% at tt
+against the transistors' 0.60% past their mean 4 to 6 us after the step (not yet settled;
+model and loopstep, CI's run of commit 4da61f2), within
 model_loop_overshoot's 25% but off the circuit, and what sets it is not found (model_overshoot,
 pending). The model has no nonlinearity of its own beyond the exponentials, so its THD says
 nothing of the circuit's.
@@ -514,14 +512,14 @@ nothing of the circuit's.
   window (above). It stands on the pending list with its three attempts on an earlier revision,
   and waits for the start's redesign (start_trims).
 - force_recover: with each state forced to either end of its window for 3 us, no case comes
-  back within its 12 us segment at slow and fast, and at tt the run stopped with a time step too
-  small 13.4 us into it, so the row reads no figure (force, CI's run of commit f947f40): a
+  back within its 12 us segment at tt, slow and fast, so the row reads 12 us, the segment's
+  length (force, CI's run of commit 4da61f2): a
   saturated qt draws its trim (review R36; design notes 142, 145 and 147). It stands on the
   pending list.
 - The second band (section 7) is signed off by `make band2`, with CI judging only its rows at
   tt on osc, and stands on the pending list as pilot_band_2: make band2 has not run whole on
   this tree, make seeds-band2 has not run, and band_sel is not drawn.
-- vk's balance spreads 35 mV at one sigma over the 30 seeds of CI's run of commit f947f40
+- vk's balance spreads 35 mV at one sigma over the 30 seeds of CI's run of commit 4da61f2
   against the 25 mV of the plan, and the start on the seeds with the largest centring trims
   read start_m up to 0.839 at tt on the draws of commit ef412d3, with one seed's oscillation
   dead at slow at the end of the settle run, 11 us after en (design note 127; not read on this
@@ -529,8 +527,8 @@ nothing of the circuit's.
 - The model's step response after the iamp step (above), pending as model_overshoot.
 - The planted circuit fault no_kick no longer fails the settle row, because the faster loop grows
   the oscillation from the release itself. It stands on the pending list. The other four faults
-  are caught in CI's runs: swap_pins, long_release and ref_slip in that of commit f947f40, and
-  servo_rz, on env_settle_tt, in that of commit 24fce1a.
+  are caught in CI's run of commit 4da61f2: swap_pins, long_release, ref_slip and servo_rz (on
+  env_settle_tt).
 - The 4-sigma margins that the plan asks of the operating points are not shown: with the
   centring loops closed each mean still sits 8.9 / 9.0% of I_DC off its window at one sigma
   (make budget, design note 104: the pin diode, the det copies and centre's own mirrors), and
@@ -539,17 +537,18 @@ nothing of the circuit's.
   one sigma, above); pending as operating_points.
 - At fast with the pins at 1.0 V, THD of Q reads 0.827% against 1%: the output cascodes stay
   saturated only while vload exceeds vcas0 − Vt, about 0.1 V of margin at fast (design note 103).
-- A power-up with en tied to vdd drives the pins over their bound, the largest pin current at
-  vdd 1.92 to 2.04 V (pin_ramp 1.067 / 1.079 / 1.071 at tt / slow / fast): none of four attempts at a
+- A power-up with en tied to vdd on a 30 us ramp drives the pins over their bound, the largest
+  pin current at vdd 1.92 to 2.01 V (pin_ramp 1.056 / 1.054 / 1.073 at tt / slow / fast): none of four attempts at a
   supply-good level landed (design notes 117, 119, 121 and 161; the fourth met the row at 0.891 /
   0.917 / 0.881 but stopped the model bench's ptat_bias deck at tt and fast). It stands on the
   pending list.
 - osc steps at 1 ns at tt and slow and 0.4 ns at fast. Against a 0.25 ns step its THD reads
   within a tenth of each corner's margin (0.040% high at tt against 0.062, design note 114, an
   earlier revision; not rerun on this tree).
-- CI's run of commit f947f40 took 35 wall minutes and 225.5 CPU-minutes against `.ci/run`'s
-  budget of 200, and that of commit 24fce1a 29 wall minutes and 188.6 CPU-minutes, its longest
-  seed 1.85 minutes, so 101.9 seed units against 100 (ci_cpu, pending).
+- CI's run of commit 4da61f2 took 47 wall minutes and 313.1 CPU-minutes against `.ci/run`'s
+  budget of 200, its longest seed 3.03 minutes, so 103.2 seed units against 100, on a host whose
+  runs took about 1.5 times as long as those of commit 24fce1a's run (29 wall minutes, 188.6
+  CPU-minutes, 101.9 units); the ramp bench is about 5% of it (ci_cpu, pending).
 
 - Not run: any noise analysis (ngspice has no periodic noise analysis, and no bench runs
   .noise), the output resistance of the pins, supply rejection other than the 0.1 V step, vload
@@ -636,9 +635,9 @@ THD, quadrature, peaks and env_settle, in signoff/evlogq.toml); the rest stand i
 design/band2.toml and run by `make band2`, not by CI: both bands whole cost about 260 CPU-minutes
 against CI's 200, so the second band is on the pending list as pilot_band_2 (design notes 130 to
 139 and 158). CI gates seven rows at tt with the band pin high (one osc run), which in CI's run
-of commit f947f40 read freq_band2_tt 4.798 MHz, thd_i_band2_tt 0.213%, thd_q_band2_tt 0.339%,
+of commit 4da61f2 read freq_band2_tt 4.798 MHz, thd_i_band2_tt 0.213%, thd_q_band2_tt 0.339%,
 quad_band2_tt 0.118 deg, peak_i_band2_tt 40.73 uA, peak_q_band2_tt 41.28 uA and
-env_settle_band2_tt 4.930 us, all met; make band2 has not run whole on this tree. Every other
+env_settle_band2_tt 4.874 us, all met; make band2 has not run whole on this tree. Every other
 figure in this section is from `make band2` (signoff run of what is now
 
 

@@ -3868,10 +3868,13 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     pin_ramp); settle at slow 2.838 us, start_m 0.568; loopstep loop_overshoot 2.00 / 5.10% and
     supply_step 4.05 / 5.75% at slow / fast. supply_step at slow read 7.751% on the tree before
     the fix (the same run on a copy of commit 739f5b9), and the fix moves where the step lands:
-    after the en edge vcas0 comes up 31 ns earlier at slow (1.545 against 1.576 us from t = 0, en
-    at 1 us; a 1 fF cap from rd to vdd added to the old cell moves nothing, so it is the 0.6 pF on
-    the other rail through the en-low power-up, not traced further), enb falls 31 ns earlier, and
-    the oscillation's phase at the step moves by about 80 degrees; the eight phases of note 163
+    the benches' own power-up with en low (vdd over 0.5 us) is held now too. On the old cell
+    xmrdu could not charge rd until vdd passed its threshold, so enb sat low while vdd rose to
+    about 1.5 V (0.3 us into the ramp at slow) and the blocks came out of that ramp from another
+    state; on the new one enb follows vdd (0.93 V at 0.2 us). After the en edge vcas0 then comes
+    up 31 ns earlier at slow (1.545 against 1.576 us from t = 0, en at 1 us; a 1 fF cap from rd to
+    vdd added to the old cell moves nothing), enb falls 31 ns earlier, and the oscillation's
+    phase at the step moves by about 80 degrees; the eight phases of note 163
     read 3.41 to 7.75%, so the row's worst phase is not changed by this, only the phase it reads.
 
     A supply dip with en high is not mended: the dip does not pass through the disabled state, so
@@ -3881,3 +3884,31 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     probe at 2 ns on the new cell sent trim_i to -2.1, so where in the cycle the dip lands sets
     what it does. rd is pulled to -0.48 V by the dip and kicked to +0.85 V at the return, under
     rdb's threshold, so nothing switches (review P9, still open).
+
+    CI's run of commit 4da61f2, a clean clone's `.ci/run` with an empty HOME and shared/ beside it,
+    the host idle but for it: rc 0, 250 tests passed, integ_ni and integ_inv SIGNOFF PASS, the
+    macro SIGNOFF OPEN with 59 of 62 spec items met, its misses quad_mismatch (27 of 30 seeds),
+    pin_ramp (1.056 / 1.054 / 1.073) and force_recover (12 us at every corner; at tt too, where
+    the run of commit f947f40 stopped on a time step too small) and the fault no_kick, all
+    pending, and swap_pins, long_release, ref_slip and servo_rz caught. ramp_settle 2.95 / 2.537
+    / 1.952 / 1.081 / 2.048 us on the 0.1 / 1 / 3 / 5 / 7 us ramps, npn_vce_max_ramp 1.398 V
+    (xni.xqh). Every other row reads within a few tenths of a percent of the run of commit 24fce1a
+    but the phase-bound ones: supply_step 4.505 / 4.045 / 5.754% at tt / slow / fast (6.242 /
+    7.751 / 2.95), loop_overshoot 0.598 / 2.004 / 5.095% (0.546 / 1.90 / 5.09), pin_restart at
+    slow 0.972 (0.966), pin_spike at slow 0.920 (0.918), and npn_veb_rev 0.525 V at tt (0.249,
+    xinv.xqh 0.24 us after en, under the 0.531 V that the row holds at fast); env_settle 4.80 /
+    5.37 / 5.37 us, bias_start 0.899 / 1.132 / 0.743 us, model_freq 0.103 / 0.013 / 0.203%. The
+    30 seeds read as on the draw of note 165 (the same draws: the netlist change adds no device),
+    each from the en edge in 0.2 us blocks against the mean of the last 2 us: seeds 3 and 23 dip
+    to 0.01 and 0.11 of final after the release and are within 1% 14.5 and 12.3 us after en, seed
+    12 at 16.7 us; 27 read quad within 0.024 to 0.741 deg, f0 7.69 to 11.59 MHz, THD of I 0.19 to
+    1.41%, vk 0.811 to 0.955 V (`make spreads`). 47 wall minutes and 313.1 CPU-minutes, the longest
+    seed 3.03 minutes, 103.2 seed units: every bench ran about 1.5 times as long as in the run of
+    commit 24fce1a (osc's seeds 72.9 run-folder minutes against 49.0), the ramp bench 14.2 and
+    vce's tied-ramp run about 2.7 of them (pending ci_cpu). osc's control nodes in that run (osc.txt
+    at each corner, the window): vk 0.886 / 0.917 / 0.869 V at tt / slow / fast, 2.39 / 3.81 /
+    2.35 mV p-p (the 4*f0 refresh), vpk - vref -0.04 / +0.09 / -0.09 mV, vref 0.620 / 0.607 /
+    0.643 V at 0.12 to 0.14 mV p-p. In the ramp runs at 2 ns (plots of the 0.1 and 5 us ramps at
+    slow, not committed) enb rises with vdd and falls once, the rails follow vdd up and hold once
+    it settles, vk settles at 0.917 V after one overshoot at the release, and no trim passes 0.13
+    ln units.
