@@ -11,7 +11,7 @@ it). M1 and M2 were found by reading the mismatch seeds' runs, not by a review (
 four-phase detector), held on the plan before it was built; D1 and D2 were found on the block
 benches of that revision (design notes 53 and 56), and D3 in the mismatch runs of the plant and
 the macro (design notes 65 and 67). D4 to D7 were found while the Verilog-A model, its planted
-faults and the datasheet were built (design notes 73 and 77, and the runs each row names). R26 to R30 come from the review of the fourth revision (operating points under mismatch), held on the plan and the circuit as built; V1 to V9 from the review of the fifth revision's draft (centring loops, design note 87), held on the draft before anything of it was built; W1 to W11 from the review of its second draft (exponential trims in series with qt's base, one I_DC line, design note 96), held on that draft and the cells before it, before it was built. R31 to R35 come from the review of the plan's fifth revision (start and balance under mismatch, CI's time); R31 to R34 are not built yet. R36 to R41 come from a review of the design as built at commit 54c59cf and R42 to R46 from the review of the plan's sixth revision that answers them; the plan of the first part built here (design notes 144 to 147) was reviewed again by hand before it was built (design note 148). P1 to P12 come from a review of the sixth revision's first part (a supply-good level in the enable receiver and the supply step), done by hand on the specification, the plan, ptat_bias as it stood and the kit's model cards; it was held while the first cut of that part was being built, so its findings reached the build only after that cut. S1 was found by running a power-up with en tied to vdd on supply ramps of 0.1 to 7 us at the slow corner, not by a review (design note 167). The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
+faults and the datasheet were built (design notes 73 and 77, and the runs each row names). R26 to R30 come from the review of the fourth revision (operating points under mismatch), held on the plan and the circuit as built; V1 to V9 from the review of the fifth revision's draft (centring loops, design note 87), held on the draft before anything of it was built; W1 to W11 from the review of its second draft (exponential trims in series with qt's base, one I_DC line, design note 96), held on that draft and the cells before it, before it was built. R31 to R35 come from the review of the plan's fifth revision (start and balance under mismatch, CI's time); R31 to R34 are not built yet. R36 to R41 come from a review of the design as built at commit 54c59cf and R42 to R51 from the review of the plan's sixth revision that answers them (R47 to R51 weigh the split units of that revision, which are not built); the plan of the first part built here (design notes 144 to 147) was reviewed again by hand before it was built (design note 148). P1 to P12 come from a review of the sixth revision's first part (a supply-good level in the enable receiver and the supply step), done by hand on the specification, the plan, ptat_bias as it stood and the kit's model cards; it was held while the first cut of that part was being built, so its findings reached the build only after that cut. S1 was found by running a power-up with en tied to vdd on supply ramps of 0.1 to 7 us at the slow corner, not by a review (design note 167). The result column quotes the bench runs named in the README unless it names another run; every unmet row stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -477,6 +477,31 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - fails CI's time
      - Built in part: quad_mismatch's seeds at the locked 2 ns step; signoff/ holds what CI runs, with the second band's rows at tt on osc in signoff/evlogq.toml, and the design configurations (band2.toml, loop.toml, budget.toml, block_*.toml) stand in design/ (design note 158).
      - .ci/run's printed minutes (design note 149); the second band's osc run at tt costs 2.6 CPU-minutes (design note 158); CI's run of commit 24fce1a, with it: 188.6 CPU-minutes, 29 wall minutes, 101.9 seed units (design note 165). open (pending ci_cpu, pilot_band_2).
+   * - R47
+     - fft.py reads 32 whole cycles; a 4.1 us window holds 32.4 periods at slow's 7.907 MHz and reads nothing at most phases; the second band's 8.2 us holds 32.9 at 4.011 MHz.
+     - fails freq, THD, quad and peaks at slow
+     - osc's window is 5.9 us from 11 us after en (11.8 us from 22 us in the second band), 33 periods down to 5.6 MHz.
+     - osc at slow reads every figure (7.907 MHz, CI's run of commit 4da61f2); in the second band at slow one `signoff sim` of design/band2.toml's osc read 4.011 MHz (design note 163). met.
+   * - R48
+     - With qc in four units and the I_DC line in sixteen, iref copies a one-unit diode and holds both states at 0.25·I_DC, and the kick takes Q to 0.125·I_DC: a dead start.
+     - fails settle under mismatch
+     - Not built: the split units of the sixth revision are not built, so iref still copies a diode at qc's own density (pending operating_points).
+     - none yet; the hold on the built cells is read seed by seed (pin Q under 5 uA through the hold on 15 seeds in CI's run of commit 4da61f2, design note 167; pending start_trims). open.
+   * - R49
+     - The delta-Vbe core's one unit against eight sets a floor of 0.051 on ln f0's spread, so ln f0 reads about 0.068 against the revision's 0.05.
+     - margin (quad_mismatch's window)
+     - Not built: the core is still one unit against eight separate units.
+     - the spreads of quad_mismatch's 30 seeds: ln f0 0.104 at one sigma (`make spreads` on CI's run of commit 4da61f2). open.
+   * - R50
+     - The every-seed targets (the half swing within 34 to 46 uA, Q/I within 7%) do not follow from the revision's sizes: about 14% of seeds land over 46 uA and all 30 inside Q/I's band with probability 0.29.
+     - margin
+     - Not built; the spreads are given as figures at one sigma in the datasheet, with no every-seed goal.
+     - the spreads table of the 30 seeds (half swing of I 19.8 to 60.6 uA, Q/I 0.737 to 1.849, CI's run of commit 4da61f2); not compared with make budget's prediction on this tree. open.
+   * - R51
+     - centre's mirrors at nine times their area slew for 0.6 to 1 us after the tails start, so the Gm is unbalanced at the trims' release: m_first 0.660 on the nominal draw (note 104's probe).
+     - fails start_m
+     - Not built: centre's mirrors are at their first area (pending operating_points), so the slew is not added.
+     - settle's start_m at slow on the nominal draw, 0.568 (CI's run of commit 4da61f2); not run on the seed with the largest trims on this tree. open.
    * - P1
      - The headroom that binds at slow is vcas1's chain (regulation lost under about 2.46 V, R5's 0.3 V floor at about 2.31 V), not two Vbe and a cascoded P source (2.2 V): the window for the off level at slow is 0.19 V.
      - margin

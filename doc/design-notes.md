@@ -3835,7 +3835,8 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     The ramp bench (new, benches/ramp.sp: vdd from 0 V over tramp with en = v(vdd), both pins at
     vload, read to 30 us after the ramp; row ramp_settle, the time from the ramp's end until both
     envelopes stay within 10% of final, at most 10 us, the worst of five ramps at slow), `signoff
-    sim` of ramp at slow, one run a ramp:
+    sim` of ramp at slow, one run a ramp: before, on commit 739f5b9's cells with the bench added;
+    the fix, on the cells of commit 4da61f2:
 
     | tramp | 0.1 us | 1 us | 3 us | 5 us | 7 us |
     |---|---|---|---|---|---|
@@ -3878,9 +3879,10 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     read 3.41 to 7.75%, so the row's worst phase is not changed by this, only the phase it reads.
 
     A supply dip with en high is not mended: the dip does not pass through the disabled state, so
-    nothing holds the states while vdd is low. A probe at tt (a scratch deck: en edge at 1 us, vdd
-    to 1.8 V in 10 ns at 8 us for 1 us, 4 ns step) read both envelopes within 10% 2.96 us after
-    vdd returns on the new cell and 10.7 us on the old (trim_i -3.6 during the dip); the same
+    nothing holds the states while vdd is low. A probe at tt (a scratch deck, not committed: en
+    edge at 1 us, vdd to 1.8 V in 10 ns at 8 us for 1 us, 4 ns step) read both envelopes within
+    10% 2.96 us after vdd returns on the cells of commit 4da61f2 and 10.7 us on those of commit
+    739f5b9 (trim_i -3.6 during the dip); the same
     probe at 2 ns on the new cell sent trim_i to -2.1, so where in the cycle the dip lands sets
     what it does. rd is pulled to -0.48 V by the dip and kicked to +0.85 V at the return, under
     rdb's threshold, so nothing switches (review P9, still open).
@@ -3911,4 +3913,36 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     0.643 V at 0.12 to 0.14 mV p-p. In the ramp runs at 2 ns (plots of the 0.1 and 5 us ramps at
     slow, not committed) enb rises with vdd and falls once, the rails follow vdd up and hold once
     it settles, vk settles at 0.917 V after one overshoot at the release, and no trim passes 0.13
-    ln units.
+    ln units. CI's own ramp runs (4 ns, ramp.txt of each) read the same: enb falls once, at 1.38 /
+    1.87 / 2.86 / 4.10 / 5.43 us on the 0.1 / 1 / 3 / 5 / 7 us ramps; from 5 us after the ramp nc
+    0.914 V (0.6 mV p-p), vcas0 1.448 V (10 mV p-p at f0), vcas1 2.393 V (5 mV p-p), vk 0.914 V (3
+    to 5 mV p-p), vref 0.607 V, vpk - vref within 0.62 mV (the 7 us ramp's, still settling), and
+    no trim past 0.128 after the ramp. osc does not save the bias rails.
+
+    The 30 seeds of that run one by one from the en edge (osc.txt of each; the hold 0.45 to 1.3 us
+    after en, the start 1.5 to 11 us after it, envelopes in 0.2 us blocks; post.log's figures):
+    through the hold pin Q falls under 5 uA on 15 seeds (1, 3, 4, 9, 10, 13, 16, 17, 18, 20, 23,
+    24, 26, 29, 30) and pin I under 17 uA on 13 (2, 3, 4, 9, 10, 13, 15, 18, 20, 23, 24, 26, 29),
+    as on note 165's draw (the hold still does not hold, start_trims). After the release a pin
+    falls under 7 uA on nine seeds whose window then reads a figure (to zero: I on 2 and 15, Q on
+    1, 4, 10 and 18; under 7 uA: I on 11 and 18, Q on 15, 17 and 30) and on seeds 3 and 12, so
+    the start clips under mismatch even where the window reads (pending start_trims). In the window: f0
+    7.69 to 11.59 MHz, THD of I 0.19 to 1.41% (over 1% on 9, 10, 13, 19, 20, 26, 27 and 29) and
+    of Q 0.16 to 2.85% (over 1% on 1, 10, 13, 19, 26 and 29), half swings 19.8 to 60.6 uA (I) and
+    30.8 to 62.1 uA (Q), means 52.1 to 106.3 and 57.3 to 109.2 uA, troughs 17.9 to 56.1 and 25.5
+    to 63.4 uA, trims -0.90 to 0.57 and -1.06 to 0.86, vk 0.811 to 0.955 V with 2.1 to 27 mV p-p.
+    THD is judged at the corners, not under mismatch; quad_mismatch and start_trims stay pending.
+
+168. **Every bench's operating point at slow lands only through ngspice's transient fallback.**
+    Each bench of the macro starts at t = 0 with vdd at 0 V and iamp sourced. At slow (-40 C)
+    dynamic and true gmin stepping and source stepping all fail, ngspice naming peak_det's rel
+    (the release timer's node: at vdd = 0 V it is held only by its 0.43 pF and two off devices,
+    xmpu and xmpd, so it has no DC path), and the transient operating point lands; at tt and fast
+    gmin stepping converges (CI's run of commit 4da61f2, every run.log at slow: enable, force,
+    loopgain, loopstep, osc, ramp, settle, startup, tempco and vce). Which conductance differs at
+    -40 C was not read. It is harmless to the runs: with en low the power-up pulls rel to vdd
+    through xmpu once enb is high, and with en tied to vdd the release timer now holds enb high
+    from the ramp's start too, so no bench's state after the power-up follows the value that the
+    operating point gives rel. A DC path on rel (a leak to vss) would load the timer, and is not
+    built. Some seeds' runs at tt name other nodes in failed gmin steps (vbtq, xni.ng, xinv.x)
+    before dynamic gmin stepping converges, and tempco names xinv.dss at tt and fast the same way.
