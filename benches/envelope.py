@@ -48,11 +48,11 @@ def pin_envelope(tu, x):
     return period, tu[: len(hi)] + period / 2, (hi - lo) / 2, (hi + lo) / 2
 
 
-def pin_settle(tu, x, t0, name, who):
+def pin_settle(tu, x, t0, t_end, name, who):
     """(t_settle, final, period, te, env, mid) of one pin's signal x on the uniform grid tu:
-    the last time after t0 that its envelope is outside BAND of its final value (the whole span
-    to the run's end when it is not settled, with the reason on stderr), or None, with the
-    reason on stderr, when it is dead."""
+    the time from t0 to the last time that its envelope is outside BAND of its final value (the
+    whole span from t0 to t_end when it is not settled, with the reason on stderr), or None,
+    with the reason on stderr, when it is dead."""
     got = pin_envelope(tu, x)
     if got is None:
         print("%s: pin %s has under two cycles in the last %.1f us: dead" % (who, name, TAIL_US),
@@ -78,9 +78,9 @@ def pin_settle(tu, x, t0, name, who):
     if why:
         print("%s: pin %s not settled: its envelope %s; the settling time is the whole span"
               % (who, name, "; ".join(why)), file=sys.stderr)
-        ts = tu[-1] - t0
+        ts = t_end - t0
     else:
-        ts = max(te[out[-1]] - t0, 0.0) if len(out) else 0.0
+        ts = te[out[-1]] - t0 if len(out) else 0.0
     return ts, final, period, te, env, mid
 
 
@@ -99,7 +99,7 @@ def main():
     t_set = 0.0
     for name, col in (("i", 1), ("q", 3)):
         x = -np.interp(tu, t, d[:, col])
-        got = pin_settle(tu, x, T_EN, name, "envelope.py")
+        got = pin_settle(tu, x, T_EN, t[-1], name, "envelope.py")
         if got is None:
             return 1
         ts, final, period, te, env, mid = got

@@ -37,9 +37,10 @@ def main():
     t_set = 0.0
     finals = {}
     for name, col in (("i", 1), ("q", 3)):
-        got = pin_settle(tu, -np.interp(tu, t, d[:, col]), t0, name, WHO)
+        got = pin_settle(tu, -np.interp(tu, t, d[:, col]), t0, t[-1], name, WHO)
         if got is None:
             return 1
+        # an envelope already settled when the ramp ends reads zero, not a negative time
         t_set = max(t_set, got[0])
         finals[name] = got[1]
     tail = t >= t[-1] - 1e-6
