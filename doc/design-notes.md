@@ -3907,7 +3907,10 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     1.41%, vk 0.811 to 0.955 V (`make spreads`). 47 wall minutes and 313.1 CPU-minutes, the longest
     seed 3.03 minutes, 103.2 seed units: every bench ran about 1.5 times as long as in the run of
     commit 24fce1a (osc's seeds 72.9 run-folder minutes against 49.0), the ramp bench 14.2 and
-    vce's tied-ramp run about 2.7 of them (pending ci_cpu). osc's control nodes in that run (osc.txt
+    vce's tied-ramp run about 2.7 of them (pending ci_cpu). The clean clone's run of commit cdea3e3
+    (the tip: text, and envelope.py's shared function returning exactly what it returned before)
+    read every row of spec/values.csv as that of commit 4da61f2, rc 0, and printed 52 wall
+    minutes, 345.7 CPU-minutes and 112.7 seed units (its longest seed 3.07 minutes). osc's control nodes in that run (osc.txt
     at each corner, the window): vk 0.886 / 0.917 / 0.869 V at tt / slow / fast, 2.39 / 3.81 /
     2.35 mV p-p (the 4*f0 refresh), vpk - vref -0.04 / +0.09 / -0.09 mV, vref 0.620 / 0.607 /
     0.643 V at 0.12 to 0.14 mV p-p. In the ramp runs at 2 ns (plots of the 0.1 and 5 us ramps at
