@@ -183,7 +183,8 @@ the rails and the core's bases and collectors are pulled to vss, so every V_CE i
 construction. The vce bench reads every npn13G2 disabled, enabled and at both enable edges, and
 through a 5 us supply ramp with en tied to vdd (rows npn_vce_max_ramp, npn_vce_max, npn_vce_min
 and npn_veb_rev): the largest V_CE is 1.420 V at the slow corner (peak_det's follower xqfi)
-and 1.398 V through the tied ramp (integ_ni's pin-stage follower xqh), the smallest settled V_CE
+and 1.398 V through the tied ramp at the slow corner (integ_ni's pin-stage follower xqh; the
+tied start that fails at the fast corner reads more), the smallest settled V_CE
 0.347 V at the fast corner (integ_inv's pin-stage follower xqh), and the largest reverse V_EB
 0.531 V at fast (the same follower; CI's run of commit 4da61f2).
 
@@ -234,7 +235,10 @@ enable and a re-enable inside that time finds the rails at their levels.
 The macro has no supply-good level. With en tied to vdd it runs from about 1.4 V on a rising
 supply, starved of headroom until about 2.3 V at slow and 2.1 V at tt (design note 117), and it
 starts as from an en edge: the states are held until about 0.5 us after the bias rails are up,
-then released. At the slow corner, after tied ramps of 0.1, 1, 3, 5 and 7 us, both pins'
+then released. At the fast corner the rails are up early in the ramp and the release can come
+before the states have their headroom; a start with en tied to vdd then fails on some ramps (5
+and 7 us among them), where the macro does not oscillate. En must rise only once vdd is in its
+range. At the slow corner, after tied ramps of 0.1, 1, 3, 5 and 7 us, both pins'
 envelopes are within 10% of their final values 1.08 to 2.95 us after the ramp (ramp_settle,
 the worst on the 0.1 us ramp, ramp bench, CI's run of commit 4da61f2). On a 30 us tied ramp the release still comes while the supply is
 starved, and the pins pass the bound above (pin_ramp 1.056 / 1.054 / 1.073 at tt / slow / fast,
