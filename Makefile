@@ -18,6 +18,8 @@
 #                                  band's rows, the second band's at tt on osc, and every other row again in
 #                                  the second; about 250 CPU-minutes)
 #   make seeds-band2               osc at tt in the second band with the 30 mismatch seeds of quad_mismatch
+#   make ramp-fine                 the ramp bench at osc's step (design/ramp_fine.toml: THD, frequency, quadrature
+#                                  and peaks after each tied supply ramp at each corner; about 260 CPU-minutes)
 #   make test                      what CI runs: the project's own tests, then the sign-off
 #   make setup                     the Python packages the benches' scripts import
 #   make vce-deck                  rewrite benches/vce.sp after a cell gains or loses an NPN
@@ -29,7 +31,7 @@ CORNER ?= tt
 CONFIG ?= signoff/evlogq.toml
 PYTHON ?= python3
 
-.PHONY: band2 seeds-band2 setup sim seeds seeds-table spreads step-check loop plant-seeds blocks budget layout layout-png signoff test unit vce-deck wire-loads pending records plots
+.PHONY: band2 seeds-band2 ramp-fine setup sim seeds seeds-table spreads step-check loop plant-seeds blocks budget layout layout-png signoff test unit vce-deck wire-loads pending records plots
 
 # the Python packages that the post scripts and the tests import (the EDA tools and the kit are
 # on the machine: ngspice, signoff, $$PDK_ROOT/ihp-sg13g2)
@@ -145,5 +147,13 @@ band2: setup layout
 
 seeds-band2: setup layout
 	signoff sim $(CONFIG) osc --corner tt --at band=1 --out build/seeds_band2
+
+# one run a ramp and corner, eight at a time, each in its own folder
+RAMPS = 0.1u 1u 3u 5u 7u
+ramp-fine: setup layout
+	for c in tt slow fast; do for r in $(RAMPS); do echo $$c $$r; done; done | \
+	  xargs -P 8 -n 2 sh -c 'signoff sim design/ramp_fine.toml ramp --corner $$0 --samples 0 \
+	    --at fine=1 --at tramp=$$1 --out build/ramp_fine/$${0}_$$1 > build/ramp_fine_$${0}_$$1.log 2>&1; \
+	    tail -n 12 build/ramp_fine_$${0}_$$1.log'
 
 test: unit pending signoff

@@ -76,7 +76,7 @@ DC_KEYS = ["mean_i_ua", "mean_q_ua", "trough_i_ua", "trough_q_ua", "vref_v", "vp
            "vk_mean_v", "trim_i", "trim_q"]
 
 
-def dc_of_failed_window(t, i_i, i_q, vk, vpk, vref, trims, zc):
+def dc_of_failed_window(t, i_i, i_q, vk, vpk, vref, trims, zc, who):
     """The DC figures and cycle count of a failed window on stdout, over its whole cycles, or
     all of it without one; the span they cover on stderr."""
     if len(zc) > 1:
@@ -85,7 +85,7 @@ def dc_of_failed_window(t, i_i, i_q, vk, vpk, vref, trims, zc):
         t0, t1, n = t[0], t[-1], len(t)
     figs = dc_figures(t, i_i, i_q, vk, vpk, vref, trims, t0, t1, n)
     figs["cycles"] = max(len(zc) - 1, 0)
-    print("fft.py: DC figures over %.3f to %.3f us only" % (t0 * 1e6, t1 * 1e6), file=sys.stderr)
+    print("%s: DC figures over %.3f to %.3f us only" % (who, t0 * 1e6, t1 * 1e6), file=sys.stderr)
     for k in ["cycles"] + DC_KEYS:
         print("%s = %.6g" % (k, figs[k]))
 
@@ -110,15 +110,9 @@ def read_waveform(path, columns, who):
     return d
 
 
-def main():
-    run = os.environ.get("SIGNOFF_DIR", ".")
-    d = read_waveform(os.path.join(run, "osc.txt"), 18, "fft.py")
-    if d is None:
-        return 1
-    t, i_i, i_q, i_dd, vk, en = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7], d[:, 13]
-    vpk, vref = d[:, 9], d[:, 11]
-    trims = (d[:, 15], d[:, 17])
-    t_en = t[np.argmax(en > 0.5 * en[-1])]
+def window_figures(t, i_i, i_q, i_dd, vk, vpk, vref, trims, t_en, who):
+    """Print the figures of the whole cycles in the last OSC_WINDOW_US of a run (the osc bench's
+    rules, above) on stdout, the reasons for any left out on stderr; t_env1_us counts from t_en."""
     t_all, i_all = t, i_i
     t_from = t[-1] - band_scale() * float(os.environ.get("OSC_WINDOW_US", "5.9")) * 1e-6
     keep = t >= t_from
@@ -127,10 +121,10 @@ def main():
     trims = tuple(x[keep] for x in trims)
     zc = rising_crossings(t, i_i)
     if len(zc) < MIN_CYCLES + 1:
-        print("fft.py: only %d cycles after %.1f us" % (max(len(zc) - 1, 0), t_from * 1e6),
+        print("%s: only %d cycles after %.1f us" % (who, max(len(zc) - 1, 0), t_from * 1e6),
               file=sys.stderr)
-        dc_of_failed_window(t, i_i, i_q, vk, vpk, vref, trims, zc)
-        return 0
+        dc_of_failed_window(t, i_i, i_q, vk, vpk, vref, trims, zc, who)
+        return
     n_cyc = len(zc) - 1
     t0, t1 = zc[0], zc[-1]
     env = np.array([np.ptp(i_i[(t >= a) & (t < b)]) / 2 for a, b in zip(zc[:-1], zc[1:])])
@@ -139,10 +133,10 @@ def main():
         drift = np.polyfit(mid, env, 1)[0] * (t1 - t0) / env.mean()
         span = np.ptp(env) / env.mean()
         if abs(drift) > MAX_DRIFT or span > MAX_SPAN:
-            print("fft.py: the envelope of I drifts by %.2f%% and spans %.2f%% across the window: "
-                  "not settled" % (100 * drift, 100 * span), file=sys.stderr)
-            dc_of_failed_window(t, i_i, i_q, vk, vpk, vref, trims, zc)
-            return 0
+            print("%s: the envelope of I drifts by %.2f%% and spans %.2f%% across the window: "
+                  "not settled" % (who, 100 * drift, 100 * span), file=sys.stderr)
+            dc_of_failed_window(t, i_i, i_q, vk, vpk, vref, trims, zc, who)
+            return
     f0 = n_cyc / (t1 - t0)
     t_env = settling_time(t_all, i_all, i_i.mean(), env.mean(), t_en) \
         if env.mean() > MIN_PEAK_UA * 1e-6 else float("nan")
@@ -174,11 +168,23 @@ def main():
     keys = ["freq_mhz", "thd_i_pct", "thd_q_pct", "phase_i_q_deg", "quad_err_deg",
             "peak_i_ua", "peak_q_ua", "swing_ratio", "idd_ma", "t_env1_us", "vk_pp_mv", "cycles"] + DC_KEYS
     if min(figs["peak_i_ua"], figs["peak_q_ua"]) < MIN_PEAK_UA:
-        print("fft.py: AC peaks %.3g and %.3g uA: not oscillating; frequency, THD and phase not "
-              "measured" % (figs["peak_i_ua"], figs["peak_q_ua"]), file=sys.stderr)
+        print("%s: AC peaks %.3g and %.3g uA: not oscillating; frequency, THD and phase not "
+              "measured" % (who, figs["peak_i_ua"], figs["peak_q_ua"]), file=sys.stderr)
         keys = ["peak_i_ua", "peak_q_ua", "swing_ratio", "idd_ma", "cycles"] + DC_KEYS
     for k in keys:
         print("%s = %.6g" % (k, figs[k]))
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    d = read_waveform(os.path.join(run, "osc.txt"), 18, "fft.py")
+    if d is None:
+        return 1
+    t, i_i, i_q, i_dd, vk, en = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7], d[:, 13]
+    vpk, vref = d[:, 9], d[:, 11]
+    trims = (d[:, 15], d[:, 17])
+    t_en = t[np.argmax(en > 0.5 * en[-1])]
+    window_figures(t, i_i, i_q, i_dd, vk, vpk, vref, trims, t_en, "fft.py")
     return 0
 
 

@@ -1,15 +1,19 @@
 #!/usr/bin/env python3
-"""Settling after a power-up with en tied to vdd, from the ramp bench (row ramp_settle).
+"""Settling and the oscillation after a power-up with en tied to vdd, from the ramp bench (rows
+ramp_settle and the ramp rows of the main job).
 
 Reads $SIGNOFF_DIR/ramp.txt (ngspice wrdata of i(vli), i(vlq), v(vdd), vk, vpk, vref, trim_i,
-trim_q, enb, nc, vcas0, vcas1, c2 and c1). t0 is the end of the supply ramp, the first sample at
-which vdd reaches its final value to within 1 mV. Each pin's envelope and final value are the
-settle bench's (benches/envelope.py); t_ramp_settle_us is the last time after t0 at which either
-envelope is outside 10% of its final value, or the whole span to the run's end when a pin is
-not settled. Beside it: each pin's final envelope, the control nodes at the run's end (vk, vpk
-less vref, both trims) and the largest trim magnitude after t0.
-Exits non-zero, printing no figure, on a missing or garbled file, a run that ends under 20 us
-after t0, or a pin that does not oscillate at the end.
+trim_q, enb, nc, vcas0, vcas1, c2, c1 and i(vdd)). t0 is the end of the supply ramp, the first
+sample at which vdd reaches its final value to within 1 mV. Each pin's envelope and final value
+are the settle bench's (benches/envelope.py); t_ramp_settle_us is the last time after t0 at which
+either envelope is outside 10% of its final value, or the whole span to the run's end when a pin
+is not settled, and it is not printed when a pin is dead (the reason on stderr). The osc bench's
+figures over the run's last 5.9 us follow (benches/fft.py: frequency, THD, quadrature, peaks and
+the DC figures, t_env1_us from t0), with its rules for a window that does not read. Beside them:
+each pin's final envelope, the control nodes at the run's end (vk, vpk less vref, both trims) and
+the largest trim magnitude after t0.
+Exits non-zero, printing no figure, on a missing or garbled file or a run that ends under 20 us
+after t0.
 """
 import os
 import sys
@@ -18,14 +22,14 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from envelope import DT, pin_settle  # noqa: E402  (the settle bench's rules)
-from fft import read_waveform  # noqa: E402
+from fft import read_waveform, window_figures  # noqa: E402
 
 MIN_AFTER = 20e-6
 WHO = "ramp.py"
 
 
 def main():
-    d = read_waveform(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ramp.txt"), 28, WHO)
+    d = read_waveform(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ramp.txt"), 30, WHO)
     if d is None:
         return 1
     t, vdd = d[:, 0], d[:, 5]
@@ -39,15 +43,20 @@ def main():
     for name, col in (("i", 1), ("q", 3)):
         got = pin_settle(tu, -np.interp(tu, t, d[:, col]), t0, t[-1], name, WHO)
         if got is None:
-            return 1
+            t_set = None
+            continue
         # an envelope already settled when the ramp ends reads zero, not a negative time
-        t_set = max(t_set, got[0])
+        if t_set is not None:
+            t_set = max(t_set, got[0])
         finals[name] = got[1]
+    if t_set is not None:
+        print("t_ramp_settle_us = %.4g" % (t_set * 1e6))
+    for name in sorted(finals):
+        print("env_final_%s_ua = %.4g" % (name, finals[name] * 1e6))
+    window_figures(t, d[:, 1], d[:, 3], d[:, 29], d[:, 7], d[:, 9], d[:, 11],
+                   (d[:, 13], d[:, 15]), t0, WHO)
     tail = t >= t[-1] - 1e-6
     after = t >= t0
-    print("t_ramp_settle_us = %.4g" % (t_set * 1e6))
-    print("env_final_i_ua = %.4g" % (finals["i"] * 1e6))
-    print("env_final_q_ua = %.4g" % (finals["q"] * 1e6))
     print("vk_end_v = %.4g" % d[tail, 7].mean())
     print("vpk_vref_end_mv = %.4g" % (1e3 * (d[tail, 9] - d[tail, 11]).mean()))
     print("trim_i_end = %.4g" % d[tail, 13].mean())

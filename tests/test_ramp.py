@@ -29,7 +29,8 @@ def ramp_file(path, c):
     i_i = -(80e-6 + envelope(t, c["i"]) * np.cos(w * t))
     i_q = -(80e-6 + envelope(t, c["q"]) * np.sin(w * t))
     flat = [0.9 + 0 * t, 0.62 + 0 * t, 0.62 + 0 * t, 0.1 + 0 * t, -0.2 + 0 * t] + [0 * t] * 6
-    write_wrdata(path, t, [i_i, i_q, vdd] + flat)
+    # the supply's current, negative while it delivers
+    write_wrdata(path, t, [i_i, i_q, vdd] + flat + [-0.5e-3 + 0 * t])
 
 
 @pytest.mark.parametrize("c", CASES, ids=[c["id"] for c in CASES])
@@ -38,6 +39,16 @@ def test_ramp(tmp_path, c):
     f = judged("ramp.py", tmp_path, c)
     if f is None:
         return
+    for k in c.get("absent", []):
+        assert k not in f, k
+    if c["i"].get("dead") or c["q"].get("dead"):
+        return
+    assert f["idd_ma"] == pytest.approx(0.5)
+    assert f["freq_mhz"] == pytest.approx(F0 / 1e6, rel=1e-3)
+    assert f["peak_i_ua"] == pytest.approx(40, abs=0.5)
+    assert f["peak_q_ua"] == pytest.approx(40, abs=0.5)
+    assert f["quad_err_deg"] == pytest.approx(0, abs=0.05)
+    assert f["thd_i_pct"] < 0.01 and f["thd_q_pct"] < 0.01
     assert f["env_final_i_ua"] == pytest.approx(40, abs=0.5)
     assert f["vk_end_v"] == pytest.approx(0.9)
     assert f["vpk_vref_end_mv"] == pytest.approx(0.0, abs=1e-6)
