@@ -5,13 +5,46 @@
 * here dissipates over 20 uW
 .subckt ptat_bias vdd vss en iamp enb pg pc nc vcas0 vcas1 iref nref dl
 
-* enable receiver: two inverters
+* enable receiver: three inverters and a supply-good level
 * inv1 long and weak: crowbar well under 1 uA at en = 0.3*vdd; P/N = 3 in W/L for vdd/2
 xmi1n enbi en vss vss sg13_hv_nmos w=0.5u l=20u
 xmi1p enbi en vdd vdd sg13_hv_pmos w=1.5u l=20u
 * inv2: full-rail input (enbi), no crowbar, short devices for edge speed
 xmi2n enx enbi vss vss sg13_hv_nmos w=1u l=0.5u
 xmi2p enx enbi vdd vdd sg13_hv_pmos w=3u l=0.5u
+* inv3: ens, enbi at full drive for the supply-good level's gates
+xmi3n ens enx vss vss sg13_hv_nmos w=1u l=0.5u
+xmi3p ens enx vdd vdd sg13_hv_pmos w=3u l=0.5u
+
+* supply good: sg high once vdd passes (Vbe + dV)*(Ra + Rb)/Rb, while en is high, at 2.23 to
+* 2.40 V over the corners and -40 to 105 C: above the states' headroom (2.15 V at fast, 2.33 V
+* at slow), under the 2.5 V supply. Feedforward from vdd to sg, no hysteresis: one operating
+* point at every vdd. sg holds rd up, so enb and the other blocks wait for it; the core and the
+* late disable never see it
+xmus us ens vdd vdd sg13_hv_pmos w=4u l=0.5u
+* divider in rhigh, about 1.2 Mohm: ratio only, so its corner and tc cancel; w=1u for matching
+xrua us ut vss rhigh w=1u l=486u b=0
+xrub ut vss vss rhigh w=1u l=412u b=0
+* reference: the core's vb, Q1's Vbe at I_B. Before the core runs vb sits at vss and sg reads
+* good, but rd's sink waits for nc and vcas0, which come up after vb
+* dV: P pair 64/0.5 against 4/0.5, N mirror 2/2 into 64/2, in weak inversion: about
+* n*V_T*ln(512), PTAT against Vbe's fall, so the level falls only about 1.2 mV/K
+xmut uc ens vdd vdd sg13_hv_pmos w=2u l=10u
+xmupa um ut uc vdd sg13_hv_pmos w=64u l=0.5u
+xmupb ug vb uc vdd sg13_hv_pmos w=4u l=0.5u
+xmuna um um vss vss sg13_hv_nmos w=2u l=2u
+xmunb ug um vss vss sg13_hv_nmos w=64u l=2u
+* off with en low: ug, the tail and the mirror to vss (us and ut sit on the resistors)
+xmudg ug ens vss vss sg13_hv_nmos w=1u l=0.5u
+xmudt uc ens vss vss sg13_hv_nmos w=1u l=0.5u
+xmudm um ens vss vss sg13_hv_nmos w=1u l=0.5u
+* ug swings only to uc, under vdd: an N stage on a weak pull-up (1/20, about 1 to 3 uA),
+* no crowbar; ub at vdd with en low (ug at vss)
+xmuin ub ug vss vss sg13_hv_nmos w=2u l=0.5u
+xmuip ub vss vdd vdd sg13_hv_pmos w=1u l=20u
+xmsgp sg ub vdd vdd sg13_hv_pmos w=2u l=0.5u
+xmsgn sg ub vss vss sg13_hv_nmos w=1u l=0.5u
+
 * late disable: the core and every rail stay up 0.3 to 0.6 us after en falls, while enb and
 * nref drop at once, so the cells' local I_DC diodes and pin stages empty with the cascodes held
 * ek: charged at I_B once the core runs with en high, emptied at I_B/4 after en falls, so a
@@ -205,6 +238,9 @@ xmdhn hn dl vss vss sg13_hv_nmos w=1u l=0.5u
 * enb for the other blocks: falls once nc and vcas0 are up and an I_B/4 sink has pulled rd
 * down through 0.6 pF (about 0.5 us at tt); two inverters square rd's fall, no static current
 xmrdu rd enx vdd vdd sg13_hv_pmos w=1u l=0.5u
+* held up while the supply is bad (sg low), over the I_B/4 sink; no switch in the sink, whose
+* middle node would float with the core off
+xmrds rd sg vdd vdd sg13_hv_pmos w=1u l=0.5u
 * cascoded on vcas0, the last rail up: the delay starts only once nc and vcas0 are both up
 xmrdc rd vcas0 rdn vss sg13_hv_nmos w=1u l=0.5u
 xmrdd rdn nc vss vss sg13_hv_nmos w=1u l=2u
@@ -231,7 +267,8 @@ cw_ekn ekn vss 9f
 cw_en en vss 9f
 cw_enb enb vss 15f
 cw_enbi enbi vss 30f
-cw_enx enx vss 18f
+cw_ens ens vss 24f
+cw_enx enx vss 24f
 cw_hac hac vss 18f
 cw_hb hb vss 18f
 cw_hm hm vss 12f
@@ -263,15 +300,22 @@ cw_pnb pnb vss 9f
 cw_pnd pnd vss 9f
 cw_pne pne vss 9f
 cw_pr pr vss 27f
-cw_rd rd vss 21f
+cw_rd rd vss 24f
 cw_rdb rdb vss 27f
 cw_rdn rdn vss 9f
+cw_sg sg vss 12f
 cw_su su vss 18f
 cw_sua sua vss 9f
 cw_sub sub vss 9f
+cw_ub ub vss 15f
+cw_uc uc vss 15f
+cw_ug ug vss 15f
+cw_um um vss 18f
+cw_us us vss 9f
+cw_ut ut vss 12f
 cw_v0 v0 vss 9f
 cw_v1 v1 vss 12f
-cw_vb vb vss 42f
+cw_vb vb vss 45f
 cw_vc1 vc1 vss 15f
 cw_vcas0 vcas0 vss 36f
 cw_vcas1 vcas1 vss 9f

@@ -2,7 +2,10 @@ ptat_bias model deck: I_B under the block's loads at the corner, at -40, 27 and 
 .include header.spice
 .include cells.spice
 
-vdd vdd 0 {vdd}
+* the supply ramps from 0 V over 0.5 us with en low, so the deck starts from the disabled state
+* reached by power-up, as the macro's benches do: the disabled operating point at the full
+* supply has nodes that only off devices hold, and ngspice's stepping does not reach it
+vdd vdd 0 pwl(0 0 0.5u {vdd})
 ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 * the loads run from their own supply
 vddl vddl 0 {vdd}
@@ -41,7 +44,6 @@ clnc nc 0 0.4p
 btemp tc 0 v=temper
 
 .option method=gear
-.nodeset v(enb)={vdd} v(xb.enx)=0 v(pg)={vdd} v(pc)={vdd} v(xb.pr)={vdd} v(xb.su)={vdd}
 .save i(vlp) v(en) v(tc) v(vcas0) v(vcas1) v(pg) v(pc) v(nc)
 
 .control

@@ -3949,3 +3949,120 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     operating point gives rel. A DC path on rel (a leak to vss) would load the timer, and is not
     built. Some seeds' runs at tt name other nodes in failed gmin steps (vbtq, xni.ng, xinv.x)
     before dynamic gmin stepping converges, and tempco names xinv.dss at tt and fast the same way.
+
+## A tied power-up at the fast corner, and the supply-good level on the core's vb
+
+169. **A start with en tied to vdd at the fast corner: the states released near 1.5 V.** The
+    release timer (note 167) starts its 0.5 us once nc and vcas0 are up, and at fast they are up
+    while vdd is still near 1 V, so on the 5 us tied ramp enb fell with vdd near 1.5 V, far under
+    the 2.15 V that the states' damping tail needs there (note 117). The centring loops then wound
+    both trims to -13 ln units within 0.3 us of the release (a state at its window's end draws
+    its trim through its saturated qt, R36), and the pins fell into a relaxation of about 11 us,
+    each in turn near 0 or near 155 uA, with no 10 MHz cycle. ramp_settle and npn_vce_max_ramp
+    ran at slow alone, where the rails come up latest, so no row saw it.
+
+    The rows first (commit of the bench, on the cells of commit 4da61f2): the ramp bench at tt,
+    slow and fast over the same five ramps, each run read to 30 us after the ramp; ramp.py now
+    prints osc's window figures over the run's last 5.9 us (benches/fft.py's window_figures,
+    shared), and the rows ramp_freq, ramp_quad, ramp_peak_i and ramp_peak_q hold the main job's
+    limits there; npn_vce_max_ramp at every corner. A dead pin no longer ends the post with no
+    figure: ramp_settle then reads none, and the window prints its cycle count and DC figures, as
+    osc's does. `signoff sim` on those cells at fast (build/ copy of the tree with the old
+    ptat_bias): the 5 us ramp reads no cycle in the window, both trims at -18.3 and -21.9 at the
+    end (window means -20.3, -19.5), vk 0.37 V, pin means 95 and 125 uA with troughs at 0, and
+    every ramp row reads no value; the 7 us ramp stops at 3.86 us on a time step too small (xq2a,
+    ngspice's default trtol); vce's 5 us tied run reads 1.664 V (npn_vce_max_ramp missed) and a
+    smallest settled V_CE of 0.006 V. On the same cells the run at fast with the bench of commit
+    4da61f2 read pin I dead in the last 2 us.
+
+170. **The supply-good level, fifth attempt: the fourth's comparator on the core's vb, and the
+    model bench's ptat_bias deck from a power-up (pin_ramp, attempt 5, landed).** The level of
+    note 161 (a divider of vdd in rhigh against a Vbe plus a PTAT offset, feedforward, no
+    hysteresis; sg low holds rd up through xmrds) is put back in ptat_bias with rd's cap still on
+    vdd, so a tied start is held from the ramp's start until the supply passes the level and
+    0.5 us after. Two changes from note 161:
+
+    - Its own reference Q unit is gone. With the model bench's ptat_bias deck started from vdd =
+      0 V (below), that unit's node, fed through a lone 0.57 Mohm from us, stopped the operating
+      point at -40 C at every corner (singular matrix at xrud's internal node, then the transient
+      operating point failed on xqud; taking xqud out alone converged). The pair's reference gate
+      is now the core's vb, Q1's Vbe at I_B, so the level adds no NPN. Before the core runs, vb is
+      at vss and sg reads good, but rd's sink waits for nc and vcas0, which come up after vb.
+      Q1 runs at 7.8 uA against the old unit's 2 to 3 uA, so Rb goes from 389 to 412 um.
+    - The model bench's ptat_bias deck ramps vdd from 0 V over 0.5 us with en low, as every
+      bench of the macro does, in place of a DC supply and nodesets: the disabled operating point
+      at the full supply has nodes that only off devices hold (note 161), and stepping did not
+      reach it. With the old unit on this deck the OP failed at -40 C; with vb, every temperature
+      of the deck lands at tt, slow and fast, reading I_B 7.8095 / 5.5104 / 10.907 uA at the
+      corner's own temperature (7.8095 / 5.5101 / 10.907 on the receiver without a level, the
+      same deck).
+
+    The level, from a 60 us tied ramp of ptat_bias alone on the model deck's loads (the corner's
+    models, 20 ns step), vdd where sg last rises / where enb falls:
+
+    | corner | -40 C | 27 C | 105 C |
+    |---|---|---|---|
+    | tt | 2.397 / 2.426 | 2.322 / 2.345 | 2.240 / 2.259 |
+    | slow (ss, 2.5 V) | 2.400 / 2.434 | 2.333 / 2.361 | 2.259 / 2.282 |
+    | fast (ff, 3.0 V) | 2.397 / 2.421 | 2.316 / 2.336 | 2.228 / 2.244 |
+
+    It moves little with process and falls about 1.2 mV/K; at the sign-off corners it sits 0.07
+    V over slow's 2.33 V need, 0.08 V over fast's 2.15 V and 0.10 V under slow's 2.5 V supply.
+    On every one of these ramps enb falls once, at the level (it is high from about 0.6 V of the
+    ramp; sg toggles below 1.2 V, where rd's sink is not yet on). The comparator's mismatch was
+    not read on this variant (15.4 mV at one sigma on note 119's, with its hysteresis switch).
+
+    `signoff sim`, one bench at one corner, `--samples 0`, on this tree (tt / slow / fast):
+    startup pin_ramp 0.8933 / 0.9166 / 0.8731 (largest pin current at vdd 2.42 / 2.50 / 2.57 V,
+    after the release) and bias_start 0.9025 / 1.244 / 0.7463 us; enable pin_spike 0.906 / 0.916 /
+    0.854, pin_restart 0.998 / 0.959 / 0.996, idd_disabled 0.0065 / 0.0071 / 0.027 uA, en_low 0.065
+    / 0.016 / 0.185 uA, en_high 42.16 / 41.73 / 43.28 uA, iamp_disabled 0.726 / 0.810 / 0.622 V; the
+    model bench model_freq 0.105 / 0.0016 / 0.203%, model_settle 1.29 / 1.33 / 1.43 us,
+    model_loop_overshoot 11.5 / 9.1 / 18.1%; vce's 5 us tied run 1.361 / 1.370 / 1.266 V; osc at
+    fast 11.41 MHz, THD 0.6429 / 0.7775%, quad 0.358 deg, peaks 43.03 / 43.88 uA, as in CI's run
+    of commit 4da61f2. The ramp bench (4 ns, trtol 3, note 171), every ramp met:
+
+    | ramp_settle (us) | 0.1 us | 1 us | 3 us | 5 us | 7 us |
+    |---|---|---|---|---|---|
+    | tt | 2.767 | 2.331 | 1.959 | 1.778 | 1.493 |
+    | slow | 3.019 | 2.605 | 2.415 | 2.331 | 2.250 |
+    | fast | 2.438 | 2.001 | 1.632 | 0.954 | 0.332 |
+
+    In the window, at every ramp: 9.320 / 7.839 / 11.23 MHz, quad 0.267 / 0.135 / 0.481 deg, peaks
+    42.07 to 42.08 and 42.78 to 42.79 / 41.50 to 41.52 and 42.25 to 42.27 / 42.98 to 43.02 and
+    43.83 to 43.86 uA, vk 0.877 / 0.913 / 0.855 V, no trim past 0.154 after the ramp. On the 5 us
+    ramp at fast (the case of note 169) enb is high from the ramp's start, falls at 4.4 us with vdd
+    near 2.6 V, the pins sit at the precharge (about 80 uA) until then, both trims stay within
+    0.06 ln units, and vk settles to a quiet 0.85 V by 6 us; vpk meets vref and stays.
+
+171. **The ramp bench's step: THD needs osc's, and a 4 ns step needs a tighter truncation
+    bound.** The ramp bench steps at 4 ns (note 167). On the 7 us tied ramp at fast, the window
+    at 4 ns reads 11.20 MHz, THD 1.64 / 1.87%, quad 0.516 deg and peaks 43.06 / 43.95 uA; the same
+    run at osc's 0.4 ns reads 11.42 MHz, 0.643 / 0.778%, 0.360 deg and 43.04 / 43.88 uA, osc's own
+    figures at fast (11.41 MHz, 0.643 / 0.778%, 0.358 deg, 43.03 / 43.88 uA), for 21.7 run-folder
+    minutes against 3.1. So frequency, quadrature and peaks read at 4 ns within 2%, 0.16 deg and
+    0.2% of osc's step, and THD does not: gear's damping at 25 points a period makes the servo
+    drive harder. CI keeps the start and those four rows at 4 ns; the THD rows, and the four again
+    at osc's step, stand in design/ramp_fine.toml (the deck's fine = 1: 0.4 ns at fast, 1 ns at tt
+    and slow), run by make ramp-fine, 152 run-folder minutes for the fifteen runs (14.5 to 17.9 a
+    run at fast, 6.6 to 8.0 at tt and slow) against about 42 at 4 ns, more than CI's run can
+    carry (pending ramp_thd). make ramp-fine on the cells of the commit that adds this note,
+    every row met, on each of the five ramps: THD 0.3219 / 0.4885% at tt, 0.2599 / 0.1875% at
+    slow, 0.6434 / 0.7780% at fast (osc's own 0.3217 / 0.4883, 0.2594 / 0.1874 and 0.6429 /
+    0.7775% in CI's run of commit 4da61f2); 9.438 / 7.911 / 11.42 MHz; quad 0.183 / 0.092 / 0.360
+    deg; peaks 42.10, 42.87 / 41.63, 42.37 / 43.03, 43.88 uA; ramp_settle at that step at most
+    2.456 / 2.977 / 1.952 us. So after every tied ramp the macro ends in osc's state at every
+    corner, and the 4 ns rows' frequency reads 1.3 / 0.9 / 1.7% low against it. method = trap at 4 ns read 11.37 MHz and THD 0.77 /
+    0.97%, closer but not osc's, and was not kept.
+
+    At 4 ns the 0.1 us ramp at tt stopped at 1.0335 us on a time step too small (xq3, the core's
+    pc leg), at the release, where enb falls in about 8 ns and the cells' load on pg steps by 20
+    mV; at 5 ns it stopped at the same time (xq2a), and at 2 ns it ran. The receiver without a
+    level ran that case at 4 ns, and on it the 7 us ramp at fast stopped at 3.86 us the same way
+    (note 169), so it is a 4 ns step landing on a fast edge, not the level. A scratch copy of the
+    deck to 1.2 us: itl4 40 or 100, maxord 2, abstol 1e-13 and xmu 0.4 each stop at the same
+    point; trtol 3 or 1 and vntol 1e-7 run. The bench takes trtol 3 (ngspice's is 7): the
+    truncation bound shrinks the step at such edges and leaves the rest at the 4 ns bound, so
+    its runs cost the same (2.3 to 3.0 run-folder minutes against 2.8 to 3.2 at tt, slow and fast
+    on the 0.1 us ramp), and the figures move little (fast 0.1 us: ramp_settle 2.438 against 2.485
+    us, 11.23 against 11.20 MHz, THD 1.50 against 1.64% at 4 ns; slow 0.1 us: 3.019 both).
