@@ -4012,7 +4012,8 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     ramp; sg toggles below 1.2 V, where rd's sink is not yet on). The comparator's mismatch was
     not read on this variant (15.4 mV at one sigma on note 119's, with its hysteresis switch).
 
-    `signoff sim`, one bench at one corner, `--samples 0`, on this tree (tt / slow / fast):
+    `signoff sim`, one bench at one corner, `--samples 0`, on the tree of commit c3d9513 (tt /
+    slow / fast; CI's run of that commit read the same figures):
     startup pin_ramp 0.8933 / 0.9166 / 0.8731 (largest pin current at vdd 2.42 / 2.50 / 2.57 V,
     after the release) and bias_start 0.9025 / 1.244 / 0.7463 us; enable pin_spike 0.906 / 0.916 /
     0.854, pin_restart 0.998 / 0.959 / 0.996, idd_disabled 0.0065 / 0.0071 / 0.027 uA, en_low 0.065
@@ -4046,7 +4047,7 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     at osc's step, stand in design/ramp_fine.toml (the deck's fine = 1: 0.4 ns at fast, 1 ns at tt
     and slow), run by make ramp-fine, 152 run-folder minutes for the fifteen runs (14.5 to 17.9 a
     run at fast, 6.6 to 8.0 at tt and slow) against about 42 at 4 ns, more than CI's run can
-    carry (pending ramp_thd). make ramp-fine on the cells of the commit that adds this note,
+    carry (pending ramp_thd). make ramp-fine on the cells of commit c3d9513 (before xcua, note 172),
     every row met, on each of the five ramps: THD 0.3219 / 0.4885% at tt, 0.2599 / 0.1875% at
     slow, 0.6434 / 0.7780% at fast (osc's own 0.3217 / 0.4883, 0.2594 / 0.1874 and 0.6429 /
     0.7775% in CI's run of commit 4da61f2); 9.438 / 7.911 / 11.42 MHz; quad 0.183 / 0.092 / 0.360
@@ -4066,3 +4067,31 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     its runs cost the same (2.3 to 3.0 run-folder minutes against 2.8 to 3.2 at tt, slow and fast
     on the 0.1 us ramp), and the figures move little (fast 0.1 us: ramp_settle 2.438 against 2.485
     us, 11.23 against 11.20 MHz, THD 1.50 against 1.64% at 4 ns; slow 0.1 us: 3.019 both).
+
+172. **The level's divider lagged the core's vb at the enable edge.** CI's run of commit c3d9513
+    (a clean clone's `.ci/run`, 45 wall minutes, 296.4 CPU-minutes, longest seed 2.45 minutes, so
+    121.0 seed units) stopped on servo_ac at slow: the plant deck's outer run at dvk = -0.04 read
+    "the envelope leaves 15 to 60 uA within 0.5 us", its fit stretch past the run's 3.5 us end.
+    The plant deck (the loop without its servo and centre, vk from the bench) released the states
+    0.22 us later than on the receiver without a level (enb falls at 2.166 against about 1.95 us
+    after en at 1 us). Read on the deck with enb, sg's nodes, rd and vcas0 saved: after en, us
+    steps to vdd at once but ut, the divider's tap on the 64/0.5 pair's gate, follows with
+    about 0.1 us of RC (1.08 V at 1.2 us, 1.13 at 1.3, 1.146 final), while vb is up at 1.1 us;
+    at slow ut ends only 46 mV over the level's threshold, so ug stayed low until about 1.5 us,
+    sg held rd up, and the timer, whose own start (vcas0) came at 1.3 us on this lighter deck,
+    waited for it. In the macro vcas0 comes up at about 1.55 us, after sg, so osc, settle and
+    loopstep read as before, but bias_start at slow read 1.244 us against 1.132 without the level
+    (note 170). The fourth attempt's own Q unit trailed ut on its 0.6 pF (note 161); the core's
+    vb does not. Fix: xcua, 0.2 pF across Ra, about twice the ut side's own capacitance, so ut
+    steps with us to about 1.5 V and decays onto its DC value from above, and sg is good from
+    the edge on. On a tied ramp it lifts ut by about 20 ns times dvdd/dt, so the level on a 5 us
+    ramp at slow reads about 20 mV lower; on the 60 us ramp of note 170 it moves 3 to 9 mV (2.391
+    / 2.317 / 2.226 V at slow -40 C / tt 27 C / fast 105 C). Plant deck at slow: enb falls at
+    1.948 us. `signoff sim` on the tree with xcua: servo_ac servo_pm 75.64 / 70.18 / 71.51 deg and
+    servo_fc 278.1 / 316.4 / 265.8 kHz at tt / slow / fast (the receiver without a level read
+    75.64 / 70.20 / 71.50 and 278.2 / 316.1 / 265.6 in CI's run of commit 4da61f2); at slow
+    startup bias_start 1.135 us and pin_ramp 0.912, enable pin_spike 0.919 and pin_restart 0.967;
+    ramp_settle 0.876 us on the 5 us ramp at fast, 2.981 on the 0.1 us ramp at slow, 2.766 on the
+    0.1 us ramp at tt, with the window's rows met. CI's run of commit c3d9513 otherwise met every
+    row but the pending ones, the mismatch seeds redrawn by the netlist's change: 27 of 30 read
+    a figure, all within 0.641 deg, seeds 10, 12 and 30 none.
