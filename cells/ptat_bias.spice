@@ -22,12 +22,10 @@ xmi3p ens enx vdd vdd sg13_hv_pmos w=3u l=0.5u
 * point at every vdd. sg holds rd up, so enb and the other blocks wait for it; the core and the
 * late disable never see it
 xmus us ens vdd vdd sg13_hv_pmos w=4u l=0.5u
-* divider in rhigh, about 1.2 Mohm: ratio only, so its corner and tc cancel; w=1u for matching
-xrua us ut vss rhigh w=1u l=486u b=0
-xrub ut vss vss rhigh w=1u l=412u b=0
-* 0.2 pF across Ra, about twice the ut side's own: ut steps with us at the enable edge and
-* leads vb, so sg stays on the good side while the core starts
-xcua us ut cap_cmim w=11.5u l=11.5u
+* divider in rhigh, about 0.63 Mohm: ratio only, so its corner and tc cancel; w=1u for matching;
+* short, so ut follows us within about 0.1 us of the enable edge, before vcas0 is up
+xrua us ut vss rhigh w=1u l=243u b=0
+xrub ut vss vss rhigh w=1u l=206u b=0
 * reference: the core's vb, Q1's Vbe at I_B. Before the core runs vb sits at vss and sg reads
 * good, but rd's sink waits for nc and vcas0, which come up after vb
 * dV: P pair 64/0.5 against 4/0.5, N mirror 2/2 into 64/2, in weak inversion: about
@@ -314,8 +312,8 @@ cw_ub ub vss 15f
 cw_uc uc vss 15f
 cw_ug ug vss 15f
 cw_um um vss 18f
-cw_us us vss 12f
-cw_ut ut vss 15f
+cw_us us vss 9f
+cw_ut ut vss 12f
 cw_v0 v0 vss 9f
 cw_v1 v1 vss 12f
 cw_vb vb vss 45f

@@ -4082,16 +4082,31 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     waited for it. In the macro vcas0 comes up at about 1.55 us, after sg, so osc, settle and
     loopstep read as before, but bias_start at slow read 1.244 us against 1.132 without the level
     (note 170). The fourth attempt's own Q unit trailed ut on its 0.6 pF (note 161); the core's
-    vb does not. Fix: xcua, 0.2 pF across Ra, about twice the ut side's own capacitance, so ut
-    steps with us to about 1.5 V and decays onto its DC value from above, and sg is good from
-    the edge on. On a tied ramp it lifts ut by about 20 ns times dvdd/dt, so the level on a 5 us
-    ramp at slow reads about 20 mV lower; on the 60 us ramp of note 170 it moves 3 to 9 mV (2.391
-    / 2.317 / 2.226 V at slow -40 C / tt 27 C / fast 105 C). Plant deck at slow: enb falls at
-    1.948 us. `signoff sim` on the tree with xcua: servo_ac servo_pm 75.64 / 70.18 / 71.51 deg and
-    servo_fc 278.1 / 316.4 / 265.8 kHz at tt / slow / fast (the receiver without a level read
-    75.64 / 70.20 / 71.50 and 278.2 / 316.1 / 265.6 in CI's run of commit 4da61f2); at slow
-    startup bias_start 1.135 us and pin_ramp 0.912, enable pin_spike 0.919 and pin_restart 0.967;
-    ramp_settle 0.876 us on the 5 us ramp at fast, 2.981 on the 0.1 us ramp at slow, 2.766 on the
-    0.1 us ramp at tt, with the window's rows met. CI's run of commit c3d9513 otherwise met every
-    row but the pending ones, the mismatch seeds redrawn by the netlist's change: 27 of 30 read
-    a figure, all within 0.641 deg, seeds 10, 12 and 30 none.
+    vb does not. CI's run of commit c3d9513 otherwise met every row but the pending ones, the
+    mismatch seeds redrawn by the netlist's change: 27 of 30 read a figure, all within 0.640 deg,
+    seeds 10, 12 and 30 none.
+
+    First fix (commit 00b78ea), not kept: xcua, 0.2 pF of cap_cmim across Ra, so ut stepped with
+    us to about 1.5 V and decayed onto its DC value from above; on the plant deck at slow enb fell
+    at 1.948 us, and `signoff sim` met servo_ac at every corner (servo_pm 75.64 / 70.18 / 71.51
+    deg, servo_fc 278.1 / 316.4 / 265.8 kHz; 75.64 / 70.20 / 71.50 and 278.2 / 316.1 / 265.6
+    without a level, CI's run of commit 4da61f2), bias_start 1.135 us at slow and the ramp rows.
+    CI's run of that commit (43 wall minutes, 280.7 CPU-minutes, 109.4 seed units) then stopped
+    the model bench at slow: the servo_ota deck's first operating point (ptat_bias running, en
+    high at the full supply) failed gmin and source stepping and the transient fallback. On that
+    deck alone an ideal 0.2 pF converges and the kit's cap_cmim either way round does not, so it
+    is the model's 55 mohm series node between two high-impedance nodes; the kit's cap also draws
+    its own area mismatch, which redrew the seeds (6 of 30 without a figure), and it lifted ut on
+    a tied ramp (npn_vce_max_ramp 1.312 / 1.352 / 1.105 V).
+
+    Kept: the divider at half its lengths (Ra 243, Rb 206 um, about 0.63 Mohm, 2 uA more at slow),
+    which with the rhigh's own distributed capacitance makes ut about four times faster and adds
+    no node. On the plant deck at slow ut reads 1.099 V 0.1 us after en and 1.139 at 0.15 (1.145
+    final), ug is high by 1.1 us, and enb falls at 1.948 us, as with xcua; the servo_ota deck's
+    operating point at slow converges. The level on the 60 us ramp of note 170: 2.402 / 2.325 /
+    2.234 V at slow -40 C / tt 27 C / fast 105 C (sg), 1 to 8 mV over the longer divider's.
+    `signoff sim` on this tree: the model bench met at tt / slow / fast (model_freq 0.105 /
+    0.014 / 0.203%, model_settle 1.29 / 1.33 / 1.43 us, model_loop_overshoot 11.7 / 9.0 /
+    18.1%); ramp_settle 0.955 us on the 5 us ramp at fast, 3.011 on the 0.1 us ramp at slow,
+    2.766 on the 0.1 us ramp at tt, the window's rows met; servo_ac at slow 70.18 deg and 316.4 kHz;
+    startup at slow bias_start 1.135 us and pin_ramp 0.918.
