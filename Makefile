@@ -19,7 +19,7 @@
 #                                  the second; about 250 CPU-minutes)
 #   make seeds-band2               osc at tt in the second band with the 30 mismatch seeds of quad_mismatch
 #   make ramp-fine                 the ramp bench at osc's step (design/ramp_fine.toml: THD, frequency, quadrature
-#                                  and peaks after each tied supply ramp at each corner; about 260 CPU-minutes)
+#                                  and peaks after each tied supply ramp at each corner; about 150 CPU-minutes)
 #   make test                      what CI runs: the project's own tests, then the sign-off
 #   make setup                     the Python packages the benches' scripts import
 #   make vce-deck                  rewrite benches/vce.sp after a cell gains or loses an NPN

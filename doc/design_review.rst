@@ -96,7 +96,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - The pins spike to 2 to 2.7 times their DC at the enable edge.
      - risk for the laser bias
      - nc driven by four P units, vcas1 trails vcas0 through 150 kohm, a clamp across the nc cascodes, the damping input's source cut while the states are held, servo_ota's preset on a local copy of nc (design notes 25, 27, 32, 33). A re-enable after 1 us low drove pin I to 404 / 793 / 177 uA at tt / slow / fast: ptat_bias now disables late, so each integrator's local I_DC diode and its pin stage are emptied before the next enable, with an I_B sink on iref through the late disable (design note 93); vcas0 and the I_DC line now fall with the late disable and nref at once (design note 101).
-     - enable bench, first enable and re-enables after 1, 0.2 and 3 us low: project rows pin_spike (enable.pin_spike_ratio <= 1) and pin_restart (enable.pin_reen_dc_ratio >= 0.9), every corner. pin_spike_ratio 0.899 / 0.904 / 0.899 and pin_reen_dc_ratio 0.995 / 0.935 / 0.987 at tt / slow / fast (CI's run of commit f0f5395): the re-enable after 0.2 us low, inside the late disable, now finds vcas0 and the I_DC line at their levels, since only nref drops at once (design note 101). met. A power-up with en tied to vdd: startup's case c (a 30 us tied ramp), project row pin_ramp (the largest pin current over the same bound, every corner), 1.062 / 1.080 / 1.061 at tt / slow / fast without a supply-good level (design note 117); with the fifth attempt's level (the core's vb against a divider of vdd and a PTAT offset, holding rd) 0.893 / 0.917 / 0.873 (`signoff sim` of startup at each corner, design note 170). met.
+     - enable bench, first enable and re-enables after 1, 0.2 and 3 us low: project rows pin_spike (enable.pin_spike_ratio <= 1) and pin_restart (enable.pin_reen_dc_ratio >= 0.9), every corner. pin_spike_ratio 0.899 / 0.904 / 0.899 and pin_reen_dc_ratio 0.995 / 0.935 / 0.987 at tt / slow / fast (CI's run of commit f0f5395): the re-enable after 0.2 us low, inside the late disable, now finds vcas0 and the I_DC line at their levels, since only nref drops at once (design note 101). met. A power-up with en tied to vdd: startup's case c (a 30 us tied ramp), project row pin_ramp (the largest pin current over the same bound, every corner), 1.062 / 1.080 / 1.061 at tt / slow / fast without a supply-good level (design note 117); with the fifth attempt's level (the core's vb against a divider of vdd and a PTAT offset, holding rd) 0.898 / 0.918 / 0.880 (CI's run of commit 74ede17, design notes 170 and 172). met.
    * - R16
      - At the slow process and supply the frequency is under 7.5 MHz over most of the temperature range.
      - fails freq
@@ -506,12 +506,12 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - The headroom that binds at slow is vcas1's chain (regulation lost under about 2.46 V, R5's 0.3 V floor at about 2.31 V), not two Vbe and a cascoded P source (2.2 V): the window for the off level at slow is 0.19 V.
      - margin
      - The attempts set the level from the plant measured on the macro (an enable edge stays under R15's bound from 2.33 V at slow) rather than from a chain: on at 2.435 V and off at 2.332 V at slow in the first (design note 117). No level has landed (design note 119).
-     - startup's pin_ramp at slow on each attempt's branch (design notes 117 and 119); the fourth attempt's level (note 161) was taken back for the model bench's ptat_bias deck. The fifth, the same comparator on the core's vb with Rb 412 um, turns at 2.400 V at slow (-40 C), 2.322 at tt and 2.228 at fast (105 C) on a tied ramp of ptat_bias alone, 0.07 V over slow's 2.33 V need and 0.10 V under its 2.5 V supply; pin_ramp 0.893 / 0.917 / 0.873, and the model bench, now started from a power-up, met at every corner (design note 170). met at the corners; its mismatch not read (P3).
+     - startup's pin_ramp at slow on each attempt's branch (design notes 117 and 119); the fourth attempt's level (note 161) was taken back for the model bench's ptat_bias deck. The fifth, the same comparator on the core's vb with Rb 412 um, turns at 2.402 V at slow (-40 C), 2.325 at tt and 2.234 at fast (105 C) on a tied ramp of ptat_bias alone (its divider at 243 / 206 um), 0.07 V over slow's 2.33 V need and 0.10 V under its 2.5 V supply; pin_ramp 0.898 / 0.918 / 0.880, and the model bench, now started from a power-up, met at every corner (CI's run of commit 74ede17, design notes 170 and 172). met at the corners; its mismatch not read (P3).
    * - P2
      - A divider against a Vbe carries Vbe's slope times about 3.2 (0.74 V over -40 to 105 C), so the level that fits slow releases the hot corners 0.2 to 0.3 V under their need.
      - fails pin_ramp at fast
      - Confirmed: the first attempt's level is 1.864 V at fast against the 2.15 V its damping tail needs, and pin_ramp reads 1.098 there (design note 117). The second attempt's PTAT offset and the third's second level fix the slope (0.905 and 0.940 at fast) but their operating point does not converge (design note 119).
-     - startup's pin_ramp at every corner on each attempt's branch; the fifth attempt's level falls about 1.2 mV/K (2.40 V at -40 C to 2.23 V at 105 C, within 0.03 V across the corners' processes), 0.08 V over fast's 2.15 V need, pin_ramp 0.873 at fast (design note 170). met.
+     - startup's pin_ramp at every corner on each attempt's branch; the fifth attempt's level falls about 1.2 mV/K (2.40 V at -40 C to 2.23 V at 105 C, within 0.03 V across the corners' processes), 0.08 V over fast's 2.15 V need, pin_ramp 0.880 at fast (design notes 170 and 172). met.
    * - P3
      - The on level at slow sits near 2.5 V, and CI runs mismatch at tt alone, so a 3-sigma part may never start at slow.
      - fails rows on silicon
@@ -536,7 +536,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - bias_start's 10 us ramp leaves the detector's delay and the whole core start about 2 us at slow.
      - fails bias_start
      - The attempts add 0.10 to 0.12 us from en to enx at slow; no filter on the output.
-     - bias_start at every corner on each attempt's branch (at most 1.11 us); on the fifth attempt's 0.903 / 1.244 / 0.746 us at tt / slow / fast (`signoff sim` of startup, design note 170). met.
+     - bias_start at every corner on each attempt's branch (at most 1.11 us); on the fifth attempt's 0.903 / 1.135 / 0.746 us at tt / slow / fast (CI's run of commit 74ede17; 1.244 at slow before its divider was shortened, design note 172). met.
    * - P8
      - A fast ramp passes the starved window in 1.6 us and can hide the fault; the row has no falling part.
      - margin
@@ -570,5 +570,5 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
    * - S2
      - A power-up with en tied to vdd at fast: the timer of S1 starts once nc and vcas0 are up, and at fast they are up while vdd is near 1 V, so the states are released at 1.15 to 1.7 V on ramps of 3 to 20 us, far under their headroom; the centring loops wind both trims, a state at its window's end draws its trim through its saturated qt (R36), and after the 5 and 7 us ramps the macro does not oscillate (a relaxation of about 11 us, each pin in turn near 0 or 155 uA), with integ_ni's pin follower xqh at V_CE 1.66 V.
      - fails freq (a start with en high at fast)
-     - The supply-good level holds rd until vdd passes 2.23 to 2.40 V (the fourth attempt's comparator on the core's vb, design note 170), so every tied start is released above the states' headroom; the latch of R36 itself is not mended (pending force_recover).
-     - the ramp bench at tt, slow and fast over five tied ramps, read to 30 us after each: rows ramp_settle, ramp_freq, ramp_quad, ramp_peak_i and ramp_peak_q in CI at its 4 ns step, ramp_thd_i and ramp_thd_q (and the four again) at osc's step in design/ramp_fine.toml (make ramp-fine; pending ramp_thd); npn_vce_max_ramp at every corner. On the cells before the level the 5 us ramp at fast read no cycle in its window and vce 1.664 V (design note 169); with it every ramp row is met at every corner, ramp_settle at most 3.02 us, and vce's tied run reads 1.361 / 1.370 / 1.266 V (design note 170). met.
+     - The supply-good level holds rd until vdd passes about 2.23 to 2.40 V (the fourth attempt's comparator on the core's vb, design notes 170 and 172), so every tied start is released above the states' headroom; the latch of R36 itself is not mended (pending force_recover).
+     - the ramp bench at tt, slow and fast over five tied ramps, read to 30 us after each: rows ramp_settle, ramp_freq, ramp_quad, ramp_peak_i and ramp_peak_q in CI at its 4 ns step, ramp_thd_i and ramp_thd_q (and the four again) at osc's step in design/ramp_fine.toml (make ramp-fine; pending ramp_thd); npn_vce_max_ramp at every corner. On the cells before the level the 5 us ramp at fast read no cycle in its window and vce 1.664 V (design note 169); with it every ramp row is met at every corner, ramp_settle at most 3.011 us, and vce's tied run reads 1.298 / 1.352 / 1.261 V (CI's run of commit 74ede17). met.

@@ -60,6 +60,7 @@ failed is listed, with its reason, in signoff/pending, which `make test` prints.
 | `make plant-seeds` | the plant's growth rate at the servo's preset over 10 mismatch seeds (design/loop.toml) |
 | `make blocks` | the block benches of peak_det, ptat_bias and centre at each corner (design/block_*.toml) |
 | `make budget` | the DC-level budget under mismatch, one device at a time and then one device family over 10 seeds, on the schematic at tt (design/budget.toml; about 140 CPU-minutes) |
+| `make ramp-fine` | the ramp bench at osc's step (design/ramp_fine.toml): THD, frequency, quadrature and peaks 30 us after each of five supply ramps with en tied to vdd, at each corner (about 150 CPU-minutes; not in CI's run, see Results) |
 | `make band2` | the sign-off in both pilot bands: design/band2.toml, the first band's configuration (with the second band's rows at tt on osc) and every other binding row again in the second band (about 260 CPU-minutes; not in CI's run, see Results) |
 | `make seeds-band2` | osc at tt in the second band with the 30 mismatch seeds of quad_mismatch |
 | `make layout`, `make layout-png` | draw integ_ni and integ_inv; their pictures in doc/ |
@@ -119,9 +120,9 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 
 ## Results
 
-From the clean clone's `.ci/run` of commit 4da61f2 (rc 0, SIGNOFF OPEN, every miss pending; 47 wall
-and 313.1 CPU-minutes on a host whose runs took about 1.5 times as long as those of the run of
-commit 24fce1a, 103.2 seed units; design note 167), in the first band, integ_ni and integ_inv extracted and
+From the clean clone's `.ci/run` of commit 74ede17 (rc 0, SIGNOFF OPEN, every miss pending; 48 wall
+and 322.2 CPU-minutes, 145.4 seed units; design note 172), the ramp rows' THD from that commit's
+`make ramp-fine`, in the first band, integ_ni and integ_inv extracted and
 the other blocks on their schematics with wire loads; figures in brackets are from corners that
 the row does not name.
 
@@ -130,10 +131,10 @@ the row does not name.
 | freq, freq_tt | 7.5 to 12.5 MHz | 9.431 | 7.907 | 11.41 | met |
 | freq_tempco | ≤ 4 % | 2.025 | 2.352 | 1.837 | met |
 | freq_low_temp, freq_high_temp (R16) | 7.5 to 12.5 MHz | 9.242, 9.560 | 7.602, 7.910 | 11.40, 11.75 | met |
-| thd_i, thd_q | ≤ 1 % | 0.322, 0.488 | 0.259, 0.187 | 0.643, 0.778 | met |
+| thd_i, thd_q | ≤ 1 % | 0.322, 0.488 | 0.260, 0.187 | 0.643, 0.778 | met |
 | quad, quad_tt | ≤ 2 deg | 0.183 | 0.091 | 0.358 | met |
-| quad_mismatch | ≤ 2 deg, 30 seeds at a 2 ns step | 27 of 30 seeds read a figure, all within 2 deg (0.024 to 0.741 deg); the three others fail on time: seeds 3 and 23 dip to 0.01 and 0.11 of final after the release and are within 1% 14.5 and 12.3 us after en, seed 12 at 16.7 us (design note 167) | | | pending (the start's: start_trims; every netlist change redraws the seeds) |
-| peak_i, peak_q | 34 to 46 uA | 42.10, 42.87 | 41.66, 42.40 | 43.03, 43.88 | met |
+| quad_mismatch | ≤ 2 deg, 30 seeds at a 2 ns step | 27 of 30 seeds read a figure, all within 2 deg (0.002 to 0.640 deg); the three others fail on time: the envelopes of seeds 10, 12 and 30 still move by -4.76, -1.03 and -2.70% across the window (design note 172) | | | pending (the start's: start_trims; every netlist change redraws the seeds) |
+| peak_i, peak_q | 34 to 46 uA | 42.09, 42.87 | 41.66, 42.40 | 43.03, 43.88 | met |
 | thd_i_fast_1v0, thd_q_fast_1v0: fast with both pins at 1.0 V | ≤ 1 % |  |  | 0.629, 0.827 | met |
 | quad_fast_1v0 | ≤ 2 deg |  |  | 0.349 | met |
 | peak_i_fast_1v0, peak_q_fast_1v0 | 34 to 46 uA |  |  | 42.81, 43.65 | met |
@@ -141,40 +142,42 @@ the row does not name.
 | quad_slow_1v6 | ≤ 2 deg |  | 0.094 |  | met |
 | peak_i_slow_1v6, peak_q_slow_1v6 | 34 to 46 uA |  | 41.79, 42.53 |  | met |
 | env_settle (R23), env_settle_tt | ≤ 7 us | 4.80 | 5.37 | 5.37 | met |
-| vk_ripple (R25) | ≤ 6 mV p-p | 2.41 | 3.80 | 2.38 | met |
+| vk_ripple (R25) | ≤ 6 mV p-p | 2.40 | 3.79 | 2.38 | met |
 | vref (R30, figure) |  | 0.620 | 0.607 | 0.643 | figure |
 | vk_mean_v (R31, figure): the damping servo's output over the window (the model's 0.884 / 0.912 / 0.870) |  | 0.886 | 0.917 | 0.869 | figure |
 | trim_i, trim_q (V8): converged centring trims, ln | -0.3 to 0.3 | -0.010, -0.015 | -0.036, -0.010 | -0.001, -0.012 | met |
 | force_recover (R44): each state forced to either end of its window for 3 us, the envelope within 10% after | ≤ 10 us | 12 | 12 | 12 | pending (no case comes back within its 12 us segment: a saturated qt draws its trim, R36; design notes 142, 145 and 165) |
 | settle | ≤ 10 us, slow |  | 2.84 |  | met |
-| ramp_settle: vdd ramped from 0 V over 0.1, 1, 3, 5 and 7 us with en tied to it, both envelopes within 10% of final after the ramp's end, the worst ramp | ≤ 10 us, slow |  | 2.95 (0.1 us; 1.08 to 2.95) |  | met (design note 167) |
-| idd | ≤ 1.6 mA, tt | 0.490 |  |  | met |
-| loop_overshoot: past the envelope's mean 4 to 6 us after the iamp step (not yet settled) | ≤ 25 % | 0.598 | 2.00 | 5.10 | met |
-| supply_step (P10 to P12): the envelope's largest deviation after a 0.1 V step in 10 ns | ≤ 8 % | 4.51 | 4.05 | 5.75 | met (one phase of the step a corner; at slow 3.41 to 7.75% over eight phases on the tree before the release timer's change, design notes 163 and 167) |
-| bias_start | ≤ 2 us | 0.899 | 1.132 | 0.743 | met |
+| ramp_settle: vdd ramped from 0 V over 0.1, 1, 3, 5 and 7 us with en tied to it, both envelopes within 10% of final after the ramp's end, the worst ramp | ≤ 10 us | 2.766 | 3.011 | 2.438 | met (design notes 167, 170 and 172) |
+| ramp_freq, ramp_quad, ramp_peak_i, ramp_peak_q (S2): osc's window 30 us after each tied ramp, at the ramp bench's 4 ns step, the worst ramp | as freq, quad, peak_i, peak_q | 9.320; 0.267; 42.07, 42.78 | 7.839; 0.136; 41.50, 42.25 | 11.23; 0.481; 43.01, 43.84 | met |
+| ramp_thd_i, ramp_thd_q: the same at osc's step, `make ramp-fine` (design/ramp_fine.toml), not CI | ≤ 1 % | 0.322, 0.489 | 0.260, 0.188 | 0.643, 0.778 | met; pending ramp_thd (not in CI; design notes 171 and 173) |
+| idd | ≤ 1.6 mA, tt | 0.505 |  |  | met |
+| loop_overshoot: past the envelope's mean 4 to 6 us after the iamp step (not yet settled) | ≤ 25 % | 0.453 | 1.97 | 5.10 | met |
+| supply_step (P10 to P12): the envelope's largest deviation after a 0.1 V step in 10 ns | ≤ 8 % | 3.86 | 3.15 | 5.68 | met (one phase of the step a corner; at slow 3.41 to 7.75% over eight phases on the tree before the release timer's change, design notes 163 and 167) |
+| bias_start | ≤ 2 us | 0.903 | 1.135 | 0.746 | met |
 | thd_i_stretch, thd_q_stretch | ≤ 0.5 % (stretch) | 0.322, 0.488 |  |  | met (stretch) |
 | quad_stretch | ≤ 1 deg (stretch) | 0.183 |  |  | met |
-| servo_pm (R10, R11, R18, R24, R38): plant and detector from their decks at the corner | ≥ 65 deg | 75.64 | 70.20 | 71.50 | met |
-| servo_fc (R24) | ≥ 200 kHz | 278.2 | 316.1 | 265.6 | met |
-| loop_pm (R38): the running loop's phase margin, a small sine in series with vk | ≥ 65 deg | 71.77 | 68.33 | 71.96 | met (servo_ota's lead across two Rd units, design notes 155, 157 and 163) |
+| servo_pm (R10, R11, R18, R24, R38): plant and detector from their decks at the corner | ≥ 65 deg | 75.64 | 70.18 | 71.51 | met |
+| servo_fc (R24) | ≥ 200 kHz | 278.1 | 316.4 | 265.8 | met |
+| loop_pm (R38): the running loop's phase margin, a small sine in series with vk | ≥ 65 deg | 71.77 | 68.34 | 71.96 | met (servo_ota's lead across two Rd units, design notes 155, 157 and 163) |
 | loop_fc (R38) | ≥ 200 kHz | 405.9 | 409.7 | 408.6 | met |
-| npn_vce_max (R5) | ≤ 1.5 V | 1.379 | 1.420 | 1.302 | met |
-| npn_vce_max_ramp (R5): through a 5 us supply ramp with en tied to vdd | ≤ 1.5 V, slow |  | 1.398 |  | met |
+| npn_vce_max (R5) | ≤ 1.5 V | 1.379 | 1.420 | 1.301 | met |
+| npn_vce_max_ramp (R5): through a 5 us supply ramp with en tied to vdd | ≤ 1.5 V | 1.298 | 1.352 | 1.261 | met |
 | npn_vce_min (R5) | ≥ 0.3 V | 0.415 | 0.447 | 0.347 | met |
-| npn_veb_rev | ≤ 1.2 V, fast | (0.525) | (0.195) | 0.531 | met |
+| npn_veb_rev | ≤ 1.2 V, fast | (0.525) | (0.195) | 0.532 | met |
 | start_m (R4) | ≤ 0.65, slow |  | 0.568 |  | met |
-| idd_disabled (R9) | ≤ 1 uA | 0.0065 | 0.0070 | 0.027 | met |
+| idd_disabled (R9) | ≤ 1 uA | 0.0065 | 0.0071 | 0.027 | met |
 | iamp_disabled (R9) | ≤ 1.2 V | 0.726 | 0.810 | 0.622 | met |
 | en_low (R6) | ≤ 1 uA at 0.3·vdd | (0.065) | 0.016 | 0.18 | met |
 | en_high (R6) | 34 to 46 uA at 0.7·vdd | (42.2) | 41.7 | 43.3 | met |
-| pin_spike (R15): every enable edge over 1.25·DC + AC peak | ≤ 1 | 0.906 | 0.920 | 0.854 | met |
-| pin_ramp (R15): a 30 us tied supply ramp, over the same bound | ≤ 1 | 1.056 | 1.054 | 1.073 | pending (four attempts at a supply-good level, none landed; design notes 117, 119, 121 and 161) |
-| pin_restart: pin I's mean after a re-enable over its DC | ≥ 0.9 | 1.003 | 0.972 | 0.989 | met |
-| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.103 | 0.013 | 0.203 | met |
+| pin_spike (R15): every enable edge over 1.25·DC + AC peak | ≤ 1 | 0.906 | 0.919 | 0.854 | met |
+| pin_ramp (R15): a 30 us tied supply ramp, over the same bound | ≤ 1 | 0.898 | 0.918 | 0.880 | met (the supply-good level, design notes 170 and 172) |
+| pin_restart: pin I's mean after a re-enable over its DC | ≥ 0.9 | 0.993 | 0.967 | 0.996 | met |
+| model_freq, model_freq_ends: model against transistors | ≤ 3 % | 0.105 | 0.014 | 0.203 | met |
 | model_settle: the model's envelope within 10% after en | ≤ 10 us, tt | 1.29 |  |  | met |
-| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 11.6 |  |  | met (the transistors' 0.60% past their mean 4 to 6 us after the step, not yet settled: pending model_overshoot) |
-| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.350 | 0.357 | 0.232 | met |
-| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.06 | 7.755 | 11.14 | met |
+| model_loop_overshoot: the model after loopstep's iamp step | ≤ 25 %, tt | 11.7 |  |  | met (the transistors' 0.45% past their mean 4 to 6 us after the step, not yet settled: pending model_overshoot) |
+| integ_ni damping (R2), integ_ni alone, extracted | ≤ 0.5 deg | 0.350 | 0.356 | 0.232 | met |
+| integ_inv ugf, integ_inv alone, extracted | 6.5 to 13.5 MHz | 9.06 | 7.715 | 11.14 | met |
 
 
 The second band (band pin high): CI runs its rows at tt on osc (freq_band2_tt, thd_i_band2_tt,
@@ -220,6 +223,6 @@ names its run: CI's on this tree, or one `signoff sim` a corner (notes 157, 158,
 | benches/ | the sign-off benches (plain ngspice decks) and their post scripts; benches/blocks/ holds block benches, benches/model/ the model bench's block decks, benches/records/ the records' decks |
 | scripts/ | design aids that are not sign-off benches: the DC-level budget's post script, cases and tables (budget.py, budget_cases.py, budget_table.py), the schematic blocks' wire loads (wire_loads.py), the generator of benches/vce.sp (gen_npn_probe.py) and the seeds' table (seeds_table.py) |
 | signoff/ | what CI runs: evlogq.toml (the macro, with the second band's rows at tt on osc), integ_ni.toml and integ_inv.toml (each drawn cell alone), the locked evlogq.limits.toml, pending |
-| design/ | the configurations of the design runs, not part of CI's sign-off: band2.toml (make band2, both pilot bands), loop.toml (make loop, make plant-seeds), budget.toml (make budget) and block_*.toml (make blocks, and block_loss.toml's loop-loss bench) |
+| design/ | the configurations of the design runs, not part of CI's sign-off: band2.toml (make band2, both pilot bands), ramp_fine.toml (make ramp-fine, a tied power-up at osc's step), loop.toml (make loop, make plant-seeds), budget.toml (make budget) and block_*.toml (make blocks, and block_loss.toml's loop-loss bench) |
 | tests/ | the project's own tests (pytest), tests/cases/ their inputs, tests/faults/ the planted faults |
 | doc/ | datasheet (and plots.py, which draws its PNGs), records (generated by `make records`), interfaces, design notes, design review table |

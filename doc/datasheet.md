@@ -74,7 +74,7 @@ The frequency follows R times C and not temperature. Its tempco is that of rppd 
 tc2 0.4 ppm/K²) and of cap_cmim (3.6 ppm/K), which by themselves move f0 by about +1.0% at -40 C
 and -1.6% at 105 C from its 27 C value. With R = 27.2 squares of rppd (7.07 kohm at the kit's
 260 ohm per square) and C1 = C2 = 4.76 pF the formula gives 9.8 MHz. The macro measures
-9.431 MHz at tt (osc, CI's run of commit 4da61f2).
+9.431 MHz at tt (osc, CI's run of commit 74ede17).
 
 The quadrature paper builds a lossless integrator as a lossy one with matched positive feedback (section
 2.2), and its inverting integrator adds a current mirror at the output. On this
@@ -110,7 +110,7 @@ closes the loop.
   commit 24fce1a). The followers' bases sit at vbb, a Q
   unit under one load unit (Vbe + 0.25 V, 1.0 V at tt). vref is a replica follower at I_B·0.6
   whose base is 0.43R·I_DC above vbb, equal to vpk at an AC peak of I_DC/2 on every copy and
-  near 0.62 V (0.620 / 0.607 / 0.643 V at tt / slow / fast, osc, CI's run of commit 4da61f2), so
+  near 0.62 V (0.620 / 0.607 / 0.643 V at tt / slow / fast, osc, CI's run of commit 74ede17), so
   its spread under mismatch is that of 0.43R·I_DC alone.
 - servo_ota: a two-stage Miller OTA in sg13_hv. Its first stage is a degenerated P pair
   (1.2 Mohm of rhigh in four units), and its Miller branch carries Rz (ten rppd units) and Cc
@@ -145,7 +145,7 @@ is the same, from integ_ni's pair into integ_inv's vbt. A replica Q unit at I_DC
 current into each vbt, and a transmission gate holds each trim at zero while disabled and until about 0.1 us after
 the states' release, so every enable starts from a trim of zero. osc prints both converged trims
 (trim_i, trim_q), which the rows trim_i and trim_q hold within ±0.3 at the nominal corners
-(-0.036 to -0.001 in CI's run of commit 4da61f2).
+(-0.036 to -0.001 in CI's run of commit 74ede17).
 
 
 While disabled, both states are precharged to I_DC on iref (iamp's diode voltage, driven for the
@@ -153,8 +153,11 @@ last 0.4 us of the hold by a unity buffer so that the held states' imbalance doe
 I_DC line, design note 108), the followers' bases are preset on
 vbb, the hold is preset on vref and servo_ota's Cc is shorted. All four are released together
 about 0.4 us after the internal enable falls. That falls about 0.5 us after the bias core and
-vcas0 are up, on a timer whose 0.6 pF hangs from vdd, so that it starts held on any supply
-ramp and a power-up with en tied to vdd is precharged and released as an en edge is. At the release integ_ni's 0.43 pF kick capacitor pulls its state node down by
+vcas0 are up and vdd has passed a supply-good level, on a timer whose 0.6 pF hangs from vdd, so
+that it starts held on any supply ramp and a power-up with en tied to vdd is precharged and
+released as an en edge is, once the supply can carry the states. The level is a divider of vdd
+against the core's Vbe plus a PTAT offset, with no hysteresis: about 2.23 to 2.40 V over the
+corners and -40 to 105 C (design notes 170 and 172). At the release integ_ni's 0.43 pF kick capacitor pulls its state node down by
 nf·V_T·ln 2, so I_Q starts at I_DC/2, the trough of the final swing, and the servo only trims.
 
 ## 2. Moves to this process
@@ -183,10 +186,10 @@ the rails and the core's bases and collectors are pulled to vss, so every V_CE i
 construction. The vce bench reads every npn13G2 disabled, enabled and at both enable edges, and
 through a 5 us supply ramp with en tied to vdd (rows npn_vce_max_ramp, npn_vce_max, npn_vce_min
 and npn_veb_rev): the largest V_CE is 1.420 V at the slow corner (peak_det's follower xqfi)
-and 1.398 V through the tied ramp at the slow corner (integ_ni's pin-stage follower xqh; the
-tied start that fails at the fast corner reads more), the smallest settled V_CE
+and 1.298 / 1.352 / 1.261 V through the tied ramp at tt / slow / fast (integ_ni's pin-stage
+follower xqh), the smallest settled V_CE
 0.347 V at the fast corner (integ_inv's pin-stage follower xqh), and the largest reverse V_EB
-0.531 V at fast (the same follower; CI's run of commit 4da61f2).
+0.532 V at fast (the same follower; CI's run of commit 74ede17).
 
 **Delta-Vbe bias, because it cancels V_T.** The core is one Q unit against eight separate Q
 units across an rppd resistor of w 1 um and l 27.2 um, with a cascoded PMOS mirror. It gives
@@ -202,7 +205,7 @@ supply and temperature. evlogq keeps both integrators lossless and closes a loop
 non-lossless term. The detector reads the four crests against a replica of I_DC/2, servo_ota
 integrates the error, and the damping input of integ_inv sets the growth. The amplitude then
 follows iamp at every corner (41.66 to 43.03 uA of AC peak of pin I against 40 uA over tt, slow
-and fast, osc, CI's run of commit 4da61f2).
+and fast, osc, CI's run of commit 74ede17).
 
 
 ## 3. Pins and operating conditions
@@ -211,10 +214,10 @@ and fast, osc, CI's run of commit 4da61f2).
 
 | pin | direction | level | function |
 |---|---|---|---|
-| vdd | supply | 2.5 to 3.0 V | analog rail; 0.490 mA at tt while oscillating (osc, CI's run of commit 4da61f2), the pins' DC excluded |
+| vdd | supply | 2.5 to 3.0 V | analog rail; 0.505 mA at tt while oscillating (osc, CI's run of commit 74ede17), the pins' DC excluded |
 | vss | ground | 0 V | ground of every block, substrate |
-| en | input | low below 0.3·vdd, high above 0.7·vdd | enable; a transistor-level receiver of two sg13_hv inverters switching near vdd/2 |
-| band | input | low below 0.3·vdd, high above 0.7·vdd | pilot band: low for the first band (9.431 MHz at tt), high for the second (4.798 MHz at tt, freq_band2_tt; both osc, CI's run of commit 4da61f2); a receiver like en's; change it only while en is low |
+| en | input | low below 0.3·vdd, high above 0.7·vdd | enable; a transistor-level receiver of sg13_hv inverters switching near vdd/2; inside, a supply-good level holds the macro while vdd is under about 2.23 to 2.40 V |
+| band | input | low below 0.3·vdd, high above 0.7·vdd | pilot band: low for the first band (9.431 MHz at tt), high for the second (4.798 MHz at tt, freq_band2_tt; both osc, CI's run of commit 74ede17); a receiver like en's; change it only while en is low |
 | iamp | input, current sourced into the pin | 10 uA; the pin sits one Vbe up (0.726 V at tt, measured while disabled) | amplitude and class-A reference: I_DC = iamp |
 | ioi | output, current sink | held at vload, 1.0 to 1.6 V | output I, 8·(2·I_DC − I_I): 80 uA DC and 40 uA peak |
 | ioq | output, current sink | held at vload, 1.0 to 1.6 V | output Q, 8·(2·I_DC − I_Q): 80 uA DC and 40 uA peak, lagging I by 90 degrees |
@@ -222,31 +225,33 @@ and fast, osc, CI's run of commit 4da61f2).
 The output pins sink current from a load that holds them at a voltage vload. Each pin stage is
 a cascoded ×8 N mirror of 2·I_DC less its state, so the AC of both pins is inverted alike and Q
 still lags I. The pins' DC and AC both follow iamp. A step of iamp from 10 to 11 uA moves pin
-I's AC peak from 42.03 to 47.32 uA (loopstep, tt). The enable bench reads the pins' DC at
-77.6 uA (I) and 79.4 uA (Q) at tt, 78.4 and 79.6 uA at slow, and 77.2 and 79.6 uA at fast.
+I's AC peak from 42.04 to 47.32 uA (loopstep, tt). The enable bench reads the pins' DC at
+77.7 uA (I) and 79.4 uA (Q) at tt, 78.5 and 79.7 uA at slow, and 77.2 and 79.6 uA at fast.
 While the bias rails start after en rises, and after a re-enable 1, 0.2 or 3 us after a
 disable, either pin stays under a bound of 1.25 times the DC plus the AC peak (enable bench,
-pin_spike_ratio 0.906 / 0.920 / 0.854 at tt / slow / fast). All three from CI's run of commit
-4da61f2. On a disable, the
+pin_spike_ratio 0.906 / 0.919 / 0.854 at tt / slow / fast). All three from CI's run of commit
+74ede17. On a disable, the
 bias keeps its core, its rails and the I_DC line up for 0.3 to 0.6 us while the I_DC line's
 shared gate (nref) and the internal enable drop, so that every block is empty before the next
 enable and a re-enable inside that time finds the rails at their levels.
 
-The macro has no supply-good level. With en tied to vdd it runs from about 1.4 V on a rising
-supply, starved of headroom until about 2.3 V at slow and 2.1 V at tt (design note 117), and it
-starts as from an en edge: the states are held until about 0.5 us after the bias rails are up,
-then released. At the fast corner the rails are up early in the ramp and the release can come
-before the states have their headroom; a start with en tied to vdd then fails on some ramps (5
-and 7 us among them), where the macro does not oscillate. En must rise only once vdd is in its
-range. At the slow corner, after tied ramps of 0.1, 1, 3, 5 and 7 us, both pins'
-envelopes are within 10% of their final values 1.08 to 2.95 us after the ramp (ramp_settle,
-the worst on the 0.1 us ramp, ramp bench, CI's run of commit 4da61f2). On a 30 us tied ramp the release still comes while the supply is
-starved, and the pins pass the bound above (pin_ramp 1.056 / 1.054 / 1.073 at tt / slow / fast,
-the largest pin current reached at vdd 1.92 / 2.01 / 1.96 V, startup, the same run; pending after four
-attempts at a level, design notes 117, 119, 121 and 161), so en should rise once vdd is in its
-range where the pins' overshoot matters. A supply dip with en high does not pass through the
-disabled state, and how the macro comes back from one depends on where in the cycle it lands
-(design note 167). A supply step of 0.1 V in 10 ns, once settled, moves
+With en tied to vdd the macro is held from the start of the supply ramp until vdd passes the
+supply-good level, above the states' headroom (about 2.15 V at fast and 2.33 V at slow, design
+note 117) and under the 2.5 V supply, and it then starts as from an en edge, about 0.5 us later.
+After tied ramps of 0.1, 1, 3, 5 and 7 us both pins' envelopes are within 10% of their final
+values at most 2.77 / 3.01 / 2.44 us after the ramp at tt / slow / fast (ramp_settle, the worst
+on the 0.1 us ramp), and 30 us after the ramp the oscillation is osc's: 9.320 / 7.839 / 11.23
+MHz, quadrature 0.267 / 0.136 / 0.481 deg, peaks 41.5 to 43.0 uA (I) and 42.3 to 43.9 uA (Q) on
+every ramp (the ramp bench at its 4 ns step, where frequency reads up to 2% low against osc's
+step). THD after the ramp is read at osc's step by make ramp-fine, not by CI: 0.322 / 0.489% at tt, 0.260 / 0.188% at slow and 0.643 / 0.778% at fast for I and Q on every ramp, osc's own figures (design notes 171 and 173). On
+a 30 us tied ramp the pins stay under the bound above (pin_ramp 0.898 / 0.918 / 0.880 at tt /
+slow / fast, the largest pin current reached at vdd 2.43 / 2.50 / 2.57 V, after the release,
+startup). The figures of this paragraph are CI's run of commit 74ede17 (ramp and startup;
+design notes 170 to 172), THD that commit's make ramp-fine. The level has no hysteresis, so a
+supply that sags across it at the release through a source impedance can cross it again (review
+P4); no bench feeds vdd through one. A supply dip with en high that stays above the level does
+not pass through the disabled state, and how the macro comes back from one depends on where in
+the cycle it lands (design note 167); a dip under the level was not run on this circuit. A supply step of 0.1 V in 10 ns, once settled, moves
 the envelope by at most the supply_step figure below. The I_DC line that sets every window
 carries 5 pF, charged on a replica diode while the rails start and joined to the line once they
 run, so a supply edge's charge on the line reaches the windows spread over about a period
@@ -255,7 +260,7 @@ run, so a supply edge's charge on the line reaches the windows spread over about
 iamp must be sourced in every state. While disabled the macro draws 6.5 nA at tt from vdd, and
 the iamp pin stays at 0.62 to 0.81 V. en must be driven to a legal level. At 0.3·vdd the macro
 stays off (at most 0.185 uA from vdd), and at 0.7·vdd it runs (pin I's AC peak 41.74 to
-43.28 uA). All from the enable bench at tt, slow and fast, CI's run of commit 4da61f2.
+43.28 uA). All from the enable bench at tt, slow and fast, CI's run of commit 74ede17.
 
 
 ### Operating conditions
@@ -289,8 +294,9 @@ Sign-off reports its logic, Liberty and timing checks as not applicable for that
 
 ## 5. Electrical characteristics
 
-Every figure in the tables below comes from CI's sign-off run of commit 4da61f2 on a clean clone
-(`.ci/run`, SIGNOFF OPEN with every miss on the pending list), but the table of the Verilog-A
+Every figure in the tables below comes from CI's sign-off run of commit 74ede17 on a clean clone
+(`.ci/run`, SIGNOFF OPEN with every miss on the pending list), but the ramp rows' THD, which
+comes from that commit's make ramp-fine, and the table of the Verilog-A
 model's figures corner by corner, which comes from CI's run of commit 24fce1a, the tree before
 the release timer's capacitor moved to vdd (design note 167). Figures in the text name their runs. In every
 bench of the macro, integ_ni and integ_inv are taken from their extracted layouts (capacitance
@@ -344,74 +350,76 @@ fundamentals.
 The corners pair slow with 1.0 V and fast with 1.6 V on the pins; the rows with 1.0 and 1.6 V
 in their names hold the other end of the load range at those corners.
 
-quad_mismatch is not met on this netlist: in CI's run of commit 4da61f2, 27 of the 30 mismatch
-seeds at tt (osc at its 2 ns step) read a figure, all within 2 deg (0.024 to 0.741 deg), and
-three read none because their envelope still moves by over 1% across the window: seed 3 by
--17.1% (trim_i -0.90, vk still falling 1.1 mV/us), seed 12 by -9.8% (vk falling 4.3 mV/us) and
-seed 23 by +2.9% (trim_q -1.06), read by `make seeds-table` on that run. Every netlist change
-redraws the seeds, and servo_ota's smaller Cc changed the netlist (design notes 126, 129, 140
-and 163); on the probe's draw of note 163 seeds 3, 12 and 23 were the ones that dipped after
-the release, the start's and not the tail's.
+quad_mismatch is not met on this netlist: in CI's run of commit 74ede17, 27 of the 30 mismatch
+seeds at tt (osc at its 2 ns step) read a figure, all within 2 deg (0.002 to 0.640 deg), and
+three read none because their envelope still moves by over 1% across the window: seed 10 by
+-4.76% (trim_q -0.78), seed 12 by -1.03% and seed 30 by -2.70% (vk still rising 0.4 mV/us),
+read by `make seeds-table` on that run. Every netlist change redraws the seeds; the supply-good
+level's devices redrew them (design note 172).
 
 ### Spreads under mismatch
 
 The figures of the 30 mismatch seeds of quad_mismatch at tt: osc bench at its 2 ns step, the
 kit's mismatch models with `.option seed` 1 to 30, drawn integrators extracted, other blocks
-schematic, CI's sign-off run of commit 4da61f2 (`make spreads RUN=FOLDER` on that run's folder).
+schematic, CI's sign-off run of commit 74ede17 (`make spreads RUN=FOLDER` on that run's folder).
 A seed whose window fails reads its DC figures (the means and vk) but no frequency, swing, THD or
 phase, so those rows hold 27 seeds. Sigma is the sample standard deviation over the seeds read.
 
 | figure | seeds read | min | median | max | sigma |
 |---|---|---|---|---|---|
-| f0 (MHz) | 27 of 30 | 7.69 | 9.18 | 11.59 | 0.98 (ln f0: 0.104) |
-| mean of I (uA) | 30 of 30 | 52.1 | 80.1 | 106.3 | 12.2 |
-| mean of Q (uA) | 30 of 30 | 57.3 | 82.7 | 109.2 | 12.8 |
-| half swing of I (uA) | 27 of 30 | 19.8 | 39.9 | 60.6 | 9.7 |
-| half swing of Q (uA) | 27 of 30 | 30.8 | 43.3 | 62.1 | 7.9 |
-| Q's swing over I's | 27 of 30 | 0.737 | 1.029 | 1.849 | 0.259 |
-| THD of I (%) | 27 of 30 | 0.19 | 0.77 | 1.41 | 0.38 |
-| THD of Q (%) | 27 of 30 | 0.16 | 0.79 | 2.85 | 0.65 |
-| quadrature error (deg) | 27 of 30 | 0.024 | 0.293 | 0.741 | 0.204 |
-| vk (V) | 30 of 30 | 0.811 | 0.878 | 0.955 | 0.035 |
+| f0 (MHz) | 27 of 30 | 8.37 | 9.12 | 11.92 | 1.00 (ln f0: 0.101) |
+| mean of I (uA) | 30 of 30 | 58.0 | 75.2 | 116.9 | 15.5 |
+| mean of Q (uA) | 30 of 30 | 59.4 | 82.0 | 121.6 | 14.1 |
+| half swing of I (uA) | 27 of 30 | 25.7 | 40.9 | 62.8 | 9.6 |
+| half swing of Q (uA) | 27 of 30 | 31.4 | 41.1 | 68.6 | 9.3 |
+| Q's swing over I's | 27 of 30 | 0.756 | 1.010 | 1.600 | 0.179 |
+| THD of I (%) | 27 of 30 | 0.26 | 0.62 | 1.18 | 0.26 |
+| THD of Q (%) | 27 of 30 | 0.33 | 0.73 | 2.04 | 0.41 |
+| quadrature error (deg) | 27 of 30 | 0.002 | 0.310 | 0.640 | 0.167 |
+| vk (V) | 30 of 30 | 0.802 | 0.887 | 0.960 | 0.037 |
 
-A demodulator that reads the pilot's phase from I and Q as atan(Q/I) errs by -8.6 deg at the smallest swing ratio (0.737) and +16.6 deg at the largest (1.849).
+A demodulator that reads the pilot's phase from I and Q as atan(Q/I) errs by -7.9 deg at the smallest swing ratio (0.756) and +13.0 deg at the largest (1.600).
 
 What the spreads mean to a user:
 - f0 is untrimmed. Its spread at one sigma is about 10% (ln f0), set mostly by the npn13G2
-  area draws of the gain path. On this draw the 27 seeds that read a figure lie within 7.69 to
-  11.59 MHz, inside the corners' 7.5 to 12.5 MHz, but at 10% a sigma some parts will not.
+  area draws of the gain path. On this draw the 27 seeds that read a figure lie within 8.37 to
+  11.92 MHz, inside the corners' 7.5 to 12.5 MHz, but at 10% a sigma some parts will not.
 - Each pin's mean and half swing follow the one I_DC line and its HBT ratio: at one sigma the
-  mean spreads 15 to 16% of its 80 uA and the half swing about 24% (I) and 20% (Q) of its 40 uA.
+  mean spreads 18 to 19% of its 80 uA and the half swing about 24% (I) and 23% (Q) of its 40 uA.
   A receiver that needs the pilot's amplitude to a few percent calibrates it.
 - Q's swing over I's (g) sets the phase that a demodulator reads from I and Q alone: with g
-  from 0.737 to 1.849 it errs by -8.6 to +16.6 deg (atan(g) - 45 deg), against the 0.74 deg of
+  from 0.756 to 1.600 it errs by -7.9 to +13.0 deg (atan(g) - 45 deg), against the 0.64 deg of
   the quadrature error itself. A demodulator that must hold 2 deg needs |g - 1| within about 7%,
   so it normalises I and Q (or measures g once) rather than relying on equal swings.
 - THD is judged at the corners only. Under mismatch, at the seeds' 2 ns step, THD of I reads over
-  1% on 8 of the 27 seeds and THD of Q on 6 (at most 1.41 and 2.85%).
-- vk, the damping servo's output, spreads 35 mV at one sigma over the 30 seeds (0.811 to
-  0.955 V) against the 25 mV of the plan (vk_balance, pending); it is an internal node and no
+  1% on 4 of the 27 seeds and THD of Q on 8 (at most 1.18 and 2.04%).
+- vk, the damping servo's output, spreads 37 mV at one sigma over the 30 seeds (0.802 to
+  0.960 V) against the 25 mV of the plan (vk_balance, pending); it is an internal node and no
   figure of the pins depends on it once the loop settles.
 
 ### Amplitude loop and start
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| time until the amplitude stays within 10% of final, settle | | | 2.838 (slow) | us | at most 10, slow | extracted core, settle | met |
-| time after a supply ramp of 0.1 to 7 us with en tied to vdd until both envelopes stay within 10% of final, the worst ramp, ramp_settle | | | 2.95 (slow) | us | at most 10, slow | extracted core, ramp | met |
-| time until the envelope of I stays within 1% of final, env_settle | 4.803 (tt) | 4.803 | 5.372 (fast) | us | at most 7 | extracted core, osc | met |
-| env_settle at tt alone, env_settle_tt | | 4.803 | | us | at most 7 | extracted core, osc | met |
-| largest core modulation index during start, start_m | | | 0.5678 (slow) | | at most 0.65, slow | extracted core, settle | met |
-| overshoot of the envelope after an iamp step of 10 to 11 uA along a 0.5 us raised-cosine edge, past its mean 4 to 6 us after the step (not yet settled), loop_overshoot | 0.5981 (tt) | 0.5981 | 5.095 (fast) | % | at most 25 | extracted core, loopstep | met |
-| phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 70.2 (slow) | 75.64 | 75.64 (tt) | deg | at least 65 | servo_ota schematic in a loop of the plant's and the detector's gains and lag, each read from its deck at the corner, servo_ac | met |
-| crossover at 0.7 times the plant gain, servo_fc | 265.6 (fast) | 278.2 | 316.1 (slow) | kHz | at least 200 | as servo_pm, servo_ac | met |
-| phase margin of the running loop, loop_pm | 68.33 (slow) | 71.77 | 71.96 (fast) | deg | at least 65 | extracted core, a small sine in series with vk, loopgain | met |
+| time until the amplitude stays within 10% of final, settle | | | 2.842 (slow) | us | at most 10, slow | extracted core, settle | met |
+| time after a supply ramp of 0.1 to 7 us with en tied to vdd until both envelopes stay within 10% of final, the worst ramp, ramp_settle | 2.438 (fast) | 2.766 | 3.011 (slow) | us | at most 10 | extracted core, ramp | met |
+| frequency 30 us after each tied ramp, at the ramp bench's 4 ns step, ramp_freq | 7.839 (slow) | 9.320 | 11.23 (fast) | MHz | 7.5 to 12.5 | extracted core, ramp | met |
+| quadrature error after each tied ramp, ramp_quad | 0.1363 (slow) | 0.2668 | 0.4811 (fast) | deg | at most 2 | extracted core, ramp | met |
+| AC peak of I and of Q after each tied ramp, ramp_peak_i, ramp_peak_q | 41.50, 42.25 (slow) | 42.07, 42.78 | 43.01, 43.84 (fast) | uA | 34 to 46 | extracted core, ramp | met |
+| THD of I and of Q after each tied ramp at osc's step, ramp_thd_i, ramp_thd_q | 0.2599, 0.1875 (slow) | 0.3219, 0.4886 | 0.6435, 0.7781 (fast) | % | at most 1 | extracted core, ramp at osc's step, make ramp-fine, not CI | met (pending ramp_thd: not in CI) |
+| time until the envelope of I stays within 1% of final, env_settle | 4.806 (tt) | 4.806 | 5.375 (fast) | us | at most 7 | extracted core, osc | met |
+| env_settle at tt alone, env_settle_tt | | 4.806 | | us | at most 7 | extracted core, osc | met |
+| largest core modulation index during start, start_m | | | 0.5677 (slow) | | at most 0.65, slow | extracted core, settle | met |
+| overshoot of the envelope after an iamp step of 10 to 11 uA along a 0.5 us raised-cosine edge, past its mean 4 to 6 us after the step (not yet settled), loop_overshoot | 0.4531 (tt) | 0.4531 | 5.1 (fast) | % | at most 25 | extracted core, loopstep | met |
+| phase margin at 0.7 and 1.4 times the plant gain, servo_pm | 70.18 (slow) | 75.64 | 75.64 (tt) | deg | at least 65 | servo_ota schematic in a loop of the plant's and the detector's gains and lag, each read from its deck at the corner, servo_ac | met |
+| crossover at 0.7 times the plant gain, servo_fc | 265.8 (fast) | 278.1 | 316.4 (slow) | kHz | at least 200 | as servo_pm, servo_ac | met |
+| phase margin of the running loop, loop_pm | 68.34 (slow) | 71.77 | 71.96 (fast) | deg | at least 65 | extracted core, a small sine in series with vk, loopgain | met |
 | crossover of the running loop, loop_fc | 405.9 (tt) | 405.9 | 409.7 (slow) | kHz | at least 200 | extracted core, loopgain | met |
-| ripple of vk in the window, vk_ripple | 2.382 (fast) | 2.405 | 3.796 (slow) | mV p-p | at most 6 | extracted core, osc | met |
-| PTAT core start, bias_start | 0.7434 (fast) | 0.8993 | 1.132 (slow) | us | at most 2 | extracted core, startup | met |
-| largest envelope deviation after a 0.1 V supply step in 10 ns, supply_step | 4.045 (slow) | 4.505 | 5.754 (fast) | % | at most 8 | extracted core, loopstep | met |
+| ripple of vk in the window, vk_ripple | 2.381 (fast) | 2.404 | 3.794 (slow) | mV p-p | at most 6 | extracted core, osc | met |
+| PTAT core start, bias_start | 0.7462 (fast) | 0.9026 | 1.135 (slow) | us | at most 2 | extracted core, startup | met |
+| largest envelope deviation after a 0.1 V supply step in 10 ns, supply_step | 3.145 (slow) | 3.858 | 5.68 (fast) | % | at most 8 | extracted core, loopstep | met |
 
-Times count from the en edge, and ramp_settle's from the end of the supply ramp. env_settle reads 5.371 us at slow and 5.372 us at fast. settle and
+Times count from the en edge, and ramp_settle's from the end of the supply ramp. The ramp rows read each corner's worst of the five ramps; at a corner the five ramps' windows read within 0.003 MHz, 0.002 deg and 0.05 uA of each other (ramp bench; make ramp-fine for THD, design note 171). env_settle reads 5.375 us at slow and at fast. settle and
 start_m are judged at the slow corner alone. bias_start is the worse of a 10 us supply ramp with
 en tied to vdd and an en edge with vdd settled. The servo's zero at Rz·Cc 1.709 / 1.957 /
 1.444 us and the lead across two of Rd's units (section 1) give loop_pm 3.3 to 7.0 deg over
@@ -419,8 +427,8 @@ the 65 of the row at every corner. supply_step follows where in the cycle the st
 phase a corner: on the tree before the release timer's capacitor moved to vdd the step moved by
 eighths of the period at slow read 3.41 to 7.75% (design note 163, `signoff sim` of loopstep on
 that tree and copies of its deck), and the move shifts the oscillation's phase at the step by
-about 80 degrees at slow, from 7.751 to 4.045% (design note 167); the phases were not swept on
-this tree. The fault servo_rz (servo_ota's Rz one unit)
+about 80 degrees at slow, from 7.751 to 4.045% (design note 167); with the supply-good level
+it reads 3.145% at slow (CI's run of commit 74ede17); the phases were not swept on this tree. The fault servo_rz (servo_ota's Rz one unit)
 is caught on env_settle_tt: osc at tt on the patched copy reads the envelope of I drifting by
 -3.46% and spanning 6.49% across its window, so no settling time (CI's run of commit 24fce1a;
 design note 164).
@@ -429,14 +437,14 @@ design note 164).
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| supply current from vdd, oscillating, idd | (0.4234, slow) | 0.4903 | (0.5817, fast) | mA | at most 1.6, tt | extracted core, osc | met |
-| vdd current while disabled, idd_disabled | 0.006505 (tt) | 0.006505 | 0.02681 (fast) | uA | at most 1 | extracted core, enable | met |
+| supply current from vdd, oscillating, idd | (0.4348, slow) | 0.5054 | (0.6016, fast) | mA | at most 1.6, tt | extracted core, osc | met |
+| vdd current while disabled, idd_disabled | 0.006504 (tt) | 0.006504 | 0.02731 (fast) | uA | at most 1 | extracted core, enable | met |
 | iamp pin voltage while disabled, iamp_disabled | 0.6218 (fast) | 0.7263 | 0.8101 (slow) | V | at most 1.2 | extracted core, enable | met |
-| vdd current with en at 0.3·vdd, en_low | 0.01566 (slow) | (0.06451) | 0.1846 (fast) | uA | at most 1 | extracted core, enable | met |
+| vdd current with en at 0.3·vdd, en_low | 0.01577 (slow) | (0.06451) | 0.1851 (fast) | uA | at most 1 | extracted core, enable | met |
 | AC peak of pin I with en at 0.7·vdd, en_high | 41.74 (slow) | (42.16) | 43.28 (fast) | uA | 34 to 46 | extracted core, enable | met |
-| largest pin current over every enable edge over 1.25·DC + AC peak, pin_spike | 0.8539 (fast) | 0.9062 | 0.9199 (slow) | | at most 1 | extracted core, enable | met |
-| lowest mean of pin I 1.5 to 2 us after a re-enable over its DC, pin_restart | 0.9724 (slow) | 1.003 | 1.003 (tt) | | at least 0.9 | extracted core, enable | met |
-| largest pin current on a 30 us tied supply ramp over 1.25·DC + AC peak, pin_ramp | 1.054 (slow) | 1.056 | 1.073 (fast) | | at most 1 | extracted core, startup | pending |
+| largest pin current over every enable edge over 1.25·DC + AC peak, pin_spike | 0.8535 (fast) | 0.9059 | 0.9193 (slow) | | at most 1 | extracted core, enable | met |
+| lowest mean of pin I 1.5 to 2 us after a re-enable over its DC, pin_restart | 0.9672 (slow) | 0.9927 | 0.996 (fast) | | at least 0.9 | extracted core, enable | met |
+| largest pin current on a 30 us tied supply ramp over 1.25·DC + AC peak, pin_ramp | 0.8796 (fast) | 0.8976 | 0.9179 (slow) | | at most 1 | extracted core, startup | met |
 
 The supply current excludes the pins' 2 × 80 uA DC, which the load delivers; the row judges it
 at tt, and osc prints it at slow and fast too.
@@ -445,10 +453,10 @@ at tt, and osc prints it at slow and fast too.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| largest V_CE of every npn13G2, disabled, enabled and at both enable edges, npn_vce_max | 1.302 (fast) | 1.379 | 1.42 (slow) | V | at most 1.5 | extracted core, vce | met |
-| largest V_CE of every npn13G2 through a 5 us supply ramp with en tied to vdd, npn_vce_max_ramp | | | 1.398 (slow) | V | at most 1.5, slow | extracted core, vce | met |
-| smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.3468 (fast) | 0.4149 | 0.4473 (slow) | V | at least 0.3 | extracted core, vce | met |
-| largest reverse V_EB of every npn13G2, npn_veb_rev | (0.1945, slow) | (0.5248) | 0.5312 (fast) | V | at most 1.2, fast | extracted core, vce | met |
+| largest V_CE of every npn13G2, disabled, enabled and at both enable edges, npn_vce_max | 1.301 (fast) | 1.379 | 1.42 (slow) | V | at most 1.5 | extracted core, vce | met |
+| largest V_CE of every npn13G2 through a 5 us supply ramp with en tied to vdd, npn_vce_max_ramp | 1.261 (fast) | 1.298 | 1.352 (slow) | V | at most 1.5 | extracted core, vce | met |
+| smallest V_CE of every npn13G2, enabled and settled, npn_vce_min | 0.3467 (fast) | 0.4149 | 0.4473 (slow) | V | at least 0.3 | extracted core, vce | met |
+| largest reverse V_EB of every npn13G2, npn_veb_rev | (0.1945, slow) | (0.5252) | 0.5316 (fast) | V | at most 1.2, fast | extracted core, vce | met |
 
 Both V_CE rows are judged at every corner. The largest V_CE is on peak_det's followers
 (xpk.xqfi) at tt and slow and on integ_ni's pin-stage follower (xni.xqh) at fast; the smallest
@@ -459,8 +467,8 @@ sits under a vcas1 cascode, as qt does.
 
 | parameter | min | typ | max | unit | limit | source, bench | status |
 |---|---|---|---|---|---|---|---|
-| integ_ni damping angle | 0.2319 (fast) | 0.35 | 0.3565 (slow) | deg | at most 0.5 | extracted cell, integ_ni_damp | met |
-| integ_inv unit-gain frequency | 7.755 (slow) | 9.055 | 11.14 (fast) | MHz | 6.5 to 13.5 | extracted cell, integ_inv_gain | met |
+| integ_ni damping angle | 0.232 (fast) | 0.35 | 0.3564 (slow) | deg | at most 0.5 | extracted cell, integ_ni_damp | met |
+| integ_inv unit-gain frequency | 7.715 (slow) | 9.055 | 11.14 (fast) | MHz | 6.5 to 13.5 | extracted cell, integ_inv_gain | met |
 
 Both drawn cells pass DRC (the kit's KLayout deck) and LVS (Magic and Netgen) in the same run
 (`signoff run` of signoff/integ_ni.toml and signoff/integ_inv.toml, SIGNOFF PASS each).
@@ -500,12 +508,12 @@ the transistors from the same enable edge. Figures from the model bench in CI's 
 
 The model holds the frequency to 0.2% at every corner, and its loop balances where the
 transistors' does: its vk within 6 mV of the transistors' settled vk (0.886 / 0.917 /
-0.869 V at tt / slow / fast, osc, CI's run of commit 4da61f2; model_balance, met, design note
+0.869 V at tt / slow / fast, osc, CI's run of commit 74ede17; model_balance, met, design note
 159). It has no centring loop: it is built on the block decks, where each trim is zero, and
 the transistors' converged trims at the nominal corners lie within 0.04 of zero. Its step
-response is not yet the circuit's: after loopstep's iamp step it overshoots 11.6% at tt
-against the transistors' 0.60% past their mean 4 to 6 us after the step (not yet settled;
-model and loopstep, CI's run of commit 4da61f2), within
+response is not yet the circuit's: after loopstep's iamp step it overshoots 11.7% at tt
+against the transistors' 0.45% past their mean 4 to 6 us after the step (not yet settled;
+model and loopstep, CI's run of commit 74ede17), within
 model_loop_overshoot's 25% but off the circuit, and what sets it is not found (model_overshoot,
 pending). The model has no nonlinearity of its own beyond the exponentials, so its THD says
 nothing of the circuit's.
@@ -517,13 +525,13 @@ nothing of the circuit's.
   and waits for the start's redesign (start_trims).
 - force_recover: with each state forced to either end of its window for 3 us, no case comes
   back within its 12 us segment at tt, slow and fast, so the row reads 12 us, the segment's
-  length (force, CI's run of commit 4da61f2): a
+  length (force, CI's run of commit 74ede17): a
   saturated qt draws its trim (review R36; design notes 142, 145 and 147). It stands on the
   pending list.
 - The second band (section 7) is signed off by `make band2`, with CI judging only its rows at
   tt on osc, and stands on the pending list as pilot_band_2: make band2 has not run whole on
   this tree, make seeds-band2 has not run, and band_sel is not drawn.
-- vk's balance spreads 35 mV at one sigma over the 30 seeds of CI's run of commit 4da61f2
+- vk's balance spreads 37 mV at one sigma over the 30 seeds of CI's run of commit 74ede17
   against the 25 mV of the plan, and the start on the seeds with the largest centring trims
   read start_m up to 0.839 at tt on the draws of commit ef412d3, with one seed's oscillation
   dead at slow at the end of the settle run, 11 us after en (design note 127; not read on this
@@ -531,7 +539,7 @@ nothing of the circuit's.
 - The model's step response after the iamp step (above), pending as model_overshoot.
 - The planted circuit fault no_kick no longer fails the settle row, because the faster loop grows
   the oscillation from the release itself. It stands on the pending list. The other four faults
-  are caught in CI's run of commit 4da61f2: swap_pins, long_release, ref_slip and servo_rz (on
+  are caught in CI's run of commit 74ede17: swap_pins, long_release, ref_slip and servo_rz (on
   env_settle_tt).
 - The 4-sigma margins that the plan asks of the operating points are not shown: with the
   centring loops closed each mean still sits 8.9 / 9.0% of I_DC off its window at one sigma
@@ -541,18 +549,17 @@ nothing of the circuit's.
   one sigma, above); pending as operating_points.
 - At fast with the pins at 1.0 V, THD of Q reads 0.827% against 1%: the output cascodes stay
   saturated only while vload exceeds vcas0 − Vt, about 0.1 V of margin at fast (design note 103).
-- A power-up with en tied to vdd on a 30 us ramp drives the pins over their bound, the largest
-  pin current at vdd 1.92 to 2.01 V (pin_ramp 1.056 / 1.054 / 1.073 at tt / slow / fast): none of four attempts at a
-  supply-good level landed (design notes 117, 119, 121 and 161; the fourth met the row at 0.891 /
-  0.917 / 0.881 but stopped the model bench's ptat_bias deck at tt and fast). It stands on the
-  pending list.
+- THD after a power-up with en tied to vdd is read at osc's step by `make ramp-fine`
+  (design/ramp_fine.toml, 146 run-folder minutes), not by CI, whose ramp rows step at 4 ns,
+  where THD reads over twice its value (design note 171). It stands on the pending list as
+  ramp_thd. The supply-good level's mismatch is not read (review P3), and no bench feeds vdd
+  through a source impedance (review P4).
 - osc steps at 1 ns at tt and slow and 0.4 ns at fast. Against a 0.25 ns step its THD reads
   within a tenth of each corner's margin (0.040% high at tt against 0.062, design note 114, an
   earlier revision; not rerun on this tree).
-- CI's run of commit 4da61f2 took 47 wall minutes and 313.1 CPU-minutes against `.ci/run`'s
-  budget of 200, its longest seed 3.03 minutes, so 103.2 seed units against 100, on a host whose
-  runs took about 1.5 times as long as those of commit 24fce1a's run (29 wall minutes, 188.6
-  CPU-minutes, 101.9 units); the ramp bench is about 5% of it (ci_cpu, pending).
+- CI's run of commit 74ede17 took 48 wall minutes and 322.2 CPU-minutes against `.ci/run`'s
+  budget of 200 and about 30, its longest seed 2.22 minutes, so 145.4 seed units against 100;
+  the ramp bench at every corner is 41.1 of its 282.9 run-folder minutes (ci_cpu, pending).
 
 - Not run: any noise analysis (ngspice has no periodic noise analysis, and no bench runs
   .noise), the output resistance of the pins, supply rejection other than the 0.1 V step, vload
@@ -639,9 +646,9 @@ THD, quadrature, peaks and env_settle, in signoff/evlogq.toml); the rest stand i
 design/band2.toml and run by `make band2`, not by CI: both bands whole cost about 260 CPU-minutes
 against CI's 200, so the second band is on the pending list as pilot_band_2 (design notes 130 to
 139 and 158). CI gates seven rows at tt with the band pin high (one osc run), which in CI's run
-of commit 4da61f2 read freq_band2_tt 4.798 MHz, thd_i_band2_tt 0.213%, thd_q_band2_tt 0.339%,
+of commit 74ede17 read freq_band2_tt 4.798 MHz, thd_i_band2_tt 0.213%, thd_q_band2_tt 0.339%,
 quad_band2_tt 0.118 deg, peak_i_band2_tt 40.73 uA, peak_q_band2_tt 41.28 uA and
-env_settle_band2_tt 4.874 us, all met; make band2 has not run whole on this tree. Every other
+env_settle_band2_tt 4.877 us, all met; make band2 has not run whole on this tree. Every other
 figure in this section is from `make band2` (signoff run of what is now
 
 

@@ -4110,3 +4110,35 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     18.1%); ramp_settle 0.955 us on the 5 us ramp at fast, 3.011 on the 0.1 us ramp at slow,
     2.766 on the 0.1 us ramp at tt, the window's rows met; servo_ac at slow 70.18 deg and 316.4 kHz;
     startup at slow bias_start 1.135 us and pin_ramp 0.918.
+
+173. **CI's run of commit 74ede17, and make ramp-fine on its cells.** A clean clone's `.ci/run`
+    with an empty HOME and shared/ beside it, the host idle but for it: rc 0, 250 tests passed,
+    integ_ni and integ_inv SIGNOFF PASS, the macro SIGNOFF OPEN with 64 of 66 spec items met, its
+    misses quad_mismatch and force_recover (12 us at every corner) and the fault no_kick, all
+    pending; swap_pins, long_release, ref_slip and servo_rz caught. 48 wall minutes, 322.2
+    CPU-minutes, longest seed 2.22 minutes (145.4 seed units); of 282.9 run-folder minutes the
+    ramp bench's fifteen runs took 41.1. Every ramp row met: ramp_settle at most 2.766 / 3.011 /
+    2.438 us at tt / slow / fast; pin_ramp 0.898 / 0.918 / 0.880 (largest pin current at vdd 2.43
+    / 2.50 / 2.57 V); npn_vce_max_ramp 1.298 / 1.352 / 1.261 V (xni.xqh); bias_start 0.903 /
+    1.135 / 0.746 us; servo_pm 75.64 / 70.18 / 71.51 deg; model_freq 0.105 / 0.014 / 0.203%.
+    Against CI's run of commit 4da61f2 (no level) the rows that moved: idd 0.505 mA at tt
+    (0.490; the level's divider, pair and N stage), loop_overshoot 0.453 / 1.97 / 5.10% and
+    supply_step 3.86 / 3.15 / 5.68% (where the step lands in the cycle moved again), pin_restart
+    0.993 / 0.967 / 0.996, integ_inv's ugf at slow 7.715 MHz (7.755); osc's frequency, THD,
+    quadrature, peaks, env_settle and the trims read as before to the last digit shown or within
+    0.003 us. The 30 seeds (a new draw: the level's devices): 27 read a figure, 0.002 to 0.640
+    deg; 10, 12 and 30 drift -4.76, -1.03 and -2.70% across the window. Read one by one from the
+    en edge (osc.txt of each): through the hold pin Q falls under 5 uA on 16 seeds and pin I under
+    17 uA on 12, and after the release a pin falls under 7 uA on seeds 1, 6, 17, 22, 23 and 28
+    (both pins on 6, 17 and 22), all of them seeds whose window reads a figure, so the start still
+    clips under mismatch (start_trims); vk ends 0.803 to 0.960 V with 2 to 30 mV p-p over the
+    last microsecond, THD of I over 1% on 4 seeds and of Q on 8 (at most 1.18 and 2.04%).
+    Control nodes of CI's ramp runs, read on the 0.1 us ramp at slow and the 5 us ramp at fast:
+    enb high from the ramp's start and falling once (1.5 us and 4.4 us), the pins held at the
+    precharge until then, both trims within 0.13 ln units during the start and settled to osc's
+    values, vpk onto vref, vk a quiet DC level from about 4 us after the release; at slow vk
+    steps to 1.9 V for about 0.1 us as the rails start, inside the hold, before any state is
+    released. make ramp-fine on these cells: every row met on every ramp, THD 0.3219 / 0.4886%,
+    0.2599 / 0.1875%, 0.6435 / 0.7781% at tt / slow / fast, 9.438 / 7.911 / 11.42 MHz, quad at most
+    0.183 / 0.092 / 0.360 deg, ramp_settle at that step at most 2.456 / 2.907 / 1.952 us, 146.0
+    run-folder minutes.
