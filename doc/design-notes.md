@@ -4141,4 +4141,6 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     released. make ramp-fine on these cells: every row met on every ramp, THD 0.3219 / 0.4886%,
     0.2599 / 0.1875%, 0.6435 / 0.7781% at tt / slow / fast, 9.438 / 7.911 / 11.42 MHz, quad at most
     0.183 / 0.092 / 0.360 deg, ramp_settle at that step at most 2.456 / 2.907 / 1.952 us, 146.0
-    run-folder minutes.
+    run-folder minutes. CI's run of commit 1edccb7, the documents brought to these runs: rc 0,
+    every figure of spec/values.csv the same as above, 50 wall minutes, 333.9 CPU-minutes, 108.9
+    seed units (its longest seed 3.07 minutes).
