@@ -506,7 +506,7 @@ faults and the datasheet were built (design notes 73 and 77, and the runs each r
      - The headroom that binds at slow is vcas1's chain (regulation lost under about 2.46 V, R5's 0.3 V floor at about 2.31 V), not two Vbe and a cascoded P source (2.2 V): the window for the off level at slow is 0.19 V.
      - margin
      - The attempts set the level from the plant measured on the macro (an enable edge stays under R15's bound from 2.33 V at slow) rather than from a chain: on at 2.435 V and off at 2.332 V at slow in the first (design note 117). No level has landed (design note 119).
-     - startup's pin_ramp at slow on each attempt's branch (design notes 117 and 119); the fourth attempt's level (note 161) was taken back for the model bench's ptat_bias deck. The fifth, the same comparator on the core's vb with Rb 412 um, turns at 2.402 V at slow (-40 C), 2.325 at tt and 2.234 at fast (105 C) on a tied ramp of ptat_bias alone (its divider at 243 / 206 um), 0.07 V over slow's 2.33 V need and 0.10 V under its 2.5 V supply; pin_ramp 0.898 / 0.918 / 0.880, and the model bench, now started from a power-up, met at every corner (CI's run of commit 74ede17, design notes 170 and 172). met at the corners; its mismatch not read (P3).
+     - startup's pin_ramp at slow on each attempt's branch (design notes 117 and 119); the fourth attempt's level (note 161) was taken back for the model bench's ptat_bias deck. The fifth, the same comparator on the core's vb, turns at 2.402 V at slow (-40 C), 2.325 at tt and 2.234 at fast (105 C) on a tied ramp of ptat_bias alone (its divider at 243 / 206 um), 0.07 V over slow's 2.33 V need and 0.10 V under its 2.5 V supply; pin_ramp 0.898 / 0.918 / 0.880, and the model bench, now started from a power-up, met at every corner (CI's run of commit 74ede17, design notes 170 and 172). met at the corners; its mismatch not read (P3).
    * - P2
      - A divider against a Vbe carries Vbe's slope times about 3.2 (0.74 V over -40 to 105 C), so the level that fits slow releases the hot corners 0.2 to 0.3 V under their need.
      - fails pin_ramp at fast

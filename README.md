@@ -121,7 +121,7 @@ reviews' findings with the runs that cover them in doc/design_review.rst.
 ## Results
 
 From the clean clone's `.ci/run` of commit 74ede17 (rc 0, SIGNOFF OPEN, every miss pending; 48 wall
-and 322.2 CPU-minutes, 145.4 seed units; design note 172), the ramp rows' THD from that commit's
+and 322.2 CPU-minutes, 145.4 seed units; design note 173), the ramp rows' THD from that commit's
 `make ramp-fine`, in the first band, integ_ni and integ_inv extracted and
 the other blocks on their schematics with wire loads; figures in brackets are from corners that
 the row does not name.

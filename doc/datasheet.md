@@ -216,7 +216,7 @@ and fast, osc, CI's run of commit 74ede17).
 |---|---|---|---|
 | vdd | supply | 2.5 to 3.0 V | analog rail; 0.505 mA at tt while oscillating (osc, CI's run of commit 74ede17), the pins' DC excluded |
 | vss | ground | 0 V | ground of every block, substrate |
-| en | input | low below 0.3·vdd, high above 0.7·vdd | enable; a transistor-level receiver of sg13_hv inverters switching near vdd/2; inside, a supply-good level holds the macro while vdd is under about 2.23 to 2.40 V |
+| en | input | low below 0.3·vdd, high above 0.7·vdd | enable; a transistor-level receiver of sg13_hv inverters switching near vdd/2; inside, a supply-good level holds the macro while vdd is under about 2.23 to 2.40 V (a 60 us tied ramp of ptat_bias alone at each corner, design note 172) |
 | band | input | low below 0.3·vdd, high above 0.7·vdd | pilot band: low for the first band (9.431 MHz at tt), high for the second (4.798 MHz at tt, freq_band2_tt; both osc, CI's run of commit 74ede17); a receiver like en's; change it only while en is low |
 | iamp | input, current sourced into the pin | 10 uA; the pin sits one Vbe up (0.726 V at tt, measured while disabled) | amplitude and class-A reference: I_DC = iamp |
 | ioi | output, current sink | held at vload, 1.0 to 1.6 V | output I, 8·(2·I_DC − I_I): 80 uA DC and 40 uA peak |

@@ -4144,3 +4144,31 @@ are 45.5 (all) and 4.5 (MOS); the held offsets are read with both cells released
     run-folder minutes. CI's run of commit 1edccb7, the documents brought to these runs: rc 0,
     every figure of spec/values.csv the same as above, 50 wall minutes, 333.9 CPU-minutes, 108.9
     seed units (its longest seed 3.07 minutes).
+
+174. **What CI's run of commit 1edccb7 leaves on operating points, the seeds and vk at the edge.**
+    signoff notes that an operating point converged only by ngspice's transient fallback on
+    these benches, each read in its run.log:
+    - The macro at slow (enable, force, loopgain, loopstep, osc, ramp, settle, startup, tempco,
+      vce): every one names peak_det's rel, as in note 168, which says why it is harmless; the
+      level's nodes are never named. At tt and fast gmin stepping converges.
+    - integ_ni_damp and integ_inv_gain, the drawn cells' own benches, at every corner:
+      integ_inv_gain names ui with bef's branch, and integ_ni_damp names xni.ng (xni.pre at
+      slow). ui is the bench's own loop integrator, a 1 F cap fed by a behavioural current source,
+      with no DC path by construction. Its drive is zero until the loop starts (its source is v(e),
+      which is zero before 2.6 us), so the value the fallback gives it does not enter the run.
+      xni.ng and xni.pre are held only by off devices at vdd = 0 V, where every bench starts, like
+      peak_det's rel. Both benches are unchanged by this issue; their figures are CI's as before.
+    The 30 seeds read one by one for every figure (post.log of each; the hold and release of note
+    173): f0 8.37 to 11.92 MHz, every seed that reads inside 7.5 to 12.5; half swings 25.7 to
+    62.8 uA (I) and 31.4 to 68.6 uA (Q). A half swing falls under 34 uA on seeds 5, 6, 7, 9, 13,
+    15, 16, 21, 22 and 29, and over 46 uA on 1, 2, 3, 14, 19, 20, 23, 26, 27 and 28, so 19 of the
+    27 that read lie outside the corners' peak rows (judged at the corners only; the spread is the
+    single I_DC line's, pending operating_points). THD over 1%: I on 8, 14, 24 and 29; Q on 7, 9,
+    13, 15, 17, 21, 24 and 29 (at most 1.18 and 2.04%). Means 58.0 to 116.9 and 59.4 to 121.6 uA,
+    troughs 28.0 to 55.6 and 27.6 to 57.8 uA over the window. The three that read no figure hold
+    their DC figures: seed 10's Q trough is 31.2 uA with trim_q -0.78.
+    vk in osc at tt, slow and fast steps to 1.82 to 1.90 V within 0.5 us of en, as the rails
+    start with the states held, and moves within 0.74 to 1.01 V from 0.5 to 4 us after en. osc at
+    tt on the receiver without the level (a copy of the tree with commit 4da61f2's ptat_bias)
+    reads the same 1.895 V at 1.30 us, so it is not the level's. From 4 us after en vk is a quiet
+    DC level (0.883 to 0.887 V at tt) and vpk stays within 7 mV of vref.

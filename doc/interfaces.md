@@ -26,7 +26,7 @@ the blocks can be designed apart and still join. Figures are targets at the typi
 
 | port | enabled | disabled |
 |---|---|---|
-| enb | 0 V (full rail), about 0.5 us after nc and vcas0 are up and vdd has passed the supply-good level (about 2.23 to 2.40 V) | vdd (full rail) |
+| enb | 0 V (full rail), about 0.5 us after nc and vcas0 are up and vdd has passed the supply-good level (2.234 to 2.402 V over the corners and -40 to 105 C on a 60 us tied ramp of ptat_bias alone, design note 172) | vdd (full rail) |
 | pg | gate of P source units: each P unit (with its cascode) sources I_B | vdd (P sources off) |
 | pc | gate of P cascodes: P source V_DS about 0.3 V past its saturation | vdd |
 | nc | gate of N sink units: each N unit (with its cascode) sinks I_B | vss |
